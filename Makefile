@@ -1,0 +1,34 @@
+# Synthesizer build and test
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+BUILD := build
+RTL := rtl/lfsr.sv rtl/modulator.sv
+
+.PHONY: all build loop test pytest signoff clean
+
+# Simulate the locked loop at tt
+all: build loop
+
+loop:
+	$(SIGNOFF) sim signoff/synth.toml loop --corner tt
+
+# Compile the logic and check the scripts
+build: $(BUILD)/modulator.vvp
+	$(PYTHON) -m py_compile scripts/*.py model/*.py
+
+$(BUILD)/modulator.vvp: $(RTL) rtl/loop_cosim.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -o $@ $(RTL) rtl/loop_cosim.sv
+
+# Run the tests, then the sign-off
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	$(SIGNOFF) run signoff/synth.toml
+
+clean:
+	rm -rf $(BUILD)

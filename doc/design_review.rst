@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had only the requirements and the plan.
+They worked concrete cases by hand and with small numeric models, and reported the faults below, each
+with its failing case. A second reading of the plan added cases R1 to R3. Every fix is in the
+architecture. The last column names the test or run that covers the fault, or says that it is not
+covered yet, in which case the item also stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A trim that reads an early/late flag from a kit flip-flop settles with fdiv leading by about
+       45 ps (tt) and 100 ps (ss), because the flop's capture window sits that far before its clock.
+     - Serious
+     - Balance the pump open loop during the bank search, into an auto-zeroed 0.5 pF capacitor, with
+       the op-amp as comparator and a SAR on the sign of the net charge.
+     - Not covered yet. The pump bench searches the trim code for the smallest net charge per cycle
+       and reports the phase error after trim; the comparator mode and its 1 LSB decision case are
+       not built.
+   * - 2
+     - Lock of one count in 32 cycles asserted during pull-in, so the trim ran in the loop and ended
+       at code 0 or 31. Loss of lock could never fire.
+     - Serious
+     - Trim out of the loop. Lock when the cumulative fdiv count stays within ±1 for 256 reference
+       cycles, loss of lock when it moves by 3.
+     - Not covered yet (logic bench not built).
+   * - 3
+     - The bank search and lock detector counted fdiv edges in the reference domain, which cannot
+       sample them, and the FREQ strobe was shorter than an fdiv period.
+     - Serious
+     - Gray-coded fdiv counter read through two flops; toggle handshake for the FREQ shadow.
+     - Not covered yet (logic bench not built).
+   * - 4
+     - The CML cell's output low level stays above 1.1 V, so the first TSPC cell never turns off.
+     - Serious
+     - The CML cell carries its own CML-to-CMOS output stage.
+     - Divider bench (``signoff sim signoff/synth.toml divider``) over every modulus from 16 to 31 at
+       2.15 and 2.8 GHz, run at tt, ss and ff; the transistor loop at tt.
+   * - 5
+     - A bank of 2.32 to 2.59 GHz misses 2.50 GHz at ss and 2.40 GHz at ff.
+     - Serious
+     - Bank span 2.27 to 2.64 GHz at tt, about 1 % a step, three steps a band.
+     - Oscillator bench rows band_low, band_high and band_overlap at tt, ss and ff. The crossings
+       are not run yet.
+   * - 6
+     - The bandwidth window was miscomputed and the gain spread left N out, so no filter met 0.7 to
+       1.4 MHz with 2 dB of peaking.
+     - Serious
+     - Kv within ±15 % through a segmented varactor, gain spread ×0.78 to ×1.25.
+     - Not covered yet (model bench not built).
+   * - 7
+     - A 117 kHz zero settles to 1 ppm only 21 µs after reset, and the modulator makes the 1 µs mean
+       wander by about 0.8 ppm rms.
+     - Serious
+     - Zero at 162 kHz, trim beside the bank search, settling taken without the modulator's
+       quantization, wander printed on its own.
+     - Not covered yet (model bench not built).
+   * - 8
+     - Scaling the error itself leaves an unshaped term with the LFSR's period, a line at 48.85 kHz of
+       up to −39.7 dBc.
+     - Serious
+     - Scale about mid-scale and clip, sweep fractions near 1/2, 1 − 2^−9, 1 − 2^−20 and 2^−20.
+     - Bit-exact test of the modulator against its model at those fractions
+       (``tests/test_modulator.py``). The spur row is not covered yet (model bench not built).
+   * - 9
+     - A 3.5 µs transistor loop run is too short, and trapezoidal integration at 8 ps slows the tank,
+       so a vctrl preset from the oscillator bench is tens of mV off.
+     - Serious
+     - Preset vctrl from a 0.3 µs open-loop run of the same netlist at the same step; 4 µs run.
+     - Loop bench at tt (``scripts/loop_bench.py``), whose CPU time is recorded in ``runs/``. The
+       run at ss with the preset off by ±3 and ±20 mV is not done yet.
+   * - R1
+     - Lines below 20 kHz are not reported, although the time-variant term beats with the LFSR's
+       lines there (fraction 2101/2^20).
+     - To be settled
+     - Report every line from 100 Hz to the bandwidth, fractions near k/2047 included.
+     - See the notes below the table.
+   * - R2
+     - Nothing ties the arrival of the modulus bits to the moments when the 2/3 cells read them.
+     - To be settled
+     - Register P on fdiv, measure the safe window on the divider bench, constrain the P delay in
+       the flow, and apply the routed delay in the loop run.
+     - See the notes below the table.
+   * - R3
+     - Lock rises 2.56 µs after closing while the output is still hundreds of ppm off frequency.
+     - To be settled
+     - Hold the count within ±1 for about 1000 reference cycles; a logic-bench case at ss that fails
+       if lock rises before the mean frequency is within 1 ppm.
+     - Not covered yet (logic bench not built); the rule is part of the lock detector's
+       description in ``doc/design_notes.rst``.

@@ -1,0 +1,191 @@
+"""Fractional spur scan of the modulator's divider phase."""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import modulator  # noqa: E402
+
+REFERENCE = 100e6
+BANDWIDTH = 1e6
+LOW_EDGE = 100.0
+FLOOR_SPAN = 64
+GUARD = 6
+LINE_MARGIN_DB = 10.0
+LIMIT_DBC = -42.0
+MISMATCH = 0.10
+FRACTIONS = (2101, 2048, 524288, 2**20 - 1)
+
+
+def simulate_corrected(int_word, frac, count, taps=modulator.SIGN_TAPS):
+    """Modulator with stage 1's scaling term taken back out of its input one cycle later.
+
+    The term d1 = e1' - e1 then reaches the output as (1 - z^-1) d1 instead of d1.
+    The input can leave 0 to 2^20 - 1, so the stage-1 carry can reach -1 or 2.
+    """
+    signs = modulator.stage_signs(count, taps).tolist()
+    y = np.empty(count, dtype=np.int64)
+    residue1 = residue2 = residue3 = 0
+    term1_last = 0
+    carry2_last = carry3_last = carry3_before = 0
+
+    for n in range(count):
+        sign1, sign2, sign3 = signs[n]
+
+        carry1, error1 = divmod(frac - term1_last + residue1, modulator.FULL_SCALE)
+        carry2, error2 = divmod(error1 + residue2, modulator.FULL_SCALE)
+        carry3, error3 = divmod(error2 + residue3, modulator.FULL_SCALE)
+
+        y[n] = carry1 + carry2 - carry2_last + carry3 - 2 * carry3_last + carry3_before
+
+        residue1 = modulator.scale_error(error1, sign1)
+        residue2 = modulator.scale_error(error2, sign2)
+        residue3 = modulator.scale_error(error3, sign3)
+        term1_last = residue1 - error1
+        carry2_last = carry2
+        carry3_before = carry3_last
+        carry3_last = carry3
+
+    return y
+
+
+def closed_loop(frequency, bandwidth=BANDWIDTH):
+    """H(jf) of a second-order Butterworth low-pass, -3 dB at the bandwidth."""
+    s = 1j * frequency / bandwidth
+    return 1.0 / (s**2 + np.sqrt(2) * s + 1.0)
+
+
+def blackman_harris(length):
+    k = 2 * np.pi * np.arange(length) / length
+    return 0.35875 - 0.48829 * np.cos(k) + 0.14128 * np.cos(2 * k) - 0.01168 * np.cos(3 * k)
+
+
+def output_phase(y, frac, reference=REFERENCE, loop=True, mismatch=0.0):
+    """Return the output phase in VCO radians that the divider phase 2 pi cumsum(y - F/2^20) leaves.
+
+    With loop=True the phase passes the closed loop H. A pump mismatch acts on
+    the PFD error (1 - H) times the divider phase, with UP stronger than DN by
+    the given ratio, and its excess reaches the output through H as well.
+    """
+    if len(y) < 4 * FLOOR_SPAN or not np.all(np.isfinite(y)):
+        raise ValueError("record too short or not finite")
+    phase = 2 * np.pi * np.cumsum(y - frac / modulator.FULL_SCALE)
+
+    # Remove the chord from first to last sample so that the record wraps without a step
+    index = np.arange(len(phase))
+    phase = phase - phase[0] - (phase[-1] - phase[0]) * index / (len(phase) - 1)
+    if not loop:
+        return phase
+
+    transform = np.fft.rfft(phase)
+    gain = closed_loop(np.fft.rfftfreq(len(phase), 1 / reference))
+    if mismatch:
+        error = np.fft.irfft(transform * (1 - gain), len(phase))
+        pumped = error * (1 + 0.5 * mismatch * np.sign(error))
+        transform = transform + np.fft.rfft(pumped - error)
+    return np.fft.irfft(transform * gain, len(phase))
+
+
+def line_spectrum(phase, reference=REFERENCE):
+    """Return frequency and level in dBc per bin of a phase record in radians.
+
+    A sinusoid of amplitude beta radians reads beta at its bin and is reported
+    as 20 log10(beta / 2) dBc, the level of each of its sidebands.
+    """
+    window = blackman_harris(len(phase))
+    amplitude = np.abs(np.fft.rfft((phase - phase.mean()) * window)) * 2 / window.sum()
+    frequency = np.fft.rfftfreq(len(phase), 1 / reference)
+    return frequency, 20 * np.log10(np.maximum(amplitude, 1e-30) / 2)
+
+
+def strongest_line(frequency, level, low=LOW_EDGE, high=BANDWIDTH, margin=LINE_MARGIN_DB):
+    """Return (frequency, dBc, floor dBc) of the strongest discrete line in low..high, or None.
+
+    A line is a local maximum that stands margin dB over the median of the bins
+    around it, leaving out the window's main lobe.
+    """
+    first = max(np.searchsorted(frequency, low), 1)
+    last = min(np.searchsorted(frequency, high, side="right"), len(level) - FLOOR_SPAN)
+    if last <= first:
+        raise ValueError("band holds no bins")
+
+    # Estimate the floor from neighbours outside the main lobe, one-sided near DC
+    offsets = np.concatenate([np.arange(-FLOOR_SPAN, -GUARD), np.arange(GUARD + 1, FLOOR_SPAN + 1)])
+    bins = np.arange(first, last)
+    neighbours = bins[:, None] + offsets[None, :]
+    floor = np.nanmedian(np.where(neighbours >= 1, level[np.maximum(neighbours, 1)], np.nan), axis=1)
+
+    # Keep local maxima over the floor
+    peak = (level[bins] >= level[bins - 1]) & (level[bins] >= level[bins + 1])
+    lines = np.nonzero(peak & (level[bins] - floor >= margin))[0]
+    if len(lines) == 0:
+        return None
+    best = lines[np.argmax(level[bins[lines]])]
+    return frequency[bins[best]], level[bins[best]], floor[best]
+
+
+def describe(result):
+    if result is None:
+        return "no line over the floor"
+    frequency, level, floor = result
+    verdict = "over" if level > LIMIT_DBC else "under"
+    return f"{level:6.1f} dBc at {frequency / 1e3:8.2f} kHz (floor {floor:6.1f} dBc/bin), {verdict} {LIMIT_DBC:.0f} dBc"
+
+
+def run_case(label, frac, count, variant, mismatch=MISMATCH):
+    """Print the strongest line with an ideal pump and with a mismatched one."""
+    start = time.time()
+    if variant == "time-variant":
+        y, _ = modulator.simulate(24, frac, count)
+    elif variant == "conventional":
+        y, _ = modulator.simulate(24, frac, count, scaling=False)
+    elif variant == "corrected":
+        y = simulate_corrected(24, frac, count)
+    else:
+        raise ValueError(f"unknown variant {variant}")
+    results = []
+    for ratio in (0.0, mismatch):
+        frequency, level = line_spectrum(output_phase(y, frac, mismatch=ratio))
+        results.append(strongest_line(frequency, level))
+        print(f"{label:>8s} F {frac:7d} {variant:12s} y {y.min():+d}..{y.max():+d} pump mismatch {ratio:4.0%}  "
+              f"{describe(results[-1])}", flush=True)
+    print(f"{'':>8s} [{time.time() - start:.0f} s]", flush=True)
+    return results
+
+
+def sweep(count, channels, variant):
+    """Scan evenly spaced channels across the fraction and count lines over the limit."""
+    fractions = np.linspace(0, modulator.FULL_SCALE, channels, endpoint=False).astype(int) + 37
+    over = 0
+    for frac in fractions:
+        result = run_case("sweep", int(frac), count, variant, mismatch=0.0)[0]
+        over += result is not None and result[1] > LIMIT_DBC
+    print(f"sweep {variant}: {over} of {channels} channels with a line over {LIMIT_DBC:.0f} dBc", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cycles", type=int, default=2**22, help="fdiv cycles a record")
+    parser.add_argument("--sweep", type=int, default=0, help="channels in an extra sweep")
+    parser.add_argument("--sweep-cycles", type=int, default=2**21, help="fdiv cycles a sweep record")
+    args = parser.parse_args()
+
+    print(f"phase spectrum over {args.cycles} cycles at {REFERENCE / 1e6:.0f} MHz, "
+          f"closed loop {BANDWIDTH / 1e6:.0f} MHz second order, lines from {LOW_EDGE:.0f} Hz "
+          f"to {BANDWIDTH / 1e6:.0f} MHz", flush=True)
+    for frac in FRACTIONS:
+        for variant in ("time-variant", "conventional", "corrected"):
+            run_case("fraction", frac, args.cycles, variant)
+    if args.sweep:
+        for variant in ("time-variant", "corrected"):
+            sweep(args.sweep_cycles, args.sweep, variant)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+* LC oscillator
+.subckt osc vdda vss ib vctrl band3 band2 band1 band0 outp outn
+
+* Tank coil
+xcoil outp outn vdda vss coil
+
+* Cross-coupled pair
+* W=160: gm 18.7 mS at ss 125 C against 13 mS for the 153 ohm band-15 tank; W=80 left 0.14 V differential swing there
+xmp outp outn tail vss sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
+xmn outn outp tail vss sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
+
+* Tail mirror
+* 125:1 at L=0.5 measures 3.05 mA at tt; 150:1 gave 3.6 mA from the tail's higher drain voltage
+xmdiode ib ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 W=125 L=0.5 nf=25 ad=18.85 as=18.85 pd=137.5 ps=137.5
+
+* Varactor bias ladder
+* Taps at 0.75, 1.15 and 1.55 V (vdda fractions, 18 uA) keep Kv within 9 % over 0.45 to 1.25 V; 0.65 to 1.45 V sagged 24 % at 1.25 V.
+xrl0 vbias0 vss vss sky130_fd_pr__res_high_po w=1 l=125
+xrl1 vbias1 vbias0 vss sky130_fd_pr__res_high_po w=1 l=66.67
+xrl2 vbias2 vbias1 vss sky130_fd_pr__res_high_po w=1 l=66.67
+xrl3 vdda vbias2 vss sky130_fd_pr__res_high_po w=1 l=41.67
+
+* Varactor segments
+* Each pfet is W=60 L=0.5 (25 to 250 fF), coupled by 1.3 pF, which sets Kv near 91 MHz/V at 2.4 GHz.
+* The 40 kohm gate feeds cost under 5 % of the tank's parallel resistance.
+xccp0 outp vgp0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrbp0 vgp0 vbias0 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xmvp0 vctrl vgp0 vctrl vctrl sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xccn0 outn vgn0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrbn0 vgn0 vbias0 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xmvn0 vctrl vgn0 vctrl vctrl sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xccp1 outp vgp1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrbp1 vgp1 vbias1 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xmvp1 vctrl vgp1 vctrl vctrl sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xccn1 outn vgn1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrbn1 vgn1 vbias1 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xmvn1 vctrl vgn1 vctrl vctrl sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xccp2 outp vgp2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrbp2 vgp2 vbias2 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xmvp2 vctrl vgp2 vctrl vctrl sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xccn2 outn vgn2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrbn2 vgn2 vbias2 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xmvn2 vctrl vgn2 vctrl vctrl sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+
+* Band inverters
+xip0 bandb0 band0 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xip1 bandb1 band1 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin1 bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xip2 bandb2 band2 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin2 bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xip3 bandb3 band3 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Capacitor bank
+* A set bit puts its capacitors in, so a higher band code gives a lower frequency.
+* The LSB is 80 fF a side (about 1 % a band at tt). Switch width is 6 um per LSB with 6 um fingers,
+* because 3 um fingers at W=6 fail the ff model's parameter check.
+* The 20 kohm feeds hold an open switch's nodes at vdda to shrink its junction capacitance.
+xcbp0 outp bp0 sky130_fd_pr__cap_mim_m3_1 w=6.175 l=6.175
+xcbn0 outn bn0 sky130_fd_pr__cap_mim_m3_1 w=6.175 l=6.175
+xms0 bp0 band0 bn0 vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrsp0 bp0 bandb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrsn0 bn0 bandb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xcbp1 outp bp1 sky130_fd_pr__cap_mim_m3_1 w=8.794 l=8.794
+xcbn1 outn bn1 sky130_fd_pr__cap_mim_m3_1 w=8.794 l=8.794
+xms1 bp1 band1 bn1 vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xrsp1 bp1 bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrsn1 bn1 bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xcbp2 outp bp2 sky130_fd_pr__cap_mim_m3_1 w=12.499 l=12.499
+xcbn2 outn bn2 sky130_fd_pr__cap_mim_m3_1 w=12.499 l=12.499
+xms2 bp2 band2 bn2 vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xrsp2 bp2 bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrsn2 bn2 bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xcbp3 outp bp3 sky130_fd_pr__cap_mim_m3_1 w=17.739 l=17.739
+xcbn3 outn bn3 sky130_fd_pr__cap_mim_m3_1 w=17.739 l=17.739
+xms3 bp3 band3 bn3 vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xrsp3 bp3 bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrsn3 bn3 bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
+
+* Fixed tank capacitance
+* 1.4 pF puts band 0 at 2.67 GHz at tt, so that ss still reaches 2.53 GHz.
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=26.33 l=26.33
+
+* Wire loads
+cw_outp outp vss 20f
+cw_outn outn vss 20f
+cw_tail tail vss 10f
+cw_vctrl vctrl vss 20f
+.ends osc

@@ -1,0 +1,53 @@
+// Modulator testbench
+`timescale 1ns / 1ps
+
+module modulator_tb;
+
+    logic              fdiv = 1'b0;
+    logic              rst_n = 1'b0;
+    logic [4:0]        int_word;
+    logic [19:0]       frac;
+    logic [3:0]        p;
+    logic signed [3:0] y;
+    int                count;
+    int                unknowns = 0;
+
+    modulator dut (
+        .fdiv     (fdiv),
+        .rst_n    (rst_n),
+        .int_word (int_word),
+        .frac     (frac),
+        .p        (p),
+        .y        (y)
+    );
+
+    // Clock fdiv at 100 MHz
+    always #5 fdiv = ~fdiv;
+
+    initial begin
+        if (!$value$plusargs("int=%d", int_word) || !$value$plusargs("frac=%d", frac)
+                || !$value$plusargs("count=%d", count)) begin
+            $display("usage: +int=INT +frac=F +count=N");
+            $fatal(1);
+        end
+
+        // Reset with the clock running
+        repeat (4) @(negedge fdiv);
+        if ((^{p, y}) === 1'bx) unknowns++;
+        rst_n = 1'b1;
+
+        // Skip the two edges of the reset synchronizer
+        repeat (2) @(posedge fdiv);
+
+        // Print one output per cycle
+        repeat (count) begin
+            @(posedge fdiv);
+            @(negedge fdiv);
+            if ((^{p, y}) === 1'bx) unknowns++;
+            $display("%0d %0d", y, p);
+        end
+        $display("unknowns %0d", unknowns);
+        $finish(0);
+    end
+
+endmodule
