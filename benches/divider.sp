@@ -1,6 +1,5 @@
 Divider chain over every modulus
 .include $ROOT/spice/divider.spice
-.param fin=2.8e9 b3=0 b2=0 b1=0 b0=0
 
 * Supplies
 vdiv vdiv 0 {vdd}
@@ -13,16 +12,16 @@ xmbd bd bd vbias vbias sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8
 xmbo ib bd vbias vbias sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Tank drive, 0.5 V a side about vdd
-vsp sp 0 sin({vdd} 0.5 {fin} 0 0 0)
-vsn sn 0 sin({vdd} 0.5 {fin} 0 0 180)
+vsp sp 0 sin({vdd} 0.5 2.8e9 0 0 0)
+vsn sn 0 sin({vdd} 0.5 2.8e9 0 0 180)
 rsp sp inp 25
 rsn sn inn 25
 
 * Modulus bits through kit inverters
-vb3 pb3 0 {vdd*(1-b3)}
-vb2 pb2 0 {vdd*(1-b2)}
-vb1 pb1 0 {vdd*(1-b1)}
-vb0 pb0 0 {vdd*(1-b0)}
+vb3 pb3 0 pwl(0 {vdd})
+vb2 pb2 0 pwl(0 {vdd})
+vb1 pb1 0 pwl(0 {vdd})
+vb0 pb0 0 pwl(0 {vdd})
 xi3 pb3 0 0 vlog vlog p3 sky130_fd_sc_hd__inv_2
 xi2 pb2 0 0 vlog vlog p2 sky130_fd_sc_hd__inv_2
 xi1 pb1 0 0 vlog vlog p1 sky130_fd_sc_hd__inv_2
@@ -39,67 +38,228 @@ cbuf fbuf 0 5f
 
 .control
 set num_threads=1
-let errors = 0
-let high_min = 1
-let low_min = 1
-let idd_max = 0
-let delay_max = 0
-let runs = 0
-foreach f 2.15e9 2.8e9
-  foreach b3 0 1
-    foreach b2 0 1
-      foreach b1 0 1
-        foreach b0 0 1
-          alterparam fin = $f
-          alterparam b3 = $b3
-          alterparam b2 = $b2
-          alterparam b1 = $b1
-          alterparam b0 = $b0
-          reset
-          let modulus = 16 + 8*$b3 + 4*$b2 + 2*$b1 + $b0
-          let period = modulus / $f
-          let tstep = 1 / $f / 50
-          let tstart = 6n
-          let tstop = tstart + 4.3 * period
-          tran $&tstep $&tstop
-          let half = $&vdd / 2
-          meas tran r1 when v(fdiv)=$&half rise=1 from=$&tstart
-          meas tran r4 when v(fdiv)=$&half rise=4 from=$&tstart
-          meas tran f1 when v(fdiv)=$&half fall=1 from=$&r1
-          meas tran f3 when v(fdiv)=$&half fall=3 from=$&r1
-          meas tran r2 when v(fdiv)=$&half rise=2 from=$&tstart
-          meas tran r3 when v(fdiv)=$&half rise=3 from=$&tstart
-          meas tran idiv avg i(vdiv) from=$&r1 to=$&r4
-          let counted = (r4 - r1) / 3 * $f
-          let spread = abs(r2 - r1 - period) + abs(r3 - r2 - period) + abs(r4 - r3 - period)
-          if abs(counted - modulus) > 0.2 or spread * $f > 0.6
-            let errors = errors + 1
-            echo "miscount: fin $f modulus $&modulus counted $&counted"
-          end
-          let high = f1 - r1
-          let low = r2 - f1
-          let high_min = (high < high_min) ? high : high_min
-          let low_min = (low < low_min) ? low : low_min
-          let ineg = -idiv
-          let idd_max = (ineg > idd_max) ? ineg : idd_max
-          let vdin = v(inp) - v(inn)
-          meas tran c3 when v(xdiv.clk3)=$&half rise=last to=$&r4
-          meas tran c2 when v(xdiv.clk2)=$&half rise=last to=$&c3
-          meas tran c1 when v(xdiv.clk1)=$&half rise=last to=$&c2
-          meas tran c0 when vdin=0 rise=last to=$&c1
-          let delay = r4 - c0
-          let delay_max = (delay > delay_max) ? delay : delay_max
-          let runs = runs + 1
-          echo "run $&runs: fin $f modulus $&modulus counted $&counted high $&high low $&low delay $&delay idd $&ineg"
-        end
-      end
+op
+let vsup = v(vdiv)
+set vsup = "$&vsup"
+let half = vsup / 2
+set half = "$&half"
+let trans = 50p
+set trans = "$&trans"
+
+* Probe the P window at 2.8 GHz, 24 to 23 and back
+set fin = 2.8e9
+alter @vsp[sin] = [ $vsup 0.5 $fin 0 0 0 ]
+alter @vsn[sin] = [ $vsup 0.5 $fin 0 0 180 ]
+alter @vb3[pwl] = [ 0 0 ]
+alter @vb2[pwl] = [ 0 $vsup ]
+alter @vb1[pwl] = [ 0 $vsup ]
+alter @vb0[pwl] = [ 0 $vsup ]
+let tstep = 1 / $fin / 50
+set tstep = "$&tstep"
+let tstop = 5n + 3.3 * 24 / $fin
+tran $tstep $&tstop
+meas tran rbase when v(fdiv)=$half rise=2 from=5n
+set rbase = "$&rbase"
+echo "window: steady modulus 24, reference edge at $rbase s"
+
+* Bisect each edge of the window; a probe passes when 24, 23, 24 are counted in turn
+set early_fail = -1.0n
+set early_pass = 1.0n
+set late_pass = 1.0n
+set late_fail = 4.0n
+set early_actual = 0
+set late_actual = 0
+set found = 0
+set iteration = 0
+while $iteration lt 9
+  if $iteration eq 0
+    let offset = $early_pass
+  else
+    if $iteration lt 5
+      let offset = ($early_fail + $early_pass) / 2
+    else
+      let offset = ($late_pass + $late_fail) / 2
     end
   end
+  set offset = "$&offset"
+  let t1 = $rbase + $offset - $trans / 2
+  let t2 = t1 + $trans
+  let t3 = t1 + 23 / $fin
+  let t4 = t3 + $trans
+  alter @vb3[pwl] = [ 0 0 $&t1 0 $&t2 $vsup $&t3 $vsup $&t4 0 ]
+  alter @vb2[pwl] = [ 0 $vsup $&t1 $vsup $&t2 0 $&t3 0 $&t4 $vsup ]
+  alter @vb1[pwl] = [ 0 $vsup $&t1 $vsup $&t2 0 $&t3 0 $&t4 $vsup ]
+  alter @vb0[pwl] = [ 0 $vsup $&t1 $vsup $&t2 0 $&t3 0 $&t4 $vsup ]
+  let tstop = $rbase + 3.3 * 24 / $fin
+  tran $tstep $&tstop
+  meas tran r0 when v(fdiv)=$half rise=1 from=5n
+  meas tran r1 when v(fdiv)=$half rise=2 from=5n
+  meas tran r2 when v(fdiv)=$half rise=3 from=5n
+  meas tran r3 when v(fdiv)=$half rise=4 from=5n
+  meas tran tp when v(p3)=$half fall=1
+  let before = (r1 - r0) * $fin
+  let first = (r2 - r1) * $fin
+  let second = (r3 - r2) * $fin
+  let actual = tp - r1
+  let good = abs(before - 24) lt 0.25 and abs(first - 23) lt 0.25 and abs(second - 24) lt 0.25
+  echo "window probe: P change $&actual s after fdiv rise, counted $&before $&first $&second"
+  if $iteration eq 0
+    if good
+      set found = 1
+      set early_actual = "$&actual"
+      set late_actual = "$&actual"
+    else
+      echo "window: no window, the probe at the bracket centre miscounts"
+      set iteration = 9
+    end
+  end
+  if $iteration gt 0 and $iteration lt 5
+    if good
+      set early_pass = "$offset"
+      let early_actual = actual
+      set early_actual = "$&early_actual"
+    else
+      set early_fail = "$offset"
+    end
+  end
+  if $iteration gt 4 and $iteration lt 9
+    if good
+      set late_pass = "$offset"
+      let late_actual = actual
+      set late_actual = "$&late_actual"
+    else
+      set late_fail = "$offset"
+    end
+  end
+  let next = $iteration + 1
+  set iteration = "$&next"
 end
-let fdiv_high_min_ns = high_min * 1e9
-let fdiv_low_min_ns = low_min * 1e9
-let idd_ma = idd_max * 1e3
-let delay_ns = delay_max * 1e9
-print errors fdiv_high_min_ns fdiv_low_min_ns idd_ma delay_ns
+* Report the window as the earliest and latest passing change seen at the cells
+let p_window_early_ns = $early_actual * 1e9
+let p_window_late_ns = $late_actual * 1e9
+set p_window_early_ns = "$&p_window_early_ns"
+set p_window_late_ns = "$&p_window_late_ns"
+let centre = ($early_pass + $late_pass) / 2
+set centre = "$&centre"
+
+* Step the modulus 16 to 31, two divided cycles each, P changed at the window centre
+set errors = 0
+set high_min = 1
+set low_min = 1
+set idd_max = 0
+set delay_max = 0
+foreach fin 2.15e9 2.8e9
+  alter @vsp[sin] = [ $vsup 0.5 $fin 0 0 0 ]
+  alter @vsn[sin] = [ $vsup 0.5 $fin 0 0 180 ]
+  alter @vb3[pwl] = [ 0 $vsup ]
+  alter @vb2[pwl] = [ 0 $vsup ]
+  alter @vb1[pwl] = [ 0 $vsup ]
+  alter @vb0[pwl] = [ 0 $vsup ]
+  let tstep = 1 / $fin / 50
+  set tstep = "$&tstep"
+  let tstop = 5n + 1.3 * 16 / $fin
+  tran $tstep $&tstop
+  meas tran rstart when v(fdiv)=$half rise=1 from=5n
+  set rstart = "$&rstart"
+
+* Build the schedule of P from the expected edges
+  set list3 = ( 0 $vsup )
+  set list2 = ( 0 $vsup )
+  set list1 = ( 0 $vsup )
+  set list0 = ( 0 $vsup )
+  let edge = $rstart
+  let k = 1
+  while k lt 16
+    let edge = edge + 2 * (15 + k) / $fin
+    let t1 = edge + $centre - $trans / 2
+    let t2 = t1 + $trans
+    let b3 = floor(k / 8)
+    let b2 = floor(k / 4) - 2 * floor(k / 8)
+    let b1 = floor(k / 2) - 2 * floor(k / 4)
+    let b0 = k - 2 * floor(k / 2)
+    let w3 = $vsup * (1 - b3)
+    let w2 = $vsup * (1 - b2)
+    let w1 = $vsup * (1 - b1)
+    let w0 = $vsup * (1 - b0)
+    let o3 = $vsup * (1 - floor((k - 1) / 8))
+    let o2 = $vsup * (1 - (floor((k - 1) / 4) - 2 * floor((k - 1) / 8)))
+    let o1 = $vsup * (1 - (floor((k - 1) / 2) - 2 * floor((k - 1) / 4)))
+    let o0 = $vsup * (1 - ((k - 1) - 2 * floor((k - 1) / 2)))
+    set list3 = ( $list3 $&t1 $&o3 $&t2 $&w3 )
+    set list2 = ( $list2 $&t1 $&o2 $&t2 $&w2 )
+    set list1 = ( $list1 $&t1 $&o1 $&t2 $&w1 )
+    set list0 = ( $list0 $&t1 $&o0 $&t2 $&w0 )
+    let k = k + 1
+  end
+  alter @vb3[pwl] = [ $list3 ]
+  alter @vb2[pwl] = [ $list2 ]
+  alter @vb1[pwl] = [ $list1 ]
+  alter @vb0[pwl] = [ $list0 ]
+  let tstop = edge + 2 * 31 / $fin + 0.3 * 16 / $fin
+  tran $tstep $&tstop
+
+* Check every divided cycle against its modulus
+  let tfrom = $rstart - 0.1n
+  let k = 0
+  while k lt 16
+    let modulus = 16 + k
+    let wrong = 0
+    let cycle = 0
+    while cycle lt 2
+      let index = 1 + 2 * k + cycle
+      let next = index + 1
+      meas tran ra when v(fdiv)=$half rise=$&index from=$&tfrom
+      meas tran rb when v(fdiv)=$half rise=$&next from=$&tfrom
+      meas tran fa when v(fdiv)=$half fall=1 from=$&ra
+      let counted = (rb - ra) * $fin
+      if abs(counted - modulus) gt 0.25
+        let wrong = 1
+        echo "miscount: fin $fin modulus $&modulus counted $&counted"
+      end
+      let high = fa - ra
+      let low = rb - fa
+      if high lt $high_min
+        set high_min = "$&high"
+      end
+      if low lt $low_min
+        set low_min = "$&low"
+      end
+      let cycle = cycle + 1
+    end
+    let errors = $errors + wrong
+    set errors = "$&errors"
+    echo "fin $fin modulus $&modulus counted $&counted high $&high low $&low"
+    let k = k + 1
+  end
+
+* Supply current and input-to-fdiv delay
+  let index = 33
+  meas tran rend when v(fdiv)=$half rise=$&index from=$&tfrom
+  meas tran idiv avg i(vdiv) from=$rstart to=$&rend
+  let current = -idiv
+  if current gt $idd_max
+    set idd_max = "$&current"
+  end
+  let vdin = v(inp) - v(inn)
+  meas tran c3 when v(xdiv.clk3)=$half rise=last to=$&rend
+  meas tran c2 when v(xdiv.clk2)=$half rise=last to=$&c3
+  meas tran c1 when v(xdiv.clk1)=$half rise=last to=$&c2
+  meas tran c0 when vdin=0 rise=last to=$&c1
+  let delay = rend - c0
+  if delay gt $delay_max
+    set delay_max = "$&delay"
+  end
+  echo "fin $fin: current $&current A, delay $&delay s"
+end
+
+* Figures
+let errors = $errors
+let fdiv_high_min_ns = $high_min * 1e9
+let fdiv_low_min_ns = $low_min * 1e9
+let idd_ma = $idd_max * 1e3
+let delay_ns = $delay_max * 1e9
+let p_window_early_ns = $p_window_early_ns
+let p_window_late_ns = $p_window_late_ns
+print errors fdiv_high_min_ns fdiv_low_min_ns idd_ma delay_ns p_window_early_ns p_window_late_ns
 .endc
 .end

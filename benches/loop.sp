@@ -1,5 +1,5 @@
 Closed synthesizer loop on transistors
-* Rendered by scripts/loop_bench.py, which replaces the @NAME@ fields.
+* Rendered by scripts/loop_bench.py, which fills in the fields between at signs.
 
 .include @HEADER@
 .include @NETLIST@
@@ -26,7 +26,7 @@ xtie 0 0 vlogic vlogic tie_hi tie_lo sky130_fd_sc_hd__conb_1
 .model modulator_model d_cosim(simulation="ivlng" sim_args=["@VVP@"] delay=0 )
 vrst rst_src 0 pwl(0 0 @RST_RELEASE@ 0 @RST_RELEASE_END@ {vdd})
 aadc [fdiv_buf rst_src] [fdiv_d rst_d] fdiv_adc
-amod [fdiv_d rst_d] [p3_d p2_d p1_d p0_d] modulator_model
+amod [rst_d fdiv_d] [p3_d p2_d p1_d p0_d] modulator_model
 adac [p3_d p2_d p1_d p0_d] [p3_raw p2_raw p1_raw p0_raw] p_dac
 xfdiv_buf fdiv 0 0 vlogic vlogic fdiv_buf sky130_fd_sc_hd__buf_2
 xp3_buf p3_raw 0 0 vlogic vlogic p3 sky130_fd_sc_hd__buf_2

@@ -36,7 +36,7 @@ rbuf sbuf vss 1k
 .control
 set num_threads=1
 option method=trap
-save v(outp) v(outn) vdda#branch
+save v(outp) v(outn) vdda#branch l.xosc.xcoil.la#branch l.xosc.xcoil.lb#branch
 let vh = @vdda[dc]
 let ncyc = 30
 let flo = vector(16)
@@ -92,7 +92,7 @@ while k < 16
   let kv = (hi - lo)*1e3/0.8
   echo "f_lo_b$&k = $&lo"
   echo "f_hi_b$&k = $&hi"
-  echo "kv_b$&k""_mhz_per_v = $&kv"
+  echo "kv_mhz_per_v_b$&k = $&kv"
   let k = k + 1
 end
 
@@ -171,8 +171,12 @@ while j < 9
     meas tran vsehi max v(outp) from=16n to=26n
     meas tran vselo min v(outp) from=16n to=26n
     meas tran idd avg vdda#branch from=16n to=26n
+    let icoil = l.xosc.xcoil.lb#branch - l.xosc.xcoil.la#branch
+    meas tran itail avg icoil from=16n to=26n
     let sepp = vsehi - vselo
     let iddma = -idd*1e3
+    let itailma = itail*1e3
+    set itailma = $&itailma
     set cm = $&vcm
     set sepp = $&sepp
     set iddma = $&iddma
@@ -181,7 +185,7 @@ while j < 9
   setplot const
   let fcurve[j] = $fnow
   let mv = 450 + 100*j
-  echo "f_curve_$&mv""mv_ghz = $fnow"
+  echo "f_ghz_vctrl_mv$&mv = $fnow"
   if j > 0
     let kvstep = (fcurve[j] - fcurve[j-1])*1e4
     if kvstep < kvlo
@@ -201,5 +205,6 @@ echo "kv_curve_step_max_mhz_per_v = $&kvhi"
 echo "vcm_outp_v = $cm"
 echo "swing_se_pp_v = $sepp"
 echo "idd_osc_ma = $iddma"
+echo "itail_ma = $itailma"
 .endc
 .end

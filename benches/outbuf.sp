@@ -13,14 +13,14 @@ vsrc_n src_n 0 dc {vdd} ac 0.5 180 sin({vdd} {-amp} {fin})
 rsrc_p src_p inp 25
 rsrc_n src_n inn 25
 
-* bias current through a PMOS mirror
+* bias current through a PMOS mirror, as from the bias block
 ibias pbias 0 20u
 xmirror_diode pbias pbias vbench vbench sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror_out ib pbias vbench vbench sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xdut vdda 0 ib inp inn out outbuf
 
-* wire and next-stage load
+* wire as a pi of 50 Ohm and 20 fF, then the next stage
 cwire_near out 0 10f
 rwire out load 50
 cwire_far load 0 10f
@@ -33,11 +33,10 @@ option method=trap
 * estimate the input capacitance per side at the bias point
 ac lin 1 2.5e9 2.5e9
 let yin = -i(vsrc_p) / v(inp)
-let cin = imag(yin) / (2 * pi * 2.5e9)
-let cin_ff = cin * 1e15
-echo "cin_ff = $&cin_ff"
+let cin_bias_ff = 1e15 * imag(yin) / (2 * pi * 2.5e9)
+echo "cin_bias_ff = $&cin_bias_ff"
 
-* sweep frequency and swing
+* run 2.5 GHz at 0.5 V, then 2.4 GHz, 0.3 V and 0.8 V for margin
 setplot const
 let fins = vector(4)
 let amps = vector(4)
@@ -53,7 +52,8 @@ let duty = vector(4)
 let rise = vector(4)
 let fall = vector(4)
 let idd = vector(4)
-let settle = 12
+let cin = vector(4)
+let settle = 16
 let cycles = 8
 let k = 0
 while k < 4
@@ -81,7 +81,6 @@ while k < 4
     let hightime = hightime + down_edge - up_edge
     let n = n + 1
   end
-  let lastn = cycles
   let tdn = first_rise + cycles * period - period / 4
   meas tran last_rise when v(out)=$&half rise=1 td=$&tdn
   let measured_period = (last_rise - first_rise) / cycles
@@ -96,6 +95,14 @@ while k < 4
   let fall[k] = fall_time * 1e12
   meas tran supply_avg avg i(vdda_supply) from=$&first_rise to=$&last_rise
   let idd[k] = -supply_avg * 1e3
+
+  * correlate the drive with the fundamental for the loaded input capacitance
+  let omega = 2 * pi * fval
+  let iquad = -i(vsrc_p) * cos(omega * time)
+  let vphase = (v(inp) - v(vdda)) * sin(omega * time)
+  meas tran charge_quad integ iquad from=$&first_rise to=$&last_rise
+  meas tran volt_phase integ vphase from=$&first_rise to=$&last_rise
+  let cin[k] = 1e15 * charge_quad / (volt_phase * omega)
   let k = k + 1
   setplot const
 end
@@ -105,6 +112,7 @@ let duty_pct = duty[0]
 let rise_ps = rise[0]
 let fall_ps = fall[0]
 let idd_ma = idd[0]
+let cin_ff = cin[0]
 let duty_pct_2g4 = duty[1]
 let duty_pct_0v3 = duty[2]
 let duty_pct_0v8 = duty[3]
@@ -115,6 +123,7 @@ echo "duty_pct = $&duty_pct"
 echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"
 echo "idd_ma = $&idd_ma"
+echo "cin_ff = $&cin_ff"
 echo "duty_pct_2g4 = $&duty_pct_2g4"
 echo "duty_pct_0v3 = $&duty_pct_0v3"
 echo "duty_pct_0v8 = $&duty_pct_0v8"

@@ -48,7 +48,7 @@ xbuf_load ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4
 vrst rst_src 0 pwl(0 0 @RST_RELEASE@ 0 @RST_RELEASE_END@ {vdd})
 arst [rst_src] [rst_d] rst_adc
 aosc vctrl vco_d vco_model
-adiv [vco_d rst_d] [fdiv_d p3_d p2_d p1_d p0_d] divider_model
+adiv [rst_d vco_d] [fdiv_d p3_d p2_d p1_d p0_d] divider_model
 adac [fdiv_d vco_d] [fdiv_raw clk_out] clock_dac
 xfdiv_buf fdiv_raw 0 0 vlogic vlogic fdiv sky130_fd_sc_hd__buf_2
 
@@ -57,6 +57,7 @@ xfdiv_buf fdiv_raw 0 0 vlogic vlogic fdiv sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 option method=trap
+option klu
 save v(clk_out) v(ref_in) v(fdiv) v(vctrl) i(vdda_supply) i(vddd_supply)
 tran @STEP@ @STOP@ 0 @STEP@
 set wr_singlescale

@@ -1,8 +1,8 @@
 // Divider model for the settling run
 `timescale 1ps / 1ps
 module settle_cosim #(
-    parameter int INTEGER  = 24,
-    parameter int FRACTION = 2048
+    parameter int INT  = 24,
+    parameter int FRAC = 2048
 ) (
     input  logic [1:0] in,
     output logic [4:0] out
@@ -20,8 +20,8 @@ module settle_cosim #(
     modulator sigma_delta (
         .fdiv     (fdiv),
         .rst_n    (rst_n),
-        .int_word (INTEGER[4:0]),
-        .frac     (FRACTION[19:0]),
+        .int_word (INT[4:0]),
+        .frac     (FRAC[19:0]),
         .p        (p),
         .y        (y)
     );

@@ -1,4 +1,4 @@
-"""Time-variant MASH-111 modulator, bit-exact with rtl/modulator.sv."""
+"""Time-variant MASH-111 modulator model."""
 
 import numpy as np
 

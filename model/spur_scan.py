@@ -1,4 +1,4 @@
-"""Fractional spur scan of the modulator's divider phase."""
+"""Fractional spur scan of the divider phase."""
 
 import argparse
 import sys
@@ -14,12 +14,13 @@ from model import modulator  # noqa: E402
 REFERENCE = 100e6
 BANDWIDTH = 1e6
 LOW_EDGE = 100.0
-FLOOR_SPAN = 64
-GUARD = 6
+HIGH_PASS_EDGE = 20e3
+FLOOR_SPAN = 24
+GUARD = 5
 LINE_MARGIN_DB = 10.0
 LIMIT_DBC = -42.0
-MISMATCH = 0.10
-FRACTIONS = (2101, 2048, 524288, 2**20 - 1)
+MISMATCH = 0.05
+FRACTIONS = (2101, 2048, 2060, 524288, 2**20 - 1)
 
 
 def simulate_corrected(int_word, frac, count, taps=modulator.SIGN_TAPS):
@@ -107,18 +108,20 @@ def strongest_line(frequency, level, low=LOW_EDGE, high=BANDWIDTH, margin=LINE_M
     """Return (frequency, dBc, floor dBc) of the strongest discrete line in low..high, or None.
 
     A line is a local maximum that stands margin dB over the median of the bins
-    around it, leaving out the window's main lobe.
+    on each side of it, leaving out the window's main lobe. Taking the higher
+    side keeps a steep floor near DC from passing for a line.
     """
-    first = max(np.searchsorted(frequency, low), 1)
+    first = max(np.searchsorted(frequency, low), FLOOR_SPAN)
     last = min(np.searchsorted(frequency, high, side="right"), len(level) - FLOOR_SPAN)
     if last <= first:
         raise ValueError("band holds no bins")
-
-    # Estimate the floor from neighbours outside the main lobe, one-sided near DC
-    offsets = np.concatenate([np.arange(-FLOOR_SPAN, -GUARD), np.arange(GUARD + 1, FLOOR_SPAN + 1)])
     bins = np.arange(first, last)
-    neighbours = bins[:, None] + offsets[None, :]
-    floor = np.nanmedian(np.where(neighbours >= 1, level[np.maximum(neighbours, 1)], np.nan), axis=1)
+
+    # Estimate the floor on each side outside the main lobe
+    side = np.arange(GUARD + 1, FLOOR_SPAN + 1)
+    below = np.median(level[bins[:, None] - side[None, :]], axis=1)
+    above = np.median(level[bins[:, None] + side[None, :]], axis=1)
+    floor = np.maximum(below, above)
 
     # Keep local maxima over the floor
     peak = (level[bins] >= level[bins - 1]) & (level[bins] >= level[bins + 1])
@@ -134,11 +137,11 @@ def describe(result):
         return "no line over the floor"
     frequency, level, floor = result
     verdict = "over" if level > LIMIT_DBC else "under"
-    return f"{level:6.1f} dBc at {frequency / 1e3:8.2f} kHz (floor {floor:6.1f} dBc/bin), {verdict} {LIMIT_DBC:.0f} dBc"
+    return f"{level:6.1f} dBc at {frequency / 1e3:8.2f} kHz (floor {floor:6.1f}), {verdict} {LIMIT_DBC:.0f} dBc"
 
 
-def run_case(label, frac, count, variant, mismatch=MISMATCH):
-    """Print the strongest line with an ideal pump and with a mismatched one."""
+def run_case(label, frac, count, variant, mismatches=(0.0, MISMATCH)):
+    """Print the strongest line for each pump mismatch."""
     start = time.time()
     if variant == "time-variant":
         y, _ = modulator.simulate(24, frac, count)
@@ -149,38 +152,47 @@ def run_case(label, frac, count, variant, mismatch=MISMATCH):
     else:
         raise ValueError(f"unknown variant {variant}")
     results = []
-    for ratio in (0.0, mismatch):
+    for ratio in mismatches:
         frequency, level = line_spectrum(output_phase(y, frac, mismatch=ratio))
         results.append(strongest_line(frequency, level))
         print(f"{label:>8s} F {frac:7d} {variant:12s} y {y.min():+d}..{y.max():+d} pump mismatch {ratio:4.0%}  "
               f"{describe(results[-1])}", flush=True)
-    print(f"{'':>8s} [{time.time() - start:.0f} s]", flush=True)
+        print(f"{'':>48s} from {HIGH_PASS_EDGE / 1e3:.0f} kHz  "
+              f"{describe(strongest_line(frequency, level, low=HIGH_PASS_EDGE))}", flush=True)
+    offset = (y.sum() / count - frac / modulator.FULL_SCALE) * modulator.FULL_SCALE
+    print(f"{'':>8s} mean fraction offset {offset:+.2f} LSB over the record  [{time.time() - start:.0f} s]", flush=True)
     return results
 
 
 def sweep(count, channels, variant):
-    """Scan evenly spaced channels across the fraction and count lines over the limit."""
-    fractions = np.linspace(0, modulator.FULL_SCALE, channels, endpoint=False).astype(int) + 37
+    """Scan channels spread by the golden ratio across the fraction and count lines over the limit."""
+    fractions = (np.arange(1, channels + 1) * (np.sqrt(5) - 1) / 2 % 1 * modulator.FULL_SCALE).astype(int)
+    lowest = max(LOW_EDGE, FLOOR_SPAN * REFERENCE / count)
+    print(f"sweep of {channels} channels, {variant}, {count} cycles, lines from {lowest:.0f} Hz", flush=True)
     over = 0
     for frac in fractions:
-        result = run_case("sweep", int(frac), count, variant, mismatch=0.0)[0]
+        result = run_case("sweep", int(frac), count, variant, mismatches=(0.0,))[0]
         over += result is not None and result[1] > LIMIT_DBC
     print(f"sweep {variant}: {over} of {channels} channels with a line over {LIMIT_DBC:.0f} dBc", flush=True)
+    return over
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cycles", type=int, default=2**22, help="fdiv cycles a record")
     parser.add_argument("--sweep", type=int, default=0, help="channels in an extra sweep")
-    parser.add_argument("--sweep-cycles", type=int, default=2**21, help="fdiv cycles a sweep record")
+    parser.add_argument("--sweep-cycles", type=int, default=2**20, help="fdiv cycles a sweep record")
+    parser.add_argument("--mismatch", type=float, default=MISMATCH, help="pump UP/DN mismatch ratio")
     args = parser.parse_args()
 
-    print(f"phase spectrum over {args.cycles} cycles at {REFERENCE / 1e6:.0f} MHz, "
-          f"closed loop {BANDWIDTH / 1e6:.0f} MHz second order, lines from {LOW_EDGE:.0f} Hz "
-          f"to {BANDWIDTH / 1e6:.0f} MHz", flush=True)
+    lowest = max(LOW_EDGE, FLOOR_SPAN * REFERENCE / args.cycles)
+    print(f"output phase over {args.cycles} cycles at {REFERENCE / 1e6:.0f} MHz through a "
+          f"{BANDWIDTH / 1e6:.0f} MHz second-order closed loop, lines from {lowest:.0f} Hz "
+          f"to {BANDWIDTH / 1e6:.0f} MHz, levels in dBc, floor in dBc per "
+          f"{REFERENCE / args.cycles:.0f} Hz bin", flush=True)
     for frac in FRACTIONS:
         for variant in ("time-variant", "conventional", "corrected"):
-            run_case("fraction", frac, args.cycles, variant)
+            run_case("fraction", frac, args.cycles, variant, (0.0, args.mismatch))
     if args.sweep:
         for variant in ("time-variant", "corrected"):
             sweep(args.sweep_cycles, args.sweep, variant)

@@ -12,9 +12,9 @@ module modulator (
 
     localparam int Width = 20;
     localparam logic signed [21:0] MidScale = 22'sd524288;
-    localparam logic signed [21:0] FullScale = 22'sd1048575;
+    localparam logic signed [21:0] ResidueMax = 22'sd1048575;
 
-    // Scale a residue by 1 +- 2^-12 about mid-scale and clip it to the accumulator
+    // Scale a residue about mid-scale, by 1 + 2^-12 for sign 1 and 1 - 2^-12 for sign 0
     function automatic logic [Width-1:0] scale_error(input logic [Width-1:0] error,
                                                      input logic sign);
         logic signed [21:0] wide;
@@ -23,9 +23,11 @@ module modulator (
         wide = $signed({2'b00, error});
         step = (wide - MidScale) >>> 12;
         scaled = sign ? wide + step : wide - step;
+
+        // Clip so that the next carry stays 0 or 1
         if (scaled < 0)
             return '0;
-        else if (scaled > FullScale)
+        else if (scaled > ResidueMax)
             return '1;
         else
             return scaled[Width-1:0];
@@ -67,7 +69,7 @@ module modulator (
                   + $signed({3'b000, sum3[Width]}) - $signed({2'b00, carry3_last, 1'b0})
                   + $signed({3'b000, carry3_before});
 
-    assign p_next = $signed({1'b0, int_word}) + y_next - 6'sd16;
+    assign p_next = $signed({1'b0, int_word}) + $signed({{2{y_next[3]}}, y_next}) - 6'sd16;
 
     // Store scaled residues with stage signs from taps 0, 5 and 10
     always_ff @(posedge fdiv or negedge run_n) begin

@@ -27,17 +27,20 @@ PHASE_ERROR_S = 200e-12
 
 # Band and trim presets for the target at each corner, read off the osc and pump benches
 PRESETS = {
-    "tt": {"band": 7, "trim": 16, "vctrl": 0.85},
-    "ss": {"band": 7, "trim": 16, "vctrl": 0.85},
-    "ff": {"band": 7, "trim": 16, "vctrl": 0.85},
+    "tt": {"band": 9, "trim": 16, "vctrl": 0.80},
+    "ss": {"band": 4, "trim": 16, "vctrl": 0.85},
+    "ff": {"band": 15, "trim": 16, "vctrl": 0.85},
 }
 
 # Whole transistor loop, or the settling run with the ten-cycle run where the whole run is too long
 FORM = "full"
-SETTLE_STEP = "20p"
+SETTLE_STEP = "100p"
 TEN_CYCLES_S = 100e-9
 DIVIDER_DELAY_S = 0.6e-9
 RESET_RELEASE_S = 3.05e-9
+
+# Start with both phase-detector flops clear, so that the operating point leaves no pump pulse pending
+PFD_CLEAR = "v({top}xpfd.qup)=0 v({top}xpfd.qdn)=0"
 
 # Open-loop preset run: two vctrl plateaus, frequency read in the second half of each
 PRESET_STOP_S = 300e-9
@@ -73,7 +76,7 @@ def write_stdcells(netlist, folder):
 def build_cosim(folder, top, wrapper):
     """Compile a cosimulation wrapper around the modulator for this run."""
     output = folder / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(output), f"-P{top}.INTEGER={INTEGER}", f"-P{top}.FRACTION={FRACTION}",
+    command = ["iverilog", "-g2012", "-o", str(output), "-s", top, f"-P{top}.INT={INTEGER}", f"-P{top}.FRAC={FRACTION}",
                str(ROOT / "rtl/lfsr.sv"), str(ROOT / "rtl/modulator.sv"), str(wrapper)]
     subprocess.run(command, check=True)
     return output
@@ -139,7 +142,7 @@ def main():
         "BAND": " ".join(bits(preset["band"], 4)), "TRIM": " ".join(bits(preset["trim"], 5)),
         "RST_RELEASE": f"{RESET_RELEASE_S - 50e-12:.3e}", "RST_RELEASE_END": f"{RESET_RELEASE_S + 50e-12:.3e}", "STEP": STEP,
     }
-    kick = "v(xtop.tankp)={0} v(xtop.tankn)={1}".format(vdd + 0.05, vdd - 0.05)
+    kick = "v(xtop.tankp)={0} v(xtop.tankn)={1} {2}".format(vdd + 0.05, vdd - 0.05, PFD_CLEAR.format(top="xtop."))
 
     # Find the vctrl that gives the target, open loop on the whole netlist
     low, high = preset["vctrl"] - PLATEAU_OFFSET_V, preset["vctrl"] + PLATEAU_OFFSET_V
@@ -188,7 +191,7 @@ def main():
             "DATA": "settle.dat", "STEP": SETTLE_STEP, "DIV_DELAY": f"{DIVIDER_DELAY_S:.3e}",
             "VVP": build_cosim(folder, "settle_cosim", ROOT / "benches/settle_cosim.sv"),
             "CNTL": " ".join(f"{volt:.4f}" for volt in volts), "FREQ": " ".join(f"{value:.6e}" for value in hertz),
-            "INITIAL": f"v(vctrl)={vctrl:.5f} v(cp_out)={vctrl:.5f} v(c1top)={vctrl:.5f}"})
+            "INITIAL": f"{PFD_CLEAR.format(top='')} v(vctrl)={vctrl:.5f} v(cp_out)={vctrl:.5f} v(c1top)={vctrl:.5f}"})
         run_ngspice(deck, folder, "settle")
         settled = loopmeasure.read_waveforms(folder / "settle.dat")
 

@@ -67,10 +67,13 @@ def read_waveforms(path):
 
     # Check time order
     steps = np.diff(waves["time"])
-    if np.any(steps <= 0):
-        number = line_numbers[int(np.argmax(steps <= 0)) + 1]
-        raise MeasureError(f"{path}:{number}: time does not increase")
-    return waves
+    if np.any(steps < 0):
+        number = line_numbers[int(np.argmax(steps < 0)) + 1]
+        raise MeasureError(f"{path}:{number}: time goes backwards")
+
+    # Keep the last of repeated time points, which ngspice writes at breakpoints
+    keep = np.append(steps > 0, True)
+    return {name: wave[keep] for name, wave in waves.items()}
 
 
 def column(waves, name):

@@ -10,7 +10,7 @@ xmp outp outn tail vss sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.
 xmn outn outp tail vss sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 
 * Tail mirror
-* 125:1 at L=0.5 measures 3.05 mA at tt; 150:1 gave 3.6 mA from the tail's higher drain voltage
+* 125:1 at L=0.5 measures 2.94 mA at tt while oscillating; 150:1 gave 3.6 mA from the tail's higher drain voltage
 xmdiode ib ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 W=125 L=0.5 nf=25 ad=18.85 as=18.85 pd=137.5 ps=137.5
 
@@ -22,7 +22,7 @@ xrl2 vbias2 vbias1 vss sky130_fd_pr__res_high_po w=1 l=66.67
 xrl3 vdda vbias2 vss sky130_fd_pr__res_high_po w=1 l=41.67
 
 * Varactor segments
-* Each pfet is W=60 L=0.5 (25 to 250 fF), coupled by 1.3 pF, which sets Kv near 91 MHz/V at 2.4 GHz.
+* Each pfet is W=60 L=0.5 (70 to 245 fF), coupled by 1.3 pF, which sets Kv near 92 MHz/V at 2.4 GHz.
 * The 40 kohm gate feeds cost under 5 % of the tank's parallel resistance.
 xccp0 outp vgp0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbp0 vgp0 vbias0 vss sky130_fd_pr__res_high_po w=0.35 l=40
@@ -44,20 +44,21 @@ xrbn2 vgn2 vbias2 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xmvn2 vctrl vgn2 vctrl vctrl sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
 
 * Band inverters
-xip0 bandb0 band0 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The inverters run from the 1.15 V tap, so that an open bank switch sees at most 1.68 V gate to drain at ff; from vdda it saw 2.37 V.
+xip0 bandb0 band0 vbias1 vbias1 sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xip1 bandb1 band1 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xip1 bandb1 band1 vbias1 vbias1 sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin1 bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xip2 bandb2 band2 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xip2 bandb2 band2 vbias1 vbias1 sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin2 bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xip3 bandb3 band3 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xip3 bandb3 band3 vbias1 vbias1 sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Capacitor bank
 * A set bit puts its capacitors in, so a higher band code gives a lower frequency.
 * The LSB is 80 fF a side (about 1 % a band at tt). Switch width is 6 um per LSB with 6 um fingers,
 * because 3 um fingers at W=6 fail the ff model's parameter check.
-* The 20 kohm feeds hold an open switch's nodes at vdda to shrink its junction capacitance.
+* The 20 kohm feeds hold an open switch's nodes at the 1.15 V tap to shrink its junction capacitance.
 xcbp0 outp bp0 sky130_fd_pr__cap_mim_m3_1 w=6.175 l=6.175
 xcbn0 outn bn0 sky130_fd_pr__cap_mim_m3_1 w=6.175 l=6.175
 xms0 bp0 band0 bn0 vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -80,8 +81,8 @@ xrsp3 bp3 bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrsn3 bn3 bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * Fixed tank capacitance
-* 1.4 pF puts band 0 at 2.67 GHz at tt, so that ss still reaches 2.53 GHz.
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=26.33 l=26.33
+* 1.38 pF puts band 0 at 2.68 GHz at tt, so that ss still reaches 2.55 GHz.
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=26.1 l=26.1
 
 * Wire loads
 cw_outp outp vss 20f

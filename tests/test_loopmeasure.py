@@ -218,6 +218,20 @@ def test_branch_names_are_accepted(tmp_path):
     assert np.array_equal(read["i(vdda_supply)"], waves["i(vdda_supply)"])
 
 
+def test_repeated_breakpoint_rows_keep_the_last(tmp_path):
+    print("check that rows repeating a time point, as ngspice writes at breakpoints, keep the last value")
+    lines = good_lines()
+    repeated = lines[41].split()
+    repeated[1] = "1.234000000000000e-01"
+    lines.insert(42, " ".join(repeated))
+    path = tmp_path / "loop.dat"
+    path.write_text("\n".join(lines) + "\n")
+    read = loopmeasure.read_waveforms(path)
+    assert len(read["time"]) == len(lines) - 2
+    assert np.all(np.diff(read["time"]) > 0)
+    assert read["v(clk_out)"][40] == pytest.approx(0.1234)
+
+
 def good_lines():
     time = uneven_grid(5e-9)
     waves = loop_record(time)

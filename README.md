@@ -1,0 +1,59 @@
+# amity-synth
+
+amity-synth is a fractional-N charge-pump frequency synthesizer for SKY130. It makes 2.40 to 2.50 GHz
+from a 100 MHz CMOS reference and serves as the local oscillator of a 2.4 GHz radio transceiver. It
+runs from 1.8 V ± 5 % over −40 to 125 °C. A cross-coupled NMOS LC oscillator with a 4-bit capacitor
+bank is locked by a tri-state PFD, a current-steering charge pump and a third-order passive filter.
+A four-cell 2/3 divider closes the loop with moduli 21 to 29. Its modulus is set each reference cycle by
+a time-variant MASH-111 sigma-delta modulator, whose error feedback is scaled by 1 ± 2^−12 with signs
+from an 11-bit LFSR. The scaling keeps the output free of fractional tones through a nonlinear pump.
+
+```
+ ref_in ─▶ PFD ─UP/DN─▶ pump ─▶ filter ──vctrl──▶ LC oscillator ──▶ output buffer ─▶ clk_out
+ 100 MHz              trim[4:0]                        ▲ band[3:0]  │
+            ▲                                                       ▼
+            └──── fdiv ◀──────── 2/3 ×4 divider ◀──────────────── tank
+                  │                    ▲ p[3:0]
+                  ▼                    │
+          modulator (MASH-111, time-variant)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| Bias | `spice/bias.spice` | beta-multiplier with start-up, bias currents, pump reference from a supply fraction, vmid |
+| PFD | `spice/pfd.spice` | tri-state PFD of kit cells with a fixed reset delay and calibration muxes |
+| Pump | `spice/pump.spice` | current-steering pump, op-amp on the dummy node, 5-bit UP trim, precharge |
+| Filter | `spice/filter.spice` | third-order passive filter of cap_mim_m3_1 and res_high_po |
+| Coil | `spice/coil.spice` | pi model of the 2 nH centre-tapped coil, Q 10 |
+| Oscillator | `spice/osc.spice` | NMOS cross-coupled pair, pfet_01v8 varactors, 4-bit MIM bank |
+| CML 2/3 cell | `spice/div_cml23.spice` | first divider cell with its CML-to-CMOS output stage |
+| TSPC 2/3 cell | `spice/div_tspc23.spice` | second to fourth divider cells |
+| Divider | `spice/divider.spice` | one CML and three TSPC cells, moduli 16 to 31 |
+| Output buffer | `spice/outbuf.spice` | CML stage, CML-to-CMOS converter, duty correction |
+| Top level | `spice/synth.spice` | the blocks and the wires between them |
+| Modulator | `rtl/modulator.sv`, `rtl/lfsr.sv` | time-variant MASH-111 on the divided clock |
+| Model | `model/modulator.py` | bit-exact Python model of the modulator |
+
+## Use
+
+The project needs these tools on the PATH: ngspice 45 with XSPICE and the Icarus co-simulation
+library (`ivlng`), Icarus Verilog, GNU make, Python 3.11, and `signoff`, the project's sign-off
+command. The SKY130 kit must be installed under `$PDK_ROOT` (`sky130A`). The Python packages are
+numpy, scipy, control, cocotb, matplotlib and pytest.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the logic and simulates the locked loop at tt (`signoff sim signoff/synth.toml loop --corner tt`) |
+| `make test` | runs the tests, then `signoff run signoff/synth.toml` |
+| `make loop-full` | the whole transistor loop at tt for 4 µs, outside CI (about two hours of CPU) |
+| `signoff sim signoff/synth.toml BENCH --corner tt` | one block bench at one corner |
+
+`signoff run` judges every row of the specification at the typical, slow and fast corners. Its last line
+is the verdict, and only `SIGNOFF PASS` is signed off. While rows are open it ends `SIGNOFF OPEN`, and the
+open rows are listed, with their reasons, in `signoff/pending`.
