@@ -1,4 +1,4 @@
-Bias bench: start-up, output currents, mid-supply
+Bias block bench
 
 * Supplies
 Vdda vdda 0 {vdd}
@@ -10,7 +10,7 @@ Xdrive enin 0 0 vddd vddd en sky130_fd_sc_hd__inv_2
 
 Xdut vdda 0 en osc cml buf amp pump vmid bias
 
-* Consumer diodes with current sense
+* Load each output with a consumer diode
 Vsosc osc dosc 0
 Vscml cml dcml 0
 Vsbuf buf dbuf 0
@@ -22,9 +22,9 @@ Xlbuf dbuf dbuf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58
 Xlamp damp damp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xlpump dpump dpump 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Replica of the pump reference resistor
-Vreplica replica 0 0.5
-Xreplica replica 0 0 sky130_fd_pr__res_high_po w=1 l=68.5
+* Measure one pump reference resistor unit on a replica
+Vreplica replica 0 0.1
+Xreplica replica 0 0 sky130_fd_pr__res_high_po w=1 l=10
 
 .tran 1n 3u
 
@@ -47,7 +47,6 @@ meas tran pump_end avg i(vspump) from=2.8u to=3u
 meas tran mid_end avg v(vmid) from=2.8u to=3u
 meas tran supply_end avg v(vdda) from=2.8u to=3u
 meas tran idd_end avg i(vdda) from=2.8u to=3u
-
 meas tran replica_end avg i(vreplica) from=2.8u to=3u
 
 * Time the enable edge at half supply
@@ -58,10 +57,11 @@ meas tran ten when v(en)=en_half rise=1
 let osc_target = 0.99*osc_end
 let pump_target = 0.99*pump_end
 let mid_target = 0.99*mid_end
-meas tran tosc when i(vsosc)=osc_target rise=last
-meas tran tpump when i(vspump)=pump_target rise=last
-meas tran tmid when v(vmid)=mid_target rise=last
+meas tran tosc when i(vsosc)=osc_target cross=last
+meas tran tpump when i(vspump)=pump_target cross=last
+meas tran tmid when v(vmid)=mid_target cross=last
 
+* Print the figures
 let startup = (max(max(tosc, tpump), tmid) - ten)*1e6
 echo "startup_us = $&startup"
 let value = osc_end*1e6
@@ -77,7 +77,8 @@ echo "iref_pump_ua = $&value"
 echo "vmid_v = $&mid_end"
 let value = mid_end/supply_end
 echo "vmid_ratio = $&value"
-let value = -pump_end*0.5/replica_end/supply_end
+* Scale the pump current by the six-unit resistance and the supply
+let value = -pump_end*6*0.1/replica_end/supply_end
 echo "pump_fraction = $&value"
 let value = -idd_end*1e3
 echo "idd_ma = $&value"

@@ -63,7 +63,7 @@ set rbase = "$&rbase"
 echo "window: steady modulus 24, reference edge at $rbase s"
 
 * Bisect each edge of the window; a probe passes when 24, 23, 24 are counted in turn
-set early_fail = -1.0n
+set early_fail = -3.0n
 set early_pass = 1.0n
 set late_pass = 1.0n
 set late_fail = 4.0n

@@ -23,7 +23,7 @@ xtie 0 0 vlogic vlogic tie_hi tie_lo sky130_fd_sc_hd__conb_1
 * modulator in Icarus, on the divided clock
 .model fdiv_adc adc_bridge(in_low=@VTH@ in_high=@VTH@ rise_delay=1p fall_delay=1p)
 .model p_dac dac_bridge(out_low=0 out_high=@VDD@ out_undef=@VTH@ t_rise=80p t_fall=80p input_load=1e-15)
-.model modulator_model d_cosim(simulation="ivlng" sim_args=["@VVP@"] delay=0 )
+.model modulator_model d_cosim(simulation="ivlng" sim_args=["@VVP@"] delay=@P_DELAY@)
 vrst rst_src 0 pwl(0 0 @RST_RELEASE@ 0 @RST_RELEASE_END@ {vdd})
 aadc [fdiv_buf rst_src] [fdiv_d rst_d] fdiv_adc
 amod [rst_d fdiv_d] [p3_d p2_d p1_d p0_d] modulator_model

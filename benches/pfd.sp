@@ -1,4 +1,4 @@
-PFD bench: pulse widths, transfer curve, output skew
+PFD block bench
 
 .param offset=0 calsel=0
 
@@ -6,7 +6,7 @@ PFD bench: pulse widths, transfer curve, output skew
 Vddd vddd 0 {vdd}
 Vdrive vdrive 0 {vdd}
 
-* Input drivers
+* Drive the inputs through kit inverters
 Vrefin refin 0 PULSE({vdd} 0 1n 100p 100p 4.9n 10n)
 Vdivin divin 0 PULSE({vdd} 0 {1n+offset} 100p 100p 4.9n 10n)
 Vcalin calin 0 {vdd*(1-calsel)}
@@ -16,7 +16,7 @@ Xcaldrive calin 0 0 vdrive vdrive cal sky130_fd_sc_hd__inv_2
 
 Xdut vddd 0 ref fdiv cal up upb dn dnb pfd
 
-* Pump switch gates and wires
+* Load each output with a pump switch gate and its wire
 Xloadup 0 up 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xloadupb 0 upb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xloaddn 0 dn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -45,6 +45,8 @@ foreach off -1000e-12 -100e-12 -20e-12 0 20e-12 100e-12 1000e-12
   meas tran dn_fall when v(dn)=half fall=1 from=9.5n
   let net = ((up_fall - up_rise) - (dn_fall - dn_rise))*1e12
   echo "net_$labels[$&index]_ps = $&net"
+
+  * Keep the zero-offset figures in variables, because the next run opens a new plot
   if index = 4
     meas tran ref_rise when v(ref)=half rise=1 from=9.5n
     meas tran upb_fall when v(upb)=half fall=1 from=9.5n

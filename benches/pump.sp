@@ -44,7 +44,7 @@ Xtrim0 tin0 0 0 vddd vddd trim0 sky130_fd_sc_hd__inv_2
 Xpfd vddd 0 ref fdiv cal up upb dn dnb pfd
 Xpump vdda 0 up upb dn dnb iref trim4 trim3 trim2 trim1 trim0 low low low vmid out c1top cmp pump
 Xfilter 0 out c1top vctrl filter
-Ccmp cmp 0 5f
+Xcmpload cmp 0 0 vddd vddd cmpn sky130_fd_sc_hd__inv_2
 
 * Output held by the bench
 * The 100 ohm feed damps the trapezoidal ringing that an ideal source on the filter's 2 pF shows in its current.

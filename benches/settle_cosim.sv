@@ -28,10 +28,10 @@ module settle_cosim #(
 
     assign next_count = (count >= modulus - 5'd1) ? 5'd0 : count + 5'd1;
 
-    // Count oscillator cycles; the modulus set at mid-cycle serves the next divided cycle, as in the 2/3 chain
+    // Count oscillator cycles, starting so that the first edge after reset begins a full cycle
     always_ff @(posedge vco or negedge rst_n) begin
         if (!rst_n) begin
-            count   <= '0;
+            count   <= 5'd23;
             modulus <= 5'd24;
             fdiv    <= 1'b0;
         end else begin

@@ -21,33 +21,43 @@ LINE_MARGIN_DB = 10.0
 LIMIT_DBC = -42.0
 MISMATCH = 0.05
 FRACTIONS = (2101, 2048, 2060, 524288, 2**20 - 1)
+VARIANTS = ("time-variant", "conventional", "corrected", "plain-stage-1")
 
 
-def simulate_corrected(int_word, frac, count, taps=modulator.SIGN_TAPS):
-    """Modulator with stage 1's scaling term taken back out of its input one cycle later.
+def simulate_variant(int_word, frac, count, variant, taps=modulator.SIGN_TAPS):
+    """Run a modulator that differs from the RTL in stage 1 only.
 
-    The term d1 = e1' - e1 then reaches the output as (1 - z^-1) d1 instead of d1.
-    The input can leave 0 to 2^20 - 1, so the stage-1 carry can reach -1 or 2.
+    "corrected" takes stage 1's scaling term d1 = e1' - e1 back out of its
+    input one cycle after the residue has added it, so d1 reaches the output
+    as (1 - z^-1) d1. The input can then leave 0 to 2^20 - 1 and the stage-1
+    carry can reach -1 or 2. "plain-stage-1" leaves stage 1 unscaled and
+    scales stages 2 and 3 only.
     """
+    if variant not in ("corrected", "plain-stage-1"):
+        raise ValueError(f"unknown variant {variant}")
     signs = modulator.stage_signs(count, taps).tolist()
     y = np.empty(count, dtype=np.int64)
     residue1 = residue2 = residue3 = 0
-    term1_last = 0
+    term1_last = term1_before = 0
     carry2_last = carry3_last = carry3_before = 0
 
     for n in range(count):
         sign1, sign2, sign3 = signs[n]
 
-        carry1, error1 = divmod(frac - term1_last + residue1, modulator.FULL_SCALE)
+        carry1, error1 = divmod(frac - term1_before + residue1, modulator.FULL_SCALE)
         carry2, error2 = divmod(error1 + residue2, modulator.FULL_SCALE)
         carry3, error3 = divmod(error2 + residue3, modulator.FULL_SCALE)
 
         y[n] = carry1 + carry2 - carry2_last + carry3 - 2 * carry3_last + carry3_before
 
-        residue1 = modulator.scale_error(error1, sign1)
+        if variant == "corrected":
+            residue1 = modulator.scale_error(error1, sign1)
+            term1_before = term1_last
+            term1_last = residue1 - error1
+        else:
+            residue1 = error1
         residue2 = modulator.scale_error(error2, sign2)
         residue3 = modulator.scale_error(error3, sign3)
-        term1_last = residue1 - error1
         carry2_last = carry2
         carry3_before = carry3_last
         carry3_last = carry3
@@ -147,10 +157,8 @@ def run_case(label, frac, count, variant, mismatches=(0.0, MISMATCH)):
         y, _ = modulator.simulate(24, frac, count)
     elif variant == "conventional":
         y, _ = modulator.simulate(24, frac, count, scaling=False)
-    elif variant == "corrected":
-        y = simulate_corrected(24, frac, count)
     else:
-        raise ValueError(f"unknown variant {variant}")
+        y = simulate_variant(24, frac, count, variant)
     results = []
     for ratio in mismatches:
         frequency, level = line_spectrum(output_phase(y, frac, mismatch=ratio))
@@ -183,6 +191,7 @@ def main():
     parser.add_argument("--sweep", type=int, default=0, help="channels in an extra sweep")
     parser.add_argument("--sweep-cycles", type=int, default=2**20, help="fdiv cycles a sweep record")
     parser.add_argument("--mismatch", type=float, default=MISMATCH, help="pump UP/DN mismatch ratio")
+    parser.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=VARIANTS)
     args = parser.parse_args()
 
     lowest = max(LOW_EDGE, FLOOR_SPAN * REFERENCE / args.cycles)
@@ -191,11 +200,12 @@ def main():
           f"to {BANDWIDTH / 1e6:.0f} MHz, levels in dBc, floor in dBc per "
           f"{REFERENCE / args.cycles:.0f} Hz bin", flush=True)
     for frac in FRACTIONS:
-        for variant in ("time-variant", "conventional", "corrected"):
+        for variant in args.variants:
             run_case("fraction", frac, args.cycles, variant, (0.0, args.mismatch))
     if args.sweep:
-        for variant in ("time-variant", "corrected"):
-            sweep(args.sweep_cycles, args.sweep, variant)
+        for variant in args.variants:
+            if variant != "conventional":
+                sweep(args.sweep_cycles, args.sweep, variant)
     return 0
 
 

@@ -39,6 +39,9 @@ TEN_CYCLES_S = 100e-9
 DIVIDER_DELAY_S = 0.6e-9
 RESET_RELEASE_S = 3.05e-9
 
+# Modulus register clock-to-Q at each corner (kit dfrtp_1 into buf_2), less half the bridge's 80 ps edge
+P_DELAY_S = {"tt": 200e-12, "ss": 300e-12, "ff": 150e-12}
+
 # Start with both phase-detector flops clear, so that the operating point leaves no pump pulse pending
 PFD_CLEAR = "v({top}xpfd.qup)=0 v({top}xpfd.qdn)=0"
 
@@ -140,7 +143,7 @@ def main():
         "HEADER": header, "NETLIST": netlist, "STDCELLS": write_stdcells(netlist, folder), "ROOT": ROOT,
         "VDD": vdd, "VTH": vdd / 2, "VVP": build_cosim(folder, "loop_cosim", ROOT / "rtl/loop_cosim.sv"),
         "BAND": " ".join(bits(preset["band"], 4)), "TRIM": " ".join(bits(preset["trim"], 5)),
-        "RST_RELEASE": f"{RESET_RELEASE_S - 50e-12:.3e}", "RST_RELEASE_END": f"{RESET_RELEASE_S + 50e-12:.3e}", "STEP": STEP,
+        "P_DELAY": f"{P_DELAY_S[corner]:.3e}", "RST_RELEASE": f"{RESET_RELEASE_S - 50e-12:.3e}", "RST_RELEASE_END": f"{RESET_RELEASE_S + 50e-12:.3e}", "STEP": STEP,
     }
     kick = "v(xtop.tankp)={0} v(xtop.tankn)={1} {2}".format(vdd + 0.05, vdd - 0.05, PFD_CLEAR.format(top="xtop."))
 
@@ -203,10 +206,15 @@ def main():
         run_ngspice(deck, folder, "cycles")
         powered, power_start, power_stop = loopmeasure.read_waveforms(folder / "cycles.dat"), 20e-9, short
         counts, errors = count_errors(powered, vdd, 20e-9, short)
-        rise = powered["v(vctrl)"][-1] - vctrl
-        log(f"ten cycles: counts {counts}, vctrl moved {rise * 1e3:+.2f} mV with the reference leading")
+        lag = loopmeasure.phase_error(powered["time"], powered["v(ref_in)"], powered["v(fdiv)"], vdd / 2, 20e-9, short)
+        before, after = np.interp([20e-9, short], powered["time"], powered["v(vctrl)"])
+        right = lag * (after - before) > 0
+        log(f"ten cycles: counts {counts}, divided clock lags by {lag * 1e12:+.1f} ps on average, "
+            f"vctrl moved {(after - before) * 1e3:+.2f} mV, {'the right' if right else 'the wrong'} way")
         print(f"count_errors = {errors}")
-        print(f"correction_mv = {rise * 1e3:.3f}")
+        print(f"cycles_lag_ps = {lag * 1e12:.2f}")
+        print(f"correction_mv = {(after - before) * 1e3:.3f}")
+        print(f"correction_right = {int(right)}")
 
     # Measure the last window
     frequency = loopmeasure.mean_frequency(settled["time"], settled["v(clk_out)"], vdd / 2, start, stop)

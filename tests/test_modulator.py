@@ -1,8 +1,6 @@
 """Modulator RTL against the Python model."""
 
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -13,65 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import modulator, spur_scan  # noqa: E402
 
-CASES = ROOT / "tests" / "cases" / "modulator_fractions.txt"
-SOURCES = [ROOT / "tests" / "modulator_tb.sv", ROOT / "rtl" / "modulator.sv", ROOT / "rtl" / "lfsr.sv"]
-
-
-def read_cases(path=CASES):
-    cases = []
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        int_word, frac, count = (int(field) for field in line.split())
-        cases.append((int_word, frac, count))
-    if not cases:
-        raise ValueError(f"no cases in {path}")
-    return cases
-
-
-def compile_rtl(folder):
-    image = Path(folder) / "modulator_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in SOURCES], check=True)
-    return image
-
-
-def parse_rtl_output(text, count):
-    """Return y and P per cycle from the testbench print, failing on anything malformed."""
-    lines = text.strip().splitlines()
-    if not lines or not lines[-1].startswith("unknowns "):
-        raise ValueError("testbench output has no unknowns line")
-    unknowns = int(lines[-1].split()[1])
-    rows = [line.split() for line in lines[:-1]]
-    if len(rows) != count or any(len(row) != 2 for row in rows):
-        raise ValueError(f"expected {count} rows of y and P, got {len(rows)}")
-    values = np.array(rows, dtype=np.int64)
-    return values[:, 0], values[:, 1], unknowns
-
-
-def run_rtl(image, int_word, frac, count):
-    result = subprocess.run(["vvp", "-n", str(image), f"+int={int_word}", f"+frac={frac}", f"+count={count}"],
-                            check=True, capture_output=True, text=True)
-    return parse_rtl_output(result.stdout, count)
-
-
-def compare_case(image, int_word, frac, count, scaling=True):
-    """Return the number of outputs compared and the number that differ or leave -3..+4."""
-    rtl_y, rtl_p, unknowns = run_rtl(image, int_word, frac, count)
-    model_y, model_p = modulator.simulate(int_word, frac, count, scaling=scaling)
-    out_of_range = np.count_nonzero((rtl_y < -3) | (rtl_y > 4)) + np.count_nonzero((model_y < -3) | (model_y > 4))
-    differ = np.count_nonzero((rtl_y != model_y) | (rtl_p != model_p))
-    return count, differ + out_of_range + unknowns
-
-
-def compare_all(image, cases):
-    samples = mismatches = 0
-    for int_word, frac, count in cases:
-        compared, failed = compare_case(image, int_word, frac, count)
-        print(f"INT {int_word} F {frac}: {compared} outputs, {failed} mismatches", flush=True)
-        samples += compared
-        mismatches += failed
-    return samples, mismatches
-
+sys.path.insert(0, str(ROOT / "scripts"))
+from logic_bench import compare_all, compare_case, compile_rtl, parse_rtl_output, read_cases  # noqa: E402
 
 @pytest.fixture(scope="module")
 def image(tmp_path_factory):
@@ -83,12 +24,12 @@ def test_model_mean_matches_fraction():
     for frac in (2048, 2101, 524288):
         y, _, _, term1 = modulator.simulate(24, frac, count, internals=True)
 
-        # Telescope stage 1: the carries hold N*F plus the scaling terms, less end values below 3 * 2^20
-        expected = (count * frac + term1[:-1].sum()) / modulator.FULL_SCALE
+        # Telescope the stages: the outputs sum to N*F plus the stage-1 scaling terms, within two counts
+        residue = term1[:-1].sum() / modulator.FULL_SCALE
         print(f"F {frac}: mean y - F/2^20 = {y.mean() - frac / modulator.FULL_SCALE:.3e}, "
-              f"scaling residue {term1[:-1].mean() / modulator.FULL_SCALE:.3e}", flush=True)
-        assert abs(y.sum() - expected) <= 2
-        assert abs(y.mean() - frac / modulator.FULL_SCALE) <= 2 / count + abs(term1.mean()) / modulator.FULL_SCALE
+              f"scaling residue {residue / count:.3e}", flush=True)
+        assert abs(y.sum() - count * frac / modulator.FULL_SCALE - residue) <= 2
+        assert abs(y.mean() - frac / modulator.FULL_SCALE) <= (2 + abs(residue)) / count
 
 
 def test_conventional_mean_is_exact():
@@ -163,6 +104,13 @@ def test_spur_scan_loop_passes_in_band_and_drops_out_of_band():
     assert abs(dbc - 20 * np.log10(0.01 / 2)) < 1.0
 
 
+def test_corrected_variant_keeps_the_mean_fraction():
+    count = 2**18
+    y = spur_scan.simulate_variant(24, 2060, count, "corrected")
+    plain, _ = modulator.simulate(24, 2060, count)
+    assert abs(y.sum() - count * 2060 / modulator.FULL_SCALE) <= 3
+    assert not np.array_equal(y, plain)
+
 def test_spur_scan_refuses_bad_records():
     with pytest.raises(ValueError):
         spur_scan.output_phase(np.array([0.0, np.nan] * 1000), 0)
@@ -181,16 +129,3 @@ def test_rtl_matches_model(image):
     print(f"modulator_mismatches = {mismatches}")
     assert samples >= 100000
     assert mismatches == 0
-
-
-def main():
-    print("compiling the modulator testbench", flush=True)
-    with tempfile.TemporaryDirectory() as folder:
-        samples, mismatches = compare_all(compile_rtl(folder), read_cases())
-    print(f"modulator_samples = {samples}")
-    print(f"modulator_mismatches = {mismatches}")
-    return 0 if mismatches == 0 and samples >= 100000 else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

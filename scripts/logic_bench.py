@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+# Logic bench: modulator RTL against the Python model
+
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import modulator  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "modulator_fractions.txt"
+SOURCES = [ROOT / "tests" / "modulator_tb.sv", ROOT / "rtl" / "modulator.sv", ROOT / "rtl" / "lfsr.sv"]
+
+
+def read_cases(path=CASES):
+    cases = []
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        int_word, frac, count = (int(field) for field in line.split())
+        cases.append((int_word, frac, count))
+    if not cases:
+        raise ValueError(f"no cases in {path}")
+    return cases
+
+
+def compile_rtl(folder):
+    image = Path(folder) / "modulator_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in SOURCES], check=True)
+    return image
+
+
+def parse_rtl_output(text, count):
+    """Return y and P per cycle from the testbench print, failing on anything malformed."""
+    lines = text.strip().splitlines()
+    if not lines or not lines[-1].startswith("unknowns "):
+        raise ValueError("testbench output has no unknowns line")
+    unknowns = int(lines[-1].split()[1])
+    rows = [line.split() for line in lines[:-1]]
+    if len(rows) != count or any(len(row) != 2 for row in rows):
+        raise ValueError(f"expected {count} rows of y and P, got {len(rows)}")
+    values = np.array(rows, dtype=np.int64)
+    return values[:, 0], values[:, 1], unknowns
+
+
+def run_rtl(image, int_word, frac, count):
+    result = subprocess.run(["vvp", "-n", str(image), f"+int={int_word}", f"+frac={frac}", f"+count={count}"],
+                            check=True, capture_output=True, text=True)
+    return parse_rtl_output(result.stdout, count)
+
+
+def compare_case(image, int_word, frac, count, scaling=True):
+    """Return the number of outputs compared and the number that differ or leave -3..+4."""
+    rtl_y, rtl_p, unknowns = run_rtl(image, int_word, frac, count)
+    model_y, model_p = modulator.simulate(int_word, frac, count, scaling=scaling)
+    out_of_range = np.count_nonzero((rtl_y < -3) | (rtl_y > 4)) + np.count_nonzero((model_y < -3) | (model_y > 4))
+    differ = np.count_nonzero((rtl_y != model_y) | (rtl_p != model_p))
+    return count, differ + out_of_range + unknowns
+
+
+def compare_all(image, cases):
+    samples = mismatches = 0
+    for int_word, frac, count in cases:
+        compared, failed = compare_case(image, int_word, frac, count)
+        print(f"INT {int_word} F {frac}: {compared} outputs, {failed} mismatches", flush=True)
+        samples += compared
+        mismatches += failed
+    return samples, mismatches
+
+
+def main():
+    print("compiling the modulator testbench", flush=True)
+    with tempfile.TemporaryDirectory() as folder:
+        samples, mismatches = compare_all(compile_rtl(folder), read_cases())
+    print(f"modulator_samples = {samples}")
+    print(f"modulator_mismatches = {mismatches}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+# Lock transient plot
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopmeasure  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("waveforms", help="settle.dat or loop.dat from a loop bench run folder")
+    parser.add_argument("output", help="PNG to write")
+    parser.add_argument("--target-hz", type=float, default=100e6 * (24 + 2048 / 2**20))
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--bin-ns", type=float, default=100.0)
+    parser.add_argument("--title", default="Loop lock transient")
+    args = parser.parse_args()
+
+    # Read the run
+    print(f"reading {args.waveforms}", flush=True)
+    waves = loopmeasure.read_waveforms(args.waveforms)
+    time = waves["time"]
+
+    # Average the output frequency over fixed bins
+    edges = loopmeasure.rising_crossings(time, waves["v(clk_out)"], args.vdd / 2)
+    width = args.bin_ns * 1e-9
+    centres, errors = [], []
+    for start in np.arange(edges[0], edges[-1] - width, width):
+        inside = edges[(edges >= start) & (edges < start + width)]
+        if len(inside) > 2:
+            frequency = (len(inside) - 1) / (inside[-1] - inside[0])
+            centres.append((start + width / 2) * 1e6)
+            errors.append((frequency - args.target_hz) / args.target_hz * 1e6)
+
+    # Draw frequency error and control voltage
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
+    top.plot(centres, errors, ".-", markersize=3)
+    top.axhline(0, color="gray", linewidth=0.5)
+    top.set_ylabel(f"error, ppm ({args.bin_ns:.0f} ns mean)")
+    top.set_yscale("symlog", linthresh=10)
+    top.set_title(args.title, fontsize=9)
+    bottom.plot(time * 1e6, waves["v(vctrl)"], linewidth=0.6)
+    bottom.set_ylabel("vctrl, V")
+    bottom.set_xlabel("time, µs")
+    figure.tight_layout()
+    figure.savefig(args.output)
+    print(f"wrote {args.output}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
