@@ -62,7 +62,7 @@ meas tran rbase when v(fdiv)=$half rise=2 from=5n
 set rbase = "$&rbase"
 echo "window: steady modulus 24, reference edge at $rbase s"
 
-* Bisect each edge of the window; a probe passes when 24, 23, 24 are counted in turn
+* Bisect each edge of the window, a probe passing when it counts 24, 23 and 24 in turn
 set early_fail = -3.0n
 set early_pass = 1.0n
 set late_pass = 1.0n

@@ -135,7 +135,6 @@ end
 
 * Check the code above the search result
 let above = $code + 1
-let below = $code
 if above < 32
   let qlast = $qabove
   if qlast = 0

@@ -79,3 +79,97 @@ Modulator input order in d_cosim
 Pump pulse pending at the operating point
    The operating point left the PFD's UP flop set, so the pump charged the filter for the 4.7 ns
    before the first reference edge and kicked vctrl by 50 mV. Both flops start clear through ``.ic``.
+
+Modulator
+---------
+
+Unknown check in Icarus
+   In Icarus 13, ``if ($isunknown({p, y}))`` took the true branch although ``$isunknown`` returned 0,
+   so the first testbench counted every cycle as unknown. The check is ``(^{p, y}) === 1'bx``.
+
+Comparison off from cycle 13
+   The first comparison with the model disagreed from cycle 13 on in every case, because the
+   testbench sampled before the first active edge after the two-flop reset synchronizer. It now skips
+   the two synchronizer edges.
+
+d_cosim vector order
+   In the first d_cosim run P stayed at 8, because ivlng maps the first node of a bracket to the
+   vector's most significant bit, which swapped fdiv and rst_n. Nodes are listed from the most
+   significant bit.
+
+Default cosimulation delay
+   P changed 1.05 ns after fdiv, because d_cosim's output delay defaults to 1 ns. The delay is set at
+   each corner from the clock-to-Q of the kit flip-flop that registers P (200, 300 and 150 ps at tt,
+   ss and ff, less half the bridge edge).
+
+White-FM floor taken for a line
+   The first spur line-finder compared each bin with its neighbours on one side only near DC, and
+   reported the steep white-FM floor as a line of −47 dBc at 190 Hz. A line must now clear the median
+   on both sides, so the lowest frequency examined is 24 bins.
+
+Bias
+----
+
+PMOS headroom in the pump reference
+   A pfet_01v8 of W=4 L=2 needed 1.56 V of source-gate voltage at 20 µA, which pushed the pump-reference
+   follower into triode and left ``iref_pump`` at 13 µA. The mirrors are lvt W=8 L=1, at about 0.8 V.
+
+False slow start-up
+   With the default tolerances, the current in the bench's 0 V sense sources crept by about 2 µA over
+   1.5 µs at ff while every node voltage was flat, which read as a 0.54 µs start-up. The bias bench
+   runs with reltol=1e-5, abstol=1e-13 and chgtol=1e-17.
+
+vmid offset
+   Sharing the W=20 divider switch put vmid 4 mV low (0.4979 of vdda). The vmid divider has its own
+   W=40 switch and sits at 0.4996 of vdda (bias bench, tt).
+
+Pump reference drift over temperature
+   With L=1 devices in the pump-reference follower loop, the reference fraction moved 5 % from −40 to
+   125 °C. L=2 cuts that to 3 %.
+
+PFD
+---
+
+Bent transfer curve
+   Ending the outputs on the flip-flop reset gave +1046 ps of net width for a 1 ns offset and a slope
+   of 1.24 near zero, because the dfrtp reset-to-Q time grows with how long Q has been high. Both
+   outputs now end on a common ``killb`` through nand2 gates. A dlygate4sd1 in the reset path gave
+   413 ps pulses and was removed.
+
+Calibration mismatch
+   With ungated muxes, cal=1 gave −4.7 ps of UP−DN width against −1.3 ps at cal=0, because the
+   unselected mux input toggled in one mux only. Each input path is gated with cal, and both modes
+   give the same offset.
+
+Pump and filter
+---------------
+
+Steering switches too small
+   W=1 steering switches dropped 0.6 V at 66 µA on the PMOS side, so the UP source lost headroom. The
+   switches are low-Vt, W=8 for the PMOS (in its own well, tied to its source node) and W=4 for the
+   NMOS.
+
+Output and dummy switches one gate apart
+   Driving the output switches from ``upb`` and ``dn`` skewed UP against DN by one gate and gave about
+   −176 ps of static phase error. UP is taken from ``up`` and DN from ``dnb`` through identical
+   drivers, one gate to the output switch and two to the dummy switch.
+
+Switch pairs open on the edges
+   Both switches of a pair were open during the edges, so the source drains floated and dumped charge
+   into the output. The drivers are skewed so that the PMOS gates fall fast and rise slowly and the
+   NMOS gates do the reverse.
+
+Ringing in the measured current
+   With an ideal source straight on the filter node, trapezoidal ringing corrupted the charge
+   integral and a 50 ps maximum step gave errors of about 2×. The bench feeds the node through 100 Ω
+   with a 20 ps maximum step, which agrees with 5 ps steps to 0.05 fC.
+
+Follower offset at 1.25 V
+   Regular-Vt PMOS loads in the NMOS half of the dummy follower put its input pair in triode at 1.25 V,
+   with an 80 mV offset on the dummy. The loads are low-Vt.
+
+Static phase error at 0.45 V
+   After trim the static phase error is within 12 ps at 0.85 and 1.25 V but 28 to 68 ps at 0.45 V (pump
+   bench, nominal, ss to ff), where the PMOS steering switch is weak and only one half of the
+   complementary follower conducts. Wider PMOS switches and longer follower mirrors made it worse and
+   were reverted. The row stays open.

@@ -27,13 +27,13 @@ PHASE_ERROR_S = 200e-12
 
 # Band and trim presets for the target at each corner, read off the osc and pump benches
 PRESETS = {
-    "tt": {"band": 9, "trim": 16, "vctrl": 0.80},
-    "ss": {"band": 4, "trim": 16, "vctrl": 0.85},
-    "ff": {"band": 15, "trim": 16, "vctrl": 0.85},
+    "tt": {"band": 9, "trim": 14, "vctrl": 0.80},
+    "ss": {"band": 4, "trim": 14, "vctrl": 0.85},
+    "ff": {"band": 15, "trim": 13, "vctrl": 0.85},
 }
 
 # Whole transistor loop, or the settling run with the ten-cycle run where the whole run is too long
-FORM = "full"
+FORM = "split"
 SETTLE_STEP = "100p"
 TEN_CYCLES_S = 100e-9
 DIVIDER_DELAY_S = 0.6e-9
@@ -43,7 +43,7 @@ RESET_RELEASE_S = 3.05e-9
 P_DELAY_S = {"tt": 200e-12, "ss": 300e-12, "ff": 150e-12}
 
 # Start with both phase-detector flops clear, so that the operating point leaves no pump pulse pending
-PFD_CLEAR = "v({top}xpfd.qup)=0 v({top}xpfd.qdn)=0"
+PFD_CLEAR = "v({top}xpfd.qup)=0 v({top}xpfd.qdn)=0 v({top}xpfd.kill)=0"
 
 # Open-loop preset run: two vctrl plateaus, frequency read in the second half of each
 PRESET_STOP_S = 300e-9
