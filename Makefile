@@ -5,13 +5,17 @@ SIGNOFF ?= signoff
 BUILD := build
 RTL := rtl/lfsr.sv rtl/modulator.sv
 
-.PHONY: all build loop test pytest signoff clean
+.PHONY: all build loop loop-full test pytest signoff clean
 
 # Simulate the locked loop at tt
 all: build loop
 
 loop:
 	$(SIGNOFF) sim signoff/synth.toml loop --corner tt
+
+# Run the whole transistor loop for 4 us, outside CI
+loop-full:
+	$(SIGNOFF) sim signoff/synth.toml loop_full --corner tt
 
 # Compile the logic and check the scripts
 build: $(BUILD)/modulator.vvp

@@ -173,3 +173,27 @@ Static phase error at 0.45 V
    bench, nominal, ss to ff), where the PMOS steering switch is weak and only one half of the
    complementary follower conducts. Wider PMOS switches and longer follower mirrors made it worse and
    were reverted. The row stays open.
+
+Divider
+-------
+
+DC input through source followers
+   With source followers level-shifting the tank, whose common mode is at vdda, onto the clock
+   pairs, the tail node sat at 0.1 to 0.2 V and the latch swing collapsed to 0.16 V at ss, so the cell
+   stopped dividing. The tank is AC-coupled through 160 fF MIM capacitors onto a bias near 0.6 of
+   vddd, with a wider bias diode (W=4, L=0.25).
+
+CML-to-CMOS stage too small
+   With a W=2 PMOS mirror and a W=4 input pair, the mirror node sat near 0.6 V, the output stayed
+   between 0.45 and 0.8 V and ``out`` never rose. The pair is W=5 and the mirror W=6.
+
+Single-ended NOR lost to its reference
+   With the reference device as wide as each input, two low inputs in parallel carried more current
+   than the reference, and the X master stuck in the X=Z=0 state at tt and ff, helped by a weak W=2
+   hold pair. The reference device is 2.5 times wider, the swing 0.7 V (2.2 kΩ loads) and the hold
+   pair W=5.
+
+Window search floor
+   With the early search floor at −1 ns, every probe of the modulus window passed down to −0.86 ns,
+   so the early edge was only a bound. The floor is −3 ns, and probes still pass at −2.73 ns, so the
+   early edge remains a bound (divider bench, ss and ff).

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by readers who had only the requirements and the plan.
 They worked concrete cases by hand and with small numeric models, and reported the faults below, each
-with its failing case. A second reading of the plan added cases R1 to R3. Every fix is in the
+with its failing case. A second reading of the plan added cases R1 to R3, each then checked on the shortest simulation that
+shows it where the part exists. Every fix is in the
 architecture. The last column names the test or run that covers the fault, or says that it is not
 covered yet, in which case the item also stands in ``signoff/pending``.
 
@@ -78,21 +79,30 @@ covered yet, in which case the item also stands in ``signoff/pending``.
      - Loop bench at tt (``scripts/loop_bench.py``), whose CPU time is recorded in ``runs/``. The
        run at ss with the preset off by ±3 and ±20 mV is not done yet.
    * - R1
-     - Lines below 20 kHz are not reported, although the time-variant term beats with the LFSR's
-       lines there (fraction 2101/2^20).
-     - To be settled
-     - Report every line from 100 Hz to the bandwidth, fractions near k/2047 included.
-     - See the notes below the table.
+     - Lines below 20 kHz are not reported, although the time-variant term of stage 1 beats with the
+       LFSR's lines there. The bit-exact model through a 1 MHz closed loop gives −34.4 dBc at
+       0.67 kHz for fraction 2101/2^20 and −21.1 dBc at 1.03 kHz for 2060/2^20, and 33 of 48 swept
+       channels have a line above −42 dBc between 1.2 and 9.8 kHz (``model/spur_scan.py``).
+     - Serious
+     - Report every line from the lowest resolvable bin to the bandwidth, fractions near k/2047
+       included. Subtracting stage 1's added term from its input one cycle later removes the beats in
+       the model (worst −94.8 dBc over the same 48 channels). That changes the modulator's
+       arithmetic, so the RTL keeps the planned arithmetic until the change has been reviewed.
+     - ``model/spur_scan.py`` prints the lines; the spur row is not covered yet (model bench not
+       built), and the case stays in ``signoff/pending``.
    * - R2
-     - Nothing ties the arrival of the modulus bits to the moments when the 2/3 cells read them.
-     - To be settled
-     - Register P on fdiv, measure the safe window on the divider bench, constrain the P delay in
-       the flow, and apply the routed delay in the loop run.
-     - See the notes below the table.
+     - Nothing ties the arrival of the modulus bits to the moments when the 2/3 cells read them, so
+       a change from 24 to 23 can be read half old and half new and count 31.
+     - Serious
+     - P is registered on fdiv. The divider bench measures the window after the fdiv edge in which
+       P may change. The loop run applies the register's clock-to-Q at each corner. The flow must
+       constrain the P delay to that window, and the loop run must add the routed delay.
+     - Divider bench (``p_window_early_ns``, ``p_window_late_ns``) at tt, ss and ff; the flow
+       constraint and the routed delay are not built yet and stay in ``signoff/pending``.
    * - R3
      - Lock rises 2.56 µs after closing while the output is still hundreds of ppm off frequency.
-     - To be settled
+     - Serious
      - Hold the count within ±1 for about 1000 reference cycles; a logic-bench case at ss that fails
        if lock rises before the mean frequency is within 1 ppm.
-     - Not covered yet (logic bench not built); the rule is part of the lock detector's
-       description in ``doc/design_notes.rst``.
+     - Not covered yet (logic bench not built). The rule is in the lock flag section of
+       ``doc/datasheet.rst``, and the case stands in ``signoff/pending``.
