@@ -39,6 +39,9 @@ TEN_CYCLES_S = 100e-9
 DIVIDER_DELAY_S = 0.6e-9
 RESET_RELEASE_S = 3.05e-9
 
+# Step the modulator past its first carries at reset, so that ten cycles see the modulus move
+WARMUP_STEPS = 40
+
 # Modulus register clock-to-Q at each corner (kit dfrtp_1 into buf_2), less half the bridge's 80 ps edge
 P_DELAY_S = {"tt": 200e-12, "ss": 300e-12, "ff": 150e-12}
 
@@ -76,11 +79,11 @@ def write_stdcells(netlist, folder):
     return path
 
 
-def build_cosim(folder, top, wrapper):
+def build_cosim(folder, top, wrapper, extra=()):
     """Compile a cosimulation wrapper around the modulator for this run."""
     output = folder / f"{top}.vvp"
     command = ["iverilog", "-g2012", "-o", str(output), "-s", top, f"-P{top}.INT={INTEGER}", f"-P{top}.FRAC={FRACTION}",
-               str(ROOT / "rtl/lfsr.sv"), str(ROOT / "rtl/modulator.sv"), str(wrapper)]
+               *extra, str(ROOT / "rtl/lfsr.sv"), str(ROOT / "rtl/modulator.sv"), str(wrapper)]
     subprocess.run(command, check=True)
     return output
 
@@ -141,7 +144,7 @@ def main():
     loop_deck = (ROOT / "benches/loop.sp").read_text()
     fields = {
         "HEADER": header, "NETLIST": netlist, "STDCELLS": write_stdcells(netlist, folder), "ROOT": ROOT,
-        "VDD": vdd, "VTH": vdd / 2, "VVP": build_cosim(folder, "loop_cosim", ROOT / "rtl/loop_cosim.sv"),
+        "VDD": vdd, "VTH": vdd / 2, "VVP": build_cosim(folder, "loop_cosim", ROOT / "rtl/loop_cosim.sv", [f"-Ploop_cosim.WARMUP={WARMUP_STEPS}"]),
         "BAND": " ".join(bits(preset["band"], 4)), "TRIM": " ".join(bits(preset["trim"], 5)),
         "P_DELAY": f"{P_DELAY_S[corner]:.3e}", "RST_RELEASE": f"{RESET_RELEASE_S - 50e-12:.3e}", "RST_RELEASE_END": f"{RESET_RELEASE_S + 50e-12:.3e}", "STEP": STEP,
     }
