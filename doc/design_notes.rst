@@ -197,3 +197,11 @@ Window search floor
    With the early search floor at −1 ns, every probe of the modulus window passed down to −0.86 ns,
    so the early edge was only a bound. The floor is −3 ns, and probes still pass at −2.73 ns, so the
    early edge remains a bound (divider bench, ss and ff).
+
+Tuning-line ripple
+   The open-loop preset run of the whole netlist predicted about 1100 ppm less frequency at a given
+   vctrl than the closed loop then ran at (loop bench, tt). The varactor pairs pump second-harmonic
+   current into their common control node, and behind the loop filter's 0.5 pF alone that node
+   rippled 19 mV and ran the tank 233 ppm faster than with vctrl held by a source (scratch deck, tt,
+   band 9, 0.9 V). The varactors now sit behind 1 kΩ and 3.9 pF inside the oscillator, which leaves
+   0.5 mV of ripple and 19 ppm. The rest of the difference is not explained yet.

@@ -27,7 +27,7 @@ PHASE_ERROR_S = 200e-12
 
 # Band and trim presets for the target at each corner, read off the osc and pump benches
 PRESETS = {
-    "tt": {"band": 9, "trim": 14, "vctrl": 0.80},
+    "tt": {"band": 9, "trim": 14, "vctrl": 0.90},
     "ss": {"band": 4, "trim": 14, "vctrl": 0.85},
     "ff": {"band": 15, "trim": 13, "vctrl": 0.85},
 }

@@ -26,22 +26,22 @@ xrl3 vdda vbias2 vss sky130_fd_pr__res_high_po w=1 l=41.67
 * The 40 kohm gate feeds cost under 5 % of the tank's parallel resistance.
 xccp0 outp vgp0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbp0 vgp0 vbias0 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvp0 vctrl vgp0 vctrl vctrl sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvp0 vtune vgp0 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
 xccn0 outn vgn0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbn0 vgn0 vbias0 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvn0 vctrl vgn0 vctrl vctrl sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvn0 vtune vgn0 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
 xccp1 outp vgp1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbp1 vgp1 vbias1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvp1 vctrl vgp1 vctrl vctrl sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvp1 vtune vgp1 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
 xccn1 outn vgn1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbn1 vgn1 vbias1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvn1 vctrl vgn1 vctrl vctrl sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvn1 vtune vgn1 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
 xccp2 outp vgp2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbp2 vgp2 vbias2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvp2 vctrl vgp2 vctrl vctrl sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvp2 vtune vgp2 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
 xccn2 outn vgn2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbn2 vgn2 vbias2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvn2 vctrl vgn2 vctrl vctrl sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvn2 vtune vgn2 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
 
 * Band inverters
 * The inverters run from the 1.15 V tap, so that an open bank switch sees at most 1.68 V gate to drain at ff; from vdda it saw 2.37 V.
@@ -89,4 +89,11 @@ cw_outp outp vss 20f
 cw_outn outn vss 20f
 cw_tail tail vss 10f
 cw_vctrl vctrl vss 20f
+
+* Tuning line filter
+* The varactor pairs pump second-harmonic current into their common control node. Fed through the
+* loop filter's 0.5 pF alone it rippled 19 mV and ran the tank 233 ppm faster than a stiff vctrl, so
+* the varactors sit behind 1 kohm and 3.9 pF (pole at 41 MHz, ripple 0.5 mV, offset 19 ppm at tt).
+xrtune vctrl vtune vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xctune vtune vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 .ends osc
