@@ -201,22 +201,33 @@ def main():
         run_ngspice(deck, folder, "settle")
         settled = loopmeasure.read_waveforms(folder / "settle.dat")
 
-        # Run ten reference cycles on transistors alone, from lock
+        # Run ten reference cycles on transistors alone, from lock, once with the reference ahead and once behind
         short = TEN_CYCLES_S + 20e-9
-        deck = render(loop_deck, fields | {
-            "REF_DELAY": f"{reference_delay:.4e}", "STOP": f"{short}", "DATA": "cycles.dat", "FORCE": "",
-            "INITIAL": f"{kick} {initial}"})
-        run_ngspice(deck, folder, "cycles")
-        powered, power_start, power_stop = loopmeasure.read_waveforms(folder / "cycles.dat"), 20e-9, short
-        counts, errors = count_errors(powered, vdd, 20e-9, short)
-        lag = loopmeasure.phase_error(powered["time"], powered["v(ref_in)"], powered["v(fdiv)"], vdd / 2, 20e-9, short)
-        before, after = np.interp([20e-9, short], powered["time"], powered["v(vctrl)"])
-        right = lag * (after - before) > 0
-        log(f"ten cycles: counts {counts}, divided clock lags by {lag * 1e12:+.1f} ps on average, "
-            f"vctrl moved {(after - before) * 1e3:+.2f} mV, {'the right' if right else 'the wrong'} way")
-        print(f"count_errors = {errors}")
-        print(f"cycles_lag_ps = {lag * 1e12:.2f}")
-        print(f"correction_mv = {(after - before) * 1e3:.3f}")
+        moves, lags = {}, {}
+        for name, shift in (("ahead", -PHASE_ERROR_S), ("behind", PHASE_ERROR_S)):
+            deck = render(loop_deck, fields | {
+                "REF_DELAY": f"{(edges[0] + shift) % 10e-9:.4e}", "STOP": f"{short}", "DATA": f"cycles_{name}.dat",
+                "FORCE": "", "INITIAL": f"{kick} {initial}"})
+            run_ngspice(deck, folder, f"cycles_{name}")
+            record = loopmeasure.read_waveforms(folder / f"cycles_{name}.dat")
+            counts, errors = count_errors(record, vdd, 20e-9, short)
+            lags[name] = loopmeasure.phase_error(record["time"], record["v(ref_in)"], record["v(fdiv)"], vdd / 2,
+                                                 20e-9, short)
+            before, after = np.interp([20e-9, short], record["time"], record["v(vctrl)"])
+            moves[name] = after - before
+            log(f"ten cycles, reference {name}: counts {counts}, divided clock lags by {lags[name] * 1e12:+.1f} ps "
+                f"on average, vctrl moved {moves[name] * 1e3:+.2f} mV")
+            print(f"count_errors_{name} = {errors}")
+            print(f"cycles_lag_{name}_ps = {lags[name] * 1e12:.2f}")
+            if name == "ahead":
+                powered, power_start, power_stop = record, 20e-9, short
+
+        # Compare the two runs, so that the start-up transient that both share cancels
+        correction = moves["ahead"] - moves["behind"]
+        right = correction * (lags["ahead"] - lags["behind"]) > 0
+        log(f"correction {correction * 1e3:+.2f} mV for {(lags['ahead'] - lags['behind']) * 1e12:+.1f} ps more lag, "
+            f"{'the right' if right else 'the wrong'} sign")
+        print(f"correction_mv = {correction * 1e3:.3f}")
         print(f"correction_right = {int(right)}")
 
     # Measure the last window

@@ -48,8 +48,13 @@ def main():
     top.set_ylabel(f"error, ppm ({args.bin_ns:.0f} ns mean)")
     top.set_yscale("symlog", linthresh=10)
     top.set_title(args.title, fontsize=9)
-    bottom.plot(time * 1e6, waves["v(vctrl)"], linewidth=0.6)
-    bottom.set_ylabel("vctrl, V")
+    # Average vctrl over each reference cycle
+    cycle = 10e-9
+    bounds = np.arange(time[0], time[-1], cycle)
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * 0.5 * (waves["v(vctrl)"][1:] + waves["v(vctrl)"][:-1]))))
+    means = np.diff(np.interp(bounds, time, integral)) / cycle
+    bottom.plot((bounds[:-1] + cycle / 2) * 1e6, means, linewidth=0.8)
+    bottom.set_ylabel("vctrl, V (cycle mean)")
     bottom.set_xlabel("time, µs")
     figure.tight_layout()
     figure.savefig(args.output)

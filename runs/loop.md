@@ -1,0 +1,21 @@
+# Loop bench runs
+
+Each row is one run of the loop bench (`scripts/loop_bench.py`) through `signoff sim signoff/synth.toml
+loop --corner C`, on the schematic. The settling run has the behavioural oscillator and divider fitted
+to the open-loop preset run of the whole transistor netlist at the same corner and step, with the
+bias, PFD, pump and filter on transistors. The ten-cycle runs have every block on transistors.
+CPU is the sum over the bench's ngspice runs on one core.
+
+## Whole transistor loop, CPU time
+
+The open-loop preset run is the whole transistor netlist at the loop's 8 ps maximum step. It took
+925 s of CPU for 0.3 µs at tt (run 1 below), so a 4 µs closed run of the same netlist needs about
+925 × 4 / 0.3 = 12,300 s, or 3.4 hours a corner. That is over the 30 minutes a corner that the
+specification allows for one run, so CI uses the two-run form: the settling run and the ten cycles
+on transistors alone. `make loop-full` runs the whole form outside CI; it has not been run yet.
+
+## Runs
+
+| # | Date | Corner | Design | Preset vctrl (V) | Open-loop gain (MHz/V) | freq_error_ppm (settling run) | power_mw (ten cycles) | Correction (ten cycles) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 2026-12-20 | tt | commit 94ff84c, before the tuning-line filter; one ten-cycle run | 0.9092 | 91.4 | 3.03 | 12.52 | wrong way: vctrl +6.99 mV with the divided clock 92 ps early, swamped by the start-up transient | 41.5 |
