@@ -18,4 +18,4 @@ on transistors alone. `make loop-full` runs the whole form outside CI; it has no
 
 | # | Date | Corner | Design | Preset vctrl (V) | Open-loop gain (MHz/V) | freq_error_ppm (settling run) | power_mw (ten cycles) | Correction (ten cycles) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 2026-12-20 | tt | commit 94ff84c, before the tuning-line filter; one ten-cycle run | 0.9092 | 91.4 | 3.03 | 12.52 | wrong way: vctrl +6.99 mV with the divided clock 92 ps early, swamped by the start-up transient | 41.5 |
+| 1 | 2026-12-20 | tt | before the tuning-line filter and the modulator warm-up; one ten-cycle run | 0.9092 | 91.4 | 3.03 | 12.52 | wrong way: vctrl +6.99 mV with the divided clock 92 ps early, swamped by the start-up transient | 41.5 |
