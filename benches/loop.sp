@@ -48,6 +48,9 @@ cout_load clk_load 0 80f
 set num_threads=1
 option method=trap
 option klu
+* Shunt every node with 1 Gohm: the ff operating point fails source stepping under the .ic kick without it,
+* and 1 nA a volt moves the loop filter by under 0.1 mV in a 4 us run.
+option rshunt=1e9
 save v(clk_out) v(ref_in) v(fdiv) v(vctrl) i(vdda_supply) i(vddd_supply)
 tran @STEP@ @STOP@ 0 @STEP@
 set wr_singlescale

@@ -205,3 +205,9 @@ Tuning-line ripple
    rippled 19 mV and ran the tank 233 ppm faster than with vctrl held by a source (scratch deck, tt,
    band 9, 0.9 V). The varactors now sit behind 1 kΩ and 3.9 pF inside the oscillator, which leaves
    0.5 mV of ripple and 19 ppm. The rest of the difference is not explained yet.
+
+Operating point at ff
+   At ff the whole-netlist operating point under the ``.ic`` tank kick failed both gmin and source
+   stepping, and ngspice's transient operating point then ran for over 30 minutes without an answer.
+   A 1 GΩ shunt on every node (``option rshunt=1e9``) lets source stepping converge in 15 s; it
+   moves the loop filter by under 0.1 mV over a 4 µs run.
