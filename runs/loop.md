@@ -19,3 +19,8 @@ on transistors alone. `make loop-full` runs the whole form outside CI; it has no
 | # | Date | Corner | Design | Preset vctrl (V) | Open-loop gain (MHz/V) | freq_error_ppm (settling run) | power_mw (ten cycles) | Correction (ten cycles) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 2026-12-20 | tt | before the tuning-line filter and the modulator warm-up; one ten-cycle run | 0.9092 | 91.4 | 3.03 | 12.52 | wrong way: vctrl +6.99 mV with the divided clock 92 ps early, swamped by the start-up transient | 41.5 |
+| 2 | 2026-12-20 | ss | as run 1 | 0.8940 | 88.4 | 4.79 | 12.57 | right way: vctrl +18.2 mV with the divided clock 4.4 ps late (one run, start-up transient included) | 36.6 |
+
+A first ff run, of the same design as runs 1 and 2, never left ngspice's transient operating point:
+gmin and source stepping both failed under the `.ic` tank kick, and after 37 minutes the run was
+stopped. The deck now shunts every node with 1 GΩ, with which source stepping converges.
