@@ -211,3 +211,18 @@ Operating point at ff
    stepping, and ngspice's transient operating point then ran for over 30 minutes without an answer.
    A 1 GΩ shunt on every node (``option rshunt=1e9``) lets source stepping converge in 15 s; it
    moves the loop filter by under 0.1 mV over a 4 µs run.
+
+Ten-cycle correction swamped by the start-up
+   The first ten-cycle run started with the reference 200 ps ahead and judged the correction by the
+   change of vctrl. The operating point and the tank kick dump charge into the filter, and vctrl
+   rose 7 mV while the divided clock ran 92 ps early, which reads as a correction of the wrong sign
+   (loop run 1). The modulator's own phase spread of several oscillator periods also swamps a
+   200 ps offset in ten cycles. The bench now runs the ten cycles twice, with the reference 200 ps
+   ahead and 200 ps behind, and judges the sign of the difference, in which the shared start-up
+   transient cancels (loop run 3: +18.2 mV for 382 ps more lag).
+
+First ten cycles all at modulus 24
+   At fraction 1/512 the modulator's first carries come only after about 13 cycles from reset, so the
+   first ten-cycle run counted 24 in every cycle and showed nothing of the modulus changes. The
+   co-simulation wrapper now steps the modulator 40 times as reset releases, and the counts vary
+   between 22 and 26, each equal to the model's modulus.

@@ -20,7 +20,41 @@ from an 11-bit LFSR. The scaling keeps the output free of fractional tones throu
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: no block is drawn yet, so nothing is extracted. The
+corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C).
+Loop runs are numbered as in `runs/loop.md`.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| band_low | ≤ 2.40 GHz | 2.253 / 2.139 / 2.376 GHz (tt / ss / ff) | osc bench, before the tuning-line filter; 2.253 GHz at tt after it |
+| band_high | ≥ 2.50 GHz | 2.680 / 2.547 / 2.801 GHz | osc bench, as above; 2.680 GHz at tt after it |
+| band_overlap | ≥ 30 % | 69.9 / 64.0 / 69.0 % | osc bench, as above; 70.0 % at tt after it |
+| static_phase_error | ≤ 15 ps | 52.5 / 27.7 / 67.8 ps after trim, **unmet** | pump bench, nominal; worst at vctrl 0.45 V |
+| duty_cycle | 45 to 55 % | 49.45 to 50.58 % | outbuf bench, ss, 10 mismatch samples |
+| lock_typical | ≤ 10 ppm | 2.43 ppm | loop run 3 (tt), settling run |
+| lock | ≤ 10 ppm | 2.43 ppm (tt), 4.79 ppm (ss), FF_FIGURE | loop runs 3, 2 and 4, settling runs |
+| power | ≤ 30 mW | 12.5 mW | loop run 3 (tt), ten cycles on transistors |
+| modulator_bit_exact | 0 mismatches | 0 of 184,320 outputs | logic bench (`scripts/logic_bench.py`) |
+| bandwidth, peaking, jitter, fractional_spur, settling | | not measured | the model bench is not built |
+| model_agreement | ≤ 20 % | not measured | the model bench is not built |
+| logic bench and flow rows | | not measured | the logic bench and the flow are not built |
+
+The loop runs in two parts, because the whole transistor loop for 4 µs needs about 3.4 hours of CPU
+a corner (`runs/loop.md`). The settling run closes the loop through the transistor bias, PFD, pump
+and filter around a behavioural oscillator and divider, which are fitted to a 0.3 µs open-loop run of
+the whole transistor netlist at the same corner and 8 ps step. It starts 200 ps from lock at INT 24
+and fraction 1/512, with the time-variant modulator running, and the frequency error is the mean of
+the output over its last microsecond. Two runs of ten reference cycles on transistors alone, started
+near lock with the reference 200 ps ahead and 200 ps behind, show that each divided cycle counts the
+modulus that the modulator asked for and that the pump corrects with the right sign. They also give
+the power.
+
+![Lock transient](doc/lock_transient.png)
+
+The plot is drawn by `scripts/plot_lock.py` from the settling run of loop run 3.
+
+The rows that are not met yet and the parts of the specification that are not built yet are listed,
+with their reasons, in `signoff/pending`.
 
 ## Blocks
 
