@@ -32,7 +32,7 @@ Loop runs are numbered as in `runs/loop.md`.
 | static_phase_error | ≤ 15 ps | 52.5 / 27.7 / 67.8 ps after trim, **unmet** | pump bench, nominal; worst at vctrl 0.45 V |
 | duty_cycle | 45 to 55 % | 49.45 to 50.58 % | outbuf bench, ss, 10 mismatch samples |
 | lock_typical | ≤ 10 ppm | 2.43 ppm | loop run 3 (tt), settling run |
-| lock | ≤ 10 ppm | 2.43 ppm (tt), 4.79 ppm (ss), FF_FIGURE | loop runs 3, 2 and 4, settling runs |
+| lock | ≤ 10 ppm | 2.43 ppm (tt), 4.79 ppm (ss), 3.34 ppm (ff) | loop runs 3, 2 and 4, settling runs |
 | power | ≤ 30 mW | 12.5 mW | loop run 3 (tt), ten cycles on transistors |
 | modulator_bit_exact | 0 mismatches | 0 of 184,320 outputs | logic bench (`scripts/logic_bench.py`) |
 | bandwidth, peaking, jitter, fractional_spur, settling | | not measured | the model bench is not built |
