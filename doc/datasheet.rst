@@ -16,7 +16,9 @@ time-variant MASH-111 modulator, whose mean is the fraction of the word.
 
 The modulator scales each stage's stored error about mid-scale by 1 ± 2^−12, with a sign from one of
 three taps of an 11-bit LFSR (x^11 + x^9 + 1, seed 1), and clips it to the 20-bit accumulator. The
-scaling breaks up the periodic patterns that a nonlinear pump would fold into fractional tones.
+scaling is meant to break up the periodic patterns that a nonlinear pump would fold into fractional
+tones. At some fractions it beats with the LFSR's own lines below 20 kHz, up to −21 dBc in the
+bit-exact model (``model/spur_scan.py``), which is not resolved yet.
 
 Ports
 -----

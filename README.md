@@ -6,7 +6,9 @@ runs from 1.8 V ± 5 % over −40 to 125 °C. A cross-coupled NMOS LC oscillator
 bank is locked by a tri-state PFD, a current-steering charge pump and a third-order passive filter.
 A four-cell 2/3 divider closes the loop with moduli 21 to 29. Its modulus is set each reference cycle by
 a time-variant MASH-111 sigma-delta modulator, whose error feedback is scaled by 1 ± 2^−12 with signs
-from an 11-bit LFSR. The scaling keeps the output free of fractional tones through a nonlinear pump.
+from an 11-bit LFSR. The scaling is there to keep the output free of fractional tones through a
+nonlinear pump. The bit-exact model shows that it also beats with the LFSR's own lines below
+20 kHz at some fractions, which is case R1 of `doc/design_review.rst` and is still open.
 
 ```
  ref_in ─▶ PFD ─UP/DN─▶ pump ─▶ filter ──vctrl──▶ LC oscillator ──▶ output buffer ─▶ clk_out
@@ -33,7 +35,7 @@ Loop runs are numbered as in `runs/loop.md`.
 | duty_cycle | 45 to 55 % | 49.45 to 50.58 % | outbuf bench, ss, 10 mismatch samples |
 | lock_typical | ≤ 10 ppm | 2.43 ppm | loop run 3 (tt), settling run |
 | lock | ≤ 10 ppm | 2.43 ppm (tt), 4.79 ppm (ss), 3.34 ppm (ff) | loop runs 3, 2 and 4, settling runs |
-| power | ≤ 30 mW | 12.5 mW | loop run 3 (tt), ten cycles on transistors |
+| power | ≤ 30 mW | 12.5 mW | loop run 3 (tt), ten cycles on transistors; vdda and vddd, without the logic, which is not built |
 | modulator_bit_exact | 0 mismatches | 0 of 184,320 outputs | logic bench (`scripts/logic_bench.py`) |
 | bandwidth, peaking, jitter, fractional_spur, settling | | not measured | the model bench is not built |
 | model_agreement | ≤ 20 % | not measured | the model bench is not built |

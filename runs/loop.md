@@ -21,6 +21,7 @@ on transistors alone. `make loop-full` runs the whole form outside CI; it has no
 | 1 | 2026-12-20 | tt | before the tuning-line filter and the modulator warm-up; one ten-cycle run | 0.9092 | 91.4 | 3.03 | 12.52 | wrong way: vctrl +6.99 mV with the divided clock 92 ps early, swamped by the start-up transient | 41.5 |
 | 2 | 2026-12-20 | ss | as run 1 | 0.8940 | 88.4 | 4.79 | 12.57 | right way: vctrl +18.2 mV with the divided clock 4.4 ps late (one run, start-up transient included) | 36.6 |
 | 3 | 2026-12-20 | tt | tuning-line filter, modulator warm-up, two ten-cycle runs; no node shunt | 0.8978 | 94.6 | 2.43 | 12.50 | right sign: +18.2 mV more with the reference 382 ps further ahead; counts 23 23 26 23 24 24 24 25 22 equal the model's moduli in both runs | 39.8 |
+| 4 | 2026-12-20 | ff | as run 3, with the 1 GΩ node shunt | 0.8939 | 84.0 | 3.34 | 13.03 | right sign: +22.1 mV more with the reference further ahead; counts equal the model's moduli in both runs | 36.9 |
 
 A first ff run, of the same design as runs 1 and 2, never left ngspice's transient operating point:
 gmin and source stepping both failed under the `.ic` tank kick, and after 37 minutes the run was

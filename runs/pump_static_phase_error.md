@@ -16,7 +16,7 @@ At code 14 and tt the error was −52.5, −4.9 and +3.7 ps at 0.45, 0.85 and 1.
 
 Two findings come from the waveforms. The fast falling edge of upl pulls pu down through the gate capacitance of the output switch, by 0.3 V at out 0.45 V, to below out, so the UP pulse begins with a backflow of about 1.7 fC from out. The dummy follower's offset (dummy 13 mV above out at 0.45 V, 15 mV below at 1.25 V) reduces the error rather than causing it. With the follower replaced by an ideal copy of out in a scratch netlist (a diagnosis only, never a design candidate) the fixed-code error grew to −82, +12 and +37 ps, so a higher-gain follower alone would make 0.45 V worse.
 
-Screening runs at a fixed trim code 14 (single 20 ns transients of the bench netlist in a fresh ngspice session, not the bench itself) gave these results at tt, as the error at 0.45 and 1.25 V minus the error at 0.85 V:
+Screening runs at a fixed trim code 14 (single 20 ns transients of the bench netlist in a fresh ngspice process, not the bench itself) gave these results at tt, as the error at 0.45 and 1.25 V minus the error at 0.85 V:
 
 | Change | 0.45 V | 1.25 V |
 |---|---|---|
@@ -68,6 +68,6 @@ After trim the error was +6.4, −1.1 and +0.4 ps at tt, +15.1, −0.3 and −10
 
 ## Notes on the method
 
-The fixed-code screening runs do not reproduce the bench's own numbers. The present pump at code 14 and tt gave −44.3, +5.1 and +10.5 ps in a fresh session against −52.5, −4.9 and +3.7 ps inside the bench, where the same transients follow the untrimmed runs and the search. The screening runs were used only to rank changes, and every figure in the tables above comes from the bench.
+The fixed-code screening runs do not reproduce the bench's own numbers. The present pump at code 14 and tt gave −44.3, +5.1 and +10.5 ps in a fresh ngspice process against −52.5, −4.9 and +3.7 ps inside the bench, where the same transients follow the untrimmed runs and the search. The screening runs were used only to rank changes, and every figure in the tables above comes from the bench.
 
 The zero-volt probe currents ring from one time step to the next after each pulse (about ±28 µA with trapezoidal integration). Their integrals were used, never their instantaneous values.
