@@ -1,7 +1,6 @@
 # Synthesizer build and test
 
 PYTHON ?= python3
-SIGNOFF ?= signoff
 BUILD := build
 RTL := rtl/lfsr.sv rtl/modulator.sv
 
@@ -11,11 +10,11 @@ RTL := rtl/lfsr.sv rtl/modulator.sv
 all: build loop
 
 loop:
-	$(SIGNOFF) sim signoff/synth.toml loop --corner tt
+	signoff sim signoff/synth.toml loop --corner tt
 
 # Run the whole transistor loop for 4 us, outside CI
 loop-full:
-	$(SIGNOFF) sim signoff/synth.toml loop_full --corner tt
+	signoff sim signoff/synth.toml loop_full --corner tt
 
 # Compile the logic and check the scripts
 build: $(BUILD)/modulator.vvp
@@ -32,7 +31,7 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 signoff:
-	$(SIGNOFF) run signoff/synth.toml
+	signoff run signoff/synth.toml
 
 clean:
 	rm -rf $(BUILD)
