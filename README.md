@@ -87,7 +87,7 @@ numpy, scipy, control, cocotb, matplotlib and pytest.
 |---|---|
 | `make` | builds the logic and simulates the locked loop at tt (`signoff sim signoff/synth.toml loop --corner tt`) |
 | `make test` | runs the tests, then `signoff run signoff/synth.toml` |
-| `make loop-full` | the whole transistor loop at tt for 4 µs, outside CI (about two hours of CPU) |
+| `make loop-full` | the whole transistor loop at tt for 4 µs, outside CI (about 3.4 hours of CPU; not run yet) |
 | `signoff sim signoff/synth.toml BENCH --corner tt` | one block bench at one corner |
 
 `signoff run` judges every row of the specification at the typical, slow and fast corners. Its last line
