@@ -28,15 +28,16 @@ Loop runs are numbered as in `runs/loop.md`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| band_low | ≤ 2.40 GHz | 2.253 / 2.139 / 2.376 GHz (tt / ss / ff) | osc bench, before the tuning-line filter; 2.253 GHz at tt after it |
-| band_high | ≥ 2.50 GHz | 2.680 / 2.547 / 2.801 GHz | osc bench, as above; 2.680 GHz at tt after it |
-| band_overlap | ≥ 30 % | 69.9 / 64.0 / 69.0 % | osc bench, as above; 70.0 % at tt after it |
-| static_phase_error | ≤ 15 ps | 52.5 / 27.7 / 67.8 ps after trim, **unmet** | pump bench, nominal; worst at vctrl 0.45 V |
-| duty_cycle | 45 to 55 % | 49.45 to 50.58 % | outbuf bench, ss, 10 mismatch samples |
-| lock_typical | ≤ 10 ppm | 2.43 ppm | loop run 3 (tt), settling run |
-| lock | ≤ 10 ppm | 2.43 ppm (tt), 4.79 ppm (ss), 3.34 ppm (ff) | loop runs 3, 2 and 4, settling runs |
-| power | ≤ 30 mW | 12.5 mW | loop run 3 (tt), ten cycles on transistors; vdda and vddd, without the logic, which is not built |
-| modulator_bit_exact | 0 mismatches | 0 of 184,320 outputs | logic bench (`scripts/logic_bench.py`) |
+| band_low | ≤ 2.40 GHz | 2.253 / 2.139 / 2.376 GHz (tt / ss / ff) | osc bench in CI (commit 2dffc8a) |
+| band_high | ≥ 2.50 GHz | 2.680 / 2.547 / 2.801 GHz | osc bench in CI |
+| band_overlap | ≥ 30 % | 70.0 / 64.0 / 69.2 % | osc bench in CI |
+| static_phase_error | ≤ 15 ps | 4.0 to 94.9 ps after trim over 30 mismatch samples, **unmet** | pump bench in CI; 52.5 / 27.7 / 67.8 ps nominal, worst at vctrl 0.45 V |
+| static_phase_error_untrimmed | reported | 16.3 to 121.4 ps over 30 mismatch samples | pump bench in CI |
+| duty_cycle | 45 to 55 % | 49.45 to 50.58 % | outbuf bench in CI, ss, 10 mismatch samples |
+| lock_typical | ≤ 10 ppm | 2.52 ppm | loop run 5 (tt, CI), settling run |
+| lock | ≤ 10 ppm | 2.52 / 4.55 / 3.34 ppm | loop runs 5, 6 and 7 (CI), settling runs |
+| power | ≤ 30 mW | 12.5 mW | loop run 5 (tt, CI), ten cycles on transistors; vdda and vddd, without the logic, which is not built |
+| modulator_bit_exact | 0 mismatches | 0 of 184,320 outputs | logic bench (`scripts/logic_bench.py`) in CI |
 | bandwidth, peaking, jitter, fractional_spur, settling | | not measured | the model bench is not built |
 | model_agreement | ≤ 20 % | not measured | the model bench is not built |
 | logic bench and flow rows | | not measured | the logic bench and the flow are not built |
@@ -53,7 +54,8 @@ the power.
 
 ![Lock transient](doc/lock_transient.png)
 
-The plot is drawn by `scripts/plot_lock.py` from the settling run of loop run 3.
+The plot is drawn by `scripts/plot_lock.py` from the settling run of loop run 3, whose design differs
+from CI's only by the 1 GΩ node shunt of the deck.
 
 The rows that are not met yet and the parts of the specification that are not built yet are listed,
 with their reasons, in `signoff/pending`.
