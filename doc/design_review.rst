@@ -50,7 +50,8 @@ covered yet, in which case the item also stands in ``signoff/pending``.
      - Serious
      - Bank span 2.27 to 2.64 GHz at tt, about 1 % a step, three steps a band.
      - Oscillator bench rows band_low, band_high and band_overlap at tt, ss and ff. The crossings
-       are not run yet.
+       (ss at −40 °C, ff at 125 °C and 1.71 V) were run once, before the tuning-line filter, and met
+       the rows; they are not in CI.
    * - 6
      - The bandwidth window was miscomputed and the gain spread left N out, so no filter met 0.7 to
        1.4 MHz with 2 dB of peaking.

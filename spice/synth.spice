@@ -3,6 +3,7 @@
 + trim4 trim3 trim2 trim1 trim0 cal zero pre p3 p2 p1 p0 clk_out fdiv vctrl cmp
 
 * bias
+* ib_amp is left open: the pump biases its op-amp from its own iref mirror.
 xbias vdda vss en ib_osc ib_cml ib_buf ib_amp iref_pump vmid bias
 
 * phase detector and pump
@@ -17,6 +18,7 @@ xdivider vddd vss ib_cml tankp tankn p3 p2 p1 p0 fdiv divider
 xoutbuf vdda vss ib_buf tankp tankn clk_out outbuf
 
 * wires between blocks
+* Estimates for 100 to 200 um of route at about 0.1 fF/um, until a floorplan gives lengths.
 cw_tankp tankp vss 12f
 cw_tankn tankn vss 12f
 cw_fdiv fdiv vss 15f

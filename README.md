@@ -49,8 +49,13 @@ the whole transistor netlist at the same corner and 8 ps step. It starts 200 ps 
 and fraction 1/512, with the time-variant modulator running, and the frequency error is the mean of
 the output over its last microsecond. Two runs of ten reference cycles on transistors alone, started
 near lock with the reference 200 ps ahead and 200 ps behind, show that each divided cycle counts the
-modulus that the modulator asked for and that the pump corrects with the right sign. They also give
-the power.
+modulus that the modulator asked for and that the pump corrects with the right sign. The power is the
+mean of vdda and vddd over the ten cycles with the reference ahead, from 20 ns on.
+
+Two things follow from this form. The frequency error of the settling run is read from the output of
+the behavioural oscillator, so the transistor output buffer is not in that figure. The open-loop run
+holds vctrl with a bench source, and it predicts about 1000 ppm less frequency than the closed
+transistor loop then runs at; that offset is not explained yet (`doc/design_notes.rst`).
 
 ![Lock transient](doc/lock_transient.png)
 
