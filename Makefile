@@ -20,9 +20,9 @@ loop-full:
 build: $(BUILD)/modulator.vvp
 	$(PYTHON) -m py_compile scripts/*.py model/*.py
 
-$(BUILD)/modulator.vvp: $(RTL) rtl/loop_cosim.sv
+$(BUILD)/modulator.vvp: $(RTL) benches/loop_cosim.sv
 	mkdir -p $(BUILD)
-	iverilog -g2012 -Wall -o $@ $(RTL) rtl/loop_cosim.sv
+	iverilog -g2012 -Wall -o $@ $(RTL) benches/loop_cosim.sv
 
 # Run the tests, then the sign-off
 test: pytest signoff

@@ -36,7 +36,7 @@ xp0_buf p0_raw 0 0 vlogic vlogic p0 sky130_fd_sc_hd__buf_2
 
 * synthesizer, with the output's next-stage load and wire
 xtop vdda vddd 0 ref_in tie_hi @BAND@ @TRIM@
-+ tie_lo tie_lo tie_lo p3 p2 p1 p0 clk_out fdiv vctrl cmp synth
++ tie_lo tie_lo tie_lo p3 p2 p1 p0 clk_out fdiv vctrl cmp up_late dn_late synth
 rout_wire clk_out clk_load 50
 cout_load clk_load 0 80f
 

@@ -14,7 +14,7 @@ Xrefdrive refin 0 0 vdrive vdrive ref sky130_fd_sc_hd__inv_2
 Xdivdrive divin 0 0 vdrive vdrive fdiv sky130_fd_sc_hd__inv_2
 Xcaldrive calin 0 0 vdrive vdrive cal sky130_fd_sc_hd__inv_2
 
-Xdut vddd 0 ref fdiv cal up upb dn dnb pfd
+Xdut vddd 0 ref fdiv cal up upb dn dnb up_late dn_late pfd
 
 * Load each output with a pump switch gate and its wire
 Xloadup 0 up 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

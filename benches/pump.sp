@@ -41,9 +41,9 @@ Xtrim1 tin1 0 0 vddd vddd trim1 sky130_fd_sc_hd__inv_2
 Xtrim0 tin0 0 0 vddd vddd trim0 sky130_fd_sc_hd__inv_2
 
 * Device under test
-Xpfd vddd 0 ref fdiv cal up upb dn dnb pfd
+Xpfd vddd 0 ref fdiv cal up upb dn dnb up_late dn_late pfd
 Xpump vdda 0 up upb dn dnb iref trim4 trim3 trim2 trim1 trim0 low low low vmid out c1top cmp pump
-Xfilter 0 out c1top vctrl filter
+Xfilter 0 out c1top filter
 Xcmpload cmp 0 0 vddd vddd cmpn sky130_fd_sc_hd__inv_2
 
 * Output held by the bench

@@ -21,15 +21,14 @@ xtie 0 0 vlogic vlogic tie_hi tie_lo sky130_fd_sc_hd__conb_1
 
 * bias, phase detector, pump and filter on transistors, wired as in the top level
 xbias vdda 0 tie_hi ib_osc ib_cml ib_buf ib_amp iref_pump vmid bias
-xpfd vddd 0 ref_in fdiv tie_lo up upb dn dnb pfd
-xpump vdda 0 up upb dn dnb iref_pump @TRIM@ tie_lo tie_lo tie_lo vmid cp_out c1top cmp pump
-xfilter 0 cp_out c1top vctrl filter
+xpfd vddd 0 ref_in fdiv tie_lo up upb dn dnb up_late dn_late pfd
+xpump vdda 0 up upb dn dnb iref_pump @TRIM@ tie_lo tie_lo tie_lo vmid vctrl c1top cmp pump
+xfilter 0 vctrl c1top filter
 cw_fdiv fdiv 0 15f
 cw_up up 0 4f
 cw_upb upb 0 4f
 cw_dn dn 0 4f
 cw_dnb dnb 0 4f
-cw_cp_out cp_out 0 6f
 cw_vctrl vctrl 0 8f
 cw_iref iref_pump 0 20f
 cw_vmid vmid 0 20f

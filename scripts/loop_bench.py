@@ -144,7 +144,7 @@ def main():
     loop_deck = (ROOT / "benches/loop.sp").read_text()
     fields = {
         "HEADER": header, "NETLIST": netlist, "STDCELLS": write_stdcells(netlist, folder), "ROOT": ROOT,
-        "VDD": vdd, "VTH": vdd / 2, "VVP": build_cosim(folder, "loop_cosim", ROOT / "rtl/loop_cosim.sv", [f"-Ploop_cosim.WARMUP={WARMUP_STEPS}"]),
+        "VDD": vdd, "VTH": vdd / 2, "VVP": build_cosim(folder, "loop_cosim", ROOT / "benches/loop_cosim.sv", [f"-Ploop_cosim.WARMUP={WARMUP_STEPS}"]),
         "BAND": " ".join(bits(preset["band"], 4)), "TRIM": " ".join(bits(preset["trim"], 5)),
         "P_DELAY": f"{P_DELAY_S[corner]:.3e}", "RST_RELEASE": f"{RESET_RELEASE_S - 50e-12:.3e}", "RST_RELEASE_END": f"{RESET_RELEASE_S + 50e-12:.3e}", "STEP": STEP,
     }
@@ -155,7 +155,7 @@ def main():
     force = f"vforce vctrl 0 pwl(0 {low} {PLATEAU_S} {low} {PLATEAU_S + 1e-9} {high} {PRESET_STOP_S} {high})"
     deck = render(loop_deck, fields | {
         "REF_DELAY": "2n", "STOP": f"{PRESET_STOP_S}", "DATA": "preset.dat", "FORCE": force,
-        "INITIAL": f"{kick} v(xtop.cp_out)={preset['vctrl']} v(xtop.c1top)={preset['vctrl']}"})
+        "INITIAL": f"{kick} v(xtop.c1top)={preset['vctrl']}"})
     run_ngspice(deck, folder, "preset")
     waves = loopmeasure.read_waveforms(folder / "preset.dat")
     time_s, clock = waves["time"], waves["v(clk_out)"]
@@ -174,7 +174,7 @@ def main():
     if len(edges) == 0:
         raise SystemExit("no divided-clock edge in the preset run")
     reference_delay = (edges[0] - PHASE_ERROR_S) % 10e-9
-    initial = f"v(vctrl)={vctrl:.5f} v(xtop.cp_out)={vctrl:.5f} v(xtop.c1top)={vctrl:.5f}"
+    initial = f"v(vctrl)={vctrl:.5f} v(xtop.c1top)={vctrl:.5f}"
     stop = args.stop_us * 1e-6
     start = stop - args.window_us * 1e-6
 
@@ -197,7 +197,7 @@ def main():
             "DATA": "settle.dat", "STEP": SETTLE_STEP, "DIV_DELAY": f"{DIVIDER_DELAY_S:.3e}",
             "VVP": build_cosim(folder, "settle_cosim", ROOT / "benches/settle_cosim.sv"),
             "CNTL": " ".join(f"{volt:.4f}" for volt in volts), "FREQ": " ".join(f"{value:.6e}" for value in hertz),
-            "INITIAL": f"{PFD_CLEAR.format(top='')} v(vctrl)={vctrl:.5f} v(cp_out)={vctrl:.5f} v(c1top)={vctrl:.5f}"})
+            "INITIAL": f"{PFD_CLEAR.format(top='')} v(vctrl)={vctrl:.5f} v(c1top)={vctrl:.5f}"})
         run_ngspice(deck, folder, "settle")
         settled = loopmeasure.read_waveforms(folder / "settle.dat")
 

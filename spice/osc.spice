@@ -90,10 +90,6 @@ cw_outn outn vss 20f
 cw_tail tail vss 10f
 cw_vctrl vctrl vss 20f
 
-* Tuning line filter
-* The varactor pairs pump second-harmonic current into their common control node. Fed through the
-* loop filter's 0.5 pF alone it rippled 19 mV and ran the tank 233 ppm faster than a stiff vctrl, so
-* the varactors sit behind 1 kohm and 3.9 pF (pole at 41 MHz, ripple 0.5 mV, offset 19 ppm at tt).
-xrtune vctrl vtune vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xctune vtune vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* Tuning input
+xtune vss vctrl vtune tune
 .ends osc

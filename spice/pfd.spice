@@ -1,5 +1,5 @@
 * Phase-frequency detector
-.subckt pfd vddd vss ref fdiv cal up upb dn dnb
+.subckt pfd vddd vss ref fdiv cal up upb dn dnb up_late dn_late
 
 * Invert select
 Xcalinv cal vss vss vddd vddd calb sky130_fd_sc_hd__inv_1
@@ -50,6 +50,16 @@ Xdna qdn killb vss vss vddd vddd dnn sky130_fd_sc_hd__nand2_2
 Xdnb dnn vss vss vddd vddd dn sky130_fd_sc_hd__inv_4
 Xdnc qdn killb vss vss vddd vddd dnb sky130_fd_sc_hd__nand2_1
 Xdntrim dnn vss vss vddd vddd dntrim sky130_fd_sc_hd__inv_1
+
+* Lock window
+* UP is sampled on the reference edge and DN on the divided edge, each delayed by two delay cells
+* (about 1.5 ns at tt, to be sized in the PFD bench), so a pulse longer than the window reads as late.
+Xwinr1 clkup vss vss vddd vddd winr1 sky130_fd_sc_hd__dlygate4sd3_1
+Xwinr2 winr1 vss vss vddd vddd winr2 sky130_fd_sc_hd__dlygate4sd3_1
+Xwind1 clkdn vss vss vddd vddd wind1 sky130_fd_sc_hd__dlygate4sd3_1
+Xwind2 wind1 vss vss vddd vddd wind2 sky130_fd_sc_hd__dlygate4sd3_1
+Xlateup winr2 qup vss vss vddd vddd up_late sky130_fd_sc_hd__dfxtp_1
+Xlatedn wind2 qdn vss vss vddd vddd dn_late sky130_fd_sc_hd__dfxtp_1
 
 * Wires
 cw_calb calb vss 3f

@@ -1,16 +1,16 @@
 * Synthesizer top level
 .subckt synth vdda vddd vss ref_in en band3 band2 band1 band0
-+ trim4 trim3 trim2 trim1 trim0 cal zero pre p3 p2 p1 p0 clk_out fdiv vctrl cmp
++ trim4 trim3 trim2 trim1 trim0 cal zero pre p3 p2 p1 p0 clk_out fdiv vctrl cmp up_late dn_late
 
 * bias
 * ib_amp is left open: the pump biases its op-amp from its own iref mirror.
 xbias vdda vss en ib_osc ib_cml ib_buf ib_amp iref_pump vmid bias
 
 * phase detector and pump
-xpfd vddd vss ref_in fdiv cal up upb dn dnb pfd
+xpfd vddd vss ref_in fdiv cal up upb dn dnb up_late dn_late pfd
 xpump vdda vss up upb dn dnb iref_pump trim4 trim3 trim2 trim1 trim0 cal zero pre vmid
-+ cp_out c1top cmp pump
-xfilter vss cp_out c1top vctrl filter
++ vctrl c1top cmp pump
+xfilter vss vctrl c1top filter
 
 * oscillator, divider and output
 xosc vdda vss ib_osc vctrl band3 band2 band1 band0 tankp tankn osc
@@ -26,7 +26,6 @@ cw_up up vss 4f
 cw_upb upb vss 4f
 cw_dn dn vss 4f
 cw_dnb dnb vss 4f
-cw_cp_out cp_out vss 6f
 cw_vctrl vctrl vss 8f
 cw_ib_osc ib_osc vss 20f
 cw_ib_cml ib_cml vss 20f
