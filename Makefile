@@ -3,6 +3,8 @@
 PYTHON ?= python3
 BUILD := build
 RTL := rtl/lfsr.sv rtl/modulator.sv
+LOGIC_RTL := $(RTL) rtl/fdiv_counter.sv rtl/registers.sv rtl/sequencer.sv rtl/bank_search.sv \
+	rtl/pump_trim.sv rtl/lock_detect.sv rtl/synth_logic.sv
 
 .PHONY: all build loop loop-full test pytest signoff clean
 
@@ -17,12 +19,17 @@ loop-full:
 	signoff sim signoff/synth.toml loop_full --corner tt
 
 # Compile the logic and check the scripts
-build: $(BUILD)/modulator.vvp
+build: $(BUILD)/modulator.vvp $(BUILD)/synth_logic.json
 	$(PYTHON) -m py_compile scripts/*.py model/*.py
 
 $(BUILD)/modulator.vvp: $(RTL) benches/loop_cosim.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $(RTL) benches/loop_cosim.sv
+
+# Synthesise the logic to check that Yosys reads it
+$(BUILD)/synth_logic.json: $(LOGIC_RTL)
+	mkdir -p $(BUILD)
+	TMPDIR=/tmp yosys -q -p "read_slang $(LOGIC_RTL); hierarchy -check -top synth_logic; synth -top synth_logic; write_json $@"
 
 # Run the tests, then the sign-off
 test: pytest signoff

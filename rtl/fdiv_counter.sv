@@ -1,0 +1,65 @@
+// Divided-clock edge counter
+`timescale 1ns / 1ps
+
+module fdiv_counter #(
+    parameter int Width = 12
+) (
+    input  logic             fdiv,
+    input  logic             ref_clk,
+    input  logic             rst_n,
+    output logic [Width-1:0] count
+);
+
+    logic [1:0]       fdiv_reset;
+    logic [Width-1:0] binary;
+    logic [Width-1:0] binary_next;
+    logic [Width-1:0] gray;
+    logic [Width-1:0] gray_meta;
+    logic [Width-1:0] gray_sync;
+    logic [Width-1:0] decoded;
+
+    // Release reset on fdiv
+    always_ff @(posedge fdiv or negedge rst_n) begin
+        if (!rst_n)
+            fdiv_reset <= '0;
+        else
+            fdiv_reset <= {fdiv_reset[0], 1'b1};
+    end
+
+    // Count fdiv and register its Gray code, so that one bit changes an edge
+    assign binary_next = binary + 1'b1;
+
+    always_ff @(posedge fdiv or negedge fdiv_reset[1]) begin
+        if (!fdiv_reset[1]) begin
+            binary <= '0;
+            gray   <= '0;
+        end else begin
+            binary <= binary_next;
+            gray   <= binary_next ^ (binary_next >> 1);
+        end
+    end
+
+    // Bring the Gray code into ref through two flops
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gray_meta <= '0;
+            gray_sync <= '0;
+        end else begin
+            gray_meta <= gray;
+            gray_sync <= gray_meta;
+        end
+    end
+
+    // Convert back to binary
+    always_comb
+        for (int i = 0; i < Width; i++)
+            decoded[i] = ^(gray_sync >> i);
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            count <= '0;
+        else
+            count <= decoded;
+    end
+
+endmodule

@@ -1,0 +1,104 @@
+// Pump balance search
+`timescale 1ns / 1ps
+
+module pump_trim #(
+    parameter int ZeroCycles = 8,
+    parameter int CompareCycles = 64
+) (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       cmp,
+    input  logic       override_enable,
+    input  logic [4:0] override,
+    output logic [4:0] trim,
+    output logic       zero,
+    output logic       done,
+    output logic       fail
+);
+
+    typedef enum logic [1:0] {Idle, Zeroing, Comparing, Deciding} phase_t;
+
+    phase_t     phase;
+    logic [4:0] code;
+    logic [4:0] bit_mask;
+    logic [6:0] cycles;
+    logic [1:0] cmp_sync;
+
+    // Synchronise the comparator
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            cmp_sync <= '0;
+        else
+            cmp_sync <= {cmp_sync[0], cmp};
+    end
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase    <= Idle;
+            code     <= 5'd16;
+            bit_mask <= 5'd16;
+            cycles   <= '0;
+            zero     <= 1'b0;
+            done     <= 1'b0;
+            fail     <= 1'b0;
+        end else if (start) begin
+            done <= override_enable;
+            fail <= 1'b0;
+            zero <= 1'b0;
+            if (override_enable) begin
+                phase <= Idle;
+            end else begin
+                phase    <= Zeroing;
+                code     <= 5'd16;
+                bit_mask <= 5'd16;
+                cycles   <= '0;
+                zero     <= 1'b1;
+            end
+        end else begin
+            case (phase)
+                Idle: ;
+
+                // Store the op-amp offset on the calibration capacitor
+                Zeroing: begin
+                    cycles <= cycles + 1'b1;
+                    if (cycles == 7'(ZeroCycles - 1)) begin
+                        cycles <= '0;
+                        zero   <= 1'b0;
+                        phase  <= Comparing;
+                    end
+                end
+
+                // Integrate, then wait out the synchroniser
+                Comparing: begin
+                    cycles <= cycles + 1'b1;
+                    if (cycles == 7'(CompareCycles + 1))
+                        phase <= Deciding;
+                end
+
+                // cmp high means net UP charge, so the trial bit adds too much UP current
+                Deciding: begin
+                    cycles <= '0;
+                    if (bit_mask == 5'd1) begin
+                        phase <= Idle;
+                        done  <= 1'b1;
+                        if (cmp_sync[1]) begin
+                            code <= code & ~bit_mask;
+                            fail <= (code & ~bit_mask) == 5'd0;
+                        end else begin
+                            fail <= code == 5'd31;
+                        end
+                    end else begin
+                        code     <= (cmp_sync[1] ? code & ~bit_mask : code) | (bit_mask >> 1);
+                        bit_mask <= bit_mask >> 1;
+                        zero     <= 1'b1;
+                        phase    <= Zeroing;
+                    end
+                end
+            endcase
+        end
+    end
+
+    assign trim = override_enable ? override : code;
+
+endmodule
