@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-# Logic bench: modulator RTL against the Python model
+# Logic bench: modulator RTL against the Python model, and the logic around the loop model
 
+import os
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+import time
 
 import numpy as np
 
@@ -15,6 +18,10 @@ from model import modulator  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "modulator_fractions.txt"
 SOURCES = [ROOT / "tests" / "modulator_tb.sv", ROOT / "rtl" / "modulator.sv", ROOT / "rtl" / "lfsr.sv"]
+LOGIC_SOURCES = [ROOT / "rtl" / name for name in (
+    "lfsr.sv", "modulator.sv", "fdiv_counter.sv", "registers.sv", "sequencer.sv", "bank_search.sv",
+    "pump_trim.sv", "lock_detect.sv", "synth_logic.sv")]
+LOGIC_TESTS = ROOT / "tests" / "logic"
 
 
 def read_cases(path=CASES):
@@ -73,12 +80,51 @@ def compare_all(image, cases):
     return samples, mismatches
 
 
-def main():
-    print("compiling the modulator testbench", flush=True)
+def read_results(path):
+    """Return the cases run and the names of those that failed, from cocotb's JUnit file."""
+    import xml.etree.ElementTree as ElementTree
+
+    root = ElementTree.parse(path).getroot()
+    cases = root.findall(".//testcase")
+    if not cases:
+        raise ValueError(f"no cases in {path}")
+    failed = [case.get("name") for case in cases
+              if case.find("failure") is not None or case.find("error") is not None]
+    return len(cases), failed
+
+
+def run_logic_cases(folder, testcase=None):
+    """Build synth_logic in Icarus and run the cocotb cases; return the cases run and those failed."""
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    build = Path(folder) / "logic"
+    runner.build(sources=LOGIC_SOURCES, hdl_toplevel="synth_logic", build_dir=build,
+                 timescale=("1ns", "1ps"), always=True)
+    results = runner.test(test_module="test_synth_logic", hdl_toplevel="synth_logic", build_dir=build,
+                          test_dir=LOGIC_TESTS, testcase=testcase,
+                          extra_env={"PYTHONPATH": os.pathsep.join([str(ROOT), str(LOGIC_TESTS)]),
+                                     "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"})
+    return read_results(results)
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    start = time.process_time()
     with tempfile.TemporaryDirectory() as folder:
+        print("compiling the modulator testbench", flush=True)
         samples, mismatches = compare_all(compile_rtl(folder), read_cases())
+        print("running the logic cases around the loop model", flush=True)
+        cases, failed = run_logic_cases(folder, arguments or None)
+    children = os.times()
+    cpu = time.process_time() - start + children.children_user + children.children_system
+    for name in failed:
+        print(f"listed miss: {name}")
     print(f"modulator_samples = {samples}")
     print(f"modulator_mismatches = {mismatches}")
+    print(f"cases = {cases}")
+    print(f"failures = {len(failed)}")
+    print(f"cpu_minutes = {cpu / 60:.2f}")
     return 0
 
 

@@ -1,0 +1,371 @@
+# Logic bench cases around the loop model
+
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from loop_driver import (LoopDriver, read_register, release_reset, resolved, start_inputs, wait_ref_cycles,
+                         word, write_register)
+from model.behaviour import REFERENCE_HZ, load_corner, settling_window_end
+
+CASES = Path(os.environ.get("LOGIC_CASES", Path(__file__).resolve().parents[1] / "cases"))
+FREQ, CONTROL, STATUS = 0, 1, 2
+FRACTION_1_512 = 1 << 11
+
+
+OUTPUTS = ["reg_rdata", "lock", "en", "band", "trim", "cal", "zero", "pre", "p"]
+
+
+@cocotb.test()
+async def reset_known(dut):
+    """With both clocks running, every output is known during and after reset."""
+    await start_inputs(dut)
+    cocotb.start_soon(Clock(dut.ref_clk, 10000, unit="ps").start())
+    cocotb.start_soon(Clock(dut.fdiv, 10300, unit="ps").start(start_high=False))
+    await wait_ref_cycles(dut, 3)
+    checked = 0
+    for cycle in range(400):
+        if cycle == 8:
+            await FallingEdge(dut.ref_clk)
+            dut.rst_n.value = 1
+        await RisingEdge(dut.ref_clk)
+        dut.reg_addr.value = cycle % 4
+        await Timer(5, "ns")
+        for name in OUTPUTS:
+            value = getattr(dut, name).value
+            assert value.is_resolvable, f"{name} is {value} in cycle {cycle}"
+            checked += 1
+    dut._log.info(f"{checked} output samples known over 400 cycles")
+
+
+def corner(name, **changes):
+    parameters = load_corner(CASES / f"logic_{name}.json")
+    for key, value in changes.items():
+        setattr(parameters, key, value)
+    return parameters
+
+
+def target_hz(integer, fraction):
+    return (integer + fraction / 2**20) * REFERENCE_HZ
+
+
+def status_fields(value):
+    return dict(lock=value & 1, cal_fail=(value >> 1) & 1, word_error=(value >> 2) & 1,
+                band=(value >> 3) & 15, trim=(value >> 7) & 31, state=(value >> 12) & 15)
+
+
+def control_word(band=None, trim=None, tv_plain=False):
+    value = 0
+    if band is not None:
+        value |= band | (1 << 4)
+    if trim is not None:
+        value |= (trim << 5) | (1 << 10)
+    if tv_plain:
+        value |= 1 << 11
+    return value
+
+
+def offset_band(parameters, integer, fraction, offset):
+    """Pick the nearest band and scale the curves so that it sits offset away from the target at vmid."""
+    target = target_hz(integer, fraction)
+    band, _ = parameters.nearest_band(target)
+    parameters.band_scale = target * (1 + offset) / parameters.frequency(band, parameters.vmid)[0]
+    return band
+
+
+async def start_loop(dut, parameters, integer, fraction, duration, control=None):
+    """Reset, program the word during the bias wait and run the loop model for duration seconds."""
+    await start_inputs(dut)
+    driver = LoopDriver(dut, parameters, dut._log)
+    task = cocotb.start_soon(driver.run(duration))
+    await release_reset(dut)
+    if control is not None:
+        await write_register(dut, CONTROL, control)
+    await write_register(dut, FREQ, word(integer, fraction))
+    return driver, task
+
+
+def report_start(dut, driver, label):
+    lock = driver.lock_rise()
+    close = driver.close_time
+    dut._log.info(f"{label}: band {driver.controls['band']}, trim {driver.controls['trim']}, "
+                  f"close {close * 1e6 if close else float('nan'):.2f} us, "
+                  f"lock {lock * 1e6 if lock else float('nan'):.2f} us")
+    return lock
+
+
+async def check_start_up(dut, name, integer, fraction):
+    parameters = corner(name)
+    driver, task = await start_loop(dut, parameters, integer, fraction, 32e-6)
+    await task
+    status = status_fields(await read_register(dut, STATUS))
+    target = target_hz(integer, fraction)
+    expected, errors = parameters.nearest_band(target)
+    band = status["band"]
+    lock = report_start(dut, driver, f"start-up at {name}")
+    dut._log.info(f"nearest band {expected} ({errors[expected] * 100:+.2f} %), chosen {band} "
+                  f"({errors[band] * 100:+.2f} %), pump bench code {parameters.extra['bench_trim_code']}")
+    assert band == expected or (abs(band - expected) == 1 and abs(errors[band]) <= 0.0075), \
+        f"band {band}, nearest {expected}"
+    assert abs(status["trim"] - parameters.extra["bench_trim_code"]) <= 1, f"trim {status['trim']}"
+    assert status["cal_fail"] == 0, "cal_fail high"
+    assert lock is not None, "lock never rose"
+    assert status["lock"] == 1, "lock fell again"
+
+
+@cocotb.test()
+async def start_up_tt(dut):
+    """Start-up at tt, fraction 1/512."""
+    await check_start_up(dut, "tt", 24, FRACTION_1_512)
+
+
+@cocotb.test()
+async def start_up_ss(dut):
+    """Start-up at ss, word 24.5."""
+    await check_start_up(dut, "ss", 24, 1 << 19)
+
+
+@cocotb.test()
+async def start_up_ff(dut):
+    """Start-up at ff, word 25.0."""
+    await check_start_up(dut, "ff", 25, 0)
+
+
+@cocotb.test()
+async def offset_start_mismatch_ss(dut):
+    """0.75 % start at ss, fraction 1/512, UP current 10 % over DN."""
+    parameters = corner("ss", up_mismatch=0.10)
+    band = offset_band(parameters, 24, FRACTION_1_512, 0.0075)
+    driver, task = await start_loop(dut, parameters, 24, FRACTION_1_512, 32e-6, control_word(band=band))
+    await task
+    status = status_fields(await read_register(dut, STATUS))
+    lock = report_start(dut, driver, "0.75 % start at ss with 10 % mismatch")
+    assert abs(status["trim"] - parameters.extra["bench_trim_code"]) <= 1, f"trim {status['trim']}"
+    assert status["cal_fail"] == 0, "cal_fail high"
+    assert lock is not None, "lock never rose"
+
+
+@cocotb.test()
+async def lock_after_settling_ss(dut):
+    """Lock rises only after the 1 us mean frequency is within 1 ppm (ss, 0.75 % start, word 24.0)."""
+    parameters = corner("ss")
+    band = offset_band(parameters, 24, 0, 0.0075)
+    driver, task = await start_loop(dut, parameters, 24, 0, 34e-6, control_word(band=band))
+    await task
+    lock = report_start(dut, driver, "0.75 % start at ss, word 24.0")
+    assert lock is not None, "lock never rose"
+    assert driver.close_time is not None, "loop never closed"
+    times = [t for t in driver.times if t >= driver.close_time]
+    phases = driver.phases[-len(times):]
+    settled, errors = settling_window_end(times, phases, target_hz(24, 0))
+    last = errors[-100:]
+    dut._log.info(f"settled to 1 ppm at {settled * 1e6 if settled else float('nan'):.2f} us, "
+                  f"lock at {lock * 1e6:.2f} us, last windows {min(last):+.3f} to {max(last):+.3f} ppm")
+    assert settled is not None, "the 1 us mean frequency never stays within 1 ppm"
+    assert lock >= settled, f"lock at {lock * 1e6:.2f} us before 1 ppm at {settled * 1e6:.2f} us"
+
+
+async def check_dead_pump(dut, residue):
+    parameters = corner("tt", pump_dead=True)
+    band = offset_band(parameters, 24, FRACTION_1_512, residue)
+    driver, task = await start_loop(dut, parameters, 24, FRACTION_1_512, 40e-6, control_word(band=band))
+    await task
+    lock = report_start(dut, driver, f"dead pump, residue {residue * 1e6:.0f} ppm")
+    assert driver.close_time is not None, "loop never closed"
+    assert lock is None, f"lock rose at {lock * 1e6:.2f} us with a dead pump"
+
+
+@cocotb.test()
+async def dead_pump_200_ppm(dut):
+    """Pump disabled, 200 ppm residue: lock stays low."""
+    await check_dead_pump(dut, 200e-6)
+
+
+@cocotb.test()
+async def dead_pump_900_ppm(dut):
+    """Pump disabled, 900 ppm residue: lock stays low."""
+    await check_dead_pump(dut, 900e-6)
+
+
+async def check_rail(dut, level):
+    parameters = corner("tt")
+    driver, task = await start_loop(dut, parameters, 24, FRACTION_1_512, 60e-6)
+    while driver.lock_rise() is None and not task.done():
+        await wait_ref_cycles(dut, 64)
+    assert driver.lock_rise() is not None, "lock never rose"
+    await wait_ref_cycles(dut, 200)
+    driver.loop.forced_vctrl = level * parameters.vdd
+    forced = driver.loop.time
+    while resolved(dut.lock, "lock") and not task.done():
+        await RisingEdge(dut.ref_clk)
+    fell = driver.loop.time
+    task.cancel()
+    dut._log.info(f"vctrl forced to {level * parameters.vdd:.2f} V: lock fell after {(fell - forced) * 1e9:.0f} ns")
+    assert not resolved(dut.lock, "lock"), "lock stayed high"
+
+
+@cocotb.test()
+async def vctrl_rail_low(dut):
+    """vctrl forced to vss after lock: lock falls."""
+    await check_rail(dut, 0.0)
+
+
+@cocotb.test()
+async def vctrl_rail_high(dut):
+    """vctrl forced to vdda after lock: lock falls."""
+    await check_rail(dut, 1.0)
+
+
+async def start_clocks(dut, fdiv_ps):
+    await start_inputs(dut)
+    cocotb.start_soon(Clock(dut.ref_clk, 10000, unit="ps").start())
+    cocotb.start_soon(Clock(dut.fdiv, fdiv_ps, unit="ps").start(start_high=False))
+    await release_reset(dut)
+
+
+async def check_counter(dut, ratio):
+    fdiv_ps = round(10000 / ratio)
+    await start_clocks(dut, fdiv_ps)
+    await wait_ref_cycles(dut, 20)
+    counts = []
+    await RisingEdge(dut.ref_clk)
+    first = resolved(dut.counter.count, "count")
+    previous = first
+    for _ in range(10):
+        await wait_ref_cycles(dut, 160)
+        value = resolved(dut.counter.count, "count")
+        counts.append((value - previous) % 4096)
+        previous = value
+    expected = 160 * 10000 / fdiv_ps
+    total = (previous - first) % 4096
+    dut._log.info(f"fdiv at {10000 / fdiv_ps:.5f} of ref: windows {counts}, expected {expected:.2f} each")
+    nominal = round(160 * ratio)
+    assert max(set(counts), key=counts.count) == nominal, f"most windows read {counts}, not {nominal}"
+    assert all(abs(c - expected) < 1 for c in counts), f"a window is off by a count or more: {counts}"
+    assert abs(total - 10 * expected) < 1, f"ten windows count {total}, expected {10 * expected:.2f}"
+
+
+@cocotb.test()
+async def counter_slow(dut):
+    """fdiv at 0.993 of ref reads 159 in 160 ref cycles."""
+    await check_counter(dut, 0.993)
+
+
+@cocotb.test()
+async def counter_fast(dut):
+    """fdiv at 1.007 of ref reads 161 in 160 ref cycles."""
+    await check_counter(dut, 1.007)
+
+
+@cocotb.test()
+async def freq_write_modulus_29(dut):
+    """FREQ written with fdiv at the period of modulus 29 at 2.4 GHz: each word reaches the modulator whole."""
+    await start_clocks(dut, round(29 / 2.4e9 * 1e12))
+    seen = []
+
+    async def monitor():
+        while True:
+            await RisingEdge(dut.fdiv)
+            seen.append((resolved(dut.modulator.int_word, "int_word"), resolved(dut.modulator.frac, "frac")))
+
+    cocotb.start_soon(monitor())
+    words = [(24, 0x5A5A5), (25, 0), (24, 0xFFFFF), (24, 0x00001), (24, 0xA5A5A), (24, 0x80000), (25, 0)]
+    current = (24, 0)
+    for index, (integer, fraction) in enumerate(words):
+        await Timer(1000 + 1700 * index, "ps")
+        await write_register(dut, FREQ, word(integer, fraction))
+        await wait_ref_cycles(dut, 12)
+        arrived = (resolved(dut.modulator.int_word, "int_word"), resolved(dut.modulator.frac, "frac"))
+        torn = [value for value in seen if value not in (current, (integer, fraction))]
+        assert arrived == (integer, fraction), f"modulator has {arrived}, written {(integer, fraction)}"
+        assert not torn, f"modulator saw a torn word {torn[0]}"
+        current = (integer, fraction)
+        seen.clear()
+    dut._log.info(f"{len(words)} words reached the modulator whole")
+
+
+async def check_calibration_fails(dut, parameters, integer, fraction, label):
+    driver, task = await start_loop(dut, parameters, integer, fraction, 20e-6)
+    while not task.done() and not resolved(dut.sequencer.cal_fail, "cal_fail"):
+        await RisingEdge(dut.ref_clk)
+    held = (resolved(dut.band, "band"), resolved(dut.trim, "trim"))
+    await task
+    status = status_fields(await read_register(dut, STATUS))
+    report_start(dut, driver, label)
+    assert status["cal_fail"] == 1, "cal_fail stayed low"
+    assert driver.lock_rise() is None, "lock rose"
+    assert (status["band"], status["trim"]) == held, f"band and trim moved from {held}"
+    return status
+
+
+@cocotb.test()
+async def target_outside_bands(dut):
+    """Target above every band: cal_fail rises, lock stays low, the last band stays."""
+    parameters = corner("tt", band_scale=0.9)
+    status = await check_calibration_fails(dut, parameters, 25, 0, "target above every band")
+    assert status["band"] == 0, f"band {status['band']}, not the highest-frequency band 0"
+
+
+@cocotb.test()
+async def trim_end_low(dut):
+    """Zero-charge code below 0: the trim search ends at 0 and cal_fail rises."""
+    parameters = corner("tt", zero_code=-4.0)
+    status = await check_calibration_fails(dut, parameters, 24, FRACTION_1_512, "trim search at 0")
+    assert status["trim"] == 0, f"trim {status['trim']}"
+
+
+@cocotb.test()
+async def trim_end_high(dut):
+    """Zero-charge code above 31: the trim search ends at 31 and cal_fail rises."""
+    parameters = corner("tt", zero_code=36.0)
+    status = await check_calibration_fails(dut, parameters, 24, FRACTION_1_512, "trim search at 31")
+    assert status["trim"] == 31, f"trim {status['trim']}"
+
+
+@cocotb.test()
+async def illegal_words(dut):
+    """INT 23, INT 25 with a fraction and INT 26 to 31 raise word_error and keep the last legal word."""
+    await start_clocks(dut, 10100)
+    legal = word(24, 0x12345)
+    await write_register(dut, FREQ, legal)
+    await wait_ref_cycles(dut, 12)
+    illegal = [word(23, 0), word(23, 0xFFFFF), word(25, 1), word(25, 0x80000)]
+    illegal += [word(integer, 0) for integer in range(26, 32)] + [word(0, 0), word(24, 0) | (1 << 25) - 1]
+    for value in illegal:
+        await write_register(dut, FREQ, value)
+        await wait_ref_cycles(dut, 12)
+        status = status_fields(await read_register(dut, STATUS))
+        kept = await read_register(dut, FREQ)
+        modulator_word = (resolved(dut.modulator.int_word, "int_word") << 20) | resolved(dut.modulator.frac, "frac")
+        assert status["word_error"] == 1, f"word_error low after {value:#x}"
+        assert kept == legal and modulator_word == legal, f"word {kept:#x}, modulator {modulator_word:#x}"
+    for value in (word(25, 0), word(24, 0xFFFFF)):
+        await write_register(dut, FREQ, value)
+        await wait_ref_cycles(dut, 12)
+        status = status_fields(await read_register(dut, STATUS))
+        assert status["word_error"] == 0 and await read_register(dut, FREQ) == value, f"{value:#x} refused"
+    dut._log.info(f"{len(illegal)} illegal words refused, 25.0 and 24.99999 accepted")
+
+
+@cocotb.test()
+async def control_overrides(dut):
+    """Band and trim overrides and tv_plain reach their ports, and the search does not move an override."""
+    await start_clocks(dut, 10050)
+    await write_register(dut, CONTROL, control_word(band=5, trim=27, tv_plain=True))
+    await write_register(dut, FREQ, word(24, FRACTION_1_512))
+    ports = set()
+    for _ in range(1200):
+        await RisingEdge(dut.ref_clk)
+        ports.add((resolved(dut.band, "band"), resolved(dut.trim, "trim")))
+    mode = resolved(dut.registers.tv_plain_fdiv, "tv_plain")
+    status = status_fields(await read_register(dut, STATUS))
+    assert ports == {(5, 27)}, f"band and trim ports took {sorted(ports)}"
+    assert (status["band"], status["trim"]) == (5, 27), f"STATUS reads {status}"
+    assert mode == 1, "tv_plain did not reach the fdiv domain"
+    await write_register(dut, CONTROL, 0)
+    await wait_ref_cycles(dut, 8)
+    assert resolved(dut.registers.tv_plain_fdiv, "tv_plain") == 0, "tv_plain stuck high"
+    dut._log.info("overrides held through the search; tv_plain reached the fdiv domain")
