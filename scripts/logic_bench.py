@@ -102,7 +102,7 @@ def run_logic_cases(folder, testcase=None):
     runner.build(sources=LOGIC_SOURCES, hdl_toplevel="synth_logic", build_dir=build,
                  timescale=("1ns", "1ps"), always=True)
     results = runner.test(test_module="test_synth_logic", hdl_toplevel="synth_logic", build_dir=build,
-                          test_dir=build, testcase=testcase, results_xml=str(build / "results.xml"),
+                          test_dir=LOGIC_TESTS, testcase=testcase, results_xml=str(build / "results.xml"),
                           extra_env={"PYTHONPATH": os.pathsep.join([str(ROOT), str(LOGIC_TESTS)]),
                                      "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"})
     return read_results(results)

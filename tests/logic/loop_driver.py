@@ -1,5 +1,6 @@
 # Loop model driver for the logic bench
 
+import copy
 import math
 
 import cocotb
@@ -21,11 +22,51 @@ def resolved(signal, name):
     return int(value)
 
 
+class Pfd:
+    """Tri-state PFD, resetting when both outputs are high; edges during the reset are lost."""
+
+    def __init__(self):
+        self.up_on = False
+        self.dn_on = False
+        self.resetting = False
+
+    def edge(self, time, side, reset_width):
+        """Register an edge and return the end of the reset it starts, or None."""
+        if self.resetting:
+            return None
+        other_on = self.dn_on if side == "up" else self.up_on
+        if side == "up":
+            self.up_on = True
+        else:
+            self.dn_on = True
+        if other_on:
+            self.resetting = True
+            return time + reset_width
+        return None
+
+    def clear(self):
+        self.up_on = self.dn_on = self.resetting = False
+
+
+class Twin:
+    """A copy of the loop whose divider counts the exact mean modulus, so that it has no quantization."""
+
+    def __init__(self, loop, target, modulus):
+        self.loop = loop
+        self.target = target
+        self.modulus = modulus
+        self.pfd = Pfd()
+        self.times = []
+        self.phases = []
+
+
 class LoopDriver:
     """Drives ref, fdiv, cmp, up_late and dn_late of synth_logic from the loop model."""
 
-    def __init__(self, dut, parameters, log):
+    def __init__(self, dut, parameters, log, mean_modulus=None):
         self.dut = dut
+        self.mean_modulus = mean_modulus
+        self.twin = None
         self.parameters = parameters
         self.log = log
         self.loop = Loop(parameters)
@@ -34,11 +75,9 @@ class LoopDriver:
         self.running = False
         self.target = None
         self.modulus = 24
-        self.up_on = False
-        self.dn_on = False
-        self.resetting = False
+        self.pfd = Pfd()
         self.calibration_charge = 0.0
-        self.controls = dict(en=0, pre=1, cal=0, zero=0, band=8, trim=16, lock=0, cal_fail=0)
+        self.controls = dict(en=0, pre=0, cal=0, zero=0, band=8, trim=16, lock=0, cal_fail=0)
         self.close_time = None
         self.times = []
         self.phases = []
@@ -66,33 +105,38 @@ class LoopDriver:
             trim=resolved(dut.trim, "trim"), lock=resolved(dut.lock, "lock"))
         self.loop.band = self.controls["band"]
         self.loop.precharge = bool(self.controls["pre"])
+        if self.twin is not None:
+            self.twin.loop.band = self.controls["band"]
         if previous_pre and not self.controls["pre"]:
             self.close_time = time
-            self.up_on = self.dn_on = self.resetting = False
+            self.pfd.clear()
             self.events.pop("reset_end", None)
+            if self.mean_modulus is not None and self.running:
+                self.twin = Twin(copy.deepcopy(self.loop), self.target, self.mean_modulus)
+                self.twin.loop.precharge = False
         if self.controls["en"] and not self.running and "start" not in self.events:
             self.events["start"] = time + self.parameters.osc_start
 
-    def _update_current(self):
+    def _pump_current(self, loop, pfd):
         c = self.controls
         if c["cal"] or c["pre"] or self.parameters.pump_dead:
-            self.loop.current = 0.0
-        else:
-            self.loop.current = (self.loop.up_current(c["trim"]) * self.up_on
-                                 - self.parameters.icp * self.dn_on)
+            return 0.0
+        return loop.up_current(c["trim"]) * pfd.up_on - self.parameters.icp * pfd.dn_on
 
-    # Tri-state PFD, resetting when both outputs are high
+    def _update_current(self):
+        self.loop.current = self._pump_current(self.loop, self.pfd)
+        if self.twin is not None:
+            self.twin.loop.current = self._pump_current(self.twin.loop, self.twin.pfd)
+
     def _pfd_edge(self, time, side):
-        if self.resetting:
-            return
-        other_on = self.dn_on if side == "up" else self.up_on
-        if side == "up":
-            self.up_on = True
-        else:
-            self.dn_on = True
-        if other_on:
-            self.resetting = True
-            self.events["reset_end"] = time + self.parameters.reset_width
+        end = self.pfd.edge(time, side, self.parameters.reset_width)
+        if end is not None:
+            self.events["reset_end"] = end
+
+    def _twin_edge(self, time, side):
+        end = self.twin.pfd.edge(time, side, self.parameters.reset_width)
+        if end is not None:
+            self.events["twin_reset_end"] = end
 
     async def run(self, duration):
         dut = self.dut
@@ -102,12 +146,18 @@ class LoopDriver:
                 edge = self.loop.time_of_phase(self.target, time)
                 if edge is not None and edge <= time:
                     name, time = "fdiv_rise", edge
+            if self.twin is not None:
+                edge = self.twin.loop.time_of_phase(self.twin.target, time)
+                if edge is not None and edge <= time:
+                    name, time = "twin_fdiv", edge
             self.loop.advance(time)
+            if self.twin is not None:
+                self.twin.loop.advance(time)
             self.event_count += 1
             if self.event_count % 20000 == 0:
                 self.log.info(f"model at {self.loop.time * 1e6:.2f} us, {self.event_count} events")
             await self._wait_until(time)
-            if name != "fdiv_rise":
+            if name not in ("fdiv_rise", "twin_fdiv"):
                 del self.events[name]
 
             # Take the ref-domain controls half a cycle after the edge that set them
@@ -117,6 +167,8 @@ class LoopDriver:
             self._update_current()
 
         # Keep ref running for register reads after the model stops
+        if self.after_read:
+            await Timer(1, "ps")
         cocotb.start_soon(Clock(dut.ref_clk, 10000, unit="ps").start(start_high=False))
 
     async def _on_ref_rise(self, time):
@@ -127,6 +179,10 @@ class LoopDriver:
         self.times.append(time)
         self.phases.append(self.loop.phase)
         self.locks.append(self.controls["lock"])
+        if self.twin is not None:
+            self.twin.times.append(time)
+            self.twin.phases.append(self.twin.loop.phase)
+            self._twin_edge(time, "up")
         if self.controls["cal"]:
             # Both PFD inputs take ref, and the pump charges the calibration capacitor
             if self.controls["zero"]:
@@ -167,14 +223,22 @@ class LoopDriver:
         self.dut.fdiv.value = 0
 
     async def _on_reset_end(self, time):
-        self.up_on = self.dn_on = self.resetting = False
+        self.pfd.clear()
         self.loop.kick(self.loop.switch_charge())
 
     async def _on_up_sample(self, time):
-        self.dut.up_late.value = int(self.up_on and not self.controls["cal"])
+        self.dut.up_late.value = int(self.pfd.up_on and not self.controls["cal"])
 
     async def _on_dn_sample(self, time):
-        self.dut.dn_late.value = int(self.dn_on and not self.controls["cal"])
+        self.dut.dn_late.value = int(self.pfd.dn_on and not self.controls["cal"])
+
+    async def _on_twin_fdiv(self, time):
+        self._twin_edge(time, "dn")
+        self.twin.target += self.twin.modulus
+
+    async def _on_twin_reset_end(self, time):
+        self.twin.pfd.clear()
+        self.twin.loop.kick(self.twin.loop.switch_charge())
 
     def lock_rise(self):
         """Time of the first ref edge with lock high, or None."""
@@ -198,9 +262,12 @@ async def start_inputs(dut):
 
 
 async def release_reset(dut, cycles=4):
+    """Release rst_n on a falling ref edge and wait out the reset synchroniser."""
     for _ in range(cycles):
         await FallingEdge(dut.ref_clk)
     dut.rst_n.value = 1
+    for _ in range(3):
+        await FallingEdge(dut.ref_clk)
 
 
 async def write_register(dut, address, data):

@@ -4,6 +4,7 @@ import os
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
@@ -76,10 +77,10 @@ def offset_band(parameters, integer, fraction, offset):
     return band
 
 
-async def start_loop(dut, parameters, integer, fraction, duration, control=None):
+async def start_loop(dut, parameters, integer, fraction, duration, control=None, twin=False):
     """Reset, program the word during the bias wait and run the loop model for duration seconds."""
     await start_inputs(dut)
-    driver = LoopDriver(dut, parameters, dut._log)
+    driver = LoopDriver(dut, parameters, dut._log, integer + fraction / 2**20 if twin else None)
     task = cocotb.start_soon(driver.run(duration))
     await release_reset(dut)
     if control is not None:
@@ -150,20 +151,22 @@ async def offset_start_mismatch_ss(dut):
 
 @cocotb.test()
 async def lock_after_settling_ss(dut):
-    """Lock rises only after the 1 us mean frequency is within 1 ppm (ss, 0.75 % start, word 24.0)."""
+    """Lock rises only after the 1 us mean frequency, quantization removed, is within 1 ppm (ss, 0.75 % start)."""
     parameters = corner("ss")
-    band = offset_band(parameters, 24, 0, 0.0075)
-    driver, task = await start_loop(dut, parameters, 24, 0, 34e-6, control_word(band=band))
+    band = offset_band(parameters, 24, FRACTION_1_512, 0.0075)
+    driver, task = await start_loop(dut, parameters, 24, FRACTION_1_512, 34e-6, control_word(band=band), twin=True)
     await task
-    lock = report_start(dut, driver, "0.75 % start at ss, word 24.0")
+    lock = report_start(dut, driver, "0.75 % start at ss, fraction 1/512")
     assert lock is not None, "lock never rose"
-    assert driver.close_time is not None, "loop never closed"
-    times = [t for t in driver.times if t >= driver.close_time]
-    phases = driver.phases[-len(times):]
-    settled, errors = settling_window_end(times, phases, target_hz(24, 0))
-    last = errors[-100:]
-    dut._log.info(f"settled to 1 ppm at {settled * 1e6 if settled else float('nan'):.2f} us, "
-                  f"lock at {lock * 1e6:.2f} us, last windows {min(last):+.3f} to {max(last):+.3f} ppm")
+    assert driver.twin is not None, "loop never closed"
+    target = target_hz(24, FRACTION_1_512)
+    settled, errors = settling_window_end(driver.twin.times, driver.twin.phases, target)
+    _, raw = settling_window_end(driver.times[-len(driver.twin.times):], driver.phases[-len(driver.twin.times):],
+                                 target)
+    wander = raw[-1000:] - errors[-1000:]
+    dut._log.info(f"settled to 1 ppm at {settled * 1e6 if settled else float('nan'):.2f} us, lock at "
+                  f"{lock * 1e6:.2f} us; last 10 us of windows {min(errors[-1000:]):+.3f} to "
+                  f"{max(errors[-1000:]):+.3f} ppm, modulator wander {np.std(wander):.2f} ppm rms")
     assert settled is not None, "the 1 us mean frequency never stays within 1 ppm"
     assert lock >= settled, f"lock at {lock * 1e6:.2f} us before 1 ppm at {settled * 1e6:.2f} us"
 
@@ -222,12 +225,12 @@ async def vctrl_rail_high(dut):
 async def start_clocks(dut, fdiv_ps):
     await start_inputs(dut)
     cocotb.start_soon(Clock(dut.ref_clk, 10000, unit="ps").start())
-    cocotb.start_soon(Clock(dut.fdiv, fdiv_ps, unit="ps").start(start_high=False))
+    cocotb.start_soon(Clock(dut.fdiv, 2 * round(fdiv_ps / 2), unit="ps").start(start_high=False))
     await release_reset(dut)
 
 
 async def check_counter(dut, ratio):
-    fdiv_ps = round(10000 / ratio)
+    fdiv_ps = 2 * round(5000 / ratio)
     await start_clocks(dut, fdiv_ps)
     await wait_ref_cycles(dut, 20)
     counts = []
