@@ -23,6 +23,7 @@ class CornerParameters:
     icp: float
     up_mismatch: float
     zero_code: float
+    charge_per_code: float
     trim_step: float
     reset_width: float
     window: float
@@ -51,7 +52,7 @@ class CornerParameters:
 
 
 REQUIRED = ["corner", "sources", "band_low_hz", "band_high_hz", "vdd", "vmid", "icp", "up_mismatch",
-            "zero_code", "trim_step", "reset_width", "window", "c1", "r1", "c2", "r_tune", "c_tune"]
+            "zero_code", "charge_per_code", "trim_step", "reset_width", "window", "c1", "r1", "c2", "r_tune", "c_tune"]
 
 
 def load_corner(path):
@@ -178,15 +179,15 @@ class Loop:
         p = self.parameters
         return p.icp * (1 + p.up_mismatch + p.trim_step * (trim - p.zero_code))
 
-    def switch_charge(self):
-        """Charge at each reset that balances the static mismatch at the zero-charge code."""
-        p = self.parameters
-        return -p.up_mismatch * p.icp * p.reset_width
-
     def calibration_charge(self, trim):
-        """Net charge of one cycle with both PFD inputs on the reference."""
+        """Net charge of one cycle with both PFD inputs on the reference, as the pump bench's search found it."""
         p = self.parameters
-        return (self.up_current(trim) - p.icp) * p.reset_width + self.switch_charge()
+        return p.charge_per_code * (trim - p.zero_code)
+
+    def switch_charge(self, trim):
+        """Charge at each reset, so that a zero-phase cycle in lock nets the calibration charge."""
+        p = self.parameters
+        return self.calibration_charge(trim) - (self.up_current(trim) - p.icp) * p.reset_width
 
 
 def settling_window_end(times, phases, target_hz, window=1e-6, limit_ppm=1.0):

@@ -36,6 +36,22 @@ def read_figures(path):
     return figures
 
 
+def zero_crossing(path):
+    """Zero-charge code and charge per code, interpolated between the two search trials that straddle zero."""
+    trials = {}
+    for match in re.finditer(r"^trial code (\d+): ([-+0-9.eE]+) C", Path(path).read_text(), re.MULTILINE):
+        trials[int(match.group(1))] = float(match.group(2))
+    below = [code for code, charge in trials.items() if charge <= 0]
+    above = [code for code, charge in trials.items() if charge > 0]
+    if not below or not above:
+        raise ValueError(f"{path}: the search trials do not straddle zero charge")
+    low, high = max(below), min(above)
+    if high <= low:
+        raise ValueError(f"{path}: the trial charges do not rise with the code")
+    slope = (trials[high] - trials[low]) / (high - low)
+    return low - trials[low] / slope, slope
+
+
 def corner_parameters(corner, osc_log, pump_log):
     osc = read_figures(osc_log)
     pump = read_figures(pump_log)
@@ -46,6 +62,8 @@ def corner_parameters(corner, osc_log, pump_log):
     except KeyError as missing:
         raise ValueError(f"{corner}: {missing} not in the bench logs") from None
 
+    zero_code, charge_per_code = zero_crossing(pump_log)
+
     # Static mismatch at the bench's code, with each trim code worth its share of the UP source
     step = up * TRIM_UNIT_WIDTH / UP_WIDTH_AT_CODE_16 / down
     mismatch = up / down - 1 + step * (code - 16)
@@ -54,7 +72,7 @@ def corner_parameters(corner, osc_log, pump_log):
         "corner": corner,
         "sources": [f"signoff sim signoff/synth.toml osc --corner {corner} (f_lo_b*, f_hi_b*)",
                     f"signoff sim signoff/synth.toml pump --corner {corner} --samples 0 "
-                    f"(iup_ua, idn_ua, trim_code)"],
+                    f"(iup_ua, idn_ua, trim_code, trial charges)"],
         "generator": "scripts/logic_corners.py",
         "band_low_hz": low,
         "band_high_hz": high,
@@ -62,7 +80,8 @@ def corner_parameters(corner, osc_log, pump_log):
         "vmid": vdd / 2,
         "icp": down,
         "up_mismatch": round(mismatch, 5),
-        "zero_code": float(code),
+        "zero_code": round(zero_code, 3),
+        "charge_per_code": charge_per_code,
         "bench_trim_code": code,
         "trim_step": round(step, 5),
         "reset_width": RESET_WIDTH,

@@ -224,7 +224,7 @@ class LoopDriver:
 
     async def _on_reset_end(self, time):
         self.pfd.clear()
-        self.loop.kick(self.loop.switch_charge())
+        self.loop.kick(self.loop.switch_charge(self.controls["trim"]))
 
     async def _on_up_sample(self, time):
         self.dut.up_late.value = int(self.pfd.up_on and not self.controls["cal"])
@@ -238,7 +238,7 @@ class LoopDriver:
 
     async def _on_twin_reset_end(self, time):
         self.twin.pfd.clear()
-        self.twin.loop.kick(self.twin.loop.switch_charge())
+        self.twin.loop.kick(self.twin.loop.switch_charge(self.controls["trim"]))
 
     def lock_rise(self):
         """Time of the first ref edge with lock high, or None."""
