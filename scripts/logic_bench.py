@@ -93,6 +93,11 @@ def read_results(path):
     return len(cases), failed
 
 
+def declared_cases():
+    """Number of cocotb cases in the test module."""
+    return (LOGIC_TESTS / "test_synth_logic.py").read_text().count("@cocotb.test()")
+
+
 def run_logic_cases(folder, testcase=None):
     """Build synth_logic in Icarus and run the cocotb cases; return the cases run and those failed."""
     from cocotb_tools.runner import get_runner
@@ -116,6 +121,8 @@ def main(arguments=None):
         samples, mismatches = compare_all(compile_rtl(folder), read_cases())
         print("running the logic cases around the loop model", flush=True)
         cases, failed = run_logic_cases(folder, arguments or None)
+    if not arguments and cases != declared_cases():
+        raise RuntimeError(f"{cases} cases reported, {declared_cases()} declared")
     children = os.times()
     cpu = time.process_time() - start + children.children_user + children.children_system
     for name in failed:
