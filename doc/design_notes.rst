@@ -226,3 +226,55 @@ First ten cycles all at modulus 24
    first ten-cycle run counted 24 in every cycle and showed nothing of the modulus changes. The
    co-simulation wrapper now steps the modulator 40 times as reset releases, and the counts vary
    between 22 and 26, each equal to the model's modulus.
+
+Logic
+-----
+
+The logic runs in the reference domain apart from the modulator, the fdiv side of the counter and the
+word handshake. Its bench closes the loop around a behavioural model in Python (``model/behaviour.py``)
+whose parameters come from the oscillator and pump benches at each corner (``tests/cases/logic_*.json``,
+written by ``scripts/logic_corners.py``). Figures below come from that model, not from transistors.
+
+Port named ref
+   ``ref`` is a SystemVerilog keyword, so the reference clock port of ``synth_logic`` is ``ref_clk``.
+
+Register writes lost after reset
+   The first CONTROL and FREQ writes of the bench came one cycle after rst_n rose, while the
+   two-flop reset release still held the registers, and were dropped (logic bench, illegal_words and
+   control_overrides failed). The release is kept, and the register port takes writes from the
+   third ref edge after rst_n rises, which the bench now waits for.
+
+Trim search tie at the zero-charge code
+   With the model's zero-charge point put exactly on the pump bench's code, the charge at that code
+   was a rounding residue and the last SAR decision fell on its sign (ff: 12 against the bench's 13).
+   The model now takes the crossing and the charge per code from the bench's own search trials:
+   13.50 at tt, 13.90 at ss and 12.71 at ff.
+
+Trim search ends below the nearest code
+   The SAR keeps the highest code whose net charge is not positive, so when the zero-charge point sits
+   in the upper half of a code it ends one below the code the pump bench picks (ss 13 against 14, ff
+   12 against 13). That is within the one code the bench allows. A last compare of the code above,
+   as the pump bench does, would cost one more 80-cycle step and has not been added.
+
+Slow bench from threaded numpy
+   The first closed-loop case ran 12 minutes of CPU without finishing, at 126 % of one core: numpy
+   inside the simulator started its BLAS threads for the matrix exponentials. The model now steps
+   the filter exactly through its eigen-decomposition, and the bench sets one BLAS thread. A
+   start-up case takes about 8 s.
+
+Dead-pump bound depends on the phase at close
+   The window passes a pulse up to 1.5 ns less the 200 ps reset, so a dead pump's phase must drift
+   2.6 ns to cross the window from one edge to the other. Within 1024 cycles that is only certain
+   above 254 ppm. The plan's figure of about 150 ppm holds for a start near zero phase. The cases at
+   200 and 900 ppm keep lock low with the phase that the model reaches at close, and the 200 ppm case
+   would not catch a pump that closed within about 0.25 ns of the early edge (worked out by hand, not
+   run).
+
+Settling at ss
+   From a 0.75 % start at ss, fraction 1/512, the model's 1 µs mean frequency with the quantization
+   removed stays within 1 ppm from 10.3 µs after close, and lock rises 0.9 µs later (logic bench,
+   lock_after_settling_ss). The quantization is removed by a twin of the loop whose divider counts
+   the exact mean modulus. The plan budgets 8 µs for pull-in and settling. The model's filter at ss
+   takes the design values with resistors 18 % and capacitors 11 % high, which is an assumption, so
+   the model bench must confirm the figure. The same run gives 3.8 ppm rms of modulator wander in the
+   1 µs mean with the present modulator, against 0.7 to 1.1 ppm in the plan.
