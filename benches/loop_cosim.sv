@@ -35,6 +35,7 @@ module loop_cosim #(
         .rst_n    (in[1]),
         .int_word (INT),
         .frac     (FRAC),
+        .tv_plain (1'b0),
         .p        (out),
         .y        ()
     );

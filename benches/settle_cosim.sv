@@ -22,6 +22,7 @@ module settle_cosim #(
         .rst_n    (rst_n),
         .int_word (INT[4:0]),
         .frac     (FRAC[19:0]),
+        .tv_plain (1'b0),
         .p        (p),
         .y        (y)
     );

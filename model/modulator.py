@@ -5,10 +5,17 @@ import numpy as np
 WIDTH = 20
 FULL_SCALE = 2**WIDTH
 MID_SCALE = 2 ** (WIDTH - 1)
+RESIDUE_MASK = FULL_SCALE - 1
 SCALE_SHIFT = 12
 LFSR_BITS = 11
 LFSR_PERIOD = 2**LFSR_BITS - 1
 SIGN_TAPS = (0, 5, 10)
+OUTPUT_LOW = -3
+OUTPUT_HIGH = 4
+
+
+class OutputRangeError(ArithmeticError):
+    """The modulator produced an output outside -3 to +4."""
 
 
 def lfsr_states(count, seed=1):
@@ -30,56 +37,140 @@ def stage_signs(count, taps=SIGN_TAPS):
 
 
 def scale_error(error, sign):
-    """e' = clip(e + s * ((e - 2^19) >>> 12), 0, 2^20 - 1)."""
+    """e' = clip(e + s * ((e - 2^19) >>> 12), 0, 2^20 - 1), for an int or an int64 array."""
     scaled = error + sign * ((error - MID_SCALE) >> SCALE_SHIFT)
-    return min(max(scaled, 0), FULL_SCALE - 1)
+    if isinstance(scaled, np.ndarray):
+        return np.clip(scaled, 0, RESIDUE_MASK)
+    return 0 if scaled < 0 else RESIDUE_MASK if scaled > RESIDUE_MASK else scaled
 
 
-def simulate(int_word, frac, count, scaling=True, taps=SIGN_TAPS, internals=False):
-    """Run the modulator from reset for count fdiv cycles.
+def run_many(fracs, count, plain=False, taps=SIGN_TAPS, extremes=False):
+    """Step the modulator from reset for many fractions at once (int64 array).
 
-    Returns y (-3 to +4) and P = INT + y - 16 for each cycle, in the order the
-    P register presents them. With scaling=False the stages keep their plain
-    residue (conventional MASH-111). With internals=True the stage-1 error e1
-    and its scaling term d1 = e1' - e1 are returned as well.
+    Returns y per cycle as int8, shaped (count, fractions). With extremes=True it
+    also returns the lowest and highest stage-1 sum of each fraction.
     """
-    if not 0 <= frac < FULL_SCALE:
-        raise ValueError(f"fraction {frac} outside 0 to 2^20 - 1")
+    fracs = np.asarray(fracs, dtype=np.int64)
+    y = np.empty((count,) + fracs.shape, dtype=np.int8)
     signs = stage_signs(count, taps).tolist()
-    y = np.empty(count, dtype=np.int64)
-    error1_trace = np.empty(count, dtype=np.int64)
-    term1_trace = np.empty(count, dtype=np.int64)
-    residue1 = residue2 = residue3 = 0
-    carry2_last = carry3_last = carry3_before = 0
+    zero = np.zeros_like(fracs)
+    residue1 = residue2 = residue3 = zero
+    term1_last = term1_before = zero
+    carry2_last = carry3_last = carry3_before = zero
+    sum_low = np.full_like(fracs, FULL_SCALE)
+    sum_high = np.full_like(fracs, -FULL_SCALE)
 
     for n in range(count):
         sign1, sign2, sign3 = signs[n]
 
-        # Accumulate the fraction, then each stage's unscaled error
-        carry1, error1 = divmod(frac + residue1, FULL_SCALE)
-        carry2, error2 = divmod(error1 + residue2, FULL_SCALE)
-        carry3, error3 = divmod(error2 + residue3, FULL_SCALE)
+        # Stage 1 takes back its term of two cycles ago
+        sum1 = fracs - term1_before + residue1
+        carry1 = sum1 >> WIDTH
+        error1 = sum1 & RESIDUE_MASK
+        np.minimum(sum_low, sum1, out=sum_low)
+        np.maximum(sum_high, sum1, out=sum_high)
+
+        # Stages 2 and 3 on the unscaled errors
+        sum2 = error1 + residue2
+        carry2 = sum2 >> WIDTH
+        error2 = sum2 & RESIDUE_MASK
+        sum3 = error2 + residue3
+        carry3 = sum3 >> WIDTH
+        error3 = sum3 & RESIDUE_MASK
 
         # Combine carries through (1 - z^-1) and (1 - z^-1)^2
-        y[n] = (carry1
-                + carry2 - carry2_last
-                + carry3 - 2 * carry3_last + carry3_before)
+        y[n] = carry1 + carry2 - carry2_last + carry3 - 2 * carry3_last + carry3_before
 
-        # Store the scaled residues
-        if scaling:
-            residue1 = scale_error(error1, sign1)
-            residue2 = scale_error(error2, sign2)
-            residue3 = scale_error(error3, sign3)
-        else:
-            residue1, residue2, residue3 = error1, error2, error3
-        carry2_last = carry2
-        carry3_before = carry3_last
-        carry3_last = carry3
+        # Store the scaled errors
+        residue1 = scale_error(error1, sign1)
+        residue2 = scale_error(error2, sign2)
+        residue3 = scale_error(error3, sign3)
+        term1_before = term1_last
+        term1_last = zero if plain else residue1 - error1
+        carry2_last, carry3_before, carry3_last = carry2, carry3_last, carry3
 
-        error1_trace[n] = error1
-        term1_trace[n] = residue1 - error1
+    if extremes:
+        return y, sum_low, sum_high
+    return y
 
+
+def run(frac, count, plain=False, taps=SIGN_TAPS, trace=False):
+    """Step the modulator from reset for one fraction; the arithmetic of run_many on Python ints.
+
+    The steps are written out here because a call per cycle would triple the time.
+    """
+    frac = int(frac)
+    y = [0] * count
+    sums = [0] * count
+    errors = [0] * count
+    terms = [0] * count
+    signs = stage_signs(count, taps).tolist()
+    residue1 = residue2 = residue3 = 0
+    term1_last = term1_before = 0
+    carry2_last = carry3_last = carry3_before = 0
+    n = 0
+
+    for sign1, sign2, sign3 in signs:
+        # Stage 1 takes back its term of two cycles ago
+        sum1 = frac - term1_before + residue1
+        error1 = sum1 & RESIDUE_MASK
+
+        # Stages 2 and 3 on the unscaled errors
+        sum2 = error1 + residue2
+        error2 = sum2 & RESIDUE_MASK
+        sum3 = error2 + residue3
+        error3 = sum3 & RESIDUE_MASK
+        carry2 = sum2 >> WIDTH
+        carry3 = sum3 >> WIDTH
+
+        # Combine carries through (1 - z^-1) and (1 - z^-1)^2
+        y[n] = (sum1 >> WIDTH) + carry2 - carry2_last + carry3 - 2 * carry3_last + carry3_before
+
+        # Store the scaled errors
+        scaled = error1 + sign1 * ((error1 - MID_SCALE) >> SCALE_SHIFT)
+        residue1 = 0 if scaled < 0 else RESIDUE_MASK if scaled > RESIDUE_MASK else scaled
+        scaled = error2 + sign2 * ((error2 - MID_SCALE) >> SCALE_SHIFT)
+        residue2 = 0 if scaled < 0 else RESIDUE_MASK if scaled > RESIDUE_MASK else scaled
+        scaled = error3 + sign3 * ((error3 - MID_SCALE) >> SCALE_SHIFT)
+        residue3 = 0 if scaled < 0 else RESIDUE_MASK if scaled > RESIDUE_MASK else scaled
+        if trace:
+            sums[n], errors[n], terms[n] = sum1, error1, residue1 - error1
+        term1_before = term1_last
+        term1_last = 0 if plain else residue1 - error1
+        carry2_last, carry3_before, carry3_last = carry2, carry3_last, carry3
+        n += 1
+
+    y = np.array(y, dtype=np.int64)
+    if trace:
+        return y, np.array(sums, dtype=np.int64), np.array(errors, dtype=np.int64), np.array(terms, dtype=np.int64)
+    return y
+
+
+def out_of_range(y):
+    """Count outputs outside -3 to +4."""
+    return int(np.count_nonzero((y < OUTPUT_LOW) | (y > OUTPUT_HIGH)))
+
+
+def simulate(int_word, frac, count, plain=False, taps=SIGN_TAPS, internals=False, check_range=True):
+    """Run the modulator from reset for count fdiv cycles.
+
+    Returns y (-3 to +4) and P = INT + y - 16 for each cycle, in the order the P
+    register presents them. The default is the corrected stage 1. plain=True selects
+    the specification's form, in which every stage scales its stored error and stage 1
+    takes nothing back. Any output outside -3 to +4 raises OutputRangeError unless
+    check_range is False, in which case the caller counts it with out_of_range. With
+    internals=True the stage-1 sum, error e1 and term t1 are returned as well.
+    """
+    if not 0 <= frac < FULL_SCALE:
+        raise ValueError(f"fraction {frac} outside 0 to 2^20 - 1")
+    result = run(frac, count, plain=plain, taps=taps, trace=internals)
+    y = result[0] if internals else result
+    outside = out_of_range(y)
+    if outside and check_range:
+        first = int(np.nonzero((y < OUTPUT_LOW) | (y > OUTPUT_HIGH))[0][0])
+        raise OutputRangeError(f"fraction {frac}: {outside} outputs outside -3..+4, first y = {y[first]} "
+                               f"at cycle {first}")
     p = int_word + y - 16
     if internals:
-        return y, p, error1_trace, term1_trace
+        return (y, p) + tuple(result[1:])
     return y, p

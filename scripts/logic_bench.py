@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Logic bench: modulator RTL against the Python model
 
+import resource
 import subprocess
 import sys
 import tempfile
@@ -15,15 +16,22 @@ from model import modulator  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "modulator_fractions.txt"
 SOURCES = [ROOT / "tests" / "modulator_tb.sv", ROOT / "rtl" / "modulator.sv", ROOT / "rtl" / "lfsr.sv"]
+MODES = {"corrected": False, "plain": True}
 
 
 def read_cases(path=CASES):
+    """Return (INT, F, cycles, plain) for each line of the case file, failing on a garbled line."""
     cases = []
-    for line in path.read_text().splitlines():
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
-        int_word, frac, count = (int(field) for field in line.split())
-        cases.append((int_word, frac, count))
+        fields = line.split()
+        if len(fields) != 4 or fields[3] not in MODES:
+            raise ValueError(f"{path}:{number}: expected INT F cycles corrected|plain, got {line!r}")
+        int_word, frac, count = (int(field) for field in fields[:3])
+        if not 0 <= frac < modulator.FULL_SCALE or count <= 0:
+            raise ValueError(f"{path}:{number}: fraction or cycle count out of range in {line!r}")
+        cases.append((int_word, frac, count, MODES[fields[3]]))
     if not cases:
         raise ValueError(f"no cases in {path}")
     return cases
@@ -36,38 +44,48 @@ def compile_rtl(folder):
 
 
 def parse_rtl_output(text, count):
-    """Return y and P per cycle from the testbench print, failing on anything malformed."""
+    """Return y, P and the range flag per cycle and the unknown count, failing on anything malformed."""
     lines = text.strip().splitlines()
     if not lines or not lines[-1].startswith("unknowns "):
         raise ValueError("testbench output has no unknowns line")
     unknowns = int(lines[-1].split()[1])
     rows = [line.split() for line in lines[:-1]]
-    if len(rows) != count or any(len(row) != 2 for row in rows):
-        raise ValueError(f"expected {count} rows of y and P, got {len(rows)}")
+    if len(rows) != count or any(len(row) != 3 for row in rows):
+        raise ValueError(f"expected {count} rows of y, P and flag, got {len(rows)}")
     values = np.array(rows, dtype=np.int64)
-    return values[:, 0], values[:, 1], unknowns
+    return values[:, 0], values[:, 1], values[:, 2], unknowns
 
 
-def run_rtl(image, int_word, frac, count):
-    result = subprocess.run(["vvp", "-n", str(image), f"+int={int_word}", f"+frac={frac}", f"+count={count}"],
-                            check=True, capture_output=True, text=True)
+def run_rtl(image, int_word, frac, count, plain=False):
+    result = subprocess.run(["vvp", "-n", str(image), f"+int={int_word}", f"+frac={frac}", f"+count={count}",
+                             f"+plain={int(plain)}"], check=True, capture_output=True, text=True)
     return parse_rtl_output(result.stdout, count)
 
 
-def compare_case(image, int_word, frac, count, scaling=True):
-    """Return the number of outputs compared and the number that differ or leave -3..+4."""
-    rtl_y, rtl_p, unknowns = run_rtl(image, int_word, frac, count)
-    model_y, model_p = modulator.simulate(int_word, frac, count, scaling=scaling)
-    out_of_range = np.count_nonzero((rtl_y < -3) | (rtl_y > 4)) + np.count_nonzero((model_y < -3) | (model_y > 4))
-    differ = np.count_nonzero((rtl_y != model_y) | (rtl_p != model_p))
-    return count, differ + out_of_range + unknowns
+def count_failures(rtl_y, rtl_p, rtl_flag, model_y, model_p):
+    """Return the cycles that differ, or leave -3..+4 in either, or carry the RTL's range flag."""
+    outside = (rtl_y < modulator.OUTPUT_LOW) | (rtl_y > modulator.OUTPUT_HIGH)
+    outside |= (model_y < modulator.OUTPUT_LOW) | (model_y > modulator.OUTPUT_HIGH)
+    outside |= rtl_flag != 0
+    differ = (rtl_y != model_y) | (rtl_p != model_p)
+    return int(np.count_nonzero(differ | outside)), int(np.count_nonzero(outside))
+
+
+def compare_case(image, int_word, frac, count, plain=False):
+    """Return the outputs compared, the failures and the outputs outside -3..+4."""
+    rtl_y, rtl_p, rtl_flag, unknowns = run_rtl(image, int_word, frac, count, plain)
+    model_y, model_p = modulator.simulate(int_word, frac, count, plain=plain, check_range=False)
+    failed, outside = count_failures(rtl_y, rtl_p, rtl_flag, model_y, model_p)
+    return count, failed + unknowns, outside
 
 
 def compare_all(image, cases):
     samples = mismatches = 0
-    for int_word, frac, count in cases:
-        compared, failed = compare_case(image, int_word, frac, count)
-        print(f"INT {int_word} F {frac}: {compared} outputs, {failed} mismatches", flush=True)
+    for int_word, frac, count, plain in cases:
+        compared, failed, outside = compare_case(image, int_word, frac, count, plain)
+        mode = "plain" if plain else "corrected"
+        print(f"INT {int_word} F {frac:7d} {mode:9s}: {compared} outputs, {failed} mismatches, "
+              f"{outside} outside -3..+4", flush=True)
         samples += compared
         mismatches += failed
     return samples, mismatches
@@ -79,6 +97,8 @@ def main():
         samples, mismatches = compare_all(compile_rtl(folder), read_cases())
     print(f"modulator_samples = {samples}")
     print(f"modulator_mismatches = {mismatches}")
+    usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {sum(u.ru_utime + u.ru_stime for u in usage) / 60:.2f}")
     return 0
 
 
