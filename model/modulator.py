@@ -1,5 +1,9 @@
 """Time-variant MASH-111 modulator model."""
 
+import argparse
+import sys
+import time
+
 import numpy as np
 
 WIDTH = 20
@@ -174,3 +178,54 @@ def simulate(int_word, frac, count, plain=False, taps=SIGN_TAPS, internals=False
     if internals:
         return (y, p) + tuple(result[1:])
     return y, p
+
+
+def range_check(fracs, count, plain=False, chunk=1000):
+    """Return, per fraction, the outputs outside -3..+4, the lowest and highest y and the stage-1 sum extremes."""
+    fracs = np.asarray(fracs, dtype=np.int64)
+    outside = np.empty(len(fracs), dtype=np.int64)
+    lowest = np.empty(len(fracs), dtype=np.int64)
+    highest = np.empty(len(fracs), dtype=np.int64)
+    sum_low = np.empty(len(fracs), dtype=np.int64)
+    sum_high = np.empty(len(fracs), dtype=np.int64)
+    for first in range(0, len(fracs), chunk):
+        part = slice(first, first + chunk)
+        y, sum_low[part], sum_high[part] = run_many(fracs[part], count, plain=plain, extremes=True)
+        outside[part] = np.count_nonzero((y < OUTPUT_LOW) | (y > OUTPUT_HIGH), axis=0)
+        lowest[part] = y.min(axis=0)
+        highest[part] = y.max(axis=0)
+    return outside, lowest, highest, sum_low, sum_high
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Modulator output range over many fractions")
+    parser.add_argument("--random", type=int, default=3000, help="random fractions")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the random fractions")
+    parser.add_argument("--edge", type=int, default=1024, help="fractions within this many LSB of 0 and of 1")
+    parser.add_argument("--cycles", type=int, default=2**16, help="fdiv cycles a fraction")
+    args = parser.parse_args()
+
+    # Draw the fractions
+    random = np.random.default_rng(args.seed).integers(0, FULL_SCALE, args.random)
+    edges = np.concatenate([np.arange(args.edge), FULL_SCALE - 1 - np.arange(args.edge)])
+    groups = ((f"{args.random} random fractions, seed {args.seed}", random),
+              (f"fractions within {args.edge} LSB of 0 and of 1", edges))
+
+    # Run each group in both modes
+    failed = 0
+    for label, fracs in groups:
+        for plain in (False, True):
+            started = time.process_time()
+            outside, lowest, highest, sum_low, sum_high = range_check(fracs, args.cycles, plain)
+            mode = "plain" if plain else "corrected"
+            print(f"{label}, {mode}, {args.cycles} cycles each: y {lowest.min():+d} to {highest.max():+d}, "
+                  f"{outside.sum()} outputs outside -3..+4 at {np.count_nonzero(outside)} fractions, "
+                  f"stage-1 sum {sum_low.min()} to 2^21 {sum_high.max() - 2**21:+d}  "
+                  f"[{time.process_time() - started:.0f} s]", flush=True)
+            failed += int(outside.sum())
+    print(f"outputs_outside = {failed}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

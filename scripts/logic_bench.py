@@ -44,8 +44,13 @@ def compile_rtl(folder):
 
 
 def parse_rtl_output(text, count):
-    """Return y, P and the range flag per cycle and the unknown count, failing on anything malformed."""
-    lines = text.strip().splitlines()
+    """Return y, P and the range flag per cycle and the unknown count, failing on anything malformed.
+
+    The RTL's own report of an output outside -3..+4 (an ERROR line and its Time
+    line) is left out here, because the flag column counts that cycle.
+    """
+    lines = [line for line in text.strip().splitlines()
+             if not line.startswith("ERROR: ") and not line.lstrip().startswith("Time: ")]
     if not lines or not lines[-1].startswith("unknowns "):
         raise ValueError("testbench output has no unknowns line")
     unknowns = int(lines[-1].split()[1])

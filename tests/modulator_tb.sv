@@ -27,6 +27,17 @@ module modulator_tb;
     // Clock fdiv at 100 MHz
     always #5 fdiv = ~fdiv;
 
+`ifdef FORCE_OUTSIDE
+    // Force one output of +5 to check the range flag
+    initial begin
+        wait (rst_n);
+        repeat (6) @(negedge fdiv);
+        force dut.y_next = 5'sd5;
+        @(negedge fdiv);
+        release dut.y_next;
+    end
+`endif
+
     initial begin
         if (!$value$plusargs("int=%d", int_word) || !$value$plusargs("frac=%d", frac)
                 || !$value$plusargs("count=%d", count) || !$value$plusargs("plain=%d", plain_mode)) begin
