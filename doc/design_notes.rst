@@ -105,7 +105,27 @@ Default cosimulation delay
 White-FM floor taken for a line
    The first spur line-finder compared each bin with its neighbours on one side only near DC, and
    reported the steep white-FM floor as a line of −47 dBc at 190 Hz. A line must now clear the median
-   on both sides, so the lowest frequency examined is 24 bins.
+   on both sides, so the lowest frequency examined is 16 bins (740 Hz in a record of 2^21 + 2^16
+   cycles).
+
+Noise peaks taken for lines
+   With a margin of 10 dB over the median floor, the line finder of ``model/spectrum.py`` reported 39
+   lines below 1 MHz in a seeded white phase-noise record of 2^21 cycles, because the power of a noise
+   bin exceeds ten times its median about once in a thousand bins. A margin of 12 dB still left 5.
+   The margin is 15 dB, which reports none in the same record.
+
+Stage-1 sum wider than 22 bits
+   The corrected stage 1 adds its stored error to the fraction and subtracts its term of two cycles
+   ago. At fraction 1 − 2^−20 the sum reached 2^21 + 116 (model, 16,384 cycles), beyond a 22-bit
+   signed adder. A 22-bit version of the RTL wrapped there and gave 22 mismatches in 16,384 outputs
+   at 1 − 2^−20 and 8 at 1 − 2·2^−20 against the model. The sum is 23 bits signed, since it spans
+   −128 to 2^21 + 127, and its carry c1 is −1 to 2.
+
+Late period at simple fractions
+   In the corrected mode the output falls into an exact cycle only after a transient from reset that
+   can be long: 10,235 cycles from cycle 12,810 at fraction 0, but 16,376 cycles only from cycle
+   857,539 at fraction 1/4. A record must therefore hold about twice the transient before
+   ``sequence_period`` can report the period, and a record of 2^20 cycles reports none at 1/4.
 
 Bias
 ----
