@@ -71,7 +71,8 @@ def transfer_magnitude(transfer, frequency):
     if transfer is None:
         return np.ones_like(frequency)
     if callable(transfer):
-        magnitude = np.abs(np.asarray(transfer(frequency)))
+        # Leave DC out, where a loop transfer may divide by zero; the phase has no mean there
+        magnitude = np.concatenate([[0.0], np.abs(np.asarray(transfer(frequency[1:]), dtype=complex))])
     else:
         table = np.asarray(transfer, dtype=float)
         if table.ndim == 1:
@@ -119,16 +120,14 @@ def find_lines(sequence, bandwidth, kind="frequency", transfer=None, reference=R
     line falls between bins. The record must resolve lowest (1 kHz) or lower.
     """
     frequency, transform = spectrum(sequence, kind, transfer, reference)
-    if np.any(np.isnan(transform)):
-        raise ValueError("|H| table does not cover the record's bins")
-    start = lowest_resolved(len(frequency) * 2 - 2, reference)
-    if start > lowest:
-        raise ValueError(f"a record of {len(sequence)} cycles resolves lines only from {start:.0f} Hz, "
-                         f"above {lowest:.0f} Hz")
+    if len(frequency) <= 2 * FLOOR_SPAN or frequency[FLOOR_SPAN] > lowest:
+        raise ValueError(f"a record of {len(sequence)} cycles does not resolve lines at {lowest:.0f} Hz")
     first = FLOOR_SPAN
     last = min(np.searchsorted(frequency, bandwidth, side="right"), len(frequency) - FLOOR_SPAN)
     if last <= first:
         raise ValueError("the band holds no bins")
+    if not np.all(np.isfinite(transform[:last + FLOOR_SPAN])):
+        raise ValueError("|H| is not finite over the band, or its table does not cover it")
     power = np.abs(transform) ** 2
     level = 10 * np.log10(np.maximum(power, 1e-60))
     bins = np.arange(first, last)

@@ -266,12 +266,22 @@ def test_record_too_short_for_one_kilohertz_fails():
         spectrum.find_lines(phase_tones([0.01], [50e3], count=2**20), 1e6, kind="phase")
 
 
+def test_transfer_with_a_pole_at_dc():
+    phase = phase_tones([0.01], [50e3])
+    lines = spectrum.find_lines(phase, 1e6, kind="phase", transfer=lambda frequency: 50e3 / (1j * frequency))
+    assert len(lines) == 1
+    assert abs(lines[0].dbc - 20 * np.log10(0.01 / 2)) < 0.2
+
+
 def test_bad_transfer_fails():
     phase = phase_tones([0.01], [50e3])
     with pytest.raises(ValueError):
         spectrum.find_lines(phase, 1e6, kind="phase", transfer=np.ones(100))
     with pytest.raises(ValueError):
         spectrum.find_lines(phase, 1e6, kind="phase", transfer=np.array([[1e3, 1e5], [1.0, 1.0]]))
+    with pytest.raises(ValueError):
+        spectrum.find_lines(phase, 1e6, kind="phase",
+                            transfer=lambda frequency: np.where(frequency > 1e5, np.nan, 1.0))
 
 
 # Period
