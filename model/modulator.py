@@ -16,6 +16,7 @@ LFSR_PERIOD = 2**LFSR_BITS - 1
 SIGN_TAPS = (0, 5, 10)
 OUTPUT_LOW = -3
 OUTPUT_HIGH = 4
+LATENCY = 2
 
 
 class OutputRangeError(ArithmeticError):
@@ -159,16 +160,19 @@ def simulate(int_word, frac, count, plain=False, taps=SIGN_TAPS, internals=False
     """Run the modulator from reset for count fdiv cycles.
 
     Returns y (-3 to +4) and P = INT + y - 16 for each cycle, in the order the P
-    register presents them. The default is the corrected stage 1. plain=True selects
-    the specification's form, in which every stage scales its stored error and stage 1
+    register presents them. The RTL runs stages 2 and 3 one and two cycles behind
+    stage 1, so the first LATENCY outputs are 0. The default is the corrected stage 1.
+    plain=True selects the specification's form, in which every stage scales its stored error and stage 1
     takes nothing back. Any output outside -3 to +4 raises OutputRangeError unless
     check_range is False, in which case the caller counts it with out_of_range. With
-    internals=True the stage-1 sum, error e1 and term t1 are returned as well.
+    internals=True the stage-1 sum, error e1 and term t1 of each arithmetic cycle are
+    returned as well, without the latency.
     """
     if not 0 <= frac < FULL_SCALE:
         raise ValueError(f"fraction {frac} outside 0 to 2^20 - 1")
     result = run(frac, count, plain=plain, taps=taps, trace=internals)
-    y = result[0] if internals else result
+    arithmetic = result[0] if internals else result
+    y = np.concatenate([np.zeros(LATENCY, dtype=np.int64), arithmetic])[:count]
     outside = out_of_range(y)
     if outside and check_range:
         first = int(np.nonzero((y < OUTPUT_LOW) | (y > OUTPUT_HIGH))[0][0])

@@ -210,7 +210,7 @@ def main():
     for frac in args.fractions:
         for plain in (False, True):
             started = time.process_time()
-            y, _ = modulator.simulate(24, frac, args.cycles, plain=plain)
+            y = modulator.run(frac, args.cycles, plain=plain)
             lines = find_lines(y, args.bandwidth)
             period = sequence_period(y)
             mode = "plain" if plain else "corrected"

@@ -13,40 +13,49 @@ module modulator (
 
     localparam int Width = 20;
     localparam logic signed [21:0] MidScale = 22'sd524288;
-    localparam logic signed [21:0] ResidueMax = 22'sd1048575;
 
     // Scale a residue about mid-scale, by 1 + 2^-12 for sign 1 and 1 - 2^-12 for sign 0
-    function automatic logic [Width-1:0] scale_error(input logic [Width-1:0] error,
+    // Return only the term t = e' - e, so that the stored error and its term are added
+    // in the next cycle's sum rather than in this one.
+    function automatic logic signed [8:0] scale_term(input logic [Width-1:0] error,
                                                      input logic sign);
         logic signed [21:0] wide;
         logic signed [21:0] step;
-        logic signed [21:0] scaled;
+        logic signed [8:0]  term;
+        logic signed [8:0]  below;
+        logic signed [8:0]  above;
         wide = $signed({2'b00, error});
         step = (wide - MidScale) >>> 12;
-        scaled = sign ? wide + step : wide - step;
+        term = sign ? 9'(step) : 9'(-step);
 
-        // Clip so that the next carry stays 0 or 1
-        if (scaled < 0)
-            return '0;
-        else if (scaled > ResidueMax)
-            return '1;
-        else
-            return scaled[Width-1:0];
+        // Clip so that e + t stays within 0 to 2^20 - 1
+        below = $signed({2'b00, error[6:0]});
+        above = $signed({2'b00, ~error[6:0]});
+        if (error[19:7] == '0 && term < -below)
+            term = -below;
+        else if (error[19:7] == '1 && term > above)
+            term = above;
+        return term;
     endfunction
 
-    logic [1:0]        reset_sync;
-    logic              run_n;
-    logic [10:0]       lfsr_state;
-    logic [Width-1:0]  residue1, residue2, residue3;
-    logic [Width-1:0]  scaled1;
-    logic signed [8:0] term1, term1_last, term1_before;
+    logic [1:0]         reset_sync;
+    logic               run_n;
+    logic [1:0]         filled;
+    logic [10:0]        lfsr_state;
+    logic               sign2, sign3_early, sign3;
+    logic [Width-1:0]   error1_last, error2_last, error3_last;
+    logic signed [8:0]  term1_last, term2_last, term3_last;
+    logic signed [8:0]  take_last, take_before;
+    logic [Width-1:0]   stage2_in, stage3_in;
     logic signed [22:0] sum1;
-    logic signed [2:0] carry1;
-    logic [Width:0]    sum2, sum3;
-    logic              carry2_last, carry3_last, carry3_before;
-    logic signed [4:0] y_next;
-    logic signed [5:0] p_next;
-    logic              y_outside;
+    logic signed [21:0] sum2, sum3;
+    logic signed [8:0]  term1;
+    logic signed [2:0]  carry1, carry1_d1, carry1_d2;
+    logic               carry2, carry2_d1, carry2_d2;
+    logic               carry3, carry3_d1, carry3_d2;
+    logic signed [4:0]  y_next;
+    logic signed [5:0]  p_next;
+    logic               y_outside;
 
     // Release reset on fdiv
     always_ff @(posedge fdiv or negedge rst_n) begin
@@ -64,56 +73,87 @@ module modulator (
         .state (lfsr_state)
     );
 
-    // Take back stage 1's term of two cycles ago
+    // Stage 1: take back its term of two cycles ago
     // The sum spans -128 to 2^21 + 127 near fraction 1, so it needs 23 bits signed
     // and the carry is -1 to 2.
-    assign sum1 = $signed({3'b000, frac}) + $signed({3'b000, residue1})
-                - $signed({{14{term1_before[8]}}, term1_before});
+    assign sum1 = $signed({3'b000, frac}) + $signed({3'b000, error1_last})
+                + 23'(term1_last) - 23'(take_before);
     assign carry1 = sum1[22:20];
+    assign term1 = scale_term(sum1[Width-1:0], lfsr_state[0]);
 
-    // Accumulate each stage's unscaled error
-    assign sum2 = {1'b0, sum1[Width-1:0]} + {1'b0, residue2};
-    assign sum3 = {1'b0, sum2[Width-1:0]} + {1'b0, residue3};
+    // Stages 2 and 3 run one and two cycles behind, on the unscaled errors
+    assign sum2 = $signed({2'b00, stage2_in}) + $signed({2'b00, error2_last}) + 22'(term2_last);
+    assign sum3 = $signed({2'b00, stage3_in}) + $signed({2'b00, error3_last}) + 22'(term3_last);
+    assign carry2 = filled[0] & sum2[Width];
+    assign carry3 = filled[1] & sum3[Width];
 
-    // Scale stage 1 and keep the term it added
-    assign scaled1 = scale_error(sum1[Width-1:0], lfsr_state[0]);
-    assign term1 = 9'($signed({1'b0, scaled1}) - $signed({1'b0, sum1[Width-1:0]}));
-
-    // Combine carries through (1 - z^-1) and (1 - z^-1)^2
-    assign y_next = $signed({{2{carry1[2]}}, carry1})
-                  + $signed({4'b0000, sum2[Width]}) - $signed({4'b0000, carry2_last})
-                  + $signed({4'b0000, sum3[Width]}) - $signed({3'b000, carry3_last, 1'b0})
-                  + $signed({4'b0000, carry3_before});
+    // Combine carries through (1 - z^-1) and (1 - z^-1)^2, aligned to stage 3
+    assign y_next = 5'(carry1_d2)
+                  + $signed({4'b0000, carry2_d1}) - $signed({4'b0000, carry2_d2})
+                  + $signed({4'b0000, carry3}) - $signed({3'b000, carry3_d1, 1'b0})
+                  + $signed({4'b0000, carry3_d2});
 
     assign p_next = $signed({1'b0, int_word}) + $signed({y_next[4], y_next}) - 6'sd16;
 
-    // Store scaled residues with stage signs from taps 0, 5 and 10
+    // Store errors and terms with stage signs from taps 0, 5 and 10
     always_ff @(posedge fdiv or negedge run_n) begin
         if (!run_n) begin
-            residue1      <= '0;
-            residue2      <= '0;
-            residue3      <= '0;
-            term1_last    <= '0;
-            term1_before  <= '0;
-            carry2_last   <= 1'b0;
-            carry3_last   <= 1'b0;
-            carry3_before <= 1'b0;
-            y             <= '0;
-            y_outside     <= 1'b0;
+            filled       <= '0;
+            sign2        <= 1'b0;
+            sign3_early  <= 1'b0;
+            sign3        <= 1'b0;
+            error1_last  <= '0;
+            error2_last  <= '0;
+            error3_last  <= '0;
+            term1_last   <= '0;
+            term2_last   <= '0;
+            term3_last   <= '0;
+            take_last    <= '0;
+            take_before  <= '0;
+            stage2_in    <= '0;
+            stage3_in    <= '0;
+            carry1_d1    <= '0;
+            carry1_d2    <= '0;
+            carry2_d1    <= 1'b0;
+            carry2_d2    <= 1'b0;
+            carry3_d1    <= 1'b0;
+            carry3_d2    <= 1'b0;
+            y            <= '0;
+            y_outside    <= 1'b0;
             // Hold modulus 24 in reset so that the asynchronous load stays a constant
-            p             <= 4'd8;
+            p            <= 4'd8;
         end else begin
-            residue1      <= scaled1;
-            residue2      <= scale_error(sum2[Width-1:0], lfsr_state[5]);
-            residue3      <= scale_error(sum3[Width-1:0], lfsr_state[10]);
-            term1_last    <= tv_plain ? 9'sd0 : term1;
-            term1_before  <= term1_last;
-            carry2_last   <= sum2[Width];
-            carry3_last   <= sum3[Width];
-            carry3_before <= carry3_last;
-            y             <= y_next[3:0];
-            y_outside     <= (y_next < -5'sd3) || (y_next > 5'sd4);
-            p             <= p_next[3:0];
+            filled       <= {filled[0], 1'b1};
+            sign2        <= lfsr_state[5];
+            sign3_early  <= lfsr_state[10];
+            sign3        <= sign3_early;
+
+            error1_last  <= sum1[Width-1:0];
+            term1_last   <= term1;
+            take_last    <= tv_plain ? 9'sd0 : term1;
+            take_before  <= take_last;
+            stage2_in    <= sum1[Width-1:0];
+            carry1_d1    <= carry1;
+            carry1_d2    <= carry1_d1;
+
+            // Hold stages 2 and 3 until the pipeline has filled
+            if (filled[0]) begin
+                error2_last <= sum2[Width-1:0];
+                term2_last  <= scale_term(sum2[Width-1:0], sign2);
+            end
+            if (filled[1]) begin
+                error3_last <= sum3[Width-1:0];
+                term3_last  <= scale_term(sum3[Width-1:0], sign3);
+            end
+            stage3_in    <= sum2[Width-1:0];
+            carry2_d1    <= carry2;
+            carry2_d2    <= carry2_d1;
+            carry3_d1    <= carry3;
+            carry3_d2    <= carry3_d1;
+
+            y            <= y_next[3:0];
+            y_outside    <= (y_next < -5'sd3) || (y_next > 5'sd4);
+            p            <= p_next[3:0];
         end
     end
 

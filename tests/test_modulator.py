@@ -59,7 +59,7 @@ def test_plain_stage_one_takes_nothing_back():
 def test_corrected_mean_is_exact():
     count = 2**17
     for frac in (1, 2060, 262144, 2**20 - 1):
-        y, _ = modulator.simulate(24, frac, count)
+        y = modulator.run(frac, count)
         print(f"F {frac}: sum of y {y.sum()} against {count * frac / modulator.FULL_SCALE:.2f}", flush=True)
         assert abs(y.sum() - count * frac / modulator.FULL_SCALE) <= 3
 
@@ -67,9 +67,18 @@ def test_corrected_mean_is_exact():
 def test_plain_mean_follows_its_scaling_terms():
     count = 2**17
     for frac in (2048, 2101):
-        y, _, _, _, terms = modulator.simulate(24, frac, count, plain=True, internals=True)
+        y, _, _, terms = modulator.run(frac, count, plain=True, trace=True)
         residue = terms[:-1].sum() / modulator.FULL_SCALE
         assert abs(y.sum() - count * frac / modulator.FULL_SCALE - residue) <= 2
+
+
+def test_output_follows_the_pipeline():
+    arithmetic = modulator.run(2101, 4096)
+    y, p = modulator.simulate(25, 2101, 4096)
+    assert y[:2].tolist() == [0, 0]
+    assert np.array_equal(y[2:], arithmetic[:-2])
+    assert np.array_equal(p, 25 + y - 16)
+    assert len(modulator.simulate(24, 2101, 1)[0]) == 1
 
 
 def test_modes_differ():
@@ -116,10 +125,10 @@ def test_model_refuses_bad_fraction():
 
 
 def test_model_flags_output_out_of_range(monkeypatch):
-    monkeypatch.setattr(modulator, "run", lambda *args, **kwargs: np.array([0, 4, 5, -3, -4]))
+    monkeypatch.setattr(modulator, "run", lambda *args, **kwargs: np.array([0, 4, 5, -3, -4, 0, 0]))
     with pytest.raises(modulator.OutputRangeError):
-        modulator.simulate(24, 0, 5)
-    y, _ = modulator.simulate(24, 0, 5, check_range=False)
+        modulator.simulate(24, 0, 7)
+    y, _ = modulator.simulate(24, 0, 7, check_range=False)
     assert modulator.out_of_range(y) == 2
 
 
