@@ -142,12 +142,12 @@ module synth_logic (
         .locked  (locked)
     );
 
-    // The modulator takes tv_plain_fdiv once its mode input lands; until then the mode stops here
     modulator modulator (
         .fdiv     (fdiv),
         .rst_n    (rst_n),
         .int_word (int_word),
         .frac     (frac),
+        .tv_plain (tv_plain_fdiv),
         .p        (p),
         .y        (y)
     );

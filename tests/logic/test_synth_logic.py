@@ -363,12 +363,12 @@ async def control_overrides(dut):
     for _ in range(1200):
         await RisingEdge(dut.ref_clk)
         ports.add((resolved(dut.band, "band"), resolved(dut.trim, "trim")))
-    mode = resolved(dut.registers.tv_plain_fdiv, "tv_plain")
+    mode = resolved(dut.modulator.tv_plain, "tv_plain")
     status = status_fields(await read_register(dut, STATUS))
     assert ports == {(5, 27)}, f"band and trim ports took {sorted(ports)}"
     assert (status["band"], status["trim"]) == (5, 27), f"STATUS reads {status}"
-    assert mode == 1, "tv_plain did not reach the fdiv domain"
+    assert mode == 1, "tv_plain did not reach the modulator"
     await write_register(dut, CONTROL, 0)
     await wait_ref_cycles(dut, 8)
-    assert resolved(dut.registers.tv_plain_fdiv, "tv_plain") == 0, "tv_plain stuck high"
-    dut._log.info("overrides held through the search; tv_plain reached the fdiv domain")
+    assert resolved(dut.modulator.tv_plain, "tv_plain") == 0, "tv_plain stuck high"
+    dut._log.info("overrides held through the search; tv_plain reached the modulator")
