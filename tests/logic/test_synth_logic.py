@@ -100,7 +100,7 @@ def report_start(dut, driver, label):
 
 async def check_start_up(dut, name, integer, fraction):
     parameters = corner(name)
-    driver, task = await start_loop(dut, parameters, integer, fraction, 32e-6)
+    driver, task = await start_loop(dut, parameters, integer, fraction, 32e-6, twin=True)
     await task
     status = status_fields(await read_register(dut, STATUS))
     target = target_hz(integer, fraction)
@@ -109,6 +109,10 @@ async def check_start_up(dut, name, integer, fraction):
     lock = report_start(dut, driver, f"start-up at {name}")
     dut._log.info(f"nearest band {expected} ({errors[expected] * 100:+.2f} %), chosen {band} "
                   f"({errors[band] * 100:+.2f} %), pump bench code {parameters.extra['bench_trim_code']}")
+    if driver.twin is not None:
+        settled, _ = settling_window_end(driver.twin.times, driver.twin.phases, target)
+        dut._log.info(f"1 us mean within 1 ppm, quantization removed, from "
+                      f"{settled * 1e6 if settled else float("nan"):.2f} us (rst_n released at 0.04 us)")
     assert band == expected or (abs(band - expected) == 1 and abs(errors[band]) <= 0.0075), \
         f"band {band}, nearest {expected}"
     assert abs(status["trim"] - parameters.extra["bench_trim_code"]) <= 1, f"trim {status['trim']}"
