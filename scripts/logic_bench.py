@@ -116,7 +116,7 @@ def read_results(path):
 
 def declared_cases():
     """Number of cocotb cases in the test module."""
-    return (LOGIC_TESTS / "test_synth_logic.py").read_text().count("@cocotb.test()")
+    return (LOGIC_TESTS / "logic_cases.py").read_text().count("@cocotb.test()")
 
 
 def run_logic_cases(folder, testcase=None):
@@ -127,7 +127,7 @@ def run_logic_cases(folder, testcase=None):
     build = Path(folder) / "logic"
     runner.build(sources=LOGIC_SOURCES, hdl_toplevel="synth_logic", build_dir=build,
                  timescale=("1ns", "1ps"), always=True)
-    results = runner.test(test_module="test_synth_logic", hdl_toplevel="synth_logic", build_dir=build,
+    results = runner.test(test_module="logic_cases", hdl_toplevel="synth_logic", build_dir=build,
                           test_dir=LOGIC_TESTS, testcase=testcase, results_xml=str(build / "results.xml"),
                           extra_env={"PYTHONPATH": os.pathsep.join([str(ROOT), str(LOGIC_TESTS)]),
                                      "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"})

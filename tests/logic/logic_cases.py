@@ -112,7 +112,7 @@ async def check_start_up(dut, name, integer, fraction):
     if driver.twin is not None:
         settled, _ = settling_window_end(driver.twin.times, driver.twin.phases, target)
         dut._log.info(f"1 us mean within 1 ppm, quantization removed, from "
-                      f"{settled * 1e6 if settled else float("nan"):.2f} us (rst_n released at 0.04 us)")
+                      f"{settled * 1e6 if settled else float('nan'):.2f} us (rst_n released at 0.04 us)")
     assert band == expected or (abs(band - expected) == 1 and abs(errors[band]) <= 0.0075), \
         f"band {band}, nearest {expected}"
     assert abs(status["trim"] - parameters.extra["bench_trim_code"]) <= 1, f"trim {status['trim']}"
