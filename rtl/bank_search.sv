@@ -25,17 +25,27 @@ module bank_search #(
     logic             final_window;
     logic [7:0]       cycles;
     logic [Width-1:0] count_start;
-    logic [Width-1:0] measured;
+    logic [Width-1:0] advance;
+    logic [31:0]      total;
+    logic [31:0]      total_sum;
+    logic signed [31:0] slope;
     logic             fast;
     logic             far_fast;
     logic             far_slow;
     logic [3:0]       kept;
 
-    // Compare the window's count with the reference cycles it spanned
-    assign measured = count - count_start;
-    assign fast     = measured > Width'(Window);
-    assign far_fast = measured > Width'(Window + 1);
-    assign far_slow = measured < Width'(Window - 1);
+    // Fit the count's slope over the window rather than take its end points, which resolve only one
+    // count in 160 (0.63 %). With T the sum of the window's advances and U the sum of the running T,
+    // 2 * (sum of k * advance - mean k * T) is (Window + 1) * T - 2 * U, and it equals Ideal when fdiv
+    // runs at exactly ref.
+    localparam int Ideal = Window * (Window * Window - 1) / 6;
+    localparam int Margin = Ideal / 200;
+
+    assign advance  = count - count_start;
+    assign slope    = $signed((Window + 1) * total) - $signed(2 * total_sum);
+    assign fast     = slope > Ideal;
+    assign far_fast = slope > Ideal + Margin;
+    assign far_slow = slope < Ideal - Margin;
     assign kept     = fast ? code : code & ~bit_mask;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -46,6 +56,8 @@ module bank_search #(
             final_window <= 1'b0;
             cycles       <= '0;
             count_start  <= '0;
+            total        <= '0;
+            total_sum    <= '0;
             done         <= 1'b0;
             fail         <= 1'b0;
         end else if (start) begin
@@ -69,13 +81,17 @@ module bank_search #(
                     cycles <= cycles + 1'b1;
                     if (cycles == 8'(Settle - 1)) begin
                         count_start <= count;
+                        total       <= '0;
+                        total_sum   <= '0;
                         cycles      <= '0;
                         phase       <= Counting;
                     end
                 end
 
                 Counting: begin
-                    cycles <= cycles + 1'b1;
+                    cycles    <= cycles + 1'b1;
+                    total     <= total + 32'(advance);
+                    total_sum <= total_sum + total + 32'(advance);
                     if (cycles == 8'(Window - 1))
                         phase <= Deciding;
                 end
@@ -93,7 +109,7 @@ module bank_search #(
                         end
                         phase <= Settling;
                     end else begin
-                        // Move one band toward the target, or stop at the end of the bank
+                        // Move one band toward the target if it is more than 0.5 % off, or stop at the end of the bank
                         phase <= Idle;
                         done  <= 1'b1;
                         if (far_fast) begin

@@ -175,6 +175,42 @@ async def lock_after_settling_ss(dut):
     assert lock >= settled, f"lock at {lock * 1e6:.2f} us before 1 ppm at {settled * 1e6:.2f} us"
 
 
+@cocotb.test()
+async def bank_search_sweep_tt(dut):
+    """Words from 24.0 to 25.0 at tt, each written after the last search: every band sits within 0.75 %.
+
+    The last word sits 0.7 % under band 7 at vmid, so the SAR ends on band 7 and the last window must
+    move to band 8.
+    """
+    parameters = corner("tt")
+    words = [(24, k << 17) for k in range(8)] + [(25, 0)]
+    under = parameters.frequency(7, parameters.vmid)[0] / 1.007 / REFERENCE_HZ
+    words.append((24, round((under - 24) * 2**20)))
+    driver, task = await start_loop(dut, parameters, *words[0], 100e-6)
+    misses = []
+    moves = 0
+    for index, (integer, fraction) in enumerate(words):
+        if index:
+            await write_register(dut, FREQ, word(integer, fraction))
+        await wait_ref_cycles(dut, 4)
+        while resolved(dut.sequencer.state, "state") not in (4, 5, 6, 7) and not task.done():
+            if resolved(dut.bank_search.final_window, "final_window") and resolved(dut.bank_search.phase, "phase"):
+                searched = resolved(dut.bank_search.code, "code")
+            await RisingEdge(dut.ref_clk)
+        band = resolved(dut.band, "band")
+        moves += band != searched
+        target = target_hz(integer, fraction)
+        nearest, errors = parameters.nearest_band(target)
+        dut._log.info(f"word {integer + fraction / 2**20:.4f}: SAR band {searched}, final band {band} "
+                      f"({errors[band] * 100:+.2f} %), nearest {nearest} ({errors[nearest] * 100:+.2f} %)")
+        if abs(errors[band]) > 0.0075 or abs(band - nearest) > 1 or resolved(dut.sequencer.cal_fail, "cal_fail"):
+            misses.append(integer + fraction / 2**20)
+    task.cancel()
+    dut._log.info(f"{len(words)} searches, {moves} moved by the last window")
+    assert not misses, f"band more than 0.75 % off for words {misses}"
+    assert band != searched, "the last window left band 7 in place"
+
+
 async def check_dead_pump(dut, residue):
     parameters = corner("tt", pump_dead=True)
     band = offset_band(parameters, 24, FRACTION_1_512, residue)
