@@ -264,6 +264,18 @@ Register writes lost after reset
    control_overrides failed). The release is kept, and the register port takes writes from the
    third ref edge after rst_n rises, which the bench now waits for.
 
+Bank search left a band 0.74 % off
+   The first bank search compared the count at the two ends of each 160-cycle window with 161 and
+   159. A window reads 160 for any ratio within 0.63 % of the target, so the SAR treated a band that
+   was up to 0.63 % fast as slow, and the last window moved only beyond two counts (logic bench,
+   bank_search_sweep_tt: word 25.0 ended on band 6 at −0.74 % with band 5 at +0.24 %, and 24.5 on
+   band 8 at −0.65 %). The search now fits the count's slope over every cycle of the window with two
+   running sums, and the last window moves one band when the fit is more than 0.5 % off. Over ten
+   words from 24.0 to 25.0 every band then sits within 0.5 % of the target at vmid. A window in which
+   the count crosses no boundary still reads exactly the target, so near a tie the SAR can end one
+   band high and the last window brings it back (24.0 ended on band 9 at +0.50 % against band 10 at
+   −0.41 %).
+
 Trim search tie at the zero-charge code
    With the model's zero-charge point put exactly on the pump bench's code, the charge at that code
    was a rounding residue and the last SAR decision fell on its sign (ff: 12 against the bench's 13).
