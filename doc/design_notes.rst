@@ -273,8 +273,8 @@ Bank search left a band 0.74 % off
    running sums, and the last window moves one band when the fit is more than 0.5 % off. Over ten
    words from 24.0 to 25.0 every band then sits within 0.5 % of the target at vmid. A window in which
    the count crosses no boundary still reads exactly the target, so near a tie the SAR can end one
-   band high and the last window brings it back (24.0 ended on band 9 at +0.50 % against band 10 at
-   −0.41 %).
+   band away and the last window may leave it there. In a scratch run of the sweep that began at
+   25.0, the word 24.0 ended on band 9 at +0.50 % against band 10 at −0.41 %.
 
 Trim search tie at the zero-charge code
    With the model's zero-charge point put exactly on the pump bench's code, the charge at that code
