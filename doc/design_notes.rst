@@ -285,8 +285,9 @@ Trim search tie at the zero-charge code
 Trim search ends below the nearest code
    The SAR keeps the highest code whose net charge is not positive, so when the zero-charge point sits
    in the upper half of a code it ends one below the code the pump bench picks (ss 13 against 14, ff
-   12 against 13). That is within the one code the bench allows. A last compare of the code above,
-   as the pump bench does, would cost one more 80-cycle step and has not been added.
+   12 against 13). That is within the one code the bench allows. The comparator gives only the sign
+   of the charge, so the logic cannot choose the nearer of two codes as the bench does from the
+   charge itself, and the residue after trim is up to one step rather than the half step of the plan.
 
 Slow bench from threaded numpy
    The first closed-loop case ran 12 minutes of CPU without finishing, at 126 % of one core: numpy
