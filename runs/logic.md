@@ -8,9 +8,9 @@ cases comes from the behavioural loop model around the RTL in Icarus, not from t
 
 | Commit | Cases | Failures | Modulator outputs compared | Mismatches | CPU (min) |
 |---|---|---|---|---|---|
-| 180339e | 19 | 0 | 679,936 | 0 | 2.78 |
+| 461a46d | 19 | 0 | 679,936 | 0 | 2.78 |
 
-## Cases at commit 180339e
+## Cases at commit 461a46d
 
 | Case | Result |
 |---|---|
