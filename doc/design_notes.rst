@@ -121,6 +121,15 @@ Stage-1 sum wider than 22 bits
    at 1 − 2^−20 and 8 at 1 − 2·2^−20 against the model. The sum is 23 bits signed, since it spans
    −128 to 2^21 + 127, and its carry c1 is −1 to 2.
 
+Modulator too slow for 125 MHz
+   With its three accumulators and their scaling in one cycle, the corrected modulator missed 8.0 ns
+   by 3.6 ns at tt and 16.1 ns at ss (100 °C, 1.60 V) in a synthesis and timing estimate before
+   placement. Stages 2 and 3 now run one and two cycles behind stage 1 on registered errors and
+   delayed signs, the carries are aligned before they combine, and each stage stores its error and
+   its scaling term apart, so the term is added in the next cycle's sum. The output comes two cycles
+   later, and the model gives the same latency. The estimate then meets 8.0 ns at tt by 1.8 ns and
+   misses at ss by 5.1 ns, in stage 1's own loop (``runs/modulator_timing.md``).
+
 Late period at simple fractions
    In the corrected mode the output falls into an exact cycle only after a transient from reset that
    can be long: 10,235 cycles from cycle 12,810 at fraction 0, but 16,376 cycles only from cycle

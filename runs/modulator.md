@@ -1,7 +1,8 @@
 # Modulator runs
 
-Every figure here comes from the RTL in Icarus or from the Python model (no circuit is involved), run
-on the code of commit 0f97d01. The modulator runs in the corrected mode by default (tv_plain = 0) and in
+Every figure here comes from the RTL in Icarus or from the Python model (no circuit is involved). The
+comparison was run again on the pipelined RTL of commit 99e2522; the range, line and period runs
+were made on commit 0f97d01, whose arithmetic is the same. The modulator runs in the corrected mode by default (tv_plain = 0) and in
 the specification's plain form with tv_plain = 1. CPU is user time on one core.
 
 ## Bit-exact comparison
@@ -26,10 +27,10 @@ modes.
 | modulator_samples | 679,936 over both modes |
 | modulator_mismatches | 0 |
 | Outputs outside −3 to +4 (RTL, RTL flag or model) | 0 |
-| CPU | 0.65 to 0.7 minutes |
+| CPU | 0.65 to 0.86 minutes |
 
 With the planted fault modulator_scaled_about_zero applied by `patch -p1` to a copy, the same bench
-gave 433,973 mismatches in 679,936 outputs.
+gave 434,281 mismatches in 679,936 outputs (433,973 on the RTL before the pipeline).
 
 A 22-bit stage-1 adder was tried first, in a copy of the RTL. It gave 22 mismatches in 16,384
 outputs at 1 − 2^−20 and 8 at 1 − 2·2^−20, because the stage-1 sum reaches 2^21 + 116 there. The
@@ -53,7 +54,8 @@ fraction within 1024 LSB of 0 and of 1; 65,536 cycles each from reset; both mode
 2^21 + 2^16 cycles from reset. The lines are those of the divider phase 2π·Σ(y − mean) with |H| = 1,
 from 740 Hz (16 bins) to 1 MHz, 15 dB over the floor. Through the loop the in-band levels change only
 by the closed-loop gain. The period is that of the output's steady end where the record shows one of
-at most 2^20 cycles. 9.6 minutes of CPU for the 62 records.
+at most 2^20 cycles. Cycles count from stage 1's first cycle after reset, and the RTL's output shows
+each one two cycles later. 9.6 minutes of CPU for the 62 records.
 
 | Fraction | Corrected: worst line | Corrected: period from cycle | Plain: worst line |
 |---|---|---|---|
