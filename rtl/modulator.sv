@@ -45,9 +45,10 @@ module modulator (
     logic               sign2, sign3_early, sign3;
     logic [Width-1:0]   error1_last, error2_last, error3_last;
     logic signed [8:0]  term1_last, term2_last, term3_last;
-    logic signed [8:0]  take_last, take_before;
+    logic signed [8:0]  take_last;
     logic [Width-1:0]   stage2_in, stage3_in;
     logic signed [22:0] sum1;
+    logic signed [21:0] frac_less_take;
     logic signed [21:0] sum2, sum3;
     logic signed [8:0]  term1;
     logic signed [2:0]  carry1, carry1_d1, carry1_d2;
@@ -73,11 +74,10 @@ module modulator (
         .state (lfsr_state)
     );
 
-    // Stage 1: take back its term of two cycles ago
+    // Stage 1: take back its term of two cycles ago, held in frac_less_take
     // The sum spans -128 to 2^21 + 127 near fraction 1, so it needs 23 bits signed
     // and the carry is -1 to 2.
-    assign sum1 = $signed({3'b000, frac}) + $signed({3'b000, error1_last})
-                + 23'(term1_last) - 23'(take_before);
+    assign sum1 = 23'(frac_less_take) + $signed({3'b000, error1_last}) + 23'(term1_last);
     assign carry1 = sum1[22:20];
     assign term1 = scale_term(sum1[Width-1:0], lfsr_state[0]);
 
@@ -95,6 +95,16 @@ module modulator (
 
     assign p_next = $signed({1'b0, int_word}) + $signed({y_next[4], y_next}) - 6'sd16;
 
+    // Subtract the term a cycle ahead of the sum that takes it back
+    // This register follows rst_n rather than the synchronised reset, so that it holds
+    // the fraction when stage 1 starts. A new fraction reaches stage 1 one cycle later.
+    always_ff @(posedge fdiv or negedge rst_n) begin
+        if (!rst_n)
+            frac_less_take <= '0;
+        else
+            frac_less_take <= $signed({2'b00, frac}) - 22'(take_last);
+    end
+
     // Store errors and terms with stage signs from taps 0, 5 and 10
     always_ff @(posedge fdiv or negedge run_n) begin
         if (!run_n) begin
@@ -109,7 +119,6 @@ module modulator (
             term2_last   <= '0;
             term3_last   <= '0;
             take_last    <= '0;
-            take_before  <= '0;
             stage2_in    <= '0;
             stage3_in    <= '0;
             carry1_d1    <= '0;
@@ -131,7 +140,6 @@ module modulator (
             error1_last  <= sum1[Width-1:0];
             term1_last   <= term1;
             take_last    <= tv_plain ? 9'sd0 : term1;
-            take_before  <= take_last;
             stage2_in    <= sum1[Width-1:0];
             carry1_d1    <= carry1;
             carry1_d2    <= carry1_d1;

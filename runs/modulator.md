@@ -1,8 +1,9 @@
 # Modulator runs
 
 Every figure here comes from the RTL in Icarus or from the Python model (no circuit is involved). The
-comparison was run again on the pipelined RTL of commit 99e2522; the range, line and period runs
-were made on commit 0f97d01, whose arithmetic is the same. The modulator runs in the corrected mode by default (tv_plain = 0) and in
+comparison was run again on the pipelined RTL (stages 2 and 3 behind stage 1, the fraction less the
+returned term registered ahead); the range, line and period runs were made on commit 0f97d01, whose
+arithmetic is the same. The modulator runs in the corrected mode by default (tv_plain = 0) and in
 the specification's plain form with tv_plain = 1. CPU is user time on one core.
 
 ## Bit-exact comparison
