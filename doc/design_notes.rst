@@ -123,14 +123,14 @@ Stage-1 sum wider than 22 bits
 
 Modulator too slow for 125 MHz
    With its three accumulators and their scaling in one cycle, the corrected modulator missed 8.0 ns
-   by 3.6 ns at tt and 16.1 ns at ss (100 °C, 1.60 V) in a synthesis and timing estimate before
-   placement with Yosys's default mapping. Stages 2 and 3 now run one and two cycles behind stage 1 on registered errors and
-   delayed signs, the carries are aligned before they combine, and each stage stores its error and
-   its scaling term apart, so the term is added in the next cycle's sum. The fraction less the term
-   that stage 1 takes back is registered a cycle ahead, so stage 1 adds three operands. The output
-   comes two cycles later, and the model gives the same latency. With the stock flow's speed script
-   the estimate then meets 8.0 ns at tt by 3.3 ns and misses at ss (100 °C, 1.60 V) by 1.4 ns, in
-   the stages' own loops and the output sum (``runs/modulator_timing.md``).
+   by 7.4 ns at ss (100 °C, 1.60 V) in a synthesis and timing estimate before placement with the
+   stock flow's speed script, and even the plain form missed by 4.5 ns. Stages 2 and 3 now run one
+   and two cycles behind stage 1 on registered errors and delayed signs, and the carries are aligned
+   before they combine. Each stage stores its error and its scaling term apart, so the term is added
+   in the next cycle's sum, and the fraction less the term that stage 1 takes back is registered a
+   cycle ahead, so stage 1 adds three operands. The output comes two cycles later, and the model
+   gives the same latency. The estimate then meets 8.0 ns at tt by 3.3 ns and misses at ss by 1.4 ns,
+   in the stages' own loops and the output sum (``runs/modulator_timing.md``).
 
 Late period at simple fractions
    In the corrected mode the output falls into an exact cycle only after a transient from reset that
