@@ -320,5 +320,5 @@ Settling at ss
    lock_after_settling_ss). The quantization is removed by a twin of the loop whose divider counts
    the exact mean modulus. The plan budgets 8 µs for pull-in and settling. The model's filter at ss
    takes the design values with resistors 18 % and capacitors 11 % high, which is an assumption, so
-   the model bench must confirm the figure. The same run gives 3.1 ppm rms of modulator wander in the
-   1 µs mean (3.8 ppm before stage 1's correction), against 0.7 to 1.1 ppm in the plan.
+   the model bench must confirm the figure. The same run gives 3.8 ppm rms of modulator wander in the
+   1 µs mean, against 0.7 to 1.1 ppm in the plan.

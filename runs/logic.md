@@ -9,20 +9,21 @@ cases comes from the behavioural loop model around the RTL in Icarus, not from t
 | Commit | Cases | Failures | Modulator outputs compared | Mismatches | CPU (min) |
 |---|---|---|---|---|---|
 | 461a46d | 19 | 0 | 679,936 | 0 | 2.78 |
+| e9a2c5e (main merged, modulator as on main) | 19 | 0 | 679,936 | 0 | 2.86 |
 
-## Cases at commit 461a46d
+## Cases at commit e9a2c5e
 
 | Case | Result |
 |---|---|
 | reset_known | every output known over 400 cycles, reset asserted from time 0 |
 | start_up_tt (24 + 1/512) | band 10 (nearest, −0.42 %), trim 13 (bench 13), close 9.00 µs, lock 20.48 µs |
-| start_up_ss (24.5) | band 2 (nearest, +0.14 %), trim 13 (bench 14), close 9.00 µs, lock 19.48 µs |
+| start_up_ss (24.5) | band 2 (nearest, +0.14 %), trim 13 (bench 14), close 9.00 µs, lock 19.50 µs |
 | start_up_ff (25.0) | band 11 (nearest, −0.05 %), trim 12 (bench 13), close 9.00 µs, lock 19.35 µs |
-| offset_start_mismatch_ss | band 4 held 0.75 % fast, UP 10 % over DN, trim 13, lock 15.71 µs, no cal_fail |
-| lock_after_settling_ss | within 1 ppm (quantization removed) from 14.79 µs, lock at 15.73 µs |
+| offset_start_mismatch_ss | band 4 held 0.75 % fast, UP 10 % over DN, trim 13, lock 15.70 µs, no cal_fail |
+| lock_after_settling_ss | within 1 ppm (quantization removed) from 14.79 µs, lock at 15.74 µs; modulator wander 3.82 ppm rms |
 | bank_search_sweep_tt | ten words from 24.0 to 25.0, every band the nearest, within 0.42 % |
 | dead_pump_200_ppm, dead_pump_900_ppm | lock stays low for 35 µs after close |
-| vctrl_rail_low, vctrl_rail_high | lock falls 631 ns and 1160 ns after vctrl is forced |
+| vctrl_rail_low, vctrl_rail_high | lock falls 641 ns and 1170 ns after vctrl is forced |
 | counter_slow, counter_fast | windows read 159 (one 158) and 161 (one 162) |
 | freq_write_modulus_29 | seven words reach the modulator whole at a 12.08 ns fdiv period |
 | target_outside_bands | cal_fail, band 0 held, lock low |
@@ -31,5 +32,5 @@ cases comes from the behavioural loop model around the RTL in Icarus, not from t
 | control_overrides | band 5 and trim 27 held through the search, tv_plain at the modulator |
 
 The start-up cases also print when the 1 µs mean frequency, with the modulator's quantization removed
-by a twin loop that divides by the exact mean modulus, stays within 1 ppm: 16.58 µs at tt, 18.66 µs at
+by a twin loop that divides by the exact mean modulus, stays within 1 ppm: 16.58 µs at tt, 18.62 µs at
 ss and 14.95 µs at ff, counted from the start of the run with rst_n released at 0.04 µs.
