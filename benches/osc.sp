@@ -1,15 +1,15 @@
 * Oscillator band and varactor sweep
 
 * Supplies
-* The oscillator has its own supply source, so that i(vdda) is its current alone.
+* The oscillator and its bias block share vdda, so that i(vdda) is their current and a vdda step moves both.
 vdda vdda 0 {vdd}
 vbench vbench 0 {vdd}
 vss vss 0 0
 
-* Bias current through a PMOS mirror
-iref pref 0 20u
-xmref pref pref vbench vbench sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmout ib pref vbench vbench sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Bias block
+* ibstep adds 1 uA to the oscillator's reference for the tail-current sensitivity.
+xbias vdda vss vdda ib ib_cml ib_buf ib_amp iref_pump vmid bias
+ibstep 0 ib 0
 
 * Control voltage and band bits
 vctl vctrl 0 0.45
@@ -21,8 +21,8 @@ vband0 band0 0 0
 xosc vdda vss ib vctrl band3 band2 band1 band0 outp outn osc
 
 * Tank load
-* Stands in for the CML divider's first input pair (W=8) and the output buffer's input pair (W=6)
-* until those cells exist. Each pair's sources share a node biased by a resistor to vss.
+* Stands in for the CML divider's first input pair (W=8) and the output buffer's input pair (W=6).
+* Each pair's sources share a node biased by a resistor to vss.
 xdivp vbench outp sdiv vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xdivn vbench outn sdiv vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 rdiv sdiv vss 1k
@@ -36,15 +36,18 @@ rbuf sbuf vss 1k
 .control
 set num_threads=1
 option method=trap
-save v(outp) v(outn) vdda#branch l.xosc.xcoil.la#branch l.xosc.xcoil.lb#branch
+save v(outp) v(outn) v(xosc.vtune) v(xosc.tail) v(xosc.bp3) vdda#branch l.xosc.xcoil.la#branch l.xosc.xcoil.lb#branch
 let vh = @vdda[dc]
-let ncyc = 30
+let ncyc = 20
 let flo = vector(16)
 let fhi = vector(16)
 let apk = vector(32)
+let vpair = 0
+let vswitch = 0
 
 * Sweep every band at both ends of the control range
-* A run is 26 ns at 7 ps (50 steps a cycle at 2.86 GHz); the count starts 10 ns after the kick.
+* A run is 18 ns at 7 ps (50 steps a cycle at 2.86 GHz). The count starts 8 ns after the kick,
+* when the frequency has settled within 50 ppm, and 20 cycles resolve it to about 0.01 %.
 let k = 0
 while k < 16
   let b3 = floor(k/8)
@@ -63,14 +66,32 @@ while k < 16
   while m < 2
     let vc = 0.45 + 0.8*m
     alter vctl dc = $&vc
-    tran 7p 26n 0 7p
+    tran 7p 18n 0 7p
     let vd = v(outp) - v(outn)
-    meas tran ta when vd=0 rise=1 td=10n
-    meas tran tb when vd=0 rise=31 td=10n
-    meas tran vdpk max vd from=16n to=26n
+    meas tran ta when vd=0 rise=1 td=8n
+    meas tran tb when vd=0 rise=21 td=8n
+    meas tran vdpk max vd from=10n to=18n
     let fghz = ncyc/(tb - ta)/1e9
     set fnow = $&fghz
     set anow = $&vdpk
+
+    * Bound the device voltages in the two outer bands
+    * The pair's bound takes its highest drain and lowest source from the same run, not the same instant.
+    set vpnow = 0
+    set vsnow = 0
+    if k = 0 or k = 15
+      meas tran dmax max v(outp) from=10n to=18n
+      meas tran smin min v(xosc.tail) from=10n to=18n
+      meas tran bmax max v(xosc.bp3) from=10n to=18n
+      meas tran bmin min v(xosc.bp3) from=10n to=18n
+      let vp = dmax - smin
+      let vs = bmax
+      if k = 15
+        let vs = vh - bmin
+      end
+      set vpnow = $&vp
+      set vsnow = $&vs
+    end
     setplot const
     if m = 0
       let flo[k] = $fnow
@@ -78,6 +99,12 @@ while k < 16
       let fhi[k] = $fnow
     end
     let apk[2*k+m] = $anow
+    if $vpnow > vpair
+      let vpair = $vpnow
+    end
+    if $vsnow > vswitch
+      let vswitch = $vsnow
+    end
     destroy all
     let m = m + 1
   end
@@ -126,26 +153,121 @@ echo "overlap_pct = $&ovl"
 echo "overlap_worst_band = $&kworst"
 echo "swing_diff_min_vpk = $&amin"
 echo "swing_diff_max_vpk = $&amax"
+echo "pair_v_max = $&vpair"
+echo "switch_v_max = $&vswitch"
 
-* Pick the band whose middle is nearest 2400.2 MHz
-let best = 1000
-let kmid = 0
+* Pick the bands that serve 2.40 and 2.50 GHz
+* The bank search leaves the target nearest the middle of its band, so these two bands hold the
+* lowest and highest Kv that the loop meets.
+let best40 = 1000
+let best50 = 1000
+let k40 = 0
+let k50 = 0
 let k = 0
 while k < 16
-  let d = abs((flo[k] + fhi[k])/2 - 2.4002)
-  if d < best
-    let best = d
-    let kmid = k
+  let mid = (flo[k] + fhi[k])/2
+  if abs(mid - 2.40) < best40
+    let best40 = abs(mid - 2.40)
+    let k40 = k
+  end
+  if abs(mid - 2.50) < best50
+    let best50 = abs(mid - 2.50)
+    let k50 = k
   end
   let k = k + 1
 end
-echo "curve_band = $&kmid"
+echo "curve_band = $&k40"
+echo "curve_band_high = $&k50"
 
-* Sweep that band over the control range
-let b3 = floor(kmid/8)
-let b2 = floor(kmid/4) - 2*floor(kmid/8)
-let b1 = floor(kmid/2) - 2*floor(kmid/4)
-let b0 = kmid - 2*floor(kmid/2)
+* Sweep both bands over the control range in 0.1 V steps
+let fcurve = vector(18)
+let kvlo = 1e6
+let kvhi = 0
+let n = 0
+while n < 2
+  let kb = k40
+  if n = 1
+    let kb = k50
+  end
+  let b3 = floor(kb/8)
+  let b2 = floor(kb/4) - 2*floor(kb/8)
+  let b1 = floor(kb/2) - 2*floor(kb/4)
+  let b0 = kb - 2*floor(kb/2)
+  let v3 = b3*vh
+  let v2 = b2*vh
+  let v1 = b1*vh
+  let v0 = b0*vh
+  alter vband3 dc = $&v3
+  alter vband2 dc = $&v2
+  alter vband1 dc = $&v1
+  alter vband0 dc = $&v0
+  let j = 0
+  while j < 9
+    let vc = 0.45 + 0.1*j
+    alter vctl dc = $&vc
+    tran 7p 18n 0 7p
+    let vd = v(outp) - v(outn)
+    meas tran ta when vd=0 rise=1 td=8n
+    meas tran tb when vd=0 rise=21 td=8n
+    let fghz = ncyc/(tb - ta)/1e9
+    if n = 0 and j = 4
+      meas tran vcm avg v(outp) from=10n to=18n
+      meas tran vsehi max v(outp) from=10n to=18n
+      meas tran vselo min v(outp) from=10n to=18n
+      meas tran vthi max v(xosc.vtune) from=10n to=18n
+      meas tran vtlo min v(xosc.vtune) from=10n to=18n
+      meas tran idd avg vdda#branch from=10n to=18n
+      let icoil = l.xosc.xcoil.lb#branch - l.xosc.xcoil.la#branch
+      meas tran itail avg icoil from=10n to=18n
+      let sepp = vsehi - vselo
+      let ripple = (vthi - vtlo)*1e3
+      let iddma = -idd*1e3
+      let itailma = itail*1e3
+      set itailma = $&itailma
+      set cm = $&vcm
+      set sepp = $&sepp
+      set iddma = $&iddma
+      set ripple = $&ripple
+    end
+    set fnow = $&fghz
+    setplot const
+    let fcurve[9*n+j] = $fnow
+    let mv = 450 + 100*j
+    if n = 0
+      echo "f_ghz_vctrl_mv$&mv = $fnow"
+    else
+      echo "f_high_ghz_vctrl_mv$&mv = $fnow"
+    end
+    if j > 0
+      let kvstep = (fcurve[9*n+j] - fcurve[9*n+j-1])*1e4
+      if kvstep < kvlo
+        let kvlo = kvstep
+      end
+      if kvstep > kvhi
+        let kvhi = kvstep
+      end
+    end
+    destroy all
+    let j = j + 1
+  end
+  let n = n + 1
+end
+let kvmid = (fcurve[8] - fcurve[0])*1e3/0.8
+echo "kv_curve_mhz_per_v = $&kvmid"
+echo "kv_min_mhz_per_v = $&kvlo"
+echo "kv_max_mhz_per_v = $&kvhi"
+echo "vcm_outp_v = $cm"
+echo "swing_se_pp_v = $sepp"
+echo "idd_osc_ma = $iddma"
+echo "itail_ma = $itailma"
+echo "vtune_ripple_mv = $ripple"
+
+* Repeat the 2.40 GHz band at 0.85 V with one change at a time
+* Runs: 1 uA more reference, vdda 50 mV higher, then vtune tied to the stiff vctrl source.
+let b3 = floor(k40/8)
+let b2 = floor(k40/4) - 2*floor(k40/8)
+let b1 = floor(k40/2) - 2*floor(k40/4)
+let b0 = k40 - 2*floor(k40/2)
 let v3 = b3*vh
 let v2 = b2*vh
 let v1 = b1*vh
@@ -154,57 +276,54 @@ alter vband3 dc = $&v3
 alter vband2 dc = $&v2
 alter vband1 dc = $&v1
 alter vband0 dc = $&v0
-let fcurve = vector(9)
-let kvlo = 1e6
-let kvhi = 0
-let j = 0
-while j < 9
-  let vc = 0.45 + 0.1*j
-  alter vctl dc = $&vc
-  tran 7p 26n 0 7p
-  let vd = v(outp) - v(outn)
-  meas tran ta when vd=0 rise=1 td=10n
-  meas tran tb when vd=0 rise=31 td=10n
-  let fghz = ncyc/(tb - ta)/1e9
-  if j = 4
-    meas tran vcm avg v(outp) from=16n to=26n
-    meas tran vsehi max v(outp) from=16n to=26n
-    meas tran vselo min v(outp) from=16n to=26n
-    meas tran idd avg vdda#branch from=16n to=26n
-    let icoil = l.xosc.xcoil.lb#branch - l.xosc.xcoil.la#branch
-    meas tran itail avg icoil from=16n to=26n
-    let sepp = vsehi - vselo
-    let iddma = -idd*1e3
-    let itailma = itail*1e3
-    set itailma = $&itailma
-    set cm = $&vcm
-    set sepp = $&sepp
-    set iddma = $&iddma
+alter vctl dc = 0.85
+let fbase = fcurve[4]
+let ftest = vector(3)
+let itest = 0
+let r = 0
+while r < 3
+  if r = 0
+    alter ibstep dc = 1u
   end
+  if r = 1
+    alter ibstep dc = 0
+    let vup = vh + 0.05
+    alter vdda dc = $&vup
+  end
+  if r = 2
+    alter vdda dc = $&vh
+    alter r.xosc.xtune.xrtune.rbody resistance=1m
+    alter r.xosc.xtune.xrtune.rhead resistance=1m
+  end
+  tran 7p 18n 0 7p
+  let vd = v(outp) - v(outn)
+  meas tran ta when vd=0 rise=1 td=8n
+  meas tran tb when vd=0 rise=21 td=8n
+  let fghz = ncyc/(tb - ta)/1e9
   set fnow = $&fghz
+  set inow = 0
+  if r = 0
+    let icoil = l.xosc.xcoil.lb#branch - l.xosc.xcoil.la#branch
+    meas tran itail avg icoil from=10n to=18n
+    let ima = itail*1e3
+    set inow = $&ima
+  end
   setplot const
-  let fcurve[j] = $fnow
-  let mv = 450 + 100*j
-  echo "f_ghz_vctrl_mv$&mv = $fnow"
-  if j > 0
-    let kvstep = (fcurve[j] - fcurve[j-1])*1e4
-    if kvstep < kvlo
-      let kvlo = kvstep
-    end
-    if kvstep > kvhi
-      let kvhi = kvstep
-    end
+  let ftest[r] = $fnow
+  if r = 0
+    let itest = $inow
   end
   destroy all
-  let j = j + 1
+  let r = r + 1
 end
-let kvmid = (fcurve[8] - fcurve[0])*1e3/0.8
-echo "kv_curve_mhz_per_v = $&kvmid"
-echo "kv_curve_step_min_mhz_per_v = $&kvlo"
-echo "kv_curve_step_max_mhz_per_v = $&kvhi"
-echo "vcm_outp_v = $cm"
-echo "swing_se_pp_v = $sepp"
-echo "idd_osc_ma = $iddma"
-echo "itail_ma = $itailma"
+let tsens = (ftest[0] - fbase)*1e6/((itest - $itailma)*1e3)
+let push = (ftest[1] - fbase)*1e3/0.05
+let offset = (fbase - ftest[2])*1e6/ftest[2]
+echo "itail_step_ma = $&itest"
+echo "tail_sens_khz_per_ua = $&tsens"
+echo "pushing_mhz_per_v = $&push"
+let fstiff = ftest[2]
+echo "f_stiff_vtune_ghz = $&fstiff"
+echo "ripple_offset_ppm = $&offset"
 .endc
 .end

@@ -9,39 +9,58 @@ xcoil outp outn vdda vss coil
 xmp outp outn tail vss sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 xmn outn outp tail vss sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 
-* Tail mirror
-* 125:1 at L=0.5 measures 2.94 mA at tt while oscillating; 150:1 gave 3.6 mA from the tail's higher drain voltage
-xmdiode ib ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 W=125 L=0.5 nf=25 ad=18.85 as=18.85 pd=137.5 ps=137.5
+* Bias current gain
+* The 20 uA from ib is copied by a low-density PMOS mirror (lvt, 0.25 uA/um), which stays saturated
+* with the top tap 0.18 V under vdda at ss.
+xmref ib ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsink pgate ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpdiode pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmptail ntail pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=240 L=1 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+xmptap vbias2 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
-* Varactor bias ladder
-* Taps at 0.75, 1.15 and 1.55 V (vdda fractions, 18 uA) keep Kv within 9 % over 0.45 to 1.25 V; 0.65 to 1.45 V sagged 24 % at 1.25 V.
-xrl0 vbias0 vss vss sky130_fd_pr__res_high_po w=1 l=125
-xrl1 vbias1 vbias0 vss sky130_fd_pr__res_high_po w=1 l=66.67
-xrl2 vbias2 vbias1 vss sky130_fd_pr__res_high_po w=1 l=66.67
-xrl3 vdda vbias2 vss sky130_fd_pr__res_high_po w=1 l=41.67
+* Tail mirror
+* The diode takes 60 uA, so the ratio is 125:3 rather than 125:1.
+xmdiode ntail ntail vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmtail tail tgate vss vss sky130_fd_pr__nfet_01v8 W=125 L=0.5 nf=25 ad=18.85 as=18.85 pd=137.5 ps=137.5
+
+* Tail gate filter
+xrtg ntail tgate vss sky130_fd_pr__res_high_po w=0.35 l=100
+xctg tgate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* Varactor bias taps
+* Two diodes referred to vss set the outer taps, and a divider sets the middle one. Both diodes sit
+* near their zero-temperature-coefficient current, so the taps move about 2 % over the corners.
+xmtop vbias2 vbias2 vbias0 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbot vbias0 vbias0 vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrdt vbias2 vbias1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdb vbias1 vbias0 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcb0 vbias0 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcb1 vbias1 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcb2 vbias2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * Varactor segments
-* Each pfet is W=60 L=0.5 (70 to 245 fF), coupled by 1.3 pF, which sets Kv near 92 MHz/V at 2.4 GHz.
+* Each pfet is coupled by 1.3 pF, with its well on vtune. Its source and drain sit on vss, so that no
+* channel can invert: with them on vtune the lowest segment inverted above 1.15 V at ss, and Kv fell
+* to 52 MHz/V there. Widths 70, 30 and 62 um come from each segment's measured Kv at ss, tt and ff.
 * The 40 kohm gate feeds cost under 5 % of the tank's parallel resistance.
 xccp0 outp vgp0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbp0 vgp0 vbias0 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvp0 vtune vgp0 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvp0 vss vgp0 vss vtune sky130_fd_pr__pfet_01v8 W=70 L=0.5 nf=34 ad=10.15 as=10.75 pd=79.86 ps=84.56
 xccn0 outn vgn0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbn0 vgn0 vbias0 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvn0 vtune vgn0 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvn0 vss vgn0 vss vtune sky130_fd_pr__pfet_01v8 W=70 L=0.5 nf=34 ad=10.15 as=10.75 pd=79.86 ps=84.56
 xccp1 outp vgp1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbp1 vgp1 vbias1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvp1 vtune vgp1 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvp1 vss vgp1 vss vtune sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=14 ad=4.35 as=4.971 pd=34.06 ps=38.93
 xccn1 outn vgn1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbn1 vgn1 vbias1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvn1 vtune vgn1 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvn1 vss vgn1 vss vtune sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=14 ad=4.35 as=4.971 pd=34.06 ps=38.93
 xccp2 outp vgp2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbp2 vgp2 vbias2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvp2 vtune vgp2 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvp2 vss vgp2 vss vtune sky130_fd_pr__pfet_01v8 W=62 L=0.5 nf=30 ad=8.99 as=9.589 pd=70.7 ps=75.41
 xccn2 outn vgn2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbn2 vgn2 vbias2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvn2 vtune vgn2 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvn2 vss vgn2 vss vtune sky130_fd_pr__pfet_01v8 W=62 L=0.5 nf=30 ad=8.99 as=9.589 pd=70.7 ps=75.41
 
 * Band inverters
 * The inverters run from the 1.15 V tap, so that an open bank switch sees at most 1.68 V gate to drain at ff; from vdda it saw 2.37 V.
@@ -81,14 +100,15 @@ xrsp3 bp3 bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrsn3 bn3 bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * Fixed tank capacitance
-* 1.38 pF puts band 0 at 2.68 GHz at tt, so that ss still reaches 2.55 GHz.
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=26.1 l=26.1
+* 1.43 pF puts band 0 near 2.68 GHz at tt, so that ss still reaches 2.53 GHz and ff 2.37 GHz.
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
 
 * Wire loads
 cw_outp outp vss 20f
 cw_outn outn vss 20f
 cw_tail tail vss 10f
 cw_vctrl vctrl vss 20f
+cw_vtune vtune vss 10f
 
 * Tuning input
 xtune vss vctrl vtune tune

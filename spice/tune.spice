@@ -1,10 +1,11 @@
 * Oscillator tuning input
 .subckt tune vss vctrl vtune
 
-* Series feed and ripple capacitor
-* 5 kohm against about 1.5 pF on vtune (this MIM and the varactors' 0.9 pF of channel) is the loop's
-* third pole near 21 MHz, and also holds the varactors' second-harmonic current off vctrl.
+* Series feed
+* 5 kohm against the varactors' 1.4 to 1.7 pF on vtune (tune bench, tt, while oscillating) is the
+* loop's fourth pole near 20 MHz. The varactors alone give the 1.5 pF, so vtune has no MIM of its own.
+* Without a MIM the second-harmonic ripple on vtune is 30 mV and moves the tank 210 ppm against a
+* stiff vtune, which the tuning curves include; a 0.6 pF MIM only cut that to 18 mV and 160 ppm.
 xrtune vctrl vtune vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xctune vtune vss sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 
 .ends tune
