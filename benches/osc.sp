@@ -47,7 +47,7 @@ let vswitch = 0
 
 * Sweep every band at both ends of the control range
 * A run is 18 ns at 7 ps (50 steps a cycle at 2.86 GHz). The count starts 8 ns after the kick,
-* when the frequency has settled within 50 ppm, and 20 cycles resolve it to about 0.01 %.
+* when the frequency has settled to about 0.01 % at tt, and 20 cycles resolve it to about 0.01 %.
 let k = 0
 while k < 16
   let b3 = floor(k/8)

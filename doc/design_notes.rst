@@ -33,6 +33,42 @@ Bank switch overstress
    With the band inverters on vdda, an open switch saw 2.37 V from gate to drain at ff. The inverters
    now run from the 1.15 V tap, which brings that to 1.68 V.
 
+Supply pushing through the varactor bias
+   The varactor bias ladder hung from vdda with no decoupling, so every tap moved with a fixed
+   fraction of vdda. Supply pushing was −139 MHz/V at tt, −62 MHz/V of it through the ladder. The
+   taps now come from two diodes and a divider referred to vss, fed by a PMOS copy of ``ib`` and
+   decoupled by 2 pF each, and the osc bench gives −54 to −60 MHz/V over the corners. With the coil's
+   centre tap on a source of its own, vdda moved the tank by only −2.4 MHz/V (scratch deck, tt,
+   band 9), so what remains comes through the tank's common mode at the centre tap. Part of the
+   taps' own movement is the bias block's ``ib``, which rises 1.75 % for 50 mV of vdda (tt).
+
+Tail current noise
+   The W=1 diode drove the tail gate directly at 125:1, so its noise and the bias block's reached the
+   tank unfiltered. The diode now takes 60 µA from a local PMOS copy of ``ib`` (125:3), and the tail
+   gate sits behind 100 kΩ and 5 pF, a corner of 320 kHz. The tail stays at 3.0 mA at tt. The gate's
+   time constant is 0.5 µs (computed from the values), which the start-up sequence must wait out.
+
+Kv peaking at mid-range
+   With three equal 60 µm varactor segments, Kv in band 7 at tt ran from 87 to 109 MHz/V and peaked
+   near 0.8 V (scratch sweep, 0.1 V steps). Widths were then set from each segment's measured
+   contribution to the local Kv.
+
+Kv cliff at the top of the control range
+   With the varactors' source and drain on vtune, Kv at ss fell to 52 MHz/V between 1.15 and 1.25 V
+   in both bands that serve 2.40 and 2.50 GHz (osc bench). The lowest segment's gate then sits
+   0.5 V under its well, and at 125 °C the swing takes it into inversion, whose capacitance rises
+   with vtune and cancels the other segments' gain. Raising that segment's tap by about 60 mV
+   restored 86 MHz/V at ss but dropped the bottom of the range at ff to 55 MHz/V. The source and
+   drain now sit on vss, so that no channel can form, and the widths were fitted again at ss, tt and
+   ff. The bottom of the range at ff stays the weakest point.
+
+Tuning input capacitance
+   The plan counted 0.9 pF of varactor channel on vtune. While the tank oscillates, the varactors
+   present 1.2 to 1.7 pF at tt (tune bench, charge of a 10 mV step), so the 0.6 pF MIM of the first
+   cut put the fourth pole near 14 MHz and 3.2 pF on the control line. The tuning input is now the
+   5 kΩ feed alone. The varactors then present 0.75 to 2.43 pF over 0.45 to 1.25 V and the three
+   corners, because the effective capacitance follows the swing.
+
 Output buffer
 -------------
 
@@ -203,8 +239,9 @@ Tuning-line ripple
    vctrl than the closed loop then ran at (loop bench, tt). The varactor pairs pump second-harmonic
    current into their common control node, and behind the loop filter's 0.5 pF alone that node
    rippled 19 mV and ran the tank 233 ppm faster than with vctrl held by a source (scratch deck, tt,
-   band 9, 0.9 V). The varactors now sit behind 1 kΩ and 3.9 pF inside the oscillator, which leaves
-   0.5 mV of ripple and 19 ppm. The rest of the difference is not explained yet.
+   band 9, 0.9 V). The varactors now sit behind the oscillator's own 5 kΩ feed with no MIM, which
+   leaves 28 mV of ripple and 213 ppm at tt (osc bench, band 9, 0.85 V); the osc bench's tuning
+   curves include that offset. The rest of the difference is not explained yet.
 
 Operating point at ff
    At ff the whole-netlist operating point under the ``.ic`` tank kick failed both gmin and source

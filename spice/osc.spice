@@ -10,30 +10,38 @@ xmp outp outn tail vss sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.
 xmn outn outp tail vss sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 
 * Bias current gain
-* The 20 uA from ib is copied by a low-density PMOS mirror (lvt, 0.25 uA/um), which stays saturated
-* with the top tap 0.18 V under vdda at ss.
+* The PMOS copies run at 0.25 uA/um (lvt, L=1), so the tap copy stays saturated with the top tap
+* 0.18 V under vdda at ss.
 xmref ib ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsink pgate ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpdiode pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* three copies, 60 uA for the tail diode
 xmptail ntail pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=240 L=1 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
 xmptap vbias2 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * Tail mirror
-* The diode takes 60 uA, so the ratio is 125:3 rather than 125:1.
+* 125:3 at 60 uA measures 3.0 mA at tt while oscillating; the old W=1 diode ran 125:1 at 20 uA.
 xmdiode ntail ntail vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmtail tail tgate vss vss sky130_fd_pr__nfet_01v8 W=125 L=0.5 nf=25 ad=18.85 as=18.85 pd=137.5 ps=137.5
 
 * Tail gate filter
+* About 100 kohm and 5 pF, a 320 kHz corner. A larger capacitor would slow the tail's start-up past
+* the 0.5 us time constant it has now.
 xrtg ntail tgate vss sky130_fd_pr__res_high_po w=0.35 l=100
 xctg tgate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * Varactor bias taps
-* Two diodes referred to vss set the outer taps, and a divider sets the middle one. Both diodes sit
-* near their zero-temperature-coefficient current, so the taps move about 2 % over the corners.
-xmtop vbias2 vbias2 vbias0 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Two diodes referred to vss set the outer taps and a divider the middle one, so the taps move with
+* vdda only through ib. Both diodes sit near their zero-temperature-coefficient current, and the taps
+* stay within 2.5 % over the corners (0.73, 1.12 and 1.51 V at tt).
+* bottom tap, 0.73 V at 20 uA
 xmbot vbias0 vbias0 vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* top tap, lvt to stay under vdda by 0.18 V at ss
+xmtop vbias2 vbias2 vbias0 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* middle tap, 4 uA
 xrdt vbias2 vbias1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrdb vbias1 vbias0 vss sky130_fd_pr__res_high_po w=0.35 l=100
+* 2 pF each against supply and gate-feed ripple
 xcb0 vbias0 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcb1 vbias1 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcb2 vbias2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
@@ -63,7 +71,7 @@ xrbn2 vgn2 vbias2 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xmvn2 vss vgn2 vss vtune sky130_fd_pr__pfet_01v8 W=62 L=0.5 nf=30 ad=8.99 as=9.589 pd=70.7 ps=75.41
 
 * Band inverters
-* The inverters run from the 1.15 V tap, so that an open bank switch sees at most 1.68 V gate to drain at ff; from vdda it saw 2.37 V.
+* The inverters run from the middle tap, so an open bank switch sees at most 1.61 V from gate to drain at ff (osc bench); from vdda it saw 2.37 V.
 xip0 bandb0 band0 vbias1 vbias1 sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xip1 bandb1 band1 vbias1 vbias1 sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
