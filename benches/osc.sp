@@ -46,8 +46,9 @@ let vpair = 0
 let vswitch = 0
 
 * Sweep every band at both ends of the control range
-* A run is 18 ns at 7 ps (50 steps a cycle at 2.86 GHz). The count starts 8 ns after the kick,
-* when the frequency has settled to about 0.01 % at tt, and 20 cycles resolve it to about 0.01 %.
+* A run is 16.5 ns at 7 ps (50 steps a cycle at 2.86 GHz). The count starts 6 ns after the kick,
+* when band 15 at ss, the slowest start, is within 30 ppm of its settled frequency. Twenty cycles
+* resolve 0.01 % and end before 16.5 ns down to 2.09 GHz.
 let k = 0
 while k < 16
   let b3 = floor(k/8)
@@ -66,11 +67,11 @@ while k < 16
   while m < 2
     let vc = 0.45 + 0.8*m
     alter vctl dc = $&vc
-    tran 7p 18n 0 7p
+    tran 7p 16.5n 0 7p
     let vd = v(outp) - v(outn)
-    meas tran ta when vd=0 rise=1 td=8n
-    meas tran tb when vd=0 rise=21 td=8n
-    meas tran vdpk max vd from=10n to=18n
+    meas tran ta when vd=0 rise=1 td=6n
+    meas tran tb when vd=0 rise=21 td=6n
+    meas tran vdpk max vd from=8.5n to=16.5n
     let fghz = ncyc/(tb - ta)/1e9
     set fnow = $&fghz
     set anow = $&vdpk
@@ -80,10 +81,10 @@ while k < 16
     set vpnow = 0
     set vsnow = 0
     if k = 0 or k = 15
-      meas tran dmax max v(outp) from=10n to=18n
-      meas tran smin min v(xosc.tail) from=10n to=18n
-      meas tran bmax max v(xosc.bp3) from=10n to=18n
-      meas tran bmin min v(xosc.bp3) from=10n to=18n
+      meas tran dmax max v(outp) from=8.5n to=16.5n
+      meas tran smin min v(xosc.tail) from=8.5n to=16.5n
+      meas tran bmax max v(xosc.bp3) from=8.5n to=16.5n
+      meas tran bmin min v(xosc.bp3) from=8.5n to=16.5n
       let vp = dmax - smin
       let vs = bmax
       if k = 15
@@ -180,6 +181,7 @@ echo "curve_band = $&k40"
 echo "curve_band_high = $&k50"
 
 * Sweep both bands over the control range in 0.1 V steps
+* The two end points repeat runs of the band sweep, so they are taken from it.
 let fcurve = vector(18)
 let kvlo = 1e6
 let kvhi = 0
@@ -203,22 +205,29 @@ while n < 2
   alter vband0 dc = $&v0
   let j = 0
   while j < 9
-    let vc = 0.45 + 0.1*j
-    alter vctl dc = $&vc
-    tran 7p 18n 0 7p
-    let vd = v(outp) - v(outn)
-    meas tran ta when vd=0 rise=1 td=8n
-    meas tran tb when vd=0 rise=21 td=8n
-    let fghz = ncyc/(tb - ta)/1e9
+    if j = 0 or j = 8
+      let fghz = flo[kb]
+      if j = 8
+        let fghz = fhi[kb]
+      end
+    else
+      let vc = 0.45 + 0.1*j
+      alter vctl dc = $&vc
+      tran 7p 16.5n 0 7p
+      let vd = v(outp) - v(outn)
+      meas tran ta when vd=0 rise=1 td=6n
+      meas tran tb when vd=0 rise=21 td=6n
+      let fghz = ncyc/(tb - ta)/1e9
+    end
     if n = 0 and j = 4
-      meas tran vcm avg v(outp) from=10n to=18n
-      meas tran vsehi max v(outp) from=10n to=18n
-      meas tran vselo min v(outp) from=10n to=18n
-      meas tran vthi max v(xosc.vtune) from=10n to=18n
-      meas tran vtlo min v(xosc.vtune) from=10n to=18n
-      meas tran idd avg vdda#branch from=10n to=18n
+      meas tran vcm avg v(outp) from=8.5n to=16.5n
+      meas tran vsehi max v(outp) from=8.5n to=16.5n
+      meas tran vselo min v(outp) from=8.5n to=16.5n
+      meas tran vthi max v(xosc.vtune) from=8.5n to=16.5n
+      meas tran vtlo min v(xosc.vtune) from=8.5n to=16.5n
+      meas tran idd avg vdda#branch from=8.5n to=16.5n
       let icoil = l.xosc.xcoil.lb#branch - l.xosc.xcoil.la#branch
-      meas tran itail avg icoil from=10n to=18n
+      meas tran itail avg icoil from=8.5n to=16.5n
       let sepp = vsehi - vselo
       let ripple = (vthi - vtlo)*1e3
       let iddma = -idd*1e3
@@ -247,7 +256,9 @@ while n < 2
         let kvhi = kvstep
       end
     end
-    destroy all
+    if j > 0 and j < 8
+      destroy all
+    end
     let j = j + 1
   end
   let n = n + 1
@@ -295,16 +306,16 @@ while r < 3
     alter r.xosc.xtune.xrtune.rbody resistance=1m
     alter r.xosc.xtune.xrtune.rhead resistance=1m
   end
-  tran 7p 18n 0 7p
+  tran 7p 16.5n 0 7p
   let vd = v(outp) - v(outn)
-  meas tran ta when vd=0 rise=1 td=8n
-  meas tran tb when vd=0 rise=21 td=8n
+  meas tran ta when vd=0 rise=1 td=6n
+  meas tran tb when vd=0 rise=21 td=6n
   let fghz = ncyc/(tb - ta)/1e9
   set fnow = $&fghz
   set inow = 0
   if r = 0
     let icoil = l.xosc.xcoil.lb#branch - l.xosc.xcoil.la#branch
-    meas tran itail avg icoil from=10n to=18n
+    meas tran itail avg icoil from=8.5n to=16.5n
     let ima = itail*1e3
     set inow = $&ima
   end
