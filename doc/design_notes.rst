@@ -37,7 +37,7 @@ Supply pushing through the varactor bias
    The varactor bias ladder hung from vdda with no decoupling, so every tap moved with a fixed
    fraction of vdda. Supply pushing was −139 MHz/V at tt, −62 MHz/V of it through the ladder. The
    taps now come from two diodes and a divider referred to vss, fed by a PMOS copy of ``ib`` and
-   decoupled by 2 pF each, and the osc bench gives −54 to −60 MHz/V over the corners. With the coil's
+   decoupled by 2 pF each, and the osc bench gives −53 to −60 MHz/V over the corners. With the coil's
    centre tap on a source of its own, vdda moved the tank by only −2.4 MHz/V (scratch deck, tt,
    band 9), so what remains comes through the tank's common mode at the centre tap. Part of the
    taps' own movement is the bias block's ``ib``, which rises 1.75 % for 50 mV of vdda (tt).
@@ -240,7 +240,7 @@ Tuning-line ripple
    current into their common control node, and behind the loop filter's 0.5 pF alone that node
    rippled 19 mV and ran the tank 233 ppm faster than with vctrl held by a source (scratch deck, tt,
    band 9, 0.9 V). The varactors now sit behind the oscillator's own 5 kΩ feed with no MIM, which
-   leaves 28 mV of ripple and 213 ppm at tt (osc bench, band 9, 0.85 V); the osc bench's tuning
+   leaves 29 mV of ripple and 234 ppm at tt (osc bench, band 9, 0.85 V); the osc bench's tuning
    curves include that offset. The rest of the difference is not explained yet.
 
 Operating point at ff

@@ -1,6 +1,6 @@
 # Oscillator, tuning input and Kv
 
-Figures from the osc bench (`signoff sim signoff/synth.toml osc --corner C --samples 0`) and the tune bench (`signoff sim signoff/synth.toml tune --corner C --samples 0`) on the schematic with junction areas and estimated wire loads, at commit ada74e7. Both benches feed the oscillator from the bias block. Scratch sweeps are single ngspice decks of the same netlist with an ideal 20 µA reference, one band and nine control voltages. No mismatch was run.
+Figures from the osc bench (`signoff sim signoff/synth.toml osc --corner C --samples 0`) and the tune bench (`signoff sim signoff/synth.toml tune --corner C --samples 0`) on the schematic with junction areas and estimated wire loads. The osc bench figures are from commit d17778d, the tune bench figures from commit ada74e7, whose circuit is the same. Both benches feed the oscillator from the bias block. Scratch sweeps are single ngspice decks of the same netlist with an ideal 20 µA reference, one band and nine control voltages. No mismatch was run.
 
 ## Figures at each corner
 
@@ -8,22 +8,22 @@ Kv min and max are the local slopes over 0.1 V steps from 0.45 to 1.25 V in the 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band_low, GHz (at most 2.40) | 2.2462 | 2.1276 | 2.3723 |
-| band_high, GHz (at least 2.50) | 2.6626 | 2.5298 | 2.7892 |
+| band_low, GHz (at most 2.40) | 2.2462 | 2.1275 | 2.3723 |
+| band_high, GHz (at least 2.50) | 2.6627 | 2.5299 | 2.7897 |
 | band_overlap, % (at least 30) | 67.3 | 64.0 | 68.0 |
 | bands at 2.40 and 2.50 GHz | 9, 5 | 3, 0 | 15, 10 |
-| kv_min_mhz_per_v | 76.1 | 79.5 | 71.5 |
-| kv_max_mhz_per_v | 104.1 | 106.6 | 99.5 |
-| tail_sens_khz_per_ua | 0.84 | 1.71 | −1.96 |
-| pushing_mhz_per_v | −53.8 | −58.4 | −60.4 |
-| vtune ripple at 2f0, mV peak to peak | 28.2 | 19.5 | 51.1 |
-| ripple offset against a stiff vtune, ppm | 213 | 154 | 383 |
-| tail current, mA | 3.00 | 3.06 | 3.18 |
+| kv_min_mhz_per_v | 76.0 | 79.4 | 72.0 |
+| kv_max_mhz_per_v | 104.2 | 106.6 | 99.8 |
+| tail_sens_khz_per_ua | 0.84 | 1.79 | −1.88 |
+| pushing_mhz_per_v | −53.0 | −56.6 | −60.4 |
+| vtune ripple at 2f0, mV peak to peak | 29.0 | 19.9 | 52.2 |
+| ripple offset against a stiff vtune, ppm | 234 | 162 | 412 |
+| tail current, mA | 3.01 | 3.06 | 3.19 |
 | oscillator and bias current from vdda, mA | 3.26 | 3.30 | 3.46 |
 | differential swing, V peak (least, most) | 0.40, 0.68 | 0.22, 0.45 | 0.66, 1.01 |
 | pair drain to tail, V (bound) | 1.20 | 1.09 | 1.33 |
 | bank switch, V (worst of open gate to drain and closed gate to source) | 1.82 | 1.73 | 1.92 |
-| osc bench CPU, s | 165 | 159 | 189 |
+| osc bench CPU, s | 138 | 133 | 166 |
 
 The pair bound takes the highest drain and the lowest tail from the same run, not the same instant. The bank switch figure at ff is a closed switch's gate at vdd against its node's lowest point, 34 mV under the kit's 1.95 V. An open switch sees at most 1.61 V from gate to drain at ff.
 
@@ -53,14 +53,14 @@ The target is Kv within 78.2 to 105.8 MHz/V (92 MHz/V ± 15 %) over 0.45 to 1.25
 | 4 | As 2, lowest tap from ib through res_high_po (25 and 29 µm) | scratch: ss band 0 top step 59.4 and 77.2, ff band 15 bottom step 72.7 and 68.8 MHz/V |
 | 5 | Five segments on a four-resistor divider, widths fitted at ss, tt and ff | scratch: ss band 0 77.5 to 108.5, ff band 15 63.6 to 88.0, tt band 7 76.4 to 99.6 MHz/V |
 | 6 | Source and drain on vss, widths 67.3, 29.3 and 60.2 µm | scratch: ss band 0 83.2 to 107.1, ff band 15 73.3 to 93.2, tt band 7 76.6 to 103.9 MHz/V |
-| 7 | As 6 with 70, 30 and 62 µm and 1.43 pF fixed, adopted | osc bench: tt 76.1 to 104.1, ss 79.5 to 106.6, ff 71.5 to 99.5 MHz/V |
+| 7 | As 6 with 70, 30 and 62 µm and 1.43 pF fixed, adopted | osc bench: tt 76.0 to 104.2, ss 79.4 to 106.6, ff 72.0 to 99.8 MHz/V |
 
 Attempt 2 showed the cliff at the top of the range at ss, which attempts 3 and 4 traced to the lowest segment inverting, and attempt 7 removes it. What remains is the shift of each segment's contribution with the swing, which is 0.22 V at ss and 1.0 V at ff: the bottom step at ff (0.45 to 0.55 V) and the dip near 0.9 V at tt stay under 78.2 MHz/V, and the top of the 2.50 GHz band at ss reaches 106.6 MHz/V. The fits of attempts 5 and 6 were linear predictions from per-segment sensitivities, which predicted ±16 % and ±19 % at best. A tank swing held more nearly constant over the corners is the likely next step.
 
 ## Pushing
 
-Supply pushing was −139 MHz/V at tt with the ladder on vdda. The taps referred to vss bring it to −54 to −60 MHz/V. In a scratch deck at tt (band 9, 0.85 V, before the varactor change), vdda stepped for the bias and taps alone moved the tank by −2.4 MHz/V, and stepping the coil's centre tap as well gave −70 MHz/V, so nearly all of what remains is the tank's common mode at the centre tap. The bias block's ib rises 1.75 % per 50 mV of vdda at tt, which moves the taps by 2.5 to 7 mV.
+Supply pushing was −139 MHz/V at tt with the ladder on vdda. The taps referred to vss bring it to −53 to −60 MHz/V. In a scratch deck at tt (band 9, 0.85 V, before the varactor change), vdda stepped for the bias and taps alone moved the tank by −2.4 MHz/V, and stepping the coil's centre tap as well gave −70 MHz/V, so nearly all of what remains is the tank's common mode at the centre tap. The bias block's ib rises 1.75 % per 50 mV of vdda at tt, which moves the taps by 2.5 to 7 mV.
 
 ## CPU
 
-The osc bench runs 53 transients of 18 ns at a 7 ps step: 32 band runs, two nine-point sweeps and three single-change runs. It took 165, 159 and 189 s of CPU at tt, ss and ff. The bench before these changes took 69 s at tt with 41 runs of 26 ns. Most of the increase is the bias block, which the bench now includes so that pushing and tail current see its supply dependence. In the band runs the count starts at 8 ns. In a 70 ns scratch run of the first cut at tt (band 9, 0.85 V), the frequency counted from 6 ns was 91 ppm above the one counted from 46 ns, and from 14 ns 46 ppm above, so the 8 ns start is good to about 0.01 %; the slower start-up at ss was not checked this way. Twenty cycles set a resolution near 0.01 %.
+The osc bench runs 49 transients of 16.5 ns at a 7 ps step: 32 band runs, seven more points in each of the two bands that serve 2.40 and 2.50 GHz, and three single-change runs. It took 138, 133 and 166 s of CPU at tt, ss and ff (signoff sim, one thread). With 18 ns runs and the sweep end points run again, it took 165, 159 and 189 s. The bench before these changes took 69 s at tt with 41 runs of 26 ns. Most of the increase is the bias block, which the bench now includes so that pushing and tail current see its supply dependence. The count starts at 6 ns. In a 40 ns scratch run at ss in band 15 at 0.45 V, where the swing is smallest and the start slowest, the frequency counted from 6 ns was 28 ppm above the one counted from 12 ns on, and from 8 ns 9 ppm above. Twenty cycles set a resolution near 0.01 % and end before 16.5 ns for any frequency above 2.09 GHz.
