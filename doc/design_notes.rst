@@ -45,8 +45,10 @@ Supply pushing through the varactor bias
 Tail current noise
    The W=1 diode drove the tail gate directly at 125:1, so its noise and the bias block's reached the
    tank unfiltered. The diode now takes 60 µA from a local PMOS copy of ``ib`` (125:3), and the tail
-   gate sits behind 100 kΩ and 5 pF, a corner of 320 kHz. The tail stays at 3.0 mA at tt. The gate's
-   time constant is 0.5 µs (computed from the values), which the start-up sequence must wait out.
+   gate sits behind 100 kΩ and 5 pF, a corner of 320 kHz. The tail stays at 3.0 mA at tt. After the
+   bias block is enabled, the tail reaches 90 % of its current in 2.2 µs at tt and 2.8 µs at ss
+   (scratch transient with a 1 ns step, band 7, 0.85 V), which the start-up sequence must wait out.
+   The 20 pF first proposed would take about four times as long.
 
 Kv peaking at mid-range
    With three equal 60 µm varactor segments, Kv in band 7 at tt ran from 87 to 109 MHz/V and peaked

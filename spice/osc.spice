@@ -25,8 +25,8 @@ xmdiode ntail ntail vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.
 xmtail tail tgate vss vss sky130_fd_pr__nfet_01v8 W=125 L=0.5 nf=25 ad=18.85 as=18.85 pd=137.5 ps=137.5
 
 * Tail gate filter
-* About 100 kohm and 5 pF, a 320 kHz corner. A larger capacitor would slow the tail's start-up past
-* the 0.5 us time constant it has now.
+* About 100 kohm and 5 pF, a 320 kHz corner. The tail then reaches 90 % of its current 2.8 us after
+* the bias is enabled at ss, and a larger capacitor would slow that further.
 xrtg ntail tgate vss sky130_fd_pr__res_high_po w=0.35 l=100
 xctg tgate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
@@ -71,7 +71,7 @@ xrbn2 vgn2 vbias2 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xmvn2 vss vgn2 vss vtune sky130_fd_pr__pfet_01v8 W=62 L=0.5 nf=30 ad=8.99 as=9.589 pd=70.7 ps=75.41
 
 * Band inverters
-* The inverters run from the middle tap, so an open bank switch sees at most 1.61 V from gate to drain at ff (osc bench); from vdda it saw 2.37 V.
+* The inverters run from the middle tap, so an open bank switch sees at most 1.60 V from gate to drain at ff (osc bench); from vdda it saw 2.37 V.
 xip0 bandb0 band0 vbias1 vbias1 sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xip1 bandb1 band1 vbias1 vbias1 sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

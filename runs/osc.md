@@ -25,7 +25,7 @@ Kv min and max are the local slopes over 0.1 V steps from 0.45 to 1.25 V in the 
 | bank switch, V (worst of open gate to drain and closed gate to source) | 1.82 | 1.73 | 1.92 |
 | osc bench CPU, s | 138 | 133 | 166 |
 
-The pair bound takes the highest drain and the lowest tail from the same run, not the same instant. The bank switch figure at ff is a closed switch's gate at vdd against its node's lowest point, 34 mV under the kit's 1.95 V. An open switch sees at most 1.61 V from gate to drain at ff.
+The pair bound takes the highest drain and the lowest tail from the same run, not the same instant. The bank switch figure at ff is a closed switch's gate at vdd against its node's lowest point, 34 mV under the kit's 1.95 V. An open switch sees at most 1.60 V from gate to drain at ff.
 
 ## Tuning input
 
@@ -56,6 +56,10 @@ The target is Kv within 78.2 to 105.8 MHz/V (92 MHz/V ± 15 %) over 0.45 to 1.25
 | 7 | As 6 with 70, 30 and 62 µm and 1.43 pF fixed, adopted | osc bench: tt 76.0 to 104.2, ss 79.4 to 106.6, ff 72.0 to 99.8 MHz/V |
 
 Attempt 2 showed the cliff at the top of the range at ss, which attempts 3 and 4 traced to the lowest segment inverting, and attempt 7 removes it. What remains is the shift of each segment's contribution with the swing, which is 0.22 V at ss and 1.0 V at ff: the bottom step at ff (0.45 to 0.55 V) and the dip near 0.9 V at tt stay under 78.2 MHz/V, and the top of the 2.50 GHz band at ss reaches 106.6 MHz/V. The fits of attempts 5 and 6 were linear predictions from per-segment sensitivities, which predicted ±16 % and ±19 % at best. A tank swing held more nearly constant over the corners is the likely next step.
+
+## Tail start-up
+
+The tail gate sits behind about 100 kΩ and 5 pF. In a scratch transient of the bias block and the oscillator (band 7, 0.85 V, 1 ns step, which does not resolve the tank), the tail current reached 50, 90 and 99 % of its final value 1.29, 2.23 and 3.09 µs after the bias block's enable at tt, and 1.53, 2.80 and 4.24 µs at ss. The start-up budget gives 0.5 µs to bias and oscillator start, so either the sequencer's bias wait grows by about 2.5 µs at ss or the capacitor shrinks, which the jitter by source has to decide.
 
 ## Pushing
 
