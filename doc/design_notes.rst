@@ -48,7 +48,7 @@ Tail current noise
    gate sits behind 100 kΩ and 5 pF, a corner of 320 kHz. The tail stays at 3.0 mA at tt. After the
    bias block is enabled, the tail reaches 90 % of its current in 2.2 µs at tt and 2.8 µs at ss
    (scratch transient with a 1 ns step, band 7, 0.85 V), which the start-up sequence must wait out.
-   The 20 pF first proposed would take about four times as long.
+   A 20 pF capacitor was not run; its time constant would be four times longer.
 
 Kv peaking at mid-range
    With three equal 60 µm varactor segments, Kv in band 7 at tt ran from 87 to 109 MHz/V and peaked
