@@ -2,23 +2,24 @@
 .subckt pump vdda vss up upb dn dnb iref trim4 trim3 trim2 trim1 trim0 cal zero pre vmid out c1top cmp
 
 * Reference mirror
-* L=2 in every mirror for matching and for output resistance over 0.45 to 1.25 V
-XMREF iref iref vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMCOPY pbias iref vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* L=2 in every mirror for matching and for output resistance over 0.45 to 1.25 V.
+* Unit fingers are W=4: iref drives 3 of them and the DN sink 10, so Icp is 3.33 x iref (72 uA at tt from the bias block).
+XMREF iref iref vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMCOPY pbias iref vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMPDIODE pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * UP source, the fixed part of the UP current
-* W centres the trim: with W=42.56 the tt bench's search ended at code 9, so W was cut by 7 % of Icp.
-XMUP pu pbias vdda vdda sky130_fd_pr__pfet_01v8 W=39.2 L=2 nf=8 ad=5.684 as=7.105 pd=41.52 ps=51.9
+* 3.33 x 16 um less the 16 trim steps of code 16, plus 8 % for the lower source-drain voltage of this side at 0.85 V (pump bench, tt)
+XMUP pu pbias vdda vdda sky130_fd_pr__pfet_01v8 W=48.3 L=2 nf=8 ad=7.0035 as=8.7544 pd=50.5 ps=63.125
 
 * UP trim sources, 1 % to 16 % of Icp, same L as XMUP
-XMT0 t0 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=0.48 L=2 nf=1 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-XMT1 t1 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=0.96 L=2 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
-XMT2 t2 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=1.92 L=2 nf=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
-XMT3 t3 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=3.84 L=2 nf=1 ad=1.114 as=1.114 pd=8.26 ps=8.26
-XMT4 t4 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=7.68 L=2 nf=2 ad=1.114 as=2.227 pd=8.26 ps=16.52
+XMT0 t0 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=0.533 L=2 nf=1 ad=0.1546 as=0.1546 pd=1.646 ps=1.646
+XMT1 t1 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=1.067 L=2 nf=1 ad=0.3094 as=0.3094 pd=2.714 ps=2.714
+XMT2 t2 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=2.133 L=2 nf=1 ad=0.6186 as=0.6186 pd=4.846 ps=4.846
+XMT3 t3 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=4.267 L=2 nf=1 ad=1.2374 as=1.2374 pd=9.114 ps=9.114
+XMT4 t4 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=8.533 L=2 nf=2 ad=1.2373 as=2.4746 pd=9.113 ps=18.226
 
-* Trim switches, small because the branch currents are only 0.7 to 10.6 uA
+* Trim switches, small because the branch currents are only 0.7 to 11.5 uA
 XST0 pu trimb0 t0 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XST1 pu trimb1 t1 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XST2 pu trimb2 t2 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -37,8 +38,8 @@ XIN3 trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 a
 XIP4 trimb4 trim4 vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN4 trimb4 trim4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* DN sink, 3 x iref
-XMDN nd iref vss vss sky130_fd_pr__nfet_01v8 W=24 L=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* DN sink, 10 unit fingers
+XMDN nd iref vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 
 * Switch drivers
 * UP is taken from up and DN from dnb, so that both sides have the same structure: one gate to the output switch, two to the dummy switch.
@@ -58,30 +59,82 @@ XDDCP dnl dnm vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 
 XDDCN dnl dnm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Steering switches
-* Low-Vt, the PMOS in its own well at pu, W for a drop near 0.25 V at 66 uA with out at 0.45 V
-XSUP out upl pu pu sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XSUPD dummy uph pu pu sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XSDN out dnh nd vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSDND dummy dnl nd vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Low-Vt, the PMOS in its own well at pu. W=4.5 and W=1.25 couple less gate charge into pu and core than W=8 and W=4.
+XSUP core upl pu pu sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSUPD dummy uph pu pu sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSDN core dnh nd vss sky130_fd_pr__nfet_01v8_lvt W=1.25 L=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XSDND dummy dnl nd vss sky130_fd_pr__nfet_01v8_lvt W=1.25 L=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+
+* UP source hold capacitor
+* About 110 fF holds pu against the gate edge of the output switch, which removes the backflow from core at the start of each UP pulse.
+XCPU pu vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Dummy follower, NMOS half
-* Tail at 4 x iref for gm; wide low-Vt loads keep the diode drop small, so the half still follows 1.25 V at 1.71 V supply
-XMNT ntail iref vss vss sky130_fd_pr__nfet_01v8 W=32 L=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XMN1 na out ntail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* Tail at 4 x iref for gm; wide low-Vt loads keep the diode drop small, so the half still follows 1.25 V at 1.71 V supply.
+XMNT ntail iref vss vss sky130_fd_pr__nfet_01v8 W=48 L=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XMN1 na core ntail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMN2 dummy dummy ntail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMP3 na na vdda vdda sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XMP4 dummy na vdda vdda sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * Dummy follower, PMOS half
-* Tail at 4 x iref; this half alone holds the dummy near 0.45 V, where the trim's idle current offset is largest
+* Tail at 4 x iref; this half alone holds the dummy near 0.45 V, where the trim's idle current offset is largest.
 XMPT ptail pbias vdda vdda sky130_fd_pr__pfet_01v8 W=64 L=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-XMP5 pa out ptail ptail sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMP5 pa core ptail ptail sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XMP6 dummy dummy ptail ptail sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XMN7 pa pa vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMN8 dummy pa vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * Dummy hold capacitor, about 1 pF
 XCD dummy vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* Mode controls
+XCALP calb cal vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCALN calb cal vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAZP1 azb cal vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XAZP2 azb zero vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XAZN1 azb cal azs vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XAZN2 azs zero vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XAZIP az azb vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XAZIN az azb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Output select
+* W=2 and W=4 dropped 0.25 V at full Icp and, with the follower's input gate on core, took 2 ns to pass it.
+XSON core calb out vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSOP core cal out vdda sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* As wide as the output select, so that core swings no more in calibration than on the filter
+XSCN core cal ccal vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSCP core calb ccal vdda sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* Calibration capacitor, 0.5 pF
+XCCAL ccal vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* Calibration comparator
+* A separate NMOS-input stage, because with either half of the follower taken for it the other half alone
+* held the dummy 9 mV below core and moved the net charge by 0.6 fC a cycle (about three codes).
+* Under zero it follows vmid onto core and the calibration capacitor, which stores its offset; then it compares.
+* Tail at 2 x iref, gated by cal, for a follower time constant near 2 ns on 0.8 pF.
+XKT ktail iref kgate vss sky130_fd_pr__nfet_01v8 W=24 L=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XKTS kgate cal vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XK1 ka vmid ktail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XK2 kout core ktail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XK3 ka ka vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XK4 kout ka vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* Comparator feedback under zero
+XZON kout az core vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XZOP kout azb core vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Comparator output stage, kit nand2_1 and inv_1 sizes
+* The NAND holds the stage off outside calibration, where kout may sit mid-supply.
+XKAP1 kx kout vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKAP2 kx cal vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKAN1 kx kout ks vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XKAN2 ks cal vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XKBP ky kx vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKBN ky kx vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XKCP cmp ky vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKCN cmp ky vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * Precharge switches to vmid
 XPREP preb pre vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -91,15 +144,14 @@ XPOP out preb vmid vdda sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 
 XPCN c1top pre vmid vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPCP c1top preb vmid vdda sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Comparator output
-* The calibration comparator is not built yet: cal and zero are unused and cmp is held low.
-XCMP cmp vdda vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * Wires
 cw_pu pu vss 5f
 cw_nd nd vss 5f
-cw_out out vss 10f
+cw_core core vss 8f
+cw_out out vss 5f
+cw_ccal ccal vss 3f
 cw_dummy dummy vss 10f
+cw_kout kout vss 3f
 cw_pbias pbias vss 5f
 cw_iref iref vss 5f
 
