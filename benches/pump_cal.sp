@@ -60,7 +60,8 @@ Rhold hold out 100
 
 .control
 set num_threads=1
-* Integrate with gear: trapezoidal steps of 20 ps put the net charge 0.5 fC low against 5 ps steps
+* Integrate with gear, which holds the net charge within 0.03 fC of 5 ps steps at 100 ps and stays close at 0.5 ns,
+* where trapezoidal steps drift by a code over 64 cycles
 option method=gear trtol=3
 let vsup = vsupply
 set vsup = "$&vsup"
