@@ -135,6 +135,8 @@ let nearest = floor(zerocode + 0.5)
 echo "zero charge at code $&zerocode, nearest code $&nearest"
 
 * Run 64 reference cycles after zero at the nearest code and one code either side
+* Relax the step control for the long runs, which need the decision and not the last 0.1 fC
+option trtol=7
 alter @vcalin[dc] = 0
 foreach step -1 0 1
   let trial = nearest + $step

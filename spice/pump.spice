@@ -46,7 +46,9 @@ XMDN nd iref vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=10 ad=5.8 as=6.96 pd=42
 * Ports upb and dn are left unused.
 * Skewed sizes make PMOS switch gates fall fast and rise slowly and NMOS switch gates rise fast and fall slowly, so that each pair makes before it breaks.
 XDUAP upl up vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDUAN upl up vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W=1 delays the UP switch's turn-on, so that at matched currents its pulse carries no more charge than DN's.
+* W=2 left 1.1 fC more UP charge at 0.85 V and a trim four codes below static match (pump bench, tt).
+XDUAN upl up vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDUBP upm up vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDUBN upm up vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDUCP uph upm vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
