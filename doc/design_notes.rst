@@ -174,6 +174,45 @@ Static phase error at 0.45 V
    complementary follower conducts. Wider PMOS switches and longer follower mirrors made it worse and
    were reverted. The row stays open.
 
+Pump current below the loop design point
+   The pump took 22 µA from an ideal bench source and copied it three times, 66 µA. Fed from the bias
+   block, whose ``iref_pump`` sits near 22 µA at tt, the sink is now 10 unit fingers against 3 in the
+   reference diode, and Icp is 72.2 µA (pump bench, tt).
+
+Output select too small
+   With the calibration switches in the output path, a W=2 and W=4 select dropped 0.25 V at full Icp,
+   and because the follower's input gates sit on ``core`` it took 2 ns to pass a static current. Both
+   select switches are W=8 and W=16.
+
+Follower half as comparator
+   Taking the NMOS half of the dummy follower as the calibration comparator left the PMOS half alone
+   on the dummy, 9 mV below ``core`` against 1 mV with both halves. The net charge per cycle then
+   differed from the filter's at the same code by about 0.6 fC, three codes (scratch runs, tt). The
+   comparator is its own NMOS-input stage, and the whole follower holds the dummy in both modes.
+
+Integration of the long calibration runs
+   With trapezoidal steps of 0.5 ns the calibration capacitor gained several times the charge per
+   cycle of a 20 ps run, and the result moved with the step (scratch runs, tt). The pump benches
+   integrate with gear, which stays within 0.03 fC of 5 ps steps at 100 ps on the charge search.
+
+Screening runs without the sign-off start-up file
+   Scratch decks run without ``ngbehavior=hsa`` gave net charges 0.5 fC away from the bench on the
+   same netlist. Screening runs now use the start-up file that the sign-off writes.
+
+Trim far from static match
+   The trim zeroes net charge, and the UP pulse carried 1.1 fC more than DN at matched currents
+   (0.85 V, tt), so the search ended four codes below static match with the currents 8 to 9 % apart.
+   The UP output switch's gate driver pulls down with W=1 instead of W=2, which delays its turn-on:
+   the search now ends at code 17 and the currents are within 4.5 % over the range (pump bench, tt).
+
+Static currents over the control range
+   At a fixed code the DN current rises by 4.7 % from 0.45 to 1.25 V and the UP current falls by
+   2.2 %, because the DN sink's drain sits at 0.37 V when the output is at 0.45 V and the UP source
+   loses drain-source voltage as the output rises.
+   Doubling every mirror's length made the UP side worse at 0.45 V (scratch run, tt). The static
+   mismatch row stays open: a DN cascode with its own bias, and a longer UP source with a
+   replica-biased gate, are the next candidates.
+
 Divider
 -------
 

@@ -101,7 +101,7 @@ XAZIP az azb vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0
 XAZIN az azb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Output select
-* W=2 and W=4 dropped 0.25 V at full Icp and, with the follower's input gate on core, took 2 ns to pass it.
+* W=8 and W=16, because W=2 and W=4 dropped 0.25 V at full Icp and, with the follower's input gates on core, took 2 ns to pass it.
 XSON core calb out vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XSOP core cal out vdda sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * As wide as the output select, so that core swings no more in calibration than on the filter

@@ -1,8 +1,8 @@
-# Pump static phase error at 0.45 V
+# Pump static phase error
 
-Attempts at the static phase error of the charge pump at vctrl = 0.45 V. Each attempt was run in a copy of the project with its own spice/pump.spice. Every figure in the attempt tables comes from the pump bench (`signoff sim -j 1 signoff/synth.toml pump --corner C --samples 0`) on the schematic with junction areas and estimated wire loads, at nominal process for the corner and with no mismatch. The row static_phase_error is judged with 10 mismatch samples, which were not run here.
+Attempts at the static phase error of the charge pump over 0.45 to 1.25 V. Attempts 1 to 3 were run in a copy of the project with its own spice/pump.spice, and from attempt 4 on each attempt is the committed pump. Every figure in the attempt tables comes from the pump bench (`signoff sim -j 1 signoff/synth.toml pump --corner C --samples 0`) on the schematic with junction areas and estimated wire loads, at nominal process for the corner and with no mismatch. The row static_phase_error is judged with 10 mismatch samples, which were not run here.
 
-phase_error_ps is the worst magnitude after the trim search over out = 0.45, 0.85 and 1.25 V, and untrimmed_ps the same at code 16. iup_ua, idn_ua and idd_ma are taken at out = 0.85 V and code 16.
+phase_error_ps is the worst magnitude after the trim search over out = 0.45, 0.85 and 1.25 V, and untrimmed_ps the same at code 16. In attempts 1 to 3, iup_ua, idn_ua and idd_ma are taken at out = 0.85 V and code 16.
 
 ## Starting point
 
@@ -66,8 +66,44 @@ The capacitor on pu went to 7 µm by 7 µm (about 110 fF) to take back part of t
 
 After trim the error was +6.4, −1.1 and +0.4 ps at tt, +15.1, −0.3 and −10.9 ps at ss, and +12.2, −2.4 and +10.0 ps at ff, at 0.45, 0.85 and 1.25 V. Icp at 0.85 V and tt is 64.2 µA. The worst error is 0.1 ps over the limit at ss (0.45 V), so the attempt was not copied into the project.
 
+## Attempt 4: Icp 72 µA from the bias block, calibration mode
+
+From here on the pump bench feeds the pump from spice/bias.spice rather than an ideal 22 µA, searches the trim on the net charge of one pulse pair at mid-supply, and measures the static currents at the trimmed code. It integrates with gear at a 100 ps maximum step, and each figure is from `signoff sim -j 1 signoff/synth.toml pump --corner C --samples 0`, schematic, nominal process. The pump takes attempt 3's steering switches (PMOS W=4.5, NMOS W=1.25) and its 110 fF on pu. The reference diode is 3 unit fingers and the DN sink 10, which gives Icp near 72 µA at tt from the bias block's current, and XMUP was set so that the static currents match near code 16 at 0.85 V (W=48.3). The steering switches' drains sit on an internal node that W=8 and W=16 switches connect to the filter, or in calibration to a 0.5 pF capacitor, and a separate auto-zeroed comparator reads that capacitor.
+
+static_mismatch_pct is the worst magnitude of (IUP − IDN)/Icp at the trimmed code over the three voltages, and icp_ua, iup_ua and idn_ua are taken at 0.85 V and the trimmed code.
+
+| Corner | phase_error_ps | untrimmed_ps | trim_code | static_mismatch_pct | icp_ua | iup_ua | idn_ua |
+|---|---|---|---|---|---|---|---|
+| tt | 11.48 | 9.73 | 12 | 9.13 | 70.44 | 67.54 | 73.34 |
+
+After trim the error was −11.5, −9.0 and −0.7 ps at 0.45, 0.85 and 1.25 V, and the static mismatch −2.6, −8.2 and −9.1 %. The search ends four codes below static match, because at matched currents the UP pulse carries about 1.1 fC more than the DN pulse (fresh screening run at code 16 and 0.85 V). The attempt meets the limit at tt nominal but leaves the static currents 9 % apart (case L5). ss and ff were not run.
+
+## Attempt 5: later UP turn-on
+
+The pull-down of the UP output switch's gate driver (XDUAN) went from W=2 to W=1, which delays the UP switch's turn-on. In fresh screening runs at code 16 and tt the excess UP charge at 0.85 V fell from 1.11 to −0.02 fC, while at 0.45 and 1.25 V it moved to −0.97 and +1.11 fC. Doubling the UP driver's pull-up instead (XDUAP W=2) overshot to −0.73 fC at 0.85 V.
+
+| Corner | phase_error_ps | untrimmed_ps | trim_code | static_mismatch_pct | icp_ua | iup_ua | idn_ua |
+|---|---|---|---|---|---|---|---|
+| tt | 7.30 | 12.18 | 17 | 4.45 | 72.25 | 71.14 | 73.35 |
+| ss | 36.81 | 55.65 | 12 | 17.21 | 53.66 | 49.04 | 58.28 |
+| ff | 11.31 | 16.20 | 20 | 4.73 | 93.24 | 94.34 | 92.14 |
+
+After trim the error was −5.0, −7.3 and +5.0 ps at tt, −36.5, −2.0 and +36.8 ps at ss, and +1.6, −5.3 and +11.3 ps at ff, at 0.45, 0.85 and 1.25 V. The static mismatch was +2.7, −3.1 and −4.5 % at tt, +0.1, −17.2 and −15.0 % at ss, and +4.7, +2.4 and −0.3 % at ff. The ff figure comes from the bench's own log, because its sign-off process was stopped before it parsed the run. The attempt meets the limit at tt and ff nominal and misses it at ss by 22 ps. No mismatch samples were run for it.
+
+Screening runs at ss and code 16 (fresh ngspice processes on the bench netlist with the sign-off start-up file, not the bench), as the phase error at 0.45, 0.85 and 1.25 V:
+
+| Change | 0.45 V | 0.85 V | 1.25 V |
+|---|---|---|---|
+| attempt 5 | −16.0 | +17.4 | +55.0 |
+| XDUAN back to W=2 (attempt 4) | +10.5 | +48.6 | +81.5 |
+| PMOS steering switches W=8 | −23.2 | +65.3 | +123.1 |
+
+At ss the net charge rises steeply with the output voltage in every form tried, and the static UP current read 1.3 to 2.2 ns after UP turns on falls from 58 to 51 µA between 0.45 and 0.85 V whether the PMOS switches are W=4.5 or W=8. Attempt 3 reached 15.1 ps at ss with an ideal 22 µA reference, an output switch straight on the filter and the follower's input on it. The next step is to find which of the attempt-4 changes (the output select in series, the follower's input on the internal node, the lower bias current at ss) opens this slope, starting from the ss waveforms of pu and the dummy.
+
 ## Notes on the method
 
-The fixed-code screening runs do not reproduce the bench's own numbers. The present pump at code 14 and tt gave −44.3, +5.1 and +10.5 ps in a fresh ngspice process against −52.5, −4.9 and +3.7 ps inside the bench, where the same transients follow the untrimmed runs and the search. The screening runs were used only to rank changes, and every figure in the tables above comes from the bench.
+Up to attempt 3, the fixed-code screening runs did not reproduce the bench's own numbers. The present pump at code 14 and tt gave −44.3, +5.1 and +10.5 ps in a fresh ngspice process against −52.5, −4.9 and +3.7 ps inside the bench, where the same transients follow the untrimmed runs and the search. The screening runs were used only to rank changes, and every figure in the tables above comes from the bench.
 
 The zero-volt probe currents ring from one time step to the next after each pulse (about ±28 µA with trapezoidal integration). Their integrals were used, never their instantaneous values.
+
+From attempt 4 on, the screening decks use the start-up file that the sign-off writes (with ngbehavior=hsa). Without it the same netlist gave net charges 0.5 fC away from the bench. With it, a fresh run at code 16 and 0.85 V gave the bench's own figure to four digits.
