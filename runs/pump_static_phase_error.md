@@ -88,7 +88,24 @@ The pull-down of the UP output switch's gate driver (XDUAN) went from W=2 to W=1
 | ss | 36.81 | 55.65 | 12 | 17.21 | 53.66 | 49.04 | 58.28 |
 | ff | 11.31 | 16.20 | 20 | 4.73 | 93.24 | 94.34 | 92.14 |
 
-After trim the error was −5.0, −7.3 and +5.0 ps at tt, −36.5, −2.0 and +36.8 ps at ss, and +1.6, −5.3 and +11.3 ps at ff, at 0.45, 0.85 and 1.25 V. The static mismatch was +2.7, −3.1 and −4.5 % at tt, +0.1, −17.2 and −15.0 % at ss, and +4.7, +2.4 and −0.3 % at ff. The ff figure comes from the bench's own log, because its sign-off process was stopped before it parsed the run. The attempt meets the limit at tt and ff nominal and misses it at ss by 22 ps. No mismatch samples were run for it.
+After trim the error was −5.0, −7.3 and +5.0 ps at tt, −36.5, −2.0 and +36.8 ps at ss, and +1.6, −5.3 and +11.3 ps at ff, at 0.45, 0.85 and 1.25 V. The static mismatch was +2.7, −3.1 and −4.5 % at tt, +0.1, −17.2 and −15.0 % at ss, and +4.7, +2.4 and −0.3 % at ff. The ff figure comes from the bench's own log, because its sign-off process was stopped before it parsed the run. The attempt meets the limit at tt and ff nominal and misses it at ss by 22 ps. Mismatch samples were run at tt only (below).
+
+Attempt 5 with 10 mismatch samples at tt (`signoff sim -j 1 signoff/synth.toml pump --corner tt --samples 10`, 1096 s of CPU, 110 s a sample):
+
+| Sample | phase_error_ps | untrimmed_ps | trim_code | static_mismatch_pct | icp_ua |
+|---|---|---|---|---|---|
+| 1 | 9.33 | 48.92 | 29 | 12.02 | 76.95 |
+| 2 | 14.90 | 23.30 | 10 | 10.34 | 67.98 |
+| 3 | 35.41 | 78.32 | 31 | 13.30 | 76.95 |
+| 4 | 4.94 | 21.91 | 21 | 6.31 | 71.50 |
+| 5 | 12.14 | 8.86 | 17 | 3.84 | 74.27 |
+| 6 | 6.57 | 11.36 | 14 | 6.22 | 73.89 |
+| 7 | 15.36 | 43.57 | 30 | 15.53 | 74.63 |
+| 8 | 4.96 | 41.71 | 28 | 9.83 | 74.83 |
+| 9 | 7.31 | 12.71 | 18 | 4.71 | 71.45 |
+| 10 | 12.41 | 17.48 | 10 | 11.52 | 69.01 |
+
+Two samples miss 15 ps, and sample 3 ends the search at code 31, the end of the range. Over the samples the UP current at 0.85 V has a sigma of 5.4 µA against 1.7 µA for DN, so the UP mirror chain (reference copy, PMOS diode and UP source) sets the trim range that mismatch needs, and the trim codes spread from 10 to 31.
 
 Screening runs at ss and code 16 (fresh ngspice processes on the bench netlist with the sign-off start-up file, not the bench), as the phase error at 0.45, 0.85 and 1.25 V:
 
