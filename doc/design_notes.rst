@@ -213,6 +213,13 @@ Static currents over the control range
    mismatch row stays open: a DN cascode with its own bias, and a longer UP source with a
    replica-biased gate, are the next candidates.
 
+Trim range spent by UP mismatch
+   With 10 mismatch samples at tt the UP current at 0.85 V spreads with a sigma of 5.4 µA against
+   1.7 µA for DN, the search ends anywhere from code 10 to 31, and one sample runs out of range
+   (35.4 ps after trim). The UP chain passes the reference through an NMOS copy and a PMOS diode
+   before the source, so its mismatch adds up twice. Larger mirror devices or a wider trim are
+   needed before the static phase error can hold under mismatch.
+
 Divider
 -------
 
