@@ -1,0 +1,127 @@
+Model bench: PFD transfer and pump charge per cycle
+* Rendered by scripts/model_bench.py, which fills in the fields between at signs.
+
+.include @HEADER@
+.include @NETLIST@
+.include @STDCELLS@
+
+* Supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vlogic vlogic 0 {vdd}
+
+* Reference and divided clock through kit inverter pairs
+* Each divided edge sits at its own offset from its reference edge, one offset a cycle.
+* A 250 ps step limit at reltol 1e-4 gives the charge per cycle within 0.2 fC of a 20 ps fixed step at
+* 60 % of its time.
+vrefin refin 0 pwl(@REF_PWL@)
+vdivin divin 0 pwl(@DIV_PWL@)
+xref1 refin 0 0 vlogic vlogic refn sky130_fd_sc_hd__inv_2
+xref2 refn 0 0 vlogic vlogic ref sky130_fd_sc_hd__inv_2
+xdiv1 divin 0 0 vlogic vlogic divn sky130_fd_sc_hd__inv_2
+xdiv2 divn 0 0 vlogic vlogic fdiv sky130_fd_sc_hd__inv_2
+
+* Calibration select, trim bits and static controls through kit inverters
+vcalin calin 0 {vdd}
+xcal1 calin 0 0 vlogic vlogic caln sky130_fd_sc_hd__inv_2
+xcal2 caln 0 0 vlogic vlogic cal sky130_fd_sc_hd__inv_2
+vtrim4 tin4 0 {vdd}
+vtrim3 tin3 0 {vdd}
+vtrim2 tin2 0 {vdd}
+vtrim1 tin1 0 {vdd}
+vtrim0 tin0 0 {vdd}
+xtrim4 tin4 0 0 vlogic vlogic trim4 sky130_fd_sc_hd__inv_2
+xtrim3 tin3 0 0 vlogic vlogic trim3 sky130_fd_sc_hd__inv_2
+xtrim2 tin2 0 0 vlogic vlogic trim2 sky130_fd_sc_hd__inv_2
+xtrim1 tin1 0 0 vlogic vlogic trim1 sky130_fd_sc_hd__inv_2
+xtrim0 tin0 0 0 vlogic vlogic trim0 sky130_fd_sc_hd__inv_2
+xtie 0 0 vlogic vlogic tie_hi tie_lo sky130_fd_sc_hd__conb_1
+
+* Bias, PFD, pump and filter as in the top level
+xbias vdda 0 tie_hi ib_osc ib_cml ib_buf ib_amp iref_pump vmid bias
+xpfd vddd 0 ref fdiv cal up upb dn dnb up_late dn_late pfd
+xpump vdda 0 up upb dn dnb iref_pump trim4 trim3 trim2 trim1 trim0 tie_lo tie_lo tie_lo vmid
++ out c1top cmp pump
+xfilter 0 out c1top filter
+xcmpload cmp 0 0 vlogic vlogic cmpn sky130_fd_sc_hd__inv_2
+cw_up up 0 4f
+cw_upb upb 0 4f
+cw_dn dn 0 4f
+cw_dnb dnb 0 4f
+cw_iref iref_pump 0 20f
+cw_vmid vmid 0 20f
+
+* Output held at the control voltage
+* The 100 ohm feed damps the ringing that an ideal source on the filter's input shows in its current.
+vhold hold 0 0.85
+rhold hold out 100
+
+.control
+set num_threads=1
+option method=trap reltol=1e-4
+let vsup = @VDD@
+
+* Search the trim code at 0.85 V with cal selecting ref for both inputs, MSB first
+set code = 0
+foreach weight 16 8 4 2 1
+  let trial = $code + $weight
+  let b4 = floor(trial/16)
+  let b3 = floor(trial/8) - 2*floor(trial/16)
+  let b2 = floor(trial/4) - 2*floor(trial/8)
+  let b1 = floor(trial/2) - 2*floor(trial/4)
+  let b0 = trial - 2*floor(trial/2)
+  let level = vsup*(1 - b4)
+  alter @vtrim4[dc] = $&level
+  let level = vsup*(1 - b3)
+  alter @vtrim3[dc] = $&level
+  let level = vsup*(1 - b2)
+  alter @vtrim2[dc] = $&level
+  let level = vsup*(1 - b1)
+  alter @vtrim1[dc] = $&level
+  let level = vsup*(1 - b0)
+  alter @vtrim0[dc] = $&level
+  tran 20p @TRIM_STOP@ 0 @MAX_STEP@
+  meas tran qcycle integ i(vhold) from=@TRIM_FROM@ to=@TRIM_TO@
+  echo "trial code $&trial: $&qcycle C"
+  if qcycle <= 0
+    set code = "$&trial"
+  end
+  destroy all
+end
+echo "trim_code = $code"
+
+* Set the chosen code
+let chosen = $code
+let b4 = floor(chosen/16)
+let b3 = floor(chosen/8) - 2*floor(chosen/16)
+let b2 = floor(chosen/4) - 2*floor(chosen/8)
+let b1 = floor(chosen/2) - 2*floor(chosen/4)
+let b0 = chosen - 2*floor(chosen/2)
+let level = vsup*(1 - b4)
+alter @vtrim4[dc] = $&level
+let level = vsup*(1 - b3)
+alter @vtrim3[dc] = $&level
+let level = vsup*(1 - b2)
+alter @vtrim2[dc] = $&level
+let level = vsup*(1 - b1)
+alter @vtrim1[dc] = $&level
+let level = vsup*(1 - b0)
+alter @vtrim0[dc] = $&level
+
+* Sweep the offsets at each control voltage, with cal low
+* The ends of the control range take the first, coarser part of the offset sequence only.
+alter @vcalin[dc] = 0
+set wr_singlescale
+set wr_vecnames
+foreach vo @VCTRL_ENDS@
+  alter @vhold[dc] = $vo
+  tran 20p @STOP_ENDS@ 0 @MAX_STEP@
+  wrdata pump_$vo v(ref) v(fdiv) v(up) v(dn) i(vhold)
+  destroy all
+end
+alter @vhold[dc] = @VCTRL_MIDDLE@
+tran 20p @STOP_MIDDLE@ 0 @MAX_STEP@
+wrdata pump_@VCTRL_MIDDLE@ v(ref) v(fdiv) v(up) v(dn) i(vhold)
+rusage time
+.endc
+.end

@@ -1,0 +1,608 @@
+#!/usr/bin/env python3
+# Model bench
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import loopmeasure  # noqa: E402
+import numpy as np  # noqa: E402
+from model import loop, modulator  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+REFERENCE_HZ = 100e6
+PERIOD_S = 1 / REFERENCE_HZ
+
+# PFD offsets of the divided edge behind the reference, one a cycle after a settling cycle
+# The ends of the control range run the first seven offsets, the middle all eleven.
+OFFSETS_S = np.array([-1.5, -0.5, -0.1, 0.0, 0.1, 0.5, 1.5, -0.2, -0.03, 0.03, 0.2]) * 1e-9
+END_OFFSETS = 7
+SETTLING_CYCLES = 1
+FIRST_EDGE_S = 2e-9
+EDGE_S = 100e-12
+PUMP_VCTRL_V = (0.45, 0.85, 1.25)
+PUMP_STEP = "250p"
+
+# Oscillator runs, the count after the swing has settled
+# Kv takes 200 steps a cycle at the top of the bank, the band table 50, corrected for the trapezoidal rule.
+OSC_STEP_S = 1.8e-12
+OSC_TABLE_STEP_S = 7e-12
+OSC_SETTLE_S = 1.5e-9
+OSC_CYCLES = 4
+OSC_ENDS_V = (0.45, 1.25)
+KV_SPAN_V = 0.1
+BANDS = 16
+
+# Divider drive: tank swing a side, and the stages from tank to fdiv
+DIVIDER_SWING_V = 0.3
+DIVIDER_STEP = "8p"
+DIVIDER_STOP_S = 12e-9
+DIVIDER_SETTLE_S = 3e-9
+DIVIDER_STAGES = ("drive", "v(xdivider.clk1)", "v(xdivider.clk2)", "v(xdivider.clk3)", "v(fdiv)")
+
+# Filter AC run; the choke is de-embedded exactly
+CHOKE_H = 1e6
+FIT_BAND_HZ = (1e3, 300e6)
+
+# Loop cases and start-up
+INTEGER = 24
+FRACTION = 2048
+TARGET_HZ = REFERENCE_HZ * (INTEGER + FRACTION / 2**20)
+DIVIDE_RATIOS = (24.0, 25.0)
+START_S = 0.5e-6
+SEARCH_WINDOWS = 5
+SEARCH_CYCLES = 160
+RESIDUE = 0.0075
+SETTLE_CYCLES = 2000
+WANDER_CYCLES = 20000
+WANDER_SKIP_CYCLES = 2000
+WINDOW_S = 1e-6
+
+# Offsets kept out of the slope fits, where the dead zone and reset pulse bend the curves
+LINEAR_FROM_S = 0.3e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(f"[model] {message}", flush=True)
+
+
+# Rendering and running decks
+
+def write_stdcells(netlist, folder):
+    """Copy the kit's cell netlist less the cells that the signoff netlist already defines."""
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+    kept, skip = [], False
+    for line in STDCELLS.read_text().splitlines():
+        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
+        if match:
+            skip = match.group(1) in defined
+        if not skip:
+            kept.append(line)
+        if re.match(r"\s*\.ends", line, re.I):
+            skip = False
+    path = Path(folder) / "stdcells.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def render(template, fields):
+    text = template
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_0-9]+@", text)
+    if left:
+        raise BenchError(f"deck has unfilled fields {sorted(set(left))}")
+    return text
+
+
+def run_ngspice(deck, folder, name):
+    """Run one deck in the bench folder and return its log; any ngspice error fails the bench."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    started = time.time()
+    with open(Path(folder) / f"{name}.log", "w") as stream:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = (Path(folder) / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(
+            r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|measure.*failed", text, re.M | re.I):
+        raise BenchError(f"ngspice failed in {name}; see {Path(folder) / (name + '.log')}")
+    log(f"{name} finished in {time.time() - started:.0f} s")
+    return text
+
+
+def read_figure(text, name):
+    """The last 'name = number' line of a log."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if not found:
+        raise BenchError(f"no {name} in the log")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise BenchError(f"{name} is not a number: {found[-1]!r}") from None
+    if not np.isfinite(value):
+        raise BenchError(f"{name} is not finite")
+    return value
+
+
+def pwl_text(points):
+    """PWL pairs, four to a continuation line."""
+    pairs = [f"{t:.6e} {v}" for t, v in points]
+    lines = [" ".join(pairs[k:k + 4]) for k in range(0, len(pairs), 4)]
+    return "\n+ ".join(lines)
+
+
+def clock_points(edges_s, high_s, level):
+    """Rising edges at the given times, each high for high_s, with 100 ps ramps."""
+    points = [(0.0, 0)]
+    for edge in edges_s:
+        points += [(edge - EDGE_S / 2, 0), (edge + EDGE_S / 2, level),
+                   (edge + high_s - EDGE_S / 2, level), (edge + high_s + EDGE_S / 2, 0)]
+    return points
+
+
+# Measurements
+
+def cycle_windows(reference_edges_s, before_s=3e-9):
+    """One reference period around each reference edge, starting before_s ahead of it."""
+    starts = np.asarray(reference_edges_s, dtype=float) - before_s
+    return np.stack([starts, starts + PERIOD_S], axis=1)
+
+
+def integrate_windows(time_s, current_a, windows):
+    """Charge of a current over each window, trapezoidal on the simulator's own points."""
+    time_s = np.asarray(time_s, dtype=float)
+    current_a = np.asarray(current_a, dtype=float)
+    charges = []
+    for start, stop in windows:
+        if start < time_s[0] or stop > time_s[-1] or not stop > start:
+            raise loopmeasure.MeasureError(f"window [{start:.4g}, {stop:.4g}] s is outside the record")
+        inner = (time_s > start) & (time_s < stop)
+        grid = np.concatenate(([start], time_s[inner], [stop]))
+        samples = np.interp(grid, time_s, current_a)
+        charges.append(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)))
+    return np.array(charges)
+
+
+def pulse_width_in(time_s, wave, level, start, stop):
+    """Width of the one high pulse that starts within [start, stop], or 0 if none starts there."""
+    rises = loopmeasure.rising_crossings(time_s, wave, level)
+    falls = loopmeasure.falling_crossings(time_s, wave, level)
+    rises = rises[(rises >= start) & (rises < stop)]
+    if rises.size == 0:
+        return 0.0
+    if rises.size > 1:
+        raise loopmeasure.MeasureError(f"{rises.size} pulses in [{start:.4g}, {stop:.4g}] s")
+    after = falls[falls > rises[0]]
+    if after.size == 0:
+        raise loopmeasure.MeasureError(f"pulse at {rises[0]:.4g} s does not end")
+    return after[0] - rises[0]
+
+
+def measured_offsets(time_s, reference, divided, level, windows):
+    """Input offset of each divided edge behind its reference edge, as the PFD saw it."""
+    rises_reference = loopmeasure.rising_crossings(time_s, reference, level)
+    rises_divided = loopmeasure.rising_crossings(time_s, divided, level)
+    offsets = []
+    for start, stop in windows:
+        ref_edge = rises_reference[(rises_reference >= start) & (rises_reference < stop)]
+        div_edge = rises_divided[(rises_divided >= start) & (rises_divided < stop)]
+        if ref_edge.size != 1 or div_edge.size != 1:
+            raise loopmeasure.MeasureError(f"need one edge of each input in [{start:.4g}, {stop:.4g}] s, found "
+                                           f"{ref_edge.size} and {div_edge.size}")
+        offsets.append(div_edge[0] - ref_edge[0])
+    return np.array(offsets)
+
+
+def slope_outside(x, y, inner):
+    """Least-squares slope of y against x over the points with |x| >= inner."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    keep = np.abs(x) >= inner
+    if np.count_nonzero(x[keep] > 0) < 2 or np.count_nonzero(x[keep] < 0) < 2:
+        raise loopmeasure.MeasureError("need two points on each side for the slope")
+    return np.polyfit(x[keep], y[keep], 1)[0]
+
+
+def zero_crossing(x, y):
+    """x where y crosses zero, by linear interpolation between the nearest pair."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    change = np.nonzero(np.sign(y[:-1]) != np.sign(y[1:]))[0]
+    if change.size == 0:
+        raise loopmeasure.MeasureError("curve does not cross zero")
+    k = change[np.argmin(np.abs(x[change]))]
+    return x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+
+
+def spectral_line(time_s, value, frequency_hz, start, stop):
+    """Amplitude of the line at frequency_hz over [start, stop], a whole number of its periods."""
+    grid = np.linspace(start, stop, 4001)
+    samples = np.interp(grid, time_s, value)
+    weight = np.exp(-2j * np.pi * frequency_hz * grid)
+    return 2 * abs(np.trapezoid(samples * weight, grid)) / (stop - start)
+
+
+# Block benches
+
+def measure_pump(folder, fields):
+    """PFD transfer and net pump charge against input offset at each control voltage, at the trimmed code."""
+    cycles = SETTLING_CYCLES + OFFSETS_S.size
+    reference_edges = FIRST_EDGE_S + PERIOD_S * np.arange(cycles)
+    offsets = np.concatenate([np.zeros(SETTLING_CYCLES), OFFSETS_S])
+    vdd = fields["VDD"]
+    ends = (PUMP_VCTRL_V[0], PUMP_VCTRL_V[2])
+    end_cycles = SETTLING_CYCLES + END_OFFSETS
+    deck = render((ROOT / "benches/model_pump.sp").read_text(), fields | {
+        "REF_PWL": pwl_text(clock_points(reference_edges, PERIOD_S / 2, "{vdd}")),
+        "DIV_PWL": pwl_text(clock_points(reference_edges + offsets, PERIOD_S / 2, "{vdd}")),
+        "TRIM_STOP": f"{reference_edges[1] + PERIOD_S - 1e-9:.4e}",
+        "TRIM_FROM": f"{reference_edges[1] - 1e-9:.4e}", "TRIM_TO": f"{reference_edges[1] + PERIOD_S - 1e-9:.4e}",
+        "VCTRL_ENDS": " ".join(f"{v:.2f}" for v in ends), "VCTRL_MIDDLE": f"{PUMP_VCTRL_V[1]:.2f}",
+        "STOP_ENDS": f"{reference_edges[end_cycles - 1] + PERIOD_S - 2e-9:.4e}",
+        "STOP_MIDDLE": f"{reference_edges[-1] + PERIOD_S - 2e-9:.4e}", "MAX_STEP": PUMP_STEP})
+    text = run_ngspice(deck, folder, "model_pump")
+    code = int(read_figure(text, "trim_code"))
+
+    curves = {}
+    for vctrl in PUMP_VCTRL_V:
+        count = END_OFFSETS if vctrl in ends else OFFSETS_S.size
+        windows = cycle_windows(reference_edges)[SETTLING_CYCLES:SETTLING_CYCLES + count]
+        waves = loopmeasure.read_waveforms(Path(folder) / f"pump_{vctrl:.2f}")
+        time_s = waves["time"]
+        seen = measured_offsets(time_s, waves["v(ref)"], waves["v(fdiv)"], vdd / 2, windows)
+        charge = integrate_windows(time_s, waves["i(vhold)"], windows)
+        net_width = np.array([pulse_width_in(time_s, waves["v(up)"], vdd / 2, a, b)
+                              - pulse_width_in(time_s, waves["v(dn)"], vdd / 2, a, b) for a, b in windows])
+        order = np.argsort(seen)
+        curves[vctrl] = {"offset_s": seen[order], "charge_c": charge[order], "net_width_s": net_width[order],
+                         "time_s": time_s, "current_a": waves["i(vhold)"], "windows": windows[order]}
+    return code, curves
+
+
+def trapezoidal_correction(frequency_hz, step_s):
+    """Undo the tank's slowing under trapezoidal integration, f (1 + (w h)^2 / 12)."""
+    return frequency_hz * (1 + (2 * np.pi * frequency_hz * step_s) ** 2 / 12)
+
+
+def parse_band_frequencies(text, step_s):
+    """{(band, millivolts): Hz} from 'band_frequency SETTING = HZ' lines, SETTING = 10000 band + mV."""
+    table = {}
+    for setting, value in re.findall(r"^band_frequency\s+(\d+)\s*=\s*(\S+)\s*$", text, re.M):
+        try:
+            hertz = float(value)
+        except ValueError:
+            raise BenchError(f"band_frequency {setting} is not a number: {value!r}") from None
+        if not np.isfinite(hertz) or not 1e9 < hertz < 5e9:
+            raise BenchError(f"band_frequency {setting} = {value} is not an oscillator frequency")
+        table[(int(setting) // 10000, int(setting) % 10000)] = trapezoidal_correction(hertz, step_s)
+    return table
+
+
+def run_oscillator(folder, fields, settings, name, step_s):
+    # Repeat the first setting: the first run of a deck came out 0.4 % high, later repeats agree, and the
+    # table keeps the last value of each setting
+    runs = [settings[0]] + list(settings)
+    deck = render((ROOT / "benches/model_osc.sp").read_text(), fields | {
+        "SETTINGS": " ".join(f"{band * 10000 + millivolts}" for band, millivolts in runs),
+        "STEP": f"{step_s:.3e}", "STOP": f"{OSC_SETTLE_S + (OSC_CYCLES + 1.5) / 2.1e9:.4e}",
+        "SETTLE": f"{OSC_SETTLE_S:.3e}", "CYCLES": OSC_CYCLES, "LAST_RISE": OSC_CYCLES + 1})
+    table = parse_band_frequencies(run_ngspice(deck, folder, name), step_s)
+    missing = [setting for setting in settings if setting not in table]
+    if missing:
+        raise BenchError(f"no oscillator frequency for band and mV {missing}")
+    return table
+
+
+def band_holding(table, target_hz):
+    """The band whose tuning range holds the target nearest its middle."""
+    low, high = (round(v * 1000) for v in OSC_ENDS_V)
+    holding = [band for band in range(BANDS) if table[(band, low)] <= target_hz <= table[(band, high)]]
+    if not holding:
+        raise BenchError(f"no band holds {target_hz / 1e9:.4f} GHz")
+    return min(holding, key=lambda band: abs(table[(band, low)] + table[(band, high)] - 2 * target_hz))
+
+
+def measure_oscillator(folder, fields):
+    """Frequency of every band at both ends, and Kv at both ends of the band that holds 2.45 GHz."""
+    ends = [round(v * 1000) for v in OSC_ENDS_V]
+    table = run_oscillator(folder, fields, [(band, mv) for band in range(BANDS) for mv in ends], "model_osc",
+                           OSC_TABLE_STEP_S)
+    band = band_holding(table, 2.45e9)
+    inner = [ends[0] + round(KV_SPAN_V * 1000), ends[1] - round(KV_SPAN_V * 1000)]
+    fine = run_oscillator(folder, fields, [(band, mv) for mv in (ends[0], inner[0], inner[1], ends[1])],
+                          "model_osc_kv", OSC_STEP_S)
+    kv_low = (fine[(band, inner[0])] - fine[(band, ends[0])]) / KV_SPAN_V
+    kv_high = (fine[(band, ends[1])] - fine[(band, inner[1])]) / KV_SPAN_V
+    return table, fine, band, {OSC_ENDS_V[0]: kv_low, OSC_ENDS_V[1]: kv_high}
+
+
+def stage_delay(time_s, source, stage, level_source, level_stage):
+    """Mean delay from the nearest earlier crossing of the source, either way, to each rising edge of the stage."""
+    inputs = np.sort(np.concatenate([loopmeasure.rising_crossings(time_s, source, level_source),
+                                     loopmeasure.falling_crossings(time_s, source, level_source)]))
+    outputs = loopmeasure.rising_crossings(time_s, stage, level_stage)
+    outputs = outputs[outputs > DIVIDER_SETTLE_S]
+    if inputs.size < 2 or outputs.size == 0:
+        raise loopmeasure.MeasureError("no edges to measure a stage delay on")
+    before = np.searchsorted(inputs, outputs) - 1
+    if np.any(before < 0):
+        raise loopmeasure.MeasureError("stage edge before any input edge")
+    return float(np.mean(outputs - inputs[before]))
+
+
+def measure_divider(folder, fields, frequency_hz):
+    """Delay from the tank's edge to fdiv, stage by stage, at modulus 24."""
+    deck = render((ROOT / "benches/model_divider.sp").read_text(), fields | {
+        "SWING": DIVIDER_SWING_V, "FREQUENCY": f"{frequency_hz:.6e}", "STEP": DIVIDER_STEP,
+        "STOP": f"{DIVIDER_STOP_S:.3e}"})
+    run_ngspice(deck, folder, "model_divider")
+    waves = loopmeasure.read_waveforms(Path(folder) / "divider_run")
+    vdd = float(fields["VDD"])
+    delays = []
+    for source, stage in zip(DIVIDER_STAGES[:-1], DIVIDER_STAGES[1:]):
+        level = 0.0 if source == "drive" else vdd / 2
+        delays.append(stage_delay(waves["time"], waves[source], waves[stage], level, vdd / 2))
+    return sum(delays), delays
+
+
+def read_ac(path):
+    """Frequency and the complex vtune and vctrl columns of the filter's AC run."""
+    if not Path(path).is_file():
+        raise loopmeasure.MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines or lines[0][:1] != ["frequency"]:
+        raise loopmeasure.MeasureError(f"{path}: header is not frequency and the transfer columns")
+    names = lines[0]
+    try:
+        table = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError:
+        raise loopmeasure.MeasureError(f"{path}: a row is not numbers") from None
+    if table.ndim != 2 or table.shape[0] < 8 or table.shape[1] != len(names) or not np.all(np.isfinite(table)):
+        raise loopmeasure.MeasureError(f"{path}: need at least 8 complete finite rows")
+    column = {name: table[:, k] for k, name in enumerate(names)}
+    missing = {"zr", "zi", "vr", "vi"} - set(column)
+    if missing:
+        raise loopmeasure.MeasureError(f"{path}: no column {sorted(missing)}")
+    return column["frequency"], column["zr"] + 1j * column["zi"], column["vr"] + 1j * column["vi"]
+
+
+def deembed_choke(frequency_hz, impedance, inductance_h):
+    """Z with the parallel choke removed: 1 / (1 / Z_measured - 1 / (j w L))."""
+    admittance = 1 / np.asarray(impedance) - 1 / (2j * np.pi * np.asarray(frequency_hz) * inductance_h)
+    return 1 / admittance
+
+
+def measure_filter(folder, fields, band, code, vctrl):
+    """Transimpedance from the pump output to the varactors' control node, filter and oscillator together."""
+    deck = render((ROOT / "benches/model_filter.sp").read_text(), fields | {
+        "TRIM": " ".join("tie_hi" if (code >> k) & 1 else "tie_lo" for k in reversed(range(5))),
+        "BAND": " ".join("tie_hi" if (band >> k) & 1 else "tie_lo" for k in reversed(range(4))),
+        "VCTRL": f"{vctrl:.3f}", "CHOKE": f"{CHOKE_H:.1e}"})
+    run_ngspice(deck, folder, "model_filter")
+    frequency, at_vtune, at_vctrl = read_ac(Path(folder) / "filter_ac")
+
+    # Take the choke off vctrl's impedance; the tuning input's division from vctrl to vtune does not see it
+    return frequency, deembed_choke(frequency, at_vctrl, CHOKE_H) * at_vtune / at_vctrl
+
+
+# Loop figures
+
+def charge_curve(offsets_s, charges_c):
+    """pump_charge(offset) from a measured curve, linear beyond its ends with the end slopes."""
+    order = np.argsort(offsets_s)
+    x, y = np.asarray(offsets_s, dtype=float)[order], np.asarray(charges_c, dtype=float)[order]
+    if x.size < 4 or np.any(np.diff(x) <= 0):
+        raise loopmeasure.MeasureError("pump curve needs at least four distinct offsets")
+    low_slope = (y[1] - y[0]) / (x[1] - x[0])
+    high_slope = (y[-1] - y[-2]) / (x[-1] - x[-2])
+
+    def pump_charge(offset_s):
+        if offset_s < x[0]:
+            return y[0] + low_slope * (offset_s - x[0])
+        if offset_s > x[-1]:
+            return y[-1] + high_slope * (offset_s - x[-1])
+        return float(np.interp(offset_s, x, y))
+
+    return pump_charge
+
+
+def loop_cases(icp_by_end, kv_by_end, pfd_gain, num, den, delay_s):
+    """Bandwidth and peaking at each end of the control range and each divide ratio."""
+    cases = []
+    for end in OSC_ENDS_V:
+        for ratio in DIVIDE_RATIOS:
+            params = loop.LoopParameters(REFERENCE_HZ, ratio, icp_by_end[end], kv_by_end[end], pfd_gain, num, den,
+                                         delay_s)
+            bandwidth = loop.bandwidth_hz(params)
+            cases.append({"name": f"{end:.2f} V, N {ratio:.1f}", "params": params, "bandwidth_hz": bandwidth,
+                          "peaking_db": loop.peaking_db(params),
+                          "bandwidth_margin": bandwidth_margin(bandwidth)})
+    return cases
+
+
+def bandwidth_margin(bandwidth_hz, low_hz=0.7e6, high_hz=1.4e6):
+    """Distance to the nearer bandwidth limit, as a fraction of that limit; negative outside."""
+    return min(bandwidth_hz / low_hz - 1, 1 - bandwidth_hz / high_hz)
+
+
+def bank_search(band_hz, target_hz, modulus):
+    """Band the search picks: SAR on the fdiv count over 160 reference cycles, then one corrective window.
+
+    band_hz[k] is band k's frequency with vctrl at vmid; a higher code is a lower frequency.
+    """
+    def count(band):
+        return np.floor(SEARCH_CYCLES * band_hz[band] / (modulus * REFERENCE_HZ))
+
+    wanted = np.floor(SEARCH_CYCLES * target_hz / (modulus * REFERENCE_HZ))
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if count(code | bit) >= wanted:
+            code |= bit
+    if count(code) > wanted and code < BANDS - 1:
+        code += 1
+    elif count(code) < wanted and code > 0:
+        code -= 1
+    return code, band_hz[code] / target_hz - 1
+
+
+def settle_from_residue(params, pump_charge, vmid_v, residue):
+    """Closed-loop settling from a frequency residue, quantization removed, in seconds after the loop closes."""
+    ratio = TARGET_HZ / REFERENCE_HZ
+    run = loop.simulate_cycles(params, np.full(SETTLE_CYCLES, ratio), pump_charge, SETTLE_CYCLES, 0.0, vmid_v,
+                               free_running_hz=TARGET_HZ * (1 + residue))
+    if np.max(np.abs(run.offsets_s)) > 0.5 * PERIOD_S:
+        raise BenchError(f"phase error reached {np.max(np.abs(run.offsets_s)) * 1e9:.2f} ns: the PFD would slip")
+    return loop.settle_time_s(run, TARGET_HZ, REFERENCE_HZ, WINDOW_S), run
+
+
+def wander_ppm(params, pump_charge, vtune_v):
+    """rms of the 1 us mean frequency in lock with the modulator running, from disjoint windows."""
+    moduli = 16 + modulator.simulate(INTEGER, FRACTION, WANDER_CYCLES)[1]
+    run = loop.simulate_cycles(params, moduli, pump_charge, WANDER_CYCLES, 0.0, vtune_v, free_running_hz=TARGET_HZ)
+    span = int(round(WINDOW_S * REFERENCE_HZ))
+    edges = np.arange(WANDER_SKIP_CYCLES, WANDER_CYCLES, span)
+    phase = run.phase_cycles[edges]
+    means = np.diff(phase) / (span * PERIOD_S)
+    return float(np.sqrt(np.mean((means / TARGET_HZ - 1) ** 2)) * 1e6), run
+
+
+def reference_spur_dbc(curve, frequency_hz, transfer, kv_hz_per_v):
+    """Sideband from the pump's 100 MHz current line on vtune: 20 log(Kv V1 / (2 fref)), in the locked cycle."""
+    k = int(np.argmin(np.abs(curve["charge_c"])))
+    start, stop = curve["windows"][k]
+    line_a = spectral_line(curve["time_s"], curve["current_a"], REFERENCE_HZ, start, stop)
+    magnitude = np.exp(np.interp(np.log(REFERENCE_HZ), np.log(frequency_hz), np.log(np.abs(transfer))))
+    ripple_v = line_a * magnitude
+    return 20 * np.log10(kv_hz_per_v * ripple_v / (2 * REFERENCE_HZ)), line_a, ripple_v, curve["offset_s"][k]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--loop", action="store_true", help="go on to the transistor loop and the comparison")
+    args = parser.parse_args()
+
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    fields = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": netlist,
+              "STDCELLS": write_stdcells(netlist, folder), "ROOT": ROOT, "VDD": vdd}
+    vmid = vdd / 2
+    log(f"corner {corner}, {vdd} V, target {TARGET_HZ / 1e6:.6f} MHz")
+
+    # Measure the PFD and pump at the trimmed code
+    code, curves = measure_pump(folder, fields)
+    for vctrl, curve in curves.items():
+        for offset, charge, width in zip(curve["offset_s"], curve["charge_c"], curve["net_width_s"]):
+            log(f"pump at {vctrl:.2f} V: offset {offset * 1e12:8.1f} ps, PFD net width {width * 1e12:8.1f} ps, "
+                f"charge {charge * 1e15:9.3f} fC")
+    middle = curves[PUMP_VCTRL_V[1]]
+    pfd_gain = slope_outside(middle["offset_s"], middle["net_width_s"], LINEAR_FROM_S)
+    icp = {vctrl: slope_outside(curve["offset_s"], curve["charge_c"], LINEAR_FROM_S) / pfd_gain
+           for vctrl, curve in curves.items()}
+    lock_offset = zero_crossing(middle["offset_s"], middle["charge_c"])
+    print(f"trim_code = {code}")
+    print(f"pfd_gain = {pfd_gain:.4f}")
+    for vctrl in PUMP_VCTRL_V:
+        print(f"icp_ua_{round(vctrl * 100):03d} = {icp[vctrl] * 1e6:.2f}")
+    print(f"static_offset_ps = {lock_offset * 1e12:.2f}")
+
+    # Measure the oscillator bands and Kv
+    table, fine, band, kv = measure_oscillator(folder, fields)
+    for k in range(BANDS):
+        low, high = (table[(k, round(v * 1000))] for v in OSC_ENDS_V)
+        log(f"band {k:2d}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
+    for (k, millivolts), hertz in sorted(fine.items()):
+        log(f"band {k} at {millivolts} mV, 200 steps a cycle: {hertz / 1e9:.5f} GHz")
+    for end in OSC_ENDS_V:
+        print(f"kv_mhz_per_v_{round(end * 100):03d} = {kv[end] / 1e6:.2f}")
+    print(f"kv_band = {band}")
+
+    # Measure the divider delay and the filter with the tuning input
+    divider_s, stages = measure_divider(folder, fields, 2.45e9)
+    log("divider stage delays " + ", ".join(f"{d * 1e12:.0f} ps" for d in stages))
+    print(f"divider_delay_ps = {divider_s * 1e12:.1f}")
+    frequency, transfer = measure_filter(folder, fields, band, code, PUMP_VCTRL_V[1])
+    fitted = (frequency >= FIT_BAND_HZ[0]) & (frequency <= FIT_BAND_HZ[1])
+    num, den, fit_error = loop.fit_transimpedance(frequency[fitted], transfer[fitted])
+    zero_hz = abs(np.roots(num)[0]) / (2 * np.pi)
+    poles_hz = np.sort(np.abs(np.roots(den)[np.abs(np.roots(den)) > 0])) / (2 * np.pi)
+    log(f"Z(s) fit: zero {zero_hz / 1e3:.1f} kHz, poles {poles_hz[0] / 1e6:.2f} and {poles_hz[1] / 1e6:.1f} MHz, "
+        f"total capacitance {den[-2] / num[-1] * 1e12:.2f} pF, "
+        f"rms log error {fit_error:.4f}")
+    if fit_error > 0.05:
+        raise BenchError(f"filter fit misses the AC run by {fit_error:.3f} rms in log")
+    print(f"filter_zero_khz = {zero_hz / 1e3:.2f}")
+    print(f"filter_pole1_mhz = {poles_hz[0] / 1e6:.3f}")
+    print(f"filter_pole2_mhz = {poles_hz[1] / 1e6:.2f}")
+
+    # Work out bandwidth and peaking over Kv ends and divide ratios
+    delay = divider_s + max(lock_offset, 0.0)
+    cases = loop_cases(icp, kv, pfd_gain, num, den, delay)
+    for case in cases:
+        log(f"case {case['name']}: bandwidth {case['bandwidth_hz'] / 1e6:.3f} MHz, "
+            f"peaking {case['peaking_db']:.3f} dB")
+    narrow = loop.worst(cases, "bandwidth_margin", "min")
+    peaked = loop.worst(cases, "peaking_db", "max")
+    log(f"worst bandwidth at {narrow['name']}, worst peaking at {peaked['name']}")
+    print(f"bandwidth_mhz = {narrow['bandwidth_hz'] / 1e6:.4f}")
+    print(f"peaking_db = {peaked['peaking_db']:.4f}")
+
+    # Pick the band for the target as the search does
+    at_vmid = [np.interp(vmid, OSC_ENDS_V, [table[(k, round(v * 1000))] for v in OSC_ENDS_V]) for k in range(BANDS)]
+    chosen, residue = bank_search(at_vmid, TARGET_HZ, INTEGER)
+    log(f"bank search picks band {chosen}, {residue * 100:+.3f} % from the target at vmid")
+    print(f"search_residue_pct = {residue * 100:.3f}")
+
+    # Settle from the worst residue with the nonlinear cycle model
+    pump_charge = charge_curve(middle["offset_s"], middle["charge_c"])
+    worst_residue = max(RESIDUE, abs(residue))
+    search_s = SEARCH_WINDOWS * SEARCH_CYCLES * PERIOD_S
+    settles = []
+    for end in OSC_ENDS_V:
+        params = loop.LoopParameters(REFERENCE_HZ, TARGET_HZ / REFERENCE_HZ, icp[end], kv[end], pfd_gain, num, den,
+                                     delay)
+        for sign in (-1, 1):
+            closed, _ = settle_from_residue(params, pump_charge, vmid, sign * worst_residue)
+            settles.append({"name": f"Kv at {end:.2f} V, residue {sign * worst_residue * 100:+.2f} %",
+                            "settle_s": START_S + search_s + closed})
+            log(f"settling, {settles[-1]['name']}: {closed * 1e6:.2f} us after close")
+    slowest = loop.worst(settles, "settle_s", "max")
+    log(f"slowest settling: {slowest['name']}")
+    print(f"settle_us = {slowest['settle_s'] * 1e6:.3f}")
+
+    # Run 200 us in lock with the modulator for the window wander
+    params = loop.LoopParameters(REFERENCE_HZ, TARGET_HZ / REFERENCE_HZ, icp[PUMP_VCTRL_V[1]],
+                                 np.mean(list(kv.values())), pfd_gain, num, den, delay)
+    wander, _ = wander_ppm(params, pump_charge, PUMP_VCTRL_V[1])
+    print(f"wander_ppm_rms = {wander:.3f}")
+
+    # Reference spur from the pump's ripple on vtune
+    spur, line_a, ripple_v, offset = reference_spur_dbc(middle, frequency, transfer, max(kv.values()))
+    log(f"reference spur from the cycle at {offset * 1e12:.1f} ps: pump line {line_a * 1e6:.3f} uA, "
+        f"vtune ripple {ripple_v * 1e6:.2f} uV")
+    print(f"ref_spur_dbc = {spur:.2f}")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, loopmeasure.MeasureError, ValueError) as error:
+        print(f"[model] error: {error}", flush=True)
+        sys.exit(1)
