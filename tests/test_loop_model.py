@@ -109,11 +109,13 @@ def test_phase_step_matches_linear_response():
 def test_wrong_pump_sign_does_not_settle():
     params = third_order()
     cycles = 300
-    with pytest.raises(ValueError):
+    try:
         run = loop.simulate_cycles(params, np.full(cycles, 24.5), lambda offset: -72e-6 * offset, cycles,
                                    200e-12, 0.85)
-        if np.abs(run.offsets_s[-1]) > 200e-12 or not np.all(np.isfinite(run.offsets_s)):
-            raise ValueError("diverged")
+    except ValueError:
+        # The oscillator ran out of its tuning range, which is one way to diverge
+        return
+    assert not abs(run.offsets_s[-1]) < 200e-12
 
 
 def test_frequency_offset_pulls_in():
@@ -178,3 +180,157 @@ def test_garbled_input_fails():
         loop.worst([{"peaking_db": 1.0}, {"peaking_db": None}], "peaking_db", "max")
     with pytest.raises(ValueError):
         loop.worst([], "peaking_db", "max")
+
+
+# Model bench measurements
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench  # noqa: E402
+from loopmeasure import MeasureError  # noqa: E402
+
+
+def pulse(time_s, start, width, level=1.8, ramp=20e-12):
+    """Trapezoid rising through half height at start and falling at start + width."""
+    rise = np.clip((time_s - start + ramp / 2) / ramp, 0, 1)
+    fall = np.clip((start + width - time_s + ramp / 2) / ramp, 0, 1)
+    return level * np.minimum(rise, fall)
+
+
+def test_charge_of_a_known_current():
+    time_s = np.linspace(0, 20e-9, 4001)
+    current = np.where((time_s > 2e-9) & (time_s < 2.5e-9), 60e-6, 0.0)
+    current -= np.where((time_s > 12e-9) & (time_s < 12.2e-9), 60e-6, 0.0)
+    charges = model_bench.integrate_windows(time_s, current, [(0, 10e-9), (10e-9, 20e-9)])
+    assert charges == pytest.approx([30e-15, -12e-15], rel=0.01)
+    with pytest.raises(MeasureError):
+        model_bench.integrate_windows(time_s, current, [(15e-9, 25e-9)])
+
+
+def test_pulse_width_and_offsets():
+    time_s = np.linspace(0, 20e-9, 20001)
+    up = pulse(time_s, 2e-9, 300e-12)
+    assert model_bench.pulse_width_in(time_s, up, 0.9, 0, 10e-9) == pytest.approx(300e-12, abs=2e-12)
+    assert model_bench.pulse_width_in(time_s, up, 0.9, 10e-9, 20e-9) == 0.0
+    reference = pulse(time_s, 2e-9, 5e-9) + pulse(time_s, 12e-9, 5e-9)
+    divided = pulse(time_s, 2.2e-9, 5e-9) + pulse(time_s, 11.7e-9, 5e-9)
+    offsets = model_bench.measured_offsets(time_s, reference, divided, 0.9, [(0, 9e-9), (9e-9, 19e-9)])
+    # A late divided edge counts positive, an early one negative
+    assert offsets == pytest.approx([200e-12, -300e-12], abs=2e-12)
+    with pytest.raises(MeasureError):
+        model_bench.measured_offsets(time_s, reference, reference * 0, 0.9, [(0, 9e-9)])
+
+
+def test_slope_and_zero_crossing():
+    offsets = np.array([-1.5, -0.5, -0.1, 0, 0.1, 0.5, 1.5]) * 1e-9
+    charges = 60e-6 * offsets + 0.3e-15
+    assert model_bench.slope_outside(offsets, charges, 0.3e-9) == pytest.approx(60e-6, rel=1e-6)
+    assert model_bench.zero_crossing(offsets, charges) == pytest.approx(-5e-12, rel=1e-3)
+    assert model_bench.zero_crossing(offsets[::-1], charges[::-1]) == pytest.approx(-5e-12, rel=1e-3)
+    with pytest.raises(MeasureError):
+        model_bench.zero_crossing(offsets, np.abs(charges) + 1e-15)
+    with pytest.raises(MeasureError):
+        model_bench.slope_outside(offsets[3:], charges[3:], 0.3e-9)
+
+
+def test_charge_curve_extends_with_end_slopes():
+    offsets = np.array([-1e-9, -0.1e-9, 0.0, 0.1e-9, 1e-9])
+    curve = model_bench.charge_curve(offsets[::-1], 70e-6 * offsets[::-1])
+    assert curve(0.05e-9) == pytest.approx(3.5e-15)
+    assert curve(2e-9) == pytest.approx(140e-15)
+    assert curve(-3e-9) == pytest.approx(-210e-15)
+    with pytest.raises(MeasureError):
+        model_bench.charge_curve([0.0, 0.0, 1e-9, 2e-9], [0.0, 0.0, 1e-15, 2e-15])
+
+
+def test_spectral_line_amplitude():
+    time_s = np.linspace(0, 10e-9, 2001)
+    current = 0.5e-6 * np.cos(2 * np.pi * 100e6 * time_s) + 0.2e-6 * np.cos(2 * np.pi * 200e6 * time_s)
+    assert model_bench.spectral_line(time_s, current, 100e6, 0, 10e-9) == pytest.approx(0.5e-6, rel=1e-3)
+
+
+def test_trapezoidal_correction_raises_frequency():
+    corrected = model_bench.trapezoidal_correction(2.45e9, 8e-12)
+    assert corrected / 2.45e9 - 1 == pytest.approx(1260e-6, rel=0.05)
+
+
+def test_band_table_parsing():
+    text = "band_frequency 60450 = 2.41843E+09\nband_frequency 61250 = 2.49871E+09\nband_frequency 60450 = 2.42E+09\n"
+    table = model_bench.parse_band_frequencies(text, 1e-15)
+    assert table[(6, 450)] == pytest.approx(2.42e9)
+    assert table[(6, 1250)] == pytest.approx(2.49871e9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.parse_band_frequencies("band_frequency 60450 = 2.4E+03\n", 1e-15)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.parse_band_frequencies("band_frequency 60450 = nan\n", 1e-15)
+
+
+def test_band_holding_picks_nearest_middle():
+    table = {}
+    for band in range(16):
+        table[(band, 450)] = 2.60e9 - band * 0.02e9
+        table[(band, 1250)] = 2.68e9 - band * 0.02e9
+    # 2.45 GHz is inside bands 8 to 11; band 9 spans 2.42 to 2.50 GHz with its middle 10 MHz off
+    assert model_bench.band_holding(table, 2.45e9) == 9
+    with pytest.raises(model_bench.BenchError):
+        model_bench.band_holding(table, 3.0e9)
+
+
+def test_bank_search_lands_near_target():
+    bands = [2.66e9 - k * 0.024e9 for k in range(16)]
+    for target in (2.40e9, 2.45e9, 2.50e9):
+        code, residue = model_bench.bank_search(bands, target, 24)
+        assert abs(residue) < 0.0075
+        assert abs(bands[code] - target) <= min(abs(b - target) for b in bands) + 0.024e9
+
+
+def test_bandwidth_margin_picks_the_nearer_limit():
+    cases = [{"name": "narrow", "bandwidth_margin": model_bench.bandwidth_margin(0.75e6)},
+             {"name": "middle", "bandwidth_margin": model_bench.bandwidth_margin(1.0e6)},
+             {"name": "wide", "bandwidth_margin": model_bench.bandwidth_margin(1.35e6)}]
+    assert loop.worst(cases, "bandwidth_margin", "min")["name"] == "wide"
+    assert loop.worst(cases[::-1], "bandwidth_margin", "min")["name"] == "wide"
+    assert model_bench.bandwidth_margin(1.5e6) < 0 and model_bench.bandwidth_margin(0.6e6) < 0
+
+
+def test_stage_delay_from_nearest_edge():
+    time_s = np.linspace(0, 12e-9, 24001)
+    drive = np.sin(2 * np.pi * 2.5e9 * time_s)
+    # Output rises 150 ps after every second rising zero crossing of the drive
+    output = sum(pulse(time_s, k * 0.8e-9 + 0.15e-9, 0.4e-9) for k in range(15))
+    assert model_bench.stage_delay(time_s, drive, output, 0.0, 0.9) == pytest.approx(150e-12, abs=3e-12)
+
+
+def test_choke_is_removed_exactly():
+    frequency = np.logspace(3, 9, 61)
+    s = 2j * np.pi * frequency
+    wanted = 1 / (s * 70e-12) + 1e3
+    measured = 1 / (1 / wanted + 1 / (s * 1e3))
+    assert np.allclose(model_bench.deembed_choke(frequency, measured, 1e3), wanted, rtol=1e-9)
+
+
+def test_ac_reader_rejects_garbled_files(tmp_path):
+    good = tmp_path / "good"
+    rows = "\n".join(f"{10**(3 + k / 2):.4e} 1 0 2 0" for k in range(10))
+    good.write_text("frequency zr zi vr vi\n" + rows + "\n")
+    frequency, vtune, vctrl = model_bench.read_ac(good)
+    assert frequency.size == 10 and vtune[0] == 1 and vctrl[0] == 2
+    bad = tmp_path / "bad"
+    bad.write_text("frequency zr zi vr vi\n" + rows.replace("2 0", "x 0", 1) + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_ac(bad)
+    with pytest.raises(MeasureError):
+        model_bench.read_ac(tmp_path / "missing")
+    short = tmp_path / "short"
+    short.write_text("frequency zr zi\n1e3 1 0\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_ac(short)
+
+
+def test_figures_and_fields():
+    assert model_bench.read_figure("trim_code = 12\n", "trim_code") == 12
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_figure("trim_code = x\n", "trim_code")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_figure("", "trim_code")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.render("tran @STEP@ @STOP@", {"STEP": "1p"})
