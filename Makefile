@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/lfsr.sv rtl/modulator.sv
 
-.PHONY: all build loop loop-full test pytest signoff clean
+.PHONY: all build loop loop-full loop-preset-offsets test pytest signoff clean
 
 # Simulate the locked loop at tt
 all: build loop
@@ -15,6 +15,13 @@ loop:
 # Run the whole transistor loop for 4 us, outside CI
 loop-full:
 	signoff sim signoff/synth.toml loop_full --corner tt
+
+# Settle at ss from presets 3 and 20 mV off, one run after another, outside CI
+loop-preset-offsets:
+	signoff sim signoff/synth.toml loop_preset_plus3 --corner ss
+	signoff sim signoff/synth.toml loop_preset_minus3 --corner ss
+	signoff sim signoff/synth.toml loop_preset_plus20 --corner ss
+	signoff sim signoff/synth.toml loop_preset_minus20 --corner ss
 
 # Compile the logic and check the scripts
 build: $(BUILD)/modulator.vvp

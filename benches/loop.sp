@@ -42,6 +42,8 @@ cout_load clk_load 0 80f
 
 @FORCE@
 
+@HOLD@
+
 .ic @INITIAL@
 
 .control
@@ -51,11 +53,11 @@ option klu
 * Shunt every node with 1 Gohm: the ff operating point fails source stepping under the .ic kick without it,
 * and 1 nA a volt moves the loop filter by under 0.1 mV in a 4 us run.
 option rshunt=1e9
-save v(clk_out) v(ref_in) v(fdiv) v(vctrl) i(vdda_supply) i(vddd_supply)
+save v(clk_out) v(ref_in) v(fdiv) v(vctrl) v(xtop.c1top) v(xtop.xosc.vtune) i(vdda_supply) i(vddd_supply)
 tran @STEP@ @STOP@ 0 @STEP@
 set wr_singlescale
 set wr_vecnames
-wrdata @DATA@ v(clk_out) v(ref_in) v(fdiv) v(vctrl) i(vdda_supply) i(vddd_supply)
+wrdata @DATA@ v(clk_out) v(ref_in) v(fdiv) v(vctrl) v(xtop.c1top) v(xtop.xosc.vtune) i(vdda_supply) i(vddd_supply)
 rusage time
 .endc
 .end

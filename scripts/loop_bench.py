@@ -4,10 +4,10 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -24,23 +24,33 @@ FRACTION = 2048
 TARGET_HZ = REFERENCE_HZ * (INTEGER + FRACTION / 2**20)
 STEP = "8p"
 PHASE_ERROR_S = 200e-12
+PARALLEL_RUNS = 3
 
-# Band and trim presets for the target at each corner, read off the osc and pump benches
+# Band, trim and vctrl guess for the target at each corner, read off the osc and pump benches
 PRESETS = {
     "tt": {"band": 9, "trim": 14, "vctrl": 0.90},
     "ss": {"band": 4, "trim": 14, "vctrl": 0.85},
     "ff": {"band": 15, "trim": 13, "vctrl": 0.85},
 }
 
-# Whole transistor loop, or the settling run with the ten-cycle run where the whole run is too long
-FORM = "split"
+# Settling run and ten-cycle run; the settling run's oscillator model runs at 1/16 of the output frequency
 SETTLE_STEP = "100p"
-TEN_CYCLES_S = 100e-9
+PRESCALE = 16
+CYCLES_STOP_S = 115e-9
 DIVIDER_DELAY_S = 0.6e-9
+FDIV_BRIDGE_S = 0.155e-9
+REF_BUFFER_S = 0.11e-9
 RESET_RELEASE_S = 3.05e-9
 
-# Step the modulator past its first carries at reset, so that ten cycles see the modulus move
-WARMUP_STEPS = 40
+# Hold vctrl while the tank's swing and the varactors' charge settle, so that only the phase step remains.
+# The varactors draw about 100 fC through the tuning input as the swing builds up, which a W=1 gate could
+# not supply: vctrl fell 140 mV in the first 10 ns (ten-cycle run, tt).
+HOLD_S = 10e-9
+
+# Step the modulator 14 times as reset releases. The ten cycles after the hold then count moduli 25 22 25 24
+# 25 22 26 22 26 22, whose phase about the mean spacing averages +0.1 period, so the 200 ps step sets the
+# sign of the correction.
+WARMUP_STEPS = 14
 
 # Modulus register clock-to-Q at each corner (kit dfrtp_1 into buf_2), less half the bridge's 80 ps edge
 P_DELAY_S = {"tt": 200e-12, "ss": 300e-12, "ff": 150e-12}
@@ -48,10 +58,19 @@ P_DELAY_S = {"tt": 200e-12, "ss": 300e-12, "ff": 150e-12}
 # Start with both phase-detector flops clear, so that the operating point leaves no pump pulse pending
 PFD_CLEAR = "v({top}xpfd.qup)=0 v({top}xpfd.qdn)=0 v({top}xpfd.kill)=0"
 
-# Open-loop preset run: two vctrl plateaus, frequency read in the second half of each
-PRESET_STOP_S = 300e-9
-PLATEAU_S = 150e-9
-PLATEAU_OFFSET_V = 0.05
+# Open-loop preset run: two vctrl plateaus, frequency and mean vtune read in each window
+# The first window starts once the tank's swing and frequency have settled from the kick (9 ns at tt)
+PLATEAU_S = 16e-9
+PRESET_STOP_S = 2 * PLATEAU_S
+PRESET_WINDOWS = ((9e-9, PLATEAU_S), (PLATEAU_S + 3e-9, PRESET_STOP_S))
+PLATEAU_OFFSET_V = 0.03
+
+# Correction judged undecided below this mean lag
+LEAST_LAG_S = 50e-12
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 def log(message):
@@ -94,156 +113,273 @@ def render(template, fields):
         text = text.replace(f"@{key}@", str(value))
     left = re.findall(r"@[A-Z_0-9]+@", text)
     if left:
-        raise SystemExit(f"loop deck has unfilled fields {sorted(set(left))}")
+        raise BenchError(f"loop deck has unfilled fields {sorted(set(left))}")
     return text
 
 
+def hold(volts, vdd):
+    """Bench fixture that holds vctrl through a kit transmission gate until HOLD_S."""
+    return "\n".join([
+        "* vctrl hold: a kit transmission gate from a bench source, opened through kit inverters",
+        f"vhold_src hold_src 0 {volts:.5f}",
+        f"vhold_ctl hold_ctl 0 pwl(0 {vdd} {HOLD_S:.3e} {vdd} {HOLD_S + 100e-12:.3e} 0)",
+        "xhold_inv1 hold_ctl 0 0 vlogic vlogic hold_off sky130_fd_sc_hd__inv_2",
+        "xhold_inv2 hold_off 0 0 vlogic vlogic hold_on sky130_fd_sc_hd__inv_2",
+        "xhold_n hold_src hold_on vctrl 0 sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=3 ad=4.35 as=5.8 pd=32.9 ps=43.87",
+        "xhold_p hold_src hold_off vctrl vlogic sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=3 ad=4.35 as=5.8 pd=32.9 ps=43.87",
+    ])
+
+
 def run_ngspice(deck, folder, name):
-    path = folder / f"{name}.sp"
+    """Run one deck in its own folder on one thread and return its CPU seconds."""
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    path = work / f"{name}.sp"
     path.write_text(deck)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     started = time.time()
-    with open(folder / f"{name}.log", "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", text, re.M):
-        raise SystemExit(f"ngspice failed in {name}; see {folder / (name + '.log')}")
-    log(f"{name} finished in {time.time() - started:.0f} s")
+    log(f"{name} started")
+    with open(work / f"{name}.log", "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=work, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = (work / f"{name}.log").read_text(errors="replace")
+    if process.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", text, re.M):
+        raise BenchError(f"ngspice failed in {name}; see {work / (name + '.log')}")
+    log(f"{name} finished in {time.time() - started:.0f} s, {cpu / 60:.2f} CPU minutes")
+    return cpu
+
+
+def run_side_by_side(jobs):
+    """Run (deck, folder, name) jobs at most PARALLEL_RUNS at once; return CPU seconds by name."""
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = {name: pool.submit(run_ngspice, deck, folder, name) for deck, folder, name in jobs}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def model_moduli(count=4096):
+    from model import modulator
+
+    return 16 + np.asarray(modulator.simulate(INTEGER, FRACTION, count)[1])
 
 
 def count_errors(waves, vdd, start, stop):
     """Oscillator cycles in each divided cycle against the modulator model's moduli."""
-    from model import modulator
-
     clock = loopmeasure.rising_crossings(waves["time"], waves["v(clk_out)"], vdd / 2)
     divided = loopmeasure.rising_crossings(waves["time"], waves["v(fdiv)"], vdd / 2)
     divided = divided[(divided > start) & (divided < stop)]
     counts = [int(np.count_nonzero((clock > a) & (clock <= b))) for a, b in zip(divided[:-1], divided[1:])]
-    moduli = 16 + modulator.simulate(INTEGER, FRACTION, 4096)[1]
-    text = "".join(chr(ord("A") + m - 16) for m in moduli)
+    text = "".join(chr(ord("A") + m - 16) for m in model_moduli())
     found = "".join(chr(ord("A") + c - 16) if 16 <= c <= 31 else "?" for c in counts)
     return counts, (0 if found and found in text else len(counts))
 
 
+def window_mean(waves, name, start, stop):
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
+    return float(np.trapezoid(waves[name][inside], waves["time"][inside]) / (stop - start))
+
+
+def prepare(corner, vdd, folder, header, netlist):
+    preset = PRESETS[corner]
+    return preset, {
+        "HEADER": header, "NETLIST": netlist, "STDCELLS": write_stdcells(netlist, folder), "ROOT": ROOT,
+        "VDD": vdd, "VTH": vdd / 2,
+        "VVP": build_cosim(folder, "loop_cosim", ROOT / "benches/loop_cosim.sv", [f"-Ploop_cosim.WARMUP={WARMUP_STEPS}"]),
+        "BAND": " ".join(bits(preset["band"], 4)), "TRIM": " ".join(bits(preset["trim"], 5)),
+        "P_DELAY": f"{P_DELAY_S[corner]:.3e}", "RST_RELEASE": f"{RESET_RELEASE_S - 50e-12:.3e}",
+        "RST_RELEASE_END": f"{RESET_RELEASE_S + 50e-12:.3e}", "STEP": STEP,
+    }
+
+
+def preset_run(fields, preset, vdd, folder, cpu):
+    """Find the vtune curve and the vctrl that gives the target, open loop on the whole netlist."""
+    low, high = preset["vctrl"], preset["vctrl"] + PLATEAU_OFFSET_V
+    force = f"vforce vctrl 0 pwl(0 {low} {PLATEAU_S} {low} {PLATEAU_S + 1e-9} {high} {PRESET_STOP_S} {high})"
+    kick = "v(xtop.tankp)={0} v(xtop.tankn)={1} {2}".format(vdd + 0.05, vdd - 0.05, PFD_CLEAR.format(top="xtop."))
+    deck = render((ROOT / "benches/loop.sp").read_text(), fields | {
+        "REF_DELAY": "2n", "STOP": f"{PRESET_STOP_S}", "DATA": "preset.dat", "FORCE": force, "HOLD": "",
+        "INITIAL": f"{kick} v(xtop.c1top)={low}"})
+    cpu |= run_side_by_side([(deck, folder, "preset")])
+    waves = loopmeasure.read_waveforms(folder / "preset/preset.dat")
+
+    # Read frequency against the mean of vtune in each window, which still moves behind the tuning input
+    points = []
+    for start, stop in PRESET_WINDOWS:
+        edges = loopmeasure.rising_crossings(waves["time"], waves["v(clk_out)"], vdd / 2)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if len(edges) < 10:
+            raise BenchError(f"{len(edges)} output edges in the preset window from {start:.3g} s")
+        hertz = (len(edges) - 1) / (edges[-1] - edges[0])
+        points.append((window_mean(waves, "v(xtop.xosc.vtune)", edges[0], edges[-1]), hertz))
+    (vtune_low, f_low), (vtune_high, f_high) = points
+    gain = (f_high - f_low) / (vtune_high - vtune_low)
+    vctrl = vtune_low + (TARGET_HZ - f_low) / gain
+    log(f"open loop: {f_low / 1e6:.3f} MHz at vtune {vtune_low:.4f} V, {f_high / 1e6:.3f} MHz at {vtune_high:.4f} V, "
+        f"gain {gain / 1e6:.1f} MHz/V, preset {vctrl:.4f} V")
+    if not 0.3 < vctrl < 1.5 or gain <= 0:
+        raise BenchError(f"preset vctrl {vctrl:.3f} V or gain {gain / 1e6:.1f} MHz/V is out of range; "
+                         f"band {preset['band']} is wrong here")
+
+    # Find the first divided edge after the hold and move it to where a run at the target would place it,
+    # counting the output cycles that the preset run needed to reach it
+    edges = loopmeasure.rising_crossings(waves["time"], waves["v(fdiv)"], vdd / 2)
+    edges = edges[edges > HOLD_S]
+    clock = loopmeasure.rising_crossings(waves["time"], waves["v(clk_out)"], vdd / 2)
+    if len(edges) == 0:
+        raise BenchError("no divided-clock edge in the preset run after the hold")
+    start = PRESET_WINDOWS[0][0]
+    cycles = np.interp([start, edges[0]], clock, np.arange(len(clock)))
+    first_edge = start * f_low / TARGET_HZ + (cycles[1] - cycles[0]) / TARGET_HZ
+    return {"vtune": (vtune_low, vtune_high), "hertz": (f_low, f_high), "gain": gain, "vctrl": vctrl,
+            "first_edge": first_edge}
+
+
+def settle_deck(fields, opened, vctrl, vdd, stop, folder):
+    volts = [0.0, *opened["vtune"], vdd]
+    f_low, gain = opened["hertz"][0], opened["gain"]
+    hertz = [(f_low + gain * (volt - opened["vtune"][0])) / PRESCALE for volt in volts]
+
+    # Put the first divided edge on the third prescaled edge after reset; they rise at (k + 1/2) periods
+    slow_period = PRESCALE / TARGET_HZ
+    first_edge = (np.ceil(RESET_RELEASE_S / slow_period - 0.5) + 2.5) * slow_period + DIVIDER_DELAY_S + FDIV_BRIDGE_S
+    work = folder / "settle"
+    work.mkdir(parents=True, exist_ok=True)
+    return render((ROOT / "benches/settle.sp").read_text(), fields | {
+        "REF_DELAY": f"{(first_edge - PHASE_ERROR_S - REF_BUFFER_S) % 10e-9:.4e}", "STOP": f"{stop}",
+        "DATA": "settle.dat", "STEP": SETTLE_STEP, "DIV_DELAY": f"{DIVIDER_DELAY_S:.3e}",
+        "VVP": build_cosim(work, "settle_cosim", ROOT / "benches/settle_cosim.sv", [f"-Psettle_cosim.PRESCALE={PRESCALE}"]),
+        "CNTL": " ".join(f"{volt:.4f}" for volt in volts), "FREQ": " ".join(f"{value:.6e}" for value in hertz),
+        "HOLD": hold(vctrl, vdd),
+        "INITIAL": f"{PFD_CLEAR.format(top='')} v(vctrl)={vctrl:.5f} v(c1top)={vctrl:.5f} v(xosc.vtune)={vctrl:.5f}"})
+
+
+def closed_deck(fields, opened, vctrl, vdd, stop, data):
+    kick = "v(xtop.tankp)={0} v(xtop.tankn)={1} {2}".format(vdd + 0.05, vdd - 0.05, PFD_CLEAR.format(top="xtop."))
+    initial = f"v(vctrl)={vctrl:.5f} v(xtop.c1top)={vctrl:.5f} v(xtop.xosc.vtune)={vctrl:.5f}"
+    return render((ROOT / "benches/loop.sp").read_text(), fields | {
+        "REF_DELAY": f"{(opened['first_edge'] - PHASE_ERROR_S - REF_BUFFER_S) % 10e-9:.4e}", "STOP": f"{stop}", "DATA": data,
+        "FORCE": "", "HOLD": hold(vctrl, vdd), "INITIAL": f"{kick} {initial}"})
+
+
+def settle_figures(folder, vdd, start, stop):
+    """Output frequency and the phase-step response of the settling run."""
+    waves = loopmeasure.read_waveforms(folder / "settle/settle.dat")
+    ref_edges = loopmeasure.rising_crossings(waves["time"], waves["v(ref_in)"], vdd / 2)
+    fdiv_edges = loopmeasure.rising_crossings(waves["time"], waves["v(fdiv)"], vdd / 2)
+    moduli, fdiv_edges = loopmeasure.read_moduli(folder / "settle/moduli.txt", fdiv_edges)
+    frequency = loopmeasure.frequency_from_moduli(fdiv_edges, moduli, start, stop)
+
+    # Take the step from the first divided edge whose pump pulse reaches the filter
+    paired = fdiv_edges[(fdiv_edges > ref_edges[0] - 5e-9) & (fdiv_edges < ref_edges[-1] + 5e-9)]
+    phase = loopmeasure.phase_trajectory(ref_edges, paired)
+    step = float(phase[np.argmax(paired > HOLD_S)])
+    return {
+        "settle_freq_hz": frequency, "settle_phase_error_ps": float(np.mean(phase[paired > start])) * 1e12,
+        "ref_edges_s": ref_edges, "fdiv_edges_s": fdiv_edges, "moduli": moduli,
+        "vctrl_t": waves["time"], "vctrl_v": waves["v(vctrl)"], "vtune_v": waves["v(xosc.vtune)"],
+        "phase_step_s": step,
+    }
+
+
+def cycles_figures(folder, vdd):
+    """Counts, correction and power of the ten-cycle run on transistors."""
+    record = loopmeasure.read_waveforms(folder / "cycles/cycles.dat")
+    counts, errors = count_errors(record, vdd, HOLD_S, CYCLES_STOP_S)
+    ref_edges = loopmeasure.rising_crossings(record["time"], record["v(ref_in)"], vdd / 2)
+    fdiv_edges = loopmeasure.rising_crossings(record["time"], record["v(fdiv)"], vdd / 2)
+    fdiv_edges = fdiv_edges[(fdiv_edges > HOLD_S) & (fdiv_edges < ref_edges[-1] + 5e-9)]
+    lags = loopmeasure.phase_trajectory(ref_edges, fdiv_edges)
+    lag = float(np.mean(lags))
+    before, after = np.interp([HOLD_S + 1e-9, CYCLES_STOP_S], record["time"], record["v(xtop.c1top)"])
+    correction = after - before
+    decided = abs(lag) >= LEAST_LAG_S
+    right = decided and correction * lag > 0
+    power = loopmeasure.mean_power(
+        record["time"], {"vdda": record["i(vdda_supply)"], "vddd": record["i(vddd_supply)"]},
+        {"vdda": vdd, "vddd": vdd}, HOLD_S + 4e-9, CYCLES_STOP_S)
+    log(f"ten cycles: counts {counts}, divided clock lags by {lag * 1e12:+.1f} ps on average "
+        f"({', '.join(f'{value * 1e12:+.0f}' for value in lags)} ps), C1 moved {correction * 1e3:+.3f} mV, "
+        f"{'the right sign' if right else 'undecided' if not decided else 'the wrong sign'}")
+    return {"counts": counts, "count_errors": errors, "cycles_lag_ps": lag * 1e12, "correction_mv": correction * 1e3,
+            "correction_right": int(right), "power_mw": power * 1e3}
+
+
+def run(corner, vdd, folder, header, netlist, form="split", stop_us=4.0, window_us=1.0, preset_offset_v=0.0):
+    """Run the loop bench at one corner and return its figures and the settling run's arrays."""
+    folder, header, netlist = Path(folder).resolve(), Path(header).resolve(), Path(netlist).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    preset, fields = prepare(corner, vdd, folder, header, netlist)
+    log(f"corner {corner}, {vdd} V, target {TARGET_HZ / 1e6:.6f} MHz, band {preset['band']}, "
+        f"trim {preset['trim']}, {form} form")
+    cpu = {}
+    opened = preset_run(fields, preset, vdd, folder, cpu)
+    vctrl = opened["vctrl"] + preset_offset_v
+    if preset_offset_v:
+        log(f"loop runs start {preset_offset_v * 1e3:+.1f} mV from the preset, at {vctrl:.4f} V")
+    stop = stop_us * 1e-6
+    start = stop - window_us * 1e-6
+    figures = {"vctrl_preset_v": opened["vctrl"], "open_loop_gain_mhz_v": opened["gain"] / 1e6}
+
+    if form == "full":
+        # Close the loop on transistors
+        cpu |= run_side_by_side([(closed_deck(fields, opened, vctrl, vdd, stop, "loop.dat"), folder, "loop")])
+        waves = loopmeasure.read_waveforms(folder / "loop/loop.dat")
+        frequency = loopmeasure.mean_frequency(waves["time"], waves["v(clk_out)"], vdd / 2, start, stop)
+        power = loopmeasure.mean_power(
+            waves["time"], {"vdda": waves["i(vdda_supply)"], "vddd": waves["i(vddd_supply)"]},
+            {"vdda": vdd, "vddd": vdd}, start, stop)
+        figures |= {"freq_hz": frequency, "power_mw": power * 1e3,
+                    "vctrl_end_v": float(np.interp(stop, waves["time"], waves["v(vctrl)"])),
+                    "vtune_end_v": float(np.interp(stop, waves["time"], waves["v(xtop.xosc.vtune)"])),
+                    "mean_step_ps": float(np.mean(np.diff(waves["time"]))) * 1e12}
+    else:
+        # Settle around the behavioural oscillator beside the ten cycles on transistors
+        jobs = [(settle_deck(fields, opened, vctrl, vdd, stop, folder), folder, "settle")]
+        if form == "split":
+            jobs.append((closed_deck(fields, opened, vctrl, vdd, CYCLES_STOP_S, "cycles.dat"), folder, "cycles"))
+        cpu |= run_side_by_side(jobs)
+        figures |= settle_figures(folder, vdd, start, stop)
+        figures["freq_hz"] = figures["settle_freq_hz"]
+        if form == "split":
+            figures |= cycles_figures(folder, vdd)
+
+    figures["freq_error_ppm"] = loopmeasure.freq_error_ppm(figures["freq_hz"], TARGET_HZ)
+    figures["cpu_by_run_minutes"] = {name: seconds / 60 for name, seconds in cpu.items()}
+    figures["cpu_minutes"] = sum(cpu.values()) / 60
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--form", choices=["full", "split"], default=FORM)
+    parser.add_argument("--form", choices=["full", "split", "settle"], default="split",
+                        help="whole transistor loop, settling run with ten cycles, or settling run alone")
     parser.add_argument("--stop-us", type=float, default=4.0)
     parser.add_argument("--window-us", type=float, default=1.0)
+    parser.add_argument("--preset-offset-mv", type=float, default=0.0)
     args = parser.parse_args()
 
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    preset = PRESETS[corner]
-    log(f"corner {corner}, {vdd} V, target {TARGET_HZ / 1e6:.6f} MHz, band {preset['band']}, "
-        f"trim {preset['trim']}, {args.form} form")
+    try:
+        figures = run(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"],
+                      os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], args.form, args.stop_us,
+                      args.window_us, args.preset_offset_mv * 1e-3)
+    except (BenchError, loopmeasure.MeasureError, subprocess.CalledProcessError) as error:
+        print(f"[loop] error: {error}", file=sys.stderr, flush=True)
+        return 1
 
-    loop_deck = (ROOT / "benches/loop.sp").read_text()
-    fields = {
-        "HEADER": header, "NETLIST": netlist, "STDCELLS": write_stdcells(netlist, folder), "ROOT": ROOT,
-        "VDD": vdd, "VTH": vdd / 2, "VVP": build_cosim(folder, "loop_cosim", ROOT / "benches/loop_cosim.sv", [f"-Ploop_cosim.WARMUP={WARMUP_STEPS}"]),
-        "BAND": " ".join(bits(preset["band"], 4)), "TRIM": " ".join(bits(preset["trim"], 5)),
-        "P_DELAY": f"{P_DELAY_S[corner]:.3e}", "RST_RELEASE": f"{RESET_RELEASE_S - 50e-12:.3e}", "RST_RELEASE_END": f"{RESET_RELEASE_S + 50e-12:.3e}", "STEP": STEP,
-    }
-    kick = "v(xtop.tankp)={0} v(xtop.tankn)={1} {2}".format(vdd + 0.05, vdd - 0.05, PFD_CLEAR.format(top="xtop."))
-
-    # Find the vctrl that gives the target, open loop on the whole netlist
-    low, high = preset["vctrl"] - PLATEAU_OFFSET_V, preset["vctrl"] + PLATEAU_OFFSET_V
-    force = f"vforce vctrl 0 pwl(0 {low} {PLATEAU_S} {low} {PLATEAU_S + 1e-9} {high} {PRESET_STOP_S} {high})"
-    deck = render(loop_deck, fields | {
-        "REF_DELAY": "2n", "STOP": f"{PRESET_STOP_S}", "DATA": "preset.dat", "FORCE": force,
-        "INITIAL": f"{kick} v(xtop.c1top)={preset['vctrl']}"})
-    run_ngspice(deck, folder, "preset")
-    waves = loopmeasure.read_waveforms(folder / "preset.dat")
-    time_s, clock = waves["time"], waves["v(clk_out)"]
-    f_low = loopmeasure.mean_frequency(time_s, clock, vdd / 2, PLATEAU_S / 2, PLATEAU_S)
-    f_high = loopmeasure.mean_frequency(time_s, clock, vdd / 2, PLATEAU_S + PLATEAU_S / 2, PRESET_STOP_S)
-    gain = (f_high - f_low) / (high - low)
-    vctrl = low + (TARGET_HZ - f_low) / gain
-    log(f"open loop: {f_low / 1e6:.3f} MHz at {low:.3f} V, {f_high / 1e6:.3f} MHz at {high:.3f} V, "
-        f"gain {gain / 1e6:.1f} MHz/V, preset {vctrl:.4f} V")
-    if not 0.3 < vctrl < 1.5:
-        raise SystemExit(f"preset vctrl {vctrl:.3f} V is outside the pump's range; band {preset['band']} is wrong here")
-
-    # Place the reference 200 ps ahead of the divided clock
-    edges = loopmeasure.rising_crossings(time_s, waves["v(fdiv)"], vdd / 2)
-    edges = edges[edges > 20e-9]
-    if len(edges) == 0:
-        raise SystemExit("no divided-clock edge in the preset run")
-    reference_delay = (edges[0] - PHASE_ERROR_S) % 10e-9
-    initial = f"v(vctrl)={vctrl:.5f} v(xtop.c1top)={vctrl:.5f}"
-    stop = args.stop_us * 1e-6
-    start = stop - args.window_us * 1e-6
-
-    if args.form == "full":
-        # Close the loop on transistors
-        deck = render(loop_deck, fields | {
-            "REF_DELAY": f"{reference_delay:.4e}", "STOP": f"{stop}", "DATA": "loop.dat", "FORCE": "",
-            "INITIAL": f"{kick} {initial}"})
-        run_ngspice(deck, folder, "loop")
-        settled = loopmeasure.read_waveforms(folder / "loop.dat")
-        powered, power_start, power_stop = settled, start, stop
-    else:
-        # Settle with the oscillator and divider fitted to the open-loop run
-        volts = [0.0, low, high, vdd]
-        hertz = [f_low + gain * (volt - low) for volt in volts]
-        first_edge = np.ceil(RESET_RELEASE_S * TARGET_HZ) / TARGET_HZ + DIVIDER_DELAY_S
-        settle_deck = (ROOT / "benches/settle.sp").read_text()
-        deck = render(settle_deck, fields | {
-            "REF_DELAY": f"{(first_edge - PHASE_ERROR_S) % 10e-9:.4e}", "STOP": f"{stop}",
-            "DATA": "settle.dat", "STEP": SETTLE_STEP, "DIV_DELAY": f"{DIVIDER_DELAY_S:.3e}",
-            "VVP": build_cosim(folder, "settle_cosim", ROOT / "benches/settle_cosim.sv"),
-            "CNTL": " ".join(f"{volt:.4f}" for volt in volts), "FREQ": " ".join(f"{value:.6e}" for value in hertz),
-            "INITIAL": f"{PFD_CLEAR.format(top='')} v(vctrl)={vctrl:.5f} v(c1top)={vctrl:.5f}"})
-        run_ngspice(deck, folder, "settle")
-        settled = loopmeasure.read_waveforms(folder / "settle.dat")
-
-        # Run ten reference cycles on transistors alone, from lock, once with the reference ahead and once behind
-        short = TEN_CYCLES_S + 20e-9
-        moves, lags = {}, {}
-        for name, shift in (("ahead", -PHASE_ERROR_S), ("behind", PHASE_ERROR_S)):
-            deck = render(loop_deck, fields | {
-                "REF_DELAY": f"{(edges[0] + shift) % 10e-9:.4e}", "STOP": f"{short}", "DATA": f"cycles_{name}.dat",
-                "FORCE": "", "INITIAL": f"{kick} {initial}"})
-            run_ngspice(deck, folder, f"cycles_{name}")
-            record = loopmeasure.read_waveforms(folder / f"cycles_{name}.dat")
-            counts, errors = count_errors(record, vdd, 20e-9, short)
-            lags[name] = loopmeasure.phase_error(record["time"], record["v(ref_in)"], record["v(fdiv)"], vdd / 2,
-                                                 20e-9, short)
-            before, after = np.interp([20e-9, short], record["time"], record["v(vctrl)"])
-            moves[name] = after - before
-            log(f"ten cycles, reference {name}: counts {counts}, divided clock lags by {lags[name] * 1e12:+.1f} ps "
-                f"on average, vctrl moved {moves[name] * 1e3:+.2f} mV")
-            print(f"count_errors_{name} = {errors}")
-            print(f"cycles_lag_{name}_ps = {lags[name] * 1e12:.2f}")
-            if name == "ahead":
-                powered, power_start, power_stop = record, 20e-9, short
-
-        # Compare the two runs, so that the start-up transient that both share cancels
-        correction = moves["ahead"] - moves["behind"]
-        right = correction * (lags["ahead"] - lags["behind"]) > 0
-        log(f"correction {correction * 1e3:+.2f} mV for {(lags['ahead'] - lags['behind']) * 1e12:+.1f} ps more lag, "
-            f"{'the right' if right else 'the wrong'} sign")
-        print(f"correction_mv = {correction * 1e3:.3f}")
-        print(f"correction_right = {int(right)}")
-
-    # Measure the last window
-    frequency = loopmeasure.mean_frequency(settled["time"], settled["v(clk_out)"], vdd / 2, start, stop)
-    phase = loopmeasure.phase_error(settled["time"], settled["v(ref_in)"], settled["v(fdiv)"], vdd / 2, start, stop)
-    power = loopmeasure.mean_power(
-        powered["time"], {"vdda": powered["i(vdda_supply)"], "vddd": powered["i(vddd_supply)"]},
-        {"vdda": vdd, "vddd": vdd}, power_start, power_stop)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"freq_hz = {frequency:.3f}")
-    print(f"freq_error_ppm = {loopmeasure.freq_error_ppm(frequency, TARGET_HZ):.4f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    print(f"phase_error_ps = {phase * 1e12:.2f}")
-    print(f"vctrl_preset_v = {vctrl:.4f}")
-    print(f"cpu_minutes = {cpu / 60:.1f}")
+    # Print the figures
+    for name, minutes in figures["cpu_by_run_minutes"].items():
+        log(f"{name}: {minutes:.2f} CPU minutes")
+    names = ["freq_error_ppm", "freq_hz", "power_mw", "count_errors", "cycles_lag_ps", "correction_mv",
+             "correction_right", "settle_phase_error_ps", "vctrl_preset_v", "open_loop_gain_mhz_v", "vctrl_end_v",
+             "vtune_end_v", "mean_step_ps", "cpu_minutes"]
+    for name in names:
+        if name in figures:
+            print(f"{name} = {figures[name]:.4f}")
+    if "phase_step_s" in figures:
+        print(f"phase_step_ps = {figures['phase_step_s'] * 1e12:.2f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

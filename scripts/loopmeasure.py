@@ -177,6 +177,84 @@ def phase_error(time, ref, fdiv, threshold, start, stop):
     return float(np.mean(fdiv_all[nearest] - ref_edges))
 
 
+def _edge_array(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) == 0:
+        raise MeasureError(f"{name}: no edges")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name}: edge time is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name}: edge times do not increase")
+    return edges
+
+
+def phase_trajectory(ref_edges, fdiv_edges):
+    """Phase error of each divided edge against its reference edge, positive when fdiv lags."""
+    ref_edges = _edge_array(ref_edges, "reference")
+    fdiv_edges = _edge_array(fdiv_edges, "divided clock")
+    if len(ref_edges) < 2:
+        raise MeasureError("reference: need at least 2 edges to know its period")
+    period = float(np.median(np.diff(ref_edges)))
+
+    # Pair each divided edge with the nearest reference edge
+    after = np.clip(np.searchsorted(ref_edges, fdiv_edges), 1, len(ref_edges) - 1)
+    before = after - 1
+    nearest = np.where(np.abs(ref_edges[after] - fdiv_edges) < np.abs(ref_edges[before] - fdiv_edges),
+                       after, before)
+    phase = fdiv_edges - ref_edges[nearest]
+
+    # Refuse edges outside the reference record and cycles that slipped
+    outside = np.abs(phase) > period / 2
+    if np.any(outside):
+        first = int(np.argmax(outside))
+        raise MeasureError(f"divided edge at {fdiv_edges[first]:.6g} s has no reference edge within half a period")
+    if np.any(np.diff(nearest) != 1):
+        first = int(np.argmax(np.diff(nearest) != 1))
+        raise MeasureError(f"divided edges at {fdiv_edges[first]:.6g} and {fdiv_edges[first + 1]:.6g} s "
+                           "do not pair with successive reference edges")
+    return phase
+
+
+def frequency_from_moduli(fdiv_edges, moduli, start, stop):
+    """Mean oscillator frequency from the moduli counted between divided edges inside a window."""
+    fdiv_edges = _edge_array(fdiv_edges, "divided clock")
+    moduli = np.asarray(moduli)
+    if moduli.ndim != 1 or len(moduli) != len(fdiv_edges) - 1:
+        raise MeasureError(f"{len(moduli)} moduli for {len(fdiv_edges)} divided edges, need one a cycle")
+    if np.any(moduli != np.round(moduli)) or np.any((moduli < 16) | (moduli > 31)):
+        raise MeasureError("a modulus is outside the divider's range of 16 to 31")
+
+    # Bound the window with the first and last divided edges inside it
+    inside = np.nonzero((fdiv_edges >= start) & (fdiv_edges <= stop))[0]
+    if len(inside) < 2:
+        raise MeasureError(f"{len(inside)} divided edges in [{start:.6g}, {stop:.6g}] s, need at least 2")
+    first, last = inside[0], inside[-1]
+    return float(np.sum(moduli[first:last])) / (fdiv_edges[last] - fdiv_edges[first])
+
+
+def read_moduli(path, fdiv_edges, least=10):
+    """Moduli logged by the divider model, one a line, paired with the divided edges that bound them."""
+    fdiv_edges = _edge_array(fdiv_edges, "divided clock")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    moduli = []
+    with open(path, errors="replace") as stream:
+        for number, line in enumerate(stream, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                moduli.append(int(fields[0]))
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a modulus: {line.strip()!r}") from None
+
+    # The record may end between a logged edge and its echo on the analog side
+    cycles = min(len(moduli), len(fdiv_edges) - 1)
+    if cycles < least or abs(len(moduli) - (len(fdiv_edges) - 1)) > 1:
+        raise MeasureError(f"{path}: {len(moduli)} moduli against {len(fdiv_edges)} divided edges")
+    return np.array(moduli[:cycles]), fdiv_edges[:cycles + 1]
+
+
 def measure(waves, target_hz, vdda, vddd, start, stop, threshold=None):
     time = waves["time"]
     if threshold is None:

@@ -289,3 +289,118 @@ def test_missing_file_fails(tmp_path):
     result = run_command(path, "--target-hz", TARGET_HZ, "--vdda", 1.8, "--vddd", 1.8,
                          "--window", 1e-9, 4e-9)
     assert result.returncode != 0
+
+
+def divided_edges(moduli, vco_hz, first=5e-9):
+    # Place each divided edge after its cycle's count of oscillator periods
+    return first + np.concatenate(([0], np.cumsum(moduli))) / vco_hz
+
+
+@pytest.mark.parametrize("lag", [200e-12, -200e-12, 600e-12])
+def test_phase_trajectory_sign_and_size(lag):
+    print(f"check that a divided clock lagging by {lag * 1e12:+.0f} ps gives that phase at every edge")
+    ref = 3e-9 + np.arange(40) / REF_HZ
+    fdiv = ref[2:38] + lag
+    phase = loopmeasure.phase_trajectory(ref, fdiv)
+    print(f"  {len(phase)} edges, phase {phase.min() * 1e12:+.3f} to {phase.max() * 1e12:+.3f} ps")
+    assert len(phase) == len(fdiv)
+    assert np.allclose(phase, lag, rtol=0, atol=1e-15)
+
+    # Swap the clocks, which must flip the sign
+    swapped = loopmeasure.phase_trajectory(fdiv, ref[3:37])
+    assert np.allclose(swapped, -lag, rtol=0, atol=1e-15)
+
+
+def test_phase_trajectory_follows_a_decay():
+    print("check that a decaying lag is followed edge by edge, not averaged")
+    ref = np.arange(60) / REF_HZ
+    lag = 200e-12 * np.exp(-np.arange(1, 59) / 10)
+    phase = loopmeasure.phase_trajectory(ref, ref[1:59] + lag)
+    print(f"  first {phase[0] * 1e12:.2f} ps, last {phase[-1] * 1e12:.4f} ps")
+    assert np.allclose(phase, lag, rtol=0, atol=1e-15)
+
+
+def test_phase_trajectory_refuses_slips_and_strays():
+    print("check that two divided edges in one reference cycle, or one outside the record, are refused")
+    ref = np.arange(20) / REF_HZ
+    doubled = np.sort(np.concatenate((ref[2:10], [ref[5] + 3e-9])))
+    with pytest.raises(loopmeasure.MeasureError, match="successive"):
+        loopmeasure.phase_trajectory(ref, doubled)
+    with pytest.raises(loopmeasure.MeasureError, match="half a period"):
+        loopmeasure.phase_trajectory(ref, np.append(ref[2:10], ref[-1] + 7e-9))
+
+
+@pytest.mark.parametrize("case", ["empty", "one reference edge", "not increasing", "not finite"])
+def test_phase_trajectory_refuses_broken_edges(case):
+    print(f"check that {case} edges are refused")
+    ref = np.arange(10) / REF_HZ
+    fdiv = ref[1:9] + 1e-10
+    broken = {
+        "empty": (ref, []),
+        "one reference edge": (ref[:1], fdiv[:1]),
+        "not increasing": (ref, fdiv[::-1]),
+        "not finite": (ref, np.append(fdiv, np.nan)),
+    }[case]
+    with pytest.raises(loopmeasure.MeasureError):
+        loopmeasure.phase_trajectory(*broken)
+
+
+def test_frequency_from_moduli():
+    print("check the mean frequency from counted moduli against the oscillator that made them")
+    rng = np.random.default_rng(5)
+    moduli = rng.integers(21, 30, 300)
+    vco = 2.4001953e9
+    edges = divided_edges(moduli, vco)
+    for start, stop in [(0.0, 1.0), (0.5e-6, 2.5e-6), (1.0e-6 + 3e-9, 2.0e-6 - 3e-9)]:
+        frequency = loopmeasure.frequency_from_moduli(edges, moduli, start, stop)
+        print(f"  window {start:.4e} to {stop:.4e} s: {frequency:.3f} Hz")
+        assert frequency == pytest.approx(vco, rel=1e-12)
+
+    # Count a modulus short in every cycle, which must move the answer by about 4 %
+    short = loopmeasure.frequency_from_moduli(edges, moduli - 1, 0.5e-6, 2.5e-6)
+    print(f"  moduli one short: {short:.3f} Hz")
+    assert short == pytest.approx(vco * (1 - 1 / moduli.mean()), rel=2e-3)
+
+
+def test_frequency_from_moduli_refuses_bad_input():
+    print("check that misaligned moduli, moduli out of range and an empty window are refused")
+    moduli = np.full(50, 24)
+    edges = divided_edges(moduli, 2.4e9)
+    with pytest.raises(loopmeasure.MeasureError, match="one a cycle"):
+        loopmeasure.frequency_from_moduli(edges, moduli[:-1], 0, 1)
+    with pytest.raises(loopmeasure.MeasureError, match="range"):
+        loopmeasure.frequency_from_moduli(edges, np.full(50, 40), 0, 1)
+    with pytest.raises(loopmeasure.MeasureError, match="at least 2"):
+        loopmeasure.frequency_from_moduli(edges, moduli, 1.0, 2.0)
+
+
+def test_read_moduli_pairs_cycles(tmp_path):
+    print("check that logged moduli pair with the divided edges, also when the record ends before the last echo")
+    moduli = np.array([24, 25, 22, 26] * 5)
+    edges = divided_edges(moduli, 2.4e9)
+    path = tmp_path / "moduli.txt"
+    path.write_text("".join(f"{m} {k * 10000}\n" for k, m in enumerate(moduli)))
+    read, paired = loopmeasure.read_moduli(path, edges)
+    assert np.array_equal(read, moduli) and np.array_equal(paired, edges)
+    read, paired = loopmeasure.read_moduli(path, edges[:-1])
+    print(f"  {len(read)} moduli for {len(paired)} edges when the last edge is cut")
+    assert np.array_equal(read, moduli[:-1]) and len(paired) == len(read) + 1
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "too few", "misaligned"])
+def test_read_moduli_refuses_bad_logs(tmp_path, case):
+    print(f"check that a {case} modulus log is refused")
+    moduli = np.full(20, 24)
+    edges = divided_edges(moduli, 2.4e9)
+    path = tmp_path / "moduli.txt"
+    text = "".join(f"{m} 0\n" for m in moduli)
+    if case == "garbled":
+        text = text.replace("24", "2x", 1)
+    if case == "too few":
+        edges, text = edges[:5], "".join(f"{m} 0\n" for m in moduli[:4])
+    if case == "misaligned":
+        text = "".join(f"{m} 0\n" for m in moduli[:12])
+    if case != "missing":
+        path.write_text(text)
+    with pytest.raises(loopmeasure.MeasureError):
+        loopmeasure.read_moduli(path, edges)
