@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import loopmeasure  # noqa: E402
 import numpy as np  # noqa: E402
+import loop_bench  # noqa: E402
 from model import loop, modulator  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -488,6 +489,58 @@ def reference_spur_dbc(curve, frequency_hz, transfer, kv_hz_per_v):
     return 20 * np.log10(kv_hz_per_v * ripple_v / (2 * REFERENCE_HZ)), line_a, ripple_v, curve["offset_s"][k]
 
 
+def transistor_trajectory(figures, after_s):
+    """Phase of each divided edge of the transistor settling run from the first after the hold, and its moduli."""
+    ref_edges, fdiv_edges = figures["ref_edges_s"], figures["fdiv_edges_s"]
+    moduli = np.asarray(figures["moduli"])
+    first = int(np.argmax(fdiv_edges > after_s))
+    if fdiv_edges[first] <= after_s:
+        raise BenchError("no divided edge after the hold in the transistor run")
+    last = int(np.searchsorted(fdiv_edges, ref_edges[-1] + 0.5 * PERIOD_S))
+    phase = loopmeasure.phase_trajectory(ref_edges, fdiv_edges[first:last])
+    counted = moduli[first:first + phase.size]
+    if counted.size < phase.size:
+        counted = np.append(counted, np.full(phase.size - counted.size, counted[-1]))
+    return phase, counted, fdiv_edges[first]
+
+
+def agreement_pct(model_s, transistor_s, step_s, least=50):
+    """Largest difference of two phase trajectories over their common cycles, in per cent of the step."""
+    model_s, transistor_s = np.asarray(model_s, dtype=float), np.asarray(transistor_s, dtype=float)
+    cycles = min(model_s.size, transistor_s.size)
+    if cycles < least:
+        raise BenchError(f"only {cycles} cycles to compare, need {least}")
+    if not abs(step_s) > 0 or not np.all(np.isfinite(model_s[:cycles])) or not np.all(np.isfinite(transistor_s[:cycles])):
+        raise BenchError("phase trajectories or step are not usable")
+    return float(100 * np.max(np.abs(model_s[:cycles] - transistor_s[:cycles])) / abs(step_s))
+
+
+def compare_with_transistors(params, pump_charge, corner, vdd, folder):
+    """Run the transistor loop bench, then the model on its modulus sequence from its phase step."""
+    figures = loop_bench.run(corner, vdd, folder / "loop", os.environ["SIGNOFF_HEADER"],
+                             os.environ["SIGNOFF_NETLIST"])
+    for name, minutes in figures["cpu_by_run_minutes"].items():
+        log(f"loop bench {name}: {minutes:.2f} CPU minutes")
+    for name in ("freq_error_ppm", "freq_hz", "power_mw", "count_errors", "cycles_lag_ps", "correction_mv",
+                 "correction_right", "settle_phase_error_ps", "vctrl_preset_v", "open_loop_gain_mhz_v"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.4f}")
+
+    # Run the model from the same step on the same moduli
+    transistor, moduli, start = transistor_trajectory(figures, loop_bench.HOLD_S)
+    vtune0 = float(np.interp(start, figures["vctrl_t"], figures["vtune_v"]))
+    run = loop.simulate_cycles(params, moduli, pump_charge, transistor.size, transistor[0], vtune0,
+                               free_running_hz=TARGET_HZ)
+    step = transistor[0]
+    worst = int(np.argmax(np.abs(run.offsets_s - transistor)))
+    log(f"phase step {step * 1e12:.1f} ps at {start * 1e9:.1f} ns, vtune {vtune0:.4f} V; largest difference "
+        f"{(run.offsets_s[worst] - transistor[worst]) * 1e12:+.1f} ps at cycle {worst}")
+    for k in range(0, transistor.size, max(1, transistor.size // 20)):
+        log(f"cycle {k:4d}: transistors {transistor[k] * 1e12:+8.1f} ps, model {run.offsets_s[k] * 1e12:+8.1f} ps")
+    print(f"phase_step_ps = {step * 1e12:.2f}")
+    print(f"agreement_pct = {agreement_pct(run.offsets_s, transistor, step):.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--loop", action="store_true", help="go on to the transistor loop and the comparison")
@@ -594,6 +647,16 @@ def main():
     log(f"reference spur from the cycle at {offset * 1e12:.1f} ps: pump line {line_a * 1e6:.3f} uA, "
         f"vtune ripple {ripple_v * 1e6:.2f} uV")
     print(f"ref_spur_dbc = {spur:.2f}")
+
+    # Compare with the transistor loop
+    if args.loop:
+        preset_band = loop_bench.PRESETS[corner]["band"]
+        kv_preset = (table[(preset_band, round(OSC_ENDS_V[1] * 1000))]
+                     - table[(preset_band, round(OSC_ENDS_V[0] * 1000))]) / (OSC_ENDS_V[1] - OSC_ENDS_V[0])
+        params = loop.LoopParameters(REFERENCE_HZ, TARGET_HZ / REFERENCE_HZ, icp[PUMP_VCTRL_V[1]], kv_preset,
+                                     pfd_gain, num, den, delay)
+        log(f"comparison at band {preset_band}, Kv {kv_preset / 1e6:.2f} MHz/V over the control range")
+        compare_with_transistors(params, pump_charge, corner, vdd, folder)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

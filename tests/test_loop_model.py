@@ -334,3 +334,38 @@ def test_figures_and_fields():
         model_bench.read_figure("", "trim_code")
     with pytest.raises(model_bench.BenchError):
         model_bench.render("tran @STEP@ @STOP@", {"STEP": "1p"})
+
+
+def test_agreement_in_both_orders():
+    cycles = np.arange(200)
+    model = 200e-12 * np.exp(-cycles / 30.0)
+    transistor = model.copy()
+    transistor[40] += 10e-12
+    transistor[90] -= 4e-12
+    assert model_bench.agreement_pct(model, transistor, 200e-12) == pytest.approx(5.0)
+    assert model_bench.agreement_pct(transistor, model, 200e-12) == pytest.approx(5.0)
+    assert model_bench.agreement_pct(model, transistor, -200e-12) == pytest.approx(5.0)
+
+
+def test_agreement_refuses_garbled_input():
+    trajectory = np.full(100, 1e-12)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.agreement_pct(trajectory[:20], trajectory[:20], 200e-12)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.agreement_pct(trajectory, trajectory, 0.0)
+    broken = trajectory.copy()
+    broken[5] = np.nan
+    with pytest.raises(model_bench.BenchError):
+        model_bench.agreement_pct(trajectory, broken, 200e-12)
+
+
+def test_transistor_trajectory_starts_after_the_hold():
+    ref_edges = 2e-9 + 10e-9 * np.arange(100)
+    fdiv_edges = ref_edges + 200e-12 * np.exp(-np.arange(100) / 20.0)
+    figures = {"ref_edges_s": ref_edges, "fdiv_edges_s": fdiv_edges, "moduli": np.full(99, 24)}
+    phase, moduli, start = model_bench.transistor_trajectory(figures, 10e-9)
+    assert start == pytest.approx(fdiv_edges[1])
+    assert phase[0] == pytest.approx(200e-12 * np.exp(-1 / 20.0))
+    assert phase.size == moduli.size == 99
+    with pytest.raises(model_bench.BenchError):
+        model_bench.transistor_trajectory(figures, 2e-6)
