@@ -226,3 +226,31 @@ First ten cycles all at modulus 24
    first ten-cycle run counted 24 in every cycle and showed nothing of the modulus changes. The
    co-simulation wrapper now steps the modulator 40 times as reset releases, and the counts vary
    between 22 and 26, each equal to the model's modulus.
+
+Model
+-----
+
+Pump charge lost near zero offset
+   The first pump-curve run let ngspice take steps up to 200 ps and then 50 ps. The net charge near
+   zero offset came out 1.5 to 3 fC away from a run at a fixed 20 ps step, which is 20 to 40 ps of
+   phase at 70 µA, and the net PFD width at 48 ps read 76 ps. A 250 ps limit at reltol 1e-4 stays
+   within 0.2 fC of the 20 ps run at 60 % of its CPU, and the model bench runs that way.
+
+First oscillator run of a deck off by 0.4 %
+   In a deck that steps through bands with ``alter``, the first transient gave band 6 at 0.45 V as
+   2.4278 GHz and a repeat of the same setting later in the deck 2.4184 GHz, which made Kv at the low
+   end read 3.6 MHz/V (tt). The cause was not found. The bench runs the first setting twice and keeps
+   the second.
+
+Tank kick left the varactors drifting
+   An ``.ic`` of 0.15 V a side set a large coil current, the swing overshot to 2.2 V, and the charge
+   that the varactor coupling capacitors took then leaked away through their 40 kΩ feeds, so the
+   frequency was still moving by 0.15 % at 5 ns. A kick of 25 mV a side, about the coil current of the
+   running swing, settles within 0.05 % in 1.5 ns.
+
+Pump gain higher near zero offset
+   The measured curve at 0.85 V has a slope of about 82 µA within ±30 ps but 57 to 64 µA beyond
+   500 ps (tt, trim code 12). Through the cycle model this bend folds the modulator's noise, and the
+   1 µs mean frequency in lock wanders by 6.3 ppm rms, against 1.1 ppm with a straight 63 µA curve
+   (model bench, tt). Settling is taken with the quantization removed, so the row does not see this,
+   but the lock flag and the jitter do. It is left with the pump.
