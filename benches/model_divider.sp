@@ -18,16 +18,18 @@ vsn sn 0 sin({vdd} @SWING@ @FREQUENCY@ 0 0 180)
 rsp sp tankp 25
 rsn sn tankn 25
 
-* Bias and divider at modulus 24, with the PFD and output buffer as loads
+* Bias and divider at modulus 24
 xbias vdda 0 tie_hi ib_osc ib_cml ib_buf ib_amp iref_pump vmid bias
 xdivider vddd 0 ib_cml tankp tankn tie_hi tie_lo tie_lo tie_lo fdiv divider
-xoutbuf vdda 0 ib_buf tankp tankn clk_out outbuf
-xpfd vddd 0 tie_lo fdiv tie_lo up upb dn dnb up_late dn_late pfd
 cw_fdiv fdiv 0 15f
 cw_ib_cml ib_cml 0 20f
-cw_ib_buf ib_buf 0 20f
-rout_wire clk_out clk_load 50
-cout_load clk_load 0 80f
+
+* Load fdiv with the gates it meets in the top level
+* The PFD's two nand2 inputs on fdiv and the modulator's kit buffer stand in for the whole PFD,
+* which would triple the run's CPU.
+xload_a fdiv tie_lo 0 0 vlogic vlogic load_a sky130_fd_sc_hd__nand2_1
+xload_b fdiv tie_hi 0 0 vlogic vlogic load_b sky130_fd_sc_hd__nand2_1
+xload_c fdiv 0 0 vlogic vlogic load_c sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1

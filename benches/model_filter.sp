@@ -49,8 +49,6 @@ let zi = imag(v(xosc.vtune))
 let vr = real(v(vctrl))
 let vi = imag(v(vctrl))
 wrdata filter_ac zr zi vr vi
-op
-print v(vctrl) v(xosc.vtune)
 rusage time
 .endc
 .end

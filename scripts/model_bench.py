@@ -597,6 +597,7 @@ def main():
         f"rms log error {fit_error:.4f}")
     if fit_error > 0.05:
         raise BenchError(f"filter fit misses the AC run by {fit_error:.3f} rms in log")
+    print(f"filter_cap_pf = {den[-2] / num[-1] * 1e12:.2f}")
     print(f"filter_zero_khz = {zero_hz / 1e3:.2f}")
     print(f"filter_pole1_mhz = {poles_hz[0] / 1e6:.3f}")
     print(f"filter_pole2_mhz = {poles_hz[1] / 1e6:.2f}")
@@ -604,9 +605,10 @@ def main():
     # Work out bandwidth and peaking over Kv ends and divide ratios
     delay = divider_s + max(lock_offset, 0.0)
     cases = loop_cases(icp, kv, pfd_gain, num, den, delay)
-    for case in cases:
-        log(f"case {case['name']}: bandwidth {case['bandwidth_hz'] / 1e6:.3f} MHz, "
-            f"peaking {case['peaking_db']:.3f} dB")
+    for case, (end, ratio) in zip(cases, [(e, n) for e in OSC_ENDS_V for n in DIVIDE_RATIOS]):
+        label = f"{round(end * 100):03d}_n{round(ratio)}"
+        print(f"bandwidth_mhz_{label} = {case['bandwidth_hz'] / 1e6:.4f}")
+        print(f"peaking_db_{label} = {case['peaking_db']:.4f}")
     narrow = loop.worst(cases, "bandwidth_margin", "min")
     peaked = loop.worst(cases, "peaking_db", "max")
     log(f"worst bandwidth at {narrow['name']}, worst peaking at {peaked['name']}")

@@ -1,0 +1,56 @@
+# Model bench runs
+
+Each run is `signoff sim signoff/synth.toml model --corner C --samples 0` from the project's root,
+on the schematic, unless the row says otherwise. The bench measures the PFD, pump, oscillator,
+divider and filter with the tuning input at the corner, and the figures below come from the model
+built from those measurements. CPU is the bench's own ngspice runs and Python on one core.
+
+## Figures
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bandwidth_mhz (worst over Kv ends and N) | 0.909 | **0.317** | 0.702 | 0.7 to 1.4 |
+| its case | 0.45 V, N 25 | 1.25 V, N 25 | 0.45 V, N 25 | |
+| peaking_db (worst) | 1.311 | **2.278** | **2.009** | at most 2.0 |
+| its case | 0.45 V, N 25 | 0.45 V, N 25 | 0.45 V, N 25 | |
+| settle_us | 16.32 | 19.39 | 14.21 | at most 20 |
+| wander_ppm_rms | 6.35 | 6.65 | 4.74 | printed |
+| ref_spur_dbc | −96.3 | −92.9 | −99.3 | stretch, at most −45 |
+| trim_code | 12 | 8 | 18 | |
+| Icp at 0.45, 0.85, 1.25 V (µA) | 60.1, 63.2, 62.8 | 48.1, 50.2, 49.4 | 76.0, 80.7, 81.2 | |
+| pfd_gain | 1.0016 | 1.0020 | 1.0016 | |
+| Kv at 0.45 and 1.25 V (MHz/V) | 97.3, 94.8 | 102.9, **32.0** | 68.5, 92.7 | |
+| band holding 2.45 GHz | 6 | 1 | 12 | |
+| divider_delay_ps | 886.5 | 1015.7 | 688.9 | |
+| Z(s) zero, poles | 135.0 kHz, 3.43 and 55.2 MHz | 100.5 kHz, 2.81 and 43.5 MHz | 182.8 kHz, 4.27 and 71.6 MHz | |
+| cpu_minutes | 6.7 | 6.27 | 7.79 | under 6 |
+
+The tt column comes from the same script and decks run outside `signoff sim`, with the pump deck's
+log and waveforms of the preceding tt run of the bench (commit 9e57635 plus the oscillator fix of
+the next commit). The ss and ff columns are `signoff sim` runs of commit ca47a32. Bold figures miss
+their limit or, for Kv, the plan's ±15 % about 92 MHz/V.
+
+## Bandwidth at ss
+
+The oscillator loses its gain at the top of the control range at ss. A sweep of band 1 in 0.1 V
+steps at 200 steps a cycle (ss, outside the bench, same deck) gives Kv of 102, 114, 117, 107, 100,
+97, 77 and 37 MHz/V from 0.45 to 1.25 V. With 50 µA of pump current and 37 MHz/V the loop's
+bandwidth falls to 0.32 MHz at N = 25. The plan needs Kv within ±15 % over the control range.
+
+| Attempt | Change | bandwidth_mhz at ss | Run |
+|---|---|---|---|
+| 1 | as built: the pump at its present 50 µA, the varactor taps at 0.75, 1.15 and 1.55 V of a 1.8 V supply | 0.317 | ss run above |
+
+## Peaking at ss and ff
+
+Peaking is worst where Kv is low relative to the zero: at ff the zero rises to 183 kHz with the
+resistors and capacitors low, and at 0.45 V Kv is 68.5 MHz/V, so the crossover sits nearer the zero.
+At ss the filter's first pole falls to 2.8 MHz.
+
+| Attempt | Change | peaking_db at ss | peaking_db at ff | Run |
+|---|---|---|---|---|
+| 1 | as built: C1 68 pF, R1 17.5 kΩ, C2 1 pF, tuning input 5 kΩ, pump 50 to 81 µA | 2.278 | 2.009 | ss and ff runs above |
+
+## Planted fault
+
+`tests/faults/filter_r1_narrow.patch` draws R1 at w=0.69 with the length of the 1.41 µm resistor.
