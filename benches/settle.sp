@@ -1,6 +1,6 @@
 Synthesizer settling run, oscillator and divider behavioural
-* Rendered by scripts/loop_bench.py. The oscillator is a d_osc fitted against vtune to the open-loop
-* run of the transistor netlist at this corner; the divider is a counter around the modulator RTL.
+* Rendered by scripts/loop_bench.py. The oscillator is fitted against vtune to the open-loop run of the
+* transistor netlist at this corner; the divider steps through the bit-exact modulator model's moduli.
 
 .include @HEADER@
 .include @NETLIST@
@@ -43,17 +43,17 @@ xbuf_load ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4
 
 @HOLD@
 
-* oscillator and divider models; the 2.4 GHz clock stays digital and only fdiv is converted
-.model vco_model d_osc(cntl_array=[@CNTL@] freq_array=[@FREQ@] duty_cycle=0.5 init_phase=0
-+ rise_delay=1e-12 fall_delay=1e-12)
-.model rst_adc adc_bridge(in_low=@VTH@ in_high=@VTH@ rise_delay=1p fall_delay=1p)
-.model divider_model d_cosim(simulation="ivlng" sim_args=["@VVP@"] delay=@DIV_DELAY@)
-.model clock_dac dac_bridge(out_low=0 out_high=@VDD@ out_undef=@VTH@ t_rise=50p t_fall=50p input_load=1e-15)
-vrst rst_src 0 pwl(0 0 @RST_RELEASE@ 0 @RST_RELEASE_END@ {vdd})
-arst [rst_src] [rst_d] rst_adc
-aosc xosc.vtune vco_d vco_model
-adiv [rst_d vco_d] [fdiv_d p3_d p2_d p1_d p0_d] divider_model
-adac [fdiv_d] [fdiv_raw] clock_dac
+* oscillator and divider models
+* theta is the output phase in cycles ahead of a clock at the target, integrated from the oscillator's
+* line fitted against vtune. The divided clock's phase psi steps one cycle for each modulus of the
+* modulator model, and the divided clock is high in the first half of each cycle. Both stay analog,
+* because any XSPICE event node in the deck doubled the analog solver's iterations.
+btheta 0 theta i=1e-9*(@F0@+@GAIN@*(v(xosc.vtune)-@V0@)-@FT@)
+ctheta theta 0 1e-9
+bpsi psi 0 v=pwl(@FT@*time+v(theta), @PSI_TABLE@)
+bfdiv fdiv_src 0 v=@VTH@*(1+tanh(70*sin(2*pi*v(psi))))
+rfdiv fdiv_src fdiv_raw 1k
+cfdiv fdiv_raw 0 20f
 xfdiv_buf fdiv_raw 0 0 vlogic vlogic fdiv sky130_fd_sc_hd__buf_2
 
 .ic @INITIAL@
@@ -62,11 +62,11 @@ xfdiv_buf fdiv_raw 0 0 vlogic vlogic fdiv sky130_fd_sc_hd__buf_2
 set num_threads=1
 option method=trap
 option klu
-save v(ref_in) v(fdiv) v(vctrl) v(xosc.vtune)
+save v(ref_in) v(fdiv) v(vctrl) v(xosc.vtune) v(theta)
 tran @STEP@ @STOP@ 0 @STEP@
 set wr_singlescale
 set wr_vecnames
-wrdata @DATA@ v(ref_in) v(fdiv) v(vctrl) v(xosc.vtune)
+wrdata @DATA@ v(ref_in) v(fdiv) v(vctrl) v(xosc.vtune) v(theta)
 rusage time
 .endc
 .end

@@ -198,13 +198,22 @@ Window search floor
    so the early edge was only a bound. The floor is −3 ns, and probes still pass at −2.73 ns, so the
    early edge remains a bound (divider bench, ss and ff).
 
+Loop bench
+----------
+
 Tuning-line ripple
    The open-loop preset run of the whole netlist predicted about 1100 ppm less frequency at a given
    vctrl than the closed loop then ran at (loop bench, tt). The varactor pairs pump second-harmonic
    current into their common control node, and behind the loop filter's 0.5 pF alone that node
    rippled 19 mV and ran the tank 233 ppm faster than with vctrl held by a source (scratch deck, tt,
    band 9, 0.9 V). The varactors now sit behind 1 kΩ and 3.9 pF inside the oscillator, which leaves
-   0.5 mV of ripple and 19 ppm. The rest of the difference is not explained yet.
+   0.5 mV of ripple and 19 ppm.
+
+   The rest of the difference came from the bench, not the design. The whole transistor loop at tt,
+   run from commit b99c38c for 4 µs, settled at vctrl 0.8955 V against the preset run's 0.8966 V,
+   43 ppm apart, with 3.07 ppm over its last microsecond. Its mean step was 6.88 ps against the
+   preset run's 6.87 ps, so both see the same trapezoidal slowing of the tank. There is no offset of
+   1000 ppm between the open-loop preset and the closed loop in the present design.
 
 Operating point at ff
    At ff the whole-netlist operating point under the ``.ic`` tank kick failed both gmin and source
@@ -217,12 +226,52 @@ Ten-cycle correction swamped by the start-up
    change of vctrl. The operating point and the tank kick dump charge into the filter, and vctrl
    rose 7 mV while the divided clock ran 92 ps early, which reads as a correction of the wrong sign
    (loop run 1). The modulator's own phase spread of several oscillator periods also swamps a
-   200 ps offset in ten cycles. The bench now runs the ten cycles twice, with the reference 200 ps
-   ahead and 200 ps behind, and judges the sign of the difference, in which the shared start-up
-   transient cancels (loop run 3: +18.2 mV for 382 ps more lag).
+   200 ps offset in ten cycles. The bench then ran the ten cycles twice, with the reference 200 ps
+   ahead and 200 ps behind, and judged the sign of the difference, in which the shared start-up
+   transient cancels (loop run 3: +18.2 mV for 382 ps more lag). With vctrl held through the tank's
+   start-up and a stretch of moduli whose phase averages out (below), one run with the reference
+   200 ps ahead shows the sign, and the second run is no longer made.
 
 First ten cycles all at modulus 24
    At fraction 1/512 the modulator's first carries come only after about 13 cycles from reset, so the
    first ten-cycle run counted 24 in every cycle and showed nothing of the modulus changes. The
-   co-simulation wrapper now steps the modulator 40 times as reset releases, and the counts vary
-   between 22 and 26, each equal to the model's modulus.
+   co-simulation wrapper steps the modulator as reset releases, and the counts vary between 22 and
+   26, each equal to the model's modulus. With 14 steps the ten cycles after the hold count
+   25 22 25 24 25 22 26 22 26 22, whose phase about the mean spacing averages +0.1 period, so that
+   the divided clock lags by the 200 ps step on average and the correction's sign is set by it. With
+   40 steps the same cycles averaged −0.9 period, which swamped the step.
+
+Tank start-up pulled vctrl down
+   In the whole loop from commit b99c38c, vctrl fell 48 mV in the first 50 ns while the tank's swing
+   built up and the varactors drew charge through the tuning input, and the loop then rang for 2 µs
+   (+685 ppm at 0.6 µs, −163 ppm at 1.4 µs). Every loop run now holds vctrl at the preset through a kit
+   transmission gate from a bench source for the first 10 ns, so that only the 200 ps step remains.
+   A W=1 gate could not supply the charge and let vctrl fall 140 mV in the first 10 ns (ten-cycle
+   run, tt). The gate is W=30.
+
+Preset window during the tank's start-up
+   After the ``.ic`` kick the tank's frequency still falls by about 190 ppm over the first 9 ns at a
+   held vctrl (2401.87 MHz from 4 to 6 ns, 2401.42 MHz from 12 to 14 ns, tt). A window from 4 ns put
+   the preset 2 mV low. The first window starts at 9 ns. Each plateau reads the frequency against
+   the mean of vtune over the same edges, because vtune follows vctrl's step through 5 kΩ and about
+   1.5 pF and is still moving in the second window.
+
+Settling run's cost
+   Without the 2.4 GHz conversion the settling run still took about 90 Newton iterations a
+   nanosecond (scratch deck, tt, 60 ns), at about 3 ms each. The time points cluster in the 3 ns
+   after each reference edge, where the kit cells of the PFD and its lock-window delay chain switch,
+   and a maximum step of 1 ns instead of 100 ps saved only 16 % of the points. Gear integration took
+   37 % more iterations. The oscillator model at the output frequency added about 40 iterations a
+   nanosecond, because the analog solver stops at every digital event. It now runs at 1/16 of the
+   output frequency, and the divider model places each divided edge inside a prescaled period by
+   interpolation.
+
+Delays inside fork in the divider model
+   Under Icarus a delay whose value was declared inside ``fork ... join_none`` came out as zero, so
+   every divided edge fired as soon as it was placed. The divider model keeps one process for rising
+   and one for falling edges, each waiting on an event and a delay computed before it is triggered.
+
+No reset event at time zero
+   Icarus sees no negative edge of ``rst_n`` when the input starts low, so the divider model's state
+   stayed unknown and the first modulus read as unknown. Every state variable now has its reset value
+   at its declaration.

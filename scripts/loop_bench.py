@@ -33,13 +33,12 @@ PRESETS = {
     "ff": {"band": 15, "trim": 13, "vctrl": 0.85},
 }
 
-# Settling run and ten-cycle run; the settling run's oscillator model runs at 1/16 of the output frequency
+# Settling run and ten-cycle run; the settling run's first divided edge comes after the hold
 SETTLE_STEP = "100p"
-PRESCALE = 16
-CYCLES_STOP_S = 115e-9
-DIVIDER_DELAY_S = 0.6e-9
-FDIV_BRIDGE_S = 0.155e-9
+SETTLE_FIRST_EDGE_S = 14e-9
+FDIV_BUFFER_S = 0.17e-9
 REF_BUFFER_S = 0.11e-9
+CYCLES_STOP_S = 115e-9
 RESET_RELEASE_S = 3.05e-9
 
 # Hold vctrl while the tank's swing and the varactors' charge settle, so that only the phase step remains.
@@ -235,23 +234,24 @@ def preset_run(fields, preset, vdd, folder, cpu):
             "first_edge": first_edge}
 
 
-def settle_deck(fields, opened, vctrl, vdd, stop, folder):
-    volts = [0.0, *opened["vtune"], vdd]
-    f_low, gain = opened["hertz"][0], opened["gain"]
-    hertz = [(f_low + gain * (volt - opened["vtune"][0])) / PRESCALE for volt in volts]
+def psi_table(first_edge, stop):
+    """Divided-cycle index against output cycles, one point a modulus of the modulator model."""
+    moduli = model_moduli(int(stop * REFERENCE_HZ * 1.2) + 20)
+    counts = TARGET_HZ * first_edge + np.concatenate(([0], np.cumsum(moduli)))
+    points = [(-1e9, -0.25), (counts[0] - 6, -0.25)] + [(count, index) for index, count in enumerate(counts)]
+    lines = [", ".join(f"{count:.6f}, {index}" for count, index in points[k:k + 8]) for k in range(0, len(points), 8)]
+    return ",\n+ ".join(lines), moduli, counts
 
-    # Put the first divided edge on the third prescaled edge after reset; they rise at (k + 1/2) periods
-    slow_period = PRESCALE / TARGET_HZ
-    first_edge = (np.ceil(RESET_RELEASE_S / slow_period - 0.5) + 2.5) * slow_period + DIVIDER_DELAY_S + FDIV_BRIDGE_S
-    work = folder / "settle"
-    work.mkdir(parents=True, exist_ok=True)
+
+def settle_deck(fields, opened, vctrl, vdd, stop, folder):
+    table, _, _ = psi_table(SETTLE_FIRST_EDGE_S, stop)
+    reference = SETTLE_FIRST_EDGE_S + FDIV_BUFFER_S - PHASE_ERROR_S - REF_BUFFER_S
     return render((ROOT / "benches/settle.sp").read_text(), fields | {
-        "REF_DELAY": f"{(first_edge - PHASE_ERROR_S - REF_BUFFER_S) % 10e-9:.4e}", "STOP": f"{stop}",
-        "DATA": "settle.dat", "STEP": SETTLE_STEP, "DIV_DELAY": f"{DIVIDER_DELAY_S:.3e}",
-        "VVP": build_cosim(work, "settle_cosim", ROOT / "benches/settle_cosim.sv", [f"-Psettle_cosim.PRESCALE={PRESCALE}"]),
-        "CNTL": " ".join(f"{volt:.4f}" for volt in volts), "FREQ": " ".join(f"{value:.6e}" for value in hertz),
-        "HOLD": hold(vctrl, vdd),
-        "INITIAL": f"{PFD_CLEAR.format(top='')} v(vctrl)={vctrl:.5f} v(c1top)={vctrl:.5f} v(xosc.vtune)={vctrl:.5f}"})
+        "REF_DELAY": f"{reference:.4e}", "STOP": f"{stop}", "DATA": "settle.dat", "STEP": SETTLE_STEP,
+        "F0": f"{opened['hertz'][0]:.6e}", "V0": f"{opened['vtune'][0]:.6f}", "GAIN": f"{opened['gain']:.6e}",
+        "FT": f"{TARGET_HZ:.6e}", "PSI_TABLE": table, "HOLD": hold(vctrl, vdd),
+        "INITIAL": f"{PFD_CLEAR.format(top='')} v(vctrl)={vctrl:.5f} v(c1top)={vctrl:.5f} "
+                   f"v(xosc.vtune)={vctrl:.5f} v(theta)=0"})
 
 
 def closed_deck(fields, opened, vctrl, vdd, stop, data):
@@ -267,16 +267,26 @@ def settle_figures(folder, vdd, start, stop):
     waves = loopmeasure.read_waveforms(folder / "settle/settle.dat")
     ref_edges = loopmeasure.rising_crossings(waves["time"], waves["v(ref_in)"], vdd / 2)
     fdiv_edges = loopmeasure.rising_crossings(waves["time"], waves["v(fdiv)"], vdd / 2)
-    moduli, fdiv_edges = loopmeasure.read_moduli(folder / "settle/moduli.txt", fdiv_edges)
-    frequency = loopmeasure.frequency_from_moduli(fdiv_edges, moduli, start, stop)
 
-    # Take the step from the first divided edge whose pump pulse reaches the filter
-    paired = fdiv_edges[(fdiv_edges > ref_edges[0] - 5e-9) & (fdiv_edges < ref_edges[-1] + 5e-9)]
-    phase = loopmeasure.phase_trajectory(ref_edges, paired)
-    step = float(phase[np.argmax(paired > HOLD_S)])
+    # Place the divider model's edges where the output has run through each modulus
+    _, moduli, counts = psi_table(SETTLE_FIRST_EDGE_S, stop)
+    cycles = TARGET_HZ * waves["time"] + waves["v(theta)"]
+    inside = counts <= cycles[-1]
+    model_edges = np.interp(counts[inside], cycles, waves["time"])
+    frequency = loopmeasure.frequency_from_moduli(model_edges, moduli[:len(model_edges) - 1], start, stop)
+
+    # Check that each buffered edge follows its model edge, then pair the moduli with them
+    paired = min(len(fdiv_edges), len(model_edges))
+    delay = fdiv_edges[:paired] - model_edges[:paired]
+    if paired < 10 or np.ptp(delay) > 50e-12 or not 0 < np.median(delay) < 1e-9:
+        raise BenchError(f"divided edges do not follow the divider model: delay {np.min(delay) * 1e12:.1f} "
+                         f"to {np.max(delay) * 1e12:.1f} ps over {paired} edges")
+    fdiv_edges = fdiv_edges[:paired]
+    phase = loopmeasure.phase_trajectory(ref_edges, fdiv_edges)
+    step = float(phase[np.argmax(fdiv_edges > HOLD_S)])
     return {
-        "settle_freq_hz": frequency, "settle_phase_error_ps": float(np.mean(phase[paired > start])) * 1e12,
-        "ref_edges_s": ref_edges, "fdiv_edges_s": fdiv_edges, "moduli": moduli,
+        "settle_freq_hz": frequency, "settle_phase_error_ps": float(np.mean(phase[fdiv_edges > start])) * 1e12,
+        "ref_edges_s": ref_edges, "fdiv_edges_s": fdiv_edges, "moduli": moduli[:paired - 1],
         "vctrl_t": waves["time"], "vctrl_v": waves["v(vctrl)"], "vtune_v": waves["v(xosc.vtune)"],
         "phase_step_s": step,
     }

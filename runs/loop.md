@@ -1,18 +1,35 @@
 # Loop bench runs
 
 Each row is one run of the loop bench (`scripts/loop_bench.py`) through `signoff sim signoff/synth.toml
-loop --corner C`, on the schematic. The settling run has the behavioural oscillator and divider fitted
-to the open-loop preset run of the whole transistor netlist at the same corner and step, with the
-bias, PFD, pump and filter on transistors. The ten-cycle runs have every block on transistors.
-CPU is the sum over the bench's ngspice runs on one core.
+loop --corner C`, on the schematic. From run 8 on, the bench makes three ngspice runs, each in its own
+folder on one thread. The open-loop preset run of the whole transistor netlist comes first. The
+settling run and the ten-cycle run then run side by side.
 
-## Whole transistor loop, CPU time
+| Run | Circuit | Length | What it gives |
+|---|---|---|---|
+| preset | whole transistor netlist, vctrl held by a bench source at two plateaus | 32 ns at 8 ps | frequency against mean vtune at each plateau, the preset vctrl, the first divided edge |
+| settle | bias, PFD, pump, filter and the oscillator's tuning input on transistors; d_osc and divider model | 4 µs at up to 100 ps | freq_error_ppm over the last microsecond, the phase-step response |
+| cycles | whole transistor netlist, vctrl held for the first 10 ns | 115 ns at 8 ps | counts against the model's moduli, the correction's sign, power_mw |
 
-The open-loop preset run is the whole transistor netlist at the loop's 8 ps maximum step. It took
-925 s of CPU for 0.3 µs at tt (run 1 below), so a 4 µs closed run of the same netlist needs about
-925 × 4 / 0.3 = 12,300 s, or 3.4 hours a corner. That is over the 30 minutes a corner that the
-specification allows for one run, so CI uses the two-run form: the settling run and the ten cycles
-on transistors alone. `make loop-full` runs the whole form outside CI; it has not been run yet.
+Runs 1 to 7 had a 300 ns preset with plateaus of 150 ns, a settling run whose d_osc read vctrl and
+drove a 2.4 GHz analog node, and two ten-cycle runs with the reference 200 ps ahead and behind.
+CPU is the sum over the bench's ngspice runs.
+
+## Whole transistor loop
+
+The whole transistor loop at tt was run for 4 µs from commit b99c38c, outside the bench. It took
+155.6 minutes of CPU for 581,118 time points, a mean step of 6.88 ps against the preset run's
+6.87 ps. It settled at vctrl 0.8955 V against the preset's 0.8966 V, 43 ppm apart, with 3.07 ppm
+over its last microsecond and 12.5 mW. The open-loop preset therefore does not miss the closed loop
+by 1000 ppm, as the design notes had said; that offset is not in the present design.
+
+The same run showed a start-up fault of the bench. vctrl fell 48 mV in the first 50 ns while the
+tank's swing built up and the tuning input took charge, and the loop then rang for 2 µs (+685 ppm at
+0.6 µs, −163 ppm at 1.4 µs). Every loop run from run 8 on holds vctrl for its first 10 ns.
+
+At about 2.6 hours of CPU a corner the whole loop is over the 30 minutes a corner that the
+specification allows for one run, so CI uses the two-run form. `make loop-full` runs the whole loop
+at tt outside CI with the new start.
 
 ## Runs
 
