@@ -20,19 +20,7 @@ xref_inv2 ref_b 0 0 vlogic vlogic ref_in sky130_fd_sc_hd__inv_2
 * static codes from the logic, through kit tie cells
 xtie 0 0 vlogic vlogic tie_hi tie_lo sky130_fd_sc_hd__conb_1
 
-* modulator in Icarus, on the divided clock
-.model fdiv_adc adc_bridge(in_low=@VTH@ in_high=@VTH@ rise_delay=1p fall_delay=1p)
-.model p_dac dac_bridge(out_low=0 out_high=@VDD@ out_undef=@VTH@ t_rise=80p t_fall=80p input_load=1e-15)
-.model modulator_model d_cosim(simulation="ivlng" sim_args=["@VVP@"] delay=@P_DELAY@)
-vrst rst_src 0 pwl(0 0 @RST_RELEASE@ 0 @RST_RELEASE_END@ {vdd})
-aadc [fdiv_buf rst_src] [fdiv_d rst_d] fdiv_adc
-amod [rst_d fdiv_d] [p3_d p2_d p1_d p0_d] modulator_model
-adac [p3_d p2_d p1_d p0_d] [p3_raw p2_raw p1_raw p0_raw] p_dac
-xfdiv_buf fdiv 0 0 vlogic vlogic fdiv_buf sky130_fd_sc_hd__buf_2
-xp3_buf p3_raw 0 0 vlogic vlogic p3 sky130_fd_sc_hd__buf_2
-xp2_buf p2_raw 0 0 vlogic vlogic p2 sky130_fd_sc_hd__buf_2
-xp1_buf p1_raw 0 0 vlogic vlogic p1 sky130_fd_sc_hd__buf_2
-xp0_buf p0_raw 0 0 vlogic vlogic p0 sky130_fd_sc_hd__buf_2
+@MODULATOR@
 
 * synthesizer, with the output's next-stage load and wire
 xtop vdda vddd 0 ref_in tie_hi @BAND@ @TRIM@

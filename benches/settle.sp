@@ -45,13 +45,12 @@ xbuf_load ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4
 
 * oscillator and divider models
 * theta is the output phase in cycles ahead of a clock at the target, integrated from the oscillator's
-* line fitted against vtune. The divided clock's phase psi steps one cycle for each modulus of the
-* modulator model, and the divided clock is high in the first half of each cycle. Both stay analog,
+* line fitted against vtune. The divided clock rises where the output has run through each modulus of the
+* modulator model and falls half a modulus later, on linear ramps one output cycle wide. Both stay analog,
 * because any XSPICE event node in the deck doubled the analog solver's iterations.
 btheta 0 theta i=1e-9*(@F0@+@GAIN@*(v(xosc.vtune)-@V0@)-@FT@)
 ctheta theta 0 1e-9
-bpsi psi 0 v=pwl(@FT@*time+v(theta), @PSI_TABLE@)
-bfdiv fdiv_src 0 v=@VTH@*(1+tanh(70*sin(2*pi*v(psi))))
+bfdiv fdiv_src 0 v=pwl(@FT@*time+v(theta), @FDIV_TABLE@)
 rfdiv fdiv_src fdiv_raw 1k
 cfdiv fdiv_raw 0 20f
 xfdiv_buf fdiv_raw 0 0 vlogic vlogic fdiv sky130_fd_sc_hd__buf_2

@@ -246,8 +246,8 @@ Tank start-up pulled vctrl down
    built up and the varactors drew charge through the tuning input, and the loop then rang for 2 µs
    (+685 ppm at 0.6 µs, −163 ppm at 1.4 µs). Every loop run now holds vctrl at the preset through a kit
    transmission gate from a bench source for the first 10 ns, so that only the 200 ps step remains.
-   A W=1 gate could not supply the charge and let vctrl fall 140 mV in the first 10 ns (ten-cycle
-   run, tt). The gate is W=30.
+   A W=1 gate could not supply the charge, and vctrl fell about 140 mV during a 6 ns hold (ten-cycle
+   run, tt). With a W=30 gate and a 10 ns hold, C1 moves by 0.1 mV before the gate opens.
 
 Preset window during the tank's start-up
    After the ``.ic`` kick the tank's frequency still falls by about 190 ppm over the first 9 ns at a
@@ -257,21 +257,13 @@ Preset window during the tank's start-up
    1.5 pF and is still moving in the second window.
 
 Settling run's cost
-   Without the 2.4 GHz conversion the settling run still took about 90 Newton iterations a
-   nanosecond (scratch deck, tt, 60 ns), at about 3 ms each. The time points cluster in the 3 ns
-   after each reference edge, where the kit cells of the PFD and its lock-window delay chain switch,
-   and a maximum step of 1 ns instead of 100 ps saved only 16 % of the points. Gear integration took
-   37 % more iterations. The oscillator model at the output frequency added about 40 iterations a
-   nanosecond, because the analog solver stops at every digital event. It now runs at 1/16 of the
-   output frequency, and the divider model places each divided edge inside a prescaled period by
-   interpolation.
-
-Delays inside fork in the divider model
-   Under Icarus a delay whose value was declared inside ``fork ... join_none`` came out as zero, so
-   every divided edge fired as soon as it was placed. The divider model keeps one process for rising
-   and one for falling edges, each waiting on an event and a delay computed before it is triggered.
-
-No reset event at time zero
-   Icarus sees no negative edge of ``rst_n`` when the input starts low, so the divider model's state
-   stayed unknown and the first modulus read as unknown. Every state variable now has its reset value
-   at its declaration.
+   With the d_osc kept digital, the settling run still took about 120 Newton iterations a nanosecond at
+   about 3.5 ms each, which extrapolates to about 30 minutes of CPU for 4 µs (tt). Running the d_osc at
+   1/16 and 1/64 of the output frequency changed nothing, nor did a triangle oscillator with a
+   comparator. A single adc_bridge on the static reset line doubled the iterations of the transistor
+   part alone (from 55 to 112 a nanosecond, scratch deck, 60 ns), so any XSPICE event node in the deck
+   costs that much. The settling run now has no event node. The oscillator is an analog integrator of
+   its fitted line against vtune, and the divider steps through the bit-exact modulator model's moduli
+   from a table, which took 0.24 s of CPU a nanosecond (tt, 300 ns). A maximum step of 1 ns instead of
+   100 ps let the solver step past the start of a divided edge and misplace it by up to 312 ps, which
+   the bench catches, so the step stays at 100 ps.

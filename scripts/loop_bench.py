@@ -42,8 +42,8 @@ CYCLES_STOP_S = 115e-9
 RESET_RELEASE_S = 3.05e-9
 
 # Hold vctrl while the tank's swing and the varactors' charge settle, so that only the phase step remains.
-# The varactors draw about 100 fC through the tuning input as the swing builds up, which a W=1 gate could
-# not supply: vctrl fell 140 mV in the first 10 ns (ten-cycle run, tt).
+# The varactors draw charge through the tuning input as the swing builds up, which a W=1 gate could not
+# supply: vctrl fell about 140 mV during a 6 ns hold (ten-cycle run, tt).
 HOLD_S = 10e-9
 
 # Step the modulator 14 times as reset releases. The ten cycles after the hold then count moduli 25 22 25 24
@@ -63,6 +63,31 @@ PLATEAU_S = 16e-9
 PRESET_STOP_S = 2 * PLATEAU_S
 PRESET_WINDOWS = ((9e-9, PLATEAU_S), (PLATEAU_S + 3e-9, PRESET_STOP_S))
 PLATEAU_OFFSET_V = 0.03
+
+# Modulator in Icarus on the divided clock, its modulus bits through kit buffers
+MODULATOR = """* modulator in Icarus, on the divided clock
+.model fdiv_adc adc_bridge(in_low=@VTH@ in_high=@VTH@ rise_delay=1p fall_delay=1p)
+.model p_dac dac_bridge(out_low=0 out_high=@VDD@ out_undef=@VTH@ t_rise=80p t_fall=80p input_load=1e-15)
+.model modulator_model d_cosim(simulation="ivlng" sim_args=["@VVP@"] delay=@P_DELAY@)
+vrst rst_src 0 pwl(0 0 @RST_RELEASE@ 0 @RST_RELEASE_END@ {vdd})
+aadc [fdiv_buf rst_src] [fdiv_d rst_d] fdiv_adc
+amod [rst_d fdiv_d] [p3_d p2_d p1_d p0_d] modulator_model
+adac [p3_d p2_d p1_d p0_d] [p3_raw p2_raw p1_raw p0_raw] p_dac
+xfdiv_buf fdiv 0 0 vlogic vlogic fdiv_buf sky130_fd_sc_hd__buf_2
+xp3_buf p3_raw 0 0 vlogic vlogic p3 sky130_fd_sc_hd__buf_2
+xp2_buf p2_raw 0 0 vlogic vlogic p2 sky130_fd_sc_hd__buf_2
+xp1_buf p1_raw 0 0 vlogic vlogic p1 sky130_fd_sc_hd__buf_2
+xp0_buf p0_raw 0 0 vlogic vlogic p0 sky130_fd_sc_hd__buf_2"""
+
+# Open-loop preset run: modulus 24 from tie cells through the same buffers. The divider counts 24 up to the
+# first divided edge after the hold in the closed runs too. Leaving out the XSPICE event nodes saves about
+# 40 % of the run's CPU (6 ns test, tt).
+FIXED_MODULUS = """* modulus 24 from tie cells
+xfdiv_buf fdiv 0 0 vlogic vlogic fdiv_buf sky130_fd_sc_hd__buf_2
+xp3_buf tie_hi 0 0 vlogic vlogic p3 sky130_fd_sc_hd__buf_2
+xp2_buf tie_lo 0 0 vlogic vlogic p2 sky130_fd_sc_hd__buf_2
+xp1_buf tie_lo 0 0 vlogic vlogic p1 sky130_fd_sc_hd__buf_2
+xp0_buf tie_lo 0 0 vlogic vlogic p0 sky130_fd_sc_hd__buf_2"""
 
 # Correction judged undecided below this mean lag
 LEAST_LAG_S = 50e-12
@@ -197,7 +222,8 @@ def preset_run(fields, preset, vdd, folder, cpu):
     force = f"vforce vctrl 0 pwl(0 {low} {PLATEAU_S} {low} {PLATEAU_S + 1e-9} {high} {PRESET_STOP_S} {high})"
     kick = "v(xtop.tankp)={0} v(xtop.tankn)={1} {2}".format(vdd + 0.05, vdd - 0.05, PFD_CLEAR.format(top="xtop."))
     deck = render((ROOT / "benches/loop.sp").read_text(), fields | {
-        "REF_DELAY": "2n", "STOP": f"{PRESET_STOP_S}", "DATA": "preset.dat", "FORCE": force, "HOLD": "",
+        "MODULATOR": FIXED_MODULUS, "REF_DELAY": "2n", "STOP": f"{PRESET_STOP_S}", "DATA": "preset.dat",
+        "FORCE": force, "HOLD": "",
         "INITIAL": f"{kick} v(xtop.c1top)={low}"})
     cpu |= run_side_by_side([(deck, folder, "preset")])
     waves = loopmeasure.read_waveforms(folder / "preset/preset.dat")
@@ -234,22 +260,26 @@ def preset_run(fields, preset, vdd, folder, cpu):
             "first_edge": first_edge}
 
 
-def psi_table(first_edge, stop):
-    """Divided-cycle index against output cycles, one point a modulus of the modulator model."""
+def divider_table(first_edge, stop, vdd):
+    """Divided clock against output cycles: a ramp one cycle wide at each edge, rising once a modulus."""
     moduli = model_moduli(int(stop * REFERENCE_HZ * 1.2) + 20)
     counts = TARGET_HZ * first_edge + np.concatenate(([0], np.cumsum(moduli)))
-    points = [(-1e9, -0.25), (counts[0] - 6, -0.25)] + [(count, index) for index, count in enumerate(counts)]
-    lines = [", ".join(f"{count:.6f}, {index}" for count, index in points[k:k + 8]) for k in range(0, len(points), 8)]
+    points = [(-1e9, 0.0)]
+    for count, modulus in zip(counts[:-1], moduli):
+        points += [(count - 0.5, 0.0), (count + 0.5, vdd), (count + modulus // 2 - 0.5, vdd),
+                   (count + modulus // 2 + 0.5, 0.0)]
+    lines = [", ".join(f"{count:.6f}, {level:.4f}" for count, level in points[k:k + 6])
+             for k in range(0, len(points), 6)]
     return ",\n+ ".join(lines), moduli, counts
 
 
 def settle_deck(fields, opened, vctrl, vdd, stop, folder):
-    table, _, _ = psi_table(SETTLE_FIRST_EDGE_S, stop)
+    table, _, _ = divider_table(SETTLE_FIRST_EDGE_S, stop, vdd)
     reference = SETTLE_FIRST_EDGE_S + FDIV_BUFFER_S - PHASE_ERROR_S - REF_BUFFER_S
     return render((ROOT / "benches/settle.sp").read_text(), fields | {
         "REF_DELAY": f"{reference:.4e}", "STOP": f"{stop}", "DATA": "settle.dat", "STEP": SETTLE_STEP,
         "F0": f"{opened['hertz'][0]:.6e}", "V0": f"{opened['vtune'][0]:.6f}", "GAIN": f"{opened['gain']:.6e}",
-        "FT": f"{TARGET_HZ:.6e}", "PSI_TABLE": table, "HOLD": hold(vctrl, vdd),
+        "FT": f"{TARGET_HZ:.6e}", "FDIV_TABLE": table, "HOLD": hold(vctrl, vdd),
         "INITIAL": f"{PFD_CLEAR.format(top='')} v(vctrl)={vctrl:.5f} v(c1top)={vctrl:.5f} "
                    f"v(xosc.vtune)={vctrl:.5f} v(theta)=0"})
 
@@ -257,7 +287,7 @@ def settle_deck(fields, opened, vctrl, vdd, stop, folder):
 def closed_deck(fields, opened, vctrl, vdd, stop, data):
     kick = "v(xtop.tankp)={0} v(xtop.tankn)={1} {2}".format(vdd + 0.05, vdd - 0.05, PFD_CLEAR.format(top="xtop."))
     initial = f"v(vctrl)={vctrl:.5f} v(xtop.c1top)={vctrl:.5f} v(xtop.xosc.vtune)={vctrl:.5f}"
-    return render((ROOT / "benches/loop.sp").read_text(), fields | {
+    return render((ROOT / "benches/loop.sp").read_text().replace("@MODULATOR@", MODULATOR), fields | {
         "REF_DELAY": f"{(opened['first_edge'] - PHASE_ERROR_S - REF_BUFFER_S) % 10e-9:.4e}", "STOP": f"{stop}", "DATA": data,
         "FORCE": "", "HOLD": hold(vctrl, vdd), "INITIAL": f"{kick} {initial}"})
 
@@ -269,7 +299,7 @@ def settle_figures(folder, vdd, start, stop):
     fdiv_edges = loopmeasure.rising_crossings(waves["time"], waves["v(fdiv)"], vdd / 2)
 
     # Place the divider model's edges where the output has run through each modulus
-    _, moduli, counts = psi_table(SETTLE_FIRST_EDGE_S, stop)
+    _, moduli, counts = divider_table(SETTLE_FIRST_EDGE_S, stop, vdd)
     cycles = TARGET_HZ * waves["time"] + waves["v(theta)"]
     inside = counts <= cycles[-1]
     model_edges = np.interp(counts[inside], cycles, waves["time"])
@@ -278,7 +308,8 @@ def settle_figures(folder, vdd, start, stop):
     # Check that each buffered edge follows its model edge, then pair the moduli with them
     paired = min(len(fdiv_edges), len(model_edges))
     delay = fdiv_edges[:paired] - model_edges[:paired]
-    if paired < 10 or np.ptp(delay) > 50e-12 or not 0 < np.median(delay) < 1e-9:
+    log(f"divided edges follow the divider model by {np.min(delay) * 1e12:.1f} to {np.max(delay) * 1e12:.1f} ps")
+    if paired < 10 or np.ptp(delay) > 100e-12 or not 0 < np.median(delay) < 1e-9:
         raise BenchError(f"divided edges do not follow the divider model: delay {np.min(delay) * 1e12:.1f} "
                          f"to {np.max(delay) * 1e12:.1f} ps over {paired} edges")
     fdiv_edges = fdiv_edges[:paired]

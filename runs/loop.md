@@ -50,3 +50,21 @@ stopped. The deck now shunts every node with 1 GΩ, with which source stepping c
 Runs 5 to 7 are the loop bench inside one `.ci/run` on a clean clone of commit 2dffc8a, which took
 47 minutes on 8 cores from 09:54 to 10:41 and ended SIGNOFF OPEN with exit 0. That is over the
 30 minutes that CI aims at; the three loop corners run side by side and take about 35 minutes each.
+
+## CPU of the loop bench
+
+The loop bench must stay under 10 minutes of CPU a corner. These attempts were made at tt on the
+schematic of commit 6b12fc2 and later, on a machine shared with other benches, so the CPU figures
+carry some contention.
+
+| Attempt | Change | preset | settle | cycles | Bench |
+|---|---|---|---|---|---|
+| 0 | runs 5 to 7: 300 ns preset, d_osc on vctrl with a 2.4 GHz analog output, two ten-cycle runs of 120 ns | 15.4 in run 1 | about 12 | the rest | 28.7 to 35.5 |
+| 1 | preset of two plateaus, 28 ns in all; d_osc on vtune kept digital; one ten-cycle run of 110 ns | 1.94 | about 29 (0.43 s a ns, stopped at 80 ns) | 7.72 | about 39 |
+| 2 | d_osc at 1/16 of the output frequency, divider model placing edges by interpolation | 2.23 | about 31 (0.47 s a ns, stopped at 0.8 µs) | 8.15 | about 41 |
+| 3 | no XSPICE event node in the settling run: analog phase integrator, table of model moduli | 2.23 | see run 8 | see run 8 | see run 8 |
+
+The ten-cycle run alone takes about 8 minutes, because the whole transistor netlist costs about 4 s of
+CPU for each nanosecond at the 8 ps step, and ten reference cycles with the 10 ns hold need 115 ns.
+The 10-minute target is therefore out of reach for this form with ten cycles on transistors, whatever
+the settling run costs. The design notes give the measurements behind each attempt.
