@@ -33,11 +33,11 @@ cw_vctrl vctrl 0 8f
 cw_iref iref_pump 0 20f
 cw_vmid vmid 0 20f
 
-* oscillator with its tail off, so that vctrl sees its own tuning input and varactors at their bias taps
-xosc vdda 0 0 vctrl @BAND@ tankp tankn osc
+* oscillator with both tank nodes on one net, so that it cannot oscillate while vctrl sees its own tuning
+* input and its varactors at their bias taps
+xosc vdda 0 ib_osc vctrl @BAND@ tank tank osc
 
 * bias loads of the behavioural blocks
-xosc_load ib_osc ib_osc 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcml_load ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbuf_load ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

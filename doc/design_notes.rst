@@ -267,3 +267,15 @@ Settling run's cost
    from a table, which took 0.24 s of CPU a nanosecond (tt, 300 ns). A maximum step of 1 ns instead of
    100 ps let the solver step past the start of a divided edge and misplace it by up to 312 ps, which
    the bench catches, so the step stays at 100 ps.
+
+Preset run without the modulator
+   With the modulus tied to 24 and no XSPICE event node, the preset run took 40 % less CPU, but its
+   mean step grew from about 6.8 to 7.8 ps. The tank's trapezoidal slowing grew with it, and the run read
+   180 ppm less frequency at the same vtune (2400.97 against 2401.41 MHz near 0.899 V, tt), a preset
+   that the closed runs, which keep the modulator, would not share. The preset run keeps the modulator.
+
+Settling run's oscillator kept from oscillating
+   The oscillator in the settling run is there only for its tuning input. With its bias current cut,
+   the reworked oscillator's varactor taps, which now come from its own mirrors, would lose their
+   bias. Both tank nodes are instead tied to one net, so the pair cannot oscillate while its
+   mirrors, taps and varactors sit at their operating point.

@@ -36,7 +36,7 @@ PRESETS = {
 # Settling run and ten-cycle run; the settling run's first divided edge comes after the hold
 SETTLE_STEP = "100p"
 SETTLE_FIRST_EDGE_S = 14e-9
-FDIV_BUFFER_S = 0.17e-9
+FDIV_BUFFER_S = 0.215e-9
 REF_BUFFER_S = 0.11e-9
 CYCLES_STOP_S = 115e-9
 RESET_RELEASE_S = 3.05e-9
@@ -64,7 +64,9 @@ PRESET_STOP_S = 2 * PLATEAU_S
 PRESET_WINDOWS = ((9e-9, PLATEAU_S), (PLATEAU_S + 3e-9, PRESET_STOP_S))
 PLATEAU_OFFSET_V = 0.03
 
-# Modulator in Icarus on the divided clock, its modulus bits through kit buffers
+# Modulator in Icarus on the divided clock, its modulus bits through kit buffers. The preset run keeps it
+# too: without its event nodes the mean step grew from about 6.8 to 7.8 ps, the tank's trapezoidal slowing
+# grew, and the preset run read 180 ppm below the closed runs' step at the same vtune (tt).
 MODULATOR = """* modulator in Icarus, on the divided clock
 .model fdiv_adc adc_bridge(in_low=@VTH@ in_high=@VTH@ rise_delay=1p fall_delay=1p)
 .model p_dac dac_bridge(out_low=0 out_high=@VDD@ out_undef=@VTH@ t_rise=80p t_fall=80p input_load=1e-15)
@@ -78,16 +80,6 @@ xp3_buf p3_raw 0 0 vlogic vlogic p3 sky130_fd_sc_hd__buf_2
 xp2_buf p2_raw 0 0 vlogic vlogic p2 sky130_fd_sc_hd__buf_2
 xp1_buf p1_raw 0 0 vlogic vlogic p1 sky130_fd_sc_hd__buf_2
 xp0_buf p0_raw 0 0 vlogic vlogic p0 sky130_fd_sc_hd__buf_2"""
-
-# Open-loop preset run: modulus 24 from tie cells through the same buffers. The divider counts 24 up to the
-# first divided edge after the hold in the closed runs too. Leaving out the XSPICE event nodes saves about
-# 40 % of the run's CPU (6 ns test, tt).
-FIXED_MODULUS = """* modulus 24 from tie cells
-xfdiv_buf fdiv 0 0 vlogic vlogic fdiv_buf sky130_fd_sc_hd__buf_2
-xp3_buf tie_hi 0 0 vlogic vlogic p3 sky130_fd_sc_hd__buf_2
-xp2_buf tie_lo 0 0 vlogic vlogic p2 sky130_fd_sc_hd__buf_2
-xp1_buf tie_lo 0 0 vlogic vlogic p1 sky130_fd_sc_hd__buf_2
-xp0_buf tie_lo 0 0 vlogic vlogic p0 sky130_fd_sc_hd__buf_2"""
 
 # Correction judged undecided below this mean lag
 LEAST_LAG_S = 50e-12
@@ -221,9 +213,8 @@ def preset_run(fields, preset, vdd, folder, cpu):
     low, high = preset["vctrl"], preset["vctrl"] + PLATEAU_OFFSET_V
     force = f"vforce vctrl 0 pwl(0 {low} {PLATEAU_S} {low} {PLATEAU_S + 1e-9} {high} {PRESET_STOP_S} {high})"
     kick = "v(xtop.tankp)={0} v(xtop.tankn)={1} {2}".format(vdd + 0.05, vdd - 0.05, PFD_CLEAR.format(top="xtop."))
-    deck = render((ROOT / "benches/loop.sp").read_text(), fields | {
-        "MODULATOR": FIXED_MODULUS, "REF_DELAY": "2n", "STOP": f"{PRESET_STOP_S}", "DATA": "preset.dat",
-        "FORCE": force, "HOLD": "",
+    deck = render((ROOT / "benches/loop.sp").read_text().replace("@MODULATOR@", MODULATOR), fields | {
+        "REF_DELAY": "2n", "STOP": f"{PRESET_STOP_S}", "DATA": "preset.dat", "FORCE": force, "HOLD": "",
         "INITIAL": f"{kick} v(xtop.c1top)={low}"})
     cpu |= run_side_by_side([(deck, folder, "preset")])
     waves = loopmeasure.read_waveforms(folder / "preset/preset.dat")

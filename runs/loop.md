@@ -42,6 +42,7 @@ at tt outside CI with the new start.
 | 5 | 2026-12-20 | tt | commit 2dffc8a, CI on a clean clone (`.ci/run`) | 0.8966 | 94.5 | 2.52 | 12.51 | right sign: +18.8 mV for 382 ps more lag; counts equal the model's moduli | 31.5 |
 | 6 | 2026-12-20 | ss | as run 5 | 0.8921 | 87.9 | 4.55 | 12.56 | right sign: +15.5 mV for 388 ps more lag; counts equal the model's moduli | 28.7 |
 | 7 | 2026-12-20 | ff | as run 5 | 0.8939 | 84.0 | 3.34 | 13.03 | right sign: +22.1 mV for 379 ps more lag; counts equal the model's moduli | 35.5 |
+| 8 | 2026-12-20 | tt | commit 29b58f8: three runs, vctrl held 10 ns, settling run on vtune with an analog phase integrator (its divided edge a tanh of the table phase) | 0.8867 | 92.5 | 10.69 (1 µs means from 0.5 µs on: −23.6, −17.1, +19.5, +8.6, −19.2, −10.7) | 12.55 | right sign: C1 +1.12 mV for a mean lag of +233.9 ps (first edge +205 ps); counts 25 22 25 24 25 22 26 22 26 equal the model's moduli | 24.35 (preset 2.21, settle 14.62, cycles 7.52) |
 
 A first ff run, of the same design as runs 1 and 2, never left ngspice's transient operating point:
 gmin and source stepping both failed under the `.ic` tank kick, and after 37 minutes the run was
@@ -62,7 +63,7 @@ carry some contention.
 | 0 | runs 5 to 7: 300 ns preset, d_osc on vctrl with a 2.4 GHz analog output, two ten-cycle runs of 120 ns | 15.4 in run 1 | about 12 | the rest | 28.7 to 35.5 |
 | 1 | preset of two plateaus, 28 ns in all; d_osc on vtune kept digital; one ten-cycle run of 110 ns | 1.94 | about 29 (0.43 s a ns, stopped at 80 ns) | 7.72 | about 39 |
 | 2 | d_osc at 1/16 of the output frequency, divider model placing edges by interpolation | 2.23 | about 31 (0.47 s a ns, stopped at 0.8 µs) | 8.15 | about 41 |
-| 3 | no XSPICE event node in the settling run: analog phase integrator, table of model moduli | 2.23 | see run 8 | see run 8 | see run 8 |
+| 3 | no XSPICE event node in the settling run: analog phase integrator, table of model moduli (run 8) | 2.21 | 14.62 | 7.52 | 24.35 |
 
 The ten-cycle run alone takes about 8 minutes, because the whole transistor netlist costs about 4 s of
 CPU for each nanosecond at the 8 ps step, and ten reference cycles with the 10 ns hold need 115 ns.
