@@ -33,18 +33,17 @@ PRESETS = {
     "ff": {"band": 15, "trim": 13, "vctrl": 0.85},
 }
 
-# Settling run and ten-cycle run; the settling run's oscillator model runs at 1/16 of the output frequency
+# Settling run and ten-cycle run; the settling run's first divided edge comes after the hold
 SETTLE_STEP = "100p"
-PRESCALE = 16
-CYCLES_STOP_S = 115e-9
-DIVIDER_DELAY_S = 0.6e-9
-FDIV_BRIDGE_S = 0.155e-9
+SETTLE_FIRST_EDGE_S = 14e-9
+FDIV_BUFFER_S = 0.215e-9
 REF_BUFFER_S = 0.11e-9
+CYCLES_STOP_S = 115e-9
 RESET_RELEASE_S = 3.05e-9
 
 # Hold vctrl while the tank's swing and the varactors' charge settle, so that only the phase step remains.
-# The varactors draw about 100 fC through the tuning input as the swing builds up, which a W=1 gate could
-# not supply: vctrl fell 140 mV in the first 10 ns (ten-cycle run, tt).
+# The varactors draw charge through the tuning input as the swing builds up, which a W=1 gate could not
+# supply: vctrl fell about 140 mV during a 6 ns hold (ten-cycle run, tt).
 HOLD_S = 10e-9
 
 # Step the modulator 14 times as reset releases. The ten cycles after the hold then count moduli 25 22 25 24
@@ -64,6 +63,23 @@ PLATEAU_S = 16e-9
 PRESET_STOP_S = 2 * PLATEAU_S
 PRESET_WINDOWS = ((9e-9, PLATEAU_S), (PLATEAU_S + 3e-9, PRESET_STOP_S))
 PLATEAU_OFFSET_V = 0.03
+
+# Modulator in Icarus on the divided clock, its modulus bits through kit buffers. The preset run keeps it
+# too: without its event nodes the mean step grew from about 6.8 to 7.8 ps, the tank's trapezoidal slowing
+# grew, and the preset run read 180 ppm below the closed runs' step at the same vtune (tt).
+MODULATOR = """* modulator in Icarus, on the divided clock
+.model fdiv_adc adc_bridge(in_low=@VTH@ in_high=@VTH@ rise_delay=1p fall_delay=1p)
+.model p_dac dac_bridge(out_low=0 out_high=@VDD@ out_undef=@VTH@ t_rise=80p t_fall=80p input_load=1e-15)
+.model modulator_model d_cosim(simulation="ivlng" sim_args=["@VVP@"] delay=@P_DELAY@)
+vrst rst_src 0 pwl(0 0 @RST_RELEASE@ 0 @RST_RELEASE_END@ {vdd})
+aadc [fdiv_buf rst_src] [fdiv_d rst_d] fdiv_adc
+amod [rst_d fdiv_d] [p3_d p2_d p1_d p0_d] modulator_model
+adac [p3_d p2_d p1_d p0_d] [p3_raw p2_raw p1_raw p0_raw] p_dac
+xfdiv_buf fdiv 0 0 vlogic vlogic fdiv_buf sky130_fd_sc_hd__buf_2
+xp3_buf p3_raw 0 0 vlogic vlogic p3 sky130_fd_sc_hd__buf_2
+xp2_buf p2_raw 0 0 vlogic vlogic p2 sky130_fd_sc_hd__buf_2
+xp1_buf p1_raw 0 0 vlogic vlogic p1 sky130_fd_sc_hd__buf_2
+xp0_buf p0_raw 0 0 vlogic vlogic p0 sky130_fd_sc_hd__buf_2"""
 
 # Correction judged undecided below this mean lag
 LEAST_LAG_S = 50e-12
@@ -197,7 +213,7 @@ def preset_run(fields, preset, vdd, folder, cpu):
     low, high = preset["vctrl"], preset["vctrl"] + PLATEAU_OFFSET_V
     force = f"vforce vctrl 0 pwl(0 {low} {PLATEAU_S} {low} {PLATEAU_S + 1e-9} {high} {PRESET_STOP_S} {high})"
     kick = "v(xtop.tankp)={0} v(xtop.tankn)={1} {2}".format(vdd + 0.05, vdd - 0.05, PFD_CLEAR.format(top="xtop."))
-    deck = render((ROOT / "benches/loop.sp").read_text(), fields | {
+    deck = render((ROOT / "benches/loop.sp").read_text().replace("@MODULATOR@", MODULATOR), fields | {
         "REF_DELAY": "2n", "STOP": f"{PRESET_STOP_S}", "DATA": "preset.dat", "FORCE": force, "HOLD": "",
         "INITIAL": f"{kick} v(xtop.c1top)={low}"})
     cpu |= run_side_by_side([(deck, folder, "preset")])
@@ -235,29 +251,34 @@ def preset_run(fields, preset, vdd, folder, cpu):
             "first_edge": first_edge}
 
 
-def settle_deck(fields, opened, vctrl, vdd, stop, folder):
-    volts = [0.0, *opened["vtune"], vdd]
-    f_low, gain = opened["hertz"][0], opened["gain"]
-    hertz = [(f_low + gain * (volt - opened["vtune"][0])) / PRESCALE for volt in volts]
+def divider_table(first_edge, stop, vdd):
+    """Divided clock against output cycles: a ramp one cycle wide at each edge, rising once a modulus."""
+    moduli = model_moduli(int(stop * REFERENCE_HZ * 1.2) + 20)
+    counts = TARGET_HZ * first_edge + np.concatenate(([0], np.cumsum(moduli)))
+    points = [(-1e9, 0.0)]
+    for count, modulus in zip(counts[:-1], moduli):
+        points += [(count - 0.5, 0.0), (count + 0.5, vdd), (count + modulus // 2 - 0.5, vdd),
+                   (count + modulus // 2 + 0.5, 0.0)]
+    lines = [", ".join(f"{count:.6f}, {level:.4f}" for count, level in points[k:k + 6])
+             for k in range(0, len(points), 6)]
+    return ",\n+ ".join(lines), moduli, counts
 
-    # Put the first divided edge on the third prescaled edge after reset; they rise at (k + 1/2) periods
-    slow_period = PRESCALE / TARGET_HZ
-    first_edge = (np.ceil(RESET_RELEASE_S / slow_period - 0.5) + 2.5) * slow_period + DIVIDER_DELAY_S + FDIV_BRIDGE_S
-    work = folder / "settle"
-    work.mkdir(parents=True, exist_ok=True)
+
+def settle_deck(fields, opened, vctrl, vdd, stop, folder):
+    table, _, _ = divider_table(SETTLE_FIRST_EDGE_S, stop, vdd)
+    reference = SETTLE_FIRST_EDGE_S + FDIV_BUFFER_S - PHASE_ERROR_S - REF_BUFFER_S
     return render((ROOT / "benches/settle.sp").read_text(), fields | {
-        "REF_DELAY": f"{(first_edge - PHASE_ERROR_S - REF_BUFFER_S) % 10e-9:.4e}", "STOP": f"{stop}",
-        "DATA": "settle.dat", "STEP": SETTLE_STEP, "DIV_DELAY": f"{DIVIDER_DELAY_S:.3e}",
-        "VVP": build_cosim(work, "settle_cosim", ROOT / "benches/settle_cosim.sv", [f"-Psettle_cosim.PRESCALE={PRESCALE}"]),
-        "CNTL": " ".join(f"{volt:.4f}" for volt in volts), "FREQ": " ".join(f"{value:.6e}" for value in hertz),
-        "HOLD": hold(vctrl, vdd),
-        "INITIAL": f"{PFD_CLEAR.format(top='')} v(vctrl)={vctrl:.5f} v(c1top)={vctrl:.5f} v(xosc.vtune)={vctrl:.5f}"})
+        "REF_DELAY": f"{reference:.4e}", "STOP": f"{stop}", "DATA": "settle.dat", "STEP": SETTLE_STEP,
+        "F0": f"{opened['hertz'][0]:.6e}", "V0": f"{opened['vtune'][0]:.6f}", "GAIN": f"{opened['gain']:.6e}",
+        "FT": f"{TARGET_HZ:.6e}", "FDIV_TABLE": table, "HOLD": hold(vctrl, vdd),
+        "INITIAL": f"{PFD_CLEAR.format(top='')} v(vctrl)={vctrl:.5f} v(c1top)={vctrl:.5f} "
+                   f"v(xosc.vtune)={vctrl:.5f} v(theta)=0"})
 
 
 def closed_deck(fields, opened, vctrl, vdd, stop, data):
     kick = "v(xtop.tankp)={0} v(xtop.tankn)={1} {2}".format(vdd + 0.05, vdd - 0.05, PFD_CLEAR.format(top="xtop."))
     initial = f"v(vctrl)={vctrl:.5f} v(xtop.c1top)={vctrl:.5f} v(xtop.xosc.vtune)={vctrl:.5f}"
-    return render((ROOT / "benches/loop.sp").read_text(), fields | {
+    return render((ROOT / "benches/loop.sp").read_text().replace("@MODULATOR@", MODULATOR), fields | {
         "REF_DELAY": f"{(opened['first_edge'] - PHASE_ERROR_S - REF_BUFFER_S) % 10e-9:.4e}", "STOP": f"{stop}", "DATA": data,
         "FORCE": "", "HOLD": hold(vctrl, vdd), "INITIAL": f"{kick} {initial}"})
 
@@ -267,16 +288,27 @@ def settle_figures(folder, vdd, start, stop):
     waves = loopmeasure.read_waveforms(folder / "settle/settle.dat")
     ref_edges = loopmeasure.rising_crossings(waves["time"], waves["v(ref_in)"], vdd / 2)
     fdiv_edges = loopmeasure.rising_crossings(waves["time"], waves["v(fdiv)"], vdd / 2)
-    moduli, fdiv_edges = loopmeasure.read_moduli(folder / "settle/moduli.txt", fdiv_edges)
-    frequency = loopmeasure.frequency_from_moduli(fdiv_edges, moduli, start, stop)
 
-    # Take the step from the first divided edge whose pump pulse reaches the filter
-    paired = fdiv_edges[(fdiv_edges > ref_edges[0] - 5e-9) & (fdiv_edges < ref_edges[-1] + 5e-9)]
-    phase = loopmeasure.phase_trajectory(ref_edges, paired)
-    step = float(phase[np.argmax(paired > HOLD_S)])
+    # Place the divider model's edges where the output has run through each modulus
+    _, moduli, counts = divider_table(SETTLE_FIRST_EDGE_S, stop, vdd)
+    cycles = TARGET_HZ * waves["time"] + waves["v(theta)"]
+    inside = counts <= cycles[-1]
+    model_edges = np.interp(counts[inside], cycles, waves["time"])
+    frequency = loopmeasure.frequency_from_moduli(model_edges, moduli[:len(model_edges) - 1], start, stop)
+
+    # Check that each buffered edge follows its model edge, then pair the moduli with them
+    paired = min(len(fdiv_edges), len(model_edges))
+    delay = fdiv_edges[:paired] - model_edges[:paired]
+    log(f"divided edges follow the divider model by {np.min(delay) * 1e12:.1f} to {np.max(delay) * 1e12:.1f} ps")
+    if paired < 10 or np.ptp(delay) > 100e-12 or not 0 < np.median(delay) < 1e-9:
+        raise BenchError(f"divided edges do not follow the divider model: delay {np.min(delay) * 1e12:.1f} "
+                         f"to {np.max(delay) * 1e12:.1f} ps over {paired} edges")
+    fdiv_edges = fdiv_edges[:paired]
+    phase = loopmeasure.phase_trajectory(ref_edges, fdiv_edges)
+    step = float(phase[np.argmax(fdiv_edges > HOLD_S)])
     return {
-        "settle_freq_hz": frequency, "settle_phase_error_ps": float(np.mean(phase[paired > start])) * 1e12,
-        "ref_edges_s": ref_edges, "fdiv_edges_s": fdiv_edges, "moduli": moduli,
+        "settle_freq_hz": frequency, "settle_phase_error_ps": float(np.mean(phase[fdiv_edges > start])) * 1e12,
+        "ref_edges_s": ref_edges, "fdiv_edges_s": fdiv_edges, "moduli": moduli[:paired - 1],
         "vctrl_t": waves["time"], "vctrl_v": waves["v(vctrl)"], "vtune_v": waves["v(xosc.vtune)"],
         "phase_step_s": step,
     }
