@@ -54,3 +54,16 @@ At ss the filter's first pole falls to 2.8 MHz.
 ## Planted fault
 
 `tests/faults/filter_r1_narrow.patch` draws R1 at w=0.69 with the length of the 1.41 µm resistor.
+It was applied to a scratch copy of commit c55aaf1, and `signoff sim signoff/synth.toml model
+--corner tt --samples 0` in that copy gave:
+
+| Figure | Clean (tt) | R1 narrow (tt) |
+|---|---|---|
+| filter_zero_khz | 135.0 | 66.1 |
+| filter_pole1_mhz | 3.43 | 1.76 |
+| bandwidth_mhz | 0.909 | **1.890**, row bandwidth missed |
+| peaking_db | 1.311 | 1.245 |
+| settle_us | 16.32 | 22.22 |
+| cpu_minutes | | 6.15 |
+
+The fault's [[fault]] entry reruns the model bench at every corner, about 20 CPU minutes in all.
