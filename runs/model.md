@@ -10,9 +10,9 @@ built from those measurements. CPU is the bench's own ngspice runs and Python on
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | bandwidth_mhz (worst over Kv ends and N) | 0.909 | **0.317** | 0.702 | 0.7 to 1.4 |
-| its case | 0.45 V, N 25 | 1.25 V, N 25 | 0.45 V, N 25 | |
+| its case | 0.45 V, N 25 | not kept | 0.45 V, N 25 | |
 | peaking_db (worst) | 1.311 | **2.278** | **2.009** | at most 2.0 |
-| its case | 0.45 V, N 25 | 0.45 V, N 25 | 0.45 V, N 25 | |
+| its case | 0.45 V, N 25 | not kept | 0.45 V, N 25 | |
 | settle_us | 16.32 | 19.39 | 14.21 | at most 20 |
 | wander_ppm_rms | 6.35 | 6.65 | 4.74 | printed |
 | ref_spur_dbc | −96.3 | −92.9 | −99.3 | stretch, at most −45 |
@@ -23,12 +23,16 @@ built from those measurements. CPU is the bench's own ngspice runs and Python on
 | band holding 2.45 GHz | 6 | 1 | 12 | |
 | divider_delay_ps | 886.5 | 1015.7 | 688.9 | |
 | Z(s) zero, poles | 135.0 kHz, 3.43 and 55.2 MHz | 100.5 kHz, 2.81 and 43.5 MHz | 182.8 kHz, 4.27 and 71.6 MHz | |
-| cpu_minutes | 6.7 | 6.27 | 7.79 | under 6 |
+| cpu_minutes | 6.05 | 6.27 | 7.79 | under 6 |
 
-The tt column comes from the same script and decks run outside `signoff sim`, with the pump deck's
-log and waveforms of the preceding tt run of the bench (commit 9e57635 plus the oscillator fix of
-the next commit). The ss and ff columns are `signoff sim` runs of commit ca47a32. Bold figures miss
-their limit or, for Kv, the plan's ±15 % about 92 MHz/V.
+The ss and ff columns are `signoff sim` runs of commit ca47a32. The tt column is the model part of
+`python3 scripts/model_bench.py --loop` at commit 7702cdb, run outside `signoff sim` with the kit's
+tt header and the schematic netlist that `signoff sim` writes, and the same figures came from an
+earlier tt run of commit ca47a32. Its CPU is after the divider and filter runs were made lighter in
+commit 7702cdb (ngspice 353 s: pump 204, band table 86, Kv 43, divider 16, filter 4). The ss run's
+per-case lines were not kept, because the next `signoff sim` run emptied its folder before the
+bench printed each case as a figure. Bold figures miss their limit or, for Kv, the plan's ±15 %
+about 92 MHz/V.
 
 ## Bandwidth at ss
 
@@ -67,3 +71,35 @@ It was applied to a scratch copy of commit c55aaf1, and `signoff sim signoff/syn
 | cpu_minutes | | 6.15 |
 
 The fault's [[fault]] entry reruns the model bench at every corner, about 20 CPU minutes in all.
+
+## Model against transistors
+
+`python3 scripts/model_bench.py --loop` at tt, run outside `signoff sim` as above with the loop
+bench's runs one at a time, at commit 7702cdb, whose loop bench is that of branch loop's commit
+4802c98. The settling run took 29.9 CPU minutes and the preset run 2.2. The ten-cycle run was
+stopped after 1.9 CPU minutes, because the comparison needs only the settling run. The comparison
+was then computed from the settling run's waveforms and moduli with the same functions.
+
+| Attempt | Loop bench | Phase step (ps) | agreement_pct | Run |
+|---|---|---|---|---|
+| 1 | commit 4802c98 of branch loop | 202.6 | **130.5** | tt, as above |
+
+The largest difference, 264 ps, is at cycle 11. The transistor run's phase falls from 203 ps to
+−56 ps within 6 cycles, while the model's falls to 174 ps. The cause is in the settling run's
+start: after the 10 ns hold, vctrl rises from 0.887 V to 1.080 V within 10 ns and vtune reaches
+0.984 V at the first compared edge, which is far more charge than a 200 ps step gives (about
+13 fC, or 5 mV on the 2.5 pF of the control line). The model starts in equilibrium at that vtune
+with the oscillator on the target, so the two runs do not start from the same state. Branch loop
+has since changed the settling run's start (hold gate, reference timing, analog phase integrator);
+that version is merged at commit 792a7ff and has not been compared yet.
+
+## CPU
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| model (minutes) | 6.05 | 6.27 | 7.79 |
+| loop: model part plus the loop bench's runs (minutes) | 6.05 + 32.1 for preset and settling, ten-cycle run not finished | not run | not run |
+| fault filter_r1_narrow, model bench (minutes) | 6.15 | not run | not run |
+
+The ss and ff figures of the model bench are from commit ca47a32, before the divider and filter
+runs were made lighter, which saved about 30 s at tt.
