@@ -83,6 +83,8 @@ was then computed from the settling run's waveforms and moduli with the same fun
 | Attempt | Loop bench | Phase step (ps) | agreement_pct | Run |
 |---|---|---|---|---|
 | 1 | commit 4802c98 of branch loop | 202.6 | **130.5** | tt, as above |
+| 2 | commit dbdef6c of branch loop (merged at 792a7ff), settling run only (preset 2.2 and settling 14.2 CPU minutes); model parameters from attempt 1's tt run | 199.8 | **35.4** | tt, outside `signoff sim`, same functions |
+| 3 | as attempt 2, with the model's oscillator started at the target plus Kv times vtune's distance from the preset vctrl (0.8836 against 0.8867 V), not adopted | 199.8 | **45.3** | tt, from attempt 2's waveforms |
 
 The largest difference, 264 ps, is at cycle 11. The transistor run's phase falls from 203 ps to
 −56 ps within 6 cycles, while the model's falls to 174 ps. The cause is in the settling run's
@@ -91,14 +93,20 @@ start: after the 10 ns hold, vctrl rises from 0.887 V to 1.080 V within 10 ns an
 13 fC, or 5 mV on the 2.5 pF of the control line). The model starts in equilibrium at that vtune
 with the oscillator on the target, so the two runs do not start from the same state. Branch loop
 has since changed the settling run's start (hold gate, reference timing, analog phase integrator);
-that version is merged at commit 792a7ff and has not been compared yet.
+that version is merged at commit 792a7ff and gave attempt 2.
+
+In attempt 2 the first cycles agree within 10 ps (transistors 194, 175, 146 ps at cycles 3, 6, 9;
+model 190, 172, 150 ps), and the largest difference, +71 ps at cycle 71, comes from a slow offset
+of 40 to 60 ps by which the model's phase sits above the transistors' from about cycle 30 on. Its
+cause was not found. One difference between the runs is that the loop bench runs at its preset
+trim code 14 while the model uses the pump curve at the code its own search found, 12.
 
 ## CPU
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
 | model (minutes) | 6.05 | 6.27 | 7.79 |
-| loop: model part plus the loop bench's runs (minutes) | 6.05 + 32.1 for preset and settling, ten-cycle run not finished | not run | not run |
+| loop: model part plus the loop bench's runs (minutes) | 6.05 + 32.1 for preset and settling with the loop bench of 4802c98; 16.4 with that of dbdef6c, ten-cycle run not run | not run | not run |
 | fault filter_r1_narrow, model bench (minutes) | 6.15 | not run | not run |
 
 The ss and ff figures of the model bench are from commit ca47a32, before the divider and filter
