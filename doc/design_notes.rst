@@ -313,6 +313,9 @@ Window search floor
    so the early edge was only a bound. The floor is −3 ns, and probes still pass at −2.73 ns, so the
    early edge remains a bound (divider bench, ss and ff).
 
+Loop bench
+----------
+
 Tuning-line ripple
    The open-loop preset run of the whole netlist predicted about 1100 ppm less frequency at a given
    vctrl than the closed loop then ran at (loop bench, tt). The varactor pairs pump second-harmonic
@@ -320,7 +323,13 @@ Tuning-line ripple
    rippled 19 mV and ran the tank 233 ppm faster than with vctrl held by a source (scratch deck, tt,
    band 9, 0.9 V). The varactors now sit behind the oscillator's own 5 kΩ feed with no MIM, which
    leaves 29 mV of ripple and 234 ppm at tt (osc bench, band 9, 0.85 V); the osc bench's tuning
-   curves include that offset. The rest of the difference is not explained yet.
+   curves include that offset.
+
+   The rest of the difference came from the bench, not the design. The whole transistor loop at tt,
+   run from commit b99c38c for 4 µs, settled at vctrl 0.8955 V against the preset run's 0.8966 V,
+   43 ppm apart, with 3.07 ppm over its last microsecond. Its mean step was 6.88 ps against the
+   preset run's 6.87 ps, so both see the same trapezoidal slowing of the tank. There is no offset of
+   1000 ppm between the open-loop preset and the closed loop in the present design.
 
 Operating point at ff
    At ff the whole-netlist operating point under the ``.ic`` tank kick failed both gmin and source
@@ -333,15 +342,87 @@ Ten-cycle correction swamped by the start-up
    change of vctrl. The operating point and the tank kick dump charge into the filter, and vctrl
    rose 7 mV while the divided clock ran 92 ps early, which reads as a correction of the wrong sign
    (loop run 1). The modulator's own phase spread of several oscillator periods also swamps a
-   200 ps offset in ten cycles. The bench now runs the ten cycles twice, with the reference 200 ps
-   ahead and 200 ps behind, and judges the sign of the difference, in which the shared start-up
-   transient cancels (loop run 3: +18.2 mV for 382 ps more lag).
+   200 ps offset in ten cycles. The bench then ran the ten cycles twice, with the reference 200 ps
+   ahead and 200 ps behind, and judged the sign of the difference, in which the shared start-up
+   transient cancels (loop run 3: +18.2 mV for 382 ps more lag). With vctrl held through the tank's
+   start-up and a stretch of moduli whose phase averages out (below), one run with the reference
+   200 ps ahead shows the sign, and the second run is no longer made.
 
 First ten cycles all at modulus 24
    At fraction 1/512 the modulator's first carries come only after about 13 cycles from reset, so the
    first ten-cycle run counted 24 in every cycle and showed nothing of the modulus changes. The
-   co-simulation wrapper now steps the modulator 40 times as reset releases, and the counts vary
-   between 22 and 26, each equal to the model's modulus.
+   co-simulation wrapper steps the modulator as reset releases, and the counts vary between 22 and
+   26, each equal to the model's modulus. With 14 steps the ten cycles after the hold count
+   25 22 25 24 25 22 26 22 26 22, whose phase about the mean spacing averages +0.1 period, so that
+   the divided clock lags by the 200 ps step on average and the correction's sign is set by it. With
+   40 steps the same cycles averaged −0.9 period, which swamped the step.
+
+Tank start-up pulled vctrl down
+   In the whole loop from commit b99c38c, vctrl fell 48 mV in the first 50 ns while the tank's swing
+   built up and the varactors drew charge through the tuning input, and the loop then rang for 2 µs
+   (+685 ppm at 0.6 µs, −163 ppm at 1.4 µs). Every loop run now holds vctrl at the preset through a kit
+   transmission gate from a bench source for the first 10 ns, so that only the 200 ps step remains.
+   A W=1 gate could not supply the charge, and vctrl fell about 140 mV during a 6 ns hold (ten-cycle
+   run, tt). With a W=30 gate and a 10 ns hold, C1 moves by 0.1 mV before the gate opens.
+
+Preset window during the tank's start-up
+   After the ``.ic`` kick the tank's frequency still falls by about 190 ppm over the first 9 ns at a
+   held vctrl (2401.87 MHz from 4 to 6 ns, 2401.42 MHz from 12 to 14 ns, tt). A window from 4 ns put
+   the preset 2 mV low. The first window starts at 9 ns. Each plateau reads the frequency against
+   the mean of vtune over the same edges, because vtune follows vctrl's step through 5 kΩ and about
+   1.5 pF and is still moving in the second window.
+
+Settling run's cost
+   With the d_osc kept digital, the settling run still took about 120 Newton iterations a nanosecond at
+   about 3.5 ms each, which extrapolates to about 30 minutes of CPU for 4 µs (tt). Running the d_osc at
+   1/16 and 1/64 of the output frequency changed nothing, nor did a triangle oscillator with a
+   comparator. A single adc_bridge on the static reset line doubled the iterations of the transistor
+   part alone (from 55 to 112 a nanosecond, scratch deck, 60 ns), so any XSPICE event node in the deck
+   costs that much. The settling run now has no event node. The oscillator is an analog integrator of
+   its fitted line against vtune, and the divider steps through the bit-exact modulator model's moduli
+   from a table, which took 0.24 s of CPU a nanosecond (tt, 300 ns). A maximum step of 1 ns instead of
+   100 ps let the solver step past the start of a divided edge and misplace it by up to 312 ps, which
+   the bench catches, so the step stays at 100 ps.
+
+Preset run without the modulator
+   With the modulus tied to 24 and no XSPICE event node, the preset run took 40 % less CPU, but its
+   mean step grew from about 6.8 to 7.8 ps. The tank's trapezoidal slowing grew with it, and the run read
+   180 ppm less frequency at the same vtune (2400.97 against 2401.41 MHz near 0.899 V, tt), a preset
+   that the closed runs, which keep the modulator, would not share. The preset run keeps the modulator.
+
+Settling run's oscillator kept from oscillating
+   The oscillator in the settling run is there only for its tuning input. With its bias current cut,
+   the reworked oscillator's varactor taps, which now come from its own mirrors, would lose their
+   bias. Both tank nodes are instead tied to one net, so the pair cannot oscillate while its
+   mirrors, taps and varactors sit at their operating point.
+
+Model
+-----
+
+Pump charge lost near zero offset
+   The first pump-curve run let ngspice take steps up to 200 ps and then 50 ps. The net charge near
+   zero offset came out 1.5 to 3 fC away from a run at a fixed 20 ps step, which is 20 to 40 ps of
+   phase at 70 µA, and the net PFD width at 48 ps read 76 ps. A 250 ps limit at reltol 1e-4 stays
+   within 0.2 fC of the 20 ps run at 60 % of its CPU, and the model bench runs that way.
+
+First oscillator run of a deck off by 0.4 %
+   In a deck that steps through bands with ``alter``, the first transient gave band 6 at 0.45 V as
+   2.4278 GHz and a repeat of the same setting later in the deck 2.4184 GHz, which made Kv at the low
+   end read 3.6 MHz/V (tt). The cause was not found. The bench runs the first setting twice and keeps
+   the second.
+
+Tank kick left the varactors drifting
+   An ``.ic`` of 0.15 V a side set a large coil current, the swing overshot to 2.2 V, and the charge
+   that the varactor coupling capacitors took then leaked away through their 40 kΩ feeds, so the
+   frequency was still moving by 0.15 % at 5 ns. A kick of 25 mV a side, about the coil current of the
+   running swing, settles within 0.05 % in 1.5 ns.
+
+Pump gain higher near zero offset
+   The measured curve at 0.85 V has a slope of about 82 µA within ±30 ps but 57 to 64 µA beyond
+   500 ps (tt, trim code 12). Through the cycle model this bend folds the modulator's noise, and the
+   1 µs mean frequency in lock wanders by 6.3 ppm rms, against 1.1 ppm with a straight 63 µA curve
+   (model bench, tt). Settling is taken with the quantization removed, so the row does not see this,
+   but the lock flag and the jitter do. It is left with the pump.
 
 Logic
 -----

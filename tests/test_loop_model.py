@@ -1,0 +1,371 @@
+"""Sampled loop model."""
+
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import loop  # noqa: E402
+
+# Second-order loop: Z(s) = R + 1/(sC)
+R, C = 10e3, 100e-12
+ICP, KV, N = 100e-6, 100e6, 25.0
+
+
+def second_order(reference_hz=10e9, delay_s=0.0):
+    return loop.LoopParameters(reference_hz, N, ICP, KV, 1.0, (R * C, 1.0), (C, 0.0), delay_s)
+
+
+def hand_answer():
+    """wn^2 = Icp Kv / (N C), 2 zeta wn = Icp Kv R / N, and the textbook -3 dB and peak of the type-II loop."""
+    wn = np.sqrt(ICP * KV / (N * C))
+    zeta = ICP * KV * R / N / (2 * wn)
+    a = 1 + 2 * zeta**2
+    bandwidth = wn * np.sqrt(a + np.sqrt(a**2 + 1)) / (2 * np.pi)
+    x = (np.sqrt(1 + 8 * zeta**2) - 1) / (4 * zeta**2)
+    peak = (1 + 4 * zeta**2 * x) / ((1 - x) ** 2 + 4 * zeta**2 * x)
+    return bandwidth, 10 * np.log10(peak)
+
+
+# Third-order network with poles at 0, 3.4 and 59 MHz and its zero at 134 kHz
+THIRD_NUM = (16879.43, 14184397163.12)
+THIRD_DEN = (1.2659574468085134e-16, 4.9539007092198646e-08, 1.0, 0.0)
+
+
+def third_order(delay_s=0.3e-9):
+    return loop.LoopParameters(100e6, 24.5, 72e-6, 92e6, 1.0, THIRD_NUM, THIRD_DEN, delay_s)
+
+
+def test_bandwidth_and_peaking_match_hand_answer():
+    bandwidth, peaking = hand_answer()
+    params = second_order()
+    print(f"hand: {bandwidth / 1e6:.4f} MHz, {peaking:.4f} dB; model: "
+          f"{loop.bandwidth_hz(params) / 1e6:.4f} MHz, {loop.peaking_db(params):.4f} dB", flush=True)
+    assert loop.bandwidth_hz(params) == pytest.approx(bandwidth, rel=0.01)
+    assert loop.peaking_db(params) == pytest.approx(peaking, abs=0.02)
+
+
+def test_bandwidth_follows_loop_gain():
+    base = loop.bandwidth_hz(second_order())
+    doubled = loop.bandwidth_hz(replace(second_order(), icp_a=2 * ICP))
+    assert 1.6 < doubled / base < 2.2
+
+
+def test_closed_loop_tends_to_divide_ratio_with_negative_feedback():
+    params = second_order()
+    low = loop.closed_loop(params, 1e3)
+    assert abs(low) == pytest.approx(N, rel=1e-3)
+    assert abs(np.angle(low)) < 0.01
+    assert np.angle(loop.open_loop(params, 1e3), deg=True) == pytest.approx(-180, abs=2)
+
+
+def test_sampled_loop_matches_continuous_well_below_reference():
+    params = third_order()
+    frequency = np.logspace(4, 6.5, 20)
+    ratio = loop.open_loop(params, frequency) / loop.open_loop_continuous(params, frequency)
+    assert np.all(np.abs(ratio - 1) < 0.01)
+
+
+def test_delay_lowers_phase():
+    quick = loop.open_loop(third_order(0.0), 1e6)
+    slow = loop.open_loop(third_order(2e-9), 1e6)
+    lag = np.angle(quick / slow, deg=True)
+    assert lag == pytest.approx(360 * 1e6 * 2e-9, abs=0.05)
+
+
+def test_noise_transfers_have_their_limits():
+    params = third_order()
+    assert abs(loop.noise_transfer(params, "oscillator", 1e3)) < 1e-3
+    assert abs(loop.noise_transfer(params, "oscillator", 40e6)) == pytest.approx(1, abs=0.05)
+    reference = loop.noise_transfer(params, "reference", 1e3)
+    assert abs(reference) == pytest.approx(2 * np.pi * 24.5 * 100e6, rel=1e-3)
+    vtune = loop.noise_transfer(params, "vtune_voltage", 40e6)
+    assert abs(vtune) == pytest.approx(92e6 / 40e6, rel=0.05)
+    pump = loop.noise_transfer(params, "pump_current", 1e3)
+    # In band a pump current i shifts the divided phase by 2 pi i / Icp, and the output by N times that
+    assert abs(pump) == pytest.approx(2 * np.pi * 24.5 / 72e-6, rel=0.01)
+
+
+def test_phase_step_matches_linear_response():
+    control = pytest.importorskip("control")
+    params = third_order(0.0)
+    cycles = 400
+    run = loop.simulate_cycles(params, np.full(cycles, 24.5), lambda offset: 72e-6 * offset, cycles, 200e-12, 0.85)
+    s = control.tf("s")
+    gain = 72e-6 * 92e6 / 24.5 * control.tf(list(THIRD_NUM), list(THIRD_DEN)) / s
+    _, linear = control.step_response(1 / (1 + gain), np.arange(cycles) / 100e6)
+    difference = np.max(np.abs(run.offsets_s - 200e-12 * linear))
+    print(f"largest difference from the linear step response: {difference * 1e12:.2f} ps", flush=True)
+    assert difference < 4e-12
+    assert run.offsets_s[0] == pytest.approx(200e-12, rel=1e-6)
+    assert np.min(run.offsets_s) < -15e-12
+
+
+def test_wrong_pump_sign_does_not_settle():
+    params = third_order()
+    cycles = 300
+    try:
+        run = loop.simulate_cycles(params, np.full(cycles, 24.5), lambda offset: -72e-6 * offset, cycles,
+                                   200e-12, 0.85)
+    except ValueError:
+        # The oscillator ran out of its tuning range, which is one way to diverge
+        return
+    assert not abs(run.offsets_s[-1]) < 200e-12
+
+
+def test_frequency_offset_pulls_in():
+    params = third_order()
+    cycles = 1500
+    target = 24.5 * 100e6
+    run = loop.simulate_cycles(params, np.full(cycles, 24.5), lambda offset: 72e-6 * offset, cycles, 0.0, 0.85,
+                               free_running_hz=target * 0.999)
+    assert run.vtune_v[-1] == pytest.approx(0.85 + target * 0.001 / 92e6, abs=1e-3)
+    settled = loop.settle_time_s(run, target, 100e6)
+    assert 1e-6 < settled < 14e-6
+
+
+def test_settle_time_known_answer():
+    # Phase that runs 15 ppm fast until 3 us: windows holding 6 fast cycles or fewer pass
+    times = np.arange(1000) * 1e-8
+    frequency = np.where(times < 3e-6, 1.000015, 1.0) * 2.45e9
+    phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * 1e-8)])
+    run = loop.CycleRun(np.zeros(1000), np.zeros(1000), frequency, phase, times, times)
+    assert loop.settle_time_s(run, 2.45e9, 100e6) == pytest.approx(3.94e-6, abs=2e-9)
+    late = loop.CycleRun(np.zeros(1000), np.zeros(1000), frequency, phase * 1.00001, times, times)
+    with pytest.raises(ValueError):
+        loop.settle_time_s(late, 2.45e9, 100e6)
+
+
+def test_fit_recovers_network():
+    frequency = np.logspace(3, 8.5, 60)
+    s = 2j * np.pi * frequency
+    impedance = np.polyval(THIRD_NUM, s) / np.polyval(THIRD_DEN, s)
+    num, den, rms = loop.fit_transimpedance(frequency, impedance)
+    assert rms < 1e-3
+    assert np.sort(np.abs(np.roots(den)))[1:] / (2 * np.pi) == pytest.approx([3.398e6, 58.88e6], rel=0.01)
+    assert abs(np.roots(num)[0]) / (2 * np.pi) == pytest.approx(133.7e3, rel=0.01)
+
+
+def test_worst_in_both_orders():
+    cases = [{"name": "a", "peaking_db": 1.2}, {"name": "b", "peaking_db": 1.9}]
+    assert loop.worst(cases, "peaking_db", "max")["name"] == "b"
+    assert loop.worst(cases[::-1], "peaking_db", "max")["name"] == "b"
+    assert loop.worst(cases, "peaking_db", "min")["name"] == "a"
+    assert loop.worst(cases[::-1], "peaking_db", "min")["name"] == "a"
+
+
+def test_garbled_input_fails():
+    with pytest.raises(ValueError):
+        loop.bandwidth_hz(replace(second_order(), icp_a=-1e-6))
+    with pytest.raises(ValueError):
+        loop.bandwidth_hz(replace(second_order(), kv_hz_per_v=float("nan")))
+    with pytest.raises(ValueError):
+        loop.peaking_db(replace(second_order(), filter_den=(C, 1.0)))
+    with pytest.raises(ValueError):
+        loop.open_loop(replace(second_order(), filter_num=(1.0, 2.0, 3.0)), 1e6)
+    with pytest.raises(ValueError):
+        loop.noise_transfer(second_order(), "divider", 1e6)
+    with pytest.raises(ValueError):
+        loop.simulate_cycles(third_order(), [24.5] * 10, lambda offset: 0.0, 20, 0.0, 0.85)
+    with pytest.raises(ValueError):
+        loop.simulate_cycles(third_order(), [24.5] * 10, 72e-6, 10, 0.0, 0.85)
+    with pytest.raises(ValueError):
+        loop.fit_transimpedance(np.logspace(3, 8, 20), np.full(20, np.nan))
+    with pytest.raises(ValueError):
+        loop.worst([{"peaking_db": 1.0}, {"peaking_db": None}], "peaking_db", "max")
+    with pytest.raises(ValueError):
+        loop.worst([], "peaking_db", "max")
+
+
+# Model bench measurements
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench  # noqa: E402
+from loopmeasure import MeasureError  # noqa: E402
+
+
+def pulse(time_s, start, width, level=1.8, ramp=20e-12):
+    """Trapezoid rising through half height at start and falling at start + width."""
+    rise = np.clip((time_s - start + ramp / 2) / ramp, 0, 1)
+    fall = np.clip((start + width - time_s + ramp / 2) / ramp, 0, 1)
+    return level * np.minimum(rise, fall)
+
+
+def test_charge_of_a_known_current():
+    time_s = np.linspace(0, 20e-9, 4001)
+    current = np.where((time_s > 2e-9) & (time_s < 2.5e-9), 60e-6, 0.0)
+    current -= np.where((time_s > 12e-9) & (time_s < 12.2e-9), 60e-6, 0.0)
+    charges = model_bench.integrate_windows(time_s, current, [(0, 10e-9), (10e-9, 20e-9)])
+    assert charges == pytest.approx([30e-15, -12e-15], rel=0.01)
+    with pytest.raises(MeasureError):
+        model_bench.integrate_windows(time_s, current, [(15e-9, 25e-9)])
+
+
+def test_pulse_width_and_offsets():
+    time_s = np.linspace(0, 20e-9, 20001)
+    up = pulse(time_s, 2e-9, 300e-12)
+    assert model_bench.pulse_width_in(time_s, up, 0.9, 0, 10e-9) == pytest.approx(300e-12, abs=2e-12)
+    assert model_bench.pulse_width_in(time_s, up, 0.9, 10e-9, 20e-9) == 0.0
+    reference = pulse(time_s, 2e-9, 5e-9) + pulse(time_s, 12e-9, 5e-9)
+    divided = pulse(time_s, 2.2e-9, 5e-9) + pulse(time_s, 11.7e-9, 5e-9)
+    offsets = model_bench.measured_offsets(time_s, reference, divided, 0.9, [(0, 9e-9), (9e-9, 19e-9)])
+    # A late divided edge counts positive, an early one negative
+    assert offsets == pytest.approx([200e-12, -300e-12], abs=2e-12)
+    with pytest.raises(MeasureError):
+        model_bench.measured_offsets(time_s, reference, reference * 0, 0.9, [(0, 9e-9)])
+
+
+def test_slope_and_zero_crossing():
+    offsets = np.array([-1.5, -0.5, -0.1, 0, 0.1, 0.5, 1.5]) * 1e-9
+    charges = 60e-6 * offsets + 0.3e-15
+    assert model_bench.slope_outside(offsets, charges, 0.3e-9) == pytest.approx(60e-6, rel=1e-6)
+    assert model_bench.zero_crossing(offsets, charges) == pytest.approx(-5e-12, rel=1e-3)
+    assert model_bench.zero_crossing(offsets[::-1], charges[::-1]) == pytest.approx(-5e-12, rel=1e-3)
+    with pytest.raises(MeasureError):
+        model_bench.zero_crossing(offsets, np.abs(charges) + 1e-15)
+    with pytest.raises(MeasureError):
+        model_bench.slope_outside(offsets[3:], charges[3:], 0.3e-9)
+
+
+def test_charge_curve_extends_with_end_slopes():
+    offsets = np.array([-1e-9, -0.1e-9, 0.0, 0.1e-9, 1e-9])
+    curve = model_bench.charge_curve(offsets[::-1], 70e-6 * offsets[::-1])
+    assert curve(0.05e-9) == pytest.approx(3.5e-15)
+    assert curve(2e-9) == pytest.approx(140e-15)
+    assert curve(-3e-9) == pytest.approx(-210e-15)
+    with pytest.raises(MeasureError):
+        model_bench.charge_curve([0.0, 0.0, 1e-9, 2e-9], [0.0, 0.0, 1e-15, 2e-15])
+
+
+def test_spectral_line_amplitude():
+    time_s = np.linspace(0, 10e-9, 2001)
+    current = 0.5e-6 * np.cos(2 * np.pi * 100e6 * time_s) + 0.2e-6 * np.cos(2 * np.pi * 200e6 * time_s)
+    assert model_bench.spectral_line(time_s, current, 100e6, 0, 10e-9) == pytest.approx(0.5e-6, rel=1e-3)
+
+
+def test_trapezoidal_correction_raises_frequency():
+    corrected = model_bench.trapezoidal_correction(2.45e9, 8e-12)
+    assert corrected / 2.45e9 - 1 == pytest.approx(1260e-6, rel=0.05)
+
+
+def test_band_table_parsing():
+    text = "band_frequency 60450 = 2.41843E+09\nband_frequency 61250 = 2.49871E+09\nband_frequency 60450 = 2.42E+09\n"
+    table = model_bench.parse_band_frequencies(text, 1e-15)
+    assert table[(6, 450)] == pytest.approx(2.42e9)
+    assert table[(6, 1250)] == pytest.approx(2.49871e9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.parse_band_frequencies("band_frequency 60450 = 2.4E+03\n", 1e-15)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.parse_band_frequencies("band_frequency 60450 = nan\n", 1e-15)
+
+
+def test_band_holding_picks_nearest_middle():
+    table = {}
+    for band in range(16):
+        table[(band, 450)] = 2.60e9 - band * 0.02e9
+        table[(band, 1250)] = 2.68e9 - band * 0.02e9
+    # 2.45 GHz is inside bands 8 to 11; band 9 spans 2.42 to 2.50 GHz with its middle 10 MHz off
+    assert model_bench.band_holding(table, 2.45e9) == 9
+    with pytest.raises(model_bench.BenchError):
+        model_bench.band_holding(table, 3.0e9)
+
+
+def test_bank_search_lands_near_target():
+    bands = [2.66e9 - k * 0.024e9 for k in range(16)]
+    for target in (2.40e9, 2.45e9, 2.50e9):
+        code, residue = model_bench.bank_search(bands, target, 24)
+        assert abs(residue) < 0.0075
+        assert abs(bands[code] - target) <= min(abs(b - target) for b in bands) + 0.024e9
+
+
+def test_bandwidth_margin_picks_the_nearer_limit():
+    cases = [{"name": "narrow", "bandwidth_margin": model_bench.bandwidth_margin(0.75e6)},
+             {"name": "middle", "bandwidth_margin": model_bench.bandwidth_margin(1.0e6)},
+             {"name": "wide", "bandwidth_margin": model_bench.bandwidth_margin(1.35e6)}]
+    assert loop.worst(cases, "bandwidth_margin", "min")["name"] == "wide"
+    assert loop.worst(cases[::-1], "bandwidth_margin", "min")["name"] == "wide"
+    assert model_bench.bandwidth_margin(1.5e6) < 0 and model_bench.bandwidth_margin(0.6e6) < 0
+
+
+def test_stage_delay_from_nearest_edge():
+    time_s = np.linspace(0, 12e-9, 24001)
+    drive = np.sin(2 * np.pi * 2.5e9 * time_s)
+    # Output rises 150 ps after every second rising zero crossing of the drive
+    output = sum(pulse(time_s, k * 0.8e-9 + 0.15e-9, 0.4e-9) for k in range(15))
+    assert model_bench.stage_delay(time_s, drive, output, 0.0, 0.9) == pytest.approx(150e-12, abs=3e-12)
+
+
+def test_choke_is_removed_exactly():
+    frequency = np.logspace(3, 9, 61)
+    s = 2j * np.pi * frequency
+    wanted = 1 / (s * 70e-12) + 1e3
+    measured = 1 / (1 / wanted + 1 / (s * 1e3))
+    assert np.allclose(model_bench.deembed_choke(frequency, measured, 1e3), wanted, rtol=1e-9)
+
+
+def test_ac_reader_rejects_garbled_files(tmp_path):
+    good = tmp_path / "good"
+    rows = "\n".join(f"{10**(3 + k / 2):.4e} 1 0 2 0" for k in range(10))
+    good.write_text("frequency zr zi vr vi\n" + rows + "\n")
+    frequency, vtune, vctrl = model_bench.read_ac(good)
+    assert frequency.size == 10 and vtune[0] == 1 and vctrl[0] == 2
+    bad = tmp_path / "bad"
+    bad.write_text("frequency zr zi vr vi\n" + rows.replace("2 0", "x 0", 1) + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_ac(bad)
+    with pytest.raises(MeasureError):
+        model_bench.read_ac(tmp_path / "missing")
+    short = tmp_path / "short"
+    short.write_text("frequency zr zi\n1e3 1 0\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_ac(short)
+
+
+def test_figures_and_fields():
+    assert model_bench.read_figure("trim_code = 12\n", "trim_code") == 12
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_figure("trim_code = x\n", "trim_code")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_figure("", "trim_code")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.render("tran @STEP@ @STOP@", {"STEP": "1p"})
+
+
+def test_agreement_in_both_orders():
+    cycles = np.arange(200)
+    model = 200e-12 * np.exp(-cycles / 30.0)
+    transistor = model.copy()
+    transistor[40] += 10e-12
+    transistor[90] -= 4e-12
+    assert model_bench.agreement_pct(model, transistor, 200e-12) == pytest.approx(5.0)
+    assert model_bench.agreement_pct(transistor, model, 200e-12) == pytest.approx(5.0)
+    assert model_bench.agreement_pct(model, transistor, -200e-12) == pytest.approx(5.0)
+
+
+def test_agreement_refuses_garbled_input():
+    trajectory = np.full(100, 1e-12)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.agreement_pct(trajectory[:20], trajectory[:20], 200e-12)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.agreement_pct(trajectory, trajectory, 0.0)
+    broken = trajectory.copy()
+    broken[5] = np.nan
+    with pytest.raises(model_bench.BenchError):
+        model_bench.agreement_pct(trajectory, broken, 200e-12)
+
+
+def test_transistor_trajectory_starts_after_the_hold():
+    ref_edges = 2e-9 + 10e-9 * np.arange(100)
+    fdiv_edges = ref_edges + 200e-12 * np.exp(-np.arange(100) / 20.0)
+    figures = {"ref_edges_s": ref_edges, "fdiv_edges_s": fdiv_edges, "moduli": np.full(99, 24)}
+    phase, moduli, start = model_bench.transistor_trajectory(figures, 10e-9)
+    assert start == pytest.approx(fdiv_edges[1])
+    assert phase[0] == pytest.approx(200e-12 * np.exp(-1 / 20.0))
+    assert phase.size == moduli.size == 99
+    with pytest.raises(model_bench.BenchError):
+        model_bench.transistor_trajectory(figures, 2e-6)

@@ -1,0 +1,113 @@
+# Model bench runs
+
+Each run is `signoff sim signoff/synth.toml model --corner C --samples 0` from the project's root,
+on the schematic, unless the row says otherwise. The bench measures the PFD, pump, oscillator,
+divider and filter with the tuning input at the corner, and the figures below come from the model
+built from those measurements. CPU is the bench's own ngspice runs and Python on one core.
+
+## Figures
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bandwidth_mhz (worst over Kv ends and N) | 0.909 | **0.317** | 0.702 | 0.7 to 1.4 |
+| its case | 0.45 V, N 25 | not kept | 0.45 V, N 25 | |
+| peaking_db (worst) | 1.311 | **2.278** | **2.009** | at most 2.0 |
+| its case | 0.45 V, N 25 | not kept | 0.45 V, N 25 | |
+| settle_us | 16.32 | 19.39 | 14.21 | at most 20 |
+| wander_ppm_rms | 6.35 | 6.65 | 4.74 | printed |
+| ref_spur_dbc | −96.3 | −92.9 | −99.3 | stretch, at most −45 |
+| trim_code | 12 | 8 | 18 | |
+| Icp at 0.45, 0.85, 1.25 V (µA) | 60.1, 63.2, 62.8 | 48.1, 50.2, 49.4 | 76.0, 80.7, 81.2 | |
+| pfd_gain | 1.0016 | 1.0020 | 1.0016 | |
+| Kv at 0.45 and 1.25 V (MHz/V) | 97.3, 94.8 | 102.9, **32.0** | 68.5, 92.7 | |
+| band holding 2.45 GHz | 6 | 1 | 12 | |
+| divider_delay_ps | 886.5 | 1015.7 | 688.9 | |
+| Z(s) zero, poles | 135.0 kHz, 3.43 and 55.2 MHz | 100.5 kHz, 2.81 and 43.5 MHz | 182.8 kHz, 4.27 and 71.6 MHz | |
+| cpu_minutes | 6.05 | 6.27 | 7.79 | under 6 |
+
+The ss and ff columns are `signoff sim` runs of commit ca47a32. The tt column is the model part of
+`python3 scripts/model_bench.py --loop` at commit 7702cdb, run outside `signoff sim` with the kit's
+tt header and the schematic netlist that `signoff sim` writes, and the same figures came from an
+earlier tt run of commit ca47a32. Its CPU is after the divider and filter runs were made lighter in
+commit 7702cdb (ngspice 353 s: pump 204, band table 86, Kv 43, divider 16, filter 4). The ss run's
+per-case lines were not kept, because the next `signoff sim` run emptied its folder before the
+bench printed each case as a figure. Bold figures miss their limit or, for Kv, the plan's ±15 %
+about 92 MHz/V.
+
+## Bandwidth at ss
+
+The oscillator loses its gain at the top of the control range at ss. A sweep of band 1 in 0.1 V
+steps at 200 steps a cycle (ss, outside the bench, same deck) gives Kv of 102, 114, 117, 107, 100,
+97, 77 and 37 MHz/V from 0.45 to 1.25 V. With 50 µA of pump current and 37 MHz/V the loop's
+bandwidth falls to 0.32 MHz at N = 25. The plan needs Kv within ±15 % over the control range.
+
+| Attempt | Change | bandwidth_mhz at ss | Run |
+|---|---|---|---|
+| 1 | as built: the pump at its present 50 µA, the varactor taps at 0.75, 1.15 and 1.55 V of a 1.8 V supply | 0.317 | ss run above |
+
+## Peaking at ss and ff
+
+Peaking is worst where Kv is low relative to the zero: at ff the zero rises to 183 kHz with the
+resistors and capacitors low, and at 0.45 V Kv is 68.5 MHz/V, so the crossover sits nearer the zero.
+At ss the filter's first pole falls to 2.8 MHz.
+
+| Attempt | Change | peaking_db at ss | peaking_db at ff | Run |
+|---|---|---|---|---|
+| 1 | as built: C1 68 pF, R1 17.5 kΩ, C2 1 pF, tuning input 5 kΩ, pump 50 to 81 µA | 2.278 | 2.009 | ss and ff runs above |
+
+## Planted fault
+
+`tests/faults/filter_r1_narrow.patch` draws R1 at w=0.69 with the length of the 1.41 µm resistor.
+It was applied to a scratch copy of commit c55aaf1, and `signoff sim signoff/synth.toml model
+--corner tt --samples 0` in that copy gave:
+
+| Figure | Clean (tt) | R1 narrow (tt) |
+|---|---|---|
+| filter_zero_khz | 135.0 | 66.1 |
+| filter_pole1_mhz | 3.43 | 1.76 |
+| bandwidth_mhz | 0.909 | **1.890**, row bandwidth missed |
+| peaking_db | 1.311 | 1.245 |
+| settle_us | 16.32 | 22.22 |
+| cpu_minutes | | 6.15 |
+
+The fault's [[fault]] entry reruns the model bench at every corner, about 20 CPU minutes in all.
+
+## Model against transistors
+
+`python3 scripts/model_bench.py --loop` at tt, run outside `signoff sim` as above with the loop
+bench's runs one at a time, at commit 7702cdb, whose loop bench is that of branch loop's commit
+4802c98. The settling run took 29.9 CPU minutes and the preset run 2.2. The ten-cycle run was
+stopped after 1.9 CPU minutes, because the comparison needs only the settling run. The comparison
+was then computed from the settling run's waveforms and moduli with the same functions.
+
+| Attempt | Loop bench | Phase step (ps) | agreement_pct | Run |
+|---|---|---|---|---|
+| 1 | commit 4802c98 of branch loop | 202.6 | **130.5** | tt, as above |
+| 2 | commit dbdef6c of branch loop (merged at 792a7ff), settling run only (preset 2.2 and settling 14.2 CPU minutes); model parameters from attempt 1's tt run | 199.8 | **35.4** | tt, outside `signoff sim`, same functions |
+| 3 | as attempt 2, with the model's oscillator started at the target plus Kv times vtune's distance from the preset vctrl (0.8836 against 0.8867 V), not adopted | 199.8 | **45.3** | tt, from attempt 2's waveforms |
+
+The largest difference, 264 ps, is at cycle 11. The transistor run's phase falls from 203 ps to
+−56 ps within 6 cycles, while the model's falls to 174 ps. The cause is in the settling run's
+start: after the 10 ns hold, vctrl rises from 0.887 V to 1.080 V within 10 ns and vtune reaches
+0.984 V at the first compared edge, which is far more charge than a 200 ps step gives (about
+13 fC, or 5 mV on the 2.5 pF of the control line). The model starts in equilibrium at that vtune
+with the oscillator on the target, so the two runs do not start from the same state. Branch loop
+has since changed the settling run's start (hold gate, reference timing, analog phase integrator);
+that version is merged at commit 792a7ff and gave attempt 2.
+
+In attempt 2 the first cycles agree within 10 ps (transistors 194, 175, 146 ps at cycles 3, 6, 9;
+model 190, 172, 150 ps), and the largest difference, +71 ps at cycle 71, comes from a slow offset
+of 40 to 60 ps by which the model's phase sits above the transistors' from about cycle 30 on. Its
+cause was not found. One difference between the runs is that the loop bench runs at its preset
+trim code 14 while the model uses the pump curve at the code its own search found, 12.
+
+## CPU
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| model (minutes) | 6.05 | 6.27 | 7.79 |
+| loop: model part plus the loop bench's runs (minutes) | 6.05 + 32.1 for preset and settling with the loop bench of 4802c98; 16.4 with that of dbdef6c, ten-cycle run not run | not run | not run |
+| fault filter_r1_narrow, model bench (minutes) | 6.15 | not run | not run |
+
+The ss and ff figures of the model bench are from commit ca47a32, before the divider and filter
+runs were made lighter, which saved about 30 s at tt.
