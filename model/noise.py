@@ -1,0 +1,333 @@
+"""Jitter by source."""
+
+import re
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+BOLTZMANN = 1.380649e-23
+
+# Lock point at each corner for fraction 1/512, read off the osc bench's band table
+LOCK_POINT = {
+    "tt": {"band": 9, "vctrl": 0.90},
+    "ss": {"band": 4, "vctrl": 0.85},
+    "ff": {"band": 15, "vctrl": 0.85},
+}
+PUMP_TRIM = {"tt": 14, "ss": 14, "ff": 13}
+NOMINAL_PERIOD_S = 1 / 2.4e9
+
+# Impulse sensitivity run
+KICKS = 20
+KICK_CHARGE_C = 15e-15
+KICK_WIDTH_S = 8e-12
+KICK_SPACING_CYCLES = 12
+KICK_START_S = 21e-9
+ISF_STEP = "2.5p"
+BASELINE_WINDOW_S = (12e-9, 20e-9)
+EXTRA_BIAS_A = 1e-6
+BIAS_POINTS = 12
+ISF_HARMONICS = 4
+
+# Fit windows around each kick, in cycles: before it, and after the amplitude has settled
+BEFORE_CYCLES = (-5.0, -0.5)
+AFTER_CYCLES = (6.0, 11.5)
+
+
+def log(message):
+    print(f"[noise] {message}", flush=True)
+
+
+def render(template, fields):
+    """Fill the @FIELD@ slots of a deck template; every slot must be filled."""
+    text = template
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_0-9]+@", text)
+    if left:
+        raise ValueError(f"deck has unfilled fields {sorted(set(left))}")
+    return text
+
+
+def run_ngspice(deck, folder, name):
+    """Run one deck in batch mode and return its log; any error fails."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    started = time.time()
+    with open(Path(folder) / f"{name}.log", "w") as stream:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = (Path(folder) / f"{name}.log").read_text(errors="replace")
+    failed = re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|singular matrix", text, re.M)
+    if result.returncode != 0 or failed:
+        raise RuntimeError(f"ngspice failed in {name}; see {Path(folder) / (name + '.log')}")
+    log(f"{name} finished in {time.time() - started:.0f} s")
+    return text
+
+
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames into named columns."""
+    path = Path(path)
+    with open(path) as stream:
+        names = stream.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.size == 0 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} is empty or garbled")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time_s, value, rising=True):
+    """Times where value crosses zero upwards (or downwards), by linear interpolation."""
+    time_s = np.asarray(time_s, float)
+    value = np.asarray(value, float)
+    if rising:
+        index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    else:
+        index = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
+    fraction = value[index] / (value[index] - value[index + 1])
+    return time_s[index] + fraction * (time_s[index + 1] - time_s[index])
+
+
+def kick_times(period_s, count=KICKS, start_s=KICK_START_S, spacing=KICK_SPACING_CYCLES):
+    """Kick centres spread over the cycle by golden-ratio offsets."""
+    offsets = np.mod(np.arange(count) * 0.6180339887, 1.0)
+    return start_s + (np.arange(count) * spacing + offsets) * period_s
+
+
+def kick_pwl(centres, charge_c=KICK_CHARGE_C, width_s=KICK_WIDTH_S):
+    """Triangular current pulses of the given charge at the given centres."""
+    peak = 2 * charge_c / width_s
+    points = ["0 0"]
+    for centre in centres:
+        points += [f"{centre - width_s / 2:.6e} 0", f"{centre:.6e} {peak:.6e}", f"{centre + width_s / 2:.6e} 0"]
+    return " ".join(points)
+
+
+def timing_shifts(edges_s, centres_s, period_s):
+    """Edge-time shift that each kick leaves, from line fits to the edges before and after it.
+
+    Returns the kick phase in cycles (0 at a rising differential zero crossing) and
+    the shift in seconds (positive when later edges come late).
+    """
+    edges_s = np.asarray(edges_s, float)
+    if len(edges_s) < 8 or np.any(np.diff(edges_s) <= 0):
+        raise ValueError("too few or unordered oscillator edges")
+    phases, shifts = [], []
+    for centre in centres_s:
+        before = edges_s[(edges_s > centre + BEFORE_CYCLES[0] * period_s) & (edges_s < centre + BEFORE_CYCLES[1] * period_s)]
+        after = edges_s[(edges_s > centre + AFTER_CYCLES[0] * period_s) & (edges_s < centre + AFTER_CYCLES[1] * period_s)]
+        if len(before) < 3 or len(after) < 3:
+            raise ValueError(f"kick at {centre * 1e9:.3f} ns has too few edges around it")
+
+        # Fit both sides with one slope, so that the shift is the step between two parallel lines
+        count_before = np.round((before - before[0]) / period_s)
+        count_after = np.round((after - before[0]) / period_s)
+        design = np.zeros((len(before) + len(after), 3))
+        design[:, 0] = np.concatenate([count_before, count_after])
+        design[: len(before), 1] = 1
+        design[len(before):, 2] = 1
+        solution = np.linalg.lstsq(design, np.concatenate([before, after]), rcond=None)[0]
+        shifts.append(solution[2] - solution[1])
+        last = before[before < centre][-1]
+        phases.append(((centre - last) / solution[0]) % 1.0)
+    return np.array(phases), np.array(shifts)
+
+
+def fourier_fit(phases, values, harmonics=ISF_HARMONICS):
+    """Least-squares Fourier series of a function of phase in cycles; returns a callable."""
+    phases = np.asarray(phases, float)
+    if len(phases) < 2 * harmonics + 1:
+        raise ValueError("too few points for the Fourier fit")
+
+    def basis(phase):
+        phase = np.atleast_1d(np.asarray(phase, float))
+        columns = [np.ones_like(phase)]
+        for k in range(1, harmonics + 1):
+            columns += [np.cos(2 * np.pi * k * phase), np.sin(2 * np.pi * k * phase)]
+        return np.stack(columns, axis=1)
+
+    coefficients = np.linalg.lstsq(basis(phases), np.asarray(values, float), rcond=None)[0]
+    return lambda phase: basis(phase) @ coefficients
+
+
+def band_nodes(band):
+    """Band bits, most significant first, as kit tie-cell nodes."""
+    return " ".join("tie_hi" if (band >> bit) & 1 else "tie_lo" for bit in (3, 2, 1, 0))
+
+
+def edge_rate(time_s, value, vdd, start_s):
+    """Mean 20 to 80 % rise rate in V/s of the rising edges after start_s."""
+    low = crossings(time_s, value - 0.2 * vdd)
+    high = crossings(time_s, value - 0.8 * vdd)
+    low = low[low > start_s]
+    rises = []
+    for t_low in low:
+        later = high[high > t_low]
+        if len(later):
+            rises.append(later[0] - t_low)
+    if not rises:
+        raise ValueError("no rising edge to time")
+    return 0.6 * vdd / np.median(rises)
+
+
+def measure_isf(folder, header, netlist, stdcells, corner, vdd):
+    """Run the kick transient and return the oscillator's impulse sensitivity and operating cycle."""
+    point = LOCK_POINT[corner]
+    centres = kick_times(NOMINAL_PERIOD_S)
+    stop = centres[-1] + (KICK_SPACING_CYCLES + 1) * NOMINAL_PERIOD_S
+    fields = {
+        "HEADER": header, "NETLIST": netlist, "STDCELLS": stdcells, "ROOT": ROOT, "VCTRL": point["vctrl"],
+        "BAND": band_nodes(point["band"]), "KICKS": kick_pwl(centres), "STEP": ISF_STEP, "STOP": f"{stop:.4e}",
+        "STOP2": f"{BASELINE_WINDOW_S[1]:.4e}", "EXTRA": f"{EXTRA_BIAS_A:.3e}", "DATA": "isf.dat", "DATA2": "isf_extra.dat",
+    }
+    run_ngspice(render((ROOT / "benches/noise_isf.sp").read_text(), fields), folder, "noise_isf")
+    return analyse_isf(folder, centres)
+
+
+def analyse_isf(folder, centres):
+    """Impulse sensitivity, tail sensitivity and bias points from the kick run's records."""
+    waves = read_table(Path(folder) / "isf.dat")
+    extra = read_table(Path(folder) / "isf_extra.dat")
+    time_s = waves["time"]
+    differential = waves["v(outp)"] - waves["v(outn)"]
+
+    # Edges and period in the baseline window before the first kick
+    rising = crossings(time_s, differential)
+    window = (rising > BASELINE_WINDOW_S[0]) & (rising < BASELINE_WINDOW_S[1])
+    if np.count_nonzero(window) < 10:
+        raise ValueError("the oscillator did not start in the baseline window")
+    period = np.polyfit(np.arange(np.count_nonzero(window)), rising[window], 1)[0]
+
+    # Shift per kick over the cycle
+    phases, shifts = timing_shifts(rising, centres, period)
+    sensitivity = shifts / KICK_CHARGE_C
+
+    # Tail sensitivity from the two baseline windows
+    extra_rising = crossings(extra["time"], extra["v(outp)"] - extra["v(outn)"])
+    extra_window = (extra_rising > BASELINE_WINDOW_S[0]) & (extra_rising < BASELINE_WINDOW_S[1])
+    extra_period = np.polyfit(np.arange(np.count_nonzero(extra_window)), extra_rising[extra_window], 1)[0]
+    in_window = (time_s > BASELINE_WINDOW_S[0]) & (time_s < BASELINE_WINDOW_S[1])
+    extra_in_window = (extra["time"] > BASELINE_WINDOW_S[0]) & (extra["time"] < BASELINE_WINDOW_S[1])
+    supply = -np.trapezoid(waves["i(vosc)"][in_window], time_s[in_window]) / np.ptp(time_s[in_window])
+    extra_supply = -np.trapezoid(extra["i(vosc)"][extra_in_window], extra["time"][extra_in_window]) / np.ptp(extra["time"][extra_in_window])
+    tail_step = extra_supply - supply
+    tail_hz_per_a = (1 / extra_period - 1 / period) / tail_step
+
+    # Bias points over one cycle, from the last full cycle of the baseline window
+    start = rising[window][-2]
+    points = start + np.arange(BIAS_POINTS) / BIAS_POINTS * period
+    bias = {
+        "phase": np.arange(BIAS_POINTS) / BIAS_POINTS,
+        "outp": np.interp(points, time_s, waves["v(outp)"]),
+        "outn": np.interp(points, time_s, waves["v(outn)"]),
+    }
+    cycle = (time_s >= start) & (time_s < start + period)
+    common = float(np.mean((waves["v(outp)"][cycle] + waves["v(outn)"][cycle]) / 2))
+
+    log(f"oscillator {1 / period / 1e9:.4f} GHz, tail {supply * 1e3:.3f} mA, "
+        f"tail sensitivity {tail_hz_per_a * 1e-9:.2f} kHz/uA over a {tail_step * 1e6:.1f} uA step")
+    return {
+        "frequency_hz": 1 / period, "phases": phases, "sensitivity_s_per_c": sensitivity,
+        "tail_hz_per_a": tail_hz_per_a, "bias": bias, "common_v": common,
+    }
+
+
+# Sweeps of the noise run
+SWEEP = "dec 10 1e3 5e7"
+GATE_SWEEP = "dec 10 1e6 2e10"
+
+
+def noise_analyses(bias, frequency_hz):
+    """Unrolled .noise commands, each writing its spectrum to a file; returns the deck text and file names."""
+    lines, files = [], {}
+    count = 0
+
+    def analysis(output, sweep, name):
+        nonlocal count
+        count += 1
+        lines.append(f"noise {output} vnoise_in {sweep}")
+        lines.append(f"setplot noise{2 * count - 1}")
+        lines.append(f"wrdata {name}.dat onoise_spectrum")
+        files[name] = f"{name}.dat"
+
+    # Tank held at each bias point, at the oscillation frequency
+    for index, (outp, outn) in enumerate(zip(bias["outp"], bias["outn"])):
+        lines.append(f"alter vhold_p dc = {outp:.5f}")
+        lines.append(f"alter vhold_n dc = {outn:.5f}")
+        analysis("v(sense_p,sense_n)", f"lin 2 {frequency_hz:.6e} {frequency_hz * 1.001:.6e}", f"tank_{index}")
+
+    # Low-frequency sources through the loop
+    analysis("v(sense_b)", SWEEP, "tail")
+    analysis("v(sense_c)", SWEEP, "pump")
+    analysis("v(xosc_d.vtune)", SWEEP, "tune")
+    analysis("v(out_inv)", GATE_SWEEP, "gate_inv")
+    analysis("v(out_nand)", GATE_SWEEP, "gate_nand")
+    return "\n".join(lines), files
+
+
+def read_spectrum(path):
+    """Frequency and noise density (unit per root hertz) from a wrdata file of onoise_spectrum."""
+    table = read_table(path)
+    if "onoise_spectrum" not in table:
+        raise ValueError(f"{path} holds no noise spectrum")
+    return table["frequency"], table["onoise_spectrum"]
+
+
+def measure_noise(folder, header, netlist, stdcells, corner, vdd, isf):
+    """Run the .noise deck at the oscillator's bias points and read every spectrum and edge rate."""
+    point = LOCK_POINT[corner]
+    trim = " ".join("tie_hi" if (PUMP_TRIM[corner] >> bit) & 1 else "tie_lo" for bit in (4, 3, 2, 1, 0))
+    analyses, files = noise_analyses(isf["bias"], isf["frequency_hz"])
+    fields = {
+        "HEADER": header, "NETLIST": netlist, "STDCELLS": stdcells, "VCTRL": point["vctrl"], "VDD": vdd,
+        "BAND": band_nodes(point["band"]), "TRIM": trim, "COMMON": f"{isf['common_v']:.5f}", "ANALYSES": analyses,
+    }
+    run_ngspice(render((ROOT / "benches/noise_sources.sp").read_text(), fields), folder, "noise_sources")
+    spectra = {name: read_spectrum(Path(folder) / file) for name, file in files.items()}
+    run_ngspice(render((ROOT / "benches/noise_edges.sp").read_text(), fields), folder, "noise_edges")
+    edges = read_table(Path(folder) / "edges.dat")
+    rates = {name: edge_rate(edges["time"], edges[f"v({name})"], vdd, 3e-9)
+             for name in ("ref_in", "refrun", "clkup", "fdiv_f")}
+    return spectra, rates
+
+
+def write_stdcells(netlist, folder):
+    """Copy the kit's cell netlist less the cells that the sign-off netlist already defines."""
+    import os
+
+    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+    kept, skip = [], False
+    for line in source.read_text().splitlines():
+        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
+        if match:
+            skip = match.group(1) in defined
+        if not skip:
+            kept.append(line)
+        if re.match(r"\s*\.ends", line, re.I):
+            skip = False
+    path = Path(folder) / "stdcells.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def main():
+    import os
+    import resource
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    isf = measure_isf(folder, os.environ["SIGNOFF_HEADER"], netlist, write_stdcells(netlist, folder), corner, vdd)
+    for phase, value in sorted(zip(isf["phases"], isf["sensitivity_s_per_c"])):
+        print(f"isf {phase:.3f} {value:.4e}")
+    print(isf["bias"], isf["common_v"])
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    print(f"cpu_minutes = {cpu / 60:.2f}")
+
+
+if __name__ == "__main__":
+    main()
