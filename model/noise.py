@@ -293,6 +293,163 @@ def measure_noise(folder, header, netlist, stdcells, corner, vdd, isf):
     return spectra, rates
 
 
+def measure_sources(folder, header, netlist, stdcells, corner, vdd):
+    """Run the noise decks at a corner and return every measured source for jitter_budget."""
+    isf = measure_isf(folder, header, netlist, stdcells, corner, vdd)
+    spectra, rates = measure_noise(folder, header, netlist, stdcells, corner, vdd, isf)
+    tank = np.array([spectra[f"tank_{index}"][1][0] ** 2 for index in range(len(isf["bias"]["phase"]))])
+    return {
+        "oscillator_hz": isf["frequency_hz"], "isf_phases": isf["phases"], "isf_s_per_c": isf["sensitivity_s_per_c"],
+        "bias_phases": isf["bias"]["phase"], "tank_a2_per_hz": tank, "tail_hz_per_a": isf["tail_hz_per_a"],
+        "tail": spectra["tail"], "pump": spectra["pump"], "tune": spectra["tune"],
+        "gates": {"inv_2": spectra["gate_inv"], "nand2_1": spectra["gate_nand"]}, "edge_rates": rates,
+    }
+
+
+# Integration band and grid of the jitter figure
+BAND_HZ = (10e3, 50e6)
+GRID_POINTS = 400
+
+# Assumed reference floor, and the PFD reset pulse that sets the pump's on-time
+REFERENCE_FLOOR_DBC = -150.0
+PFD_RESET_S = 200e-12
+
+# Gate stages in each timing path, for the bounded buffer and divider terms
+REFERENCE_STAGES = {"ref_in": 2, "refrun": 2, "clkup": 2}
+DIVIDER_STAGES = {"fdiv_f": 11, "refrun": 2, "clkup": 2}
+
+# Cycle-model records for the pump's nonlinearity
+CYCLE_WARMUP = 2048
+CYCLE_RECORD = 2**14
+
+
+def integrated_jitter_s(frequency_hz, phase_psd, carrier_hz, band=BAND_HZ):
+    """rms jitter sqrt(int S_phi df) / (2 pi f0) over the band, S_phi single-sided in rad^2/Hz."""
+    frequency_hz = np.asarray(frequency_hz, float)
+    phase_psd = np.asarray(phase_psd, float)
+    if frequency_hz.shape != phase_psd.shape or frequency_hz.size < 2:
+        raise ValueError("frequency and phase noise must match and hold at least two points")
+    if not (np.all(np.isfinite(phase_psd)) and np.all(phase_psd >= 0)) or np.any(np.diff(frequency_hz) <= 0):
+        raise ValueError("phase noise must be finite and not negative on a rising grid")
+    if frequency_hz[0] > band[0] * 1.0001 or frequency_hz[-1] < band[1] * 0.9999:
+        raise ValueError("phase noise does not cover the integration band")
+    inside = (frequency_hz >= band[0] * 0.9999) & (frequency_hz <= band[1] * 1.0001)
+    power = np.trapezoid(phase_psd[inside], frequency_hz[inside])
+    return np.sqrt(power) / (2 * np.pi * carrier_hz)
+
+
+def sequence_psd(values, rate_hz, frequency_hz):
+    """Single-sided PSD of a sampled sequence by Welch's method, interpolated onto the grid."""
+    from scipy import signal
+
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size < 1024 or not np.all(np.isfinite(values)):
+        raise ValueError("sequence must be finite with at least 1024 samples")
+    segment = min(2**14, values.size)
+    bins, density = signal.welch(values, fs=rate_hz, window="hann", nperseg=segment, detrend="linear")
+    return np.interp(frequency_hz, bins[1:], density[1:])
+
+
+def gate_jitter_s(spectrum, rate_v_per_s):
+    """Timing noise of a gate edge: rms output noise at its trip point over its edge rate."""
+    frequency, density = spectrum
+    return np.sqrt(np.trapezoid(np.asarray(density) ** 2, frequency)) / rate_v_per_s
+
+
+def path_jitter_s(stages, gates, rates):
+    """RSS of stages of the noisier kit gate, each at the edge rate of its place in the path."""
+    worst = max(gates.values())
+    return np.sqrt(sum(count * (worst / rates[name]) ** 2 for name, count in stages.items()))
+
+
+def output_phase_psd(run, reference_hz, frequency_hz):
+    """Output phase PSD of a cycle-model run, from its oscillator phase at the reference edges."""
+    excess = run.phase_cycles - np.mean(np.diff(run.phase_cycles)) * np.arange(run.phase_cycles.size)
+    return sequence_psd(2 * np.pi * excess, reference_hz, frequency_hz)
+
+
+def linear_pump(pump_charge, span_s=1e-9):
+    """The straight pump through the curve's values at -span and +span."""
+    low, high = float(pump_charge(-span_s)), float(pump_charge(span_s))
+    slope = (high - low) / (2 * span_s)
+    middle = (high + low) / 2
+    return lambda offset: middle + slope * offset
+
+
+def jitter_budget(params, sources, sequence, pump_charge, vtune0_v=0.85):
+    """Phase noise and integrated jitter of each source at the output, and their root sum of squares.
+
+    sources is what measure_sources returns; sequence holds the moduli at the jitter row's fraction;
+    pump_charge is the measured net charge against PFD offset. Every figure is an estimate from
+    .noise and simulated sensitivities.
+    """
+    from model import loop, spurs
+
+    sequence = np.asarray(sequence, float)
+    frequency = np.logspace(np.log10(BAND_HZ[0]), np.log10(BAND_HZ[1]), GRID_POINTS)
+    carrier = params.divide_ratio * params.reference_hz
+    reference_gain = np.abs(loop.noise_transfer(params, "reference", frequency)) ** 2
+    oscillator_gain = np.abs(loop.noise_transfer(params, "oscillator", frequency)) ** 2
+    psd = {}
+
+    # Oscillator devices through the impulse sensitivity, white noise at the oscillation frequency
+    isf = fourier_fit(sources["isf_phases"], sources["isf_s_per_c"])
+    weights = isf(sources["bias_phases"]) ** 2 * np.asarray(sources["tank_a2_per_hz"]) / 4
+    timing_psd = np.mean(weights) / (2 * np.pi * frequency) ** 2
+    psd["oscillator"] = (2 * np.pi * sources["oscillator_hz"]) ** 2 * timing_psd * oscillator_gain
+
+    # Tail current noise through the measured sensitivity
+    tail = np.interp(frequency, sources["tail"][0], np.asarray(sources["tail"][1]) ** 2)
+    psd["oscillator_tail"] = sources["tail_hz_per_a"] ** 2 * tail / frequency**2 * oscillator_gain
+
+    # Pump current noise for the fraction of the cycle it conducts
+    moduli_excess = np.cumsum(sequence - sequence.mean()) / carrier
+    on_time = (PFD_RESET_S + np.mean(np.abs(moduli_excess - moduli_excess.mean()))) * params.reference_hz
+    pump = np.interp(frequency, sources["pump"][0], np.asarray(sources["pump"][1]) ** 2) * on_time
+    psd["pump"] = pump * np.abs(loop.noise_transfer(params, "pump_current", frequency)) ** 2
+
+    # Filter and tuning-input resistors at vtune with the pump open
+    tune = np.interp(frequency, sources["tune"][0], np.asarray(sources["tune"][1]) ** 2)
+    psd["filter"] = tune * np.abs(loop.noise_transfer(params, "vtune_voltage", frequency)) ** 2
+
+    # Reference floor and its buffer, white edge-time noise
+    floor = 2 * 10 ** (REFERENCE_FLOOR_DBC / 10) / (2 * np.pi * params.reference_hz) ** 2
+    gates = {name: np.sqrt(np.trapezoid(np.asarray(density) ** 2, frequency_gate))
+             for name, (frequency_gate, density) in sources["gates"].items()}
+    buffer = path_jitter_s(REFERENCE_STAGES, gates, sources["edge_rates"])
+    psd["reference"] = (floor + 2 * buffer**2 / params.reference_hz) * reference_gain
+
+    # Divider, a bound from the noisier kit gate at the divider's edge rate
+    divider = path_jitter_s(DIVIDER_STAGES, gates, sources["edge_rates"])
+    psd["divider"] = 2 * divider**2 / params.reference_hz * reference_gain
+
+    # Modulator phase error through the loop
+    psd["modulator"] = sequence_psd(moduli_excess, params.reference_hz, frequency) * reference_gain
+
+    # Pump nonlinearity: the measured curve against a straight one in the cycle model
+    count = CYCLE_WARMUP + CYCLE_RECORD
+    if sequence.size < count:
+        raise ValueError(f"the jitter needs {count} moduli, got {sequence.size}")
+    runs = {}
+    for name, charge in (("measured", pump_charge), ("linear", linear_pump(pump_charge))):
+        run = loop.simulate_cycles(params, sequence[:count], charge, count, 0.0, vtune0_v)
+        cut = loop.CycleRun(*(getattr(run, field)[CYCLE_WARMUP:] for field in
+                              ("offsets_s", "vtune_v", "frequency_hz", "phase_cycles", "divided_edges_s",
+                               "reference_edges_s")))
+        runs[name] = output_phase_psd(cut, params.reference_hz, frequency)
+    psd["pump_nonlinearity"] = np.maximum(runs["measured"] - runs["linear"], 0.0)
+    cycle_model = {name: integrated_jitter_s(frequency, value, carrier) for name, value in runs.items()}
+
+    # Take the nonlinearity as the quadrature difference of the two integrated figures
+    jitter = {name: integrated_jitter_s(frequency, value, carrier) for name, value in psd.items()}
+    jitter["pump_nonlinearity"] = np.sqrt(max(cycle_model["measured"] ** 2 - cycle_model["linear"] ** 2, 0.0))
+    total = np.sqrt(sum(value**2 for value in jitter.values()))
+    return {
+        "frequency_hz": frequency, "psd": psd, "jitter_s": jitter, "total_s": total, "on_time": on_time,
+        "buffer_s": buffer, "divider_s": divider, "cycle_model_s": cycle_model,
+    }
+
+
 def write_stdcells(netlist, folder):
     """Copy the kit's cell netlist less the cells that the sign-off netlist already defines."""
     import os

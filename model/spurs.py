@@ -1,0 +1,214 @@
+"""Fractional spurs through the measured pump."""
+
+import math
+import time
+
+import numpy as np
+
+from model import loop, modulator, spectrum
+
+INTEGER = 24
+FULL_SCALE = 2**20
+LONGEST_PERIOD = 2**20
+
+# Sweep of fractions, in LSB of 2^-20
+SWEEP = (
+    ("1/512", 2048),
+    ("1/2", 524288),
+    ("1 - 2^-9", 1046528),
+    ("1 - 2^-20", 1048575),
+    ("2^-20", 1),
+    ("1/4 + 2^-20", 262145),
+    ("near 1/3", 349525),
+    ("2060/2^20", 2060),
+    ("2101/2^20", 2101),
+    ("near 1/2047", 512),
+    ("near 4/2047", 2049),
+    ("near 16/2047", 8196),
+    ("near 1023/2047", 524032),
+    ("0", 0),
+    ("1/4", 262144),
+    ("3/4", 786432),
+    ("1/8", 131072),
+    ("7/8", 917504),
+)
+
+# Records: warm-up cycles dropped before the spectrum, and the cycles kept in each mode
+# The line finder needs 16 bins below a line, so 2^18 cycles resolve lines from 6.1 kHz and
+# 2^17 from 12.2 kHz. Reaching 1 kHz would take 1.6 million cycles a fraction, about eight
+# times the sweep's CPU budget.
+WARMUP = 4096
+RECORD = {"default": 2**18, "plain": 2**17}
+
+# Pump curve breakpoints: the curve is sampled once and interpolated linearly between them
+CURVE_SPAN_S = 3e-9
+CURVE_STEP_S = 5e-12
+
+
+def log(message):
+    print(f"[spurs] {message}", flush=True)
+
+
+def charge_table(pump_charge, span_s=CURVE_SPAN_S, step_s=CURVE_STEP_S):
+    """Sample the pump's charge curve at fixed breakpoints; returns offsets and charges as lists."""
+    if not callable(pump_charge):
+        raise ValueError("pump_charge must be a callable offset_s -> coulomb")
+    offsets = np.arange(-span_s, span_s + step_s / 2, step_s)
+    charges = np.array([float(pump_charge(offset)) for offset in offsets])
+    if not np.all(np.isfinite(charges)):
+        raise ValueError("pump charge curve is not finite over the sweep")
+    return offsets.tolist(), charges.tolist()
+
+
+def cycle_loop(params, moduli, table, cycles):
+    """Loop stepped once a reference cycle, with the pump's charge curve kept nonlinear.
+
+    e_n = (Phi_n - psi_n) / f0, with Phi_n = sum_{k<n} (M_k - Navg) the divider's excess cycles
+    and psi_n the oscillator's excess cycles at reference edge n. The charge q_n = Q(e_n) lands
+    d_n = max(e_n, 0) + tau after the reference edge and drives the filter's modes
+    u_i' = exp(p_i T) u_i + r_i q_n exp(p_i (T - d_n)), so psi_{n+1} = psi_n + Kv (sum_i u_i A_i(T)
+    + sum_i r_i q_n A_i(T - d_n) + D q_n), with A_i(t) = (exp(p_i t) - 1) / p_i. Timing enters only
+    to first order, so the oscillator's gain is Kv at every vtune. Returns e_n (s) and psi_n (cycles).
+    """
+    loop.check(params)
+    moduli = np.asarray(moduli, dtype=float)
+    if moduli.ndim != 1 or moduli.size < cycles or not np.all(np.isfinite(moduli)):
+        raise ValueError(f"need {cycles} finite moduli, got {moduli.size}")
+    points, charges = table
+    if len(points) < 2 or len(points) != len(charges):
+        raise ValueError("charge table needs matching offsets and charges")
+    residues, poles, direct = loop.filter_modes(params)
+    if np.max(np.abs(np.imag(poles))) > 1e-6 * np.max(np.abs(poles)) or np.max(np.abs(np.imag(residues))) > 0:
+        raise ValueError("filter modes must be real for the cycle loop")
+    residues = np.real(residues).tolist()
+    poles = np.real(poles).tolist()
+    period = 1.0 / params.reference_hz
+    average = float(np.mean(moduli[:cycles]))
+    f0 = average * params.reference_hz
+    kv = params.kv_hz_per_v
+    delay = params.loop_delay_s
+    excess = np.concatenate([[0.0], np.cumsum(moduli[:cycles] - average)])[:cycles].tolist()
+
+    # Per-mode constants over one period
+    integrating = [abs(p) * period < 1e-9 for p in poles]
+    decay = [1.0 if flat else math.exp(p * period) for p, flat in zip(poles, integrating)]
+    area = [period if flat else (math.exp(p * period) - 1) / p for p, flat in zip(poles, integrating)]
+    modes = [0.0] * len(poles)
+    first, last = points[0], points[-1]
+    step = points[1] - points[0]
+    psi = 0.0
+    offsets = [0.0] * cycles
+    phases = [0.0] * cycles
+    count = len(points)
+
+    for n in range(cycles):
+        offset = (excess[n] - psi) / f0
+        offsets[n] = offset
+        phases[n] = psi
+
+        # Charge from the curve, linear between breakpoints and held at its ends
+        if offset <= first:
+            charge = charges[0]
+        elif offset >= last:
+            charge = charges[-1]
+        else:
+            k = min(int((offset - first) / step), count - 2)
+            weight = (offset - points[k]) / step
+            charge = charges[k] + weight * (charges[k + 1] - charges[k])
+
+        # Advance the modes over the period with the charge landing at its instant
+        lag = min(max(offset, 0.0) + delay, period)
+        remain = period - lag
+        gained = direct * charge
+        for i in range(len(modes)):
+            r = residues[i] * charge
+            if integrating[i]:
+                gained += modes[i] * period + r * remain
+                modes[i] += r
+            else:
+                tail = math.exp(poles[i] * remain)
+                gained += modes[i] * area[i] + r * (tail - 1) / poles[i]
+                modes[i] = modes[i] * decay[i] + r * tail
+        psi += kv * gained
+
+    return np.array(offsets), np.array(phases)
+
+
+def band_ceiling(phase_rad, bandwidth, reference):
+    """Highest bin of the phase spectrum in band, in dBc: a bound on any line the finder did not pick."""
+    frequency, transform = spectrum.spectrum(phase_rad, "phase", None, reference)
+    lowest = spectrum.lowest_resolved(len(phase_rad), reference)
+    band = (frequency >= lowest) & (frequency <= bandwidth)
+    return float(spectrum.to_dbc(np.max(np.abs(transform[band]))))
+
+
+def fraction_lines(params, table, frac, plain, cycles, bandwidth):
+    """Lines of one fraction and mode through the cycle loop; returns a dict of its figures."""
+    y, _ = modulator.simulate(INTEGER, frac, WARMUP + cycles, plain=plain)
+    _, psi = cycle_loop(params, INTEGER + y, table, WARMUP + cycles)
+    phase = 2 * np.pi * psi[WARMUP:]
+    lowest = spectrum.lowest_resolved(cycles, params.reference_hz)
+    lines = spectrum.find_lines(phase, bandwidth, kind="phase", reference=params.reference_hz, lowest=lowest)
+    worst = spectrum.worst_line(lines)
+    period = spectrum.sequence_period(y[WARMUP:], longest=LONGEST_PERIOD)
+    return {
+        "frac": frac, "plain": plain, "lines": lines, "worst": worst, "lowest_hz": lowest,
+        "ceiling_dbc": band_ceiling(phase, bandwidth, params.reference_hz),
+        "period": period.cycles if period else None, "cycles": cycles,
+    }
+
+
+def worst_case(results):
+    """The result with the strongest line; where none has a line, the one with the highest ceiling.
+
+    Returns the result and its level, and whether the level is a line (True) or only a ceiling.
+    """
+    if not results:
+        raise ValueError("no spur results to choose from")
+    with_lines = [result for result in results if result["worst"] is not None]
+    if with_lines:
+        worst = max(with_lines, key=lambda result: result["worst"].dbc)
+        return worst, worst["worst"].dbc, True
+    worst = max(results, key=lambda result: result["ceiling_dbc"])
+    return worst, worst["ceiling_dbc"], False
+
+
+def sweep(params, pump_charge, sweep_fractions=SWEEP, records=RECORD):
+    """Both modes over the fraction sweep; prints each fraction and the row's figures, returns all results."""
+    started = time.process_time()
+    table = charge_table(pump_charge)
+    bandwidth = loop.bandwidth_hz(params)
+    log(f"fraction sweep through the cycle loop, pump curve linear between {CURVE_STEP_S * 1e12:.0f} ps "
+        f"breakpoints over +-{CURVE_SPAN_S * 1e9:.1f} ns, lines up to the {bandwidth / 1e6:.3f} MHz bandwidth")
+    results = {"default": [], "plain": []}
+    for name, frac in sweep_fractions:
+        row = []
+        for mode in ("default", "plain"):
+            result = fraction_lines(params, table, frac, mode == "plain", records[mode], bandwidth)
+            result["name"] = name
+            results[mode].append(result)
+            worst = result["worst"]
+            text = (f"{worst.dbc:6.1f} dBc at {worst.frequency / 1e3:7.2f} kHz" if worst
+                    else f"no line, bins under {result['ceiling_dbc']:6.1f} dBc")
+            row.append(f"{mode} {text}")
+        period = results["default"][-1]["period"]
+        period_text = f", period {period} cycles" if period else ""
+        log(f"F {frac:7d} ({name}): {'; '.join(row)}{period_text}")
+
+    worst, level, is_line = worst_case(results["default"])
+    plain, plain_level, plain_is_line = worst_case(results["plain"])
+    print(f"frac_spur_dbc = {level:.2f}")
+    print(f"frac_spur_frac = {worst['frac']}")
+    if is_line:
+        print(f"frac_spur_khz = {worst['worst'].frequency / 1e3:.3f}")
+    else:
+        log("no line in any default-mode record; the figure is the highest bin in band")
+    print(f"frac_spur_plain_dbc = {plain_level:.2f}")
+    print(f"frac_spur_plain_frac = {plain['frac']}")
+    for result in results["default"]:
+        if result["period"] is not None:
+            print(f"frac_period_cycles_{result['frac']} = {result['period']}")
+    log(f"lines from {results['default'][0]['lowest_hz'] / 1e3:.1f} kHz (default) and "
+        f"{results['plain'][0]['lowest_hz'] / 1e3:.1f} kHz (tv_plain); periods seen up to half a record")
+    print(f"spur_cpu_minutes = {(time.process_time() - started) / 60:.2f}")
+    return results
