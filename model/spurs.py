@@ -134,12 +134,17 @@ def cycle_loop(params, moduli, table, cycles):
     return np.array(offsets), np.array(phases)
 
 
-def band_ceiling(phase_rad, bandwidth, reference):
-    """Highest bin of the phase spectrum in band, in dBc: a bound on any line the finder did not pick."""
-    frequency, transform = spectrum.spectrum(phase_rad, "phase", None, reference)
+def band_ceiling(phase_rad, bandwidth, reference, transfer=None):
+    """Strongest main lobe of the phase spectrum in band, in dBc: a bound on any line the finder did not pick.
+
+    The power of each run of 2 LOBE + 1 bins is summed as the line finder sums a line's lobe, so a
+    line reads at its level and noise reads somewhat above its floor.
+    """
+    frequency, transform = spectrum.spectrum(phase_rad, "phase", transfer, reference)
+    lobe = np.convolve(np.abs(transform) ** 2, np.ones(2 * spectrum.LOBE + 1), mode="same")
     lowest = spectrum.lowest_resolved(len(phase_rad), reference)
     band = (frequency >= lowest) & (frequency <= bandwidth)
-    return float(spectrum.to_dbc(np.max(np.abs(transform[band]))))
+    return float(spectrum.to_dbc(np.sqrt(np.max(lobe[band]))))
 
 
 def fraction_lines(params, table, frac, plain, cycles, bandwidth):
@@ -189,7 +194,7 @@ def sweep(params, pump_charge, sweep_fractions=SWEEP, records=RECORD):
             results[mode].append(result)
             worst = result["worst"]
             text = (f"{worst.dbc:6.1f} dBc at {worst.frequency / 1e3:7.2f} kHz" if worst
-                    else f"no line, bins under {result['ceiling_dbc']:6.1f} dBc")
+                    else f"no line, lobes under {result['ceiling_dbc']:6.1f} dBc")
             row.append(f"{mode} {text}")
         period = results["default"][-1]["period"]
         period_text = f", period {period} cycles" if period else ""
@@ -202,7 +207,7 @@ def sweep(params, pump_charge, sweep_fractions=SWEEP, records=RECORD):
     if is_line:
         print(f"frac_spur_khz = {worst['worst'].frequency / 1e3:.3f}")
     else:
-        log("no line in any default-mode record; the figure is the highest bin in band")
+        log("no line in any default-mode record; the figure is the strongest lobe in band")
     print(f"frac_spur_plain_dbc = {plain_level:.2f}")
     print(f"frac_spur_plain_frac = {plain['frac']}")
     for result in results["default"]:
