@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -450,6 +451,66 @@ def jitter_budget(params, sources, sequence, pump_charge, vtune0_v=0.85):
     }
 
 
+def time_variant_jitter_s(params, frac, count):
+    """Quadrature excess of the default modulator's jitter over a plain, undithered MASH-111 at the same fraction.
+
+    The two sequences decorrelate within a few cycles, so their difference is no measure of the
+    scaling term; their integrated jitters are compared instead.
+    """
+    from model import comparisons, loop, modulator
+
+    frequency = np.logspace(np.log10(BAND_HZ[0]), np.log10(BAND_HZ[1]), GRID_POINTS)
+    carrier = params.divide_ratio * params.reference_hz
+    gain = np.abs(loop.noise_transfer(params, "reference", frequency)) ** 2
+    jitter = []
+    for y in (modulator.simulate(24, frac, count)[0], comparisons.mash111(frac, count)):
+        phase = comparisons.divider_phase(y) / carrier
+        jitter.append(integrated_jitter_s(frequency, sequence_psd(phase, params.reference_hz, frequency) * gain, carrier))
+    return np.sqrt(max(jitter[0] ** 2 - jitter[1] ** 2, 0.0)), jitter[1]
+
+
+def free_running_dbc(sources, offset_hz):
+    """Free-running oscillator phase noise at an offset from its devices and tail, L = S_phi / 2, in dBc/Hz."""
+    isf = fourier_fit(sources["isf_phases"], sources["isf_s_per_c"])
+    timing = np.mean(isf(sources["bias_phases"]) ** 2 * np.asarray(sources["tank_a2_per_hz"]) / 4)
+    devices = (2 * np.pi * sources["oscillator_hz"]) ** 2 * timing / (2 * np.pi * offset_hz) ** 2
+    tail = sources["tail_hz_per_a"] ** 2 * np.interp(offset_hz, sources["tail"][0], np.asarray(sources["tail"][1]) ** 2)
+    return 10 * np.log10((devices + tail / offset_hz**2) / 2)
+
+
+def write_phase_noise(path, budget):
+    """Write the phase noise of each source at the output as CSV, for the plot."""
+    names = list(budget["psd"])
+    rows = np.column_stack([budget["frequency_hz"]] + [budget["psd"][name] for name in names])
+    np.savetxt(path, rows, delimiter=",", header="frequency_hz," + ",".join(names), comments="", fmt="%.6e")
+
+
+def report_jitter(folder, header, netlist, stdcells, corner, vdd, params, pump_charge, frac=2048, count=2**15):
+    """Measure the sources, print the jitter by source and write the phase noise for the plot."""
+    from model import modulator
+
+    started = time.process_time()
+    sources = measure_sources(folder, header, netlist, stdcells, corner, vdd)
+    moduli = 24 + modulator.simulate(24, frac, max(count, CYCLE_WARMUP + CYCLE_RECORD))[0]
+    budget = jitter_budget(params, sources, moduli, pump_charge)
+    log("jitter is an estimate from .noise and simulated sensitivities: ngspice devices are silent in transient")
+    for name, value in budget["jitter_s"].items():
+        print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+    print(f"jitter_ps = {budget['total_s'] * 1e12:.4f}")
+    varying, plain = time_variant_jitter_s(params, frac, count)
+    print(f"jitter_time_variant_ps = {varying * 1e12:.4f}")
+    print(f"jitter_plain_mash_ps = {plain * 1e12:.4f}")
+    print(f"tail_sens_khz_per_ua = {sources['tail_hz_per_a'] * 1e-9:.3f}")
+    print(f"osc_pn_1mhz_dbc = {free_running_dbc(sources, 1e6):.2f}")
+    print(f"pump_on_fraction = {budget['on_time']:.4f}")
+    log(f"reference floor {REFERENCE_FLOOR_DBC:.0f} dBc/Hz assumed; buffer {budget['buffer_s'] * 1e15:.1f} fs and "
+        f"divider bound {budget['divider_s'] * 1e15:.1f} fs an edge; cycle model {budget['cycle_model_s']['measured'] * 1e12:.3f} ps "
+        f"with the measured pump against {budget['cycle_model_s']['linear'] * 1e12:.3f} ps with a straight one")
+    write_phase_noise(Path(folder) / "phase_noise.csv", budget)
+    print(f"jitter_cpu_minutes = {(time.process_time() - started) / 60:.2f}")
+    return budget
+
+
 def write_stdcells(netlist, folder):
     """Copy the kit's cell netlist less the cells that the sign-off netlist already defines."""
     import os
@@ -476,15 +537,17 @@ def main():
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    isf = measure_isf(folder, os.environ["SIGNOFF_HEADER"], netlist, write_stdcells(netlist, folder), corner, vdd)
-    for phase, value in sorted(zip(isf["phases"], isf["sensitivity_s_per_c"])):
-        print(f"isf {phase:.3f} {value:.4e}")
-    print(isf["bias"], isf["common_v"])
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
-    print(f"cpu_minutes = {cpu / 60:.2f}")
+    sources = measure_sources(folder, os.environ["SIGNOFF_HEADER"], netlist, write_stdcells(netlist, folder),
+                              os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
+    print(f"osc_ghz = {sources['oscillator_hz'] / 1e9:.5f}")
+    print(f"tail_sens_khz_per_ua = {sources['tail_hz_per_a'] * 1e-9:.3f}")
+    print(f"osc_pn_1mhz_dbc = {free_running_dbc(sources, 1e6):.2f}")
+    print(f"isf_peak_ps_per_fc = {np.max(np.abs(sources['isf_s_per_c'])) * 1e-3:.4f}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":
+    sys.path.insert(0, str(ROOT))
     main()
