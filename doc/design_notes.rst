@@ -226,3 +226,40 @@ First ten cycles all at modulus 24
    first ten-cycle run counted 24 in every cycle and showed nothing of the modulus changes. The
    co-simulation wrapper now steps the modulator 40 times as reset releases, and the counts vary
    between 22 and 26, each equal to the model's modulus.
+
+Noise and spurs
+---------------
+
+Whole divider in the kick run
+   The first impulse-sensitivity run carried the whole divider, the PFD and the output buffer on the
+   tank and took about 23 ms a time point at ss, so its 420 ns would have cost 80 minutes. The kick
+   run now loads the tank with the next stages' input pairs only (0.9 ms a point, 51 s at ss). The
+   gates' edge rates come from a separate short run of the kit cells of the reference path and the
+   last divider cell.
+
+PFD cell in the edge run
+   The pfd cell cost 10 ms a time point in the edge-rate run, 44 s for 24 ns. Its reference path is
+   instantiated from the same kit cells (nand2_1, inv_2, mux2_1 into dfrtp_1), which takes 11 s.
+
+Oscillator that started in the noise deck
+   The first noise deck ran its edge transient with the free oscillator of the tuning-line circuit in
+   the same netlist, which then oscillated and took 2 minutes. The transient moved to its own deck.
+   The same deck had no AC value on the noise input sources, so every .noise aborted. Every analysis
+   now names one dummy source with an AC value and reads only the output noise.
+
+Line read low by one bin
+   Where no line stands out, the spur figure falls back to the strongest level in band. Taken as one
+   bin of the Blackman-Harris spectrum, a known line of 1 mrad read 3.7 dB low. The fallback sums the
+   power of a main lobe, as the line finder does, and reads the known line within 0.5 dB.
+
+Time-variant share from a difference of sequences
+   The time-variant share of the modulator's jitter was first taken from the difference between the
+   default sequence and a plain MASH-111 at the same fraction. It gave 1.2 ps, more than the whole
+   modulator's 0.86 ps, because the two sequences decorrelate within a few cycles. The share is now the
+   quadrature difference of their integrated jitters (0.35 ps on the design-point loop).
+
+Per-cycle loop too slow for the sweep
+   The model's per-cycle loop takes 246 us a cycle, so the fraction sweep of 36 records would take
+   about 17 minutes a corner. The sweep uses a loop stepped once a cycle with the pump curve kept
+   nonlinear and the timing to first order. It takes 5.3 us a cycle and its PFD offsets agree with the
+   per-cycle model within 0.25 ps with UP and DN 8 % apart (tests/test_spurs.py holds 1 ps).

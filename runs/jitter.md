@@ -1,0 +1,84 @@
+# Jitter by source
+
+The jitter row is held at ss and fraction 1/512, integrated from 10 kHz to 50 MHz, with a limit of
+2.5 ps rms and a stretch of 1.8 ps. ngspice devices are silent in transient, so every figure here is
+an estimate from .noise at the circuit's operating points and from sensitivities simulated in
+transient. All figures come from the schematic.
+
+## Method
+
+| Source | Printed as | How it is estimated |
+|---|---|---|
+| Oscillator devices | `jitter_oscillator_ps` | 20 differential charge kicks of 15 fC in one transient of the osc cell (2.5 ps step) give the impulse sensitivity over the cycle; .noise at 2.4 GHz with the tank nodes held at 12 points of the cycle gives the differential noise current; the cycle mean of their product, shaped by 1/(1 + L) |
+| Oscillator tail (design review L4) | `jitter_oscillator_tail_ps` | tail current noise from .noise with both tank nodes held at the common mode, times the tail sensitivity from two runs with 1 uA more into the tail diode |
+| Pump and PFD | `jitter_pump_ps` | output current noise of the pump with UP and DN both on, output held at 0.85 V, times the on-time fraction (200 ps reset delay plus the mean PFD offset over the period) |
+| Filter resistors | `jitter_filter_ps` | .noise at the varactors' control node with the pump open (filter, tuning input and oscillator at their operating point) |
+| Reference and buffer | `jitter_reference_ps` | an assumed -150 dBc/Hz reference floor, plus each kit gate of the reference path at its trip point (integrated .noise over its edge rate) |
+| Divider | `jitter_divider_ps` | a bound: 11 stages of the noisier kit gate at the last divider cell's edge rate, plus the PFD's divided-clock gates |
+| Modulator | `jitter_modulator_ps` | the bit-exact default sequence at 1/512 (2^15 cycles), its divider phase through the reference transfer |
+| Pump nonlinearity (design review L5) | `jitter_pump_nonlinearity_ps` | the per-cycle loop model with the measured pump curve against the same with a straight pump through the curve at +-1 ns, quadrature difference of the two integrated jitters |
+
+`jitter_ps` is the root sum of squares of these eight. `jitter_time_variant_ps` is the part of the
+modulator's figure that a plain, undithered MASH-111 at the same fraction does not have; it is
+already inside `jitter_modulator_ps` and is not added again.
+
+## Step-size check of the impulse sensitivity
+
+The kick run uses a 2.5 ps step (167 steps a cycle) to save CPU. One run at 2.08 ps (200 steps a
+cycle) at ss, from commit 3f6ed6d's decks, gave the same sensitivity:
+
+| Step | rms sensitivity | Peak | Mean | Tail sensitivity | Oscillator | CPU |
+|---|---|---|---|---|---|---|
+| 2.5 ps | 58.24 ps/pC | 81.8 ps/pC | -0.23 ps/pC | 4.77 kHz/uA | 2.40653 GHz | 51 s |
+| 2.08 ps | 58.25 ps/pC | 81.6 ps/pC | -0.21 ps/pC | 4.75 kHz/uA | 2.40660 GHz | 62 s |
+
+The mean is 0.4 % of the peak, so flicker noise of the pair reaches the phase only weakly through
+the sensitivity; the tail's own path is taken separately.
+
+## Attempt 1: ss, pump as on main (commit 6b12fc2 circuits)
+
+Run from this branch's decks at commit 3f6ed6d, driven by a scratch script around the model
+bench's pump and filter measurements before that bench was committed, with Kv typed in as
+95 MHz/V from the osc bench at ss (`signoff sim signoff/synth.toml osc --corner ss`: band 4,
+2.3978 GHz at 0.75 V and 2.4169 GHz at 0.95 V). Icp 50.2 uA at the trimmed code 8, PFD gain 1.002,
+Z(s) fitted to the AC run of filter and oscillator (0.8 % rms), bandwidth 0.93 MHz. Schematic.
+
+| Source | ps rms |
+|---|---|
+| Oscillator devices | 0.315 |
+| Oscillator tail | 1.245 |
+| Pump and PFD (on 4.4 % of the period) | 0.744 |
+| Filter resistors | 0.241 |
+| Reference and buffer | 0.086 |
+| Divider (bound) | 0.167 |
+| Modulator | 0.558 |
+| Pump nonlinearity | 5.398 |
+| **Total** | **5.63, over the 2.5 ps limit** |
+
+Free-running phase noise at 1 MHz, devices and tail: -103.8 dBc/Hz. Tail sensitivity 4.77 kHz/uA.
+The time-variant share of the modulator's figure is 0.21 ps (a plain MASH-111 gives 0.52 ps).
+CPU: 5.5 minutes for the pump, filter and all of this part, of which the noise decks took 63 s.
+
+The measured pump curve sets the figure. Its net charge against PFD offset at 0.85 V is:
+
+| Offset (ps) | -1500 | -500 | -202 | -101 | -30 | 0 | 29 | 101 | 200 | 500 | 1500 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Charge (fC) | -81.31 | -28.39 | -12.74 | -6.88 | -2.27 | -0.13 | 1.78 | 5.64 | 10.53 | 24.08 | 68.88 |
+
+The slope is 69 uA within 30 ps of zero, 54 uA from 30 to 100 ps and 45 uA beyond 200 ps, and the
+DN side is 18 % stronger than the UP side at 1.5 ns. The modulator spreads the PFD offset over about
++-0.8 ns, so both the mismatch and the bend fold its noise into the band.
+
+The same cycle model with other pump curves, same loop, shows what the row needs from the pump
+(scratch, `python3` over model/noise.py and model/spurs.py at this commit):
+
+| Pump curve | Nonlinearity term | Cycle model, curve / straight |
+|---|---|---|
+| measured | 5.39 ps | 5.42 / 0.56 ps |
+| measured, UP and DN made equal (odd part) | 3.85 ps | 3.89 / 0.56 ps |
+| straight, UP and DN 8 % apart | 1.61 ps | 1.71 / 0.55 ps |
+| straight, 4 % apart | 0.81 ps | 0.98 / 0.55 ps |
+| straight, 2 % apart | 0.40 ps | 0.68 / 0.55 ps |
+
+The 8 % case agrees with design review L5 (about 1.5 ps). Matching UP and DN alone does not meet the
+row while the slope bends near zero; the pump's gain must stay within a few per cent over +-1 ns.

@@ -1,0 +1,78 @@
+# Fractional spurs
+
+The fractional_spur row asks for the worst in-band line at -42 dBc or less over a fraction sweep
+that includes 1/512, with the measured pump mismatch, at tt, ss and ff. It is judged in the default
+(corrected) mode of the modulator; the tv_plain figures are printed beside it and gate nothing.
+All figures come from the model with the pump curve measured on the schematic.
+
+## Method
+
+Each fraction runs the bit-exact modulator from reset and the loop once a reference cycle with the
+pump's measured charge curve (net charge per cycle against PFD offset at 0.85 V), kept nonlinear.
+The curve is sampled at 5 ps breakpoints over +-3 ns and taken as linear between them. Timing enters
+the loop to first order, so the oscillator's gain is Kv at every vtune; against the model's own
+per-cycle loop this gives the same PFD offsets within 0.25 ps with UP and DN 8 % apart, at 5.3 us a
+cycle rather than 246 us. The first 4096 cycles are dropped. The output phase then goes through the
+line finder of the modulator's spectrum tools, from the lowest frequency the record resolves to the
+loop bandwidth. Where no line stands out in a record, the strongest main lobe in band is reported
+as a bound.
+
+| Mode | Cycles a fraction | Lines from |
+|---|---|---|
+| default | 2^18 | 6.1 kHz |
+| tv_plain | 2^17 | 12.2 kHz |
+
+The line finder needs 16 bins below a line, so 1 kHz would take 1.6 million cycles a fraction, about
+eight times the sweep's CPU budget of 2 minutes a corner. Lines from 1 to 6 kHz are therefore not
+examined by this sweep; the bit-exact modulator's own long records cover that range with an ideal
+pump.
+
+The sweep holds 18 fractions: 1/512, 1/2, 1 - 2^-9, 1 - 2^-20, 2^-20, 1/4 + 2^-20, near 1/3
+(349525), 2060/2^20, 2101/2^20, near k/2047 for k = 1, 4, 16 and 1023 (512, 2049, 8196, 524032),
+and 0, 1/4, 3/4, 1/8 and 7/8. The output period is printed where the period finder sees one within
+half a record.
+
+## Attempt 1: ss, pump as on main (commit 6b12fc2 circuits)
+
+Same run as attempt 1 in the jitter record: this branch at commit 3f6ed6d with the scratch driver
+around the model bench's pump and filter measurements, Kv 95 MHz/V typed in from the osc bench at
+ss, bandwidth 0.93 MHz. Sweep CPU 0.99 minutes.
+
+| Fraction | Default mode | tv_plain |
+|---|---|---|
+| 2048 (1/512) | -27.8 dBc at 195.3 kHz | -27.3 dBc at 195.4 kHz |
+| 524288 (1/2) | -39.7 dBc at 6.1 kHz | no line, lobes under -42.3 dBc |
+| 1046528 (1 - 2^-9) | -27.7 dBc at 195.3 kHz | -27.9 dBc at 195.5 kHz |
+| 1048575 (1 - 2^-20) | no line, lobes under -47.8 dBc | no line, lobes under -46.0 dBc |
+| 1 (2^-20) | no line, lobes under -55.6 dBc | -45.9 dBc at 48.9 kHz |
+| 262145 (1/4 + 2^-20) | no line, lobes under -46.5 dBc | -42.0 dBc at 12.4 kHz |
+| 349525 (near 1/3) | no line, lobes under -49.4 dBc | -30.8 dBc at 114.3 kHz |
+| 2060 | -27.4 dBc at 196.4 kHz | -27.7 dBc at 196.3 kHz |
+| 2101 | -27.1 dBc at 200.4 kHz | -27.8 dBc at 200.4 kHz |
+| 512 (near 1/2047) | -28.3 dBc at 48.8 kHz | -28.5 dBc at 48.9 kHz |
+| 2049 (near 4/2047) | -27.6 dBc at 195.4 kHz | -28.0 dBc at 195.5 kHz |
+| 8196 (near 16/2047) | -29.8 dBc at 781.6 kHz | -30.5 dBc at 781.7 kHz |
+| 524032 (near 1023/2047) | -43.8 dBc at 48.8 kHz | -42.2 dBc at 48.8 kHz |
+| 0 | -55.3 dBc at 869.6 kHz, period 10235 | -25.6 dBc at 173.6 kHz |
+| 262144 (1/4) | -35.5 dBc at 354.4 kHz | -40.7 dBc at 12.2 kHz |
+| 786432 (3/4) | -34.7 dBc at 355.3 kHz | -41.7 dBc at 12.3 kHz |
+| 131072 (1/8) | no line, lobes under -52.2 dBc | no line, lobes under -46.0 dBc |
+| 917504 (7/8) | -52.0 dBc at 503.8 kHz | no line, lobes under -46.2 dBc |
+
+`frac_spur_dbc` = -27.1 dBc at 200.4 kHz, fraction 2101/2^20, over the -42 dBc limit. The tv_plain
+worst is -25.6 dBc at fraction 0. The period finder saw 10,235 cycles at fraction 0 and no period at
+1/4 or 1/2 within 131,072 cycles; a direct check of the model's sequence over 200,000 cycles finds
+no exact repeat at 1/4 with 16,376 cycles or at 1/2 with 32,752.
+
+The same sweep with other pump curves, same loop, 2^17 cycles in the default mode (scratch):
+
+| Pump curve | Worst default line |
+|---|---|
+| measured | -27.3 dBc |
+| measured, UP and DN made equal (odd part) | -28.3 dBc |
+| straight, UP and DN 8 % apart | -41.4 dBc |
+| straight, 4 % apart | -47.4 dBc |
+| straight, 2 % apart | -53.5 dBc |
+
+These agree with design review A1 (-42.3 dBc at 8 %, -54 dBc at 2 %). The row needs the pump's
+gain to stay within about 4 % over +-1 ns, ends and middle alike.
