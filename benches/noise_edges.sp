@@ -16,6 +16,7 @@ vref_src ref_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 xref_inv1 ref_src vss vss vddd vddd ref_b sky130_fd_sc_hd__inv_2
 xref_inv2 ref_b vss vss vddd vddd ref_in sky130_fd_sc_hd__inv_2
 xrefa ref_in tie_hi vss vss vddd vddd refn sky130_fd_sc_hd__nand2_1
+xrefc ref_in tie_lo vss vss vddd vddd refcaln sky130_fd_sc_hd__nand2_1
 xrefb refn vss vss vddd vddd refrun sky130_fd_sc_hd__inv_2
 xmuxup refrun tie_lo tie_lo vss vss vddd vddd clkup sky130_fd_sc_hd__mux2_1
 xffup clkup vddd tie_hi vss vss vddd vddd qup sky130_fd_sc_hd__dfrtp_1
