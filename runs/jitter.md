@@ -37,7 +37,7 @@ the sensitivity; the tail's own path is taken separately.
 
 ## Attempt 1: ss, pump as on main (commit 6b12fc2 circuits)
 
-Run from this branch's decks at commit 3f6ed6d, driven by a scratch script around the model
+Run from this branch at commit aaec13f, driven by a scratch script around the model
 bench's pump and filter measurements before that bench was committed, with Kv typed in as
 95 MHz/V from the osc bench at ss (`signoff sim signoff/synth.toml osc --corner ss`: band 4,
 2.3978 GHz at 0.75 V and 2.4169 GHz at 0.95 V). Icp 50.2 uA at the trimmed code 8, PFD gain 1.002,
@@ -70,7 +70,7 @@ DN side is 18 % stronger than the UP side at 1.5 ns. The modulator spreads the P
 +-0.8 ns, so both the mismatch and the bend fold its noise into the band.
 
 The same cycle model with other pump curves, same loop, shows what the row needs from the pump
-(scratch, `python3` over model/noise.py and model/spurs.py at this commit):
+(scratch, `python3` over model/noise.py and model/spurs.py at commit aaec13f):
 
 | Pump curve | Nonlinearity term | Cycle model, curve / straight |
 |---|---|---|

@@ -34,7 +34,7 @@ half a record.
 
 ## Attempt 1: ss, pump as on main (commit 6b12fc2 circuits)
 
-Same run as attempt 1 in the jitter record: this branch at commit 3f6ed6d with the scratch driver
+Same run as attempt 1 in the jitter record: this branch at commit aaec13f with the scratch driver
 around the model bench's pump and filter measurements, Kv 95 MHz/V typed in from the osc bench at
 ss, bandwidth 0.93 MHz. Sweep CPU 0.99 minutes.
 
