@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-BOLTZMANN = 1.380649e-23
 
 # Lock point at each corner for fraction 1/512, read off the osc bench's band table
 LOCK_POINT = {
@@ -17,7 +16,9 @@ LOCK_POINT = {
     "ss": {"band": 4, "vctrl": 0.85},
     "ff": {"band": 15, "vctrl": 0.85},
 }
-PUMP_TRIM = {"tt": 14, "ss": 14, "ff": 13}
+
+# Pump trim at mid-range for its on-state noise, which the code moves by well under its 16 % span
+PUMP_TRIM = 16
 NOMINAL_PERIOD_S = 1 / 2.4e9
 
 # Impulse sensitivity run
@@ -279,7 +280,7 @@ def read_spectrum(path):
 def measure_noise(folder, header, netlist, stdcells, corner, vdd, isf):
     """Run the .noise deck at the oscillator's bias points and read every spectrum and edge rate."""
     point = LOCK_POINT[corner]
-    trim = " ".join("tie_hi" if (PUMP_TRIM[corner] >> bit) & 1 else "tie_lo" for bit in (4, 3, 2, 1, 0))
+    trim = " ".join("tie_hi" if (PUMP_TRIM >> bit) & 1 else "tie_lo" for bit in (4, 3, 2, 1, 0))
     analyses, files = noise_analyses(isf["bias"], isf["frequency_hz"])
     fields = {
         "HEADER": header, "NETLIST": netlist, "STDCELLS": stdcells, "VCTRL": point["vctrl"], "VDD": vdd,
@@ -351,14 +352,14 @@ def sequence_psd(values, rate_hz, frequency_hz):
     return np.interp(frequency_hz, bins[1:], density[1:])
 
 
-def gate_jitter_s(spectrum, rate_v_per_s):
-    """Timing noise of a gate edge: rms output noise at its trip point over its edge rate."""
+def gate_noise_v(spectrum):
+    """rms output noise of a gate at its trip point, integrated over its sweep."""
     frequency, density = spectrum
-    return np.sqrt(np.trapezoid(np.asarray(density) ** 2, frequency)) / rate_v_per_s
+    return np.sqrt(np.trapezoid(np.asarray(density) ** 2, frequency))
 
 
 def path_jitter_s(stages, gates, rates):
-    """RSS of stages of the noisier kit gate, each at the edge rate of its place in the path."""
+    """RSS over a path's stages of the noisier gate's rms noise over the edge rate at each stage's place."""
     worst = max(gates.values())
     return np.sqrt(sum(count * (worst / rates[name]) ** 2 for name, count in stages.items()))
 
@@ -415,8 +416,7 @@ def jitter_budget(params, sources, sequence, pump_charge, vtune0_v=0.85):
 
     # Reference floor and its buffer, white edge-time noise
     floor = 2 * 10 ** (REFERENCE_FLOOR_DBC / 10) / (2 * np.pi * params.reference_hz) ** 2
-    gates = {name: np.sqrt(np.trapezoid(np.asarray(density) ** 2, frequency_gate))
-             for name, (frequency_gate, density) in sources["gates"].items()}
+    gates = {name: gate_noise_v(spectrum) for name, spectrum in sources["gates"].items()}
     buffer = path_jitter_s(REFERENCE_STAGES, gates, sources["edge_rates"])
     psd["reference"] = (floor + 2 * buffer**2 / params.reference_hz) * reference_gain
 

@@ -98,10 +98,10 @@ def test_path_jitter_takes_the_noisier_gate_in_either_order():
     assert other == pytest.approx(expected)
 
 
-def test_gate_jitter_is_noise_over_edge_rate():
+def test_gate_noise_integrates_the_density():
     frequency = np.linspace(1e6, 1e9 + 1e6, 1001)
     density = np.full_like(frequency, 1e-7)
-    assert noise.gate_jitter_s((frequency, density), 1e10) == pytest.approx(1e-7 * np.sqrt(1e9) / 1e10)
+    assert noise.gate_noise_v((frequency, density)) == pytest.approx(1e-7 * np.sqrt(1e9))
 
 
 def test_read_table_reads_columns_and_refuses_garbled_files(tmp_path):
