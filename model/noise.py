@@ -228,7 +228,7 @@ def analyse_isf(folder, centres):
     cycle = (time_s >= start) & (time_s < start + period)
     common = float(np.mean((waves["v(outp)"][cycle] + waves["v(outn)"][cycle]) / 2))
 
-    log(f"oscillator {1 / period / 1e9:.4f} GHz, tail {supply * 1e3:.3f} mA, "
+    log(f"oscillator {1 / period / 1e9:.4f} GHz, supply {supply * 1e3:.3f} mA, "
         f"tail sensitivity {tail_hz_per_a * 1e-9:.2f} kHz/uA over a {tail_step * 1e6:.1f} uA step")
     return {
         "frequency_hz": 1 / period, "phases": phases, "sensitivity_s_per_c": sensitivity,
