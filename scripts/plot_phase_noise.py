@@ -54,7 +54,7 @@ def main():
         axes.semilogx(frequency, level, linewidth=1.2, label=LABELS.get(name, name))
     axes.semilogx(frequency, 10 * np.log10(total / 2), "k", linewidth=2.0, label="total")
     axes.set_xlim(frequency[0], frequency[-1])
-    axes.set_ylim(-170, -80)
+    axes.set_ylim(-170, -70)
     axes.set_xlabel("offset from 2.4002 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"Output phase noise by source, ss, fraction 1/512, estimate\n{args.run}", fontsize=9)
