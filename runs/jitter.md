@@ -82,3 +82,28 @@ The same cycle model with other pump curves, same loop, shows what the row needs
 
 The 8 % case agrees with design review L5 (about 1.5 ps). Matching UP and DN alone does not meet the
 row while the slope bends near zero; the pump's gain must stay within a few per cent over +-1 ns.
+
+## Attempt 2: ss, model bench, pump as on main
+
+`signoff sim signoff/synth.toml model --corner ss` on this branch at commit d8a3679, which calls this
+part from the model bench with the bench's own measurements: Icp 50.2 uA at trim code 8, Kv the
+mean of 102.9 and 32.0 MHz/V at the ends of band 1, loop bandwidth 0.65 MHz for that Kv, the same
+pump curve as attempt 1. Schematic.
+
+| Source | ps rms |
+|---|---|
+| Oscillator devices | 0.364 |
+| Oscillator tail | 1.565 |
+| Pump and PFD (on 4.4 % of the period) | 0.690 |
+| Filter resistors | 0.202 |
+| Reference and buffer | 0.074 |
+| Divider (bound) | 0.144 |
+| Modulator | 0.386 |
+| Pump nonlinearity | 5.127 |
+| **Total** | **5.44, over the 2.5 ps limit** |
+
+The cycle model gives 5.14 ps with the measured pump and 0.39 ps with a straight one. Time-variant
+share 0.15 ps (plain MASH-111 0.36 ps). The narrower loop moves the oscillator's terms up and the
+modulator's down against attempt 1. doc/phase_noise.png plots this run. CPU of this part: 1.2
+minutes for the noise decks (57 + 5 + 11 s of ngspice) and 0.16 minutes for the budget; the whole
+model bench took 8.87 minutes at ss.

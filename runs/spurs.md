@@ -76,3 +76,41 @@ The same sweep with other pump curves, same loop, 2^17 cycles in the default mod
 
 These agree with design review A1 (-42.3 dBc at 8 %, -54 dBc at 2 %). The row needs the pump's
 gain to stay within about 4 % over +-1 ns, ends and middle alike.
+
+## Attempt 2: ss, model bench, pump as on main
+
+`signoff sim signoff/synth.toml model --corner ss` at commit d8a3679 with the model bench's own
+measurements (loop bandwidth 0.65 MHz at the mean Kv of band 1). The pump curve is that of
+attempt 1, and the lines move by under 1 dB:
+
+| Fraction | Default mode | tv_plain |
+|---|---|---|
+| 2048 (1/512) | -27.5 dBc at 195.3 kHz | -27.1 dBc at 195.4 kHz |
+| 524288 (1/2) | -39.7 dBc at 6.1 kHz | no line, lobes under -42.3 dBc |
+| 2101 | -26.9 dBc at 200.4 kHz | -27.6 dBc at 200.4 kHz |
+| 8196 (near 16/2047) | no line, lobes under -46.7 dBc | no line, lobes under -43.6 dBc |
+| 0 | -56.6 dBc at 48.9 kHz, period 10235 | -25.4 dBc at 173.6 kHz |
+| 262144 (1/4) | -35.9 dBc at 354.4 kHz | -40.7 dBc at 12.2 kHz |
+
+`frac_spur_dbc` = -26.86 dBc at 200.4 kHz, fraction 2101/2^20; tv_plain worst -25.37 dBc at
+fraction 0. Sweep CPU 1.73 minutes, comparisons 0.13 minutes.
+
+### Comparisons (printed, not graded)
+
+Conventional MASH-111 dithered by one LSB at stage 1's input (numpy generator, seed 2026, which
+adds half an LSB to the mean fraction), against the time-variant modulator in both modes. X is the
+divider phase error in oscillator cycles, lines through |H|/N up to the 0.65 MHz bandwidth, 2^17
+cycles a record.
+
+| Case | Conventional, dithered | Default | tv_plain |
+|---|---|---|---|
+| Y = X(1 + aX + bX^2), a = b = 2^-15, F 1/512 | no line, under -87.6 dBc | -93.8 dBc at 195.1 kHz | -43.5 dBc at 48.8 kHz |
+| same, a = b = 2^-13, F 1/512 | no line, under -87.1 dBc | -89.4 dBc at 195.3 kHz | -43.5 dBc at 48.8 kHz |
+| same, a = b = 2^-15, F 1/2 | no line, under -87.7 dBc | no line, under -94.5 dBc | -45.0 dBc at 24.4 kHz |
+| same, a = b = 2^-13, F 1/2 | no line, under -87.7 dBc | no line, under -95.5 dBc | -45.0 dBc at 24.4 kHz |
+| loop with a 450 ps (4.5 %) dead zone, F 1/512 | -19.0 dBc at 195.4 kHz | -18.4 dBc at 195.3 kHz | -18.4 dBc at 195.4 kHz |
+
+With X in oscillator cycles (about +-2), the polynomial is weak and the default mode shows a line 4
+to 6 dB below the dithered modulator's floor at 1/512; tv_plain carries its LFSR line at 48.8 kHz
+(1/512) and 24.4 kHz (1/2) whatever the polynomial. The dead zone dominates all three modulators
+alike: inside it the pump gives no charge, and the loop holds the fractional line at 195 kHz.
