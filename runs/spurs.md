@@ -110,7 +110,9 @@ cycles a record.
 | same, a = b = 2^-13, F 1/2 | no line, under -87.7 dBc | no line, under -95.5 dBc | -45.0 dBc at 24.4 kHz |
 | loop with a 450 ps (4.5 %) dead zone, F 1/512 | -19.0 dBc at 195.4 kHz | -18.4 dBc at 195.3 kHz | -18.4 dBc at 195.4 kHz |
 
-With X in oscillator cycles (about +-2), the polynomial is weak and the default mode shows a line 4
-to 6 dB below the dithered modulator's floor at 1/512; tv_plain carries its LFSR line at 48.8 kHz
-(1/512) and 24.4 kHz (1/2) whatever the polynomial. The dead zone dominates all three modulators
+With X in oscillator cycles (about +-2), the polynomial is weak. At 1/512 the default mode's line
+lies 2 to 6 dB under the bound on the dithered modulator's lobes, and at 1/2 neither shows a line.
+Design review A1 expected the corrected modulator to be 11 to 25 dB worse than a dithered one here;
+with this scaling of X it is not. tv_plain carries its LFSR line at 48.8 kHz (1/512) and 24.4 kHz
+(1/2) whatever the polynomial. The dead zone dominates all three modulators
 alike: inside it the pump gives no charge, and the loop holds the fractional line at 195 kHz.
