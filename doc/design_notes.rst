@@ -291,3 +291,12 @@ Per-cycle loop too slow for the sweep
    about 17 minutes a corner. The sweep uses a loop stepped once a cycle with the pump curve kept
    nonlinear and the timing to first order. It takes 5.3 us a cycle and its PFD offsets agree with the
    per-cycle model within 0.25 ps with UP and DN 8 % apart (tests/test_spurs.py holds 1 ps).
+
+Jitter and spurs set by the pump's bend
+   With the pump as first built, the model bench at ss gives 5.44 ps of jitter and a -26.9 dBc
+   fractional line, and 5.1 ps of that jitter is the pump's nonlinearity. The measured charge curve
+   has a slope of 69 uA within 30 ps of zero and 45 uA beyond 200 ps, on top of 18 % between its
+   ends, and the modulator spreads the PFD offset over about +-0.8 ns. The same cycle model with a
+   straight pump whose UP and DN differ by 4 % gives 0.8 ps and -47.4 dBc, and by 2 % gives 0.4 ps
+   and -53.5 dBc, so the rows need the pump's gain flat within a few per cent over +-1 ns. The
+   oscillator's tail path (1.6 ps at ss) is the next largest term (design review L4).
