@@ -107,3 +107,38 @@ share 0.15 ps (plain MASH-111 0.36 ps). The narrower loop moves the oscillator's
 modulator's down against attempt 1. doc/phase_noise.png plots this run. CPU of this part: 1.2
 minutes for the noise decks (57 + 5 + 11 s of ngspice) and 0.16 minutes for the budget; the whole
 model bench took 8.87 minutes at ss.
+
+## Attempt 3: ss, model bench, with the reworked pump
+
+The same command in a scratch clone of this branch at commit d8a3679 merged with the pump branch at
+b49e36e (pump fed from the bias block, Icp scaled to 72 uA at tt, smaller steering switches and a
+hold capacitor on the UP source). Nothing of that merge is committed here. Icp 54.4 uA at 0.85 V
+and trim code 8, loop bandwidth 0.34 MHz at the worst Kv. Schematic.
+
+| Offset (ps) | -1501 | -500 | -202 | -101 | -30 | 0 | 29 | 101 | 200 | 500 | 1500 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Charge (fC) | -87.90 | -29.42 | -12.50 | -6.35 | -1.84 | 0.02 | 1.62 | 4.88 | 9.53 | 23.76 | 76.01 |
+
+The slope near zero fell to 59 uA, but UP is still 13 to 27 % weaker than DN at every offset band
+(45.8 against 63.1 uA from 30 to 100 ps, 52.3 against 58.5 uA from 0.5 to 1.5 ns).
+
+| Source | ps rms |
+|---|---|
+| Oscillator devices | 0.353 |
+| Oscillator tail | 1.487 |
+| Pump and PFD | 0.750 |
+| Filter resistors | 0.195 |
+| Reference and buffer | 0.077 |
+| Divider (bound) | 0.149 |
+| Modulator | 0.407 |
+| Pump nonlinearity | 4.543 |
+| **Total** | **4.88, over the 2.5 ps limit** |
+
+Time-variant share 0.15 ps. The whole model bench took 9.41 CPU minutes at ss.
+
+## Where the row stands
+
+Three attempts give 5.63, 5.44 and 4.88 ps, each over the 2.5 ps limit, and each set by the pump's
+measured curve. Without the nonlinearity term the other seven sources add to 1.8 to 1.9 ps, under
+the limit and at the stretch. The row is open until the pump's UP and DN gains match within about
+4 % over +-1 ns, and the oscillator's tail filter (design review L4) would take the stretch.

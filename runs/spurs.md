@@ -116,3 +116,30 @@ Design review A1 expected the corrected modulator to be 11 to 25 dB worse than a
 with this scaling of X it is not. tv_plain carries its LFSR line at 48.8 kHz (1/512) and 24.4 kHz
 (1/2) whatever the polynomial. The dead zone dominates all three modulators
 alike: inside it the pump gives no charge, and the loop holds the fractional line at 195 kHz.
+
+## Attempt 3: ss, model bench, with the reworked pump
+
+Same scratch merge with the pump branch at b49e36e as attempt 3 of the jitter record (pump curve
+there). Sweep CPU 1.60 minutes.
+
+| Fraction | Default mode | tv_plain |
+|---|---|---|
+| 2048 (1/512) | -29.6 dBc at 195.3 kHz | -29.0 dBc at 195.4 kHz |
+| 524288 (1/2) | -38.5 dBc at 6.1 kHz | no line, lobes under -43.7 dBc |
+| 1046528 (1 - 2^-9) | -29.4 dBc at 195.3 kHz | -28.6 dBc at 195.5 kHz |
+| 2060 | -29.5 dBc at 196.5 kHz | -29.5 dBc at 196.3 kHz |
+| 2101 | -29.1 dBc at 200.4 kHz | -29.0 dBc at 200.4 kHz |
+| 512 (near 1/2047) | -30.3 dBc at 48.8 kHz | -30.4 dBc at 48.9 kHz |
+| 524032 (near 1023/2047) | -46.9 dBc at 329.7 kHz | no line, lobes under -44.9 dBc |
+| 0 | -52.5 dBc at 48.9 kHz, period 10235 | -22.8 dBc at 173.6 kHz |
+| 262144 (1/4) | -36.0 dBc at 354.4 kHz | -41.2 dBc at 12.1 kHz |
+| 786432 (3/4) | -35.0 dBc at 355.3 kHz | -40.9 dBc at 12.2 kHz |
+
+`frac_spur_dbc` = -29.15 dBc at 200.4 kHz, fraction 2101/2^20; tv_plain worst -22.8 dBc at
+fraction 0. The other fractions have no line over the limit.
+
+## Where the row stands at ss
+
+Three attempts give -27.1, -26.9 and -29.2 dBc, each over the -42 dBc limit and each at the
+fractional line near 195 to 200 kHz that the pump's mismatch folds in. A straight pump with UP and
+DN 4 % apart meets the row in the same model (-47.4 dBc), so the row waits for the pump's match.
