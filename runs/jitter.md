@@ -139,6 +139,6 @@ Time-variant share 0.15 ps. The whole model bench took 9.41 CPU minutes at ss.
 ## Where the row stands
 
 Three attempts give 5.63, 5.44 and 4.88 ps, each over the 2.5 ps limit, and each set by the pump's
-measured curve. Without the nonlinearity term the other seven sources add to 1.8 to 1.9 ps, under
-the limit and at the stretch. The row is open until the pump's UP and DN gains match within about
+measured curve. Without the nonlinearity term the other seven sources add to 1.6 to 1.8 ps, under
+the limit and near the 1.8 ps stretch. The row is open until the pump's UP and DN gains match within about
 4 % over +-1 ns, and the oscillator's tail filter (design review L4) would take the stretch.
