@@ -143,3 +143,28 @@ fraction 0. The other fractions have no line over the limit.
 Three attempts give -27.1, -26.9 and -29.2 dBc, each over the -42 dBc limit and each at the
 fractional line near 195 to 200 kHz that the pump's mismatch folds in. A straight pump with UP and
 DN 4 % apart meets the row in the same model (-47.4 dBc), so the row waits for the pump's match.
+
+## tt: model bench, pump as on main
+
+`signoff sim signoff/synth.toml model --corner tt` at commit d8a3679 (the runs records committed
+since change no code). Trim code 12, Icp 63.2 uA at 0.85 V, bandwidth 0.91 MHz at the worst case.
+Sweep CPU 1.69 minutes, comparisons 0.12 minutes, whole model bench 8.15 minutes.
+
+| Fraction | Default mode | tv_plain |
+|---|---|---|
+| 2048 (1/512) | -26.9 dBc at 195.3 kHz | -26.7 dBc at 195.4 kHz |
+| 524288 (1/2) | -42.6 dBc at 6.1 kHz | no line, lobes under -42.8 dBc |
+| 1046528 (1 - 2^-9) | -26.9 dBc at 195.3 kHz | -27.4 dBc at 195.4 kHz |
+| 2060 | -26.7 dBc at 196.5 kHz | -26.9 dBc at 196.3 kHz |
+| 2101 | -26.4 dBc at 200.4 kHz | -27.1 dBc at 200.4 kHz |
+| 512 (near 1/2047) | -27.8 dBc at 48.8 kHz | -28.0 dBc at 48.9 kHz |
+| 2049 (near 4/2047) | -26.8 dBc at 195.4 kHz | -27.1 dBc at 195.5 kHz |
+| 8196 (near 16/2047) | -28.9 dBc at 781.6 kHz | -29.8 dBc at 781.7 kHz |
+| 0 | -57.9 dBc at 869.6 kHz, period 10235 | -29.0 dBc at 173.6 kHz |
+| 262144 (1/4) | -36.7 dBc at 354.4 kHz | -41.1 dBc at 12.3 kHz |
+| 786432 (3/4) | -36.2 dBc at 355.3 kHz | -42.1 dBc at 12.3 kHz |
+
+The other seven fractions show no line over -46 dBc in the default mode. `frac_spur_dbc` =
+-26.45 dBc at 200.4 kHz, fraction 2101/2^20; tv_plain worst -26.69 dBc at 1/512. At fraction 0 the
+default mode's line at 869.6 kHz is the one that design review A1 found at 870 kHz with an ideal
+pump.
