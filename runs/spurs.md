@@ -146,8 +146,8 @@ DN 4 % apart meets the row in the same model (-47.4 dBc), so the row waits for t
 
 ## tt: model bench, pump as on main
 
-`signoff sim signoff/synth.toml model --corner tt` at commit d8a3679 (the runs records committed
-since change no code). Trim code 12, Icp 63.2 uA at 0.85 V, bandwidth 0.91 MHz at the worst case.
+`signoff sim signoff/synth.toml model --corner tt` on this branch with the code of commit d8a3679;
+later commits touch only records, notes and the plot script. Trim code 12, Icp 63.2 uA at 0.85 V, bandwidth 0.91 MHz at the worst case.
 Sweep CPU 1.69 minutes, comparisons 0.12 minutes, whole model bench 8.15 minutes.
 
 | Fraction | Default mode | tv_plain |
