@@ -168,3 +168,39 @@ The other seven fractions show no line over -46 dBc in the default mode. `frac_s
 -26.45 dBc at 200.4 kHz, fraction 2101/2^20; tv_plain worst -26.69 dBc at 1/512. At fraction 0 the
 default mode's line at 869.6 kHz is the one that design review A1 found at 870 kHz with an ideal
 pump.
+
+## ff: model bench, pump as on main
+
+`signoff sim signoff/synth.toml model --corner ff` on this branch with the code of commit d8a3679.
+Trim code 18, Icp 80.7 uA at 0.85 V, bandwidth 0.70 MHz at the worst case. Sweep CPU 1.70 minutes,
+comparisons 0.14 minutes, whole model bench 9.08 minutes.
+
+| Fraction | Default mode | tv_plain |
+|---|---|---|
+| 2048 (1/512) | -28.6 dBc at 195.3 kHz | -28.5 dBc at 195.4 kHz |
+| 1046528 (1 - 2^-9) | -28.3 dBc at 195.3 kHz | -28.9 dBc at 195.4 kHz |
+| 2060 | -28.4 dBc at 196.5 kHz | -28.5 dBc at 196.3 kHz |
+| 2101 | -28.2 dBc at 200.4 kHz | -28.7 dBc at 200.4 kHz |
+| 512 (near 1/2047) | -29.8 dBc at 48.8 kHz | -30.0 dBc at 48.9 kHz |
+| 2049 (near 4/2047) | -28.5 dBc at 195.4 kHz | -28.7 dBc at 195.5 kHz |
+| 8196 (near 16/2047) | -31.6 dBc at 781.6 kHz | -32.4 dBc at 781.7 kHz |
+| 262144 (1/4) | -40.7 dBc at 354.4 kHz | -41.7 dBc at 12.3 kHz |
+| 786432 (3/4) | -40.5 dBc at 355.3 kHz | -42.3 dBc at 12.2 kHz |
+| 0 | -62.4 dBc at 869.6 kHz, period 10235 | -35.1 dBc at 271.3 kHz |
+
+The other eight fractions show no line over -43 dBc in the default mode. `frac_spur_dbc` =
+-28.21 dBc at 200.4 kHz, fraction 2101/2^20; tv_plain worst -28.49 dBc at 2060/2^20.
+
+## Summary
+
+| Corner | frac_spur_dbc | Worst fraction | tv_plain worst | Run |
+|---|---|---|---|---|
+| tt | -26.45 dBc at 200.4 kHz | 2101/2^20 | -26.69 dBc | model bench, pump as on main |
+| ss | -26.86 dBc at 200.4 kHz | 2101/2^20 | -25.37 dBc | model bench, pump as on main (attempt 2) |
+| ss | -29.15 dBc at 200.4 kHz | 2101/2^20 | -22.80 dBc | scratch merge with the reworked pump (attempt 3) |
+| ff | -28.21 dBc at 200.4 kHz | 2101/2^20 | -28.49 dBc | model bench, pump as on main |
+
+The row is missed at every corner, by the line that the pump's measured mismatch folds in at the
+fraction's own frequency. `signoff sim --corner tt` and `--corner ff` also list the jitter rows as
+not measured, because that command puts the named corner in place of each row's corners; the jitter
+rows name ss alone, and the model bench prints `jitter_ps` at ss only.
