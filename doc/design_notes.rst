@@ -284,7 +284,7 @@ Time-variant share from a difference of sequences
    The time-variant share of the modulator's jitter was first taken from the difference between the
    default sequence and a plain MASH-111 at the same fraction. It gave 1.2 ps, more than the whole
    modulator's 0.86 ps, because the two sequences decorrelate within a few cycles. The share is now the
-   quadrature difference of their integrated jitters (0.35 ps on the design-point loop).
+   quadrature difference of their integrated jitters (0.15 ps in the model bench at ss).
 
 Per-cycle loop too slow for the sweep
    The model's per-cycle loop takes 246 us a cycle, so the fraction sweep of 36 records would take
