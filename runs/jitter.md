@@ -11,7 +11,7 @@ transient. All figures come from the schematic.
 |---|---|---|
 | Oscillator devices | `jitter_oscillator_ps` | 20 differential charge kicks of 15 fC in one transient of the osc cell (2.5 ps step) give the impulse sensitivity over the cycle; .noise at 2.4 GHz with the tank nodes held at 12 points of the cycle gives the differential noise current; the cycle mean of their product, shaped by 1/(1 + L) |
 | Oscillator tail (design review L4) | `jitter_oscillator_tail_ps` | tail current noise from .noise with both tank nodes held at the common mode, times the tail sensitivity from two runs with 1 uA more into the tail diode |
-| Pump and PFD | `jitter_pump_ps` | output current noise of the pump with UP and DN both on, output held at 0.85 V, times the on-time fraction (200 ps reset delay plus the mean PFD offset over the period) |
+| Pump and PFD | `jitter_pump_ps` | output current noise of the pump with UP and DN both on at trim code 16, output held at 0.85 V, times the on-time fraction (200 ps reset delay plus the mean PFD offset over the period) |
 | Filter resistors | `jitter_filter_ps` | .noise at the varactors' control node with the pump open (filter, tuning input and oscillator at their operating point) |
 | Reference and buffer | `jitter_reference_ps` | an assumed -150 dBc/Hz reference floor, plus each kit gate of the reference path at its trip point (integrated .noise over its edge rate) |
 | Divider | `jitter_divider_ps` | a bound: 11 stages of the noisier kit gate at the last divider cell's edge rate, plus the PFD's divided-clock gates |
