@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import loopmeasure  # noqa: E402
 import numpy as np  # noqa: E402
 import loop_bench  # noqa: E402
-from model import loop, modulator  # noqa: E402
+from model import comparisons, loop, modulator, noise, spurs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -649,6 +649,14 @@ def main():
     log(f"reference spur from the cycle at {offset * 1e12:.1f} ps: pump line {line_a * 1e6:.3f} uA, "
         f"vtune ripple {ripple_v * 1e6:.2f} uV")
     print(f"ref_spur_dbc = {spur:.2f}")
+
+    # Jitter by source at the jitter row's corner, fractional spurs and the two comparisons
+    if not args.loop:
+        if corner == "ss":
+            noise.report_jitter(folder, fields["HEADER"], netlist, fields["STDCELLS"], corner, vdd, params,
+                                pump_charge)
+        spurs.sweep(params, pump_charge)
+        comparisons.compare(params)
 
     # Compare with the transistor loop
     if args.loop:
