@@ -9,42 +9,69 @@ xcoil outp outn vdda vss coil
 xmp outp outn tail vss sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 xmn outn outp tail vss sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 
-* Tail mirror
-* 125:1 at L=0.5 measures 2.94 mA at tt while oscillating; 150:1 gave 3.6 mA from the tail's higher drain voltage
-xmdiode ib ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 W=125 L=0.5 nf=25 ad=18.85 as=18.85 pd=137.5 ps=137.5
+* Bias current gain
+* The PMOS copies run at 0.25 uA/um (lvt, L=1), so the tap copy stays saturated with the top tap
+* 0.18 V under vdda at ss.
+xmref ib ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsink pgate ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpdiode pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* three copies, 60 uA for the tail diode
+xmptail ntail pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=240 L=1 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+xmptap vbias2 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
-* Varactor bias ladder
-* Taps at 0.75, 1.15 and 1.55 V (vdda fractions, 18 uA) keep Kv within 9 % over 0.45 to 1.25 V; 0.65 to 1.45 V sagged 24 % at 1.25 V.
-xrl0 vbias0 vss vss sky130_fd_pr__res_high_po w=1 l=125
-xrl1 vbias1 vbias0 vss sky130_fd_pr__res_high_po w=1 l=66.67
-xrl2 vbias2 vbias1 vss sky130_fd_pr__res_high_po w=1 l=66.67
-xrl3 vdda vbias2 vss sky130_fd_pr__res_high_po w=1 l=41.67
+* Tail mirror
+* 125:3 at 60 uA measures 3.0 mA at tt while oscillating; the old W=1 diode ran 125:1 at 20 uA.
+xmdiode ntail ntail vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmtail tail tgate vss vss sky130_fd_pr__nfet_01v8 W=125 L=0.5 nf=25 ad=18.85 as=18.85 pd=137.5 ps=137.5
+
+* Tail gate filter
+* About 100 kohm and 5 pF, a 320 kHz corner. The tail then reaches 90 % of its current 2.8 us after
+* the bias is enabled at ss, and a larger capacitor would slow that further.
+xrtg ntail tgate vss sky130_fd_pr__res_high_po w=0.35 l=100
+xctg tgate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* Varactor bias taps
+* Two diodes referred to vss set the outer taps and a divider the middle one, so the taps move with
+* vdda only through ib. Both diodes sit near their zero-temperature-coefficient current, and the taps
+* stay within 2.5 % over the corners (0.73, 1.12 and 1.51 V at tt).
+* bottom tap, 0.73 V at 20 uA
+xmbot vbias0 vbias0 vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* top tap, lvt to stay under vdda by 0.18 V at ss
+xmtop vbias2 vbias2 vbias0 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* middle tap, 4 uA
+xrdt vbias2 vbias1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdb vbias1 vbias0 vss sky130_fd_pr__res_high_po w=0.35 l=100
+* 2 pF each against supply and gate-feed ripple
+xcb0 vbias0 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcb1 vbias1 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcb2 vbias2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * Varactor segments
-* Each pfet is W=60 L=0.5 (70 to 245 fF), coupled by 1.3 pF, which sets Kv near 92 MHz/V at 2.4 GHz.
+* Each pfet is coupled by 1.3 pF, with its well on vtune. Its source and drain sit on vss, so that no
+* channel can invert: with them on vtune the lowest segment inverted above 1.15 V at ss, and Kv fell
+* to 52 MHz/V there. Widths 70, 30 and 62 um come from each segment's measured Kv at ss, tt and ff.
 * The 40 kohm gate feeds cost under 5 % of the tank's parallel resistance.
 xccp0 outp vgp0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbp0 vgp0 vbias0 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvp0 vtune vgp0 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvp0 vss vgp0 vss vtune sky130_fd_pr__pfet_01v8 W=70 L=0.5 nf=34 ad=10.15 as=10.75 pd=79.86 ps=84.56
 xccn0 outn vgn0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbn0 vgn0 vbias0 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvn0 vtune vgn0 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvn0 vss vgn0 vss vtune sky130_fd_pr__pfet_01v8 W=70 L=0.5 nf=34 ad=10.15 as=10.75 pd=79.86 ps=84.56
 xccp1 outp vgp1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbp1 vgp1 vbias1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvp1 vtune vgp1 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvp1 vss vgp1 vss vtune sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=14 ad=4.35 as=4.971 pd=34.06 ps=38.93
 xccn1 outn vgn1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbn1 vgn1 vbias1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvn1 vtune vgn1 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvn1 vss vgn1 vss vtune sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=14 ad=4.35 as=4.971 pd=34.06 ps=38.93
 xccp2 outp vgp2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbp2 vgp2 vbias2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvp2 vtune vgp2 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvp2 vss vgp2 vss vtune sky130_fd_pr__pfet_01v8 W=62 L=0.5 nf=30 ad=8.99 as=9.589 pd=70.7 ps=75.41
 xccn2 outn vgn2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrbn2 vgn2 vbias2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmvn2 vtune vgn2 vtune vtune sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmvn2 vss vgn2 vss vtune sky130_fd_pr__pfet_01v8 W=62 L=0.5 nf=30 ad=8.99 as=9.589 pd=70.7 ps=75.41
 
 * Band inverters
-* The inverters run from the 1.15 V tap, so that an open bank switch sees at most 1.68 V gate to drain at ff; from vdda it saw 2.37 V.
+* The inverters run from the middle tap, so an open bank switch sees at most 1.60 V from gate to drain at ff (osc bench); from vdda it saw 2.37 V.
 xip0 bandb0 band0 vbias1 vbias1 sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xip1 bandb1 band1 vbias1 vbias1 sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -81,14 +108,15 @@ xrsp3 bp3 bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrsn3 bn3 bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * Fixed tank capacitance
-* 1.38 pF puts band 0 at 2.68 GHz at tt, so that ss still reaches 2.55 GHz.
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=26.1 l=26.1
+* 1.43 pF puts band 0 near 2.68 GHz at tt, so that ss still reaches 2.53 GHz and ff 2.37 GHz.
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
 
 * Wire loads
 cw_outp outp vss 20f
 cw_outn outn vss 20f
 cw_tail tail vss 10f
 cw_vctrl vctrl vss 20f
+cw_vtune vtune vss 10f
 
 * Tuning input
 xtune vss vctrl vtune tune
