@@ -28,9 +28,9 @@ PARALLEL_RUNS = 3
 
 # Band, trim and vctrl guess for the target at each corner, read off the osc and pump benches
 PRESETS = {
-    "tt": {"band": 9, "trim": 14, "vctrl": 0.90},
-    "ss": {"band": 4, "trim": 14, "vctrl": 0.85},
-    "ff": {"band": 15, "trim": 13, "vctrl": 0.85},
+    "tt": {"band": 9, "trim": 17, "vctrl": 0.90},
+    "ss": {"band": 3, "trim": 12, "vctrl": 0.85},
+    "ff": {"band": 15, "trim": 20, "vctrl": 0.85},
 }
 
 # Settling run and ten-cycle run; the settling run's first divided edge comes after the hold
