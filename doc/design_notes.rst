@@ -357,3 +357,13 @@ Settling run's oscillator kept from oscillating
    the reworked oscillator's varactor taps, which now come from its own mirrors, would lose their
    bias. Both tank nodes are instead tied to one net, so the pair cannot oscillate while its
    mirrors, taps and varactors sit at their operating point.
+
+Lock wander in the settling run
+   With the 68 pF, 17.5 kΩ and 1 pF filter and the 5 kΩ tuning input, the 1 µs mean frequency of the
+   settling run wanders by tens of ppm from window to window in lock (−25 to +8 ppm at tt before the
+   oscillator and pump repairs, −25 to +39 ppm after them), where the plan expects about 1 ppm rms.
+   lock_typical then reads 7.95 ppm before the repairs and 19.6 ppm after them (loop runs 9 and 10).
+   The loop's phase error averaged over 20 cycles moves by about ±20 ps. The fdiv buffer's delay into
+   the PFD moves by up to 40 ps with the PFD's state, and the repaired pump's UP and DN currents
+   differ by up to 4.5 % at tt (pump bench). Either folds the modulator's phase spread of about ±400 ps into such a
+   wander. The cause has not been separated yet, and no fix is made.

@@ -28,7 +28,7 @@ PARALLEL_RUNS = 3
 
 # Band, trim and vctrl guess for the target at each corner, read off the osc and pump benches
 PRESETS = {
-    "tt": {"band": 9, "trim": 17, "vctrl": 0.90},
+    "tt": {"band": 9, "trim": 17, "vctrl": 1.07},
     "ss": {"band": 3, "trim": 12, "vctrl": 0.85},
     "ff": {"band": 15, "trim": 20, "vctrl": 0.85},
 }

@@ -43,6 +43,30 @@ at tt outside CI with the new start.
 | 6 | 2026-12-20 | ss | as run 5 | 0.8921 | 87.9 | 4.55 | 12.56 | right sign: +15.5 mV for 388 ps more lag; counts equal the model's moduli | 28.7 |
 | 7 | 2026-12-20 | ff | as run 5 | 0.8939 | 84.0 | 3.34 | 13.03 | right sign: +22.1 mV for 379 ps more lag; counts equal the model's moduli | 35.5 |
 | 8 | 2026-12-20 | tt | commit 29b58f8: three runs, vctrl held 10 ns, settling run on vtune with an analog phase integrator (its divided edge a tanh of the table phase) | 0.8867 | 92.5 | 10.69 (1 µs means from 0.5 µs on: −23.6, −17.1, +19.5, +8.6, −19.2, −10.7) | 12.55 | right sign: C1 +1.12 mV for a mean lag of +233.9 ps (first edge +205 ps); counts 25 22 25 24 25 22 26 22 26 equal the model's moduli | 24.35 (preset 2.21, settle 14.62, cycles 7.52) |
+| 9 | 2026-12-20 | tt | commit 978e00e: divided clock from a table of ramps; preset run with the modulus tied to 24 (reverted later, see the design notes) | 0.8903 | 87.2 | 7.95 (1 µs means from 0.5 µs on: −1.1, −25.4, −10.5, −4.6, −3.4, +7.95) | 12.55 | right sign: C1 +1.08 mV for a mean lag of +224.6 ps (first edge +202 ps); counts 25 22 25 24 25 22 26 22 26 equal the model's moduli | 23.34 (preset 1.57, settle 14.30, cycles 7.48) |
+| 10 | 2026-12-20 | tt | commit 353be4c: oscillator and pump repairs merged (band 9, trim 17); modulator back in the preset run | 1.0744 | 65.3 | 19.61, **unmet** (1 µs means from 0.5 µs on: +39.3, −15.1, −16.1, −25.3, −9.8, +19.6) | 12.76 | right sign: C1 +0.99 mV for a mean lag of +192.8 ps (first edge +200 ps, drifting −12 ps a cycle); counts 25 22 25 24 25 22 26 22 26 equal the model's moduli | 26.06 (preset 2.33, settle 15.59, cycles 8.14) |
+
+Runs 8 and 9 are on the blocks before the oscillator and pump repairs (band 9, trim 14). The bench of
+run 8 stopped at its check that each buffered divided edge follows the divider model's edge within
+50 ps. The delay of the fdiv buffer into the PFD moves by up to 53 ps with the PFD's state, so the
+check now allows 100 ps, and run 8's figures were taken from its records with that check. The phase
+step is read from the first divided edge after the hold: 192 ps in run 8 and 246 ps in run 9, whose
+fdiv buffer delay estimate was 45 ps short.
+
+In both runs the 1 µs mean frequency wanders by tens of ppm from window to window in lock, where the
+plan expects about 1 ppm rms from the modulator alone. The loop's phase error averaged over 20 cycles
+moves between −15 and −56 ps (run 8), so the output's phase wanders by about 0.03 cycles over a
+microsecond. Folding of the modulator's phase spread by the pump's UP/DN mismatch and by the fdiv
+path's state-dependent delay would give such a wander. It was not traced further, and it leaves
+lock_typical with little margin.
+
+Run 10 misses lock_typical. Its preset of 1.074 V lies 150 mV above the two plateaus (0.899 and
+0.924 V), because band 9 of the repaired oscillator runs at 2388.7 MHz at 0.9 V, so the fitted line
+was extrapolated there. The ten-cycle run then ran about 1200 ppm fast (its lag fell by 12 ps a
+cycle against the moduli's pattern), and the settling run's oscillator has a gain of 65 MHz/V where
+the oscillator bench gives 76 to 104 MHz/V over the range. The tt guess is now 1.07 V, so that the
+plateaus straddle the preset; that was not run again. The wander of the 1 µs means (−25 to +39 ppm)
+is the same effect as in runs 8 and 9, larger here.
 
 A first ff run, of the same design as runs 1 and 2, never left ngspice's transient operating point:
 gmin and source stepping both failed under the `.ic` tank kick, and after 37 minutes the run was
@@ -69,3 +93,21 @@ The ten-cycle run alone takes about 8 minutes, because the whole transistor netl
 CPU for each nanosecond at the 8 ps step, and ten reference cycles with the 10 ns hold need 115 ns.
 The 10-minute target is therefore out of reach for this form with ten cycles on transistors, whatever
 the settling run costs. The design notes give the measurements behind each attempt.
+
+## Preset off by 3 and 20 mV at ss
+
+`make loop-preset-offsets` runs the settling run at ss with vctrl, C1 and vtune started off the preset
+by +3, −3, +20 and −20 mV, one run after another, outside CI (benches loop_preset_plus3 and so on,
+form `--form settle`, without the ten-cycle run). The figure is freq_error_ppm over the last
+microsecond of the 4 µs run. The four runs were made with the commits shown, because the oscillator
+and pump repairs were merged while they ran, and the preset run itself changed between the first two.
+
+| Offset | Commit and blocks | Preset vctrl (V) | Gain (MHz/V) | freq_error_ppm | 1 µs means from 0.5 µs on (ppm) | CPU (min) |
+|---|---|---|---|---|---|---|
+| +3 mV | 29b58f8, before the repairs (band 4, trim 14) | 0.8859 | 84.6 | 1.77 | +0.8, −40.3, −16.3, −11.7, −9.1, +1.8 | 14.98 |
+| −3 mV | 978e00e, before the repairs; preset run without the modulator | 0.8878 | 84.9 | 5.22 | +30.0, −40.3, −8.2, +17.4, +10.5, −5.2 | 14.32 |
+| −20 mV | 353be4c, after the repairs (band 3, trim 12) | 0.8894 | 71.5 | 11.92, **unmet** | +102.8, +59.4, +30.7, +23.9, +15.2, +11.9 | 15.68 |
+
+From 20 mV off (about 1400 ppm at 71.5 MHz/V) the loop has not settled in 4 µs: the 1 µs means fall
+steadily from +103 to +12 ppm, with the tail that the 134 kHz zero sets. From 3 mV off both runs end
+within 10 ppm, but their means wander by up to 40 ppm on the way, as in the tt runs.
