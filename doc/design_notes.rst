@@ -364,6 +364,6 @@ Lock wander in the settling run
    oscillator and pump repairs, −25 to +39 ppm after them), where the plan expects about 1 ppm rms.
    lock_typical then reads 7.95 ppm before the repairs and 19.6 ppm after them (loop runs 9 and 10).
    The loop's phase error averaged over 20 cycles moves by about ±20 ps. The fdiv buffer's delay into
-   the PFD moves by up to 40 ps with the PFD's state, and the repaired pump's UP and DN currents
-   differ by up to 4.5 % at tt (pump bench). Either folds the modulator's phase spread of about ±400 ps into such a
-   wander. The cause has not been separated yet, and no fix is made.
+   the PFD moves by up to 40 ps with the PFD's state, and the repaired pump's UP and DN currents differ
+   by up to 4.5 % at tt (pump bench). Either folds the modulator's phase spread of about ±400 ps into
+   such a wander. The cause has not been separated yet, and no fix is made.

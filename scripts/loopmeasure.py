@@ -232,29 +232,6 @@ def frequency_from_moduli(fdiv_edges, moduli, start, stop):
     return float(np.sum(moduli[first:last])) / (fdiv_edges[last] - fdiv_edges[first])
 
 
-def read_moduli(path, fdiv_edges, least=10):
-    """Moduli logged by the divider model, one a line, paired with the divided edges that bound them."""
-    fdiv_edges = _edge_array(fdiv_edges, "divided clock")
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    moduli = []
-    with open(path, errors="replace") as stream:
-        for number, line in enumerate(stream, start=1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                moduli.append(int(fields[0]))
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a modulus: {line.strip()!r}") from None
-
-    # The record may end between a logged edge and its echo on the analog side
-    cycles = min(len(moduli), len(fdiv_edges) - 1)
-    if cycles < least or abs(len(moduli) - (len(fdiv_edges) - 1)) > 1:
-        raise MeasureError(f"{path}: {len(moduli)} moduli against {len(fdiv_edges)} divided edges")
-    return np.array(moduli[:cycles]), fdiv_edges[:cycles + 1]
-
-
 def measure(waves, target_hz, vdda, vddd, start, stop, threshold=None):
     time = waves["time"]
     if threshold is None:

@@ -372,35 +372,3 @@ def test_frequency_from_moduli_refuses_bad_input():
         loopmeasure.frequency_from_moduli(edges, np.full(50, 40), 0, 1)
     with pytest.raises(loopmeasure.MeasureError, match="at least 2"):
         loopmeasure.frequency_from_moduli(edges, moduli, 1.0, 2.0)
-
-
-def test_read_moduli_pairs_cycles(tmp_path):
-    print("check that logged moduli pair with the divided edges, also when the record ends before the last echo")
-    moduli = np.array([24, 25, 22, 26] * 5)
-    edges = divided_edges(moduli, 2.4e9)
-    path = tmp_path / "moduli.txt"
-    path.write_text("".join(f"{m} {k * 10000}\n" for k, m in enumerate(moduli)))
-    read, paired = loopmeasure.read_moduli(path, edges)
-    assert np.array_equal(read, moduli) and np.array_equal(paired, edges)
-    read, paired = loopmeasure.read_moduli(path, edges[:-1])
-    print(f"  {len(read)} moduli for {len(paired)} edges when the last edge is cut")
-    assert np.array_equal(read, moduli[:-1]) and len(paired) == len(read) + 1
-
-
-@pytest.mark.parametrize("case", ["missing", "garbled", "too few", "misaligned"])
-def test_read_moduli_refuses_bad_logs(tmp_path, case):
-    print(f"check that a {case} modulus log is refused")
-    moduli = np.full(20, 24)
-    edges = divided_edges(moduli, 2.4e9)
-    path = tmp_path / "moduli.txt"
-    text = "".join(f"{m} 0\n" for m in moduli)
-    if case == "garbled":
-        text = text.replace("24", "2x", 1)
-    if case == "too few":
-        edges, text = edges[:5], "".join(f"{m} 0\n" for m in moduli[:4])
-    if case == "misaligned":
-        text = "".join(f"{m} 0\n" for m in moduli[:12])
-    if case != "missing":
-        path.write_text(text)
-    with pytest.raises(loopmeasure.MeasureError):
-        loopmeasure.read_moduli(path, edges)
