@@ -45,6 +45,7 @@ at tt outside CI with the new start.
 | 8 | 2026-12-20 | tt | commit 29b58f8: three runs, vctrl held 10 ns, settling run on vtune with an analog phase integrator (its divided edge a tanh of the table phase) | 0.8867 | 92.5 | 10.69 (1 µs means from 0.5 µs on: −23.6, −17.1, +19.5, +8.6, −19.2, −10.7) | 12.55 | right sign: C1 +1.12 mV for a mean lag of +233.9 ps (first edge +205 ps); counts 25 22 25 24 25 22 26 22 26 equal the model's moduli | 24.35 (preset 2.21, settle 14.62, cycles 7.52) |
 | 9 | 2026-12-20 | tt | commit 978e00e: divided clock from a table of ramps; preset run with the modulus tied to 24 (reverted later, see the design notes) | 0.8903 | 87.2 | 7.95 (1 µs means from 0.5 µs on: −1.1, −25.4, −10.5, −4.6, −3.4, +7.95) | 12.55 | right sign: C1 +1.08 mV for a mean lag of +224.6 ps (first edge +202 ps); counts 25 22 25 24 25 22 26 22 26 equal the model's moduli | 23.34 (preset 1.57, settle 14.30, cycles 7.48) |
 | 10 | 2026-12-20 | tt | commit 353be4c: oscillator and pump repairs merged (band 9, trim 17); modulator back in the preset run | 1.0744 | 65.3 | 19.61, **unmet** (1 µs means from 0.5 µs on: +39.3, −15.1, −16.1, −25.3, −9.8, +19.6) | 12.76 | right sign: C1 +0.99 mV for a mean lag of +192.8 ps (first edge +200 ps, drifting −12 ps a cycle); counts 25 22 25 24 25 22 26 22 26 equal the model's moduli | 26.06 (preset 2.33, settle 15.59, cycles 8.14) |
+| 11 | 2026-12-20 | ss | as run 10 (band 3, trim 12) | 0.8894 | 71.5 | 4.77 (1 µs means from 0.5 µs on: +40.4, −18.3, −12.6, −3.7, −10.6, −4.8) | 12.39 | right sign: C1 +0.55 mV for a mean lag of +221.9 ps (first edge +192 ps); counts 25 22 25 24 25 22 26 22 26 equal the model's moduli | 21.63 (preset 1.94, settle 12.99, cycles 6.71) |
 
 Runs 8 and 9 are on the blocks before the oscillator and pump repairs (band 9, trim 14). The bench of
 run 8 stopped at its check that each buffered divided edge follows the divider model's edge within
@@ -59,6 +60,8 @@ moves between −15 and −56 ps (run 8), so the output's phase wanders by about
 microsecond. Folding of the modulator's phase spread by the pump's UP/DN mismatch and by the fdiv
 path's state-dependent delay would give such a wander. It was not traced further, and it leaves
 lock_typical with little margin.
+
+The loop bench was not run at ff after the repairs, for lack of time; runs 4 and 7 are the last ff runs.
 
 Run 10 misses lock_typical. Its preset of 1.074 V lies 150 mV above the two plateaus (0.899 and
 0.924 V), because band 9 of the repaired oscillator runs at 2388.7 MHz at 0.9 V, so the fitted line
@@ -107,7 +110,8 @@ and pump repairs were merged while they ran, and the preset run itself changed b
 | +3 mV | 29b58f8, before the repairs (band 4, trim 14) | 0.8859 | 84.6 | 1.77 | +0.8, −40.3, −16.3, −11.7, −9.1, +1.8 | 14.98 |
 | −3 mV | 978e00e, before the repairs; preset run without the modulator | 0.8878 | 84.9 | 5.22 | +30.0, −40.3, −8.2, +17.4, +10.5, −5.2 | 14.32 |
 | −20 mV | 353be4c, after the repairs (band 3, trim 12) | 0.8894 | 71.5 | 11.92, **unmet** | +102.8, +59.4, +30.7, +23.9, +15.2, +11.9 | 15.68 |
+| +20 mV | 353be4c, after the repairs | 0.8894 | 71.5 | 22.30, **unmet** | +0.3, −64.5, −63.0, −63.1, −41.0, −22.3 | 15.60 |
 
-From 20 mV off (about 1400 ppm at 71.5 MHz/V) the loop has not settled in 4 µs: the 1 µs means fall
-steadily from +103 to +12 ppm, with the tail that the 134 kHz zero sets. From 3 mV off both runs end
+From 20 mV off (about 600 ppm at 71.5 MHz/V) the loop has not settled in 4 µs in either direction: the
+1 µs means fall from +103 to +12 ppm and from −65 to −22 ppm, with the tail that the 134 kHz zero sets. From 3 mV off both runs end
 within 10 ppm, but their means wander by up to 40 ppm on the way, as in the tt runs.
