@@ -8,7 +8,7 @@ settling run and the ten-cycle run then run side by side.
 | Run | Circuit | Length | What it gives |
 |---|---|---|---|
 | preset | whole transistor netlist, vctrl held by a bench source at two plateaus | 32 ns at 8 ps | frequency against mean vtune at each plateau, the preset vctrl, the first divided edge |
-| settle | bias, PFD, pump, filter and the oscillator's tuning input on transistors; d_osc and divider model | 4 µs at up to 100 ps | freq_error_ppm over the last microsecond, the phase-step response |
+| settle | bias, PFD, pump, filter and the oscillator (tank nodes tied, for its tuning input) on transistors; output phase integrated from the fitted line against vtune, divided clock from the modulator model's moduli | 4 µs at up to 100 ps | freq_error_ppm over the last microsecond, the phase-step response |
 | cycles | whole transistor netlist, vctrl held for the first 10 ns | 115 ns at 8 ps | counts against the model's moduli, the correction's sign, power_mw |
 
 Runs 1 to 7 had a 300 ns preset with plateaus of 150 ns, a settling run whose d_osc read vctrl and
@@ -21,7 +21,7 @@ The whole transistor loop at tt was run for 4 µs from commit b99c38c, outside t
 155.6 minutes of CPU for 581,118 time points, a mean step of 6.88 ps against the preset run's
 6.87 ps. It settled at vctrl 0.8955 V against the preset's 0.8966 V, 43 ppm apart, with 3.07 ppm
 over its last microsecond and 12.5 mW. The open-loop preset therefore does not miss the closed loop
-by 1000 ppm, as the design notes had said; that offset is not in the present design.
+by 1000 ppm, as the design notes had said, and that offset is not in the present design.
 
 The same run showed a start-up fault of the bench. vctrl fell 48 mV in the first 50 ns while the
 tank's swing built up and the tuning input took charge, and the loop then rang for 2 µs (+685 ppm at
