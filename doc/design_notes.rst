@@ -136,6 +136,17 @@ Bent transfer curve
    outputs now end on a common ``killb`` through nand2 gates. A dlygate4sd1 in the reset path gave
    413 ps pulses and was removed.
 
+Lock window shorter than the flip-flop's pulse
+   Two dlygate4sd3_1 cells gave a window of 0.76 ns at tt, while qup falls 0.73 ns after its clock at
+   zero phase (clock-to-Q and reset path). The late flags were set in every cycle, in lock too. The
+   window is now one dlygate4sd3_1, five clkdlybuf4s50_1 and one dlymetal6s6s_1 (2.42 ns at tt).
+
+Delay cell faster when hot
+   dlygate4sd3_1 takes 0.30 ns at ss (125 °C) against 0.38 ns at tt, while the flip-flop's reset path
+   slows from 0.73 to 1.02 ns, so a chain of dlygate4sd3_1 alone is shortest where the pulse is
+   longest. clkdlybuf4s50_1 slows with the flip-flop (0.49 ns at ss), and the window flags a pulse
+   from 1.15 ns late at ff to 1.95 ns late at ss (scratch sweeps, schematic).
+
 Calibration mismatch
    With ungated muxes, cal=1 gave −4.7 ps of UP−DN width against −1.3 ps at cal=0, because the
    unselected mux input toggled in one mux only. Each input path is gated with cal, and both modes
