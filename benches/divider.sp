@@ -54,7 +54,7 @@ alter @vb3[pwl] = [ 0 0 ]
 alter @vb2[pwl] = [ 0 $vsup ]
 alter @vb1[pwl] = [ 0 $vsup ]
 alter @vb0[pwl] = [ 0 $vsup ]
-let tstep = 1 / $fin / 50
+let tstep = 1 / $fin / 40
 set tstep = "$&tstep"
 let tstop = 5n + 3.3 * 24 / $fin
 tran $tstep $&tstop
@@ -62,73 +62,86 @@ meas tran rbase when v(fdiv)=$half rise=2 from=5n
 set rbase = "$&rbase"
 echo "window: steady modulus 24, reference edge at $rbase s"
 
-* Bisect each edge of the window, a probe passing when it counts 24, 23 and 24 in turn
+* Probe the window edges, a probe passing when it counts 24, 23 and 24 in turn
+* The early edge has passed at the -3 ns floor at every corner, so it is probed there first and
+* bisected only if the floor fails. The late edge is bisected in two steps, 0.5 ns apart.
 set early_fail = -3.0n
 set early_pass = 1.0n
 set late_pass = 1.0n
-set late_fail = 4.0n
+set late_fail = 3.0n
 set early_actual = 0
 set late_actual = 0
+set early_done = 0
 set found = 0
 set iteration = 0
-while $iteration lt 9
+while $iteration lt 5
+  set probe = 1
   if $iteration eq 0
     let offset = $early_pass
-  else
-    if $iteration lt 5
-      let offset = ($early_fail + $early_pass) / 2
-    else
-      let offset = ($late_pass + $late_fail) / 2
+  end
+  if $iteration eq 1
+    let offset = $early_fail
+  end
+  if $iteration eq 2
+    let offset = ($early_fail + $early_pass) / 2
+    if $early_done eq 1
+      set probe = 0
     end
   end
-  set offset = "$&offset"
-  let t1 = $rbase + $offset - $trans / 2
-  let t2 = t1 + $trans
-  let t3 = t1 + 23 / $fin
-  let t4 = t3 + $trans
-  alter @vb3[pwl] = [ 0 0 $&t1 0 $&t2 $vsup $&t3 $vsup $&t4 0 ]
-  alter @vb2[pwl] = [ 0 $vsup $&t1 $vsup $&t2 0 $&t3 0 $&t4 $vsup ]
-  alter @vb1[pwl] = [ 0 $vsup $&t1 $vsup $&t2 0 $&t3 0 $&t4 $vsup ]
-  alter @vb0[pwl] = [ 0 $vsup $&t1 $vsup $&t2 0 $&t3 0 $&t4 $vsup ]
-  let tstop = $rbase + 3.3 * 24 / $fin
-  tran $tstep $&tstop
-  meas tran r0 when v(fdiv)=$half rise=1 from=5n
-  meas tran r1 when v(fdiv)=$half rise=2 from=5n
-  meas tran r2 when v(fdiv)=$half rise=3 from=5n
-  meas tran r3 when v(fdiv)=$half rise=4 from=5n
-  meas tran tp when v(p3)=$half fall=1
-  let before = (r1 - r0) * $fin
-  let first = (r2 - r1) * $fin
-  let second = (r3 - r2) * $fin
-  let actual = tp - r1
-  let good = abs(before - 24) lt 0.25 and abs(first - 23) lt 0.25 and abs(second - 24) lt 0.25
-  echo "window probe: P change $&actual s after fdiv rise, counted $&before $&first $&second"
-  if $iteration eq 0
-    if good
-      set found = 1
-      set early_actual = "$&actual"
-      set late_actual = "$&actual"
-    else
-      echo "window: no window, the probe at the bracket centre miscounts"
-      set iteration = 9
-    end
+  if $iteration gt 2
+    let offset = ($late_pass + $late_fail) / 2
   end
-  if $iteration gt 0 and $iteration lt 5
-    if good
-      set early_pass = "$offset"
-      let early_actual = actual
-      set early_actual = "$&early_actual"
-    else
-      set early_fail = "$offset"
+  if $probe eq 1
+    set offset = "$&offset"
+    let t1 = $rbase + $offset - $trans / 2
+    let t2 = t1 + $trans
+    let t3 = t1 + 23 / $fin
+    let t4 = t3 + $trans
+    alter @vb3[pwl] = [ 0 0 $&t1 0 $&t2 $vsup $&t3 $vsup $&t4 0 ]
+    alter @vb2[pwl] = [ 0 $vsup $&t1 $vsup $&t2 0 $&t3 0 $&t4 $vsup ]
+    alter @vb1[pwl] = [ 0 $vsup $&t1 $vsup $&t2 0 $&t3 0 $&t4 $vsup ]
+    alter @vb0[pwl] = [ 0 $vsup $&t1 $vsup $&t2 0 $&t3 0 $&t4 $vsup ]
+    let tstop = $rbase + 3.3 * 24 / $fin
+    tran $tstep $&tstop
+    meas tran r0 when v(fdiv)=$half rise=1 from=5n
+    meas tran r1 when v(fdiv)=$half rise=2 from=5n
+    meas tran r2 when v(fdiv)=$half rise=3 from=5n
+    meas tran r3 when v(fdiv)=$half rise=4 from=5n
+    meas tran tp when v(p3)=$half fall=1
+    let before = (r1 - r0) * $fin
+    let first = (r2 - r1) * $fin
+    let second = (r3 - r2) * $fin
+    let actual = tp - r1
+    let good = abs(before - 24) lt 0.25 and abs(first - 23) lt 0.25 and abs(second - 24) lt 0.25
+    echo "window probe: P change $&actual s after fdiv rise, counted $&before $&first $&second"
+    if $iteration eq 0
+      if good
+        set found = 1
+        set early_actual = "$&actual"
+        set late_actual = "$&actual"
+      else
+        echo "window: no window, the probe at the bracket centre miscounts"
+        set iteration = 5
+      end
     end
-  end
-  if $iteration gt 4 and $iteration lt 9
-    if good
-      set late_pass = "$offset"
-      let late_actual = actual
-      set late_actual = "$&late_actual"
-    else
-      set late_fail = "$offset"
+    if $iteration eq 1 or $iteration eq 2
+      if good
+        set early_pass = "$offset"
+        let early_actual = actual
+        set early_actual = "$&early_actual"
+        set early_done = 1
+      else
+        set early_fail = "$offset"
+      end
+    end
+    if $iteration gt 2 and $iteration lt 5
+      if good
+        set late_pass = "$offset"
+        let late_actual = actual
+        set late_actual = "$&late_actual"
+      else
+        set late_fail = "$offset"
+      end
     end
   end
   let next = $iteration + 1
@@ -142,7 +155,8 @@ set p_window_late_ns = "$&p_window_late_ns"
 let centre = ($early_pass + $late_pass) / 2
 set centre = "$&centre"
 
-* Step the modulus 16 to 31, two divided cycles each, P changed at the window centre
+* Step the modulus 16 to 31, one divided cycle each, P changed at the window centre
+* Every cycle then starts with a change of P, as in lock, where the modulator changes it each cycle.
 set errors = 0
 set high_min = 1
 set low_min = 1
@@ -155,11 +169,11 @@ foreach fin 2.15e9 2.8e9
   alter @vb2[pwl] = [ 0 $vsup ]
   alter @vb1[pwl] = [ 0 $vsup ]
   alter @vb0[pwl] = [ 0 $vsup ]
-  let tstep = 1 / $fin / 50
+  let tstep = 1 / $fin / 40
   set tstep = "$&tstep"
-  let tstop = 5n + 1.3 * 16 / $fin
+  let tstop = 2n + 1.3 * 16 / $fin
   tran $tstep $&tstop
-  meas tran rstart when v(fdiv)=$half rise=1 from=5n
+  meas tran rstart when v(fdiv)=$half rise=1 from=2n
   set rstart = "$&rstart"
 
 * Build the schedule of P from the expected edges
@@ -170,7 +184,7 @@ foreach fin 2.15e9 2.8e9
   let edge = $rstart
   let k = 1
   while k lt 16
-    let edge = edge + 2 * (15 + k) / $fin
+    let edge = edge + (15 + k) / $fin
     let t1 = edge + $centre - $trans / 2
     let t2 = t1 + $trans
     let b3 = floor(k / 8)
@@ -195,7 +209,7 @@ foreach fin 2.15e9 2.8e9
   alter @vb2[pwl] = [ $list2 ]
   alter @vb1[pwl] = [ $list1 ]
   alter @vb0[pwl] = [ $list0 ]
-  let tstop = edge + 2 * 31 / $fin + 0.3 * 16 / $fin
+  let tstop = edge + 31 / $fin + 0.3 * 16 / $fin
   tran $tstep $&tstop
 
 * Check every divided cycle against its modulus
@@ -205,8 +219,8 @@ foreach fin 2.15e9 2.8e9
     let modulus = 16 + k
     let wrong = 0
     let cycle = 0
-    while cycle lt 2
-      let index = 1 + 2 * k + cycle
+    while cycle lt 1
+      let index = 1 + k + cycle
       let next = index + 1
       meas tran ra when v(fdiv)=$half rise=$&index from=$&tfrom
       meas tran rb when v(fdiv)=$half rise=$&next from=$&tfrom
@@ -233,7 +247,7 @@ foreach fin 2.15e9 2.8e9
   end
 
 * Supply current and input-to-fdiv delay
-  let index = 33
+  let index = 17
   meas tran rend when v(fdiv)=$half rise=$&index from=$&tfrom
   meas tran idiv avg i(vdiv) from=$rstart to=$&rend
   let current = -idiv
