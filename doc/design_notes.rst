@@ -127,6 +127,14 @@ Pump reference drift over temperature
    With L=1 devices in the pump-reference follower loop, the reference fraction moved 5 % from −40 to
    125 °C. L=2 cuts that to 3 %.
 
+Bias current spread at the corner crossings (open)
+   The beta multiplier gives 20.0 to 21.7 µA at tt, ss and ff, but 11.8 µA at ss with −40 °C and
+   35.7 µA at ff with 1.71 V and 125 °C (bias bench, crossings). Its current goes as 1/(µ·R²), and
+   the sign-off corners pair high resistors with the low mobility of 125 °C and low resistors with the
+   high mobility of −40 °C, so the two cancel there. Resistors and capacitors high at tt give
+   15.8 µA and low give 27.4 µA. It is not mended yet, and the oscillator, divider and buffer benches
+   still bias their blocks with an ideal 20 µA.
+
 PFD
 ---
 
