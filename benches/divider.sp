@@ -171,9 +171,9 @@ foreach fin 2.15e9 2.8e9
   alter @vb0[pwl] = [ 0 $vsup ]
   let tstep = 1 / $fin / 40
   set tstep = "$&tstep"
-  let tstop = 2n + 1.3 * 16 / $fin
+  let tstop = 5n + 1.3 * 16 / $fin
   tran $tstep $&tstop
-  meas tran rstart when v(fdiv)=$half rise=1 from=2n
+  meas tran rstart when v(fdiv)=$half rise=1 from=5n
   set rstart = "$&rstart"
 
 * Build the schedule of P from the expected edges
