@@ -217,6 +217,11 @@ Window search floor
    so the early edge was only a bound. The floor is −3 ns, and probes still pass at −2.73 ns, so the
    early edge remains a bound (divider bench, ss and ff).
 
+Modulus sweep started inside the start-up
+   Starting the modulus sweep at the first divided edge after 2 ns, to save run time, counted 16.36
+   and 16.60 input cycles for modulus 16 at ss with −40 °C, because that edge still belonged to the
+   divider's start-up. The sweep starts after 5 ns again.
+
 Tuning-line ripple
    The open-loop preset run of the whole netlist predicted about 1100 ppm less frequency at a given
    vctrl than the closed loop then ran at (loop bench, tt). The varactor pairs pump second-harmonic

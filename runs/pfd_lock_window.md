@@ -57,3 +57,7 @@ The reset pulse must outlast the time that the pump takes to reach its current, 
 | ff | 77.2 | 95 | 83.6 | 84 | 98 |
 
 At ss the UP current first flows backwards (−144 µA peak, the switch's gate charge) and then overshoots to 82 µA before it settles, so the 90 % point is reached after the overshoot starts.
+
+## Bench
+
+The rows read the PFD window bench (`benches/pfd_window.sp`): one 14 ns transient at zero phase for the reset pulse, and one 36 ns transient at a 20 ps maximum step in which UP is 2.5 and 0.86 ns late and then DN is 2.5 and 0.86 ns late. `signoff sim signoff/synth.toml pfd_window --corner tt` took 57 s of CPU and gave min_width_ps 255.19, max_width_ps 257.41, window_ns 2.420 and window_min_pass 1. The same lines, run inside the full PFD bench before they were split off (without the logic load on the late flags), gave window_ns 2.997 and 1.834 and window_min_pass 1 at ss and ff, with reset pulses of 345.6 to 348.4 ps at ss and 206.7 to 208.5 ps at ff. The full PFD bench (transfer curve and calibration mode) took 3.3 to 4.2 minutes a corner and no row reads it.
