@@ -56,3 +56,13 @@ Every PFD row holds. The PFD has no resistor or MIM capacitor, so the two tt cro
 | tt_rc_low | 50.25 | 50.32 | 50.36 | 50.27 | 2.10 |
 
 The buffer holds its duty cycle at every crossing, with its bench's ideal 20 µA bias (see Bias).
+
+## Divider
+
+`signoff sim runs/crossings.toml divider --corner ss_cold,ff_hot_low,tt_rc_high,tt_rc_low -j 1 --out build/cross_divider`, about 9 minutes of CPU a crossing. The bench drives the tank inputs with 0.5 V a side and biases the CML cell with an ideal 20 µA (see Bias).
+
+| Crossing | errors | fdiv_high_min_ns | fdiv_low_min_ns | p_window_early_ns | p_window_late_ns | idd_ma | delay_ns |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 0 | 2.826 | 2.887 | −2.98 (floor) | 2.02 | 1.38 | 1.086 |
+
+A first ss_cold run, with the modulus sweep started at the first divided edge after 2 ns, counted 16.36 and 16.60 input cycles for modulus 16 at 2.15 and 2.8 GHz and every other modulus right. That edge still belonged to the start-up, so the sweep starts after 5 ns again and the run above is the repeat.
