@@ -64,5 +64,8 @@ The buffer holds its duty cycle at every crossing, with its bench's ideal 20 µA
 | Crossing | errors | fdiv_high_min_ns | fdiv_low_min_ns | p_window_early_ns | p_window_late_ns | idd_ma | delay_ns |
 |---|---|---|---|---|---|---|---|
 | ss_cold | 0 | 2.826 | 2.887 | −2.98 (floor) | 2.02 | 1.38 | 1.086 |
+| ff_hot_low | no result | | | | | | |
+
+At ff_hot_low the bench's operating point did not converge: dynamic and true gmin stepping and source stepping all failed, and ngspice's transient operating point was still running after 9 minutes of CPU, when the run was stopped. Whether this is the circuit (a node with no DC path once the leakage of 125 °C dominates) or only the solver is not known yet. The loop deck met the same failure at ff and converges with a 1 GΩ shunt on every node (`option rshunt=1e9`); that has not been tried on the divider bench.
 
 A first ss_cold run, with the modulus sweep started at the first divided edge after 2 ns, counted 16.36 and 16.60 input cycles for modulus 16 at 2.15 and 2.8 GHz and every other modulus right. That edge still belonged to the start-up, so the sweep starts after 5 ns again and the run above is the repeat.
