@@ -222,6 +222,11 @@ Modulus sweep started inside the start-up
    and 16.60 input cycles for modulus 16 at ss with −40 °C, because that edge still belonged to the
    divider's start-up. The sweep starts after 5 ns again.
 
+Operating point at ff, 1.71 V and 125 °C (open)
+   The divider bench's operating point failed gmin and source stepping at this crossing, and the
+   transient operating point was stopped after 9 minutes of CPU. The cause, circuit or solver, is not
+   known yet.
+
 Tuning-line ripple
    The open-loop preset run of the whole netlist predicted about 1100 ppm less frequency at a given
    vctrl than the closed loop then ran at (loop bench, tt). The varactor pairs pump second-harmonic
