@@ -66,6 +66,11 @@ The buffer holds its duty cycle at every crossing, with its bench's ideal 20 µA
 | ss_cold | 0 | 2.826 | 2.887 | −2.98 (floor) | 2.02 | 1.38 | 1.086 |
 | ff_hot_low | no result | | | | | | |
 | tt_rc_high | 0 | 2.837 | 2.876 | −2.98 (floor) | 2.02 | 1.52 | 0.828 |
+| tt_rc_low | 0 | 2.837 | 2.876 | −2.98 (floor) | 2.02 | 1.53 | 0.834 |
+
+## Not run
+
+The pump and oscillator benches were not run at the crossings, and branches `pump` and `osc` were not merged for them. The divider crossings took the CPU time that was left.
 
 At ff_hot_low the bench's operating point did not converge: dynamic and true gmin stepping and source stepping all failed, and ngspice's transient operating point was still running after 9 minutes of CPU, when the run was stopped. Whether this is the circuit (a node with no DC path once the leakage of 125 °C dominates) or only the solver is not known yet. The loop deck met the same failure at ff and converges with a 1 GΩ shunt on every node (`option rshunt=1e9`); that has not been tried on the divider bench.
 
