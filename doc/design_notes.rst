@@ -196,6 +196,14 @@ Pump reference drift over temperature
    With L=1 devices in the pump-reference follower loop, the reference fraction moved 5 % from −40 to
    125 °C. L=2 cuts that to 3 %.
 
+Bias current spread at the corner crossings (open)
+   The beta multiplier gives 20.0 to 21.7 µA at tt, ss and ff, but 11.8 µA at ss with −40 °C and
+   35.7 µA at ff with 1.71 V and 125 °C (bias bench, crossings). Its current goes as 1/(µ·R²), and
+   the sign-off corners pair high resistors with the low mobility of 125 °C and low resistors with the
+   high mobility of −40 °C, so the two cancel there. Resistors and capacitors high at tt give
+   15.8 µA and low give 27.4 µA. It is not mended yet, and the oscillator, divider and buffer benches
+   still bias their blocks with an ideal 20 µA.
+
 PFD
 ---
 
@@ -204,6 +212,17 @@ Bent transfer curve
    of 1.24 near zero, because the dfrtp reset-to-Q time grows with how long Q has been high. Both
    outputs now end on a common ``killb`` through nand2 gates. A dlygate4sd1 in the reset path gave
    413 ps pulses and was removed.
+
+Lock window shorter than the flip-flop's pulse
+   Two dlygate4sd3_1 cells gave a window of 0.76 ns at tt, while qup falls 0.73 ns after its clock at
+   zero phase (clock-to-Q and reset path). The late flags were set in every cycle, in lock too. The
+   window is now one dlygate4sd3_1, five clkdlybuf4s50_1 and one dlymetal6s6s_1 (2.42 ns at tt).
+
+Delay cell faster when hot
+   dlygate4sd3_1 takes 0.30 ns at ss (125 °C) against 0.38 ns at tt, while the flip-flop's reset path
+   slows from 0.73 to 1.02 ns, so a chain of dlygate4sd3_1 alone is shortest where the pulse is
+   longest. clkdlybuf4s50_1 slows with the flip-flop (0.49 ns at ss), and the window flags a pulse
+   from 1.15 ns late at ff to 1.95 ns late at ss (scratch sweeps, schematic).
 
 Calibration mismatch
    With ungated muxes, cal=1 gave −4.7 ps of UP−DN width against −1.3 ps at cal=0, because the
@@ -312,6 +331,16 @@ Window search floor
    With the early search floor at −1 ns, every probe of the modulus window passed down to −0.86 ns,
    so the early edge was only a bound. The floor is −3 ns, and probes still pass at −2.73 ns, so the
    early edge remains a bound (divider bench, ss and ff).
+
+Modulus sweep started inside the start-up
+   Starting the modulus sweep at the first divided edge after 2 ns, to save run time, counted 16.36
+   and 16.60 input cycles for modulus 16 at ss with −40 °C, because that edge still belonged to the
+   divider's start-up. The sweep starts after 5 ns again.
+
+Operating point at ff, 1.71 V and 125 °C (open)
+   The divider bench's operating point failed gmin and source stepping at this crossing, and the
+   transient operating point was stopped after 9 minutes of CPU. The cause, circuit or solver, is not
+   known yet.
 
 Loop bench
 ----------
