@@ -46,7 +46,9 @@ BANDS = 16
 # Divider drive: tank swing a side, and the stages from tank to fdiv
 DIVIDER_SWING_V = 0.3
 DIVIDER_STEP = "8p"
-DIVIDER_STOP_S = 12e-9
+# Run 16 ns, so that fdiv has a rising edge after the settling time at every corner: at ff the first
+# one came at 2.97 ns and the next only after 12 ns.
+DIVIDER_STOP_S = 16e-9
 DIVIDER_SETTLE_S = 3e-9
 DIVIDER_STAGES = ("drive", "v(xdivider.clk1)", "v(xdivider.clk2)", "v(xdivider.clk3)", "v(fdiv)")
 
