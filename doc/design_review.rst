@@ -1,16 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the requirements and the plan.
-They worked concrete cases by hand and with small numeric models, and reported the faults below, each
-with its failing case. A second reading of the plan added cases R1 to R3, each then checked on the shortest simulation that
-shows it where the part exists. Every fix is in the
-architecture. The last column names the test or run that covers the fault, or says that it is not
-covered yet, in which case the item also stands in ``signoff/pending``.
+The plan was reviewed before any design work by readers who had only the requirements and the plan,
+and twice more as it changed: once on the plan alone (cases R1 to R3), once on the first transistor
+loop as built (L1 to L8), and once on the changes that followed (A1 to A5). Each case below is fixed
+in the architecture. The last column names the test or run that covers it now. Where that test or
+run is missing or its row is not met, the item also stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 28 30
+   :widths: 4 30 8 26 32
 
    * - #
      - Failing case
@@ -18,92 +17,181 @@ covered yet, in which case the item also stands in ``signoff/pending``.
      - Fix
      - Covered by
    * - 1
-     - A trim that reads an early/late flag from a kit flip-flop settles with fdiv leading by about
-       45 ps (tt) and 100 ps (ss), because the flop's capture window sits that far before its clock.
+     - A trim that reads an early/late flag from a kit flip-flop settles with fdiv leading by about 45
+       ps (tt) and 100 ps (ss), because the flop's capture window sits that far before its clock.
      - Serious
-     - Balance the pump open loop during the bank search, into an auto-zeroed 0.5 pF capacitor, with
-       the op-amp as comparator and a SAR on the sign of the net charge.
-     - Not covered yet. The pump bench searches the trim code for the smallest net charge per cycle
-       and reports the phase error after trim; the comparator mode and its 1 LSB decision case are
-       not built.
+     - The pump is balanced open loop into an auto-zeroed 0.5 pF capacitor, and a comparator's sign
+       drives the SAR over trim[4:0].
+     - Pump bench (row static_phase_error, trim search on the measured net charge, 10 samples at tt, ss
+       and ff) and the pump_cal bench (row pump_cal_flip, 64 reference cycles at the zero-charge code
+       and one code either side). pump_cal_flip is met at tt (0.06 codes) and ff (0.37 codes) and
+       missed at ss, where cmp stays low at all three codes. static_phase_error is unmet. Both stand in
+       ``signoff/pending``.
    * - 2
-     - Lock of one count in 32 cycles asserted during pull-in, so the trim ran in the loop and ended
-       at code 0 or 31. Loss of lock could never fire.
+     - Lock of one count in 32 cycles asserted during pull-in, so the trim ran in the loop and ended at
+       code 0 or 31. Loss of lock could never fire.
      - Serious
-     - Trim out of the loop. Lock when the cumulative fdiv count stays within ±1 for 256 reference
-       cycles, loss of lock when it moves by 3.
-     - Not covered yet (logic bench not built).
+     - Trim out of the loop. Lock on the cumulative count within ±1 and the lock window, loss of lock
+       when the count moves by 3.
+     - Logic bench cases offset_start_mismatch_ss (0.75 % start at ss, fraction 1/512, 10 % pump
+       mismatch), vctrl_rail_low and vctrl_rail_high, closed around the behavioural loop model.
    * - 3
      - The bank search and lock detector counted fdiv edges in the reference domain, which cannot
        sample them, and the FREQ strobe was shorter than an fdiv period.
      - Serious
      - Gray-coded fdiv counter read through two flops; toggle handshake for the FREQ shadow.
-     - Not covered yet (logic bench not built).
+     - Logic bench cases counter_slow and counter_fast (fdiv at 0.993 and 1.007 of the reference) and
+       freq_write_modulus_29.
    * - 4
      - The CML cell's output low level stays above 1.1 V, so the first TSPC cell never turns off.
      - Serious
      - The CML cell carries its own CML-to-CMOS output stage.
-     - Divider bench (``signoff sim signoff/synth.toml divider``) over every modulus from 16 to 31 at
-       2.15 and 2.8 GHz, run at tt, ss and ff; the transistor loop at tt.
+     - Divider bench rows divider_miscounts, the fdiv high and low times and the P window at tt, ss and
+       ff, over every modulus from 16 to 31 at 2.15 and 2.8 GHz. The crossings are in
+       ``runs/crossings.md``; ff at 1.71 V and 125 °C has no result, because its operating point does
+       not converge.
    * - 5
      - A bank of 2.32 to 2.59 GHz misses 2.50 GHz at ss and 2.40 GHz at ff.
      - Serious
      - Bank span 2.27 to 2.64 GHz at tt, about 1 % a step, three steps a band.
-     - Oscillator bench rows band_low, band_high and band_overlap at tt, ss and ff. The crossings
-       (ss at −40 °C, ff at 125 °C and 1.71 V) were run once, before the tuning-line filter, and met
-       the rows; they are not in CI.
+     - Oscillator bench rows band_low, band_high and band_overlap at tt, ss and ff. The oscillator was
+       not run at the crossings after its repairs.
    * - 6
-     - The bandwidth window was miscomputed and the gain spread left N out, so no filter met 0.7 to
-       1.4 MHz with 2 dB of peaking.
+     - The bandwidth window was miscomputed and the gain spread left N out, so no filter met 0.7 to 1.4
+       MHz with 2 dB of peaking.
      - Serious
      - Kv within ±15 % through a segmented varactor, gain spread ×0.78 to ×1.25.
-     - Not covered yet (model bench not built).
+     - Model bench rows bandwidth and peaking at tt, ss and ff, worst over Kv at both ends of the
+       control range and N = 24.0 and 25.0. Kv itself spreads 72 to 107 MHz/V, wider than ±15 %
+       (``signoff/pending``, osc-kv-range).
    * - 7
      - A 117 kHz zero settles to 1 ppm only 21 µs after reset, and the modulator makes the 1 µs mean
        wander by about 0.8 ppm rms.
      - Serious
-     - Zero at 162 kHz, trim beside the bank search, settling taken without the modulator's
+     - Zero at 134 kHz, trim beside the bank search, settling taken without the modulator's
        quantization, wander printed on its own.
-     - Not covered yet (model bench not built).
+     - Model bench row settling at tt, ss and ff from the worst 0.75 % residue, and the 200 µs locked
+       run that prints wander_ppm_rms (5 to 6.7 ppm, far above the plan's figure because of the pump's
+       bend).
    * - 8
      - Scaling the error itself leaves an unshaped term with the LFSR's period, a line at 48.85 kHz of
        up to −39.7 dBc.
      - Serious
-     - Scale about mid-scale and clip, sweep fractions near 1/2, 1 − 2^−9, 1 − 2^−20 and 2^−20.
-     - Bit-exact test of the modulator against its model at those fractions
-       (``tests/test_modulator.py``). The spur row is not covered yet (model bench not built).
+     - Scale about mid-scale and clip; sweep fractions near 1/2, 1 − 2^−9, 1 − 2^−20 and 2^−20.
+     - Logic bench row modulator_bit_exact at those fractions in both modes; the model bench's
+       fractional_spur sweep includes them.
    * - 9
      - A 3.5 µs transistor loop run is too short, and trapezoidal integration at 8 ps slows the tank,
        so a vctrl preset from the oscillator bench is tens of mV off.
      - Serious
-     - Preset vctrl from a 0.3 µs open-loop run of the same netlist at the same step; 4 µs run.
-     - Loop bench at tt (``scripts/loop_bench.py``), whose CPU time is recorded in ``runs/``. The
-       run at ss with the preset off by ±3 and ±20 mV is not done yet.
+     - Preset vctrl from an open-loop run of the same netlist at the same step; 4 µs run.
+     - Loop bench at tt, ss and ff (rows lock_typical and lock), with its CPU in ``runs/loop.md``. The
+       loop at ss with the preset off by ±3 and ±20 mV (``make loop-preset-offsets``) is recorded
+       there: ±3 mV ends within 10 ppm, ±20 mV does not settle within 4 µs.
    * - R1
-     - Lines below 20 kHz are not reported, although the time-variant term of stage 1 beats with the
-       LFSR's lines there. The bit-exact model through a 1 MHz closed loop gives −34.4 dBc at
-       0.67 kHz for fraction 2101/2^20 and −21.1 dBc at 1.03 kHz for 2060/2^20, and 33 of 48 swept
-       channels have a line above −42 dBc between 1.2 and 9.8 kHz (``model/spur_scan.py``).
+     - Stage 1's scaling term reaches the output unshaped and beats with the LFSR's lines, up to −21
+       dBc at 1 kHz for fraction 2060/2^20.
      - Serious
-     - Report every line from the lowest resolvable bin to the bandwidth, fractions near k/2047
-       included. Subtracting stage 1's added term from its input one cycle later removes the beats in
-       the model (worst −94.8 dBc over the same 48 channels). That changes the modulator's
-       arithmetic, so the RTL keeps the planned arithmetic until the change has been reviewed.
-     - ``model/spur_scan.py`` prints the lines; the spur row is not covered yet (model bench not
-       built), and the case stays in ``signoff/pending``.
+     - Stage 1 subtracts its term from its input one cycle after its residue has added it. The
+       specification's form stays as the mode tv_plain.
+     - Logic bench row modulator_bit_exact in both modes, with any output outside −3 to +4 counted as a
+       failure; the model bench's spur sweep at 2060/2^20, 2101/2^20 and near k/2047. The sweep's
+       records resolve lines from 6.1 kHz only, not from 1 kHz (``signoff/pending``).
    * - R2
-     - Nothing ties the arrival of the modulus bits to the moments when the 2/3 cells read them, so
-       a change from 24 to 23 can be read half old and half new and count 31.
+     - Nothing ties the arrival of the modulus bits to the moments when the 2/3 cells read them, so a
+       change from 24 to 23 can count 31.
      - Serious
-     - P is registered on fdiv. The divider bench measures the window after the fdiv edge in which
-       P may change. The loop run applies the register's clock-to-Q at each corner. The flow must
-       constrain the P delay to that window, and the loop run must add the routed delay.
-     - Divider bench (``p_window_early_ns``, ``p_window_late_ns``) at tt, ss and ff; the flow
-       constraint and the routed delay are not built yet and stay in ``signoff/pending``.
+     - P is registered on fdiv; the divider bench measures the window; the flow constrains P's output
+       delay; the loop run applies the routed delay.
+     - Divider bench rows on the P window at tt, ss and ff. The flow constraint and the routed delay
+       wait for the flow (``signoff/pending``).
    * - R3
      - Lock rises 2.56 µs after closing while the output is still hundreds of ppm off frequency.
      - Serious
-     - Hold the count within ±1 for about 1000 reference cycles; a logic-bench case at ss that fails
-       if lock rises before the mean frequency is within 1 ppm.
-     - Not covered yet (logic bench not built). The rule is in the lock flag section of
-       ``doc/datasheet.rst``, and the case stands in ``signoff/pending``.
+     - Lock only after 1024 reference cycles within ±1 count and inside the lock window.
+     - Logic bench case lock_after_settling_ss.
+   * - L1
+     - CI took 47 to 60 minutes on 8 cores, and would pass CI's hard limit on 2 cores with the new
+       benches.
+     - Serious
+     - Digital oscillator in the settling run, a short preset, and a budget of 30 minutes on 8 cores
+       and 160 CPU minutes.
+     - ``.ci/run`` prints its wall time and CPU, and ``runs/ci.md`` keeps the CPU by bench. The budget
+       is not met yet (``signoff/pending``).
+   * - L2
+     - The whole-loop run showed vctrl falling 48 mV in the first 50 ns while the tank started, and the
+       note on a 1000 ppm preset offset was stale.
+     - Weakens lock
+     - Hold vctrl for the first 10 ns with the oscillator running; correct the note.
+     - Loop bench runs 8 to 11 in ``runs/loop.md``; the note in ``doc/design_notes.rst`` is corrected.
+       The whole transistor loop was not run again after the repairs (``signoff/pending``).
+   * - L3
+     - The oscillator's tuning-line filter pulled the third pole down to about 3 MHz: 43° of phase
+       margin and 3.1 dB of peaking.
+     - Serious
+     - The filter and the oscillator's tuning input are one network (C1 68 pF, R1 17.5 kΩ, C2 1 pF, 5
+       kΩ into the varactors). The settling run drives its oscillator from vtune.
+     - Model bench: Z(s) from an AC run of pump output, filter, tuning input and oscillator; rows
+       bandwidth and peaking. The loop bench's settling run reads its oscillator's phase from vtune
+       behind the tune cell.
+   * - L4
+     - The tail mirror's noise modulates the tank, about 1.9 ps of jitter at ss by this path alone.
+     - Serious
+     - Filter the tail gate and use a smaller mirror ratio.
+     - Osc bench prints tail_sens_khz_per_ua at every corner; the model bench prints
+       jitter_oscillator_tail_ps (0.25 ps at ss).
+   * - L5
+     - The trim left the static UP and DN currents 8 % apart, and the modulator's phase spread folds
+       that into about 1.5 ps of jitter.
+     - Serious
+     - Match the static currents within 2 % at the trimmed code; cancel the UP switch's charge at its
+       source.
+     - Pump bench row pump_static_mismatch (unmet, ``signoff/pending``); jitter and fractional_spur use
+       the measured pump curve, and the pump's bend dominates both.
+   * - L6
+     - Supply pushing was −139 MHz/V at tt, with the varactor ladder on vdda.
+     - Weakens reference spur
+     - Bias the varactors from taps referred to vss and decouple them.
+     - Osc bench prints pushing_mhz_per_v at every corner (−53 to −60 MHz/V).
+   * - L7
+     - The pump bench fed the pump an ideal 22 µA, 22 % above the bias block's current at ss.
+     - Falsifies static phase error at ss
+     - Feed the pump bench from the bias block.
+     - Pump bench and pump_cal bench take their reference from spice/bias.spice at every corner.
+   * - L8
+     - The divider, PFD and bias benches had no row, so a divider or bias slip passed CI.
+     - Weakens coverage
+     - Rows of the project's own on those benches.
+     - Rows on the divider, pfd_window and bias benches at tt, ss and ff in ``signoff/synth.toml``.
+   * - A1
+     - With R1's correction the output falls into exact cycles at simple fractions, whose lines a pump
+       mismatch folds in band.
+     - Weakens fractional spur
+     - Keep the correction, match the pump within 2 %, sweep 0, 1/4, 3/4, 1/8 and 7/8, print periods
+       and both modes.
+     - Model bench spur sweep at those fractions in both modes, with the period printed where found
+       (10,235 cycles at fraction 0); the two comparisons print in both modes. The periods at 1/4 and
+       1/2 start after about 858,000 cycles, beyond the sweep's records.
+   * - A2
+     - The corrected stage 1 no longer feeds back a single 1 ± 2^−12, and its sum needs a wider adder.
+     - Departs from the specification's sentence
+     - Stated in the architecture; the plain form stays as tv_plain.
+     - Logic bench row modulator_bit_exact in both modes (the sum needs 23 bits,
+       ``runs/modulator.md``).
+   * - A3
+     - Peaking judged on loop gain alone misses ff, where the passives are low.
+     - Blocks peaking at ff
+     - C1 68 pF, Icp 72 µA, zero at 134 kHz.
+     - Model bench rows bandwidth and peaking, from the AC run at each corner, so the passives are at
+       their corner.
+   * - A4
+     - The CI budget did not close with every bench of the plan.
+     - Blocks every landing
+     - 160 CPU minutes for everything CI runs.
+     - ``runs/ci.md``; the budget is not met yet (``signoff/pending``).
+   * - A5
+     - The count rule flags lock with a dead pump whose residue is under 980 ppm.
+     - Weakens the lock flag
+     - Lock also needs the lock window for the same 1024 cycles.
+     - Logic bench cases dead_pump_200_ppm and dead_pump_900_ppm; pfd_window bench row on the flags'
+       decisions. The bound depends on the phase at close (``signoff/pending``).
