@@ -7,96 +7,136 @@ bank is locked by a tri-state PFD, a current-steering charge pump and a third-or
 A four-cell 2/3 divider closes the loop with moduli 21 to 29. Its modulus is set each reference cycle by
 a time-variant MASH-111 sigma-delta modulator, whose error feedback is scaled by 1 ± 2^−12 with signs
 from an 11-bit LFSR. The scaling is there to keep the output free of fractional tones through a
-nonlinear pump. The bit-exact model shows that it also beats with the LFSR's own lines below
-20 kHz at some fractions, which is case R1 of `doc/design_review.rst` and is still open.
+nonlinear pump. Stage 1 takes its scaling term back out of its own input one cycle later, so the term
+reaches the output first-order shaped, and CONTROL's tv_plain selects the specification's plain form.
+Logic in the reference domain starts the loop, picks the capacitor band, balances the pump and flags
+lock.
 
 ```
- ref_in ─▶ PFD ─UP/DN─▶ pump ─▶ filter ──vctrl──▶ LC oscillator ──▶ output buffer ─▶ clk_out
- 100 MHz              trim[4:0]                        ▲ band[3:0]  │
-            ▲                                                       ▼
-            └──── fdiv ◀──────── 2/3 ×4 divider ◀──────────────── tank
-                  │                    ▲ p[3:0]
-                  ▼                    │
-          modulator (MASH-111, time-variant)
+ ref_in ─▶ PFD ─UP/DN─▶ pump ─▶ filter ──vctrl──▶ tuning input ─▶ LC oscillator ──▶ output buffer ─▶ clk_out
+ 100 MHz  (cal mux) cmp ◀─┤ trim[4:0]                                ▲ band[3:0]  │
+            ▲             │                                          │            ▼
+            └──── fdiv ◀──┼──────── 2/3 ×4 divider ◀─────────────────┼──────── tank
+                  │       │              ▲ p[3:0]                    │
+                  ▼       │              │                           │
+          modulator (MASH-111, time-variant)                         │
+          sequencer · bank search · pump trim · lock detect · registers ─▶ lock
 ```
 
 ## Results
 
-Every figure below comes from the schematic: no block is drawn yet, so nothing is extracted. The
-corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C).
-Loop runs are numbered as in `runs/loop.md`.
+Every figure below comes from the schematic or from the model built on schematic runs: no block is
+drawn yet, so nothing is extracted. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R
+and C) and ff (1.89 V, −40 °C, low R and C). Where a row stands in `signoff/pending`, it is not met
+or not built, and the reason is there.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| band_low | ≤ 2.40 GHz | 2.253 / 2.139 / 2.376 GHz (tt / ss / ff) | osc bench in CI (commit 2dffc8a) |
-| band_high | ≥ 2.50 GHz | 2.680 / 2.547 / 2.801 GHz | osc bench in CI |
-| band_overlap | ≥ 30 % | 70.0 / 64.0 / 69.2 % | osc bench in CI |
-| static_phase_error | ≤ 15 ps | 4.0 to 94.9 ps after trim over 30 mismatch samples, **unmet** | pump bench in CI; 52.5 / 27.7 / 67.8 ps nominal, worst at vctrl 0.45 V |
-| static_phase_error_untrimmed | reported | 16.3 to 121.4 ps over 30 mismatch samples | pump bench in CI |
-| duty_cycle | 45 to 55 % | 49.45 to 50.58 % | outbuf bench in CI, ss, 10 mismatch samples |
-| lock_typical | ≤ 10 ppm | 2.52 ppm | loop run 5 (tt, CI), settling run |
-| lock | ≤ 10 ppm | 2.52 / 4.55 / 3.34 ppm | loop runs 5, 6 and 7 (CI), settling runs |
-| power | ≤ 30 mW | 12.5 mW | loop run 5 (tt, CI), ten cycles on transistors; vdda and vddd, without the logic, which is not built |
-| modulator_bit_exact | 0 mismatches | 0 of 184,320 outputs | logic bench (`scripts/logic_bench.py`) in CI |
-| bandwidth, peaking, jitter, fractional_spur, settling | | not measured | the model bench is not built |
-| model_agreement | ≤ 20 % | not measured | the model bench is not built |
-| logic bench and flow rows | | not measured | the logic bench and the flow are not built |
+| Row | Limit | Figure (tt / ss / ff) | From | Run |
+|---|---|---|---|---|
+| band_low | ≤ 2.40 GHz | 2.246 / 2.128 / 2.372 GHz | schematic | osc bench (`runs/osc.md`) |
+| band_high | ≥ 2.50 GHz | 2.663 / 2.530 / 2.790 GHz | schematic | osc bench |
+| band_overlap | ≥ 30 % | 67.3 / 64.0 / 68.0 % | schematic | osc bench |
+| static_phase_error | ≤ 15 ps | 7.3 / 36.8 / 11.3 ps nominal; 4.9 to 35.4 ps over 10 samples at tt, **unmet** | schematic | pump bench (`runs/pump_static_phase_error.md`) |
+| duty_cycle | 45 to 55 % | 49.45 to 50.58 % at ss, 10 samples | schematic | outbuf bench |
+| bandwidth | 0.7 to 1.4 MHz | 1.22 / 0.88 / see CI MHz, worst over Kv ends and N 24, 25 | model | model bench (`runs/model.md`) |
+| peaking | ≤ 2.0 dB | 1.07 / 1.00 / see CI dB | model | model bench |
+| jitter | ≤ 2.5 ps | 4.58 ps at ss, an estimate, **unmet** | model | model bench (`runs/jitter.md`) |
+| fractional_spur | ≤ −42 dBc | −30.0 / −29.7 dBc, **unmet** | model | model bench (`runs/spurs.md`) |
+| settling | ≤ 20 µs | 16.4 / 19.1 µs | model | model bench |
+| reference_spur (stretch) | ≤ −45 dBc | −103.3 / −97.4 dBc | model | model bench |
+| lock_typical, lock | ≤ 10 ppm | 19.61 ppm at tt, 4.77 ppm at ss, **unmet** | schematic | loop runs 10 and 11 (`runs/loop.md`) |
+| power | ≤ 30 mW | 12.76 mW at tt | schematic | loop run 10, ten cycles on transistors |
+| model_agreement | ≤ 20 % | 35.4 % at tt, **unmet** | model and schematic | `runs/model.md` |
+| logic_bench, logic_cases | 0 failures, ≥ 9 cases | 0 of 19 | model around the RTL | logic bench (`runs/logic.md`) |
+| modulator_bit_exact | 0 mismatches | 0 of 679,936 outputs, both modes | RTL and model | logic bench (`runs/modulator.md`) |
+| flow rows | | not built | | |
 
-The loop runs in two parts, because the whole transistor loop for 4 µs needs about 3.4 hours of CPU
-a corner (`runs/loop.md`). The settling run closes the loop through the transistor bias, PFD, pump
-and filter around a behavioural oscillator and divider, which are fitted to a 0.3 µs open-loop run of
-the whole transistor netlist at the same corner and 8 ps step. It starts 200 ps from lock at INT 24
-and fraction 1/512, with the time-variant modulator running, and the frequency error is the mean of
-the output over its last microsecond. Two runs of ten reference cycles on transistors alone, started
-near lock with the reference 200 ps ahead and 200 ps behind, show that each divided cycle counts the
-modulus that the modulator asked for and that the pump corrects with the right sign. The power is the
-mean of vdda and vddd over the ten cycles with the reference ahead, from 20 ns on.
+The model bench figures at tt and ss come from `signoff sim signoff/synth.toml model --corner C` at
+commit bce3103, after the oscillator and pump repairs. The CI run's own figures, every corner
+included, are in `runs/ci.md`.
 
-Two things follow from this form. The frequency error of the settling run is read from the output of
-the behavioural oscillator, so the transistor output buffer is not in that figure. The open-loop run
-holds vctrl with a bench source, and it predicts about 1000 ppm less frequency than the closed
-transistor loop then runs at; that offset is not explained yet (`doc/design_notes.rst`).
+The pump's charge against phase offset bends near zero: its gain is about 80 µA within ±30 ps and
+55 to 64 µA beyond 500 ps. The modulator spreads the PFD phase over about ±0.8 ns, so that bend
+folds the modulator's noise into the band. It sets the jitter (4.4 of the 4.6 ps at ss), the
+fractional spur and the 1 µs wander that leaves the lock rows unmet. Matching the pump's gain over
+±1 ns within a few per cent is the next step (design review L5).
 
-![Lock transient](doc/lock_transient.png)
+The loop runs in two parts, because the whole transistor loop for 4 µs needs about 2.6 hours of CPU
+a corner. The settling run closes the loop through the transistor bias, PFD, pump, filter and the
+oscillator's tuning input and varactors, and integrates the output phase from a line fitted to an
+open-loop run of the whole transistor netlist at the same corner, read against vtune. Its divided
+clock follows the bit-exact modulator model's moduli. vctrl is held for the first 10 ns, and the run
+starts 200 ps from lock at INT 24 and fraction 1/512. The frequency error is the count of oscillator
+cycles over the last microsecond divided by the time between the divided edges that bound it. One
+run of ten reference cycles on transistors alone shows that each divided cycle counts the modulus that
+the modulator asked for and that the pump corrects with the right sign, and it gives the power. The
+whole transistor loop at tt from commit b99c38c took 155.6 CPU minutes and settled 43 ppm from its
+open-loop preset, with 3.07 ppm over its last microsecond and 12.5 mW; it was not run again after the
+repairs.
 
-The plot is drawn by `scripts/plot_lock.py` from the settling run of loop run 3, whose design differs
-from CI's only by the 1 GΩ node shunt of the deck.
+![Tuning curves](doc/tuning_curves.png)
 
-The rows that are not met yet and the parts of the specification that are not built yet are listed,
-with their reasons, in `signoff/pending`.
+![Phase noise by source at ss](doc/phase_noise.png)
+
+The lock plot `doc/lock_transient.png` is drawn by `scripts/plot_lock.py` from loop run 3, before
+the repairs.
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
 | Bias | `spice/bias.spice` | beta-multiplier with start-up, bias currents, pump reference from a supply fraction, vmid |
-| PFD | `spice/pfd.spice` | tri-state PFD of kit cells with a fixed reset delay and calibration muxes |
-| Pump | `spice/pump.spice` | current-steering pump, op-amp on the dummy node, 5-bit UP trim, precharge |
-| Filter | `spice/filter.spice` | third-order passive filter of cap_mim_m3_1 and res_high_po |
+| PFD | `spice/pfd.spice` | tri-state PFD of kit cells with a fixed reset delay, calibration muxes and two lock-window flip-flops |
+| Pump | `spice/pump.spice` | current-steering pump, op-amp on the dummy node, 5-bit UP trim, precharge, 0.5 pF calibration capacitor and auto-zeroed comparator |
+| Filter | `spice/filter.spice` | C1 68 pF, R1 17.5 kΩ and C2 1 pF of cap_mim_m3_1 and res_high_po |
+| Tuning input | `spice/tune.spice` | 5 kΩ feed from vctrl to the varactors, the loop's third pole |
 | Coil | `spice/coil.spice` | pi model of the 2 nH centre-tapped coil, Q 10 |
-| Oscillator | `spice/osc.spice` | NMOS cross-coupled pair, pfet_01v8 varactors, 4-bit MIM bank |
+| Oscillator | `spice/osc.spice` | NMOS cross-coupled pair, pfet_01v8 varactors on taps referred to vss, filtered tail mirror, 4-bit MIM bank |
 | CML 2/3 cell | `spice/div_cml23.spice` | first divider cell with its CML-to-CMOS output stage |
 | TSPC 2/3 cell | `spice/div_tspc23.spice` | second to fourth divider cells |
 | Divider | `spice/divider.spice` | one CML and three TSPC cells, moduli 16 to 31 |
 | Output buffer | `spice/outbuf.spice` | CML stage, CML-to-CMOS converter, duty correction |
 | Top level | `spice/synth.spice` | the blocks and the wires between them |
-| Modulator | `rtl/modulator.sv`, `rtl/lfsr.sv` | time-variant MASH-111 on the divided clock |
-| Model | `model/modulator.py` | bit-exact Python model of the modulator |
+| Modulator | `rtl/modulator.sv`, `rtl/lfsr.sv` | time-variant MASH-111 on the divided clock, with the tv_plain mode |
+| Logic | `rtl/synth_logic.sv` and the modules it holds | sequencer, bank search, pump trim, lock detect, fdiv counter, registers |
+| Modulator model | `model/modulator.py` | bit-exact Python model of the modulator in both modes |
+| Loop model | `model/loop.py` | sampled z-domain loop from measured curves: transfers, noise transfers, per-cycle nonlinear loop |
+| Noise and spurs | `model/noise.py`, `model/spurs.py`, `model/spectrum.py`, `model/comparisons.py` | jitter by source, fractional spur sweep, line finder, the two modulator comparisons |
+| Behavioural loop | `model/behaviour.py` | event-driven loop around which the logic bench runs |
+
+## Benches
+
+| Bench | Command or deck | Rows |
+|---|---|---|
+| osc | `benches/osc.sp` | band_low, band_high, band_overlap; prints Kv, tail sensitivity, supply pushing |
+| pump | `benches/pump.sp` | static_phase_error, static_phase_error_untrimmed, pump_static_mismatch |
+| pump_cal | `benches/pump_cal.sp` | pump_cal_flip |
+| outbuf | `benches/outbuf.sp` | duty_cycle |
+| divider | `benches/divider.sp` | miscounts, fdiv high and low times, P window |
+| pfd_window | `benches/pfd_window.sp` | reset pulse, lock window and its decisions |
+| bias | `benches/bias.sp` | start-up and currents |
+| model | `scripts/model_bench.py` | bandwidth, peaking, jitter, fractional_spur, settling, reference_spur |
+| loop | `scripts/model_bench.py --loop` | lock_typical, lock, power, model_agreement |
+| logic | `scripts/logic_bench.py` | logic_bench, logic_cases, modulator_bit_exact, modulator_compared |
+
+The pfd, tune and noise benches and the loop_full and loop_preset_* benches are read by no row, so
+`signoff run` leaves them out. They serve for design work and for the runs in `runs/`.
 
 ## Use
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and the Icarus co-simulation
-library (`ivlng`), Icarus Verilog, GNU make, Python 3.11, and `signoff`, the project's sign-off
-command. The SKY130 kit must be installed under `$PDK_ROOT` (`sky130A`). The Python packages are
-numpy, scipy, control, cocotb, matplotlib and pytest.
+library (`ivlng`), Icarus Verilog, Yosys with `read_slang`, GNU make, Python 3.11, and `signoff`, the
+project's sign-off command. The SKY130 kit must be installed under `$PDK_ROOT` (`sky130A`). The
+Python packages are numpy, scipy, control, cocotb, matplotlib and pytest.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the logic and simulates the locked loop at tt (`signoff sim signoff/synth.toml loop --corner tt`) |
 | `make test` | runs the tests, then `signoff run signoff/synth.toml` |
-| `make loop-full` | the whole transistor loop at tt for 4 µs, outside CI (about 3.4 hours of CPU; not run yet) |
-| `signoff sim signoff/synth.toml BENCH --corner tt` | one block bench at one corner |
+| `make loop-full` | the whole transistor loop at tt for 4 µs, outside CI (about 2.6 hours of CPU) |
+| `make loop-preset-offsets` | the settling run at ss with the preset 3 and 20 mV off either way, outside CI |
+| `signoff sim signoff/synth.toml BENCH --corner tt` | one bench at one corner |
 
-`signoff run` judges every row of the specification at the typical, slow and fast corners. Its last line
-is the verdict, and only `SIGNOFF PASS` is signed off. While rows are open it ends `SIGNOFF OPEN`, and the
-open rows are listed, with their reasons, in `signoff/pending`.
+`signoff` is a tool that the project needs. `signoff run` judges every row of the specification at
+the typical, slow and fast corners. Its last line is the verdict, and only `SIGNOFF PASS` is signed
+off. While rows are open it ends `SIGNOFF OPEN`, and the open rows are listed, with their reasons, in
+`signoff/pending`.
