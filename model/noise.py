@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.decks import render, write_stdcells  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # Lock point at each corner for fraction 1/512, read off the osc bench's band table
@@ -40,17 +43,6 @@ AFTER_CYCLES = (6.0, 11.5)
 
 def log(message):
     print(f"[noise] {message}", flush=True)
-
-
-def render(template, fields):
-    """Fill the @FIELD@ slots of a deck template; every slot must be filled."""
-    text = template
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_0-9]+@", text)
-    if left:
-        raise ValueError(f"deck has unfilled fields {sorted(set(left))}")
-    return text
 
 
 def run_ngspice(deck, folder, name):
@@ -510,25 +502,6 @@ def report_jitter(folder, header, netlist, stdcells, corner, vdd, params, pump_c
     print(f"jitter_cpu_minutes = {(time.process_time() - started) / 60:.2f}")
     return budget
 
-
-def write_stdcells(netlist, folder):
-    """Copy the kit's cell netlist less the cells that the sign-off netlist already defines."""
-    import os
-
-    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
-    kept, skip = [], False
-    for line in source.read_text().splitlines():
-        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
-        if match:
-            skip = match.group(1) in defined
-        if not skip:
-            kept.append(line)
-        if re.match(r"\s*\.ends", line, re.I):
-            skip = False
-    path = Path(folder) / "stdcells.spice"
-    path.write_text("\n".join(kept) + "\n")
-    return path
 
 
 def main():

@@ -14,9 +14,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import loopmeasure  # noqa: E402
 import numpy as np  # noqa: E402
+from model import decks  # noqa: E402
+from model.decks import render, write_stdcells  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 REFERENCE_HZ = 100e6
 INTEGER = 24
@@ -85,8 +86,7 @@ xp0_buf p0_raw 0 0 vlogic vlogic p0 sky130_fd_sc_hd__buf_2"""
 LEAST_LAG_S = 50e-12
 
 
-class BenchError(RuntimeError):
-    pass
+BenchError = decks.DeckError
 
 
 def log(message):
@@ -97,23 +97,6 @@ def bits(value, width):
     return ["tie_hi" if (value >> index) & 1 else "tie_lo" for index in reversed(range(width))]
 
 
-def write_stdcells(netlist, folder):
-    """Copy the kit's cell netlist less the cells that the signoff netlist already defines."""
-    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I))
-    kept, skip = [], False
-    for line in STDCELLS.read_text().splitlines():
-        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
-        if match:
-            skip = match.group(1) in defined
-        if not skip:
-            kept.append(line)
-        if re.match(r"\s*\.ends", line, re.I):
-            skip = False
-    path = folder / "stdcells.spice"
-    path.write_text("\n".join(kept) + "\n")
-    return path
-
-
 def build_cosim(folder, top, wrapper, extra=()):
     """Compile a cosimulation wrapper around the modulator for this run."""
     output = folder / f"{top}.vvp"
@@ -121,16 +104,6 @@ def build_cosim(folder, top, wrapper, extra=()):
                *extra, str(ROOT / "rtl/lfsr.sv"), str(ROOT / "rtl/modulator.sv"), str(wrapper)]
     subprocess.run(command, check=True)
     return output
-
-
-def render(template, fields):
-    text = template
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_0-9]+@", text)
-    if left:
-        raise BenchError(f"loop deck has unfilled fields {sorted(set(left))}")
-    return text
 
 
 def hold(volts, vdd):

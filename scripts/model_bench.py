@@ -15,10 +15,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import loopmeasure  # noqa: E402
 import numpy as np  # noqa: E402
 import loop_bench  # noqa: E402
-from model import comparisons, loop, modulator, noise, spurs  # noqa: E402
+from model import comparisons, decks, loop, modulator, noise, spurs  # noqa: E402
+from model.decks import render, write_stdcells  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 REFERENCE_HZ = 100e6
 PERIOD_S = 1 / REFERENCE_HZ
@@ -74,8 +74,7 @@ WINDOW_S = 1e-6
 LINEAR_FROM_S = 0.3e-9
 
 
-class BenchError(RuntimeError):
-    pass
+BenchError = decks.DeckError
 
 
 def log(message):
@@ -83,33 +82,6 @@ def log(message):
 
 
 # Rendering and running decks
-
-def write_stdcells(netlist, folder):
-    """Copy the kit's cell netlist less the cells that the signoff netlist already defines."""
-    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
-    kept, skip = [], False
-    for line in STDCELLS.read_text().splitlines():
-        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
-        if match:
-            skip = match.group(1) in defined
-        if not skip:
-            kept.append(line)
-        if re.match(r"\s*\.ends", line, re.I):
-            skip = False
-    path = Path(folder) / "stdcells.spice"
-    path.write_text("\n".join(kept) + "\n")
-    return path
-
-
-def render(template, fields):
-    text = template
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_0-9]+@", text)
-    if left:
-        raise BenchError(f"deck has unfilled fields {sorted(set(left))}")
-    return text
-
 
 def run_ngspice(deck, folder, name):
     """Run one deck in the bench folder and return its log; any ngspice error fails the bench."""

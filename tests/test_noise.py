@@ -119,7 +119,7 @@ def test_read_table_reads_columns_and_refuses_garbled_files(tmp_path):
 
 def test_render_refuses_unfilled_fields():
     assert noise.render("a @X@ b", {"X": 1}) == "a 1 b"
-    with pytest.raises(ValueError, match="unfilled"):
+    with pytest.raises(RuntimeError, match="unfilled"):
         noise.render("a @X@ @Y@", {"X": 1})
 
 
