@@ -34,7 +34,36 @@ per-case lines were not kept, because the next `signoff sim` run emptied its fol
 bench printed each case as a figure. Bold figures miss their limit or, for Kv, the plan's ±15 %
 about 92 MHz/V.
 
-## Bandwidth at ss
+## After the oscillator and pump repairs
+
+The runs below are `signoff sim -j 1 signoff/synth.toml model --corner C` on the schematic, tt and ss
+at commit bce3103 and ff at commit 36fd860 (the same circuits, with the divider deck lengthened to
+16 ns so that fdiv has an edge after settling at ff; at 12 ns the ff run stopped with "no edges to
+measure a stage delay on"). Four other simulations shared the machine, so the CPU figures are high.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bandwidth_mhz (worst over Kv ends and N) | 1.222 | 0.878 | 1.153 | 0.7 to 1.4 |
+| peaking_db (worst) | 1.066 | 0.996 | 1.489 | at most 2.0 |
+| settle_us | 16.42 | 19.12 | 14.31 | at most 20 |
+| wander_ppm_rms | 5.02 | 6.03 | 3.38 | printed |
+| ref_spur_dbc | −103.3 | −97.4 | −107.9 | stretch, at most −45 |
+| frac_spur_dbc (default mode) | **−30.0** at 1046528/2^20, 195 kHz | **−29.7** at 2101/2^20, 200 kHz | **−34.6** at 1046528/2^20, 195 kHz | at most −42 |
+| frac_spur_plain_dbc (tv_plain) | −27.9 | −24.0 | −34.9 | printed |
+| jitter_ps | | **4.58** | | at most 2.5, at ss |
+| trim_code | 16 | 10 | 22 | |
+| Icp at 0.85 V (µA) | 71.1 | 55.2 | 93.4 | |
+| Kv at 0.45 and 1.25 V (MHz/V) | 102.4, 108.4 | 86.2, 90.4 | 82.8, 94.4 | |
+| band holding 2.45 GHz | 6 | 1 | 12 | |
+| divider_delay_ps | 890.7 | 1020.8 | 692.5 | |
+| Z(s) zero, poles | 134.8 kHz, 4.45 and 66.6 MHz | 100.4 kHz, 3.62 and 55.0 MHz | 182.3 kHz, 5.52 and 83.3 MHz | |
+| cpu_minutes | 7.24 | 8.30 | 13.36 | under 6 |
+
+The repaired oscillator keeps its gain at the top of the control range at ss, so bandwidth and
+peaking now hold at every corner. Icp still moves from 55 to 93 µA over the corners, because the
+bias block's pump reference follows the process, and the loop gain follows it.
+
+## Bandwidth at ss before the repairs
 
 The oscillator loses its gain at the top of the control range at ss. A sweep of band 1 in 0.1 V
 steps at 200 steps a cycle (ss, outside the bench, same deck) gives Kv of 102, 114, 117, 107, 100,
@@ -45,7 +74,7 @@ bandwidth falls to 0.32 MHz at N = 25. The plan needs Kv within ±15 % over the 
 |---|---|---|---|
 | 1 | as built: the pump at its present 50 µA, the varactor taps at 0.75, 1.15 and 1.55 V of a 1.8 V supply | 0.317 | ss run above |
 
-## Peaking at ss and ff
+## Peaking at ss and ff before the repairs
 
 Peaking is worst where Kv is low relative to the zero: at ff the zero rises to 183 kHz with the
 resistors and capacitors low, and at 0.45 V Kv is 68.5 MHz/V, so the crossover sits nearer the zero.
