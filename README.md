@@ -37,12 +37,12 @@ or not built, and the reason is there.
 | band_overlap | ≥ 30 % | 67.3 / 64.0 / 68.0 % | schematic | osc bench |
 | static_phase_error | ≤ 15 ps | 7.3 / 36.8 / 11.3 ps nominal; 4.9 to 35.4 ps over 10 samples at tt, **unmet** | schematic | pump bench (`runs/pump_static_phase_error.md`) |
 | duty_cycle | 45 to 55 % | 49.45 to 50.58 % at ss, 10 samples | schematic | outbuf bench |
-| bandwidth | 0.7 to 1.4 MHz | 1.22 / 0.88 / see CI MHz, worst over Kv ends and N 24, 25 | model | model bench (`runs/model.md`) |
-| peaking | ≤ 2.0 dB | 1.07 / 1.00 / see CI dB | model | model bench |
+| bandwidth | 0.7 to 1.4 MHz | 1.22 / 0.88 / 1.15 MHz, worst over Kv ends and N 24, 25 | model | model bench (`runs/model.md`) |
+| peaking | ≤ 2.0 dB | 1.07 / 1.00 / 1.49 dB | model | model bench |
 | jitter | ≤ 2.5 ps | 4.58 ps at ss, an estimate, **unmet** | model | model bench (`runs/jitter.md`) |
-| fractional_spur | ≤ −42 dBc | −30.0 / −29.7 dBc, **unmet** | model | model bench (`runs/spurs.md`) |
-| settling | ≤ 20 µs | 16.4 / 19.1 µs | model | model bench |
-| reference_spur (stretch) | ≤ −45 dBc | −103.3 / −97.4 dBc | model | model bench |
+| fractional_spur | ≤ −42 dBc | −30.0 / −29.7 / −34.6 dBc, **unmet** | model | model bench (`runs/spurs.md`) |
+| settling | ≤ 20 µs | 16.4 / 19.1 / 14.3 µs | model | model bench |
+| reference_spur (stretch) | ≤ −45 dBc | −103.3 / −97.4 / −107.9 dBc | model | model bench |
 | lock_typical, lock | ≤ 10 ppm | 19.61 ppm at tt, 4.77 ppm at ss, **unmet** | schematic | loop runs 10 and 11 (`runs/loop.md`) |
 | power | ≤ 30 mW | 12.76 mW at tt | schematic | loop run 10, ten cycles on transistors |
 | model_agreement | ≤ 20 % | 35.4 % at tt, **unmet** | model and schematic | `runs/model.md` |
@@ -50,8 +50,8 @@ or not built, and the reason is there.
 | modulator_bit_exact | 0 mismatches | 0 of 679,936 outputs, both modes | RTL and model | logic bench (`runs/modulator.md`) |
 | flow rows | | not built | | |
 
-The model bench figures at tt and ss come from `signoff sim signoff/synth.toml model --corner C` at
-commit bce3103, after the oscillator and pump repairs. The CI run's own figures, every corner
+The model bench figures come from `signoff sim signoff/synth.toml model --corner C` after the
+oscillator and pump repairs, at commit bce3103 (tt, ss) and 36fd860 (ff), as `runs/model.md` records. The CI run's own figures, every corner
 included, are in `runs/ci.md`.
 
 The pump's charge against phase offset bends near zero: its gain is about 80 µA within ±30 ps and
