@@ -46,6 +46,7 @@ at tt outside CI with the new start.
 | 9 | 2026-12-20 | tt | commit 978e00e: divided clock from a table of ramps; preset run with the modulus tied to 24 (reverted later, see the design notes) | 0.8903 | 87.2 | 7.95 (1 µs means from 0.5 µs on: −1.1, −25.4, −10.5, −4.6, −3.4, +7.95) | 12.55 | right sign: C1 +1.08 mV for a mean lag of +224.6 ps (first edge +202 ps); counts 25 22 25 24 25 22 26 22 26 equal the model's moduli | 23.34 (preset 1.57, settle 14.30, cycles 7.48) |
 | 10 | 2026-12-20 | tt | commit 353be4c: oscillator and pump repairs merged (band 9, trim 17); modulator back in the preset run | 1.0744 | 65.3 | 19.61, **unmet** (1 µs means from 0.5 µs on: +39.3, −15.1, −16.1, −25.3, −9.8, +19.6) | 12.76 | right sign: C1 +0.99 mV for a mean lag of +192.8 ps (first edge +200 ps, drifting −12 ps a cycle); counts 25 22 25 24 25 22 26 22 26 equal the model's moduli | 26.06 (preset 2.33, settle 15.59, cycles 8.14) |
 | 11 | 2026-12-20 | ss | as run 10 (band 3, trim 12) | 0.8894 | 71.5 | 4.77 (1 µs means from 0.5 µs on: +40.4, −18.3, −12.6, −3.7, −10.6, −4.8) | 12.39 | right sign: C1 +0.55 mV for a mean lag of +221.9 ps (first edge +192 ps); counts 25 22 25 24 25 22 26 22 26 equal the model's moduli | 21.63 (preset 1.94, settle 12.99, cycles 6.71) |
+| 12 | 2026-12-20 | tt | commit c97de85, the tree that CI ran: presets band 9, trim 17, vctrl guess 1.07 V; loop bench run through `scripts/model_bench.py --loop` on a machine loaded with four other simulations | 1.0456 | 72.4 | 28.99, **unmet** | 12.82 | right sign: C1 +1.23 mV for a mean lag of +251.2 ps; counts 24 24 25 22 25 24 25 22 26 equal the model's moduli | 30.9 for the loop runs (preset 2.15, settle 20.64, cycles 8.33), 40.66 with the model part |
 
 Runs 8 and 9 are on the blocks before the oscillator and pump repairs (band 9, trim 14). The bench of
 run 8 stopped at its check that each buffered divided edge follows the divider model's edge within
