@@ -43,9 +43,9 @@ or not built, and the reason is there.
 | fractional_spur | ≤ −42 dBc | −30.0 / −29.7 / −34.6 dBc, **unmet** | model | model bench (`runs/spurs.md`) |
 | settling | ≤ 20 µs | 16.4 / 19.1 / 14.3 µs | model | model bench |
 | reference_spur (stretch) | ≤ −45 dBc | −103.3 / −97.4 / −107.9 dBc | model | model bench |
-| lock_typical, lock | ≤ 10 ppm | 19.61 ppm at tt, 4.77 ppm at ss, **unmet** | schematic | loop runs 10 and 11 (`runs/loop.md`) |
-| power | ≤ 30 mW | 12.76 mW at tt | schematic | loop run 10, ten cycles on transistors |
-| model_agreement | ≤ 20 % | 35.4 % at tt, **unmet** | model and schematic | `runs/model.md` |
+| lock_typical, lock | ≤ 10 ppm | 28.99 ppm at tt, 4.77 ppm at ss, **unmet** | schematic | loop runs 12 and 11 (`runs/loop.md`) |
+| power | ≤ 30 mW | 12.82 mW at tt | schematic | loop run 12, ten cycles on transistors |
+| model_agreement | ≤ 20 % | 39.4 % at tt, **unmet** | model and schematic | loop run 12 (`runs/model.md`) |
 | logic_bench, logic_cases | 0 failures, ≥ 9 cases | 0 of 19 | model around the RTL | logic bench (`runs/logic.md`) |
 | modulator_bit_exact | 0 mismatches | 0 of 679,936 outputs, both modes | RTL and model | logic bench (`runs/modulator.md`) |
 | flow rows | | not built | | |
