@@ -114,6 +114,7 @@ was then computed from the settling run's waveforms and moduli with the same fun
 | 1 | commit 4802c98 of branch loop | 202.6 | **130.5** | tt, as above |
 | 2 | commit dbdef6c of branch loop (merged at 792a7ff), settling run only (preset 2.2 and settling 14.2 CPU minutes); model parameters from attempt 1's tt run | 199.8 | **35.4** | tt, outside `signoff sim`, same functions |
 | 3 | as attempt 2, with the model's oscillator started at the target plus Kv times vtune's distance from the preset vctrl (0.8836 against 0.8867 V), not adopted | 199.8 | **45.3** | tt, from attempt 2's waveforms |
+| 4 | the merged tree of commit c97de85, after the oscillator and pump repairs (trim 17 in the loop bench, 16 from the model's search) | 200 | **39.4** | `signoff sim -j 1 signoff/synth.toml loop --corner tt`, loop run 12 of `runs/loop.md` |
 
 The largest difference, 264 ps, is at cycle 11. The transistor run's phase falls from 203 ps to
 −56 ps within 6 cycles, while the model's falls to 174 ps. The cause is in the settling run's
