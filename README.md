@@ -35,17 +35,17 @@ or not built, and the reason is there.
 | band_low | ≤ 2.40 GHz | 2.246 / 2.128 / 2.372 GHz | schematic | osc bench (`runs/osc.md`) |
 | band_high | ≥ 2.50 GHz | 2.663 / 2.530 / 2.790 GHz | schematic | osc bench |
 | band_overlap | ≥ 30 % | 67.3 / 64.0 / 68.0 % | schematic | osc bench |
-| static_phase_error | ≤ 15 ps | 7.3 / 36.8 / 11.3 ps nominal; 4.9 to 35.4 ps over 10 samples at tt, **unmet** | schematic | pump bench (`runs/pump_static_phase_error.md`) |
+| static_phase_error | ≤ 15 ps | 6.1 to 128.1 ps over 10 samples at each corner, 13 of 30 over, **unmet** | schematic | pump bench, CI run of c97de85 (`runs/pump_static_phase_error.md`) |
 | duty_cycle | 45 to 55 % | 49.45 to 50.58 % at ss, 10 samples | schematic | outbuf bench |
 | bandwidth | 0.7 to 1.4 MHz | 1.22 / 0.88 / 1.15 MHz, worst over Kv ends and N 24, 25 | model | model bench (`runs/model.md`) |
 | peaking | ≤ 2.0 dB | 1.07 / 1.00 / 1.49 dB | model | model bench |
-| jitter | ≤ 2.5 ps | 4.58 ps at ss, an estimate, **unmet** | model | model bench (`runs/jitter.md`) |
-| fractional_spur | ≤ −42 dBc | −30.0 / −29.7 / −34.6 dBc, **unmet** | model | model bench (`runs/spurs.md`) |
+| jitter | ≤ 2.5 ps | 4.65 ps at ss, an estimate, **unmet** | model | model bench (`runs/jitter.md`) |
+| fractional_spur | ≤ −42 dBc | −30.0 / −29.4 / −34.6 dBc, **unmet** | model | model bench (`runs/spurs.md`) |
 | settling | ≤ 20 µs | 16.4 / 19.1 / 14.3 µs | model | model bench |
 | reference_spur (stretch) | ≤ −45 dBc | −103.3 / −97.4 / −107.9 dBc | model | model bench |
-| lock_typical, lock | ≤ 10 ppm | 28.99 ppm at tt, 4.77 ppm at ss, **unmet** | schematic | loop runs 12 and 11 (`runs/loop.md`) |
+| lock_typical, lock | ≤ 10 ppm | 28.99 ppm at tt, 2.58 ppm at ss, ff not finished, **unmet** | schematic | loop bench, CI run of c97de85 (`runs/loop.md`, run 12) |
 | power | ≤ 30 mW | 12.82 mW at tt | schematic | loop run 12, ten cycles on transistors |
-| model_agreement | ≤ 20 % | 39.4 % at tt, **unmet** | model and schematic | loop run 12 (`runs/model.md`) |
+| model_agreement | ≤ 20 % | 39.4 % at tt, 22.2 % at ss, **unmet** | model and schematic | loop bench, CI run of c97de85 (`runs/model.md`) |
 | logic_bench, logic_cases | 0 failures, ≥ 9 cases | 0 of 19 | model around the RTL | logic bench (`runs/logic.md`) |
 | modulator_bit_exact | 0 mismatches | 0 of 679,936 outputs, both modes | RTL and model | logic bench (`runs/modulator.md`) |
 | flow rows | | not built | | |

@@ -1,0 +1,33 @@
+# CI runs
+
+Each row is one run of `.ci/run` on a clean clone, with an empty HOME, on the 8-core machine. The
+wall time and CPU are what `.ci/run` prints at its end (bash's `times`, the shell and its children).
+
+| Commit | Verdict | Wall | CPU | Notes |
+|---|---|---|---|---|
+| 2dffc8a | SIGNOFF OPEN, exit 0 | 47 min | not printed | before the model, logic and noise benches |
+| c97de85 | see below | see below | see below | the run recorded here |
+
+## CPU by bench, commit c97de85
+
+Script benches print their own `cpu_minutes` (ngspice children and Python). The deck benches print
+none, so their CPU is estimated from the design runs recorded in `runs/`, one core a run.
+
+| Bench | Runs in CI | CPU a run (min) | CPU in CI (min) | Source |
+|---|---|---|---|---|
+| loop | tt, ss, ff | 41.6 (tt), 36.8 (ss); ff stopped at the bench's 40 minutes | about 118 | CI logs |
+| model | tt, ss, ff | 11.7, 12.2, 12.6 | 36.5 | CI logs |
+| model, fault filter_r1_narrow | tt, ss, ff | about 12 | about 36 | estimate from the model bench |
+| pump | 10 samples at tt, ss, ff | about 1.8 | about 55 | `runs/pump_static_phase_error.md` |
+| pump_cal | tt, ss, ff | about 10 | about 31 | `runs/pump_static_phase_error.md` |
+| divider | tt, ss, ff | about 8 | about 24 | `runs/crossings.md` |
+| osc and its fault | tt, ss, ff, twice | 2.2 to 2.8 | about 15 | `runs/osc.md` |
+| outbuf | 10 samples at ss | about 1 | about 10 | earlier CI |
+| logic and its two faults | three runs | 2.7 | 8 | CI logs |
+| pfd_window, bias | tt, ss, ff | 1 and 0.1 | about 3 | `runs/pfd_lock_window.md` |
+| pytest | once | about 1 | 1 | CI log |
+
+The sum is near 340 CPU minutes, more than twice the budget of 160, and the wall time is over the
+30 minutes that CI aims at. The loop bench is the largest part: its settling run takes 13 to 21 CPU
+minutes and its ten-cycle run 7 to 10, and it repeats the model bench's block measurements (about
+7 minutes) for the comparison. The budget stays open in `signoff/pending` (ci-budget).
