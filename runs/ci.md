@@ -6,7 +6,7 @@ wall time and CPU are what `.ci/run` prints at its end (bash's `times`, the shel
 | Commit | Verdict | Wall | CPU | Notes |
 |---|---|---|---|---|
 | 2dffc8a | SIGNOFF OPEN, exit 0 | 47 min | not printed | before the model, logic and noise benches |
-| c97de85 | see below | see below | see below | the run recorded here |
+| c97de85 | spec check OPEN: 29 of 44 items passed, every failed item on the pending list | spec check alone 53 min (3161 s); the planted faults were still running 75 min after the start | about 340 min (estimate below) | tests passed; started while two loop benches of the same tree ran beside it, so its wall time is long |
 
 ## CPU by bench, commit c97de85
 
