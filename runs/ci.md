@@ -6,7 +6,7 @@ wall time and CPU are what `.ci/run` prints at its end (bash's `times`, the shel
 | Commit | Verdict | Wall | CPU | Notes |
 |---|---|---|---|---|
 | 2dffc8a | SIGNOFF OPEN, exit 0 | 47 min | not printed | before the model, logic and noise benches |
-| c97de85 | spec check OPEN: 29 of 44 items passed, every failed item on the pending list | spec check alone 53 min (3161 s); the planted faults were still running 75 min after the start | about 340 min (estimate below) | tests passed; started while two loop benches of the same tree ran beside it, so its wall time is long |
+| c97de85 | SIGNOFF OPEN, exit 0: spec 29 of 44 items passed, every failed item on the pending list; faults 4 of 4 caught | 79 min (spec check 53 min, faults 25 min) | 376 min | 162 tests passed; started while two loop benches of the same tree ran beside it. Its `cpu total` line read 0.0, because `times` ran in a subshell; the figure here is the sum of the `times` lines it printed, and `.ci/run` now sums in its own shell |
 
 ## CPU by bench, commit c97de85
 
@@ -27,7 +27,7 @@ none, so their CPU is estimated from the design runs recorded in `runs/`, one co
 | pfd_window, bias | tt, ss, ff | 1 and 0.1 | about 3 | `runs/pfd_lock_window.md` |
 | pytest | once | about 1 | 1 | CI log |
 
-The sum is near 340 CPU minutes, more than twice the budget of 160, and the wall time is over the
+The run took 376 CPU minutes by `times`, more than twice the budget of 160, and the wall time is over the
 30 minutes that CI aims at. The loop bench is the largest part: its settling run takes 13 to 21 CPU
 minutes and its ten-cycle run 7 to 10, and it repeats the model bench's block measurements (about
 7 minutes) for the comparison. The budget stays open in `signoff/pending` (ci-budget).
