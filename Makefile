@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 BUILD := build
-RTL := rtl/lfsr.sv rtl/modulator.sv
+RTL := rtl/reset_sync.sv rtl/lfsr.sv rtl/modulator.sv
 LOGIC_RTL := $(RTL) rtl/fdiv_counter.sv rtl/registers.sv rtl/sequencer.sv rtl/bank_search.sv \
 	rtl/pump_trim.sv rtl/lock_detect.sv rtl/synth_logic.sv
 

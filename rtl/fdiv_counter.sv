@@ -10,7 +10,7 @@ module fdiv_counter #(
     output logic [Width-1:0] count
 );
 
-    logic [1:0]       fdiv_reset;
+    logic             fdiv_rst_n;
     logic [Width-1:0] binary;
     logic [Width-1:0] binary_next;
     logic [Width-1:0] gray;
@@ -19,18 +19,17 @@ module fdiv_counter #(
     logic [Width-1:0] decoded;
 
     // Release reset on fdiv
-    always_ff @(posedge fdiv or negedge rst_n) begin
-        if (!rst_n)
-            fdiv_reset <= '0;
-        else
-            fdiv_reset <= {fdiv_reset[0], 1'b1};
-    end
+    reset_sync fdiv_release (
+        .clk        (fdiv),
+        .rst_n      (rst_n),
+        .rst_sync_n (fdiv_rst_n)
+    );
 
     // Count fdiv and register its Gray code, so that one bit changes an edge
     assign binary_next = binary + 1'b1;
 
-    always_ff @(posedge fdiv or negedge fdiv_reset[1]) begin
-        if (!fdiv_reset[1]) begin
+    always_ff @(posedge fdiv or negedge fdiv_rst_n) begin
+        if (!fdiv_rst_n) begin
             binary <= '0;
             gray   <= '0;
         end else begin

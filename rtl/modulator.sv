@@ -38,7 +38,6 @@ module modulator (
         return term;
     endfunction
 
-    logic [1:0]         reset_sync;
     logic               run_n;
     logic [1:0]         filled;
     logic [10:0]        lfsr_state;
@@ -59,14 +58,11 @@ module modulator (
     logic               y_outside;
 
     // Release reset on fdiv
-    always_ff @(posedge fdiv or negedge rst_n) begin
-        if (!rst_n)
-            reset_sync <= '0;
-        else
-            reset_sync <= {reset_sync[0], 1'b1};
-    end
-
-    assign run_n = reset_sync[1];
+    reset_sync fdiv_release (
+        .clk        (fdiv),
+        .rst_n      (rst_n),
+        .rst_sync_n (run_n)
+    );
 
     lfsr signs (
         .fdiv  (fdiv),

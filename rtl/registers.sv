@@ -45,7 +45,7 @@ module registers (
     logic [1:0]  acknowledge_sync;
     logic        legal;
 
-    logic [1:0]  fdiv_reset;
+    logic        fdiv_rst_n;
     logic [1:0]  request_sync;
     logic        acknowledge;
     logic [1:0]  mode_sync;
@@ -113,16 +113,15 @@ module registers (
     end
 
     // Release reset on fdiv
-    always_ff @(posedge fdiv or negedge rst_n) begin
-        if (!rst_n)
-            fdiv_reset <= '0;
-        else
-            fdiv_reset <= {fdiv_reset[0], 1'b1};
-    end
+    reset_sync fdiv_release (
+        .clk        (fdiv),
+        .rst_n      (rst_n),
+        .rst_sync_n (fdiv_rst_n)
+    );
 
     // Take the word in fdiv when the request toggles
-    always_ff @(posedge fdiv or negedge fdiv_reset[1]) begin
-        if (!fdiv_reset[1]) begin
+    always_ff @(posedge fdiv or negedge fdiv_rst_n) begin
+        if (!fdiv_rst_n) begin
             request_sync  <= '0;
             acknowledge   <= 1'b0;
             int_word      <= ResetWord[24:20];

@@ -24,7 +24,6 @@ module synth_logic (
 
     localparam int CountWidth = 12;
 
-    logic [1:0]            reset_sync;
     logic                  ref_rst_n;
     logic [CountWidth-1:0] count;
     logic                  start;
@@ -48,14 +47,11 @@ module synth_logic (
     logic signed [3:0]     y;
 
     // Release reset on ref
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            reset_sync <= '0;
-        else
-            reset_sync <= {reset_sync[0], 1'b1};
-    end
-
-    assign ref_rst_n = reset_sync[1];
+    reset_sync ref_release (
+        .clk        (ref_clk),
+        .rst_n      (rst_n),
+        .rst_sync_n (ref_rst_n)
+    );
 
     registers registers (
         .ref_clk              (ref_clk),

@@ -16,10 +16,11 @@ sys.path.insert(0, str(ROOT))
 from model import modulator  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "modulator_fractions.txt"
-SOURCES = [ROOT / "tests" / "modulator_tb.sv", ROOT / "rtl" / "modulator.sv", ROOT / "rtl" / "lfsr.sv"]
+SOURCES = [ROOT / "tests" / "modulator_tb.sv", ROOT / "rtl" / "modulator.sv", ROOT / "rtl" / "lfsr.sv",
+           ROOT / "rtl" / "reset_sync.sv"]
 MODES = {"corrected": False, "plain": True}
 LOGIC_SOURCES = [ROOT / "rtl" / name for name in (
-    "lfsr.sv", "modulator.sv", "fdiv_counter.sv", "registers.sv", "sequencer.sv", "bank_search.sv",
+    "reset_sync.sv", "lfsr.sv", "modulator.sv", "fdiv_counter.sv", "registers.sv", "sequencer.sv", "bank_search.sv",
     "pump_trim.sv", "lock_detect.sv", "synth_logic.sv")]
 LOGIC_TESTS = ROOT / "tests" / "logic"
 

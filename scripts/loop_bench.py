@@ -101,7 +101,8 @@ def build_cosim(folder, top, wrapper, extra=()):
     """Compile a cosimulation wrapper around the modulator for this run."""
     output = folder / f"{top}.vvp"
     command = ["iverilog", "-g2012", "-o", str(output), "-s", top, f"-P{top}.INT={INTEGER}", f"-P{top}.FRAC={FRACTION}",
-               *extra, str(ROOT / "rtl/lfsr.sv"), str(ROOT / "rtl/modulator.sv"), str(wrapper)]
+               *extra, str(ROOT / "rtl/reset_sync.sv"), str(ROOT / "rtl/lfsr.sv"),
+               str(ROOT / "rtl/modulator.sv"), str(wrapper)]
     subprocess.run(command, check=True)
     return output
 
