@@ -97,7 +97,7 @@ the repairs.
 | Output buffer | `spice/outbuf.spice` | CML stage, CML-to-CMOS converter, duty correction |
 | Top level | `spice/synth.spice` | the blocks and the wires between them |
 | Modulator | `rtl/modulator.sv`, `rtl/lfsr.sv` | time-variant MASH-111 on the divided clock, with the tv_plain mode |
-| Logic | `rtl/synth_logic.sv` and the modules it holds | sequencer, bank search, pump trim, lock detect, fdiv counter, registers |
+| Logic | `rtl/synth_logic.sv` and the modules it holds | sequencer, bank search, pump trim, lock detect, fdiv counter, registers, reset synchroniser |
 | Modulator model | `model/modulator.py` | bit-exact Python model of the modulator in both modes |
 | Loop model | `model/loop.py` | sampled z-domain loop from measured curves: transfers, noise transfers, per-cycle nonlinear loop |
 | Noise and spurs | `model/noise.py`, `model/spurs.py`, `model/spectrum.py`, `model/comparisons.py` | jitter by source, fractional spur sweep, line finder, the two modulator comparisons |
