@@ -6,36 +6,50 @@
 XMENP enb en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMENN enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Beta-multiplier core
-* L=2 for matching and output resistance, ngate near 1.0 V at 20 uA
-XMN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* four times MN1 (K = 4)
-XMN2 pgate ngate nr vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-* l=26.5 sets the core at 20.1 uA at tt (21.7 ss, 20.0 ff)
-XRS nr vss vss sky130_fd_pr__res_high_po w=1 l=26.5
-* lvt: pfet_01v8 W=4 L=2 needed 1.56 V source-gate at 20 uA, lvt W=8 L=1 needs about 0.8 V
-XMP3 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMP4 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* PTAT core
+* Weak inversion at about 0.12 uA per square, so that the resistor sees n*VT*ln(8)
+XMN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMN2 pgate ngate nr vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
+XRS nr vss vss sky130_fd_pr__res_high_po w=0.35 l=14
+XMP3 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP4 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Core start-up
-* L=8 keeps the pull-up well under 1 uA
+* PTAT core start-up
 XMS1 su enb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* strong enough to hold su low against MS1 once ngate is up
-XMS2 su ngate vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* injects into ngate while su is high
+XMS2 su ngate vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMS3 pgate su ngate vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS4 su enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Core shutdown
+* PTAT core shutdown
 XMPD pgate en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMND ngate enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Gate-source core
+XMC1 cb ca vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMC2 pc cb ca vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRC ca vss vss sky130_fd_pr__res_high_po w=0.35 l=110
+XMP5 pc pc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP6 cb pc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Gate-source core start-up
+XMS9 su3 enb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS10 su3 cb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS11 pc su3 cb vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS12 su3 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Gate-source core shutdown
+XMPD3 pc en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND3 cb enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Output mirrors
-* 1:1 copies of MP3
-XMOSC ib_osc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMCML ib_cml pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMBUF ib_buf pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMAMP ib_amp pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMOSC ib_osc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOSCV ib_osc pc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCML ib_cml pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCMLV ib_cml pc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBUF ib_buf pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBUFV ib_buf pc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAMP ib_amp pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAMPV ib_amp pc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Pump reference divider
 * W=20 drops about 2 mV at 26 uA
@@ -104,6 +118,8 @@ XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Wires
 cw_pgate pgate vss 15f
 cw_ngate ngate vss 3f
+cw_pc pc vss 15f
+cw_cb cb vss 3f
 cw_pg2 pg2 vss 3f
 cw_fg fg vss 2f
 cw_tap tap vss 3f
