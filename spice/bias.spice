@@ -7,16 +7,22 @@ XMENP enb en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 p
 XMENN enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * PTAT core
-* Weak inversion at about 0.12 uA per square, so that the resistor sees n*VT*ln(8)
-XMN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
-XMN2 pgate ngate nr vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
+* About 0.12 uA per square, in weak inversion, so that RS carries n*VT*ln(8) and the current goes as T/R.
+XMN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* eight times MN1
+XMN2 pgate ngate nr vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+* Both core resistors are w=0.35: the kit's poly width follows the transistor corner, which takes
+* about 3 % off R at ss and adds it at ff. l=14 sets this core at 5.4 uA (tt).
 XRS nr vss vss sky130_fd_pr__res_high_po w=0.35 l=14
 XMP3 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP4 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PTAT core start-up
+* L=8 keeps the pull-up well under 1 uA
 XMS1 su enb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS2 su ngate vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* ngate sits at only 0.52 to 0.64 V, so MS2 is wide to hold su under 25 mV once the core runs
+XMS2 su ngate vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* injects into ngate while su is high
 XMS3 pgate su ngate vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS4 su enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -25,15 +31,21 @@ XMPD pgate en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 
 XMND ngate enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Gate-source core
-XMC1 cb ca vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+* MC2 holds ca at the gate-source voltage of MC1, so the core runs at Vgs/RC, which falls with temperature.
+* lvt for MC1: its threshold moves more between ss and ff than the standard device's, and the extra current
+* at ss offsets part of the high resistors there (ss at -40 C rose from 17.4 to 17.7 uA).
+XMC1 cb ca vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMC2 pc cb ca vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRC ca vss vss sky130_fd_pr__res_high_po w=0.35 l=110
+* l=89 sets this core at 5.4 uA (tt)
+XRC ca vss vss sky130_fd_pr__res_high_po w=0.35 l=89
 XMP5 pc pc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP6 cb pc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Gate-source core start-up
 XMS9 su3 enb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cb sits near 1.1 V once the core runs
 XMS10 su3 cb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* draws from pc and injects into cb while su3 is high
 XMS11 pc su3 cb vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS12 su3 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -42,14 +54,16 @@ XMPD3 pc en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 XMND3 cb enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Output mirrors
-XMOSC ib_osc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOSCV ib_osc pc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCML ib_cml pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCMLV ib_cml pc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBUF ib_buf pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBUFV ib_buf pc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAMP ib_amp pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAMPV ib_amp pc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each output takes twice each core. Equal shares of the rising and falling halves leave the sum
+* nearly flat over temperature, and the resistor's own spread is what remains.
+XMOSC ib_osc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOSCV ib_osc pc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCML ib_cml pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCMLV ib_cml pc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBUF ib_buf pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBUFV ib_buf pc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAMP ib_amp pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAMPV ib_amp pc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Pump reference divider
 * W=20 drops about 2 mV at 26 uA
