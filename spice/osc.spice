@@ -25,10 +25,25 @@ xmdiode ntail ntail vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.
 xmtail tail tgate vss vss sky130_fd_pr__nfet_01v8 W=125 L=0.5 nf=25 ad=18.85 as=18.85 pd=137.5 ps=137.5
 
 * Tail gate filter
-* About 100 kohm and 5 pF, a 320 kHz corner. The tail then reaches 90 % of its current 2.8 us after
-* the bias is enabled at ss, and a larger capacitor would slow that further.
+* About 100 kohm and 5 pF, a 320 kHz corner against the noise of the diode and the bias block
 xrtg ntail tgate vss sky130_fd_pr__res_high_po w=0.35 l=100
 xctg tgate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* Filter bypass at start-up
+* Through the filter alone the tail took 2.8 us to reach 90 % at ss. xmshort shorts the resistor from the
+* moment ib appears until the timer ends, so that the diode charges the capacitor itself, and it is off
+* in steady state, where the filter works as before.
+* idle is high while ib is absent and holds the timer empty
+xmidlep idle vss vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmidlen idle ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmclear timer idle vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.5 uA into 0.29 pF opens the switch 0.27 to 0.44 us after the bias enable (ff, ss)
+xmcharge timer pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xctimer timer vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xmbypp bypass timer vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbypn bypass timer vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* W=1 left tgate 44 mV behind ntail while it charged at tt, and the tail needed 0.41 us to reach 90 %
+xmshort ntail bypass tgate vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Varactor bias taps
 * Two diodes referred to vss set the outer taps and a divider the middle one, so the taps move with
@@ -115,6 +130,8 @@ xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
 cw_outp outp vss 20f
 cw_outn outn vss 20f
 cw_tail tail vss 10f
+cw_timer timer vss 2f
+cw_bypass bypass vss 2f
 cw_vctrl vctrl vss 20f
 cw_vtune vtune vss 10f
 
