@@ -45,10 +45,16 @@ Supply pushing through the varactor bias
 Tail current noise
    The W=1 diode drove the tail gate directly at 125:1, so its noise and the bias block's reached the
    tank unfiltered. The diode now takes 60 µA from a local PMOS copy of ``ib`` (125:3), and the tail
-   gate sits behind 100 kΩ and 5 pF, a corner of 320 kHz. The tail stays at 3.0 mA at tt. After the
-   bias block is enabled, the tail reaches 90 % of its current in 2.2 µs at tt and 2.8 µs at ss
-   (scratch transient with a 1 ns step, band 7, 0.85 V), which the start-up sequence must wait out.
+   gate sits behind 100 kΩ and 5 pF, a corner of 320 kHz. The tail stays at 3.0 mA at tt.
    A 20 pF capacitor was not run; its time constant would be four times longer.
+
+Slow tail start-up
+   Through the filter alone the tail reached 90 % of its current 2.2 µs after the bias enable at tt
+   and 2.8 µs at ss, against 0.5 µs for bias and oscillator start. A switch now shorts the filter
+   resistor until a timer, charged from a copy of ``ib``, ends 0.27 to 0.44 µs after the enable. A
+   W=1 switch left the gate 44 mV behind the diode and the tail needed 0.41 µs at tt. At W=4 the
+   tail reaches 90 % in 0.130, 0.197 and 0.092 µs at tt, ss and ff (scratch transient of bias block
+   and oscillator, 10 ps step), and the switch is off in steady state, so the filter is unchanged.
 
 Kv peaking at mid-range
    With three equal 60 µm varactor segments, Kv in band 7 at tt ran from 87 to 109 MHz/V and peaked
@@ -196,13 +202,20 @@ Pump reference drift over temperature
    With L=1 devices in the pump-reference follower loop, the reference fraction moved 5 % from −40 to
    125 °C. L=2 cuts that to 3 %.
 
-Bias current spread at the corner crossings (open)
-   The beta multiplier gives 20.0 to 21.7 µA at tt, ss and ff, but 11.8 µA at ss with −40 °C and
-   35.7 µA at ff with 1.71 V and 125 °C (bias bench, crossings). Its current goes as 1/(µ·R²), and
-   the sign-off corners pair high resistors with the low mobility of 125 °C and low resistors with the
-   high mobility of −40 °C, so the two cancel there. Resistors and capacitors high at tt give
-   15.8 µA and low give 27.4 µA. It is not mended yet, and the oscillator, divider and buffer benches
-   still bias their blocks with an ideal 20 µA.
+Bias current spread at the corner crossings
+   The beta multiplier gave 20.0 to 21.7 µA at tt, ss and ff, but 11.8 µA at ss with −40 °C and
+   35.7 µA at ff with 1.71 V and 125 °C (bias bench, crossings). Its current goes as 1/(µ·R²), and the
+   sign-off corners pair high resistors with the low mobility of 125 °C and low resistors with the
+   high mobility of −40 °C, so the two cancel only there. Each output is now the sum of a
+   weak-inversion PTAT core and a gate-source core over res_high_po, so it goes as 1/R, and it holds
+   17.9 to 22.1 µA at tt, ss, ff, ss_cold and ff_hot_low (bias bench, schematic). At tt with the
+   resistors high or low it gives 17.06 and 23.26 µA, outside the 17.5 to 22.5 µA rows, because the
+   resistor alone moves by a factor of 1.335 between those two corners against the band's 1.286. No
+   current of the form V/R can hold both, and the rows stand as they are.
+
+Output mirrors starved at −40 °C
+   With every mirror at L=2, to cut the channel-length error, the outputs ran short of drain voltage at
+   1.71 V and −40 °C, and ss_cold fell from 17.5 to 16.0 µA (scratch deck). The mirrors stay at L=1.
 
 PFD
 ---

@@ -17,19 +17,77 @@ The outbuf bench ran with `--samples 0`, so its duty cycle is the nominal one wi
 
 ## Bias
 
-`signoff sim runs/crossings.toml bias --corner ss_cold,ff_hot_low,tt_rc_high,tt_rc_low -j 1 --out build/cross_bias`, 10.8 s of CPU for the four crossings.
+Each output of the bias block is the sum of two cores over res_high_po. A weak-inversion PTAT core
+puts n·VT·ln 8 across its resistor, and a gate-source core puts the gate-source voltage of an lvt
+nfet across its own, so the two halves have opposite temperature slopes. Both currents go as 1/R,
+and each output takes an equal share of each.
 
-| Crossing | startup_us | ib_osc_ua (and ib_cml, ib_buf, ib_amp) | iref_pump_ua | pump_fraction | vmid_ratio | idd_ma |
+`signoff sim signoff/synth.toml bias --corner C -j 1` for tt, ss and ff (3.8, 4.2 and 4.5 s of CPU),
+and `signoff sim runs/crossings.toml bias --corner ss_cold,ff_hot_low,tt_rc_high,tt_rc_low -j 1 --out build/cross_bias`
+(13.4 s of CPU for the four crossings), at commit f2a3142, on the schematic.
+
+| Corner | startup_us | ib_osc_ua (and ib_cml, ib_buf, ib_amp) | iref_pump_ua | pump_fraction | vmid_ratio | idd_ma |
 |---|---|---|---|---|---|---|
-| ss_cold | 0.255 | 11.77 | 18.75 | 0.2615 | 0.4996 | 0.164 |
-| ff_hot_low | 0.164 | 35.66 | 23.55 | 0.2735 | 0.4996 | 0.328 |
-| tt_rc_high | 0.266 | 15.76 | 19.64 | 0.2701 | 0.4996 | 0.191 |
-| tt_rc_low | 0.157 | 27.38 | 25.89 | 0.2674 | 0.4995 | 0.292 |
-| tt, ss, ff (for comparison) | 0.21, 0.28, 0.15 | 20.14, 21.67, 20.02 | 22.24, 17.85, 27.82 | 0.2690, 0.2701, 0.2695 | 0.4996 | 0.23, 0.22, 0.26 |
+| tt | 0.208 | 19.61 | 22.24 | 0.2690 | 0.4996 | 0.211 |
+| ss | 0.279 | 18.39 | 17.85 | 0.2701 | 0.4996 | 0.182 |
+| ff | 0.154 | 21.70 | 27.82 | 0.2695 | 0.4996 | 0.250 |
+| ss_cold | 0.256 | 17.88 | 18.75 | 0.2615 | 0.4996 | 0.185 |
+| ff_hot_low | 0.164 | 22.05 | 23.55 | 0.2735 | 0.4996 | 0.229 |
+| tt_rc_high | 0.266 | **17.06** | 19.64 | 0.2701 | 0.4996 | 0.185 |
+| tt_rc_low | 0.157 | **23.26** | 25.89 | 0.2674 | 0.4995 | 0.247 |
 
-The beta multiplier misses its row (17.5 to 22.5 µA) at every crossing. Its current goes as 1/(µ·R²), and at the sign-off corners mobility and resistance move against each other: at ss the high resistors meet the low mobility of 125 °C, and at ff the low resistors meet the high mobility of −40 °C. The crossings pull them apart and the current spans 11.8 to 35.7 µA, a factor of three. Start-up, the pump reference fraction and vmid hold their rows everywhere, with pump_fraction 0.4 % inside its lower bound at ss_cold.
+The bias currents hold 17.5 to 22.5 µA at tt, ss, ff, ss_cold and ff_hot_low, and miss at the two
+tt crossings, by 2.5 % low with high resistors and 3.4 % high with low ones. Start-up, the pump
+reference, its fraction and vmid keep their rows everywhere, and that branch is as before. The
+block draws 3.9 µA while disabled at ff_hot_low and 0.12 µA at ss. No row reads that figure, and which devices leak was not traced.
 
-This was not mended here. The oscillator tail (125:1), the CML divider cell and the output buffer (40:1) all mirror this current, and their own benches feed them an ideal 20 µA, so none of their runs below sees the spread. A fix needs a reference whose current does not follow mobility, or consumers sized for the whole range, and then the oscillator, divider and buffer benches run from the bias block at these crossings.
+### What is left: the resistor's own spread
+
+The resistor was measured alone at each corner, as the current of 0.1 V across one device in a
+scratch operating point with the same model files as the bench:
+
+| Corner | R of w=0.35 l=89 (kΩ) | against tt | R of w=1 l=10 (kΩ) | against tt | ib_osc × R, against tt |
+|---|---|---|---|---|---|
+| tt | 89.51 | 1.000 | 3.628 | 1.000 | 1.000 |
+| ss | 104.59 | 1.169 | 4.312 | 1.189 | 1.096 |
+| ff | 76.73 | 0.857 | 3.051 | 0.841 | 0.949 |
+| ss_cold | 95.79 | 1.070 | 3.975 | 1.096 | 0.976 |
+| ff_hot_low | 83.78 | 0.936 | 3.309 | 0.912 | 1.052 |
+| tt_rc_high | 101.90 | 1.138 | 4.126 | 1.137 | 0.990 |
+| tt_rc_low | 76.31 | 0.853 | 3.099 | 0.854 | 1.011 |
+
+At tt_rc_high and tt_rc_low the transistors are the same and the resistor alone moves by a factor of
+1.335, while the band allows 22.5 / 17.5 = 1.286. A current of the form V/R, with V free of R,
+therefore misses the band at one or both of these crossings by at least 1.9 % at each end, whatever
+V is. That residue is the sheet resistance of res_high_po (325 Ω/□, 277 to 370 Ω/□ at the kit's low
+and high corners) against the width of the row. The block comes 0.6 % worse at each end, because the
+gate-source core's voltage falls a little with its own current, which makes its current go as
+R^-1.07 rather than 1/R.
+
+The other four corners pair the resistor with the transistors' corner, and two things in the block
+use that. The kit widens the poly at ss and narrows it at ff, which moves a w=0.35 resistor 2 % less
+than a w=1 one there. The lvt threshold is higher at ss, which raises the gate-source core at ss and
+lowers it at ff. The reference voltage (ib_osc × R) then rises 5 to 10 % from 27 to 125 °C and falls
+2 to 5 % to −40 °C, which holds ss and ff inside the band, and ss_cold and ff_hot_low with it.
+
+### Attempts
+
+| # | Circuit | ib_osc over the seven corners (µA) | Out of band | Run |
+|---|---|---|---|---|
+| 0 | Beta multiplier in strong inversion, 1/(µ·R²) | 11.77 to 35.66 | all four crossings | bias bench, before this work |
+| 1 | PTAT core and a gate-source core of nfet_01v8, equal shares, w=0.35 resistors | 17.05 to 23.19 | ss_cold 17.47, ff_hot_low 22.55, tt_rc_high, tt_rc_low | bias bench, commit 6e4b4c1 |
+| 2 | As 1, with every mirror at L=2 | 15.98 to 24.72 | ss_cold, ff_hot_low, tt_rc_high, tt_rc_low | scratch deck of the block, ib_osc into the bench's diode load |
+| 3 | As 1, with an lvt device in the gate-source core (adopted) | 17.06 to 23.26 | tt_rc_high 17.06, tt_rc_low 23.26 | bias bench, commit f2a3142 |
+
+Attempt 2 lowered the output mirrors' channel-length error but not their headroom: with 1.71 V at
+−40 °C the outputs of L=2 ran short of drain voltage and ss_cold fell to 16.0 µA. Attempt 3 moves
+ss_cold from 17.47 to 17.88 µA and ff_hot_low from 22.55 to 22.05 µA through the lvt threshold's
+spread, and leaves the tt crossings where attempt 1 put them. The rows are unchanged, and the two tt
+crossings stay out by the resistor's spread.
+
+The divider and buffer benches still bias their blocks with an ideal 20 µA, so their runs below do
+not see the 17.9 to 22.1 µA that the block now gives at the crossings. The osc bench takes its bias
+from the block (Oscillator, below).
 
 ## PFD
 

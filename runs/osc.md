@@ -59,7 +59,42 @@ Attempt 2 showed the cliff at the top of the range at ss, which attempts 3 and 4
 
 ## Tail start-up
 
-The tail gate sits behind about 100 kΩ and 5 pF. In a scratch transient of the bias block and the oscillator (band 7, 0.85 V, 1 ns step, which does not resolve the tank), the tail current reached 50, 90 and 99 % of its final value 1.29, 2.23 and 3.09 µs after the bias block's enable at tt, and 1.53, 2.80 and 4.24 µs at ss. The start-up budget gives 0.5 µs to bias and oscillator start, so either the sequencer's bias wait grows by about 2.5 µs at ss or the capacitor shrinks, which the jitter by source has to decide.
+The tail gate sits behind about 100 kΩ and 5 pF (320 kHz). A switch (xmshort, nfet W=4) shorts the
+resistor from the moment ib appears until a timer ends, so the tail diode charges the capacitor
+itself. The timer is a 0.29 pF MIM charged by a 0.5 µA copy of the local mirror and cleared while ib
+is absent. Once it ends, the switch's gate sits at 0 V with source and drain both at the diode
+voltage, so in steady state the filter is the one that the phase noise budget assumes.
+
+Each figure is a scratch transient of the bias block and the oscillator together, from the schematic:
+the bias block's enable driven by a kit inverter, band 7 (0111), vctrl at 0.85 V, the other bias
+outputs into 10 kΩ, and the tail current sensed in its source. Times are from the enable's midpoint,
+and the final current is the mean over the last 0.2 µs of the run.
+
+| Attempt | Change | Step, run | tt | ss | ff |
+|---|---|---|---|---|---|
+| 0 | filter alone | 1 ns, 4 µs | 2.23 µs to 90 % | 2.80 µs | not run |
+| 1 | bypass switch W=1, timer 0.2 pF | 1 ns, 4 µs | 0.409 µs | not run | not run |
+| 2 | bypass switch W=4, timer 0.29 pF (adopted) | 1 ns, 4 µs | 0.132 µs | 0.200 µs | 0.094 µs |
+| 2 | the same | 10 ps, 1 µs | 0.130 µs | 0.197 µs | 0.092 µs |
+
+With W=1 the switch left tgate 44 mV behind the diode while the capacitor charged, and the timer
+opened it 0.25 µs after the enable with tgate still 20 mV short, so the filter's own time constant
+set the rest. At W=4 tgate is within 5 mV of the diode 0.15 µs after the enable (tt). The 10 ps run at tt took 149 s of CPU. The 10 ps runs resolve the
+tank, and their tail current was averaged over 5 ns before the 90 % point was read.
+
+| Figure of attempt 2, 10 ps runs | tt | ss | ff |
+|---|---|---|---|
+| 50 % of the final tail current, µs after enable | 0.090 | 0.106 | 0.071 |
+| 90 % | 0.130 | 0.197 | 0.092 |
+| 99 % | 0.184 | 0.335 | 0.120 |
+| switch opens (bypass falls through 0.9 V), µs | 0.344 | 0.444 | 0.266 |
+| final tail current, mA | 3.020 | 2.696 | 3.480 |
+| tgate minus ntail at the end, mV | −0.19 | −1.14 | −0.14 |
+
+The timer ends after the tail has settled at every corner, with 0.25 µs to spare at ss. The charge
+that the switch releases as it opens is about 5 fC, 1 mV on 5 pF, and it decays through the filter.
+A re-enable after the bias block was switched off was not simulated. The model bench's jitter was
+not rerun for this change (see the figures after the bias change below for the tail sensitivity).
 
 ## Pushing
 
