@@ -89,6 +89,34 @@ The divider and buffer benches still bias their blocks with an ideal 20 µA, so 
 not see the 17.9 to 22.1 µA that the block now gives at the crossings. The osc bench takes its bias
 from the block (Oscillator, below).
 
+## Oscillator
+
+`signoff sim runs/crossings.toml osc --corner ss_cold,ff_hot_low,tt_rc_high,tt_rc_low -j 1 --out build/cross_osc`
+at commit 1598016, on the schematic, 718 s of CPU for the four crossings. The bench feeds the
+oscillator from the bias block, so these runs see the bias currents above. The tt, ss and ff columns
+are `signoff sim signoff/synth.toml osc --corner C -j 1` at commit 1128a2f, whose circuits are the
+same (runs/osc.md, after the bias change).
+
+| Figure | ss_cold | ff_hot_low | tt_rc_high | tt_rc_low | tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| band_low, GHz (at most 2.40) | 2.1361 | 2.3669 | 2.1341 | 2.3702 | 2.2461 | 2.1261 | 2.3725 |
+| band_high, GHz (at least 2.50) | 2.5297 | 2.8018 | 2.5362 | 2.8005 | 2.6628 | 2.5294 | 2.7843 |
+| band_overlap, % (at least 30) | 63.8 | 67.6 | 66.0 | 68.2 | 67.4 | 64.4 | 67.6 |
+| bands at 2.40 and 2.50 GHz | 4, 0 | 15, 10 | 4, 0 | 15, 10 | 9, 5 | 3, 0 | 15, 10 |
+| kv_min_mhz_per_v | 69.7 | 61.3 | 78.4 | 73.8 | 76.2 | 79.2 | 70.0 |
+| kv_max_mhz_per_v | 101.8 | 105.2 | 109.0 | 101.4 | 104.8 | 111.3 | 97.6 |
+| tail current, mA | 2.56 | 3.25 | 2.60 | 3.42 | 2.94 | 2.64 | 3.42 |
+| differential swing, V peak (least, most) | 0.40, 0.70 | 0.33, 0.59 | 0.30, 0.53 | 0.52, 0.85 | 0.39, 0.67 | 0.16, 0.38 | 0.71, 1.07 |
+| pair drain to tail, V (bound) | 1.25 | 1.07 | 1.11 | 1.29 | 1.19 | 1.05 | 1.36 |
+| bank switch, V | 1.73 | 1.73 | 1.82 | 1.83 | 1.82 | 1.72 | 1.92 |
+| tail_sens_khz_per_ua | 2.43 | −1.18 | 1.28 | 0.54 | 0.92 | 2.56 | −2.19 |
+| pushing_mhz_per_v | −60.2 | −60.2 | −54.0 | −51.6 | −53.6 | −55.2 | −60.2 |
+
+The three oscillator rows hold at every crossing. The tightest are band_high at ss_cold (2.5297 GHz,
+1.2 % above 2.50) and band_low at tt_rc_low (2.3702 GHz, 1.2 % below 2.40). Kv leaves the plan's
+78.2 to 105.8 MHz/V most at ff_hot_low, where one 0.1 V step of the two curve bands falls to
+61.3 MHz/V.
+
 ## PFD
 
 `signoff sim runs/crossings.toml pfd_window --corner ss_cold,ff_hot_low,tt_rc_high,tt_rc_low -j 1 --out build/cross_pfd_window`, 206 s of CPU for the four crossings.
@@ -128,7 +156,7 @@ The buffer holds its duty cycle at every crossing, with its bench's ideal 20 µA
 
 ## Not run
 
-The pump and oscillator benches were not run at the crossings, and branches `pump` and `osc` were not merged for them. The divider crossings took the CPU time that was left.
+The pump bench was not run at the crossings. The divider crossings took the CPU time that was left.
 
 At ff_hot_low the bench's operating point did not converge: dynamic and true gmin stepping and source stepping all failed, and ngspice's transient operating point was still running after 9 minutes of CPU, when the run was stopped. Whether this is the circuit (a node with no DC path once the leakage of 125 °C dominates) or only the solver is not known yet. The loop deck met the same failure at ff and converges with a 1 GΩ shunt on every node (`option rshunt=1e9`); that has not been tried on the divider bench.
 

@@ -27,6 +27,38 @@ Kv min and max are the local slopes over 0.1 V steps from 0.45 to 1.25 V in the 
 
 The pair bound takes the highest drain and the lowest tail from the same run, not the same instant. The bank switch figure at ff is a closed switch's gate at vdd against its node's lowest point, 34 mV under the kit's 1.95 V. An open switch sees at most 1.60 V from gate to drain at ff.
 
+## After the bias change
+
+The bias block's current now goes as 1/R of res_high_po (runs/crossings.md, Bias), so the oscillator
+gets 19.6, 18.4 and 21.7 µA at tt, ss and ff where it got 20.1, 21.7 and 20.0 µA. The osc bench was
+run again, `signoff sim signoff/synth.toml osc --corner C -j 1` at commit 1128a2f (new bias block
+and tail start-up switch), on the schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band_low, GHz (at most 2.40) | 2.2461 | 2.1261 | 2.3725 |
+| band_high, GHz (at least 2.50) | 2.6628 | 2.5294 | 2.7843 |
+| band_overlap, % (at least 30) | 67.4 | 64.4 | 67.6 |
+| bands at 2.40 and 2.50 GHz | 9, 5 | 3, 0 | 15, 10 |
+| kv_min_mhz_per_v | 76.2 | 79.2 | 70.0 |
+| kv_max_mhz_per_v | 104.8 | 111.3 | 97.6 |
+| tail_sens_khz_per_ua | 0.92 | 2.56 | −2.19 |
+| pushing_mhz_per_v | −53.6 | −55.2 | −60.2 |
+| vtune ripple at 2f0, mV peak to peak | 27.9 | 15.3 | 58.3 |
+| ripple offset against a stiff vtune, ppm | 225 | 129 | 466 |
+| tail current, mA | 2.94 | 2.64 | 3.42 |
+| oscillator and bias current from vdda, mA | 3.17 | 2.85 | 3.70 |
+| differential swing, V peak (least, most) | 0.39, 0.67 | 0.16, 0.38 | 0.71, 1.07 |
+| pair drain to tail, V (bound) | 1.19 | 1.05 | 1.36 |
+| bank switch, V | 1.82 | 1.72 | 1.92 |
+| osc bench CPU, s | 194 | 173 | 219 |
+
+The band rows hold with about the same margins. At ss the tail falls from 3.06 to 2.64 mA with the
+bias, the least swing from 0.22 to 0.16 V, and Kv's top from 106.6 to 111.3 MHz/V, while the tail
+sensitivity rises from 1.79 to 2.56 kHz/µA. At ff the tail rises from 3.19 to 3.42 mA, and the bank
+switch stays at 1.92 V. The CPU figures are higher than before with the same 49 runs, and the machine
+carried a load of about six other processes while they ran, so the change was not attributed.
+
 ## Tuning input
 
 The charge of a 10 mV step on vctrl, collected for 60 ns while the tank oscillates in band 7, gives the capacitance that vtune presents (tune bench, 20 fF of vctrl wire taken off).
