@@ -33,7 +33,7 @@ XMND ngate enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 p
 * Gate-source core
 * MC2 holds ca at the gate-source voltage of MC1, so the core runs at Vgs/RC, which falls with temperature.
 * lvt for MC1: its threshold moves more between ss and ff than the standard device's, and the extra current
-* at ss offsets part of the high resistors there (ss at -40 C rose from 17.4 to 17.7 uA).
+* at ss offsets part of the high resistors there (ss at -40 C rose from 17.5 to 17.9 uA, bias bench).
 XMC1 cb ca vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMC2 pc cb ca vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * l=89 sets this core at 5.4 uA (tt)
@@ -43,7 +43,7 @@ XMP6 cb pc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd
 
 * Gate-source core start-up
 XMS9 su3 enb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* cb sits near 1.1 V once the core runs
+* cb sits at 0.9 to 1.25 V once the core runs
 XMS10 su3 cb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * draws from pc and injects into cb while su3 is high
 XMS11 pc su3 cb vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
