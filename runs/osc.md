@@ -125,8 +125,28 @@ tank, and their tail current was averaged over 5 ns before the 90 % point was re
 
 The timer ends after the tail has settled at every corner, with 0.25 µs to spare at ss. The charge
 that the switch releases as it opens is about 5 fC, 1 mV on 5 pF, and it decays through the filter.
-A re-enable after the bias block was switched off was not simulated. The model bench's jitter was
-not rerun for this change (see the figures after the bias change below for the tail sensitivity).
+A re-enable after the bias block was switched off was not simulated.
+
+The model bench at ss shows that the tail path's filtering stands. `signoff sim signoff/synth.toml model
+--corner ss -j 1 --samples 0` ran on this tree at commit 1128a2f and on the tree before the bias and
+tail changes (commit 5363826), both on the schematic, one after the other on the same machine.
+
+| Model bench at ss | before (5363826) | after (1128a2f) |
+|---|---|---|
+| jitter_oscillator_tail_ps | 0.255 | 0.328 |
+| tail_sens_khz_per_ua (kick run) | 1.865 | 2.945 |
+| jitter_oscillator_ps | 0.330 | 0.396 |
+| jitter_ps | 4.648 | 4.611 |
+| bandwidth_mhz | 0.878 | 0.829 |
+| peaking_db | 0.996 | 1.035 |
+| settle_us | 19.14 | 19.14 |
+| cpu_minutes | 12.02 | 13.30 |
+
+The tail term rises by 29 % while the tail sensitivity rises by 58 %, so the tail current noise that
+reaches the tank fell by about a fifth. The sensitivity rises because the bias block now gives the
+oscillator 18.4 µA at ss instead of 21.7 µA, and the tank runs with less swing. The jitter row stays
+set by the pump's nonlinearity (4.45 and 4.49 ps).
+
 
 ## Pushing
 
