@@ -56,8 +56,11 @@ and tail start-up switch), on the schematic.
 The band rows hold with about the same margins. At ss the tail falls from 3.06 to 2.64 mA with the
 bias, the least swing from 0.22 to 0.16 V, and Kv's top from 106.6 to 111.3 MHz/V, while the tail
 sensitivity rises from 1.79 to 2.56 kHz/µA. At ff the tail rises from 3.19 to 3.42 mA, and the bank
-switch stays at 1.92 V. The CPU figures are higher than before with the same 49 runs, and the machine
-carried a load of about six other processes while they ran, so the change was not attributed.
+switch stays at 1.92 V. The bench's CPU rose with the bias block. Under the same machine load, the osc bench at tt took
+143 s on the tree before this change (commit 5363826), 147 s with only the new tail bypass, and 194 s
+with both. A single 16.5 ns run of bias block and oscillator took 3.9 s against 3.0 s (mean of three
+each). The new bias block has 43 transistors against 29, and transistor evaluation dominates these
+runs.
 
 ## Tuning input
 
