@@ -214,8 +214,9 @@ Bias current spread at the corner crossings
    current of the form V/R can hold both, and the rows stand as they are.
 
 Output mirrors starved at −40 °C
-   With every mirror at L=2, to cut the channel-length error, the outputs ran short of drain voltage at
-   1.71 V and −40 °C, and ss_cold fell from 17.5 to 16.0 µA (scratch deck). The mirrors stay at L=1.
+   With every mirror at L=2, to cut the channel-length error, the outputs lost current at 1.71 V and
+   −40 °C, where their drain voltage is least, and ss_cold fell from 17.5 to 16.0 µA (scratch deck).
+   The mirrors stay at L=1.
 
 PFD
 ---

@@ -43,8 +43,8 @@ block draws 3.9 µA while disabled at ff_hot_low and 0.12 µA at ss. No row read
 
 ### What is left: the resistor's own spread
 
-The resistor was measured alone at each corner, as the current of 0.1 V across one device in a
-scratch operating point with the same model files as the bench:
+The resistor was measured alone at each corner, from the current that 0.1 V drives through one device
+in a scratch operating point with the same model files as the bench:
 
 | Corner | R of w=0.35 l=89 (kΩ) | against tt | R of w=1 l=10 (kΩ) | against tt | ib_osc × R, against tt |
 |---|---|---|---|---|---|
@@ -58,9 +58,9 @@ scratch operating point with the same model files as the bench:
 
 At tt_rc_high and tt_rc_low the transistors are the same and the resistor alone moves by a factor of
 1.335, while the band allows 22.5 / 17.5 = 1.286. A current of the form V/R, with V free of R,
-therefore misses the band at one or both of these crossings by at least 1.9 % at each end, whatever
-V is. That residue is the sheet resistance of res_high_po (325 Ω/□, 277 to 370 Ω/□ at the kit's low
-and high corners) against the width of the row. The block comes 0.6 % worse at each end, because the
+therefore leaves the band by 3.8 % in all at these two crossings, at best 1.9 % at each end,
+whatever V is. That residue is the sheet resistance of res_high_po (325 Ω/□, 277 to 370 Ω/□ at the kit's low
+and high corners) against the width of the row. The block comes about 1 % worse at each end, because the
 gate-source core's voltage falls a little with its own current, which makes its current go as
 R^-1.07 rather than 1/R.
 
@@ -79,8 +79,9 @@ lowers it at ff. The reference voltage (ib_osc × R) then rises 5 to 10 % from 2
 | 2 | As 1, with every mirror at L=2 | 15.98 to 24.72 | ss_cold, ff_hot_low, tt_rc_high, tt_rc_low | scratch deck of the block, ib_osc into the bench's diode load |
 | 3 | As 1, with an lvt device in the gate-source core (adopted) | 17.06 to 23.26 | tt_rc_high 17.06, tt_rc_low 23.26 | bias bench, commit f2a3142 |
 
-Attempt 2 lowered the output mirrors' channel-length error but not their headroom: with 1.71 V at
-−40 °C the outputs of L=2 ran short of drain voltage and ss_cold fell to 16.0 µA. Attempt 3 moves
+Attempt 2 was meant to cut the mirrors' channel-length error. With 1.71 V at −40 °C, however, the
+L=2 outputs gave 1.72 times the current of a core copy into a matching load, against 1.86 at L=1,
+which reads as outputs short of drain voltage, and ss_cold fell to 16.0 µA. Attempt 3 moves
 ss_cold from 17.47 to 17.88 µA and ff_hot_low from 22.55 to 22.05 µA through the lvt threshold's
 spread, and leaves the tt crossings where attempt 1 put them. The rows are unchanged, and the two tt
 crossings stay out by the resistor's spread.
