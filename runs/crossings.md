@@ -80,7 +80,7 @@ lowers it at ff. The reference voltage (ib_osc × R) then rises 5 to 10 % from 2
 | 3 | As 1, with an lvt device in the gate-source core (adopted) | 17.06 to 23.26 | tt_rc_high 17.06, tt_rc_low 23.26 | bias bench, commit f2a3142 |
 
 Attempt 2 was meant to cut the mirrors' channel-length error. With 1.71 V at −40 °C, however, the
-L=2 outputs gave 1.72 times the current of a core copy into a matching load, against 1.86 at L=1,
+L=2 outputs gave 1.72 times the sum of a 1:1 copy of each core, against 1.86 at L=1 and 2 ideally,
 which reads as outputs short of drain voltage, and ss_cold fell to 16.0 µA. Attempt 3 moves
 ss_cold from 17.47 to 17.88 µA and ff_hot_low from 22.55 to 22.05 µA through the lvt threshold's
 spread, and leaves the tt crossings where attempt 1 put them. The rows are unchanged, and the two tt
