@@ -128,7 +128,9 @@ tank, and their tail current was averaged over 5 ns before the 90 % point was re
 
 The timer ends after the tail has settled at every corner, with 0.25 µs to spare at ss. The charge
 that the switch releases as it opens is about 5 fC, 1 mV on 5 pF, and it decays through the filter.
-A re-enable after the bias block was switched off was not simulated.
+A second run at tt (1 ns step) disabled the bias block 1.3 µs after the enable and enabled it again
+1 µs later. The timer emptied within 0.1 µs of the disable, and after the second enable the tail
+reached 90 % in 0.107 µs and the switch opened at 0.336 µs.
 
 The model bench at ss shows that the tail path's filtering stands. `signoff sim signoff/synth.toml model
 --corner ss -j 1 --samples 0` ran on this tree at commit 1128a2f and on the tree before the bias and
