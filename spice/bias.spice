@@ -11,8 +11,8 @@ XMENN enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145
 XMN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * eight times MN1
 XMN2 pgate ngate nr vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
-* Both core resistors are w=0.35: the kit's poly width follows the transistor corner, which takes
-* about 3 % off R at ss and adds it at ff. l=14 sets this core at 5.4 uA (tt).
+* Both core resistors are w=0.35. The kit's poly width follows the transistor corner, and at this width
+* R moves about 2 % less at ss and ff than at w=1. l=14 sets this core at 5.4 uA (tt).
 XRS nr vss vss sky130_fd_pr__res_high_po w=0.35 l=14
 XMP3 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP4 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
