@@ -86,6 +86,11 @@ ss_cold from 17.47 to 17.88 µA and ff_hot_low from 22.55 to 22.05 µA through t
 spread, and leaves the tt crossings where attempt 1 put them. The rows are unchanged, and the two tt
 crossings stay out by the resistor's spread.
 
+The pump takes its op-amp bias and reference from the block. `signoff sim signoff/synth.toml pump
+--corner ss -j 1 --samples 0` gave the same figures on this tree (commit 8a26829) as on the tree before
+the change (commit 5363826): trim code 12, phase_error_ps 38.02, static_mismatch_pct 17.53, with
+151 s of CPU against 140 s.
+
 The divider and buffer benches still bias their blocks with an ideal 20 µA, so their runs below do
 not see the 17.9 to 22.1 µA that the block now gives at the crossings. The osc bench takes its bias
 from the block (Oscillator, below).
