@@ -27,6 +27,41 @@ Kv min and max are the local slopes over 0.1 V steps from 0.45 to 1.25 V in the 
 
 The pair bound takes the highest drain and the lowest tail from the same run, not the same instant. The bank switch figure at ff is a closed switch's gate at vdd against its node's lowest point, 34 mV under the kit's 1.95 V. An open switch sees at most 1.60 V from gate to drain at ff.
 
+## After the bias change
+
+The bias block's current now goes as 1/R of res_high_po (runs/crossings.md, Bias), so the oscillator
+gets 19.6, 18.4 and 21.7 µA at tt, ss and ff where it got 20.1, 21.7 and 20.0 µA. The osc bench was
+run again, `signoff sim signoff/synth.toml osc --corner C -j 1` at commit 1128a2f (new bias block
+and tail start-up switch), on the schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band_low, GHz (at most 2.40) | 2.2461 | 2.1261 | 2.3725 |
+| band_high, GHz (at least 2.50) | 2.6628 | 2.5294 | 2.7843 |
+| band_overlap, % (at least 30) | 67.4 | 64.4 | 67.6 |
+| bands at 2.40 and 2.50 GHz | 9, 5 | 3, 0 | 15, 10 |
+| kv_min_mhz_per_v | 76.2 | 79.2 | 70.0 |
+| kv_max_mhz_per_v | 104.8 | 111.3 | 97.6 |
+| tail_sens_khz_per_ua | 0.92 | 2.56 | −2.19 |
+| pushing_mhz_per_v | −53.6 | −55.2 | −60.2 |
+| vtune ripple at 2f0, mV peak to peak | 27.9 | 15.3 | 58.3 |
+| ripple offset against a stiff vtune, ppm | 225 | 129 | 466 |
+| tail current, mA | 2.94 | 2.64 | 3.42 |
+| oscillator and bias current from vdda, mA | 3.17 | 2.85 | 3.70 |
+| differential swing, V peak (least, most) | 0.39, 0.67 | 0.16, 0.38 | 0.71, 1.07 |
+| pair drain to tail, V (bound) | 1.19 | 1.05 | 1.36 |
+| bank switch, V | 1.82 | 1.72 | 1.92 |
+| osc bench CPU, s | 194 | 173 | 219 |
+
+The band rows hold with about the same margins. At ss the tail falls from 3.06 to 2.64 mA with the
+bias, the least swing from 0.22 to 0.16 V, and Kv's top from 106.6 to 111.3 MHz/V, while the tail
+sensitivity rises from 1.79 to 2.56 kHz/µA. At ff the tail rises from 3.19 to 3.42 mA, and the bank
+switch stays at 1.92 V. The bench's CPU rose with the bias block. Under the same machine load, the osc bench at tt took
+143 s on the tree before this change (commit 5363826), 147 s with only the new tail bypass, and 194 s
+with both. A single 16.5 ns run of bias block and oscillator took 3.9 s against 3.0 s (mean of three
+each). The new bias block has 43 transistors against 29, and transistor evaluation dominates these
+runs.
+
 ## Tuning input
 
 The charge of a 10 mV step on vctrl, collected for 60 ns while the tank oscillates in band 7, gives the capacitance that vtune presents (tune bench, 20 fF of vctrl wire taken off).
@@ -59,7 +94,64 @@ Attempt 2 showed the cliff at the top of the range at ss, which attempts 3 and 4
 
 ## Tail start-up
 
-The tail gate sits behind about 100 kΩ and 5 pF. In a scratch transient of the bias block and the oscillator (band 7, 0.85 V, 1 ns step, which does not resolve the tank), the tail current reached 50, 90 and 99 % of its final value 1.29, 2.23 and 3.09 µs after the bias block's enable at tt, and 1.53, 2.80 and 4.24 µs at ss. The start-up budget gives 0.5 µs to bias and oscillator start, so either the sequencer's bias wait grows by about 2.5 µs at ss or the capacitor shrinks, which the jitter by source has to decide.
+The tail gate sits behind about 100 kΩ and 5 pF (320 kHz). A switch (xmshort, nfet W=4) shorts the
+resistor from the moment ib appears until a timer ends, so the tail diode charges the capacitor
+itself. The timer is a 0.29 pF MIM charged by a 0.5 µA copy of the local mirror and cleared while ib
+is absent. Once it ends, the switch's gate sits at 0 V with source and drain both at the diode
+voltage, so in steady state the filter is the one that the phase noise budget assumes.
+
+Each figure is a scratch transient of the bias block and the oscillator together, from the schematic:
+the bias block's enable driven by a kit inverter, band 7 (0111), vctrl at 0.85 V, the other bias
+outputs into 10 kΩ, and the tail current sensed in its source. Times are from the enable's midpoint,
+and the final current is the mean over the last 0.2 µs of the run.
+
+| Attempt | Change | Step, run | tt | ss | ff |
+|---|---|---|---|---|---|
+| 0 | filter alone | 1 ns, 4 µs | 2.23 µs to 90 % | 2.80 µs | not run |
+| 1 | bypass switch W=1, timer 0.2 pF | 1 ns, 4 µs | 0.409 µs | not run | not run |
+| 2 | bypass switch W=4, timer 0.29 pF (adopted) | 1 ns, 4 µs | 0.132 µs | 0.200 µs | 0.094 µs |
+| 2 | the same | 10 ps, 1 µs | 0.130 µs | 0.197 µs | 0.092 µs |
+
+With W=1 the switch left tgate 44 mV behind the diode while the capacitor charged, and the timer
+opened it 0.25 µs after the enable with tgate still 20 mV short, so the filter's own time constant
+set the rest. At W=4 tgate is within 5 mV of the diode 0.15 µs after the enable (tt). The 10 ps run at tt took 149 s of CPU. The 10 ps runs resolve the
+tank, and their tail current was averaged over 5 ns before the 90 % point was read.
+
+| Figure of attempt 2, 10 ps runs | tt | ss | ff |
+|---|---|---|---|
+| 50 % of the final tail current, µs after enable | 0.090 | 0.106 | 0.071 |
+| 90 % | 0.130 | 0.197 | 0.092 |
+| 99 % | 0.184 | 0.335 | 0.120 |
+| switch opens (bypass falls through 0.9 V), µs | 0.344 | 0.444 | 0.266 |
+| final tail current, mA | 3.020 | 2.696 | 3.480 |
+| tgate minus ntail at the end, mV | −0.19 | −1.14 | −0.14 |
+
+The timer ends after the tail has settled at every corner, with 0.25 µs to spare at ss. The charge
+that the switch releases as it opens is about 5 fC, 1 mV on 5 pF, and it decays through the filter.
+A second run at tt (1 ns step) disabled the bias block 1.3 µs after the enable and enabled it again
+1 µs later. The timer emptied within 0.1 µs of the disable, and after the second enable the tail
+reached 90 % in 0.107 µs and the switch opened at 0.336 µs.
+
+The model bench at ss shows that the tail path's filtering stands. `signoff sim signoff/synth.toml model
+--corner ss -j 1 --samples 0` ran on this tree at commit 1128a2f and on the tree before the bias and
+tail changes (commit 5363826), both on the schematic, one after the other on the same machine.
+
+| Model bench at ss | before (5363826) | after (1128a2f) |
+|---|---|---|
+| jitter_oscillator_tail_ps | 0.255 | 0.328 |
+| tail_sens_khz_per_ua (kick run) | 1.865 | 2.945 |
+| jitter_oscillator_ps | 0.330 | 0.396 |
+| jitter_ps | 4.648 | 4.611 |
+| bandwidth_mhz | 0.878 | 0.829 |
+| peaking_db | 0.996 | 1.035 |
+| settle_us | 19.14 | 19.14 |
+| cpu_minutes | 12.02 | 13.30 |
+
+The tail term rises by 29 % while the tail sensitivity rises by 58 %, so the tail current noise that
+reaches the tank fell by about a fifth. The sensitivity rises because the bias block now gives the
+oscillator 18.4 µA at ss instead of 21.7 µA, and the tank runs with less swing. The jitter row stays
+set by the pump's nonlinearity (4.45 and 4.49 ps).
+
 
 ## Pushing
 
