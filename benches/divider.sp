@@ -36,17 +36,36 @@ xbuf fdiv 0 0 vlog vlog fbuf sky130_fd_sc_hd__buf_2
 cmux fmux 0 5f
 cbuf fbuf 0 5f
 
+* Divider state at the operating point
+* Hold each flop's storage nodes at a logic level for the operating point. With the flops' clocks
+* static, the divide-by-3 loops have only a metastable DC solution, which ngspice does not find at
+* ff, 1.71 V, 125 C. The nodes are released at the start of each transient.
+.ic v(xdiv.xcell0.mxp)={vdd} v(xdiv.xcell0.mxn)={vdd-0.52} v(xdiv.xcell0.xp)={vdd} v(xdiv.xcell0.xn)={vdd-0.52}
+.ic v(xdiv.xcell0.mzp)={vdd-0.52} v(xdiv.xcell0.mzn)={vdd} v(xdiv.xcell0.zp)={vdd-0.52} v(xdiv.xcell0.zn)={vdd}
+.ic v(xdiv.xcell1.fxx)=0 v(xdiv.xcell1.fxy)={vdd} v(xdiv.xcell1.xb)={vdd} v(xdiv.xcell1.fzx)={vdd} v(xdiv.xcell1.fzy)={vdd}
+.ic v(xdiv.xcell1.zb)={vdd} v(xdiv.xcell1.fmx)={vdd} v(xdiv.xcell1.fmy)=0 v(xdiv.xcell1.mb)={vdd}
+.ic v(xdiv.xcell2.fxx)=0 v(xdiv.xcell2.fxy)={vdd} v(xdiv.xcell2.xb)={vdd} v(xdiv.xcell2.fzx)={vdd} v(xdiv.xcell2.fzy)={vdd}
+.ic v(xdiv.xcell2.zb)={vdd} v(xdiv.xcell2.fmx)={vdd} v(xdiv.xcell2.fmy)=0 v(xdiv.xcell2.mb)={vdd}
+.ic v(xdiv.xcell3.fxx)=0 v(xdiv.xcell3.fxy)={vdd} v(xdiv.xcell3.xb)={vdd} v(xdiv.xcell3.fzx)={vdd} v(xdiv.xcell3.fzy)={vdd}
+.ic v(xdiv.xcell3.zb)={vdd} v(xdiv.xcell3.fmx)={vdd} v(xdiv.xcell3.fmy)=0 v(xdiv.xcell3.mb)={vdd}
+
 .control
 set num_threads=1
-op
-let vsup = v(vdiv)
+option klu
+save fdiv inp inn p3 xdiv.clk1 xdiv.clk2 xdiv.clk3 vdiv#branch
+let vsup = @vdiv[dc]
 set vsup = "$&vsup"
 let half = vsup / 2
 set half = "$&half"
 let trans = 50p
 set trans = "$&trans"
 
-* Probe the P window at 2.8 GHz, 24 to 23 and back
+* Take 16 steps an input cycle
+* The step is set by this maximum, not by the error control. At 40 steps the rows' figures moved
+* by 2 ps at most and the printed delay was 7 ps shorter (runs/divider.md).
+set steps = 16
+
+* Find the reference edge at 2.8 GHz, steady modulus 24
 set fin = 2.8e9
 alter @vsp[sin] = [ $vsup 0.5 $fin 0 0 0 ]
 alter @vsn[sin] = [ $vsup 0.5 $fin 0 0 180 ]
@@ -54,45 +73,56 @@ alter @vb3[pwl] = [ 0 0 ]
 alter @vb2[pwl] = [ 0 $vsup ]
 alter @vb1[pwl] = [ 0 $vsup ]
 alter @vb0[pwl] = [ 0 $vsup ]
-let tstep = 1 / $fin / 40
+let tstep = 1 / $fin / $steps
 set tstep = "$&tstep"
-let tstop = 5n + 3.3 * 24 / $fin
+let tstop = 5n + 2.1 * 24 / $fin
 tran $tstep $&tstop
 meas tran rbase when v(fdiv)=$half rise=2 from=5n
 set rbase = "$&rbase"
 echo "window: steady modulus 24, reference edge at $rbase s"
 
-* Probe the window edges, a probe passing when it counts 24, 23 and 24 in turn
-* The early edge has passed at the -3 ns floor at every corner, so it is probed there first and
-* bisected only if the floor fails. The late edge is bisected in two steps, 0.5 ns apart.
-set early_fail = -3.0n
-set early_pass = 1.0n
-set late_pass = 1.0n
-set late_fail = 3.0n
+* Probe the P window at 2.8 GHz, 24 to 23 and back
+* A probe passes when it counts 24, 23 and 24 in turn. The early edge is probed at the -3 ns floor
+* first, and at -1 ns only if the floor fails. The late edge is probed at 2 ns, then at 2.5 or
+* 1.5 ns. The +1 ns probe runs only when an answer rests on it. The passing offsets form one
+* interval, so this gives the bisection's result with one run fewer where the floor passes.
+set early_pass = 1.0e-9
+set late_pass = 1.0e-9
+set late_fail = 3.0e-9
 set early_actual = 0
 set late_actual = 0
-set early_done = 0
-set found = 0
-set iteration = 0
-while $iteration lt 5
-  set probe = 1
-  if $iteration eq 0
-    let offset = $early_pass
+set centre_actual = 0
+set centre_good = -1
+set window = 1
+set step_index = 0
+while $step_index lt 5
+  set probe = 0
+  if $step_index eq 0
+    set offset = -3.0e-9
+    set probe = 1
   end
-  if $iteration eq 1
-    let offset = $early_fail
-  end
-  if $iteration eq 2
-    let offset = ($early_fail + $early_pass) / 2
-    if $early_done eq 1
-      set probe = 0
+  if $step_index eq 1
+    if $early_pass eq 1.0e-9
+      set offset = -1.0e-9
+      set probe = 1
     end
   end
-  if $iteration gt 2
-    let offset = ($late_pass + $late_fail) / 2
+  if $step_index eq 2
+    set offset = 2.0e-9
+    set probe = 1
+  end
+  if $step_index eq 3
+    let next_offset = ($late_pass + $late_fail) / 2
+    set offset = "$&next_offset"
+    set probe = 1
+  end
+  if $step_index eq 4
+    if $early_pass eq 1.0e-9 or $late_pass eq 1.0e-9
+      set offset = 1.0e-9
+      set probe = 1
+    end
   end
   if $probe eq 1
-    set offset = "$&offset"
     let t1 = $rbase + $offset - $trans / 2
     let t2 = t1 + $trans
     let t3 = t1 + 23 / $fin
@@ -101,7 +131,9 @@ while $iteration lt 5
     alter @vb2[pwl] = [ 0 $vsup $&t1 $vsup $&t2 0 $&t3 0 $&t4 $vsup ]
     alter @vb1[pwl] = [ 0 $vsup $&t1 $vsup $&t2 0 $&t3 0 $&t4 $vsup ]
     alter @vb0[pwl] = [ 0 $vsup $&t1 $vsup $&t2 0 $&t3 0 $&t4 $vsup ]
-    let tstop = $rbase + 3.3 * 24 / $fin
+
+    * Run to one cycle past the third count, even after two miscounts of 31
+    let tstop = $rbase + (31 + 31 + 1) / $fin
     tran $tstep $&tstop
     meas tran r0 when v(fdiv)=$half rise=1 from=5n
     meas tran r1 when v(fdiv)=$half rise=2 from=5n
@@ -114,27 +146,14 @@ while $iteration lt 5
     let actual = tp - r1
     let good = abs(before - 24) lt 0.25 and abs(first - 23) lt 0.25 and abs(second - 24) lt 0.25
     echo "window probe: P change $&actual s after fdiv rise, counted $&before $&first $&second"
-    if $iteration eq 0
-      if good
-        set found = 1
-        set early_actual = "$&actual"
-        set late_actual = "$&actual"
-      else
-        echo "window: no window, the probe at the bracket centre miscounts"
-        set iteration = 5
-      end
-    end
-    if $iteration eq 1 or $iteration eq 2
+    if $step_index lt 2
       if good
         set early_pass = "$offset"
         let early_actual = actual
         set early_actual = "$&early_actual"
-        set early_done = 1
-      else
-        set early_fail = "$offset"
       end
     end
-    if $iteration gt 2 and $iteration lt 5
+    if $step_index gt 1 and $step_index lt 4
       if good
         set late_pass = "$offset"
         let late_actual = actual
@@ -143,10 +162,30 @@ while $iteration lt 5
         set late_fail = "$offset"
       end
     end
+    if $step_index eq 4
+      if good
+        let centre_actual = actual
+        set centre_actual = "$&centre_actual"
+        if $early_pass eq 1.0e-9
+          set early_actual = "$centre_actual"
+        end
+        if $late_pass eq 1.0e-9
+          set late_actual = "$centre_actual"
+        end
+      else
+        echo "window: no window, the probe at 1 ns miscounts"
+        set window = 0
+      end
+    end
   end
-  let next = $iteration + 1
-  set iteration = "$&next"
+  let next = $step_index + 1
+  set step_index = "$&next"
 end
+if $window eq 0
+  set early_actual = 0
+  set late_actual = 0
+end
+
 * Report the window as the earliest and latest passing change seen at the cells
 let p_window_early_ns = $early_actual * 1e9
 let p_window_late_ns = $late_actual * 1e9
@@ -169,9 +208,9 @@ foreach fin 2.15e9 2.8e9
   alter @vb2[pwl] = [ 0 $vsup ]
   alter @vb1[pwl] = [ 0 $vsup ]
   alter @vb0[pwl] = [ 0 $vsup ]
-  let tstep = 1 / $fin / 40
+  let tstep = 1 / $fin / $steps
   set tstep = "$&tstep"
-  let tstop = 5n + 1.3 * 16 / $fin
+  let tstop = 5n + 1.1 * 16 / $fin
   tran $tstep $&tstop
   meas tran rstart when v(fdiv)=$half rise=1 from=5n
   set rstart = "$&rstart"
