@@ -36,9 +36,11 @@ rbuf sbuf vss 1k
 .control
 set num_threads=1
 option method=trap
+option klu
 save v(outp) v(outn) v(xosc.vtune) v(xosc.tail) v(xosc.bp3) vdda#branch l.xosc.xcoil.la#branch l.xosc.xcoil.lb#branch
 let vh = @vdda[dc]
-let ncyc = 20
+let nshort = 7
+let nlong = 20
 let flo = vector(16)
 let fhi = vector(16)
 let apk = vector(32)
@@ -46,9 +48,11 @@ let vpair = 0
 let vswitch = 0
 
 * Sweep every band at both ends of the control range
-* A run is 16.5 ns at 7 ps (50 steps a cycle at 2.86 GHz). The count starts 6 ns after the kick,
-* when band 15 at ss, the slowest start, is within 30 ppm of its settled frequency. Twenty cycles
-* resolve 0.01 % and end before 16.5 ns down to 2.09 GHz.
+* A run is 9.5 ns at 7 ps (50 steps a cycle at 2.86 GHz). The count starts 5.5 ns after the kick,
+* when band 15 at ss, the slowest start, is within about 40 ppm of its settled frequency, which
+* moves band edges and Kv far less than their margins. Seven cycles end before 9.5 ns down to
+* 2.09 GHz. The runs for tail sensitivity, pushing and ripple offset, whose figures are
+* differences of a few ppm, keep 16.5 ns and twenty cycles from 6 ns.
 let k = 0
 while k < 16
   let b3 = floor(k/8)
@@ -67,12 +71,12 @@ while k < 16
   while m < 2
     let vc = 0.45 + 0.8*m
     alter vctl dc = $&vc
-    tran 7p 16.5n 0 7p
+    tran 7p 9.5n 0 7p
     let vd = v(outp) - v(outn)
-    meas tran ta when vd=0 rise=1 td=6n
-    meas tran tb when vd=0 rise=21 td=6n
-    meas tran vdpk max vd from=8.5n to=16.5n
-    let fghz = ncyc/(tb - ta)/1e9
+    meas tran ta when vd=0 rise=1 td=5.5n
+    meas tran tb when vd=0 rise=8 td=5.5n
+    meas tran vdpk max vd from=8n to=9.5n
+    let fghz = nshort/(tb - ta)/1e9
     set fnow = $&fghz
     set anow = $&vdpk
 
@@ -81,10 +85,10 @@ while k < 16
     set vpnow = 0
     set vsnow = 0
     if k = 0 or k = 15
-      meas tran dmax max v(outp) from=8.5n to=16.5n
-      meas tran smin min v(xosc.tail) from=8.5n to=16.5n
-      meas tran bmax max v(xosc.bp3) from=8.5n to=16.5n
-      meas tran bmin min v(xosc.bp3) from=8.5n to=16.5n
+      meas tran dmax max v(outp) from=8n to=9.5n
+      meas tran smin min v(xosc.tail) from=8n to=9.5n
+      meas tran bmax max v(xosc.bp3) from=8n to=9.5n
+      meas tran bmin min v(xosc.bp3) from=8n to=9.5n
       let vp = dmax - smin
       let vs = bmax
       if k = 15
@@ -213,13 +217,21 @@ while n < 2
     else
       let vc = 0.45 + 0.1*j
       alter vctl dc = $&vc
-      tran 7p 16.5n 0 7p
+      if n = 0 and j = 4
+        tran 7p 16.5n 0 7p
+      else
+        tran 7p 9.5n 0 7p
+      end
       let vd = v(outp) - v(outn)
-      meas tran ta when vd=0 rise=1 td=6n
-      meas tran tb when vd=0 rise=21 td=6n
-      let fghz = ncyc/(tb - ta)/1e9
+      meas tran ta when vd=0 rise=1 td=5.5n
+      meas tran tb when vd=0 rise=8 td=5.5n
+      let fghz = nshort/(tb - ta)/1e9
     end
     if n = 0 and j = 4
+      meas tran tla when vd=0 rise=1 td=6n
+      meas tran tlb when vd=0 rise=21 td=6n
+      let flong = nlong/(tlb - tla)/1e9
+      set fbase = $&flong
       meas tran vcm avg v(outp) from=8.5n to=16.5n
       meas tran vsehi max v(outp) from=8.5n to=16.5n
       meas tran vselo min v(outp) from=8.5n to=16.5n
@@ -288,7 +300,7 @@ alter vband2 dc = $&v2
 alter vband1 dc = $&v1
 alter vband0 dc = $&v0
 alter vctl dc = 0.85
-let fbase = fcurve[4]
+let fbase = $fbase
 let ftest = vector(3)
 let itest = 0
 let r = 0
@@ -310,7 +322,7 @@ while r < 3
   let vd = v(outp) - v(outn)
   meas tran ta when vd=0 rise=1 td=6n
   meas tran tb when vd=0 rise=21 td=6n
-  let fghz = ncyc/(tb - ta)/1e9
+  let fghz = nlong/(tb - ta)/1e9
   set fnow = $&fghz
   set inow = 0
   if r = 0

@@ -71,6 +71,15 @@ Tuning input capacitance
    5 kΩ feed alone. The varactors then present 0.75 to 2.43 pF over 0.45 to 1.25 V and the three
    corners, because the effective capacitance follows the swing.
 
+Short count windows in the oscillator bench
+   Counting every run over ten cycles in 11 ns, against twenty cycles in 16.5 ns, moved the band
+   edges and Kv by less than 0.1 %, but moved pushing by 2.3 % and the ripple offset by 7 % (osc
+   bench, tt). Those figures are differences of a few ppm between two runs, and the tank's tuning
+   node is still settling with a time constant of about 7.5 ns. Their runs keep 16.5 ns and twenty
+   cycles, and only the band and curve runs were shortened. The tail sensitivity still moved by 9 %
+   on its unchanged runs once the KLU solver was used and the runs before them were shortened,
+   because the 1 µA step moves the tank by only about 45 ppm. Read it to about 10 %.
+
 Output buffer
 -------------
 
@@ -87,6 +96,22 @@ Bigger predriver, worse duty spread
    Doubling the predriver loaded the second stage and slowed its edges, which raised the duty-cycle
    sigma at ss from 0.96 to 1.39 %. Enlarging the self-biased inverter and the second stage instead
    brought it to 0.39 % (outbuf bench, ss, 10 samples).
+
+Coarser step in the buffer bench
+   With 100 steps a cycle and 10 settling cycles, against 200 steps and 16, the nominal duty cycle
+   moved by 0.03 points at tt and 0.07 points at ss for a saving of 4 s a run. The bench keeps 200
+   steps. It takes about 8 s of CPU a mismatch sample, not the minute once estimated for it.
+
+Divider
+-------
+
+Operating point at ff and 125 °C
+   At ff, 1.71 V and 125 °C the divider bench found no operating point with P at 24, neither by
+   gmin nor by source stepping, nor with a 1 GΩ shunt on every node. With the clocks static, each
+   flop loop is a ring with an odd number of inversions, and the TSPC stage nodes are held only by
+   leakage, which is large there. The one DC solution is metastable. The bench now holds every
+   flop's storage nodes at a logic state with ``.ic`` for the operating point, which then
+   converges in under a second there.
 
 Loop measurement
 ----------------

@@ -64,14 +64,16 @@ The buffer holds its duty cycle at every crossing, with its bench's ideal 20 µA
 | Crossing | errors | fdiv_high_min_ns | fdiv_low_min_ns | p_window_early_ns | p_window_late_ns | idd_ma | delay_ns |
 |---|---|---|---|---|---|---|---|
 | ss_cold | 0 | 2.826 | 2.887 | −2.98 (floor) | 2.02 | 1.38 | 1.086 |
-| ff_hot_low | no result | | | | | | |
+| ff_hot_low | 0 | 2.847 | 2.866 | −2.98 (floor) | 2.52 | 1.61 | 0.774 |
 | tt_rc_high | 0 | 2.837 | 2.876 | −2.98 (floor) | 2.02 | 1.52 | 0.828 |
 | tt_rc_low | 0 | 2.837 | 2.876 | −2.98 (floor) | 2.02 | 1.53 | 0.834 |
+
+The ff_hot_low row comes from a later bench, which holds the divider's flop state at the operating point and takes 16 steps an input cycle (`runs/divider.md`): `signoff sim runs/crossings.toml divider --corner ff_hot_low -j 1 --out build/cross_divider`, 139 s of CPU. Its operating point converged in under a second, and every divider row holds there. The other three crossings were not run again with that bench.
 
 ## Not run
 
 The pump and oscillator benches were not run at the crossings, and branches `pump` and `osc` were not merged for them. The divider crossings took the CPU time that was left.
 
-At ff_hot_low the bench's operating point did not converge: dynamic and true gmin stepping and source stepping all failed, and ngspice's transient operating point was still running after 9 minutes of CPU, when the run was stopped. Whether this is the circuit (a node with no DC path once the leakage of 125 °C dominates) or only the solver is not known yet. The loop deck met the same failure at ff and converges with a 1 GΩ shunt on every node (`option rshunt=1e9`); that has not been tried on the divider bench.
+At ff_hot_low the first divider bench's operating point did not converge: dynamic and true gmin stepping and source stepping all failed, and ngspice's transient operating point was still running after 9 minutes of CPU, when the run was stopped. The cause is the divider's state at DC. With the clocks static, each flop loop has only a metastable solution, and a 1 GΩ shunt on every node did not help. Holding the flops' storage nodes with `.ic` for the operating point mends it (`runs/divider.md`).
 
 A first ss_cold run, with the modulus sweep started at the first divided edge after 2 ns, counted 16.36 and 16.60 input cycles for modulus 16 at 2.15 and 2.8 GHz and every other modulus right. That edge still belonged to the start-up, so the sweep starts after 5 ns again and the run above is the repeat.
