@@ -142,7 +142,11 @@ while k lt count
     let errors = errors + 1
   end
   let delay_ps = (rb - c0) * 1e12
-  echo "cycle $&k modulus $&modulus after $&previous counted $&counted delay_ps $&delay_ps"
+  let stage1_ps = (c1 - c0) * 1e12
+  let stage2_ps = (c2 - c1) * 1e12
+  let stage3_ps = (c3 - c2) * 1e12
+  let stage4_ps = (rb - c3) * 1e12
+  echo "cycle $&k modulus $&modulus after $&previous counted $&counted delay_ps $&delay_ps stages_ps $&stage1_ps $&stage2_ps $&stage3_ps $&stage4_ps"
   if delay_ps lt delay_all_min
     let delay_all_min = delay_ps
   end
