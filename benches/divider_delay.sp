@@ -147,6 +147,15 @@ while k lt count
   let stage3_ps = (c3 - c2) * 1e12
   let stage4_ps = (rb - c3) * 1e12
   echo "cycle $&k modulus $&modulus after $&previous counted $&counted delay_ps $&delay_ps stages_ps $&stage1_ps $&stage2_ps $&stage3_ps $&stage4_ps"
+
+  * Count a trace that skipped an edge, which shows as a stage longer than 1.5 input cycles
+  let bound = 1.5e12 / $fin
+  if stage1_ps lt 0 or stage1_ps gt bound or stage2_ps lt 0 or stage2_ps gt bound
+    let errors = errors + 1
+  end
+  if stage3_ps lt 0 or stage3_ps gt bound or stage4_ps lt 0 or stage4_ps gt bound
+    let errors = errors + 1
+  end
   if delay_ps lt delay_all_min
     let delay_all_min = delay_ps
   end

@@ -113,6 +113,15 @@ Operating point at ff and 125 °C
    flop's storage nodes at a logic state with ``.ic`` for the operating point, which then
    converges in under a second there.
 
+Divided edge moved with the modulus
+   The delay from the input edge that ends a divided cycle to the fdiv rise was 826.5 ps for the
+   moduli 22 and 23 and 824.7 ps for 24 to 26 (divider_delay bench, tt, 2.45 GHz), so each change
+   of the modulus across 24 in lock moved the divided edge by about 1.9 ps. A cell whose p is high
+   switches its z flop on its clock edge, which changes the load that clock presents, and the
+   TSPC output inverter of 1 and 2 µm that drives it moved its edge with that load. The inverter
+   is now 3 and 6 µm, with the stage that drives its gate scaled by the same factor, and the
+   spread over 22 to 26 fell to 0.64 ps in a shorter sequence of the same bench.
+
 Loop measurement
 ----------------
 

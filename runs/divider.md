@@ -36,3 +36,25 @@ With its clocks static, each cell's flop loop is a ring with an odd number of in
     signoff sim runs/crossings.toml divider --corner ff_hot_low -j 1 --out build/cross_divider
 
 met every divider row in 139 s of CPU (table in `runs/crossings.md`).
+
+## Divided-edge delay against the modulus
+
+The divider_delay bench drives the divider at 2.45 GHz, 50 steps an input cycle, through two cycles of 24, every modulus from 16 to 31 after the one below it, and then every ordered pair of the moduli 22 to 26 that the modulator uses in lock at fraction 1/512. P changes 0.3 ns after each expected fdiv rise, as it does from the register on fdiv. For each divided cycle the bench traces the fdiv rise back through clk3, clk2 and clk1 to the input edge that ends the cycle, and prints that delay and the delay of each stage.
+
+First run, cells of commit 4df6555, tt (`signoff sim signoff/synth.toml divider_delay --corner tt -j 1`, 337 s of CPU):
+
+| Modulus | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 to 31 |
+|---|---|---|---|---|---|---|---|---|---|
+| Delay (ps) | 826.6 | 825.9 | 827.5 | 827.2 | 826.5 | 826.3 | 826.5 to 826.6 | 826.4 | 824.6 to 824.8 |
+
+The delay follows the modulus of the cycle that ends, not the one before it: modulus 22 gave 826.5 to 826.6 ps after each of 21 to 31 and 22 to 26. The spread was 2.92 ps over all moduli and 2.0 ps over 22 to 26, so every change of the modulus across 24 moved the divided edge by about 1.9 ps.
+
+The stage delays (scratch sequence 24, 24, 23, 24, 22, 25, 16, 31, 18, 24, same bench otherwise) put it in the TSPC cells' clock edges. The clk2 to clk3 stage took 228.9 ps when p3 was high and 230.7 ps when it was low, and the clk1 to clk2 stage 207.8 ps against 208.9 and 209.6 ps at moduli 16 and 18. With p high a cell's z flop switches on its clock edge, and its switching nodes change the load that clock presents to the cell before it, whose output inverter (W 1 and 2 µm) then moves its edge. The mend is a stiffer clock driver in each TSPC cell, with the stage that drives its gate scaled alongside.
+
+| # | TSPC output inverter, n and p (µm) | Stage driving it, n stack and p (µm) | Mean delay (ps) | Spread over 22 to 26 (ps) | Spread over the sequence (ps) |
+|---|---|---|---|---|---|
+| A | 1, 2 | 0.42, 0.84 | 825.6 | 1.89 | 2.86 |
+| B | 2, 4 | 0.84, 1.68 | 613.0 | 1.04 | 1.49 |
+| C | 3, 6 | 1.26, 2.52 | 540.9 | 0.64 | 0.91 |
+
+C was adopted.
