@@ -60,10 +60,10 @@ set half = "$&half"
 let trans = 50p
 set trans = "$&trans"
 
-* Take 16 steps an input cycle
-* The step is set by this maximum, not by the error control. At 40 steps the rows' figures moved
-* by 2 ps at most and the printed delay was 7 ps shorter (runs/divider.md).
-set steps = 16
+* Take a 20 ps maximum step, 18 steps a cycle at 2.8 GHz and 23 at 2.15 GHz
+* The step is set by this maximum, not by the error control. At ff and 2.15 GHz a 29 ps step
+* miscounted five odd moduli that 19 ps and 12 ps steps counted right (runs/divider.md).
+set tstep = 20p
 
 * Find the reference edge at 2.8 GHz, steady modulus 24
 set fin = 2.8e9
@@ -73,8 +73,6 @@ alter @vb3[pwl] = [ 0 0 ]
 alter @vb2[pwl] = [ 0 $vsup ]
 alter @vb1[pwl] = [ 0 $vsup ]
 alter @vb0[pwl] = [ 0 $vsup ]
-let tstep = 1 / $fin / $steps
-set tstep = "$&tstep"
 let tstop = 5n + 2.1 * 24 / $fin
 tran $tstep $&tstop
 meas tran rbase when v(fdiv)=$half rise=2 from=5n
@@ -208,8 +206,6 @@ foreach fin 2.15e9 2.8e9
   alter @vb2[pwl] = [ 0 $vsup ]
   alter @vb1[pwl] = [ 0 $vsup ]
   alter @vb0[pwl] = [ 0 $vsup ]
-  let tstep = 1 / $fin / $steps
-  set tstep = "$&tstep"
   let tstop = 5n + 1.1 * 16 / $fin
   tran $tstep $&tstop
   meas tran rstart when v(fdiv)=$half rise=1 from=5n

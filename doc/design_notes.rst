@@ -76,9 +76,10 @@ Short count windows in the oscillator bench
    edges and Kv by less than 0.1 %, but moved pushing by 2.3 % and the ripple offset by 7 % (osc
    bench, tt). Those figures are differences of a few ppm between two runs, and the tank's tuning
    node is still settling with a time constant of about 7.5 ns. Their runs keep 16.5 ns and twenty
-   cycles, and only the band and curve runs were shortened. The tail sensitivity still moved by 9 %
-   on its unchanged runs once the KLU solver was used and the runs before them were shortened,
-   because the 1 µA step moves the tank by only about 45 ppm. Read it to about 10 %.
+   cycles, and only the band and curve runs were shortened. In one such form the tail sensitivity
+   still moved by 9 % on its unchanged runs, while the adopted form gives the earlier figures to
+   six digits. The 1 µA step moves the tank by only about 45 ppm, so the figure is good to about
+   10 %. Which state of the run before caused the move was not isolated.
 
 Output buffer
 -------------
@@ -119,8 +120,15 @@ Divided edge moved with the modulus
    of the modulus across 24 in lock moved the divided edge by about 1.9 ps. A cell whose p is high
    switches its z flop on its clock edge, which changes the load that clock presents, and the
    TSPC output inverter of 1 and 2 µm that drives it moved its edge with that load. The inverter
-   is now 3 and 6 µm, with the stage that drives its gate scaled by the same factor, and the
-   spread over 22 to 26 fell to 0.64 ps in a shorter sequence of the same bench.
+   is now 3 and 6 µm, with the stage that drives its gate scaled by the same factor. The spread
+   over every ordered pair of 22 to 26 fell to 0.70 ps, the delay to 541 ps and the divider's
+   current rose by 40 µA (divider and divider_delay benches, tt).
+
+Coarse step miscounted at ff
+   With 16 steps an input cycle, a 29 ps step at 2.15 GHz, the divider bench miscounted five odd
+   moduli at ff, while 19 ps and 12 ps steps counted every modulus right. The bench now takes a
+   fixed 20 ps maximum step. At ff and 2.15 GHz the odd moduli still end about 11 ps earlier than
+   the even ones at every step tried, also with the earlier TSPC cells, and the cause is not found.
 
 Loop measurement
 ----------------

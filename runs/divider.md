@@ -10,9 +10,10 @@ The bench had taken about 8 CPU minutes a corner. Every transient was limited by
 |---|---|---|---|---|---|---|---|---|---|
 | 0 | Bench of commit 5363826, 40 steps a cycle | 483 | 0 | 2.8370 | 2.8760 | −2.9836 | 2.0171 | 1.5211 | 0.8285 |
 | 1 | Flop state held at the operating point, no separate operating point, shorter steady and probe runs, the +1 ns probe only when an answer rests on it, 20 steps a cycle | 189 | 0 | 2.8369 | 2.8760 | −2.9850 | 2.0154 | 1.5212 | 0.8329 |
-| 2 | As 1 with 16 steps a cycle and the KLU solver, adopted | 152.5 | 0 | 2.8359 | 2.8751 | −2.9873 | 2.0165 | 1.5211 | 0.8358 |
+| 2 | As 1 with 16 steps a cycle and the KLU solver | 152.5 | 0 | 2.8359 | 2.8751 | −2.9873 | 2.0165 | 1.5211 | 0.8358 |
+| 3 | As 2 with a fixed 20 ps maximum step, on the TSPC cells of the next section, adopted | 165.4 | 0 | 2.8778 | 2.8346 | −2.9840 | 2.5167 | 1.5605 | 0.5477 |
 
-Every row figure moved by 3 ps or less. The printed input-to-fdiv delay grew by 4.4 ps at 20 steps and 7.3 ps at 16 steps, which is the trapezoidal step's error on the CML edges, and it has no row. In run 0 the window search ran four probes (+1, −3, +2 and +2.5 ns), in runs 1 and 2 three (−3, +2 and +2.5 ns). The passing offsets form one interval, so both orders give the same window.
+Every row figure moved by 3 ps or less at tt. At ff, with the TSPC cells of the next section, run 2's form miscounted moduli 17, 19, 21, 23 and 29 at 2.15 GHz, where its step was 29 ps, while the 2.8 GHz sweep at 22 ps counted right. A scratch deck of the 2.15 GHz sweep alone at ff counted every modulus right at 40 and 24 steps a cycle (12 and 19 ps), and miscounted again at 16 steps with P changed 0.5 ns after the fdiv rise rather than 0.25 ns before it, so the step and not the P timing is at fault. At 40 and 24 steps, and in the CI run of c97de85 with the earlier cells, the odd moduli at ff and 2.15 GHz still end about 11 ps earlier than the even ones (counts such as 16.976 and 18.025), so this corner is the divider's least settled. The adopted bench (run 3) takes a fixed 20 ps maximum step. The printed input-to-fdiv delay grew by 4.4 ps at 20 steps and 7.3 ps at 16 steps, which is the trapezoidal step's error on the CML edges, and it has no row. In run 0 the window search ran four probes (+1, −3, +2 and +2.5 ns), in runs 1 and 2 three (−3, +2 and +2.5 ns). The passing offsets form one interval, so both orders give the same window.
 
 The probe runs now end one cycle after the third count even if the first two counts are both 31, the most a half-read P can give, so no measure that decides a probe can run off the end of its run.
 
@@ -58,3 +59,20 @@ The stage delays (scratch sequence 24, 24, 23, 24, 22, 25, 16, 31, 18, 24, same 
 | C | 3, 6 | 1.26, 2.52 | 540.9 | 0.64 | 0.91 |
 
 C was adopted.
+
+With C, the whole sequence at tt (`signoff sim signoff/synth.toml divider_delay --corner tt -j 1`, 339 s of CPU) gave 540.6 to 541.5 ps over every modulus, a spread of 0.92 ps, and 540.6 to 541.3 ps over every ordered pair of 22 to 26, a spread of 0.70 ps. The moduli 22 and 23 still end about 0.5 ps later than 24 to 26, now mostly in the last cell's own clk3 to fdiv stage (116.3 to 116.4 ps against 116.0 to 116.1 ps). The delay was not measured at ss or ff.
+
+## Divider rows after the TSPC change
+
+The bench as adopted (run 3 above) on the cells with C (`signoff sim signoff/synth.toml divider --corner C -j 1`), with the CI run of c97de85 on the earlier cells and the earlier bench for comparison:
+
+| Corner | errors | fdiv_high_min_ns | fdiv_low_min_ns | p_window_early_ns | p_window_late_ns | idd_ma | delay_ns | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 2.8778 | 2.8346 | −2.9840 | 2.5167 | 1.5605 | 0.5477 | 165.4 |
+| ss | 0 | 2.8820 | 2.8311 | −2.9792 | 2.5206 | 1.6344 | 0.7012 | 140.3 |
+| ff | 0 | 2.8762 | 2.8386 | −2.9853 | 2.5133 | 1.4264 | 0.4612 | 187.8 |
+| tt, c97de85 | 0 | 2.8370 | 2.8760 | −2.9837 | 2.0171 | 1.5211 | 0.8285 | |
+| ss, c97de85 | 0 | 2.8015 | 2.9099 | −2.9797 | 2.0217 | 1.5946 | 1.1431 | |
+| ff, c97de85 | 0 | 2.8506 | 2.8624 | −2.9885 | 2.5118 | 1.3859 | 0.6679 | |
+
+The late edge of the P window moved out from 2.0 to 2.5 ns at tt and ss with the stiffer clock drivers. The same cells with run 2's 16 steps gave at tt 2.8775, 2.8323, −2.9824, 2.5160, 1.5606 mA and 0.5545 ns in 161.5 s, and at ss 0 errors, 2.8823, 2.8298, −2.9780, 2.5205, 1.6345 mA and 0.7071 ns in 138.2 s.

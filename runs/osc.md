@@ -68,3 +68,16 @@ Supply pushing was −139 MHz/V at tt with the ladder on vdda. The taps referred
 ## CPU
 
 The osc bench runs 49 transients of 16.5 ns at a 7 ps step: 32 band runs, seven more points in each of the two bands that serve 2.40 and 2.50 GHz, and three single-change runs. It took 138, 133 and 166 s of CPU at tt, ss and ff (signoff sim, one thread). With 18 ns runs and the sweep end points run again, it took 165, 159 and 189 s. The bench before these changes took 69 s at tt with 41 runs of 26 ns. Most of the increase is the bias block, which the bench now includes so that pushing and tail current see its supply dependence. The count starts at 6 ns. In a 40 ns scratch run at ss in band 15 at 0.45 V, where the swing is smallest and the start slowest, the frequency counted from 6 ns was 28 ppm above the one counted from 12 ns on, and from 8 ns 9 ppm above. Twenty cycles set a resolution near 0.01 % and end before 16.5 ns for any frequency above 2.09 GHz.
+
+## Shorter band and curve runs
+
+At commit 5363826 the bench took 139 s of CPU at tt (`signoff sim signoff/synth.toml osc --corner tt -j 1 --samples 0`, `user` time). Forty-nine runs of 16.5 ns at 7 ps take nearly all of it. The step stays at 7 ps, because trapezoidal integration slows the tank by about (ωh)²/12. Three shorter forms were run at tt, each against the same figures of that commit.
+
+| # | Form | CPU at tt (s) | Band edges and curve points | Kv (per band, min, max) | tail_sens_khz_per_ua | pushing_mhz_per_v | ripple_offset_ppm |
+|---|---|---|---|---|---|---|---|
+| 0 | Every run 16.5 ns, twenty cycles from 6 ns | 139 | reference | 76.0 to 104.2 | 0.843 | −53.0 | 233.8 |
+| 1 | Every run 11 ns, ten cycles from 6 ns, KLU solver | 88 | +9 to +49 ppm | within 0.1 % | 0.920 | −51.8 | 250.5 |
+| 2 | Band and curve runs 10 ns, eight cycles from 6 ns; the 0.85 V curve run and the three single-change runs 16.5 ns, twenty cycles | 95 | within 64 ppm | within 0.13 % | 0.919 | −52.8 | 229.6 |
+| 3 | As 2 with the band and curve runs 9.5 ns, seven cycles from 5.5 ns, adopted | 81 | within 86 ppm | 76.1 to 104.5, within 0.3 % | 0.843 | −53.0 | 233.8 |
+
+Form 1 moved pushing and the ripple offset, which are differences of a few ppm between runs, so form 2 kept their runs long. Form 2's eight cycles from 6 ns would also have ended after 10 ns below about 2.2 GHz, which ss reaches in band 15 (2.13 GHz), so form 3 counts seven cycles from 5.5 ns, which end by 9.33 ns down to 2.09 GHz. Form 3 gives the figures of form 0 to six digits for the 0.85 V curve run and the three single-change runs (vcm, swing, current, ripple, tail sensitivity, pushing and ripple offset), while form 2, with the same runs, moved the tail sensitivity by 9 %. A 1 µA step moves the tank by only about 45 ppm, so that figure is good to about 10 %. Every band edge moved by at most 86 ppm and the least overlap from 67.30 to 67.34 %.
