@@ -64,11 +64,11 @@ The buffer holds its duty cycle at every crossing, with its bench's ideal 20 µA
 | Crossing | errors | fdiv_high_min_ns | fdiv_low_min_ns | p_window_early_ns | p_window_late_ns | idd_ma | delay_ns |
 |---|---|---|---|---|---|---|---|
 | ss_cold | 0 | 2.826 | 2.887 | −2.98 (floor) | 2.02 | 1.38 | 1.086 |
-| ff_hot_low | 0 | 2.847 | 2.866 | −2.98 (floor) | 2.52 | 1.61 | 0.774 |
+| ff_hot_low | 0 | 2.879 | 2.834 | −2.98 (floor) | 2.52 | 1.66 | 0.531 |
 | tt_rc_high | 0 | 2.837 | 2.876 | −2.98 (floor) | 2.02 | 1.52 | 0.828 |
 | tt_rc_low | 0 | 2.837 | 2.876 | −2.98 (floor) | 2.02 | 1.53 | 0.834 |
 
-The ff_hot_low row comes from a later bench, which holds the divider's flop state at the operating point and takes 16 steps an input cycle (`runs/divider.md`): `signoff sim runs/crossings.toml divider --corner ff_hot_low -j 1 --out build/cross_divider`, 139 s of CPU. Its operating point converged in under a second, and every divider row holds there. The other three crossings were not run again with that bench.
+The ff_hot_low row comes from the later bench, which holds the divider's flop state at the operating point and takes a 20 ps maximum step, on the TSPC cells with 3 and 6 µm output inverters (`runs/divider.md`): `signoff sim runs/crossings.toml divider --corner ff_hot_low -j 1 --out build/cross_divider`, 194 s of CPU. Its operating point converged, and every divider row holds there. An earlier run of the same bench with the earlier TSPC cells and 16 steps a cycle also held every row (0 errors, 2.847 and 2.866 ns, −2.98 and 2.52 ns, 1.61 mA, 0.774 ns, 139 s). The other three crossings were not run again with the later bench or cells.
 
 ## Not run
 

@@ -81,3 +81,20 @@ At commit 5363826 the bench took 139 s of CPU at tt (`signoff sim signoff/synth.
 | 3 | As 2 with the band and curve runs 9.5 ns, seven cycles from 5.5 ns, adopted | 81 | within 86 ppm | 76.1 to 104.5, within 0.3 % | 0.843 | −53.0 | 233.8 |
 
 Form 1 moved pushing and the ripple offset, which are differences of a few ppm between runs, so form 2 kept their runs long. Form 2's eight cycles from 6 ns would also have ended after 10 ns below about 2.2 GHz, which ss reaches in band 15 (2.13 GHz), so form 3 counts seven cycles from 5.5 ns, which end by 9.33 ns down to 2.09 GHz. Form 3 gives the figures of form 0 to six digits for the 0.85 V curve run and the three single-change runs (vcm, swing, current, ripple, tail sensitivity, pushing and ripple offset), while form 2, with the same runs, moved the tail sensitivity by 9 %. A 1 µA step moves the tank by only about 45 ppm, so that figure is good to about 10 %. Every band edge moved by at most 86 ppm and the least overlap from 67.30 to 67.34 %.
+
+Form 3 at the three corners (`signoff sim signoff/synth.toml osc --corner C -j 1 --samples 0`), against the figures of commit d17778d in the first table of this file, whose circuit and bench are those of form 0:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band_low, GHz | 2.24623 (2.2462) | 2.12727 (2.1275) | 2.37227 (2.3723) |
+| band_high, GHz | 2.66294 (2.6627) | 2.52988 (2.5299) | 2.79083 (2.7897) |
+| band_overlap, % | 67.34 (67.3) | 64.03 (64.0) | 68.18 (68.0) |
+| kv_min_mhz_per_v | 76.1 (76.0) | 79.5 (79.4) | 72.9 (72.0) |
+| kv_max_mhz_per_v | 104.5 (104.2) | 106.8 (106.6) | 100.3 (99.8) |
+| tail_sens_khz_per_ua | 0.84 (0.84) | 1.79 (1.79) | −1.88 (−1.88) |
+| pushing_mhz_per_v | −53.0 (−53.0) | −56.6 (−56.6) | −60.4 (−60.4) |
+| vtune ripple, mV | 29.0 (29.0) | 19.9 (19.9) | 52.2 (52.2) |
+| ripple offset, ppm | 234 (234) | 162 (162) | 412 (412) |
+| CPU, s | 80.8 (138) | 72.1 (133) | 94.3 (166) |
+
+Every row holds at every corner. The short runs move most at ff, where the swing is largest and vtune's rectified offset settles longest: band_high rose by 400 ppm and the least Kv step from 72.0 to 72.9 MHz/V. The ff run takes 1.57 minutes, over the 1.5 aimed at.

@@ -14,3 +14,5 @@ A cheaper form was tried and dropped, because it moved the row's figure:
 | 100 steps a cycle, 10 settling cycles | ss | 49.826 | 49.892 | 49.934 | 49.752 | 55.11 | 43.59 | 2.0268 | 5.7 |
 
 The duty cycle moved by up to 0.08 points, a fifth of its mismatch sigma at ss, for about 4 s a sample.
+
+The unchanged bench at the end of this work: 8.6 s at tt and 8.9 s at ff for the nominal run, and 77.3 s for ten mismatch samples at ss (`--samples 10`), where the duty cycle ran from 49.45 to 50.58 % and the row held.
