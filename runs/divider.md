@@ -13,7 +13,7 @@ The bench had taken about 8 CPU minutes a corner. Every transient was limited by
 | 2 | As 1 with 16 steps a cycle and the KLU solver | 152.5 | 0 | 2.8359 | 2.8751 | −2.9873 | 2.0165 | 1.5211 | 0.8358 |
 | 3 | As 2 with a fixed 20 ps maximum step, on the TSPC cells of the next section, adopted | 165.4 | 0 | 2.8778 | 2.8346 | −2.9840 | 2.5167 | 1.5605 | 0.5477 |
 
-Every row figure moved by 3 ps or less at tt. At ff, with the TSPC cells of the next section, run 2's form miscounted moduli 17, 19, 21, 23 and 29 at 2.15 GHz, where its step was 29 ps, while the 2.8 GHz sweep at 22 ps counted right. A scratch deck of the 2.15 GHz sweep alone at ff counted every modulus right at 40 and 24 steps a cycle (12 and 19 ps), and miscounted again at 16 steps with P changed 0.5 ns after the fdiv rise rather than 0.25 ns before it, so the step and not the P timing is at fault. At 40 and 24 steps, and in the CI run of c97de85 with the earlier cells, the odd moduli at ff and 2.15 GHz still end about 11 ps earlier than the even ones (counts such as 16.976 and 18.025), so this corner is the divider's least settled. The adopted bench (run 3) takes a fixed 20 ps maximum step. The printed input-to-fdiv delay grew by 4.4 ps at 20 steps and 7.3 ps at 16 steps, which is the trapezoidal step's error on the CML edges, and it has no row. In run 0 the window search ran four probes (+1, −3, +2 and +2.5 ns), in runs 1 and 2 three (−3, +2 and +2.5 ns). The passing offsets form one interval, so both orders give the same window.
+From run 0 to run 2 every row figure moved by 3 ps or less at tt, and run 3 differs from them mainly through the TSPC change. At ff, with the TSPC cells of the next section, run 2's form miscounted moduli 17, 19, 21, 23 and 29 at 2.15 GHz, where its step was 29 ps, while the 2.8 GHz sweep at 22 ps counted right. A scratch deck of the 2.15 GHz sweep alone at ff counted every modulus right at 40 and 24 steps a cycle (12 and 19 ps), and miscounted again at 16 steps with P changed 0.5 ns after the fdiv rise rather than 0.25 ns before it, so the step and not the P timing is at fault. At 40 and 24 steps, and in the CI run of c97de85 with the earlier cells, the odd moduli at ff and 2.15 GHz still end about 11 ps earlier than the even ones (counts such as 16.976 and 18.025), so this corner is the divider's least settled. The adopted bench (run 3) takes a fixed 20 ps maximum step. The printed input-to-fdiv delay grew by 4.4 ps at 20 steps and 7.3 ps at 16 steps, which is the trapezoidal step's error on the CML edges, and it has no row. In run 0 the window search ran four probes (+1, −3, +2 and +2.5 ns), in runs 1 and 2 three (−3, +2 and +2.5 ns). The passing offsets form one interval, so both orders give the same window.
 
 The probe runs now end one cycle after the third count even if the first two counts are both 31, the most a half-read P can give, so no measure that decides a probe can run off the end of its run.
 
