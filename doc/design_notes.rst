@@ -77,6 +77,16 @@ Tuning input capacitance
    5 kΩ feed alone. The varactors then present 0.75 to 2.43 pF over 0.45 to 1.25 V and the three
    corners, because the effective capacitance follows the swing.
 
+Short count windows in the oscillator bench
+   Counting every run over ten cycles in 11 ns, against twenty cycles in 16.5 ns, moved the band
+   edges and Kv by less than 0.1 %, but moved pushing by 2.3 % and the ripple offset by 7 % (osc
+   bench, tt). Those figures are differences of a few ppm between two runs, and the tank's tuning
+   node is still settling with a time constant of about 7.5 ns. Their runs keep 16.5 ns and twenty
+   cycles, and only the band and curve runs were shortened. In one such form the tail sensitivity
+   still moved by 9 % on its unchanged runs, while the adopted form gives the earlier figures to
+   six digits. The 1 µA step moves the tank by only about 45 ppm, so the figure is good to about
+   10 %. Which state of the run before caused the move was not isolated.
+
 Output buffer
 -------------
 
@@ -93,6 +103,38 @@ Bigger predriver, worse duty spread
    Doubling the predriver loaded the second stage and slowed its edges, which raised the duty-cycle
    sigma at ss from 0.96 to 1.39 %. Enlarging the self-biased inverter and the second stage instead
    brought it to 0.39 % (outbuf bench, ss, 10 samples).
+
+Coarser step in the buffer bench
+   With 100 steps a cycle and 10 settling cycles, against 200 steps and 16, the nominal duty cycle
+   moved by 0.03 points at tt and 0.07 points at ss for a saving of 4 s a run. The bench keeps 200
+   steps. It takes about 8 s of CPU a mismatch sample, not the minute once estimated for it.
+
+Divider
+-------
+
+Operating point at ff and 125 °C
+   At ff, 1.71 V and 125 °C the divider bench found no operating point with P at 24, neither by
+   gmin nor by source stepping, nor with a 1 GΩ shunt on every node. With the clocks static, each
+   flop loop is a ring with an odd number of inversions, and the TSPC stage nodes are held only by
+   leakage, which is large there. The one DC solution is metastable. The bench now holds every
+   flop's storage nodes at a logic state with ``.ic`` for the operating point, which then
+   converges in under a second there.
+
+Divided edge moved with the modulus
+   The delay from the input edge that ends a divided cycle to the fdiv rise was 826.5 ps for the
+   moduli 22 and 23 and 824.7 ps for 24 to 26 (divider_delay bench, tt, 2.45 GHz), so each change
+   of the modulus across 24 in lock moved the divided edge by about 1.9 ps. A cell whose p is high
+   switches its z flop on its clock edge, which changes the load that clock presents, and the
+   TSPC output inverter of 1 and 2 µm that drives it moved its edge with that load. The inverter
+   is now 3 and 6 µm, with the stage that drives its gate scaled by the same factor. The spread
+   over every ordered pair of 22 to 26 fell to 0.70 ps, the delay to 541 ps and the divider's
+   current rose by 40 µA (divider and divider_delay benches, tt).
+
+Coarse step miscounted at ff
+   With 16 steps an input cycle, a 29 ps step at 2.15 GHz, the divider bench miscounted five odd
+   moduli at ff, while 19 ps and 12 ps steps counted every modulus right. The bench now takes a
+   fixed 20 ps maximum step. At ff and 2.15 GHz the odd moduli still end about 11 ps earlier than
+   the even ones at every step tried, also with the earlier TSPC cells, and the cause is not found.
 
 Loop measurement
 ----------------

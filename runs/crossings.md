@@ -156,14 +156,16 @@ The buffer holds its duty cycle at every crossing, with its bench's ideal 20 µA
 | Crossing | errors | fdiv_high_min_ns | fdiv_low_min_ns | p_window_early_ns | p_window_late_ns | idd_ma | delay_ns |
 |---|---|---|---|---|---|---|---|
 | ss_cold | 0 | 2.826 | 2.887 | −2.98 (floor) | 2.02 | 1.38 | 1.086 |
-| ff_hot_low | no result | | | | | | |
+| ff_hot_low | 0 | 2.879 | 2.834 | −2.98 (floor) | 2.52 | 1.66 | 0.531 |
 | tt_rc_high | 0 | 2.837 | 2.876 | −2.98 (floor) | 2.02 | 1.52 | 0.828 |
 | tt_rc_low | 0 | 2.837 | 2.876 | −2.98 (floor) | 2.02 | 1.53 | 0.834 |
+
+The ff_hot_low row comes from the later bench, which holds the divider's flop state at the operating point and takes a 20 ps maximum step, on the TSPC cells with 3 and 6 µm output inverters (`runs/divider.md`): `signoff sim runs/crossings.toml divider --corner ff_hot_low -j 1 --out build/cross_divider`, 194 s of CPU. Its operating point converged, and every divider row holds there. An earlier run of the same bench with the earlier TSPC cells and 16 steps a cycle also held every row (0 errors, 2.847 and 2.866 ns, −2.98 and 2.52 ns, 1.61 mA, 0.774 ns, 139 s). The other three crossings were not run again with the later bench or cells.
 
 ## Not run
 
 The pump bench was not run at the crossings. The divider crossings took the CPU time that was left.
 
-At ff_hot_low the bench's operating point did not converge: dynamic and true gmin stepping and source stepping all failed, and ngspice's transient operating point was still running after 9 minutes of CPU, when the run was stopped. Whether this is the circuit (a node with no DC path once the leakage of 125 °C dominates) or only the solver is not known yet. The loop deck met the same failure at ff and converges with a 1 GΩ shunt on every node (`option rshunt=1e9`); that has not been tried on the divider bench.
+At ff_hot_low the first divider bench's operating point did not converge: dynamic and true gmin stepping and source stepping all failed, and ngspice's transient operating point was still running after 9 minutes of CPU, when the run was stopped. The cause is the divider's state at DC. With the clocks static, each flop loop has only a metastable solution, and a 1 GΩ shunt on every node did not help. Holding the flops' storage nodes with `.ic` for the operating point mends it (`runs/divider.md`).
 
 A first ss_cold run, with the modulus sweep started at the first divided edge after 2 ns, counted 16.36 and 16.60 input cycles for modulus 16 at 2.15 and 2.8 GHz and every other modulus right. That edge still belonged to the start-up, so the sweep starts after 5 ns again and the run above is the repeat.
