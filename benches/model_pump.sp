@@ -62,8 +62,9 @@ option method=trap reltol=1e-4
 let vsup = @VDD@
 
 * Search the trim code at 0.85 V with cal selecting ref for both inputs, MSB first
-set code = 0
-foreach weight 16 8 4 2 1
+* The loop bench gives no weights and starts from its own code, so that no trial runs.
+set code = @START_CODE@
+foreach weight @WEIGHTS@
   let trial = $code + $weight
   let b4 = floor(trial/16)
   let b3 = floor(trial/8) - 2*floor(trial/16)
@@ -109,7 +110,7 @@ let level = vsup*(1 - b0)
 alter @vtrim0[dc] = $&level
 
 * Sweep the offsets at each control voltage, with cal low
-* The ends of the control range take the first, coarser part of the offset sequence only.
+* The ends of the control range take the first four offsets only, the ones their slope is fitted to.
 alter @vcalin[dc] = 0
 set wr_singlescale
 set wr_vecnames

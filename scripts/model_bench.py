@@ -24,9 +24,10 @@ REFERENCE_HZ = 100e6
 PERIOD_S = 1 / REFERENCE_HZ
 
 # PFD offsets of the divided edge behind the reference, one a cycle after a settling cycle
-# The ends of the control range run the first seven offsets, the middle all eleven.
-OFFSETS_S = np.array([-1.5, -0.5, -0.1, 0.0, 0.1, 0.5, 1.5, -0.2, -0.03, 0.03, 0.2]) * 1e-9
-END_OFFSETS = 7
+# The ends of the control range run the first four offsets, which are all that their slope fit reads; the
+# middle runs all eleven.
+OFFSETS_S = np.array([-1.5, -0.5, 0.5, 1.5, -0.1, 0.0, 0.1, -0.2, -0.03, 0.03, 0.2]) * 1e-9
+END_OFFSETS = 4
 SETTLING_CYCLES = 1
 FIRST_EDGE_S = 2e-9
 EDGE_S = 100e-12
@@ -90,12 +91,13 @@ def run_ngspice(deck, folder, name):
     (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     started = time.time()
     with open(Path(folder) / f"{name}.log", "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
     text = (Path(folder) / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(
+    if os.waitstatus_to_exitcode(status) != 0 or re.search(
             r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|measure.*failed", text, re.M | re.I):
         raise BenchError(f"ngspice failed in {name}; see {Path(folder) / (name + '.log')}")
-    log(f"{name} finished in {time.time() - started:.0f} s")
+    log(f"{name} finished in {time.time() - started:.0f} s, {(usage.ru_utime + usage.ru_stime) / 60:.2f} CPU minutes")
     return text
 
 
@@ -211,13 +213,17 @@ def spectral_line(time_s, value, frequency_hz, start, stop):
 
 # Block benches
 
-def measure_pump(folder, fields):
-    """PFD transfer and net pump charge against input offset at each control voltage, at the trimmed code."""
+def measure_pump(folder, fields, code=None, ends=True):
+    """PFD transfer and net pump charge against input offset at each control voltage, at the trimmed code.
+
+    With a code given, the deck runs at that code without searching; without ends, it runs the middle
+    control voltage alone.
+    """
     cycles = SETTLING_CYCLES + OFFSETS_S.size
     reference_edges = FIRST_EDGE_S + PERIOD_S * np.arange(cycles)
     offsets = np.concatenate([np.zeros(SETTLING_CYCLES), OFFSETS_S])
     vdd = fields["VDD"]
-    ends = (PUMP_VCTRL_V[0], PUMP_VCTRL_V[2])
+    ends = (PUMP_VCTRL_V[0], PUMP_VCTRL_V[2]) if ends else ()
     end_cycles = SETTLING_CYCLES + END_OFFSETS
     deck = render((ROOT / "benches/model_pump.sp").read_text(), fields | {
         "REF_PWL": pwl_text(clock_points(reference_edges, PERIOD_S / 2, "{vdd}")),
@@ -226,12 +232,13 @@ def measure_pump(folder, fields):
         "TRIM_FROM": f"{reference_edges[1] - 1e-9:.4e}", "TRIM_TO": f"{reference_edges[1] + PERIOD_S - 1e-9:.4e}",
         "VCTRL_ENDS": " ".join(f"{v:.2f}" for v in ends), "VCTRL_MIDDLE": f"{PUMP_VCTRL_V[1]:.2f}",
         "STOP_ENDS": f"{reference_edges[end_cycles - 1] + PERIOD_S - 2e-9:.4e}",
-        "STOP_MIDDLE": f"{reference_edges[-1] + PERIOD_S - 2e-9:.4e}", "MAX_STEP": PUMP_STEP})
+        "STOP_MIDDLE": f"{reference_edges[-1] + PERIOD_S - 2e-9:.4e}", "MAX_STEP": PUMP_STEP,
+        "START_CODE": 0 if code is None else int(code), "WEIGHTS": "16 8 4 2 1" if code is None else ""})
     text = run_ngspice(deck, folder, "model_pump")
     code = int(read_figure(text, "trim_code"))
 
     curves = {}
-    for vctrl in PUMP_VCTRL_V:
+    for vctrl in ends[:1] + (PUMP_VCTRL_V[1],) + ends[1:]:
         count = END_OFFSETS if vctrl in ends else OFFSETS_S.size
         windows = cycle_windows(reference_edges)[SETTLING_CYCLES:SETTLING_CYCLES + count]
         waves = loopmeasure.read_waveforms(Path(folder) / f"pump_{vctrl:.2f}")
@@ -515,22 +522,8 @@ def compare_with_transistors(params, pump_charge, corner, vdd, folder):
     print(f"agreement_pct = {agreement_pct(run.offsets_s, transistor, step):.2f}")
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--loop", action="store_true", help="go on to the transistor loop and the comparison")
-    args = parser.parse_args()
-
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    fields = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": netlist,
-              "STDCELLS": write_stdcells(netlist, folder), "ROOT": ROOT, "VDD": vdd}
-    vmid = vdd / 2
-    log(f"corner {corner}, {vdd} V, target {TARGET_HZ / 1e6:.6f} MHz")
-
-    # Measure the PFD and pump at the trimmed code
-    code, curves = measure_pump(folder, fields)
+def pump_figures(code, curves):
+    """Log the pump curves and print the PFD gain, Icp at each measured control voltage and the static offset."""
     for vctrl, curve in curves.items():
         for offset, charge, width in zip(curve["offset_s"], curve["charge_c"], curve["net_width_s"]):
             log(f"pump at {vctrl:.2f} V: offset {offset * 1e12:8.1f} ps, PFD net width {width * 1e12:8.1f} ps, "
@@ -542,22 +535,14 @@ def main():
     lock_offset = zero_crossing(middle["offset_s"], middle["charge_c"])
     print(f"trim_code = {code}")
     print(f"pfd_gain = {pfd_gain:.4f}")
-    for vctrl in PUMP_VCTRL_V:
+    for vctrl in curves:
         print(f"icp_ua_{round(vctrl * 100):03d} = {icp[vctrl] * 1e6:.2f}")
     print(f"static_offset_ps = {lock_offset * 1e12:.2f}")
+    return middle, pfd_gain, icp, lock_offset
 
-    # Measure the oscillator bands and Kv
-    table, fine, band, kv = measure_oscillator(folder, fields)
-    for k in range(BANDS):
-        low, high = (table[(k, round(v * 1000))] for v in OSC_ENDS_V)
-        log(f"band {k:2d}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
-    for (k, millivolts), hertz in sorted(fine.items()):
-        log(f"band {k} at {millivolts} mV, 200 steps a cycle: {hertz / 1e9:.5f} GHz")
-    for end in OSC_ENDS_V:
-        print(f"kv_mhz_per_v_{round(end * 100):03d} = {kv[end] / 1e6:.2f}")
-    print(f"kv_band = {band}")
 
-    # Measure the divider delay and the filter with the tuning input
+def divider_and_filter(folder, fields, band, code):
+    """Divider delay and the fitted filter transimpedance, printed; returns them with the AC run."""
     divider_s, stages = measure_divider(folder, fields, 2.45e9)
     log("divider stage delays " + ", ".join(f"{d * 1e12:.0f} ps" for d in stages))
     print(f"divider_delay_ps = {divider_s * 1e12:.1f}")
@@ -575,6 +560,56 @@ def main():
     print(f"filter_zero_khz = {zero_hz / 1e3:.2f}")
     print(f"filter_pole1_mhz = {poles_hz[0] / 1e6:.3f}")
     print(f"filter_pole2_mhz = {poles_hz[1] / 1e6:.2f}")
+    return divider_s, num, den, frequency, transfer
+
+
+def loop_comparison(folder, fields, corner, vdd):
+    """Measure what the comparison needs at the transistor loop's band and trim, then compare."""
+    preset = loop_bench.PRESETS[corner]
+    band, trim = preset["band"], preset["trim"]
+    log(f"blocks at the loop bench's band {band} and trim {trim}")
+
+    # Measure the PFD and pump at the loop's code, middle control voltage only
+    code, curves = measure_pump(folder, fields, code=trim, ends=False)
+    middle, pfd_gain, icp, lock_offset = pump_figures(code, curves)
+
+    # Measure the loop's band at both ends of the control range
+    ends = [round(v * 1000) for v in OSC_ENDS_V]
+    table = run_oscillator(folder, fields, [(band, millivolts) for millivolts in ends], "model_osc",
+                           OSC_TABLE_STEP_S)
+    kv = (table[(band, ends[1])] - table[(band, ends[0])]) / (OSC_ENDS_V[1] - OSC_ENDS_V[0])
+    log(f"band {band}: {table[(band, ends[0])] / 1e9:.4f} to {table[(band, ends[1])] / 1e9:.4f} GHz")
+
+    # Measure the divider and the filter, then run the comparison
+    divider_s, num, den, _, _ = divider_and_filter(folder, fields, band, code)
+    delay = divider_s + max(lock_offset, 0.0)
+    params = loop.LoopParameters(REFERENCE_HZ, TARGET_HZ / REFERENCE_HZ, icp[PUMP_VCTRL_V[1]], kv, pfd_gain, num,
+                                 den, delay)
+    log(f"comparison at band {band}, Kv {kv / 1e6:.2f} MHz/V over the control range")
+    compare_with_transistors(params, charge_curve(middle["offset_s"], middle["charge_c"]), corner, vdd, folder)
+
+
+def model_figures(folder, fields, corner, vdd, netlist):
+    """Every block bench at the corner and the model's figures from them."""
+    vmid = vdd / 2
+
+    # Measure the PFD and pump at the trimmed code
+    code, curves = measure_pump(folder, fields)
+    middle, pfd_gain, icp, lock_offset = pump_figures(code, curves)
+
+    # Measure the oscillator bands and Kv
+    table, fine, band, kv = measure_oscillator(folder, fields)
+    for k in range(BANDS):
+        low, high = (table[(k, round(v * 1000))] for v in OSC_ENDS_V)
+        log(f"band {k:2d}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
+    for (k, millivolts), hertz in sorted(fine.items()):
+        log(f"band {k} at {millivolts} mV, 200 steps a cycle: {hertz / 1e9:.5f} GHz")
+    for end in OSC_ENDS_V:
+        print(f"kv_mhz_per_v_{round(end * 100):03d} = {kv[end] / 1e6:.2f}")
+    print(f"kv_band = {band}")
+
+    # Measure the divider delay and the filter with the tuning input
+    divider_s, num, den, frequency, transfer = divider_and_filter(folder, fields, band, code)
 
     # Work out bandwidth and peaking over Kv ends and divide ratios
     delay = divider_s + max(lock_offset, 0.0)
@@ -625,23 +660,29 @@ def main():
     print(f"ref_spur_dbc = {spur:.2f}")
 
     # Jitter by source at the jitter row's corner, fractional spurs and the two comparisons
-    if not args.loop:
-        if corner == "ss":
-            noise.report_jitter(folder, fields["HEADER"], netlist, fields["STDCELLS"], corner, vdd, params,
-                                pump_charge)
-        spurs.sweep(params, pump_charge)
-        comparisons.compare(params)
+    if corner == "ss":
+        noise.report_jitter(folder, fields["HEADER"], netlist, fields["STDCELLS"], corner, vdd, params, pump_charge)
+    spurs.sweep(params, pump_charge)
+    comparisons.compare(params)
 
-    # Compare with the transistor loop
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--loop", action="store_true",
+                        help="measure what the comparison needs, then run the transistor loop and the comparison")
+    args = parser.parse_args()
+
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    fields = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": netlist,
+              "STDCELLS": write_stdcells(netlist, folder), "ROOT": ROOT, "VDD": vdd}
+    log(f"corner {corner}, {vdd} V, target {TARGET_HZ / 1e6:.6f} MHz")
     if args.loop:
-        preset_band = loop_bench.PRESETS[corner]["band"]
-        kv_preset = (table[(preset_band, round(OSC_ENDS_V[1] * 1000))]
-                     - table[(preset_band, round(OSC_ENDS_V[0] * 1000))]) / (OSC_ENDS_V[1] - OSC_ENDS_V[0])
-        params = loop.LoopParameters(REFERENCE_HZ, TARGET_HZ / REFERENCE_HZ, icp[PUMP_VCTRL_V[1]], kv_preset,
-                                     pfd_gain, num, den, delay)
-        log(f"comparison at band {preset_band}, Kv {kv_preset / 1e6:.2f} MHz/V over the control range")
-        compare_with_transistors(params, pump_charge, corner, vdd, folder)
-
+        loop_comparison(folder, fields, corner, vdd)
+    else:
+        model_figures(folder, fields, corner, vdd, netlist)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime) / 60:.2f}")

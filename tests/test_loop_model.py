@@ -369,3 +369,30 @@ def test_transistor_trajectory_starts_after_the_hold():
     assert phase.size == moduli.size == 99
     with pytest.raises(model_bench.BenchError):
         model_bench.transistor_trajectory(figures, 2e-6)
+
+
+def test_pump_deck_searches_only_without_a_code(tmp_path, monkeypatch):
+    decks = []
+
+    def capture(deck, folder, name):
+        decks.append(deck)
+        raise model_bench.BenchError("deck captured")
+
+    monkeypatch.setattr(model_bench, "run_ngspice", capture)
+    fields = {"HEADER": "header", "NETLIST": "netlist", "STDCELLS": "cells", "ROOT": "root", "VDD": 1.8}
+    for options in ({}, {"code": 17, "ends": False}):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.measure_pump(tmp_path, fields, **options)
+    searched, fixed = decks
+    assert "set code = 0\nforeach weight 16 8 4 2 1\n" in searched
+    assert "set code = 17\nforeach weight \n" in fixed
+    assert "foreach vo 0.45 1.25\n" in searched
+    assert "foreach vo \n" in fixed
+
+
+def test_end_offsets_are_the_slope_points():
+    ends = model_bench.OFFSETS_S[:model_bench.END_OFFSETS]
+    rest = model_bench.OFFSETS_S[model_bench.END_OFFSETS:]
+    assert np.all(np.abs(ends) >= model_bench.LINEAR_FROM_S)
+    assert np.count_nonzero(ends > 0) == 2 and np.count_nonzero(ends < 0) == 2
+    assert np.all(np.abs(rest) < model_bench.LINEAR_FROM_S)
