@@ -25,7 +25,8 @@ FRACTION = 2048
 TARGET_HZ = REFERENCE_HZ * (INTEGER + FRACTION / 2**20)
 STEP = "8p"
 PHASE_ERROR_S = 200e-12
-PARALLEL_RUNS = 3
+# Runs side by side; LOOP_PARALLEL_RUNS=1 keeps the bench on one core while other work shares the machine
+PARALLEL_RUNS = int(os.environ.get("LOOP_PARALLEL_RUNS", "3"))
 
 # Band, trim and vctrl guess for the target at each corner, read off the osc and pump benches
 PRESETS = {
