@@ -435,6 +435,18 @@ Lock wander in the settling run
    by up to 4.5 % at tt (pump bench). Either folds the modulator's phase spread of about ±400 ps into
    such a wander. The cause has not been separated yet, and no fix is made.
 
+Settling run's time points
+   The settling run takes about 128 time points a reference cycle (tt, 300 ns of the CI deck). About 75
+   sit at the 100 ps step limit between edges and the rest crowd round the four clock edges, since the
+   falling edges of the reference and the divided clock cost as many points as the rising ones. Each
+   point takes about 5.3 Newton iterations at 3.4 ms, most of it in the PFD's 340 transistors, so the
+   4 µs run costs about 22 CPU minutes whatever else changes. A 250 ps limit saved 20 % of the CPU but
+   moved divided edges by up to 75 ps in the first 200 ns. Gear integration took 64 % more CPU. Device
+   bypass saved 26 % but moved divided edges by 21 ps and the output phase by 0.034 cycles in 200 ns.
+   None was kept. The edge error comes from the divided clock's ramp, one output cycle wide in the
+   phase domain, which a step over 100 ps can skip past. A wider ramp, whose midpoint crossing stays
+   where it is, would let the step grow between edges. It has not been tried on a full run.
+
 Model
 -----
 
@@ -462,6 +474,13 @@ Pump gain higher near zero offset
    1 µs mean frequency in lock wanders by 6.3 ppm rms, against 1.1 ppm with a straight 63 µA curve
    (model bench, tt). Settling is taken with the quantization removed, so the row does not see this,
    but the lock flag and the jitter do. It is left with the pump.
+
+Pump deck's cost
+   Each reference cycle of the pump deck costs about 1.1 s of CPU at reltol 1e-4, because both clock
+   edges leave about 2.5 ns of 10 ps steps behind them. At reltol 3e-4 a trim trial took 20 % less CPU
+   but its charge moved by 0.13 fC, and the first cycle after the operating point nets 0.046 fC more
+   than the second (tt, code 16), so the trials keep their settling cycle and reltol. The ends of the
+   control range run only the four offsets that their slope fit reads.
 
 Logic
 -----

@@ -141,3 +141,71 @@ trim code 14 while the model uses the pump curve at the code its own search foun
 
 The ss and ff figures of the model bench are from commit ca47a32, before the divider and filter
 runs were made lighter, which saved about 30 s at tt.
+
+## CPU of the model bench
+
+The model bench must stay under 6 CPU minutes a corner. The bench now logs the CPU of each ngspice run
+beside its wall time. The table gives each part at tt: the CI run of commit c97de85 (a machine shared
+with the other CI benches), and the bench after the changes below, run alone with
+`signoff sim signoff/synth.toml model --corner tt -j 1` on the schematic. For the CI run the ngspice
+parts are wall seconds, because that bench did not log CPU then, and the Python parts are its
+printed `spur_cpu_minutes` and `compare_cpu_minutes`.
+
+| Part | CI run of c97de85 (min) | after (min) | What it runs |
+|---|---|---|---|
+| model_pump | 7.17 wall | 6.09 | trim search (5 trials of 21 ns), 0.45 and 1.25 V (now 5 cycles each, before 8), 0.85 V (12 cycles), reltol 1e-4 |
+| model_osc | 1.45 wall | 1.43 | 33 band settings at 7 ps |
+| model_osc_kv | 0.67 wall | 0.66 | 5 settings at 1.8 ps |
+| model_divider | 0.32 wall | 0.29 | 16 ns at 8 ps |
+| model_filter | 0.08 wall | 0.07 | AC |
+| fraction sweep (Python) | 1.70 | 1.61 | 18 fractions, 2^18 and 2^17 cycles |
+| comparisons (Python) | 0.12 | 0.13 | |
+| bench total (`cpu_minutes`) | 11.66 | 10.45 | |
+
+The ends of the control range now run only the four offsets (−1.5, −0.5, +0.5 and +1.5 ns) that
+their Icp slope is fitted to, so the offset sequence was reordered to put those four first. The
+middle curve then sees its offsets in another order, and its figures moved as below (tt, same
+circuits). The static offset is the middle curve's zero crossing, and its 1.3 ps move shows that
+the pump's charge in one cycle depends on the cycles before it by about that much.
+
+| Figure | CI run of c97de85 | after |
+|---|---|---|
+| trim_code | 16 | 16 |
+| icp_ua_045, icp_ua_085, icp_ua_125 | 71.24, 71.05, 70.91 | 71.22, 71.05, 70.91 |
+| static_offset_ps | 1.45 | 0.15 |
+| bandwidth_mhz | 1.2218 | 1.2217 |
+| peaking_db | 1.0659 | 1.0661 |
+| settle_us | 16.530 | 16.410 |
+| wander_ppm_rms | 5.148 | 5.149 |
+| ref_spur_dbc | −102.14 | −103.29 |
+| frac_spur_dbc (default), its fraction | −29.47 at 1046528 | −29.52 at 1046528 |
+| frac_spur_plain_dbc | −28.23 | −27.79 |
+| the twelve polynomial and three dead-zone comparisons | | unchanged to 0.01 dB |
+
+Attempts on the rest, each at tt:
+
+| Attempt | Change | Result | Kept |
+|---|---|---|---|
+| 1 | ends of the control range at four offsets in place of seven | pump deck from about 385 to 325 ns of simulated time; bench 10.45 CPU minutes | yes |
+| 2 | trim trials at reltol 2e-4 and 3e-4 in place of 1e-4 (one 21 ns trial at code 16, scratch deck) | 18.2 and 16.6 s against 20.9 s of CPU, but the trial's charge moved from −0.032 to −0.185 and −0.166 fC, half a trim step | no |
+| 3 | trim trials judged on their first cycle, 11 ns in place of 21 ns (same scratch deck) | the first cycle after the operating point nets −0.078 fC against −0.032 fC for the second, 0.14 of a trim step, enough to move a search decision near zero | no |
+| 4 | fraction sweep stepped for all 18 fractions side by side in numpy (modulator and cycle loop), replayed on the CI run's tt records | figures identical, but 2.10 against 1.62 minutes: numpy's cost a call on 18-element arrays is above the scalar loop's cost for 18 fractions | no |
+
+The pump deck is the floor: each reference cycle costs about 1.1 s of CPU at reltol 1e-4, because
+both the rising and the falling clock edges leave about 2.5 ns of 10 ps steps, and the trim search
+and the three curves need 32 cycles. The oscillator, divider and filter runs add 2.45 minutes. So
+the bench stays at about 10.5 CPU minutes at tt against the 6 minutes of design review A4, and the
+model-bench-cpu row stays open.
+
+### Under --loop
+
+The loop bench's model part measured the whole set (11.7 CPU minutes at tt in CI) although its
+comparison reads only the pump curve at 0.85 V, Icp, the PFD gain, Kv of one band, the divider delay
+and the filter. It now runs the pump deck at the loop bench's own trim code without a search and at
+0.85 V alone, the oscillator at the loop's band at 0.45 and 1.25 V, the divider and the filter with
+the loop's band and trim, and none of the model's other figures. At tt that took 2.74 CPU minutes
+(pump 2.22, oscillator 0.15, divider 0.30, filter 0.07). The comparison now uses the pump curve at
+the loop's trim code 17, where it used the model's own search result, code 16, and the filter at the
+loop's band 9 rather than the Kv band 6. Kv of band 9 read 84.12 MHz/V against 84.18 before, and
+the filter fit was unchanged to 0.01 kHz. The loop bench runs, under "CPU of the loop bench", give the
+comparison's figure before and after.
