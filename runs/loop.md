@@ -116,3 +116,50 @@ and pump repairs were merged while they ran, and the preset run itself changed b
 From 20 mV off (about 600 ppm at 71.5 MHz/V) the loop has not settled in 4 µs in either direction: the
 1 µs means fall from +103 to +12 ppm and from −65 to −22 ppm, with the tail that the 134 kHz zero sets. From 3 mV off both runs end
 within 10 ppm, but their means wander by up to 40 ppm on the way, as in the tt runs.
+
+## CPU of the loop bench after the model part was cut
+
+The loop bench's model part (`scripts/model_bench.py --loop`) now measures only what the comparison
+reads, at the loop bench's own band and trim code, and logs the CPU of each ngspice run. Both rows
+below are tt on the schematic of the same circuits. The CI run had its three loop runs side by side
+on a machine loaded with the other CI benches. Run 13 was
+`LOOP_PARALLEL_RUNS=1 signoff sim signoff/synth.toml loop --corner tt -j 1`, one run at a time, on a
+machine that other work loaded to about 5.7.
+
+| Run | Model part | preset | settle | cycles | Bench (`cpu_minutes`) |
+|---|---|---|---|---|---|
+| 12, CI run of c97de85 | about 9.8 (whole model bench less its sweep and comparisons, wall) | 2.47 | 20.84 | 8.36 | 41.64 |
+| 13 | 2.74 (pump 2.22, oscillator 0.15, divider 0.30, filter 0.07) | 2.50 | 22.32 | 8.71 | 36.33 |
+
+| Figure | Run 12 | Run 13 |
+|---|---|---|
+| freq_error_ppm (settling run) | 28.99 | 28.99 |
+| power_mw (ten cycles) | 12.82 | 12.82 |
+| counts, correction | equal to the model's moduli, C1 +1.23 mV for +251.2 ps | the same |
+| phase_step_ps | 200 | 199.70 |
+| agreement_pct | 39.39 (pump curve at the model's search code 16, filter at band 6) | 35.75 (pump curve at the loop's code 17, filter at band 9) |
+
+The transistor runs are unchanged, so their figures are equal to the last digit. Only the model's side
+of the comparison moved, because it now takes its pump curve and filter at the code and band that the
+transistor runs use.
+
+The bench is still three times the 12 minutes that it should take. The settling run alone takes
+20.8 to 22.3 CPU minutes at tt, about 128 time points a reference cycle at about 5.3 Newton iterations
+and 3.4 ms an iteration, and the ten cycles on transistors take 8.4 to 8.7. Attempts on the settling
+run, each on the first 200 or 300 ns of the CI run's deck at tt, compared with the same stretch at the
+present settings:
+
+| Attempt | Change | CPU | Divided edges against the present settings | Kept |
+|---|---|---|---|---|
+| 1 | maximum step 250 ps in place of 100 ps | −20 % | moved by up to 75 ps, vctrl by 6 mV | no |
+| 2 | maximum step 1 ns | −11 % | moved by up to 279 ps | no |
+| 3 | gear integration | +64 % | | no |
+| 4 | device bypass | −26 % | moved by up to 21 ps, output phase by 0.034 cycles | no |
+| 5 | divided-clock ramp three output cycles wide, maximum step 100 ps and 250 ps | −6 % at 250 ps | the two steps still differ by up to 48 ps, and the wider ramp at 100 ps differs from the present one by 55 ps | no |
+
+The settling run's result moves by tens of picoseconds with the maximum step, so the present 100 ps
+cannot be relaxed without a full run showing that lock and the comparison keep their figures, and none
+of these changes saved enough to be worth one. The settling run cannot be shortened either: with the
+corner's filter, Kv and Icp, the linear loop leaves −9.6 ppm in the window from 2 to 3 µs after the
+200 ps step and −3.0 ppm from 3 to 4 µs, so the final window would no longer lie after the settling
+time. The review-L1-loop-cpu row therefore stays open with the figures above.
