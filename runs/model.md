@@ -182,6 +182,22 @@ the pump's charge in one cycle depends on the cycles before it by about that muc
 | frac_spur_plain_dbc | −28.23 | −27.79 |
 | the twelve polynomial and three dead-zone comparisons | | unchanged to 0.01 dB |
 
+At ss, with the same command, the bench took 11.30 CPU minutes against 12.19 in the CI run (pump
+5.64, band table 1.22, Kv 0.73, divider 0.28, filter 0.09, noise decks about 1.25 wall, fraction
+sweep 1.64, comparisons 0.13). Its figures against the CI run:
+
+| Figure (ss) | CI run of c97de85 | after |
+|---|---|---|
+| trim_code | 10 | 10 |
+| static_offset_ps | 4.88 | 4.86 |
+| bandwidth_mhz, peaking_db | 0.8781, 0.9955 | 0.8783, 0.9954 |
+| settle_us | 19.140 | 19.150 |
+| wander_ppm_rms | 6.096 | 6.043 |
+| ref_spur_dbc | −97.52 | −97.54 |
+| jitter_ps (of which pump nonlinearity) | 4.6479 (4.4906) | 4.6088 (4.4500) |
+| frac_spur_dbc at 2101/2^20, frac_spur_plain_dbc | −29.39, −23.95 | −29.44, −24.04 |
+| the fifteen comparisons | | unchanged |
+
 Attempts on the rest, each at tt:
 
 | Attempt | Change | Result | Kept |
