@@ -1,5 +1,6 @@
 """Jitter by source."""
 
+import os
 import re
 import subprocess
 import sys
@@ -52,12 +53,13 @@ def run_ngspice(deck, folder, name):
     (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     started = time.time()
     with open(Path(folder) / f"{name}.log", "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
     text = (Path(folder) / f"{name}.log").read_text(errors="replace")
     failed = re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|singular matrix", text, re.M)
-    if result.returncode != 0 or failed:
+    if os.waitstatus_to_exitcode(status) != 0 or failed:
         raise RuntimeError(f"ngspice failed in {name}; see {Path(folder) / (name + '.log')}")
-    log(f"{name} finished in {time.time() - started:.0f} s")
+    log(f"{name} finished in {time.time() - started:.0f} s, {(usage.ru_utime + usage.ru_stime) / 60:.2f} CPU minutes")
     return text
 
 
@@ -505,7 +507,6 @@ def report_jitter(folder, header, netlist, stdcells, corner, vdd, params, pump_c
 
 
 def main():
-    import os
     import resource
 
     folder = Path(os.environ["SIGNOFF_DIR"])

@@ -139,3 +139,10 @@ def test_linear_pump_passes_through_the_curve_ends():
     straight = noise.linear_pump(curve)
     assert straight(1e-9) == pytest.approx(curve(1e-9))
     assert straight(-1e-9) == pytest.approx(curve(-1e-9))
+
+
+def test_run_ngspice_returns_the_log_and_fails_on_an_error(tmp_path):
+    good = "divider\nv1 top 0 1\nr1 top mid 1k\nr2 mid 0 3k\n.control\nop\nprint v(mid)\n.endc\n.end\n"
+    assert "7.500000e-01" in noise.run_ngspice(good, tmp_path, "good")
+    with pytest.raises(RuntimeError):
+        noise.run_ngspice("broken\nv1 top 0 1\nm1 top top 0 0 nomodel\n.control\nop\n.endc\n.end\n", tmp_path, "broken")
