@@ -124,12 +124,14 @@ reads, at the loop bench's own band and trim code, and logs the CPU of each ngsp
 below are tt on the schematic of the same circuits. The CI run had its three loop runs side by side
 on a machine loaded with the other CI benches. Run 13 was
 `LOOP_PARALLEL_RUNS=1 signoff sim signoff/synth.toml loop --corner tt -j 1`, one run at a time, on a
-machine that other work loaded to about 5.7.
+machine that other work loaded to about 5.7. Run 14 is the same at ss.
 
 | Run | Model part | preset | settle | cycles | Bench (`cpu_minutes`) |
 |---|---|---|---|---|---|
 | 12, CI run of c97de85 | about 9.8 (whole model bench less its sweep and comparisons, wall) | 2.47 | 20.84 | 8.36 | 41.64 |
 | 13 | 2.74 (pump 2.22, oscillator 0.15, divider 0.30, filter 0.07) | 2.50 | 22.32 | 8.71 | 36.33 |
+| CI run of c97de85 at ss | about 9.2 (wall) | 2.08 | 18.63 | 7.19 | 36.84 |
+| 14, ss, as run 13 | 2.52 (pump 2.08, oscillator 0.12, divider 0.27, filter 0.05) | 2.11 | 18.45 | 7.42 | 30.56 |
 
 | Figure | Run 12 | Run 13 |
 |---|---|---|
@@ -138,6 +140,12 @@ machine that other work loaded to about 5.7.
 | counts, correction | equal to the model's moduli, C1 +1.23 mV for +251.2 ps | the same |
 | phase_step_ps | 200 | 199.70 |
 | agreement_pct | 39.39 (pump curve at the model's search code 16, filter at band 6) | 35.75 (pump curve at the loop's code 17, filter at band 9) |
+
+At ss (CI run of c97de85 against run 14): freq_error_ppm 2.58 and 2.58, power_mw 12.44 and 12.44,
+counts equal to the model's moduli and C1 +0.548 mV for +222.2 ps of lag in both, phase step 246.1 ps,
+and agreement_pct 22.15 (model at its search code 10 and band 1, largest difference +54.5 ps at
+cycle 388) against 18.05 (model at the loop's code 12 and band 3, +44.4 ps at cycle 388). At tt the
+largest difference in run 13 is +71.4 ps at cycle 394.
 
 The transistor runs are unchanged, so their figures are equal to the last digit. Only the model's side
 of the comparison moved, because it now takes its pump curve and filter at the code and band that the
