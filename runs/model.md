@@ -198,6 +198,26 @@ sweep 1.64, comparisons 0.13). Its figures against the CI run:
 | frac_spur_dbc at 2101/2^20, frac_spur_plain_dbc | −29.39, −23.95 | −29.44, −24.04 |
 | the fifteen comparisons | | unchanged |
 
+At ff it took 11.19 CPU minutes against 12.58 in the CI run (pump 6.49, band table 1.42, Kv 0.76,
+divider 0.34, filter 0.32, fraction sweep 1.58). Its figures against the CI run:
+
+| Figure (ff) | CI run of c97de85 | after |
+|---|---|---|
+| trim_code | 22 | 22 |
+| static_offset_ps | −0.30 | −0.48 |
+| icp_ua_045, icp_ua_085, icp_ua_125 | 91.37, 93.37, 92.19 | 91.36, 93.37, 92.17 |
+| bandwidth_mhz, peaking_db | 1.1526, 1.4892 | 1.1527, 1.4891 |
+| settle_us | 14.310 | 14.310 |
+| wander_ppm_rms | 3.380 | 3.520 |
+| ref_spur_dbc | −107.92 | −107.60 |
+| frac_spur_dbc at 1046528/2^20, frac_spur_plain_dbc | −34.63, −34.86 | −33.65, −33.85 |
+| the fifteen comparisons | | within 0.01 dB |
+
+The fractional spur at ff moved by 1 dB with the order of the offsets, though Icp and the PFD gain
+did not. The spur is set by the curve's bend near zero offset, which the order of the cycles moves
+by a few tenths of a femtocoulomb, so this row carries about 1 dB of measurement spread from the
+pump's memory of its earlier cycles.
+
 Attempts on the rest, each at tt:
 
 | Attempt | Change | Result | Kept |
