@@ -229,8 +229,8 @@ Attempts on the rest, each at tt:
 
 The pump deck is the floor: each reference cycle costs about 1.1 s of CPU at reltol 1e-4, because
 both the rising and the falling clock edges leave about 2.5 ns of 10 ps steps, and the trim search
-and the three curves need 32 cycles. The oscillator, divider and filter runs add 2.45 minutes. So
-the bench stays at about 10.5 CPU minutes at tt against the 6 minutes of design review A4, and the
+and the three curves need 32 cycles. The oscillator, divider and filter runs add about 2.5 minutes. So
+the bench takes 10.45, 11.30 and 11.19 CPU minutes at tt, ss and ff against the 6 minutes of design review A4, and the
 model-bench-cpu row stays open.
 
 ### Under --loop
