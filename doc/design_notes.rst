@@ -281,7 +281,24 @@ Follower half as comparator
 Integration of the long calibration runs
    With trapezoidal steps of 0.5 ns the calibration capacitor gained several times the charge per
    cycle of a 20 ps run, and the result moved with the step (scratch runs, tt). The pump benches
-   integrate with gear, which stays within 0.03 fC of 5 ps steps at 100 ps on the charge search.
+   integrate with gear, which stayed within 0.03 fC of 5 ps steps at 100 ps on the charge search at
+   tt. At ss the same settings were 0.15 fC off (next entry).
+
+Calibration decisions lost to coarse steps at ss
+   At ss, 1.71 V and 125 °C the calibration comparator stayed low at all three codes it was given,
+   and the capacitor fell by about 2 mV a cycle. Between pulse pairs it held within 10 µV, so
+   leakage was not the cause. Gear at trtol=7 and 0.5 ns put 0.64 fC too much charge through the DN
+   switch in every cycle, on the slow falling edge of its gate, where 10 ps steps gave the right
+   figure (scratch runs, ss). The calibration bench now forces time points every 100 ps over each
+   pulse pair with a grid source on its own resistor, searches at trtol=7 and decides at trtol=20,
+   which keeps both within about 0.05 fC a cycle of 10 ps steps at ss.
+
+Zero-charge code read from the first pulse pair
+   The calibration bench searched the trim on the window from 2.5 to 12.5 ns. At ss the pulse pair
+   from the reference edge at 1 ns still drains through the bench's 100 Ω hold at 2.5 ns and added
+   1.02 fC, so the search returned code 12 where the steady zero-charge code is 16.5 (scratch runs,
+   ss). The window now holds the third pair whole (8.5 to 18.5 ns). The pump bench uses the same
+   window for its own trim search.
 
 Screening runs without the sign-off start-up file
    Scratch decks run without ``ngbehavior=hsa`` gave net charges 0.5 fC away from the bench on the

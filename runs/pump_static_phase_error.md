@@ -124,3 +124,75 @@ Up to attempt 3, the fixed-code screening runs did not reproduce the bench's own
 The zero-volt probe currents ring from one time step to the next after each pulse (about ±28 µA with trapezoidal integration). Their integrals were used, never their instantaneous values.
 
 From attempt 4 on, the screening decks use the start-up file that the sign-off writes (with ngbehavior=hsa). Without it the same netlist gave net charges 0.5 fC away from the bench. With it, a fresh run at code 16 and 0.85 V gave the bench's own figure to four digits.
+
+## Calibration comparator
+
+The calibration mode must show that cmp changes its decision within one code of the zero-charge code (row pump_cal_flip, at most 1 code at tt, ss and ff). Every bench figure here is from `signoff sim signoff/synth.toml pump_cal --corner C -j 1`, schematic, nominal process, no mismatch. The scratch runs are single ngspice processes on the bench's own netlist at ss (1.71 V, 125 C, res and cap high), with the sign-off start-up file, code 12 or 18 as stated, and zero-volt probes in series with the UP and DN output switches and the calibration capacitor.
+
+### Starting point
+
+| Corner | zero_charge_code | decisions (code: cap moved) | flip_offset_codes | CPU |
+|---|---|---|---|---|
+| ss | 12.07 | 11: −138 mV, 12: −135 mV, 13: −93 mV, cmp low at all three | 2 (no flip) | 16.1 min |
+
+### What the ss waveforms showed
+
+| Question | Run | Figure |
+|---|---|---|
+| Leakage into the calibration capacitor | decision run at code 12, capacitor between pulse pairs (300 to 303.5 ns) | flat within 10 µV, so under 2 nA |
+| Leakage through the off calibration select in normal mode | operating point | 9 pA |
+| Charge per cycle on the filter, first pair after the operating point against later pairs | normal mode, code 12, 20 ps steps | +0.02 fC, then −1.04 fC from the second pair on |
+| Tail of the first pair inside the old search window (2.5 to 12.5 ns) | same run | +1.02 fC still flows through the 100 Ω hold after 2.5 ns |
+| Integration error of the decision settings (gear, trtol=7, 0.5 ns) | normal mode, code 12 | −1.66 fC a cycle against −0.97 fC with 10 ps steps; the DN switch's charge was 0.64 fC too large |
+| The same on the calibration capacitor | calibration mode, code 12, three cycles | −2.03 mV a cycle against −1.15 mV with 10 ps steps |
+| Calibration mode against normal mode at the same code | code 18, 10 ps steps | +0.28 fC a cycle into the capacitor (+0.41 fC through the two switches) against +0.30 fC into the filter |
+
+The circuit was not the cause at ss. The bench's search read the tail of the first pulse pair with the second one, so it returned code 12 where the steady zero-charge code lies near 16.5, and the long decision runs lost about 0.45 fC a cycle to coarse steps on the slow gate edge of the DN switch. Both errors pushed the capacitor down at every code tried.
+
+Accuracy against cost at ss, code 12, over the third to fifth pulse pairs (24.5 to 54.5 ns). The normal-mode figure is the charge a cycle into the filter, the calibration-mode figure the capacitor's fall over the three cycles, and the CPU is for one 55 ns run.
+
+| Integration | Normal mode | Calibration mode | CPU a run (normal / calibration) |
+|---|---|---|---|
+| gear, trtol=1, 10 ps steps (reference) | −0.966 fC | −3.44 mV | 102 s / 91 s |
+| gear, trtol=7, 0.5 ns (the old decision runs) | −1.658 fC | −6.09 mV | 29 s / 27 s |
+| gear, trtol=2, 0.5 ns | −1.096 fC | −3.92 mV | 52 s / 48 s |
+| gear, trtol=1, 0.5 ns | | −3.60 mV | 67 s (calibration) |
+| gear, trtol=7, 0.5 ns, 100 ps grid over the pulses | −0.979 fC | | 34 s (normal) |
+| gear, trtol=20, 1 ns, 100 ps grid | −0.950 fC | | 22 s (normal) |
+
+The same at code 18, as the charge a cycle. The normal-mode figures are the third pair (8.5 to 18.5 ns, the search window) and the fourth.
+
+| Integration | Normal mode, third pair | Normal mode, fourth pair | Calibration mode, into the capacitor |
+|---|---|---|---|
+| gear, trtol=1, 5 ps steps | +0.309 fC | +0.310 fC | |
+| gear, trtol=1, 10 ps steps | +0.297 fC | +0.298 fC | +0.275 fC |
+| gear, trtol=1, 1 ns, 100 ps grid | +0.233 fC | +0.234 fC | |
+| gear, trtol=7, 1 ns, 100 ps grid | +0.262 fC | +0.278 fC | +0.234 fC |
+| gear, trtol=20, 1 ns, 100 ps grid | −0.020 fC | +0.306 fC | +0.277 fC |
+
+The grid is a bench source on its own resistor whose corners force time points every 100 ps from 0.3 to 1.8 ns after each reference edge. With it the charge stays within about 0.05 fC (a fifth of a code at ss) of the 10 ps runs, except for trtol=20 on the third pair in normal mode, which was 0.32 fC low. The search therefore uses trtol=7 and the decisions trtol=20.
+
+### Attempt 1: search on the third pair, grid, trtol=20 throughout
+
+| Corner | zero_charge_code | decisions (code: cap moved) | flip_offset_codes | CPU |
+|---|---|---|---|---|
+| ss | 18.06 | 17: +14.8 mV, 18: +38.4 mV, 19: +74.5 mV, cmp high at all three | 2 (no flip) | 15.9 min |
+
+The search at trtol=20 read the third pair 0.32 fC low, which put the zero-charge code about 1.5 codes too high. The decisions agreed with the 10 ps reference.
+
+### Attempt 2: search at trtol=7, two decisions
+
+The search keeps the third pair (8.5 to 18.5 ns) at trtol=7. The decisions run at the two codes either side of the zero-charge code and at a third, one further on, only where those two agree.
+
+| Corner | zero_charge_code | decisions (code: cap moved) | flip_offset_codes | CPU |
+|---|---|---|---|---|
+| ss | 16.55 | 16: −21.1 mV, 17: +14.8 mV | 0.05 | 9.9 min |
+| tt | 17.36 | 17: +740 mV, 18: +25.7 mV, 16: −38.9 mV | 0.86 | 13.7 min |
+
+Interpolated between the two decisions, the capacitor would stay put at code 16.59, 0.04 codes from the filter's zero-charge code.
+
+At tt the decision at code 17 drove the capacitor from 0.902 to 1.642 V, which no charge of about 0.1 fC a cycle can do. A scratch run of the same decision (same netlist with probes, same settings, fresh process) moved it by +2.6 mV and ended with cmp high, which leaves the reported flip and figure unchanged but shows that the tt decision is not reproducible. In that scratch run the capacitor gained 0.2 mV in most cycles and lost 1.1 mV in 8 of the 64. In exactly those cycles the PFD's UP pulse was 2.2 ps shorter and its DN pulse 4.1 ps longer than in the others. Because the PFD has no path from the capacitor or the comparator (ideal supplies, static fdiv), the two states come from step placement at trtol=20, not from the circuit. The next step is to run the decisions at trtol=7 or on a 25 ps grid, which at ss costs about 1.5 times as much, and to rerun tt, ss and ff.
+
+### CPU
+
+The whole bench took 9.9 CPU minutes at ss (search and two decisions) and 13.7 at tt (search and three decisions), against 16.1 at ss before and the 3 minutes aimed at. A scratch decision of 64 reference cycles at tt took 5.0 CPU minutes (297 s of analysis), so two decisions alone exceed the aim at the accuracy above. Most of each cycle's time goes to the 1.5 ns around the pulse pair and to the PFD's lock-window delay chains, which switch on both reference edges.
