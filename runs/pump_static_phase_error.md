@@ -188,6 +188,7 @@ The search keeps the third pair (8.5 to 18.5 ns) at trtol=7. The decisions run a
 |---|---|---|---|---|
 | ss | 16.55 | 16: −21.1 mV, 17: +14.8 mV | 0.05 | 9.9 min |
 | tt | 17.36 | 17: +740 mV, 18: +25.7 mV, 16: −38.9 mV | 0.86 | 13.7 min |
+| ff | 20.25 | 20: −11.1 mV, 21: +42.2 mV | 0.25 | 15.8 min |
 
 Interpolated between the two decisions, the capacitor would stay put at code 16.59, 0.04 codes from the filter's zero-charge code.
 
@@ -195,4 +196,4 @@ At tt the decision at code 17 drove the capacitor from 0.902 to 1.642 V, which n
 
 ### CPU
 
-The whole bench took 9.9 CPU minutes at ss (search and two decisions) and 13.7 at tt (search and three decisions), against 16.1 at ss before and the 3 minutes aimed at. A scratch decision of 64 reference cycles at tt took 5.0 CPU minutes (297 s of analysis), so two decisions alone exceed the aim at the accuracy above. Most of each cycle's time goes to the 1.5 ns around the pulse pair and to the PFD's lock-window delay chains, which switch on both reference edges.
+The whole bench took 9.9 CPU minutes at ss (search and two decisions), 13.7 at tt (search and three decisions) and 15.8 at ff (search and two decisions, about 7 minutes each), against 16.1 at ss before and the 3 minutes aimed at. A scratch decision of 64 reference cycles at tt took 5.0 CPU minutes (297 s of analysis), so two decisions alone exceed the aim at the accuracy above. Most of each cycle's time goes to the 1.5 ns around the pulse pair and to the PFD's lock-window delay chains, which switch on both reference edges.
