@@ -192,7 +192,7 @@ The search keeps the third pair (8.5 to 18.5 ns) at trtol=7. The decisions run a
 
 Interpolated between the two decisions, the capacitor would stay put at code 16.59, 0.04 codes from the filter's zero-charge code.
 
-At tt the decision at code 17 drove the capacitor from 0.902 to 1.642 V, which no charge of about 0.1 fC a cycle can do. A scratch run of the same decision (same netlist with probes, same settings, fresh process) moved it by +2.6 mV and ended with cmp high, which leaves the reported flip and figure unchanged but shows that the tt decision is not reproducible. In that scratch run the capacitor gained 0.2 mV in most cycles and lost 1.1 mV in 8 of the 64. In exactly those cycles the PFD's UP pulse was 2.2 ps shorter and its DN pulse 4.1 ps longer than in the others. Because the PFD has no path from the capacitor or the comparator (ideal supplies, static fdiv), the two states come from step placement at trtol=20, not from the circuit. The next step is to run the decisions at trtol=7 or on a 25 ps grid, which at ss costs about 1.5 times as much, and to rerun tt, ss and ff.
+At tt the decision at code 17 drove the capacitor from 0.902 to 1.642 V, which no charge of about 0.1 fC a cycle can do. A scratch run of the same decision (same netlist with probes, same settings, fresh process) moved it by +2.6 mV and ended with cmp high, which leaves the reported flip and figure unchanged but shows that the tt decision is not reproducible. In that scratch run the capacitor gained 0.2 mV in most cycles and lost 1.1 mV in 8 of the 64. In exactly those cycles the PFD's UP pulse was 2.2 ps shorter and its DN pulse 4.1 ps longer than in the others. Because the PFD has no path from the capacitor or the comparator (ideal supplies, static fdiv), the two states come from step placement at trtol=20, not from the circuit. The same scratch decision on a 25 ps grid (trtol=20) moved the capacitor by −7.3 mV and ended with cmp low. Its two states differed by 0.17 mV a cycle rather than 1.3 mV, and it took 524 s of analysis against 297 s. With that decision the flip at tt would lie between codes 17 and 18, 0.14 codes from the zero-charge code, so the decisions of the committed bench are step-dependent at tt. The next step is to move the decisions to the 25 ps grid and to rerun tt, ss and ff.
 
 ### CPU
 
