@@ -291,7 +291,10 @@ Calibration decisions lost to coarse steps at ss
    switch in every cycle, on the slow falling edge of its gate, where 10 ps steps gave the right
    figure (scratch runs, ss). The calibration bench now forces time points every 100 ps over each
    pulse pair with a grid source on its own resistor, searches at trtol=7 and decides at trtol=20,
-   which keeps both within about 0.05 fC a cycle of 10 ps steps at ss.
+   which keeps both within about 0.05 fC a cycle of 10 ps steps at ss. At tt the decisions on this
+   grid still lost 0.7 fC in 8 of 64 cycles, where the PFD's pulse widths moved by 2 to 4 ps with the
+   step placement, and a 25 ps grid brought that to 0.1 fC at 1.8 times the CPU (scratch runs, tt).
+   The decisions stay on the 100 ps grid for now, so the tt figure is step-dependent.
 
 Zero-charge code read from the first pulse pair
    The calibration bench searched the trim on the window from 2.5 to 12.5 ns. At ss the pulse pair
