@@ -18,12 +18,13 @@ cw_iref iref 0 20f
 cw_vmid vmid 0 20f
 
 * Reference and divided clock drivers
-* With cal high the PFD sees ref on both inputs: the edge at 1 ns clears both flip-flops and the one at 3 ns gives the measured pair of pulses.
-* With cal low, ref alone then holds UP and fdiv alone holds DN, for the static currents.
-Vrefin refin 0 PWL(0 0 1n 0 1.1n {vdd} 2n {vdd} 2.1n 0 3n 0 3.1n {vdd} 5n {vdd} 5.1n 0
-+ 14n 0 14.1n {vdd} 17n {vdd} 17.1n 0 21n 0 21.1n {vdd} 22n {vdd} 22.1n 0)
-Vdivin divin 0 PWL(0 0 16.5n 0 16.6n {vdd} 17.2n {vdd} 17.3n 0 18n 0 18.1n {vdd} 22n {vdd} 22.1n 0)
-Vcalin calin 0 PWL(0 {vdd} 13.5n {vdd} 13.6n 0)
+* With cal high the PFD sees ref on both inputs: the edge at 0.2 ns clears both flip-flops, and the one at
+* 2 ns gives the measured pair of pulses about 0.7 ns later.
+* With cal low, ref alone then holds UP from 5.5 ns and fdiv alone holds DN from 9 ns, for the static currents.
+Vrefin refin 0 PWL(0 0 0.2n 0 0.3n {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd} 3.5n {vdd} 3.6n 0
++ 5.5n 0 5.6n {vdd} 8.3n {vdd} 8.4n 0)
+Vdivin divin 0 PWL(0 0 8n 0 8.1n {vdd} 8.5n {vdd} 8.6n 0 9n 0 9.1n {vdd})
+Vcalin calin 0 PWL(0 {vdd} 5.1n {vdd} 5.2n 0)
 Xref1 refin 0 0 vddd vddd refn sky130_fd_sc_hd__inv_2
 Xref2 refn 0 0 vddd vddd ref sky130_fd_sc_hd__inv_2
 Xdiv1 divin 0 0 vddd vddd divn sky130_fd_sc_hd__inv_2
@@ -68,29 +69,20 @@ let vhalf = vsupply/2
 set vhalf = "$&vhalf"
 
 * Search the trim code at mid-supply on the net charge of one pulse pair, MSB first
+* Each trial stops after the pair. A code is never stepped within a run, because the UP mirror's gate
+* takes about 10 ns to settle after the trim switches move.
 alter @vout[dc] = $vhalf
 set code = 0
 set qcode = 0
 set qabove = 0
 foreach weight 16 8 4 2 1
   let trial = $code + $weight
-  let b4 = floor(trial/16)
-  let b3 = floor(trial/8) - 2*floor(trial/16)
-  let b2 = floor(trial/4) - 2*floor(trial/8)
-  let b1 = floor(trial/2) - 2*floor(trial/4)
-  let b0 = trial - 2*floor(trial/2)
-  let level = $vsup*(1 - b4)
-  alter @vtrim4[dc] = $&level
-  let level = $vsup*(1 - b3)
-  alter @vtrim3[dc] = $&level
-  let level = $vsup*(1 - b2)
-  alter @vtrim2[dc] = $&level
-  let level = $vsup*(1 - b1)
-  alter @vtrim1[dc] = $&level
-  let level = $vsup*(1 - b0)
-  alter @vtrim0[dc] = $&level
-  tran 0.1n 12.5n 0 0.1n
-  meas tran qcycle integ i(vout) from=2.5n to=12.5n
+  foreach bit 0 1 2 3 4
+    let level = $vsup*(1 - (floor(trial/2^$bit) - 2*floor(trial/2^($bit + 1))))
+    alter vtrim$bit dc = $&level
+  end
+  tran 0.1n 5n 0 0.1n
+  meas tran qcycle integ i(vout) from=2.2n to=5n
   echo "trial code $&trial: $&qcycle C"
   if qcycle <= 0
     set code = "$&trial"
@@ -101,31 +93,10 @@ foreach weight 16 8 4 2 1
   destroy all
 end
 
-* Check the code above the search result
+* Take the code above where its charge is smaller
+* The search always tried that code, as the last trial that came out positive.
 let above = $code + 1
 if above < 32
-  let qlast = $qabove
-  if qlast = 0
-    let b4 = floor(above/16)
-    let b3 = floor(above/8) - 2*floor(above/16)
-    let b2 = floor(above/4) - 2*floor(above/8)
-    let b1 = floor(above/2) - 2*floor(above/4)
-    let b0 = above - 2*floor(above/2)
-    let level = $vsup*(1 - b4)
-    alter @vtrim4[dc] = $&level
-    let level = $vsup*(1 - b3)
-    alter @vtrim3[dc] = $&level
-    let level = $vsup*(1 - b2)
-    alter @vtrim2[dc] = $&level
-    let level = $vsup*(1 - b1)
-    alter @vtrim1[dc] = $&level
-    let level = $vsup*(1 - b0)
-    alter @vtrim0[dc] = $&level
-    tran 0.1n 12.5n 0 0.1n
-    meas tran qcycle integ i(vout) from=2.5n to=12.5n
-    set qabove = "$&qcycle"
-    destroy all
-  end
   let qhigh = abs($qabove)
   let qlow = abs($qcode)
   if qhigh < qlow
@@ -134,31 +105,43 @@ if above < 32
 end
 echo "search ends at code $code"
 
+* Measure the untrimmed pump at code 16 at three output voltages
+set untrimmed = 0
+alter vtrim4 dc = 0
+alter vtrim3 dc = $vsup
+alter vtrim2 dc = $vsup
+alter vtrim1 dc = $vsup
+alter vtrim0 dc = $vsup
+foreach vo 0.45 0.85 1.25
+  alter @vout[dc] = $vo
+  tran 0.1n 5n 0 0.1n
+  meas tran qcycle integ i(vout) from=2.2n to=5n
+  if $vo = 0.45
+    set quntrimmed045 = "$&qcycle"
+  end
+  if $vo = 0.85
+    set quntrimmed085 = "$&qcycle"
+  end
+  if $vo = 1.25
+    set quntrimmed125 = "$&qcycle"
+  end
+  destroy all
+end
+
 * Measure charge and static currents at the trimmed code at three output voltages
 let chosen = $code
-let b4 = floor(chosen/16)
-let b3 = floor(chosen/8) - 2*floor(chosen/16)
-let b2 = floor(chosen/4) - 2*floor(chosen/8)
-let b1 = floor(chosen/2) - 2*floor(chosen/4)
-let b0 = chosen - 2*floor(chosen/2)
-let level = $vsup*(1 - b4)
-alter @vtrim4[dc] = $&level
-let level = $vsup*(1 - b3)
-alter @vtrim3[dc] = $&level
-let level = $vsup*(1 - b2)
-alter @vtrim2[dc] = $&level
-let level = $vsup*(1 - b1)
-alter @vtrim1[dc] = $&level
-let level = $vsup*(1 - b0)
-alter @vtrim0[dc] = $&level
+foreach bit 0 1 2 3 4
+  let level = $vsup*(1 - (floor(chosen/2^$bit) - 2*floor(chosen/2^($bit + 1))))
+  alter vtrim$bit dc = $&level
+end
 set worst = 0
 set worstmismatch = 0
 foreach vo 0.45 0.85 1.25
   alter @vout[dc] = $vo
-  tran 0.1n 22n 0 0.1n
-  meas tran qcycle integ i(vout) from=2.5n to=12.5n
-  meas tran iup avg i(vout) from=15.5n to=16.4n
-  meas tran idn avg i(vout) from=19.5n to=20.9n
+  tran 0.1n 11.5n 0 0.1n
+  meas tran qcycle integ i(vout) from=2.2n to=5n
+  meas tran iup avg i(vout) from=7.2n to=8n
+  meas tran idn avg i(vout) from=10.7n to=11.5n
   let icp = (iup - idn)/2
   let mismatch = 100*(iup + idn)/icp
   let phase = 1e12*qcycle/icp
@@ -166,13 +149,14 @@ foreach vo 0.45 0.85 1.25
   let absmismatch = abs(mismatch)
   let iupua = 1e6*iup
   let idnua = -1e6*idn
-  echo "code $code at $vo V: iup $&iupua uA, idn $&idnua uA, mismatch $&mismatch %, phase $&phase ps"
   if $vo = 0.45
+    let phasefirst = 1e12*$quntrimmed045/icp
     set icp045 = "$&icp"
     set mismatch045 = "$&mismatch"
     set phase045 = "$&phase"
   end
   if $vo = 0.85
+    let phasefirst = 1e12*$quntrimmed085/icp
     set icp085 = "$&icp"
     set mismatch085 = "$&mismatch"
     set phase085 = "$&phase"
@@ -180,10 +164,13 @@ foreach vo 0.45 0.85 1.25
     set idn085 = "$&idnua"
   end
   if $vo = 1.25
+    let phasefirst = 1e12*$quntrimmed125/icp
     set icp125 = "$&icp"
     set mismatch125 = "$&mismatch"
     set phase125 = "$&phase"
   end
+  let absfirst = abs(phasefirst)
+  echo "code $code at $vo V: iup $&iupua uA, idn $&idnua uA, mismatch $&mismatch %, phase $&phase ps, code 16 phase $&phasefirst ps"
   let previous = $worst
   if absphase > previous
     set worst = "$&absphase"
@@ -192,41 +179,15 @@ foreach vo 0.45 0.85 1.25
   if absmismatch > previous
     set worstmismatch = "$&absmismatch"
   end
-  destroy all
-end
-
-* Measure the untrimmed pump at code 16
-* Its charge is scaled by the trimmed Icp at the same voltage, which is within 1 % per 2 codes of its own.
-alter @vtrim4[dc] = 0
-alter @vtrim3[dc] = $vsup
-alter @vtrim2[dc] = $vsup
-alter @vtrim1[dc] = $vsup
-alter @vtrim0[dc] = $vsup
-set untrimmed = 0
-foreach vo 0.45 0.85 1.25
-  alter @vout[dc] = $vo
-  tran 0.1n 12.5n 0 0.1n
-  meas tran qcycle integ i(vout) from=2.5n to=12.5n
-  if $vo = 0.45
-    let icp = $icp045
-  end
-  if $vo = 0.85
-    let icp = $icp085
-  end
-  if $vo = 1.25
-    let icp = $icp125
-  end
-  let phase = 1e12*qcycle/icp
-  let absphase = abs(phase)
-  echo "code 16 at $vo V: phase $&phase ps"
   let previous = $untrimmed
-  if absphase > previous
-    set untrimmed = "$&absphase"
+  if absfirst > previous
+    set untrimmed = "$&absfirst"
   end
   destroy all
 end
 
 * Print figures
+* The code-16 charge is scaled by the trimmed Icp at the same voltage, which is within 1 % per 2 codes of its own.
 let icpua = 1e6*$icp085
 echo "icp_ua = $&icpua"
 echo "iup_ua = $iup085"

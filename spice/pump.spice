@@ -8,25 +8,28 @@ XMREF iref iref vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=3 ad=2.32 as=2.32 pd
 XMCOPY pbias iref vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMPDIODE pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* UP source, the fixed part of the UP current
-* 3.33 x 16 um less the 16 trim steps of code 16, plus 8 % for the lower source-drain voltage of this side at 0.85 V (pump bench, tt)
-XMUP pu pbias vdda vdda sky130_fd_pr__pfet_01v8 W=48.3 L=2 nf=8 ad=7.0035 as=8.7544 pd=50.5 ps=63.125
+* UP mirror
+XMCOPYU pup iref vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMPUD pup pup vdda vdda sky130_fd_pr__pfet_01v8 W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
-* UP trim sources, 1 % to 16 % of Icp, same L as XMUP
-XMT0 t0 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=0.533 L=2 nf=1 ad=0.1546 as=0.1546 pd=1.646 ps=1.646
-XMT1 t1 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=1.067 L=2 nf=1 ad=0.3094 as=0.3094 pd=2.714 ps=2.714
-XMT2 t2 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=2.133 L=2 nf=1 ad=0.6186 as=0.6186 pd=4.846 ps=4.846
-XMT3 t3 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=4.267 L=2 nf=1 ad=1.2374 as=1.2374 pd=9.114 ps=9.114
-XMT4 t4 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=8.533 L=2 nf=2 ad=1.2373 as=2.4746 pd=9.113 ps=18.226
+* UP source
+XMUP ps pup vdda vdda sky130_fd_pr__pfet_01v8 W=181.4 L=2 nf=24 ad=26.3 as=28.5 pd=188.4 ps=204.1
 
-* Trim switches, small because the branch currents are only 0.7 to 11.5 uA
-XST0 pu trimb0 t0 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XST1 pu trimb1 t1 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XST2 pu trimb2 t2 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XST3 pu trimb3 t3 vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XST4 pu trimb4 t4 vdda sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* UP trim sources, 1 % to 16 % of Icp
+XMT0 t0 pup vdda vdda sky130_fd_pr__pfet_01v8 W=2.133 L=2 nf=1 ad=0.6186 as=0.6186 pd=4.846 ps=4.846
+XMT1 t1 pup vdda vdda sky130_fd_pr__pfet_01v8 W=4.267 L=2 nf=1 ad=1.237 as=1.237 pd=9.114 ps=9.114
+XMT2 t2 pup vdda vdda sky130_fd_pr__pfet_01v8 W=8.533 L=2 nf=2 ad=1.237 as=2.475 pd=9.113 ps=18.23
+XMT3 t3 pup vdda vdda sky130_fd_pr__pfet_01v8 W=17.07 L=2 nf=2 ad=2.475 as=4.95 pd=17.65 ps=35.3
+XMT4 t4 pup vdda vdda sky130_fd_pr__pfet_01v8 W=34.13 L=2 nf=4 ad=4.949 as=7.423 pd=35.29 ps=52.94
 
-* Trim bit inverters, minimum size
+* Trim switches
+XST0 ps trimb0 t0 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XST1 ps trimb1 t1 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XST2 ps trimb2 t2 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XST3 ps trimb3 t3 vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XST4 ps trimb4 t4 vdda sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* Trim bit inverters
 XIP0 trimb0 trim0 vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN0 trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIP1 trimb1 trim1 vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -39,7 +42,19 @@ XIP4 trimb4 trim4 vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436
 XIN4 trimb4 trim4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DN sink, 10 unit fingers
-XMDN nd iref vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+XMDN ns iref vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+
+* Cascode gates
+XBPD vpc vpc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.8 L=0.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XBPS vpc iref vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XCBP vpc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XBNS vnc pbias vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XBND vnc vnc vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1.0 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCBN vnc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* Cascodes
+XMUC pu vpc ps vdda sky130_fd_pr__pfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMDC nd vnc ns vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * Switch drivers
 * UP is taken from up and DN from dnb, so that both sides have the same structure: one gate to the output switch, two to the dummy switch.
@@ -48,7 +63,7 @@ XMDN nd iref vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=10 ad=5.8 as=6.96 pd=42
 XDUAP upl up vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * W=1 delays the UP switch's turn-on, so that at matched currents its pulse carries no more charge than DN's.
 * W=2 left 1.1 fC more UP charge at 0.85 V and a trim four codes below static match (pump bench, tt).
-XDUAN upl up vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDUAN upl up vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDUBP upm up vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDUBN upm up vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDUCP uph upm vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -88,7 +103,7 @@ XMN7 pa pa vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.1
 XMN8 dummy pa vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * Dummy hold capacitor, about 1 pF
-XCD dummy vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCD dummy vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * Mode controls
 XCALP calb cal vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -102,8 +117,8 @@ XAZIN az azb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1
 
 * Output select
 * W=8 and W=16, because W=2 and W=4 dropped 0.25 V at full Icp and, with the follower's input gates on core, took 2 ns to pass it.
-XSON core calb out vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XSOP core cal out vdda sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSON core calb out vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XSOP core cal out vdda sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 * As wide as the output select, so that core swings no more in calibration than on the filter
 XSCN core cal ccal vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XSCP core calb ccal vdda sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -148,7 +163,9 @@ XPCP c1top preb vmid vdda sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.1
 
 * Wires
 cw_pu pu vss 5f
+cw_ps ps vss 5f
 cw_nd nd vss 5f
+cw_ns ns vss 5f
 cw_core core vss 8f
 cw_out out vss 5f
 cw_ccal ccal vss 3f
