@@ -9,20 +9,23 @@ XMCOPY pbias iref vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=3 ad=2.32 as=2.32 
 XMPDIODE pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * UP mirror
+* A diode of its own at four times the area of pbias's, for matching; pbias still sets the follower's tail.
 XMCOPYU pup iref vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMPUD pup pup vdda vdda sky130_fd_pr__pfet_01v8 W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * UP source
+* W/L of 91 keeps its saturation voltage near 0.2 V at ss, under the 0.28 V that the cascode leaves it.
+* Sized so that code 16 sits about 3 % above the DN sink, which puts the trimmed code near 13 at tt and ss.
 XMUP ps pup vdda vdda sky130_fd_pr__pfet_01v8 W=181.4 L=2 nf=24 ad=26.3 as=28.5 pd=188.4 ps=204.1
 
-* UP trim sources, 1 % to 16 % of Icp
+* UP trim sources, 1 % to 16 % of Icp, scaled with XMUP
 XMT0 t0 pup vdda vdda sky130_fd_pr__pfet_01v8 W=2.133 L=2 nf=1 ad=0.6186 as=0.6186 pd=4.846 ps=4.846
 XMT1 t1 pup vdda vdda sky130_fd_pr__pfet_01v8 W=4.267 L=2 nf=1 ad=1.237 as=1.237 pd=9.114 ps=9.114
 XMT2 t2 pup vdda vdda sky130_fd_pr__pfet_01v8 W=8.533 L=2 nf=2 ad=1.237 as=2.475 pd=9.113 ps=18.23
 XMT3 t3 pup vdda vdda sky130_fd_pr__pfet_01v8 W=17.07 L=2 nf=2 ad=2.475 as=4.95 pd=17.65 ps=35.3
 XMT4 t4 pup vdda vdda sky130_fd_pr__pfet_01v8 W=34.13 L=2 nf=4 ad=4.949 as=7.423 pd=35.29 ps=52.94
 
-* Trim switches
+* Trim switches, on the cascode's source so that the trimmed current is cascoded too
 XST0 ps trimb0 t0 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XST1 ps trimb1 t1 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XST2 ps trimb2 t2 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -45,7 +48,11 @@ XIN4 trimb4 trim4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 a
 XMDN ns iref vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 
 * Cascode gates
-XBPD vpc vpc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.8 L=0.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* Diodes at a lower current density than the cascodes, so that each cascode leaves its source about
+* 0.25 to 0.35 V of drain voltage: ps sits at 1.54 / 1.44 / 1.65 V and ns at 0.29 / 0.35 / 0.25 V at tt / ss / ff.
+* W=0.8 for XBPD left ps at 1.34 V at ss, and the UP cascode fell out of saturation at 1.25 V.
+* The 1 pF capacitors hold the gates against the cascodes' drain edges.
+XBPD vpc vpc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1.2 L=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XBPS vpc iref vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XCBP vpc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XBNS vnc pbias vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -53,6 +60,9 @@ XBND vnc vnc vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1.0 nf=1 ad=0.1218 as=
 XCBN vnc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Cascodes
+* They hold the sources' drains still while pu and nd follow core or the dummy, which took the static
+* UP/DN spread over 0.45 to 1.25 V from 5 % to under 1.7 % at every corner (DC sweeps at code 16).
+* W=48 and W=16 at L=0.5 keep them saturated at 1.25 V and 0.45 V with 1.71 V supply.
 XMUC pu vpc ps vdda sky130_fd_pr__pfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 XMDC nd vnc ns vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
@@ -61,9 +71,9 @@ XMDC nd vnc ns vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 p
 * Ports upb and dn are left unused.
 * Skewed sizes make PMOS switch gates fall fast and rise slowly and NMOS switch gates rise fast and fall slowly, so that each pair makes before it breaks.
 XDUAP upl up vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* W=1 delays the UP switch's turn-on, so that at matched currents its pulse carries no more charge than DN's.
-* W=2 left 1.1 fC more UP charge at 0.85 V and a trim four codes below static match (pump bench, tt).
-XDUAN upl up vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W=4 turns the UP switch on early enough that the trimmed code leaves the static currents within 1.3 % (pump bench, tt).
+* With the cascodes and the W=9 UP switches, W=2 left the UP pulse about 0.5 fC short and the currents 3.2 % apart after trim.
+XDUAN upl up vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDUBP upm up vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDUBN upm up vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDUCP uph upm vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -76,9 +86,11 @@ XDDCP dnl dnm vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 
 XDDCN dnl dnm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Steering switches
-* Low-Vt, the PMOS in its own well at pu. W=4.5 and W=1.25 couple less gate charge into pu and core than W=8 and W=4.
-XSUP core upl pu pu sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XSUPD dummy uph pu pu sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* Low-Vt, the PMOS in its own well at pu.
+* PMOS W=9: at ss the code-16 charge then varies by 0.54 fC over 0.45 to 1.25 V, against 1.54 fC with W=4.5
+* and 1.14 fC with W=6, because the narrow switch is slow at 0.45 V. A wider NMOS switch (W=2.5) made ss worse.
+XSUP core upl pu pu sky130_fd_pr__pfet_01v8_lvt W=9 L=0.35 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+XSUPD dummy uph pu pu sky130_fd_pr__pfet_01v8_lvt W=9 L=0.35 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
 XSDN core dnh nd vss sky130_fd_pr__nfet_01v8_lvt W=1.25 L=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XSDND dummy dnl nd vss sky130_fd_pr__nfet_01v8_lvt W=1.25 L=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
@@ -102,7 +114,9 @@ XMP6 dummy dummy ptail ptail sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64
 XMN7 pa pa vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMN8 dummy pa vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* Dummy hold capacitor, about 1 pF
+* Dummy hold capacitor, about 4 pF
+* The follower cannot keep up with a single-sided pulse, so the dummy drifts by Icp times the offset over this
+* capacitance, and the next switch edge shares that difference with core. 1 pF let it drift 9 mV in 200 ps.
 XCD dummy vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * Mode controls
@@ -116,7 +130,8 @@ XAZIP az azb vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0
 XAZIN az azb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Output select
-* W=8 and W=16, because W=2 and W=4 dropped 0.25 V at full Icp and, with the follower's input gates on core, took 2 ns to pass it.
+* W=32 and W=64, because with W=8 and W=16 core rose 60 mV above out during an UP pulse, and the charge on pu
+* that followed it bent the net charge near zero offset (local gain 16 % low from 100 to 200 ps at tt).
 XSON core calb out vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XSOP core cal out vdda sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 * As wide as the output select, so that core swings no more in calibration than on the filter
