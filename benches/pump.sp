@@ -20,10 +20,11 @@ cw_vmid vmid 0 20f
 * Reference and divided clock drivers
 * With cal high the PFD sees ref on both inputs: the edge at 0.2 ns clears both flip-flops, and the one at
 * 2 ns gives the measured pair of pulses about 0.7 ns later.
-* With cal low, ref alone then holds UP from 5.5 ns and fdiv alone holds DN from 9 ns, for the static currents.
+* With cal low, ref alone then holds UP from 5.5 ns and fdiv alone holds DN from 9.9 ns, for the static currents.
+* Each current is read 1.5 to 2.3 ns after its edge, when the slow corner has settled too.
 Vrefin refin 0 PWL(0 0 0.2n 0 0.3n {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd} 3.5n {vdd} 3.6n 0
-+ 5.5n 0 5.6n {vdd} 8.3n {vdd} 8.4n 0)
-Vdivin divin 0 PWL(0 0 8n 0 8.1n {vdd} 8.5n {vdd} 8.6n 0 9n 0 9.1n {vdd})
++ 5.5n 0 5.6n {vdd} 8.8n {vdd} 8.9n 0)
+Vdivin divin 0 PWL(0 0 8.5n 0 8.6n {vdd} 9.1n {vdd} 9.2n 0 9.9n 0 10n {vdd})
 Vcalin calin 0 PWL(0 {vdd} 5.1n {vdd} 5.2n 0)
 Xref1 refin 0 0 vddd vddd refn sky130_fd_sc_hd__inv_2
 Xref2 refn 0 0 vddd vddd ref sky130_fd_sc_hd__inv_2
@@ -62,7 +63,9 @@ Rhold hold out 100
 set num_threads=1
 * Integrate with gear, which holds the net charge within 0.03 fC of 5 ps steps at 100 ps and stays close at 0.5 ns,
 * where trapezoidal steps drift by a code over 64 cycles
-option method=gear trtol=3
+* trtol=5 and 7 saved a third of the time points but moved the charge of a pulse pair by 0.2 to 0.9 fC (ff),
+* several trim codes. KLU takes 8 % off each run and moves the charge by 0.01 fC.
+option method=gear trtol=3 klu
 let vsup = vsupply
 set vsup = "$&vsup"
 let vhalf = vsupply/2
@@ -138,10 +141,10 @@ set worst = 0
 set worstmismatch = 0
 foreach vo 0.45 0.85 1.25
   alter @vout[dc] = $vo
-  tran 0.1n 11.5n 0 0.1n
+  tran 0.1n 12.9n 0 0.1n
   meas tran qcycle integ i(vout) from=2.2n to=5n
-  meas tran iup avg i(vout) from=7.2n to=8n
-  meas tran idn avg i(vout) from=10.7n to=11.5n
+  meas tran iup avg i(vout) from=7.7n to=8.5n
+  meas tran idn avg i(vout) from=12.1n to=12.9n
   let icp = (iup - idn)/2
   let mismatch = 100*(iup + idn)/icp
   let phase = 1e12*qcycle/icp
