@@ -71,9 +71,10 @@ XMDC nd vnc ns vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 p
 * Ports upb and dn are left unused.
 * Skewed sizes make PMOS switch gates fall fast and rise slowly and NMOS switch gates rise fast and fall slowly, so that each pair makes before it breaks.
 XDUAP upl up vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* W=4 turns the UP switch on early enough that the trimmed code leaves the static currents within 1.3 % (pump bench, tt).
-* With the cascodes and the W=9 UP switches, W=2 left the UP pulse about 0.5 fC short and the currents 3.2 % apart after trim.
-XDUAN upl up vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W=2 turns the UP switch on early enough that the trimmed code sits near static match (pump bench, tt).
+* W=1 left the UP pulse about 1 fC short under the cascodes. With W=9 UP switches W=4 was needed, and the
+* faster edge steepened the net charge near zero offset (local gain 21 % high within 30 ps at tt).
+XDUAN upl up vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDUBP upm up vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDUBN upm up vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDUCP uph upm vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -87,10 +88,11 @@ XDDCN dnl dnm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.
 
 * Steering switches
 * Low-Vt, the PMOS in its own well at pu.
-* PMOS W=9: at ss the code-16 charge then varies by 0.54 fC over 0.45 to 1.25 V, against 1.54 fC with W=4.5
-* and 1.14 fC with W=6, because the narrow switch is slow at 0.45 V. A wider NMOS switch (W=2.5) made ss worse.
-XSUP core upl pu pu sky130_fd_pr__pfet_01v8_lvt W=9 L=0.35 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
-XSUPD dummy uph pu pu sky130_fd_pr__pfet_01v8_lvt W=9 L=0.35 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+* W=4.5 and W=1.25 couple less gate charge into pu and core than wider switches. W=9 for the PMOS flattened the
+* ss static error over 0.45 to 1.25 V (0.54 fC against 1.54 fC at code 16) but bent the net charge near zero
+* offset twice as much at tt, so the narrow switch stays.
+XSUP core upl pu pu sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSUPD dummy uph pu pu sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XSDN core dnh nd vss sky130_fd_pr__nfet_01v8_lvt W=1.25 L=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XSDND dummy dnl nd vss sky130_fd_pr__nfet_01v8_lvt W=1.25 L=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
