@@ -234,8 +234,8 @@ Pump and filter
 
 Steering switches too small
    W=1 steering switches dropped 0.6 V at 66 µA on the PMOS side, so the UP source lost headroom. The
-   switches are low-Vt, W=8 for the PMOS (in its own well, tied to its source node) and W=4 for the
-   NMOS.
+   switches were made low-Vt, W=8 for the PMOS (in its own well, tied to its source node) and W=4 for
+   the NMOS, and are now W=9 and W=1.25 behind cascodes (below).
 
 Output and dummy switches one gate apart
    Driving the output switches from ``upb`` and ``dn`` skewed UP against DN by one gate and gave about
@@ -290,16 +290,17 @@ Screening runs without the sign-off start-up file
 Trim far from static match
    The trim zeroes net charge, and the UP pulse carried 1.1 fC more than DN at matched currents
    (0.85 V, tt), so the search ended four codes below static match with the currents 8 to 9 % apart.
-   The UP output switch's gate driver pulls down with W=1 instead of W=2, which delays its turn-on:
-   the search now ends at code 17 and the currents are within 4.5 % over the range (pump bench, tt).
+   The UP output switch's gate driver then pulled down with W=1 instead of W=2. Under the cascodes W=1
+   left the UP pulse about 1 fC short, and the pull-down is W=2 again.
 
 Static currents over the control range
    At a fixed code the DN current rises by 4.7 % from 0.45 to 1.25 V and the UP current falls by
    2.2 %, because the DN sink's drain sits at 0.37 V when the output is at 0.45 V and the UP source
    loses drain-source voltage as the output rises.
-   Doubling every mirror's length made the UP side worse at 0.45 V (scratch run, tt). The static
-   mismatch row stays open: a DN cascode with its own bias, and a longer UP source with a
-   replica-biased gate, are the next candidates.
+   Doubling every mirror's length made the UP side worse at 0.45 V (scratch run, tt). Both sources
+   now have low-Vt cascodes, biased by diodes at a lower current density, and the UP source is W/L 91
+   so that it stays saturated under its cascode at ss. In DC sweeps at code 16 the static spread over
+   the range fell from 5.4 % to 0.6 % at tt, 1.7 % at ss and 0.4 % at ff.
 
 Trim range spent by UP mismatch
    With 10 mismatch samples at tt the UP current at 0.85 V spreads with a sigma of 5.4 µA against
@@ -307,6 +308,41 @@ Trim range spent by UP mismatch
    (35.4 ps after trim). The UP chain passes the reference through an NMOS copy and a PMOS diode
    before the source, so its mismatch adds up twice. Larger mirror devices or a wider trim are
    needed before the static phase error can hold under mismatch.
+
+Core swing behind the output select
+   With the W=8 and W=16 output select, core rose 60 mV above out during an UP pulse at tt. pu follows
+   core through the on switch, so its 110 fF hold capacitor took charge that depended on how long the
+   pulse had run, and the net charge against PFD offset bent near zero (local gain 16 % low from 100 to
+   200 ps). The select is W=32 and W=64, and core now moves about 15 mV.
+
+Dummy drift during a single-sided pulse
+   The follower cannot source a whole pump current quickly, so while only one side is on the dummy
+   drifts by Icp times the offset over its capacitor (9 mV in 200 ps with 1 pF), and the next switch
+   edge shares that difference with core. The dummy hold capacitor is 4 pF.
+
+Saturated steering switches (dropped)
+   Driving the switch gates between the supply and a bias level, so that the switches act as
+   cascodes and their sources never move, left the UP switch half on for short pulses: its gate
+   approached the bias level over about 300 ps, and the net charge at zero offset was 5 to 14 fC low
+   (scratch runs, tt). Plain cascodes under full-swing switches replaced it.
+
+Cascode drain without a capacitor
+   With the steering switches straight on the cascodes' drains and no capacitor there, each UP gate
+   edge pulled that node down by 0.23 V, the search ran out of range at code 0 and the static phase
+   error was 74.5 ps (pump bench, tt). The 110 fF hold capacitor stays on pu, now the UP cascode's
+   drain.
+
+Trim step inside a bench run
+   Stepping the trim code within one transient, to measure code 16 and the trimmed code in one run,
+   kicked the UP mirror's gate through the trim sources' drain capacitance, and it took about 10 ns to
+   settle. The pump bench holds one code for each run.
+
+Narrow UP switch at 0.45 V (open)
+   At ss the W=4.5 UP switch turns on slowly at 0.45 V, and the code-16 charge varies by 1.5 fC over
+   the range, about 25 ps after trim. W=9, with a W=4 pull-down to keep the trim near static match,
+   brought ss to 11.6 ps but ff to 28.5 ps, and it steepened the net charge near zero offset (local
+   gain 21 % high at tt against 9 % with W=4.5). The narrow switch stays, and the static phase error
+   row stays open at ss.
 
 Divider
 -------

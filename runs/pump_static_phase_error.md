@@ -117,7 +117,113 @@ Screening runs at ss and code 16 (fresh ngspice processes on the bench netlist w
 
 At ss the net charge rises steeply with the output voltage in every form tried, and the static UP current read 1.3 to 2.2 ns after UP turns on falls from 58 to 51 µA between 0.45 and 0.85 V whether the PMOS switches are W=4.5 or W=8. Attempt 3 reached 15.1 ps at ss with an ideal 22 µA reference, an output switch straight on the filter and the follower's input on it. The next step is to find which of the attempt-4 changes (the output select in series, the follower's input on the internal node, the lower bias current at ss) opens this slope, starting from the ss waveforms of pu and the dummy.
 
+## Attempt 6: cascoded sources, no hold capacitor
+
+The UP source got its own diode (W=64) at four times the old area and W=181 at L=2, and both sources
+got low-Vt cascodes (UP W=48, DN W=16, L=0.5) biased by diodes at a lower current density, with the
+steering switches (PMOS W=9, NMOS W=2.5) on the cascodes' drains and no capacitor there. DC sweeps of the
+static currents at code 16 (scratch) showed the spread over 0.45 to 1.25 V fall from 5.4 % to 0.5 % at
+tt, 1.2 % at ss and 0.4 % at ff. In transient the cascode drain, with no capacitor, dipped by 0.23 V on
+each UP gate edge, and the pump bench (first form of the new bench, which also stepped the trim inside
+its measuring run) gave at tt:
+
+| Corner | phase_error_ps | untrimmed_ps | trim_code | static_mismatch_pct | icp_ua |
+|---|---|---|---|---|---|
+| tt | 74.54 | 46.70 | 0 | 17.26 | 64.49 |
+
+The search ran out of range at code 0, with the UP pulse 3.3 fC long at code 16. ss and ff were not run.
+
+## Attempt 7: cascodes with the hold capacitor, wide output select
+
+The switches went back to W=4.5 and W=1.25 on a node with the 110 fF hold capacitor (pu, now the UP
+cascode's drain), the output select went from W=8 and W=16 to W=32 and W=64, the dummy hold capacitor
+from 1 to 4 pF, and the UP driver's pull-down XDUAN back to W=2. The bench no longer steps the trim
+inside a run, because the UP mirror's gate took about 10 ns to settle after a step.
+
+| Corner | phase_error_ps | untrimmed_ps | trim_code | static_mismatch_pct | icp_ua |
+|---|---|---|---|---|---|
+| tt | 8.82 | 19.44 | 12 | 1.36 | 70.22 |
+| ss | 24.95 | 36.49 | 13 | 3.63 | 57.31 |
+
+After trim the error was −0.5, −4.3 and +8.8 ps at tt and +24.9, +1.3 and +10.1 ps at ss. At ss the
+narrow UP switch is slow at 0.45 V. The tt run read the static currents 1.0 to 1.8 ns after their edges,
+and the DN current had not settled at ss, so the ss run and all later ones read them 1.5 to 2.3 ns
+after. ff was not run.
+
+Screening at ss (scratch, fresh runs of one pulse pair at code 16 on the bench netlist), as the net
+charge at 0.45, 0.85 and 1.25 V:
+
+| Change | 0.45 V | 0.85 V | 1.25 V | Spread |
+|---|---|---|---|---|
+| attempt 7 | +2.09 fC | +0.58 fC | +1.24 fC | 1.51 fC |
+| UP cascode bias raised (XBPD W=0.8 to 1.2) | +1.92 | +0.39 | +0.79 | 1.54 |
+| and PMOS switches W=6 | +1.45 | +0.31 | +0.65 | 1.14 |
+| and PMOS switches W=9 | +0.65 | +0.11 | +0.11 | 0.54 |
+| PMOS W=6 with NMOS W=2.5 | +0.88 | −0.41 | +0.50 | 1.29 |
+
+The same W=9 switch at tt and ff gave spreads of 1.59 and 3.43 fC, against 1.06 and 2.40 fC with W=6,
+so the wide switch helps ss and costs ff.
+
+## Attempt 8: W=9 UP switches
+
+Attempt 7 with the UP cascode bias raised (XBPD W=1.2) and PMOS steering switches of W=9.
+
+| Corner | phase_error_ps | untrimmed_ps | trim_code | static_mismatch_pct | icp_ua |
+|---|---|---|---|---|---|
+| tt | 16.00 | 16.00 | 16 | 3.23 | 71.56 |
+| ss | 11.58 | 11.14 | 15 | 5.06 | 58.10 |
+| ff | 26.55 | 26.55 | 16 | 3.52 | 88.74 |
+
+The UP pulse now fell about 0.5 fC short at tt, so the search stayed at code 16 with the static currents
+3 % apart.
+
+## Attempt 9: faster UP turn-on
+
+Attempt 8 with the UP driver's pull-down XDUAN at W=4. At tt, W=3 gave 12.8 ps and 2.14 %, and W=4
+the figures below.
+
+| Corner | phase_error_ps | untrimmed_ps | trim_code | static_mismatch_pct | icp_ua | iup_ua | idn_ua |
+|---|---|---|---|---|---|---|---|
+| tt | 10.10 | 9.76 | 13 | 1.31 | 70.88 | 71.13 | 70.63 |
+| ss | 11.64 | 32.90 | 12 | 2.27 | 57.09 | 56.85 | 57.33 |
+| ff | 28.45 | 16.66 | 12 | 0.36 | 87.28 | 87.19 | 87.36 |
+
+After trim the error was −10.1, −4.6 and +2.4 ps at tt, +11.6, +0.5 and −6.2 ps at ss, and −28.5,
+−9.1 and +5.4 ps at ff, and the static mismatch +1.3, +0.7 and +0.1 % at tt, +1.4, −0.8 and −2.3 % at
+ss, and +0.2, −0.2 and −0.4 % at ff, at 0.45, 0.85 and 1.25 V. Against attempt 5 the static mismatch
+falls from 4.45 / 17.2 / 4.73 % to 1.31 / 2.27 / 0.36 % and the phase error at ss from 36.8 to 11.6 ps,
+while ff moves from 11.3 to 28.5 ps: at ff the net charge still falls by 2.5 fC from mid-supply to
+0.45 V, where the UP switch turns on slowly. The row stays open at ff, and the static mismatch misses
+2 % by 0.27 % at ss (1.25 V). This pump was not kept (attempt 10).
+
+## Attempt 10: narrow UP switches kept for the gain
+
+Attempt 9 steepened the pump's net charge near zero offset (runs/pump_gain.md: local gain 21.6 % high
+and 3.0 fC from a straight line at tt, against 9.0 % and 0.99 fC with W=4.5 switches), which costs the
+jitter and spur rows more than this row gains. The committed pump is attempt 7 with the raised UP
+cascode bias of attempt 8 (XBPD W=1.2), PMOS switches of W=4.5 and the UP pull-down XDUAN at W=2.
+The bench now uses the KLU solver.
+
+| Corner | phase_error_ps | untrimmed_ps | trim_code | static_mismatch_pct | icp_ua | iup_ua | idn_ua | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11.04 | 16.61 | 13 | 0.89 | 70.80 | 70.96 | 70.64 | 117 s |
+| ss | 21.72 | 33.87 | 13 | 3.24 | 57.10 | 56.85 | 57.34 | 102 s |
+| ff | 13.94 | 16.41 | 14 | 2.43 | 88.28 | 89.18 | 87.38 | 158 s |
+
+After trim the error was +2.6, −2.1 and +11.0 ps at tt, +21.7, −2.2 and +4.2 ps at ss, and −3.9,
+−4.0 and +13.9 ps at ff, and the static mismatch +0.9, +0.5 and −0.2 % at tt, +1.4, −0.9 and −3.2 %
+at ss, and +2.4, +2.0 and +1.9 % at ff, at 0.45, 0.85 and 1.25 V. Against attempt 5 (4.45 / 17.2 /
+4.73 % and 7.3 / 36.8 / 11.3 ps) the static mismatch falls at every corner and the phase error at ss
+by 15 ps. Both rows stay open: the phase error at ss (0.45 V, where the narrow UP switch is slow) and
+the static mismatch at ss (1.25 V, where the UP current falls by 2.7 % in the bench's 0.8 ns window
+against 0.8 % in a DC sweep) and at ff (the trim lands 2 % above static match).
+
 ## Notes on the method
+
+From attempt 6 on, the bench searches with five runs of 5 ns that each hold one trial code, measures the
+code-16 pair in three more, and reads the trimmed pair and both static currents in one 12.9 ns run at
+each voltage. Each figure of attempts 6 to 9 comes from `signoff sim -j 1 signoff/synth.toml pump
+--corner C --samples 0`, schematic, nominal process.
 
 Up to attempt 3, the fixed-code screening runs did not reproduce the bench's own numbers. The present pump at code 14 and tt gave −44.3, +5.1 and +10.5 ps in a fresh ngspice process against −52.5, −4.9 and +3.7 ps inside the bench, where the same transients follow the untrimmed runs and the search. The screening runs were used only to rank changes, and every figure in the tables above comes from the bench.
 
