@@ -299,8 +299,8 @@ Static currents over the control range
    loses drain-source voltage as the output rises.
    Doubling every mirror's length made the UP side worse at 0.45 V (scratch run, tt). Both sources
    now have low-Vt cascodes, biased by diodes at a lower current density, and the UP source is W/L 91
-   so that it stays saturated under its cascode at ss. In DC sweeps at code 16 the static spread over
-   the range fell from 5.4 % to 0.6 % at tt, 1.7 % at ss and 0.4 % at ff.
+   so that it stays saturated under its cascode at ss. In DC sweeps at code 13 the static spread over
+   the range fell from about 5 % to 0.7 % at tt, 1.9 % at ss and 0.6 % at ff.
 
 Trim range spent by UP mismatch
    With 10 mismatch samples at tt the UP current at 0.85 V spreads with a sigma of 5.4 µA against

@@ -14,7 +14,7 @@ XMCOPYU pup iref vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=3 ad=2.32 as=2.32 p
 XMPUD pup pup vdda vdda sky130_fd_pr__pfet_01v8 W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * UP source
-* W/L of 91 keeps its saturation voltage near 0.2 V at ss, under the 0.28 V that the cascode leaves it.
+* W/L of 91 keeps its saturation voltage near 0.2 V at ss, under the 0.27 V that the cascode leaves it.
 * Sized so that code 16 sits about 3 % above the DN sink, which puts the trimmed code near 13 at tt and ss.
 XMUP ps pup vdda vdda sky130_fd_pr__pfet_01v8 W=181.4 L=2 nf=24 ad=26.3 as=28.5 pd=188.4 ps=204.1
 
@@ -49,7 +49,7 @@ XMDN ns iref vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=10 ad=5.8 as=6.96 pd=42
 
 * Cascode gates
 * Diodes at a lower current density than the cascodes, so that each cascode leaves its source about
-* 0.25 to 0.35 V of drain voltage: ps sits at 1.54 / 1.44 / 1.65 V and ns at 0.29 / 0.35 / 0.25 V at tt / ss / ff.
+* 0.24 to 0.35 V of drain voltage: ps sits at 1.54 / 1.44 / 1.65 V and ns at 0.29 / 0.35 / 0.25 V at tt / ss / ff.
 * W=0.8 for XBPD left ps at 1.34 V at ss, and the UP cascode fell out of saturation at 1.25 V.
 * The 1 pF capacitors hold the gates against the cascodes' drain edges.
 XBPD vpc vpc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1.2 L=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -61,7 +61,7 @@ XCBN vnc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Cascodes
 * They hold the sources' drains still while pu and nd follow core or the dummy, which took the static
-* UP/DN spread over 0.45 to 1.25 V from 5 % to under 1.7 % at every corner (DC sweeps at code 16).
+* UP/DN spread over 0.45 to 1.25 V from about 5 % to 1.9 % or less at every corner (DC sweeps at code 13).
 * W=48 and W=16 at L=0.5 keep them saturated at 1.25 V and 0.45 V with 1.71 V supply.
 XMUC pu vpc ps vdda sky130_fd_pr__pfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 XMDC nd vnc ns vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74

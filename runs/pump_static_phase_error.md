@@ -122,7 +122,7 @@ At ss the net charge rises steeply with the output voltage in every form tried, 
 The UP source got its own diode (W=64) at four times the old area and W=181 at L=2, and both sources
 got low-Vt cascodes (UP W=48, DN W=16, L=0.5) biased by diodes at a lower current density, with the
 steering switches (PMOS W=9, NMOS W=2.5) on the cascodes' drains and no capacitor there. DC sweeps of the
-static currents at code 16 (scratch) showed the spread over 0.45 to 1.25 V fall from 5.4 % to 0.5 % at
+static currents at code 16 (scratch) showed the spread over 0.45 to 1.25 V fall from about 5 % to 0.5 % at
 tt, 1.2 % at ss and 0.4 % at ff. In transient the cascode drain, with no capacitor, dipped by 0.23 V on
 each UP gate edge, and the pump bench (first form of the new bench, which also stepped the trim inside
 its measuring run) gave at tt:
@@ -216,7 +216,7 @@ at ss, and +2.4, +2.0 and +1.9 % at ff, at 0.45, 0.85 and 1.25 V. Against attemp
 4.73 % and 7.3 / 36.8 / 11.3 ps) the static mismatch falls at every corner and the phase error at ss
 by 15 ps. Both rows stay open: the phase error at ss (0.45 V, where the narrow UP switch is slow) and
 the static mismatch at ss (1.25 V, where the UP current falls by 2.7 % in the bench's 0.8 ns window
-against 0.8 % in a DC sweep) and at ff (the trim lands 2 % above static match).
+against 0.9 % in a DC sweep) and at ff (the trim lands 2 % above static match).
 
 ## Notes on the method
 
