@@ -82,3 +82,29 @@ to a bias level approaches it over about 300 ps, so short pulses carried too lit
 The committed pump halves the departure from a straight line at tt (2.23 to 0.99 fC) but its local
 gain still moves by up to 9 % within 100 ps of zero, against the few per cent that the jitter and spur
 rows need. The model bench at ss with this pump is recorded below.
+
+## Model bench at ss with the committed pump
+
+`signoff sim signoff/synth.toml model --corner ss -j 1` at commit f643b8c, schematic, 711 s of CPU.
+
+| Figure | This pump | CI run of c97de85 |
+|---|---|---|
+| jitter_ps | 4.02 | 4.65 |
+| jitter_pump_nonlinearity_ps | 3.84 | about 4.4 |
+| frac_spur_dbc | −30.25 | −29.4 |
+| bandwidth_mhz | 0.869 | |
+| peaking_db | 1.02 | |
+| wander_ppm_rms | 5.10 | |
+
+The model bench trims the pump with its own search (trapezoidal integration, 250 ps maximum step, at
+0.85 V) and chose code 8, five codes below the pump bench's code 13 at ss. Its curve at 0.85 V therefore
+has UP 8 % weaker than DN at large offsets (53.6 against 57.4 µA from 0.5 to 1.5 ns), on top of the
+bend, and the nonlinearity term still sets the jitter row:
+
+| Offset (ps) | −1500 | −500 | −201 | −101 | −30 | 0 | 29 | 101 | 201 | 500 | 1500 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Charge (fC) | −87.98 | −30.57 | −13.37 | −7.04 | −2.28 | −0.28 | 1.53 | 5.25 | 10.53 | 26.06 | 79.65 |
+
+The pump bench's own search (gear, trtol=3) moved the net charge of a pulse pair by 0.2 to 0.9 fC
+when the tolerance was loosened, several codes, so the model bench's trim search at a 250 ps
+trapezoidal step is the next thing to check.
