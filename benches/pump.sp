@@ -21,7 +21,7 @@ cw_vmid vmid 0 20f
 * With cal high the PFD sees ref on both inputs: the edge at 0.2 ns clears both flip-flops, and the one at
 * 2 ns gives the measured pair of pulses about 0.7 ns later.
 * With cal low, ref alone then holds UP from 5.5 ns and fdiv alone holds DN from 9.9 ns, for the static currents.
-* Each current is read 1.5 to 2.3 ns after its edge, when the slow corner has settled too.
+* Each current is read about 1.5 to 2.3 ns after the pump switches it on, when the slow corner has settled too.
 Vrefin refin 0 PWL(0 0 0.2n 0 0.3n {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd} 3.5n {vdd} 3.6n 0
 + 5.5n 0 5.6n {vdd} 8.8n {vdd} 8.9n 0)
 Vdivin divin 0 PWL(0 0 8.5n 0 8.6n {vdd} 9.1n {vdd} 9.2n 0 9.9n 0 10n {vdd})
