@@ -218,6 +218,24 @@ by 15 ps. Both rows stay open: the phase error at ss (0.45 V, where the narrow U
 the static mismatch at ss (1.25 V, where the UP current falls by 2.7 % in the bench's 0.8 ns window
 against 0.9 % in a DC sweep) and at ff (the trim lands 2 % above static match).
 
+Attempt 10 with the first 5 of the row's 10 mismatch samples at tt (`signoff sim -j 1
+signoff/synth.toml pump --corner tt --samples 5`, 580 s of CPU, 116 s a sample); the other five were
+not run:
+
+| Sample | phase_error_ps | untrimmed_ps | trim_code | static_mismatch_pct | icp_ua | iup_ua | idn_ua |
+|---|---|---|---|---|---|---|---|
+| 1 | 11.84 | 10.18 | 15 | 3.83 | 73.76 | 75.00 | 72.53 |
+| 2 | 5.18 | 9.28 | 14 | 1.15 | 69.26 | 69.07 | 69.45 |
+| 3 | 4.48 | 5.53 | 17 | 4.83 | 73.89 | 75.52 | 72.25 |
+| 4 | 12.90 | 14.52 | 18 | 3.81 | 71.12 | 72.31 | 69.92 |
+| 5 | 10.36 | 38.47 | 7 | 7.78 | 71.26 | 68.68 | 73.85 |
+
+All five meet 15 ps, and the trim codes stay within 7 to 18. The UP current's sigma at 0.85 V falls
+from 5.4 to 3.2 µA with the larger UP mirror, while DN stays near 1.9 µA. Four samples leave the static
+currents more than 2 % apart after trim: the search zeroes net charge, and mismatch in the switches and
+their drivers moves the dynamic part of that charge by up to about 1 fC, which the trim then takes out of
+the static currents.
+
 ## Notes on the method
 
 From attempt 6 on, the bench searches with five runs of 5 ns that each hold one trial code, measures the
