@@ -232,9 +232,10 @@ not run:
 
 All five meet 15 ps, and the trim codes stay within 7 to 18. The UP current's sigma at 0.85 V falls
 from 5.4 to 3.2 µA with the larger UP mirror, while DN stays near 1.9 µA. Four samples leave the static
-currents more than 2 % apart after trim: the search zeroes net charge, and mismatch in the switches and
-their drivers moves the dynamic part of that charge by up to about 1 fC, which the trim then takes out of
-the static currents.
+currents more than 2 % apart after trim. The search zeroes net charge, so a sample whose switches and
+drivers move the dynamic part of that charge has it taken out of the static currents: 7.8 % over the
+pulses' 200 ps overlap at 71 µA is about 1.1 fC. Matching the static currents under mismatch needs a
+balance that reads them rather than the net charge, or switch charge that mismatch moves far less.
 
 ## Notes on the method
 
