@@ -61,6 +61,11 @@ edges overlap, and a shallower one from 100 to 200 ps on both sides.
 | as on main, code 18, 10 ns cycles and ±1.5 and ±0.5 ns offsets as well | ss | 14.8 | 1.38 |
 | cascodes, W=9 UP switches (attempt 9) | ss | 20.5 | 1.61 |
 | committed | ss | 8.3 | 0.40 |
+| committed | ff | 6.7 | 1.78 |
+
+At ff the far slopes are 89.8 and 87.9 µA (UP and DN, code 16), and most of the departure from the
+line through ±1 ns is that 2 % kink at zero rather than a bend. The pump as on main was not run at ff
+with this deck.
 
 ## Dropped forms
 
