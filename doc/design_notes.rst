@@ -235,7 +235,7 @@ Pump and filter
 Steering switches too small
    W=1 steering switches dropped 0.6 V at 66 µA on the PMOS side, so the UP source lost headroom. The
    switches were made low-Vt, W=8 for the PMOS (in its own well, tied to its source node) and W=4 for
-   the NMOS, and are now W=9 and W=1.25 behind cascodes (below).
+   the NMOS, and are now W=4.5 and W=1.25 behind cascodes (below).
 
 Output and dummy switches one gate apart
    Driving the output switches from ``upb`` and ``dn`` skewed UP against DN by one gate and gave about
@@ -306,14 +306,15 @@ Trim range spent by UP mismatch
    With 10 mismatch samples at tt the UP current at 0.85 V spreads with a sigma of 5.4 µA against
    1.7 µA for DN, the search ends anywhere from code 10 to 31, and one sample runs out of range
    (35.4 ps after trim). The UP chain passes the reference through an NMOS copy and a PMOS diode
-   before the source, so its mismatch adds up twice. Larger mirror devices or a wider trim are
-   needed before the static phase error can hold under mismatch.
+   before the source, so its mismatch adds up twice. The UP chain now has its own PMOS diode and
+   source at four times the area, and over the first 5 samples at tt the UP sigma is 3.2 µA, the trim
+   codes run from 7 to 18 and the static phase error stays within 12.9 ps.
 
 Core swing behind the output select
    With the W=8 and W=16 output select, core rose 60 mV above out during an UP pulse at tt. pu follows
    core through the on switch, so its 110 fF hold capacitor took charge that depended on how long the
    pulse had run, and the net charge against PFD offset bent near zero (local gain 16 % low from 100 to
-   200 ps). The select is W=32 and W=64, and core now moves about 15 mV.
+   200 ps). The select is W=32 and W=64, and core now moves by 15 to 20 mV.
 
 Dummy drift during a single-sided pulse
    The follower cannot source a whole pump current quickly, so while only one side is on the dummy
