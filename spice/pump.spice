@@ -8,25 +8,31 @@ XMREF iref iref vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=3 ad=2.32 as=2.32 pd
 XMCOPY pbias iref vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMPDIODE pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* UP source, the fixed part of the UP current
-* 3.33 x 16 um less the 16 trim steps of code 16, plus 8 % for the lower source-drain voltage of this side at 0.85 V (pump bench, tt)
-XMUP pu pbias vdda vdda sky130_fd_pr__pfet_01v8 W=48.3 L=2 nf=8 ad=7.0035 as=8.7544 pd=50.5 ps=63.125
+* UP mirror
+* A diode of its own at four times the area of pbias's, for matching; pbias still sets the follower's tail.
+XMCOPYU pup iref vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMPUD pup pup vdda vdda sky130_fd_pr__pfet_01v8 W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
-* UP trim sources, 1 % to 16 % of Icp, same L as XMUP
-XMT0 t0 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=0.533 L=2 nf=1 ad=0.1546 as=0.1546 pd=1.646 ps=1.646
-XMT1 t1 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=1.067 L=2 nf=1 ad=0.3094 as=0.3094 pd=2.714 ps=2.714
-XMT2 t2 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=2.133 L=2 nf=1 ad=0.6186 as=0.6186 pd=4.846 ps=4.846
-XMT3 t3 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=4.267 L=2 nf=1 ad=1.2374 as=1.2374 pd=9.114 ps=9.114
-XMT4 t4 pbias vdda vdda sky130_fd_pr__pfet_01v8 W=8.533 L=2 nf=2 ad=1.2373 as=2.4746 pd=9.113 ps=18.226
+* UP source
+* W/L of 91 keeps its saturation voltage near 0.2 V at ss, under the 0.27 V that the cascode leaves it.
+* Sized so that code 16 sits about 3 % above the DN sink, which puts the trimmed code near 13 at tt and ss.
+XMUP ps pup vdda vdda sky130_fd_pr__pfet_01v8 W=181.4 L=2 nf=24 ad=26.3 as=28.5 pd=188.4 ps=204.1
 
-* Trim switches, small because the branch currents are only 0.7 to 11.5 uA
-XST0 pu trimb0 t0 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XST1 pu trimb1 t1 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XST2 pu trimb2 t2 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XST3 pu trimb3 t3 vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XST4 pu trimb4 t4 vdda sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* UP trim sources, 1 % to 16 % of Icp, scaled with XMUP
+XMT0 t0 pup vdda vdda sky130_fd_pr__pfet_01v8 W=2.133 L=2 nf=1 ad=0.6186 as=0.6186 pd=4.846 ps=4.846
+XMT1 t1 pup vdda vdda sky130_fd_pr__pfet_01v8 W=4.267 L=2 nf=1 ad=1.237 as=1.237 pd=9.114 ps=9.114
+XMT2 t2 pup vdda vdda sky130_fd_pr__pfet_01v8 W=8.533 L=2 nf=2 ad=1.237 as=2.475 pd=9.113 ps=18.23
+XMT3 t3 pup vdda vdda sky130_fd_pr__pfet_01v8 W=17.07 L=2 nf=2 ad=2.475 as=4.95 pd=17.65 ps=35.3
+XMT4 t4 pup vdda vdda sky130_fd_pr__pfet_01v8 W=34.13 L=2 nf=4 ad=4.949 as=7.423 pd=35.29 ps=52.94
 
-* Trim bit inverters, minimum size
+* Trim switches, on the cascode's source so that the trimmed current is cascoded too
+XST0 ps trimb0 t0 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XST1 ps trimb1 t1 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XST2 ps trimb2 t2 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XST3 ps trimb3 t3 vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XST4 ps trimb4 t4 vdda sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* Trim bit inverters
 XIP0 trimb0 trim0 vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN0 trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIP1 trimb1 trim1 vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -39,16 +45,36 @@ XIP4 trimb4 trim4 vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436
 XIN4 trimb4 trim4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DN sink, 10 unit fingers
-XMDN nd iref vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+XMDN ns iref vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+
+* Cascode gates
+* Diodes at a lower current density than the cascodes, so that each cascode leaves its source about
+* 0.24 to 0.35 V of drain voltage: ps sits at 1.54 / 1.44 / 1.65 V and ns at 0.29 / 0.35 / 0.25 V at tt / ss / ff.
+* W=0.8 for XBPD left ps at 1.34 V at ss, and the UP cascode fell out of saturation at 1.25 V.
+* The 1 pF capacitors hold the gates against the cascodes' drain edges.
+XBPD vpc vpc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1.2 L=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XBPS vpc iref vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XCBP vpc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XBNS vnc pbias vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XBND vnc vnc vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1.0 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCBN vnc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* Cascodes
+* They hold the sources' drains still while pu and nd follow core or the dummy, which took the static
+* UP/DN spread over 0.45 to 1.25 V from about 5 % to 1.9 % or less at every corner (DC sweeps at code 13).
+* W=48 and W=16 at L=0.5 keep them saturated at 1.25 V and 0.45 V with 1.71 V supply.
+XMUC pu vpc ps vdda sky130_fd_pr__pfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMDC nd vnc ns vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * Switch drivers
 * UP is taken from up and DN from dnb, so that both sides have the same structure: one gate to the output switch, two to the dummy switch.
 * Ports upb and dn are left unused.
 * Skewed sizes make PMOS switch gates fall fast and rise slowly and NMOS switch gates rise fast and fall slowly, so that each pair makes before it breaks.
 XDUAP upl up vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* W=1 delays the UP switch's turn-on, so that at matched currents its pulse carries no more charge than DN's.
-* W=2 left 1.1 fC more UP charge at 0.85 V and a trim four codes below static match (pump bench, tt).
-XDUAN upl up vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W=2 turns the UP switch on early enough that the trimmed code sits near static match (pump bench, tt).
+* W=1 left the UP pulse about 1 fC short under the cascodes. With W=9 UP switches W=4 was needed, and the
+* faster edge steepened the net charge near zero offset (local gain 21 % high within 30 ps at tt).
+XDUAN upl up vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDUBP upm up vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDUBN upm up vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDUCP uph upm vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -61,7 +87,10 @@ XDDCP dnl dnm vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 
 XDDCN dnl dnm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Steering switches
-* Low-Vt, the PMOS in its own well at pu. W=4.5 and W=1.25 couple less gate charge into pu and core than W=8 and W=4.
+* Low-Vt, the PMOS in its own well at pu.
+* W=4.5 and W=1.25 couple less gate charge into pu and core than wider switches. W=9 for the PMOS flattened the
+* ss static error over 0.45 to 1.25 V (0.54 fC against 1.54 fC at code 16) but bent the net charge near zero
+* offset twice as much at tt, so the narrow switch stays.
 XSUP core upl pu pu sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XSUPD dummy uph pu pu sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XSDN core dnh nd vss sky130_fd_pr__nfet_01v8_lvt W=1.25 L=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
@@ -87,8 +116,10 @@ XMP6 dummy dummy ptail ptail sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64
 XMN7 pa pa vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMN8 dummy pa vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* Dummy hold capacitor, about 1 pF
-XCD dummy vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Dummy hold capacitor, about 4 pF
+* The follower cannot keep up with a single-sided pulse, so the dummy drifts by Icp times the offset over this
+* capacitance, and the next switch edge shares that difference with core. 1 pF let it drift 9 mV in 200 ps.
+XCD dummy vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * Mode controls
 XCALP calb cal vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -101,9 +132,10 @@ XAZIP az azb vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0
 XAZIN az azb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Output select
-* W=8 and W=16, because W=2 and W=4 dropped 0.25 V at full Icp and, with the follower's input gates on core, took 2 ns to pass it.
-XSON core calb out vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XSOP core cal out vdda sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* W=32 and W=64, because with W=8 and W=16 core rose 60 mV above out during an UP pulse, and the charge on pu
+* that followed it bent the net charge near zero offset (local gain 16 % low from 100 to 200 ps at tt).
+XSON core calb out vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XSOP core cal out vdda sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 * As wide as the output select, so that core swings no more in calibration than on the filter
 XSCN core cal ccal vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XSCP core calb ccal vdda sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -148,7 +180,9 @@ XPCP c1top preb vmid vdda sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.1
 
 * Wires
 cw_pu pu vss 5f
+cw_ps ps vss 5f
 cw_nd nd vss 5f
+cw_ns ns vss 5f
 cw_core core vss 8f
 cw_out out vss 5f
 cw_ccal ccal vss 3f
