@@ -543,10 +543,14 @@ Lock wander in the settling run
    settling run wanders by tens of ppm from window to window in lock (−25 to +8 ppm at tt before the
    oscillator and pump repairs, −25 to +39 ppm after them), where the plan expects about 1 ppm rms.
    lock_typical then reads 7.95 ppm before the repairs and 19.6 ppm after them (loop runs 9 and 10).
-   The loop's phase error averaged over 20 cycles moves by about ±20 ps. The fdiv buffer's delay into
-   the PFD moves by up to 40 ps with the PFD's state, and the repaired pump's UP and DN currents differ
-   by up to 4.5 % at tt (pump bench). Either folds the modulator's phase spread of about ±400 ps into
-   such a wander. The cause has not been separated yet, and no fix is made.
+   The loop's phase error averaged over 20 cycles moves by about ±20 ps. Two suspects were the fdiv
+   buffer's delay into the PFD and the pump's bend and mismatch. A scratch deck of the settling run's
+   bias, PFD, pump, filter and fdiv buffer at tt, with the divided ramp placed −2 to +2 ns from the
+   reference in one transient, gave a buffer delay of 210.70 to 210.79 ps at every offset, so the
+   buffer's delay does not move with the PFD's state; the 40 ps read earlier came from the loop records'
+   own edge estimate. The divider's edge moved by 2.0 ps with the modulus and now moves by 0.7 ps
+   (runs/divider.md), and the pump's gain bend fell from 16.8 to 9.0 % at tt (runs/pump_gain.md). The
+   wander has not been measured again since those changes.
 
 Settling run's time points
    The settling run takes about 128 time points a reference cycle (tt, 300 ns of the CI deck). About 75
