@@ -547,8 +547,8 @@ Lock wander in the settling run
    buffer's delay into the PFD and the pump's bend and mismatch. A scratch deck of the settling run's
    bias, PFD, pump, filter and fdiv buffer at tt, with the divided ramp placed −2 to +2 ns from the
    reference in one transient, gave a buffer delay of 210.70 to 210.79 ps at every offset, so the
-   buffer's delay does not move with the PFD's state; the 40 ps read earlier came from the loop records'
-   own edge estimate. The divider's edge moved by 2.0 ps with the modulus and now moves by 0.7 ps
+   buffer's delay does not move with the PFD's state, and the 40 ps read earlier from the loop's records
+   is not the buffer's own delay. The divider's edge moved by 2.0 ps with the modulus and now moves by 0.7 ps
    (runs/divider.md), and the pump's gain bend fell from 16.8 to 9.0 % at tt (runs/pump_gain.md). The
    wander has not been measured again since those changes.
 
