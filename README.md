@@ -84,13 +84,13 @@ the repairs.
 
 | Block | File | Function |
 |---|---|---|
-| Bias | `spice/bias.spice` | beta-multiplier with start-up, bias currents, pump reference from a supply fraction, vmid |
+| Bias | `spice/bias.spice` | weak-inversion PTAT core and lvt gate-source core over res_high_po, summed at each output so that the current goes as 1/R, with start-up; pump reference from a supply fraction; vmid |
 | PFD | `spice/pfd.spice` | tri-state PFD of kit cells with a fixed reset delay, calibration muxes and two lock-window flip-flops |
-| Pump | `spice/pump.spice` | current-steering pump, op-amp on the dummy node, 5-bit UP trim, precharge, 0.5 pF calibration capacitor and auto-zeroed comparator |
+| Pump | `spice/pump.spice` | current-steering pump with low-Vt cascoded UP and DN sources, op-amp on the dummy node, 5-bit UP trim, precharge, 0.5 pF calibration capacitor and auto-zeroed comparator |
 | Filter | `spice/filter.spice` | C1 68 pF, R1 17.5 kΩ and C2 1 pF of cap_mim_m3_1 and res_high_po |
 | Tuning input | `spice/tune.spice` | 5 kΩ feed from vctrl to the varactors, the loop's third pole |
 | Coil | `spice/coil.spice` | pi model of the 2 nH centre-tapped coil, Q 10 |
-| Oscillator | `spice/osc.spice` | NMOS cross-coupled pair, pfet_01v8 varactors on taps referred to vss, filtered tail mirror, 4-bit MIM bank |
+| Oscillator | `spice/osc.spice` | NMOS cross-coupled pair, pfet_01v8 varactors on taps referred to vss, filtered tail mirror whose filter resistor is bypassed at start-up, 4-bit MIM bank |
 | CML 2/3 cell | `spice/div_cml23.spice` | first divider cell with its CML-to-CMOS output stage |
 | TSPC 2/3 cell | `spice/div_tspc23.spice` | second to fourth divider cells |
 | Divider | `spice/divider.spice` | one CML and three TSPC cells, moduli 16 to 31 |
