@@ -319,6 +319,21 @@ Interpolated between the two decisions, the capacitor would stay put at code 16.
 
 At tt the decision at code 17 drove the capacitor from 0.902 to 1.642 V, which no charge of about 0.1 fC a cycle can do. A scratch run of the same decision (same netlist with probes, same settings, fresh process) moved it by +2.6 mV and ended with cmp high, which leaves the reported flip and figure unchanged but shows that the tt decision is not reproducible. In that scratch run the capacitor gained 0.2 mV in most cycles and lost 1.1 mV in 8 of the 64. In exactly those cycles the PFD's UP pulse was 2.2 ps shorter and its DN pulse 4.1 ps longer than in the others. Because the PFD has no path from the capacitor or the comparator (ideal supplies, static fdiv), the two states come from step placement at trtol=20, not from the circuit. The same scratch decision on a 25 ps grid (trtol=20) moved the capacitor by −7.3 mV and ended with cmp low. Its two states differed by 0.17 mV a cycle rather than 1.3 mV, and it took 524 s of analysis against 297 s. With that decision the flip at tt would lie between codes 17 and 18, 0.14 codes from the zero-charge code, so the decisions of the committed bench are step-dependent at tt. The next step is to move the decisions to the 25 ps grid and to rerun tt, ss and ff.
 
+### Attempt 3: after the pump core rework
+
+The same bench on the reworked pump core (attempt 10 above), with the calibration select widened from
+W=8 and W=16 to W=32 and W=64 to match the output select again, at commit e8b9eda
+(`signoff sim signoff/synth.toml pump_cal --corner C -j 1`, three corners side by side):
+
+| Corner | zero_charge_code | capacitor at the end of the decisions (V) | flip_offset_codes |
+|---|---|---|---|
+| tt | 12.41 | 0.897 to 1.590 | 0.91 |
+| ss | 13.67 | 0.838 to 0.880 | 1.17, **unmet** |
+| ff | 13.57 | 0.946 to 0.965 | 0.07 |
+
+At tt one decision again drove the capacitor by about 0.7 V, as in attempt 2. The ss flip lies 1.17 codes
+from the zero-charge code, 0.17 codes outside the row. The decisions still run on the 100 ps grid.
+
 ### CPU
 
 The whole bench took 9.9 CPU minutes at ss (search and two decisions), 13.7 at tt (search and three decisions) and 15.8 at ff (search and two decisions, about 7 minutes each), against 16.1 at ss before and the 3 minutes aimed at. A scratch decision of 64 reference cycles at tt took 5.0 CPU minutes (297 s of analysis), so two decisions alone exceed the aim at the accuracy above. Most of each cycle's time goes to the 1.5 ns around the pulse pair and to the PFD's lock-window delay chains, which switch on both reference edges.
