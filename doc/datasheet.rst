@@ -126,6 +126,11 @@ After reset the sequencer starts by itself with the reset word 24.0.
      - pre held
      - until the next FREQ write
 
+The bias wait covers the bias block and the oscillator's tail. Each bias output reaches 99 % of its
+current 0.21, 0.28 and 0.15 µs after en at tt, ss and ff (bias bench, schematic), and the oscillator's
+tail reaches 90 % of its current within 0.20 µs, because a timer shorts its gate filter's resistor for
+the first 0.27 to 0.44 µs (scratch transient of bias and oscillator, schematic).
+
 During the search, vctrl is held at vmid by the precharge switches. The bank search runs a SAR over
 band[3:0], counting fdiv against 160 reference cycles a bit, and then one more window that moves one
 band if the target is more than 0.5 % away. Beside it, the pump trim runs a 5-bit SAR over
@@ -135,6 +140,8 @@ place of the filter. For each bit, zero is high for 8 cycles while the comparato
 the capacitor and stores its own offset there. Then the capacitor integrates the net charge for 64
 cycles, and cmp is high at the vdda rail when the net charge is UP. cmp stays high while cal is low.
 The comparator gives only the sign, so the trim can end one code from the zero-charge code.
+In the pump calibration bench (schematic, nominal process, commit e8b9eda), cmp flips 0.91, 1.17 and
+0.07 codes from the zero-charge code at tt, ss and ff, so at ss the trim can end two codes away.
 
 cal_fail rises if the target lies outside every band or the trim ends at code 0 or 31. Lock then
 stays low, and the last band and trim stay in place until the next FREQ write.
