@@ -54,8 +54,8 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - A bank of 2.32 to 2.59 GHz misses 2.50 GHz at ss and 2.40 GHz at ff.
      - Serious
      - Bank span 2.27 to 2.64 GHz at tt, about 1 % a step, three steps a band.
-     - Oscillator bench rows band_low, band_high and band_overlap at tt, ss and ff. The oscillator was
-       not run at the crossings after its repairs.
+     - Oscillator bench rows band_low, band_high and band_overlap at tt, ss and ff, and the same bench
+       at the four crossings after the bias change, all met (``runs/crossings.md``).
    * - 6
      - The bandwidth window was miscomputed and the gain spread left N out, so no filter met 0.7 to 1.4
        MHz with 2 dB of peaking.
@@ -139,15 +139,17 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Serious
      - Filter the tail gate and use a smaller mirror ratio.
      - Osc bench prints tail_sens_khz_per_ua at every corner; the model bench prints
-       jitter_oscillator_tail_ps (0.25 ps at ss).
+       jitter_oscillator_tail_ps (0.33 ps at ss after the bias change, model bench on the biasfix
+       tree). A timer bypasses the filter's resistor at start-up only (``runs/osc.md``).
    * - L5
      - The trim left the static UP and DN currents 8 % apart, and the modulator's phase spread folds
        that into about 1.5 ps of jitter.
      - Serious
      - Match the static currents within 2 % at the trimmed code; cancel the UP switch's charge at its
        source.
-     - Pump bench row pump_static_mismatch (unmet, ``signoff/pending``); jitter and fractional_spur use
-       the measured pump curve, and the pump's bend dominates both.
+     - Pump bench row pump_static_mismatch (unmet at ss and ff, ``signoff/pending``); jitter and
+       fractional_spur use the measured pump curve, and the pump's bend dominates both. The bend is
+       recorded against offset in ``runs/pump_gain.md``, from scratch runs that no row reads.
    * - L6
      - Supply pushing was −139 MHz/V at tt, with the varactor ladder on vdda.
      - Weakens reference spur
