@@ -31,6 +31,13 @@ At about 2.6 hours of CPU a corner the whole loop is over the 30 minutes a corne
 specification allows for one run, so CI uses the two-run form. `make loop-full` runs the whole loop
 at tt outside CI with the new start.
 
+`make loop-full` was started again after the circuit repairs, at commit 435a8dd (bias before its
+rework, pump before its core rework), on a machine shared with five other simulations. After 3.5 hours
+of wall time its transient had reached 2.57 µs of the 4 µs, and it was stopped so that CI could have
+the cores; its bench would have reached its 300-minute limit first. It gave no figure. Its preset run
+read 2401.852 MHz at vtune 1.0685 V and 2403.770 MHz at 1.0950 V, a gain of 72.4 MHz/V and a preset of
+1.0456 V.
+
 ## Runs
 
 | # | Date | Corner | Design | Preset vctrl (V) | Open-loop gain (MHz/V) | freq_error_ppm (settling run) | power_mw (ten cycles) | Correction (ten cycles) | CPU (min) |
@@ -116,6 +123,15 @@ and pump repairs were merged while they ran, and the preset run itself changed b
 From 20 mV off (about 600 ppm at 71.5 MHz/V) the loop has not settled in 4 µs in either direction: the
 1 µs means fall from +103 to +12 ppm and from −65 to −22 ppm, with the tail that the 134 kHz zero sets. From 3 mV off both runs end
 within 10 ppm, but their means wander by up to 40 ppm on the way, as in the tt runs.
+
+## Loop bench after the pump, divider and bias rework
+
+Run 15 is `signoff sim signoff/synth.toml loop --corner tt -j 1` at commit e8b9eda, with the three
+loop runs side by side, started while three pump_cal runs and the whole-loop run above used four other
+cores, and with CI's start on the same machine from its 22nd minute. The preset run read 2401.837 MHz
+at vtune 1.0696 V and 2403.761 MHz at 1.0944 V, a gain of 77.8 MHz/V and a preset of 1.0485 V (2.55 CPU
+minutes), and the ten cycles took 9.20 CPU minutes. The bench then stopped at its 40 minutes of wall
+time with the settling run unfinished, so it gave no lock, power or agreement figure.
 
 ## CPU of the loop bench after the model part was cut
 
