@@ -32,33 +32,33 @@ or not built, and the reason is there.
 
 | Row | Limit | Figure (tt / ss / ff) | From | Run |
 |---|---|---|---|---|
-| band_low | ≤ 2.40 GHz | 2.246 / 2.128 / 2.372 GHz | schematic | osc bench (`runs/osc.md`) |
-| band_high | ≥ 2.50 GHz | 2.663 / 2.530 / 2.790 GHz | schematic | osc bench |
-| band_overlap | ≥ 30 % | 67.3 / 64.0 / 68.0 % | schematic | osc bench |
-| static_phase_error | ≤ 15 ps | 6.1 to 128.1 ps over 10 samples at each corner, 13 of 30 over, **unmet** | schematic | pump bench, CI run of c97de85 (`runs/pump_static_phase_error.md`) |
-| duty_cycle | 45 to 55 % | 49.45 to 50.58 % at ss, 10 samples | schematic | outbuf bench |
-| bandwidth | 0.7 to 1.4 MHz | 1.22 / 0.88 / 1.15 MHz, worst over Kv ends and N 24, 25 | model | model bench (`runs/model.md`) |
-| peaking | ≤ 2.0 dB | 1.07 / 1.00 / 1.49 dB | model | model bench |
-| jitter | ≤ 2.5 ps | 4.65 ps at ss, an estimate, **unmet** | model | model bench (`runs/jitter.md`) |
-| fractional_spur | ≤ −42 dBc | −30.0 / −29.4 / −34.6 dBc, **unmet** | model | model bench (`runs/spurs.md`) |
-| settling | ≤ 20 µs | 16.4 / 19.1 / 14.3 µs | model | model bench |
-| reference_spur (stretch) | ≤ −45 dBc | −103.3 / −97.4 / −107.9 dBc | model | model bench |
-| lock_typical, lock | ≤ 10 ppm | 28.99 ppm at tt, 2.58 ppm at ss, ff not finished, **unmet** | schematic | loop bench, CI run of c97de85 (`runs/loop.md`, run 12) |
-| power | ≤ 30 mW | 12.82 mW at tt | schematic | loop run 12, ten cycles on transistors |
-| model_agreement | ≤ 20 % | 39.4 % at tt, 22.2 % at ss, **unmet** | model and schematic | loop bench, CI run of c97de85 (`runs/model.md`) |
+| band_low | ≤ 2.40 GHz | 2.246 / 2.126 / 2.373 GHz | schematic | osc bench, CI run of 8fa42b6 (`runs/osc.md`) |
+| band_high | ≥ 2.50 GHz | 2.663 / 2.529 / 2.786 GHz | schematic | osc bench |
+| band_overlap | ≥ 30 % | 67.5 / 64.3 / 67.7 % | schematic | osc bench |
+| static_phase_error | ≤ 15 ps | 5.9 to 20.0 / 7.5 to 42.6 / 9.3 to 23.4 ps over 10 samples at each corner, 14 of 30 over, **unmet** | schematic | pump bench, CI run of 8fa42b6 (`runs/pump_static_phase_error.md`) |
+| duty_cycle | 45 to 55 % | 49.45 to 50.58 % at ss, 10 samples | schematic | outbuf bench, CI run of 8fa42b6 |
+| bandwidth | 0.7 to 1.4 MHz | 1.21 / 0.83 / 1.10 MHz, worst over Kv ends and N 24, 25 | model | model bench, CI run of 8fa42b6 (`runs/model.md`) |
+| peaking | ≤ 2.0 dB | 1.09 / 1.05 / 1.56 dB | model | model bench |
+| jitter | ≤ 2.5 ps | 4.00 ps at ss, an estimate, **unmet** | model | model bench, CI run of 8fa42b6 (`runs/jitter.md`) |
+| fractional_spur | ≤ −42 dBc | −30.8 / −30.2 / −34.0 dBc, **unmet** | model | model bench (`runs/spurs.md`) |
+| settling | ≤ 20 µs | 16.6 / 19.1 / 14.3 µs | model | model bench |
+| reference_spur (stretch) | ≤ −45 dBc | −102.4 to −98.0 dBc over tt, ss and ff | model | model bench |
+| lock_typical, lock | ≤ 10 ppm | 9.44 ppm at tt, 1.77 ppm at ss; ff gave no figure (its preset run's operating point failed), **lock unmet** | schematic | loop bench, CI run of 8fa42b6 (`runs/loop.md`) |
+| power | ≤ 30 mW | 12.72 mW at tt | schematic | loop bench, CI run of 8fa42b6, ten cycles on transistors |
+| model_agreement | ≤ 20 % | 34.87 % at tt, 19.23 % at ss, ff no figure, **unmet** | model and schematic | loop bench, CI run of 8fa42b6 (`runs/model.md`) |
 | logic_bench, logic_cases | 0 failures, ≥ 9 cases | 0 of 19 | model around the RTL | logic bench (`runs/logic.md`) |
 | modulator_bit_exact | 0 mismatches | 0 of 679,936 outputs, both modes | RTL and model | logic bench (`runs/modulator.md`) |
 | flow rows | | not built | | |
 
-The model bench figures come from `signoff sim signoff/synth.toml model --corner C` after the
-oscillator and pump repairs, at commit bce3103 (tt, ss) and 36fd860 (ff), as `runs/model.md` records. The CI run's own figures, every corner
-included, are in `runs/ci.md`.
+Every figure in the table comes from the CI run of commit 8fa42b6 on a clean clone, whose CPU by
+bench is in `runs/ci.md`.
 
-The pump's charge against phase offset bends near zero: its gain is about 80 µA within ±30 ps and
-55 to 64 µA beyond 500 ps. The modulator spreads the PFD phase over about ±0.8 ns, so that bend
-folds the modulator's noise into the band. It sets the jitter (4.4 of the 4.6 ps at ss), the
-fractional spur and the 1 µs wander that leaves the lock rows unmet. Matching the pump's gain over
-±1 ns within a few per cent is the next step (design review L5).
+The pump's charge against phase offset still bends near zero: its local gain departs from the
+large-offset gain by up to 9 % within ±1 ns at tt (`runs/pump_gain.md`, scratch runs), down from 17 %
+before the cascoded pump. The modulator spreads the PFD phase over about ±0.8 ns, so that bend folds
+the modulator's noise into the band. It sets most of the jitter (3.8 of the 4.0 ps at ss) and the
+fractional spur. Matching the pump's gain over ±1 ns within a few per cent is the next step (design
+review L5).
 
 The loop runs in two parts, because the whole transistor loop for 4 µs needs about 2.6 hours of CPU
 a corner. The settling run closes the loop through the transistor bias, PFD, pump, filter and the
