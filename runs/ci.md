@@ -7,6 +7,7 @@ wall time and CPU are what `.ci/run` prints at its end (bash's `times`, the shel
 |---|---|---|---|---|
 | 2dffc8a | SIGNOFF OPEN, exit 0 | 47 min | not printed | before the model, logic and noise benches |
 | c97de85 | SIGNOFF OPEN, exit 0: spec 29 of 44 items passed, every failed item on the pending list; faults 4 of 4 caught | 79 min (spec check 53 min, faults 25 min) | 376 min | 162 tests passed; started while two loop benches of the same tree ran beside it. Its `cpu total` line read 0.0, because `times` ran in a subshell; the figure here is the sum of the `times` lines it printed, and `.ci/run` now sums in its own shell |
+| 8fa42b6 | SIGNOFF OPEN: spec 30 of 44 items passed, every failed item on the pending list; faults 4 of 4 caught; exit 0, as SIGNOFF OPEN gives | 73 min (spec check 45 min, faults 27 min) | 294.8 min | 170 tests passed. The loop bench at ff stopped in its preset run's operating point. For its first 17 minutes the machine also ran a loop bench at tt and the whole-loop run outside CI, and from its 41st minute a loop bench at ff |
 
 ## CPU by bench, commit c97de85
 
@@ -31,3 +32,28 @@ The run took 376 CPU minutes by `times`, more than twice the budget of 160, and 
 30 minutes that CI aims at. The loop bench is the largest part: its settling run takes 13 to 21 CPU
 minutes and its ten-cycle run 7 to 10, and it repeats the model bench's block measurements (about
 7 minutes) for the comparison. The budget stays open in `signoff/pending` (ci-budget).
+
+## CPU by bench, commit 8fa42b6
+
+Script benches print their own `cpu_minutes`. The deck benches print none, so their figure here is the
+wall time of each run from its deck's and its log's file times, summed, on a machine that held about
+ten runs on eight cores for most of the spec check; their CPU is somewhat less.
+
+| Bench | Runs in CI | Figure a run (min) | In CI (min) | Kind |
+|---|---|---|---|---|
+| loop | tt, ss, ff | 37.21 (tt), 32.21 (ss); ff stopped after its model part and preset | about 75 | CPU, bench log |
+| model | tt, ss, ff | 11.08, 12.08, 12.50 | 35.7 | CPU, bench log |
+| model, fault filter_r1_narrow | tt, ss, ff | about 12 | about 36 | estimate from the model bench |
+| pump | 10 samples at tt, ss, ff | 2.7 on average, 3.8 at most | 80.5 | wall |
+| pump_cal | tt, ss, ff | up to 21.0 | 60.3 | wall |
+| divider | tt, ss, ff | up to 4.3 | 11.8 | wall |
+| osc | tt, ss, ff, and again for its fault | up to 3.3 | about 16 | wall |
+| outbuf | 10 samples at ss | 0.2 | 1.7 | wall |
+| pfd_window, bias | tt, ss, ff | up to 1.3 and 0.1 | 3.7 | wall |
+| logic and its two faults | three runs | 2.95 | about 9 | CPU, bench log |
+| pytest | once | about 1 | 1 | wall |
+
+The run took 294.8 CPU minutes by `times` against the budget of 160, and 73 minutes against the 30 that
+CI aims at. The loop bench's settling run (18 to 22 CPU minutes a corner) and ten cycles (7 to 9), the
+pump bench's 30 samples and the pump_cal bench's decisions make up most of it. The budget stays open in
+`signoff/pending` (ci-budget).
