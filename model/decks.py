@@ -2,13 +2,37 @@
 
 import os
 import re
+import subprocess
+import time
 from pathlib import Path
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
+# ngspice log lines that fail a run whatever its exit status
+FAILURE = r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small"
+
+
 class DeckError(RuntimeError):
     pass
+
+
+def run_ngspice(deck, folder, name, log, failure=FAILURE, flags=re.M):
+    """Run one deck in batch mode in its folder and return its log and CPU seconds; any error fails."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    started = time.time()
+    with open(folder / f"{name}.log", "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if os.waitstatus_to_exitcode(status) != 0 or re.search(failure, text, flags):
+        raise DeckError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    log(f"{name} finished in {time.time() - started:.0f} s, {cpu / 60:.2f} CPU minutes")
+    return text, cpu
 
 
 def write_stdcells(netlist, folder):

@@ -1,8 +1,6 @@
 """Jitter by source."""
 
 import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -10,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import decks  # noqa: E402
 from model.decks import render, write_stdcells  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -47,20 +46,8 @@ def log(message):
 
 
 def run_ngspice(deck, folder, name):
-    """Run one deck in batch mode and return its log; any error fails."""
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck)
-    (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    started = time.time()
-    with open(Path(folder) / f"{name}.log", "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    text = (Path(folder) / f"{name}.log").read_text(errors="replace")
-    failed = re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|singular matrix", text, re.M)
-    if os.waitstatus_to_exitcode(status) != 0 or failed:
-        raise RuntimeError(f"ngspice failed in {name}; see {Path(folder) / (name + '.log')}")
-    log(f"{name} finished in {time.time() - started:.0f} s, {(usage.ru_utime + usage.ru_stime) / 60:.2f} CPU minutes")
-    return text
+    """Run one deck in batch mode and return its log; a singular matrix fails it too."""
+    return decks.run_ngspice(deck, folder, name, log, decks.FAILURE + r"|singular matrix")[0]
 
 
 def read_table(path):

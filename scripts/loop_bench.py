@@ -3,10 +3,8 @@
 
 import argparse
 import os
-import re
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -125,21 +123,8 @@ def run_ngspice(deck, folder, name):
     """Run one deck in its own folder on one thread and return its CPU seconds."""
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
-    path = work / f"{name}.sp"
-    path.write_text(deck)
-    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    started = time.time()
     log(f"{name} started")
-    with open(work / f"{name}.log", "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=work, stdout=stream, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    text = (work / f"{name}.log").read_text(errors="replace")
-    if process.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", text, re.M):
-        raise BenchError(f"ngspice failed in {name}; see {work / (name + '.log')}")
-    log(f"{name} finished in {time.time() - started:.0f} s, {cpu / 60:.2f} CPU minutes")
-    return cpu
+    return decks.run_ngspice(deck, work, name, log)[1]
 
 
 def run_side_by_side(jobs):

@@ -5,9 +5,7 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -85,20 +83,8 @@ def log(message):
 # Rendering and running decks
 
 def run_ngspice(deck, folder, name):
-    """Run one deck in the bench folder and return its log; any ngspice error fails the bench."""
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck)
-    (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    started = time.time()
-    with open(Path(folder) / f"{name}.log", "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    text = (Path(folder) / f"{name}.log").read_text(errors="replace")
-    if os.waitstatus_to_exitcode(status) != 0 or re.search(
-            r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|measure.*failed", text, re.M | re.I):
-        raise BenchError(f"ngspice failed in {name}; see {Path(folder) / (name + '.log')}")
-    log(f"{name} finished in {time.time() - started:.0f} s, {(usage.ru_utime + usage.ru_stime) / 60:.2f} CPU minutes")
-    return text
+    """Run one deck in the bench folder and return its log; a failed measure fails the bench too."""
+    return decks.run_ngspice(deck, folder, name, log, decks.FAILURE + r"|measure.*failed", re.M | re.I)[0]
 
 
 def read_figure(text, name):
