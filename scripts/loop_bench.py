@@ -59,6 +59,14 @@ P_DELAY_S = {"tt": 200e-12, "ss": 300e-12, "ff": 150e-12}
 # Start with both phase-detector flops clear, so that the operating point leaves no pump pulse pending
 PFD_CLEAR = "v({top}xpfd.qup)=0 v({top}xpfd.qdn)=0 v({top}xpfd.kill)=0"
 
+# Divider state for the operating point, as in the divider bench. With the clocks static each flop loop
+# has only a metastable DC solution, and at ff the preset run's operating point failed source stepping
+# without it after the TSPC output stages grew to 3/6 um.
+CML_STATE = ("v({cell}.mxp)={high} v({cell}.mxn)={low} v({cell}.xp)={high} v({cell}.xn)={low} "
+             "v({cell}.mzp)={low} v({cell}.mzn)={high} v({cell}.zp)={low} v({cell}.zn)={high}")
+TSPC_STATE = ("v({cell}.fxx)=0 v({cell}.fxy)={high} v({cell}.xb)={high} v({cell}.fzx)={high} v({cell}.fzy)={high} "
+              "v({cell}.zb)={high} v({cell}.fmx)={high} v({cell}.fmy)=0 v({cell}.mb)={high}")
+
 # Open-loop preset run: two vctrl plateaus, frequency and mean vtune read in each window
 # The first window starts once the tank's swing and frequency have settled from the kick (9 ns at tt)
 PLATEAU_S = 16e-9
@@ -183,11 +191,19 @@ def prepare(corner, vdd, folder, header, netlist):
     }
 
 
+def start_state(vdd):
+    """Initial conditions of a whole-netlist run: the tank kicked, the PFD clear, the divider's flops set."""
+    cells = [CML_STATE.format(cell="xtop.xdivider.xcell0", high=vdd, low=round(vdd - 0.52, 4))]
+    cells += [TSPC_STATE.format(cell=f"xtop.xdivider.xcell{index}", high=vdd) for index in (1, 2, 3)]
+    kick = f"v(xtop.tankp)={vdd + 0.05:.4f} v(xtop.tankn)={vdd - 0.05:.4f}"
+    return " ".join([kick, PFD_CLEAR.format(top="xtop."), *cells])
+
+
 def preset_run(fields, preset, vdd, folder, cpu):
     """Find the vtune curve and the vctrl that gives the target, open loop on the whole netlist."""
     low, high = preset["vctrl"], preset["vctrl"] + PLATEAU_OFFSET_V
     force = f"vforce vctrl 0 pwl(0 {low} {PLATEAU_S} {low} {PLATEAU_S + 1e-9} {high} {PRESET_STOP_S} {high})"
-    kick = "v(xtop.tankp)={0} v(xtop.tankn)={1} {2}".format(vdd + 0.05, vdd - 0.05, PFD_CLEAR.format(top="xtop."))
+    kick = start_state(vdd)
     deck = render((ROOT / "benches/loop.sp").read_text().replace("@MODULATOR@", MODULATOR), fields | {
         "REF_DELAY": "2n", "STOP": f"{PRESET_STOP_S}", "DATA": "preset.dat", "FORCE": force, "HOLD": "",
         "INITIAL": f"{kick} v(xtop.c1top)={low}"})
@@ -251,7 +267,7 @@ def settle_deck(fields, opened, vctrl, vdd, stop, folder):
 
 
 def closed_deck(fields, opened, vctrl, vdd, stop, data):
-    kick = "v(xtop.tankp)={0} v(xtop.tankn)={1} {2}".format(vdd + 0.05, vdd - 0.05, PFD_CLEAR.format(top="xtop."))
+    kick = start_state(vdd)
     initial = f"v(vctrl)={vctrl:.5f} v(xtop.c1top)={vctrl:.5f} v(xtop.xosc.vtune)={vctrl:.5f}"
     return render((ROOT / "benches/loop.sp").read_text().replace("@MODULATOR@", MODULATOR), fields | {
         "REF_DELAY": f"{(opened['first_edge'] - PHASE_ERROR_S - REF_BUFFER_S) % 10e-9:.4e}", "STOP": f"{stop}", "DATA": data,
