@@ -567,9 +567,10 @@ Settling run's time points
 Operating point of the ff preset run
    In the CI run of commit 8fa42b6 the loop bench at ff stopped in its preset run: gmin and source
    stepping both failed under the tank kick, with a singular matrix at a PFD flip-flop's body node. The
-   bias block and the divider's TSPC output stages both changed in the same commit range. A copy of that deck with
-   the divider bench's initial conditions on every divider flop added converged by source stepping.
-   Every whole-netlist run of the loop bench now sets the divider's flops with its tank kick.
+   bias block and the divider's TSPC output stages both changed in the same commit range. A copy of
+   that deck with the divider bench's initial conditions on every divider flop added converged by
+   source stepping. Every whole-netlist run of the loop bench now sets the divider's flops with its
+   tank kick.
 
 Model
 -----
