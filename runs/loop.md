@@ -133,6 +133,13 @@ at vtune 1.0696 V and 2403.761 MHz at 1.0944 V, a gain of 77.8 MHz/V and a prese
 minutes), and the ten cycles took 9.20 CPU minutes. The bench then stopped at its 40 minutes of wall
 time with the settling run unfinished, so it gave no lock, power or agreement figure.
 
+Run 16 is `signoff sim signoff/synth.toml loop --corner ff -j 1` on commit dc953b6, which sets the
+divider's flops in the whole-netlist runs, run beside the last 30 minutes of CI's faults. The preset
+run's operating point converged: 2394.584 MHz at vtune 0.8490 V and 2396.386 MHz at 0.8749 V, a gain of
+69.7 MHz/V and a preset of 0.9295 V (3.59 CPU minutes), and the ten cycles took 11.29 CPU minutes. The
+bench then reached its 40 minutes of wall time in the settling run, so ff still gave no lock, power or
+agreement figure.
+
 ## CPU of the loop bench after the model part was cut
 
 The loop bench's model part (`scripts/model_bench.py --loop`) now measures only what the comparison
