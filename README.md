@@ -70,8 +70,9 @@ cycles over the last microsecond divided by the time between the divided edges t
 run of ten reference cycles on transistors alone shows that each divided cycle counts the modulus that
 the modulator asked for and that the pump corrects with the right sign, and it gives the power. The
 whole transistor loop at tt from commit b99c38c took 155.6 CPU minutes and settled 43 ppm from its
-open-loop preset, with 3.07 ppm over its last microsecond and 12.5 mW; it was not run again after the
-repairs.
+open-loop preset, with 3.07 ppm over its last microsecond and 12.5 mW. A rerun after the
+repairs was stopped at 2.57 of its 4 µs after 3.5 hours on a shared machine and gave no figure
+(`runs/loop.md`).
 
 ![Tuning curves](doc/tuning_curves.png)
 
