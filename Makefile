@@ -6,7 +6,7 @@ RTL := rtl/reset_sync.sv rtl/lfsr.sv rtl/modulator.sv
 LOGIC_RTL := $(RTL) rtl/fdiv_counter.sv rtl/registers.sv rtl/sequencer.sv rtl/bank_search.sv \
 	rtl/pump_trim.sv rtl/lock_detect.sv rtl/synth_logic.sv
 
-.PHONY: all build loop loop-full loop-preset-offsets test pytest signoff clean
+.PHONY: all build layout loop loop-full loop-preset-offsets test pytest signoff clean
 
 # Simulate the locked loop at tt
 all: build loop
@@ -37,6 +37,18 @@ $(BUILD)/modulator.vvp: $(RTL) benches/loop_cosim.sv
 $(BUILD)/synth_logic.json: $(LOGIC_RTL)
 	mkdir -p $(BUILD)
 	TMPDIR=/tmp yosys -q -p "read_slang $(LOGIC_RTL); hierarchy -check -top synth_logic; synth -top synth_logic; write_json $@"
+
+# Draw the pump in Magic; the script stops short of the GDS on any error
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/pump.gds
+
+$(BUILD)/layout/pump.gds: layout/pump.tcl spice/pump.spice
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pump.tcl </dev/null >magic.log 2>&1
+	tail -n 1 $(BUILD)/layout/magic.log
+	test -s $@
 
 # Run the tests, then the sign-off
 test: pytest signoff
