@@ -324,17 +324,30 @@ proc cap {name} {
     return [list cap [dict get $device w] [dict get $device l] $top $bottom]
 }
 
-# Matched array row from a pattern of drain pairs, with a dummy finger at each end
-# Each letter is two fingers that share the drain strip between them.
-proc array_row {model w l pattern drains gate supply} {
-    set strips [list $supply $supply]
-    set gates [list dummy]
-    foreach letter [split $pattern ""] {
+# Matched array row: an optional single finger at each end, pairs of fingers in between
+# Each pair shares the drain strip between its fingers. A dummy finger closes each end of the
+# diffusion, between two strips of the net beside it, with its gate tied to that net.
+proc array_row {model w l left pairs right drains gate supply} {
+    if {$left ne ""} {
+        set net [dict get $drains $left]
+        set strips [list $net $net $supply]
+        set gates [list dummy $gate]
+    } else {
+        set strips [list $supply $supply]
+        set gates [list dummy]
+    }
+    foreach letter [split $pairs ""] {
         lappend strips [dict get $drains $letter] $supply
         lappend gates $gate $gate
     }
-    lappend strips $supply
-    lappend gates dummy
+    if {$right ne ""} {
+        set net [dict get $drains $right]
+        lappend strips $net $net
+        lappend gates $gate dummy
+    } else {
+        lappend strips $supply
+        lappend gates dummy
+    }
     return [list mos $model $w $l [llength $gates] $strips $gates $supply]
 }
 
@@ -359,25 +372,27 @@ set ybase 0
 set gap 300
 set tracks {}
 
-# DN sink with the reference mirror and its copies, W=1 L=2 fingers
-# Row B is row A reversed, so each device's centroid is the array's centre: C pbias copy,
-# U pup copy, R reference diode, D DN sink; dummy fingers D at both ends of each row.
+# DN sink with the reference mirror and its copies, W=4 L=2 fingers as in every iref mirror
+# R reference diode, C pbias copy, U pup copy, D DN sink. Row A: R end finger, pairs D U D,
+# C end finger; row B: U end finger, pairs D R D C D. The DN sink's five pairs straddle the
+# centre of both rows, and each of the others has one pair and one end finger.
 set dn_drains {D ns R iref C pbias U pup}
-set dn_row CUDDRDCDUDRDUDCDDRD
-band [list [array_row nfet_01v8 1 2 $dn_row $dn_drains iref vss]]
-band [list [array_row nfet_01v8 1 2 [string reverse $dn_row] $dn_drains iref vss]]
+band [list [array_row nfet_01v8 4 2 R DUD C $dn_drains iref vss]]
+band [list [array_row nfet_01v8 4 2 U DRDCD "" $dn_drains iref vss]]
 
-# UP source with its trim sources, W=1.07 L=2 fingers
-# Row B is row A reversed with the T0 pair turned into an UP pair, so T1 to T4 share the array's
-# centre; T0's one pair sits next to the centre of row A and UP's odd pair mirrors it in row B.
-set up_drains {U ps 4 t4 3 t3 2 t2 1 t1 0 t0}
-set up_row UUU4UU3UUU4UU2UUU4UU3UUU4UUU0U1UU4UUU3UU4UUU2UU4UUU3UU4UUU
-band [list [array_row pfet_01v8 1.07 2 $up_row $up_drains pup vdda]]
-band [list [array_row pfet_01v8 1.07 2 [string map {0 U} [string reverse $up_row]] $up_drains pup vdda]]
+# UP source, its trim sources and the UP mirror diode, W=2.13 L=2 fingers
+# U UP source, P mirror diode, 4 to 0 trim bits. Row B is row A reversed, with row A's T1 pair
+# turned into a diode pair, so that every device but T0 and T1 has its centroid at the centre.
+# T1's pair sits at the centre of row A; T0's one finger ends row A on the left and the UP
+# source's odd finger ends row B on the right.
+set up_drains {U ps P pup 4 t4 3 t3 2 t2 1 t1 0 t0}
+set up_row UPU4UUPU3UUP4UUPU21UPUU4UUPU3UUPU4UU
+band [list [array_row pfet_01v8 2.13 2 0 $up_row "" $up_drains pup vdda]]
+band [list [array_row pfet_01v8 2.13 2 "" [string map {1 P} [string reverse $up_row]] U $up_drains pup vdda]]
 
 # Mirror tails and cascode bias
 band [list [mos XMNT] [mos XKT] [mos XKTS] [mos XBPS] [mos XBND] [mos XMDC]]
-band [list [mos XMPUD] [mos XMPDIODE] [mos XMPT] [mos XBNS] [mos XBPD]]
+band [list [mos XMPDIODE] [mos XMPT] [mos XBNS] [mos XBPD]]
 
 # UP cascode and the steering switches
 band [list [mos XMUC] [mos XSUP] [mos XSUPD] [mos XSDN] [mos XSDND]]

@@ -10,20 +10,23 @@ XMPDIODE pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=
 
 * UP mirror
 * A diode of its own at four times the area of pbias's, for matching; pbias still sets the follower's tail.
+* Drawn in the UP source's array in its W=2.13 fingers: a pfet's current at L=2 grows by about 3.5 times
+* from W=8.56 to eight W=1.07 fingers at the same gate voltage, so a mirror keeps one finger width.
 XMCOPYU pup iref vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMPUD pup pup vdda vdda sky130_fd_pr__pfet_01v8 W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XMPUD pup pup vdda vdda sky130_fd_pr__pfet_01v8 W=63.9 L=2 nf=30 ad=9.265 as=9.265 pd=72.6 ps=72.6
 
 * UP source
 * W/L of 91 keeps its saturation voltage near 0.2 V at ss, under the 0.27 V that the cascode leaves it.
 * Sized so that code 16 sits about 3 % above the DN sink, which puts the trimmed code near 13 at tt and ss.
-XMUP ps pup vdda vdda sky130_fd_pr__pfet_01v8 W=181.4 L=2 nf=24 ad=26.3 as=28.5 pd=188.4 ps=204.1
+* 85 fingers of W=2.13, the unit of the common-centroid array that it shares with the trims and the diode.
+XMUP ps pup vdda vdda sky130_fd_pr__pfet_01v8 W=181.05 L=2 nf=85 ad=26.25 as=26.25 pd=205.7 ps=205.7
 
-* UP trim sources, 1 % to 16 % of Icp, scaled with XMUP
-XMT0 t0 pup vdda vdda sky130_fd_pr__pfet_01v8 W=2.133 L=2 nf=1 ad=0.6186 as=0.6186 pd=4.846 ps=4.846
-XMT1 t1 pup vdda vdda sky130_fd_pr__pfet_01v8 W=4.267 L=2 nf=1 ad=1.237 as=1.237 pd=9.114 ps=9.114
-XMT2 t2 pup vdda vdda sky130_fd_pr__pfet_01v8 W=8.533 L=2 nf=2 ad=1.237 as=2.475 pd=9.113 ps=18.23
-XMT3 t3 pup vdda vdda sky130_fd_pr__pfet_01v8 W=17.07 L=2 nf=2 ad=2.475 as=4.95 pd=17.65 ps=35.3
-XMT4 t4 pup vdda vdda sky130_fd_pr__pfet_01v8 W=34.13 L=2 nf=4 ad=4.949 as=7.423 pd=35.29 ps=52.94
+* UP trim sources, 1 % to 16 % of Icp, scaled with XMUP in its W=2.13 fingers
+XMT0 t0 pup vdda vdda sky130_fd_pr__pfet_01v8 W=2.13 L=2 nf=1 ad=0.3088 as=0.3088 pd=2.42 ps=2.42
+XMT1 t1 pup vdda vdda sky130_fd_pr__pfet_01v8 W=4.26 L=2 nf=2 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
+XMT2 t2 pup vdda vdda sky130_fd_pr__pfet_01v8 W=8.52 L=2 nf=4 ad=1.235 as=1.235 pd=9.68 ps=9.68
+XMT3 t3 pup vdda vdda sky130_fd_pr__pfet_01v8 W=17.04 L=2 nf=8 ad=2.471 as=2.471 pd=19.36 ps=19.36
+XMT4 t4 pup vdda vdda sky130_fd_pr__pfet_01v8 W=34.08 L=2 nf=16 ad=4.942 as=4.942 pd=38.72 ps=38.72
 
 * Trim switches, on the cascode's source so that the trimmed current is cascoded too
 XST0 ps trimb0 t0 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
