@@ -235,15 +235,27 @@ proc band_nets {items} {
             }
         }
     }
+
+    # Supply tracks go between the two halves of the signal tracks, as a shield
+    set signals {}
+    set supplies {}
+    foreach net $below {
+        if {$net in {vdda vss}} {lappend supplies $net} else {lappend signals $net}
+    }
+    set half [expr {([llength $signals] + 1) / 2}]
+    set below [concat [lrange $signals 0 [expr {$half - 1}]] $supplies [lrange $signals $half end]]
     return [list $below $above]
 }
 
 # Place a band: tracks below, the devices side by side, tracks above
-# Each track is a metal2 line that runs left to its net's metal3 trunk.
-set pitch 120
-proc band {items} {
-    global requests ybase column gap pitch rowtop tracks
+# Each track is a metal2 line that runs left to its net's metal3 trunk. Tracks sit 0.75 um
+# apart, because at the 0.15 um minimum the gate drivers' tracks coupled up to 11 fF into
+# each other and moved the pump's net charge by several fC a cycle. A band whose nets are
+# short may take the minimum pitch of 0.6 um.
+proc band {items {pitch 240}} {
+    global requests ybase column gap rowtop tracks local
     set requests {}
+    set trackfirst [dict create]
     lassign [band_nets $items] below above
     set trackx [dict create]
     set tracky [dict create]
@@ -292,12 +304,28 @@ proc band {items} {
         if {![dict exists $trackx $key] || [dict get $trackx $key] < $x} {
             dict set trackx $key $x
         }
+        if {![dict exists $trackfirst $net] || [dict get $trackfirst $net] > $x} {
+            dict set trackfirst $net $x
+        }
     }
 
-    # Tracks out to the trunks
+    # Local nets: the tracks end at the net's own vias, and a metal3 jumper just left of its
+    # first via joins the track below to the track above
     dict for {key x} $trackx {
-        set net [lindex [split $key ,] 1]
-        lappend tracks [list $net [dict get $tracky $key] $x]
+        lassign [split $key ,] side net
+        set y [dict get $tracky $key]
+        if {$net ni $local} {
+            lappend tracks [list $net $y $x]
+            continue
+        }
+        set jumper [expr {[dict get $trackfirst $net] - 150}]
+        rect metal2 [expr {$jumper - 45}] [expr {$y - 45}] [expr {$x + 40}] [expr {$y + 45}]
+        if {[dict exists $tracky below,$net] && [dict exists $tracky above,$net]} {
+            via via2 $jumper $y
+            if {$side eq "below"} {
+                rect metal3 [expr {$jumper - 45}] $y [expr {$jumper + 45}] [dict get $tracky above,$net]
+            }
+        }
     }
     set ybase [expr {$rowtop + 300 + [llength $above] * $pitch + 400}]
 }
@@ -354,20 +382,28 @@ proc array_row {model w l left pairs right drains gate supply} {
 read_schematic $schematic
 cellname rename (UNNAMED) pump
 
-# Trunks left of the devices, one a net
-set nets $ports
+# Metal3 trunks left of the devices, one a net, 1.05 um apart
+# The nodes that carry the pump's charge and then the switch drivers, last and nearest the
+# devices, take the trunks next to the column, so that their tracks are short.
+set near {core out ccal dummy ps pu ns up dnb}
+set local {upl upm uph dnh dnm dnl nd}
+set nets {}
+foreach net $ports {
+    if {$net ni $near} {lappend nets $net}
+}
 dict for {name device} $devices {
     foreach net [dict get $device nets] {
-        if {$net ni $nets} {lappend nets $net}
+        if {$net ni $nets && $net ni $near} {lappend nets $net}
     }
 }
+lappend nets {*}$near
 set trunkx [dict create]
 set index 0
 foreach net $nets {
-    dict set trunkx $net [expr {200 + $index * 160}]
+    dict set trunkx $net [expr {200 + $index * 300}]
     incr index
 }
-set column [expr {200 + $index * 160 + 600}]
+set column [expr {200 + $index * 300 + 600}]
 set ybase 0
 set gap 300
 set tracks {}
@@ -391,11 +427,9 @@ band [list [array_row pfet_01v8 2.13 2 0 $up_row "" $up_drains pup vdda]]
 band [list [array_row pfet_01v8 2.13 2 "" [string map {1 P} [string reverse $up_row]] U $up_drains pup vdda]]
 
 # Mirror tails and cascode bias
-band [list [mos XMNT] [mos XKT] [mos XKTS] [mos XBPS] [mos XBND] [mos XMDC]]
+band [list [mos XMNT] [mos XKT] [mos XKTS] [mos XBPS] [mos XBND]]
 band [list [mos XMPDIODE] [mos XMPT] [mos XBNS] [mos XBPD]]
 
-# UP cascode and the steering switches
-band [list [mos XMUC] [mos XSUP] [mos XSUPD] [mos XSDN] [mos XSDND]]
 
 # Trim switches and their inverters
 set items {}
@@ -404,12 +438,19 @@ foreach bit {0 1 2 3 4} {
 }
 band $items
 
-# Switch drivers
-set items {}
-foreach name {XDUAP XDUAN XDUBP XDUBN XDUCP XDUCN XDDAP XDDAN XDDBP XDDBN XDDCP XDDCN} {
-    lappend items [mos $name]
+# Switch drivers beside their switches and cascode, UP and DN in bands of their own
+# Their nets stay inside the band: with the drivers in a band of their own, 23 fF of wire on dnl
+# kept the DN dummy switch on through the whole DN pulse.
+foreach side {U D} switches {{XSUP XSUPD XMUC} {XSDN XSDND XMDC}} {
+    set items {}
+    foreach stage {A B C} {
+        lappend items [mos XD$side${stage}P] [mos XD$side${stage}N]
+    }
+    foreach name $switches {
+        lappend items [mos $name]
+    }
+    band $items 120
 }
-band $items
 
 # Dummy follower
 band [list [mos XMN1] [mos XMN2] [mos XMN7] [mos XMN8] [mos XMP3] [mos XMP4] [mos XMP5] [mos XMP6]]
@@ -450,6 +491,7 @@ foreach track $tracks {
     }
 }
 foreach net $nets {
+    if {$net in $local} continue
     set tx [dict get $trunkx $net]
     if {[dict exists $spans $net]} {
         lassign [dict get $spans $net] low high

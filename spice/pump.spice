@@ -181,17 +181,4 @@ XPOP out preb vmid vdda sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 
 XPCN c1top pre vmid vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPCP c1top preb vmid vdda sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Wires
-cw_pu pu vss 5f
-cw_ps ps vss 5f
-cw_nd nd vss 5f
-cw_ns ns vss 5f
-cw_core core vss 8f
-cw_out out vss 5f
-cw_ccal ccal vss 3f
-cw_dummy dummy vss 10f
-cw_kout kout vss 3f
-cw_pbias pbias vss 5f
-cw_iref iref vss 5f
-
 .ends pump
