@@ -383,8 +383,8 @@ read_schematic $schematic
 cellname rename (UNNAMED) pump
 
 # Metal3 trunks left of the devices, one a net, 1.05 um apart
-# The nodes that carry the pump's charge and then the switch drivers, last and nearest the
-# devices, take the trunks next to the column, so that their tracks are short.
+# The nodes that carry the pump's charge and the switch drivers' inputs take the trunks next to
+# the devices, so that their tracks are short. The drivers' own nets stay inside their band.
 set near {core out ccal dummy ps pu ns up dnb}
 set local {upl upm uph dnh dnm dnl nd}
 set nets {}
@@ -393,7 +393,7 @@ foreach net $ports {
 }
 dict for {name device} $devices {
     foreach net [dict get $device nets] {
-        if {$net ni $nets && $net ni $near} {lappend nets $net}
+        if {$net ni $nets && $net ni $near && $net ni $local} {lappend nets $net}
     }
 }
 lappend nets {*}$near
