@@ -717,3 +717,48 @@ Jitter and spurs set by the pump's bend
    straight pump whose UP and DN differ by 4 % gives 0.8 ps and -47.4 dBc, and by 2 % gives 0.4 ps
    and -53.5 dBc, so the rows need the pump's gain flat within a few per cent over +-1 ns. The
    oscillator's tail path (1.6 ps at ss) is the next largest term (design review L4).
+
+Pump layout
+-----------
+
+The pump is drawn by ``layout/pump.tcl`` from the kit's device generators, one band of devices above
+another, each band with metal2 tracks below and above it that run to metal3 trunks at the left.
+``doc/pump_layout.png`` is drawn from the built GDS by ``scripts/plot_layout.py``. The figures below
+come from the extracted layout unless said otherwise.
+
+Gate contacts of the short switches too close
+   The output and calibration select switches (L=0.15, 8 and 16 fingers) were first drawn with every
+   gate contact on top, 0.19 µm apart, which broke poly.2 and li.3 at 44 places. Fingers shorter than
+   0.26 µm are now drawn at the generator's stretched pitch for an effective length of 0.26 µm.
+
+Metal3 landing beside a MIM capacitor
+   The top plate's via down to metal3 first landed 0.54 µm below the bottom plate, which broke
+   capm.2b_a (1.2 µm in KLayout) and capm.11 (1.34 µm in Magic). It now lands 1.8 µm below.
+
+Short trunks and lone vias below the metal3 area
+   Trunks of unused ports, and a lone via2 on a local net with a track on one side only, were under
+   the 0.24 µm² of met3.6. Trunks are at least 0.5 µm long, and a local net gets a via2 only where a
+   jumper joins its two tracks.
+
+Wire capacitors in the schematic
+   LVS refuses the schematic's ideal cw_* capacitors. They were removed in the commit that put the
+   pump's layout into the synthesizer's configuration, so that the extraction replaces them.
+
+Narrow fingers in a mirror
+   With the UP source drawn as W=1.07 fingers against the schematic's W=8 mirror diode, the UP current
+   at code 0 was 119 µA against the DN sink's 70 µA (pump bench, tt). At L=2 eight W=1.07 fingers carry
+   3.5 times the current of one W=8.56 finger at the same gate voltage (a scratch operating-point run).
+   Each mirror now keeps one finger width: the UP source, its trims and its diode are W=2.13 fingers
+   of one array, and the iref mirrors keep the schematic's W=4.
+
+Driver nets on long tracks
+   At the first track pitch of 0.6 µm the switch drivers' tracks coupled up to 11 fF into each other.
+   With the tracks 0.75 µm apart and the twelve drivers still in one band, the net charge at code 14
+   was +10.4 fC a cycle against −0.18 fC with the wiring capacitance left out (single runs of the pump
+   bench's netlist at tt). With the driver nets' capacitance alone, the DN pulse on dnb fell only to
+   0.68 V and dnl, the DN dummy switch's gate, never fell, so that switch stayed on through the DN
+   pulse. Each side's drivers now share a band with their switches and cascode, their nets stay
+   inside it, and dnb and up take the trunks next to the devices. The charge at code 14 came down to
+   +2.65 fC. Leaving out only dnb's 4.5 fF of wire gives −0.01 fC, so the DN driver chain, fed by the
+   PFD's nand2_1, has no margin left for its wire, and the trim search ends at code 0 (pump bench,
+   tt, 13.06 ps with the static currents 16 % apart).
