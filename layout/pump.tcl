@@ -264,7 +264,10 @@ proc band {items {pitch 240}} {
         dict set tracky below,$net [expr {$ybase + 45 + $index * $pitch}]
         incr index
     }
-    set y [expr {$ybase + [llength $below] * $pitch + 300}]
+
+    # Bands at the minimum pitch keep their tracks 0.5 um from the devices, for short risers
+    set clear [expr {$pitch == 120 ? 100 : 300}]
+    set y [expr {$ybase + [llength $below] * $pitch + $clear}]
     if {[lsearch -index 0 $items cap] >= 0} {set y [expr {$y + 300}]}
     set rowtop $y
     set x $column
@@ -278,7 +281,7 @@ proc band {items {pitch 240}} {
     }
     set index 0
     foreach net $above {
-        dict set tracky above,$net [expr {$rowtop + 300 + 45 + $index * $pitch}]
+        dict set tracky above,$net [expr {$rowtop + $clear + 45 + $index * $pitch}]
         incr index
     }
 
@@ -327,7 +330,7 @@ proc band {items {pitch 240}} {
             }
         }
     }
-    set ybase [expr {$rowtop + 300 + [llength $above] * $pitch + 400}]
+    set ybase [expr {$rowtop + $clear + [llength $above] * $pitch + 400}]
 }
 
 # Schematic device as a band item, fingers alternating drain and source
