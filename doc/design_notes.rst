@@ -733,7 +733,7 @@ Gate contacts of the short switches too close
 
 Metal3 landing beside a MIM capacitor
    The top plate's via down to metal3 first landed 0.54 µm below the bottom plate, which broke
-   capm.2b_a (1.2 µm in KLayout) and capm.11 (1.34 µm in Magic). It now lands 1.8 µm below.
+   capm.2b_a (1.2 µm in KLayout) and capm.11 (1.34 µm in Magic). It now lands 1.6 µm below.
 
 Short trunks and lone vias below the metal3 area
    Trunks of unused ports, and a lone via2 on a local net with a track on one side only, were under
@@ -753,12 +753,12 @@ Narrow fingers in a mirror
 
 Driver nets on long tracks
    At the first track pitch of 0.6 µm the switch drivers' tracks coupled up to 11 fF into each other.
-   With the tracks 0.75 µm apart and the twelve drivers still in one band, the net charge at code 14
+   With a 1.2 µm track pitch and the twelve drivers still in one band, the net charge at code 14
    was +10.4 fC a cycle against −0.18 fC with the wiring capacitance left out (single runs of the pump
    bench's netlist at tt). With the driver nets' capacitance alone, the DN pulse on dnb fell only to
    0.68 V and dnl, the DN dummy switch's gate, never fell, so that switch stayed on through the DN
    pulse. Each side's drivers now share a band with their switches and cascode, their nets stay
-   inside it, and dnb and up take the trunks next to the devices. The charge at code 14 came down to
-   +2.65 fC. Leaving out only dnb's 4.5 fF of wire gives −0.01 fC, so the DN driver chain, fed by the
-   PFD's nand2_1, has no margin left for its wire, and the trim search ends at code 0 (pump bench,
-   tt, 13.06 ps with the static currents 16 % apart).
+   inside it, close to the devices, and dnb and up take the trunks next to the devices. The charge
+   at code 14 came down to +2.3 fC. Leaving out only dnb's wire, about 4.5 fF, gives −0.01 fC, so the
+   DN driver chain, fed by the PFD's nand2_1, has no margin left for its wire, and the trim search
+   ends at code 2 (pump bench, tt, 12.04 ps with the static currents 14 % apart).

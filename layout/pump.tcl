@@ -105,7 +105,7 @@ proc generate {cell model params} {
     return $geometry
 }
 
-# Requests for tracks: band -> list of {net x yend side}
+# Requests for tracks in the current band, each {net x yend side}
 set requests {}
 set cellcount 0
 
@@ -129,6 +129,9 @@ proc place_mos {x y model w l nf strips gates bulk} {
     set rowtop [expr {max($rowtop, $ey2 + $dy)}]
 
     # Strips go down to their tracks
+    if {[llength [dict get $geometry strips]] != [llength $strips]} {
+        error "$cell: [llength [dict get $geometry strips]] strips drawn, [llength $strips] nets given"
+    }
     set bars {}
     foreach strip [dict get $geometry strips] net $strips {
         lassign $strip sx1 sy1 sx2 sy2
@@ -142,7 +145,6 @@ proc place_mos {x y model w l nf strips gates bulk} {
     set pads [dict get $geometry pads]
     set group {}
     set groupnet ""
-    set last [expr {$nf - 1}]
     for {set i 0} {$i <= $nf} {incr i} {
         set net [expr {$i < $nf ? [lindex $gates $i] : ""}]
         if {$net ne $groupnet && $group ne ""} {
@@ -199,7 +201,7 @@ proc place_cap {x y w l top bottom} {
     getcell $cell child 0 0 parent ${dx}i ${dy}i
     set rowtop [expr {max($rowtop, $ey2 + $dy)}]
 
-    # Top plate leaves on metal4 and drops to metal3 1.6 um below the bottom plate,
+    # Top plate leaves on metal4 and drops to metal3 about 1.6 um below the bottom plate,
     # outside the spacing that the kit asks between a MIM and other metal3.
     lassign [dict get $geometry top] tx1 ty1 tx2 ty2
     set tx [expr {$tx1 + $dx + 100}]
@@ -214,7 +216,6 @@ proc place_cap {x y w l top bottom} {
     lappend requests [list $bottom $bx [expr {$bottomedge + 20}] below3]
     return [expr {$x + $ex2 - $ex1 + 400}]
 }
-
 
 # Nets of a band's items, below and above the devices
 proc band_nets {items} {
