@@ -37,6 +37,7 @@ Single transients of the pump bench's netlist at tt, code 14 and out 0.9 V (scra
 | +2.66 row without dnm's capacitors | −1.45 | 0.19 | 1.80 | 0.01 |
 | +2.66 row without dnl's capacitors | +0.68 | 0.24 | 1.29 | 0.00 |
 | attempt 5 | +2.32 | 0.23 | 1.34 | 0.91 |
+| attempt 5 with the drivers' tracks next to the devices, not kept | +2.59 | 0.23 | 1.45 | 0.47 |
 
 In attempt 5 the wiring on dnb, dnm and dnl is 4.57, 8.58 and 9.38 fF, on core 129 fF, on pu 53 fF and on ps 164 fF (sums of the extracted capacitors on each net).
 
