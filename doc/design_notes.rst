@@ -729,7 +729,7 @@ come from the extracted layout unless said otherwise.
 Gate contacts of the short switches too close
    The output and calibration select switches (L=0.15, 8 and 16 fingers) were first drawn with every
    gate contact on top, 0.19 µm apart, which broke poly.2 and li.3 at 44 places. Gates shorter than
-   0.26 µm are now drawn at the generator's stretched pitch for an effective length of 0.26 µm.
+   0.26 µm are now drawn at the finger pitch of a 0.26 µm gate, through the generator's min_effl.
 
 Metal3 landing beside a MIM capacitor
    The top plate's via down to metal3 first landed 0.54 µm below the bottom plate, which broke
