@@ -16,6 +16,18 @@ The schematic's figures at tt are 11.0 ps of static phase error and 0.89 % stati
 
 Attempt 1 failed on the mirror ratio: narrow pfet fingers carry far more current at the same gate voltage than the schematic's W=8 diode fingers. In attempts 2 and 3 the net charge was positive at every trim code (+4.7 to +11.9 fC a cycle), so the search ended at code 0. In attempts 4 and 5 the phase error meets 15 ps, but at codes 0 and 2, at the low end of the trim range, where the static currents are 13 to 16 % apart. In attempt 5 the error is −12.04, −4.33 and +8.21 ps at 0.45, 0.85 and 1.25 V, and 57.9 ps at code 16. The same bench through the synthesizer's configuration (`signoff sim signoff/synth.toml pump --corner tt -j 1 --samples 0`) simulates the same extracted pump.
 
+## Attempt 5 at every corner
+
+`signoff sim signoff/synth.toml pump --corner C -j 1 --samples 0` at commit 1eb1b6f (the layout of attempt 5), against the schematic's figures with estimated wire loads (commit f643b8c: 11.0 / 21.7 / 13.9 ps, 0.89 / 3.24 / 2.43 %).
+
+| Corner | trim_code | phase_error_ps | static_mismatch_pct | untrimmed_ps | CPU (min) |
+|---|---|---|---|---|---|
+| tt | 2 | 12.04 | 14.05 | 57.90 | 3.3 (wall) |
+| ss | 0 | 12.11 | 21.71 | 92.27 | 2.68 |
+| ff | 11 | 18.56 | 3.04 | 31.38 | 4.24 |
+
+At ss the search ends at code 0, the end of the range. At ff the DN drivers are fast enough for their wire, the code is near the schematic's, and the error is set at 1.25 V.
+
 ## Net charge at code 14 by wiring
 
 Single transients of the pump bench's netlist at tt, code 14 and out 0.9 V (scratch runs in build/, the bench's first 5 ns with one trim code), with the extracted pump of each layout. dnb_min, dnm_max and dnl_min are the driver nets' extremes during the DN pulse.
