@@ -11,22 +11,22 @@ LOGIC_RTL := $(RTL) rtl/fdiv_counter.sv rtl/registers.sv rtl/sequencer.sv rtl/ba
 # Simulate the locked loop at tt
 all: build loop
 
-loop:
+loop: $(BUILD)/layout/pump.gds
 	signoff sim signoff/synth.toml loop --corner tt
 
 # Run the whole transistor loop for 4 us, outside CI
-loop-full:
+loop-full: $(BUILD)/layout/pump.gds
 	signoff sim signoff/synth.toml loop_full --corner tt
 
 # Settle at ss from presets 3 and 20 mV off, one run after another, outside CI
-loop-preset-offsets:
+loop-preset-offsets: $(BUILD)/layout/pump.gds
 	signoff sim signoff/synth.toml loop_preset_plus3 --corner ss
 	signoff sim signoff/synth.toml loop_preset_minus3 --corner ss
 	signoff sim signoff/synth.toml loop_preset_plus20 --corner ss
 	signoff sim signoff/synth.toml loop_preset_minus20 --corner ss
 
 # Compile the logic and check the scripts
-build: $(BUILD)/modulator.vvp $(BUILD)/synth_logic.json
+build: $(BUILD)/modulator.vvp $(BUILD)/synth_logic.json $(BUILD)/layout/pump.gds
 	$(PYTHON) -m py_compile scripts/*.py model/*.py
 
 $(BUILD)/modulator.vvp: $(RTL) benches/loop_cosim.sv
@@ -56,8 +56,12 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
-	signoff run signoff/synth.toml
+# Sign off the drawn pump, then the synthesizer; both run, and either failing fails the target
+signoff: $(BUILD)/layout/pump.gds
+	status=0; \
+	signoff run signoff/pump.toml || status=$$?; \
+	signoff run signoff/synth.toml || status=$$?; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -125,14 +125,16 @@ The pfd, tune and noise benches and the loop_full and loop_preset_* benches are 
 ## Use
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and the Icarus co-simulation
-library (`ivlng`), Icarus Verilog, Yosys with `read_slang`, GNU make, Python 3.11, and `signoff`, the
+library (`ivlng`), Icarus Verilog, Yosys with `read_slang`, Magic, netgen, KLayout, a C compiler, GNU make,
+Python 3.11, and `signoff`, the
 project's sign-off command. The SKY130 kit must be installed under `$PDK_ROOT` (`sky130A`). The
 Python packages are numpy, scipy, control, cocotb, matplotlib and pytest.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the logic and simulates the locked loop at tt (`signoff sim signoff/synth.toml loop --corner tt`) |
-| `make test` | runs the tests, then `signoff run signoff/synth.toml` |
+| `make layout` | draws the pump in Magic into `build/layout/pump.gds` (part of `make build`) |
+| `make test` | runs the tests, then `signoff run signoff/pump.toml` and `signoff run signoff/synth.toml` |
 | `make loop-full` | the whole transistor loop at tt for 4 µs, outside CI (about 2.6 hours of CPU) |
 | `make loop-preset-offsets` | the settling run at ss with the preset 3 and 20 mV off either way, outside CI |
 | `signoff sim signoff/synth.toml BENCH --corner tt` | one bench at one corner |
