@@ -71,43 +71,6 @@ set vsup = "$&vsup"
 let vhalf = vsupply/2
 set vhalf = "$&vhalf"
 
-* Search the trim code at mid-supply on the net charge of one pulse pair, MSB first
-* Each trial stops after the pair. A code is never stepped within a run, because the UP mirror's gate
-* takes about 10 ns to settle after the trim switches move.
-alter @vout[dc] = $vhalf
-set code = 0
-set qcode = 0
-set qabove = 0
-foreach weight 16 8 4 2 1
-  let trial = $code + $weight
-  foreach bit 0 1 2 3 4
-    let level = $vsup*(1 - (floor(trial/2^$bit) - 2*floor(trial/2^($bit + 1))))
-    alter vtrim$bit dc = $&level
-  end
-  tran 0.1n 5n 0 0.1n
-  meas tran qcycle integ i(vout) from=2.2n to=5n
-  echo "trial code $&trial: $&qcycle C"
-  if qcycle <= 0
-    set code = "$&trial"
-    set qcode = "$&qcycle"
-  else
-    set qabove = "$&qcycle"
-  end
-  destroy all
-end
-
-* Take the code above where its charge is smaller
-* The search always tried that code, as the last trial that came out positive.
-let above = $code + 1
-if above < 32
-  let qhigh = abs($qabove)
-  let qlow = abs($qcode)
-  if qhigh < qlow
-    set code = "$&above"
-  end
-end
-echo "search ends at code $code"
-
 * Measure the untrimmed pump at code 16 at three output voltages
 set untrimmed = 0
 alter vtrim4 dc = 0
@@ -118,6 +81,7 @@ alter vtrim0 dc = $vsup
 foreach vo 0.45 0.85 1.25
   alter @vout[dc] = $vo
   tran 0.1n 5n 0 0.1n
+  rusage totaltime
   meas tran qcycle integ i(vout) from=2.2n to=5n
   if $vo = 0.45
     set quntrimmed045 = "$&qcycle"
@@ -130,6 +94,96 @@ foreach vo 0.45 0.85 1.25
   end
   destroy all
 end
+
+* Search the trim code at mid-supply on the net charge of one pulse pair
+* Each trial stops after the pair. A code is never stepped within a run, because the UP mirror's gate
+* takes about 10 ns to settle after the trim switches move.
+* The search keeps the largest code tried whose charge is not positive (lo) and the smallest whose charge
+* is (hi). Codes 0 and 32 stand as untried ends, so it ends where the binary search did: code 0 when code 1
+* is positive, code 31 when code 31 is not. It starts from the code-16 charge carried to mid-supply,
+* steps by 0.22 fC a code (the charge step near the crossing at tt, ss and ff), interpolates once both
+* ends are tried, and halves from the fifth trial on.
+alter @vout[dc] = $vhalf
+let q16 = $quntrimmed085 + ($vhalf - 0.85)*($quntrimmed125 - $quntrimmed085)/0.4
+let guess = 16 - q16/2.2e-16
+set guess = "$&guess"
+set lo = 0
+set hi = 32
+set qlo = 0
+set qhi = 0
+set lomeasured = 0
+set himeasured = 0
+set trials = 0
+repeat 12
+  let gap = $hi - $lo
+  if gap <= 1
+    break
+  end
+
+  * Choose the next code inside the bracket
+  let next = $guess
+  if $lomeasured = 1
+    let next = $lo - ($qlo)/2.2e-16
+  end
+  if $himeasured = 1
+    let next = $hi - ($qhi)/2.2e-16
+    if $lomeasured = 1
+      let next = $lo - ($qlo)*($hi - $lo)/(($qhi) - ($qlo))
+    end
+  end
+  if $trials >= 4
+    let next = ($lo + $hi)/2 - 0.5
+  end
+  let trial = floor(next + 0.5)
+  let low = $lo + 1
+  let high = $hi - 1
+  if trial < low
+    let trial = low
+  end
+  if trial > high
+    let trial = high
+  end
+
+  * Run the trial
+  foreach bit 0 1 2 3 4
+    let level = $vsup*(1 - (floor(trial/2^$bit) - 2*floor(trial/2^($bit + 1))))
+    alter vtrim$bit dc = $&level
+  end
+  tran 0.1n 5n 0 0.1n
+  rusage totaltime
+  meas tran qcycle integ i(vout) from=2.2n to=5n
+  echo "trial code $&trial: $&qcycle C"
+  if qcycle <= 0
+    set lo = "$&trial"
+    set qlo = "$&qcycle"
+    set lomeasured = 1
+  else
+    set hi = "$&trial"
+    set qhi = "$&qcycle"
+    set himeasured = 1
+  end
+  let count = $trials + 1
+  set trials = "$&count"
+  destroy all
+end
+
+* Take the code whose charge is smaller of the two either side of zero
+let gap = $hi - $lo
+if gap > 1
+  echo "Error: trim search left codes $lo to $hi open after $trials trials"
+  quit 1
+end
+set code = $lo
+if $lomeasured = 1
+  if $himeasured = 1
+    let qhigh = abs($qhi)
+    let qlow = abs($qlo)
+    if qhigh < qlow
+      set code = $hi
+    end
+  end
+end
+echo "search ends at code $code after $trials trials"
 
 * Measure charge and static currents at the trimmed code at three output voltages
 let chosen = $code
