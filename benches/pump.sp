@@ -81,7 +81,7 @@ alter vtrim0 dc = $vsup
 foreach vo 0.45 0.85 1.25
   alter @vout[dc] = $vo
   tran 0.1n 5n 0 0.1n
-  rusage totaltime
+  rusage time
   meas tran qcycle integ i(vout) from=2.2n to=5n
   if $vo = 0.45
     set quntrimmed045 = "$&qcycle"
@@ -101,11 +101,12 @@ end
 * The search keeps the largest code tried whose charge is not positive (lo) and the smallest whose charge
 * is (hi). Codes 0 and 32 stand as untried ends, so it ends where the binary search did: code 0 when code 1
 * is positive, code 31 when code 31 is not. It starts from the code-16 charge carried to mid-supply,
-* steps by 0.22 fC a code (the charge step near the crossing at tt, ss and ff), interpolates once both
-* ends are tried, and halves from the fifth trial on.
+* steps by 0.22 fC a code, interpolates once both ends are tried, and halves from the fifth trial on.
+* The first guess also takes 0.2 fC off for the step across the MSB, which came out about that much short
+* of the others at tt, ss, ff and on three samples at tt. The guesses only set how many trials it takes.
 alter @vout[dc] = $vhalf
 let q16 = $quntrimmed085 + ($vhalf - 0.85)*($quntrimmed125 - $quntrimmed085)/0.4
-let guess = 16 - q16/2.2e-16
+let guess = 16 - (q16 + 2e-16*(2*(q16 >= 0) - 1))/2.2e-16
 set guess = "$&guess"
 set lo = 0
 set hi = 32
@@ -150,7 +151,7 @@ repeat 12
     alter vtrim$bit dc = $&level
   end
   tran 0.1n 5n 0 0.1n
-  rusage totaltime
+  rusage time
   meas tran qcycle integ i(vout) from=2.2n to=5n
   echo "trial code $&trial: $&qcycle C"
   if qcycle <= 0
@@ -196,6 +197,7 @@ set worstmismatch = 0
 foreach vo 0.45 0.85 1.25
   alter @vout[dc] = $vo
   tran 0.1n 12.9n 0 0.1n
+  rusage time
   meas tran qcycle integ i(vout) from=2.2n to=5n
   meas tran iup avg i(vout) from=7.7n to=8.5n
   meas tran idn avg i(vout) from=12.1n to=12.9n
