@@ -421,6 +421,19 @@ Narrow UP switch at 0.45 V (open)
    gain 21 % high at tt against 9 % with W=4.5). The narrow switch stays, and the static phase error
    row stays open at ss.
 
+Pump bench search in five runs
+   The binary trim search spent five 5 ns runs on every sample, and the pump bench took 2.2 CPU minutes a
+   sample at tt. The code-16 runs now come first, and their charge carried to mid-supply gives the first
+   guess. The search then closes a bracket on the two codes either side of zero in two or three runs and
+   keeps the binary search's rule for the last step. The codes and every figure came out equal at tt, ss,
+   ff and on three samples at tt, and a sample takes 1.65 CPU minutes.
+
+Static currents on coarse steps
+   Reading the static currents in a run of their own at trtol=20 moved the static mismatch by 0.14 % at
+   0.45 V (scratch bench, tt), because the currents are still settling when they are read. They stay in
+   the trimmed run at trtol=3. Setting ``option trtol`` after a ``stop`` does not reach the resumed run,
+   so one run cannot take fine steps over the pair and coarse ones after it.
+
 Divider
 -------
 

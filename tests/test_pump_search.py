@@ -99,7 +99,7 @@ def test_ends_of_the_range(tmp_path):
 
 
 def test_equal_to_the_binary_search_over_the_range(tmp_path):
-    print("crossings from -0.5 to 31.6 codes at three steps a code")
+    print("crossings from -0.5 to 31.0 codes at three steps a code")
     for step in (0.12, 0.22, 0.35):
         for crossing in [x / 4 - 0.5 for x in range(0, 129, 3)]:
             charges = trim_table(crossing, step)

@@ -337,3 +337,116 @@ from the zero-charge code, 0.17 codes outside the row. The decisions still run o
 ### CPU
 
 The whole bench took 9.9 CPU minutes at ss (search and two decisions), 13.7 at tt (search and three decisions) and 15.8 at ff (search and two decisions, about 7 minutes each), against 16.1 at ss before and the 3 minutes aimed at. A scratch decision of 64 reference cycles at tt took 5.0 CPU minutes (297 s of analysis), so two decisions alone exceed the aim at the accuracy above. Most of each cycle's time goes to the 1.5 ns around the pulse pair and to the PFD's lock-window delay chains, which switch on both reference edges.
+
+## Bench CPU
+
+The pump bench ran eleven transients a sample: a five-trial binary search on one pulse pair's net charge
+at mid-supply (5 ns each), the code-16 pair at 0.45, 0.85 and 1.25 V (5 ns each), and the trimmed pair with
+both static currents at the same three voltages (12.9 ns each). Every figure in this section comes from
+the schematic. CPU is user plus system time of `signoff sim signoff/synth.toml pump --corner C -j 1
+--samples 0` (or `--samples 3` at tt), run one at a time on the shared 8-core machine while other
+benches ran beside it, so single runs vary by about 10 %.
+
+### Where the time goes
+
+The deck now prints ngspice's cumulative analysis time after each run (`rusage time`). At tt a 5 ns pair
+run takes 7.0 to 7.9 s and a 12.9 ns trimmed run 17.3 to 18.1 s. The operating point is about 0.5 s of a
+pair run (8.45 s in all against 7.97 s of transient, scratch run at code 13 and 0.9 V), and device
+evaluation is 79 % of the analysis (6.7 of 8.5 s). A pair run holds about 350 time points at 4.5 Newton
+iterations each. The steps stay near 15 to 35 ps over the whole run, because the PFD's two lock-window
+delay chains switch on both edges of ref while cal is high and keep switching for about 2.5 ns after each.
+Loading the netlist and models adds about 3 s a sample.
+
+### Attempt 1: bracketed trim search (kept)
+
+The search keeps the largest code tried whose charge is not positive and the smallest whose charge is.
+Codes 0 and 32 stand as untried ends, so code 0 comes out when code 1 is positive and code 31 when code 31
+is not, as in the binary search. The code-16 runs now come first, and their charges at 0.85 and 1.25 V,
+carried linearly to mid-supply, give the first guess at 0.22 fC a code with 0.2 fC off for the short step
+across the MSB. Later guesses step from the tried end at 0.22 fC a code, interpolate once both ends are
+tried, and halve from the fifth trial. The last step is the binary search's own rule: of the two codes
+either side of zero, the one whose charge is smaller in magnitude.
+
+| Case | Binary search trials (code: fC) | Bracketed trials (code: fC) | trim_code before / after |
+|---|---|---|---|
+| tt | 16: +0.393, 8: −1.190, 12: −0.232, 14: +0.240, 13: +0.049 | 13: +0.049, 12: −0.232 | 13 / 13 |
+| ss | 16: +0.417, 8: −1.463, 12: −0.303, 14: +0.098, 13: −0.078 | 13: −0.078, 14: +0.098 | 13 / 13 |
+| ff | 16: +0.385, 8: −1.366, 12: −0.390, 14: +0.072, 13: −0.029 | 14: +0.072, 13: −0.029 | 13 / 13 |
+| tt sample 1 | 16: −0.969, 24: +0.779, 20: +0.123, 18: −0.540, 19: −0.155 | 22: +0.542, 20: +0.123, 19: −0.155 | 20 / 20 |
+| tt sample 2 | 16: +0.749, 8: −0.881, 12: +0.062, 10: −0.392, 11: −0.143 | 12: +0.062, 11: −0.143 | 12 / 12 |
+| tt sample 3 | 16: +2.768, 8: +0.856, 4: +0.043, 2: −0.412, 3: −0.123 | 3: −0.123, 4: +0.043 | 4 / 4 |
+
+Each trial that both searches ran gave the same charge to all six printed digits, and every printed figure
+(trim_code, phase_error_ps, untrimmed_ps, static_mismatch_pct, icp_ua, iup_ua, idn_ua and the three
+per-voltage phase and mismatch figures) is equal to the last digit at tt, ss and ff nominal and on samples
+1 to 3 at tt. The pytest case `tests/test_pump_search.py` runs the deck's own search block on tables of
+charges. On 129 monotone tables with the crossing from −0.5 to 31.0 codes and steps of 0.12, 0.22 and
+0.35 fC a code it gives the binary search's code every time, in at most nine trials. It gives two or three
+trials on tables shaped like the six cases above.
+
+| Corner | CPU before (commit f0347b6) | CPU after (commit 197fed0) | Change |
+|---|---|---|---|
+| tt | 125.3 s | 94.5 s | −25 % |
+| ss | 107.8 s | 87.0 s | −19 % |
+| ff | 171.7 s | 131.3 s | −24 % |
+| tt, 3 samples | 396.2 s, 132.1 s a sample | 297.0 s, 99.0 s a sample | −25 % |
+
+The three 12.9 ns trimmed runs are now about 59 % of a sample (53 of 91 s of analysis at tt).
+
+### Attempt 2: static currents in their own coarse run (dropped)
+
+The trimmed pair ran alone for 5 ns at trtol=3. The static currents had a run of their own at trtol=20, 9.4 ns
+long, with cal falling at 1.5 ns, ref holding UP from 2 ns and fdiv holding DN from 6.4 ns, each current read
+2.2 to 3 ns after its edge as before (scratch bench, tt nominal).
+
+| Figure | Bench | Own coarse run |
+|---|---|---|
+| static_mismatch_pct_045 | 0.891 % | 1.032 % |
+| static_mismatch_pct_085 | 0.420 % | 0.494 % |
+| static_mismatch_pct_125 | −0.162 % | −0.161 % |
+| CPU a voltage | 17.5 s | 8.4 s pair + 6.8 s static |
+
+The mismatch moved by 0.14 % at 0.45 V, more than the 0.1 % that counts as the same figure, for about 7 s a
+sample. The currents are still settling when they are read, so the coarse steps move them. Scratch runs of
+the static currents at code 13 and 0.85 V, tt:
+
+| Run | trtol | iup (µA) | idn (µA) | Mismatch | Time points |
+|---|---|---|---|---|---|
+| bench stimulus, 12.9 ns | 3 | 70.9298 | 70.6324 | 0.420 % | 832 |
+| bench stimulus, 12.9 ns | 7 | 70.9314 | 70.6380 | 0.415 % | 514 |
+| bench stimulus, 12.9 ns | 20 | 70.9594 | 70.6284 | 0.468 % | 272 |
+| static only, 9.4 ns | 7 | 70.9500 | 70.6273 | 0.456 % | 374 (1890 iterations) |
+| static only, 9.4 ns | 20 | 70.9635 | 70.6280 | 0.474 % | 209 (1294 iterations) |
+
+At trtol=7 a static-only run takes more Newton iterations (1890) than a whole pair run at trtol=3 (1573), so
+it saves nothing.
+
+### Attempt 3: coarse steps after the pair within one run (no effect)
+
+The trimmed run stopped at 5 ns (`stop when time > 5n`), set `option trtol=20` and resumed. The resumed run
+took 833 time points against 832 without the change: ngspice applies the option to the next analysis only.
+
+### Other changes measured and not kept
+
+| Change | Figure | CPU |
+|---|---|---|
+| `option bypass=1` | pair charge at code 13, 0.9 V, tt: +0.0898 fC against +0.0492 fC (0.57 ps) | 6.5 s against 8.3 s |
+| No ref fall at 3.5 ns in the pair-only runs | +0.0482 fC against +0.0492 fC | 326 time points against 352 |
+| No ref fall at 8.8 ns in the trimmed runs | idn −70.6326 µA against −70.6324 µA, the rest equal | 3706 iterations against 3778 |
+| DN edge at 9.2 ns instead of 9.9 ns | DN did not switch on (idn +0.2 µA) | 747 time points against 832 |
+
+Two ideas were not built. Three output voltages in one transient would step the held output by 0.4 V, and
+the filter's 68 pF behind 17.5 kΩ would then draw about 23 µA through the bench's hold for microseconds,
+against the 36 nA that a 0.1 fC pair charge averages over its 2.8 ns window. One operating point for all
+runs would save about 0.5 s a run, but a code change inside a run needs about 10 ns for the UP mirror's gate
+to settle, which costs more than the operating point and the clearing edge together.
+
+### Where it stands
+
+The bench takes 1.65 CPU minutes a sample at tt against 2.2 before, and 1.45 and 2.2 minutes at ss and ff
+nominal, against the 1.0 minute aimed at. For the CI's 10 samples at each of tt, ss and ff that is about
+55 CPU minutes, with ss and ff scaled from their nominal runs by the tt samples' ratio, against about 71
+before on the same scaling.
+The rest of the time goes to the pair runs themselves (7 to 12 s each, set by the PFD's delay chains at
+the step that holds the charge to 0.01 fC) and to the static currents, whose figures move by up to 0.14 %
+when their steps are coarser.
