@@ -375,11 +375,13 @@ either side of zero, the one whose charge is smaller in magnitude.
 | tt sample 1 | 16: −0.969, 24: +0.779, 20: +0.123, 18: −0.540, 19: −0.155 | 22: +0.542, 20: +0.123, 19: −0.155 | 20 / 20 |
 | tt sample 2 | 16: +0.749, 8: −0.881, 12: +0.062, 10: −0.392, 11: −0.143 | 12: +0.062, 11: −0.143 | 12 / 12 |
 | tt sample 3 | 16: +2.768, 8: +0.856, 4: +0.043, 2: −0.412, 3: −0.123 | 3: −0.123, 4: +0.043 | 4 / 4 |
+| tt, seed 11, sample 1 | 16: +1.301, 8: −0.271, 12: +0.571, 10: +0.278, 9: +0.017 | 9: +0.017, 8: −0.271 | 9 / 9 |
+| tt, seed 11, sample 2 | 16: +2.336, 8: +0.580, 4: −0.192, 6: +0.430, 5: +0.249 | 4: −0.192, 5: +0.249 | 4 / 4 |
 
 Each trial that both searches ran gave the same charge to all six printed digits, and every printed figure
 (trim_code, phase_error_ps, untrimmed_ps, static_mismatch_pct, icp_ua, iup_ua, idn_ua and the three
-per-voltage phase and mismatch figures) is equal to the last digit at tt, ss and ff nominal and on samples
-1 to 3 at tt. The pytest case `tests/test_pump_search.py` runs the deck's own search block on tables of
+per-voltage phase and mismatch figures) is equal to the last digit at tt, ss and ff nominal, on samples
+1 to 3 at tt, and on two more samples at tt drawn with `--seed 11` (`--samples 2 --seed 11`, both benches). The pytest case `tests/test_pump_search.py` runs the deck's own search block on tables of
 charges. On 129 monotone tables with the crossing from −0.5 to 31.0 codes and steps of 0.12, 0.22 and
 0.35 fC a code it gives the binary search's code every time, in at most nine trials. It gives two or three
 trials on tables shaped like the six cases above.
@@ -390,6 +392,11 @@ trials on tables shaped like the six cases above.
 | ss | 107.8 s | 87.0 s | −19 % |
 | ff | 171.7 s | 131.3 s | −24 % |
 | tt, 3 samples | 396.2 s, 132.1 s a sample | 297.0 s, 99.0 s a sample | −25 % |
+| tt, 2 samples of seed 11 | 268.9 s, 134.5 s a sample | 206.7 s, 103.3 s a sample | −23 % |
+
+The second sample of seed 11 gave phase_error_ps = 182.4 with both benches: at code 4 and 0.45 V its
+trimmed pair carried −12.0 fC, while at 0.85 and 1.25 V it stayed within 6 ps. That is a finding on the
+pump at a low trim code and 0.45 V, not on the bench, and it is not followed up here.
 
 The three 12.9 ns trimmed runs are now about 59 % of a sample (53 of 91 s of analysis at tt).
 
@@ -434,6 +441,7 @@ took 833 time points against 832 without the change: ngspice applies the option 
 | No ref fall at 3.5 ns in the pair-only runs | +0.0482 fC against +0.0492 fC | 326 time points against 352 |
 | No ref fall at 8.8 ns in the trimmed runs | idn −70.6326 µA against −70.6324 µA, the rest equal | 3706 iterations against 3778 |
 | DN edge at 9.2 ns instead of 9.9 ns | DN did not switch on (idn +0.2 µA) | 747 time points against 832 |
+| No ref fall at 8.8 ns, DN edge at 9.5 ns, run ends at 12.5 ns | idn −70.5665 µA against −70.6324 µA (mismatch +0.09 %) | 3560 iterations against 3778 |
 
 Two ideas were not built. Three output voltages in one transient would step the held output by 0.4 V, and
 the filter's 68 pF behind 17.5 kΩ would then draw about 23 µA through the bench's hold for microseconds,
