@@ -102,11 +102,15 @@ end
 * is (hi). Codes 0 and 32 stand as untried ends, so it ends where the binary search did: code 0 when code 1
 * is positive, code 31 when code 31 is not. It starts from the code-16 charge carried to mid-supply,
 * steps by 0.22 fC a code, interpolates once both ends are tried, and halves from the fifth trial on.
-* The first guess also takes 0.2 fC off for the step across the MSB, which came out about that much short
-* of the others at tt, ss, ff and on three samples at tt. The guesses only set how many trials it takes.
+* Below code 16 the first guess takes 0.2 fC off for the step across the MSB, and above it steps by 0.27 fC
+* a code, as the trials at tt, ss, ff and on eight samples came out. The guesses only set how many trials
+* it takes.
 alter @vout[dc] = $vhalf
 let q16 = $quntrimmed085 + ($vhalf - 0.85)*($quntrimmed125 - $quntrimmed085)/0.4
-let guess = 16 - (q16 + 2e-16*(2*(q16 >= 0) - 1))/2.2e-16
+let guess = 16 - (q16 + 2e-16)/2.2e-16
+if q16 < 0
+  let guess = 16 - q16/2.7e-16
+end
 set guess = "$&guess"
 set lo = 0
 set hi = 32

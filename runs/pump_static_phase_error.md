@@ -398,7 +398,13 @@ The second sample of seed 11 gave phase_error_ps = 182.4 with both benches: at c
 trimmed pair carried −12.0 fC, while at 0.85 and 1.25 V it stayed within 6 ps. That is a finding on the
 pump at a low trim code and 0.45 V, not on the bench, and it is not followed up here.
 
-The three 12.9 ns trimmed runs are now about 59 % of a sample (53 of 91 s of analysis at tt).
+The CPU of single runs moves with the load that the other benches put on the machine, so the table above
+overstates the gain somewhat. The Newton iterations do not move: at tt nominal the old bench took 23,953
+(7,841 in the five trials, 4,756 in the code-16 runs and 11,356 in the trimmed runs, scratch copy of the
+bench's deck with `rusage traniter` after each run), and the same runs less three trials take 19,252, 20 %
+fewer. A search of three trials leaves 13 % fewer. Over the eleven cases run (six above, two at ss and two
+at ff below, plus tt) the search took 2.2 trials on average. The three 12.9 ns trimmed runs are now about
+59 % of a sample (53 of 91 s of analysis at tt).
 
 ### Attempt 2: static currents in their own coarse run (dropped)
 
