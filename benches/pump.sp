@@ -81,7 +81,7 @@ alter vtrim0 dc = $vsup
 foreach vo 0.45 0.85 1.25
   alter @vout[dc] = $vo
   tran 0.1n 5n 0 0.1n
-  rusage time
+  rusage time traniter
   meas tran qcycle integ i(vout) from=2.2n to=5n
   if $vo = 0.45
     set quntrimmed045 = "$&qcycle"
@@ -155,7 +155,7 @@ repeat 12
     alter vtrim$bit dc = $&level
   end
   tran 0.1n 5n 0 0.1n
-  rusage time
+  rusage time traniter
   meas tran qcycle integ i(vout) from=2.2n to=5n
   echo "trial code $&trial: $&qcycle C"
   if qcycle <= 0
@@ -201,7 +201,7 @@ set worstmismatch = 0
 foreach vo 0.45 0.85 1.25
   alter @vout[dc] = $vo
   tran 0.1n 12.9n 0 0.1n
-  rusage time
+  rusage time traniter
   meas tran qcycle integ i(vout) from=2.2n to=5n
   meas tran iup avg i(vout) from=7.7n to=8.5n
   meas tran idn avg i(vout) from=12.1n to=12.9n

@@ -424,9 +424,10 @@ Narrow UP switch at 0.45 V (open)
 Pump bench search in five runs
    The binary trim search spent five 5 ns runs on every sample, and the pump bench took 2.2 CPU minutes a
    sample at tt. The code-16 runs now come first, and their charge carried to mid-supply gives the first
-   guess. The search then closes a bracket on the two codes either side of zero in two or three runs and
-   keeps the binary search's rule for the last step. The codes and every figure came out equal at tt, ss,
-   ff and on three samples at tt, and a sample takes 1.65 CPU minutes.
+   guess. The search then closes a bracket on the two codes either side of zero, in two runs in every
+   case tried, and keeps the binary search's rule for the last step. The codes and every figure came out
+   equal at tt, ss and ff and on nine samples, and a sample takes 20 % fewer Newton iterations (1.65 CPU
+   minutes at tt).
 
 Static currents on coarse steps
    Reading the static currents in a run of their own at trtol=20 moved the static mismatch by 0.14 % at

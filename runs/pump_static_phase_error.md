@@ -349,7 +349,8 @@ benches ran beside it, so single runs vary by about 10 %.
 
 ### Where the time goes
 
-The deck now prints ngspice's cumulative analysis time after each run (`rusage time`). At tt a 5 ns pair
+The deck now prints ngspice's cumulative analysis time and Newton iterations after each run (`rusage time
+traniter`). At tt a 5 ns pair
 run takes 7.0 to 7.9 s and a 12.9 ns trimmed run 17.3 to 18.1 s. The operating point is about 0.5 s of a
 pair run (8.45 s in all against 7.97 s of transient, scratch run at code 13 and 0.9 V), and device
 evaluation is 79 % of the analysis (6.7 of 8.5 s). A pair run holds about 350 time points at 4.5 Newton
@@ -362,49 +363,67 @@ Loading the netlist and models adds about 3 s a sample.
 The search keeps the largest code tried whose charge is not positive and the smallest whose charge is.
 Codes 0 and 32 stand as untried ends, so code 0 comes out when code 1 is positive and code 31 when code 31
 is not, as in the binary search. The code-16 runs now come first, and their charges at 0.85 and 1.25 V,
-carried linearly to mid-supply, give the first guess at 0.22 fC a code with 0.2 fC off for the short step
-across the MSB. Later guesses step from the tried end at 0.22 fC a code, interpolate once both ends are
-tried, and halve from the fifth trial. The last step is the binary search's own rule: of the two codes
-either side of zero, the one whose charge is smaller in magnitude.
+carried linearly to mid-supply, give the first guess: at 0.22 fC a code with 0.2 fC off for the short step
+across the MSB below code 16, and at 0.27 fC a code above it. Later guesses step from the tried end at
+0.22 fC a code, interpolate once both ends are tried, and halve from the fifth trial. The last step is the
+binary search's own rule: of the two codes either side of zero, the one whose charge is smaller in
+magnitude.
 
 | Case | Binary search trials (code: fC) | Bracketed trials (code: fC) | trim_code before / after |
 |---|---|---|---|
 | tt | 16: +0.393, 8: −1.190, 12: −0.232, 14: +0.240, 13: +0.049 | 13: +0.049, 12: −0.232 | 13 / 13 |
 | ss | 16: +0.417, 8: −1.463, 12: −0.303, 14: +0.098, 13: −0.078 | 13: −0.078, 14: +0.098 | 13 / 13 |
 | ff | 16: +0.385, 8: −1.366, 12: −0.390, 14: +0.072, 13: −0.029 | 14: +0.072, 13: −0.029 | 13 / 13 |
-| tt sample 1 | 16: −0.969, 24: +0.779, 20: +0.123, 18: −0.540, 19: −0.155 | 22: +0.542, 20: +0.123, 19: −0.155 | 20 / 20 |
+| tt sample 1 | 16: −0.969, 24: +0.779, 20: +0.123, 18: −0.540, 19: −0.155 | 20: +0.123, 19: −0.155 | 20 / 20 |
 | tt sample 2 | 16: +0.749, 8: −0.881, 12: +0.062, 10: −0.392, 11: −0.143 | 12: +0.062, 11: −0.143 | 12 / 12 |
 | tt sample 3 | 16: +2.768, 8: +0.856, 4: +0.043, 2: −0.412, 3: −0.123 | 3: −0.123, 4: +0.043 | 4 / 4 |
 | tt, seed 11, sample 1 | 16: +1.301, 8: −0.271, 12: +0.571, 10: +0.278, 9: +0.017 | 9: +0.017, 8: −0.271 | 9 / 9 |
 | tt, seed 11, sample 2 | 16: +2.336, 8: +0.580, 4: −0.192, 6: +0.430, 5: +0.249 | 4: −0.192, 5: +0.249 | 4 / 4 |
+| ss sample 1 | 16: −1.510, 24: +0.402, 20: −0.438, 22: +0.087, 21: −0.099 | 22: +0.087, 21: −0.099 | 22 / 22 |
+| ss sample 2 | 16: +0.561, 8: −1.209, 12: −0.214, 14: +0.276, 13: +0.094 | 13: +0.094, 12: −0.214 | 13 / 13 |
+| ff sample 1 | 16: −0.777, 24: +0.984, 20: +0.366, 18: −0.249, 19: +0.051 | 19: +0.051, 18: −0.249 | 19 / 19 |
+| ff sample 2 | 16: +0.689, 8: −0.916, 12: −0.089, 14: +0.423, 13: +0.266 | 12: −0.089, 13: +0.266 | 12 / 12 |
 
-Each trial that both searches ran gave the same charge to all six printed digits, and every printed figure
-(trim_code, phase_error_ps, untrimmed_ps, static_mismatch_pct, icp_ua, iup_ua, idn_ua and the three
-per-voltage phase and mismatch figures) is equal to the last digit at tt, ss and ff nominal, on samples
-1 to 3 at tt, and on two more samples at tt drawn with `--seed 11` (`--samples 2 --seed 11`, both benches). The pytest case `tests/test_pump_search.py` runs the deck's own search block on tables of
-charges. On 129 monotone tables with the crossing from −0.5 to 31.0 codes and steps of 0.12, 0.22 and
-0.35 fC a code it gives the binary search's code every time, in at most nine trials. It gives two or three
-trials on tables shaped like the six cases above.
+With the first guess at 0.22 fC a code above code 16 as well (commit 197fed0), the three samples that trim
+above 16 took three trials (tt sample 1: 22, 20, 19; ss sample 1: 24, 22, 21; ff sample 1: 21, 18, 19) and
+ended on the same codes. Each trial that both searches ran gave the same charge to all six printed digits.
+Every printed figure (trim_code, phase_error_ps, untrimmed_ps, static_mismatch_pct, icp_ua, iup_ua, idn_ua
+and the three per-voltage phase and mismatch figures) is equal to the last digit in all twelve cases: tt,
+ss and ff nominal (`--samples 0`), samples 1 to 3 at tt (`--samples 3`), two samples at tt drawn with
+`--seed 11` (`--samples 2 --seed 11`) and samples 1 and 2 at ss and ff (`--samples 2`), each run with the
+old and the new bench. The pytest case `tests/test_pump_search.py` runs the deck's own search block on
+tables of charges. On 129 monotone tables with the crossing from −0.5 to 31.0 codes and steps of 0.12, 0.22
+and 0.35 fC a code it gives the binary search's code every time, in at most nine trials, and it takes two or
+three trials on tables shaped like the cases above.
 
-| Corner | CPU before (commit f0347b6) | CPU after (commit 197fed0) | Change |
+The Newton iterations of a sample are the measure of work that does not move with the machine's load.
+They were counted with `rusage traniter` after each run (the bench prints it now; for the old bench, a copy
+of its deck), tt from the bench and ss and ff from copies of the benches' decks run alone:
+
+| Corner | Iterations before (commit f0347b6) | Iterations after | Change |
 |---|---|---|---|
-| tt | 125.3 s | 94.5 s | −25 % |
-| ss | 107.8 s | 87.0 s | −19 % |
-| ff | 171.7 s | 131.3 s | −24 % |
-| tt, 3 samples | 396.2 s, 132.1 s a sample | 297.0 s, 99.0 s a sample | −25 % |
-| tt, 2 samples of seed 11 | 268.9 s, 134.5 s a sample | 206.7 s, 103.3 s a sample | −23 % |
+| tt | 23,953 (7,841 trials, 4,756 code 16, 11,356 trimmed) | 19,252 | −19.6 % |
+| ss | 18,999 | 15,278 | −19.6 % |
+| ff | 30,014 | 23,962 | −20.2 % |
+
+CPU is user plus system time of the same `signoff sim` runs. It moves by 10 % or more with what else runs
+on the machine, so it scatters around the 20 % that the iterations give.
+
+| Run | CPU before (commit f0347b6) | CPU after | Change |
+|---|---|---|---|
+| tt nominal | 125.3 s | 95.5 s (commit 4be13d3 with `traniter` printed) | −24 % |
+| ss nominal | 107.8 s | 87.0 s (commit 197fed0) | −19 % |
+| ff nominal | 171.7 s | 131.3 s (commit 197fed0) | −24 % |
+| tt, 3 samples | 396.2 s, 132.1 s a sample | 297.6 s, 99.2 s a sample (commit 4be13d3) | −25 % |
+| tt, 2 samples of seed 11 | 268.9 s, 134.5 s a sample | 206.7 s, 103.3 s a sample (commit 197fed0) | −23 % |
+| ss, 2 samples | 150.2 s, 75.1 s a sample | 150.5 s, 75.3 s a sample (commit 4be13d3) | 0 % |
+| ff, 2 samples | 287.5 s, 143.8 s a sample | 262.6 s, 131.3 s a sample (commit 4be13d3) | −9 % |
 
 The second sample of seed 11 gave phase_error_ps = 182.4 with both benches: at code 4 and 0.45 V its
 trimmed pair carried −12.0 fC, while at 0.85 and 1.25 V it stayed within 6 ps. That is a finding on the
 pump at a low trim code and 0.45 V, not on the bench, and it is not followed up here.
 
-The CPU of single runs moves with the load that the other benches put on the machine, so the table above
-overstates the gain somewhat. The Newton iterations do not move: at tt nominal the old bench took 23,953
-(7,841 in the five trials, 4,756 in the code-16 runs and 11,356 in the trimmed runs, scratch copy of the
-bench's deck with `rusage traniter` after each run), and the same runs less three trials take 19,252, 20 %
-fewer. A search of three trials leaves 13 % fewer. Over the eleven cases run (six above, two at ss and two
-at ff below, plus tt) the search took 2.2 trials on average. The three 12.9 ns trimmed runs are now about
-59 % of a sample (53 of 91 s of analysis at tt).
+The three 12.9 ns trimmed runs are now 59 % of a sample's iterations (11,356 of 19,252 at tt).
 
 ### Attempt 2: static currents in their own coarse run (dropped)
 
@@ -457,10 +476,11 @@ to settle, which costs more than the operating point and the clearing edge toget
 
 ### Where it stands
 
-The bench takes 1.65 CPU minutes a sample at tt against 2.2 before, and 1.45 and 2.2 minutes at ss and ff
-nominal, against the 1.0 minute aimed at. For the CI's 10 samples at each of tt, ss and ff that is about
-55 CPU minutes, with ss and ff scaled from their nominal runs by the tt samples' ratio, against about 71
-before on the same scaling.
+The bench does 20 % less work a sample at every corner. Its samples took 1.65 CPU minutes at tt, 1.25 at ss
+and 2.2 at ff in the runs above, against the 1.0 minute aimed at. Scaled from the old bench's share of the
+CI run of commit 8fa42b6 (80.5 minutes of wall time for its 30 samples), the new bench needs about 64 there.
+From the old bench's CPU a sample here (2.2, 1.25 and 2.4 minutes at tt, ss and ff, 58.5 minutes for 30
+samples), it needs about 47.
 The rest of the time goes to the pair runs themselves (7 to 12 s each, set by the PFD's delay chains at
 the step that holds the charge to 0.01 fC) and to the static currents, whose figures move by up to 0.14 %
 when their steps are coarser.
