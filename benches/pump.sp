@@ -99,11 +99,11 @@ end
 * Each trial stops after the pair. A code is never stepped within a run, because the UP mirror's gate
 * takes about 10 ns to settle after the trim switches move.
 * The search keeps the largest code tried whose charge is not positive (lo) and the smallest whose charge
-* is (hi). Codes 0 and 32 stand as untried ends, so it ends where the binary search did: code 0 when code 1
+* is (hi). Codes 0 and 32 stand as untried ends, so it ends where a binary search would: code 0 when code 1
 * is positive, code 31 when code 31 is not. It starts from the code-16 charge carried to mid-supply,
 * steps by 0.22 fC a code, interpolates once both ends are tried, and halves from the fifth trial on.
 * Below code 16 the first guess takes 0.2 fC off for the step across the MSB, and above it steps by 0.27 fC
-* a code, as the trials at tt, ss, ff and on eight samples came out. The guesses only set how many trials
+* a code, as the trials at tt, ss, ff and on nine samples came out. The guesses only set how many trials
 * it takes.
 alter @vout[dc] = $vhalf
 let q16 = $quntrimmed085 + ($vhalf - 0.85)*($quntrimmed125 - $quntrimmed085)/0.4
