@@ -389,8 +389,8 @@ cellname rename (UNNAMED) pump
 # Metal3 trunks left of the devices, one a net, 1.05 um apart
 # The nodes that carry the pump's charge and the switch drivers' inputs take the trunks next to
 # the devices, so that their tracks are short. The drivers' own nets stay inside their band.
-set near {core out ccal dummy ps pu ns up dnb}
-set local {upl upm uph dnh dnm dnl nd}
+set near {core out ccal dummy ps pu ns up dn}
+set local {upl upm uph dni dnh dnm dnl nd}
 set nets {}
 foreach net $ports {
     if {$net ni $near} {lappend nets $net}
@@ -445,9 +445,9 @@ band $items
 # Switch drivers beside their switches and cascode, UP and DN in bands of their own
 # Their nets stay inside the band: with the drivers in a band of their own, 23 fF of wire on dnl
 # kept the DN dummy switch on through the whole DN pulse.
-foreach side {U D} switches {{XSUP XSUPD XMUC} {XSDN XSDND XMDC}} {
+foreach side {U D} stages {{A B C} {I A B C}} switches {{XSUP XSUPD XMUC} {XSDN XSDND XMDC}} {
     set items {}
-    foreach stage {A B C} {
+    foreach stage $stages {
         lappend items [mos XD$side${stage}P] [mos XD$side${stage}N]
     }
     foreach name $switches {
