@@ -296,7 +296,8 @@ Steering switches too small
 Output and dummy switches one gate apart
    Driving the output switches from ``upb`` and ``dn`` skewed UP against DN by one gate and gave about
    −176 ps of static phase error. UP is taken from ``up`` and DN from ``dnb`` through identical
-   drivers, one gate to the output switch and two to the dummy switch.
+   drivers, one gate to the output switch and two to the dummy switch. Since the layout, DN comes from
+   ``dn`` through a local inverter, which keeps that structure (see Pump layout).
 
 Switch pairs open on the edges
    Both switches of a pair were open during the edges, so the source drains floated and dumped charge
@@ -762,3 +763,25 @@ Driver nets on long tracks
    at code 14 came down to +2.3 fC. Leaving out only dnb's wire, about 4.5 fF, gives −0.01 fC, so the
    DN driver chain, fed by the PFD's nand2_1, has no margin left for its wire, and the trim search
    ends at code 2 (pump bench, tt, 12.04 ps with the static currents 14 % apart).
+
+Switch drivers without margin for their wire
+   With the drawn wire, the DN dummy's gate fell only to 0.91 V and the UP dummy's gate rose only to
+   1.29 V within the reset pulse, so both dummies took part of their side's current during the pulse
+   and the trim search ended at code 2 (scratch transients of the pump bench's netlist, tt). The DN
+   chain was fed from the PFD's nand2_1 on ``dnb``, which with twice the drawn wire no longer completed
+   its own swing, whatever the pump's inverters. DN is now taken from the PFD's inv_4 on ``dn`` through
+   a local inverter, and both dummy chains were sized up until each dummy is off about 100 ps before
+   the pulse ends at tt, and 30 to 100 ps before it at tt, ss and ff with twice the drawn wire. The
+   trim code is 14 and the static currents are 0.77 % apart at tt (pump bench, extraction).
+
+Dummy leakage that hid the pump's tilt
+   With both dummies switching fully, the net charge at code 16 rises by 3.4 fC a cycle from 0.45 to
+   1.25 V at tt, against about 1 fC with the UP dummy's old drivers (scratch transients, extraction).
+   The dummies' slow gates had been turning off later at the voltage where their side gave more
+   charge, which flattened the curve, and the pump's sizes were tuned with that leakage in place. The
+   static phase error is now 22.4 ps at 0.45 V at tt (pump bench, extraction). A larger capacitor on
+   ``pu`` (10 µm and 14 µm squares) took the rise only to 2.7 and 2.4 fC, and a slower DN dummy gate
+   (W=1 pull-down on ``dnl``) flattened it but missed the pulse end with twice the wire and sits on a
+   cliff, where W=0.6 moved the charge at 0.45 V by 11 fC. The tilt needs a fix in the pump core that
+   does not depend on the drivers' wire.
+

@@ -54,3 +54,55 @@ Single transients of the pump bench's netlist at tt, code 14 and out 0.9 V (scra
 In attempt 5 the wiring on dnb, dnm and dnl is 4.57, 8.58 and 9.38 fF, on core 129 fF, on pu 53 fF and on ps 164 fF (sums of the extracted capacitors on each net).
 
 The DN driver chain runs from dnb, a nand2_1 output of the PFD, through a W=1 pull-up on dnm and a W=0.42 pull-down on dnl. Within the 330 ps reset pulse it completes its swing with no wire and fails to with a few femtofarads, which leaves the DN dummy switch on during the DN pulse and takes part of the DN charge from core. The layout cannot take that wire out; the driver chain needs its margin back.
+
+## Switch drivers with margin for their wire
+
+The attempts below change the switch drivers on the layout of attempt 5. Each was judged first in single scratch transients of the pump bench's netlist (the bench's first 5 ns at a fixed trim code and out 0.9 V, in build/), at the end of which the driver nets' capacitors were doubled to check the margin. `dnl_off` and `uph_off` are the times at which the DN dummy's gate falls below 10 % of the supply and the UP dummy's gate rises above 90 %, and `pulse_end` the time at which dn falls through half the supply, all from dn's rising edge.
+
+### Driver waveforms on attempt 5
+
+At tt and code 14 the reset pulse on dn lasts 263 ps. In that time the DN chain, fed from the PFD's nand2_1 on dnb, takes dnb down to 0.23 V only, dnm up to 1.34 V, and dnl, the DN dummy's gate, down to 0.91 V, so the DN dummy never turns off. The UP side has the same weakness: uph, the UP dummy's gate, reaches only 1.29 V, and with pu near 1.06 V the UP dummy stays on for most of the UP pulse.
+
+| Corner | qcycle at code 14 (fC) | dnl min (V) | uph max (V) |
+|---|---|---|---|
+| tt | +2.31 | 0.91 | 1.29 |
+| ss | +3.52 | 0.94 | 1.27 |
+| ff | +0.23 | 0.44 | 1.41 |
+
+### Scratch attempts (layout of attempt 5, device sizes changed in its extraction)
+
+| Attempt | Change | qcycle at code 14, tt (fC) | dnl_off / uph_off / pulse_end, tt (ps) | with twice the driver wire |
+|---|---|---|---|---|
+| A | DN chain sized up: dnm pull-up W=2.5, dnl pull-down W=1.2, dnl pull-up W=2 | +2.53 (with B's UP sizes) | full swing | dnb falls to 0.49 V only, dnl to 1.03 V: fails |
+| B | DN chain fed from dn through a local inverter dni (W=3 / W=2), sizes of attempt 5 | −0.15 | 324 / never / 258 | |
+| C | B with A's DN sizes, UP dummy chain W=1.5 pull-down on upm, W=2.5 pull-up on uph | +0.43 | 151 / 182 / 258 | 223 / 273 / 257 at tt: UP dummy late |
+| D | C with W=2.5 and W=4 on the UP dummy chain, W=3 on dnm's pull-up, W=2 on dnl's pull-down | +0.74 | 126 / 136 / 257 | tt 222 / 200 / 258, ss 298 / 251 / 350, ff 175 / 164 / 209 |
+
+Attempt A shows that no size in the pump saves a chain fed by the nand2_1: with twice the wire dnb itself no longer completes its swing. Attempt D is the one drawn, with the dni pull-up set for the trim code (attempt 6).
+
+### Attempt 6: drawn
+
+Commit 1995a35. DN is taken from dn through the local inverter (pull-up W=3.25, pull-down W=2), the DN chain has W=3 on dnm's pull-up and W=2 and W=2 on dnl, and the UP dummy chain W=2.5 on upm's pull-down and W=4 on uph's pull-up. `signoff run signoff/pump.toml --only lock,drc,lvs,pex` passes (Magic and KLayout DRC, LVS matched). The drawn wire is 11.3 fF on dni, 10.7 fF on dnh, 9.4 fF on dnm, 9.3 fF on dnl, 2.5 fF on dn, 5.3 fF on up, 10.5 fF on upl, 9.6 fF on upm and 10.3 fF on uph (sums of the extracted capacitors on each net).
+
+Scratch transients of this extraction at code 14, with the drawn wire and with the driver nets' capacitors doubled:
+
+| Corner | Wire | qcycle (fC) | dnh on | dnl_off | upl on | uph_off | pulse_end (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | drawn | −0.07 | 114 | 150 | 78 | 132 | 255 |
+| tt | doubled | −0.83 | 173 | 222 | 114 | 194 | 253 |
+| ss | drawn | +1.29 | 147 | 197 | 110 | 168 | 348 |
+| ss | doubled | +0.59 | 219 | 291 | 155 | 241 | 345 |
+| ff | drawn | +0.13 | 90 | 117 | 61 | 107 | 206 |
+| ff | doubled | −0.76 | 139 | 176 | 90 | 158 | 204 |
+
+Doubling the driver wire now moves the net charge by 0.7 to 0.9 fC, about three trim codes, against +8.9 fC on attempt 5 at tt. dnh on and upl on are the times at which the output switches' gates pass 90 % and 10 % of the supply.
+
+Pump bench, `signoff sim signoff/synth.toml pump --corner C -j 1 --samples 0`, extraction of commit 1995a35:
+
+| Corner | trim_code | phase_error_ps | static_mismatch_pct | phase at 0.45 / 0.85 / 1.25 V (ps) | untrimmed_ps | CPU (min) |
+|---|---|---|---|---|---|---|
+| tt | 14 | 22.42 | 0.77 | −22.42 / +2.13 / −4.32 | 32.20 | 3.40 |
+| ss | 15 | 37.40 | 3.63 | −4.11 / +1.05 / +37.40 | 43.53 | 2.54 |
+| ff | 12 | 31.65 | 1.89 | −31.65 / −8.26 / +21.00 | 33.25 | 3.51 |
+
+The trim code is back near the middle of its range at every corner, and the static mismatch meets 2 % at tt and ff. At ss it is +3.35, −0.59 and −3.63 % at 0.45, 0.85 and 1.25 V, the spread of the static currents over voltage at ss that the schematic showed too (3.24 %). The static phase error misses 15 ps at every corner: with both dummies now off during their pulses, the net charge rises with the output voltage (see runs/pump_static_phase_error.md, "Extracted pump with full dummy swings").

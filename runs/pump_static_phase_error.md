@@ -337,3 +337,26 @@ from the zero-charge code, 0.17 codes outside the row. The decisions still run o
 ### CPU
 
 The whole bench took 9.9 CPU minutes at ss (search and two decisions), 13.7 at tt (search and three decisions) and 15.8 at ff (search and two decisions, about 7 minutes each), against 16.1 at ss before and the 3 minutes aimed at. A scratch decision of 64 reference cycles at tt took 5.0 CPU minutes (297 s of analysis), so two decisions alone exceed the aim at the accuracy above. Most of each cycle's time goes to the 1.5 ns around the pulse pair and to the PFD's lock-window delay chains, which switch on both reference edges.
+
+## Extracted pump with full dummy swings
+
+The switch drivers were resized so that each dummy switch turns off within the reset pulse on the extracted layout (runs/pump_layout.md, attempt 6, commit 1995a35). The pump bench then gave 22.42, 37.40 and 31.65 ps at tt, ss and ff, at codes 14, 15 and 12 with the static currents 0.77, 3.63 and 1.89 % apart (nominal, `--samples 0`). The error has become a tilt over the output voltage: −22.4, +2.1 and −4.3 ps at tt, −4.1, +1.1 and +37.4 ps at ss, −31.6, −8.3 and +21.0 ps at ff, at 0.45, 0.85 and 1.25 V.
+
+The attempts below are scratch transients of the pump bench's netlist on the extraction at tt, one pulse pair at code 16 (build/, not the bench). The tilt is the net charge at 1.25 V minus that at 0.45 V; 1 fC is about 14 ps at this Icp.
+
+| Attempt | Change on the extraction of attempt 6 (dni pull-up W=2.75) | q at 0.45 V (fC) | q at 0.85 V (fC) | q at 1.25 V (fC) | tilt (fC) |
+|---|---|---|---|---|---|
+| none | | −1.96 | −0.72 | +1.46 | +3.42 |
+| diagnosis | UP dummy chain back at W=0.5 and W=0.84 | −5.95 | | −4.99 | +0.96 |
+| 1 | pu capacitor 10 µm square | −1.64 | | +1.06 | +2.70 |
+| 1 | pu capacitor 14 µm square | −1.49 | | +0.91 | +2.40 |
+| 2 | pu capacitor 10 µm, dnl pull-down W=1.4 | −1.36 | −0.39 | +1.27 | +2.63 |
+| 2 | pu capacitor 10 µm, dnl pull-down W=1.2 | −1.26 | −0.22 | +1.37 | +2.63 |
+| 2 | pu capacitor 10 µm, dnl pull-down W=1 | −1.06 | | −1.01 | −0.05 |
+| 2 | pu capacitor 10 µm, dnl pull-down W=0.6 | −12.34 | | +2.29 | +14.63 |
+| 3 | output switches' turn-off edges faster (upl pull-up W=2, dnh pull-down W=1) | −11.95 | | −0.86 | +11.09 |
+| 3 | upl pull-up W=2 | −14.78 | | −2.39 | +12.39 |
+| 3 | upl pull-up W=0.5 | +0.13 | +2.12 | +3.18 | +3.05 |
+| 3 | upl pull-up W=0.42 | +1.32 | +3.64 | +7.33 | +6.01 |
+
+The diagnosis row shows where the flat curve of the schematic came from: a dummy whose gate ramps slowly turns off later where its side's switch gives more charge, and so takes back the difference. With full swings that compensation is gone. Attempt 1 recovers a fifth of it. Attempt 2 at W=1 is flat, but there the DN dummy's gate crosses off 271 ps after dn rises with twice the driver wire, after the pulse ends at 254 ps, and W=0.6 shows how steep the charge is on either side of it, so it brings back the dependence on wire that the resizing removed. Attempt 3 shows that the output switches' slow turn-off edges already hold the tilt down. None was drawn; the tilt needs a fix in the pump core that does not rest on the drivers' edges.
