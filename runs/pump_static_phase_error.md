@@ -359,4 +359,13 @@ The attempts below are scratch transients of the pump bench's netlist on the ext
 | 3 | upl pull-up W=0.5 | +0.13 | +2.12 | +3.18 | +3.05 |
 | 3 | upl pull-up W=0.42 | +1.32 | +3.64 | +7.33 | +6.01 |
 
-The diagnosis row shows where the flat curve of the schematic came from: a dummy whose gate ramps slowly turns off later where its side's switch gives more charge, and so takes back the difference. With full swings that compensation is gone. Attempt 1 recovers a fifth of it. Attempt 2 at W=1 is flat, but there the DN dummy's gate crosses off 271 ps after dn rises with twice the driver wire, after the pulse ends at 254 ps, and W=0.6 shows how steep the charge is on either side of it, so it brings back the dependence on wire that the resizing removed. Attempt 3 shows that the output switches' slow turn-off edges already hold the tilt down. None was drawn; the tilt needs a fix in the pump core that does not rest on the drivers' edges.
+
+On the extraction of commit 1995a35 (dni pull-up W=3.25), the same runs with half-size switches on core whose gates take the opposite phase, to absorb the output switches' channel charge:
+
+| Attempt | Change | q at 0.45 V (fC) | q at 0.85 V (fC) | q at 1.25 V (fC) | tilt (fC) |
+|---|---|---|---|---|---|
+| none | | −0.91 | +0.54 | +2.26 | +3.17 |
+| 4 | PMOS lvt W=2.25 L=0.35 on core, gate uph, and NMOS lvt W=0.625 L=0.15 on core, gate dnl | −1.12 | −0.21 | +1.49 | +2.61 |
+| 4 | the PMOS alone | −1.17 | −0.44 | +1.46 | +2.63 |
+
+The diagnosis row shows where the flat curve of the schematic came from: a dummy whose gate ramps slowly turns off later where its side's switch gives more charge, and so takes back the difference. With full swings that compensation is gone. Attempt 1 recovers a fifth of it. Attempt 2 at W=1 is flat, but there the DN dummy's gate crosses off 271 ps after dn rises with twice the driver wire, after the pulse ends at 254 ps, and W=0.6 shows how steep the charge is on either side of it, so it brings back the dependence on wire that the resizing removed. Attempt 3 shows that the output switches' slow turn-off edges already hold the tilt down. Attempt 4 takes a sixth of the tilt, so the output switches' channel charge is not its main source. None was drawn; the tilt needs a fix in the pump core that does not rest on the drivers' edges.
