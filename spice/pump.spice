@@ -93,7 +93,7 @@ XDDIP dni dn vdda vdda sky130_fd_pr__pfet_01v8 W=3.25 L=0.15 nf=1 ad=0.9425 as=0
 XDDIN dni dn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDDAP dnh dni vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDDAN dnh dni vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W=3 and W=2 turn the DN dummy off within the pulse; W=2 on the dnl pull-up halves dnm's load.
+* W=3 and W=2 turn the DN dummy off within the pulse. W=2 on the dnl pull-up keeps dnm's gate load at its old 4.4 um of width.
 * At W=1, W=0.42 and W=4, fed from the PFD's nand2_1 on dnb, dnl fell only to 0.91 V before the pulse ended.
 XDDBP dnm dni vdda vdda sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XDDBN dnm dni vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
