@@ -484,3 +484,35 @@ samples), it needs about 47.
 The rest of the time goes to the pair runs themselves (7 to 12 s each, set by the PFD's delay chains at
 the step that holds the charge to 0.01 fC) and to the static currents, whose figures move by up to 0.14 %
 when their steps are coarser.
+
+## Extracted pump with full dummy swings
+
+The switch drivers were resized so that each dummy switch turns off within the reset pulse on the extracted layout (runs/pump_layout.md, attempt 6, commit 1995a35). The pump bench then gave 22.42, 37.40 and 31.65 ps at tt, ss and ff, at codes 14, 15 and 12 with the static currents 0.77, 3.63 and 1.89 % apart (nominal, `--samples 0`). The error has become a tilt over the output voltage: −22.4, +2.1 and −4.3 ps at tt, −4.1, +1.1 and +37.4 ps at ss, −31.6, −8.3 and +21.0 ps at ff, at 0.45, 0.85 and 1.25 V.
+
+The attempts below are scratch transients of the pump bench's netlist on the extraction at tt, one pulse pair at code 16 (build/, not the bench). The tilt is the net charge at 1.25 V minus that at 0.45 V; 1 fC is about 14 ps at this Icp.
+
+| Attempt | Change on the extraction of attempt 6 (dni pull-up W=2.75) | q at 0.45 V (fC) | q at 0.85 V (fC) | q at 1.25 V (fC) | tilt (fC) |
+|---|---|---|---|---|---|
+| none | | −1.96 | −0.72 | +1.46 | +3.42 |
+| diagnosis | UP dummy chain back at W=0.5 and W=0.84 | −5.95 | | −4.99 | +0.96 |
+| 1 | pu capacitor 10 µm square | −1.64 | | +1.06 | +2.70 |
+| 1 | pu capacitor 14 µm square | −1.49 | | +0.91 | +2.40 |
+| 2 | pu capacitor 10 µm, dnl pull-down W=1.4 | −1.36 | −0.39 | +1.27 | +2.63 |
+| 2 | pu capacitor 10 µm, dnl pull-down W=1.2 | −1.26 | −0.22 | +1.37 | +2.63 |
+| 2 | pu capacitor 10 µm, dnl pull-down W=1 | −1.06 | | −1.01 | −0.05 |
+| 2 | pu capacitor 10 µm, dnl pull-down W=0.6 | −12.34 | | +2.29 | +14.63 |
+| 3 | output switches' turn-off edges faster (upl pull-up W=2, dnh pull-down W=1) | −11.95 | | −0.86 | +11.09 |
+| 3 | upl pull-up W=2 | −14.78 | | −2.39 | +12.39 |
+| 3 | upl pull-up W=0.5 | +0.13 | +2.12 | +3.18 | +3.05 |
+| 3 | upl pull-up W=0.42 | +1.32 | +3.64 | +7.33 | +6.01 |
+
+
+On the extraction of commit 1995a35 (dni pull-up W=3.25), the same runs with half-size switches on core whose gates take the opposite phase, to absorb the output switches' channel charge:
+
+| Attempt | Change | q at 0.45 V (fC) | q at 0.85 V (fC) | q at 1.25 V (fC) | tilt (fC) |
+|---|---|---|---|---|---|
+| none | | −0.91 | +0.54 | +2.26 | +3.17 |
+| 4 | PMOS lvt W=2.25 L=0.35 on core, gate uph, and NMOS lvt W=0.625 L=0.15 on core, gate dnl | −1.12 | −0.21 | +1.49 | +2.61 |
+| 4 | the PMOS alone | −1.17 | −0.44 | +1.46 | +2.63 |
+
+The diagnosis row shows where the flat curve of the schematic came from: a dummy whose gate ramps slowly turns off later where its side's switch gives more charge, and so takes back the difference. With full swings that compensation is gone. Attempt 1 recovers a fifth of it. Attempt 2 at W=1 is flat, but there the DN dummy's gate crosses off 271 ps after dn rises with twice the driver wire, after the pulse ends at 254 ps, and W=0.6 shows how steep the charge is on either side of it, so it brings back the dependence on wire that the resizing removed. Attempt 3 shows that the output switches' slow turn-off edges already hold the tilt down. Attempt 4 takes a sixth of the tilt, so the output switches' channel charge is not its main source. None was drawn; the tilt needs a fix in the pump core that does not rest on the drivers' edges.
