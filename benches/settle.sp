@@ -55,12 +55,16 @@ rfdiv fdiv_src fdiv_raw 1k
 cfdiv fdiv_raw 0 20f
 xfdiv_buf fdiv_raw 0 0 vlogic vlogic fdiv sky130_fd_sc_hd__buf_2
 
+* step control, isolated from the circuit
+@STEP_CONTROL@
+
 .ic @INITIAL@
 
 .control
 set num_threads=1
 option method=trap
 option klu
+option trtol=@TRTOL@
 save v(ref_in) v(fdiv) v(vctrl) v(xosc.vtune) v(theta)
 tran @STEP@ @STOP@ 0 @STEP@
 set wr_singlescale

@@ -560,9 +560,31 @@ Settling run's time points
    4 µs run costs about 22 CPU minutes whatever else changes. A 250 ps limit saved 20 % of the CPU but
    moved divided edges by up to 75 ps in the first 200 ns. Gear integration took 64 % more CPU. Device
    bypass saved 26 % but moved divided edges by 21 ps and the output phase by 0.034 cycles in 200 ns.
-   None was kept. The edge error comes from the divided clock's ramp, one output cycle wide in the
-   phase domain, which a step over 100 ps can skip past. A wider ramp, whose midpoint crossing stays
-   where it is, would let the step grow between edges. It has not been tried on a full run.
+   None was kept. At the 100 ps limit most of the edge error comes from the PFD's own gates (below).
+   Above it the solver also steps across the divided clock's ramp, one output cycle wide in the phase
+   domain.
+
+Phase detector edges in the settling run
+   The settling run's result moves with its step. Over the first 300 ns of the tt deck, halving the
+   limit from 100 to 50 ps moved divided edges by up to 18 ps and the output phase by 12 ps. The
+   gates carry the error, not the behavioural models. The delay from the divider model's edge to the
+   buffered fdiv spread over 30 ps at the 100 ps limit and 7 ps at 50 ps, and against a run on a 5 ps
+   grid the 100 ps run had the PFD's UP and DN rising 43 to 57 ps late and the net UP−DN width 12 to
+   17 ps too wide, about 1 fC of pump charge a cycle. ngspice's truncation check let those gates switch
+   within one or two 70 ps steps. It scales its tolerance for each capacitance with the larger of the
+   charge and chgtol (10 fC), and a kit gate's node holds only a few fC.
+
+   Copies of 58 nodes on the PFD's ref and fdiv paths, each on 1 pF and gated to windows of about
+   1.7 ns round each rising edge, brought the edges within 1.2 to 1.8 ps of the 5 ps grid and the net
+   width within 0.8 ps (36 ns, trtol 7). They do not let the step grow, though. With a longer limit the
+   solver steps across the divided ramp in one step and the check accepts it. The fdiv delay then
+   spread over 78 ps (1 ns limit, trtol 7), 68 ps (200 ps, trtol 20) and 433 ps (1 ns, trtol 20). A
+   sine gated round each divided edge was aliased by the long steps before it. A Gaussian of the
+   divided phase and a slower RC before the fdiv buffer did not hold the edge either, and break points
+   every 250 ps round each reference edge held it (13 ps) but took 14 % more CPU than the present run.
+   At the 100 ps limit the copies cost 1.5 times the CPU (trtol 10). The bench keeps the 100 ps limit
+   without them (``--settle-sense`` turns them on), and its lock figure carries the step error that
+   runs/loop.md records.
 
 Operating point of the ff preset run
    In the CI run of commit 8fa42b6 the loop bench at ff stopped in its preset run: gmin and source

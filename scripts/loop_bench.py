@@ -35,6 +35,7 @@ PRESETS = {
 
 # Settling run and ten-cycle run; the settling run's first divided edge comes after the hold
 SETTLE_STEP = "100p"
+SETTLE_TRTOL = 7
 SETTLE_FIRST_EDGE_S = 14e-9
 FDIV_BUFFER_S = 0.215e-9
 REF_BUFFER_S = 0.11e-9
@@ -88,6 +89,26 @@ xp3_buf p3_raw 0 0 vlogic vlogic p3 sky130_fd_sc_hd__buf_2
 xp2_buf p2_raw 0 0 vlogic vlogic p2 sky130_fd_sc_hd__buf_2
 xp1_buf p1_raw 0 0 vlogic vlogic p1 sky130_fd_sc_hd__buf_2
 xp0_buf p0_raw 0 0 vlogic vlogic p0 sky130_fd_sc_hd__buf_2"""
+
+# Optional step control of the settling run. At the 100 ps limit ngspice's truncation check lets the phase
+# detector's gates switch within one or two 70 ps steps, which left its edges 43 to 57 ps late against a 5 ps grid
+# (tt). Copies of the nodes on its ref and fdiv paths, gated to the windows round each rising edge, sit on 1 pF
+# each, so that their own truncation check sets the step there. It took 1.5 times the CPU (trtol 10, 300 ns, tt),
+# so the bench runs without it. The 100 ps limit stays either way, since a longer step can cross the divided ramp.
+SENSE_NODES = (["ref_b", "ref_in", "fdiv_raw", "fdiv", "up", "dn", "upb", "dnb"]
+               + [f"xpfd.{node}" for node in ("refn", "refrun", "divn", "divrun", "clkup", "clkdn", "qup", "qdn",
+                                              "kill", "killb", "upn", "dnn")]
+               + [f"xpfd.{flop}.{node}" for flop in ("xffup", "xffdn")
+                  for node in ("a_27_47#", "a_193_47#", "a_1108_47#", "a_1283_21#", "a_543_47#", "a_761_289#",
+                               "a_651_413#", "a_1462_47#")]
+               + [f"xpfd.{mux}.{node}" for mux in ("xmuxup", "xmuxdn")
+                  for node in ("a_218_374#", "a_218_47#", "a_439_47#", "a_505_21#", "a_535_374#", "a_76_199#")]
+               + [f"xpfd.xhold.{node}" for node in ("a_109_341#", "a_109_47#", "a_265_341#", "a_265_47#", "a_27_47#",
+                                                     "a_421_341#", "a_421_47#")]
+               + [f"xpump.{node}" for node in ("upl", "upm", "dnh", "dnm")])
+SENSE_REF_WINDOW_S = (0.1e-9, 1.5e-9)
+SENSE_FDIV_WINDOW_S = (0.33e-9, 1.5e-9)
+SENSE_RAMP_S = 0.5e-9
 
 # Correction judged undecided below this mean lag
 LEAST_LAG_S = 50e-12
@@ -240,11 +261,45 @@ def divider_table(first_edge, stop, vdd):
     return ",\n+ ".join(lines), moduli, counts
 
 
-def settle_deck(fields, opened, vctrl, vdd, stop, folder):
-    table, _, _ = divider_table(SETTLE_FIRST_EDGE_S, stop, vdd)
+def pwl_pairs(points):
+    lines = [", ".join(f"{x:.9g}, {y:g}" for x, y in points[k:k + 6]) for k in range(0, len(points), 6)]
+    return ",\n+ ".join(lines)
+
+
+def windows(centres, before, after, ramp):
+    """Gate that is 1 from before each centre to after it, with linear ramps outside."""
+    centres = np.sort(np.asarray(centres, dtype=float))
+    if centres.ndim != 1 or centres.size == 0 or not np.all(np.isfinite(centres)):
+        raise BenchError("step control needs at least one finite edge")
+    if min(before, after, ramp) < 0 or np.any(np.diff(centres) <= before + after + 2 * ramp):
+        raise BenchError("step control windows overlap or have a negative width")
+    points = [(float(centres[0] - before - ramp - 1.0), 0.0)]
+    for centre in centres:
+        points += [(centre - before - ramp, 0.0), (centre - before, 1.0), (centre + after, 1.0),
+                   (centre + after + ramp, 0.0)]
+    return points
+
+
+def step_control(counts, reference_s, stop):
+    """Sense copies of the phase detector's nodes, gated around every rising ref and fdiv edge."""
+    ref_edges = reference_s + 10e-9 * np.arange(int(stop / 10e-9) + 2)
+    ref_gate = windows(ref_edges, *SENSE_REF_WINDOW_S, SENSE_RAMP_S)
+    fdiv_gate = windows(counts, SENSE_FDIV_WINDOW_S[0] * TARGET_HZ, SENSE_FDIV_WINDOW_S[1] * TARGET_HZ,
+                        SENSE_RAMP_S * TARGET_HZ)
+    lines = [f"bgate_ref gate_ref 0 v=pwl(time, {pwl_pairs(ref_gate)})",
+             f"bgate_fdiv gate_fdiv 0 v=pwl({TARGET_HZ:.6e}*time+v(theta), {pwl_pairs(fdiv_gate)})",
+             "bgate gate 0 v=max(v(gate_ref), v(gate_fdiv))"]
+    for k, node in enumerate(SENSE_NODES):
+        lines += [f"bsense{k} sense{k} 0 v=v(gate)*v({node})", f"csense{k} sense{k} 0 1p"]
+    return "\n".join(lines)
+
+
+def settle_deck(fields, opened, vctrl, vdd, stop, folder, step=SETTLE_STEP, trtol=SETTLE_TRTOL, sense=False):
+    table, _, counts = divider_table(SETTLE_FIRST_EDGE_S, stop, vdd)
     reference = SETTLE_FIRST_EDGE_S + FDIV_BUFFER_S - PHASE_ERROR_S - REF_BUFFER_S
     return render((ROOT / "benches/settle.sp").read_text(), fields | {
-        "REF_DELAY": f"{reference:.4e}", "STOP": f"{stop}", "DATA": "settle.dat", "STEP": SETTLE_STEP,
+        "REF_DELAY": f"{reference:.4e}", "STOP": f"{stop}", "DATA": "settle.dat", "STEP": step, "TRTOL": trtol,
+        "STEP_CONTROL": step_control(counts[:-1], reference, stop) if sense else "",
         "F0": f"{opened['hertz'][0]:.6e}", "V0": f"{opened['vtune'][0]:.6f}", "GAIN": f"{opened['gain']:.6e}",
         "FT": f"{TARGET_HZ:.6e}", "FDIV_TABLE": table, "HOLD": hold(vctrl, vdd),
         "INITIAL": f"{PFD_CLEAR.format(top='')} v(vctrl)={vctrl:.5f} v(c1top)={vctrl:.5f} "
@@ -313,7 +368,8 @@ def cycles_figures(folder, vdd):
             "correction_right": int(right), "power_mw": power * 1e3}
 
 
-def run(corner, vdd, folder, header, netlist, form="split", stop_us=4.0, window_us=1.0, preset_offset_v=0.0):
+def run(corner, vdd, folder, header, netlist, form="split", stop_us=4.0, window_us=1.0, preset_offset_v=0.0,
+        settle_step=SETTLE_STEP, settle_trtol=SETTLE_TRTOL, settle_sense=False):
     """Run the loop bench at one corner and return its figures and the settling run's arrays."""
     folder, header, netlist = Path(folder).resolve(), Path(header).resolve(), Path(netlist).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -343,7 +399,10 @@ def run(corner, vdd, folder, header, netlist, form="split", stop_us=4.0, window_
                     "mean_step_ps": float(np.mean(np.diff(waves["time"]))) * 1e12}
     else:
         # Settle around the behavioural oscillator beside the ten cycles on transistors
-        jobs = [(settle_deck(fields, opened, vctrl, vdd, stop, folder), folder, "settle")]
+        log(f"settling run at up to {settle_step} a step, trtol {settle_trtol}"
+            f"{', step control on the phase detector' if settle_sense else ''}")
+        jobs = [(settle_deck(fields, opened, vctrl, vdd, stop, folder, settle_step, settle_trtol, settle_sense),
+                 folder, "settle")]
         if form == "split":
             jobs.append((closed_deck(fields, opened, vctrl, vdd, CYCLES_STOP_S, "cycles.dat"), folder, "cycles"))
         cpu |= run_side_by_side(jobs)
@@ -365,12 +424,18 @@ def main():
     parser.add_argument("--stop-us", type=float, default=4.0)
     parser.add_argument("--window-us", type=float, default=1.0)
     parser.add_argument("--preset-offset-mv", type=float, default=0.0)
+    parser.add_argument("--settle-step", default=SETTLE_STEP, help="largest step of the settling run")
+    parser.add_argument("--settle-trtol", type=float, default=SETTLE_TRTOL,
+                        help="truncation error factor of the settling run")
+    parser.add_argument("--settle-sense", action="store_true",
+                        help="hold the phase detector's edges to the truncation check in the settling run")
     args = parser.parse_args()
 
     try:
         figures = run(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"],
                       os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], args.form, args.stop_us,
-                      args.window_us, args.preset_offset_mv * 1e-3)
+                      args.window_us, args.preset_offset_mv * 1e-3, args.settle_step, args.settle_trtol,
+                      args.settle_sense)
     except (BenchError, loopmeasure.MeasureError, subprocess.CalledProcessError) as error:
         print(f"[loop] error: {error}", file=sys.stderr, flush=True)
         return 1
