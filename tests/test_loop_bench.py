@@ -82,3 +82,24 @@ def test_step_control_gates_every_edge():
         assert gate_at(fdiv_points, count) == pytest.approx(1.0)
         assert gate_at(fdiv_points, count - lead - loop_bench.SENSE_RAMP_S * loop_bench.TARGET_HZ - 0.01) == \
             pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("sense", [False, True])
+def test_settle_deck_renders_its_settings(tmp_path, sense):
+    fields = {"HEADER": "header.spice", "NETLIST": "cells.spice", "STDCELLS": "stdcells.spice",
+              "BAND": "tie_hi tie_lo tie_lo tie_hi", "TRIM": "tie_hi tie_lo tie_lo tie_lo tie_hi"}
+    opened = {"hertz": (2.4018e9, 2.4038e9), "vtune": (1.0696, 1.0944), "gain": 77.8e6}
+    deck = loop_bench.settle_deck(fields, opened, 1.0485, 1.8, 100e-9, tmp_path, "50p", 3.5, sense)
+    assert "tran 50p 1e-07 0 50p" in deck
+    assert "option trtol=3.5" in deck
+    assert ("bsense0 sense0 0" in deck) == sense
+    assert not re.search(r"@[A-Z_0-9]+@", deck)
+
+
+def test_settle_deck_defaults_keep_the_bench_settings(tmp_path):
+    fields = {"HEADER": "h", "NETLIST": "n", "STDCELLS": "s", "BAND": "b", "TRIM": "t"}
+    opened = {"hertz": (2.4018e9, 2.4038e9), "vtune": (1.0696, 1.0944), "gain": 77.8e6}
+    deck = loop_bench.settle_deck(fields, opened, 1.0485, 1.8, 100e-9, tmp_path)
+    assert "tran 100p 1e-07 0 100p" in deck
+    assert "option trtol=7" in deck
+    assert "bsense" not in deck

@@ -194,3 +194,60 @@ of these changes saved enough to be worth one. The settling run cannot be shorte
 corner's filter, Kv and Icp, the linear loop leaves −9.6 ppm in the window from 2 to 3 µs after the
 200 ps step and −3.0 ppm from 3 to 4 µs, so the final window would no longer lie after the settling
 time. The review-L1-loop-cpu row therefore stays open with the figures above.
+
+## Step error of the settling run
+
+The settling run's result moved by tens of picoseconds with its step limit (table above), so the
+present 100 ps limit was checked against tighter settings before anything was relaxed. Every run here
+is the settling deck of the tt loop bench (commit 8fa42b6, whose circuits are those of this branch),
+run alone on one core outside the bench on a machine shared with other simulations, from its start
+at 0 ns. The settings change only the step limit, ngspice's trtol, chgtol or device bypass, and
+additions that are isolated from the circuit.
+
+The first table compares the PFD's output edges in the first three cycles after the hold (36 ns)
+with a run on a 5 ps grid. The copies are behavioural copies of 58 nodes on the PFD's ref and fdiv
+paths (inputs, muxes, flip-flops, reset gate, output gates and the pump's drivers), each on 1 pF, so
+that their own truncation check sets the step; gated copies act only in windows of about 1.7 ns round
+each rising ref and fdiv edge.
+
+| Setting | UP rise (ps) | DN rise (ps) | Net UP−DN width (ps) | CPU (s) |
+|---|---|---|---|---|
+| bench: 100 ps limit, trtol 7 | +43.2 to +44.2 | +53.8 to +57.4 | +12.3 to +17.5 | 14.1 |
+| 11 copies, 1 ns limit | +10.4 to +18.2 | +13.9 to +23.4 | +0.4 to +6.3 | 18.8 |
+| 58 copies, 1 ns limit | +1.6 to +3.3 | +1.4 to +1.8 | −1.2 to +0.7 | 25.9 |
+| 58 copies, 1 ns limit, trtol 15 | +3.5 to +7.5 | +2.9 to +6.7 | −3.2 to +0.1 | 19.0 |
+| 58 gated copies, 1 ns limit | +1.2 to +1.6 | +1.7 to +1.8 | +0.3 to +0.8 | 23.3 |
+| 58 gated copies, 1 ns limit, trtol 20 | +3.6 to +5.7 | +5.3 to +7.3 | 0.0 to +2.3 | 15.6 |
+| 58 gated copies, 1 ns limit, device bypass | +2.2 to +3.5 | +1.0 to +3.5 | −2.4 to +1.4 | 18.4 |
+| 58 gated copies, 1 ns limit, trtol 20, device bypass | +3.2 to +6.9 | +3.1 to +10.9 | −0.8 to +5.3 | 13.4 |
+| chgtol 1e-15, 1 ns limit | +2.0 to +3.4 | +4.6 to +7.3 | +2.4 to +6.3 | 23.7 |
+| chgtol 1e-16, 1 ns limit | +1.1 to +2.3 | +1.1 to +1.4 | −1.1 to +0.1 | 33.1 |
+| reference: 5 ps limit | 0 | 0 | 0 | 104.4 |
+
+At the bench's settings the PFD's edges come 43 to 57 ps late and the net width is 12 to 17 ps too
+wide, about 1 fC of pump charge a cycle, because the truncation check let its gates switch within one
+or two 70 ps steps. The behavioural oscillator does not carry the error: over the first 60 ns the
+output phase of the bench's settings stayed within 0.2 ps of a run at a 10 ps limit.
+
+The second table runs the first 300 ns. The fdiv delay is the time from the divider model's edge,
+found from the integrated phase, to the buffered fdiv edge, over the 29 edges; a wide spread means
+that the solver stepped across the divided ramp. The last two columns compare with the run named.
+
+| Setting | fdiv delay (ps) | Against | Largest edge difference (ps) | Output phase difference at 295 ns (ps) | CPU (s) |
+|---|---|---|---|---|---|
+| bench: 100 ps limit, trtol 7 | 206.4 to 236.4 | 50 ps limit | 18.2 | 12.3 | 108.6 |
+| 50 ps limit | 209.6 to 217.2 | | | | 152.1 |
+| gated copies, 100 ps limit, trtol 10 | 205.6 to 225.3 | 50 ps limit | 14.4 | −1.2 | 163.7 |
+| gated copies, 200 ps limit, trtol 20 | 176.4 to 244.1 | row above | 31.9 | −0.3 | 120.5 |
+| gated copies, 200 ps limit, trtol 20, 100 fF before the fdiv buffer | 269.5 to 318.3 | | | | 127.3 |
+| gated copies, 200 ps limit, trtol 20, Gaussian of the divided phase on 1 pF | 181.6 to 243.8 | | | | 125.0 |
+| gated copies, 1 ns limit, trtol 7 | 134.7 to 213.0 | | | | 192.7 |
+| gated copies, 1 ns limit, trtol 20 | −218.8 to +213.9 | 500 ps limit, trtol 10 | 413 | 101 | 127.2 |
+| gated copies, 1 ns limit, trtol 20, 2.5 GHz sine gated round each divided edge | −225.4 to +214.8 | | | | 115.4 |
+| break points every 250 ps from 1.2 ns before to 1.7 ns after each reference edge, 1 ns limit | 206.9 to 220.0 | | | | 123.9 |
+
+No setting saved CPU without losing the divided edge. Above 100 ps the solver steps across the
+divided ramp, one output cycle wide, and the truncation check accepts the step; the gated sine was
+aliased by the long steps before its window opened. The break points held the edge but added points
+of their own. Gated copies at the 100 ps limit make the PFD's edges right and cost 1.5 times the CPU.
+The bench keeps the 100 ps limit without them, and `--settle-sense` turns them on.
