@@ -251,3 +251,35 @@ divided ramp, one output cycle wide, and the truncation check accepts the step; 
 aliased by the long steps before its window opened. The break points held the edge but added points
 of their own. Gated copies at the 100 ps limit make the PFD's edges right and cost 1.5 times the CPU.
 The bench keeps the 100 ps limit without them, and `--settle-sense` turns them on.
+
+The whole 4 µs settling run was then made at the 50 ps limit and compared with the CI run of commit
+8fa42b6, whose settling deck it is. Both figures come from the bench's own measurement.
+
+| Setting | freq_error_ppm | 1 µs means from 0.5 µs in 0.5 µs steps (ppm) | Largest divided-edge difference | Output phase difference at 1, 2, 3 and 4 µs (ps) | CPU (min) |
+|---|---|---|---|---|---|
+| bench: 100 ps limit (CI run of 8fa42b6) | 9.445 | 11.43, 22.05, 34.42, 22.66, 14.58, 9.44 | | | 27.0 (its log, on the CI machine) |
+| 50 ps limit | 2.393 | 14.73, 18.08, 11.54, 8.84, 6.29, 2.39 | 18.2 ps in the first 300 ns, 33.3 ps over 4 µs | −15.5, −11.7, +1.8, −10.0 | 28.1 |
+
+The lock figure at tt moves by 7.05 ppm when the step is halved, so the bench's lock figures carry
+an error of that order from the step alone, against a 10 ppm limit. The settling run is not converged
+in the step at the bench's settings, and no setting tried is both converged and cheaper; the
+review-L1-loop-cpu row stays open with these attempts.
+
+## Loop bench at ff after run 16
+
+Run 17 is `signoff sim signoff/synth.toml loop --corner ff -j 1` on this branch (the bench's settings
+unchanged), on a machine shared with other engineers' simulations. The model part took 3.95 CPU
+minutes (pump 2.92, oscillator 0.21, divider 0.46, filter 0.36) and the preset run 3.52: 2394.584 MHz
+at vtune 0.8490 V and 2396.386 MHz at 0.8749 V, a gain of 69.7 MHz/V and a preset of 0.9295 V, as in
+run 16. The settling run went at about 100 ns a minute, which would have ended about 44 minutes after
+the bench started, past its 40 minutes, so it was stopped at about 0.5 µs and its deck was run to the end
+outside the bench. The bench therefore ended without figures, and the ten-cycle run finished inside it.
+
+| Run | Figure | CPU (min) |
+|---|---|---|
+| ten cycles (inside the bench) | counts 24 24 24 25 22 25 24 25 22 26, equal to the model's moduli; divided clock 232.0 ps late on average; C1 +1.555 mV, the right sign; power_mw 14.87 at 1.89 V | 10.43 |
+| settling run (the bench's deck, outside it) | freq_error_ppm 6.855; 1 µs means from 0.5 µs in 0.5 µs steps 7.02, 23.90, 16.83, 10.10, 3.84, 6.86 ppm; phase step 165.7 ps; fdiv delay 157.7 to 202.3 ps | 37.2 |
+
+So lock at ff has a figure, 6.86 ppm against 10 ppm, from the settling run outside the bench, with
+the step error of several ppm that the tt runs above show. model_agreement at ff has none, because
+the comparison runs inside the bench after the settling run.
