@@ -259,11 +259,17 @@ The whole 4 µs settling run was then made at the 50 ps limit and compared with 
 |---|---|---|---|---|---|
 | bench: 100 ps limit (CI run of 8fa42b6) | 9.445 | 11.43, 22.05, 34.42, 22.66, 14.58, 9.44 | | | 27.0 (its log, on the CI machine) |
 | 50 ps limit | 2.393 | 14.73, 18.08, 11.54, 8.84, 6.29, 2.39 | 18.2 ps in the first 300 ns, 33.3 ps over 4 µs | −15.5, −11.7, +1.8, −10.0 | 28.1 |
+| gated copies (`--settle-sense`), 100 ps limit | 1.538 | 13.07, 19.19, 12.35, 6.64, 0.83, 1.54 | 18.4 ps in the first 300 ns, 23.5 ps over 4 µs, against the 50 ps run | +3.5, +2.7, +4.9, +8.7 against the 50 ps run | 41.8 |
 
 The lock figure at tt moves by 7.05 ppm when the step is halved, so the bench's lock figures carry
-an error of that order from the step alone, against a 10 ppm limit. The settling run is not converged
-in the step at the bench's settings, and no setting tried is both converged and cheaper; the
-review-L1-loop-cpu row stays open with these attempts.
+an error of that order from the step alone, against a 10 ppm limit. The 50 ps run and the run with
+the gated copies end within 0.86 ppm of each other, but their 1 µs means differ by up to 5.5 ppm
+earlier on and their divided edges by up to 23.5 ps, because the fdiv buffer's delay still spreads
+over 43 ps with the copies at 100 ps (195.6 to 238.4 ps) against 10 ps at 50 ps. The copies took
+130,089 time points and 29,288 rejected ones, against 89,918 and 2,834 at 50 ps, so they cost more
+than halving the step and bought no more. The settling run is not converged in the step at the
+bench's settings, and no setting tried is both converged and cheaper; the review-L1-loop-cpu row
+stays open with these attempts.
 
 ## Loop bench at ff after run 16
 
