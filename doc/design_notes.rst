@@ -582,9 +582,10 @@ Phase detector edges in the settling run
    sine gated round each divided edge was aliased by the long steps before it. A Gaussian of the
    divided phase and a slower RC before the fdiv buffer did not hold the edge either, and break points
    every 250 ps round each reference edge held it (13 ps) but took 14 % more CPU than the present run.
-   At the 100 ps limit the copies cost 1.5 times the CPU (trtol 10). The bench keeps the 100 ps limit
-   without them (``--settle-sense`` turns them on), and its lock figure carries the step error. Over
-   the whole 4 µs at tt that error is 7 ppm: 9.44 ppm at the 100 ps limit against 2.39 ppm at 50 ps.
+   At the 100 ps limit the copies cost more over the whole tt run than halving the step (41.8 against
+   28.1 CPU minutes) and ended within 0.86 ppm of it. The bench keeps the 100 ps limit without them
+   (``--settle-sense`` turns them on), and its lock figure carries the step error. Over the whole 4 µs
+   at tt that error is 7 ppm: 9.44 ppm at the 100 ps limit against 2.39 ppm at 50 ps.
 
 Operating point of the ff preset run
    In the CI run of commit 8fa42b6 the loop bench at ff stopped in its preset run: gmin and source

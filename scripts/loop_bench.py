@@ -93,8 +93,9 @@ xp0_buf p0_raw 0 0 vlogic vlogic p0 sky130_fd_sc_hd__buf_2"""
 # Optional step control of the settling run. At the 100 ps limit ngspice's truncation check lets the phase
 # detector's gates switch within one or two 70 ps steps, which left its edges 43 to 57 ps late against a 5 ps grid
 # (tt). Copies of the nodes on its ref and fdiv paths, gated to the windows round each rising edge, sit on 1 pF
-# each, so that their own truncation check sets the step there. It took 1.5 times the CPU (trtol 10, 300 ns, tt),
-# so the bench runs without it. The 100 ps limit stays either way, since a longer step can cross the divided ramp.
+# each, so that their own truncation check sets the step there. Over the whole tt run it took 41.8 CPU minutes,
+# more than halving the step (28.1), so the bench runs without it. The 100 ps limit stays either way, since a
+# longer step can cross the divided ramp.
 SENSE_NODES = (["ref_b", "ref_in", "fdiv_raw", "fdiv", "up", "dn", "upb", "dnb"]
                + [f"xpfd.{node}" for node in ("refn", "refrun", "divn", "divrun", "clkup", "clkdn", "qup", "qdn",
                                               "kill", "killb", "upn", "dnn")]
