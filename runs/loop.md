@@ -289,3 +289,24 @@ outside the bench. The bench therefore ended without figures, and the ten-cycle 
 So lock at ff has a figure, 6.86 ppm against 10 ppm, from the settling run outside the bench, with
 the step error of several ppm that the tt runs above show. model_agreement at ff has none, because
 the comparison runs inside the bench after the settling run.
+
+## Loop bench at tt after run 16
+
+Run 18 is `signoff sim signoff/synth.toml loop --corner tt -j 1` on this branch (the bench's settings
+unchanged), started while two other settling runs of this study and other engineers' simulations
+shared the machine. It took 30 minutes of wall time.
+
+| Run | Figure | CPU (min) |
+|---|---|---|
+| model part | pump 2.42, oscillator 0.16, divider 0.37, filter 0.10 | 3.05 |
+| preset | 2401.840 MHz at vtune 1.0685 V, 2403.767 MHz at 1.0950 V, gain 72.7 MHz/V, preset 1.0459 V | 2.60 |
+| settling run | freq_error_ppm 1.502; 1 µs means from 0.5 µs in 0.5 µs steps 21.16, 23.03, 33.12, 19.12, 14.59, 1.50 ppm; phase step 199.7 ps; fdiv delay 197.7 to 238.3 ps | 22.38 |
+| ten cycles | counts 24 24 24 25 22 25 24 25 22 26, equal to the model's moduli; divided clock 219.3 ps late on average; C1 +1.764 mV, the right sign; power_mw 12.718 | 9.70 |
+| comparison | agreement_pct 35.70, largest difference +71.3 ps at cycle 127 | |
+| bench | `cpu_minutes` | 37.78 |
+
+lock_typical and lock read 1.502 ppm against 9.445 ppm in the CI run of 8fa42b6. The circuits are the
+same; the preset differs (1.0459 V and 72.7 MHz/V against 1.0485 V and 77.8 MHz/V) since the divider's
+flops are set in the preset run, so the settling deck differs slightly. With the 1 µs means wandering
+by 20 to 30 ppm and the step error of 7 ppm above, neither figure shows lock to better than about
+10 ppm; the last window alone decides whether the row is met.
