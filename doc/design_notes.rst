@@ -587,6 +587,12 @@ Phase detector edges in the settling run
    (``--settle-sense`` turns them on), and its lock figure carries the step error. Over the whole 4 µs
    at tt that error is 7 ppm: 9.44 ppm at the 100 ps limit against 2.39 ppm at 50 ps.
 
+Settling run over the bench's time at ff
+   At ff the settling run took 37.2 CPU minutes (the bench's deck run alone, after the bench had
+   spent about 8 minutes on its model part and preset run), against 22.4 at tt, so the bench passes
+   its 40 minutes before the run ends. Its lock figure at ff, 6.86 ppm, comes from that run outside
+   the bench. No setting of the step that keeps the run's accuracy made it shorter (above).
+
 Operating point of the ff preset run
    In the CI run of commit 8fa42b6 the loop bench at ff stopped in its preset run: gmin and source
    stepping both failed under the tank kick, with a singular matrix at a PFD flip-flop's body node. The
