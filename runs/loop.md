@@ -194,3 +194,119 @@ of these changes saved enough to be worth one. The settling run cannot be shorte
 corner's filter, Kv and Icp, the linear loop leaves −9.6 ppm in the window from 2 to 3 µs after the
 200 ps step and −3.0 ppm from 3 to 4 µs, so the final window would no longer lie after the settling
 time. The review-L1-loop-cpu row therefore stays open with the figures above.
+
+## Step error of the settling run
+
+The settling run's result moved by tens of picoseconds with its step limit (table above), so the
+present 100 ps limit was checked against tighter settings before anything was relaxed. Every run here
+is the settling deck of the tt loop bench (commit 8fa42b6, whose circuits are those of this branch),
+run alone on one core outside the bench on a machine shared with other simulations, from its start
+at 0 ns. The settings change only the step limit, ngspice's trtol, chgtol or device bypass, and
+additions that are isolated from the circuit.
+
+The first table compares the PFD's output edges in the first three cycles after the hold (36 ns)
+with a run on a 5 ps grid. The copies are behavioural copies of 58 nodes on the PFD's ref and fdiv
+paths (inputs, muxes, flip-flops, reset gate, output gates and the pump's drivers), each on 1 pF, so
+that their own truncation check sets the step; gated copies act only in windows of about 1.7 ns round
+each rising ref and fdiv edge.
+
+| Setting | UP rise (ps) | DN rise (ps) | Net UP−DN width (ps) | CPU (s) |
+|---|---|---|---|---|
+| bench: 100 ps limit, trtol 7 | +43.2 to +44.2 | +53.8 to +57.4 | +12.3 to +17.5 | 14.1 |
+| 11 copies, 1 ns limit | +10.4 to +18.2 | +13.9 to +23.4 | +0.4 to +6.3 | 18.8 |
+| 58 copies, 1 ns limit | +1.6 to +3.3 | +1.4 to +1.8 | −1.2 to +0.7 | 25.9 |
+| 58 copies, 1 ns limit, trtol 15 | +3.5 to +7.5 | +2.9 to +6.7 | −3.2 to +0.1 | 19.0 |
+| 58 gated copies, 1 ns limit | +1.2 to +1.6 | +1.7 to +1.8 | +0.3 to +0.8 | 23.3 |
+| 58 gated copies, 1 ns limit, trtol 20 | +3.6 to +5.7 | +5.3 to +7.3 | 0.0 to +2.3 | 15.6 |
+| 58 gated copies, 1 ns limit, device bypass | +2.2 to +3.5 | +1.0 to +3.5 | −2.4 to +1.4 | 18.4 |
+| 58 gated copies, 1 ns limit, trtol 20, device bypass | +3.2 to +6.9 | +3.1 to +10.9 | −0.8 to +5.3 | 13.4 |
+| chgtol 1e-15, 1 ns limit | +2.0 to +3.4 | +4.6 to +7.3 | +2.4 to +6.3 | 23.7 |
+| chgtol 1e-16, 1 ns limit | +1.1 to +2.3 | +1.1 to +1.4 | −1.1 to +0.1 | 33.1 |
+| reference: 5 ps limit | 0 | 0 | 0 | 104.4 |
+
+At the bench's settings the PFD's edges come 43 to 57 ps late and the net width is 12 to 17 ps too
+wide, about 1 fC of pump charge a cycle, because the truncation check let its gates switch within one
+or two 70 ps steps. The behavioural oscillator does not carry the error: over the first 60 ns the
+output phase of the bench's settings stayed within 0.2 ps of a run at a 10 ps limit.
+
+The second table runs the first 300 ns. The fdiv delay is the time from the divider model's edge,
+found from the integrated phase, to the buffered fdiv edge, over the 29 edges; a wide spread means
+that the solver stepped across the divided ramp. The last two columns compare with the run named.
+
+| Setting | fdiv delay (ps) | Against | Largest edge difference (ps) | Output phase difference at 295 ns (ps) | CPU (s) |
+|---|---|---|---|---|---|
+| bench: 100 ps limit, trtol 7 | 206.4 to 236.4 | 50 ps limit | 18.2 | 12.3 | 108.6 |
+| 50 ps limit | 209.6 to 217.2 | | | | 152.1 |
+| gated copies, 100 ps limit, trtol 10 | 205.6 to 225.3 | 50 ps limit | 14.4 | −1.2 | 163.7 |
+| gated copies, 200 ps limit, trtol 20 | 176.4 to 244.1 | row above | 31.9 | −0.3 | 120.5 |
+| gated copies, 200 ps limit, trtol 20, 100 fF before the fdiv buffer | 269.5 to 318.3 | | | | 127.3 |
+| gated copies, 200 ps limit, trtol 20, Gaussian of the divided phase on 1 pF | 181.6 to 243.8 | | | | 125.0 |
+| gated copies, 1 ns limit, trtol 7 | 134.7 to 213.0 | | | | 192.7 |
+| gated copies, 1 ns limit, trtol 20 | −218.8 to +213.9 | 500 ps limit, trtol 10 | 413 | 101 | 127.2 |
+| gated copies, 1 ns limit, trtol 20, 2.5 GHz sine gated round each divided edge | −225.4 to +214.8 | | | | 115.4 |
+| break points every 250 ps from 1.2 ns before to 1.7 ns after each reference edge, 1 ns limit | 206.9 to 220.0 | | | | 123.9 |
+
+No setting saved CPU without losing the divided edge. Above 100 ps the solver steps across the
+divided ramp, one output cycle wide, and the truncation check accepts the step; the gated sine was
+aliased by the long steps before its window opened. The break points held the edge but added points
+of their own. Gated copies at the 100 ps limit make the PFD's edges right and cost 1.5 times the CPU.
+The bench keeps the 100 ps limit without them, and `--settle-sense` turns them on.
+
+The whole 4 µs settling run was then made at the 50 ps limit and compared with the CI run of commit
+8fa42b6, whose settling deck it is. Both figures come from the bench's own measurement.
+
+| Setting | freq_error_ppm | 1 µs means from 0.5 µs in 0.5 µs steps (ppm) | Largest divided-edge difference | Output phase difference at 1, 2, 3 and 4 µs (ps) | CPU (min) |
+|---|---|---|---|---|---|
+| bench: 100 ps limit (CI run of 8fa42b6) | 9.445 | 11.43, 22.05, 34.42, 22.66, 14.58, 9.44 | | | 27.0 (its log, on the CI machine) |
+| 50 ps limit | 2.393 | 14.73, 18.08, 11.54, 8.84, 6.29, 2.39 | 18.2 ps in the first 300 ns, 33.3 ps over 4 µs | −15.5, −11.7, +1.8, −10.0 | 28.1 |
+| gated copies (`--settle-sense`), 100 ps limit | 1.538 | 13.07, 19.19, 12.35, 6.64, 0.83, 1.54 | 18.4 ps in the first 300 ns, 23.5 ps over 4 µs, against the 50 ps run | +3.5, +2.7, +4.9, +8.7 against the 50 ps run | 41.8 |
+
+The lock figure at tt moves by 7.05 ppm when the step is halved, so the bench's lock figures carry
+an error of that order from the step alone, against a 10 ppm limit. The 50 ps run and the run with
+the gated copies end within 0.86 ppm of each other, but their 1 µs means differ by up to 5.5 ppm
+earlier on and their divided edges by up to 23.5 ps, because the fdiv buffer's delay still spreads
+over 43 ps with the copies at 100 ps (195.6 to 238.4 ps) against 10 ps at 50 ps. The copies took
+130,089 time points and 29,288 rejected ones, against 89,918 and 2,834 at 50 ps, so they cost more
+than halving the step and bought no more. The settling run is not converged in the step at the
+bench's settings, and no setting tried is both converged and cheaper; the review-L1-loop-cpu row
+stays open with these attempts.
+
+## Loop bench at ff after run 16
+
+Run 17 is `signoff sim signoff/synth.toml loop --corner ff -j 1` on this branch (the bench's settings
+unchanged), on a machine shared with other engineers' simulations. The model part took 3.95 CPU
+minutes (pump 2.92, oscillator 0.21, divider 0.46, filter 0.36) and the preset run 3.52: 2394.584 MHz
+at vtune 0.8490 V and 2396.386 MHz at 0.8749 V, a gain of 69.7 MHz/V and a preset of 0.9295 V, as in
+run 16. The settling run went at about 100 ns a minute, which would have ended about 44 minutes after
+the bench started, past its 40 minutes, so it was stopped at about 0.5 µs and its deck was run to the end
+outside the bench. The bench therefore ended without figures, and the ten-cycle run finished inside it.
+
+| Run | Figure | CPU (min) |
+|---|---|---|
+| ten cycles (inside the bench) | counts 24 24 24 25 22 25 24 25 22 26, equal to the model's moduli; divided clock 232.0 ps late on average; C1 +1.555 mV, the right sign; power_mw 14.87 at 1.89 V | 10.43 |
+| settling run (the bench's deck, outside it) | freq_error_ppm 6.855; 1 µs means from 0.5 µs in 0.5 µs steps 7.02, 23.90, 16.83, 10.10, 3.84, 6.86 ppm; phase step 165.7 ps; fdiv delay 157.7 to 202.3 ps | 37.2 |
+
+So lock at ff has a figure, 6.86 ppm against 10 ppm, from the settling run outside the bench, with
+the step error of several ppm that the tt runs above show. model_agreement at ff has none, because
+the comparison runs inside the bench after the settling run.
+
+## Loop bench at tt after run 16
+
+Run 18 is `signoff sim signoff/synth.toml loop --corner tt -j 1` on this branch (the bench's settings
+unchanged), started while two other settling runs of this study and other engineers' simulations
+shared the machine. It took 30 minutes of wall time.
+
+| Run | Figure | CPU (min) |
+|---|---|---|
+| model part | pump 2.42, oscillator 0.16, divider 0.37, filter 0.10 | 3.05 |
+| preset | 2401.840 MHz at vtune 1.0685 V, 2403.767 MHz at 1.0950 V, gain 72.7 MHz/V, preset 1.0459 V | 2.60 |
+| settling run | freq_error_ppm 1.502; 1 µs means from 0.5 µs in 0.5 µs steps 21.16, 23.03, 33.12, 19.12, 14.59, 1.50 ppm; phase step 199.7 ps; fdiv delay 197.7 to 238.3 ps | 22.38 |
+| ten cycles | counts 24 24 24 25 22 25 24 25 22 26, equal to the model's moduli; divided clock 219.3 ps late on average; C1 +1.764 mV, the right sign; power_mw 12.718 | 9.70 |
+| comparison | agreement_pct 35.70, largest difference +71.3 ps at cycle 127 | |
+| bench | `cpu_minutes` | 37.78 |
+
+lock_typical and lock read 1.502 ppm against 9.445 ppm in the CI run of 8fa42b6. The circuits are the
+same; the preset differs (1.0459 V and 72.7 MHz/V against 1.0485 V and 77.8 MHz/V) since the divider's
+flops are set in the preset run, so the settling deck differs slightly. With the 1 µs means wandering
+by 20 to 30 ppm and the step error of 7 ppm above, neither figure shows lock to better than about
+10 ppm; the last window alone decides whether the row is met.
