@@ -156,7 +156,7 @@ def out_of_range(y):
     return int(np.count_nonzero((y < OUTPUT_LOW) | (y > OUTPUT_HIGH)))
 
 
-def simulate(int_word, frac, count, plain=False, taps=SIGN_TAPS, internals=False, check_range=True):
+def simulate(int_word, frac, count, plain=False, taps=SIGN_TAPS, internals=False, check_range=True, native=False):
     """Run the modulator from reset for count fdiv cycles.
 
     Returns y (-3 to +4) and P = INT + y - 16 for each cycle, in the order the P
@@ -166,11 +166,18 @@ def simulate(int_word, frac, count, plain=False, taps=SIGN_TAPS, internals=False
     takes nothing back. Any output outside -3 to +4 raises OutputRangeError unless
     check_range is False, in which case the caller counts it with out_of_range. With
     internals=True the stage-1 sum, error e1 and term t1 of each arithmetic cycle are
-    returned as well, without the latency.
+    returned as well, without the latency. native=True steps the same arithmetic in C, without internals.
     """
     if not 0 <= frac < FULL_SCALE:
         raise ValueError(f"fraction {frac} outside 0 to 2^20 - 1")
-    result = run(frac, count, plain=plain, taps=taps, trace=internals)
+    if native and internals:
+        raise ValueError("the C modulator returns no internals")
+    if native:
+        from model import native as compiled
+
+        result = compiled.mash_run(frac, count, stage_signs(count, taps), plain=plain)
+    else:
+        result = run(frac, count, plain=plain, taps=taps, trace=internals)
     arithmetic = result[0] if internals else result
     y = np.concatenate([np.zeros(LATENCY, dtype=np.int64), arithmetic])[:count]
     outside = out_of_range(y)

@@ -5,7 +5,7 @@ import time
 
 import numpy as np
 
-from model import loop, modulator, spectrum
+from model import loop, modulator, native, spectrum
 
 INTEGER = 24
 FULL_SCALE = 2**20
@@ -93,45 +93,10 @@ def cycle_loop(params, moduli, table, cycles):
     integrating = [abs(p) * period < 1e-9 for p in poles]
     decay = [1.0 if flat else math.exp(p * period) for p, flat in zip(poles, integrating)]
     area = [period if flat else (math.exp(p * period) - 1) / p for p, flat in zip(poles, integrating)]
-    modes = [0.0] * len(poles)
-    first, last = points[0], points[-1]
-    step = points[1] - points[0]
-    psi = 0.0
-    offsets = [0.0] * cycles
-    phases = [0.0] * cycles
-    count = len(points)
 
-    for n in range(cycles):
-        offset = (excess[n] - psi) / f0
-        offsets[n] = offset
-        phases[n] = psi
-
-        # Charge from the curve, linear between breakpoints and held at its ends
-        if offset <= first:
-            charge = charges[0]
-        elif offset >= last:
-            charge = charges[-1]
-        else:
-            k = min(int((offset - first) / step), count - 2)
-            weight = (offset - points[k]) / step
-            charge = charges[k] + weight * (charges[k + 1] - charges[k])
-
-        # Advance the modes over the period with the charge landing at its instant
-        lag = min(max(offset, 0.0) + delay, period)
-        remain = period - lag
-        gained = direct * charge
-        for i in range(len(modes)):
-            r = residues[i] * charge
-            if integrating[i]:
-                gained += modes[i] * period + r * remain
-                modes[i] += r
-            else:
-                tail = math.exp(poles[i] * remain)
-                gained += modes[i] * area[i] + r * (tail - 1) / poles[i]
-                modes[i] = modes[i] * decay[i] + r * tail
-        psi += kv * gained
-
-    return np.array(offsets), np.array(phases)
+    # Step the cycles in C: the loop is the same arithmetic, about a hundred times faster than Python
+    return native.cycle_loop(excess, f0, kv, delay, period, residues, poles, integrating, decay, area, direct, points,
+                             charges)
 
 
 def band_ceiling(phase_rad, bandwidth, reference, transfer=None):
@@ -149,7 +114,7 @@ def band_ceiling(phase_rad, bandwidth, reference, transfer=None):
 
 def fraction_lines(params, table, frac, plain, cycles, bandwidth):
     """Lines of one fraction and mode through the cycle loop; returns a dict of its figures."""
-    y, _ = modulator.simulate(INTEGER, frac, WARMUP + cycles, plain=plain)
+    y, _ = modulator.simulate(INTEGER, frac, WARMUP + cycles, plain=plain, native=True)
     _, psi = cycle_loop(params, INTEGER + y, table, WARMUP + cycles)
     phase = 2 * np.pi * psi[WARMUP:]
     lowest = spectrum.lowest_resolved(cycles, params.reference_hz)
