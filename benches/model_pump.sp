@@ -12,8 +12,6 @@ vlogic vlogic 0 {vdd}
 
 * Reference and divided clock through kit inverter pairs
 * Each divided edge sits at its own offset from its reference edge, one offset a cycle.
-* A 250 ps step limit at reltol 1e-4 gives the charge per cycle within 0.2 fC of a 20 ps fixed step at
-* 60 % of its time.
 vrefin refin 0 pwl(@REF_PWL@)
 vdivin divin 0 pwl(@DIV_PWL@)
 xref1 refin 0 0 vlogic vlogic refn sky130_fd_sc_hd__inv_2
@@ -51,6 +49,17 @@ cw_dnb dnb 0 4f
 cw_iref iref_pump 0 20f
 cw_vmid vmid 0 20f
 
+* Time-step grid, connected to nothing else
+* An 8 GHz sine on a 1 pF capacitor, switched on from 0.1 ns before each cycle's first rising edge to
+* 1.3 ns after its second, holds the steps near 16 ps while the pump switches and settles; the rest of
+* the cycle runs on the truncation error at up to 250 ps. The charge per cycle then stays within 0.18 fC
+* of a 10 ps fixed step at a third of the time that reltol 1e-4 took, and PWL corners would cut the step
+* at every one of them.
+venvelope envelope 0 pwl(@GRID_PWL@)
+renvelope envelope 0 1meg
+bgrid grid 0 v=v(envelope)*sin(6.283185307*@GRID_HZ@*time)
+cgrid grid 0 1p
+
 * Output held at the control voltage
 * The 100 ohm feed damps the ringing that an ideal source on the filter's input shows in its current.
 vhold hold 0 0.85
@@ -58,7 +67,7 @@ rhold hold out 100
 
 .control
 set num_threads=1
-option method=trap reltol=1e-4
+option method=trap klu
 let vsup = @VDD@
 
 * Search the trim code at 0.85 V with cal selecting ref for both inputs, MSB first

@@ -32,9 +32,16 @@ EDGE_S = 100e-12
 PUMP_VCTRL_V = (0.45, 0.85, 1.25)
 PUMP_STEP = "250p"
 
+# Time-step grid of the pump deck: a sine switched on around each cycle's rising edges
+GRID_HZ = 8e9
+GRID_BEFORE_S = 0.1e-9
+GRID_AFTER_S = 1.3e-9
+GRID_RAMP_S = 20e-12
+
 # Oscillator runs, the count after the swing has settled
-# Kv takes 200 steps a cycle at the top of the bank, the band table 50, corrected for the trapezoidal rule.
-OSC_STEP_S = 1.8e-12
+# Kv takes 100 steps a cycle at the top of the bank, the band table 50, corrected for the trapezoidal rule.
+# At 100 steps Kv stays within 0.1 % of its figure at 200, and at 50 it falls by 1.5 %.
+OSC_STEP_S = 3.6e-12
 OSC_TABLE_STEP_S = 7e-12
 OSC_SETTLE_S = 1.5e-9
 OSC_CYCLES = 4
@@ -114,6 +121,15 @@ def clock_points(edges_s, high_s, level):
     for edge in edges_s:
         points += [(edge - EDGE_S / 2, 0), (edge + EDGE_S / 2, level),
                    (edge + high_s - EDGE_S / 2, level), (edge + high_s + EDGE_S / 2, 0)]
+    return points
+
+
+def grid_points(reference_edges_s, divided_edges_s):
+    """Envelope of the time-step grid: high from before each cycle's first edge to after its second."""
+    points = [(0.0, 0)]
+    for reference, divided in zip(reference_edges_s, divided_edges_s):
+        start, stop = min(reference, divided) - GRID_BEFORE_S, max(reference, divided) + GRID_AFTER_S
+        points += [(start - GRID_RAMP_S, 0), (start, 1), (stop, 1), (stop + GRID_RAMP_S, 0)]
     return points
 
 
@@ -219,6 +235,7 @@ def measure_pump(folder, fields, code=None, ends=True):
         "VCTRL_ENDS": " ".join(f"{v:.2f}" for v in ends), "VCTRL_MIDDLE": f"{PUMP_VCTRL_V[1]:.2f}",
         "STOP_ENDS": f"{reference_edges[end_cycles - 1] + PERIOD_S - 2e-9:.4e}",
         "STOP_MIDDLE": f"{reference_edges[-1] + PERIOD_S - 2e-9:.4e}", "MAX_STEP": PUMP_STEP,
+        "GRID_PWL": pwl_text(grid_points(reference_edges, reference_edges + offsets)), "GRID_HZ": f"{GRID_HZ:.3e}",
         "START_CODE": 0 if code is None else int(code), "WEIGHTS": "16 8 4 2 1" if code is None else ""})
     text = run_ngspice(deck, folder, "model_pump")
     code = int(read_figure(text, "trim_code"))
@@ -589,7 +606,7 @@ def model_figures(folder, fields, corner, vdd, netlist):
         low, high = (table[(k, round(v * 1000))] for v in OSC_ENDS_V)
         log(f"band {k:2d}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
     for (k, millivolts), hertz in sorted(fine.items()):
-        log(f"band {k} at {millivolts} mV, 200 steps a cycle: {hertz / 1e9:.5f} GHz")
+        log(f"band {k} at {millivolts} mV, 100 steps a cycle: {hertz / 1e9:.5f} GHz")
     for end in OSC_ENDS_V:
         print(f"kv_mhz_per_v_{round(end * 100):03d} = {kv[end] / 1e6:.2f}")
     print(f"kv_band = {band}")
