@@ -33,7 +33,7 @@ xload_c fdiv 0 0 vlogic vlogic load_c sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 tran @STEP@ @STOP@ 0 @STEP@
 set wr_singlescale
 set wr_vecnames

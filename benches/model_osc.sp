@@ -45,7 +45,7 @@ xclk1_load clk1 0 0 vlogic vlogic clk1_load sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 let vsup = @VDD@
 
 * Run each band and control voltage, the count starting after the swing has settled

@@ -32,7 +32,7 @@ xfdiv_load fdiv_f vss vss vddd vddd fdiv_b sky130_fd_sc_hd__inv_2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=trap
+option method=trap klu
 save v(ref_in) v(refrun) v(clkup) v(fdiv_f)
 tran 5p 24n 0 5p
 wrdata edges.dat v(ref_in) v(refrun) v(clkup) v(fdiv_f)

@@ -42,7 +42,7 @@ ikick outn outp pwl(@KICKS@)
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 save v(outp) v(outn) i(vosc)
 tran @STEP@ @STOP@ 0 @STEP@
 set wr_singlescale

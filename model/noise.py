@@ -25,7 +25,9 @@ PUMP_TRIM = 16
 NOMINAL_PERIOD_S = 1 / 2.4e9
 
 # Impulse sensitivity run
-KICKS = 20
+# Twelve kicks fit the four harmonics as well as twenty did: the free-running phase noise at 1 MHz moved
+# by 0.03 dB and the ISF's rms by 0.4 % at ss, for two thirds of the run.
+KICKS = 12
 KICK_CHARGE_C = 15e-15
 KICK_WIDTH_S = 8e-12
 KICK_SPACING_CYCLES = 12
