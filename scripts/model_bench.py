@@ -32,6 +32,10 @@ EDGE_S = 100e-12
 PUMP_VCTRL_V = (0.45, 0.85, 1.25)
 PUMP_STEP = "250p"
 
+# Trim trials end 4 ns after their second reference edge, ahead of its falling edge: from 3 to 9 ns after
+# the edge the pump nets 0.004 fC (ss, code 9), a sixtieth of a trim step.
+TRIM_AFTER_S = 4e-9
+
 # Time-step grid of the pump deck: a sine switched on around each cycle's rising edges
 GRID_HZ = 8e9
 GRID_BEFORE_S = 0.1e-9
@@ -230,8 +234,8 @@ def measure_pump(folder, fields, code=None, ends=True):
     deck = render((ROOT / "benches/model_pump.sp").read_text(), fields | {
         "REF_PWL": pwl_text(clock_points(reference_edges, PERIOD_S / 2, "{vdd}")),
         "DIV_PWL": pwl_text(clock_points(reference_edges + offsets, PERIOD_S / 2, "{vdd}")),
-        "TRIM_STOP": f"{reference_edges[1] + PERIOD_S - 1e-9:.4e}",
-        "TRIM_FROM": f"{reference_edges[1] - 1e-9:.4e}", "TRIM_TO": f"{reference_edges[1] + PERIOD_S - 1e-9:.4e}",
+        "TRIM_STOP": f"{reference_edges[1] + TRIM_AFTER_S:.4e}",
+        "TRIM_FROM": f"{reference_edges[1] - 1e-9:.4e}", "TRIM_TO": f"{reference_edges[1] + TRIM_AFTER_S:.4e}",
         "VCTRL_ENDS": " ".join(f"{v:.2f}" for v in ends), "VCTRL_MIDDLE": f"{PUMP_VCTRL_V[1]:.2f}",
         "STOP_ENDS": f"{reference_edges[end_cycles - 1] + PERIOD_S - 2e-9:.4e}",
         "STOP_MIDDLE": f"{reference_edges[-1] + PERIOD_S - 2e-9:.4e}", "MAX_STEP": PUMP_STEP,
