@@ -396,3 +396,36 @@ def test_end_offsets_are_the_slope_points():
     assert np.all(np.abs(ends) >= model_bench.LINEAR_FROM_S)
     assert np.count_nonzero(ends > 0) == 2 and np.count_nonzero(ends < 0) == 2
     assert np.all(np.abs(rest) < model_bench.LINEAR_FROM_S)
+
+
+def test_grid_covers_each_cycle_from_its_first_edge_to_after_its_second():
+    # Divided edge late in the first cycle and early in the second
+    points = model_bench.grid_points([2e-9, 12e-9], [2.5e-9, 11e-9])
+    times = np.array([t for t, _ in points])
+    levels = np.array([v for _, v in points])
+    print("grid corners", np.round(times * 1e9, 3).tolist())
+    assert np.all(np.diff(times) > 0)
+    high = times[levels == 1]
+    assert high[0] == pytest.approx(2e-9 - model_bench.GRID_BEFORE_S)
+    assert high[1] == pytest.approx(2.5e-9 + model_bench.GRID_AFTER_S)
+    assert high[2] == pytest.approx(11e-9 - model_bench.GRID_BEFORE_S)
+    assert high[3] == pytest.approx(12e-9 + model_bench.GRID_AFTER_S)
+    assert levels[0] == 0 and levels[-1] == 0
+
+
+def test_grid_and_trim_window_in_the_rendered_deck(tmp_path, monkeypatch):
+    captured = []
+
+    def fake_run(deck, folder, name):
+        captured.append(deck)
+        raise model_bench.BenchError("stop after rendering")
+
+    monkeypatch.setattr(model_bench, "run_ngspice", fake_run)
+    fields = {"HEADER": "h.spice", "NETLIST": "n.spice", "STDCELLS": "s.spice", "ROOT": ROOT, "VDD": 1.8}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.measure_pump(tmp_path, fields)
+    deck = captured[0]
+    assert "bgrid grid 0 v=v(envelope)*sin(6.283185307*8.000e+09*time)" in deck
+    assert "tran 20p 1.6000e-08 0 250p" in deck
+    assert "from=1.1000e-08 to=1.6000e-08" in deck
+    assert "venvelope envelope 0 pwl(0.000000e+00 0 1.880000e-09 0 1.900000e-09 1" in deck
