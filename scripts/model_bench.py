@@ -21,13 +21,15 @@ ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_HZ = 100e6
 PERIOD_S = 1 / REFERENCE_HZ
 
-# PFD offsets of the divided edge behind the reference, one a cycle after a settling cycle
+# PFD offsets of the divided edge behind the reference, one a cycle
 # The ends of the control range run the first four offsets, which are all that their slope fit reads; the
-# middle runs all eleven.
+# middle runs all eleven. The curves start on their first offset: a cycle after the operating point nets
+# about 0.04 fC more than a later one, which at 1.5 ns is 0.04 % of the charge. The trim trials, which
+# read charges near zero, still settle for a cycle.
 OFFSETS_S = np.array([-1.5, -0.5, 0.5, 1.5, -0.1, 0.0, 0.1, -0.2, -0.03, 0.03, 0.2]) * 1e-9
 END_OFFSETS = 4
-SETTLING_CYCLES = 1
-FIRST_EDGE_S = 2e-9
+SETTLING_CYCLES = 0
+FIRST_EDGE_S = 3.5e-9
 EDGE_S = 100e-12
 PUMP_VCTRL_V = (0.45, 0.85, 1.25)
 PUMP_STEP = "250p"

@@ -426,6 +426,6 @@ def test_grid_and_trim_window_in_the_rendered_deck(tmp_path, monkeypatch):
         model_bench.measure_pump(tmp_path, fields)
     deck = captured[0]
     assert "bgrid grid 0 v=v(envelope)*sin(6.283185307*8.000e+09*time)" in deck
-    assert "tran 20p 1.6000e-08 0 250p" in deck
-    assert "from=1.1000e-08 to=1.6000e-08" in deck
+    assert "tran 20p 1.7500e-08 0 250p" in deck
+    assert "from=1.2500e-08 to=1.7500e-08" in deck
     assert "venvelope envelope 0 pwl(0.000000e+00 0 1.880000e-09 0 1.900000e-09 1" in deck
