@@ -578,8 +578,9 @@ Model
 Pump charge lost near zero offset
    The first pump-curve run let ngspice take steps up to 200 ps and then 50 ps. The net charge near
    zero offset came out 1.5 to 3 fC away from a run at a fixed 20 ps step, which is 20 to 40 ps of
-   phase at 70 µA, and the net PFD width at 48 ps read 76 ps. A 250 ps limit at reltol 1e-4 stays
-   within 0.2 fC of the 20 ps run at 60 % of its CPU, and the model bench runs that way.
+   phase at 70 µA, and the net PFD width at 48 ps read 76 ps. A 250 ps limit at reltol 1e-4 stayed
+   within 0.2 fC of the 20 ps run at 60 % of its CPU. The deck now runs on a switched time-step grid
+   (below).
 
 First oscillator run of a deck off by 0.4 %
    In a deck that steps through bands with ``alter``, the first transient gave band 6 at 0.45 V as
@@ -601,11 +602,35 @@ Pump gain higher near zero offset
    but the lock flag and the jitter do. It is left with the pump.
 
 Pump deck's cost
-   Each reference cycle of the pump deck costs about 1.1 s of CPU at reltol 1e-4, because both clock
-   edges leave about 2.5 ns of 10 ps steps behind them. At reltol 3e-4 a trim trial took 20 % less CPU
-   but its charge moved by 0.13 fC, and the first cycle after the operating point nets 0.046 fC more
-   than the second (tt, code 16), so the trials keep their settling cycle and reltol. The ends of the
-   control range run only the four offsets that their slope fit reads.
+   At reltol 1e-4 the pump deck took 7.5 CPU minutes at tt, and 45 % of its time points sat in the
+   2.5 ns after each falling clock edge, where the pump carries no current. A fixed 20 ps step at
+   reltol 1e-3 was as accurate at 60 % of the CPU, and a 40 ps step three times less accurate. The deck
+   now runs at reltol 1e-3 with KLU and a 250 ps limit, and an 8 GHz sine on a capacitor of its own,
+   switched on from 0.1 ns before each cycle's first rising edge to 1.3 ns after its second, holds the
+   steps near 16 ps while the pump switches. Against a 10 ps fixed step the middle curve is within
+   0.08 fC rms (0.11 fC before), and the deck takes 2.3 CPU minutes at tt. A PWL grid of the same
+   density was worse, because ngspice cuts the step and drops to first order at every PWL corner. The
+   first cycle after the operating point nets 0.046 fC more than the second (tt, code 16). The trim
+   trials, which read charges near zero, keep their settling cycle, while the curves start on their
+   first offset of −1.5 ns, where that is 0.04 % of the charge. The ends of the control range run only
+   the four offsets that their slope fit reads.
+
+Fraction sweep in Python
+   The fraction sweep stepped 18 fractions in both modes through the modulator and the cycle loop,
+   7.2 million cycles of scalar Python, 1.6 CPU minutes a corner. Both loops now run in C
+   (``model/native.c``), built with cc and no fused multiply-add so that every sum rounds as in Python,
+   and give the same outputs bit for bit in 0.1 minutes.
+
+Trim code five codes from the pump bench's
+   At ss the model bench's search ended at code 8 or 9 and the pump bench's at 13. Both read the net
+   charge of a pulse pair, and the difference is about 1.2 fC at any code. With the pump bench's
+   integration (gear, trtol=3, 100 ps) the model deck reads code 9 within 0.15 fC of its own figure,
+   and loading the unused bias outputs changes nothing, but taking off the 4 fF wire capacitors on
+   up, upb, dn and dnb moves the charge at code 9 from 0.00 to −1.18 fC. The top level carries those
+   wires, so the model deck's code is the one the loop needs and the pump bench, which has none,
+   trims about five codes high at ss. The two searches differ otherwise only in their last step: the
+   pump bench takes the neighbour whose charge is smaller, while the model bench, like the
+   calibration's comparator, keeps the highest code whose charge is not positive.
 
 Logic
 -----

@@ -245,3 +245,144 @@ the loop's trim code 17, where it used the model's own search result, code 16, a
 loop's band 9 rather than the Kv band 6. Kv of band 9 read 84.12 MHz/V against 84.18 before, and
 the filter fit was unchanged to 0.01 kHz. The loop bench runs, under "CPU of the loop bench", give the
 comparison's figure before and after.
+
+## CPU of the model bench, second round
+
+Each run below is `signoff sim -j 1 signoff/synth.toml model --corner C` on the schematic, one at a
+time from this bench's worktree, while five or six simulations of other engineers shared the
+machine's eight cores (load average 6 to 7). "Before" is commit f0347b6 and "after" commit dc008ac.
+CPU is in minutes, from the bench's own log. The same deck's CPU moved by up to 25 % between runs
+with the load: commit 095d77a took 4.66 minutes at tt with the pump deck at 2.26, and the after
+column's tt run, whose pump deck does a little less work, 5.76 with the pump deck at 2.97.
+
+| Part | before tt | after tt | before ss | after ss | after ff |
+|---|---|---|---|---|---|
+| model_pump | 7.46 | 2.97 | 6.48 | 2.45 | 3.63 |
+| model_osc (band table) | 1.84 | 1.61 | 1.63 | 1.18 | 1.84 |
+| model_osc_kv | 0.87 | 0.40 | 1.00 | 0.42 | 0.42 |
+| model_divider | 0.39 | 0.30 | 0.51 | 0.32 | 0.36 |
+| model_filter | 0.11 | 0.10 | 0.06 | 0.07 | 0.34 |
+| noise_isf, noise_sources, noise_edges | | | 1.33, 0.27, 0.17 | 0.98, 0.23, 0.16 | |
+| jitter budget (Python) | | | 0.15 | 0.17 | |
+| fraction sweep (Python) | 1.59 | 0.16 | 1.62 | 0.15 | 0.15 |
+| comparisons (Python) | 0.13 | 0.07 | 0.12 | 0.07 | 0.07 |
+| bench total (`cpu_minutes`) | 12.57 | 5.76 | 13.49 | 6.37 | 6.97 |
+
+The bench now takes 5.8, 6.4 and 7.0 CPU minutes at tt, ss and ff on a loaded machine, against 12.6
+and 13.5 before at tt and ss and 12.5 in CI at ff. Against the 6 minutes of design review A4 it holds
+at tt and misses at ss by 0.4 minutes, where the noise decks add 1.4, and at ff by 1.0, where the pump
+deck takes 3.6. The largest parts left are the pump deck (2.5 to 3.6) and the band table (1.2 to 1.8),
+whose 33 runs of 4.1 ns each hold the band figures within 0.01 %. A shorter count moved them by 0.07
+to 0.3 % (attempts 12 and 13).
+
+### What changed
+
+| Attempt | Change | Result | Kept |
+|---|---|---|---|
+| 5 | modulator and cycle loop of the fraction sweep in C (`model/native.c`, compiled with cc -O2 and no fused multiply-add), called through ctypes | outputs equal to the Python loop bit for bit (tests/test_native.py); sweep 1.59 to 0.10 to 0.16 CPU minutes | yes |
+| 6 | pump deck at trap, reltol 1e-3, KLU, 250 ps step limit, with a time-step grid (below) | middle curve within 0.18 fC of a 10 ps fixed step; pump deck 7.46 to 2.26 CPU minutes at tt (commit 095d77a) | yes |
+| 7 | Kv runs at 3.6 ps (100 steps a cycle) in place of 1.8 ps | Kv at tt 103.18 and 109.29 MHz/V against 103.12 and 109.32; at 7 ps it read 101.38 and 107.82 | yes, 3.6 ps |
+| 8 | KLU in the oscillator, divider and noise decks | Kv runs' frequencies equal to six digits; band table 1.63 to 0.98 CPU minutes at ss (commit 6c788db) | yes |
+| 9 | ISF run with 12 kicks in place of 20 (scratch run at ss) | free-running phase noise at 1 MHz −111.95 to −111.91 dBc, ISF rms 0.4 % up, tail sensitivity 2.945 to 2.968 kHz/µA; noise_isf 1.25 to 0.94 CPU minutes | yes |
+| 10 | ISF run at a 4 ps step in place of 2.5 ps (scratch run at ss) | tail sensitivity 2.945 to 2.679 kHz/µA | no |
+| 11 | trim trials end 4 ns after their second reference edge, ahead of its falling edge | 3 to 9 ns after the edge the pump nets 0.004 fC (ss, code 9); trim code and curves unchanged at tt | yes |
+| 12 | band table counted from 1.0 ns over 3 cycles in place of 1.5 ns over 4 (scratch run at tt) | every band 0.3 % low, for example band 6 at 0.45 V 2.4011 against 2.4087 GHz | no |
+| 13 | band table counted over 3 cycles from 1.5 ns (scratch run at tt) | every band about 0.07 % low, for example band 6 at 0.45 V 2.4071 GHz | no |
+| 14 | pump curves start on their first offset, without the settling cycle; the trim trials keep theirs | ends' runs 18 % fewer time points; Icp unchanged to 0.01 µA, two middle points moved by 0.31 and 0.18 fC (below) | yes |
+
+### Pump deck settings against a 10 ps step
+
+The middle curve (0.85 V, code 10, tt) was run alone in scratch decks with each setting, and each
+charge was compared with a run at a 10 ps fixed step (trap, reltol 1e-4), taken at the offset that
+the candidate itself measured. The deck as it stood (reltol 1e-4, 250 ps) comes from the bench's own
+run. "Points" counts the middle curve's time points and CPU is the middle curve's run alone.
+
+| Setting | rms error (fC) | largest error (fC) | CPU (s) | Points |
+|---|---|---|---|---|
+| 10 ps fixed step, trap, reltol 1e-4 (reference) | | | 221 | 12362 |
+| trap, reltol 1e-4, 250 ps (as it stood) | 0.112 | 0.186 | about 177 in the bench | 4593 |
+| trap, reltol 1e-3, KLU, 20 ps | 0.111 | 0.300 | 108 | 6256 |
+| trap, reltol 1e-3, KLU, 40 ps | 0.337 | 0.475 | 68 | 3301 |
+| gear, trtol=7, KLU, 250 ps, PWL grid every 100 ps over 3.4 ns a cycle | 0.261 | 0.610 | 89 | 3366 |
+| trap, reltol 1e-3, KLU, 250 ps, 5 GHz sine grid to 0.6 ns after the later edge | 0.397 | 0.704 | 49 | 1963 |
+| the same at 8 GHz | 0.386 | 0.782 | 58 | 2223 |
+| the same at 8 GHz to 2.0 ns | 0.073 | 0.162 | 79 | 2972 |
+| the same at 8 GHz to 1.3 ns (kept) | 0.076 | 0.177 | 67 | 2534 |
+
+In the deck as it stood, 45 % of the time points sat in the 2.5 ns after each falling clock edge,
+where the pump's output carries no current, and reltol 1e-4 held the steps small there. The grid is
+a sine on a capacitor that is connected to nothing else, switched on by a PWL envelope from 0.1 ns
+before each cycle's first rising edge to 1.3 ns after its second. PWL corners at every grid point
+would cut the step at each of them, which is why the 100 ps PWL grid did worse.
+
+The fraction sweep and the window wander through the same cycle model, with the same loop
+parameters and each curve, show how far the step moves the curve-borne figures:
+
+| Curve (tt) | frac_spur_dbc | frac_spur_plain_dbc | wander_ppm_rms | static_offset_ps |
+|---|---|---|---|---|
+| deck as it stood (bench run of f0347b6) | −30.80 | −30.71 | 4.40 | 2.92 |
+| 10 ps fixed step (scratch run) | −31.60 | −30.98 | 4.13 | 2.71 |
+| grid, with the settling cycle (bench run of 095d77a) | −32.11 | −31.31 | 3.99 | 3.43 |
+| grid, without it (bench run of dc008ac) | −32.65 | −30.86 | 3.94 | 3.43 |
+
+The new curves lie about as far from the 10 ps run as the old one, on the other side of it. Dropping
+the settling cycle left nine of the eleven middle points unchanged to 0.001 fC and moved the −0.5 ns
+and −0.03 ns points by −0.31 and −0.18 fC, the second towards the 10 ps run. So the fractional spur
+at tt carries about ±1 dB of spread from the simulator's step, and its miss of −42 dBc does not depend
+on it.
+
+### Figures before and after
+
+| Figure | before tt | after tt | before ss | after ss | after ff |
+|---|---|---|---|---|---|
+| trim_code | 10 | 10 | 8 | 8 | 16 |
+| icp_ua_045, icp_ua_085, icp_ua_125 | 69.51, 69.70, 69.36 | 69.55, 69.81, 69.41 | 55.49, 55.84, 55.10 | 55.46, 55.84, 55.08 | 88.34, 88.86, 88.39 |
+| pfd_gain | 1.0013 | 1.0012 | 1.0016 | 1.0018 | 1.0018 |
+| static_offset_ps | 2.94 | 3.45 | 4.46 | 4.28 | 1.23 |
+| kv_mhz_per_v_045, kv_mhz_per_v_125 | 103.12, 109.32 | 103.18, 109.29 | 85.52, 83.02 | 85.66, 82.96 | 80.96, 93.37 |
+| bandwidth_mhz | 1.2138 | 1.2141 | 0.8295 | 0.8289 | 1.1010 |
+| peaking_db | 1.0884 | 1.0875 | 1.0482 | 1.0488 | 1.5591 |
+| settle_us | 16.550 | 16.490 | 19.060 | 19.140 | 14.280 |
+| wander_ppm_rms | 4.398 | 3.933 | 5.038 | 5.044 | 3.128 |
+| ref_spur_dbc | −98.63 | −97.69 | −98.00 | −98.34 | −103.03 |
+| jitter_ps (of which pump nonlinearity) | | | 3.9996 (3.8234) | 4.0022 (3.8257) | |
+| jitter_oscillator_ps, jitter_oscillator_tail_ps | | | 0.3969, 0.3250 | 0.3981, 0.3273 | |
+| osc_pn_1mhz_dbc, tail_sens_khz_per_ua | | | −111.95, 2.945 | −111.91, 2.968 | |
+| frac_spur_dbc (its fraction) | −30.79 (2101) | −32.66 (2101) | −30.17 | −30.22 | −35.77 (1046528) |
+| frac_spur_plain_dbc | −30.72 | −30.87 | −26.49 | −26.35 | −36.05 |
+| the fifteen comparisons | | within 0.01 dB | | within 0.01 dB | |
+
+The ff column has no before run: the CI run of commit 8fa42b6 took 12.50 minutes there.
+
+At ss the search's last trial, code 9, reads close to zero: +0.068 fC as the deck stood, −0.003 fC
+with the grid and its settling cycle (commit 6c788db, which therefore ended at code 9 and gave
+jitter_ps 3.77), and +0.004 fC now, which ends at code 8 as before. A scratch trial of the same deck
+at a 10 ps fixed step (trap, reltol 1e-4) read +0.062 fC, so code 8 is the search's answer at ss, and
+the grid reads that trial about 0.06 fC low, a quarter of a trim step. Where the charge of the last
+trial lies this close to zero the trim code and the jitter row (3.77 ps at code 9, 4.00 ps at code 8)
+follow the simulator's step.
+
+## Trim search against the pump bench's
+
+The model bench picked code 8 at ss where the pump bench picks 13 (pending row for jitter). The two
+searches read the net charge of a pulse pair with the PFD's cal input high, and their trial charges
+differ by about 1.2 fC at every code: the pump bench's own ss run (0.1 ns gear, window 2.2 to 5 ns)
+gave −1.463, −0.303, −0.078, +0.098 and +0.417 fC at codes 8, 12, 13, 14 and 16, and the model
+bench's (before the changes above) −0.248, +0.068, +0.757 and +1.552 fC at codes 8, 9, 12 and 16.
+Scratch trials of the model deck at ss and code 9, held for six cycles, split the difference:
+
+| Scratch trial (ss, code 9) | charge a cycle, cycles 1 to 5 (fC) |
+|---|---|
+| model deck as committed (grid, reltol 1e-3) | −0.003, +0.006, +0.012, +0.039, +0.045 |
+| the same with the pump bench's integration (gear, trtol=3, 100 ps, no grid) | −0.107, −0.142, −0.116, −0.102, −0.119 |
+| the same with the bias outputs loaded as in the pump bench | unchanged to 0.001 fC |
+| the same without the 4 fF wires on up, upb, dn and dnb | −1.178, −1.184, −1.131, −1.124, −1.188 |
+
+The charge from 3 to 9 ns after the edge is 0.004 fC in every case, so the pump bench's shorter
+window is not the cause either. The wires are in the top level (spice/synth.spice) and in the model
+deck, and not in the pump bench, so the model bench's code is the one the loop needs. The pump bench
+and the calibration bench would follow the same rule if they carried the same wires. The decision
+differs only in its last step: the pump bench steps to the neighbour whose charge is smaller, which
+can move the code by one, while the model bench keeps the highest code whose charge is not positive,
+as the calibration's comparator does. The model bench's rule was left as it is, and the jitter
+figure at ss already comes from the code the top level needs.
