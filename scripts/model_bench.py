@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -640,6 +641,7 @@ def model_figures(folder, fields, corner, vdd, netlist):
     print(f"search_residue_pct = {residue * 100:.3f}")
 
     # Settle from the worst residue with the nonlinear cycle model
+    started = time.process_time()
     pump_charge = charge_curve(middle["offset_s"], middle["charge_c"])
     worst_residue = max(RESIDUE, abs(residue))
     search_s = SEARCH_WINDOWS * SEARCH_CYCLES * PERIOD_S
@@ -661,6 +663,7 @@ def model_figures(folder, fields, corner, vdd, netlist):
                                  np.mean(list(kv.values())), pfd_gain, num, den, delay)
     wander, _ = wander_ppm(params, pump_charge, PUMP_VCTRL_V[1])
     print(f"wander_ppm_rms = {wander:.3f}")
+    log(f"settling and wander runs: {(time.process_time() - started) / 60:.2f} CPU minutes")
 
     # Reference spur from the pump's ripple on vtune
     spur, line_a, ripple_v, offset = reference_spur_dbc(middle, frequency, transfer, max(kv.values()))
