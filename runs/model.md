@@ -268,8 +268,8 @@ column's tt run, whose pump deck does a little less work, 5.76 with the pump dec
 | comparisons (Python) | 0.13 | 0.07 | 0.12 | 0.07 | 0.07 |
 | bench total (`cpu_minutes`) | 12.57 | 5.76 | 13.49 | 6.37 | 6.97 |
 
-The bench now takes 5.8, 6.4 and 7.0 CPU minutes at tt, ss and ff on a loaded machine, against 12.6
-and 13.5 before at tt and ss and 12.5 in CI at ff. Against the 6 minutes of design review A4 it holds
+The bench now takes 5.8, 6.4 and 7.0 CPU minutes at tt, ss and ff on a loaded machine, against 12.6,
+13.5 and 11.3 before (below for ff). Against the 6 minutes of design review A4 it holds
 at tt and misses at ss by 0.4 minutes, where the noise decks add 1.4, and at ff by 1.0, where the pump
 deck takes 3.6. The largest parts left are the pump deck (2.5 to 3.6) and the band table (1.2 to 1.8),
 whose 33 runs of 4.1 ns each hold the band figures within 0.01 %. A shorter count moved them by 0.07
@@ -325,11 +325,21 @@ parameters and each curve, show how far the step moves the curve-borne figures:
 | grid, with the settling cycle (bench run of 095d77a) | −32.11 | −31.31 | 3.99 | 3.43 |
 | grid, without it (bench run of dc008ac) | −32.65 | −30.86 | 3.94 | 3.43 |
 
-The new curves lie about as far from the 10 ps run as the old one, on the other side of it. Dropping
+The same at ff (code 16, loop parameters of the ff run, 10 ps scratch run of the middle curve alone):
+
+| Curve (ff) | frac_spur_dbc | frac_spur_plain_dbc | wander_ppm_rms | static_offset_ps |
+|---|---|---|---|---|
+| deck as it stood (bench run of f0347b6) | −33.99 | −34.01 | 3.36 | 1.31 |
+| 10 ps fixed step (scratch run) | −34.61 | −34.68 | 3.16 | 1.45 |
+| grid, without the settling cycle (bench run of dc008ac) | −35.72 | −36.00 | 3.14 | 1.24 |
+
+The new curves lie about as far from the 10 ps run as the old one, on the other side of it: the old
+deck read the fractional spur 0.6 to 0.8 dB high, the new one 1.0 to 1.3 dB low, while the wander
+came closer to the 10 ps run at both corners. Dropping
 the settling cycle left nine of the eleven middle points unchanged to 0.001 fC and moved the −0.5 ns
 and −0.03 ns points by −0.31 and −0.18 fC, the second towards the 10 ps run. So the fractional spur
-at tt carries about ±1 dB of spread from the simulator's step, and its miss of −42 dBc does not depend
-on it.
+carries about ±1 dB of spread from the simulator's step, the grid's reading lying on the low side,
+and its miss of −42 dBc does not depend on it.
 
 ### Figures before and after
 
@@ -352,7 +362,10 @@ on it.
 | frac_spur_plain_dbc | −30.72 | −30.87 | −26.49 | −26.35 | −36.05 |
 | the fifteen comparisons | | within 0.01 dB | | within 0.01 dB | |
 
-The ff column has no before run: the CI run of commit 8fa42b6 took 12.50 minutes there.
+Before, at ff, the bench took 11.27 CPU minutes (pump 6.08, band table 1.41, Kv 0.97, divider 0.48,
+filter 0.34, fraction sweep 1.69, comparisons 0.14) with trim code 16, bandwidth 1.1018 MHz, peaking
+1.5607 dB, settling 14.28 µs, wander 3.363 ppm, reference spur −102.43 dBc and fractional spur −33.95
+dBc (plain −33.97), from a scratch worktree of commit f0347b6 inside this one.
 
 At ss the search's last trial, code 9, reads close to zero: +0.068 fC as the deck stood, −0.003 fC
 with the grid and its settling cycle (commit 6c788db, which therefore ended at code 9 and gave
