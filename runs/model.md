@@ -249,7 +249,7 @@ comparison's figure before and after.
 ## CPU of the model bench, second round
 
 Each run below is `signoff sim -j 1 signoff/synth.toml model --corner C` on the schematic, one at a
-time from this bench's worktree, while five or six simulations of other engineers shared the
+time from this bench's worktree, while five or six other simulations shared the
 machine's eight cores (load average 6 to 7). "Before" is commit f0347b6 and "after" commit dc008ac.
 CPU is in minutes, from the bench's own log. The same deck's CPU moved by up to 25 % between runs
 with the load: commit 095d77a took 4.66 minutes at tt with the pump deck at 2.26, and the after
