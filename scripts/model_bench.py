@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -21,20 +22,33 @@ ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_HZ = 100e6
 PERIOD_S = 1 / REFERENCE_HZ
 
-# PFD offsets of the divided edge behind the reference, one a cycle after a settling cycle
+# PFD offsets of the divided edge behind the reference, one a cycle
 # The ends of the control range run the first four offsets, which are all that their slope fit reads; the
-# middle runs all eleven.
+# middle runs all eleven. The curves start on their first offset: a cycle after the operating point nets
+# about 0.04 fC more than a later one, which at 1.5 ns is 0.04 % of the charge. The trim trials, which
+# read charges near zero, still settle for a cycle.
 OFFSETS_S = np.array([-1.5, -0.5, 0.5, 1.5, -0.1, 0.0, 0.1, -0.2, -0.03, 0.03, 0.2]) * 1e-9
 END_OFFSETS = 4
-SETTLING_CYCLES = 1
-FIRST_EDGE_S = 2e-9
+SETTLING_CYCLES = 0
+FIRST_EDGE_S = 3.5e-9
 EDGE_S = 100e-12
 PUMP_VCTRL_V = (0.45, 0.85, 1.25)
 PUMP_STEP = "250p"
 
+# Trim trials end 4 ns after their second reference edge, ahead of its falling edge: from 3 to 9 ns after
+# the edge the pump nets 0.004 fC (ss, code 9), a sixtieth of a trim step.
+TRIM_AFTER_S = 4e-9
+
+# Time-step grid of the pump deck: a sine switched on around each cycle's rising edges
+GRID_HZ = 8e9
+GRID_BEFORE_S = 0.1e-9
+GRID_AFTER_S = 1.3e-9
+GRID_RAMP_S = 20e-12
+
 # Oscillator runs, the count after the swing has settled
-# Kv takes 200 steps a cycle at the top of the bank, the band table 50, corrected for the trapezoidal rule.
-OSC_STEP_S = 1.8e-12
+# Kv takes 100 steps a cycle at the top of the bank, the band table 50, corrected for the trapezoidal rule.
+# At 100 steps Kv stays within 0.1 % of its figure at 200, and at 50 it falls by 1.5 %.
+OSC_STEP_S = 3.6e-12
 OSC_TABLE_STEP_S = 7e-12
 OSC_SETTLE_S = 1.5e-9
 OSC_CYCLES = 4
@@ -114,6 +128,15 @@ def clock_points(edges_s, high_s, level):
     for edge in edges_s:
         points += [(edge - EDGE_S / 2, 0), (edge + EDGE_S / 2, level),
                    (edge + high_s - EDGE_S / 2, level), (edge + high_s + EDGE_S / 2, 0)]
+    return points
+
+
+def grid_points(reference_edges_s, divided_edges_s):
+    """Envelope of the time-step grid: high from before each cycle's first edge to after its second."""
+    points = [(0.0, 0)]
+    for reference, divided in zip(reference_edges_s, divided_edges_s):
+        start, stop = min(reference, divided) - GRID_BEFORE_S, max(reference, divided) + GRID_AFTER_S
+        points += [(start - GRID_RAMP_S, 0), (start, 1), (stop, 1), (stop + GRID_RAMP_S, 0)]
     return points
 
 
@@ -214,11 +237,12 @@ def measure_pump(folder, fields, code=None, ends=True):
     deck = render((ROOT / "benches/model_pump.sp").read_text(), fields | {
         "REF_PWL": pwl_text(clock_points(reference_edges, PERIOD_S / 2, "{vdd}")),
         "DIV_PWL": pwl_text(clock_points(reference_edges + offsets, PERIOD_S / 2, "{vdd}")),
-        "TRIM_STOP": f"{reference_edges[1] + PERIOD_S - 1e-9:.4e}",
-        "TRIM_FROM": f"{reference_edges[1] - 1e-9:.4e}", "TRIM_TO": f"{reference_edges[1] + PERIOD_S - 1e-9:.4e}",
+        "TRIM_STOP": f"{reference_edges[1] + TRIM_AFTER_S:.4e}",
+        "TRIM_FROM": f"{reference_edges[1] - 1e-9:.4e}", "TRIM_TO": f"{reference_edges[1] + TRIM_AFTER_S:.4e}",
         "VCTRL_ENDS": " ".join(f"{v:.2f}" for v in ends), "VCTRL_MIDDLE": f"{PUMP_VCTRL_V[1]:.2f}",
         "STOP_ENDS": f"{reference_edges[end_cycles - 1] + PERIOD_S - 2e-9:.4e}",
         "STOP_MIDDLE": f"{reference_edges[-1] + PERIOD_S - 2e-9:.4e}", "MAX_STEP": PUMP_STEP,
+        "GRID_PWL": pwl_text(grid_points(reference_edges, reference_edges + offsets)), "GRID_HZ": f"{GRID_HZ:.3e}",
         "START_CODE": 0 if code is None else int(code), "WEIGHTS": "16 8 4 2 1" if code is None else ""})
     text = run_ngspice(deck, folder, "model_pump")
     code = int(read_figure(text, "trim_code"))
@@ -589,7 +613,7 @@ def model_figures(folder, fields, corner, vdd, netlist):
         low, high = (table[(k, round(v * 1000))] for v in OSC_ENDS_V)
         log(f"band {k:2d}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
     for (k, millivolts), hertz in sorted(fine.items()):
-        log(f"band {k} at {millivolts} mV, 200 steps a cycle: {hertz / 1e9:.5f} GHz")
+        log(f"band {k} at {millivolts} mV, 100 steps a cycle: {hertz / 1e9:.5f} GHz")
     for end in OSC_ENDS_V:
         print(f"kv_mhz_per_v_{round(end * 100):03d} = {kv[end] / 1e6:.2f}")
     print(f"kv_band = {band}")
@@ -617,6 +641,7 @@ def model_figures(folder, fields, corner, vdd, netlist):
     print(f"search_residue_pct = {residue * 100:.3f}")
 
     # Settle from the worst residue with the nonlinear cycle model
+    started = time.process_time()
     pump_charge = charge_curve(middle["offset_s"], middle["charge_c"])
     worst_residue = max(RESIDUE, abs(residue))
     search_s = SEARCH_WINDOWS * SEARCH_CYCLES * PERIOD_S
@@ -638,6 +663,7 @@ def model_figures(folder, fields, corner, vdd, netlist):
                                  np.mean(list(kv.values())), pfd_gain, num, den, delay)
     wander, _ = wander_ppm(params, pump_charge, PUMP_VCTRL_V[1])
     print(f"wander_ppm_rms = {wander:.3f}")
+    log(f"settling and wander runs: {(time.process_time() - started) / 60:.2f} CPU minutes")
 
     # Reference spur from the pump's ripple on vtune
     spur, line_a, ripple_v, offset = reference_spur_dbc(middle, frequency, transfer, max(kv.values()))
