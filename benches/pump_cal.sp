@@ -26,14 +26,6 @@ Xref2 refn 0 0 vddd vddd ref sky130_fd_sc_hd__inv_2
 Vfdivin fdivin 0 {vdd}
 Xfdiv fdivin 0 0 vddd vddd fdiv sky130_fd_sc_hd__inv_2
 
-* Time-step grid, connected to nothing else
-* Its corners every 100 ps from 0.3 to 1.8 ns after each reference edge force time points through
-* every pulse pair, so that the slow gate edges of the output switches are integrated finely while
-* the rest of the cycle runs on a loose truncation tolerance. Without it, steps of up to 0.5 ns put
-* 0.7 fC too much DN charge into every cycle at ss, about three codes.
-Vgrid grid 0 PWL(0 0 3n 0 3.4n 0 3.5n 1m 3.6n 0 3.7n 1m 3.8n 0 3.9n 1m 4.0n 0 4.1n 1m 4.2n 0 4.3n 1m
-+ 4.4n 0 4.5n 1m 4.6n 0 4.7n 1m 4.8n 0 4.9n 1m 13n 0 r=3n)
-Rgrid grid 0 1meg
 
 * Mode controls, inverted by their drivers
 * The pump's cal is low for the charge search and high for the comparator runs. zero falls at 19 ns,
@@ -69,20 +61,26 @@ Rhold hold out 100
 
 .control
 set num_threads=1
-* Integrate with gear on the grid above. trtol=7 holds the charge search within 0.05 fC of 5 ps steps
-* at ss, where trtol=20 was 0.3 fC off in the third pair.
-option method=gear trtol=7
+* Integrate with gear at trtol=3 on the time steps it chooses, with no forced grid
+* On a grid of forced time points every 100 ps over the pulses, the capacitor's move in a cycle took
+* one of two values 0.5 mV apart as the steps fell, and on 25 ps and 12.5 ps grids it still differed
+* from 4 ps steps by -0.07 and +0.02 mV. trtol=3 stays within 0.03 mV of 4 ps steps at tt, and trtol=5
+* was 0.17 mV off. The largest step of 0.2 ns keeps long steps away from the reference edges, where a
+* 0.28 ns step once set the UP flip-flop with no clock edge.
+option method=gear trtol=3 klu
 let vsup = vsupply
 set vsup = "$&vsup"
 
-* Search the trim code on the net charge of one pulse pair, MSB first, with the pump in its normal mode
-* The window holds the third pair whole. At ss the first pair, from the edge at 1 ns, still drains
-* through the bench's 100 Ohm at 2.5 ns, and a window from there read 1 fC too much UP charge.
-set code = 0
-set qcode = 0
-set qabove = 0
-foreach weight 16 8 4 2 1
-  let trial = $code + $weight
+* Search the zero-charge code on the net charge of the third pulse pair, in the pump's normal mode
+* Start at code 16 and then 8 or 24, and step by the secant of the two codes around zero charge until
+* two neighbouring codes hold it between them. A code not yet run holds 1 C in the table.
+let qtab = vector(32)*0 + 1
+let trial = 16
+let lastcode = -1
+let lastq = 0
+let found = 0
+let runs = 0
+while runs < 8
   let b4 = floor(trial/16)
   let b3 = floor(trial/8) - 2*floor(trial/16)
   let b2 = floor(trial/4) - 2*floor(trial/8)
@@ -99,65 +97,117 @@ foreach weight 16 8 4 2 1
   let level = $vsup*(1 - b0)
   alter @vtrim0[dc] = $&level
   save vout#branch
-  tran 0.1n 18.5n 0 1n
+  tran 0.1n 18.5n 0 0.2n
   meas tran qcycle integ i(vout) from=8.5n to=18.5n
-  echo "trial code $&trial: $&qcycle C"
-  if qcycle <= 0
-    set code = "$&trial"
-    set qcode = "$&qcycle"
-  else
-    set qabove = "$&qcycle"
-  end
+  set qnow = "$&qcycle"
   destroy all
+  echo "trial code $&trial: $qnow C"
+  let qtab[$&trial] = $qnow
+  let runs = runs + 1
+
+  * Find the lowest code above zero charge and the highest code below it
+  let above = 32
+  let c = 31
+  while c >= 0
+    if qtab[c] < 0.5 & qtab[c] > 0
+      let above = c
+    end
+    let c = c - 1
+  end
+  let below = -1
+  let c = 0
+  while c < above
+    if qtab[c] <= 0
+      let below = c
+    end
+    let c = c + 1
+  end
+
+  * Stop on neighbouring codes or at the end of the range
+  if below >= 0 & above = below + 1
+    let found = 1
+    break
+  end
+  if below = 31
+    break
+  end
+  if above = 0
+    break
+  end
+
+  * Choose the next code
+  let next = -1
+  if below >= 0 & above < 32
+    let qb = qtab[below]
+    let qa = qtab[above]
+    let next = floor(below + (above - below)*(-qb)/(qa - qb))
+    if next <= below
+      let next = below + 1
+    end
+    if next >= above
+      let next = above - 1
+    end
+  else
+    let jump = 8
+    if lastcode >= 0
+      let slope = ($qnow - lastq)/(trial - lastcode)
+      if slope > 0
+        let jump = floor(abs($qnow/slope) + 0.5)
+      end
+    end
+    if jump < 1
+      let jump = 1
+    end
+    if above = 32
+      let next = trial + jump
+      if next > 31
+        let next = 31
+      end
+    else
+      let next = trial - jump
+      if next < 0
+        let next = 0
+      end
+    end
+  end
+  let lastcode = trial
+  let lastq = $qnow
+  let trial = next
 end
 
-* Measure the code above the search result if the search did not, then interpolate to zero charge
-let above = $code + 1
-if above < 32
-  let qlast = $qabove
-  if qlast = 0
-    let b4 = floor(above/16)
-    let b3 = floor(above/8) - 2*floor(above/16)
-    let b2 = floor(above/4) - 2*floor(above/8)
-    let b1 = floor(above/2) - 2*floor(above/4)
-    let b0 = above - 2*floor(above/2)
-    let level = $vsup*(1 - b4)
-    alter @vtrim4[dc] = $&level
-    let level = $vsup*(1 - b3)
-    alter @vtrim3[dc] = $&level
-    let level = $vsup*(1 - b2)
-    alter @vtrim2[dc] = $&level
-    let level = $vsup*(1 - b1)
-    alter @vtrim1[dc] = $&level
-    let level = $vsup*(1 - b0)
-    alter @vtrim0[dc] = $&level
-    save vout#branch
-    tran 0.1n 18.5n 0 1n
-    meas tran qcycle integ i(vout) from=8.5n to=18.5n
-    echo "trial code $&above: $&qcycle C"
-    set qabove = "$&qcycle"
-    destroy all
+* Interpolate to zero charge between the two codes
+let valid = 1
+if found = 1
+  let qlow = qtab[below]
+  let qhigh = qtab[above]
+  let zerocode = below + (-qlow)/(qhigh - qlow)
+  let lowcode = below
+else
+  let zerocode = 31
+  let lowcode = 30
+  if above = 0
+    let zerocode = 0
+    let lowcode = 0
+  end
+  if below < 31 & above > 0
+    let valid = 0
+    echo "error: the search found no pair of neighbouring codes around zero charge in $&runs runs"
   end
 end
-let qlow = $qcode
-let qhigh = $qabove
-let zerocode = $code + (-qlow)/(qhigh - qlow)
-if above > 31
-  let zerocode = 31
-end
-let lowcode = floor(zerocode)
-if lowcode > 30
-  let lowcode = 30
-end
-echo "zero charge at code $&zerocode"
+echo "zero charge at code $&zerocode after $&runs runs"
 
 * Run 64 reference cycles after zero at the two codes either side of zero charge
-* A third code, one further on, is run only where both decide alike. The looser trtol=20 stays
-* within 0.01 fC a cycle of 10 ps steps on the calibration capacitor at ss and costs a third less.
-option trtol=20
+* A third code, one further on, is run only where both decide alike. The capacitor is read 1 ns
+* before each reference edge, and a move of over 20 mV in one cycle, some 40 codes of charge,
+* means that the simulation went wrong and voids the bench.
 alter @vcalin[dc] = 0
 set extra = 0
 set decisionextra = 0.5
+set fractionlow = 0.5
+set fractionhigh = 0.5
+set decisionlow = 0.5
+set decisionhigh = 0.5
+let worst = 0
 foreach step 0 1 2
   let trial = lowcode + $step
   if $step = 2
@@ -195,10 +245,11 @@ foreach step 0 1 2
     let level = $vsup*(1 - b0)
     alter @vtrim0[dc] = $&level
     save cmp xpump.ccal
-    tran 0.5n 660n 0 1n
+    tran 1n 660n 0 0.2n
     meas tran vcmp avg v(cmp) from=658n to=660n
     meas tran vcap find v(xpump.ccal) at=19.5n
     meas tran vcapend avg v(xpump.ccal) from=658n to=660n
+
     let swing = 1e3*(vcapend - vcap)
     let fraction = vcmp/$vsup
     let decision = 0.5
@@ -230,8 +281,34 @@ foreach step 0 1 2
     if $step = 2
       set decisionextra = "$&decision"
     end
+
+    * Largest move of the capacitor in one cycle, on a 1 ns copy of the run
+    linearize xpump.ccal
+    let cap = v(xpump.ccal)
+    let runworst = 0
+    let k = 0
+    while k < 64
+      let first = 22 + 10*k
+      let last = first + 10
+      if last > 659
+        let last = 659
+      end
+      let move = 1e3*abs(cap[last] - cap[first])
+      if move > runworst
+        let runworst = move
+      end
+      let k = k + 1
+    end
+    set runworst = "$&runworst"
     destroy all
+    if $runworst > worst
+      let worst = $runworst
+    end
   end
+end
+if worst > 20
+  let valid = 0
+  echo "error: the calibration capacitor moved $&worst mV in one cycle"
 end
 
 * Place the flip midway between the codes where the decision goes from low to high
@@ -257,11 +334,15 @@ if $extra = -1
   end
 end
 
-* Print figures
-echo "zero_charge_code = $&zerocode"
-echo "cmp_fraction_low = $fractionlow"
-echo "cmp_fraction_high = $fractionhigh"
-echo "flip_offset_codes = $&offset"
+* Print figures, none where the run is void
+if valid = 1
+  echo "zero_charge_code = $&zerocode"
+  echo "search_runs = $&runs"
+  echo "cmp_fraction_low = $fractionlow"
+  echo "cmp_fraction_high = $fractionhigh"
+  echo "largest_cycle_move_mv = $&worst"
+  echo "flip_offset_codes = $&offset"
+end
 .endc
 
 .end
