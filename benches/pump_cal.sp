@@ -124,7 +124,7 @@ while runs < 8
   end
 
   * Stop on neighbouring codes or at the end of the range
-  if below >= 0 & above = below + 1
+  if below >= 0 & above < 32 & above = below + 1
     let found = 1
     break
   end
@@ -285,7 +285,7 @@ foreach step 0 1 2
     * Largest move of the capacitor in one cycle, on a 1 ns copy of the run
     linearize xpump.ccal
     let cap = v(xpump.ccal)
-    let runworst = 0
+    let runworst = -1
     let k = 0
     while k < 64
       let first = 22 + 10*k
@@ -303,6 +303,10 @@ foreach step 0 1 2
     destroy all
     if $runworst > worst
       let worst = $runworst
+    end
+    if $runworst < 0
+      let valid = 0
+      echo "error: no reading of the calibration capacitor at code $&trial"
     end
   end
 end

@@ -350,7 +350,7 @@ Calibration decisions lost to coarse steps at ss
    which keeps both within about 0.05 fC a cycle of 10 ps steps at ss. At tt the decisions on this
    grid still lost 0.7 fC in 8 of 64 cycles, where the PFD's pulse widths moved by 2 to 4 ps with the
    step placement, and a 25 ps grid brought that to 0.1 fC at 1.8 times the CPU (scratch runs, tt).
-   The decisions stay on the 100 ps grid for now, so the tt figure is step-dependent.
+   The grid has since been dropped (below).
 
 Zero-charge code read from the first pulse pair
    The calibration bench searched the trim on the window from 2.5 to 12.5 ns. At ss the pulse pair
@@ -420,6 +420,26 @@ Narrow UP switch at 0.45 V (open)
    brought ss to 11.6 ps but ff to 28.5 ps, and it steepened the net charge near zero offset (local
    gain 21 % high at tt against 9 % with W=4.5). The narrow switch stays, and the static phase error
    row stays open at ss.
+
+Forced time points on the calibration runs (dropped)
+   Each corner of the grid source is a breakpoint, where ngspice restarts at first order with a step
+   a tenth of the one before, so the grid set the error over the pulses rather than removing it. At
+   tt and code 12 the capacitor moved by −0.095 mV a cycle with 4 ps steps, and by −0.17, −0.08 and
+   +0.30 mV on 25, 12.5 and 50 ps grids. Gear at trtol=3 on its own steps came to −0.12 mV at about
+   the 25 ps grid's cost, needs no window placed for each corner, and is what both calibration runs
+   now use (scratch runs, tt, ten cycles each).
+
+UP flip-flop set by a long step
+   The calibration bench's decision at tt moved the capacitor by 0.69 V at one code. A 0.28 ns step
+   onto the reference source's corner left the PFD's UP output high with no clock edge and DN low,
+   and UP ran for the whole next cycle (scratch rerun of the decision, tt). The bench now keeps steps
+   to 0.2 ns, reads the capacitor before every reference edge, and prints no figure where it moved by
+   more than 20 mV in one cycle.
+
+Calibration bench's cost (open)
+   A reference cycle costs about 7 s of CPU at trtol=3, and half of its time points follow the PFD's
+   lock-window delay chains after both reference edges. Two decisions of 64 cycles therefore take
+   about 15 minutes a corner, against 7 aimed at.
 
 Divider
 -------
