@@ -436,10 +436,18 @@ UP flip-flop set by a long step
    to 0.2 ns, reads the capacitor before every reference edge, and prints no figure where it moved by
    more than 20 mV in one cycle.
 
+Calibration path off the output path at ff (open)
+   Read from the decisions' capacitor moves, the calibration capacitor holds still at a code 0.5
+   below the filter's zero-charge code at tt and ss and 1.0 below it at ff, so the flip lies 1.07
+   codes from the zero-charge code at ff (pump_cal bench). The calibration select and its 0.5 pF
+   capacitor take more UP charge a cycle than the output select on the held output at the same code.
+   The cause was not traced yet.
+
 Calibration bench's cost (open)
-   A reference cycle costs about 7 s of CPU at trtol=3, and half of its time points follow the PFD's
+   A reference cycle costs about 6 s of CPU at trtol=3, and half of its time points follow the PFD's
    lock-window delay chains after both reference edges. Two decisions of 64 cycles therefore take
-   about 15 minutes a corner, against 7 aimed at.
+   about 13 minutes a corner, and a third, where the first two agree, 6.5 more (13.8 minutes at tt and
+   19.7 at ss, pump_cal bench), against 7 aimed at.
 
 Divider
 -------

@@ -337,3 +337,115 @@ from the zero-charge code, 0.17 codes outside the row. The decisions still run o
 ### CPU
 
 The whole bench took 9.9 CPU minutes at ss (search and two decisions), 13.7 at tt (search and three decisions) and 15.8 at ff (search and two decisions, about 7 minutes each), against 16.1 at ss before and the 3 minutes aimed at. A scratch decision of 64 reference cycles at tt took 5.0 CPU minutes (297 s of analysis), so two decisions alone exceed the aim at the accuracy above. Most of each cycle's time goes to the 1.5 ns around the pulse pair and to the PFD's lock-window delay chains, which switch on both reference edges.
+
+### Where the CPU went and why the decisions moved with the step
+
+Every figure in this part comes from the schematic, nominal process, no mismatch. The scratch runs are
+single ngspice processes on the bench's own netlist at tt with the sign-off start-up file, in
+calibration mode at code 12 for 120 ns (ten pulse pairs), except where the normal mode is named. The
+machine was shared with other runs, so the CPU figures of scratch runs carry about 20 %.
+
+The committed bench at tt (`signoff sim signoff/synth.toml pump_cal --corner tt -j 1`, commit f0347b6)
+took 17.3 CPU minutes: five search runs of about 19 s each and three decisions of about 5.3 minutes.
+In a search run the operating point took 0.3 s and the transient 16 s, at 5.7 Newton iterations a
+time point, so the cost is the time points of the transient and not the operating point. The KLU
+solver took the same search run from 16.7 to 12.8 s with the same time points and the same charge to
+six digits. Device bypass took it to 13.3 s but moved the charge from −0.127 to −0.042 fC, and was not
+used.
+
+| Corner | zero_charge_code | decisions (code: cap moved) | flip_offset_codes | CPU |
+|---|---|---|---|---|
+| tt | 12.41 | 12: +688 mV, 13: +38.6 mV, 11: −4.9 mV | 0.91 | 17.3 min |
+
+The +688 mV decision at code 12 came back the same in a fresh process. The capacitor rose by 0.2 mV a
+cycle until the reference edge at 603 ns, where the integrator took one step of 0.28 ns from 602.72 ns
+onto the reference source's corner and came out of it with the PFD's UP output at 1.65 V while DN stayed
+low. No clock edge had arrived, so the UP flip-flop was set by the step, not by the circuit. UP then
+stayed on for 10 ns and moved the capacitor by 0.69 V. Two further faults showed in the same run. In 7 of
+the 64 cycles the capacitor fell by 0.24 to 0.30 mV where the others rose by 0.20 mV, and the cycles of each kind
+had their own pattern of steps from the reference edge on. And on finer grids the move at code 12 was
+negative, so the decision itself depended on the step.
+
+Move of the capacitor in one cycle at code 12, over the nine cycles after the first. Every grid here is
+a source of its own on 1 MΩ whose corners force time points at the stated spacing over the stated
+window after each reference edge (which was the bench's form, with 100 ps from 0.4 to 1.9 ns).
+
+| Integration | Move a cycle (mV) | Time points a cycle | CPU a cycle |
+|---|---|---|---|
+| gear, trtol=1, steps of 4 ps at most (reference, five cycles) | −0.091 to −0.097 | 2516 | 32 s |
+| trtol=20, 100 ps grid from 0.4 to 1.9 ns (the bench's decisions) | +0.19 to +0.20, one cycle −0.30 | 146 | 4.5 s |
+| trtol=20, 50 ps grid from −0.2 to 1.3 ns | +0.28 to +0.32 | 197 | 4.3 s |
+| trtol=20, 25 ps grid from −0.2 to 1.3 ns | −0.160 to −0.172 | 324 | 7.0 s |
+| trtol=20, 12.5 ps grid from −0.2 to 1.3 ns | −0.069 to −0.085 | 588 | 10.8 s |
+| trtol=20, 25 ps grid from 0.6 to 1.4 ns | −0.19 to −0.24, one cycle −0.095 | 218 | 4.7 s |
+| trtol=20, 12.5 ps grid from 0.6 to 1.4 ns | −0.117 to −0.137 | 360 | 6.7 s |
+| trtol=3, 25 ps grid from 0.6 to 1.4 ns | −0.079 to −0.096 | 346 | 7.9 s |
+| trtol=1, no grid, steps of 0.5 ns at most | −0.132 to −0.144 | 398 | 10.8 s |
+| trtol=3, no grid, 0.5 ns | −0.115 to −0.127, one cycle −0.073 | 234 | 7.1 s |
+| trtol=3, no grid, 0.2 ns (the new bench) | −0.112 to −0.127, one cycle −0.100 | 244 | 6.9 s |
+| trtol=3, no grid, 0.2 ns, device bypass | −0.008 to −0.131 | 243 | 4.9 s |
+| trtol=5, no grid, 0.5 ns | +0.075 to +0.089, one cycle −0.079 | 184 | 5.7 s |
+
+A corner of a source is a breakpoint, and ngspice restarts at each one with a first-order step a tenth
+of the shorter of the step before and the gap to the next corner. A grid therefore sets the integration
+error in the pulse window rather than removing it, and the error did not fall steadily with the
+spacing (+0.30, −0.17 and −0.08 mV at 50, 25 and 12.5 ps). The error arises between 0.9 and 1.3 ns
+after the edge at tt, while the pulses end and core settles. The integrator's own steps at trtol=3
+came within 0.03 mV of the reference on average at a cost close to the 25 ps grid's, and need no window
+placed per corner (the pulses run from 0.56 to 0.81 ns after the edge at ff, 0.72 to 1.00 at tt and
+0.97 to 1.35 at ss). One code moves the capacitor by roughly 0.4 mV a cycle, so 0.03 mV is under a
+tenth of a code.
+
+The normal-mode search read −0.218 fC for the third pulse pair at code 12 with 4 ps steps, −0.233 fC at
+trtol=3 in a fresh process and −0.277 fC at trtol=3 as the fourth run of a process, against −0.127 fC in
+the committed bench (trtol=7 on the 100 ps grid). The committed search put zero charge about 0.4 codes
+low at tt.
+
+Of the 244 time points a cycle at trtol=3, about 70 lie within 2 ns of the reference edge, where the
+charge is decided, and about 125 follow the rising and falling reference edges through the PFD's
+lock-window delay chains, which carry no charge to the pump but switch on both edges.
+
+### Attempt 4: the integrator's own steps at trtol=3, secant search
+
+The bench drops the grid and runs both the search and the decisions with gear at trtol=3, the KLU
+solver and steps of 0.2 ns at most. The search starts at code 16, runs 8 or 24 next, and then steps by
+the secant between the two codes on either side of zero charge until two neighbouring codes hold it
+between them (four runs at tt, against five or six). Each decision reads the capacitor 1 ns before every
+reference edge and voids the bench, printing no figure, where it moved by more than 20 mV in one cycle.
+The row's words are kept: 64 reference cycles after the auto-zero at the two codes either side of zero
+charge and one further where both decide alike, cmp read at CMOS levels, the 0.5 pF capacitor and the
+auto-zeroed follower.
+
+Each figure below is from `signoff sim signoff/synth.toml pump_cal --corner C -j 1`, one corner at a
+time, schematic, nominal process, at commit 8d1e6e5 (tt) and 439d086 (ss and ff, which differ only in
+how a void run and the end of the code range are handled), and the CPU is the user time of that command.
+
+| Corner | zero_charge_code | decisions (code: cap moved) | flip_offset_codes | largest move in a cycle | CPU |
+|---|---|---|---|---|---|
+| tt | 12.85 | 12: −10.0 mV, 13: +20.9 mV | 0.35 | 0.46 mV | 13.8 min |
+| ss | 13.43 | 13: +1.1 mV, 14: +15.7 mV, 12: −25.4 mV | 0.93 | 0.53 mV | 19.7 min |
+| ff | 13.57 | 13: +13.7 mV, 14: +33.8 mV, 12: −19.5 mV | 1.07, **unmet** | 0.75 mV | 22.5 min |
+
+The search took four runs at each corner and about a minute of CPU, and a decision of 64 cycles 6.5
+to 7 minutes, so the decisions are nearly all of the cost. The row is met at tt and ss and missed at ff
+by 0.07 codes. At ss the decision at code 13 moved the capacitor by only 1.1 mV over 64 cycles (0.017 mV
+a cycle, under a tenth of a code), so that decision lies close to the comparator's threshold.
+
+Interpolated between the decisions' capacitor moves, the capacitor would hold still at code 12.32 at tt,
+12.96 at ss and 12.59 at ff, against zero charge on the filter at 12.85, 13.43 and 13.57. The calibration
+path therefore takes more UP charge a cycle than the output path at the same code, by about half a code
+at tt and ss and a whole code at ff. Before, the grid's step error hid this at ff (0.07 codes in attempt
+3) and at ss pushed the other way (1.17). The difference lies between the calibration select with its
+0.5 pF capacitor and the output select on the bench's held output, and was not traced further here.
+
+The closest decision, ss at code 13, was run again on a second set of steps: the bench's own ss
+netlist and control lines in a fresh ngspice process, with a source added whose corners force time
+points every 25 ps from 0.85 to 1.75 ns after each reference edge, over the ss pulses and their settling
+(scratch, 417 s of CPU). The capacitor moved by +1.18 mV against the bench's +1.08 mV and cmp ended high
+in both, so the decision did not change with the step. The tt and ff decisions moved the capacitor by
+10 mV or more and were not rerun.
+
+The bench misses the 7 CPU minutes aimed at a corner. Two decisions of 64 cycles at about 6 s a cycle
+take 13 minutes on their own, and a third where the first two agree (ss) adds 6.5. The forms in the
+table above that cost less a cycle moved the decision by a tenth of a code or more, and device bypass,
+the one change that cut the cost of a time point, moved the charge by 0.085 fC.
