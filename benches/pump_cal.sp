@@ -64,8 +64,8 @@ set num_threads=1
 * Integrate with gear at trtol=3 on the time steps it chooses, with no forced grid
 * On a grid of forced time points every 100 ps over the pulses, the capacitor's move in a cycle took
 * one of two values 0.5 mV apart as the steps fell, and on 25 ps and 12.5 ps grids it still differed
-* from 4 ps steps by -0.07 and +0.02 mV. trtol=3 stays within 0.03 mV of 4 ps steps at tt, and trtol=5
-* was 0.17 mV off. The largest step of 0.2 ns keeps long steps away from the reference edges, where a
+* from 4 ps steps by -0.07 and +0.02 mV a cycle. trtol=3 stays within 0.03 mV a cycle of 4 ps steps at
+* tt, and trtol=5 was 0.17 mV off. The largest step of 0.2 ns keeps long steps away from the reference edges, where a
 * 0.28 ns step once set the UP flip-flop with no clock edge.
 option method=gear trtol=3 klu
 let vsup = vsupply

@@ -434,8 +434,8 @@ a cycle, under a tenth of a code), so that decision lies close to the comparator
 Interpolated between the decisions' capacitor moves, the capacitor would hold still at code 12.32 at tt,
 12.96 at ss and 12.59 at ff, against zero charge on the filter at 12.85, 13.43 and 13.57. The calibration
 path therefore takes more UP charge a cycle than the output path at the same code, by about half a code
-at tt and ss and a whole code at ff. Before, the grid's step error hid this at ff (0.07 codes in attempt
-3) and at ss pushed the other way (1.17). The difference lies between the calibration select with its
+at tt and ss and a whole code at ff. On the 100 ps grid of attempt 3 the same corners read 0.07
+codes at ff and 1.17 at ss, with decisions that moved with the step. The difference lies between the calibration select with its
 0.5 pF capacitor and the output select on the bench's held output, and was not traced further here.
 
 The closest decision, ss at code 13, was run again on a second set of steps: the bench's own ss
@@ -446,6 +446,6 @@ in both, so the decision did not change with the step. The tt and ff decisions m
 10 mV or more and were not rerun.
 
 The bench misses the 7 CPU minutes aimed at a corner. Two decisions of 64 cycles at about 6 s a cycle
-take 13 minutes on their own, and a third where the first two agree (ss) adds 6.5. The forms in the
+take 13 minutes on their own, and a third where the first two agree (ss and ff) adds 6.5 to 7. The forms in the
 table above that cost less a cycle moved the decision by a tenth of a code or more, and device bypass,
 the one change that cut the cost of a time point, moved the charge by 0.085 fC.
