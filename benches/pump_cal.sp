@@ -51,6 +51,11 @@ Xtrim0 tin0 0 0 vddd vddd trim0 sky130_fd_sc_hd__inv_2
 
 * Device under test
 Xpfd vddd 0 ref fdiv pfdcal up upb dn dnb up_late dn_late pfd
+* Wires between the PFD and the pump, as at the top level
+cw_up up 0 4f
+cw_upb upb 0 4f
+cw_dn dn 0 4f
+cw_dnb dnb 0 4f
 Xpump vdda 0 up upb dn dnb iref trim4 trim3 trim2 trim1 trim0 cal zero low vmid out c1top cmp pump
 Xfilter 0 out c1top filter
 Xcmpload cmp 0 0 vddd vddd cmpn sky130_fd_sc_hd__inv_2
