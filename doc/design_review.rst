@@ -190,7 +190,8 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - The CI budget did not close with every bench of the plan.
      - Blocks every landing
      - 160 CPU minutes for everything CI runs.
-     - ``runs/ci.md``; the budget is not met yet (``signoff/pending``).
+     - ``runs/ci.md``; the drawn pump's configuration ``signoff/pump.toml`` holds its row at tt alone.
+       The budget is not met yet (``signoff/pending``).
    * - A5
      - The count rule flags lock with a dead pump whose residue is under 980 ppm.
      - Weakens the lock flag

@@ -87,7 +87,8 @@ the repairs.
 |---|---|---|
 | Bias | `spice/bias.spice` | weak-inversion PTAT core and lvt gate-source core over res_high_po, summed at each output so that the current goes as 1/R, with start-up; pump reference from a supply fraction; vmid |
 | PFD | `spice/pfd.spice` | tri-state PFD of kit cells with a fixed reset delay, calibration muxes and two lock-window flip-flops |
-| Pump | `spice/pump.spice` | current-steering pump with low-Vt cascoded UP and DN sources, op-amp on the dummy node, 5-bit UP trim, precharge, 0.5 pF calibration capacitor and auto-zeroed comparator |
+| Pump | `spice/pump.spice` | current-steering pump with low-Vt cascoded UP and DN sources, op-amp on the dummy node, 5-bit UP trim, switch drivers from the PFD's up and dn, precharge, 0.5 pF calibration capacitor and auto-zeroed comparator |
+| Pump layout | `layout/pump.tcl` | the pump drawn in Magic from the kit's device generators, with the UP source, its trims and mirror diode, and the DN sink with its mirror, as common-centroid arrays with dummy fingers at their ends (`doc/pump_layout.png`) |
 | Filter | `spice/filter.spice` | C1 68 pF, R1 17.5 kΩ and C2 1 pF of cap_mim_m3_1 and res_high_po |
 | Tuning input | `spice/tune.spice` | 5 kΩ feed from vctrl to the varactors, the loop's third pole |
 | Coil | `spice/coil.spice` | pi model of the 2 nH centre-tapped coil, Q 10 |
