@@ -310,3 +310,23 @@ same; the preset differs (1.0459 V and 72.7 MHz/V against 1.0485 V and 77.8 MHz/
 flops are set in the preset run, so the settling deck differs slightly. With the 1 µs means wandering
 by 20 to 30 ppm and the step error of 7 ppm above, neither figure shows lock to better than about
 10 ppm; the last window alone decides whether the row is met.
+
+## Loop bench on the extracted pump
+
+Run 19 is `signoff sim signoff/synth.toml loop --corner tt -j 1` at commit ce5fb7e, the first with the pump
+drawn and extracted and its switch drivers resized, on a machine that also ran a model bench, a pump_cal
+bench and a pump bench beside it. The model part picked band 9 and trim code 17. The preset run read
+2401.824 MHz at vtune 1.0687 V and 2403.752 MHz at 1.0946 V, a gain of 74.2 MHz/V and a preset of 1.0467 V
+(3.45 CPU minutes), and the ten cycles took 12.05 CPU minutes (9.70 on the schematic pump, run 18).
+
+| Figure | Run 18, schematic pump | Run 19, extracted pump |
+|---|---|---|
+| freq_error_ppm (settling run) | 1.502 | 16.558, **unmet** |
+| power_mw (ten cycles) | 12.718 | 12.757 |
+| counts, correction | equal to the model's moduli, C1 +1.764 mV | no count error, C1 +1.494 mV for +221.8 ps of lag |
+| agreement_pct | 35.70 | 40.52 |
+| bench CPU (min) | 37.78 | 54.26 |
+
+The lock figure moved from 1.5 to 16.6 ppm. The settling run itself carries about 7 ppm of step error at
+tt (section "Step error of the settling run"), so this run does not tell how much of the change is the
+extracted pump's.
