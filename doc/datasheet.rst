@@ -15,6 +15,14 @@ third pole, and their bias taps are referred to vss and decoupled. A four-cell 2
 the oscillator by 21 to 29, and a tri-state PFD compares the divided clock with the reference. The
 charge pump drives a passive filter (C1 68 pF, R1 17.5 kΩ, C2 1 pF) whose output is vctrl.
 
+The charge pump is the one block drawn. Its UP source with the five trim sources and its mirror diode,
+and its DN sink with its mirror, are common-centroid arrays of equal fingers with dummy fingers at their
+ends, so that a gradient across the die moves UP and DN alike. The pump takes UP from the PFD's up
+output and DN from its dn output, each through an inverter chain beside its switch, sized so that each
+dummy switch turns off well within the reset pulse with twice the drawn wire on the driver nets. The
+layout is 259 by 379 µm (98,277 µm²), clean in Magic's and KLayout's rules and matched to its schematic by netgen,
+and every bench of the synthesizer simulates its capacitance-only extraction.
+
 The modulus changes every divided cycle under a time-variant MASH-111 modulator, whose mean is the
 fraction of the word. Each stage scales its stored error about mid-scale by 1 ± 2^−12, with the sign
 from taps 0, 5 and 10 of an 11-bit LFSR (x^11 + x^9 + 1, seed 1), clipped to 20 bits. By default
