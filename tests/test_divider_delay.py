@@ -1,11 +1,11 @@
 """Divided-edge delay bench measurement tests."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from stand_in import run_deck
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "divider_delay.sp"
 PERIOD_NS = 1 / 2.45
@@ -74,21 +74,10 @@ def stand_in_divider(extra_ps, stages_ps=(100, 100, 100, 100), short_cycle=None,
 
 def run_bench(tmp_path, **divider):
     # Run the bench's own lines on the stand-ins and collect its printed figures
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
     text = BENCH.read_text().splitlines(keepends=True)
     body = [line for line in text[1:] if not line.startswith((".include $ROOT", ".ic "))]
     deck = text[0] + STUBS + stand_in_divider(**divider) + "".join(body)
-    path = tmp_path / "divider_delay_test.sp"
-    path.write_text(deck)
-    print(f"running {path.name}")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=300)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) ?= ?(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures, result = run_deck(tmp_path, "divider_delay_test.sp", deck, timeout=300)
     failed = "failed" in result.stdout + result.stderr
     return figures, failed
 

@@ -1,11 +1,10 @@
 """PFD window bench measurement tests."""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from stand_in import run_deck
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "pfd_window.sp"
 
@@ -68,21 +67,9 @@ def stand_in_pfd(up_window=2.4, dn_window=2.3, up_width=0.25, dn_width=0.26,
 
 def run_bench(tmp_path, **pfd):
     # Run the bench's own lines on the stand-ins and collect its printed figures
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
     text = BENCH.read_text().splitlines(keepends=True)
     deck = text[0] + STUBS + stand_in_pfd(**pfd) + "".join(text[1:])
-    path = tmp_path / "pfd_window_test.sp"
-    path.write_text(deck)
-    print(f"running {path.name}")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) ?= ?(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return run_deck(tmp_path, "pfd_window_test.sp", deck, timeout=120)[0]
 
 
 def test_known_answer(tmp_path):

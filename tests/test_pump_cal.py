@@ -1,11 +1,10 @@
 """Pump calibration bench measurement tests."""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from stand_in import run_deck
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "pump_cal.sp"
 
@@ -55,20 +54,9 @@ def stand_in_pump(zero=12.85, cal_zero=12.5, flips_up=True, jump=0.0, capacitor=
 
 def run_bench(tmp_path, **pump):
     # Run the bench's own lines on the stand-ins and collect its printed figures
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
     text = BENCH.read_text().splitlines(keepends=True)
     deck = text[0] + STUBS + stand_in_pump(**pump) + "".join(text[1:])
-    path = tmp_path / "pump_cal_test.sp"
-    path.write_text(deck)
-    print(f"running {path.name}")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=300)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) ?= ?(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures, result = run_deck(tmp_path, "pump_cal_test.sp", deck, timeout=300)
     return figures, result.stdout
 
 
