@@ -148,8 +148,8 @@ place of the filter. For each bit, zero is high for 8 cycles while the comparato
 the capacitor and stores its own offset there. Then the capacitor integrates the net charge for 64
 cycles, and cmp is high at the vdda rail when the net charge is UP. cmp stays high while cal is low.
 The comparator gives only the sign, so the trim can end one code from the zero-charge code.
-In the pump calibration bench (schematic, nominal process, commit e8b9eda), cmp flips 0.91, 1.17 and
-0.07 codes from the zero-charge code at tt, ss and ff, so at ss the trim can end two codes away.
+In the pump calibration bench (extracted pump, nominal process, CI run of 781bb0d), cmp flips 0.55,
+0.09 and 0.35 codes from the zero-charge code at tt, ss and ff, so the trim ends within one code of it.
 
 cal_fail rises if the target lies outside every band or the trim ends at code 0 or 31. Lock then
 stays low, and the last band and trim stay in place until the next FREQ write.
@@ -182,4 +182,4 @@ Performance
 -----------
 
 The figures are in the results table of the README, each with the run that made it and whether it
-comes from the model or the schematic. No block is drawn yet.
+comes from the model, the schematic or the extracted pump. The pump is the one block drawn.

@@ -142,3 +142,24 @@ Three attempts give 5.63, 5.44 and 4.88 ps, each over the 2.5 ps limit, and each
 measured curve. Without the nonlinearity term the other seven sources add to 1.6 to 1.8 ps, under
 the limit and near the 1.8 ps stretch. The row is open until the pump's UP and DN gains match within about
 4 % over +-1 ns, and the oscillator's tail filter (design review L4) would take the stretch.
+
+## Extracted pump with resized switch drivers
+
+The CI run of commit 781bb0d simulated the pump's capacitance-only extraction with the switch drivers
+resized so that each dummy switch turns off within the reset pulse. Model bench at ss, fraction 1/512,
+trim code 17:
+
+| Source | Jitter (ps rms) |
+|---|---|
+| Oscillator devices (ISF) | 0.396 |
+| Oscillator tail | 0.321 |
+| Pump and PFD | 0.748 |
+| Filter and tuning resistors | 0.218 |
+| Reference and buffer | 0.086 |
+| Divider | 0.082 |
+| Modulator | 0.669 |
+| Pump nonlinearity | 0.496 |
+| **Total** | **1.25, within the 2.5 ps limit and the 1.8 ps stretch** |
+
+The pump nonlinearity fell from 3.83 to 0.50 ps. The old drivers left the dummy switches partly on
+during each pulse, and that bent the measured charge curve near zero offset. The row is met.

@@ -204,3 +204,14 @@ The row is missed at every corner, by the line that the pump's measured mismatch
 fraction's own frequency. `signoff sim --corner tt` and `--corner ff` also list the jitter rows as
 not measured, because that command puts the named corner in place of each row's corners; the jitter
 rows name ss alone, and the model bench prints `jitter_ps` at ss only.
+
+## Extracted pump with resized switch drivers
+
+| Corner | Worst default-mode line | Fraction | tv_plain worst | Run |
+|---|---|---|---|---|
+| tt | -43.59 dBc at 195.3 kHz | 1 - 2^-9 | -42.00 dBc | model bench, extracted pump, CI run of 781bb0d |
+| ss | -46.41 dBc at 200.4 kHz | 2101/2^20 | -42.13 dBc | the same |
+| ff | -40.49 dBc at 195.3 kHz | 1 - 2^-9 | -40.44 dBc | the same |
+
+With the bend taken out of the pump's charge curve, the row is met at tt and ss and missed at ff by
+1.5 dB.
