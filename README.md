@@ -25,40 +25,45 @@ lock.
 
 ## Results
 
-Every figure below comes from the schematic or from the model built on schematic runs: no block is
-drawn yet, so nothing is extracted. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R
-and C) and ff (1.89 V, −40 °C, low R and C). Where a row stands in `signoff/pending`, it is not met
-or not built, and the reason is there.
+The pump is drawn in Magic, and every bench simulates its capacitance-only extraction. The other
+blocks are schematics. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
+(1.89 V, −40 °C, low R and C). Where a row stands in `signoff/pending`, it is not met or not built,
+and the reason is there.
 
 | Row | Limit | Figure (tt / ss / ff) | From | Run |
 |---|---|---|---|---|
 | band_low | ≤ 2.40 GHz | 2.246 / 2.126 / 2.373 GHz | schematic | osc bench, CI run of 8fa42b6 (`runs/osc.md`) |
 | band_high | ≥ 2.50 GHz | 2.663 / 2.529 / 2.786 GHz | schematic | osc bench |
 | band_overlap | ≥ 30 % | 67.5 / 64.3 / 67.7 % | schematic | osc bench |
-| static_phase_error | ≤ 15 ps | 5.9 to 20.0 / 7.5 to 42.6 / 9.3 to 23.4 ps over 10 samples at each corner, 14 of 30 over, **unmet** | schematic | pump bench, CI run of 8fa42b6 (`runs/pump_static_phase_error.md`) |
-| duty_cycle | 45 to 55 % | 49.45 to 50.58 % at ss, 10 samples | schematic | outbuf bench, CI run of 8fa42b6 |
-| bandwidth | 0.7 to 1.4 MHz | 1.21 / 0.83 / 1.10 MHz, worst over Kv ends and N 24, 25 | model | model bench, CI run of 8fa42b6 (`runs/model.md`) |
-| peaking | ≤ 2.0 dB | 1.09 / 1.05 / 1.56 dB | model | model bench |
-| jitter | ≤ 2.5 ps | 4.00 ps at ss, an estimate, **unmet** | model | model bench, CI run of 8fa42b6 (`runs/jitter.md`) |
-| fractional_spur | ≤ −42 dBc | −30.8 / −30.2 / −34.0 dBc, **unmet** | model | model bench (`runs/spurs.md`) |
-| settling | ≤ 20 µs | 16.6 / 19.1 / 14.3 µs | model | model bench |
-| reference_spur (stretch) | ≤ −45 dBc | −102.4 to −98.0 dBc over tt, ss and ff | model | model bench |
-| lock_typical, lock | ≤ 10 ppm | 9.44 ppm at tt, 1.77 ppm at ss; ff gave no figure (its preset run's operating point failed), **lock unmet** | schematic | loop bench, CI run of 8fa42b6 (`runs/loop.md`) |
-| power | ≤ 30 mW | 12.72 mW at tt | schematic | loop bench, CI run of 8fa42b6, ten cycles on transistors |
-| model_agreement | ≤ 20 % | 34.87 % at tt, 19.23 % at ss, ff no figure, **unmet** | model and schematic | loop bench, CI run of 8fa42b6 (`runs/model.md`) |
+| static_phase_error | ≤ 15 ps | 20.7 to 38.6 / 27.1 to 240.9 / 25.6 to 38.0 ps over 10 samples at each corner, all 30 over, **unmet** | extracted pump | pump bench, CI run of 781bb0d (`runs/pump_static_phase_error.md`) |
+| duty_cycle | 45 to 55 % | 49.45 to 50.58 % at ss, 10 samples | schematic | outbuf bench, CI run of 781bb0d |
+| bandwidth | 0.7 to 1.4 MHz | 1.23 / 0.85 / 1.09 MHz, worst over Kv ends and N 24, 25 | model | model bench, CI run of 781bb0d (`runs/model.md`) |
+| peaking | ≤ 2.0 dB | 1.08 / 1.04 / 1.57 dB | model | model bench |
+| jitter | ≤ 2.5 ps | 1.25 ps at ss, an estimate | model | model bench, CI run of 781bb0d (`runs/jitter.md`) |
+| fractional_spur | ≤ −42 dBc | −43.6 / −46.4 / −40.5 dBc, **ff unmet** | model | model bench (`runs/spurs.md`) |
+| settling | ≤ 20 µs | 16.6 / 19.1 / 14.2 µs | model | model bench |
+| reference_spur (stretch) | ≤ −45 dBc | −110.7 to −100.0 dBc over tt, ss and ff | model | model bench |
+| lock_typical, lock | ≤ 10 ppm | 16.56 ppm at tt, 0.38 ppm at ss, ff no figure (the bench reached its 70-minute time-out in the settling run), **unmet at tt** | extracted pump | loop bench, CI run of 781bb0d (`runs/loop.md`) |
+| power | ≤ 30 mW | 12.76 mW at tt | extracted pump | loop bench, CI run of 781bb0d, ten cycles on transistors |
+| model_agreement | ≤ 20 % | 40.52 % at tt, 19.55 % at ss, ff no figure, **unmet** | model and extracted pump | loop bench, CI run of 781bb0d (`runs/model.md`) |
 | logic_bench, logic_cases | 0 failures, ≥ 9 cases | 0 of 19 | model around the RTL | logic bench (`runs/logic.md`) |
 | modulator_bit_exact | 0 mismatches | 0 of 679,936 outputs, both modes | RTL and model | logic bench (`runs/modulator.md`) |
 | flow rows | | not built | | |
 
-Every figure in the table comes from the CI run of commit 8fa42b6 on a clean clone, whose CPU by
-bench is in `runs/ci.md`.
+The figures come from the CI run of commit 781bb0d on a clean clone, except the oscillator's rows,
+which come from the CI run of commit 8fa42b6 (the oscillator has not changed since). The CPU by bench is
+in `runs/ci.md`. The pump calibration comparator flips 0.55 / 0.09 / 0.35 codes from the zero-charge
+code at tt / ss / ff (pump_cal bench, extracted pump, CI run of 781bb0d). The pump's own
+configuration, `signoff/pump.toml`, passes DRC in Magic and KLayout and LVS, and catches its planted
+layout fault.
 
-The pump's charge against phase offset still bends near zero: its local gain departs from the
-large-offset gain by up to 9 % within ±1 ns at tt (`runs/pump_gain.md`, scratch runs), down from 17 %
-before the cascoded pump. The modulator spreads the PFD phase over about ±0.8 ns, so that bend folds
-the modulator's noise into the band. It sets most of the jitter (3.8 of the 4.0 ps at ss) and the
-fractional spur. Matching the pump's gain over ±1 ns within a few per cent is the next step (design
-review L5).
+The pump is drawn, and every bench simulates its extraction. The drawn wire showed that the old
+switch drivers left each dummy switch partly on through its pulse. With the drivers resized, the bend
+in the pump's charge near zero offset went away: the pump nonlinearity's share of the jitter at ss
+fell from 3.8 to 0.5 ps, and the jitter row and the fractional spur at tt and ss are now met. The same
+change uncovered a tilt of the net charge over the output voltage (3.4 fC from 0.45 to 1.25 V at tt),
+which sets the static phase error at 21 to 39 ps over the tt samples. Cancelling the output switches'
+charge over the output voltage is the next step for the pump.
 
 The loop runs in two parts, because the whole transistor loop for 4 µs needs about 2.6 hours of CPU
 a corner. The settling run closes the loop through the transistor bias, PFD, pump, filter and the
