@@ -8,6 +8,7 @@ wall time and CPU are what `.ci/run` prints at its end (bash's `times`, the shel
 | 2dffc8a | SIGNOFF OPEN, exit 0 | 47 min | not printed | before the model, logic and noise benches |
 | c97de85 | SIGNOFF OPEN, exit 0: spec 29 of 44 items passed, every failed item on the pending list; faults 4 of 4 caught | 79 min (spec check 53 min, faults 25 min) | 376 min | 162 tests passed; started while two loop benches of the same tree ran beside it. Its `cpu total` line read 0.0, because `times` ran in a subshell; the figure here is the sum of the `times` lines it printed, and `.ci/run` now sums in its own shell |
 | 8fa42b6 | SIGNOFF OPEN: spec 30 of 44 items passed, every failed item on the pending list; faults 4 of 4 caught; exit 0, as SIGNOFF OPEN gives | 73 min (spec check 45 min, faults 27 min) | 294.8 min | 170 tests passed. The loop bench at ff stopped in its preset run's operating point. For its first 17 minutes the machine also ran a loop bench at tt and the whole-loop run outside CI, and from its 41st minute a loop bench at ff |
+| 781bb0d | pump.toml: SIGNOFF OPEN (lock, drc, lvs, pex pass; layout fault caught; its tt row pending). synth.toml: SIGNOFF OPEN, spec 31 of 44 items passed, every failed item on the pending list; faults 4 of 4 caught; exit 0 | 104 min (spec check 82 min, faults 15 min) | 412.9 min | 215 tests passed. First run with the pump extracted in every bench. The loop bench at ff reached its 70-minute time-out in its settling run; the loop bench took 55.4 / 48.2 CPU minutes at tt / ss and the model bench 7.8 / 8.5 / 9.9 |
 
 ## CPU by bench, commit c97de85
 
