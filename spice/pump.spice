@@ -65,7 +65,9 @@ XCBN vnc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * Cascodes
 * They hold the sources' drains still while pu and nd follow core or the dummy, which took the static
 * UP/DN spread over 0.45 to 1.25 V from about 5 % to 1.9 % or less at every corner (DC sweeps at code 13).
-* W=48 and W=16 at L=0.5 keep them saturated at 1.25 V and 0.45 V with 1.71 V supply.
+* W=48 and W=16 at L=0.5. At ss (1.71 V, 125 C) neither stays saturated at its end of the range: the DN cascode
+* keeps 84 mV against its 192 mV saturation voltage at 0.45 V, and the UP cascode 140 mV against 219 mV at 1.25 V.
+* At tt the DN cascode keeps 130 mV against 136 mV at 0.45 V (DC points, runs/pump_cascodes.md).
 XMUC pu vpc ps vdda sky130_fd_pr__pfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 XMDC nd vnc ns vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
