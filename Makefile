@@ -1,33 +1,54 @@
 # Synthesizer build and test
 
-PYTHON ?= python3
 BUILD := build
+VENV := $(BUILD)/venv
+VENV_STAMP := $(VENV)/installed
+HOST_PATH := $(PATH)
+
+# Run every recipe with the project's venv first on the PATH, so that the benches' python3 is the venv's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# Cores of the pump's and the synthesizer's sign-off, which run side by side
+PUMP_CORES ?= 2
+SYNTH_CORES ?= 6
+SIGNOFF ?= signoff
+
 RTL := rtl/reset_sync.sv rtl/lfsr.sv rtl/modulator.sv
 LOGIC_RTL := $(RTL) rtl/fdiv_counter.sv rtl/registers.sv rtl/sequencer.sv rtl/bank_search.sv \
 	rtl/pump_trim.sv rtl/lock_detect.sv rtl/synth_logic.sv
 
-.PHONY: all build layout loop loop-full loop-preset-offsets test pytest signoff clean
+.PHONY: all venv build layout loop loop-full loop-preset-offsets test pytest signoff clean
 
 # Simulate the locked loop at tt
 all: build loop
 
-loop: $(BUILD)/layout/pump.gds
+# Make the project's venv from PyPI once; the stamp keeps later targets from installing again
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): requirements.txt
+	@echo "making $(VENV) from requirements.txt"
+	@rm -rf $(VENV)
+	@PATH='$(HOST_PATH)' python3 -m venv $(VENV)
+	@$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check --no-input -r requirements.txt
+	@touch $@
+
+loop: $(BUILD)/layout/pump.gds $(VENV_STAMP)
 	signoff sim signoff/synth.toml loop --corner tt
 
 # Run the whole transistor loop for 4 us, outside CI
-loop-full: $(BUILD)/layout/pump.gds
+loop-full: $(BUILD)/layout/pump.gds $(VENV_STAMP)
 	signoff sim signoff/synth.toml loop_full --corner tt
 
 # Settle at ss from presets 3 and 20 mV off, one run after another, outside CI
-loop-preset-offsets: $(BUILD)/layout/pump.gds
+loop-preset-offsets: $(BUILD)/layout/pump.gds $(VENV_STAMP)
 	signoff sim signoff/synth.toml loop_preset_plus3 --corner ss
 	signoff sim signoff/synth.toml loop_preset_minus3 --corner ss
 	signoff sim signoff/synth.toml loop_preset_plus20 --corner ss
 	signoff sim signoff/synth.toml loop_preset_minus20 --corner ss
 
 # Compile the logic and check the scripts
-build: $(BUILD)/modulator.vvp $(BUILD)/synth_logic.json $(BUILD)/layout/pump.gds
-	$(PYTHON) -m py_compile scripts/*.py model/*.py
+build: $(VENV_STAMP) $(BUILD)/modulator.vvp $(BUILD)/synth_logic.json $(BUILD)/layout/pump.gds
+	python3 -m py_compile scripts/*.py model/*.py
 
 $(BUILD)/modulator.vvp: $(RTL) benches/loop_cosim.sv
 	mkdir -p $(BUILD)
@@ -53,15 +74,16 @@ $(BUILD)/layout/pump.gds: layout/pump.tcl spice/pump.spice
 # Run the tests, then the sign-off
 test: pytest signoff
 
-pytest:
-	$(PYTHON) -m pytest -v tests
-
-# Sign off the drawn pump, then the synthesizer; both run, and either failing fails the target
-signoff: $(BUILD)/layout/pump.gds
-	status=0; \
-	signoff run signoff/pump.toml || status=$$?; \
-	signoff run signoff/synth.toml || status=$$?; \
+# pytest exits 5 when it collects no tests, which must fail the target too
+pytest: $(VENV_STAMP)
+	python3 -m pytest -v tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; fi; \
 	exit $$status
+
+# Sign off the drawn pump and the synthesizer side by side; either failing fails the target
+signoff: $(BUILD)/layout/pump.gds $(VENV_STAMP)
+	SIGNOFF='$(SIGNOFF)' scripts/signoff_side_by_side.sh $(BUILD)/signoff-logs \
+		signoff/pump.toml:$(PUMP_CORES) signoff/synth.toml:$(SYNTH_CORES)
 
 clean:
 	rm -rf $(BUILD)
