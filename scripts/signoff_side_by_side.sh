@@ -34,7 +34,7 @@ for pair in "$@"; do
     log="$logs/$(basename "$config" .toml).log"
     "$signoff" run -j "$cores" "$config" >"$log" 2>&1 &
     pids+=("$!")
-    config_of[$!]="$config on $cores cores"
+    config_of[$!]="-j $cores $config"
     log_of[$!]=$log
     echo "signoff run -j $cores $config: started, log in $log"
 done
