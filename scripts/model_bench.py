@@ -599,6 +599,38 @@ def loop_comparison(folder, fields, corner, vdd):
     compare_with_transistors(params, charge_curve(middle["offset_s"], middle["charge_c"]), corner, vdd, folder)
 
 
+def print_loop_cases(cases):
+    """Print bandwidth and peaking of each case and the worst of each."""
+    for case, (end, ratio) in zip(cases, [(e, n) for e in OSC_ENDS_V for n in DIVIDE_RATIOS]):
+        label = f"{round(end * 100):03d}_n{round(ratio)}"
+        print(f"bandwidth_mhz_{label} = {case['bandwidth_hz'] / 1e6:.4f}")
+        print(f"peaking_db_{label} = {case['peaking_db']:.4f}")
+    narrow = loop.worst(cases, "bandwidth_margin", "min")
+    peaked = loop.worst(cases, "peaking_db", "max")
+    log(f"worst bandwidth at {narrow['name']}, worst peaking at {peaked['name']}")
+    print(f"bandwidth_mhz = {narrow['bandwidth_hz'] / 1e6:.4f}")
+    print(f"peaking_db = {peaked['peaking_db']:.4f}")
+    return narrow, peaked
+
+
+def loop_gain_figures(folder, fields):
+    """Bandwidth and peaking from the pump at the middle control voltage, Kv, the divider and the filter."""
+    # Measure the PFD and pump at the trimmed code, middle control voltage only
+    code, curves = measure_pump(folder, fields, ends=False)
+    _, pfd_gain, icp, lock_offset = pump_figures(code, curves)
+
+    # Measure Kv at both ends of the band that holds 2.45 GHz
+    _, _, band, kv = measure_oscillator(folder, fields)
+    for end in OSC_ENDS_V:
+        print(f"kv_mhz_per_v_{round(end * 100):03d} = {kv[end] / 1e6:.2f}")
+    print(f"kv_band = {band}")
+
+    # Work out bandwidth and peaking with Icp at the middle over Kv ends and divide ratios
+    divider_s, num, den, _, _ = divider_and_filter(folder, fields, band, code)
+    middle_icp = {end: icp[PUMP_VCTRL_V[1]] for end in OSC_ENDS_V}
+    print_loop_cases(loop_cases(middle_icp, kv, pfd_gain, num, den, divider_s + max(lock_offset, 0.0)))
+
+
 def model_figures(folder, fields, corner, vdd, netlist):
     """Every block bench at the corner and the model's figures from them."""
     vmid = vdd / 2
@@ -623,16 +655,7 @@ def model_figures(folder, fields, corner, vdd, netlist):
 
     # Work out bandwidth and peaking over Kv ends and divide ratios
     delay = divider_s + max(lock_offset, 0.0)
-    cases = loop_cases(icp, kv, pfd_gain, num, den, delay)
-    for case, (end, ratio) in zip(cases, [(e, n) for e in OSC_ENDS_V for n in DIVIDE_RATIOS]):
-        label = f"{round(end * 100):03d}_n{round(ratio)}"
-        print(f"bandwidth_mhz_{label} = {case['bandwidth_hz'] / 1e6:.4f}")
-        print(f"peaking_db_{label} = {case['peaking_db']:.4f}")
-    narrow = loop.worst(cases, "bandwidth_margin", "min")
-    peaked = loop.worst(cases, "peaking_db", "max")
-    log(f"worst bandwidth at {narrow['name']}, worst peaking at {peaked['name']}")
-    print(f"bandwidth_mhz = {narrow['bandwidth_hz'] / 1e6:.4f}")
-    print(f"peaking_db = {peaked['peaking_db']:.4f}")
+    print_loop_cases(loop_cases(icp, kv, pfd_gain, num, den, delay))
 
     # Pick the band for the target as the search does
     at_vmid = [np.interp(vmid, OSC_ENDS_V, [table[(k, round(v * 1000))] for v in OSC_ENDS_V]) for k in range(BANDS)]
@@ -680,8 +703,11 @@ def model_figures(folder, fields, corner, vdd, netlist):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--loop", action="store_true",
-                        help="measure what the comparison needs, then run the transistor loop and the comparison")
+    benches = parser.add_mutually_exclusive_group()
+    benches.add_argument("--loop", action="store_true",
+                         help="measure what the comparison needs, then run the transistor loop and the comparison")
+    benches.add_argument("--loop-gain", action="store_true",
+                         help="measure only what the closed-loop bandwidth and peaking need")
     args = parser.parse_args()
 
     corner = os.environ["SIGNOFF_CORNER"]
@@ -693,6 +719,8 @@ def main():
     log(f"corner {corner}, {vdd} V, target {TARGET_HZ / 1e6:.6f} MHz")
     if args.loop:
         loop_comparison(folder, fields, corner, vdd)
+    elif args.loop_gain:
+        loop_gain_figures(folder, fields)
     else:
         model_figures(folder, fields, corner, vdd, netlist)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

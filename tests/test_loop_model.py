@@ -429,3 +429,63 @@ def test_grid_and_trim_window_in_the_rendered_deck(tmp_path, monkeypatch):
     assert "tran 20p 1.7500e-08 0 250p" in deck
     assert "from=1.2500e-08 to=1.7500e-08" in deck
     assert "venvelope envelope 0 pwl(0.000000e+00 0 1.880000e-09 0 1.900000e-09 1" in deck
+
+
+def printed_figures(text):
+    """{name: value} of the 'name = number' lines."""
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if " = " in line and not line.startswith("["))}
+
+
+def test_loop_case_figures_pick_the_worst_in_both_orders(capsys):
+    bandwidths, peakings = [1.0e6, 1.35e6, 0.75e6, 1.2e6], [1.1, 1.8, 0.9, 1.5]
+    cases = [{"name": f"case {k}", "bandwidth_hz": b, "peaking_db": p,
+              "bandwidth_margin": model_bench.bandwidth_margin(b)} for k, (b, p) in enumerate(zip(bandwidths, peakings))]
+    for order in (cases, cases[::-1]):
+        narrow, peaked = model_bench.print_loop_cases(order)
+        figures = printed_figures(capsys.readouterr().out)
+        print(figures)
+        assert narrow["name"] == "case 1" and peaked["name"] == "case 1"
+        assert figures["bandwidth_mhz"] == pytest.approx(1.35)
+        assert figures["peaking_db"] == pytest.approx(1.8)
+    assert figures["bandwidth_mhz_045_n24"] == pytest.approx(1.2)
+
+
+def stub_loop_gain_benches(monkeypatch, charge_per_s, kv):
+    """Replace the block benches of the loop gain bench by measured curves with known answers."""
+    offsets = np.sort(model_bench.OFFSETS_S)
+    curve = {"offset_s": offsets, "charge_c": charge_per_s * offsets, "net_width_s": offsets.copy()}
+    monkeypatch.setattr(model_bench, "measure_pump", lambda folder, fields, ends=True: (13, {0.85: curve}))
+    monkeypatch.setattr(model_bench, "measure_oscillator", lambda folder, fields: (None, None, 6, kv))
+    monkeypatch.setattr(model_bench, "divider_and_filter",
+                        lambda folder, fields, band, code: (0.3e-9, THIRD_NUM, THIRD_DEN, None, None))
+
+
+def test_loop_gain_bench_known_answer(monkeypatch, capsys):
+    expected = {}
+    for end, kv in ((0.45, 92e6), (1.25, 110e6)):
+        for ratio in (24.0, 25.0):
+            params = loop.LoopParameters(100e6, ratio, 72e-6, kv, 1.0, THIRD_NUM, THIRD_DEN, 0.3e-9)
+            expected[f"bandwidth_mhz_{round(end * 100):03d}_n{round(ratio)}"] = loop.bandwidth_hz(params) / 1e6
+            expected[f"peaking_db_{round(end * 100):03d}_n{round(ratio)}"] = loop.peaking_db(params)
+    narrowest = min((v for k, v in expected.items() if k.startswith("bandwidth")),
+                    key=lambda mhz: model_bench.bandwidth_margin(mhz * 1e6))
+    for kv in ({0.45: 92e6, 1.25: 110e6}, {0.45: 110e6, 1.25: 92e6}):
+        stub_loop_gain_benches(monkeypatch, 72e-6, kv)
+        model_bench.loop_gain_figures(None, {})
+        figures = printed_figures(capsys.readouterr().out)
+        print(figures)
+        assert figures["icp_ua_085"] == pytest.approx(72.0)
+        assert figures["kv_band"] == 6
+        assert figures["bandwidth_mhz"] == pytest.approx(narrowest, abs=1e-4)
+        assert figures["peaking_db"] == pytest.approx(max(v for k, v in expected.items() if k.startswith("peaking")),
+                                                      abs=1e-4)
+    assert figures["bandwidth_mhz_045_n25"] == pytest.approx(expected["bandwidth_mhz_125_n25"], abs=1e-4)
+
+    # A pump curve that never crosses zero stops the bench
+    stub_loop_gain_benches(monkeypatch, 72e-6, {0.45: 92e6, 1.25: 110e6})
+    offsets = np.sort(model_bench.OFFSETS_S)
+    monkeypatch.setattr(model_bench, "measure_pump", lambda folder, fields, ends=True: (
+        13, {0.85: {"offset_s": offsets, "charge_c": 1e-15 + 0 * offsets, "net_width_s": offsets.copy()}}))
+    with pytest.raises(MeasureError):
+        model_bench.loop_gain_figures(None, {})
