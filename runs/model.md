@@ -399,3 +399,52 @@ differs only in its last step: the pump bench steps to the neighbour whose charg
 can move the code by one, while the model bench keeps the highest code whose charge is not positive,
 as the calibration's comparator does. The model bench's rule was left as it is, and the jitter
 figure at ss already comes from the code the top level needs.
+
+## Loop gain bench for the filter fault
+
+The filter fault `filter_r1_narrow` reran the whole model bench at tt, ss and ff, about 26 CPU
+minutes in the CI run of 781bb0d (7.8, 8.5 and 9.9). Its row is now `bandwidth_typical` (0.7 to
+1.4 MHz, with `peaking_typical` at most 2.0 dB beside it), judged at tt alone on the bench
+`loop_gain`, `python3 scripts/model_bench.py --loop-gain`. The bench runs the model bench's own functions on only what the closed-loop bandwidth
+and peaking need: the pump deck with its trim search at the middle control voltage alone, the band
+table and Kv of the band that holds 2.45 GHz, the divider delay and the filter's AC run. It works
+out bandwidth and peaking with Icp at 0.85 V over Kv at both ends of the range and N 24 and 25,
+where the model bench takes Icp at each end. The locked rows bandwidth and peaking stay on the
+model bench at every corner.
+
+Each run below is `signoff sim -j 1 signoff/synth.toml BENCH --corner tt` on the tree of commit
+7da54dc with the pump extracted, one run after another, on a machine whose load average stood at
+about 7 on 8 cores. The fault runs are in a scratch copy of the tree with
+`tests/faults/filter_r1_narrow.patch` applied. CPU is the bench's `cpu_minutes`.
+
+| Figure | loop_gain, plain | loop_gain, R1 narrow | model, plain | model, R1 narrow |
+|---|---|---|---|---|
+| trim_code | 16 | 15 | 16 | 15 |
+| icp_ua_085 | 70.58 | 70.47 | 70.58 (70.95 at 0.45 V, 69.62 at 1.25 V) | 70.47 |
+| Kv at 0.45 and 1.25 V (MHz/V), band | 103.18, 109.29, band 6 | 103.18, 109.29, band 6 | 103.18, 109.29, band 6 | 103.18, 109.29, band 6 |
+| divider_delay_ps | 565.8 | 565.8 | 565.8 | 565.8 |
+| filter zero, first pole | 134.5 kHz, 3.98 MHz | 65.9 kHz, 1.99 MHz | 134.5 kHz, 3.98 MHz | 65.9 kHz, 1.99 MHz |
+| bandwidth_mhz (worst) | 1.247, met | **2.374**, row bandwidth_typical missed | 1.229, met | **2.347**, row bandwidth missed |
+| its case | 1.25 V, N 24 | 1.25 V, N 24 | 1.25 V, N 24 | |
+| peaking_db (worst) | 1.084 at 0.45 V, N 25 | 1.539 at 1.25 V, N 24 | 1.080 at 0.45 V, N 25 | 1.496 |
+| model_pump, CPU minutes | 3.59 | 4.07 | 6.51 | 6.03 |
+| model_osc and model_osc_kv | 2.33, 0.62 | 2.38, 0.59 | 2.20, 0.62 | 2.54, 0.64 |
+| model_divider, model_filter | 0.42, 0.23 | 0.40, 0.22 | 0.42, 0.25 | 0.41, 0.23 |
+| cpu_minutes | 7.22 | 7.71 | 10.45 | 10.28 |
+
+With R1 narrow the zero and the first pole halve and the bandwidth nearly doubles, so bandwidth_typical
+fails as the fault's entry expects, and peaking stays met. loop_gain reads 1.247 MHz where the model
+bench reads 1.229 MHz, because the extracted pump's Icp falls by 1.9 % from 0.45 to 1.25 V at tt and
+the bench takes it at 0.85 V. That is 1.5 % of the figure, against a margin of 11 % to the 1.4 MHz
+limit and a move of 90 % under the fault.
+
+Aimed at a row of its own on the model bench at tt, the fault would rerun the model bench alone,
+about 10.3 CPU minutes, and the spec check would need no extra run, since it already runs that bench
+at tt. Aimed at loop_gain, the spec check runs loop_gain once at tt (7.2) and the fault runs it
+again (7.7), about 15 CPU minutes in all, against about 26 for the fault as it was. loop_gain was
+chosen because its run is a quarter to a third shorter than the model bench's, and that run sets
+the wall time of the faults check after the spec check, and because the fault is then caught by the bandwidth figure
+itself: on the model bench, any later step that stops the bench under the fault (the settling run,
+the spur sweep) would fail the row without a figure. The other choice costs about 4.6 CPU minutes
+less a CI run and needs only the row's figure changed to `model.bandwidth_mhz`. A deck of the
+filter alone gives no model row, and the loop bench is far longer, so neither serves.
