@@ -58,3 +58,35 @@ The run took 294.8 CPU minutes by `times` against the budget of 160, and 73 minu
 CI aims at. The loop bench's settling run (18 to 22 CPU minutes a corner) and ten cycles (7 to 9), the
 pump bench's 30 samples and the pump_cal bench's decisions make up most of it. The budget stays open in
 `signoff/pending` (ci-budget).
+
+## Set-up through make, and both configurations side by side
+
+`make` now makes the project's venv in `build/venv` on its first run (`python3 -m venv`, then pip
+from PyPI with the versions pinned in `requirements.txt`: numpy, scipy, control, cocotb, matplotlib
+and pytest), behind a stamp file, and puts `build/venv/bin` first on the PATH of every recipe, so
+that the command benches' `python3` is the venv's. `.ci/run` installs no Python package itself: it
+runs `make build` and then `make test`, the README's test command. `make signoff` starts
+`signoff run -j 2 signoff/pump.toml` and `signoff run -j 6 signoff/synth.toml` at the same time
+(`PUMP_CORES` and `SYNTH_CORES`; `.ci/run` gives the pump a quarter of `nproc`, at least one core,
+and the synthesizer the rest). Each run writes to `build/signoff-logs/NAME.log`, which is printed
+whole when that run ends, under a line with its exit status. The target exits with the larger
+status, so either failing fails it. pytest's exit 5 (no tests collected) fails `make pytest` with a
+line that says so.
+
+None of the runs below is a sign-off. They were made on scratch clones of this tree without
+/work/venv on the PATH, each with HOME set to a new empty folder.
+
+| Run | Commit | Result | Wall | CPU |
+|---|---|---|---|---|
+| `make build` on a fresh clone | a6d0d79 | venv made (one line of output), logic built, pump drawn | 1 min 22 s | 1.1 min |
+| `make build` again | a6d0d79 | only `py_compile`; the stamp kept pip from running | 0.3 s | |
+| `make pytest` with `tests/` emptied | a6d0d79 | "pytest collected no tests", make exit 2 (pytest 5) | | |
+| `make signoff` with a stand-in for signoff, synthesizer exit 1 | a6d0d79 | both logs printed whole with their statuses, make exit 2 | | |
+| `.ci/run` on a fresh clone, stand-in signoff passing | 468387f | venv made, 217 tests passed, both stand-in logs printed, pending printed, exit 0 | 2 min 11 s | 2.3 min |
+| `.ci/run` again, stand-in synthesizer exit 1 | 468387f | 217 tests passed, the failing status printed, pending printed, exit 2 | 1 min 9 s | 1.3 min |
+
+The stand-in is a short bash script on the PATH ahead of signoff that prints its arguments and a
+verdict and exits with a set status. The side-by-side script was also run with the stand-in on its
+own: two runs of 3 s each ended together in 3.1 s, so they ran at the same time; statuses 0 and 0,
+1 and 0, 0 and 1, 1 and 2 gave 0, 1, 1 and 2; a missing configuration, a pair without cores and a
+missing command gave 2, 2 and 127; and a TERM to the script stopped both runs and gave 130.
