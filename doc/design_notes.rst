@@ -464,6 +464,13 @@ Calibration bench's cost (open)
    about 13 minutes a corner, and a third, where the first two agree, 6.5 more (13.8 minutes at tt and
    19.7 at ss, pump_cal bench), against 7 aimed at.
 
+Cascodes out of saturation at ss (open)
+   The netlist said that both cascodes stay saturated at 0.45 and 1.25 V with a 1.71 V supply. DC
+   points at ss show the DN cascode with 84 mV across it against its 192 mV saturation voltage at
+   0.45 V, and the UP cascode with 140 mV against 219 mV at 1.25 V, because the switches' source nodes
+   nd and pu follow the output (``runs/pump_cascodes.md``, schematic, code 16). The comment now gives
+   these figures. Headroom for both cascodes at ss needs a change in the pump core.
+
 Divider
 -------
 
@@ -881,3 +888,12 @@ Dummy leakage that hid the pump's tilt
    cliff, where W=0.6 moved the charge at 0.45 V by 11 fC. The tilt needs a fix in the pump core that
    does not depend on the drivers' wire.
 
+Build
+-----
+
+Benches failing on a fresh clone
+   Only ``.ci/run`` installed the Python packages, so on a fresh clone ``make`` stopped at the model
+   bench's ``from scipy import optimize, signal``: the machine's python3 had numpy alone. ``make`` now
+   makes the project's venv in ``build/venv`` from ``requirements.txt`` behind a stamp file and puts
+   it first on the PATH of every recipe, so the command benches that signoff starts get the same
+   python3, and ``.ci/run`` installs nothing in Python itself.
