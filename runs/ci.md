@@ -84,6 +84,7 @@ None of the runs below is a sign-off. They were made on scratch clones of this t
 | `make signoff` with a stand-in for signoff, synthesizer exit 1 | a6d0d79 | both logs printed whole with their statuses, make exit 2 | | |
 | `.ci/run` on a fresh clone, stand-in signoff passing | 468387f | venv made, 217 tests passed, both stand-in logs printed, pending printed, exit 0 | 2 min 11 s | 2.3 min |
 | `.ci/run` again, stand-in synthesizer exit 1 | 468387f | 217 tests passed, the failing status printed, pending printed, exit 2 | 1 min 9 s | 1.3 min |
+| `signoff sim` of a scratch command bench through make (`make --eval`), the bench printing whether its `python3` is the venv's | 468387f | `python_in_venv = 1`, with scipy imported | | |
 
 The stand-in is a short bash script on the PATH ahead of signoff that prints its arguments and a
 verdict and exits with a set status. The side-by-side script was also run with the stand-in on its
