@@ -50,6 +50,12 @@ Xtrim0 tin0 0 0 vddd vddd trim0 sky130_fd_sc_hd__inv_2
 
 * Device under test
 Xpfd vddd 0 ref fdiv pfdcal up upb dn dnb up_late dn_late pfd
+* Start every run with both PFD flip-flops clear, slave latch included
+* The operating point of a flip-flop is bistable, and in some runs it came out set. The pump then ran UP or
+* DN from time zero to the first edge, and the dummy (0.31 V against 0.48 V) had not settled by the measured
+* pair, which lost a whole pulse (ss samples 1 and 2 at 0.45 V, 2 and 3 at 1.25 V).
+.ic v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.xffup.a_1283_21#)={vdd} v(xpfd.xffdn.a_1283_21#)={vdd}
+.ic v(xpfd.xffup.a_1108_47#)=0 v(xpfd.xffdn.a_1108_47#)=0
 * Wires between the PFD and the pump, as at the top level
 cw_up up 0 4f
 cw_upb upb 0 4f

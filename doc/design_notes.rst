@@ -319,6 +319,14 @@ Static phase error at 0.45 V
    complementary follower conducts. Wider PMOS switches and longer follower mirrors made it worse and
    were reverted. The row stays open.
 
+Whole pulse lost at one output voltage
+   Three ss mismatch samples read about −240 ps at 0.45 V or +150 ps at 1.25 V after trim, where the
+   next codes read a few picoseconds (pump bench, extraction). The operating point had left one PFD
+   flip-flop set, so the pump ran from time zero to the first clearing edge, and the dummy, held at
+   0.31 V by that state, had not settled by the measured pair. 5 ps steps gave the same charge. The
+   pump bench starts every run with both flip-flops and their slave latches clear through ``.ic``,
+   and those samples read −11 to +8 ps at 0.45 V.
+
 Pump current below the loop design point
    The pump took 22 µA from an ideal bench source and copied it three times, 66 µA. Fed from the bias
    block, whose ``iref_pump`` sits near 22 µA at tt, the sink is now 10 unit fingers against 3 in the

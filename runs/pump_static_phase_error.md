@@ -628,3 +628,35 @@ The bench misses the 7 CPU minutes aimed at a corner. Two decisions of 64 cycles
 take 13 minutes on their own, and a third where the first two agree (ss and ff) adds 6.5 to 7. The forms in the
 table above that cost less a cycle moved the decision by a tenth of a code or more, and device bypass,
 the one change that cut the cost of a time point, moved the charge by 0.085 fC.
+
+## Trace of the 0.45 V cliff at ss
+
+Three ss samples of the CI run of 781bb0d read −238.1 and −240.9 ps at 0.45 V (samples 1 and 2, codes 21 and 18) and +150.8 ps at 1.25 V (sample 3, code 7), where code 16 read −13.4 ps in sample 2. The same bench on the same extraction gave the same figures again here (`signoff sim signoff/synth.toml pump --corner ss -j 2`, commit 7dfcdfc, flat extraction, samples 1 to 10 are seeds 1 to 10), so the samples are seeds 1, 2 and 3. The trimmed 0.45 V case of sample 2 was then run alone from that run's deck, in scratch copies that print the pulse-pair charge and write upl, uph, upm, pu, nd, dnl, dnh, core, dummy and the PFD's qup, qdn, kill and killb.
+
+| Run of sample 2, code 18, 0.45 V | charge of the measured pair (fC) | charge before it, 0.2 to 2.2 ns (fC) |
+|---|---|---|
+| the bench's run, 0.1 ns steps, 12.9 ns | −13.98 | +64.3 |
+| the search's run, 0.1 ns steps, 5 ns | −13.98 | +64.3 |
+| steps of 5 ps at most, 5 ns | −13.94 | +63.5 |
+| code 16, steps of 5 ps at most | −0.78 | −0.80 |
+| code 18, both flip-flops and their slave latches set clear by `.ic` | −0.17 | −0.24 |
+| the same at 1.25 V | +2.48 | +1.32 |
+
+The step is not the cause: 5 ps steps lose the same 14 fC, one whole UP pulse. The trace shows the cause at time zero. The operating point came out with the PFD's UP flip-flop set (qup 1.71 V, qdn 0), so the pump sourced 60 µA into the output from the start until the first reference edge cleared both flip-flops at about 1.6 ns. In that state the operating point holds the dummy at 0.31 V against 0.48 V in pulsed operation, and at the measured pair (3.0 ns) it had come back only to 0.34 V. With the dummy 0.14 V low, the UP pulse charged the dummy side and the output lost the pulse. An operating point run of each trimmed case showed the same set flip-flop in every sample that jumped: qup set in sample 1 at code 21 and sample 2 at code 18 at 0.45 V, and qdn set in sample 2 at code 18 and sample 3 at code 7 at 1.25 V. Which state Newton finds depends on the trim code and the output voltage, which is why the error looked like a cliff over the code. Holding only qup and qdn at zero with `.ic` was not enough, since the slave latch then set qdn again 0.1 ns into the run.
+
+The cliff is therefore the bench's, not the pump's. benches/pump.sp now starts every run with both flip-flops clear, their outputs and slave latch nodes set by `.ic`. The same ss run with that bench (`signoff sim signoff/synth.toml pump --corner ss -j 2`, flat extraction, 28.6 CPU minutes for the 10 samples) reads:
+
+| ss sample (seed) | trim_code | phase_ps_045 | phase_ps_085 | phase_ps_125 | untrimmed_ps | static_mismatch_pct |
+|---|---|---|---|---|---|---|
+| 1 | 21 | +7.94 (−238.14 before) | −2.38 | +44.42 | 24.30 (95.53) | 11.92 (8.70) |
+| 2 | 18 | −2.94 (−240.94 before) | +1.64 | +43.80 (154.62) | 33.55 | 6.62 (5.35) |
+| 3 | 7 | −11.14 | −2.76 (19.61) | +25.92 (150.84) | 85.06 (215.73) | 11.55 (7.77) |
+| 4 | 12 | −4.57 | +1.12 | +32.87 | 57.53 | 6.41 |
+| 5 | 25 | +5.75 | −1.47 | +48.23 | 42.87 | 13.65 |
+| 6 | 14 | −9.76 | −2.99 | +32.93 | 43.05 (9.78) | 5.24 |
+| 7 | 16 | −6.88 | −0.27 | +34.32 | 34.32 | 5.13 |
+| 8 | 17 | −0.51 | −2.01 | +33.55 | 27.25 (149.83) | 5.71 |
+| 9 | 27 | −3.79 | −1.20 | +44.44 | 58.95 (304.37) | 14.57 |
+| 10 | 5 | −26.51 | +1.43 | +27.11 | 101.84 | 14.72 |
+
+Figures in brackets are the run before the fix, where they differ by more than 1 ps or 0.1 %. The ss static phase error is now 25.9 to 48.2 ps over the 10 samples, set at 1.25 V in every sample, which is the tilt of the net charge over the output voltage that the pump's rebuild has to remove. The trim codes did not move. The untrimmed figure moved in six samples and the static mismatch in three, since both come from runs that shared the same operating point. The tt sample of seed 11 that read −12 fC at code 4 (schematic, section "Bench CPU") was not rerun; its form, a whole pulse lost at 0.45 V and a low code, is the same.
