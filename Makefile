@@ -25,8 +25,8 @@ loop-preset-offsets: $(BUILD)/layout/pump.gds
 	signoff sim signoff/synth.toml loop_preset_plus20 --corner ss
 	signoff sim signoff/synth.toml loop_preset_minus20 --corner ss
 
-# Compile the logic and check the scripts
-build: $(BUILD)/modulator.vvp $(BUILD)/synth_logic.json $(BUILD)/layout/pump.gds
+# Compile the logic, draw and extract the pump, and check the scripts
+build: $(BUILD)/modulator.vvp $(BUILD)/synth_logic.json $(BUILD)/layout/pump.gds $(BUILD)/layout/pump_merged.spice
 	$(PYTHON) -m py_compile scripts/*.py model/*.py
 
 $(BUILD)/modulator.vvp: $(RTL) benches/loop_cosim.sv
@@ -49,6 +49,16 @@ $(BUILD)/layout/pump.gds: layout/pump.tcl spice/pump.spice
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pump.tcl </dev/null >magic.log 2>&1
 	tail -n 1 $(BUILD)/layout/magic.log
 	test -s $@
+
+# Extract the drawn pump, then merge its parallel fingers for the benches
+# An empty merged var leaves the project's netlist out of the configuration, since it is made from this one.
+$(BUILD)/extracted/pump.spice: $(BUILD)/layout/pump.gds spice/pump.spice
+	rm -f $@
+	signoff extract signoff/pump.toml pump -D merged=
+	test -s $@
+
+$(BUILD)/layout/pump_merged.spice: $(BUILD)/extracted/pump.spice scripts/merge_extraction.py
+	$(PYTHON) scripts/merge_extraction.py $< $@
 
 # Run the tests, then the sign-off
 test: pytest signoff
