@@ -32,22 +32,22 @@ $(VENV_STAMP): requirements.txt
 	@$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check --no-input -r requirements.txt
 	@touch $@
 
-loop: $(BUILD)/layout/pump.gds $(VENV_STAMP)
+loop: $(BUILD)/layout/pump.gds $(BUILD)/layout/pump_merged.spice $(VENV_STAMP)
 	signoff sim signoff/synth.toml loop --corner tt
 
 # Run the whole transistor loop for 4 us, outside CI
-loop-full: $(BUILD)/layout/pump.gds $(VENV_STAMP)
+loop-full: $(BUILD)/layout/pump.gds $(BUILD)/layout/pump_merged.spice $(VENV_STAMP)
 	signoff sim signoff/synth.toml loop_full --corner tt
 
 # Settle at ss from presets 3 and 20 mV off, one run after another, outside CI
-loop-preset-offsets: $(BUILD)/layout/pump.gds $(VENV_STAMP)
+loop-preset-offsets: $(BUILD)/layout/pump.gds $(BUILD)/layout/pump_merged.spice $(VENV_STAMP)
 	signoff sim signoff/synth.toml loop_preset_plus3 --corner ss
 	signoff sim signoff/synth.toml loop_preset_minus3 --corner ss
 	signoff sim signoff/synth.toml loop_preset_plus20 --corner ss
 	signoff sim signoff/synth.toml loop_preset_minus20 --corner ss
 
-# Compile the logic and check the scripts
-build: $(VENV_STAMP) $(BUILD)/modulator.vvp $(BUILD)/synth_logic.json $(BUILD)/layout/pump.gds
+# Compile the logic, draw and extract the pump, and check the scripts
+build: $(VENV_STAMP) $(BUILD)/modulator.vvp $(BUILD)/synth_logic.json $(BUILD)/layout/pump.gds $(BUILD)/layout/pump_merged.spice
 	python3 -m py_compile scripts/*.py model/*.py
 
 $(BUILD)/modulator.vvp: $(RTL) benches/loop_cosim.sv
@@ -71,6 +71,16 @@ $(BUILD)/layout/pump.gds: layout/pump.tcl spice/pump.spice
 	tail -n 1 $(BUILD)/layout/magic.log
 	test -s $@
 
+# Extract the drawn pump, then merge its parallel fingers for the benches
+# An empty merged var leaves the project's netlist out of the configuration, since it is made from this one.
+$(BUILD)/extracted/pump.spice: $(BUILD)/layout/pump.gds spice/pump.spice
+	rm -f $@
+	signoff extract signoff/pump.toml pump -D merged=
+	test -s $@
+
+$(BUILD)/layout/pump_merged.spice: $(BUILD)/extracted/pump.spice scripts/merge_extraction.py
+	python3 scripts/merge_extraction.py $< $@
+
 # Run the tests, then the sign-off
 test: pytest signoff
 
@@ -81,7 +91,7 @@ pytest: $(VENV_STAMP)
 	exit $$status
 
 # Sign off the drawn pump and the synthesizer side by side; either failing fails the target
-signoff: $(BUILD)/layout/pump.gds $(VENV_STAMP)
+signoff: $(BUILD)/layout/pump.gds $(BUILD)/layout/pump_merged.spice $(VENV_STAMP)
 	SIGNOFF='$(SIGNOFF)' scripts/signoff_side_by_side.sh $(BUILD)/signoff-logs \
 		signoff/pump.toml:$(PUMP_CORES) signoff/synth.toml:$(SYNTH_CORES)
 
