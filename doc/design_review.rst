@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by readers who had only the requirements and the plan,
 and twice more as it changed: once on the plan alone (cases R1 to R3), once on the first transistor
-loop as built (L1 to L8), and once on the changes that followed (A1 to A5). Each case below is fixed
-in the architecture. The last column names the test or run that covers it now. Where that test or
+loop as built (L1 to L8), once on the changes that followed (A1 to A5), once on the drawn pump and
+the split loop (P1 to P7) and once on the changes for P1 to P4 (Q1 to Q5). Each case below is fixed
+in the architecture, except P5 and P7, which belong to the pump's rebuild. The last column names the test or run that covers it now. Where that test or
 run is missing or its row is not met, the item also stands in ``signoff/pending``.
 
 .. list-table::
@@ -198,3 +199,83 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Lock also needs the lock window for the same 1024 cycles.
      - Logic bench cases dead_pump_200_ppm and dead_pump_900_ppm; pfd_window bench row on the flags'
        decisions. The bound depends on the phase at close (``signoff/pending``).
+   * - P1
+     - CI took 103 of its 120 minutes on 8 cores, and its printed CPU left out the ff settling run,
+       which reached its time-out. The extracted pump's 391 fingers slowed every pump bench.
+     - Blocks every landing
+     - Settling run from steady state, the extraction's parallel fingers merged into one device of
+       the summed width and nf, static phase error at tt judged once in the pump's configuration, the
+       filter fault on a short bench at tt, each bench held to its share.
+     - @P1@
+   * - P2
+     - The lock figure measured the bench's 200 ps start step and about 7 ppm of step error, not the
+       circuit.
+     - Falsifies lock
+     - The settling run starts in steady state at its own deck's zero-charge lag and reads lock over
+       0.2 to 1.2 µs, with the step limit checked at half the step.
+     - @P2@
+   * - P3
+     - model_agreement compared a model with 13 to 16 % more loop gain and a pump curve at another
+       vctrl.
+     - Falsifies model_agreement
+     - The model runs with the settling run's own fitted line, its pump curve at the run's vctrl and
+       trim code and its divider delay, on the response to a 200 ps step at 1.2 µs.
+     - @P3@
+   * - P4
+     - The fractional spur and jitter rows were judged on the nominal pump, while the samples leave
+       the static currents up to 14.7 % apart.
+     - Falsifies fractional_spur and jitter
+     - The model scales the UP side of the measured curve by the measured mismatch in both signs and
+       judges the worse; the pump term takes the measured reset pulse.
+     - @P4@
+   * - P5
+     - The pump's net charge tilts over vctrl, because its switches' sources follow vctrl, both
+       cascodes leave saturation at the ends of the range at ss and the followers hold the dummy off
+       core.
+     - Blocks static_phase_error and pump_static_mismatch
+     - Rebuild of the pump core (cascoded steering, one rail-to-rail amplifier, four times the UP
+       mirror's area), not done yet.
+     - @P5@
+   * - P6
+     - Three ss samples lost a whole UP pulse at 0.45 V, which read as a cliff of about −240 ps.
+     - Falsifies static_phase_error at ss
+     - Trace with 5 ps steps and probes on the switches and the PFD flip-flops.
+     - @P6@
+   * - P7
+     - The pump's layout script routes every net to trunks at its edge: 98,277 µm² and 2,652 fF of
+       wire.
+     - Weakens static_phase_error, pump_static_mismatch and the drivers' power
+     - Draw the rebuilt pump with explicit placements and wires, switches, drivers and amplifier
+       beside the output, not done yet.
+     - @P7@
+   * - Q1
+     - A settling run that starts at lock reads lock with a dead pump, and its window reads the start
+       phase at about 0.5 ppm a ps.
+     - Falsifies lock
+     - The ten-cycle run keeps its 200 ps offset and its count and correction are rows at every
+       corner; the start phase is the settling deck's own zero-charge lag; the model's figure for the
+       same window is printed beside the lock figure.
+     - @Q1@
+   * - Q2
+     - Subtracting each trajectory's settled mean after the step halves any error.
+     - Falsifies model_agreement
+     - Each trajectory less its own mean before the step, compared over at least 120 cycles after it.
+     - @Q2@
+   * - Q3
+     - Merging fingers with ngspice's m gives N fingers one draw of a single finger's sigma, and the
+       merge renumbers the samples.
+     - Falsifies every mismatch row
+     - Merge into the summed width and nf, never m or the kit's mult; compare 20 seeds on both
+       netlists; trace P6 before the merge.
+     - @Q3@
+   * - Q4
+     - A mismatch typed into the model from one CI run stays when a later pump change raises it.
+     - Falsifies fractional_spur and jitter over time
+     - The typed figure carries a content hash of the pump's netlist and layout script, and a test
+       fails when they change.
+     - @Q4@
+   * - Q5
+     - The CPU shares covered only five benches and were below the records.
+     - Blocks the CI budget
+     - A split of the whole 160 minutes by bench, each bench measured against it at every corner.
+     - @Q5@
