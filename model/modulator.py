@@ -1,6 +1,7 @@
 """Time-variant MASH-111 modulator model."""
 
 import argparse
+import functools
 import sys
 import time
 
@@ -39,6 +40,14 @@ def stage_signs(count, taps=SIGN_TAPS):
     states = lfsr_states(min(count, LFSR_PERIOD))
     states = np.resize(states, count)
     return np.stack([2 * ((states >> tap) & 1) - 1 for tap in taps], axis=1)
+
+
+@functools.lru_cache(maxsize=2)
+def native_signs(count, taps=SIGN_TAPS):
+    """stage_signs as the C modulator takes them, kept for the next fraction of a sweep."""
+    signs = np.ascontiguousarray(stage_signs(count, taps), dtype=np.int8)
+    signs.flags.writeable = False
+    return signs
 
 
 def scale_error(error, sign):
@@ -175,7 +184,7 @@ def simulate(int_word, frac, count, plain=False, taps=SIGN_TAPS, internals=False
     if native:
         from model import native as compiled
 
-        result = compiled.mash_run(frac, count, stage_signs(count, taps), plain=plain)
+        result = compiled.mash_run(frac, count, native_signs(count, tuple(taps)), plain=plain)
     else:
         result = run(frac, count, plain=plain, taps=taps, trace=internals)
     arithmetic = result[0] if internals else result

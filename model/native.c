@@ -50,16 +50,22 @@ void mash_run(int64_t frac, int64_t count, int plain, const int8_t *signs, int64
 }
 
 /* Step the loop once a reference cycle, the arithmetic of spurs.cycle_loop */
+/* Divisions are taken as products with reciprocals found once, which keeps the long records fast. */
 void cycle_loop(int64_t cycles, const double *excess, double f0, double kv, double delay, double period,
                 int64_t mode_count, const double *residues, const double *poles, const int8_t *integrating,
                 const double *decay, const double *area, double direct, int64_t point_count, const double *points,
                 const double *charges, double *offsets, double *phases, double *modes)
 {
     double first = points[0], last = points[point_count - 1], step = points[1] - points[0];
+    double per_f0 = 1.0 / f0, per_step = 1.0 / step;
+    double per_pole[mode_count];
     double psi = 0.0;
 
+    for (int64_t i = 0; i < mode_count; i++)
+        per_pole[i] = integrating[i] ? 0.0 : 1.0 / poles[i];
+
     for (int64_t n = 0; n < cycles; n++) {
-        double offset = (excess[n] - psi) / f0;
+        double offset = (excess[n] - psi) * per_f0;
         double charge;
         offsets[n] = offset;
         phases[n] = psi;
@@ -70,10 +76,10 @@ void cycle_loop(int64_t cycles, const double *excess, double f0, double kv, doub
         } else if (offset >= last) {
             charge = charges[point_count - 1];
         } else {
-            int64_t k = (int64_t)((offset - first) / step);
+            int64_t k = (int64_t)((offset - first) * per_step);
             if (k > point_count - 2)
                 k = point_count - 2;
-            double weight = (offset - points[k]) / step;
+            double weight = (offset - points[k]) * per_step;
             charge = charges[k] + weight * (charges[k + 1] - charges[k]);
         }
 
@@ -90,7 +96,7 @@ void cycle_loop(int64_t cycles, const double *excess, double f0, double kv, doub
                 modes[i] += r;
             } else {
                 double tail = exp(poles[i] * remain);
-                gained += modes[i] * area[i] + r * (tail - 1) / poles[i];
+                gained += modes[i] * area[i] + r * (tail - 1) * per_pole[i];
                 modes[i] = modes[i] * decay[i] + r * tail;
             }
         }

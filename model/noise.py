@@ -295,9 +295,8 @@ def measure_sources(folder, header, netlist, stdcells, corner, vdd):
 BAND_HZ = (10e3, 50e6)
 GRID_POINTS = 400
 
-# Assumed reference floor, and the PFD reset pulse that sets the pump's on-time
+# Assumed reference floor
 REFERENCE_FLOOR_DBC = -150.0
-PFD_RESET_S = 200e-12
 
 # Gate stages in each timing path, for the bounded buffer and divider terms
 REFERENCE_STAGES = {"ref_in": 2, "refrun": 2, "clkup": 2}
@@ -361,15 +360,18 @@ def linear_pump(pump_charge, span_s=1e-9):
     return lambda offset: middle + slope * offset
 
 
-def jitter_budget(params, sources, sequence, pump_charge, vtune0_v=0.85):
+def jitter_budget(params, sources, sequence, pump_charge, reset_s, vtune0_v=0.85):
     """Phase noise and integrated jitter of each source at the output, and their root sum of squares.
 
     sources is what measure_sources returns; sequence holds the moduli at the jitter row's fraction;
-    pump_charge is the measured net charge against PFD offset. Every figure is an estimate from
+    pump_charge is the net charge against PFD offset; reset_s is the PFD's reset pulse measured at
+    the corner, the time both UP and DN are on at zero offset. Every figure is an estimate from
     .noise and simulated sensitivities.
     """
-    from model import loop, spurs
+    from model import loop
 
+    if not np.isfinite(reset_s) or not 0 < reset_s < 0.5 / params.reference_hz:
+        raise ValueError(f"reset pulse {reset_s!r} s is not a measured pulse width")
     sequence = np.asarray(sequence, float)
     frequency = np.logspace(np.log10(BAND_HZ[0]), np.log10(BAND_HZ[1]), GRID_POINTS)
     carrier = params.divide_ratio * params.reference_hz
@@ -389,7 +391,7 @@ def jitter_budget(params, sources, sequence, pump_charge, vtune0_v=0.85):
 
     # Pump current noise for the fraction of the cycle it conducts
     moduli_excess = np.cumsum(sequence - sequence.mean()) / carrier
-    on_time = (PFD_RESET_S + np.mean(np.abs(moduli_excess - moduli_excess.mean()))) * params.reference_hz
+    on_time = (reset_s + np.mean(np.abs(moduli_excess - moduli_excess.mean()))) * params.reference_hz
     pump = np.interp(frequency, sources["pump"][0], np.asarray(sources["pump"][1]) ** 2) * on_time
     psd["pump"] = pump * np.abs(loop.noise_transfer(params, "pump_current", frequency)) ** 2
 
@@ -468,15 +470,28 @@ def write_phase_noise(path, budget):
     np.savetxt(path, rows, delimiter=",", header="frequency_hz," + ",".join(names), comments="", fmt="%.6e")
 
 
-def report_jitter(folder, header, netlist, stdcells, corner, vdd, params, pump_charge, frac=2048, count=2**15):
-    """Measure the sources, print the jitter by source and write the phase noise for the plot."""
-    from model import modulator
+def report_jitter(folder, header, netlist, stdcells, corner, vdd, params, curves, judged, reset_s, frac=2048,
+                  count=2**15):
+    """Measure the sources once, print the jitter through each pump curve and write the judged one's phase noise.
 
+    curves maps a name to a pump curve; the row's figure is the worse of the curves named in judged,
+    and each curve's total is printed as jitter_NAME_ps beside it.
+    """
+    from model import mismatch, modulator
+
+    if not judged or any(name not in curves for name in judged):
+        raise ValueError(f"judged curves {judged} must be among {list(curves)}")
     started = time.process_time()
     sources = measure_sources(folder, header, netlist, stdcells, corner, vdd)
     moduli = 24 + modulator.simulate(24, frac, max(count, CYCLE_WARMUP + CYCLE_RECORD))[0]
-    budget = jitter_budget(params, sources, moduli, pump_charge)
+    budgets = {name: jitter_budget(params, sources, moduli, curve, reset_s) for name, curve in curves.items()}
     log("jitter is an estimate from .noise and simulated sensitivities: ngspice devices are silent in transient")
+    for name, budget in budgets.items():
+        print(f"jitter_{name}_ps = {budget['total_s'] * 1e12:.4f}")
+        print(f"jitter_pump_nonlinearity_{name}_ps = {budget['jitter_s']['pump_nonlinearity'] * 1e12:.4f}")
+    worst = mismatch.worse({name: budgets[name]["total_s"] for name in judged})
+    budget = budgets[worst]
+    log(f"judged on the {worst} curve, the worse of {', '.join(judged)}; its sources follow")
     for name, value in budget["jitter_s"].items():
         print(f"jitter_{name}_ps = {value * 1e12:.4f}")
     print(f"jitter_ps = {budget['total_s'] * 1e12:.4f}")
@@ -487,12 +502,12 @@ def report_jitter(folder, header, netlist, stdcells, corner, vdd, params, pump_c
     print(f"osc_pn_1mhz_dbc = {free_running_dbc(sources, 1e6):.2f}")
     print(f"pump_on_fraction = {budget['on_time']:.4f}")
     log(f"reference floor {REFERENCE_FLOOR_DBC:.0f} dBc/Hz assumed; buffer {budget['buffer_s'] * 1e15:.1f} fs and "
-        f"divider bound {budget['divider_s'] * 1e15:.1f} fs an edge; cycle model {budget['cycle_model_s']['measured'] * 1e12:.3f} ps "
-        f"with the measured pump against {budget['cycle_model_s']['linear'] * 1e12:.3f} ps with a straight one")
+        f"divider bound {budget['divider_s'] * 1e15:.1f} fs an edge; pump on for the {reset_s * 1e12:.1f} ps reset "
+        f"pulse and the mean offset; cycle model {budget['cycle_model_s']['measured'] * 1e12:.3f} ps with the "
+        f"{worst} curve against {budget['cycle_model_s']['linear'] * 1e12:.3f} ps with a straight one")
     write_phase_noise(Path(folder) / "phase_noise.csv", budget)
     print(f"jitter_cpu_minutes = {(time.process_time() - started) / 60:.2f}")
-    return budget
-
+    return budgets, worst
 
 
 def main():

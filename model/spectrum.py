@@ -1,6 +1,7 @@
 """Line spectrum and period of a modulator sequence."""
 
 import argparse
+import functools
 import sys
 import time
 from collections import namedtuple
@@ -27,9 +28,12 @@ Line = namedtuple("Line", "frequency dbc floor_dbc")
 Period = namedtuple("Period", "cycles start")
 
 
+@functools.lru_cache(maxsize=4)
 def blackman_harris(length):
     k = 2 * np.pi * np.arange(length) / length
-    return 0.35875 - 0.48829 * np.cos(k) + 0.14128 * np.cos(2 * k) - 0.01168 * np.cos(3 * k)
+    window = 0.35875 - 0.48829 * np.cos(k) + 0.14128 * np.cos(2 * k) - 0.01168 * np.cos(3 * k)
+    window.flags.writeable = False
+    return window
 
 
 def checked_record(sequence):
@@ -61,9 +65,9 @@ def output_phase(sequence, kind):
         raise ValueError(f"kind must be 'phase' or 'frequency', not {kind!r}")
 
     # Remove the straight line through the record so that it wraps without a step
-    index = np.arange(len(phase))
-    slope, offset = np.polyfit(index, phase, 1)
-    return phase - (slope * index + offset)
+    index = np.arange(len(phase)) - (len(phase) - 1) / 2
+    slope = np.dot(index, phase) / np.dot(index, index)
+    return phase - (slope * index + phase.mean())
 
 
 def transfer_magnitude(transfer, frequency):
@@ -96,8 +100,12 @@ def spectrum(sequence, kind="frequency", transfer=None, reference=REFERENCE):
     phase = output_phase(sequence, kind)
     window = blackman_harris(len(phase))
     frequency = np.fft.rfftfreq(len(phase), 1 / reference)
-    transform = np.fft.rfft(phase * window) * 2 / np.sqrt(len(phase) * np.sum(window**2))
-    return frequency, transform * transfer_magnitude(transfer, frequency)
+    phase *= window
+    transform = np.fft.rfft(phase)
+    transform *= 2 / np.sqrt(len(phase) * np.dot(window, window))
+    if transfer is not None:
+        transform *= transfer_magnitude(transfer, frequency)
+    return frequency, transform
 
 
 def to_dbc(amplitude):
@@ -120,15 +128,20 @@ def find_lines(sequence, bandwidth, kind="frequency", transfer=None, reference=R
     line falls between bins. The record must resolve lowest (1 kHz) or lower.
     """
     frequency, transform = spectrum(sequence, kind, transfer, reference)
+    return lines_in(frequency, transform, bandwidth, lowest, margin)
+
+
+def lines_in(frequency, transform, bandwidth, lowest=LOWEST, margin=LINE_MARGIN_DB):
+    """The lines of a spectrum that spectrum() returned, as find_lines takes them."""
     if len(frequency) <= 2 * FLOOR_SPAN or frequency[FLOOR_SPAN] > lowest:
-        raise ValueError(f"a record of {len(sequence)} cycles does not resolve lines at {lowest:.0f} Hz")
+        raise ValueError(f"a record of {2 * (len(frequency) - 1)} cycles does not resolve lines at {lowest:.0f} Hz")
     first = FLOOR_SPAN
     last = min(np.searchsorted(frequency, bandwidth, side="right"), len(frequency) - FLOOR_SPAN)
     if last <= first:
         raise ValueError("the band holds no bins")
     if not np.all(np.isfinite(transform[:last + FLOOR_SPAN])):
         raise ValueError("|H| is not finite over the band, or its table does not cover it")
-    power = np.abs(transform) ** 2
+    power = np.abs(transform[:last + FLOOR_SPAN]) ** 2
     level = 10 * np.log10(np.maximum(power, 1e-60))
     bins = np.arange(first, last)
 
@@ -169,9 +182,14 @@ def sequence_period(sequence, longest=LONGEST_PERIOD, window=PERIOD_WINDOW, atte
     count = len(values)
     if count < 2 * window:
         raise ValueError(f"the period needs at least {2 * window} cycles, got {count}")
-    symbols, codes = np.unique(values, return_inverse=True)
-    if len(symbols) > 256:
-        raise ValueError("the sequence takes more than 256 values")
+    # Code the values as bytes, by offset from the lowest where they span under 256
+    low = values.min()
+    if int(values.max()) - int(low) < 256:
+        codes = values - low
+    else:
+        symbols, codes = np.unique(values, return_inverse=True)
+        if len(symbols) > 256:
+            raise ValueError("the sequence takes more than 256 values")
     data = codes.astype(np.uint8).tobytes()
     tail = data[count - window:]
     stop = count - 1

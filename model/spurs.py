@@ -5,7 +5,7 @@ import time
 
 import numpy as np
 
-from model import loop, modulator, native, spectrum
+from model import loop, mismatch, modulator, native, spectrum
 
 INTEGER = 24
 FULL_SCALE = 2**20
@@ -34,11 +34,11 @@ SWEEP = (
 )
 
 # Records: warm-up cycles dropped before the spectrum, and the cycles kept in each mode
-# The line finder needs 16 bins below a line, so 2^18 cycles resolve lines from 6.1 kHz and
-# 2^17 from 12.2 kHz. Reaching 1 kHz would take 1.6 million cycles a fraction, about eight
-# times the sweep's CPU budget.
+# The line finder needs 16 bins below a line, so 2^21 cycles resolve lines from 763 Hz and 2^17 from
+# 12.2 kHz. The exact cycles of the default mode at 1/4 and 1/2 set in after about 858,000 cycles, so
+# the default mode's records hold them too.
 WARMUP = 4096
-RECORD = {"default": 2**18, "plain": 2**17}
+RECORD = {"default": 2**21, "plain": 2**17}
 
 # Pump curve breakpoints: the curve is sampled once and interpolated linearly between them
 CURVE_SPAN_S = 3e-9
@@ -87,7 +87,7 @@ def cycle_loop(params, moduli, table, cycles):
     f0 = average * params.reference_hz
     kv = params.kv_hz_per_v
     delay = params.loop_delay_s
-    excess = np.concatenate([[0.0], np.cumsum(moduli[:cycles] - average)])[:cycles].tolist()
+    excess = np.concatenate([[0.0], np.cumsum(moduli[:cycles] - average)])[:cycles]
 
     # Per-mode constants over one period
     integrating = [abs(p) * period < 1e-9 for p in poles]
@@ -100,32 +100,44 @@ def cycle_loop(params, moduli, table, cycles):
 
 
 def band_ceiling(phase_rad, bandwidth, reference, transfer=None):
-    """Strongest main lobe of the phase spectrum in band, in dBc: a bound on any line the finder did not pick.
+    """Strongest main lobe of the phase spectrum in band, in dBc: a bound on any line the finder did not pick."""
+    frequency, transform = spectrum.spectrum(phase_rad, "phase", transfer, reference)
+    return ceiling_in(frequency, transform, len(phase_rad), bandwidth, reference)
+
+
+def ceiling_in(frequency, transform, count, bandwidth, reference):
+    """band_ceiling of a spectrum already taken.
 
     The power of each run of 2 LOBE + 1 bins is summed as the line finder sums a line's lobe, so a
     line reads at its level and noise reads somewhat above its floor.
     """
-    frequency, transform = spectrum.spectrum(phase_rad, "phase", transfer, reference)
-    lobe = np.convolve(np.abs(transform) ** 2, np.ones(2 * spectrum.LOBE + 1), mode="same")
-    lowest = spectrum.lowest_resolved(len(phase_rad), reference)
+    lowest = spectrum.lowest_resolved(count, reference)
     band = (frequency >= lowest) & (frequency <= bandwidth)
-    return float(spectrum.to_dbc(np.sqrt(np.max(lobe[band]))))
+    inside = np.nonzero(band)[0]
+    if inside.size == 0:
+        raise ValueError("the band holds no bins")
+    first, last = max(inside[0] - spectrum.LOBE, 0), inside[-1] + spectrum.LOBE + 1
+    lobe = np.convolve(np.abs(transform[first:last]) ** 2, np.ones(2 * spectrum.LOBE + 1), mode="same")
+    return float(spectrum.to_dbc(np.sqrt(np.max(lobe[inside - first]))))
+
+
+def record_lines(params, table, y, cycles, bandwidth):
+    """Lines and ceiling of one modulator record through the cycle loop with one pump curve."""
+    _, psi = cycle_loop(params, INTEGER + np.asarray(y), table, WARMUP + cycles)
+    phase = 2 * np.pi * psi[WARMUP:]
+    frequency, transform = spectrum.spectrum(phase, "phase", None, params.reference_hz)
+    lowest = spectrum.lowest_resolved(cycles, params.reference_hz)
+    lines = spectrum.lines_in(frequency, transform, bandwidth, lowest)
+    return {"lines": lines, "worst": spectrum.worst_line(lines), "lowest_hz": lowest, "cycles": cycles,
+            "ceiling_dbc": ceiling_in(frequency, transform, cycles, bandwidth, params.reference_hz)}
 
 
 def fraction_lines(params, table, frac, plain, cycles, bandwidth):
     """Lines of one fraction and mode through the cycle loop; returns a dict of its figures."""
     y, _ = modulator.simulate(INTEGER, frac, WARMUP + cycles, plain=plain, native=True)
-    _, psi = cycle_loop(params, INTEGER + y, table, WARMUP + cycles)
-    phase = 2 * np.pi * psi[WARMUP:]
-    lowest = spectrum.lowest_resolved(cycles, params.reference_hz)
-    lines = spectrum.find_lines(phase, bandwidth, kind="phase", reference=params.reference_hz, lowest=lowest)
-    worst = spectrum.worst_line(lines)
     period = spectrum.sequence_period(y[WARMUP:], longest=LONGEST_PERIOD)
-    return {
-        "frac": frac, "plain": plain, "lines": lines, "worst": worst, "lowest_hz": lowest,
-        "ceiling_dbc": band_ceiling(phase, bandwidth, params.reference_hz),
-        "period": period.cycles if period else None, "cycles": cycles,
-    }
+    return {"frac": frac, "plain": plain, "period": period.cycles if period else None,
+            **record_lines(params, table, y, cycles, bandwidth)}
 
 
 def worst_case(results):
@@ -143,30 +155,55 @@ def worst_case(results):
     return worst, worst["ceiling_dbc"], False
 
 
-def sweep(params, pump_charge, sweep_fractions=SWEEP, records=RECORD):
-    """Both modes over the fraction sweep; prints each fraction and the row's figures, returns all results."""
-    started = time.process_time()
-    table = charge_table(pump_charge)
-    bandwidth = loop.bandwidth_hz(params)
-    log(f"fraction sweep through the cycle loop, pump curve linear between {CURVE_STEP_S * 1e12:.0f} ps "
-        f"breakpoints over +-{CURVE_SPAN_S * 1e9:.1f} ns, lines up to the {bandwidth / 1e6:.3f} MHz bandwidth")
-    results = {"default": [], "plain": []}
-    for name, frac in sweep_fractions:
-        row = []
-        for mode in ("default", "plain"):
-            result = fraction_lines(params, table, frac, mode == "plain", records[mode], bandwidth)
-            result["name"] = name
-            results[mode].append(result)
-            worst = result["worst"]
-            text = (f"{worst.dbc:6.1f} dBc at {worst.frequency / 1e3:7.2f} kHz" if worst
-                    else f"no line, lobes under {result['ceiling_dbc']:6.1f} dBc")
-            row.append(f"{mode} {text}")
-        period = results["default"][-1]["period"]
-        period_text = f", period {period} cycles" if period else ""
-        log(f"F {frac:7d} ({name}): {'; '.join(row)}{period_text}")
+def describe(result):
+    worst = result["worst"]
+    if worst:
+        return f"{worst.dbc:6.1f} dBc at {worst.frequency / 1e3:7.2f} kHz"
+    return f"no line, lobes under {result['ceiling_dbc']:6.1f} dBc"
 
-    worst, level, is_line = worst_case(results["default"])
-    plain, plain_level, plain_is_line = worst_case(results["plain"])
+
+def sweep(params, curves, judged, sweep_fractions=SWEEP, records=RECORD):
+    """Both modes over the fraction sweep through each pump curve; prints the figures, returns all results.
+
+    curves maps a name to a pump curve. The row's figure is the worse of the curves named in judged,
+    and every curve's own worst is printed beside it as frac_spur_NAME_dbc.
+    """
+    if not judged or any(name not in curves for name in judged):
+        raise ValueError(f"judged curves {judged} must be among {list(curves)}")
+    started = time.process_time()
+    tables = {name: charge_table(curve) for name, curve in curves.items()}
+    bandwidth = loop.bandwidth_hz(params)
+    log(f"fraction sweep through the cycle loop, pump curves {', '.join(curves)} linear between "
+        f"{CURVE_STEP_S * 1e12:.0f} ps breakpoints over +-{CURVE_SPAN_S * 1e9:.1f} ns, lines up to the "
+        f"{bandwidth / 1e6:.3f} MHz bandwidth")
+    results = {name: {"default": [], "plain": []} for name in curves}
+    for label, frac in sweep_fractions:
+        period = None
+        for mode in ("default", "plain"):
+            y, _ = modulator.simulate(INTEGER, frac, WARMUP + records[mode], plain=mode == "plain", native=True)
+            if mode == "default":
+                found = spectrum.sequence_period(y[WARMUP:], longest=LONGEST_PERIOD)
+                period = found.cycles if found else None
+            row = []
+            for name in curves:
+                result = record_lines(params, tables[name], y, records[mode], bandwidth)
+                result.update({"frac": frac, "plain": mode == "plain", "name": label, "period": period})
+                results[name][mode].append(result)
+                row.append(f"{name} {describe(result)}")
+            log(f"F {frac:7d} ({label}), {mode}: {'; '.join(row)}")
+        if period:
+            log(f"F {frac:7d} ({label}): period {period} cycles")
+
+    # Print each curve's worst and the row's figure, the worse of the judged curves
+    figures = {mode: {name: worst_case(results[name][mode]) for name in curves} for mode in ("default", "plain")}
+    for name in curves:
+        print(f"frac_spur_{name}_dbc = {figures['default'][name][1]:.2f}")
+        print(f"frac_spur_plain_{name}_dbc = {figures['plain'][name][1]:.2f}")
+    judged_name = mismatch.worse({name: figures["default"][name][1] for name in judged})
+    worst, level, is_line = figures["default"][judged_name]
+    plain_name = mismatch.worse({name: figures["plain"][name][1] for name in judged})
+    plain, plain_level, _ = figures["plain"][plain_name]
+    log(f"judged on the {judged_name} curve, the worse of {', '.join(judged)}")
     print(f"frac_spur_dbc = {level:.2f}")
     print(f"frac_spur_frac = {worst['frac']}")
     if is_line:
@@ -175,10 +212,11 @@ def sweep(params, pump_charge, sweep_fractions=SWEEP, records=RECORD):
         log("no line in any default-mode record; the figure is the strongest lobe in band")
     print(f"frac_spur_plain_dbc = {plain_level:.2f}")
     print(f"frac_spur_plain_frac = {plain['frac']}")
-    for result in results["default"]:
+    for result in results[judged_name]["default"]:
         if result["period"] is not None:
             print(f"frac_period_cycles_{result['frac']} = {result['period']}")
-    log(f"lines from {results['default'][0]['lowest_hz'] / 1e3:.1f} kHz (default) and "
-        f"{results['plain'][0]['lowest_hz'] / 1e3:.1f} kHz (tv_plain); periods seen up to half a record")
+    first = results[judged_name]
+    log(f"lines from {first['default'][0]['lowest_hz'] / 1e3:.2f} kHz (default) and "
+        f"{first['plain'][0]['lowest_hz'] / 1e3:.1f} kHz (tv_plain); periods seen up to half a record")
     print(f"spur_cpu_minutes = {(time.process_time() - started) / 60:.2f}")
-    return results
+    return results, judged_name

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import loopmeasure  # noqa: E402
 import numpy as np  # noqa: E402
 import loop_bench  # noqa: E402
-from model import comparisons, decks, loop, modulator, noise, spurs  # noqa: E402
+from model import comparisons, decks, loop, mismatch, modulator, noise, spurs  # noqa: E402
 from model.decks import render, write_stdcells  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -85,6 +85,9 @@ WINDOW_S = 1e-6
 
 # Offsets kept out of the slope fits, where the dead zone and reset pulse bend the curves
 LINEAR_FROM_S = 0.3e-9
+
+# Pump curves on which the spur and jitter rows are judged, the worse taken: UP stronger and UP weaker
+SIGNS = ("plus", "minus")
 
 
 BenchError = decks.DeckError
@@ -163,19 +166,37 @@ def integrate_windows(time_s, current_a, windows):
     return np.array(charges)
 
 
-def pulse_width_in(time_s, wave, level, start, stop):
-    """Width of the one high pulse that starts within [start, stop], or 0 if none starts there."""
+def pulse_edges_in(time_s, wave, level, start, stop):
+    """Rise and fall of the one high pulse that starts within [start, stop], or None if none starts there."""
     rises = loopmeasure.rising_crossings(time_s, wave, level)
     falls = loopmeasure.falling_crossings(time_s, wave, level)
     rises = rises[(rises >= start) & (rises < stop)]
     if rises.size == 0:
-        return 0.0
+        return None
     if rises.size > 1:
         raise loopmeasure.MeasureError(f"{rises.size} pulses in [{start:.4g}, {stop:.4g}] s")
     after = falls[falls > rises[0]]
     if after.size == 0:
         raise loopmeasure.MeasureError(f"pulse at {rises[0]:.4g} s does not end")
-    return after[0] - rises[0]
+    return rises[0], after[0]
+
+
+def pulse_width_in(time_s, wave, level, start, stop):
+    """Width of the one high pulse that starts within [start, stop], or 0 if none starts there."""
+    edges = pulse_edges_in(time_s, wave, level, start, stop)
+    return 0.0 if edges is None else edges[1] - edges[0]
+
+
+def overlap_width(time_s, up, dn, level, start, stop):
+    """Time that UP and DN are both high in the window, from the later rise to the earlier fall."""
+    up_edges = pulse_edges_in(time_s, up, level, start, stop)
+    dn_edges = pulse_edges_in(time_s, dn, level, start, stop)
+    if up_edges is None or dn_edges is None:
+        raise loopmeasure.MeasureError(f"no UP or no DN pulse in [{start:.4g}, {stop:.4g}] s")
+    width = min(up_edges[1], dn_edges[1]) - max(up_edges[0], dn_edges[0])
+    if not width > 0:
+        raise loopmeasure.MeasureError(f"UP and DN do not overlap in [{start:.4g}, {stop:.4g}] s")
+    return width
 
 
 def measured_offsets(time_s, reference, divided, level, windows):
@@ -260,6 +281,11 @@ def measure_pump(folder, fields, code=None, ends=True):
         order = np.argsort(seen)
         curves[vctrl] = {"offset_s": seen[order], "charge_c": charge[order], "net_width_s": net_width[order],
                          "time_s": time_s, "current_a": waves["i(vhold)"], "windows": windows[order]}
+
+        # Measure the reset pulse in the cycle nearest zero offset
+        if count == OFFSETS_S.size:
+            start, stop = windows[int(np.argmin(np.abs(seen)))]
+            curves[vctrl]["reset_s"] = overlap_width(time_s, waves["v(up)"], waves["v(dn)"], vdd / 2, start, stop)
     return code, curves
 
 
@@ -548,6 +574,7 @@ def pump_figures(code, curves):
     for vctrl in curves:
         print(f"icp_ua_{round(vctrl * 100):03d} = {icp[vctrl] * 1e6:.2f}")
     print(f"static_offset_ps = {lock_offset * 1e12:.2f}")
+    print(f"pfd_reset_ps = {middle['reset_s'] * 1e12:.1f}")
     return middle, pfd_gain, icp, lock_offset
 
 
@@ -672,10 +699,28 @@ def model_figures(folder, fields, corner, vdd, netlist):
     print(f"ref_spur_dbc = {spur:.2f}")
 
     # Jitter by source at the jitter row's corner, fractional spurs and the two comparisons
+    curves = mismatched_curves(middle, pump_charge)
     if corner == "ss":
-        noise.report_jitter(folder, fields["HEADER"], netlist, fields["STDCELLS"], corner, vdd, params, pump_charge)
-    spurs.sweep(params, pump_charge)
+        noise.report_jitter(folder, fields["HEADER"], netlist, fields["STDCELLS"], corner, vdd, params, curves,
+                            SIGNS, middle["reset_s"])
+    spurs.sweep(params, curves, SIGNS)
     comparisons.compare(params)
+
+
+def mismatched_curves(middle, pump_charge):
+    """The nominal pump curve and its UP side scaled by the applied mismatch in each sign; prints the mismatch."""
+    limit = mismatch.row_limit_pct()
+    applied = mismatch.applied_pct(limit_pct=limit)
+    signed, magnitude, own = mismatch.signed_curves(pump_charge, middle["offset_s"], middle["charge_c"], applied)
+    source = mismatch.WORST_SAMPLE_RUN if applied > limit else f"the {limit:g} % limit of {mismatch.ROW}"
+    log(f"static mismatch {magnitude * 100:.2f} % in both signs, from {source}; the nominal curve's own is "
+        f"{own * 100:+.2f} % and is taken out, so that each sign has exactly that mismatch")
+    changed = mismatch.changed_files()
+    if changed:
+        log(f"{', '.join(changed)} differ from the digests typed in with the mismatch: it needs measuring again")
+    print(f"spur_mismatch_pct = {magnitude * 100:.2f}")
+    print(f"pump_curve_mismatch_pct = {own * 100:.2f}")
+    return {"nominal": pump_charge, **signed}
 
 
 def main():

@@ -220,6 +220,24 @@ def test_pulse_width_and_offsets():
         model_bench.measured_offsets(time_s, reference, reference * 0, 0.9, [(0, 9e-9)])
 
 
+def test_reset_pulse_is_the_overlap_of_up_and_dn():
+    time_s = np.linspace(0, 10e-9, 10001)
+    up = pulse(time_s, 2.000e-9, 350e-12)
+    dn = pulse(time_s, 2.010e-9, 342e-12)
+
+    # DN rises 10 ps after UP and falls 2 ps after it, so both are on for 340 ps, whichever is named first
+    assert model_bench.overlap_width(time_s, up, dn, 0.9, 0, 5e-9) == pytest.approx(340e-12, abs=2e-12)
+    assert model_bench.overlap_width(time_s, dn, up, 0.9, 0, 5e-9) == pytest.approx(340e-12, abs=2e-12)
+    assert model_bench.overlap_width(time_s, up, pulse(time_s, 1.9e-9, 200e-12), 0.9, 0, 5e-9) == pytest.approx(
+        100e-12, abs=2e-12)
+    with pytest.raises(MeasureError):
+        model_bench.overlap_width(time_s, up, pulse(time_s, 3e-9, 200e-12), 0.9, 0, 5e-9)
+    with pytest.raises(MeasureError):
+        model_bench.overlap_width(time_s, up, dn * 0, 0.9, 0, 5e-9)
+    with pytest.raises(MeasureError):
+        model_bench.overlap_width(time_s, up, np.where(time_s > 2.1e-9, 1.8, dn), 0.9, 0, 5e-9)
+
+
 def test_slope_and_zero_crossing():
     offsets = np.array([-1.5, -0.5, -0.1, 0, 0.1, 0.5, 1.5]) * 1e-9
     charges = 60e-6 * offsets + 0.3e-15

@@ -25,18 +25,20 @@ def python_cycle_loop(params, moduli, table, cycles):
     area = [period if flat else (math.exp(p * period) - 1) / p for p, flat in zip(poles, integrating)]
     modes = [0.0] * len(poles)
     first, last, step = points[0], points[-1], points[1] - points[0]
+    per_f0, per_step = 1.0 / f0, 1.0 / step
+    per_pole = [0.0 if flat else 1.0 / p for p, flat in zip(poles, integrating)]
     psi = 0.0
     offsets, phases = [0.0] * cycles, [0.0] * cycles
     for n in range(cycles):
-        offset = (excess[n] - psi) / f0
+        offset = (excess[n] - psi) * per_f0
         offsets[n], phases[n] = offset, psi
         if offset <= first:
             charge = charges[0]
         elif offset >= last:
             charge = charges[-1]
         else:
-            k = min(int((offset - first) / step), len(points) - 2)
-            charge = charges[k] + (offset - points[k]) / step * (charges[k + 1] - charges[k])
+            k = min(int((offset - first) * per_step), len(points) - 2)
+            charge = charges[k] + (offset - points[k]) * per_step * (charges[k + 1] - charges[k])
         lag = min(max(offset, 0.0) + params.loop_delay_s, period)
         remain = period - lag
         gained = direct * charge
@@ -47,7 +49,7 @@ def python_cycle_loop(params, moduli, table, cycles):
                 modes[i] += r
             else:
                 tail = math.exp(poles[i] * remain)
-                gained += modes[i] * area[i] + r * (tail - 1) / poles[i]
+                gained += modes[i] * area[i] + r * (tail - 1) * per_pole[i]
                 modes[i] = modes[i] * decay[i] + r * tail
         psi += params.kv_hz_per_v * gained
     return np.array(offsets), np.array(phases)

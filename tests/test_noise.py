@@ -146,3 +146,43 @@ def test_run_ngspice_returns_the_log_and_fails_on_an_error(tmp_path):
     assert "7.500000e-01" in noise.run_ngspice(good, tmp_path, "good")
     with pytest.raises(RuntimeError):
         noise.run_ngspice("broken\nv1 top 0 1\nm1 top top 0 0 nomodel\n.control\nop\n.endc\n.end\n", tmp_path, "broken")
+
+
+def quiet_sources(pump_density):
+    """Measured sources with every one silent but the pump's white current noise."""
+    frequency = np.logspace(3, 8, 60)
+    silent = (frequency, np.zeros_like(frequency))
+    phases = np.linspace(0, 1, 12, endpoint=False)
+    return {
+        "oscillator_hz": 2.4e9, "isf_phases": phases, "isf_s_per_c": np.zeros(12), "bias_phases": phases,
+        "tank_a2_per_hz": np.zeros(12), "tail_hz_per_a": 0.0, "tail": silent,
+        "pump": (frequency, np.full_like(frequency, pump_density)), "tune": silent,
+        "gates": {"inv_2": silent, "nand2_1": silent},
+        "edge_rates": {"ref_in": 1e10, "refrun": 1e10, "clkup": 1e10, "fdiv_f": 1e10},
+    }
+
+
+def test_pump_term_follows_the_measured_reset_pulse(monkeypatch):
+    from test_spurs import design_point
+
+    # Shorten the cycle model, which this term does not use
+    monkeypatch.setattr(noise, "CYCLE_WARMUP", 256)
+    monkeypatch.setattr(noise, "CYCLE_RECORD", 2048)
+    params = design_point()
+    moduli = np.full(noise.CYCLE_WARMUP + noise.CYCLE_RECORD, 24.0)
+
+    def pump(offset):
+        return 72e-6 * offset
+
+    budgets = {reset: noise.jitter_budget(params, quiet_sources(1e-11), moduli, pump, reset)
+               for reset in (87e-12, 348e-12)}
+    for reset, budget in budgets.items():
+        print(f"reset {reset * 1e12:.0f} ps: pump term {budget['jitter_s']['pump'] * 1e15:.2f} fs")
+        assert budget["on_time"] == pytest.approx(reset * 100e6)
+
+    # Four times the on-time is twice the rms jitter
+    ratio = budgets[348e-12]["jitter_s"]["pump"] / budgets[87e-12]["jitter_s"]["pump"]
+    assert ratio == pytest.approx(2.0, rel=1e-9)
+    for garbled in (float("nan"), 0.0, -200e-12, 6e-9):
+        with pytest.raises(ValueError):
+            noise.jitter_budget(params, quiet_sources(1e-11), moduli, pump, garbled)

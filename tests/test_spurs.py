@@ -136,3 +136,31 @@ def test_polynomial_and_dead_zone_known_values():
     assert pump(400e-12) == 0.0
     assert pump(1450e-12) == pytest.approx(72e-6 * 1e-9)
     assert pump(-1450e-12) == pytest.approx(-72e-6 * 1e-9)
+
+
+def printed(text, name):
+    values = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith(f"{name} = ")]
+    assert len(values) == 1, f"{name} printed {len(values)} times"
+    return values[0]
+
+
+def test_sweep_judges_the_worse_curve_in_either_order(capsys):
+    params = design_point()
+    curves = {"nominal": mismatched(0.0), "small": mismatched(0.02), "large": mismatched(0.08)}
+    fractions = (("1/512", 2048), ("2101/2^20", 2101))
+    records = {"default": 2**16, "plain": 2**15}
+    for judged in (("small", "large"), ("large", "small")):
+        _, worst = spurs.sweep(params, curves, judged, sweep_fractions=fractions, records=records)
+        text = capsys.readouterr().out
+        assert worst == "large"
+        assert printed(text, "frac_spur_dbc") == printed(text, "frac_spur_large_dbc")
+        assert printed(text, "frac_spur_large_dbc") > printed(text, "frac_spur_small_dbc") + 6
+        assert printed(text, "frac_spur_small_dbc") > printed(text, "frac_spur_nominal_dbc") + 6
+    with pytest.raises(ValueError):
+        spurs.sweep(params, curves, ("plus",), sweep_fractions=fractions, records=records)
+    with pytest.raises(ValueError):
+        spurs.sweep(params, curves, (), sweep_fractions=fractions, records=records)
+
+
+def test_default_records_resolve_lines_from_1_khz():
+    assert spectrum.lowest_resolved(spurs.RECORD["default"]) <= 1e3

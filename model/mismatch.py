@@ -1,0 +1,130 @@
+"""Pump mismatch of the spur and jitter rows."""
+
+import hashlib
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/synth.toml"
+ROW = "pump_static_mismatch"
+
+# Worst static UP/DN mismatch after trim over the pump bench's samples, in the last clean-clone CI run
+# The figure holds only for the pump it was measured on. A test fails as soon as either file differs from
+# its digest, so measure the samples again after every change of the pump and type in the new figure,
+# run and digests together.
+WORST_SAMPLE_PCT = 14.72
+WORST_SAMPLE_RUN = "pump bench, ss, extracted layout, CI run of 781bb0d"
+PUMP_FILES = {
+    "spice/pump.spice": "0b3e1d39d2aabdc6e47f735ee041134c5e7a6a0e20491b3ea303bf0f6dafa3a8",
+    "layout/pump.tcl": "87cee8965998987a143748270b6ef1c0e48cbc0e09521a4667403b3dc4657e35",
+}
+
+# Offsets kept out of the slope fits, where the reset pulse bends the curve
+LINEAR_FROM_S = 0.3e-9
+
+
+def row_limit_pct(config=ROOT / CONFIG, row=ROW):
+    """The max of the pump_static_mismatch row in the synthesizer's configuration, in per cent."""
+    with open(config, "rb") as stream:
+        rows = [spec for spec in tomllib.load(stream).get("spec", []) if spec.get("name") == row]
+    if len(rows) != 1:
+        raise ValueError(f"{config} holds {len(rows)} rows named {row}, not one")
+    limit = rows[0].get("max")
+    if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not 0 < limit < 100:
+        raise ValueError(f"row {row} has no usable max: {limit!r}")
+    return float(limit)
+
+
+def applied_pct(measured_pct=WORST_SAMPLE_PCT, limit_pct=None):
+    """Mismatch the rows take: the row's limit, or the worst sample where that is larger.
+
+    Once the row is met every sample lies inside its limit, so the limit bounds them all.
+    """
+    limit_pct = row_limit_pct() if limit_pct is None else limit_pct
+    for value in (measured_pct, limit_pct):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < 100:
+            raise ValueError(f"mismatch {value!r} is not a percentage")
+    return float(max(limit_pct, measured_pct))
+
+
+def file_digest(path):
+    """sha256 of a file's bytes, in hex."""
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def changed_files(root=ROOT, files=PUMP_FILES):
+    """The pump files whose content no longer matches the digest typed in with the figure."""
+    return [name for name, digest in files.items() if file_digest(Path(root) / name) != digest]
+
+
+def current_ratio(mismatch):
+    """Iup / Idn for currents m apart, m = (Iup - Idn) / ((Iup + Idn) / 2) as the pump bench defines it."""
+    if not np.isfinite(mismatch) or abs(mismatch) >= 2:
+        raise ValueError(f"mismatch {mismatch!r} is outside -2 to 2")
+    return (2 + mismatch) / (2 - mismatch)
+
+
+def side_slopes(offsets_s, charges_c, inner_s=LINEAR_FROM_S):
+    """Least-squares slopes of the charge curve above +inner (UP side) and below -inner (DN side)."""
+    offsets_s = np.asarray(offsets_s, dtype=float)
+    charges_c = np.asarray(charges_c, dtype=float)
+    if offsets_s.shape != charges_c.shape or not (np.all(np.isfinite(offsets_s)) and np.all(np.isfinite(charges_c))):
+        raise ValueError("offsets and charges must be finite and match")
+    slopes = []
+    for side in (offsets_s >= inner_s, offsets_s <= -inner_s):
+        if np.count_nonzero(side) < 2 or np.ptp(offsets_s[side]) <= 0:
+            raise ValueError("need two distinct offsets on each side for the slopes")
+        slopes.append(np.polyfit(offsets_s[side], charges_c[side], 1)[0])
+    if not min(slopes) > 0:
+        raise ValueError(f"charge curve must rise on both sides, slopes {slopes}")
+    return slopes[0], slopes[1]
+
+
+def curve_mismatch(offsets_s, charges_c, inner_s=LINEAR_FROM_S):
+    """Static mismatch of a charge curve from its two side slopes, as the pump bench defines it."""
+    up, down = side_slopes(offsets_s, charges_c, inner_s)
+    return (up - down) / ((up + down) / 2)
+
+
+def with_up_scaled(pump_charge, scale):
+    """Q'(e) = k Q(e) where Q(e) > 0, that is where UP is on longer than DN, and Q(e) elsewhere.
+
+    The trim zeroes the net charge where the loop locks, so what mismatch the static currents keep
+    shows as a different slope on the UP side of that zero. Scaling about the zero keeps the lock point.
+    """
+    if not callable(pump_charge):
+        raise ValueError("pump_charge must be a callable offset_s -> coulomb")
+    if not np.isfinite(scale) or scale <= 0:
+        raise ValueError(f"UP scale {scale!r} must be finite and positive")
+
+    def scaled(offset_s):
+        charge = float(pump_charge(offset_s))
+        return scale * charge if charge > 0 else charge
+
+    return scaled
+
+
+def signed_curves(pump_charge, offsets_s, charges_c, magnitude_pct):
+    """The measured curve with its UP side scaled to a total mismatch of +m and of -m.
+
+    The curve's own mismatch, read from its side slopes, is taken out, so that each sign has
+    exactly m; where the curve's own is larger than m, that is the magnitude. Returns the curves
+    by sign, the magnitude and the curve's own mismatch, as fractions.
+    """
+    own = curve_mismatch(offsets_s, charges_c)
+    magnitude = max(magnitude_pct / 100, abs(own))
+    curves = {sign: with_up_scaled(pump_charge, current_ratio(factor * magnitude) / current_ratio(own))
+              for sign, factor in (("plus", 1), ("minus", -1))}
+    return curves, magnitude, own
+
+
+def worse(figures):
+    """Key of the largest figure, for dBc and ps alike; every figure must be finite."""
+    if not figures:
+        raise ValueError("no figures to choose from")
+    for key, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise ValueError(f"figure {key} is not a finite number: {value!r}")
+    return max(figures, key=lambda key: figures[key])
