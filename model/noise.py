@@ -360,6 +360,32 @@ def linear_pump(pump_charge, span_s=1e-9):
     return lambda offset: middle + slope * offset
 
 
+def cycle_model_psd(params, sequence, pump_charge, frequency, vtune0_v=0.85):
+    """Output phase PSD of the cycle model with the pump curve ("measured") and with a straight one ("linear")."""
+    from model import loop
+
+    count = CYCLE_WARMUP + CYCLE_RECORD
+    if sequence.size < count:
+        raise ValueError(f"the jitter needs {count} moduli, got {sequence.size}")
+    runs = {}
+    for name, charge in (("measured", pump_charge), ("linear", linear_pump(pump_charge))):
+        run = loop.simulate_cycles(params, sequence[:count], charge, count, 0.0, vtune0_v)
+        cut = loop.CycleRun(*(getattr(run, field)[CYCLE_WARMUP:] for field in
+                              ("offsets_s", "vtune_v", "frequency_hz", "phase_cycles", "divided_edges_s",
+                               "reference_edges_s")))
+        runs[name] = output_phase_psd(cut, params.reference_hz, frequency)
+    return runs
+
+
+def nonlinearity_jitter_s(params, sequence, pump_charge, vtune0_v=0.85):
+    """The pump curve's share of the jitter: quadrature difference of the cycle model with it and with a straight one."""
+    frequency = np.logspace(np.log10(BAND_HZ[0]), np.log10(BAND_HZ[1]), GRID_POINTS)
+    carrier = params.divide_ratio * params.reference_hz
+    runs = cycle_model_psd(params, np.asarray(sequence, float), pump_charge, frequency, vtune0_v)
+    measured, linear = (integrated_jitter_s(frequency, runs[name], carrier) for name in ("measured", "linear"))
+    return np.sqrt(max(measured**2 - linear**2, 0.0))
+
+
 def jitter_budget(params, sources, sequence, pump_charge, reset_s, vtune0_v=0.85):
     """Phase noise and integrated jitter of each source at the output, and their root sum of squares.
 
@@ -413,16 +439,7 @@ def jitter_budget(params, sources, sequence, pump_charge, reset_s, vtune0_v=0.85
     psd["modulator"] = sequence_psd(moduli_excess, params.reference_hz, frequency) * reference_gain
 
     # Pump nonlinearity: the measured curve against a straight one in the cycle model
-    count = CYCLE_WARMUP + CYCLE_RECORD
-    if sequence.size < count:
-        raise ValueError(f"the jitter needs {count} moduli, got {sequence.size}")
-    runs = {}
-    for name, charge in (("measured", pump_charge), ("linear", linear_pump(pump_charge))):
-        run = loop.simulate_cycles(params, sequence[:count], charge, count, 0.0, vtune0_v)
-        cut = loop.CycleRun(*(getattr(run, field)[CYCLE_WARMUP:] for field in
-                              ("offsets_s", "vtune_v", "frequency_hz", "phase_cycles", "divided_edges_s",
-                               "reference_edges_s")))
-        runs[name] = output_phase_psd(cut, params.reference_hz, frequency)
+    runs = cycle_model_psd(params, sequence, pump_charge, frequency, vtune0_v)
     psd["pump_nonlinearity"] = np.maximum(runs["measured"] - runs["linear"], 0.0)
     cycle_model = {name: integrated_jitter_s(frequency, value, carrier) for name, value in runs.items()}
 

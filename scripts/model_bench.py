@@ -273,20 +273,26 @@ def measure_pump(folder, fields, code=None, ends=True):
         count = END_OFFSETS if vctrl in ends else OFFSETS_S.size
         windows = cycle_windows(reference_edges)[SETTLING_CYCLES:SETTLING_CYCLES + count]
         waves = loopmeasure.read_waveforms(Path(folder) / f"pump_{vctrl:.2f}")
-        time_s = waves["time"]
-        seen = measured_offsets(time_s, waves["v(ref)"], waves["v(fdiv)"], vdd / 2, windows)
-        charge = integrate_windows(time_s, waves["i(vhold)"], windows)
-        net_width = np.array([pulse_width_in(time_s, waves["v(up)"], vdd / 2, a, b)
-                              - pulse_width_in(time_s, waves["v(dn)"], vdd / 2, a, b) for a, b in windows])
-        order = np.argsort(seen)
-        curves[vctrl] = {"offset_s": seen[order], "charge_c": charge[order], "net_width_s": net_width[order],
-                         "time_s": time_s, "current_a": waves["i(vhold)"], "windows": windows[order]}
-
-        # Measure the reset pulse in the cycle nearest zero offset
-        if count == OFFSETS_S.size:
-            start, stop = windows[int(np.argmin(np.abs(seen)))]
-            curves[vctrl]["reset_s"] = overlap_width(time_s, waves["v(up)"], waves["v(dn)"], vdd / 2, start, stop)
+        curves[vctrl] = curve_from_waves(waves, windows, vdd, "i(vhold)", with_reset=count == OFFSETS_S.size)
     return code, curves
+
+
+def curve_from_waves(waves, windows, vdd, current, with_reset):
+    """Net charge, PFD net width and offset of each cycle of a pump run, by offset; with the reset pulse if asked."""
+    time_s = waves["time"]
+    seen = measured_offsets(time_s, waves["v(ref)"], waves["v(fdiv)"], vdd / 2, windows)
+    charge = integrate_windows(time_s, waves[current], windows)
+    net_width = np.array([pulse_width_in(time_s, waves["v(up)"], vdd / 2, a, b)
+                          - pulse_width_in(time_s, waves["v(dn)"], vdd / 2, a, b) for a, b in windows])
+    order = np.argsort(seen)
+    curve = {"offset_s": seen[order], "charge_c": charge[order], "net_width_s": net_width[order],
+             "time_s": time_s, "current_a": waves[current], "windows": windows[order]}
+
+    # Measure the reset pulse in the cycle nearest zero offset
+    if with_reset:
+        start, stop = windows[int(np.argmin(np.abs(seen)))]
+        curve["reset_s"] = overlap_width(time_s, waves["v(up)"], waves["v(dn)"], vdd / 2, start, stop)
+    return curve
 
 
 def trapezoidal_correction(frequency_hz, step_s):
