@@ -163,3 +163,41 @@ trim code 17:
 
 The pump nonlinearity fell from 3.83 to 0.50 ps. The old drivers left the dummy switches partly on
 during each pulse, and that bent the measured charge curve near zero offset. The row is met.
+
+## Measured pump mismatch and reset pulse (design review P4 and Q4)
+
+The row asks for the measured pump mismatch. The jitter is now worked out three times from the same
+sources at ss: through the nominal pump curve, and through the curve with its UP side scaled to a
+static mismatch of +14.72 % and of −14.72 % (the worst sample of the pump bench in the CI run of
+781bb0d, ss, extracted layout; `runs/spurs.md` gives the scaling). The row's figure is the worse sign.
+The pump's on-time now takes the reset pulse measured at the corner, the time that UP and DN are both
+high in the model's pump deck at zero offset, in place of a fixed 200 ps: 241.4 ps at tt, 330.4 ps at
+ss and 194.4 ps at ff (model bench, this branch). The pfd_window bench's figure, the shorter of the
+two pulses, is about 348 ps at ss, and the overlap is shorter by the later pulse's delay.
+
+`signoff sim signoff/synth.toml model --corner ss -j 1` at commit 5091c05, extracted pump, trim code
+17, Icp 57.2 µA at 0.85 V, bandwidth 0.85 MHz at the worst case:
+
+| Source | Nominal curve | UP +14.72 % | UP −14.72 % (judged) |
+|---|---|---|---|
+| Oscillator devices (ISF) | 0.396 | 0.396 | 0.396 |
+| Oscillator tail | 0.321 | 0.321 | 0.321 |
+| Pump and PFD, on 5.75 % of the period | 0.851 | 0.851 | 0.851 |
+| Filter and tuning resistors | 0.218 | 0.218 | 0.218 |
+| Reference and buffer | 0.086 | 0.086 | 0.086 |
+| Divider | 0.082 | 0.082 | 0.082 |
+| Modulator | 0.669 | 0.669 | 0.669 |
+| Pump nonlinearity and mismatch folding | 0.496 | 2.880 | 3.091 |
+| **Total** | 1.319 | 3.129 | **3.324, over the 2.5 ps limit** |
+
+With the measured reset pulse the pump's term rose from 0.748 to 0.851 ps, and the nominal total
+from 1.25 to 1.32 ps. The mismatch folds the modulator's phase spread (about ±0.86 ns at 1/512) into
+the band, as design review L5 foresaw (1.5 ps at 8 %, and the scratch sweep of attempt 1 gave
+1.61 ps at 8 %). The jitter part took 0.60 CPU minutes of Python for the three curves, against 0.17
+for one, beside 1.64 minutes of noise decks.
+
+On the worst samples' own curves at ss (`scripts/sample_spurs.py`, `runs/spurs.md`), the pump
+nonlinearity term is 2.12 ps for sample 10 and 1.92 ps for sample 9. With the other sources of the
+run above (1.22 ps together) the totals would be 2.44 and 2.28 ps, under the limit, because those
+samples sit near 11 % at 0.85 V, where the loop's curve is taken, and reach 14.72 % and 14.57 % only
+at 1.25 and 0.45 V. The row is judged on the applied 14.72 %, and is missed.

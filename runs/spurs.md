@@ -215,3 +215,97 @@ rows name ss alone, and the model bench prints `jitter_ps` at ss only.
 
 With the bend taken out of the pump's charge curve, the row is met at tt and ss and missed at ff by
 1.5 dB.
+
+## Measured pump mismatch applied (design review P4 and Q4)
+
+The row asks for the measured pump mismatch, and the curves above are the nominal pump. The pump
+bench's samples leave the static UP and DN currents up to 14.72 % apart after trim (ss, sample 10,
+extracted layout, CI run of 781bb0d; the worst at tt is 11.95 % and at ff 8.82 %). The model now
+scales the UP side of the measured curve, where UP is on longer than DN, by a factor k:
+
+    Q'(e) = k Q(e) where Q(e) > 0, and Q(e) elsewhere,  with k = r(±m) / r(m0) and r(m) = (2 + m) / (2 − m)
+
+r(m) is the ratio Iup / Idn of currents m apart by the pump bench's definition, (Iup − Idn) over their
+mean, and m0 is the measured curve's own mismatch from its side slopes beyond ±0.3 ns. Each sign then
+has exactly m, and scaling about the curve's zero keeps the lock point where the trim put it. m is the
+limit of pump_static_mismatch (2 %) or, while that row is unmet, the worst sample's figure of the last
+clean-clone CI run where it is larger, typed into `model/mismatch.py` with that run and the sha256 of
+spice/pump.spice and layout/pump.tcl (`tests/test_mismatch.py` fails when either file changes). The
+row's figure is the worse of the two signs, and the nominal curve's figure is printed beside them.
+
+The records are now 2^21 cycles in the default mode (lines from 0.76 kHz, where they were from
+6.1 kHz at 2^18) and stay 2^17 in tv_plain. The default mode's records now hold the exact cycles at
+1/4 (16,376 cycles) and 1/2 (32,752), which set in after about 858,000 cycles, and the period finder
+prints them. The sweep runs three curves and took 0.54 to 0.57 CPU minutes a corner (2^18 cycles and
+one curve took 0.15).
+
+### Model bench, tt, ss and ff
+
+`signoff sim signoff/synth.toml model --corner C -j 1` on this branch at commit 5091c05 (extracted
+pump as in 781bb0d; the machine's load average was about 8 on its 8 cores). Mismatch applied 14.72 %
+at every corner. Default mode, worst line over the 18 fractions:
+
+| Corner | UP +14.72 % | UP −14.72 % | Judged (worse) | Nominal curve | Curve's own mismatch | tv_plain, worse sign |
+|---|---|---|---|---|---|---|
+| tt | −36.18 dBc | −35.76 dBc at 355.3 kHz, 3/4 | **−35.76** | −43.54 dBc | +1.17 % | −25.90 dBc |
+| ss | −35.87 dBc | −35.73 dBc at 355.3 kHz, 3/4 | **−35.73** | −46.51 dBc | +1.52 % | −25.43 dBc |
+| ff | −35.17 dBc at 195.3 kHz, 1/512 | −35.57 dBc | **−35.17** | −40.40 dBc | +2.08 % | −26.45 dBc |
+
+The row is missed at every corner by about 6 dB. The lines that the mismatch raises are the
+fractional line near 195 to 200 kHz (1/512, 1 − 2^−9, 2060/2^20, 2101/2^20 and near 4/2047, −35.9 to
+−38.6 dBc at ss), the LFSR line at 48.8 kHz near 1/2047 (−36.8 dBc), and the lines of the exact
+cycles at 1/4 and 3/4 near 355 kHz (−35.7 to −38.7 dBc), which design review A1 foresaw (−42.3 dBc at
+8 %). At ss the default mode's lines, nominal against the worse sign:
+
+| Fraction | Nominal | UP +14.72 % | UP −14.72 % |
+|---|---|---|---|
+| 2048 (1/512) | −46.5 dBc at 195.3 kHz | −35.9 | −37.9 |
+| 524288 (1/2) | −76.0 dBc at 253.4 kHz | −39.6 at 6.1 kHz | −37.4 at 6.1 kHz |
+| 1046528 (1 − 2^−9) | −46.5 at 195.3 kHz | −35.9 | −37.6 |
+| 2101 | −46.5 at 200.4 kHz | −36.3 | −38.6 |
+| 512 (near 1/2047) | −47.3 at 48.8 kHz | −36.8 | −38.9 |
+| 8196 (near 16/2047) | −49.6 at 781.6 kHz | −38.7 | −41.7 |
+| 262144 (1/4) | −67.5 at 189.3 kHz | −38.7 at 354.2 kHz | −36.5 at 354.2 kHz |
+| 786432 (3/4) | −62.3 at 355.3 kHz | −37.8 at 355.3 kHz | −35.7 at 355.3 kHz |
+| 0 | −64.8 at 869.6 kHz | −56.9 | −54.3 at 48.9 kHz |
+
+The other nine fractions stay under −49 dBc in every curve. At 1/4 + 2^−20 the nominal curve now
+shows a line of −64.0 dBc at 0.76 kHz, the lowest that the record resolves.
+
+### The worst samples' own curves, ss
+
+The two worst samples at ss are sample 10 (−7.57, −11.15 and −14.72 % at 0.45, 0.85 and 1.25 V, code
+5) and sample 9 (+14.57, +10.94 and +8.21 %, code 27), one of each sign. The pump bench's run of this tree
+(`signoff sim signoff/synth.toml pump --corner ss --samples 10 -j 2`, 26.2 CPU minutes) gave 5.13 to
+14.72 % over the ten samples, the CI run's range. `scripts/sample_spurs.py` takes each sample's own pump bench deck,
+keeps every device line and its order, so that its seed draws the same mismatch, replaces the stimulus
+with the model deck's eleven offsets at 0.85 V and the control with the model deck's integration, and
+runs it at the sample's trimmed code. The curve's side slopes read −10.87 % (sample 10) and +11.36 %
+(sample 9), against −11.15 and +10.94 % from the pump bench's static currents at 0.85 V, which shows
+that the draws are the same. The sweep then ran on the ss model bench's loop (above):
+
+| Curve | Worst default line | Its fraction | tv_plain | Pump nonlinearity in the jitter |
+|---|---|---|---|---|
+| sample 10, own curve | −39.36 dBc at 355.3 kHz | 3/4 | −29.39 dBc | 2.12 ps |
+| sample 9, own curve | −38.78 dBc at 195.3 kHz | 1/512 | −32.37 dBc | 1.92 ps |
+| nominal curve, UP +14.72 % | −35.86 dBc | 3/4 | −28.47 dBc | 2.88 ps |
+| nominal curve, UP −14.72 % | −35.73 dBc | 3/4 | −25.43 dBc | 3.09 ps |
+| nominal curve | −46.40 dBc | 1/512 | −42.13 dBc | 0.50 ps |
+
+The samples' lines against the model's construction, default mode:
+
+| Fraction | Sample 10 | Sample 9 | Nominal, UP −14.72 % |
+|---|---|---|---|
+| 2048 (1/512) | −42.2 dBc | −38.8 dBc | −37.9 dBc |
+| 524288 (1/2) | −40.6 at 6.1 kHz | −43.0 at 6.1 kHz | −37.4 at 6.1 kHz |
+| 2101 | −43.0 | −39.2 | −38.6 |
+| 512 (near 1/2047) | −43.2 | −39.7 | −38.9 |
+| 8196 (near 16/2047) | −46.1 | −42.0 | −41.7 |
+| 262144 (1/4) | −39.9 | −42.3 | −36.5 |
+| 786432 (3/4) | −39.4 | −41.6 | −35.7 |
+
+Both samples miss −42 dBc on their own curves, by 3.4 and 2.8 dB. The construction at 14.72 % reads
+3 to 4 dB higher than either, because 14.72 % is the worst of the three control voltages (sample 10's
+is at 1.25 V), while the loop's curve is taken at 0.85 V, where the samples sit near 11 %. The sample
+decks took 2.29 (sample 10) and 2.16 (sample 9) CPU minutes of ngspice, and each script about 3 CPU
+minutes of Python for four curves. The worst samples at tt and ff were not run on their own curves.
