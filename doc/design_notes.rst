@@ -319,6 +319,14 @@ Static phase error at 0.45 V
    complementary follower conducts. Wider PMOS switches and longer follower mirrors made it worse and
    were reverted. The row stays open.
 
+Whole pulse lost at one output voltage
+   Three ss mismatch samples read about −240 ps at 0.45 V or +150 ps at 1.25 V after trim, where the
+   next codes read a few picoseconds (pump bench, extraction). The operating point had left one PFD
+   flip-flop set, so the pump ran from time zero to the first clearing edge, and the dummy, held at
+   0.31 V by that state, had not settled by the measured pair. 5 ps steps gave the same charge. The
+   pump bench starts every run with both flip-flops and their slave latches clear through ``.ic``,
+   and those samples read −11 to +8 ps at 0.45 V.
+
 Pump current below the loop design point
    The pump took 22 µA from an ideal bench source and copied it three times, 66 µA. Fed from the bias
    block, whose ``iref_pump`` sits near 22 µA at tt, the sink is now 10 unit fingers against 3 in the
@@ -463,6 +471,13 @@ Calibration bench's cost (open)
    lock-window delay chains after both reference edges. Two decisions of 64 cycles therefore take
    about 13 minutes a corner, and a third, where the first two agree, 6.5 more (13.8 minutes at tt and
    19.7 at ss, pump_cal bench), against 7 aimed at.
+
+Cascodes out of saturation at ss (open)
+   The netlist said that both cascodes stay saturated at 0.45 and 1.25 V with a 1.71 V supply. DC
+   points at ss show the DN cascode with 84 mV across it against its 192 mV saturation voltage at
+   0.45 V, and the UP cascode with 140 mV against 219 mV at 1.25 V, because the switches' source nodes
+   nd and pu follow the output (``runs/pump_cascodes.md``, schematic, code 16). The comment now gives
+   these figures. Headroom for both cascodes at ss needs a change in the pump core.
 
 Divider
 -------
@@ -881,7 +896,6 @@ Dummy leakage that hid the pump's tilt
    cliff, where W=0.6 moved the charge at 0.45 V by 11 fC. The tilt needs a fix in the pump core that
    does not depend on the drivers' wire.
 
-
 Spur and jitter rows on the nominal pump
    The fractional spur and jitter rows were judged on the nominal pump curve, where the mismatch
    samples leave the static currents up to 14.72 % apart after trim (pump bench, ss, extraction). The
@@ -890,3 +904,13 @@ Spur and jitter rows on the nominal pump
    1.32 ps on the nominal curve (model bench, extraction). The worst samples' own curves at ss give
    −39.4 and −38.8 dBc. The fix lies in the pump's match, which the pump_static_mismatch row holds to
    2 %, where a straight pump gives about −53.5 dBc and 0.4 ps of folded jitter.
+
+Build
+-----
+
+Benches failing on a fresh clone
+   Only ``.ci/run`` installed the Python packages, so on a fresh clone ``make`` stopped at the model
+   bench's ``from scipy import optimize, signal``: the machine's python3 had numpy alone. ``make`` now
+   makes the project's venv in ``build/venv`` from ``requirements.txt`` behind a stamp file and puts
+   it first on the PATH of every recipe, so the command benches that signoff starts get the same
+   python3, and ``.ci/run`` installs nothing in Python itself.
