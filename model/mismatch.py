@@ -10,15 +10,18 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/synth.toml"
 ROW = "pump_static_mismatch"
 
-# Worst static UP/DN mismatch after trim over the pump bench's samples, in the last clean-clone CI run
-# The figure holds only for the pump it was measured on. A test fails as soon as either file differs from
-# its digest, so measure the samples again after every change of the pump and type in the new figure,
-# run and digests together.
-WORST_SAMPLE_PCT = 14.72
-WORST_SAMPLE_RUN = "pump bench, ss, extracted layout, CI run of 781bb0d"
+# Worst static UP/DN mismatch after trim over the pump bench's samples, and the run that measured it
+# The figure holds only for the pump it was measured on. A test fails as soon as any of these files differs
+# from its digest, so measure the samples again after every change of the pump and type in the new figure,
+# run and digests together. The merge of the extraction's fingers is among them, because it alone moved the
+# worst sample from 14.72 % (CI run of 781bb0d, flat extraction) to 16.02 %.
+WORST_SAMPLE_PCT = 16.02
+WORST_SAMPLE_RUN = ("pump bench, ss, sample 5, merged extraction, from 10 samples at each of tt, ss and ff "
+                    "(signoff sim at commit 377d2ac)")
 PUMP_FILES = {
-    "spice/pump.spice": "0b3e1d39d2aabdc6e47f735ee041134c5e7a6a0e20491b3ea303bf0f6dafa3a8",
+    "spice/pump.spice": "069e9d5e231bd4d35d7078f18a590332f5f534c7357c24148414a6989ee81104",
     "layout/pump.tcl": "87cee8965998987a143748270b6ef1c0e48cbc0e09521a4667403b3dc4657e35",
+    "scripts/merge_extraction.py": "ce07dc2f682d2b40f1418910a00e35be9ffc9f7ffa14a6b870302bd55230e66b",
 }
 
 # Offsets kept out of the slope fits, where the reset pulse bends the curve
