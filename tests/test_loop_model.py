@@ -472,7 +472,7 @@ def test_loop_case_figures_pick_the_worst_in_both_orders(capsys):
 def stub_loop_gain_benches(monkeypatch, charge_per_s, kv):
     """Replace the block benches of the loop gain bench by measured curves with known answers."""
     offsets = np.sort(model_bench.OFFSETS_S)
-    curve = {"offset_s": offsets, "charge_c": charge_per_s * offsets, "net_width_s": offsets.copy()}
+    curve = {"offset_s": offsets, "charge_c": charge_per_s * offsets, "net_width_s": offsets.copy(), "reset_s": 300e-12}
     monkeypatch.setattr(model_bench, "measure_pump", lambda folder, fields, ends=True: (13, {0.85: curve}))
     monkeypatch.setattr(model_bench, "measure_oscillator", lambda folder, fields: (None, None, 6, kv))
     monkeypatch.setattr(model_bench, "divider_and_filter",
@@ -494,6 +494,7 @@ def test_loop_gain_bench_known_answer(monkeypatch, capsys):
         figures = printed_figures(capsys.readouterr().out)
         print(figures)
         assert figures["icp_ua_085"] == pytest.approx(72.0)
+        assert figures["pfd_reset_ps"] == pytest.approx(300.0)
         assert figures["kv_band"] == 6
         assert figures["bandwidth_mhz"] == pytest.approx(narrowest, abs=1e-4)
         assert figures["peaking_db"] == pytest.approx(max(v for k, v in expected.items() if k.startswith("peaking")),
@@ -504,6 +505,7 @@ def test_loop_gain_bench_known_answer(monkeypatch, capsys):
     stub_loop_gain_benches(monkeypatch, 72e-6, {0.45: 92e6, 1.25: 110e6})
     offsets = np.sort(model_bench.OFFSETS_S)
     monkeypatch.setattr(model_bench, "measure_pump", lambda folder, fields, ends=True: (
-        13, {0.85: {"offset_s": offsets, "charge_c": 1e-15 + 0 * offsets, "net_width_s": offsets.copy()}}))
+        13, {0.85: {"offset_s": offsets, "charge_c": 1e-15 + 0 * offsets, "net_width_s": offsets.copy(),
+                    "reset_s": 300e-12}}))
     with pytest.raises(MeasureError):
         model_bench.loop_gain_figures(None, {})
