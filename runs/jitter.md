@@ -201,3 +201,23 @@ nonlinearity term is 2.12 ps for sample 10 and 1.92 ps for sample 9. With the ot
 run above (1.22 ps together) the totals would be 2.44 and 2.28 ps, under the limit, because those
 samples sit near 11 % at 0.85 V, where the loop's curve is taken, and reach 14.72 % and 14.57 % only
 at 1.25 and 0.45 V. The row is judged on the applied 14.72 %, and is missed.
+
+### Merged extraction
+
+`signoff sim signoff/synth.toml model --corner ss -j 1` at commit 844451d, merged extraction, mismatch
+applied 16.02 % (worst sample of the pump bench on the merged tree, `runs/spurs.md`), reset pulse
+330.4 ps:
+
+| Source | Nominal curve | UP +16.02 % | UP −16.02 % (judged) |
+|---|---|---|---|
+| Oscillator devices (ISF) | 0.396 | 0.396 | 0.396 |
+| Oscillator tail | 0.320 | 0.320 | 0.320 |
+| Pump and PFD | 0.851 | 0.851 | 0.851 |
+| Filter and tuning resistors | 0.218 | 0.218 | 0.218 |
+| Reference and buffer | 0.086 | 0.086 | 0.086 |
+| Divider | 0.082 | 0.082 | 0.082 |
+| Modulator | 0.670 | 0.670 | 0.670 |
+| Pump nonlinearity and mismatch folding | 0.474 | 3.187 | 3.307 |
+| **Total** | 1.311 | 3.413 | **3.526, over the 2.5 ps limit** |
+
+The jitter part took 0.54 CPU minutes of Python.

@@ -448,3 +448,35 @@ itself: on the model bench, any later step that stops the bench under the fault 
 the spur sweep) would fail the row without a figure. The other choice costs about 4.6 CPU minutes
 less a CI run and needs only the row's figure changed to `model.bandwidth_mhz`. A deck of the
 filter alone gives no model row, and the loop bench is far longer, so neither serves.
+
+## CPU with the measured mismatch and long spur records
+
+The spur and jitter rows now run on three pump curves (nominal, and UP scaled to the applied mismatch
+in each sign), the spur sweep's default-mode records are 2^21 cycles (lines from 0.76 kHz), and the
+jitter's pump term takes the reset pulse measured in the pump deck. Each run below is `signoff sim
+signoff/synth.toml model --corner C -j 1` on this branch, while the machine's load average stood at 6
+to 8 on its 8 cores, so the ngspice parts read high against a quiet machine. CPU in minutes, from the
+bench's own log.
+
+| Part | tt, flat | ss, flat | ff, flat | tt, merged | ss, merged | ff, merged |
+|---|---|---|---|---|---|---|
+| model_pump | 6.02 | 6.00 | 6.99 | 3.87 | 3.87 | 4.92 |
+| model_osc (band table) | 2.47 | 2.19 | 2.75 | 2.58 | 2.13 | 3.15 |
+| model_osc_kv | 0.66 | 0.64 | 0.77 | 0.66 | 0.62 | 0.69 |
+| model_divider | 0.42 | 0.45 | 0.60 | 0.42 | 0.47 | 0.57 |
+| model_filter | 0.22 | 0.12 | 0.66 | 0.14 | 0.13 | 0.42 |
+| noise_isf, noise_sources, noise_edges | | 1.13, 0.28, 0.23 | | | 0.94, 0.16, 0.24 | |
+| jitter, three curves (Python) | | 0.60 | | | 0.54 | |
+| settling and wander (Python) | 0.14 | 0.12 | 0.13 | 0.14 | 0.11 | 0.15 |
+| fraction sweep, three curves at 2^21 (Python) | 0.54 | 0.57 | 0.58 | 0.59 | 0.56 | 0.57 |
+| comparisons (Python) | 0.05 | 0.05 | 0.06 | 0.06 | 0.05 | 0.06 |
+| bench total (`cpu_minutes`) | 10.57 | 12.44 | 12.59 | **8.51** | **9.90** | **10.58** |
+
+"Flat" is commit 5091c05 on Magic's flat extraction, "merged" commit 844451d after the merge of the
+extraction's parallel fingers, which took the pump deck from 6.0 to 3.9 CPU minutes. Against the
+CI run of 781bb0d (7.78 / 8.52 / 9.88) the sweep adds about 0.4 minutes a corner (0.15 before, one
+curve at 2^18) and the jitter about 0.4 at ss (0.17 before, one curve), and the merged extraction
+takes about 2 minutes off. The C loop steps 2^21 cycles in about 0.25 s; each record's spectrum and
+line search take about as long again, so no further speed-up of the loop itself was tried beyond
+taking its divisions as products with reciprocals. The bench stays over its share of 5 CPU minutes a
+corner at every corner, by the pump deck and the band table above all.

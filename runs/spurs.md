@@ -309,3 +309,36 @@ Both samples miss −42 dBc on their own curves, by 3.4 and 2.8 dB. The construc
 is at 1.25 V), while the loop's curve is taken at 0.85 V, where the samples sit near 11 %. The sample
 decks took 2.29 (sample 10) and 2.16 (sample 9) CPU minutes of ngspice, and each script about 3 CPU
 minutes of Python for four curves. The worst samples at tt and ff were not run on their own curves.
+
+### Mismatch on the merged extraction
+
+The merge of main brought the pump's merged extraction (parallel fingers summed into one device) and a
+comment in spice/pump.spice, so the digest test failed and the samples were measured again on the
+merged tree (commit 377d2ac), with the pump bench as CI runs it: `signoff sim signoff/synth.toml pump
+--corner C --samples 10` at ss and ff and `signoff sim signoff/pump.toml pump --corner tt --samples
+10` at tt. This is not a clean-clone CI run.
+
+| Corner | Static mismatch over 10 samples | Worst sample | CPU |
+|---|---|---|---|
+| tt | 1.23 to 11.80 % | sample 5, +11.80 % at 0.45 V (+10.69 % at 0.85 V) | 25.9 min |
+| ss | 4.40 to 16.02 % | sample 5, +16.02 % at 0.45 V (+11.57 % at 0.85 V); sample 10, −15.85 % at 1.25 V | 16.5 min |
+| ff | 1.09 to 9.31 % | sample 10, −9.31 % at 1.25 V (−9.02 % at 0.85 V) | 34.3 min |
+
+The same seeds draw other samples on the merged netlist, and the worst one rose from 14.72 to
+16.02 %, though the pump's circuit did not change. The model now applies 16.02 %, and its digests
+cover scripts/merge_extraction.py beside spice/pump.spice and layout/pump.tcl.
+
+### Model bench on the merged extraction
+
+`signoff sim signoff/synth.toml model --corner C -j 1` at commit 844451d, merged extraction, mismatch
+applied 16.02 % at every corner. Default mode, worst line over the 18 fractions:
+
+| Corner | UP +16.02 % | UP −16.02 % | Judged (worse) | Nominal curve | Curve's own mismatch | tv_plain, worse sign |
+|---|---|---|---|---|---|---|
+| tt | −35.59 dBc | −35.06 dBc at 355.3 kHz, 3/4 | **−35.06** | −43.55 dBc | +1.17 % | −25.23 dBc |
+| ss | −35.38 dBc | −35.21 dBc at 355.3 kHz, 3/4 | **−35.21** | −47.17 dBc | +1.22 % | −24.92 dBc |
+| ff | −34.61 dBc at 195.3 kHz, 1/512 | −35.06 dBc | **−34.61** | −40.33 dBc | +2.34 % | −25.70 dBc |
+
+The row is missed at every corner by 6.8 to 7.4 dB, and on the nominal curve at ff (−40.33 dBc), as
+in the CI run of 781bb0d (−40.49 dBc). The lines are those of the flat extraction's runs above, about
+0.6 dB higher for the larger mismatch.
