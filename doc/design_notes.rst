@@ -898,12 +898,13 @@ Dummy leakage that hid the pump's tilt
 
 Spur and jitter rows on the nominal pump
    The fractional spur and jitter rows were judged on the nominal pump curve, where the mismatch
-   samples leave the static currents up to 14.72 % apart after trim (pump bench, ss, extraction). The
-   model now scales the UP side of the measured curve to the worst sample's mismatch in both signs,
-   and both rows are missed: −35.7 dBc at tt and ss, and 3.32 ps at ss, against −43.5 / −46.5 dBc and
-   1.32 ps on the nominal curve (model bench, extraction). The worst samples' own curves at ss give
-   −39.4 and −38.8 dBc. The fix lies in the pump's match, which the pump_static_mismatch row holds to
-   2 %, where a straight pump gives about −53.5 dBc and 0.4 ps of folded jitter.
+   samples leave the static currents up to 16.02 % apart after trim (pump bench, ss, merged
+   extraction). The model now scales the UP side of the measured curve to the worst sample's mismatch
+   in both signs, and both rows are missed: −35.06 / −35.21 / −34.61 dBc at tt / ss / ff and 3.53 ps
+   at ss, against −43.55 / −47.17 / −40.33 dBc and 1.31 ps on the nominal curve (model bench, merged
+   extraction). The worst ss samples' own curves give −36.4 and −37.5 dBc and about 2.75 ps. The fix
+   lies in the pump's match, which the pump_static_mismatch row holds to 2 %, where a straight pump
+   gives about −53.5 dBc and 0.4 ps of folded jitter.
 
 Build
 -----

@@ -221,3 +221,7 @@ applied 16.02 % (worst sample of the pump bench on the merged tree, `runs/spurs.
 | **Total** | 1.311 | 3.413 | **3.526, over the 2.5 ps limit** |
 
 The jitter part took 0.54 CPU minutes of Python.
+
+On the two worst ss samples' own curves of the merged tree (`runs/spurs.md`), the pump nonlinearity
+term is 2.48 ps (sample 5) and 2.47 ps (sample 10). With the other sources of the run above (1.22 ps
+together) the totals would be 2.76 and 2.75 ps, over the limit as well.

@@ -342,3 +342,17 @@ applied 16.02 % at every corner. Default mode, worst line over the 18 fractions:
 The row is missed at every corner by 6.8 to 7.4 dB, and on the nominal curve at ff (−40.33 dBc), as
 in the CI run of 781bb0d (−40.49 dBc). The lines are those of the flat extraction's runs above, about
 0.6 dB higher for the larger mismatch.
+
+The two worst ss samples of the merged tree were run on their own curves as above (`scripts/sample_spurs.py`
+on the ss model bench of commit 844451d). Their curves' side slopes read +11.69 % (sample 5) and
+−11.06 % (sample 10), against +11.57 and −11.86 % from the pump bench at 0.85 V.
+
+| Curve | Worst default line | Its fraction | tv_plain | Pump nonlinearity in the jitter |
+|---|---|---|---|---|
+| sample 5, own curve (+16.02 % at 0.45 V) | −36.35 dBc | 1 − 2^−9 | −29.56 dBc | 2.48 ps |
+| sample 10, own curve (−15.85 % at 1.25 V) | −37.53 dBc | 3/4 | −28.25 dBc | 2.47 ps |
+| nominal curve, UP +16.02 % | −35.36 dBc | | | 3.19 ps |
+| nominal curve, UP −16.02 % | −35.21 dBc | | | 3.31 ps |
+
+On the merged tree the samples' own curves miss −42 dBc by 5.6 and 4.5 dB, and the construction
+reads 1 to 2 dB above them. The sample decks took 1.36 and 1.34 CPU minutes of ngspice.
