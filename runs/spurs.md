@@ -228,9 +228,12 @@ scales the UP side of the measured curve, where UP is on longer than DN, by a fa
 r(m) is the ratio Iup / Idn of currents m apart by the pump bench's definition, (Iup − Idn) over their
 mean, and m0 is the measured curve's own mismatch from its side slopes beyond ±0.3 ns. Each sign then
 has exactly m, and scaling about the curve's zero keeps the lock point where the trim put it. m is the
-limit of pump_static_mismatch (2 %) or, while that row is unmet, the worst sample's figure of the last
-clean-clone CI run where it is larger, typed into `model/mismatch.py` with that run and the sha256 of
-spice/pump.spice and layout/pump.tcl (`tests/test_mismatch.py` fails when either file changes). The
+limit of pump_static_mismatch (2 %) or, while that row is unmet, the worst sample's figure where it is
+larger, typed into `model/mismatch.py` with its run and the sha256 of the files that set it
+(`tests/test_mismatch.py` fails when one of them changes). The runs of this section and the next
+took 14.72 % from the CI run of 781bb0d with the digests of spice/pump.spice and layout/pump.tcl; after
+the merge of the extraction's fingers the figure is 16.02 %, measured on the merged tree, and the
+digests cover scripts/merge_extraction.py too (below). The
 row's figure is the worse of the two signs, and the nominal curve's figure is printed beside them.
 
 The records are now 2^21 cycles in the default mode (lines from 0.76 kHz, where they were from
