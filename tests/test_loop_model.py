@@ -220,6 +220,24 @@ def test_pulse_width_and_offsets():
         model_bench.measured_offsets(time_s, reference, reference * 0, 0.9, [(0, 9e-9)])
 
 
+def test_reset_pulse_is_the_overlap_of_up_and_dn():
+    time_s = np.linspace(0, 10e-9, 10001)
+    up = pulse(time_s, 2.000e-9, 350e-12)
+    dn = pulse(time_s, 2.010e-9, 342e-12)
+
+    # DN rises 10 ps after UP and falls 2 ps after it, so both are on for 340 ps, whichever is named first
+    assert model_bench.overlap_width(time_s, up, dn, 0.9, 0, 5e-9) == pytest.approx(340e-12, abs=2e-12)
+    assert model_bench.overlap_width(time_s, dn, up, 0.9, 0, 5e-9) == pytest.approx(340e-12, abs=2e-12)
+    assert model_bench.overlap_width(time_s, up, pulse(time_s, 1.9e-9, 200e-12), 0.9, 0, 5e-9) == pytest.approx(
+        100e-12, abs=2e-12)
+    with pytest.raises(MeasureError):
+        model_bench.overlap_width(time_s, up, pulse(time_s, 3e-9, 200e-12), 0.9, 0, 5e-9)
+    with pytest.raises(MeasureError):
+        model_bench.overlap_width(time_s, up, dn * 0, 0.9, 0, 5e-9)
+    with pytest.raises(MeasureError):
+        model_bench.overlap_width(time_s, up, np.where(time_s > 2.1e-9, 1.8, dn), 0.9, 0, 5e-9)
+
+
 def test_slope_and_zero_crossing():
     offsets = np.array([-1.5, -0.5, -0.1, 0, 0.1, 0.5, 1.5]) * 1e-9
     charges = 60e-6 * offsets + 0.3e-15
@@ -454,7 +472,7 @@ def test_loop_case_figures_pick_the_worst_in_both_orders(capsys):
 def stub_loop_gain_benches(monkeypatch, charge_per_s, kv):
     """Replace the block benches of the loop gain bench by measured curves with known answers."""
     offsets = np.sort(model_bench.OFFSETS_S)
-    curve = {"offset_s": offsets, "charge_c": charge_per_s * offsets, "net_width_s": offsets.copy()}
+    curve = {"offset_s": offsets, "charge_c": charge_per_s * offsets, "net_width_s": offsets.copy(), "reset_s": 300e-12}
     monkeypatch.setattr(model_bench, "measure_pump", lambda folder, fields, ends=True: (13, {0.85: curve}))
     monkeypatch.setattr(model_bench, "measure_oscillator", lambda folder, fields: (None, None, 6, kv))
     monkeypatch.setattr(model_bench, "divider_and_filter",
@@ -476,6 +494,7 @@ def test_loop_gain_bench_known_answer(monkeypatch, capsys):
         figures = printed_figures(capsys.readouterr().out)
         print(figures)
         assert figures["icp_ua_085"] == pytest.approx(72.0)
+        assert figures["pfd_reset_ps"] == pytest.approx(300.0)
         assert figures["kv_band"] == 6
         assert figures["bandwidth_mhz"] == pytest.approx(narrowest, abs=1e-4)
         assert figures["peaking_db"] == pytest.approx(max(v for k, v in expected.items() if k.startswith("peaking")),
@@ -486,6 +505,7 @@ def test_loop_gain_bench_known_answer(monkeypatch, capsys):
     stub_loop_gain_benches(monkeypatch, 72e-6, {0.45: 92e6, 1.25: 110e6})
     offsets = np.sort(model_bench.OFFSETS_S)
     monkeypatch.setattr(model_bench, "measure_pump", lambda folder, fields, ends=True: (
-        13, {0.85: {"offset_s": offsets, "charge_c": 1e-15 + 0 * offsets, "net_width_s": offsets.copy()}}))
+        13, {0.85: {"offset_s": offsets, "charge_c": 1e-15 + 0 * offsets, "net_width_s": offsets.copy(),
+                    "reset_s": 300e-12}}))
     with pytest.raises(MeasureError):
         model_bench.loop_gain_figures(None, {})
