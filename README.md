@@ -132,15 +132,17 @@ The pfd, tune and noise benches and the loop_full and loop_preset_* benches are 
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and the Icarus co-simulation
 library (`ivlng`), Icarus Verilog, Yosys with `read_slang`, Magic, netgen, KLayout, a C compiler, GNU make,
-Python 3.11, and `signoff`, the
-project's sign-off command. The SKY130 kit must be installed under `$PDK_ROOT` (`sky130A`). The
-Python packages are numpy, scipy, control, cocotb, matplotlib and pytest.
+Python 3.11 with its venv module, and `signoff`, the project's sign-off command. The SKY130 kit must be
+installed under `$PDK_ROOT` (`sky130A`). On its first run `make` makes the project's Python environment
+in `build/venv` from PyPI, with the versions in `requirements.txt` (numpy, scipy, control, cocotb,
+matplotlib and pytest), and runs every command through it, so `make` and `make test` are the whole
+set-up.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic and simulates the locked loop at tt (`signoff sim signoff/synth.toml loop --corner tt`) |
-| `make layout` | draws the pump in Magic into `build/layout/pump.gds` (part of `make build`) |
-| `make test` | runs the tests, then `signoff run signoff/pump.toml` and `signoff run signoff/synth.toml` |
+| `make` | makes `build/venv` on its first run, builds the logic, draws and extracts the pump and simulates the locked loop at tt (`signoff sim signoff/synth.toml loop --corner tt`) |
+| `make layout` | draws the pump in Magic into `build/layout/pump.gds` (part of `make build`, which also writes the merged extraction `build/layout/pump_merged.spice`) |
+| `make test` | runs the tests, then `signoff run -j 2 signoff/pump.toml` and `signoff run -j 6 signoff/synth.toml` side by side; each run's log in `build/signoff-logs/` is printed whole when it ends, and either failing fails the target. On 2 cores use `make test PUMP_CORES=1 SYNTH_CORES=1` |
 | `make loop-full` | the whole transistor loop at tt for 4 µs, outside CI (about 2.6 hours of CPU) |
 | `make loop-preset-offsets` | the settling run at ss with the preset 3 and 20 mV off either way, outside CI |
 | `signoff sim signoff/synth.toml BENCH --corner tt` | one bench at one corner |
