@@ -106,3 +106,30 @@ Pump bench, `signoff sim signoff/synth.toml pump --corner C -j 1 --samples 0`, e
 | ff | 12 | 31.65 | 1.89 | −31.65 / −8.26 / +21.00 | 33.25 | 3.51 |
 
 The trim code is back near the middle of its range at every corner, and the static mismatch meets 2 % at tt and ff. At ss it is +3.35, −0.59 and −3.63 % at 0.45, 0.85 and 1.25 V, the spread of the static currents over voltage at ss that the schematic showed too (3.24 %). The static phase error misses 15 ps at every corner: with both dummies now off during their pulses, the net charge rises with the output voltage (see runs/pump_static_phase_error.md, "Extracted pump with full dummy swings").
+
+## Merged extraction
+
+Every bench now simulates build/layout/pump_merged.spice, which `make build` writes from Magic's flat extraction (`signoff extract signoff/pump.toml pump -D merged=`, build/extracted/pump.spice) with scripts/merge_extraction.py. Fingers with the same model, l, gate, bulk and drain/source pair, in either order, become one device with the summed w, nf, ad, as, pd and ps, and every capacitor is kept. The 391 MOS fingers become 102 devices. `signoff run signoff/pump.toml --only lvs,pex` passes on it (100 devices and 19 ports match, 2652 fF of wiring), and the layout fault is still caught by lvs.
+
+Three properties of the kit decide whether a merged device simulates like its fingers. ngspice picks the model bin on w/nf under the kit's start-up line `set ngbehavior=hsa`, which the sign-off and the project's scratch runs use. Without it the bin of the whole width is taken, and one W=40 nf=10 nfet_01v8 carried 5.3 % more current than ten W=4 fingers at tt (operating point, Vgs 0.9 V, Vds 1.0 V). With it the two agree within 5e-5 at tt. The kit's mismatch sigma goes with 1/sqrt(l·w·mult), so one device of the summed width draws the sigma of its fingers' average. For nfet_01v8 only, the kit multiplies that sigma by geometry factors in w, such as (0.035·7/w + 0.965), which the merged width lowers: the DN source's sigma falls by about 6 % (factor 1.057 for W=4 fingers against 0.994 for W=40). The same factors multiply each corner's threshold shift for every device kind, so with the ss and ff models a merged group and its fingers differ by 0.5 to 1.8 % in current at the same operating point at 27 °C (1.8 % for the UP source's W=2.13 L=2 fingers, five device kinds tried), against under 5e-5 at tt. The schematic writes each device as one W with nf, as the merged netlist does.
+
+Pump bench, tt, nominal (`signoff sim signoff/pump.toml pump --corner tt --samples 0`, commit 3f6daf8, with `-D merged=` for Magic's flat netlist):
+
+| Netlist | trim_code | phase_error_ps | phase at 0.45 / 0.85 / 1.25 V (ps) | untrimmed_ps | static_mismatch_pct | CPU (min) |
+|---|---|---|---|---|---|---|
+| Magic's flat extraction, 391 fingers | 14 | 24.99 | −24.37 / −6.40 / +24.99 | 31.63 | 1.269 | 3.12 |
+| merged, 102 devices | 14 | 25.01 | −24.38 / −6.39 / +25.01 | 31.65 | 1.272 | 2.17 |
+
+Static mismatch over 20 seeds at tt (`signoff sim signoff/pump.toml pump --corner tt --samples 20 -j 2`, the same bench and commit, flat with `-D merged=`). The merge renumbers the devices, so seed k draws a different sample on each netlist, and only the spreads compare.
+
+| Figure | Flat: min / max / mean / sigma | Merged: min / max / mean / sigma |
+|---|---|---|
+| static_mismatch_pct (worst of three voltages) | 1.55 / 11.95 / 5.93 / 3.29 % | 1.23 / 11.80 / 5.88 / 3.09 % |
+| static_mismatch_pct_085 (signed) | −8.31 / +11.17 / +1.59 / 5.91 % | −9.16 / +10.69 / +0.57 / 5.90 % |
+| iup_ua at 0.85 V | 65.48 / 79.21 / 71.08 / 4.22 µA | 64.01 / 80.91 / 70.93 / 4.29 µA |
+| idn_ua at 0.85 V | 66.45 / 73.09 / 69.86 / 1.60 µA | 68.04 / 74.15 / 70.42 / 1.53 µA |
+| phase_error_ps | 20.66 / 36.19 / 27.69 / 3.61 ps | 18.63 / 35.19 / 26.62 / 5.07 ps |
+| trim_code | 6 / 26 / 15.85 / 5.82 | 5 / 27 / 15.00 / 6.38 |
+| CPU a sample | 3.80 min (76.0 for 20) | 2.13 min (42.7 for 20) |
+
+The spreads agree within sampling error: a sigma from 20 samples carries about 16 %, and a mean about 1.3 % here. The DN current's sigma is 4 % lower on the merged netlist, as the geometry factor above predicts for the DN source, and the UP current, whose sources are pfet_01v8 with no such factor, sets most of the mismatch. The CPU is the user time of each command divided by its samples. The two runs shared the machine with other work at different times, and the nominal runs above, made one at a time, give the cleaner ratio (2.17 against 3.12 minutes).
