@@ -1,6 +1,9 @@
 Synthesizer settling run, oscillator and divider behavioural
 * Rendered by scripts/loop_bench.py. The oscillator is fitted against vtune to the open-loop run of the
 * transistor netlist at this corner; the divider steps through the bit-exact modulator model's moduli.
+* The run starts in steady state, with the reference at this deck's own zero-charge offset, and the
+* reference steps 200 ps early once the lock window has ended. The same deck runs open loop (oscillator
+* at the target, pump output through a meter) to find that offset.
 
 .include @HEADER@
 .include @NETLIST@
@@ -12,7 +15,7 @@ vddd_supply vddd 0 {vdd}
 vlogic_supply vlogic 0 {vdd}
 
 * reference, a kit inverter pair with 100 ps edges
-vref_src ref_src 0 pulse(0 {vdd} @REF_DELAY@ 100p 100p 4.9n 10n)
+vref_src ref_src 0 pwl(@REF_PWL@)
 xref_inv1 ref_src 0 0 vlogic vlogic ref_b sky130_fd_sc_hd__inv_2
 xref_inv2 ref_b 0 0 vlogic vlogic ref_in sky130_fd_sc_hd__inv_2
 
@@ -22,7 +25,8 @@ xtie 0 0 vlogic vlogic tie_hi tie_lo sky130_fd_sc_hd__conb_1
 * bias, phase detector, pump and filter on transistors, wired as in the top level
 xbias vdda 0 tie_hi ib_osc ib_cml ib_buf ib_amp iref_pump vmid bias
 xpfd vddd 0 ref_in fdiv tie_lo up upb dn dnb up_late dn_late pfd
-xpump vdda 0 up upb dn dnb iref_pump @TRIM@ tie_lo tie_lo tie_lo vmid vctrl c1top cmp pump
+xpump vdda 0 up upb dn dnb iref_pump @TRIM@ tie_lo tie_lo tie_lo vmid @PUMP_OUT@ c1top cmp pump
+@METER@
 xfilter 0 vctrl c1top filter
 cw_fdiv fdiv 0 15f
 cw_up up 0 4f
@@ -65,11 +69,11 @@ set num_threads=1
 option method=trap
 option klu
 option trtol=@TRTOL@
-save v(ref_in) v(fdiv) v(vctrl) v(xosc.vtune) v(theta)
+save v(ref_in) v(fdiv) v(vctrl) v(xosc.vtune) v(theta) @SAVE@
 tran @STEP@ @STOP@ 0 @STEP@
 set wr_singlescale
 set wr_vecnames
-wrdata @DATA@ v(ref_in) v(fdiv) v(vctrl) v(xosc.vtune) v(theta)
+wrdata @DATA@ v(ref_in) v(fdiv) v(vctrl) v(xosc.vtune) v(theta) @SAVE@
 rusage time
 .endc
 .end

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import loopmeasure  # noqa: E402
 import numpy as np  # noqa: E402
+from scipy import optimize  # noqa: E402
 from model import decks  # noqa: E402
 from model.decks import render, write_stdcells  # noqa: E402
 
@@ -40,6 +41,25 @@ SETTLE_FIRST_EDGE_S = 14e-9
 FDIV_BUFFER_S = 0.215e-9
 REF_BUFFER_S = 0.11e-9
 CYCLES_STOP_S = 115e-9
+
+# Settling run: lock read over the window, then a step of the reference phase and the comparison after it
+SETTLE_STOP_S = 2.5e-6
+LOCK_WINDOW_S = (0.2e-6, 1.2e-6)
+STEP_AFTER_S = 1.2e-6
+REFERENCE_STEP_S = 200e-12
+
+# Skip the modulator's first 1080 outputs in the settling run. Started at the open-loop zero, the loop still
+# carries a transient from its filter starting at rest against the modulator's last few charges, which the
+# lock window reads at about 0.5 ppm a ps of start phase. From this output on the model reads within 1.8 ppm
+# over the window with Kv x0.8 and x1.25, the filter at tt and ff, and pumps with 10 % mismatch or a 20 ps
+# dead zone; from most other outputs it reads 4 to 9 ppm.
+SETTLE_WARMUP = 1080
+
+# Open-loop runs of the settling deck for its zero-charge offset: divided edges lagging by each trial lag,
+# charge read over the cycles after the first
+OFFSET_LAGS_S = (-40e-12, 40e-12)
+OFFSET_CYCLES = 16
+OFFSET_WINDOW_S = (3e-9, 7e-9)
 RESET_RELEASE_S = 3.05e-9
 
 # Hold vctrl while the tank's swing and the varactors' charge settle, so that only the phase step remains.
@@ -164,10 +184,105 @@ def run_side_by_side(jobs):
         return {name: future.result() for name, future in futures.items()}
 
 
-def model_moduli(count=4096):
+def model_moduli(count=4096, skip=0):
     from model import modulator
 
-    return 16 + np.asarray(modulator.simulate(INTEGER, FRACTION, count)[1])
+    return 16 + np.asarray(modulator.simulate(INTEGER, FRACTION, count + skip)[1][skip:])
+
+
+def quantization_phase(moduli):
+    """Time of each divided edge against a clock at the target, from the first edge: q[0] = 0."""
+    moduli = np.asarray(moduli, dtype=float)
+    if moduli.ndim != 1 or moduli.size == 0 or not np.all(np.isfinite(moduli)):
+        raise BenchError("quantization phase needs a list of finite moduli")
+    ratio = TARGET_HZ / REFERENCE_HZ
+    return np.concatenate(([0.0], np.cumsum(moduli - ratio))) / TARGET_HZ
+
+
+def zero_charge_lag(lags_s, charges_c):
+    """Lag at which the mean charge a cycle is zero, on the straight line through the trial runs.
+
+    The charge must rise with the lag (a late divided edge pumps up), and the zero may lie at most one
+    span of the trials outside them.
+    """
+    lags = np.asarray(lags_s, dtype=float)
+    charges = np.asarray(charges_c, dtype=float)
+    if lags.ndim != 1 or lags.shape != charges.shape or lags.size < 2:
+        raise BenchError(f"need at least two trial lags with a charge each, got {lags.size} and {charges.size}")
+    if not (np.all(np.isfinite(lags)) and np.all(np.isfinite(charges))):
+        raise BenchError("a trial lag or charge is not finite")
+    span = np.ptp(lags)
+    if not span > 0:
+        raise BenchError("trial lags must differ")
+    slope, intercept = np.polyfit(lags, charges, 1)
+    if not slope > 0:
+        raise BenchError(f"charge falls as the divided edge lags ({slope * 1e3:.3f} fC/ps): the pump's sign is wrong")
+    zero = -intercept / slope
+    if not lags.min() - span <= zero <= lags.max() + span:
+        raise BenchError(f"zero-charge lag {zero * 1e12:.1f} ps is far outside the trials "
+                         f"{lags.min() * 1e12:.1f} to {lags.max() * 1e12:.1f} ps")
+    return float(zero)
+
+
+def steady_lag(window_zero_s, phase_s, window, steady):
+    """Move a zero-charge lag found over the cycles in window to the cycles in steady.
+
+    Over a cycle set the pump sees the lag plus the modulator's phase, so the lag that nets no charge
+    moves by the difference of that phase's means over the two sets.
+    """
+    phase_s = np.asarray(phase_s, dtype=float)
+    window, steady = np.asarray(window), np.asarray(steady)
+    if window.size == 0 or steady.size == 0 or max(window.max(), steady.max()) >= phase_s.size or \
+            min(window.min(), steady.min()) < 0:
+        raise BenchError("cycle sets for the steady lag are empty or outside the modulator's phase")
+    return float(window_zero_s + np.mean(phase_s[window]) - np.mean(phase_s[steady]))
+
+
+def pump_zero_lag(pump_charge, phase_s, cycles, lags_s=None):
+    """Lag at which a pump curve nets no charge over the given cycles, open loop.
+
+    With trial lags, the zero of the straight line through their mean charges, as the deck's trials read
+    it; without, the exact zero.
+    """
+    phase = np.asarray(phase_s, dtype=float)[np.asarray(cycles)]
+
+    def mean_charge(lag):
+        return float(np.mean([pump_charge(lag + value) for value in phase]))
+
+    if lags_s is not None:
+        return zero_charge_lag(lags_s, [mean_charge(lag) for lag in lags_s])
+    centre = -float(np.mean(phase))
+    low, high = centre - 2e-9, centre + 2e-9
+    if not mean_charge(low) < 0 < mean_charge(high):
+        raise BenchError("the pump curve does not cross zero charge within 2 ns of the modulator's mean phase")
+    return float(optimize.brentq(mean_charge, low, high, xtol=1e-15))
+
+
+def reference_edges(first_s, stop_s, step_after_s=None, step_s=0.0):
+    """Reference edges every period from first_s; from the first edge after step_after_s on, step_s earlier.
+
+    Returns the edges and the index of the first stepped edge (None without a step).
+    """
+    period = 1 / REFERENCE_HZ
+    if not 0 < first_s < stop_s or not abs(step_s) < 0.5 * period:
+        raise BenchError("reference edges need 0 < first < stop and a step under half a period")
+    edges = first_s + period * np.arange(int((stop_s - first_s) / period) + 1)
+    if step_after_s is None:
+        return edges, None
+    stepped = int(np.argmax(edges > step_after_s))
+    if not edges[stepped] > step_after_s or stepped == 0:
+        raise BenchError(f"no reference edge between the first and {stop_s:.3g} s to step after {step_after_s:.3g} s")
+    edges[stepped:] -= step_s
+    return edges, stepped
+
+
+def reference_pwl(edges, vdd):
+    """Reference source through the given rising edges: 100 ps ramps, high for 4.9 ns after each ramp."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + 100e-12, vdd), (edge + 5e-9, vdd), (edge + 5.1e-9, 0.0)]
+    lines = [" ".join(f"{x:.6e} {y:g}" for x, y in points[k:k + 4]) for k in range(0, len(points), 4)]
+    return "\n+ ".join(lines)
 
 
 def count_errors(waves, vdd, start, stop):
@@ -251,7 +366,7 @@ def preset_run(fields, preset, vdd, folder, cpu):
 
 def divider_table(first_edge, stop, vdd):
     """Divided clock against output cycles: a ramp one cycle wide at each edge, rising once a modulus."""
-    moduli = model_moduli(int(stop * REFERENCE_HZ * 1.2) + 20)
+    moduli = model_moduli(int(stop * REFERENCE_HZ * 1.2) + 20, SETTLE_WARMUP)
     counts = TARGET_HZ * first_edge + np.concatenate(([0], np.cumsum(moduli)))
     points = [(-1e9, 0.0)]
     for count, modulus in zip(counts[:-1], moduli):
@@ -281,9 +396,8 @@ def windows(centres, before, after, ramp):
     return points
 
 
-def step_control(counts, reference_s, stop):
+def step_control(counts, ref_edges):
     """Sense copies of the phase detector's nodes, gated around every rising ref and fdiv edge."""
-    ref_edges = reference_s + 10e-9 * np.arange(int(stop / 10e-9) + 2)
     ref_gate = windows(ref_edges, *SENSE_REF_WINDOW_S, SENSE_RAMP_S)
     fdiv_gate = windows(counts, SENSE_FDIV_WINDOW_S[0] * TARGET_HZ, SENSE_FDIV_WINDOW_S[1] * TARGET_HZ,
                         SENSE_RAMP_S * TARGET_HZ)
@@ -295,16 +409,59 @@ def step_control(counts, reference_s, stop):
     return "\n".join(lines)
 
 
-def settle_deck(fields, opened, vctrl, vdd, stop, folder, step=SETTLE_STEP, trtol=SETTLE_TRTOL, sense=False):
+def settle_deck(fields, opened, vctrl, vdd, stop, lag_s, step=SETTLE_STEP, trtol=SETTLE_TRTOL, sense=False,
+                open_loop=False, data="settle.dat"):
+    """Settling deck with its divided edges lagging the reference by lag_s at zero modulator phase.
+
+    Closed, the reference steps after the lock window. Open loop, the oscillator runs at the target
+    whatever vtune does, the reference does not step, and the pump's output current is saved.
+    """
     table, _, counts = divider_table(SETTLE_FIRST_EDGE_S, stop, vdd)
-    reference = SETTLE_FIRST_EDGE_S + FDIV_BUFFER_S - PHASE_ERROR_S - REF_BUFFER_S
-    return render((ROOT / "benches/settle.sp").read_text(), fields | {
-        "REF_DELAY": f"{reference:.4e}", "STOP": f"{stop}", "DATA": "settle.dat", "STEP": step, "TRTOL": trtol,
-        "STEP_CONTROL": step_control(counts[:-1], reference, stop) if sense else "",
-        "F0": f"{opened['hertz'][0]:.6e}", "V0": f"{opened['vtune'][0]:.6f}", "GAIN": f"{opened['gain']:.6e}",
+    first = SETTLE_FIRST_EDGE_S + FDIV_BUFFER_S - lag_s - REF_BUFFER_S
+    if open_loop:
+        edges, _ = reference_edges(first, stop)
+        line = {"F0": f"{TARGET_HZ:.6e}", "V0": f"{vctrl:.6f}", "GAIN": "0"}
+        meter = {"PUMP_OUT": "pump_out", "METER": "* pump output meter, open-loop runs only\nvmeter pump_out vctrl 0",
+                 "SAVE": "i(vmeter)"}
+    else:
+        edges, _ = reference_edges(first, stop, STEP_AFTER_S, REFERENCE_STEP_S)
+        line = {"F0": f"{opened['hertz'][0]:.6e}", "V0": f"{opened['vtune'][0]:.6f}", "GAIN": f"{opened['gain']:.6e}"}
+        meter = {"PUMP_OUT": "vctrl", "METER": "", "SAVE": ""}
+    return render((ROOT / "benches/settle.sp").read_text(), fields | line | meter | {
+        "REF_PWL": reference_pwl(edges, vdd), "STOP": f"{stop}", "DATA": data, "STEP": step, "TRTOL": trtol,
+        "STEP_CONTROL": step_control(counts[:-1], edges) if sense else "",
         "FT": f"{TARGET_HZ:.6e}", "FDIV_TABLE": table, "HOLD": hold(vctrl, vdd),
         "INITIAL": f"{PFD_CLEAR.format(top='')} v(vctrl)={vctrl:.5f} v(c1top)={vctrl:.5f} "
                    f"v(xosc.vtune)={vctrl:.5f} v(theta)=0"})
+
+
+def offset_stop_s():
+    return SETTLE_FIRST_EDGE_S + (OFFSET_CYCLES + 1) / REFERENCE_HZ
+
+
+def offset_charge(folder, name, lag_s):
+    """Mean pump charge a cycle of an open-loop run, over the cycles after its first."""
+    waves = loopmeasure.read_waveforms(folder / name / f"{name}.dat")
+    edges, _ = reference_edges(SETTLE_FIRST_EDGE_S + FDIV_BUFFER_S - lag_s - REF_BUFFER_S, offset_stop_s())
+    before, after = OFFSET_WINDOW_S
+    charges = [loopmeasure.window_mean(waves["time"], waves["i(vmeter)"], edge - before, edge + after) * (before + after)
+               for edge in edges[1:OFFSET_CYCLES + 1]]
+    if len(charges) < OFFSET_CYCLES:
+        raise BenchError(f"{name}: {len(charges)} cycles, need {OFFSET_CYCLES}")
+    return float(np.mean(charges))
+
+
+def trial_lags(phase_s):
+    """Trial lags about the one that cancels the modulator's mean phase over the cycles that the trials read."""
+    window, _ = offset_cycles()
+    return [float(lag - np.mean(np.asarray(phase_s)[window])) for lag in OFFSET_LAGS_S]
+
+
+def offset_cycles():
+    """Cycles whose charge the open-loop runs read, and the cycles before the step that the lock window spans."""
+    window = np.arange(1, OFFSET_CYCLES + 1)
+    steady = np.arange(1, int((STEP_AFTER_S - SETTLE_FIRST_EDGE_S) * REFERENCE_HZ) + 1)
+    return window, steady
 
 
 def closed_deck(fields, opened, vctrl, vdd, stop, data):
@@ -315,8 +472,8 @@ def closed_deck(fields, opened, vctrl, vdd, stop, data):
         "FORCE": "", "HOLD": hold(vctrl, vdd), "INITIAL": f"{kick} {initial}"})
 
 
-def settle_figures(folder, vdd, start, stop):
-    """Output frequency and the phase-step response of the settling run."""
+def settle_figures(folder, vdd, stop):
+    """Output frequency over the lock window and the phase-step response of the settling run."""
     waves = loopmeasure.read_waveforms(folder / "settle/settle.dat")
     ref_edges = loopmeasure.rising_crossings(waves["time"], waves["v(ref_in)"], vdd / 2)
     fdiv_edges = loopmeasure.rising_crossings(waves["time"], waves["v(fdiv)"], vdd / 2)
@@ -326,23 +483,24 @@ def settle_figures(folder, vdd, start, stop):
     cycles = TARGET_HZ * waves["time"] + waves["v(theta)"]
     inside = counts <= cycles[-1]
     model_edges = np.interp(counts[inside], cycles, waves["time"])
-    frequency = loopmeasure.frequency_from_moduli(model_edges, moduli[:len(model_edges) - 1], start, stop)
+    frequency = loopmeasure.frequency_from_moduli(model_edges, moduli[:len(model_edges) - 1], *LOCK_WINDOW_S)
 
     # Check that each buffered edge follows its model edge, then pair the moduli with them
     paired = min(len(fdiv_edges), len(model_edges))
     delay = fdiv_edges[:paired] - model_edges[:paired]
-    log(f"divided edges follow the divider model by {np.min(delay) * 1e12:.1f} to {np.max(delay) * 1e12:.1f} ps")
+    log(f"divided edges follow the divider model by {np.min(delay) * 1e12:.1f} to {np.max(delay) * 1e12:.1f} ps, "
+        f"median {np.median(delay) * 1e12:.1f} ps")
     if paired < 10 or np.ptp(delay) > 100e-12 or not 0 < np.median(delay) < 1e-9:
         raise BenchError(f"divided edges do not follow the divider model: delay {np.min(delay) * 1e12:.1f} "
                          f"to {np.max(delay) * 1e12:.1f} ps over {paired} edges")
     fdiv_edges = fdiv_edges[:paired]
     phase = loopmeasure.phase_trajectory(ref_edges, fdiv_edges)
-    step = float(phase[np.argmax(fdiv_edges > HOLD_S)])
+    inside = (fdiv_edges >= LOCK_WINDOW_S[0]) & (fdiv_edges <= LOCK_WINDOW_S[1])
     return {
-        "settle_freq_hz": frequency, "settle_phase_error_ps": float(np.mean(phase[fdiv_edges > start])) * 1e12,
+        "settle_freq_hz": frequency, "settle_phase_error_ps": float(np.mean(phase[inside])) * 1e12,
         "ref_edges_s": ref_edges, "fdiv_edges_s": fdiv_edges, "moduli": moduli[:paired - 1],
         "vctrl_t": waves["time"], "vctrl_v": waves["v(vctrl)"], "vtune_v": waves["v(xosc.vtune)"],
-        "phase_step_s": step,
+        "fdiv_delay_s": float(np.median(delay)), "fdiv_delay_spread_ps": float(np.ptp(delay)) * 1e12,
     }
 
 
@@ -369,9 +527,55 @@ def cycles_figures(folder, vdd):
             "correction_right": int(right), "power_mw": power * 1e3}
 
 
-def run(corner, vdd, folder, header, netlist, form="split", stop_us=4.0, window_us=1.0, preset_offset_v=0.0,
-        settle_step=SETTLE_STEP, settle_trtol=SETTLE_TRTOL, settle_sense=False):
-    """Run the loop bench at one corner and return its figures and the settling run's arrays."""
+def settle_runs(pool, fields, opened, vctrl, vdd, folder, step, trtol, sense, cpu, side=None, queued=()):
+    """Find the settling deck's zero-charge lag open loop, then start the settling run at it.
+
+    The queued (deck, folder, name) runs go in behind the trials, so that the trials start first.
+
+    The trials read a few cycles, so their zero is moved to the cycles before the step: by the model's pump
+    curve where the blocks give one (side), or else by the modulator's mean phase alone.
+    """
+    stop = offset_stop_s()
+    _, moduli, _ = divider_table(SETTLE_FIRST_EDGE_S, SETTLE_STOP_S, vdd)
+    phase = quantization_phase(moduli)
+    trials = {f"offset{k}": lag for k, lag in enumerate(trial_lags(phase))}
+    futures = {name: pool.submit(run_ngspice, settle_deck(fields, opened, vctrl, vdd, stop, lag, step, trtol, sense,
+                                                          open_loop=True, data=f"{name}.dat"), folder, name)
+               for name, lag in trials.items()}
+    others = {name: pool.submit(run_ngspice, deck, where, name) for deck, where, name in queued}
+    cpu |= {name: future.result() for name, future in futures.items()}
+    charges = [offset_charge(folder, name, lag) for name, lag in trials.items()]
+    window_zero = zero_charge_lag(list(trials.values()), charges)
+    log("open loop: " + ", ".join(f"{charge * 1e15:+.3f} fC a cycle at {trial * 1e12:+.1f} ps"
+                                  for trial, charge in zip(trials.values(), charges))
+        + f"; zero charge at {window_zero * 1e12:+.2f} ps over cycles 1 to {OFFSET_CYCLES}")
+
+    # Move the zero from the trials' cycles to the cycles before the step
+    window, steady = offset_cycles()
+    blocks = side.result() if side else None
+    if blocks:
+        pump_charge = blocks[0]
+        model_window = pump_zero_lag(pump_charge, phase, window, list(trials.values()))
+        model_steady = pump_zero_lag(pump_charge, phase, steady)
+        lag = window_zero + model_steady - model_window
+        log(f"model pump curve: zero {model_window * 1e12:+.2f} ps by the trials, {model_steady * 1e12:+.2f} ps "
+            f"over the {steady.size} cycles before the step")
+    else:
+        lag = steady_lag(window_zero, phase, window, steady)
+    log(f"settling run starts at {lag * 1e12:+.2f} ps")
+    deck = settle_deck(fields, opened, vctrl, vdd, SETTLE_STOP_S, lag, step, trtol, sense)
+    return pool.submit(run_ngspice, deck, folder, "settle"), {"offset_lags_s": list(trials.values()),
+                                                             "offset_charges_c": charges, "window_zero_lag_s": window_zero,
+                                                             "start_lag_s": lag, "blocks": blocks}, others
+
+
+def run(corner, vdd, folder, header, netlist, form="split", preset_offset_v=0.0, settle_step=SETTLE_STEP,
+        settle_trtol=SETTLE_TRTOL, settle_sense=False, blocks=None, full_stop_us=4.0):
+    """Run the loop bench at one corner and return its figures and the settling run's arrays.
+
+    blocks, if given, is called with the preset vctrl in a slot of its own beside the loop runs. Its result,
+    whose first item is the model's pump curve, is returned as figures["blocks"].
+    """
     folder, header, netlist = Path(folder).resolve(), Path(header).resolve(), Path(netlist).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     preset, fields = prepare(corner, vdd, folder, header, netlist)
@@ -382,12 +586,13 @@ def run(corner, vdd, folder, header, netlist, form="split", stop_us=4.0, window_
     vctrl = opened["vctrl"] + preset_offset_v
     if preset_offset_v:
         log(f"loop runs start {preset_offset_v * 1e3:+.1f} mV from the preset, at {vctrl:.4f} V")
-    stop = stop_us * 1e-6
-    start = stop - window_us * 1e-6
-    figures = {"vctrl_preset_v": opened["vctrl"], "open_loop_gain_mhz_v": opened["gain"] / 1e6}
+    figures = {"vctrl_preset_v": opened["vctrl"], "open_loop_gain_mhz_v": opened["gain"] / 1e6, "opened": opened,
+               "vctrl_start_v": vctrl}
 
     if form == "full":
-        # Close the loop on transistors
+        # Close the loop on transistors and read the last microsecond
+        stop = full_stop_us * 1e-6
+        start = stop - 1e-6
         cpu |= run_side_by_side([(closed_deck(fields, opened, vctrl, vdd, stop, "loop.dat"), folder, "loop")])
         waves = loopmeasure.read_waveforms(folder / "loop/loop.dat")
         frequency = loopmeasure.mean_frequency(waves["time"], waves["v(clk_out)"], vdd / 2, start, stop)
@@ -399,15 +604,19 @@ def run(corner, vdd, folder, header, netlist, form="split", stop_us=4.0, window_
                     "vtune_end_v": float(np.interp(stop, waves["time"], waves["v(xtop.xosc.vtune)"])),
                     "mean_step_ps": float(np.mean(np.diff(waves["time"]))) * 1e12}
     else:
-        # Settle around the behavioural oscillator beside the ten cycles on transistors
+        # Run the blocks, the open-loop trials and the ten cycles beside one another, then the settling run
         log(f"settling run at up to {settle_step} a step, trtol {settle_trtol}"
             f"{', step control on the phase detector' if settle_sense else ''}")
-        jobs = [(settle_deck(fields, opened, vctrl, vdd, stop, folder, settle_step, settle_trtol, settle_sense),
-                 folder, "settle")]
-        if form == "split":
-            jobs.append((closed_deck(fields, opened, vctrl, vdd, CYCLES_STOP_S, "cycles.dat"), folder, "cycles"))
-        cpu |= run_side_by_side(jobs)
-        figures |= settle_figures(folder, vdd, start, stop)
+        with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+            side = pool.submit(blocks, vctrl) if blocks else None
+            queued = []
+            if form == "split":
+                queued.append((closed_deck(fields, opened, vctrl, vdd, CYCLES_STOP_S, "cycles.dat"), folder, "cycles"))
+            settle, start, others = settle_runs(pool, fields, opened, vctrl, vdd, folder, settle_step, settle_trtol,
+                                                settle_sense, cpu, side, queued)
+            cpu["settle"] = settle.result()
+            cpu |= {name: future.result() for name, future in others.items()}
+        figures |= start | settle_figures(folder, vdd, SETTLE_STOP_S)
         figures["freq_hz"] = figures["settle_freq_hz"]
         if form == "split":
             figures |= cycles_figures(folder, vdd)
@@ -422,8 +631,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--form", choices=["full", "split", "settle"], default="split",
                         help="whole transistor loop, settling run with ten cycles, or settling run alone")
-    parser.add_argument("--stop-us", type=float, default=4.0)
-    parser.add_argument("--window-us", type=float, default=1.0)
+    parser.add_argument("--stop-us", type=float, default=4.0, help="length of the whole transistor loop run")
     parser.add_argument("--preset-offset-mv", type=float, default=0.0)
     parser.add_argument("--settle-step", default=SETTLE_STEP, help="largest step of the settling run")
     parser.add_argument("--settle-trtol", type=float, default=SETTLE_TRTOL,
@@ -434,9 +642,9 @@ def main():
 
     try:
         figures = run(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"],
-                      os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], args.form, args.stop_us,
-                      args.window_us, args.preset_offset_mv * 1e-3, args.settle_step, args.settle_trtol,
-                      args.settle_sense)
+                      os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], args.form,
+                      args.preset_offset_mv * 1e-3, args.settle_step, args.settle_trtol, args.settle_sense,
+                      full_stop_us=args.stop_us)
     except (BenchError, loopmeasure.MeasureError, subprocess.CalledProcessError) as error:
         print(f"[loop] error: {error}", file=sys.stderr, flush=True)
         return 1
@@ -450,8 +658,8 @@ def main():
     for name in names:
         if name in figures:
             print(f"{name} = {figures[name]:.4f}")
-    if "phase_step_s" in figures:
-        print(f"phase_step_ps = {figures['phase_step_s'] * 1e12:.2f}")
+    if "start_lag_s" in figures:
+        print(f"start_lag_ps = {figures['start_lag_s'] * 1e12:.2f}")
     return 0
 
 

@@ -140,6 +140,11 @@ def _window_mean(time, value, start, stop):
     return area / (stop - start)
 
 
+def window_mean(time, value, start, stop):
+    """Time average of a waveform over [start, stop], trapezoidal on its own points."""
+    return _window_mean(time, value, start, stop)
+
+
 def mean_power(time, currents_by_supply, volts_by_supply, start, stop):
     if set(currents_by_supply) != set(volts_by_supply):
         raise MeasureError(

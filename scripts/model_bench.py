@@ -222,12 +222,13 @@ def spectral_line(time_s, value, frequency_hz, start, stop):
 
 # Block benches
 
-def measure_pump(folder, fields, code=None, ends=True):
+def measure_pump(folder, fields, code=None, ends=True, middle_v=PUMP_VCTRL_V[1]):
     """PFD transfer and net pump charge against input offset at each control voltage, at the trimmed code.
 
     With a code given, the deck runs at that code without searching; without ends, it runs the middle
-    control voltage alone.
+    control voltage alone, which middle_v sets to the nearest 10 mV.
     """
+    middle_v = round(middle_v, 2)
     cycles = SETTLING_CYCLES + OFFSETS_S.size
     reference_edges = FIRST_EDGE_S + PERIOD_S * np.arange(cycles)
     offsets = np.concatenate([np.zeros(SETTLING_CYCLES), OFFSETS_S])
@@ -239,7 +240,7 @@ def measure_pump(folder, fields, code=None, ends=True):
         "DIV_PWL": pwl_text(clock_points(reference_edges + offsets, PERIOD_S / 2, "{vdd}")),
         "TRIM_STOP": f"{reference_edges[1] + TRIM_AFTER_S:.4e}",
         "TRIM_FROM": f"{reference_edges[1] - 1e-9:.4e}", "TRIM_TO": f"{reference_edges[1] + TRIM_AFTER_S:.4e}",
-        "VCTRL_ENDS": " ".join(f"{v:.2f}" for v in ends), "VCTRL_MIDDLE": f"{PUMP_VCTRL_V[1]:.2f}",
+        "VCTRL_ENDS": " ".join(f"{v:.2f}" for v in ends), "VCTRL_MIDDLE": f"{middle_v:.2f}",
         "STOP_ENDS": f"{reference_edges[end_cycles - 1] + PERIOD_S - 2e-9:.4e}",
         "STOP_MIDDLE": f"{reference_edges[-1] + PERIOD_S - 2e-9:.4e}", "MAX_STEP": PUMP_STEP,
         "GRID_PWL": pwl_text(grid_points(reference_edges, reference_edges + offsets)), "GRID_HZ": f"{GRID_HZ:.3e}",
@@ -248,7 +249,7 @@ def measure_pump(folder, fields, code=None, ends=True):
     code = int(read_figure(text, "trim_code"))
 
     curves = {}
-    for vctrl in ends[:1] + (PUMP_VCTRL_V[1],) + ends[1:]:
+    for vctrl in ends[:1] + (middle_v,) + ends[1:]:
         count = END_OFFSETS if vctrl in ends else OFFSETS_S.size
         windows = cycle_windows(reference_edges)[SETTLING_CYCLES:SETTLING_CYCLES + count]
         waves = loopmeasure.read_waveforms(Path(folder) / f"pump_{vctrl:.2f}")
@@ -481,7 +482,8 @@ def reference_spur_dbc(curve, frequency_hz, transfer, kv_hz_per_v):
 
 
 def transistor_trajectory(figures, after_s):
-    """Phase of each divided edge of the transistor settling run from the first after the hold, and its moduli."""
+    """Phase of each divided edge of the transistor settling run from the first after the hold, its moduli,
+    and the reference edge that each is paired with."""
     ref_edges, fdiv_edges = figures["ref_edges_s"], figures["fdiv_edges_s"]
     moduli = np.asarray(figures["moduli"])
     first = int(np.argmax(fdiv_edges > after_s))
@@ -492,53 +494,96 @@ def transistor_trajectory(figures, after_s):
     counted = moduli[first:first + phase.size]
     if counted.size < phase.size:
         counted = np.append(counted, np.full(phase.size - counted.size, counted[-1]))
-    return phase, counted, fdiv_edges[first]
+    return phase, counted, fdiv_edges[first:last] - phase
 
 
-def agreement_pct(model_s, transistor_s, step_s, least=50):
-    """Largest difference of two phase trajectories over their common cycles, in per cent of the step."""
+def step_cycles(paired_ref_s, window_start_s, step_edge_s):
+    """Cycles from the window's start up to the step, and the index of the first cycle of the step."""
+    paired_ref_s = np.asarray(paired_ref_s, dtype=float)
+    before = np.nonzero((paired_ref_s >= window_start_s) & (paired_ref_s < step_edge_s - 0.5 * PERIOD_S))[0]
+    stepped = np.nonzero(np.abs(paired_ref_s - step_edge_s) < 0.5 * PERIOD_S)[0]
+    if before.size == 0 or stepped.size != 1:
+        raise BenchError(f"no cycles before the step or no cycle at the step edge {step_edge_s:.6g} s")
+    return before, int(stepped[0])
+
+
+def agreement_pct(model_s, transistor_s, step_s, before, stepped, least=120):
+    """Largest difference of two phase-step responses after the step, in per cent of the step.
+
+    Each trajectory is taken less its own mean over the cycles before the step, so that static offsets
+    cancel and any error after the step counts in full.
+    """
     model_s, transistor_s = np.asarray(model_s, dtype=float), np.asarray(transistor_s, dtype=float)
+    before = np.asarray(before)
     cycles = min(model_s.size, transistor_s.size)
-    if cycles < least:
-        raise BenchError(f"only {cycles} cycles to compare, need {least}")
+    if cycles - stepped < least:
+        raise BenchError(f"only {cycles - stepped} cycles after the step to compare, need {least}")
+    if before.size == 0 or before.max() >= stepped or before.min() < 0:
+        raise BenchError("the cycles before the step are empty or not before it")
     if not abs(step_s) > 0 or not np.all(np.isfinite(model_s[:cycles])) or not np.all(np.isfinite(transistor_s[:cycles])):
         raise BenchError("phase trajectories or step are not usable")
-    return float(100 * np.max(np.abs(model_s[:cycles] - transistor_s[:cycles])) / abs(step_s))
+    model_s = model_s[:cycles] - np.mean(model_s[before])
+    transistor_s = transistor_s[:cycles] - np.mean(transistor_s[before])
+    return float(100 * np.max(np.abs(model_s[stepped:] - transistor_s[stepped:])) / abs(step_s))
 
 
-def compare_with_transistors(params, pump_charge, corner, vdd, folder):
-    """Run the transistor loop bench, then the model on its modulus sequence from its phase step."""
-    figures = loop_bench.run(corner, vdd, folder / "loop", os.environ["SIGNOFF_HEADER"],
-                             os.environ["SIGNOFF_NETLIST"])
-    for name, minutes in figures["cpu_by_run_minutes"].items():
-        log(f"loop bench {name}: {minutes:.2f} CPU minutes")
-    for name in ("freq_error_ppm", "freq_hz", "power_mw", "count_errors", "cycles_lag_ps", "correction_mv",
-                 "correction_right", "settle_phase_error_ps", "vctrl_preset_v", "open_loop_gain_mhz_v"):
-        if name in figures:
-            print(f"{name} = {figures[name]:.4f}")
-
-    # Run the model from the same step on the same moduli
-    transistor, moduli, start = transistor_trajectory(figures, loop_bench.HOLD_S)
-    vtune0 = float(np.interp(start, figures["vctrl_t"], figures["vtune_v"]))
-    run = loop.simulate_cycles(params, moduli, pump_charge, transistor.size, transistor[0], vtune0,
-                               free_running_hz=TARGET_HZ)
-    step = transistor[0]
-    worst = int(np.argmax(np.abs(run.offsets_s - transistor)))
-    log(f"phase step {step * 1e12:.1f} ps at {start * 1e9:.1f} ns, vtune {vtune0:.4f} V; largest difference "
-        f"{(run.offsets_s[worst] - transistor[worst]) * 1e12:+.1f} ps at cycle {worst}")
-    for k in range(0, transistor.size, max(1, transistor.size // 20)):
-        log(f"cycle {k:4d}: transistors {transistor[k] * 1e12:+8.1f} ps, model {run.offsets_s[k] * 1e12:+8.1f} ps")
-    print(f"phase_step_ps = {step * 1e12:.2f}")
-    print(f"agreement_pct = {agreement_pct(run.offsets_s, transistor, step):.2f}")
+def model_start_lag(pump_charge, moduli):
+    """The model's own zero-charge lag over the cycles before the step, open loop."""
+    _, steady = loop_bench.offset_cycles()
+    return loop_bench.pump_zero_lag(pump_charge, loop_bench.quantization_phase(moduli), steady)
 
 
-def pump_figures(code, curves):
+def compare_with_transistors(figures, blocks, corner):
+    """Run the model from the settling run's steady state through the same step and compare."""
+    opened = figures["opened"]
+    pump_charge, icp, pfd_gain, lock_offset, num, den = blocks
+    transistor, moduli, paired_ref = transistor_trajectory(figures, loop_bench.HOLD_S)
+    window = loop_bench.LOCK_WINDOW_S
+    ref_edges = figures["ref_edges_s"]
+    step_edge = float(ref_edges[np.argmax(ref_edges > loop_bench.STEP_AFTER_S)])
+    before, stepped = step_cycles(paired_ref, window[0], step_edge)
+
+    # Drive the model with the run's own line, its divider delay and the pump curve at its vctrl and code
+    vtune0 = float(np.interp(paired_ref[0], figures["vctrl_t"], figures["vtune_v"]))
+    line_hz = opened["hertz"][0] + opened["gain"] * (vtune0 - opened["vtune"][0])
+    delay = figures["fdiv_delay_s"] + max(lock_offset, 0.0)
+    params = loop.LoopParameters(REFERENCE_HZ, TARGET_HZ / REFERENCE_HZ, icp, opened["gain"], pfd_gain, num, den, delay)
+    lag = model_start_lag(pump_charge, moduli)
+    steps = np.where(np.arange(transistor.size) >= stepped, -loop_bench.REFERENCE_STEP_S, 0.0)
+    run = loop.simulate_cycles(params, moduli, pump_charge, transistor.size, lag, vtune0, free_running_hz=line_hz,
+                               reference_phase_s=steps)
+    log(f"model: Kv {opened['gain'] / 1e6:.2f} MHz/V, {line_hz / 1e6:.4f} MHz at vtune {vtune0:.4f} V, loop delay "
+        f"{delay * 1e12:.1f} ps, start lag {lag * 1e12:+.2f} ps (transistor deck {figures['start_lag_s'] * 1e12:+.2f} ps)")
+
+    # Read the model's lock over the same window, its edges on the transistor run's time axis
+    edges = run.divided_edges_s + paired_ref[0]
+    model_hz = loopmeasure.frequency_from_moduli(edges, moduli[:edges.size - 1], *window)
+    model_ppm = (model_hz / TARGET_HZ - 1) * 1e6
+    transistor_ppm = (figures["freq_hz"] / TARGET_HZ - 1) * 1e6
+    log(f"lock over {window[0] * 1e6:.1f} to {window[1] * 1e6:.1f} us: transistors {transistor_ppm:+.3f} ppm, "
+        f"model {model_ppm:+.3f} ppm")
+
+    # Compare after the step, each less its mean before it
+    model_rel = run.offsets_s - np.mean(run.offsets_s[before])
+    transistor_rel = transistor - np.mean(transistor[before])
+    worst = stepped + int(np.argmax(np.abs(model_rel[stepped:] - transistor_rel[stepped:])))
+    log(f"step at {step_edge * 1e9:.1f} ns, cycle {stepped}; {before.size} cycles before it, "
+        f"{transistor.size - stepped} after; largest difference {(model_rel[worst] - transistor_rel[worst]) * 1e12:+.1f} ps "
+        f"at cycle {worst}")
+    for k in list(range(0, stepped, 20)) + list(range(stepped, transistor.size, 10)):
+        log(f"cycle {k:4d}: transistors {transistor_rel[k] * 1e12:+8.1f} ps, model {model_rel[k] * 1e12:+8.1f} ps")
+    print(f"model_freq_error_ppm = {abs(model_ppm):.4f}")
+    print(f"phase_step_ps = {loop_bench.REFERENCE_STEP_S * 1e12:.2f}")
+    print(f"agreement_pct = {agreement_pct(run.offsets_s, transistor, loop_bench.REFERENCE_STEP_S, before, stepped):.2f}")
+
+
+def pump_figures(code, curves, middle_v=PUMP_VCTRL_V[1]):
     """Log the pump curves and print the PFD gain, Icp at each measured control voltage and the static offset."""
     for vctrl, curve in curves.items():
         for offset, charge, width in zip(curve["offset_s"], curve["charge_c"], curve["net_width_s"]):
             log(f"pump at {vctrl:.2f} V: offset {offset * 1e12:8.1f} ps, PFD net width {width * 1e12:8.1f} ps, "
                 f"charge {charge * 1e15:9.3f} fC")
-    middle = curves[PUMP_VCTRL_V[1]]
+    middle = curves[round(middle_v, 2)]
     pfd_gain = slope_outside(middle["offset_s"], middle["net_width_s"], LINEAR_FROM_S)
     icp = {vctrl: slope_outside(curve["offset_s"], curve["charge_c"], LINEAR_FROM_S) / pfd_gain
            for vctrl, curve in curves.items()}
@@ -549,6 +594,20 @@ def pump_figures(code, curves):
         print(f"icp_ua_{round(vctrl * 100):03d} = {icp[vctrl] * 1e6:.2f}")
     print(f"static_offset_ps = {lock_offset * 1e12:.2f}")
     return middle, pfd_gain, icp, lock_offset
+
+
+def fitted_filter(folder, fields, band, code, vctrl):
+    """Filter transimpedance from its AC run with the oscillator's tuning input, fitted and printed."""
+    frequency, transfer = measure_filter(folder, fields, band, code, vctrl)
+    fitted = (frequency >= FIT_BAND_HZ[0]) & (frequency <= FIT_BAND_HZ[1])
+    num, den, fit_error = loop.fit_transimpedance(frequency[fitted], transfer[fitted])
+    zero_hz = abs(np.roots(num)[0]) / (2 * np.pi)
+    poles_hz = np.sort(np.abs(np.roots(den)[np.abs(np.roots(den)) > 0])) / (2 * np.pi)
+    log(f"Z(s) fit at {vctrl:.3f} V: zero {zero_hz / 1e3:.1f} kHz, poles {poles_hz[0] / 1e6:.2f} and "
+        f"{poles_hz[1] / 1e6:.1f} MHz, total capacitance {den[-2] / num[-1] * 1e12:.2f} pF, rms log error {fit_error:.4f}")
+    if fit_error > 0.05:
+        raise BenchError(f"filter fit misses the AC run by {fit_error:.3f} rms in log")
+    return num, den
 
 
 def divider_and_filter(folder, fields, band, code):
@@ -573,30 +632,31 @@ def divider_and_filter(folder, fields, band, code):
     return divider_s, num, den, frequency, transfer
 
 
-def loop_comparison(folder, fields, corner, vdd):
-    """Measure what the comparison needs at the transistor loop's band and trim, then compare."""
+def loop_comparison(folder, fields, corner, vdd, form="split", settle_step=loop_bench.SETTLE_STEP):
+    """Run the transistor loop with the blocks that the comparison needs beside it, then compare."""
     preset = loop_bench.PRESETS[corner]
     band, trim = preset["band"], preset["trim"]
-    log(f"blocks at the loop bench's band {band} and trim {trim}")
 
-    # Measure the PFD and pump at the loop's code, middle control voltage only
-    code, curves = measure_pump(folder, fields, code=trim, ends=False)
-    middle, pfd_gain, icp, lock_offset = pump_figures(code, curves)
+    def blocks(vctrl):
+        # Measure the PFD and pump at the loop's code and vctrl, then the filter with the tuning input there
+        log(f"blocks at the loop bench's band {band}, trim {trim} and vctrl {vctrl:.3f} V")
+        code, curves = measure_pump(folder, fields, code=trim, ends=False, middle_v=vctrl)
+        middle, pfd_gain, icp, lock_offset = pump_figures(code, curves, vctrl)
+        num, den = fitted_filter(folder, fields, band, code, vctrl)
+        return (charge_curve(middle["offset_s"], middle["charge_c"]), icp[round(vctrl, 2)], pfd_gain, lock_offset,
+                num, den)
 
-    # Measure the loop's band at both ends of the control range
-    ends = [round(v * 1000) for v in OSC_ENDS_V]
-    table = run_oscillator(folder, fields, [(band, millivolts) for millivolts in ends], "model_osc",
-                           OSC_TABLE_STEP_S)
-    kv = (table[(band, ends[1])] - table[(band, ends[0])]) / (OSC_ENDS_V[1] - OSC_ENDS_V[0])
-    log(f"band {band}: {table[(band, ends[0])] / 1e9:.4f} to {table[(band, ends[1])] / 1e9:.4f} GHz")
-
-    # Measure the divider and the filter, then run the comparison
-    divider_s, num, den, _, _ = divider_and_filter(folder, fields, band, code)
-    delay = divider_s + max(lock_offset, 0.0)
-    params = loop.LoopParameters(REFERENCE_HZ, TARGET_HZ / REFERENCE_HZ, icp[PUMP_VCTRL_V[1]], kv, pfd_gain, num,
-                                 den, delay)
-    log(f"comparison at band {band}, Kv {kv / 1e6:.2f} MHz/V over the control range")
-    compare_with_transistors(params, charge_curve(middle["offset_s"], middle["charge_c"]), corner, vdd, folder)
+    figures = loop_bench.run(corner, vdd, folder / "loop", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                             form, settle_step=settle_step, blocks=blocks)
+    for name, minutes in figures["cpu_by_run_minutes"].items():
+        log(f"loop bench {name}: {minutes:.2f} CPU minutes")
+    for name in ("freq_error_ppm", "freq_hz", "power_mw", "count_errors", "cycles_lag_ps", "correction_mv",
+                 "correction_right", "settle_phase_error_ps", "vctrl_preset_v", "open_loop_gain_mhz_v"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.4f}")
+    print(f"start_lag_ps = {figures['start_lag_s'] * 1e12:.2f}")
+    print(f"fdiv_delay_ps = {figures['fdiv_delay_s'] * 1e12:.2f}")
+    compare_with_transistors(figures, figures["blocks"], corner)
 
 
 def model_figures(folder, fields, corner, vdd, netlist):
@@ -682,6 +742,9 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--loop", action="store_true",
                         help="measure what the comparison needs, then run the transistor loop and the comparison")
+    parser.add_argument("--form", choices=["split", "settle"], default="split",
+                        help="with --loop: settling run with ten cycles, or settling run alone")
+    parser.add_argument("--settle-step", default=loop_bench.SETTLE_STEP, help="with --loop: largest step of the settling run")
     args = parser.parse_args()
 
     corner = os.environ["SIGNOFF_CORNER"]
@@ -692,7 +755,7 @@ def main():
               "STDCELLS": write_stdcells(netlist, folder), "ROOT": ROOT, "VDD": vdd}
     log(f"corner {corner}, {vdd} V, target {TARGET_HZ / 1e6:.6f} MHz")
     if args.loop:
-        loop_comparison(folder, fields, corner, vdd)
+        loop_comparison(folder, fields, corner, vdd, args.form, args.settle_step)
     else:
         model_figures(folder, fields, corner, vdd, netlist)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

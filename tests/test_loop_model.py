@@ -185,6 +185,7 @@ def test_garbled_input_fails():
 # Model bench measurements
 
 sys.path.insert(0, str(ROOT / "scripts"))
+import loop_bench  # noqa: E402
 import model_bench  # noqa: E402
 from loopmeasure import MeasureError  # noqa: E402
 
@@ -336,35 +337,92 @@ def test_figures_and_fields():
         model_bench.render("tran @STEP@ @STOP@", {"STEP": "1p"})
 
 
+def step_response(cycles, stepped, decay, offset=0.0):
+    """Divided-edge lag of a loop that answers a 200 ps step at cycle stepped with exp(-n / decay)."""
+    n = np.arange(cycles) - stepped
+    return offset + np.where(n >= 0, 200e-12 * np.exp(-np.maximum(n, 0) / decay), 0.0)
+
+
 def test_agreement_in_both_orders():
-    cycles = np.arange(200)
-    model = 200e-12 * np.exp(-cycles / 30.0)
-    transistor = model.copy()
-    transistor[40] += 10e-12
-    transistor[90] -= 4e-12
-    assert model_bench.agreement_pct(model, transistor, 200e-12) == pytest.approx(5.0)
-    assert model_bench.agreement_pct(transistor, model, 200e-12) == pytest.approx(5.0)
-    assert model_bench.agreement_pct(model, transistor, -200e-12) == pytest.approx(5.0)
+    before = np.arange(20, 120)
+    model = step_response(300, 120, 30.0, offset=35e-12)
+    transistor = step_response(300, 120, 30.0, offset=-12e-12)
+    transistor[150] += 10e-12
+    transistor[190] -= 4e-12
+    assert model_bench.agreement_pct(model, transistor, 200e-12, before, 120) == pytest.approx(5.0)
+    assert model_bench.agreement_pct(transistor, model, 200e-12, before, 120) == pytest.approx(5.0)
+    assert model_bench.agreement_pct(model, transistor, -200e-12, before, 120) == pytest.approx(5.0)
+
+
+def test_agreement_catches_twice_the_loop_gain():
+    # exp(-n/30) against exp(-n/15) differ by at most a quarter of the step, at n = 30 ln 2
+    before = np.arange(20, 120)
+    slow, fast = step_response(300, 120, 30.0), step_response(300, 120, 15.0)
+    assert model_bench.agreement_pct(fast, slow, 200e-12, before, 120) == pytest.approx(25.0, abs=0.1)
+
+    # A step answered the wrong way reads about twice the step
+    assert model_bench.agreement_pct(-slow, slow, 200e-12, before, 120) == pytest.approx(200.0)
+
+
+def test_agreement_keeps_an_offset_that_stays_after_the_step():
+    # Means are taken before the step, so a difference that stays after it counts in full
+    before = np.arange(20, 120)
+    transistor = step_response(300, 120, 30.0)
+    model = transistor + np.where(np.arange(300) >= 120, 20e-12, 0.0)
+    assert model_bench.agreement_pct(model, transistor, 200e-12, before, 120) == pytest.approx(10.0)
 
 
 def test_agreement_refuses_garbled_input():
-    trajectory = np.full(100, 1e-12)
+    before = np.arange(20, 120)
+    trajectory = step_response(300, 120, 30.0)
     with pytest.raises(model_bench.BenchError):
-        model_bench.agreement_pct(trajectory[:20], trajectory[:20], 200e-12)
+        model_bench.agreement_pct(trajectory[:239], trajectory[:239], 200e-12, before, 120)
     with pytest.raises(model_bench.BenchError):
-        model_bench.agreement_pct(trajectory, trajectory, 0.0)
+        model_bench.agreement_pct(trajectory, trajectory, 0.0, before, 120)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.agreement_pct(trajectory, trajectory, 200e-12, np.arange(100, 130), 120)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.agreement_pct(trajectory, trajectory, 200e-12, np.array([], dtype=int), 120)
     broken = trajectory.copy()
     broken[5] = np.nan
     with pytest.raises(model_bench.BenchError):
-        model_bench.agreement_pct(trajectory, broken, 200e-12)
+        model_bench.agreement_pct(trajectory, broken, 200e-12, before, 120)
+
+
+def test_step_cycles_known_answer():
+    paired = 14e-9 + 10e-9 * np.arange(250)
+    paired[119:] -= 200e-12
+    before, stepped = model_bench.step_cycles(paired, 0.2e-6, paired[119])
+    assert stepped == 119
+    assert before[0] == 19 and before[-1] == 118
+    with pytest.raises(model_bench.BenchError):
+        model_bench.step_cycles(paired, 0.2e-6, 3e-6)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.step_cycles(paired, 1.5e-6, paired[119])
+
+
+def test_model_start_lag_nets_no_charge_before_the_step():
+    moduli = loop_bench.model_moduli(400, loop_bench.SETTLE_WARMUP)
+    phase = loop_bench.quantization_phase(moduli)
+    _, steady = loop_bench.offset_cycles()
+
+    # A linear pump with its zero at +15 ps, and one with twice its current
+    for icp in (72e-6, 144e-6):
+        lag = model_bench.model_start_lag(lambda offset: icp * (offset - 15e-12), moduli)
+        assert np.mean(phase[steady]) + lag == pytest.approx(15e-12, abs=1e-15)
+
+    # A pump that pumps down when the divided edge is late is refused
+    with pytest.raises(model_bench.BenchError):
+        model_bench.model_start_lag(lambda offset: -72e-6 * offset, moduli)
 
 
 def test_transistor_trajectory_starts_after_the_hold():
     ref_edges = 2e-9 + 10e-9 * np.arange(100)
     fdiv_edges = ref_edges + 200e-12 * np.exp(-np.arange(100) / 20.0)
     figures = {"ref_edges_s": ref_edges, "fdiv_edges_s": fdiv_edges, "moduli": np.full(99, 24)}
-    phase, moduli, start = model_bench.transistor_trajectory(figures, 10e-9)
-    assert start == pytest.approx(fdiv_edges[1])
+    phase, moduli, paired = model_bench.transistor_trajectory(figures, 10e-9)
+    assert paired[0] == pytest.approx(ref_edges[1])
+    assert paired == pytest.approx(ref_edges[1:])
     assert phase[0] == pytest.approx(200e-12 * np.exp(-1 / 20.0))
     assert phase.size == moduli.size == 99
     with pytest.raises(model_bench.BenchError):
@@ -429,3 +487,29 @@ def test_grid_and_trim_window_in_the_rendered_deck(tmp_path, monkeypatch):
     assert "tran 20p 1.7500e-08 0 250p" in deck
     assert "from=1.2500e-08 to=1.7500e-08" in deck
     assert "venvelope envelope 0 pwl(0.000000e+00 0 1.880000e-09 0 1.900000e-09 1" in deck
+
+
+def test_comparison_of_the_model_with_itself(capsys):
+    # A transistor run stood in for by the model from the same start agrees exactly and reads the same lock
+    moduli = loop_bench.model_moduli(260, loop_bench.SETTLE_WARMUP)
+    pump = lambda offset: 72e-6 * (offset - 15e-12)  # noqa: E731
+    params = third_order(delay_s=0.215e-9)
+    opened = {"hertz": (2.4018e9, 2.4038e9), "vtune": (1.0696, 1.0944), "gain": 77.8e6}
+    vtune0 = opened["vtune"][0] + (loop_bench.TARGET_HZ - opened["hertz"][0]) / opened["gain"]
+    params = replace(params, kv_hz_per_v=opened["gain"], loop_delay_s=0.215e-9)
+    start = 14e-9
+    stepped = int(np.argmax(start + 10e-9 * np.arange(260) > loop_bench.STEP_AFTER_S))
+    steps = np.where(np.arange(250) >= stepped, -loop_bench.REFERENCE_STEP_S, 0.0)
+    lag = model_bench.model_start_lag(pump, moduli)
+    run = loop.simulate_cycles(params, moduli, pump, 250, lag, vtune0, free_running_hz=loop_bench.TARGET_HZ,
+                               reference_phase_s=steps)
+    edges = run.divided_edges_s + start
+    hertz = model_bench.loopmeasure.frequency_from_moduli(edges, moduli[:249], *loop_bench.LOCK_WINDOW_S)
+    figures = {"ref_edges_s": run.reference_edges_s + start, "fdiv_edges_s": edges, "moduli": moduli[:249],
+               "vctrl_t": np.array([0.0, 3e-6]), "vtune_v": np.array([vtune0, vtune0]), "opened": opened,
+               "freq_hz": hertz, "fdiv_delay_s": 0.215e-9, "start_lag_s": lag}
+    blocks = (pump, 72e-6, 1.0, -1.0, THIRD_NUM, THIRD_DEN)
+    model_bench.compare_with_transistors(figures, blocks, "tt")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["agreement_pct"]) == pytest.approx(0.0, abs=0.01)
+    assert float(printed["model_freq_error_ppm"]) == pytest.approx(abs(hertz / loop_bench.TARGET_HZ - 1) * 1e6, abs=1e-3)
