@@ -636,6 +636,33 @@ Settling run over the bench's time at ff
    its 40 minutes before the run ends. Its lock figure at ff, 6.86 ppm, comes from that run outside
    the bench. No setting of the step that keeps the run's accuracy made it shorter (above).
 
+Lock figure set by the bench's start
+   The settling run started 200 ps from lock and read the mean frequency over the last 1 µs of 4 µs.
+   With the zero at 134 kHz the linear loop alone leaves −13.7 ppm in the window that ends at 2 µs and
+   −2.8 ppm at 4 µs, and the 100 ps step added about 7 ppm, so the figure measured the start and the
+   step rather than the circuit, and the ff run reached the bench's 70-minute time-out. The settling
+   run now starts in steady state: C1, C2 and vtune at the preset vctrl, the modulator past its first
+   outputs, and the reference at the deck's own zero-charge lag, found from two short open-loop runs of
+   the same deck. Lock is read over 0.2 to 1.2 µs, and a 200 ps reference step follows for the
+   comparison, in a run of 2.5 µs.
+
+Start transient at the open-loop zero
+   A loop started at the lag that nets no charge still leaves a transient in the lock window, because
+   its filter starts at rest while the modulator's last few charges would have left it ringing. The
+   window reads the start phase at about 0.5 ppm a ps. On the model with a linear pump the figure from
+   that start ranged over the modulator's starting output with a median of 4.4 ppm, and when the zero
+   of the open-loop runs was moved to the cycles before the step by the modulator's mean phase alone, a
+   pump with 10 % mismatch or a 20 ps dead zone read up to 25 ppm. The zero is now moved by the model's
+   own pump curve, from its zero over the open-loop runs' cycles to its exact zero over the cycles
+   before the step, and the settling run's modulator starts at output 1080, from which the model reads
+   within 1.8 ppm over Kv × 0.8 and × 1.25, the filter at tt and ff, and those pumps. The model's
+   figure from the same start is printed beside the lock figure.
+
+Open-loop trials far from the zero
+   The modulator's phase averaged over the 24 cycles that the open-loop runs first read can lie 480 ps
+   from its long mean (from output 600), so fixed trial lags of ±40 ps missed the zero by ten spans. The
+   trials now sit ±40 ps about the lag that cancels the modulator's mean phase over their own cycles.
+
 Operating point of the ff preset run
    In the CI run of commit 8fa42b6 the loop bench at ff stopped in its preset run: gmin and source
    stepping both failed under the tank kick, with a singular matrix at a PFD flip-flop's body node. The

@@ -23,6 +23,8 @@ INTEGER = 24
 FRACTION = 2048
 TARGET_HZ = REFERENCE_HZ * (INTEGER + FRACTION / 2**20)
 STEP = "8p"
+
+# Ten cycles on transistors start this far from lock, so that a dead pump cannot pass their correction check
 PHASE_ERROR_S = 200e-12
 # Runs side by side; LOOP_PARALLEL_RUNS=1 keeps the bench on one core while other work shares the machine
 PARALLEL_RUNS = int(os.environ.get("LOOP_PARALLEL_RUNS", "3"))
@@ -55,11 +57,12 @@ REFERENCE_STEP_S = 200e-12
 # dead zone; from most other outputs it reads 4 to 9 ppm.
 SETTLE_WARMUP = 1080
 
-# Open-loop runs of the settling deck for its zero-charge offset: divided edges lagging by each trial lag,
-# charge read over the cycles after the first
+# Open-loop runs of the settling deck for its zero-charge lag, about the lag that cancels the modulator's mean
+# phase over the cycles read, which follow the first
 OFFSET_LAGS_S = (-40e-12, 40e-12)
 OFFSET_CYCLES = 16
 OFFSET_WINDOW_S = (3e-9, 7e-9)
+
 RESET_RELEASE_S = 3.05e-9
 
 # Hold vctrl while the tank's swing and the varactors' charge settle, so that only the phase step remains.
