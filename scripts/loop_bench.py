@@ -29,11 +29,13 @@ PHASE_ERROR_S = 200e-12
 # Runs side by side; LOOP_PARALLEL_RUNS=1 keeps the bench on one core while other work shares the machine
 PARALLEL_RUNS = int(os.environ.get("LOOP_PARALLEL_RUNS", "3"))
 
-# Band, trim and vctrl guess for the target at each corner, read off the osc and pump benches
+# Band, trim and vctrl guess for the target at each corner, read off the osc and pump benches. The guess sits
+# just below the preset that the runs found (1.047, 0.889 and 0.929 V), so that the two plateaus straddle it
+# rather than extrapolate the fitted line.
 PRESETS = {
-    "tt": {"band": 9, "trim": 17, "vctrl": 1.07},
-    "ss": {"band": 3, "trim": 12, "vctrl": 0.85},
-    "ff": {"band": 15, "trim": 20, "vctrl": 0.85},
+    "tt": {"band": 9, "trim": 17, "vctrl": 1.04},
+    "ss": {"band": 3, "trim": 12, "vctrl": 0.87},
+    "ff": {"band": 15, "trim": 20, "vctrl": 0.91},
 }
 
 # Settling run and ten-cycle run; the settling run's first divided edge comes after the hold
