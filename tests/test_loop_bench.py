@@ -294,3 +294,29 @@ def test_offset_charge_reads_the_metered_cycles(tmp_path, monkeypatch):
     (run / "offset0.dat").write_text("time i(vmeter)\n0 x\n")
     with pytest.raises(Exception):
         loop_bench.offset_charge(tmp_path, "offset0", 10e-12)
+
+
+# Lock window
+
+def test_lock_window_reads_its_own_microsecond():
+    # Output 10 ppm fast until 1.2 us and 30 ppm slow after; constant modulus 24
+    period = 24 / (loop_bench.TARGET_HZ * (1 + 10e-6))
+    edges = 14e-9 + period * np.arange(120)
+    late = edges[-1] + 24 / (loop_bench.TARGET_HZ * (1 - 30e-6)) * np.arange(1, 130)
+    edges = np.concatenate((edges, late))
+    moduli = np.full(edges.size - 1, 24)
+    hertz = loop_bench.loopmeasure.frequency_from_moduli(edges, moduli, *loop_bench.LOCK_WINDOW_S)
+    assert loop_bench.loopmeasure.freq_error_ppm(hertz, loop_bench.TARGET_HZ) == pytest.approx(10.0, abs=1e-6)
+    assert loop_bench.LOCK_WINDOW_S == (0.2e-6, 1.2e-6)
+    assert loop_bench.STEP_AFTER_S >= loop_bench.LOCK_WINDOW_S[1]
+
+
+def test_window_mean_known_answer():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    ramp = np.array([0.0, 2.0, 4.0, 6.0])
+    assert loop_bench.loopmeasure.window_mean(time, ramp, 0.5, 2.5) == pytest.approx(3.0)
+    assert loop_bench.loopmeasure.window_mean(time, ramp, 1.0, 3.0) == pytest.approx(4.0)
+    with pytest.raises(loop_bench.loopmeasure.MeasureError):
+        loop_bench.loopmeasure.window_mean(time, ramp, 2.5, 4.0)
+    with pytest.raises(loop_bench.loopmeasure.MeasureError):
+        loop_bench.loopmeasure.window_mean(time, ramp, 2.0, 2.0)
