@@ -45,8 +45,6 @@ xosc vdda 0 ib_osc vctrl @BAND@ tank tank osc
 xcml_load ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbuf_load ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-@HOLD@
-
 * oscillator and divider models
 * theta is the output phase in cycles ahead of a clock at the target, integrated from the oscillator's
 * line fitted against vtune. The divided clock rises where the output has run through each modulus of the

@@ -418,6 +418,9 @@ def settle_deck(fields, opened, vctrl, vdd, stop, lag_s, step=SETTLE_STEP, trtol
                 open_loop=False, data="settle.dat"):
     """Settling deck with its divided edges lagging the reference by lag_s at zero modulator phase.
 
+    The deck has no vctrl hold: its tank does not oscillate, so nothing pulls vctrl at the start, and the
+    hold's transmission gate put about 20 fC on vctrl as it opened.
+
     Closed, the reference steps after the lock window. Open loop, the oscillator runs at the target
     whatever vtune does, the reference does not step, and the pump's output current is saved.
     """
@@ -435,7 +438,7 @@ def settle_deck(fields, opened, vctrl, vdd, stop, lag_s, step=SETTLE_STEP, trtol
     return render((ROOT / "benches/settle.sp").read_text(), fields | line | meter | {
         "REF_PWL": reference_pwl(edges, vdd), "STOP": f"{stop}", "DATA": data, "STEP": step, "TRTOL": trtol,
         "STEP_CONTROL": step_control(counts[:-1], edges) if sense else "",
-        "FT": f"{TARGET_HZ:.6e}", "FDIV_TABLE": table, "HOLD": hold(vctrl, vdd),
+        "FT": f"{TARGET_HZ:.6e}", "FDIV_TABLE": table,
         "INITIAL": f"{PFD_CLEAR.format(top='')} v(vctrl)={vctrl:.5f} v(c1top)={vctrl:.5f} "
                    f"v(xosc.vtune)={vctrl:.5f} v(theta)=0"})
 
