@@ -678,6 +678,20 @@ Open-loop trials far from the zero
    from its long mean (from output 600), so fixed trial lags of ±40 ps missed the zero by ten spans. The
    trials now sit ±40 ps about the lag that cancels the modulator's mean phase over their own cycles.
 
+Hold gate's charge in the settling run
+   The settling run held vctrl through a kit transmission gate (30 µm devices) for its first 10 ns, like
+   the whole-netlist runs, whose tank pulls vctrl as its swing builds up. The settling deck's tank does
+   not oscillate, and the gate's channel and overlap charge kicked vctrl by −9.3 mV as it opened (ff,
+   loop run 21), about 20 fC, which leaves roughly 9 ppm of frequency for the loop to take out during
+   the lock window. The settling deck now starts without the hold, and vctrl stays at its preset until
+   the first divided edge. The ten-cycle run keeps its hold.
+
+Settling run's step at the new start
+   From the steady start, halving the step from 100 to 50 ps moved the lock figure at tt from −4.70 to
+   +5.95 ppm and agreement_pct from 16.94 to 6.45 %, and moved the deck's own zero-charge lag by 37 ps
+   (loop run 20 and its half-step run). The figures at 100 ps are therefore not converged, and a step at
+   which they are has not been found within the bench's CPU share.
+
 Operating point of the ff preset run
    In the CI run of commit 8fa42b6 the loop bench at ff stopped in its preset run: gmin and source
    stepping both failed under the tank kick, with a singular matrix at a PFD flip-flop's body node. The

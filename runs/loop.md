@@ -330,3 +330,92 @@ bench and a pump bench beside it. The model part picked band 9 and trim code 17.
 The lock figure moved from 1.5 to 16.6 ppm. The settling run itself carries about 7 ppm of step error at
 tt (section "Step error of the settling run"), so this run does not tell how much of the change is the
 extracted pump's.
+
+## Settling run from steady state
+
+From commit b433a4f the settling run starts in steady state (design review P2, P3, Q1 and Q2). C1, C2
+and vtune start at the preset vctrl, the modulator's moduli start at its 1081st output, and the
+reference starts at the deck's own zero-charge lag. Two open-loop runs of the same deck (oscillator at
+the target, pump output through a meter, 16 cycles read) give the mean charge a cycle at two trial lags
+40 ps either side of the lag that cancels the modulator's mean phase over those cycles. The zero of the
+line through them is moved to the 118 cycles before the step by the model's pump curve, taken at the
+run's vctrl and trim code. The lock figure is the mean frequency over 0.2 to 1.2 µs. The reference
+then steps 200 ps early at the first edge after 1.2 µs, and the run ends at 2.5 µs. The model runs
+from its own zero-charge lag over the same cycles, with the run's fitted line (its gain and its
+frequency at the run's vtune), the pump curve at the run's vctrl and code, the filter's AC run there,
+and the run's median delay from the divider model's edge to the buffered fdiv as its divider delay.
+agreement_pct is the largest difference over the 130 cycles after the step, each trajectory less its
+own mean over the 100 cycles before it, in per cent of the step. The ten cycles on the whole transistor
+netlist are unchanged, 200 ps from lock, and their count and correction are now rows at every corner.
+
+The bench's runs share its three slots: the preset first, then the blocks (pump and filter at the
+preset vctrl) and the two open-loop runs, with the ten cycles queued behind them, then the settling
+run. Every run below is `signoff sim signoff/synth.toml loop --corner C -j 1` with LOOP_PARALLEL_RUNS as
+shown, on a machine that other simulations loaded to about 6 on 8 cores, so the CPU figures carry
+contention. Run 20 simulates Magic's extraction of the pump as it is; runs 21 and 22 follow the merge
+of main (commit 96babe3), whose netlist merges the extraction's parallel fingers (102 MOS devices in
+place of 391).
+
+| Run | Commit | Corner | lock (transistors) | Model, same window and start | agreement_pct | count_errors | correction_right | power_mw | Start lag (deck / model) |
+|---|---|---|---|---|---|---|---|---|---|
+| 20 | b433a4f, 3 runs side by side | tt | −4.703 ppm | +0.952 ppm | 16.94 (largest −33.9 ps at cycle 215) | 0 | 1 (C1 +1.494 mV for +221.8 ps) | 12.757 | −526.10 / −480.57 ps |
+| 21 | 96babe3, merged fingers, 2 side by side | ff | −10.228 ppm, **unmet** | +3.853 ppm | 27.00, **unmet** (largest −54.0 ps at cycle 184) | 0 | 1 (C1 +1.530 mV for +244.4 ps) | 14.907 at 1.89 V | −473.26 / −482.19 ps |
+
+| Run | Corner | preset | offset0, offset1 | blocks (pump, filter) | settle | cycles | Bench (`cpu_minutes`) | Wall |
+|---|---|---|---|---|---|---|---|---|
+| 20 | tt | 4.76 | 2.47, 2.37 | 2.60, 0.25 | 29.64 | 17.61 | 59.77 | 38.5 min |
+| 21 | ff | 4.82 | 3.43, 3.08 | 2.22, 0.51 | 34.15 | 16.79 | 65.07 | 46.5 min |
+
+Run 20 read the open-loop charges +1.444 fC a cycle at −527.8 ps and +6.622 fC at −447.8 ps, a zero at
+−550.16 ps over the 16 cycles, against −504.62 ps for the model's pump curve over the same cycles, so
+the deck's zero-charge lag lies 45.5 ps from the pump bench's (its fdiv and reference buffer delays
+differ from the bench's estimates of 215 and 110 ps, and its wires differ). The preset read
+2401.824 MHz at vtune 1.0687 V and 2403.752 MHz at 1.0946 V, 74.2 MHz/V and a preset of 1.0467 V. The
+divided edges followed the divider model by 197.7 to 237.9 ps (median 216.4 ps). The model's filter
+fit at 1.047 V had its zero at 134.3 kHz, poles at 4.16 and 65.4 MHz and 70.24 pF in all. Over the 100
+cycles before the step the two trajectories differ by up to about 11 ps, and after it by up to
+33.9 ps.
+
+Run 21's preset read 2399.264 MHz at vtune 0.9087 V and 2401.006 MHz at 0.9352 V, 65.7 MHz/V and a
+preset of 0.9229 V, between its plateaus (the ff guess is now 0.91 V; run 17's plateaus at 0.85 and
+0.875 V had put the preset 55 mV beyond them, at 70.3 MHz/V). Its open-loop runs read −2.491 fC a cycle
+at −527.8 ps and +4.234 fC at −447.8 ps, a zero at −498.21 ps against the model's −507.14 ps. The
+divided edges followed the divider model by 157.8 to 202.1 ps (median 174.6 ps). The filter fit at
+0.923 V had its zero at 181.9 kHz and poles at 5.03 and 74.9 MHz, with 62.57 pF in all.
+
+The ten cycles and the counts are the same at both corners: 24 24 24 25 22 25 24 25 22 26, equal to the
+model's moduli, and C1 moves up while the divided clock lags.
+
+### Half the step at tt
+
+The pair that decides whether the settling run's step is converged was taken from run 20's own decks.
+Its two open-loop decks and its settling deck were run again at a 50 ps limit, one at a time outside the
+bench, beside run 21 (three ngspice runs at most), with the same fitted line, blocks and modulator
+sequence. The open-loop zero was found afresh at 50 ps and moved by the same model pump curve, and the
+figures were taken by the bench's own functions (the same script reproduces run 20's figures from its
+records at 100 ps).
+
+| Step limit | Open-loop charges (fC a cycle at −527.8 / −447.8 ps) | Deck's zero over 16 cycles | Start lag | lock | Model | agreement_pct | fdiv delay | settle CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| 100 ps (run 20) | +1.444 / +6.622 | −550.16 ps | −526.10 ps | −4.703 ppm | +0.952 ppm | 16.94 | 197.7 to 237.9 ps | 29.64 |
+| 50 ps | −0.949 / +4.279 | −513.32 ps | −489.26 ps | +5.954 ppm | +0.952 ppm | 6.45 | 208.5 to 218.2 ps | 42.08 (open-loop runs 2.99 and 3.22) |
+
+Halving the step moved lock by 10.66 ppm, against the tenth of its limit (1 ppm) that a converged step
+allows, and agreement_pct by 10.5 points, against 2. The settling run is not converged at 100 ps, and
+both figures at that step carry an error of about their own size. At 50 ps the deck's zero-charge lag
+moved by 36.8 ps and the spread of the fdiv buffer's delay fell from 40 to 10 ps, as in the earlier
+step study (section "Step error of the settling run"): the PFD's gates switch within one or two long
+steps. Whether 50 ps is itself converged would take a run at 25 ps, which was not made.
+
+### The vctrl hold in the settling deck
+
+Runs 20 and 21 and the half-step run held vctrl through a kit transmission gate for their first 10 ns,
+as the whole-netlist runs do. The settling deck's tank does not oscillate, so nothing pulls vctrl at its
+start, and the gate's own charge kicked vctrl as it opened: −9.3 mV at 11 ns in run 21, about 20 fC,
+which leaves about 0.3 mV on the 70 pF of the filter, or about 9 ppm of frequency that the loop must
+take out over the zero's time constant while the lock window runs. A 60 ns run of run 21's settling
+deck without the gate (one run outside the bench, 0.9 CPU minutes) kept vctrl and vtune at 0.92291 V
+until the first divided edge, and the output phase at 59 ns differed from run 21's by 2.3 ps. The model
+cannot follow that kick: it started run 21's comparison at the vtune of the first divided edge, 5 mV
+below the preset. The settling deck has no hold from commit bd8f5cc on, and run 22 is the first bench
+run without it.
