@@ -937,6 +937,16 @@ Dummy leakage that hid the pump's tilt
    cliff, where W=0.6 moved the charge at 0.45 V by 11 fC. The tilt needs a fix in the pump core that
    does not depend on the drivers' wire.
 
+Spur and jitter rows on the nominal pump
+   The fractional spur and jitter rows were judged on the nominal pump curve, where the mismatch
+   samples leave the static currents up to 16.02 % apart after trim (pump bench, ss, merged
+   extraction). The model now scales the UP side of the measured curve to the worst sample's mismatch
+   in both signs, and both rows are missed: −35.06 / −35.21 / −34.61 dBc at tt / ss / ff and 3.53 ps
+   at ss, against −43.55 / −47.17 / −40.33 dBc and 1.31 ps on the nominal curve (model bench, merged
+   extraction). The worst ss samples' own curves give −36.4 and −37.5 dBc and about 2.75 ps. The fix
+   lies in the pump's match, which the pump_static_mismatch row holds to 2 %, where a straight pump
+   gives about −53.5 dBc and 0.4 ps of folded jitter.
+
 Build
 -----
 
