@@ -58,3 +58,31 @@ The run took 294.8 CPU minutes by `times` against the budget of 160, and 73 minu
 CI aims at. The loop bench's settling run (18 to 22 CPU minutes a corner) and ten cycles (7 to 9), the
 pump bench's 30 samples and the pump_cal bench's decisions make up most of it. The budget stays open in
 `signoff/pending` (ci-budget).
+
+## CPU by bench on the merged pump
+
+The pump and pump_cal benches on the merged extraction (build/layout/pump_merged.spice, commit 3f6daf8,
+with the pump bench's flip-flop start of commit 7d817dc). Each figure is the user time of one `signoff sim`
+command, divided by its samples, on the 8-core machine with other work beside it, at most two ngspice
+runs of this work at once. The share is the one in the architecture's "Verification" table.
+
+| Bench | Corner | Run | CPU | Share | Figures |
+|---|---|---|---|---|---|
+| pump | tt | `signoff sim signoff/pump.toml pump --corner tt --samples 20 -j 2` | 2.13 min a sample (42.7 for 20) | 1.2 a sample | phase_error_ps 18.63 to 35.19, static_mismatch_pct 1.23 to 11.80, codes 5 to 27 |
+| pump | tt, nominal | `signoff sim signoff/pump.toml pump --corner tt --samples 0` | 2.17 min (3.12 on the flat netlist) | 1.2 | phase_error_ps 25.01, static_mismatch_pct 1.27, code 14 |
+| pump | ss | `signoff sim signoff/synth.toml pump --corner ss --samples 2 -j 1` | 1.80 min a sample (3.61 for 2) | 1.2 a sample | phase_error_ps 54.88 and 39.28, static_mismatch_pct 15.98 and 9.48, codes 30 and 20 |
+| pump | ff | `signoff sim signoff/synth.toml pump --corner ff --samples 2 -j 1` | 3.17 min a sample (6.33 for 2) | 1.2 a sample | phase_error_ps 28.72 and 29.15, static_mismatch_pct 8.10 and 4.81, codes 23 and 16 |
+| pump_cal | tt | `signoff sim signoff/synth.toml pump_cal --corner tt` | 29.5 min | 6 | flip_offset_codes 0.55, zero_charge_code 15.05, decisions at 15, 16 and 14 |
+| pump_cal | ss | `signoff sim signoff/synth.toml pump_cal --corner ss` | 27.8 min | 6 | flip_offset_codes 0.51, zero_charge_code 16.99, decisions at 16, 17 and 18 |
+| pump_cal | ff | `signoff sim signoff/synth.toml pump_cal --corner ff` | 23.3 min | 6 | flip_offset_codes 0.18, zero_charge_code 12.68, decisions at 12 and 13 |
+
+The merge takes the pump bench from 3.1 to 2.2 CPU minutes a sample at tt (nominal runs, one at a
+time), about 30 % less, and it stays over the 1.2 that its share needs at every corner, most at ff. The
+rest of the cost sits in the 679 wire capacitors, the bias block, the PFD and the kit's cells, which
+the merge leaves as they were. pump_cal stays near five times its share: each of its two or three
+decisions runs 64 reference cycles, about 9 to 10 CPU minutes a decision here. No bench-side reduction
+of pump_cal was tried. At ss the pump_cal decisions at codes 16 and 17 moved the capacitor by −8.4 and
+−72.2 mV and at 18 by +22.7 mV, and its search read +3.54 fC at code 18 between +0.05 fC at 17 and
++0.56 fC at 19. Neither is monotonic in the code, as the pump bench's cliff was not, and pump_cal.sp
+does not start its flip-flops clear; this was not traced.
+
