@@ -107,7 +107,7 @@ runs of this work at once. The share is the one in the architecture's "Verificat
 | pump | ff | `signoff sim signoff/synth.toml pump --corner ff --samples 2 -j 1` | 3.17 min a sample (6.33 for 2) | 1.2 a sample | phase_error_ps 28.72 and 29.15, static_mismatch_pct 8.10 and 4.81, codes 23 and 16 |
 | pump_cal | tt | `signoff sim signoff/synth.toml pump_cal --corner tt` | 29.5 min | 6 | flip_offset_codes 0.55, zero_charge_code 15.05, decisions at 15, 16 and 14 |
 | pump_cal | ss | `signoff sim signoff/synth.toml pump_cal --corner ss` | 27.8 min | 6 | flip_offset_codes 0.51, zero_charge_code 16.99, decisions at 16, 17 and 18 |
-| pump_cal | ff | `signoff sim signoff/synth.toml pump_cal --corner ff` | not finished: stopped after its first decision, at over 16 minutes | 6 | zero_charge_code 12.68 after 4 search runs; decision at code 12: −9.6 mV, cmp low |
+| pump_cal | ff | `signoff sim signoff/synth.toml pump_cal --corner ff` | 23.3 min | 6 | flip_offset_codes 0.18, zero_charge_code 12.68, decisions at 12 and 13 |
 
 The merge takes the pump bench from 3.1 to 2.2 CPU minutes a sample at tt (nominal runs, one at a
 time), about 30 % less, and it stays over the 1.2 that its share needs at every corner, most at ff. The
