@@ -360,11 +360,13 @@ place of 391).
 |---|---|---|---|---|---|---|---|---|---|
 | 20 | b433a4f, 3 runs side by side | tt | −4.703 ppm | +0.952 ppm | 16.94 (largest −33.9 ps at cycle 215) | 0 | 1 (C1 +1.494 mV for +221.8 ps) | 12.757 | −526.10 / −480.57 ps |
 | 21 | 96babe3, merged fingers, 2 side by side | ff | −10.228 ppm, **unmet** | +3.853 ppm | 27.00, **unmet** (largest −54.0 ps at cycle 184) | 0 | 1 (C1 +1.530 mV for +244.4 ps) | 14.907 at 1.89 V | −473.26 / −482.19 ps |
+| 22 | bd8f5cc, merged fingers, no hold in the settling deck, 3 side by side | ff | −7.656 ppm | −0.236 ppm | 14.96 (largest −29.9 ps at cycle 193) | 0 | 1 (C1 +1.530 mV for +244.4 ps) | 14.907 at 1.89 V | −473.56 / −482.19 ps |
 
 | Run | Corner | preset | offset0, offset1 | blocks (pump, filter) | settle | cycles | Bench (`cpu_minutes`) | Wall |
 |---|---|---|---|---|---|---|---|---|
 | 20 | tt | 4.76 | 2.47, 2.37 | 2.60, 0.25 | 29.64 | 17.61 | 59.77 | 38.5 min |
 | 21 | ff | 4.82 | 3.43, 3.08 | 2.22, 0.51 | 34.15 | 16.79 | 65.07 | 46.5 min |
+| 22 | ff | 4.37 | 2.68, 2.51 | 1.95, 0.48 | 34.32 | 14.25 | 60.62 | 42 min |
 
 Run 20 read the open-loop charges +1.444 fC a cycle at −527.8 ps and +6.622 fC at −447.8 ps, a zero at
 −550.16 ps over the 16 cycles, against −504.62 ps for the model's pump curve over the same cycles, so
@@ -419,3 +421,9 @@ until the first divided edge, and the output phase at 59 ns differed from run 21
 cannot follow that kick: it started run 21's comparison at the vtune of the first divided edge, 5 mV
 below the preset. The settling deck has no hold from commit bd8f5cc on, and run 22 is the first bench
 run without it.
+
+Run 22 is run 21 without the hold. Its open-loop runs read −2.601 and +4.494 fC a cycle (zero
+−498.51 ps), the divided edges followed the divider model by 154.7 to 202.2 ps, and the model, now
+started at the preset vtune, read −0.24 ppm. Lock moved from −10.23 to −7.66 ppm and agreement_pct from
+27.00 to 14.96 %. ss and tt were not run after the hold was removed, and ss was not run in this form
+at all, for lack of time.
