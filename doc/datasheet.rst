@@ -21,7 +21,8 @@ ends, so that a gradient across the die moves UP and DN alike. The pump takes UP
 output and DN from its dn output, each through an inverter chain beside its switch, sized so that each
 dummy switch turns off well within the reset pulse with twice the drawn wire on the driver nets. The
 layout is 259 by 379 µm (98,277 µm²), clean in Magic's and KLayout's rules and matched to its schematic by netgen,
-and every bench of the synthesizer simulates its capacitance-only extraction.
+and every bench of the synthesizer simulates its capacitance-only extraction, with its identical
+parallel fingers merged into one device each at build time.
 
 The modulus changes every divided cycle under a time-variant MASH-111 modulator, whose mean is the
 fraction of the word. Each stage scales its stored error about mid-scale by 1 ± 2^−12, with the sign

@@ -25,8 +25,8 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
        drives the SAR over trim[4:0].
      - Pump bench (row static_phase_error, trim search on the measured net charge, 10 samples at tt, ss
        and ff) and the pump_cal bench (row pump_cal_flip, 64 reference cycles at the zero-charge code
-       and one code either side). pump_cal_flip is met at tt (0.06 codes) and ff (0.37 codes) and
-       missed at ss, where cmp stays low at all three codes. static_phase_error is unmet. Both stand in
+       and one code either side). pump_cal_flip is met at tt, ss and ff (0.55 / 0.51 / 0.18 codes on the
+       merged extraction, ``runs/ci.md``). static_phase_error is unmet and stands in
        ``signoff/pending``.
    * - 2
      - Lock of one count in 32 cycles asserted during pull-in, so the trim ran in the loop and ended at
@@ -96,8 +96,8 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Stage 1 subtracts its term from its input one cycle after its residue has added it. The
        specification's form stays as the mode tv_plain.
      - Logic bench row modulator_bit_exact in both modes, with any output outside −3 to +4 counted as a
-       failure; the model bench's spur sweep at 2060/2^20, 2101/2^20 and near k/2047. The sweep's
-       records resolve lines from 6.1 kHz only, not from 1 kHz (``signoff/pending``).
+       failure; the model bench's spur sweep at 2060/2^20, 2101/2^20 and near k/2047, whose records of
+       2^21 cycles resolve lines from 0.76 kHz.
    * - R2
      - Nothing ties the arrival of the modulus bits to the moments when the 2/3 cells read them, so a
        change from 24 to 23 can count 31.
@@ -149,7 +149,8 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Match the static currents within 2 % at the trimmed code; cancel the UP switch's charge at its
        source.
      - Pump bench row pump_static_mismatch (unmet at ss and ff, ``signoff/pending``); jitter and
-       fractional_spur use the measured pump curve, and the pump's bend dominates both. The bend is
+       fractional_spur use the measured pump curve with its UP side scaled by the measured mismatch
+       (case P4), which dominates both. The bend is
        recorded against offset in ``runs/pump_gain.md``, from scratch runs that no row reads.
    * - L6
      - Supply pushing was −139 MHz/V at tt, with the varactor ladder on vdda.
@@ -173,8 +174,8 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Keep the correction, match the pump within 2 %, sweep 0, 1/4, 3/4, 1/8 and 7/8, print periods
        and both modes.
      - Model bench spur sweep at those fractions in both modes, with the period printed where found
-       (10,235 cycles at fraction 0); the two comparisons print in both modes. The periods at 1/4 and
-       1/2 start after about 858,000 cycles, beyond the sweep's records.
+       (10,235 cycles at fraction 0, 16,376 at 1/4 and 32,752 at 1/2, inside the records of 2^21 cycles);
+       the two comparisons print in both modes.
    * - A2
      - The corrected stage 1 no longer feeds back a single 1 ± 2^−12, and its sum needs a wider adder.
      - Departs from the specification's sentence
@@ -213,21 +214,27 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Falsifies lock
      - The settling run starts in steady state at its own deck's zero-charge lag and reads lock over
        0.2 to 1.2 µs, with the step limit checked at half the step.
-     - @P2@
+     - Loop bench rows lock_typical and lock from the steady start (``runs/loop.md``, runs 20 to 22,
+       and the CI run in ``runs/ci.md``). The half-step pair at tt moved lock from −4.70 to +5.95 ppm
+       and agreement_pct by 10.5 points, so the 100 ps step is not converged, which stands in
+       ``signoff/pending`` (loop-settle-step-error).
    * - P3
      - model_agreement compared a model with 13 to 16 % more loop gain and a pump curve at another
        vctrl.
      - Falsifies model_agreement
      - The model runs with the settling run's own fitted line, its pump curve at the run's vctrl and
        trim code and its divider delay, on the response to a 200 ps step at 1.2 µs.
-     - @P3@
+     - Row model_agreement at tt, ss and ff: 16.94 % at tt and 14.96 % at ff in loop runs 20 and 22,
+       6.45 % at tt at half the step (``runs/loop.md``). Pending with the step error.
    * - P4
      - The fractional spur and jitter rows were judged on the nominal pump, while the samples leave
        the static currents up to 14.7 % apart.
      - Falsifies fractional_spur and jitter
      - The model scales the UP side of the measured curve by the measured mismatch in both signs and
        judges the worse; the pump term takes the measured reset pulse.
-     - @P4@
+     - Model bench rows fractional_spur and jitter, with spur_mismatch_pct and both signs printed
+       beside them; the sweep on the worst ss samples' own curves is in ``runs/spurs.md``. Both rows
+       are unmet at 16.02 % (``signoff/pending``).
    * - P5
      - The pump's net charge tilts over vctrl, because its switches' sources follow vctrl, both
        cascodes leave saturation at the ends of the range at ss and the followers hold the dummy off
@@ -235,19 +242,25 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Blocks static_phase_error and pump_static_mismatch
      - Rebuild of the pump core (cascoded steering, one rail-to-rail amplifier, four times the UP
        mirror's area), not done yet.
-     - @P5@
+     - DC points at tt, ss and ff show both cascodes out of saturation at their ends of the range
+       at ss (``runs/pump_cascodes.md``), and the netlist's comment says so. The circuit fix is not
+       built, and static_phase_error and pump_static_mismatch stand in ``signoff/pending``.
    * - P6
      - Three ss samples lost a whole UP pulse at 0.45 V, which read as a cliff of about −240 ps.
      - Falsifies static_phase_error at ss
      - Trace with 5 ps steps and probes on the switches and the PFD flip-flops.
-     - @P6@
+     - Trace in ``runs/pump_static_phase_error.md``: 5 ps steps lose the same 14 fC, and the
+       operating point had one PFD flip-flop set. The pump bench now starts both flip-flops and
+       their slave latches clear, and the ss samples read 25.9 to 48.2 ps, set by the tilt at 1.25 V.
+       The pump_cal bench does not start its flip-flops clear yet (``signoff/pending``).
    * - P7
      - The pump's layout script routes every net to trunks at its edge: 98,277 µm² and 2,652 fF of
        wire.
      - Weakens static_phase_error, pump_static_mismatch and the drivers' power
      - Draw the rebuilt pump with explicit placements and wires, switches, drivers and amplifier
        beside the output, not done yet.
-     - @P7@
+     - Not built. pump.area_um2 and pump.wiring_fF are printed by ``signoff/pump.toml``, and the
+       pump's rebuild stands in ``signoff/pending`` with static_phase_error.
    * - Q1
      - A settling run that starts at lock reads lock with a dead pump, and its window reads the start
        phase at about 0.5 ppm a ps.
@@ -255,25 +268,34 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - The ten-cycle run keeps its 200 ps offset and its count and correction are rows at every
        corner; the start phase is the settling deck's own zero-charge lag; the model's figure for the
        same window is printed beside the lock figure.
-     - @Q1@
+     - Rows loop_count_errors and loop_correction_right at tt, ss and ff; model_freq_error_ppm
+       printed beside the lock figure; the zero-charge lag from the settling deck's own open-loop
+       runs, with tests in ``tests/test_loop_bench.py``.
    * - Q2
      - Subtracting each trajectory's settled mean after the step halves any error.
      - Falsifies model_agreement
      - Each trajectory less its own mean before the step, compared over at least 120 cycles after it.
-     - @Q2@
+     - agreement_pct in ``scripts/model_bench.py`` over 130 cycles after the step, each trajectory
+       less its mean over the 100 cycles before it; ``tests/test_loop_model.py`` checks that twice the
+       loop gain reads 25 % and that an offset that stays after the step counts in full.
    * - Q3
      - Merging fingers with ngspice's m gives N fingers one draw of a single finger's sigma, and the
        merge renumbers the samples.
      - Falsifies every mismatch row
      - Merge into the summed width and nf, never m or the kit's mult; compare 20 seeds on both
        netlists; trace P6 before the merge.
-     - @Q3@
+     - ``tests/test_merge_extraction.py`` compares width by model, l and terminals and capacitance by
+       net with Magic's extraction on every build. ``runs/pump_layout.md`` gives the 20 seeds at tt on
+       both netlists (sigma 3.29 % flat, 3.09 % merged) and the kit's geometry factor that leaves the
+       DN sink's sigma about 6 % lower merged. The P6 trace was made before the merge.
    * - Q4
      - A mismatch typed into the model from one CI run stays when a later pump change raises it.
      - Falsifies fractional_spur and jitter over time
      - The typed figure carries a content hash of the pump's netlist and layout script, and a test
        fails when they change.
-     - @Q4@
+     - ``tests/test_mismatch.py`` holds the typed 16.02 % with its run and the sha256 of
+       spice/pump.spice, layout/pump.tcl and scripts/merge_extraction.py. The merge itself changed
+       the worst sample from 14.72 to 16.02 % and was caught this way.
    * - Q5
      - The CPU shares covered only five benches and were below the records.
      - Blocks the CI budget

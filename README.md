@@ -115,17 +115,18 @@ the repairs.
 | Bench | Command or deck | Rows |
 |---|---|---|
 | osc | `benches/osc.sp` | band_low, band_high, band_overlap; prints Kv, tail sensitivity, supply pushing |
-| pump | `benches/pump.sp` | static_phase_error, static_phase_error_untrimmed, pump_static_mismatch |
+| pump | `benches/pump.sp` | static_phase_error, static_phase_error_untrimmed, pump_static_mismatch (tt in `signoff/pump.toml`, ss and ff in `signoff/synth.toml`) |
 | pump_cal | `benches/pump_cal.sp` | pump_cal_flip |
 | outbuf | `benches/outbuf.sp` | duty_cycle |
 | divider | `benches/divider.sp` | miscounts, fdiv high and low times, P window |
 | pfd_window | `benches/pfd_window.sp` | reset pulse, lock window and its decisions |
 | bias | `benches/bias.sp` | start-up and currents |
-| model | `scripts/model_bench.py` | bandwidth, peaking, jitter, fractional_spur, settling, reference_spur |
-| loop | `scripts/model_bench.py --loop` | lock_typical, lock, power, model_agreement |
+| model | `scripts/model_bench.py` | bandwidth, peaking, jitter, fractional_spur, settling, reference_spur; prints spur_mismatch_pct and both signs |
+| loop_gain | `scripts/model_bench.py --loop-gain` | bandwidth_typical, peaking_typical (tt), which the filter fault moves |
+| loop | `scripts/model_bench.py --loop` | lock_typical, lock, power, model_agreement, loop_count_errors, loop_correction_right |
 | logic | `scripts/logic_bench.py` | logic_bench, logic_cases, modulator_bit_exact, modulator_compared |
 
-The pfd, tune and noise benches and the loop_full and loop_preset_* benches are read by no row, so
+The pfd, tune and noise benches and the loop_full, loop_settle_* and loop_preset_* benches are read by no row, so
 `signoff run` leaves them out. They serve for design work and for the runs in `runs/`.
 
 ## Use
