@@ -17,7 +17,7 @@ ROW = "pump_static_mismatch"
 # worst sample from 14.72 % (CI run of 781bb0d, flat extraction) to 16.02 %.
 WORST_SAMPLE_PCT = 16.02
 WORST_SAMPLE_RUN = ("pump bench, ss, sample 5, merged extraction, from 10 samples at each of tt, ss and ff "
-                    "(signoff sim at commit 377d2ac)")
+                    "(CI run of db2657a on a clean clone, as first measured by signoff sim at commit 377d2ac)")
 PUMP_FILES = {
     "spice/pump.spice": "069e9d5e231bd4d35d7078f18a590332f5f534c7357c24148414a6989ee81104",
     "layout/pump.tcl": "87cee8965998987a143748270b6ef1c0e48cbc0e09521a4667403b3dc4657e35",
