@@ -207,7 +207,11 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Settling run from steady state, the extraction's parallel fingers merged into one device of
        the summed width and nf, static phase error at tt judged once in the pump's configuration, the
        filter fault on a short bench at tt, each bench held to its share.
-     - @P1@
+     - ``.ci/run`` prints wall time and CPU; the CI run of db2657a took 64 minutes and 403.2 CPU
+       minutes with no bench at its time-out, against 30 and 160 (``runs/ci.md``, by bench). The merge
+       cut the pump bench by about 30 %, the filter fault runs one 3.8 minute bench, but the loop
+       bench (150), the pump bench (89) and pump_cal (82) keep the budget open in
+       ``signoff/pending`` (ci-budget).
    * - P2
      - The lock figure measured the bench's 200 ps start step and about 7 ppm of step error, not the
        circuit.
@@ -300,4 +304,6 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - The CPU shares covered only five benches and were below the records.
      - Blocks the CI budget
      - A split of the whole 160 minutes by bench, each bench measured against it at every corner.
-     - @Q5@
+     - ``runs/ci.md`` gives every bench of the CI run of db2657a beside its share of the 160
+       minutes; the loop, pump, pump_cal and model benches miss theirs and stand in
+       ``signoff/pending``.

@@ -9,6 +9,7 @@ wall time and CPU are what `.ci/run` prints at its end (bash's `times`, the shel
 | c97de85 | SIGNOFF OPEN, exit 0: spec 29 of 44 items passed, every failed item on the pending list; faults 4 of 4 caught | 79 min (spec check 53 min, faults 25 min) | 376 min | 162 tests passed; started while two loop benches of the same tree ran beside it. Its `cpu total` line read 0.0, because `times` ran in a subshell; the figure here is the sum of the `times` lines it printed, and `.ci/run` now sums in its own shell |
 | 8fa42b6 | SIGNOFF OPEN: spec 30 of 44 items passed, every failed item on the pending list; faults 4 of 4 caught; exit 0, as SIGNOFF OPEN gives | 73 min (spec check 45 min, faults 27 min) | 294.8 min | 170 tests passed. The loop bench at ff stopped in its preset run's operating point. For its first 17 minutes the machine also ran a loop bench at tt and the whole-loop run outside CI, and from its 41st minute a loop bench at ff |
 | 781bb0d | pump.toml: SIGNOFF OPEN (lock, drc, lvs, pex pass; layout fault caught; its tt row pending). synth.toml: SIGNOFF OPEN, spec 31 of 44 items passed, every failed item on the pending list; faults 4 of 4 caught; exit 0 | 104 min (spec check 82 min, faults 15 min) | 412.9 min | 215 tests passed. First run with the pump extracted in every bench. The loop bench at ff reached its 70-minute time-out in its settling run; the loop bench took 55.4 / 48.2 CPU minutes at tt / ss and the model bench 7.8 / 8.5 / 9.9 |
+| db2657a | pump.toml: SIGNOFF OPEN (pex, lvs, drc pass; layout fault caught; its static phase error and mismatch rows pending). synth.toml: SIGNOFF FAIL, spec 37 of 51 items passed; every failed row was on the pending list, and the three failed items were the pending rows of lock_typical, lock and model_agreement, under which nothing failed; faults 4 of 4 caught; exit status 2 | 64 min 19 s (spec check 57 min, faults 4.5 min) | 403.2 min | 277 tests passed. First run with the merged extraction, the settling run from steady state, the mismatch in the spur and jitter rows, the filter fault on the loop_gain bench and both configurations side by side. No bench reached its time-out. The three stale rows were then removed from `signoff/pending` (no other change) |
 
 ## CPU by bench, commit c97de85
 
@@ -119,3 +120,32 @@ of pump_cal was tried. At ss the pump_cal decisions at codes 16 and 17 moved the
 +0.56 fC at 19. Neither is monotonic in the code, as the pump bench's cliff was not, and pump_cal.sp
 does not start its flip-flops clear; this was not traced.
 
+
+## CPU by bench, commit db2657a
+
+Figures from the CI run of db2657a on a clean clone (8 cores, empty HOME). The command benches print
+their own `cpu_minutes` (ngspice children and Python). For the pump bench the figure is ngspice's total
+analysis time of each sample's run, and for the other deck benches, which print no CPU, it is the wall
+time of each run from its deck's and its log's file times, on a machine that held 8 to 14 processes on
+8 cores for most of the spec check, so it reads above their CPU. The share is the architecture's.
+
+| Bench | Runs in CI | Figure a run (min) | In CI (min) | Kind | Share (min) |
+|---|---|---|---|---|---|
+| loop | tt, ss, ff | 45.06, 40.10, 64.54 | 149.7 | CPU | 54 (18 a corner) |
+| loop, by run at tt / ff | | preset 4.37 / 6.38, open-loop runs 3.69 / 5.98, pump deck 2.15 / 2.31, settling run 21.02 / 32.56, ten cycles 13.58 / 16.76 | | CPU | 2, 2, 9, 5 |
+| pump | 10 samples at tt (`signoff/pump.toml`), ss and ff | 2.89, 2.35, 3.63 on average | 88.7 | CPU | 36 (1.2 a sample) |
+| pump_cal | tt, ss, ff | 30.4, 29.4, 22.3 | 82.1 | wall | 18 (6 a corner) |
+| model | tt, ss, ff | 10.91, 12.35, 12.60 | 35.9 | CPU | 15 (5 a corner) |
+| loop_gain and the filter fault on it | tt, twice | 6.21, 3.83 | 10.0 | CPU | part of faults, 6 |
+| other faults | osc at three corners, logic twice | about 3.5 (osc), 2.17 and 2.09 (logic) | about 15 | wall and CPU | part of faults |
+| logic | once | 3.50 | 3.5 | CPU | 8 |
+| divider, pfd_window, bias | tt, ss, ff | 3.7 to 3.8, 1.0 to 1.1, 0.05 | 14.5 | wall | 8 |
+| osc | tt, ss, ff | 3.10, 3.23, 4.18 | 10.5 | wall | 4 |
+| outbuf | 10 samples at ss | 0.2 | 1.7 | wall | 5 with build and tests |
+| build, pytest, layout checks | once | about 1.2 (venv and build), 1.0 (pytest), under 1 (drc, lvs, pex) | about 3 | wall | |
+
+The run took 403.2 CPU minutes by `times` against the budget of 160, and 64 minutes against the 30 that
+CI aims at and the 45 that the step before it aims at. The loop bench (150), the pump bench (89) and
+pump_cal (82) make up four fifths of it. On 2 cores the same work would take about 200 minutes, over
+CI's hard limit of 120, so the budget stays open in `signoff/pending` (ci-budget, review-L1-loop-cpu,
+pump-bench-cpu, pump-cal-cpu, model-bench-cpu).
