@@ -25,59 +25,82 @@ lock.
 
 ## Results
 
-The pump is drawn in Magic, and every bench simulates its capacitance-only extraction. The other
-blocks are schematics. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
-(1.89 V, −40 °C, low R and C). Where a row stands in `signoff/pending`, it is not met or not built,
-and the reason is there.
+The pump is drawn in Magic, and every bench simulates its capacitance-only extraction, with its
+identical parallel fingers merged into one device each at build time. The other blocks are
+schematics. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V,
+−40 °C, low R and C). Where a row stands in `signoff/pending`, it is not met or not built, and the
+reason is there. Every figure below comes from the CI run of commit db2657a on a clean clone
+(`runs/ci.md`), unless the row names another run.
 
 | Row | Limit | Figure (tt / ss / ff) | From | Run |
 |---|---|---|---|---|
-| band_low | ≤ 2.40 GHz | 2.246 / 2.126 / 2.373 GHz | schematic | osc bench, CI run of 8fa42b6 (`runs/osc.md`) |
+| band_low | ≤ 2.40 GHz | 2.246 / 2.126 / 2.373 GHz | schematic | osc bench (`runs/osc.md`) |
 | band_high | ≥ 2.50 GHz | 2.663 / 2.529 / 2.786 GHz | schematic | osc bench |
 | band_overlap | ≥ 30 % | 67.5 / 64.3 / 67.7 % | schematic | osc bench |
-| static_phase_error | ≤ 15 ps | 20.7 to 38.6 / 27.1 to 240.9 / 25.6 to 38.0 ps over 10 samples at each corner, all 30 over, **unmet** | extracted pump | pump bench, CI run of 781bb0d (`runs/pump_static_phase_error.md`) |
-| duty_cycle | 45 to 55 % | 49.45 to 50.58 % at ss, 10 samples | schematic | outbuf bench, CI run of 781bb0d |
-| bandwidth | 0.7 to 1.4 MHz | 1.23 / 0.85 / 1.09 MHz, worst over Kv ends and N 24, 25 | model | model bench, CI run of 781bb0d (`runs/model.md`) |
+| static_phase_error | ≤ 15 ps | 18.6 to 35.2 / 25.7 to 54.9 / 24.7 to 32.0 ps over 10 samples at each corner, all 30 over, **unmet** | extracted pump | pump bench, tt in `signoff/pump.toml` (`runs/pump_static_phase_error.md`) |
+| static_phase_error_untrimmed (reported) | | 26.6 to 65.5 / 21.7 to 101.4 / 27.7 to 59.9 ps | extracted pump | pump bench |
+| pump_static_mismatch | ≤ 2 % | 1.23 to 11.80 / 4.40 to 16.02 / 1.09 to 9.31 %, **unmet** | extracted pump | pump bench |
+| pump_cal_flip | ≤ 1 code | 0.55 / 0.51 / 0.18 codes | extracted pump | pump_cal bench |
+| duty_cycle | 45 to 55 % | 49.45 to 50.58 % at ss, 10 samples | schematic | outbuf bench |
+| bandwidth | 0.7 to 1.4 MHz | 1.23 / 0.85 / 1.08 MHz, worst over Kv ends and N 24, 25 | model | model bench (`runs/model.md`) |
 | peaking | ≤ 2.0 dB | 1.08 / 1.04 / 1.57 dB | model | model bench |
-| jitter | ≤ 2.5 ps | 1.25 ps at ss, an estimate | model | model bench, CI run of 781bb0d (`runs/jitter.md`) |
-| fractional_spur | ≤ −42 dBc | −43.6 / −46.4 / −40.5 dBc, **ff unmet** | model | model bench (`runs/spurs.md`) |
+| jitter | ≤ 2.5 ps | 3.53 ps at ss with the pump's static mismatch at ±16.02 % (worse sign), 1.31 ps on the nominal curve, an estimate, **unmet** | model | model bench (`runs/jitter.md`) |
+| fractional_spur | ≤ −42 dBc | −35.06 / −35.21 / −34.61 dBc at ±16.02 % (worse sign), −43.55 / −47.17 / −40.33 on the nominal curve, **unmet** | model | model bench (`runs/spurs.md`) |
 | settling | ≤ 20 µs | 16.6 / 19.1 / 14.2 µs | model | model bench |
-| reference_spur (stretch) | ≤ −45 dBc | −110.7 to −100.0 dBc over tt, ss and ff | model | model bench |
-| lock_typical, lock | ≤ 10 ppm | 16.56 ppm at tt, 0.38 ppm at ss, ff no figure (the bench reached its 70-minute time-out in the settling run), **unmet at tt** | extracted pump | loop bench, CI run of 781bb0d (`runs/loop.md`) |
-| power | ≤ 30 mW | 12.76 mW at tt | extracted pump | loop bench, CI run of 781bb0d, ten cycles on transistors |
-| model_agreement | ≤ 20 % | 40.52 % at tt, 19.55 % at ss, ff no figure, **unmet** | model and extracted pump | loop bench, CI run of 781bb0d (`runs/model.md`) |
-| logic_bench, logic_cases | 0 failures, ≥ 9 cases | 0 of 19 | model around the RTL | logic bench (`runs/logic.md`) |
+| reference_spur (stretch) | ≤ −45 dBc | −105.0 / −112.6 / −102.0 dBc | model | model bench |
+| lock_typical, lock | ≤ 10 ppm | −6.68 / −0.13 / −7.66 ppm over 0.2 to 1.2 µs from steady state (model +0.86 / +0.28 / −0.24 ppm from the same start), at a step that is not converged | extracted pump | loop bench, settling run (`runs/loop.md`) |
+| model_agreement | ≤ 20 % | 10.47 / 13.25 / 14.96 %, at a step that is not converged | model and extracted pump | loop bench |
+| loop_count_errors, loop_correction_right | 0, 1 | 0 and 1 at every corner | extracted pump | loop bench, ten cycles on transistors |
+| power | ≤ 30 mW | 12.75 mW at tt | extracted pump | loop bench, ten cycles on transistors |
+| bandwidth_typical, peaking_typical | 0.7 to 1.4 MHz, ≤ 2.0 dB | 1.25 MHz, 1.08 dB at tt | model | loop_gain bench |
+| logic_bench, logic_cases | 0 failures, ≥ 9 cases | 0 failures in 19 cases | model around the RTL | logic bench (`runs/logic.md`) |
 | modulator_bit_exact | 0 mismatches | 0 of 679,936 outputs, both modes | RTL and model | logic bench (`runs/modulator.md`) |
 | flow rows | | not built | | |
 
-The figures come from the CI run of commit 781bb0d on a clean clone, except the oscillator's rows,
-which come from the CI run of commit 8fa42b6 (the oscillator has not changed since). The CPU by bench is
-in `runs/ci.md`. The pump calibration comparator flips 0.55 / 0.09 / 0.35 codes from the zero-charge
-code at tt / ss / ff (pump_cal bench, extracted pump, CI run of 781bb0d). The pump's own
-configuration, `signoff/pump.toml`, passes DRC in Magic and KLayout and LVS, and catches its planted
-layout fault.
+The pump's own configuration, `signoff/pump.toml`, passes DRC in Magic and KLayout and LVS (pump
+area 98,277 µm²), judges the static phase error and mismatch at tt, and catches its planted layout
+fault. Its merged extraction (`scripts/merge_extraction.py`, 391 fingers into 102 devices of summed w
+and nf, every capacitor kept) matches Magic's flat extraction within 0.02 ps at tt nominal, and the
+static mismatch over 20 seeds spreads alike (sigma 3.09 % merged, 3.29 % flat). It takes the pump
+bench from 3.1 to 2.2 CPU minutes a sample (`runs/pump_layout.md`).
 
-The pump is drawn, and every bench simulates its extraction. The drawn wire showed that the old
-switch drivers left each dummy switch partly on through its pulse. With the drivers resized, the bend
-in the pump's charge near zero offset went away: the pump nonlinearity's share of the jitter at ss
-fell from 3.8 to 0.5 ps, and the jitter row and the fractional spur at tt and ss are now met. The same
-change uncovered a tilt of the net charge over the output voltage (3.4 fC from 0.45 to 1.25 V at tt),
-which sets the static phase error at 21 to 39 ps over the tt samples. Cancelling the output switches'
-charge over the output voltage is the next step for the pump.
+The static phase error is set by a tilt of the pump's net charge over the output voltage, largest at
+1.25 V. The ss samples that read about −240 ps at 0.45 V came from an operating point with one PFD
+flip-flop set, and the pump bench now starts both clear (`runs/pump_static_phase_error.md`). DC
+points at ss show both cascodes out of saturation at their ends of the range (`runs/pump_cascodes.md`).
+The pump's rebuild, with cascoded steering, one rail-to-rail amplifier on the dummy and four times
+the UP mirror's area, is the next step.
+
+The spur and jitter rows take the pump's measured mismatch. The UP side of the measured charge curve
+is scaled to the worst static mismatch of the pump bench's samples (16.02 %, ss sample 5, this CI
+run) in both signs, and the worse sign is judged. `spur_mismatch_pct` prints the figure applied, and a
+test fails when the pump's netlist, layout script or extraction merge changes, so that the figure is
+measured again. Nearly all of the jitter (3.31 of 3.53 ps) is the mismatch folding the modulator's
+noise, so both rows wait for the pump's match within 2 %. The sweep's records of 2^21 cycles resolve
+lines from 0.76 kHz.
 
 The loop runs in two parts, because the whole transistor loop for 4 µs needs about 2.6 hours of CPU
 a corner. The settling run closes the loop through the transistor bias, PFD, pump, filter and the
-oscillator's tuning input and varactors, and integrates the output phase from a line fitted to an
-open-loop run of the whole transistor netlist at the same corner, read against vtune. Its divided
-clock follows the bit-exact modulator model's moduli. vctrl is held for the first 10 ns, and the run
-starts 200 ps from lock at INT 24 and fraction 1/512. The frequency error is the count of oscillator
-cycles over the last microsecond divided by the time between the divided edges that bound it. One
-run of ten reference cycles on transistors alone shows that each divided cycle counts the modulus that
-the modulator asked for and that the pump corrects with the right sign, and it gives the power. The
-whole transistor loop at tt from commit b99c38c took 155.6 CPU minutes and settled 43 ppm from its
-open-loop preset, with 3.07 ppm over its last microsecond and 12.5 mW. A rerun after the
-repairs was stopped at 2.57 of its 4 µs after 3.5 hours on a shared machine and gave no figure
-(`runs/loop.md`).
+oscillator's tuning input and varactors. It integrates the output phase from a line fitted to an
+open-loop run of the whole transistor netlist at the same corner, and its divided clock follows the
+bit-exact modulator model's moduli. It starts in steady state, with C1, C2 and vtune at the vctrl
+where the fitted line meets the target and the reference at the deck's own zero-charge lag, which
+two open-loop runs of the same deck find. The lock figure is the mean frequency over 0.2 to 1.2 µs,
+printed beside the model's figure from the same start. A 200 ps reference step follows at 1.2 µs,
+and model_agreement compares the model with the run over the 130 cycles after it, each less its
+mean before the step, with the run's own line, its pump curve at the run's vctrl and trim code and
+its divider delay. A loop that starts at lock reads lock even with a dead pump, so ten reference
+cycles on the whole transistor netlist start 200 ps from lock. They show the right count and a
+correction of the right sign at every corner and give the power. At the settling run's 100 ps step
+the lock and agreement figures are not converged: at tt half the step moved lock from −4.70 to
++5.95 ppm and the agreement from 16.94 to 6.45 % (`runs/loop.md`). The whole transistor loop at tt
+from commit b99c38c took 155.6 CPU minutes and settled 43 ppm from its open-loop preset, with
+3.07 ppm over its last microsecond and 12.5 mW. It has not been run again since the repairs.
+
+CI on a clean clone of db2657a took 64 minutes of wall time and 403.2 CPU minutes on 8 cores, against
+the 30 minutes and 160 CPU minutes that it aims at, with no bench at its time-out. The loop bench
+(150 CPU minutes over three corners), the pump bench (89) and pump_cal (82) make up most of it, so a
+2-core machine would not finish inside CI's limit yet (`runs/ci.md`, `signoff/pending`).
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -94,6 +117,7 @@ the repairs.
 | PFD | `spice/pfd.spice` | tri-state PFD of kit cells with a fixed reset delay, calibration muxes and two lock-window flip-flops |
 | Pump | `spice/pump.spice` | current-steering pump with low-Vt cascoded UP and DN sources, op-amp on the dummy node, 5-bit UP trim, switch drivers from the PFD's up and dn, precharge, 0.5 pF calibration capacitor and auto-zeroed comparator |
 | Pump layout | `layout/pump.tcl` | the pump drawn in Magic from the kit's device generators, with the UP source, its trims and mirror diode, and the DN sink with its mirror, as common-centroid arrays with dummy fingers at their ends (`doc/pump_layout.png`) |
+| Merged extraction | `scripts/merge_extraction.py` | generator, run by `make build`, of `build/layout/pump_merged.spice` from Magic's extraction: identical parallel fingers become one device of summed w and nf, every capacitor kept; the netlist is generated and not committed |
 | Filter | `spice/filter.spice` | C1 68 pF, R1 17.5 kΩ and C2 1 pF of cap_mim_m3_1 and res_high_po |
 | Tuning input | `spice/tune.spice` | 5 kΩ feed from vctrl to the varactors, the loop's third pole |
 | Coil | `spice/coil.spice` | pi model of the 2 nH centre-tapped coil, Q 10 |
@@ -108,6 +132,7 @@ the repairs.
 | Modulator model | `model/modulator.py` | bit-exact Python model of the modulator in both modes |
 | Loop model | `model/loop.py` | sampled z-domain loop from measured curves: transfers, noise transfers, per-cycle nonlinear loop |
 | Noise and spurs | `model/noise.py`, `model/spurs.py`, `model/spectrum.py`, `model/comparisons.py` | jitter by source, fractional spur sweep, line finder, the two modulator comparisons |
+| Pump mismatch | `model/mismatch.py` | the static mismatch that the spur and jitter rows apply, with the run that measured it and the digests of the pump's files |
 | Behavioural loop | `model/behaviour.py` | event-driven loop around which the logic bench runs |
 
 ## Benches
