@@ -90,7 +90,7 @@ pytest: $(VENV_STAMP)
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; fi; \
 	exit $$status
 
-# Sign off the drawn pump and the synthesizer side by side; either failing fails the target
+# Run `signoff run` on the drawn pump and the synthesizer side by side; either failing fails the target
 signoff: $(BUILD)/layout/pump.gds $(BUILD)/layout/pump_merged.spice $(VENV_STAMP)
 	SIGNOFF='$(SIGNOFF)' scripts/signoff_side_by_side.sh $(BUILD)/signoff-logs \
 		signoff/pump.toml:$(PUMP_CORES) signoff/synth.toml:$(SYNTH_CORES)
