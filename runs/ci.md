@@ -75,7 +75,7 @@ status, so either failing fails it. pytest's exit 5 (no tests collected) fails `
 line that says so.
 
 None of the runs below is a sign-off. They were made on scratch clones of this tree without
-/work/venv on the PATH, each with HOME set to a new empty folder.
+any other Python environment on the PATH, each with HOME set to a new empty folder.
 
 | Run | Commit | Result | Wall | CPU |
 |---|---|---|---|---|
