@@ -93,7 +93,7 @@ its divider delay. A loop that starts at lock reads lock even with a dead pump, 
 cycles on the whole transistor netlist start 200 ps from lock. They show the right count and a
 correction of the right sign at every corner and give the power. At the settling run's 100 ps step
 the lock and agreement figures are not converged: at tt half the step moved lock from −4.70 to
-+5.95 ppm and the agreement from 16.94 to 6.45 % (`runs/loop.md`). The whole transistor loop at tt
++5.95 ppm and the agreement from 16.94 to 6.45 % (loop run 20 and its half-step run, on the flat extraction and with the vctrl hold that the settling deck has since dropped, `runs/loop.md`). The whole transistor loop at tt
 from commit b99c38c took 155.6 CPU minutes and settled 43 ppm from its open-loop preset, with
 3.07 ppm over its last microsecond and 12.5 mW. It has not been run again since the repairs.
 
