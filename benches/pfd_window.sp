@@ -64,9 +64,9 @@ reset
 tran 2p 36n 0 20p
 let half = 0.5*v(vddd)[0]
 meas tran clkup_edge when v(xdut.clkup)=half rise=2
-meas tran winup_edge when v(xdut.winr7)=half rise=2
+meas tran winup_edge when v(xdut.xwindow.winr7)=half rise=2
 meas tran clkdn_edge when v(xdut.clkdn)=half rise=2
-meas tran windn_edge when v(xdut.wind7)=half rise=2
+meas tran windn_edge when v(xdut.xwindow.wind7)=half rise=2
 meas tran up_long find v(up_late) at=10.9n
 meas tran dn_up_long find v(dn_late) at=10.9n
 meas tran up_short find v(up_late) at=18.4n

@@ -22,9 +22,18 @@ xref_inv2 ref_b 0 0 vlogic vlogic ref_in sky130_fd_sc_hd__inv_2
 * static codes from the logic
 xtie 0 0 vlogic vlogic tie_hi tie_lo sky130_fd_sc_hd__conb_1
 
-* bias, phase detector, pump and filter on transistors, wired as in the top level
+* bias, the phase detector's charge path, pump and filter on transistors, wired as in the top level; the
+* phase detector's lock window is left out, its input pins kept as load (below)
 xbias vdda 0 tie_hi ib_osc ib_cml ib_buf ib_amp iref_pump vmid bias
-xpfd vddd 0 ref_in fdiv tie_lo up upb dn dnb up_late dn_late pfd
+xpfd vddd 0 ref_in fdiv tie_lo up upb dn dnb pfd_clkup pfd_clkdn pfd_qup pfd_qdn pfd_core
+* The lock window's input pins, the load that pfd_window puts on the charge path in the whole pfd cell
+* (kit Liberty, sky130_fd_sc_hd tt_025C_1v80: dlygate4sd3_1 pin A 1.641 fF on each flip-flop clock,
+* dfxtp_1 pin D 1.678 fF on each flip-flop output). The window's delay chains switch for about 3 ns after
+* every edge and held the solver's steps short there; the window has no path back into the charge path.
+cwin_clkup pfd_clkup 0 1.641f
+cwin_clkdn pfd_clkdn 0 1.641f
+cwin_qup pfd_qup 0 1.678f
+cwin_qdn pfd_qdn 0 1.678f
 xpump vdda 0 up upb dn dnb iref_pump @TRIM@ tie_lo tie_lo tie_lo vmid @PUMP_OUT@ c1top cmp pump
 @METER@
 xfilter 0 vctrl c1top filter
@@ -67,6 +76,11 @@ set num_threads=1
 option method=trap
 option klu
 option trtol=@TRTOL@
+* chgtol at 0.1 fC, so that the truncation check sees the gates of the phase detector switch: at the default
+* 10 fC, above the few fC that a gate's node holds, the gates switched within one or two long steps and left
+* the PFD's edges 43 to 57 ps late against a 5 ps grid (tt). With it, at the 50 ps limit, the first 300 ns at
+* ff kept every divided edge within 3.7 ps and the output phase within 0.7 ps of a 25 ps run.
+option chgtol=1e-16
 save v(ref_in) v(fdiv) v(vctrl) v(xosc.vtune) v(theta) @SAVE@
 tran @STEP@ @STOP@ 0 @STEP@
 set wr_singlescale

@@ -14,14 +14,19 @@ ROW = "pump_static_mismatch"
 # The figure holds only for the pump it was measured on. A test fails as soon as any of these files differs
 # from its digest, so measure the samples again after every change of the pump and type in the new figure,
 # run and digests together. The merge of the extraction's fingers is among them, because it alone moved the
-# worst sample from 14.72 % (CI run of 781bb0d, flat extraction) to 16.02 %.
-WORST_SAMPLE_PCT = 16.02
-WORST_SAMPLE_RUN = ("pump bench, ss, sample 5, merged extraction, from 10 samples at each of tt, ss and ff "
-                    "(CI run of db2657a on a clean clone, as first measured by signoff sim at commit 377d2ac)")
+# worst sample from 14.72 % (CI run of 781bb0d, flat extraction) to 16.02 %. So are the pump bench and the
+# PFD's charge path: the kit draws each device's mismatch in the order of the bench's netlist, so that taking
+# the lock window's devices out of the bench gave every pump device new draws, and the worst sample moved
+# from 16.02 % (ss sample 5) to 18.17 % (ss sample 10).
+WORST_SAMPLE_PCT = 18.17
+WORST_SAMPLE_RUN = ("pump bench, ss, sample 10, merged extraction, from 10 samples at each of tt, ss and ff, the bench "
+                    "with the PFD's charge path (signoff sim of each corner's samples before the CI run)")
 PUMP_FILES = {
     "spice/pump.spice": "069e9d5e231bd4d35d7078f18a590332f5f534c7357c24148414a6989ee81104",
     "layout/pump.tcl": "87cee8965998987a143748270b6ef1c0e48cbc0e09521a4667403b3dc4657e35",
     "scripts/merge_extraction.py": "ce07dc2f682d2b40f1418910a00e35be9ffc9f7ffa14a6b870302bd55230e66b",
+    "spice/pfd_core.spice": "be4d40e85c9a144a74e5ffff96e915331f1edf312186e74133c98ae17d751915",
+    "benches/pump.sp": "dacaccecbe12f8ede079e170602a515e30fc789d6a2cf95deec7bd7ee963e825",
 }
 
 # Offsets kept out of the slope fits, where the reset pulse bends the curve

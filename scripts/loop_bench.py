@@ -39,7 +39,7 @@ PRESETS = {
 }
 
 # Settling run and ten-cycle run; the settling run's first divided edge comes after the hold
-SETTLE_STEP = "100p"
+SETTLE_STEP = "50p"
 SETTLE_TRTOL = 7
 SETTLE_FIRST_EDGE_S = 14e-9
 FDIV_BUFFER_S = 0.215e-9
@@ -80,8 +80,10 @@ WARMUP_STEPS = 14
 # Modulus register clock-to-Q at each corner (kit dfrtp_1 into buf_2), less half the bridge's 80 ps edge
 P_DELAY_S = {"tt": 200e-12, "ss": 300e-12, "ff": 150e-12}
 
-# Start with both phase-detector flops clear, so that the operating point leaves no pump pulse pending
-PFD_CLEAR = "v({top}xpfd.qup)=0 v({top}xpfd.qdn)=0 v({top}xpfd.kill)=0"
+# Start with both phase-detector flops clear, so that the operating point leaves no pump pulse pending: in the
+# whole netlist through the pfd cell's nets, in the settling deck through the nets of its pfd_core
+PFD_CLEAR = "v(xtop.xpfd.qup)=0 v(xtop.xpfd.qdn)=0 v(xtop.xpfd.xcore.kill)=0"
+PFD_CORE_CLEAR = "v(pfd_qup)=0 v(pfd_qdn)=0 v(xpfd.kill)=0"
 
 # Divider state for the operating point, as in the divider bench. With the clocks static each flop loop
 # has only a metastable DC solution, and at ff the preset run's operating point failed source stepping
@@ -115,14 +117,16 @@ xp2_buf p2_raw 0 0 vlogic vlogic p2 sky130_fd_sc_hd__buf_2
 xp1_buf p1_raw 0 0 vlogic vlogic p1 sky130_fd_sc_hd__buf_2
 xp0_buf p0_raw 0 0 vlogic vlogic p0 sky130_fd_sc_hd__buf_2"""
 
-# Optional step control of the settling run. At the 100 ps limit ngspice's truncation check lets the phase
-# detector's gates switch within one or two 70 ps steps, which left its edges 43 to 57 ps late against a 5 ps grid
-# (tt). Copies of the nodes on its ref and fdiv paths, gated to the windows round each rising edge, sit on 1 pF
-# each, so that their own truncation check sets the step there. Over the whole tt run it took 41.8 CPU minutes,
-# more than halving the step (28.1), so the bench runs without it. The 100 ps limit stays either way, since a
-# longer step can cross the divided ramp.
+# Optional step control of the settling run, from before the deck set chgtol. At the 100 ps limit and the default
+# chgtol, ngspice's truncation check let the phase detector's gates switch within one or two 70 ps steps, which
+# left its edges 43 to 57 ps late against a 5 ps grid (tt). Copies of the nodes on its ref and fdiv paths, gated to
+# the windows round each rising edge, sit on 1 pF each, so that their own truncation check sets the step there.
+# Over the whole tt run it took 41.8 CPU minutes, more than halving the step (28.1). The deck's chgtol of 0.1 fC now
+# does the same for every node, so the bench runs without the copies; --settle-sense still adds them. The step
+# limit stays at 100 ps or below either way, since a longer step can cross the divided ramp.
 SENSE_NODES = (["ref_b", "ref_in", "fdiv_raw", "fdiv", "up", "dn", "upb", "dnb"]
-               + [f"xpfd.{node}" for node in ("refn", "refrun", "divn", "divrun", "clkup", "clkdn", "qup", "qdn",
+               + [f"pfd_{node}" for node in ("clkup", "clkdn", "qup", "qdn")]
+               + [f"xpfd.{node}" for node in ("refn", "refrun", "divn", "divrun",
                                               "kill", "killb", "upn", "dnn")]
                + [f"xpfd.{flop}.{node}" for flop in ("xffup", "xffdn")
                   for node in ("a_27_47#", "a_193_47#", "a_1108_47#", "a_1283_21#", "a_543_47#", "a_761_289#",
@@ -323,7 +327,7 @@ def start_state(vdd):
     cells = [CML_STATE.format(cell="xtop.xdivider.xcell0", high=vdd, low=round(vdd - 0.52, 4))]
     cells += [TSPC_STATE.format(cell=f"xtop.xdivider.xcell{index}", high=vdd) for index in (1, 2, 3)]
     kick = f"v(xtop.tankp)={vdd + 0.05:.4f} v(xtop.tankn)={vdd - 0.05:.4f}"
-    return " ".join([kick, PFD_CLEAR.format(top="xtop."), *cells])
+    return " ".join([kick, PFD_CLEAR, *cells])
 
 
 def preset_run(fields, preset, vdd, folder, cpu):
@@ -439,7 +443,7 @@ def settle_deck(fields, opened, vctrl, vdd, stop, lag_s, step=SETTLE_STEP, trtol
         "REF_PWL": reference_pwl(edges, vdd), "STOP": f"{stop}", "DATA": data, "STEP": step, "TRTOL": trtol,
         "STEP_CONTROL": step_control(counts[:-1], edges) if sense else "",
         "FT": f"{TARGET_HZ:.6e}", "FDIV_TABLE": table,
-        "INITIAL": f"{PFD_CLEAR.format(top='')} v(vctrl)={vctrl:.5f} v(c1top)={vctrl:.5f} "
+        "INITIAL": f"{PFD_CORE_CLEAR} v(vctrl)={vctrl:.5f} v(c1top)={vctrl:.5f} "
                    f"v(xosc.vtune)={vctrl:.5f} v(theta)=0"})
 
 

@@ -47,14 +47,18 @@ def stand_in_pfd(up_window=2.4, dn_window=2.3, up_width=0.25, dn_width=0.26,
     # Drive the nodes that the bench reads with known waveforms
     cycles = [1.3 + 10 * k for k in range(4)]
     clkdn = [2.3 + 10 * k for k in range(4)]
-    lines = [".subckt pfd vddd vss ref fdiv cal up upb dn dnb up_late dn_late"]
-    lines.append(f"vclkup clkup vss {edges(cycles)}")
-    lines.append(f"vclkdn clkdn vss {edges(clkdn)}")
+    # The window's chain ends inside its own leaf, as in the pfd cell
+    lines = [".subckt pfd_window vddd vss clkup clkdn qup qdn up_late dn_late"]
     if winr7:
         lines.append(f"vwinr7 winr7 vss {edges([c + up_window for c in cycles])}")
     else:
         lines.append("vwinr7 winr7 vss 0")
     lines.append(f"vwind7 wind7 vss {edges([c + dn_window for c in clkdn])}")
+    lines.append(".ends pfd_window")
+    lines.append(".subckt pfd vddd vss ref fdiv cal up upb dn dnb up_late dn_late")
+    lines.append(f"vclkup clkup vss {edges(cycles)}")
+    lines.append(f"vclkdn clkdn vss {edges(clkdn)}")
+    lines.append("Xwindow vddd vss clkup clkdn qup qdn up_late_chain dn_late_chain pfd_window")
     lines.append(f"vup up vss {edges([11.70], width=up_width)}")
     lines.append(f"vdn dn vss {edges([11.70], width=dn_width)}")
     lines.append(f"vuplate up_late vss {level(up_late)}")

@@ -21,7 +21,17 @@ rstub d s 1g
 bvmid vmid vss V = 0.9
 riref iref vss 1meg
 .ends
-.subckt pfd vddd vss ref fdiv cal up upb dn dnb up_late dn_late
+.subckt flop_stub vss
+ra a_1283_21# vss 1meg
+rb a_1108_47# vss 1meg
+.ends
+.subckt pfd_core vddd vss ref fdiv cal up upb dn dnb clkup clkdn qup qdn
+xffup vss flop_stub
+xffdn vss flop_stub
+rclkup clkup vss 1meg
+rclkdn clkdn vss 1meg
+rqup qup vss 1meg
+rqdn qdn vss 1meg
 rup up vss 1meg
 rupb upb vss 1meg
 rdn dn vss 1meg
