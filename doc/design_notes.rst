@@ -166,6 +166,36 @@ Pump pulse pending at the operating point
    The operating point left the PFD's UP flop set, so the pump charged the filter for the 4.7 ns
    before the first reference edge and kicked vctrl by 50 mV. Both flops start clear through ``.ic``.
 
+Lock window setting the step of every charge-path bench
+   The PFD's lock window, two chains of seven kit delay cells and two flip-flops (168 of the cell's
+   340 transistors), switches for about 3 ns after every flip-flop clock edge and held ngspice's steps
+   short there, though nothing in it drives the charge path. The settling deck took 2.7 times the CPU
+   with it (300 ns at ff, 50 ps limit: 256 s against 96 s) and the pump bench's nominal tt run 2.1
+   times (72.6 s against 34.0 s); pump_cal went from 23 to 30 CPU minutes a corner to about 5 without
+   it, together with the flip-flop start below. The cell is now two leaves, ``pfd_core`` and ``pfd_window``,
+   joined in ``pfd``. The pump, pump_cal, model pump and settling decks take ``pfd_core`` with the
+   window's input pins (kit Liberty, 1.64 and 1.68 fF) as its load; the PFD, window, ten-cycle and
+   whole-loop runs keep the whole cell. Over 300 ns at ff the settling deck moved by 0.2 mV of vctrl
+   and 0.2 ps of output phase. The pump bench's nominal tt run moved by 0.02 fC a trial, which moved
+   its trim code from 14 to 15 at a half-code boundary. Taking the window out also gave every pump
+   device new mismatch draws, because the kit draws them in the order of the bench's netlist, so the
+   samples are new ones.
+
+Settling run not converged in its step
+   At the 100 ps step limit, halving the step moved the lock figure at tt by 10.7 ppm and
+   model_agreement by 10.5 points. ngspice's truncation error is floored at chgtol (10 fC by default),
+   above the few fC that a gate's node holds, so the PFD's gates switched within one or two long
+   steps and its edges came 43 to 57 ps late against a 5 ps grid. The settling deck now sets chgtol
+   to 0.1 fC and a 50 ps limit. Over the first 300 ns at ff every divided edge then lies within
+   3.7 ps and the output phase within 0.7 ps of a run at 25 ps, and within 3.4 ps of a run at 5 ps
+   (scratch runs of the bench's deck, ``runs/loop.md``).
+
+Calibration decisions out of order
+   At ss the pump_cal bench's decisions at codes 16, 17 and 18 moved the calibration capacitor by
+   −8.4, −72.2 and +22.7 mV, not in the order of the codes, because the operating point could leave a
+   PFD flip-flop set, as in the pump bench. The bench now starts both flip-flops and their slave
+   latches clear through ``.ic``, and the moves are −6.2 and +7.9 mV at codes 16 and 17 (ss).
+
 Modulator
 ---------
 

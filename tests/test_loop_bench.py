@@ -100,8 +100,12 @@ def test_settle_deck_defaults_keep_the_bench_settings(tmp_path):
     fields = {"HEADER": "h", "NETLIST": "n", "STDCELLS": "s", "BAND": "b", "TRIM": "t"}
     opened = {"hertz": (2.4018e9, 2.4038e9), "vtune": (1.0696, 1.0944), "gain": 77.8e6}
     deck = loop_bench.settle_deck(fields, opened, 1.0485, 1.8, 2.5e-6, 0.0)
-    assert "tran 100p 2.5e-06 0 100p" in deck
+    assert "tran 50p 2.5e-06 0 50p" in deck
     assert "option trtol=7" in deck
+    assert "option chgtol=1e-16" in deck
+    # The charge path alone, no instance of the whole cell or of its lock window
+    assert re.search(r"^xpfd .* pfd_core$", deck, re.M)
+    assert not re.search(r"^x\S* .* (pfd|pfd_window)$", deck, re.M | re.I)
     assert "bsense" not in deck
 
 

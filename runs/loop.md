@@ -427,3 +427,56 @@ Run 22 is run 21 without the hold. Its open-loop runs read −2.601 and +4.494 f
 started at the preset vtune, read −0.24 ppm. Lock moved from −10.23 to −7.66 ppm and agreement_pct from
 27.00 to 14.96 %. ss and tt were not run after the hold was removed, and ss was not run in this form
 at all, for lack of time.
+
+## The settling run at 50 ps with chgtol 0.1 fC, on the PFD's charge path
+
+### Scratch runs of the ff settling deck
+
+The settling deck of the ff loop bench in the CI run of db2657a (clean clone, merged extraction, start
+lag −473.56 ps) was run for its first 300 ns outside the bench, several at once on the 8-core machine,
+with only the settings below changed. The PFD is either the whole `pfd` cell or, from this change on,
+`pfd_core` with the lock window's input pins as capacitors (1.64 fF on each flip-flop clock, 1.68 fF
+on each flip-flop output; the kit's Liberty at tt). Each run is compared with a reference run: the
+largest and mean difference of the divided (fdiv) edges, and the differences of vctrl and of the
+output phase (theta) at the time given. CPU is ngspice's own analysis time.
+
+| Run | PFD | Limit | chgtol | Time points | CPU (s) | Against | fdiv edges: largest / mean (ps) | vctrl (mV) | Output phase (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| a, the bench as it was | whole cell | 100 ps | default (10 fC) | 4,343 | 90.1 | | | | |
+| b | charge path | 100 ps | default | 4,010 | 42.4 | r2 at 120 ns | 30.7 / 9.5 | 0.85 | 0.11 |
+| c | charge path | 100 ps | 0.1 fC | 8,623 | 84.8 | r2 at 120 ns | 14.9 / 3.8 | 0.83 | 0.63 |
+| d, the bench now | charge path | 50 ps | 0.1 fC | 11,044 | 96.1 | r2 at 120 ns | 3.4 / −0.4 | −0.15 | 0.08 |
+| e | charge path | 25 ps | 0.1 fC | 15,943 | 133.3 | r2 at 120 ns | 0.7 / 0.4 | 0.03 | 0.16 |
+| f | whole cell | 100 ps | 0.1 fC | 15,595 | 232.1 | | | | |
+| f2 | whole cell | 50 ps | 0.1 fC | 17,243 | 256.3 | e at 299 ns | 3.3 / −0.5 | −0.05 | −0.92 |
+| d against e | | | | | | e at 299 ns | 3.7 / −0.6 | 0.13 | −0.69 |
+| b against e | | | | | | e at 299 ns | 35.3 / 9.5 | 1.78 | −2.38 |
+| r | charge path | 5 ps | default | 24,140 | 128.6 | r2 at 120 ns | 0.01 / 0.00 | −0.004 | 0.002 |
+| r2 | charge path | 5 ps | 0.1 fC | 24,232 | 132.0 | | | | |
+
+At the default chgtol the truncation check does not see the PFD's gates switch, whatever the step
+limit (b): the divided edges stray by up to 30 ps. At 0.1 fC and 100 ps they still stray by 15 ps,
+because the solver steps across the divided ramp (c). At 0.1 fC and 50 ps (d) the run stays within
+3.7 ps of the edges and 0.7 ps of the output phase of a run at 25 ps, and within 3.4 ps of the edges
+of a run at 5 ps. The whole cell gives the same run (f2 against d: 0.18 mV and 0.23 ps apart at
+299 ns) at 2.7 times the CPU. Eight copies of run c at once took 118 to 153 s each against 84.8 s
+for one beside four others, so a full machine slows each run by about a factor of 1.7.
+
+### Half the step at tt
+
+The loop bench at tt on this tree (`signoff sim signoff/synth.toml loop --corner tt`) and the bench
+loop_settle_half_step (`signoff sim signoff/synth.toml loop_settle_half_step --corner tt`, the same
+bench in its settle form at a 25 ps limit) ran at the same time, beside other runs, with at most
+seven ngspice runs on the machine.
+
+| Step limit | Open-loop charges (fC a cycle at −527.8 / −447.8 ps) | Deck's zero over 16 cycles | Start lag | lock | Model | agreement_pct | Largest difference after the step | fdiv delay | settle CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| 50 ps (the bench) | −0.282 / +4.990 | −523.55 ps | −499.87 ps | +2.651 ppm | +0.507 ppm | 2.44 | +4.9 ps at cycle 202 | 207.9 to 213.0 ps | 15.52 (open-loop runs 1.45 and 1.50) |
+| 25 ps | −0.216 / +5.048 | −524.55 ps | −500.86 ps | +2.706 ppm | +0.507 ppm | 1.73 | +3.5 ps at cycle 201 | 211.1 to 212.5 ps | 18.74 (open-loop runs 1.87 and 1.70) |
+
+Halving the step moved lock by 0.055 ppm, inside the tenth of its limit (1 ppm), and agreement_pct by
+0.71 points, inside 2. The settling run is converged in its step at 50 ps and chgtol 0.1 fC. The
+deck's zero-charge lag moved by 1.0 ps and the fdiv buffer's delay spread by 5.1 and 1.4 ps. The rest
+of the tt bench: preset run 2.18 CPU minutes, the ten cycles 7.92 (counts equal to the model's moduli,
+divided clock 214.5 ps late on average, C1 +1.535 mV, the right sign, 12.75 mW), model pump deck
+0.62; 29.38 CPU minutes in all, against 45.06 in the CI run of db2657a.
