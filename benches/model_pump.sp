@@ -46,6 +46,11 @@ cwin_clkup pfd_clkup 0 1.641f
 cwin_clkdn pfd_clkdn 0 1.641f
 cwin_qup pfd_qup 0 1.678f
 cwin_qdn pfd_qdn 0 1.678f
+* Start every run with both PFD flip-flops clear, slave latch included, as the pump bench does: the operating
+* point of a flip-flop is bistable, and one that came out set at 0.45 V at ss pumped from time zero and read
+* 106 uA for a 57 uA pump
+.ic v(pfd_qup)=0 v(pfd_qdn)=0 v(xpfd.xffup.a_1283_21#)={vdd} v(xpfd.xffdn.a_1283_21#)={vdd}
+.ic v(xpfd.xffup.a_1108_47#)=0 v(xpfd.xffdn.a_1108_47#)=0
 xpump vdda 0 up upb dn dnb iref_pump trim4 trim3 trim2 trim1 trim0 tie_lo tie_lo tie_lo vmid
 + out c1top cmp pump
 xfilter 0 out c1top filter
@@ -76,6 +81,10 @@ rhold hold out 100
 .control
 set num_threads=1
 option method=trap klu
+* chgtol at 0.1 fC, so that the truncation check follows the gates' and the pump's small nodes: at the default
+* 10 fC the charge per cycle at 0.85 V at ss was up to 1.0 fC off a run at 10 ps steps (0.14 fC at zero offset),
+* and with it within 0.05 fC, for 16 % more CPU
+option chgtol=1e-16
 let vsup = @VDD@
 
 * Search the trim code at 0.85 V with cal selecting ref for both inputs, MSB first

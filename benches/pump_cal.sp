@@ -365,6 +365,8 @@ if valid = 1
   echo "largest_cycle_move_mv = $&worst"
   echo "flip_offset_codes = $&offset"
 end
+* The simulator's own CPU over every run of the deck, for the bench's share of CI
+rusage time
 .endc
 
 .end

@@ -218,18 +218,20 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Falsifies lock
      - The settling run starts in steady state at its own deck's zero-charge lag and reads lock over
        0.2 to 1.2 µs, with the step limit checked at half the step.
-     - Loop bench rows lock_typical and lock from the steady start (``runs/loop.md``, runs 20 to 22,
-       and the CI run in ``runs/ci.md``). The half-step pair at tt moved lock from −4.70 to +5.95 ppm
-       and agreement_pct by 10.5 points, so the 100 ps step is not converged, which stands in
-       ``signoff/pending`` (loop-settle-step-error).
+     - Loop bench rows lock_typical and lock from the steady start (``runs/loop.md`` and the CI run
+       in ``runs/ci.md``). At the 100 ps step the half-step pair at tt moved lock by 10.7 ppm and
+       agreement_pct by 10.5 points; the settling deck now sets chgtol to 0.1 fC and a 50 ps limit,
+       and its half-step pair at tt (25 ps, bench loop_settle_half_step) moved lock by 0.055 ppm
+       (+2.651 to +2.706) and agreement_pct by 0.71 points (2.44 to 1.73), inside 1 ppm and 2
+       points (``runs/loop.md``, "The settling run at 50 ps with chgtol 0.1 fC").
    * - P3
      - model_agreement compared a model with 13 to 16 % more loop gain and a pump curve at another
        vctrl.
      - Falsifies model_agreement
      - The model runs with the settling run's own fitted line, its pump curve at the run's vctrl and
        trim code and its divider delay, on the response to a 200 ps step at 1.2 µs.
-     - Row model_agreement at tt, ss and ff: 16.94 % at tt and 14.96 % at ff in loop runs 20 and 22,
-       6.45 % at tt at half the step (``runs/loop.md``). Pending with the step error.
+     - Row model_agreement at tt, ss and ff; at tt 2.44 % at the bench's converged step and 1.73 % at
+       half of it (``runs/loop.md``), and the CI run's figures in ``runs/ci.md``.
    * - P4
      - The fractional spur and jitter rows were judged on the nominal pump, while the samples leave
        the static currents up to 14.7 % apart.
@@ -256,7 +258,8 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Trace in ``runs/pump_static_phase_error.md``: 5 ps steps lose the same 14 fC, and the
        operating point had one PFD flip-flop set. The pump bench now starts both flip-flops and
        their slave latches clear, and the ss samples read 25.9 to 48.2 ps, set by the tilt at 1.25 V.
-       The pump_cal bench does not start its flip-flops clear yet (``signoff/pending``).
+       The pump_cal bench starts them clear the same way, and its decisions then fall in the order of
+       the codes (``doc/design_notes.rst``, "Calibration decisions out of order").
    * - P7
      - The pump's layout script routes every net to trunks at its edge: 98,277 µm² and 2,652 fF of
        wire.
@@ -297,9 +300,11 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Falsifies fractional_spur and jitter over time
      - The typed figure carries a content hash of the pump's netlist and layout script, and a test
        fails when they change.
-     - ``tests/test_mismatch.py`` holds the typed 16.02 % with its run and the sha256 of
-       spice/pump.spice, layout/pump.tcl and scripts/merge_extraction.py. The merge itself changed
-       the worst sample from 14.72 to 16.02 % and was caught this way.
+     - ``tests/test_mismatch.py`` holds the typed figure with its run and the sha256 of
+       spice/pump.spice, layout/pump.tcl, scripts/merge_extraction.py, spice/pfd_core.spice and
+       benches/pump.sp. The merge itself changed the worst sample from 14.72 to 16.02 % and was
+       caught this way, and taking the lock window out of the pump bench gave the pump's devices new
+       mismatch draws (the kit draws them in netlist order) and moved it to 18.17 %.
    * - Q5
      - The CPU shares covered only five benches and were below the records.
      - Blocks the CI budget
