@@ -196,6 +196,21 @@ Calibration decisions out of order
    PFD flip-flop set, as in the pump bench. The bench now starts both flip-flops and their slave
    latches clear through ``.ic``, and the moves are −6.2 and +7.9 mV at codes 16 and 17 (ss).
 
+Pump current read twice its value at ss
+   In the CI run of a1f437c the model bench read 105.99 µA of pump current at 0.45 V at ss, against
+   57.27 µA at 0.85 V, and the bandwidth row failed at 1.84 MHz. The DN output was high from time zero:
+   the operating point had left a PFD flip-flop set, as in the pump and pump_cal benches, once the
+   lock window's devices no longer shaped it. The model's pump deck now starts both flip-flops and
+   their slave latches clear, and reads 57.49 µA (model bench, ss, signoff sim).
+
+Model pump curve off by up to 1 fC
+   Checking that change, the model's pump deck at its 250 ps limit read the charge per cycle at
+   0.85 V at ss up to 1.0 fC (at +1.5 ns) and 0.14 fC (at zero offset) off a run at 10 ps steps,
+   with or without the lock window; its time-step grid holds the steps short only round the edges,
+   and the truncation check, floored at chgtol, did not see the rest. The nominal spur at ss moved
+   from −47.2 to −40.3 dBc between two such curves. With chgtol at 0.1 fC the deck stays within
+   0.05 fC of the 10 ps run at every offset, for 16 % more CPU (scratch runs, ``runs/model.md``).
+
 Modulator
 ---------
 

@@ -480,3 +480,41 @@ takes about 2 minutes off. The C loop steps 2^21 cycles in about 0.25 s; each re
 line search take about as long again, so no further speed-up of the loop itself was tried beyond
 taking its divisions as products with reciprocals. The bench stays over its share of 5 CPU minutes a
 corner at every corner, by the pump deck and the band table above all.
+
+## The pump deck on the PFD's charge path, started clear, at chgtol 0.1 fC
+
+From commit 90db033 the model's pump deck (`benches/model_pump.sp`) takes the PFD's charge path,
+`pfd_core`, with the lock window's input pins as its load, as the pump bench does. In the CI run of
+a1f437c on a clean clone it read 105.99 µA of pump current at 0.45 V at ss (57.27 µA at 0.85 V), and
+the locked bandwidth row failed there at 1.84 MHz: its record at 0.45 V shows DN high from time
+zero, a PFD flip-flop set by the operating point. The deck now starts both flip-flops and their
+slave latches clear through `.ic`, and `signoff sim signoff/synth.toml model --corner ss` read
+57.49 µA at 0.45 V and a bandwidth of 0.854 MHz.
+
+The same ss run showed a nominal spur of −40.25 dBc, against −47.17 on the whole PFD in the CI run of
+db2657a, with the same trim code 17 and a static offset of +5.26 ps against −0.05. The deck rendered
+by that run was then run alone, several at once, with the changes below; the charge per cycle at
+0.85 V is read by the bench's own functions (`curve_from_waves`), in fC at each offset in ps. Run D,
+the whole PFD at 10 ps, is the reference, and B, the charge path at 10 ps, agrees with it within
+0.012 fC.
+
+| Run | PFD | Limit | chgtol | −1500 | −500 | −100 | −30 | 0 | +30 | +100 | +500 | +1500 | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| A, the deck of 90db033 | charge path | 250 ps | 10 fC | −85.846 | −28.700 | −5.665 | −1.810 | −0.324 | +1.487 | +5.635 | +28.584 | +86.605 | 96.8 |
+| C, the deck before | whole cell | 250 ps | 10 fC | −86.000 | −28.813 | −5.858 | −1.885 | −0.002 | +1.542 | +5.727 | +28.503 | +86.454 | 162.2 |
+| G | charge path | 100 ps | 10 fC | −85.810 | −28.698 | −5.930 | −1.796 | −0.330 | +1.487 | +5.633 | +28.588 | +86.599 | 93.6 |
+| E | charge path | 50 ps | 10 fC | −86.016 | −28.965 | −5.930 | −2.109 | −0.218 | +1.627 | +5.425 | +28.010 | +85.505 | 113.5 |
+| F | charge path | 25 ps | 10 fC | −85.942 | −28.796 | −5.853 | −1.997 | −0.159 | +1.608 | +5.523 | +28.013 | +85.580 | 139.4 |
+| H, the deck now | charge path | 250 ps | 0.1 fC | −85.920 | −28.786 | −5.904 | −1.988 | −0.163 | +1.611 | +5.648 | +28.178 | +85.636 | 112.1 |
+| I | charge path | 100 ps | 0.1 fC | −85.906 | −28.795 | −5.910 | −1.995 | −0.166 | +1.650 | +5.638 | +28.165 | +85.585 | 119.3 |
+| B | charge path | 10 ps | 10 fC | −85.922 | −28.784 | −5.881 | −1.973 | −0.175 | +1.580 | +5.595 | +28.130 | +85.608 | 285.4 |
+| D, reference | whole cell | 10 ps | 10 fC | −85.929 | −28.792 | −5.893 | −1.980 | −0.187 | +1.580 | +5.597 | +28.126 | +85.605 | 441.1 |
+
+At the default chgtol the deck's curve was up to 1.0 fC off the reference at ±1.5 ns and 0.14 to
+0.32 fC at zero offset, with or without the lock window (A and C), so the two nominal spurs at ss
+differ by the deck's own error, not by the circuit. A smaller step limit alone converges slowly (E,
+F). With chgtol at 0.1 fC the deck stays within 0.05 fC of the reference at every offset (H), for
+16 % more CPU than A. The deck sets it from commit 0f5208b on. The pump bench (`benches/pump.sp`,
+gear) was tried with the same chgtol at its nominal tt run and had not finished its first 5 ns
+trial after four minutes, so it keeps the default; its figures carry a step error of about 1 to 2
+ps of static phase error (its 100 ps against 20 ps limit, `runs/ci.md`).
