@@ -149,8 +149,8 @@ place of the filter. For each bit, zero is high for 8 cycles while the comparato
 the capacitor and stores its own offset there. Then the capacitor integrates the net charge for 64
 cycles, and cmp is high at the vdda rail when the net charge is UP. cmp stays high while cal is low.
 The comparator gives only the sign, so the trim can end one code from the zero-charge code.
-In the pump calibration bench (extracted pump, nominal process, CI run of 781bb0d), cmp flips 0.55,
-0.09 and 0.35 codes from the zero-charge code at tt, ss and ff, so the trim ends within one code of it.
+In the pump calibration bench (extracted pump, nominal process, CI run of 636fcaf), cmp flips 0.04,
+0.19 and 0.14 codes from the zero-charge code at tt, ss and ff, so the trim ends within one code of it.
 
 cal_fail rises if the target lies outside every band or the trim ends at code 0 or 31. Lock then
 stays low, and the last band and trim stay in place until the next FREQ write.

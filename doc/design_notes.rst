@@ -176,8 +176,8 @@ Lock window setting the step of every charge-path bench
    joined in ``pfd``. The pump, pump_cal, model pump and settling decks take ``pfd_core`` with the
    window's input pins (kit Liberty, 1.64 and 1.68 fF) as its load; the PFD, window, ten-cycle and
    whole-loop runs keep the whole cell. Over 300 ns at ff the settling deck moved by 0.2 mV of vctrl
-   and 0.2 ps of output phase. The pump bench's nominal tt run moved by 0.02 fC a trial, which moved
-   its trim code from 14 to 15 at a half-code boundary. Taking the window out also gave every pump
+   and 0.2 ps of output phase. The pump bench's nominal tt run moved by 0.02 to 0.06 fC a trial at a 20 ps
+   limit, which moved its trim code from 14 to 15 at a half-code boundary (``runs/ci.md``). Taking the window out also gave every pump
    device new mismatch draws, because the kit draws them in the order of the bench's netlist, so the
    samples are new ones.
 

@@ -207,11 +207,12 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Settling run from steady state, the extraction's parallel fingers merged into one device of
        the summed width and nf, static phase error at tt judged once in the pump's configuration, the
        filter fault on a short bench at tt, each bench held to its share.
-     - ``.ci/run`` prints wall time and CPU; the CI run of db2657a took 64 minutes and 403.2 CPU
-       minutes with no bench at its time-out, against 30 and 160 (``runs/ci.md``, by bench). The merge
-       cut the pump bench by about 30 %, the filter fault runs one 3.8 minute bench, but the loop
-       bench (150), the pump bench (89) and pump_cal (82) keep the budget open in
-       ``signoff/pending`` (ci-budget).
+     - ``.ci/run`` prints wall time and CPU; the CI run of 636fcaf took 41 minutes 47 seconds and
+       239.3 CPU minutes with no bench at its time-out, against 30 and 160 (``runs/ci.md``, by bench),
+       and that of db2657a 64 minutes and 403.2. The merge cut the pump bench by about 30 %, the filter
+       fault runs one short bench, and the charge-path benches (``pfd_core`` with the lock window's
+       pins as load) cut the pump bench to 29.0, pump_cal to 21.8 and the model bench to 22.8 CPU
+       minutes. The loop bench (118.8) keeps the budget open in ``signoff/pending`` (ci-budget).
    * - P2
      - The lock figure measured the bench's 200 ps start step and about 7 ppm of step error, not the
        circuit.
@@ -240,7 +241,7 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
        judges the worse; the pump term takes the measured reset pulse.
      - Model bench rows fractional_spur and jitter, with spur_mismatch_pct and both signs printed
        beside them; the sweep on the worst ss samples' own curves is in ``runs/spurs.md``. Both rows
-       are unmet at 16.02 % (``signoff/pending``).
+       are unmet at 18.17 %, the worst sample of the CI run of 636fcaf (``signoff/pending``).
    * - P5
      - The pump's net charge tilts over vctrl, because its switches' sources follow vctrl, both
        cascodes leave saturation at the ends of the range at ss and the followers hold the dummy off
@@ -309,6 +310,6 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - The CPU shares covered only five benches and were below the records.
      - Blocks the CI budget
      - A split of the whole 160 minutes by bench, each bench measured against it at every corner.
-     - ``runs/ci.md`` gives every bench of the CI run of db2657a beside its share of the 160
-       minutes; the loop, pump, pump_cal and model benches miss theirs and stand in
-       ``signoff/pending``.
+     - ``runs/ci.md`` gives every bench of the CI runs of db2657a and 636fcaf beside its share of
+       the 160 minutes; in the run of 636fcaf the pump bench is inside its share, and the loop,
+       pump_cal and model benches miss theirs and stand in ``signoff/pending``.

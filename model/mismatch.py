@@ -20,7 +20,8 @@ ROW = "pump_static_mismatch"
 # from 16.02 % (ss sample 5) to 18.17 % (ss sample 10).
 WORST_SAMPLE_PCT = 18.17
 WORST_SAMPLE_RUN = ("pump bench, ss, sample 10, merged extraction, from 10 samples at each of tt, ss and ff, the bench "
-                    "with the PFD's charge path (signoff sim of each corner's samples before the CI run)")
+                    "with the PFD's charge path (CI run of 636fcaf on a clean clone, as first measured by signoff sim "
+                    "at commit 90db033)")
 PUMP_FILES = {
     "spice/pump.spice": "069e9d5e231bd4d35d7078f18a590332f5f534c7357c24148414a6989ee81104",
     "layout/pump.tcl": "87cee8965998987a143748270b6ef1c0e48cbc0e09521a4667403b3dc4657e35",

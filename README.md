@@ -29,7 +29,7 @@ The pump is drawn in Magic, and every bench simulates its capacitance-only extra
 identical parallel fingers merged into one device each at build time. The other blocks are
 schematics. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V,
 −40 °C, low R and C). Where a row stands in `signoff/pending`, it is not met or not built, and the
-reason is there. Every figure below comes from the CI run of commit db2657a on a clean clone
+reason is there. Every figure below comes from the CI run of commit 636fcaf on a clean clone
 (`runs/ci.md`), unless the row names another run.
 
 | Row | Limit | Figure (tt / ss / ff) | From | Run |
@@ -37,19 +37,19 @@ reason is there. Every figure below comes from the CI run of commit db2657a on a
 | band_low | ≤ 2.40 GHz | 2.246 / 2.126 / 2.373 GHz | schematic | osc bench (`runs/osc.md`) |
 | band_high | ≥ 2.50 GHz | 2.663 / 2.529 / 2.786 GHz | schematic | osc bench |
 | band_overlap | ≥ 30 % | 67.5 / 64.3 / 67.7 % | schematic | osc bench |
-| static_phase_error | ≤ 15 ps | 18.6 to 35.2 / 25.7 to 54.9 / 24.7 to 32.0 ps over 10 samples at each corner, all 30 over, **unmet** | extracted pump | pump bench, tt in `signoff/pump.toml` (`runs/pump_static_phase_error.md`) |
-| static_phase_error_untrimmed (reported) | | 26.6 to 65.5 / 21.7 to 101.4 / 27.7 to 59.9 ps | extracted pump | pump bench |
-| pump_static_mismatch | ≤ 2 % | 1.23 to 11.80 / 4.40 to 16.02 / 1.09 to 9.31 %, **unmet** | extracted pump | pump bench |
-| pump_cal_flip | ≤ 1 code | 0.55 / 0.51 / 0.18 codes | extracted pump | pump_cal bench |
+| static_phase_error | ≤ 15 ps | 18.2 to 34.1 / 22.9 to 46.0 / 24.4 to 34.9 ps over 10 samples at each corner, all 30 over, **unmet** | extracted pump | pump bench, tt in `signoff/pump.toml` (`runs/pump_static_phase_error.md`) |
+| static_phase_error_untrimmed (reported) | | 23.5 to 61.4 / 30.3 to 101.7 / 28.8 to 59.1 ps | extracted pump | pump bench |
+| pump_static_mismatch | ≤ 2 % | 1.66 to 12.68 / 3.27 to 18.17 / 0.35 to 11.39 %, **unmet** | extracted pump | pump bench |
+| pump_cal_flip | ≤ 1 code | 0.04 / 0.19 / 0.14 codes | extracted pump | pump_cal bench |
 | duty_cycle | 45 to 55 % | 49.45 to 50.58 % at ss, 10 samples | schematic | outbuf bench |
-| bandwidth | 0.7 to 1.4 MHz | 1.23 / 0.85 / 1.08 MHz, worst over Kv ends and N 24, 25 | model | model bench (`runs/model.md`) |
+| bandwidth | 0.7 to 1.4 MHz | 1.24 / 0.85 / 1.09 MHz, worst over Kv ends and N 24, 25 | model | model bench (`runs/model.md`) |
 | peaking | ≤ 2.0 dB | 1.08 / 1.04 / 1.57 dB | model | model bench |
-| jitter | ≤ 2.5 ps | 3.53 ps at ss with the pump's static mismatch at ±16.02 % (worse sign), 1.31 ps on the nominal curve, an estimate, **unmet** | model | model bench (`runs/jitter.md`) |
-| fractional_spur | ≤ −42 dBc | −35.06 / −35.21 / −34.61 dBc at ±16.02 % (worse sign), −43.55 / −47.17 / −40.33 on the nominal curve, **unmet** | model | model bench (`runs/spurs.md`) |
-| settling | ≤ 20 µs | 16.6 / 19.1 / 14.2 µs | model | model bench |
-| reference_spur (stretch) | ≤ −45 dBc | −105.0 / −112.6 / −102.0 dBc | model | model bench |
-| lock_typical, lock | ≤ 10 ppm | −6.68 / −0.13 / −7.66 ppm over 0.2 to 1.2 µs from steady state (model +0.86 / +0.28 / −0.24 ppm from the same start), at a step that is not converged | extracted pump | loop bench, settling run (`runs/loop.md`) |
-| model_agreement | ≤ 20 % | 10.47 / 13.25 / 14.96 %, at a step that is not converged | model and extracted pump | loop bench |
+| jitter | ≤ 2.5 ps | 3.99 ps at ss with the pump's static mismatch at ±18.17 % (worse sign), 1.34 ps on the nominal curve, an estimate, **unmet** | model | model bench (`runs/jitter.md`) |
+| fractional_spur | ≤ −42 dBc | −33.67 / −34.25 / −33.34 dBc at ±18.17 % (worse sign), −42.28 / −46.46 / −44.37 on the nominal curve, **unmet** | model | model bench (`runs/spurs.md`) |
+| settling | ≤ 20 µs | 16.4 / 19.0 / 14.3 µs | model | model bench |
+| reference_spur (stretch) | ≤ −45 dBc | −112.3 / −107.5 / −109.5 dBc | model | model bench |
+| lock_typical, lock | ≤ 10 ppm | +2.78 / +3.32 / +1.60 ppm over 0.2 to 1.2 µs from steady state (model +0.03 / +0.81 / +0.71 ppm from the same start), at a step whose half moves lock by 0.06 ppm at tt | extracted pump | loop bench, settling run (`runs/loop.md`) |
+| model_agreement | ≤ 20 % | 2.49 / 1.29 / 2.24 % | model and extracted pump | loop bench |
 | loop_count_errors, loop_correction_right | 0, 1 | 0 and 1 at every corner | extracted pump | loop bench, ten cycles on transistors |
 | power | ≤ 30 mW | 12.75 mW at tt | extracted pump | loop bench, ten cycles on transistors |
 | bandwidth_typical, peaking_typical | 0.7 to 1.4 MHz, ≤ 2.0 dB | 1.25 MHz, 1.08 dB at tt | model | loop_gain bench |
@@ -62,7 +62,14 @@ area 98,277 µm²), judges the static phase error and mismatch at tt, and catche
 fault. Its merged extraction (`scripts/merge_extraction.py`, 391 fingers into 102 devices of summed w
 and nf, every capacitor kept) matches Magic's flat extraction within 0.02 ps at tt nominal, and the
 static mismatch over 20 seeds spreads alike (sigma 3.09 % merged, 3.29 % flat). It takes the pump
-bench from 3.1 to 2.2 CPU minutes a sample (`runs/pump_layout.md`).
+bench from 3.1 to 2.2 CPU minutes a sample (`runs/pump_layout.md`). The benches of the charge path
+(pump, pump_cal, the model's pump deck and the settling run) take the PFD's charge path, `pfd_core`,
+with the lock window's input pins (1.64 and 1.68 fF, kit Liberty) as its load. The window's delay
+chains switch for about 3 ns after every edge and held the solver's steps short there, at two to six
+times the CPU; the PFD, window, ten-cycle and whole-loop runs keep the whole `pfd` cell
+(`doc/design_notes.rst`, `runs/loop.md`). Taking the window's devices out of the pump bench gave the
+pump's devices new mismatch draws, because the kit draws them in netlist order, so the samples above
+are new ones.
 
 The static phase error is set by a tilt of the pump's net charge over the output voltage, largest at
 1.25 V. The ss samples that read about −240 ps at 0.45 V came from an operating point with one PFD
@@ -72,15 +79,15 @@ The pump's rebuild, with cascoded steering, one rail-to-rail amplifier on the du
 the UP mirror's area, is the next step.
 
 The spur and jitter rows take the pump's measured mismatch. The UP side of the measured charge curve
-is scaled to the worst static mismatch of the pump bench's samples (16.02 %, ss sample 5, this CI
+is scaled to the worst static mismatch of the pump bench's samples (18.17 %, ss sample 10, this CI
 run) in both signs, and the worse sign is judged. `spur_mismatch_pct` prints the figure applied, and a
-test fails when the pump's netlist, layout script or extraction merge changes, so that the figure is
-measured again. Nearly all of the jitter (3.31 of 3.53 ps) is the mismatch folding the modulator's
+test fails when the pump's netlist, layout script, extraction merge, the PFD's charge path or the pump
+bench changes, so that the figure is measured again. Nearly all of the jitter (3.80 of 3.99 ps) is the mismatch folding the modulator's
 noise, so both rows wait for the pump's match within 2 %. The sweep's records of 2^21 cycles resolve
 lines from 0.76 kHz.
 
 The loop runs in two parts, because the whole transistor loop for 4 µs needs about 2.6 hours of CPU
-a corner. The settling run closes the loop through the transistor bias, PFD, pump, filter and the
+a corner. The settling run closes the loop through the transistor bias, the PFD's charge path, pump, filter and the
 oscillator's tuning input and varactors. It integrates the output phase from a line fitted to an
 open-loop run of the whole transistor netlist at the same corner, and its divided clock follows the
 bit-exact modulator model's moduli. It starts in steady state, with C1, C2 and vtune at the vctrl
@@ -91,16 +98,19 @@ and model_agreement compares the model with the run over the 130 cycles after it
 mean before the step, with the run's own line, its pump curve at the run's vctrl and trim code and
 its divider delay. A loop that starts at lock reads lock even with a dead pump, so ten reference
 cycles on the whole transistor netlist start 200 ps from lock. They show the right count and a
-correction of the right sign at every corner and give the power. At the settling run's 100 ps step
-the lock and agreement figures are not converged: at tt half the step moved lock from −4.70 to
-+5.95 ppm and the agreement from 16.94 to 6.45 % (loop run 20 and its half-step run, on the flat extraction and with the vctrl hold that the settling deck has since dropped, `runs/loop.md`). The whole transistor loop at tt
+correction of the right sign at every corner and give the power. The settling deck sets ngspice's
+chgtol to 0.1 fC, so that the truncation check sees the PFD's gates switch, and a 50 ps step limit: at
+tt half the step moved lock by 0.055 ppm and model_agreement by 0.71 points (`runs/loop.md`), inside
+the tenth of the lock limit and the 2 points that a converged step allows. At the earlier 100 ps
+limit and default chgtol, half the step had moved them by 10.7 ppm and 10.5 points. The whole transistor loop at tt
 from commit b99c38c took 155.6 CPU minutes and settled 43 ppm from its open-loop preset, with
 3.07 ppm over its last microsecond and 12.5 mW. It has not been run again since the repairs.
 
-CI on a clean clone of db2657a took 64 minutes of wall time and 403.2 CPU minutes on 8 cores, against
-the 30 minutes and 160 CPU minutes that it aims at, with no bench at its time-out. The loop bench
-(150 CPU minutes over three corners), the pump bench (89) and pump_cal (82) make up most of it, so a
-2-core machine would not finish inside CI's limit yet (`runs/ci.md`, `signoff/pending`).
+CI on a clean clone of 636fcaf took 41 minutes 47 seconds of wall time and 239.3 CPU minutes on 8
+cores, inside the 45 minutes aimed at on the way but over the 30 minutes and 160 CPU minutes that it
+aims at, with no bench at its time-out. The loop bench (119 CPU minutes over three corners) makes half
+of it, and a 2-core machine would take about 120 minutes, at CI's limit (`runs/ci.md`,
+`signoff/pending`).
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -114,7 +124,7 @@ the repairs.
 | Block | File | Function |
 |---|---|---|
 | Bias | `spice/bias.spice` | weak-inversion PTAT core and lvt gate-source core over res_high_po, summed at each output so that the current goes as 1/R, with start-up; pump reference from a supply fraction; vmid |
-| PFD | `spice/pfd.spice` | tri-state PFD of kit cells with a fixed reset delay, calibration muxes and two lock-window flip-flops |
+| PFD | `spice/pfd.spice`, `spice/pfd_core.spice`, `spice/pfd_window.spice` | tri-state PFD of kit cells: the charge path (`pfd_core`: calibration muxes, flip-flops, fixed reset delay, the pump's gate drivers) and the lock window (`pfd_window`: two delay chains and two late-flag flip-flops), joined in `pfd` |
 | Pump | `spice/pump.spice` | current-steering pump with low-Vt cascoded UP and DN sources, op-amp on the dummy node, 5-bit UP trim, switch drivers from the PFD's up and dn, precharge, 0.5 pF calibration capacitor and auto-zeroed comparator |
 | Pump layout | `layout/pump.tcl` | the pump drawn in Magic from the kit's device generators, with the UP source, its trims and mirror diode, and the DN sink with its mirror, as common-centroid arrays with dummy fingers at their ends (`doc/pump_layout.png`) |
 | Merged extraction | `scripts/merge_extraction.py` | generator, run by `make build`, of `build/layout/pump_merged.spice` from Magic's extraction: identical parallel fingers become one device of summed w and nf, every capacitor kept; the netlist is generated and not committed |

@@ -10,6 +10,8 @@ wall time and CPU are what `.ci/run` prints at its end (bash's `times`, the shel
 | 8fa42b6 | SIGNOFF OPEN: spec 30 of 44 items passed, every failed item on the pending list; faults 4 of 4 caught; exit 0, as SIGNOFF OPEN gives | 73 min (spec check 45 min, faults 27 min) | 294.8 min | 170 tests passed. The loop bench at ff stopped in its preset run's operating point. For its first 17 minutes the machine also ran a loop bench at tt and the whole-loop run outside CI, and from its 41st minute a loop bench at ff |
 | 781bb0d | pump.toml: SIGNOFF OPEN (lock, drc, lvs, pex pass; layout fault caught; its tt row pending). synth.toml: SIGNOFF OPEN, spec 31 of 44 items passed, every failed item on the pending list; faults 4 of 4 caught; exit 0 | 104 min (spec check 82 min, faults 15 min) | 412.9 min | 215 tests passed. First run with the pump extracted in every bench. The loop bench at ff reached its 70-minute time-out in its settling run; the loop bench took 55.4 / 48.2 CPU minutes at tt / ss and the model bench 7.8 / 8.5 / 9.9 |
 | db2657a | pump.toml: SIGNOFF OPEN (pex, lvs, drc pass; layout fault caught; its static phase error and mismatch rows pending). synth.toml: SIGNOFF FAIL, spec 37 of 51 items passed; every failed row was on the pending list, and the three failed items were the pending rows of lock_typical, lock and model_agreement, under which nothing failed; faults 4 of 4 caught; exit status 2 | 64 min 19 s (spec check 57 min, faults 4.5 min) | 403.2 min | 277 tests passed. First run with the merged extraction, the settling run from steady state, the mismatch in the spur and jitter rows, the filter fault on the loop_gain bench and both configurations side by side. No bench reached its time-out. The three stale rows were then removed from `signoff/pending` (no other change) |
+| a1f437c | pump.toml: SIGNOFF OPEN. synth.toml: SIGNOFF FAIL, spec 36 of 48 items passed: the locked bandwidth row failed at 1.84 MHz at ss, because the model's pump deck read 105.99 µA at 0.45 V from an operating point with a PFD flip-flop set; every other failed row was pending; faults 4 of 4 caught; exit status 2 | 38 min 7 s (spec check 32 min, faults 4.9 min) | 215.7 min | 277 tests passed. First run with the charge-path benches, the settling run at 50 ps and chgtol 0.1 fC and pump_cal started clear. No bench reached its time-out. The model's pump deck then got its flip-flop start and chgtol 0.1 fC (commit 0f5208b) |
+| 636fcaf | pump.toml: SIGNOFF OPEN (pex, lvs, drc pass; layout fault caught; its static phase error and mismatch rows pending). synth.toml: SIGNOFF OPEN, spec 37 of 48 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 41 min 47 s (spec check 35.6 min, faults 4.3 min) | 239.3 min | 277 tests passed. No bench reached its time-out. The same benches ran about 10 % longer than in the run of a1f437c (the loop bench's settling runs 21.47 / 20.25 / 22.50 against 20.25 / 19.01 / 20.32 CPU minutes on the same decks) |
 
 ## CPU by bench, commit c97de85
 
@@ -149,3 +151,64 @@ CI aims at and the 45 that the step before it aims at. The loop bench (150), the
 pump_cal (82) make up four fifths of it. On 2 cores the same work would take about 200 minutes, over
 CI's hard limit of 120, so the budget stays open in `signoff/pending` (ci-budget, review-L1-loop-cpu,
 pump-bench-cpu, pump-cal-cpu, model-bench-cpu).
+
+## CPU by bench, commit 636fcaf
+
+Figures from the CI run of 636fcaf on a clean clone (8 cores, empty HOME). The command benches print
+their own `cpu_minutes` (ngspice children and Python). For the pump and pump_cal benches the figure is
+ngspice's total analysis time of each run (pump_cal prints it from this commit on); for the other deck
+benches, which print no CPU, it is the wall time of each run from its deck's and its log's file times,
+on a machine that held 6 to 14 processes on 8 cores for most of the spec check. The share is the
+architecture's.
+
+| Bench | Runs in CI | Figure a run (min) | In CI (min) | Kind | Share (min) |
+|---|---|---|---|---|---|
+| loop | tt, ss, ff | 39.31, 35.48, 44.04 | 118.8 | CPU | 54 (18 a corner) |
+| loop, by run at tt / ff | | preset 2.90 / 3.96, open-loop runs 3.57 / 4.01, settling run 21.47 / 22.50, ten cycles 10.07 / 12.01 | | CPU | 2, 2, 9, 5 |
+| pump | 10 samples at tt (`signoff/pump.toml`), ss and ff | 0.91, 0.80, 1.19 on average (1.30 at most) | 29.0 | CPU | 36 (1.2 a sample) |
+| pump_cal | tt, ss, ff | 7.21, 7.11, 7.50 | 21.8 | CPU | 18 (6 a corner) |
+| model | tt, ss, ff | 6.75, 8.31, 7.73 | 22.8 | CPU | 15 (5 a corner) |
+| loop_gain and the filter fault on it | tt, twice | 4.66, about 3.2 | about 7.9 | CPU and wall | part of faults, 6 |
+| other faults | osc at three corners, logic twice | 4.2 (osc, wall), 2.4 and 2.6 (logic, wall) | about 9 | wall | part of faults |
+| logic | once | 3.27 | 3.3 | CPU | 8 |
+| divider, pfd_window, bias | tt, ss, ff | 3.5 to 4.3, 0.9, 0.1 | 14.8 | wall | 8 |
+| osc | tt, ss, ff | 2.06, 2.09, 2.60 | 6.8 | wall | 4 |
+| outbuf | 10 samples at ss | 0.15 | 1.5 | wall | 5 with build and tests |
+| build, pytest, layout checks | once | about 1.5 (venv and build), 0.8 (pytest), under 1 (drc, lvs, pex) | about 3 | wall | |
+
+The run took 239.3 CPU minutes by `times` against the budget of 160, and 41 minutes 47 seconds against
+the 30 that CI aims at and the 45 that the step before it aims at. Against the run of db2657a the
+charge-path benches took the pump bench from 88.7 to 29.0 CPU minutes, pump_cal from about 82 to 21.8
+and the model bench from 35.9 to 22.8, and the loop bench went from 149.7 to 118.8 while its settling
+run moved from 100 ps at the default chgtol to 50 ps at 0.1 fC, which made it converged
+(`runs/loop.md`). The pump bench is inside its share; the loop, pump_cal and model benches are over
+theirs and stand in `signoff/pending` (review-L1-loop-cpu, pump-cal-cpu, model-bench-cpu), and so does
+the budget (ci-budget).
+
+The schedule, from the file times of each run's folder (minutes from the start of the sign-off):
+the three loop benches start at 5.0 to 5.3, after the oscillator, pump and buffer runs of the rows
+before them, and end at 33.0, 31.5 and 35.6 (tt, ss, ff). From 27.6 minutes on only their settling
+runs are left, three ngspice runs on eight cores, and the four faults start at 35.7, once the spec
+check has ended, and end at 39.9. The ff settling run is the critical path: preset 4.0, open-loop
+runs 2.0 and settling run 22.5 CPU minutes, one after another.
+
+## The pump bench's nominal tt run on the whole PFD and on its charge path
+
+The pump bench at tt with no mismatch (`signoff sim signoff/pump.toml pump --corner tt --samples 0`,
+tree of commit 90db033, run v1) and three copies of its rendered deck run alone beside other runs,
+with the whole `pfd` cell in place of `pfd_core` and its pin loads (v3, v4), and with the step limit
+of every transient cut from 100 ps to 20 ps (v2, v4). CPU is ngspice's total analysis time.
+
+| Run | PFD | Limit | Trim code | Phase error at 0.45 / 0.85 / 1.25 V (ps) | static_mismatch_pct | CPU (s) |
+|---|---|---|---|---|---|---|
+| v1, the bench now | charge path | 100 ps | 15 | −20.65 / −2.27 / +25.65 | 1.61 | 34.0 |
+| v2 | charge path | 20 ps | 15 | −18.54 / −2.60 / +26.54 | 1.62 | 44.9 |
+| v3, the bench before | whole cell | 100 ps | 14 | −24.37 / −6.39 / +25.01 | 1.27 | 72.6 |
+| v4 | whole cell | 20 ps | 14 | −23.52 / −5.82 / +22.98 | 1.26 | 70.4 |
+
+The trial charges of v2 and v4 differ by 0.06 fC at most (−1.050 against −1.114 fC at code 16, then
++0.032 / +0.045, +2.136 / +2.157, −0.122 / −0.103 and +0.109 / +0.132 fC), and the nominal sample's
+zero sits near a half code, so the charge path ends one code higher: 25.65 against 25.01 ps and 1.61
+against 1.27 % at the bench's own step. The step limit moves the phase error by 1 to 2 ps with either
+PFD (v1 against v2, v3 against v4), which stays as the bench's step error; the lock window costs 2.1
+times the CPU at 100 ps.
