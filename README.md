@@ -108,7 +108,8 @@ from commit b99c38c took 155.6 CPU minutes and settled 43 ppm from its open-loop
 
 CI on a clean clone of 636fcaf took 41 minutes 47 seconds of wall time and 239.3 CPU minutes on 8
 cores, inside the 45 minutes aimed at on the way but over the 30 minutes and 160 CPU minutes that it
-aims at, with no bench at its time-out. The loop bench (119 CPU minutes over three corners) makes half
+aims at, with no bench at its time-out. The same tree with only these docs changed took 33 minutes
+12 seconds and 193.4 CPU minutes (73f07b5), with every figure the same. The loop bench (119 CPU minutes over three corners) makes half
 of it, and a 2-core machine would take about 120 minutes, at CI's limit (`runs/ci.md`,
 `signoff/pending`).
 

@@ -12,6 +12,7 @@ wall time and CPU are what `.ci/run` prints at its end (bash's `times`, the shel
 | db2657a | pump.toml: SIGNOFF OPEN (pex, lvs, drc pass; layout fault caught; its static phase error and mismatch rows pending). synth.toml: SIGNOFF FAIL, spec 37 of 51 items passed; every failed row was on the pending list, and the three failed items were the pending rows of lock_typical, lock and model_agreement, under which nothing failed; faults 4 of 4 caught; exit status 2 | 64 min 19 s (spec check 57 min, faults 4.5 min) | 403.2 min | 277 tests passed. First run with the merged extraction, the settling run from steady state, the mismatch in the spur and jitter rows, the filter fault on the loop_gain bench and both configurations side by side. No bench reached its time-out. The three stale rows were then removed from `signoff/pending` (no other change) |
 | a1f437c | pump.toml: SIGNOFF OPEN. synth.toml: SIGNOFF FAIL, spec 36 of 48 items passed: the locked bandwidth row failed at 1.84 MHz at ss, because the model's pump deck read 105.99 µA at 0.45 V from an operating point with a PFD flip-flop set; every other failed row was pending; faults 4 of 4 caught; exit status 2 | 38 min 7 s (spec check 32 min, faults 4.9 min) | 215.7 min | 277 tests passed. First run with the charge-path benches, the settling run at 50 ps and chgtol 0.1 fC and pump_cal started clear. No bench reached its time-out. The model's pump deck then got its flip-flop start and chgtol 0.1 fC (commit 0f5208b) |
 | 636fcaf | pump.toml: SIGNOFF OPEN (pex, lvs, drc pass; layout fault caught; its static phase error and mismatch rows pending). synth.toml: SIGNOFF OPEN, spec 37 of 48 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 41 min 47 s (spec check 35.6 min, faults 4.3 min) | 239.3 min | 277 tests passed. No bench reached its time-out. The same benches ran about 10 % longer than in the run of a1f437c (the loop bench's settling runs 21.47 / 20.25 / 22.50 against 20.25 / 19.01 / 20.32 CPU minutes on the same decks) |
+| 73f07b5 | pump.toml: SIGNOFF OPEN; synth.toml: SIGNOFF OPEN, spec 37 of 48 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 33 min 12 s (spec check 28.2 min, faults 3.7 min) | 193.4 min | 277 tests passed. The tree of 636fcaf with its docs, pending reasons and one log string of the model bench changed; every figure the same as in that run. The same benches took about 20 % less CPU (loop 31.53 / 28.22 / 34.06, settling runs 16.99 / 15.66 / 16.90; pump_cal 5.81 / 5.55 / 6.07 by ngspice's count; model 5.31 / 6.39 / 6.12), so the machine's speed varies by that much from run to run |
 
 ## CPU by bench, commit c97de85
 
