@@ -171,8 +171,9 @@ Lock window setting the step of every charge-path bench
    340 transistors), switches for about 3 ns after every flip-flop clock edge and held ngspice's steps
    short there, though nothing in it drives the charge path. The settling deck took 2.7 times the CPU
    with it (300 ns at ff, 50 ps limit: 256 s against 96 s) and the pump bench's nominal tt run 2.1
-   times (72.6 s against 34.0 s); pump_cal went from 23 to 30 CPU minutes a corner to about 5 without
-   it, together with the flip-flop start below. The cell is now two leaves, ``pfd_core`` and ``pfd_window``,
+   times (72.6 s against 34.0 s); pump_cal went from 23 to 30 CPU minutes a corner to 4.6 to 5.3 in
+   single runs without it, together with the flip-flop start below, so its share of the gain is not
+   separated. The cell is now two leaves, ``pfd_core`` and ``pfd_window``,
    joined in ``pfd``. The pump, pump_cal, model pump and settling decks take ``pfd_core`` with the
    window's input pins (kit Liberty, 1.64 and 1.68 fF) as its load; the PFD, window, ten-cycle and
    whole-loop runs keep the whole cell. Over 300 ns at ff the settling deck moved by 0.2 mV of vctrl

@@ -65,8 +65,8 @@ static mismatch over 20 seeds spreads alike (sigma 3.09 % merged, 3.29 % flat). 
 bench from 3.1 to 2.2 CPU minutes a sample (`runs/pump_layout.md`). The benches of the charge path
 (pump, pump_cal, the model's pump deck and the settling run) take the PFD's charge path, `pfd_core`,
 with the lock window's input pins (1.64 and 1.68 fF, kit Liberty) as its load. The window's delay
-chains switch for about 3 ns after every edge and held the solver's steps short there, at two to six
-times the CPU; the PFD, window, ten-cycle and whole-loop runs keep the whole `pfd` cell
+chains switch for about 3 ns after every edge and held the solver's steps short there, at 2.1 times
+the CPU in the pump bench and 2.7 times in the settling deck; the PFD, window, ten-cycle and whole-loop runs keep the whole `pfd` cell
 (`doc/design_notes.rst`, `runs/loop.md`). Taking the window's devices out of the pump bench gave the
 pump's devices new mismatch draws, because the kit draws them in netlist order, so the samples above
 are new ones.
