@@ -9,7 +9,7 @@ module bank_search #(
     input  logic             ref_clk,
     input  logic             rst_n,
     input  logic             start,
-    input  logic [Width-1:0] count,
+    input  logic [2:0]       edges,
     input  logic             override_enable,
     input  logic [3:0]       override,
     output logic [3:0]       band,
@@ -24,29 +24,40 @@ module bank_search #(
     logic [3:0]       bit_mask;
     logic             final_window;
     logic [7:0]       cycles;
-    logic [Width-1:0] count_start;
-    logic [Width-1:0] advance;
-    logic [31:0]      total;
-    logic [31:0]      total_sum;
-    logic signed [31:0] slope;
+    logic [2:0]       increment;
+    logic [12:0]      weight;
+    logic signed [8:0] weight_step;
+    logic [15:0]      step;
+    logic signed [25:0] above_ideal;
+    logic signed [25:0] above_fast;
+    logic signed [25:0] above_slow;
     logic             fast;
     logic             far_fast;
     logic             far_slow;
     logic [3:0]       kept;
 
     // Fit the count's slope over the window rather than take its end points, which resolve only one
-    // count in 160 (0.63 %). With T the sum of the window's advances and U the sum of the running T,
-    // 2 * (sum of k * advance - mean k * T) is (Window + 1) * T - 2 * U, and it equals Ideal when fdiv
-    // runs at exactly ref.
+    // count in 160 (0.63 %). The least-squares fit of the count against k, times 2 * sum (k - mean k)^2,
+    // is sum (2k - Window + 1) * count(k), and it equals Ideal when fdiv runs at exactly ref. Summed by
+    // parts, it is sum k * (Window - k) * d(k), with d(k) the fdiv edges counted in cycle k, so each
+    // cycle adds the few edges it saw times a weight kept by its own increments, and no count wraps.
+    // The products are summed from each threshold's negative, so that the deciding cycle needs only
+    // the sign of one last addition.
     localparam int Ideal = Window * (Window * Window - 1) / 6;
     localparam int Margin = Ideal / 200;
 
-    assign advance  = count - count_start;
-    assign slope    = $signed((Window + 1) * total) - $signed(2 * total_sum);
-    assign fast     = slope > Ideal;
-    assign far_fast = slope > Ideal + Margin;
-    assign far_slow = slope < Ideal - Margin;
+    assign fast     = above_ideal + $signed({10'd0, step}) >= 0;
+    assign far_fast = above_fast + $signed({10'd0, step}) >= 0;
+    assign far_slow = above_slow + $signed({10'd0, step}) < 0;
     assign kept     = fast ? code : code & ~bit_mask;
+
+    // Register the edges of each cycle
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            increment <= '0;
+        else
+            increment <= edges;
+    end
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -55,9 +66,12 @@ module bank_search #(
             bit_mask     <= 4'd8;
             final_window <= 1'b0;
             cycles       <= '0;
-            count_start  <= '0;
-            total        <= '0;
-            total_sum    <= '0;
+            weight       <= '0;
+            weight_step  <= '0;
+            step         <= '0;
+            above_ideal  <= '0;
+            above_fast   <= '0;
+            above_slow   <= '0;
             done         <= 1'b0;
             fail         <= 1'b0;
         end else if (start) begin
@@ -80,18 +94,27 @@ module bank_search #(
                 Settling: begin
                     cycles <= cycles + 1'b1;
                     if (cycles == 8'(Settle - 1)) begin
-                        count_start <= count;
-                        total       <= '0;
-                        total_sum   <= '0;
+                        weight      <= '0;
+                        weight_step <= 9'(Window - 1);
+                        step        <= '0;
+                        above_ideal <= 26'(-(Ideal + 1));
+                        above_fast  <= 26'(-(Ideal + Margin + 1));
+                        above_slow  <= 26'(-(Ideal - Margin));
                         cycles      <= '0;
                         phase       <= Counting;
                     end
                 end
 
                 Counting: begin
-                    cycles    <= cycles + 1'b1;
-                    total     <= total + 32'(advance);
-                    total_sum <= total_sum + total + 32'(advance);
+                    cycles      <= cycles + 1'b1;
+                    weight      <= weight + 13'(weight_step);
+                    weight_step <= weight_step - 9'sd2;
+                    step        <= (increment[0] ? 16'(weight) : 16'd0)
+                                 + (increment[1] ? 16'(weight) << 1 : 16'd0)
+                                 + (increment[2] ? 16'(weight) << 2 : 16'd0);
+                    above_ideal <= above_ideal + $signed({10'd0, step});
+                    above_fast  <= above_fast + $signed({10'd0, step});
+                    above_slow  <= above_slow + $signed({10'd0, step});
                     if (cycles == 8'(Window - 1))
                         phase <= Deciding;
                 end

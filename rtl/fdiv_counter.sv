@@ -7,7 +7,7 @@ module fdiv_counter #(
     input  logic             fdiv,
     input  logic             ref_clk,
     input  logic             rst_n,
-    output logic [Width-1:0] count
+    output logic [2:0]       edges
 );
 
     logic             fdiv_rst_n;
@@ -17,6 +17,7 @@ module fdiv_counter #(
     logic [Width-1:0] gray_meta;
     logic [Width-1:0] gray_sync;
     logic [Width-1:0] decoded;
+    logic [Width-1:0] count;
 
     // Release reset on fdiv
     reset_sync fdiv_release (
@@ -49,10 +50,17 @@ module fdiv_counter #(
         end
     end
 
-    // Convert back to binary
-    always_comb
-        for (int i = 0; i < Width; i++)
-            decoded[i] = ^(gray_sync >> i);
+    // Convert back to binary, each bit the XOR of the Gray bits at and above it
+    // The suffix XORs are formed in doubling spans, so that the edge count, which the bank search and
+    // lock detector take in the same cycle, is four gates deep rather than a chain.
+    always_comb begin
+        decoded = gray_sync;
+        for (int level = 0; level < $clog2(Width); level++)
+            decoded = decoded ^ (decoded >> (1 << level));
+    end
+
+    // Count the edges that the next count adds, at most seven a ref cycle
+    assign edges = 3'(decoded - count);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n)

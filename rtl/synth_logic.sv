@@ -25,7 +25,7 @@ module synth_logic (
     localparam int CountWidth = 12;
 
     logic                  ref_rst_n;
-    logic [CountWidth-1:0] count;
+    logic [2:0]            edges;
     logic                  start;
     logic [3:0]            band_override;
     logic                  band_override_enable;
@@ -81,7 +81,7 @@ module synth_logic (
         .fdiv    (fdiv),
         .ref_clk (ref_clk),
         .rst_n   (ref_rst_n),
-        .count   (count)
+        .edges   (edges)
     );
 
     sequencer sequencer (
@@ -107,7 +107,7 @@ module synth_logic (
         .ref_clk         (ref_clk),
         .rst_n           (ref_rst_n),
         .start           (search_start),
-        .count           (count),
+        .edges           (edges),
         .override_enable (band_override_enable),
         .override        (band_override),
         .band            (band),
@@ -129,13 +129,13 @@ module synth_logic (
     );
 
     lock_detect #(.Width(CountWidth)) lock_detect (
-        .ref_clk (ref_clk),
-        .rst_n   (ref_rst_n),
-        .arm     (arm),
-        .count   (count),
-        .up_late (up_late),
-        .dn_late (dn_late),
-        .locked  (locked)
+        .ref_clk    (ref_clk),
+        .rst_n      (ref_rst_n),
+        .arm        (arm),
+        .edges      (edges),
+        .up_late    (up_late),
+        .dn_late    (dn_late),
+        .locked     (locked)
     );
 
     modulator modulator (
