@@ -872,29 +872,32 @@ Settling at ss
    1 µs mean, against 0.7 to 1.1 ppm in the plan.
 
 Modulator missed 125 MHz at the slow corner
-   The first run of the OpenROAD flow (RTL of commit 82d3243, slow Liberty at 1.60 V and 100 °C, 5 % derate) left
-   −3.94 ns of setup slack after global routing. The worst paths were each stage's own loop, from the
-   stored error and term through the three-operand sum to the next term. The term was negated with a
-   carry chain after the sum, and the clip waited for the sum's top 13 bits. The term is now kept as a
-   value and a carry, so that negation is an inversion here and a carry-in to the next sum, and the
-   two clip flags come from the carry-save form of the sum's operands, so they need only the carry
-   into bit 7. The output sums are formed with and without stage 3's carry, which then only selects.
-   The modulator bench still matches the Python model on every output.
+   The first run of the OpenROAD flow (RTL of commit 82d3243, slow Liberty at 1.60 V and 100 °C,
+   5 % derate) left −3.94 ns of setup slack after global routing. The worst paths were each stage's
+   own loop, from the stored error and term through the three-operand sum to the next term. The term
+   was negated with a carry chain after the sum, and the clip waited for the sum's top 13 bits. The
+   term is now kept as a value and a carry, so that negation is an inversion here and a carry-in to
+   the next sum. Each sum is one carry-save stage with the carry-in in the free low bit, then one
+   carry chain. The two clip flags come from the carry-save form itself and need only the carry into
+   bit 7. The output sums are formed with and without stage 3's carry, which then only selects. The
+   modulator testbench still matches the Python model on every output.
 
-Bank search and lock detector subtractions
+Bank search and lock detector arithmetic
    The same run showed the bank search's fit, a constant multiply, a subtraction and three
    comparisons in the deciding cycle, at −3.75 ns, and the lock detector's two chained subtractions
    ahead of its anchor. A first fix added a cycle for the advance and two for the fit. That moved
    every decision three cycles later, and bank_search_sweep_tt's last word then stayed on band 7 at
    +0.70 % where it had moved to band 8. With fdiv near ref, a 160-cycle window sees about one count
    boundary for 0.6 % of error, so where the boundary falls in the window sets the fit. Both blocks
-   now keep every decision on its original cycle. The advance and the lock detector's difference are
-   registered from the count register's input. The fit is summed a step at a time into three
-   accumulators that start at each threshold's negative, so the deciding cycle needs only a sign. The
-   lock detector compares the difference for equality with the anchor's neighbours, loaded with it.
-   A testbench run against the earlier RTL over a sweep of frequency ratios gave the same fit and
-   band at every decision and the same lock flag on every cycle, and the logic bench log matches the
-   earlier one to the picosecond.
+   now keep every decision on its original cycle. The counter gives the fdiv edges of each ref cycle
+   (at most seven), from a Gray decode of four gate levels. The fit, summed by parts, is the sum of
+   each cycle's edges times k (160 − k), with the weight kept by its own increments, into three
+   accumulators that start at each threshold's negative, so the deciding cycle needs only a sign.
+   The lock detector adds the edges less one to its difference, with every possible sum formed
+   ahead, and compares the difference for equality with the anchor's neighbours, loaded with it.
+   Testbenches run against the earlier RTL over a sweep of frequency ratios, with and without the
+   count wrapping, gave the same fit and band at every decision and the same lock flag on every
+   cycle, and the logic bench's log matches the earlier one to the picosecond.
 
 Noise and spurs
 ---------------
