@@ -40,11 +40,12 @@ loop-full: $(BUILD)/layout/pump.gds $(BUILD)/layout/pump_merged.spice $(VENV_STA
 	signoff sim signoff/synth.toml loop_full --corner tt
 
 # Settle at ss from presets 3 and 20 mV off, one run after another, outside CI
+# Each run has a folder of its own, so that no run empties another's
+PRESET_OFFSETS := plus3 minus3 plus20 minus20
 loop-preset-offsets: $(BUILD)/layout/pump.gds $(BUILD)/layout/pump_merged.spice $(VENV_STAMP)
-	signoff sim signoff/synth.toml loop_preset_plus3 --corner ss
-	signoff sim signoff/synth.toml loop_preset_minus3 --corner ss
-	signoff sim signoff/synth.toml loop_preset_plus20 --corner ss
-	signoff sim signoff/synth.toml loop_preset_minus20 --corner ss
+	for offset in $(PRESET_OFFSETS); do \
+		signoff sim signoff/synth.toml loop_preset_$$offset --corner ss -j 1 --out $(BUILD)/preset_$$offset || exit 1; \
+	done
 
 # Compile the logic, draw and extract the pump, and check the scripts
 build: $(VENV_STAMP) $(BUILD)/modulator.vvp $(BUILD)/synth_logic.json $(BUILD)/layout/pump.gds $(BUILD)/layout/pump_merged.spice
