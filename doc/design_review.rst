@@ -48,9 +48,8 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Serious
      - The CML cell carries its own CML-to-CMOS output stage.
      - Divider bench rows divider_miscounts, the fdiv high and low times and the P window at tt, ss and
-       ff, over every modulus from 16 to 31 at 2.15 and 2.8 GHz. The crossings are in
-       ``runs/crossings.md``; ff at 1.71 V and 125 °C has no result, because its operating point does
-       not converge.
+       ff, over every modulus from 16 to 31 at 2.15 and 2.8 GHz. The same bench at the four crossings
+       on the later TSPC cells meets every divider row (``runs/crossings.md``).
    * - 5
      - A bank of 2.32 to 2.59 GHz misses 2.50 GHz at ss and 2.40 GHz at ff.
      - Serious

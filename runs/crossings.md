@@ -1,6 +1,6 @@
 # Corner crossings
 
-The sign-off corners tie process, supply, temperature and passives together: ss is slow, hot, at low supply with high R and C, and ff is fast, cold, at high supply with low R and C. The crossings below pull them apart, once, outside CI. Each block's shortest bench was run at each crossing on the schematic, with the same deck, rows and limits as in CI.
+The sign-off corners tie process, supply, temperature and passives together: ss is slow, hot, at low supply with high R and C, and ff is fast, cold, at high supply with low R and C. The crossings below pull them apart, once, outside CI. Each block's shortest bench was run at each crossing with the same deck, rows and limits as in CI. The benches simulate the schematics, except that the pump bench simulates the pump's merged extraction, as it does in CI.
 
 | Crossing | Process | Supply (V) | Temperature (°C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -149,22 +149,61 @@ Every PFD row holds. The PFD has no resistor or MIM capacitor, so the two tt cro
 
 The buffer holds its duty cycle at every crossing, with its bench's ideal 20 µA bias (see Bias).
 
+## Pump
+
+    signoff sim runs/crossings.toml pump --corner ss_cold,ff_hot_low,tt_rc_high,tt_rc_low -j 1 --samples 0 --out build/cross_pump
+
+ran at commit 37fe803, beside the divider run below. The bench is the one that CI runs (PFD charge path, trim search, net charge and static currents at 0.45, 0.85 and 1.25 V). It simulates the merged extraction of the drawn pump, `build/layout/pump_merged.spice`, which `signoff/synth.toml` names for the pump cell, with the bias block, the PFD and the filter as schematics. The pump takes its reference current from the bias block, so its current follows the reference of the Bias table (19.64 µA at tt_rc_high and 25.89 µA at tt_rc_low). With `--samples 0` each crossing gives one nominal run without mismatch, and signoff judged no row, since both pump rows hold ten mismatch samples. The figures below were read against those rows by hand. The tt, ss and ff columns come from `signoff sim signoff/synth.toml pump --corner tt,ss,ff -j 1 --samples 0 --out build/pump_nominal` on the same tree.
+
+| Figure | ss_cold | ff_hot_low | tt_rc_high | tt_rc_low | tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| trim_code | 20 | 10 | 15 | 15 | 15 | 15 | 12 |
+| phase_error_ps (at most 15) | **41.31** | **23.80** | **24.99** | **27.76** | 25.65 | 32.49 | 34.13 |
+| phase at 0.45 / 0.85 / 1.25 V, ps | −22.34 / −4.91 / +41.31 | +23.80 / −0.35 / +20.92 | −24.99 / −3.75 / +22.59 | −14.66 / −3.30 / +27.76 | −20.65 / −2.27 / +25.65 | −6.31 / +0.39 / +32.49 | −34.13 / −9.09 / +19.83 |
+| static_mismatch_pct (at most 2) | **58.16** | **7.92** | 1.91 | 1.41 | 1.61 | 3.96 | 1.63 |
+| mismatch at 0.45 / 0.85 / 1.25 V, % | +3.91 / −58.16 / +1.36 | −0.65 / −3.36 / −7.92 | +1.91 / +0.96 / −0.00 | +1.41 / +0.37 / −0.91 | +1.61 / +0.69 / −0.32 | +3.23 / −0.81 / −3.96 | −0.92 / −1.27 / −1.63 |
+| UP and DN at 0.85 V, µA | 31.55, 57.43 | 72.21, 74.68 | 62.57, 61.97 | 82.45, 82.14 | 70.82, 70.33 | 56.67, 57.13 | 85.91, 87.01 |
+| untrimmed_ps | 37.81 | 48.60 | 28.45 | 31.08 | 29.40 | 41.58 | 30.96 |
+| CPU, s (ngspice's analysis time) | 55.8 | 50.1 | 56.6 | 46.3 | 47.3 | 40.3 | 50.9 |
+
+The static phase error misses its 15 ps at every crossing, as it does at tt, ss and ff. The net charge still tilts over the output range, from about −20 ps at 0.45 V to +20 to +40 ps at 1.25 V, and the trim can only centre it (`signoff/pending`, static_phase_error). The static mismatch holds 2 % at the two tt crossings and misses at ss_cold and ff_hot_low. At ff_hot_low UP falls 7.9 % below DN at 1.25 V, where the UP cascode has the least headroom (`runs/pump_cascodes.md` gives its DC points at ss, tt and ff, not at this crossing).
+
+At ss_cold the 58.16 % comes from the UP current at 0.85 V alone. The trimmed net charge there is small (−4.91 ps), but the UP current has not reached its level in the bench's window of 7.7 to 8.5 ns. A scratch run of the same deck (`build/scratch_pump_sscold`, code 20, about 30 s of CPU) read the current into the output source while UP is high, from about 6.5 to 10 ns, and after it:
+
+| Time (ns) | 7.0 | 8.0 | 8.8 | 9.5 | 10.2 | 11.0 |
+|---|---|---|---|---|---|---|
+| UP current at 0.45 V (µA) | 56.4 | 61.3 | 61.3 | 61.4 | −10.0 | 0.1 |
+| UP current at 0.85 V (µA) | 17.7 | 30.4 | 39.4 | 49.1 | 28.0 | 18.1 |
+
+At 0.85 V the UP output rises and decays over several nanoseconds, against about half a nanosecond at 0.45 V, so some node of the UP path is slow at −40 °C, ss and 1.71 V with the output at mid-range. The static figure reads that rise rather than the settled current. Which node it is, and what it does to the short pulses in lock, was not traced. The row stays listed with its figure.
+
 ## Divider
 
-`signoff sim runs/crossings.toml divider --corner ss_cold,ff_hot_low,tt_rc_high,tt_rc_low -j 1 --out build/cross_divider`, about 9 minutes of CPU a crossing. The bench drives the tank inputs with 0.5 V a side and biases the CML cell with an ideal 20 µA (see Bias).
+    signoff sim runs/crossings.toml divider --corner ss_cold,tt_rc_high,tt_rc_low -j 1 --out build/cross_divider
 
-| Crossing | errors | fdiv_high_min_ns | fdiv_low_min_ns | p_window_early_ns | p_window_late_ns | idd_ma | delay_ns |
-|---|---|---|---|---|---|---|---|
-| ss_cold | 0 | 2.826 | 2.887 | −2.98 (floor) | 2.02 | 1.38 | 1.086 |
-| ff_hot_low | 0 | 2.879 | 2.834 | −2.98 (floor) | 2.52 | 1.66 | 0.531 |
-| tt_rc_high | 0 | 2.837 | 2.876 | −2.98 (floor) | 2.02 | 1.52 | 0.828 |
-| tt_rc_low | 0 | 2.837 | 2.876 | −2.98 (floor) | 2.02 | 1.53 | 0.834 |
+ran at commit 37fe803, on the schematic, beside the pump run above. This is the later bench, which holds the divider's flop state at the operating point and takes a 20 ps maximum step, on the TSPC cells with 3 and 6 µm output inverters (`runs/divider.md`). The ff_hot_low row is the earlier run of the same bench and cells, `signoff sim runs/crossings.toml divider --corner ff_hot_low -j 1 --out build/cross_divider`. The bench drives the tank inputs with 0.5 V a side and biases the CML cell with an ideal 20 µA (see Bias).
 
-The ff_hot_low row comes from the later bench, which holds the divider's flop state at the operating point and takes a 20 ps maximum step, on the TSPC cells with 3 and 6 µm output inverters (`runs/divider.md`): `signoff sim runs/crossings.toml divider --corner ff_hot_low -j 1 --out build/cross_divider`, 194 s of CPU. Its operating point converged, and every divider row holds there. An earlier run of the same bench with the earlier TSPC cells and 16 steps a cycle also held every row (0 errors, 2.847 and 2.866 ns, −2.98 and 2.52 ns, 1.61 mA, 0.774 ns, 139 s). The other three crossings were not run again with the later bench or cells.
+| Crossing | errors (at most 0) | fdiv_high_min_ns (at least 1.5) | fdiv_low_min_ns (at least 1.5) | p_window_early_ns (at most 0.15) | p_window_late_ns (at least 0.30) | idd_ma | delay_ns | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 0 | 2.885 | 2.827 | −2.98 (floor) | 2.52 | 1.41 | 0.672 | about 263 |
+| ff_hot_low | 0 | 2.879 | 2.834 | −2.98 (floor) | 2.52 | 1.66 | 0.531 | 194 |
+| tt_rc_high | 0 | 2.878 | 2.835 | −2.98 (floor) | 2.52 | 1.56 | 0.548 | about 237 |
+| tt_rc_low | 0 | 2.878 | 2.835 | −2.98 (floor) | 2.52 | 1.57 | 0.554 | 228 |
+
+Every divider row holds at every crossing on the later cells. The CPU of tt_rc_low is the ngspice process's own count. ngspice does not print its CPU in this bench's log, so the ss_cold and tt_rc_high figures are each run's time on a core of its own, where the process ran at full load.
+
+The divided-edge delay is shorter on the later bench and cells, 0.672 against 1.086 ns at ss_cold and about 0.55 against 0.83 ns at the tt crossings. The earlier runs on the earlier TSPC cells gave the figures below, and they also held every row. ss_cold and the tt crossings ran on the first bench, and ff_hot_low on the bench that holds the flop state, at 16 steps a cycle.
+
+| Crossing | errors | fdiv_high_min_ns | fdiv_low_min_ns | p_window_early_ns | p_window_late_ns | idd_ma | delay_ns | CPU |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 0 | 2.826 | 2.887 | −2.98 (floor) | 2.02 | 1.38 | 1.086 | about 9 min |
+| ff_hot_low | 0 | 2.847 | 2.866 | −2.98 (floor) | 2.52 | 1.61 | 0.774 | 139 s |
+| tt_rc_high | 0 | 2.837 | 2.876 | −2.98 (floor) | 2.02 | 1.52 | 0.828 | about 9 min |
+| tt_rc_low | 0 | 2.837 | 2.876 | −2.98 (floor) | 2.02 | 1.53 | 0.834 | about 9 min |
 
 ## Not run
 
-The pump bench was not run at the crossings. The divider crossings took the CPU time that was left.
+The pump_cal, loop and model benches were not run at the crossings. The pump bench ran there without mismatch samples only.
 
 At ff_hot_low the first divider bench's operating point did not converge: dynamic and true gmin stepping and source stepping all failed, and ngspice's transient operating point was still running after 9 minutes of CPU, when the run was stopped. The cause is the divider's state at DC. With the clocks static, each flop loop has only a metastable solution, and a 1 GΩ shunt on every node did not help. Holding the flops' storage nodes with `.ic` for the operating point mends it (`runs/divider.md`).
 
