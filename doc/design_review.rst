@@ -87,7 +87,8 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Preset vctrl from an open-loop run of the same netlist at the same step; 4 µs run.
      - Loop bench at tt, ss and ff (rows lock_typical and lock), with its CPU in ``runs/loop.md``. The
        loop at ss with the preset off by ±3 and ±20 mV (``make loop-preset-offsets``) is recorded
-       there: ±3 mV ends within 10 ppm, ±20 mV does not settle within 4 µs.
+       there. Its lock figure is within 10 ppm except at +20 mV (15.17 ppm), but none of the four
+       runs has settled by the end of the lock window (``signoff/pending``).
    * - R1
      - Stage 1's scaling term reaches the output unshaped and beats with the LFSR's lines, up to −21
        dBc at 1 kHz for fraction 2060/2^20.

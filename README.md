@@ -181,7 +181,7 @@ set-up.
 | `make layout` | draws the pump in Magic into `build/layout/pump.gds` (part of `make build`, which also writes the merged extraction `build/layout/pump_merged.spice`) |
 | `make test` | runs the tests, then `signoff run -j 2 signoff/pump.toml` and `signoff run -j 6 signoff/synth.toml` side by side; each run's log in `build/signoff-logs/` is printed whole when it ends, and either failing fails the target. On 2 cores use `make test PUMP_CORES=1 SYNTH_CORES=1` |
 | `make loop-full` | the whole transistor loop at tt for 4 µs, outside CI (about 2.6 hours of CPU) |
-| `make loop-preset-offsets` | the settling run at ss with the preset 3 and 20 mV off either way, outside CI |
+| `make loop-preset-offsets` | the settling run at ss with the preset 3 and 20 mV off either way, outside CI, each in its own folder `build/preset_plus3` and so on |
 | `signoff sim signoff/synth.toml BENCH --corner tt` | one bench at one corner |
 
 `signoff` is a tool that the project needs. `signoff run` judges every row of the specification at

@@ -109,9 +109,67 @@ the settling run costs. The design notes give the measurements behind each attem
 
 `make loop-preset-offsets` runs the settling run at ss with vctrl, C1 and vtune started off the preset
 by +3, −3, +20 and −20 mV, one run after another, outside CI (benches loop_preset_plus3 and so on,
-form `--form settle`, without the ten-cycle run). The figure is freq_error_ppm over the last
-microsecond of the 4 µs run. The four runs were made with the commits shown, because the oscillator
-and pump repairs were merged while they ran, and the preset run itself changed between the first two.
+`--form settle`, without the ten-cycle run). Each run writes to a folder of its own, `build/preset_plus3`
+and so on. Design review case 9 asks that the loop lock from a preset that is off, and the limit is
+the lock row's 10 ppm.
+
+### After the repairs, commit 37fe803
+
+Each offset was run as
+
+    LOOP_PARALLEL_RUNS=1 signoff sim signoff/synth.toml loop_preset_plus3 --corner ss -j 1 --out build/preset_plus3
+
+at commit 37fe803, two at a time, each on one core. These are the settling runs of the loop bench in
+its present form (section "Settling run from steady state", at 50 ps and chgtol 0.1 fC). The bias
+block, the PFD's charge path, the merged extraction of the pump and the filter are transistors, and
+the oscillator's transistors, with the tank nodes tied, load the tuning input. The oscillator's frequency is a line fitted against vtune to the open-loop run of the whole transistor
+netlist, and the divided clock follows the modulator model's moduli. The run starts from the deck's
+zero-charge lag with vctrl, C1 and vtune at the preset plus the offset, reads freq_error_ppm over 0.2
+to 1.2 µs, steps the reference 200 ps early and ends at 2.5 µs. The settle form makes no model
+comparison, so no agreement figure is printed.
+
+Every run read the same preset: 2398.169 MHz at vtune 0.8689 V and 2399.941 MHz at 0.8935 V, a gain of
+72.0 MHz/V and a preset of 0.8971 V (band 3, trim 12). One millivolt of vtune is therefore 30 ppm, and
+the offsets start the output about 90 and 600 ppm off. For reference, the loop bench from the preset
+itself, `LOOP_PARALLEL_RUNS=1 signoff sim signoff/synth.toml loop --corner ss -j 1 --out build/loop_ss_ref`
+on the same tree, met lock with 3.32 ppm and model_agreement with 1.29 % in 25.55 CPU minutes.
+
+| Offset | Start vctrl (V) | freq_error_ppm (at most 10) | Mean phase in the lock window (ps) | preset / open-loop runs / settle (CPU min) | Bench (`cpu_minutes`) |
+|---|---|---|---|---|---|
+| +3 mV | 0.9001 | 5.14 | −30.7 | 2.58 / 1.33, 1.33 / 17.99 | 23.23 |
+| −3 mV | 0.8941 | 3.29 | +9.4 | 1.90 / 1.24, 1.29 / 17.06 | 21.49 |
+| +20 mV | 0.9171 | **15.17**, unmet | −143.6 | 1.78 / 0.99, 0.90 / 16.18 | 19.85 |
+| −20 mV | 0.8771 | 6.83 | +121.3 | 1.73 / 1.01, 1.02 / 13.26 | 17.01 |
+| none (loop bench) | 0.8971 | 3.32 | −10.7 | 2.00 / 0.98, 1.13 / 14.43 | 25.55 with the model part and the ten cycles |
+
+freq_error_ppm is a magnitude over the whole microsecond, so it does not say whether the loop has
+settled. The output phase theta, which the deck integrates from the oscillator's fitted line, gives
+the mean frequency over shorter windows. The table below was read from each run's `settle.dat` with a
+scratch script, in ppm of the target over 0.2 µs windows.
+
+| Offset | 0 to 0.2 µs | 0.2 to 0.4 | 0.4 to 0.6 | 0.6 to 0.8 | 0.8 to 1.0 | 1.0 to 1.2 | Settled by 1.2 µs |
+|---|---|---|---|---|---|---|---|
+| +3 mV | +65.1 | +39.8 | +12.2 | −3.3 | −12.1 | −13.9 | no |
+| −3 mV | −82.7 | −22.3 | +3.8 | +9.3 | +11.3 | +9.8 | no |
+| +20 mV | +479.0 | +210.4 | +44.4 | −34.3 | −66.9 | −76.9 | no |
+| −20 mV | −493.3 | −194.4 | −29.4 | +39.5 | +67.5 | +74.1 | no |
+| none | −9.6 | +7.7 | +8.2 | +1.4 | −2.0 | −2.5 | yes |
+
+From either offset the frequency crosses the target after about 0.5 µs and then overshoots, by 12 to
+15 % of the start offset by 1.2 µs, and at ±20 mV the overshoot is still growing there. That is the
+tail that the filter's zero sets (100 kHz in the filter fit of the run from the preset). At the end of
+the lock window the offset runs are 10 to 14 ppm (±3 mV) and 74 to 77 ppm (±20 mV) off, against 2.5 ppm in
+the run from the preset. The lock figures at ±3 and −20 mV meet the row because the frequency passes
+through the target inside the window, not because the loop has settled, and +20 mV misses it. None of the four has settled within the run, and the 2.5 µs run, with
+its step at 1.2 µs, is too short to show when they would.
+
+### Before the repairs
+
+The four runs below predate the pump, divider and bias rework, the PFD's charge path and the settling
+run from steady state, and the ±3 mV runs also predate the oscillator and pump repairs of commit
+353be4c. Their figure is freq_error_ppm over the last microsecond of a 4 µs run. They were made with
+the commits shown, because the repairs were merged while they ran, and the preset run itself changed
+between the first two.
 
 | Offset | Commit and blocks | Preset vctrl (V) | Gain (MHz/V) | freq_error_ppm | 1 µs means from 0.5 µs on (ppm) | CPU (min) |
 |---|---|---|---|---|---|---|
