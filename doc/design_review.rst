@@ -48,9 +48,8 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Serious
      - The CML cell carries its own CML-to-CMOS output stage.
      - Divider bench rows divider_miscounts, the fdiv high and low times and the P window at tt, ss and
-       ff, over every modulus from 16 to 31 at 2.15 and 2.8 GHz. The crossings are in
-       ``runs/crossings.md``; ff at 1.71 V and 125 °C has no result, because its operating point does
-       not converge.
+       ff, over every modulus from 16 to 31 at 2.15 and 2.8 GHz. The same bench at the four crossings
+       on the later TSPC cells meets every divider row (``runs/crossings.md``).
    * - 5
      - A bank of 2.32 to 2.59 GHz misses 2.50 GHz at ss and 2.40 GHz at ff.
      - Serious
@@ -88,7 +87,8 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Preset vctrl from an open-loop run of the same netlist at the same step; 4 µs run.
      - Loop bench at tt, ss and ff (rows lock_typical and lock), with its CPU in ``runs/loop.md``. The
        loop at ss with the preset off by ±3 and ±20 mV (``make loop-preset-offsets``) is recorded
-       there: ±3 mV ends within 10 ppm, ±20 mV does not settle within 4 µs.
+       there. Its lock figure is within 10 ppm except at +20 mV (15.17 ppm), but none of the four
+       runs has settled by the end of the lock window (``signoff/pending``).
    * - R1
      - Stage 1's scaling term reaches the output unshaped and beats with the LFSR's lines, up to −21
        dBc at 1 kHz for fraction 2060/2^20.
