@@ -25,51 +25,135 @@ lock.
 
 ## Results
 
-The pump is drawn in Magic, and every bench simulates its capacitance-only extraction, with its
-identical parallel fingers merged into one device each at build time. The other blocks are
-schematics. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V,
-−40 °C, low R and C). Where a row stands in `signoff/pending`, it is not met or not built, and the
-reason is there. Every figure below comes from the CI run of commit 636fcaf on a clean clone
-(`runs/ci.md`), unless the row names another run.
+The table below comes from `signoff run` on both configurations, at tt (1.8 V, 27 °C), ss (1.71 V,
+125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). The
+table gives, for each row of the specification and each row of the project's own, the least and
+greatest figure at each corner over its mismatch samples and the status that signoff printed. A dash
+marks a corner at which the row does not run. A row that both configurations judge, each at its own
+corners, has one line (static_phase_error, for example, is judged at tt in `signoff/pump.toml` and at
+ss and ff in `signoff/synth.toml`).
 
-| Row | Limit | Figure (tt / ss / ff) | From | Run |
-|---|---|---|---|---|
-| band_low | ≤ 2.40 GHz | 2.246 / 2.126 / 2.373 GHz | schematic | osc bench (`runs/osc.md`) |
-| band_high | ≥ 2.50 GHz | 2.663 / 2.529 / 2.786 GHz | schematic | osc bench |
-| band_overlap | ≥ 30 % | 67.5 / 64.3 / 67.7 % | schematic | osc bench |
-| static_phase_error | ≤ 15 ps | 18.2 to 34.1 / 22.9 to 46.0 / 24.4 to 34.9 ps over 10 samples at each corner, all 30 over, **unmet** | extracted pump | pump bench, tt in `signoff/pump.toml` (`runs/pump_static_phase_error.md`) |
-| static_phase_error_untrimmed (reported) | | 23.5 to 61.4 / 30.3 to 101.7 / 28.8 to 59.1 ps | extracted pump | pump bench |
-| pump_static_mismatch | ≤ 2 % | 1.66 to 12.68 / 3.27 to 18.17 / 0.35 to 11.39 %, **unmet** | extracted pump | pump bench |
-| pump_cal_flip | ≤ 1 code | 0.04 / 0.19 / 0.14 codes | extracted pump | pump_cal bench |
-| duty_cycle | 45 to 55 % | 49.45 to 50.58 % at ss, 10 samples | schematic | outbuf bench |
-| bandwidth | 0.7 to 1.4 MHz | 1.24 / 0.85 / 1.09 MHz, worst over Kv ends and N 24, 25 | model | model bench (`runs/model.md`) |
-| peaking | ≤ 2.0 dB | 1.08 / 1.04 / 1.57 dB | model | model bench |
-| jitter | ≤ 2.5 ps | 3.99 ps at ss with the pump's static mismatch at ±18.17 % (worse sign), 1.34 ps on the nominal curve, an estimate, **unmet** | model | model bench (`runs/jitter.md`) |
-| fractional_spur | ≤ −42 dBc | −33.67 / −34.25 / −33.34 dBc at ±18.17 % (worse sign), −42.28 / −46.46 / −44.37 on the nominal curve, **unmet** | model | model bench (`runs/spurs.md`) |
-| settling | ≤ 20 µs | 16.4 / 19.0 / 14.3 µs | model | model bench |
-| reference_spur (stretch) | ≤ −45 dBc | −112.3 / −107.5 / −109.5 dBc | model | model bench |
-| lock_typical, lock | ≤ 10 ppm | +2.78 / +3.32 / +1.60 ppm over 0.2 to 1.2 µs from steady state (model +0.03 / +0.81 / +0.71 ppm from the same start), at a step whose half moves lock by 0.06 ppm at tt | extracted pump | loop bench, settling run (`runs/loop.md`) |
-| model_agreement | ≤ 20 % | 2.49 / 1.29 / 2.24 % | model and extracted pump | loop bench |
-| loop_count_errors, loop_correction_right | 0, 1 | 0 and 1 at every corner | extracted pump | loop bench, ten cycles on transistors |
-| power | ≤ 30 mW | 12.75 mW at tt | extracted pump | loop bench, ten cycles on transistors |
-| bandwidth_typical, peaking_typical | 0.7 to 1.4 MHz, ≤ 2.0 dB | 1.25 MHz, 1.08 dB at tt | model | loop_gain bench |
-| logic_bench, logic_cases | 0 failures, ≥ 9 cases | 0 failures in 19 cases | model around the RTL | logic bench (`runs/logic.md`) |
-| modulator_bit_exact | 0 mismatches | 0 of 679,936 outputs, both modes | RTL and model | logic bench (`runs/modulator.md`) |
-| flow rows | | not built | | |
+The Source column gives the netlist behind each figure. The pump is drawn in Magic, and every bench
+that simulates it (pump, pump_cal, loop, loop_gain, model and noise) takes its capacitance-only
+extraction, with its identical parallel fingers merged into one device each at build time. The
+oscillator, output buffer, divider, bias and PFD benches simulate schematics. A model row is computed
+by the loop model from those benches at the same corner. The logic rows come from the RTL, and the
+flow rows from the routed logic. Note that signoff's own table marks every figure of the synthesizer's
+configuration "on the schematic", although the pump in each of its runs is the merged extraction (the
+run's `cells.spice`), so the Source column follows the bench and not that mark.
 
-The pump's own configuration, `signoff/pump.toml`, passes DRC in Magic and KLayout and LVS (pump
-area 98,277 µm²), judges the static phase error and mismatch at tt, and catches its planted layout
-fault. Its merged extraction (`scripts/merge_extraction.py`, 391 fingers into 102 devices of summed w
-and nf, every capacitor kept) matches Magic's flat extraction within 0.02 ps at tt nominal, and the
-static mismatch over 20 seeds spreads alike (sigma 3.09 % merged, 3.29 % flat). It takes the pump
-bench from 3.1 to 2.2 CPU minutes a sample (`runs/pump_layout.md`). The benches of the charge path
-(pump, pump_cal, the model's pump deck and the settling run) take the PFD's charge path, `pfd_core`,
-with the lock window's input pins (1.64 and 1.68 fF, kit Liberty) as its load. The window's delay
-chains switch for about 3 ns after every edge and held the solver's steps short there, at 2.1 times
-the CPU in the pump bench and 2.7 times in the settling deck; the PFD, window, ten-cycle and whole-loop runs keep the whole `pfd` cell
-(`doc/design_notes.rst`, `runs/loop.md`). Taking the window's devices out of the pump bench gave the
-pump's devices new mismatch draws, because the kit draws them in netlist order, so the samples above
-are new ones.
+<!-- results table: generated by scripts/results_table.py -->
+This table was generated by `scripts/results_table.py` from `spec/table.md` and `spec/values.csv` of the CI run of 73f07b5 on a clean clone.
+
+| Row | Limit | tt | ss | ff | Unit | Status | Source |
+|---|---|---|---|---|---|---|---|
+| band_low | ≤ 2.4 | 2.246 | 2.126 | 2.373 | GHz | met | schematic |
+| band_high | ≥ 2.5 | 2.663 | 2.529 | 2.786 | GHz | met | schematic |
+| band_overlap | ≥ 30 | 67.46 | 64.34 | 67.71 | % | met | schematic |
+| static_phase_error | ≤ 15 | 18.19 to 34.08 | 22.87 to 45.97 | 24.36 to 34.86 | ps | missed | extracted pump |
+| static_phase_error_untrimmed | none | 23.5 to 61.4 | 30.31 to 101.7 | 28.76 to 59.14 | ps | measured (stretch) | extracted pump |
+| duty_cycle | 45 to 55 | — | 49.45 to 50.58 | — | % | met | schematic |
+| bandwidth | 0.7 to 1.4 | 1.236 | 0.8494 | 1.086 | MHz | met | model |
+| peaking | ≤ 2 | 1.076 | 1.044 | 1.571 | dB | met | model |
+| jitter | ≤ 2.5 | — | 3.993 | — | ps | missed | model |
+| fractional_spur | ≤ −42 | −33.67 | −34.25 | −33.34 | dBc | missed | model |
+| settling | ≤ 20 | 16.43 | 18.98 | 14.25 | µs | met | model |
+| lock_typical | ≤ 10 | 2.782 | — | — | ppm | met | extracted pump |
+| lock | ≤ 10 | 2.782 | 3.319 | 1.597 | ppm | met | extracted pump |
+| model_agreement | ≤ 20 | 2.49 | 1.29 | 2.24 | % | met | model and extracted pump |
+| power | ≤ 30 | 12.75 | — | — | mW | met | extracted pump |
+| logic_bench | ≤ 0 | 0 | — | — |  | met | RTL |
+| logic_cases | ≥ 9 | 19 | — | — |  | met | RTL |
+| modulator_bit_exact | ≤ 0 | 0 | — | — |  | met | RTL |
+| modulator_compared | ≥ 100000 | 679936 | — | — |  | met | RTL |
+| flow_period | ≤ 8 | — | — | — | ns | not measured | routed logic |
+| flow_derate | ≥ 5 | — | — | — | % | not measured | routed logic |
+| flow_route | ≤ 0 | — | — | — |  | not measured | routed logic |
+| slack_setup_slow | ≥ 0 | — | — | — | ns | not measured | routed logic |
+| slack_hold_slow | ≥ 0 | — | — | — | ns | not measured | routed logic |
+| slack_setup_fast | ≥ 0 | — | — | — | ns | not measured | routed logic |
+| slack_hold_fast | ≥ 0 | — | — | — | ns | not measured | routed logic |
+| jitter_stretch | ≤ 1.8 | — | 3.993 | — | ps | missed (stretch) | model |
+| reference_spur | ≤ −45 | −112.3 | −107.5 | −109.5 | dBc | met (stretch) | model |
+| pump_static_mismatch | ≤ 2 | 1.657 to 12.68 | 3.272 to 18.17 | 0.3482 to 11.39 | % | missed | extracted pump |
+| pump_cal_flip | ≤ 1 | 0.03546 | 0.1894 | 0.1424 | codes | met | extracted pump |
+| loop_count_errors | ≤ 0 | 0 | 0 | 0 | cycles | met | extracted pump |
+| loop_correction_right | ≥ 1 | 1 | 1 | 1 | pass | met | extracted pump |
+| bandwidth_typical | 0.7 to 1.4 | 1.254 | — | — | MHz | met | model |
+| peaking_typical | ≤ 2 | 1.08 | — | — | dB | met | model |
+| pfd_reset_pulse_min | ≥ 180 | 255.2 | 345.6 | 206.7 | ps | met | schematic |
+| pfd_reset_pulse_max | ≤ 400 | 257.4 | 348.4 | 208.5 | ps | met | schematic |
+| pfd_lock_window | 1.6 to 3.4 | 2.42 | 2.997 | 1.834 | ns | met | schematic |
+| pfd_lock_window_decisions | ≥ 1 | 1 | 1 | 1 | pass | met | schematic |
+| divider_miscounts | ≤ 0 | 0 | 0 | 0 | cycles | met | schematic |
+| divider_fdiv_high | ≥ 1.5 | 2.878 | 2.882 | 2.876 | ns | met | schematic |
+| divider_fdiv_low | ≥ 1.5 | 2.835 | 2.831 | 2.839 | ns | met | schematic |
+| divider_p_window_early | ≤ 0.15 | −2.984 | −2.979 | −2.985 | ns | met | schematic |
+| divider_p_window_late | ≥ 0.3 | 2.517 | 2.521 | 2.513 | ns | met | schematic |
+| bias_startup | ≤ 0.5 | 0.2079 | 0.2786 | 0.1539 | µs | met | schematic |
+| bias_ib_osc | 17.5 to 22.5 | 19.61 | 18.39 | 21.7 | µA | met | schematic |
+| bias_ib_cml | 17.5 to 22.5 | 19.61 | 18.39 | 21.7 | µA | met | schematic |
+| bias_ib_buf | 17.5 to 22.5 | 19.61 | 18.39 | 21.7 | µA | met | schematic |
+| bias_ib_amp | 17.5 to 22.5 | 19.61 | 18.39 | 21.7 | µA | met | schematic |
+| bias_iref_pump | 15 to 30 | 22.24 | 17.85 | 27.82 | µA | met | schematic |
+| bias_pump_fraction | 0.261 to 0.277 | 0.269 | 0.2701 | 0.2695 | of vdda | met | schematic |
+| bias_vmid_ratio | 0.49 to 0.51 | 0.4996 | 0.4996 | 0.4996 | of vdda | met | schematic |
+
+Run: CI run of 73f07b5 on a clean clone.
+<!-- end of results table -->
+
+A row that is missed or not measured, other than a stretch row, stands in `signoff/pending` with its
+reason, and no release is cut while one does. A stretch row is printed and gates nothing. The flow rows are judged by
+the flow bench (`flow` in `signoff/synth.toml`, `scripts/flow_bench.py`), which takes the logic through
+the kit's OpenROAD flow. A row that reads "not measured" had no figure in the run named under the
+table.
+
+You can make the table again from the spec folders of any sign-off run:
+
+```
+python3 scripts/results_table.py build/signoff/synth/spec build/signoff/pump/spec \
+    --run "CI run of COMMIT on a clean clone" --readme README.md
+```
+
+The script reads the row names and benches from the run's own `signoff/*.toml`, and it fails, leaving
+the README as it was, when a file is missing or a line can't be read.
+
+### Figures beside the rows
+
+The model and loop benches print figures that no row judges. These come from the same CI run of
+73f07b5 (each bench's `command.log`).
+
+| Figure | Printed as | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Fractional spur on the nominal pump curve (dBc) | frac_spur_nominal_dbc | −42.28 | −46.46 | −44.37 | model |
+| Static mismatch applied to the pump curve, in both signs (%) | spur_mismatch_pct | 18.17 | 18.17 | 18.17 | extracted pump (worst pump bench sample) |
+| Jitter on the nominal pump curve, an estimate (ps) | jitter_nominal_ps | — | 1.34 | — | model |
+| Jitter term of the pump mismatch at the worse sign (ps) | jitter_pump_nonlinearity_ps | — | 3.80 | — | model |
+| Model's lock figure from the settling run's start (ppm) | model_freq_error_ppm | +0.03 | +0.81 | +0.71 | model |
+| Wander of the 1 µs mean frequency in lock (ppm rms) | wander_ppm_rms | 2.00 | 1.21 | 2.04 | model |
+
+The static phase error and mismatch rows hold ten fixed-seed mismatch samples at each corner. The
+bandwidth and peaking rows take the worst case over Kv at both ends of the control range and N of 24
+and 25. The lock rows are the mean frequency over 0.2 to 1.2 µs of the settling run, which starts in
+steady state, and at tt half the bench's step moved lock by 0.055 ppm (`runs/loop.md`).
+loop_count_errors, loop_correction_right and power come from ten reference cycles on the whole
+transistor netlist. The logic bench compares the modulator's outputs with the Python model in both
+modes (`runs/logic.md`, `runs/modulator.md`).
+
+The pump's own configuration, `signoff/pump.toml`, passed DRC in Magic and KLayout and LVS in the CI
+run of 73f07b5 (pump area 98,277 µm², 2,652 fF of wire), judges the static phase error and mismatch at
+tt, and caught its planted layout fault. signoff's DRC ran neither density nor antenna rules on it. Its
+merged extraction (`scripts/merge_extraction.py`, 391 fingers into 102 devices of summed w and nf,
+every capacitor kept) matches Magic's flat extraction within 0.02 ps at tt nominal, and the static
+mismatch over 20 seeds spreads alike (sigma 3.09 % merged, 3.29 % flat). It takes the pump bench from
+3.1 to 2.2 CPU minutes a sample (`runs/pump_layout.md`). The benches of the charge path (pump,
+pump_cal, the model's pump deck and the settling run) take the PFD's charge path, `pfd_core`, with the
+lock window's input pins (1.64 and 1.68 fF, kit Liberty) as its load. The window's delay chains switch
+for about 3 ns after every edge and held the solver's steps short there, at 2.1 times the CPU in the
+pump bench and 2.7 times in the settling deck. The PFD, window, ten-cycle and whole-loop runs keep the
+whole `pfd` cell (`doc/design_notes.rst`, `runs/loop.md`). Taking the window's devices out of the pump
+bench gave the pump's devices new mismatch draws, because the kit draws them in netlist order, so the
+samples above are new ones.
 
 The static phase error is set by a tilt of the pump's net charge over the output voltage, largest at
 1.25 V. The ss samples that read about −240 ps at 0.45 V came from an operating point with one PFD
@@ -79,39 +163,40 @@ The pump's rebuild, with cascoded steering, one rail-to-rail amplifier on the du
 the UP mirror's area, is the next step.
 
 The spur and jitter rows take the pump's measured mismatch. The UP side of the measured charge curve
-is scaled to the worst static mismatch of the pump bench's samples (18.17 %, ss sample 10, this CI
-run) in both signs, and the worse sign is judged. `spur_mismatch_pct` prints the figure applied, and a
-test fails when the pump's netlist, layout script, extraction merge, the PFD's charge path or the pump
-bench changes, so that the figure is measured again. Nearly all of the jitter (3.80 of 3.99 ps) is the mismatch folding the modulator's
+is scaled to the worst static mismatch of the pump bench's samples (18.17 %, ss sample 10 of the CI
+run of 636fcaf, and the same in that of 73f07b5) in both signs, and the worse sign is judged.
+`spur_mismatch_pct` prints the figure applied, and a test fails when the pump's netlist, layout
+script, extraction merge, the PFD's charge path or the pump bench changes, so that the figure is
+measured again. Nearly all of the jitter (3.80 of 3.99 ps) is the mismatch folding the modulator's
 noise, so both rows wait for the pump's match within 2 %. The sweep's records of 2^21 cycles resolve
 lines from 0.76 kHz.
 
 The loop runs in two parts, because the whole transistor loop for 4 µs needs about 2.6 hours of CPU
-a corner. The settling run closes the loop through the transistor bias, the PFD's charge path, pump, filter and the
-oscillator's tuning input and varactors. It integrates the output phase from a line fitted to an
-open-loop run of the whole transistor netlist at the same corner, and its divided clock follows the
-bit-exact modulator model's moduli. It starts in steady state, with C1, C2 and vtune at the vctrl
-where the fitted line meets the target and the reference at the deck's own zero-charge lag, which
-two open-loop runs of the same deck find. The lock figure is the mean frequency over 0.2 to 1.2 µs,
-printed beside the model's figure from the same start. A 200 ps reference step follows at 1.2 µs,
-and model_agreement compares the model with the run over the 130 cycles after it, each less its
-mean before the step, with the run's own line, its pump curve at the run's vctrl and trim code and
-its divider delay. A loop that starts at lock reads lock even with a dead pump, so ten reference
+a corner. The settling run closes the loop through the transistor bias, the PFD's charge path, pump,
+filter and the oscillator's tuning input and varactors. It integrates the output phase from a line
+fitted to an open-loop run of the whole transistor netlist at the same corner, and its divided clock
+follows the bit-exact modulator model's moduli. It starts in steady state, with C1, C2 and vtune at
+the vctrl where the fitted line meets the target and the reference at the deck's own zero-charge lag,
+which two open-loop runs of the same deck find. The lock figure is the mean frequency over 0.2 to
+1.2 µs, printed beside the model's figure from the same start. A 200 ps reference step follows at
+1.2 µs, and model_agreement compares the model with the run over the 130 cycles after it, each less
+its mean before the step, with the run's own line, its pump curve at the run's vctrl and trim code
+and its divider delay. A loop that starts at lock reads lock even with a dead pump, so ten reference
 cycles on the whole transistor netlist start 200 ps from lock. They show the right count and a
 correction of the right sign at every corner and give the power. The settling deck sets ngspice's
-chgtol to 0.1 fC, so that the truncation check sees the PFD's gates switch, and a 50 ps step limit: at
-tt half the step moved lock by 0.055 ppm and model_agreement by 0.71 points (`runs/loop.md`), inside
-the tenth of the lock limit and the 2 points that a converged step allows. At the earlier 100 ps
-limit and default chgtol, half the step had moved them by 10.7 ppm and 10.5 points. The whole transistor loop at tt
-from commit b99c38c took 155.6 CPU minutes and settled 43 ppm from its open-loop preset, with
-3.07 ppm over its last microsecond and 12.5 mW. It has not been run again since the repairs.
+chgtol to 0.1 fC, so that the truncation check sees the PFD's gates switch, and a 50 ps step limit.
+At tt half the step moved lock by 0.055 ppm and model_agreement by 0.71 points (`runs/loop.md`),
+inside the tenth of the lock limit and the 2 points that a converged step allows. At the earlier
+100 ps limit and default chgtol, half the step had moved them by 10.7 ppm and 10.5 points. The whole
+transistor loop at tt from commit b99c38c took 155.6 CPU minutes and settled 43 ppm from its
+open-loop preset, with 3.07 ppm over its last microsecond and 12.5 mW. It has not been run to its
+end since the repairs.
 
-CI on a clean clone of 636fcaf took 41 minutes 47 seconds of wall time and 239.3 CPU minutes on 8
-cores, inside the 45 minutes aimed at on the way but over the 30 minutes and 160 CPU minutes that it
-aims at, with no bench at its time-out. The same tree with only these docs changed took 33 minutes
-12 seconds and 193.4 CPU minutes (73f07b5), with every figure the same. The loop bench (119 CPU minutes over three corners) makes half
-of it, and a 2-core machine would take about 120 minutes, at CI's limit (`runs/ci.md`,
-`signoff/pending`).
+CI on a clean clone of 73f07b5 took 33 minutes 12 seconds of wall time and 193.4 CPU minutes on 8
+cores, and that of 636fcaf, the same tree but for docs, 41 minutes 47 seconds and 239.3 CPU minutes,
+with every figure the same. Both are over the 30 minutes and 160 CPU minutes that CI aims at, with no
+bench at its time-out. The loop bench makes about half of it, and a 2-core machine would take about
+120 minutes, at CI's limit (`runs/ci.md`, `signoff/pending`).
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -161,6 +246,7 @@ the repairs.
 | loop_gain | `scripts/model_bench.py --loop-gain` | bandwidth_typical, peaking_typical (tt), which the filter fault moves |
 | loop | `scripts/model_bench.py --loop` | lock_typical, lock, power, model_agreement, loop_count_errors, loop_correction_right |
 | logic | `scripts/logic_bench.py` | logic_bench, logic_cases, modulator_bit_exact, modulator_compared |
+| flow | `scripts/flow_bench.py`, with `flow/config.mk`, `flow/constraint.sdc` and `flow/corner_report.tcl` | flow_period, flow_derate, flow_route, slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast, flow_p_setup_slow, flow_p_hold_fast, flow_p_delay_recorded |
 
 The pfd, tune and noise benches and the loop_full, loop_settle_* and loop_preset_* benches are read by no row, so
 `signoff run` leaves them out. They serve for design work and for the runs in `runs/`.
@@ -168,8 +254,9 @@ The pfd, tune and noise benches and the loop_full, loop_settle_* and loop_preset
 ## Use
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and the Icarus co-simulation
-library (`ivlng`), Icarus Verilog, Yosys with `read_slang`, Magic, netgen, KLayout, a C compiler, GNU make,
-Python 3.11 with its venv module, and `signoff`, the project's sign-off command. The SKY130 kit must be
+library (`ivlng`), Icarus Verilog, Yosys with `read_slang`, Magic, netgen, KLayout, OpenROAD with the
+stock flow scripts under `$FLOW_HOME` (for the flow bench), a C compiler, GNU make, Python 3.11 with its
+venv module, and `signoff`, the project's sign-off command. The SKY130 kit must be
 installed under `$PDK_ROOT` (`sky130A`). On its first run `make` makes the project's Python environment
 in `build/venv` from PyPI, with the versions in `requirements.txt` (numpy, scipy, control, cocotb,
 matplotlib and pytest), and runs every command through it, so `make` and `make test` are the whole
@@ -180,6 +267,7 @@ set-up.
 | `make` | makes `build/venv` on its first run, builds the logic, draws and extracts the pump and simulates the locked loop at tt (`signoff sim signoff/synth.toml loop --corner tt`) |
 | `make layout` | draws the pump in Magic into `build/layout/pump.gds` (part of `make build`, which also writes the merged extraction `build/layout/pump_merged.spice`) |
 | `make test` | runs the tests, then `signoff run -j 2 signoff/pump.toml` and `signoff run -j 6 signoff/synth.toml` side by side; each run's log in `build/signoff-logs/` is printed whole when it ends, and either failing fails the target. On 2 cores use `make test PUMP_CORES=1 SYNTH_CORES=1` |
+| `make flow` | takes the logic through the kit's OpenROAD flow and records its routed P delays in `flow/p_delay.txt`, which the loop runs apply |
 | `make loop-full` | the whole transistor loop at tt for 4 µs, outside CI (about 2.6 hours of CPU) |
 | `make loop-preset-offsets` | the settling run at ss with the preset 3 and 20 mV off either way, outside CI |
 | `signoff sim signoff/synth.toml BENCH --corner tt` | one bench at one corner |
