@@ -31,41 +31,127 @@ stage 1 takes the term that its scaling added back out of its own input one cycl
 reaches the output first-order shaped. CONTROL's tv_plain turns that correction off and gives the
 plain form, in which each stage feeds back its own error scaled by 1 ± 2^−12. In the default mode the
 output falls into exact cycles at simple fractions (10,235 cycles at fraction 0, 16,376 at 1/4),
-whose lines lie near the loop bandwidth (−62 dBc at 870 kHz at fraction 0 with an ideal pump, in the
-bit-exact model). y stays within −3 to +4, and P = INT + y − 16 is registered on fdiv. P follows reset
-two cycles later than a single-cycle modulator would, and a new fraction reaches P on the fourth fdiv
-edge after it is written.
+whose lines lie near the loop bandwidth (−62 dBc at 870 kHz at fraction 0 with an ideal pump, from
+the bit-exact model in ``runs/modulator.md``). y stays within −3 to +4, and P = INT + y − 16 is
+registered on fdiv. P holds 8 (modulus 24) while the modulator is in reset, and follows reset two
+cycles later than a single-cycle modulator would.
 
-Ports
------
+Pins
+----
+
+The IP has two top levels: the analog top cell ``synth`` in ``spice/synth.spice`` and the logic
+``synth_logic`` in ``rtl/synth_logic.sv``. The first table lists the pins that you connect to the
+rest of the chip. ``ref_in`` of the analog cell and ``ref_clk`` of the logic are the same net.
 
 .. list-table::
    :header-rows: 1
 
-   * - Port
+   * - Pin
      - Direction
+     - Domain
      - Description
-   * - vdda, vddd, vss
+   * - vdda
      - supply
-     - 1.8 V ± 5 % analog and digital supplies, ground
-   * - ref_in
+     -
+     - 1.8 V ± 5 % analog supply of the bias block, pump, oscillator and output buffer
+   * - vddd
+     - supply
+     -
+     - 1.8 V ± 5 % digital supply of the PFD and divider
+   * - vss
+     - supply
+     -
+     - ground
+   * - ref_in, ref_clk
      - input
-     - 100 MHz CMOS reference
+     - reference
+     - 100 MHz CMOS reference, to the PFD and as the logic's clock
    * - rst_n
      - input
-     - asynchronous reset, released synchronously to the reference
-   * - reg_we, reg_addr[1:0], reg_wdata[24:0]
+     - asynchronous
+     - active-low reset of the logic, asserted at once and released on the second reference edge
+       (second fdiv edge in the fdiv domain)
+   * - reg_we
      - input
-     - register write, reference domain
+     - reference
+     - register write, taken at every reference edge at which it is high
+   * - reg_addr[1:0]
+     - input
+     - reference
+     - register address
+   * - reg_wdata[24:0]
+     - input
+     - reference
+     - write data
    * - reg_rdata[24:0]
      - output
-     - register read
+     - reference
+     - read data, decoded from reg_addr without a clock
    * - clk_out
      - output
-     - rail-to-rail output clock
+     - 2.40 to 2.50 GHz
+     - rail-to-rail output clock from the output buffer
    * - lock
      - output
-     - lock flag
+     - reference
+     - lock flag, also STATUS bit 0
+   * - vctrl
+     - analog output
+     - analog
+     - control voltage at the filter's output, a port of ``synth`` that the logic does not use
+
+The second table lists the nets between the two top levels. Every net from the logic but p[3:0] is
+driven from the reference domain. The logic brings cmp, up_late and dn_late into the reference domain
+through two flip-flops each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From, to
+     - Domain
+     - Description
+   * - en
+     - logic, bias block
+     - reference
+     - bias enable, high in every start-up state but Reset
+   * - pre
+     - logic, pump
+     - reference
+     - precharge, holds vctrl at vmid in Precharge, Search and Calibration failed
+   * - cal
+     - logic, PFD and pump
+     - reference
+     - calibration, high in Search: both PFD inputs take the reference through matched muxes and the
+       pump drives its 0.5 pF calibration capacitor
+   * - zero
+     - logic, pump
+     - reference
+     - auto-zero of the calibration comparator, high for 8 cycles before each trim decision
+   * - band[3:0]
+     - logic, oscillator
+     - reference
+     - capacitor bank code; a higher code adds capacitance
+   * - trim[4:0]
+     - logic, pump
+     - reference
+     - UP-current trim code; a higher code adds UP current
+   * - p[3:0]
+     - logic, divider
+     - fdiv
+     - modulus less 16, registered on fdiv
+   * - fdiv
+     - divider, PFD and logic
+     - fdiv
+     - divided clock, which clocks the modulator and the fdiv counter
+   * - cmp
+     - pump, logic
+     - asynchronous
+     - calibration comparator, high (at vdda) for net UP charge, and high while cal is low
+   * - up_late, dn_late
+     - PFD, logic
+     - asynchronous
+     - lock-window flags, set when an UP or DN pulse is still high at the end of the window
 
 Registers
 ---------
@@ -75,112 +161,341 @@ Registers
 
    * - Address
      - Register
+     - Field
      - Bits
+     - Reset
+     - Access
+     - Description
    * - 0
      - FREQ
-     - int[24:20], frac[19:0]. Legal words are 24 with any fraction, or 25.0. Any other word sets
-       word_error and the last legal word stays. A legal write restarts calibration from precharge.
+     - int
+     - 24:20
+     - 24
+     - read and write
+     - integer part of the word
+   * - 0
+     - FREQ
+     - frac
+     - 19:0
+     - 0
+     - read and write
+     - fraction of the word, in units of 2^−20
    * - 1
      - CONTROL
-     - band[3:0], band enable [4], trim[9:5], trim enable [10], tv_plain [11]
+     - band
+     - 3:0
+     - 0
+     - read and write
+     - band code used while band enable is set
+   * - 1
+     - CONTROL
+     - band enable
+     - 4
+     - 0
+     - read and write
+     - 1 puts CONTROL's band on band[3:0] and skips the bank search
+   * - 1
+     - CONTROL
+     - trim
+     - 9:5
+     - 0
+     - read and write
+     - trim code used while trim enable is set
+   * - 1
+     - CONTROL
+     - trim enable
+     - 10
+     - 0
+     - read and write
+     - 1 puts CONTROL's trim on trim[4:0] and skips the pump trim
+   * - 1
+     - CONTROL
+     - tv_plain
+     - 11
+     - 0
+     - read and write
+     - 1 selects the modulator's plain form
    * - 2
-     - STATUS (read only)
-     - lock [0], cal_fail [1], word_error [2], band[6:3], trim[11:7], state[15:12]
+     - STATUS
+     - lock
+     - 0
+     - 0
+     - read only
+     - lock flag
+   * - 2
+     - STATUS
+     - cal_fail
+     - 1
+     - 0
+     - read only
+     - calibration failed
+   * - 2
+     - STATUS
+     - word_error
+     - 2
+     - 0
+     - read only
+     - the last FREQ write was refused
+   * - 2
+     - STATUS
+     - band
+     - 6:3
+     - 8
+     - read only
+     - band code on band[3:0]
+   * - 2
+     - STATUS
+     - trim
+     - 11:7
+     - 16
+     - read only
+     - trim code on trim[4:0]
+   * - 2
+     - STATUS
+     - state
+     - 15:12
+     - 0
+     - read only
+     - start-up state, coded as in the next section
 
-The register port accepts writes from the third reference edge after rst_n rises. An enabled override
-of band or trim reaches its port, and the search does not move it.
+The bits above those listed read 0, and address 3 reads 0. Writes to STATUS and to address 3 are
+ignored. Every reference edge at which reg_we is high writes, so hold reg_we high for one cycle a
+write, because each FREQ write restarts calibration. The register port takes writes from the third
+reference edge after rst_n rises.
 
-Start-up and calibration
-------------------------
+The legal words are 24 with any fraction and 25 with fraction 0. Any other word sets word_error and
+leaves FREQ as it was, and the next legal word clears it. A legal word crosses to the fdiv domain by a
+toggle handshake: it is sent one reference cycle after the write, and the modulator takes it on the
+third fdiv edge after that. Its integer reaches P on the next fdiv edge and its fraction on the
+fourth. A word written while an earlier one is still in flight is sent when the handshake returns.
+tv_plain reaches the modulator through two fdiv flip-flops.
 
-After reset the sequencer starts by itself with the reset word 24.0.
+An enabled band or trim override reaches its pins at once, and the search does not move it. The
+STATUS band and trim fields read the codes on the pins, overrides included.
+
+Start-up
+--------
+
+After reset the sequencer starts by itself with the reset word 24.0. The states follow in the order
+below, and the lengths are in reference cycles (10 ns each).
 
 .. list-table::
    :header-rows: 1
 
    * - State
      - Code
-     - Outputs
+     - Outputs high
+     - Waits for
      - Length
    * - Reset
      - 0
-     - all low
-     - until rst_n rises
+     - none
+     - the reset's release, two reference edges after rst_n rises
+     - 1 after the release
    * - Bias wait
      - 1
      - en
-     - 50 reference cycles (0.5 µs)
+     - the bias block and the oscillator's tail
+     - 50
    * - Precharge
      - 2
-     - pre
-     - 16 cycles
+     - en, pre
+     - vctrl to settle at vmid
+     - 16
    * - Search
      - 3
-     - pre, cal
-     - about 8.3 µs
+     - en, pre, cal (zero in pulses)
+     - both the bank search and the pump trim to end
+     - 827, or 2 with both overrides enabled
    * - Close
      - 4
-     - none
-     - 2 cycles
+     - en
+     - the loop to close on the filter
+     - 2
    * - Lock wait
      - 5
-     - none
-     - at least 1024 cycles
+     - en
+     - 1024 clean cycles of the lock detector
+     - at least 1026
    * - Locked
      - 6
-     - lock
+     - en, lock
+     - loss of lock, which returns to Lock wait
      -
    * - Calibration failed
      - 7
-     - pre held
-     - until the next FREQ write
+     - en, pre
+     - the next legal FREQ write
+     -
+
+Lock can therefore rise 1924 reference cycles (19.24 µs) after rst_n rises at the earliest. Close
+begins 896 cycles after rst_n rises, which the logic bench's start-up cases show as 9.00 µs from a
+run whose rst_n rises at 0.04 µs (``runs/logic.md``).
+
+A legal FREQ write in any state after Bias wait restarts the sequence from Precharge, and lock falls.
+A write during Reset or Bias wait does not restart it, but the calibration that follows uses the new
+word.
 
 The bias wait covers the bias block and the oscillator's tail. Each bias output reaches 99 % of its
-current 0.21, 0.28 and 0.15 µs after en at tt, ss and ff (bias bench, schematic), and the oscillator's
-tail reaches 90 % of its current within 0.20 µs, because a timer shorts its gate filter's resistor for
-the first 0.27 to 0.44 µs (scratch transient of bias and oscillator, schematic).
+current 0.21, 0.28 and 0.15 µs after en at tt, ss and ff (row bias_startup, bias bench, schematic, CI
+run of 73f07b5). The oscillator's tail reaches 90 % of its current within 0.20 µs, because a timer
+shorts its gate filter's resistor for the first 0.27 to 0.44 µs (scratch transient of the bias block
+and oscillator, schematic, ``doc/design_notes.rst``).
 
-During the search, vctrl is held at vmid by the precharge switches. The bank search runs a SAR over
-band[3:0], counting fdiv against 160 reference cycles a bit, and then one more window that moves one
-band if the target is more than 0.5 % away. Beside it, the pump trim runs a 5-bit SAR over
-trim[4:0]. In calibration (cal high) both PFD inputs take the reference through matched muxes, so
-each cycle gives an UP and a DN pulse of the reset width, and the pump drives a 0.5 pF capacitor in
-place of the filter. For each bit, zero is high for 8 cycles while the comparator follows vmid onto
-the capacitor and stores its own offset there. Then the capacitor integrates the net charge for 64
-cycles, and cmp is high at the vdda rail when the net charge is UP. cmp stays high while cal is low.
-The comparator gives only the sign, so the trim can end one code from the zero-charge code.
-In the pump calibration bench (extracted pump, nominal process, CI run of 636fcaf), cmp flips 0.04,
-0.19 and 0.14 codes from the zero-charge code at tt, ss and ff, so the trim ends within one code of it.
+Calibration
+-----------
 
-cal_fail rises if the target lies outside every band or the trim ends at code 0 or 31. Lock then
-stays low, and the last band and trim stay in place until the next FREQ write.
+The bank search and the pump trim start together in Search, while pre holds vctrl at vmid.
+
+The bank search runs a SAR over band[3:0] from code 8. For each bit it waits 4 cycles for the
+oscillator and the synchroniser to follow the new band, and then fits the slope of the fdiv count
+over a 160-cycle window, which resolves far finer than the count's end points (one count in 160 is
+0.63 %). It keeps the trial bit when fdiv runs faster than the reference, because a higher code adds
+capacitance. After the four bits a fifth window moves the band by one if fdiv is more than 0.5 % off.
+Each window takes 165 cycles, so the search ends 825 cycles after it starts, and it sets the Search
+length.
+
+The pump trim runs a 5-bit SAR over trim[4:0] from code 16. In calibration both PFD inputs take the
+reference through matched muxes, so each cycle gives an UP and a DN pulse of the reset width, and the
+pump drives a 0.5 pF capacitor in place of the filter. For each bit, zero is high for 8 cycles while
+the comparator follows vmid onto the capacitor and stores its own offset there. Then the capacitor
+integrates the net charge, and after 66 cycles (64 for the charge and 2 for cmp's two-flop
+synchroniser) the SAR clears the trial bit if cmp is high, since cmp high means net UP charge. Each bit takes 75 cycles, so the trim ends
+375 cycles after it starts. The comparator gives only the sign, so the trim can end one code from the
+zero-charge code. In the pump calibration bench (extracted pump, nominal process, CI run of 73f07b5),
+cmp flips 0.04, 0.19 and 0.14 codes from the zero-charge code at tt, ss and ff (row pump_cal_flip), so
+the trim ends within one code of it.
+
+Calibration failure
+~~~~~~~~~~~~~~~~~~~
+
+cal_fail is set when the sequencer enters Calibration failed (state 7), which it does at the end of
+Search if either search failed:
+
+- the bank search's last window finds fdiv more than 0.5 % fast with the band already at 15, or more
+  than 0.5 % slow with the band at 0, so the target lies outside every band;
+- the pump trim ends at code 0 or 31.
+
+In that state pre stays high and holds vctrl at vmid, cal is low, lock stays low, and the last band
+and trim codes stay on their pins. You read cal_fail at STATUS bit 1, with state 7 in STATUS bits
+15:12 and the codes in the band and trim fields. It stays set until the next legal FREQ write, which
+restarts the sequence from Precharge, or until reset. An enabled override skips its search, which
+then cannot fail. The logic bench's cases target_outside_bands, trim_end_low and trim_end_high end
+with cal_fail set, lock low and the end code held (``runs/logic.md``).
 
 Lock flag
 ---------
 
 Lock rises after 1024 consecutive reference cycles in which the cumulative count of fdiv against the
 reference stays within ±1 and neither lock-window flag is set. Any miss restarts the count. Lock falls
-when the count moves by 3 from its value at lock. The lock flag must not rise while the output is
+when the count moves by 3 from its value at lock, and the detector then counts 1024 clean cycles
+again. Loss of lock does not rerun calibration. The lock flag must not rise while the output is
 still off frequency, and in the logic bench at ss it rises only after the model's 1 µs mean frequency
 is within 1 ppm.
 
 Two kit flip-flops in the PFD sample UP on the reference edge and DN on the divided edge, each
-delayed by a chain of kit delay cells (2.4 ns at tt, 1.8 to 3.0 ns over the corners, PFD window
-bench). A pulse is flagged late from 1.15 to 1.25 ns of lateness at ff and from 1.8 to 1.95 ns at ss,
-so the ±0.86 ns phase spread of lock at fraction 1/512 passes at every corner. A dead pump is caught
-when its phase drifts across the window within 1024 cycles: from near-zero phase at close that takes
-a residue above about 190 ppm (ss), and from any phase above about 254 ppm.
+delayed by a chain of kit delay cells (2.42, 3.00 and 1.83 ns at tt, ss and ff, row pfd_lock_window,
+PFD window bench, schematic, CI run of 73f07b5). A pulse is flagged late from 1.15 to 1.25 ns of
+lateness at ff and from 1.8 to 1.95 ns at ss (scratch sweep of the PFD window, schematic,
+``runs/pfd_lock_window.md``), so the ±0.86 ns phase spread of lock at fraction 1/512 passes at every
+corner. A dead pump is caught when its phase drifts across the window within 1024 cycles: from
+near-zero phase at close that takes a residue above about 190 ppm (ss), and from any phase above
+about 254 ppm (a hand estimate, not run).
 
 Modulus timing
 --------------
 
-The 2/3 cells read their P bits at different moments of the divided cycle, so P must settle inside
-the window that the divider bench measures after each divided-clock edge (about −3.0 to +2.0 ns at
-ss). The loop run applies the clock-to-Q of the P register at each corner. Routed wire delay is not
-applied yet, because the logic has not been through the flow.
+The 2/3 cells read their P bits at different moments of the divided cycle, so P must change inside
+the window that the divider bench measures around each fdiv rise. In the CI run of 73f07b5 the window
+reaches from 2.98 ns before the rise to 2.51 ns after it, taking the narrowest bounds over tt, ss and
+ff (rows divider_p_window_early and divider_p_window_late, schematic). The flow bench constrains P's
+output delays to that window and prints P's slack against its late edge at the slow corner and
+against its early edge at the fast corner (rows flow_p_setup_slow and flow_p_hold_fast). ``make flow``
+records the routed delay from fdiv to P at each loop corner in ``flow/p_delay.txt``, and the loop runs
+apply it. The row flow_p_delay_recorded holds the recorded delays within 20 ps of the routed ones. The
+flow treats the reference and fdiv as asynchronous clocks. No CI run has judged the flow's rows yet.
 
-Performance
------------
+Measured figures
+----------------
 
-The figures are in the results table of the README, each with the run that made it and whether it
-comes from the model, the schematic or the extracted pump. The pump is the one block drawn.
+The README's results table gives every row with its limit and its figures at tt, ss and ff, whether
+each comes from the model, the schematic or the extracted pump, and the run that made it. The table
+below repeats the specification's binding rows from the same run, the CI run of 73f07b5, with each
+figure's range over the three corners and their samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Source
+     - Status
+   * - band_low
+     - ≤ 2.40 GHz
+     - 2.126 to 2.373 GHz
+     - schematic
+     - met
+   * - band_high
+     - ≥ 2.50 GHz
+     - 2.529 to 2.786 GHz
+     - schematic
+     - met
+   * - band_overlap
+     - ≥ 30 %
+     - 64.34 to 67.71 %
+     - schematic
+     - met
+   * - bandwidth
+     - 0.7 to 1.4 MHz
+     - 0.8494 to 1.236 MHz
+     - model
+     - met
+   * - peaking
+     - ≤ 2.0 dB
+     - 1.044 to 1.571 dB
+     - model
+     - met
+   * - jitter (ss, fraction 1/512)
+     - ≤ 2.5 ps
+     - 3.993 ps, an estimate
+     - model
+     - missed
+   * - fractional_spur
+     - ≤ −42 dBc
+     - −34.25 to −33.34 dBc
+     - model
+     - missed
+   * - static_phase_error
+     - ≤ 15 ps
+     - 18.19 to 45.97 ps
+     - extracted pump
+     - missed
+   * - duty_cycle (ss)
+     - 45 to 55 %
+     - 49.45 to 50.58 %
+     - schematic
+     - met
+   * - settling
+     - ≤ 20 µs
+     - 14.25 to 18.98 µs
+     - model
+     - met
+   * - power (tt)
+     - ≤ 30 mW
+     - 12.75 mW
+     - extracted pump
+     - met
+   * - lock
+     - ≤ 10 ppm
+     - 1.597 to 3.319 ppm
+     - extracted pump
+     - met
+   * - model_agreement
+     - ≤ 20 %
+     - 1.29 to 2.49 %
+     - model and extracted pump
+     - met
+
+The missed rows stand in ``signoff/pending`` with their reasons. The static phase error waits for the
+pump's rebuild, and the jitter and fractional spur wait for the pump's static match within 2 %.
