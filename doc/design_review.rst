@@ -1,12 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the requirements and the plan,
-and twice more as it changed: once on the plan alone (cases R1 to R3), once on the first transistor
-loop as built (L1 to L8), once on the changes that followed (A1 to A5), once on the drawn pump and
-the split loop (P1 to P7) and once on the changes for P1 to P4 (Q1 to Q5). Each case below is fixed
-in the architecture, except P5 and P7, which belong to the pump's rebuild. The last column names the test or run that covers it now. Where that test or
-run is missing or its row is not met, the item also stands in ``signoff/pending``.
+The plan was reviewed before any design work by readers who had only the requirements and the plan
+(cases 1 to 9), and again as it changed: on the plan alone (R1 to R3), on the first transistor loop
+as built (L1 to L8), on the changes that followed (A1 to A5), on the drawn pump and the split loop
+(P1 to P7) and on the changes for P1 to P4 (Q1 to Q5). Each case below is fixed in the architecture,
+except P5 and P7, which belong to the pump's rebuild. The last column names the test or run that
+covers it now. Figures in it come from the CI run of 73f07b5 on a clean clone unless another run is
+named. Where the coverage is partial or its row is not met, the column says so and gives the item's
+key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +27,11 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
        drives the SAR over trim[4:0].
      - Pump bench (row static_phase_error, trim search on the measured net charge, 10 samples at tt, ss
        and ff) and the pump_cal bench (row pump_cal_flip, 64 reference cycles at the zero-charge code
-       and one code either side). pump_cal_flip is met at tt, ss and ff (0.55 / 0.51 / 0.18 codes on the
-       merged extraction, ``runs/ci.md``). static_phase_error is unmet and stands in
-       ``signoff/pending``.
+       and one code either side). pump_cal_flip is met at tt, ss and ff (0.04 / 0.19 / 0.14 codes on the
+       merged extraction). static_phase_error is not met (18.19 to 45.97 ps over the three corners),
+       so the fix is only partly shown: pending as synth:spec:static_phase_error and
+       pump:spec:static_phase_error. The comparator gives only the sign, so the SAR can leave a whole
+       step of residue where the budget assumed half (logic-trim-residue).
    * - 2
      - Lock of one count in 32 cycles asserted during pull-in, so the trim ran in the loop and ended at
        code 0 or 31. Loss of lock could never fire.
@@ -35,45 +39,53 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Trim out of the loop. Lock on the cumulative count within ±1 and the lock window, loss of lock
        when the count moves by 3.
      - Logic bench cases offset_start_mismatch_ss (0.75 % start at ss, fraction 1/512, 10 % pump
-       mismatch), vctrl_rail_low and vctrl_rail_high, closed around the behavioural loop model.
+       mismatch), vctrl_rail_low and vctrl_rail_high, closed around the behavioural loop model. The
+       bench ran 19 cases with no failure (row logic_bench, ``runs/logic.md``).
    * - 3
      - The bank search and lock detector counted fdiv edges in the reference domain, which cannot
        sample them, and the FREQ strobe was shorter than an fdiv period.
      - Serious
-     - Gray-coded fdiv counter read through two flops; toggle handshake for the FREQ shadow.
+     - Gray-coded fdiv counter read through two flops; toggle handshake for the FREQ shadow; the flow
+       treats ref and fdiv as asynchronous.
      - Logic bench cases counter_slow and counter_fast (fdiv at 0.993 and 1.007 of the reference) and
-       freq_write_modulus_29.
+       freq_write_modulus_29, which pass. The flow bench (bench flow, ``scripts/flow_bench.py``) times
+       the routed logic with the two clocks in asynchronous groups (``set_clock_groups -asynchronous``
+       in ``flow/constraint.sdc``). No CI run has judged the flow's rows yet, so that part stands in
+       ``signoff/pending`` (openroad-flow and the flow's synth:spec rows).
    * - 4
      - The CML cell's output low level stays above 1.1 V, so the first TSPC cell never turns off.
      - Serious
      - The CML cell carries its own CML-to-CMOS output stage.
      - Divider bench rows divider_miscounts, the fdiv high and low times and the P window at tt, ss and
-       ff, over every modulus from 16 to 31 at 2.15 and 2.8 GHz. The crossings are in
-       ``runs/crossings.md``; ff at 1.71 V and 125 °C has no result, because its operating point does
-       not converge.
+       ff, over every modulus from 16 to 31 at 2.15 and 2.8 GHz, all met. The crossings are in
+       ``runs/crossings.md``. ff at 1.71 V and 125 °C holds every divider row on the later bench, whose
+       operating point converges. ss_cold, tt_rc_high and tt_rc_low were run before the TSPC cells'
+       later output stages and not again (corner-crossings). At ff and 2.15 GHz the odd moduli end
+       about 11 ps earlier than the even ones, cause not found (divider-ff-odd-moduli).
    * - 5
      - A bank of 2.32 to 2.59 GHz misses 2.50 GHz at ss and 2.40 GHz at ff.
      - Serious
      - Bank span 2.27 to 2.64 GHz at tt, about 1 % a step, three steps a band.
-     - Oscillator bench rows band_low, band_high and band_overlap at tt, ss and ff, and the same bench
-       at the four crossings after the bias change, all met (``runs/crossings.md``).
+     - Oscillator bench rows band_low, band_high and band_overlap at tt, ss and ff (2.126 to 2.373 GHz,
+       2.529 to 2.786 GHz, 64.34 to 67.71 %), and the same bench at the four crossings after the bias
+       change, all met (``runs/crossings.md``).
    * - 6
      - The bandwidth window was miscomputed and the gain spread left N out, so no filter met 0.7 to 1.4
        MHz with 2 dB of peaking.
      - Serious
      - Kv within ±15 % through a segmented varactor, gain spread ×0.78 to ×1.25.
      - Model bench rows bandwidth and peaking at tt, ss and ff, worst over Kv at both ends of the
-       control range and N = 24.0 and 25.0. Kv itself spreads 72 to 107 MHz/V, wider than ±15 %
-       (``signoff/pending``, osc-kv-range).
+       control range and N = 24.0 and 25.0, met (0.85 to 1.24 MHz, at most 1.57 dB). Kv itself spreads
+       wider than ±15 % (osc-kv-range).
    * - 7
      - A 117 kHz zero settles to 1 ppm only 21 µs after reset, and the modulator makes the 1 µs mean
        wander by about 0.8 ppm rms.
      - Serious
      - Zero at 134 kHz, trim beside the bank search, settling taken without the modulator's
        quantization, wander printed on its own.
-     - Model bench row settling at tt, ss and ff from the worst 0.75 % residue, and the 200 µs locked
-       run that prints wander_ppm_rms (5 to 6.7 ppm, far above the plan's figure because of the pump's
-       bend).
+     - Model bench row settling at tt, ss and ff from the worst 0.75 % residue, met (14.25 to
+       18.98 µs), and the 200 µs locked run that prints wander_ppm_rms (2.00 / 1.21 / 2.04 ppm rms at
+       tt / ss / ff, above the plan's 0.7 to 0.9 ppm).
    * - 8
      - Scaling the error itself leaves an unshaped term with the LFSR's period, a line at 48.85 kHz of
        up to −39.7 dBc.
@@ -88,7 +100,8 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Preset vctrl from an open-loop run of the same netlist at the same step; 4 µs run.
      - Loop bench at tt, ss and ff (rows lock_typical and lock), with its CPU in ``runs/loop.md``. The
        loop at ss with the preset off by ±3 and ±20 mV (``make loop-preset-offsets``) is recorded
-       there: ±3 mV ends within 10 ppm, ±20 mV does not settle within 4 µs.
+       there: ±3 mV ends within 10 ppm, ±20 mV does not settle within 4 µs, which stands in
+       ``signoff/pending`` (review-9-preset). lock_typical and lock are met (1.60 to 3.32 ppm).
    * - R1
      - Stage 1's scaling term reaches the output unshaped and beats with the LFSR's lines, up to −21
        dBc at 1 kHz for fraction 2060/2^20.
@@ -104,13 +117,18 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Serious
      - P is registered on fdiv; the divider bench measures the window; the flow constrains P's output
        delay; the loop run applies the routed delay.
-     - Divider bench rows on the P window at tt, ss and ff. The flow constraint and the routed delay
-       wait for the flow (``signoff/pending``).
+     - Divider bench rows divider_p_window_early and divider_p_window_late at tt, ss and ff, met. The
+       flow bench (bench flow, ``scripts/flow_bench.py``) gives the P outputs output delays from that
+       window in ``flow/constraint.sdc``, −2.98 to +2.51 ns after the fdiv rise, the narrowest over tt,
+       ss and ff, and prints their slack as rows flow_p_setup_slow and flow_p_hold_fast. ``make flow``
+       writes the routed P delay to ``flow/p_delay.txt``, which the loop runs apply, and the row
+       flow_p_delay_recorded compares it with the routed logic. No CI run has judged these rows yet,
+       so the item stands in ``signoff/pending`` (review-R2-p-timing).
    * - R3
      - Lock rises 2.56 µs after closing while the output is still hundreds of ppm off frequency.
      - Serious
      - Lock only after 1024 reference cycles within ±1 count and inside the lock window.
-     - Logic bench case lock_after_settling_ss.
+     - Logic bench case lock_after_settling_ss, which passes.
    * - L1
      - CI took 47 to 60 minutes on 8 cores, and would pass CI's hard limit on 2 cores with the new
        benches.
@@ -118,14 +136,16 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Digital oscillator in the settling run, a short preset, and a budget of 30 minutes on 8 cores
        and 160 CPU minutes.
      - ``.ci/run`` prints its wall time and CPU, and ``runs/ci.md`` keeps the CPU by bench. The budget
-       is not met yet (``signoff/pending``).
+       is not met: 33 minutes 12 seconds and 193.4 CPU minutes on 8 cores, against 30 and 160
+       (ci-budget, review-L1-loop-cpu).
    * - L2
      - The whole-loop run showed vctrl falling 48 mV in the first 50 ns while the tank started, and the
        note on a 1000 ppm preset offset was stale.
      - Weakens lock
      - Hold vctrl for the first 10 ns with the oscillator running; correct the note.
      - Loop bench runs 8 to 11 in ``runs/loop.md``; the note in ``doc/design_notes.rst`` is corrected.
-       The whole transistor loop was not run again after the repairs (``signoff/pending``).
+       The whole transistor loop at tt was started again after the repairs and stopped at 2.57 of its
+       4 µs with no figure, so this part is not covered (review-L2-whole-loop).
    * - L3
      - The oscillator's tuning-line filter pulled the third pole down to about 3 MHz: 43° of phase
        margin and 3.1 dB of peaking.
@@ -139,24 +159,26 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - The tail mirror's noise modulates the tank, about 1.9 ps of jitter at ss by this path alone.
      - Serious
      - Filter the tail gate and use a smaller mirror ratio.
-     - Osc bench prints tail_sens_khz_per_ua at every corner; the model bench prints
-       jitter_oscillator_tail_ps (0.33 ps at ss after the bias change, model bench on the biasfix
-       tree). A timer bypasses the filter's resistor at start-up only (``runs/osc.md``).
+     - Osc bench prints tail_sens_khz_per_ua at every corner (0.92 / 2.56 / −2.18 kHz/µA at tt / ss /
+       ff); the model bench prints jitter_oscillator_tail_ps (0.32 ps at ss). A timer bypasses the
+       filter's resistor at start-up only (``runs/osc.md``).
    * - L5
      - The trim left the static UP and DN currents 8 % apart, and the modulator's phase spread folds
        that into about 1.5 ps of jitter.
      - Serious
      - Match the static currents within 2 % at the trimmed code; cancel the UP switch's charge at its
        source.
-     - Pump bench row pump_static_mismatch (unmet at ss and ff, ``signoff/pending``); jitter and
-       fractional_spur use the measured pump curve with its UP side scaled by the measured mismatch
-       (case P4), which dominates both. The bend is
-       recorded against offset in ``runs/pump_gain.md``, from scratch runs that no row reads.
+     - Pump bench row pump_static_mismatch, not met at any corner (0.35 to 18.17 %), pending as
+       synth:spec:pump_static_mismatch and pump:spec:pump_static_mismatch. jitter and fractional_spur
+       use the measured pump curve with its UP side scaled by the measured mismatch (case P4), which
+       dominates both. The bend is recorded against offset in ``runs/pump_gain.md``, from scratch
+       runs that no row reads.
    * - L6
      - Supply pushing was −139 MHz/V at tt, with the varactor ladder on vdda.
      - Weakens reference spur
      - Bias the varactors from taps referred to vss and decouple them.
-     - Osc bench prints pushing_mhz_per_v at every corner (−53 to −60 MHz/V).
+     - Osc bench prints pushing_mhz_per_v at every corner (−53.6 / −55.2 / −60.2 MHz/V at tt / ss /
+       ff).
    * - L7
      - The pump bench fed the pump an ideal 22 µA, 22 % above the bias block's current at ss.
      - Falsifies static phase error at ss
@@ -166,7 +188,8 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - The divider, PFD and bias benches had no row, so a divider or bias slip passed CI.
      - Weakens coverage
      - Rows of the project's own on those benches.
-     - Rows on the divider, pfd_window and bias benches at tt, ss and ff in ``signoff/synth.toml``.
+     - Rows on the divider, pfd_window and bias benches at tt, ss and ff in ``signoff/synth.toml``,
+       all met.
    * - A1
      - With R1's correction the output falls into exact cycles at simple fractions, whose lines a pump
        mismatch folds in band.
@@ -175,7 +198,8 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
        and both modes.
      - Model bench spur sweep at those fractions in both modes, with the period printed where found
        (10,235 cycles at fraction 0, 16,376 at 1/4 and 32,752 at 1/2, inside the records of 2^21 cycles);
-       the two comparisons print in both modes.
+       the two comparisons print in both modes. fractional_spur is not met with the measured mismatch
+       (synth:spec:fractional_spur, case P4).
    * - A2
      - The corrected stage 1 no longer feeds back a single 1 ± 2^−12, and its sum needs a wider adder.
      - Departs from the specification's sentence
@@ -187,19 +211,20 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Blocks peaking at ff
      - C1 68 pF, Icp 72 µA, zero at 134 kHz.
      - Model bench rows bandwidth and peaking, from the AC run at each corner, so the passives are at
-       their corner.
+       their corner, met (at most 1.57 dB, at ff).
    * - A4
      - The CI budget did not close with every bench of the plan.
      - Blocks every landing
      - 160 CPU minutes for everything CI runs.
      - ``runs/ci.md``; the drawn pump's configuration ``signoff/pump.toml`` holds its row at tt alone.
-       The budget is not met yet (``signoff/pending``).
+       The budget is not met (ci-budget).
    * - A5
      - The count rule flags lock with a dead pump whose residue is under 980 ppm.
      - Weakens the lock flag
      - Lock also needs the lock window for the same 1024 cycles.
-     - Logic bench cases dead_pump_200_ppm and dead_pump_900_ppm; pfd_window bench row on the flags'
-       decisions. The bound depends on the phase at close (``signoff/pending``).
+     - Logic bench cases dead_pump_200_ppm and dead_pump_900_ppm, which pass, and the pfd_window
+       bench row pfd_lock_window_decisions, met. The bound depends on the phase at close and was worked out by hand, not
+       run (review-A5-bound).
    * - P1
      - CI took 103 of its 120 minutes on 8 cores, and its printed CPU left out the ff settling run,
        which reached its time-out. The extracted pump's 391 fingers slowed every pump bench.
@@ -212,7 +237,9 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
        and that of db2657a 64 minutes and 403.2. The merge cut the pump bench by about 30 %, the filter
        fault runs one short bench, and the charge-path benches (``pfd_core`` with the lock window's
        pins as load) cut the pump bench to 29.0, pump_cal to 21.8 and the model bench to 22.8 CPU
-       minutes. The loop bench (118.8) keeps the budget open in ``signoff/pending`` (ci-budget).
+       minutes. The CI run of 73f07b5, the same tree but for docs, took 33 minutes 12 seconds and
+       193.4 CPU minutes. The loop bench (118.8 CPU minutes in the run of 636fcaf) keeps the budget
+       open (ci-budget, review-L1-loop-cpu, pump-cal-cpu, model-bench-cpu).
    * - P2
      - The lock figure measured the bench's 200 ps start step and about 7 ppm of step error, not the
        circuit.
@@ -231,8 +258,8 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Falsifies model_agreement
      - The model runs with the settling run's own fitted line, its pump curve at the run's vctrl and
        trim code and its divider delay, on the response to a 200 ps step at 1.2 µs.
-     - Row model_agreement at tt, ss and ff; at tt 2.44 % at the bench's converged step and 1.73 % at
-       half of it (``runs/loop.md``), and the CI run's figures in ``runs/ci.md``.
+     - Row model_agreement at tt, ss and ff, met (2.49 / 1.29 / 2.24 %); at tt 2.44 % at the bench's
+       converged step and 1.73 % at half of it (``runs/loop.md``).
    * - P4
      - The fractional spur and jitter rows were judged on the nominal pump, while the samples leave
        the static currents up to 14.7 % apart.
@@ -241,7 +268,9 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
        judges the worse; the pump term takes the measured reset pulse.
      - Model bench rows fractional_spur and jitter, with spur_mismatch_pct and both signs printed
        beside them; the sweep on the worst ss samples' own curves is in ``runs/spurs.md``. Both rows
-       are unmet at 18.17 %, the worst sample of the CI run of 636fcaf (``signoff/pending``).
+       are not met at 18.17 %, the worst sample of the CI runs of 636fcaf and 73f07b5 (jitter 3.99 ps
+       at ss, fractional_spur −33.34 dBc at worst), pending as synth:spec:jitter and
+       synth:spec:fractional_spur.
    * - P5
      - The pump's net charge tilts over vctrl, because its switches' sources follow vctrl, both
        cascodes leave saturation at the ends of the range at ss and the followers hold the dummy off
@@ -251,14 +280,16 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
        mirror's area), not done yet.
      - DC points at tt, ss and ff show both cascodes out of saturation at their ends of the range
        at ss (``runs/pump_cascodes.md``), and the netlist's comment says so. The circuit fix is not
-       built, and static_phase_error and pump_static_mismatch stand in ``signoff/pending``.
+       built, and static_phase_error and pump_static_mismatch are not met (synth:spec and pump:spec
+       static_phase_error and pump_static_mismatch).
    * - P6
      - Three ss samples lost a whole UP pulse at 0.45 V, which read as a cliff of about −240 ps.
      - Falsifies static_phase_error at ss
      - Trace with 5 ps steps and probes on the switches and the PFD flip-flops.
      - Trace in ``runs/pump_static_phase_error.md``: 5 ps steps lose the same 14 fC, and the
        operating point had one PFD flip-flop set. The pump bench now starts both flip-flops and
-       their slave latches clear, and the ss samples read 25.9 to 48.2 ps, set by the tilt at 1.25 V.
+       their slave latches clear, and the ss samples now read 22.87 to 45.97 ps, set by the tilt at
+       1.25 V (synth:spec:static_phase_error).
        The pump_cal bench starts them clear the same way, and its decisions then fall in the order of
        the codes (``doc/design_notes.rst``, "Calibration decisions out of order").
    * - P7
@@ -267,8 +298,10 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - Weakens static_phase_error, pump_static_mismatch and the drivers' power
      - Draw the rebuilt pump with explicit placements and wires, switches, drivers and amplifier
        beside the output, not done yet.
-     - Not built. pump.area_um2 and pump.wiring_fF are printed by ``signoff/pump.toml``, and the
-       pump's rebuild stands in ``signoff/pending`` with static_phase_error.
+     - ``signoff/pump.toml`` prints pump.area_um2 and pump.wiring_fF (98,277 µm² and 2,652 fF, the
+       present layout's own figures). The rebuilt layout is not drawn yet, so the fix is not shown,
+       and static_phase_error on the extraction is not met (pump:spec:static_phase_error,
+       synth:spec:static_phase_error).
    * - Q1
      - A settling run that starts at lock reads lock with a dead pump, and its window reads the start
        phase at about 0.5 ppm a ps.
@@ -276,7 +309,7 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - The ten-cycle run keeps its 200 ps offset and its count and correction are rows at every
        corner; the start phase is the settling deck's own zero-charge lag; the model's figure for the
        same window is printed beside the lock figure.
-     - Rows loop_count_errors and loop_correction_right at tt, ss and ff; model_freq_error_ppm
+     - Rows loop_count_errors and loop_correction_right at tt, ss and ff, met; model_freq_error_ppm
        printed beside the lock figure; the zero-charge lag from the settling deck's own open-loop
        runs, with tests in ``tests/test_loop_bench.py``.
    * - Q2
@@ -312,4 +345,4 @@ run is missing or its row is not met, the item also stands in ``signoff/pending`
      - A split of the whole 160 minutes by bench, each bench measured against it at every corner.
      - ``runs/ci.md`` gives every bench of the CI runs of db2657a and 636fcaf beside its share of
        the 160 minutes; in the run of 636fcaf the pump bench is inside its share, and the loop,
-       pump_cal and model benches miss theirs and stand in ``signoff/pending``.
+       pump_cal and model benches miss theirs (review-L1-loop-cpu, pump-cal-cpu, model-bench-cpu).
