@@ -17,7 +17,7 @@ RTL := rtl/reset_sync.sv rtl/lfsr.sv rtl/modulator.sv
 LOGIC_RTL := $(RTL) rtl/fdiv_counter.sv rtl/registers.sv rtl/sequencer.sv rtl/bank_search.sv \
 	rtl/pump_trim.sv rtl/lock_detect.sv rtl/synth_logic.sv
 
-.PHONY: all venv build layout loop loop-full loop-preset-offsets test pytest signoff clean
+.PHONY: all venv build layout flow loop loop-full loop-preset-offsets test pytest signoff clean
 
 # Simulate the locked loop at tt
 all: build loop
@@ -35,9 +35,14 @@ $(VENV_STAMP): requirements.txt
 loop: $(BUILD)/layout/pump.gds $(BUILD)/layout/pump_merged.spice $(VENV_STAMP)
 	signoff sim signoff/synth.toml loop --corner tt
 
-# Run the whole transistor loop for 4 us, outside CI
+# Take the logic through the OpenROAD flow and record its routed P delays for the loop runs
+flow: $(VENV_STAMP)
+	python3 scripts/flow_bench.py --record
+
+# Run the whole transistor loop for 4 us at one corner, outside CI (make loop-full CORNER=ss)
+CORNER ?= tt
 loop-full: $(BUILD)/layout/pump.gds $(BUILD)/layout/pump_merged.spice $(VENV_STAMP)
-	signoff sim signoff/synth.toml loop_full --corner tt
+	signoff sim signoff/synth.toml loop_full --corner $(CORNER) --out $(BUILD)/loop_full_$(CORNER)
 
 # Settle at ss from presets 3 and 20 mV off, one run after another, outside CI
 # Each run has a folder of its own, so that no run empties another's

@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import flow_bench  # noqa: E402
 import loopmeasure  # noqa: E402
 import numpy as np  # noqa: E402
 from scipy import optimize  # noqa: E402
@@ -77,8 +78,15 @@ HOLD_S = 10e-9
 # sign of the correction.
 WARMUP_STEPS = 14
 
-# Modulus register clock-to-Q at each corner (kit dfrtp_1 into buf_2), less half the bridge's 80 ps edge
-P_DELAY_S = {"tt": 200e-12, "ss": 300e-12, "ff": 150e-12}
+# The modulus bits follow fdiv by the routed logic's delay from its fdiv pin to its P pins (flow/p_delay.txt,
+# from the OpenROAD flow), less half the bridge's 80 ps edge. The deck's buf_2 on fdiv and on each P bit add
+# their own delay on top, so P changes a little later than routed, toward the late edge of the divider's window.
+BRIDGE_HALF_EDGE_S = 40e-12
+
+
+def p_delay(corner):
+    return flow_bench.read_p_delay()[corner] - BRIDGE_HALF_EDGE_S
+
 
 # Start with both phase-detector flops clear, so that the operating point leaves no pump pulse pending: in the
 # whole netlist through the pfd cell's nets, in the settling deck through the nets of its pfd_core
@@ -317,7 +325,7 @@ def prepare(corner, vdd, folder, header, netlist):
         "VDD": vdd, "VTH": vdd / 2,
         "VVP": build_cosim(folder, "loop_cosim", ROOT / "benches/loop_cosim.sv", [f"-Ploop_cosim.WARMUP={WARMUP_STEPS}"]),
         "BAND": " ".join(bits(preset["band"], 4)), "TRIM": " ".join(bits(preset["trim"], 5)),
-        "P_DELAY": f"{P_DELAY_S[corner]:.3e}", "RST_RELEASE": f"{RESET_RELEASE_S - 50e-12:.3e}",
+        "P_DELAY": f"{p_delay(corner):.3e}", "RST_RELEASE": f"{RESET_RELEASE_S - 50e-12:.3e}",
         "RST_RELEASE_END": f"{RESET_RELEASE_S + 50e-12:.3e}", "STEP": STEP,
     }
 

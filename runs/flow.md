@@ -1,0 +1,53 @@
+# Logic through the OpenROAD flow
+
+`flow/config.mk` takes `synth_logic` through the kit's stock OpenROAD flow on sky130hd, with
+`flow/constraint.sdc`: both clocks at 8.0 ns (125 MHz), asynchronous to each other, a 5 % derate on
+every cell and net at both corners, and the P outputs held to the divider's window. The flow repairs
+the slow corner (`sky130_fd_sc_hd__ss_100C_1v60`) and the fast one (`sky130_fd_sc_hd__ff_n40C_1v95`)
+together, with 0.2 ns of setup and 0.1 ns of hold margin. The kit has no slow Liberty at the
+specification's 1.71 V, so the slow corner is the one at 1.60 V and 100 °C, whose lower supply slows
+the cells more than the 25 °C that it lacks against 125 °C. `flow/corner_report.tcl` runs inside the
+flow's final report, with the extracted parasitics loaded, and times each corner alone. The bench
+(`scripts/flow_bench.py`, bench `flow`) reads its figures from that report, the flow's final SDC and
+its detailed-route metrics, and times the routed logic once more at the typical Liberty for the loop
+runs' P delay.
+
+## P window
+
+The divider bench reads P in a window from −2.98 to +2.51 ns about the fdiv rise, narrowest over tt,
+ss and ff (`runs/divider.md`, "Divider rows after the TSPC change"). The SDC puts the late edge in the
+P outputs' maximum output delay (8.0 − 2.51 ns) and the early edge in their minimum one (2.98 ns).
+`make flow` writes the routed delays from the fdiv pin to the P pins to `flow/p_delay.txt`: the latest
+at the slow Liberty for ss, the earliest at the fast one for ff and the latest at the typical one for
+tt. The loop runs apply them, less half the bridge's 80 ps edge, in place of the register's bare
+clock-to-Q of before. The bench prints how far the routed delays have moved from the recorded ones,
+and row flow_p_delay_recorded holds that within 20 ps.
+
+## Runs
+
+Each run is the flow on 2 cores of the 8-core machine, with two whole-loop runs and other benches
+beside it, so the times are loaded ones. Slack is the flow's own worst over both corners.
+
+| Run | RTL | Setup slack after global routing (ns) | Final setup / hold slack (ns) | Route violations | CPU (min) | Result |
+|---|---|---|---|---|---|---|
+| 1 | commit 82d3243, 40 % utilisation | −3.94 | −3.35 / +0.13 | 0 | 56.5 | missed at slow: each modulator stage's loop and the bank search's deciding cycle |
+| 2 | term as value and carry, clip flags from the carry-save form, bank search and lock detector with added pipeline cycles, 30 % utilisation | −0.01 | +0.22 / +0.11 | 0 | 34.7 | met, but the bank search's decisions fell three cycles later and the logic bench's bank_search_sweep_tt failed |
+| 3 | every decision on its original cycle, the fit summed a step at a time | −0.70 | not run to the end | | | missed: the step's 4-operand sum and the Gray decode ahead of the lock detector's subtraction |
+| 4 | fit summed by parts from each cycle's edges, lock detector from the same edges, modulator sums through one carry-save stage (commit 04e6eb3) | +0.127 | +0.249 / +0.094 | 0 | 22.8 | met |
+
+Runs 2 and 3 were stopped or superseded as the RTL changed. Run 4 is `python3 scripts/flow_bench.py
+--record` on commit 04e6eb3, which wrote `flow/p_delay.txt`. It printed, with each corner timed alone:
+
+| Figure | Slow (ss, 1.60 V, 100 °C) | Fast (ff, 1.95 V, −40 °C) | Typical (tt) |
+|---|---|---|---|
+| Worst setup slack (ns) | +0.249 | +1.750 | |
+| Worst hold slack (ns) | +0.223 | +0.094 | |
+| P setup slack against the window's late edge (ns) | +0.249 | +1.750 | |
+| P hold slack against the window's early edge (ns) | +4.726 | +3.600 | |
+| P arrival after the fdiv pin, latest / earliest (ns) | 2.265 / 1.747 | 0.764 / 0.621 | 1.173 latest |
+
+The worst setup path at the slow corner is a P output. Its arrival is the clock tree (about 1.0 ns),
+the register's clock-to-Q and the output buffer, so the P outputs come within 0.25 ns of the late
+edge of the divider's window there. The bench took 22.8 CPU minutes, against the 6 of its share in
+the CI budget. Global routing took 6.1 CPU minutes, 157 s of it in pin access on two threads, and
+detailed routing 13.6, from the stage logs of the same run.
