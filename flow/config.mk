@@ -17,7 +17,7 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Keep the stock adder map: abc otherwise turns the accumulators into ripple chains
+# Leave the gate mapping to the flow's own abc speed pass, after its adder map
 export SYNTH_ARGS = -noabc
 
 export CORE_UTILIZATION = 30
