@@ -413,7 +413,23 @@ output delays to that window and prints P's slack against its late edge at the s
 against its early edge at the fast corner (rows flow_p_setup_slow and flow_p_hold_fast). ``make flow``
 records the routed delay from fdiv to P at each loop corner in ``flow/p_delay.txt``, and the loop runs
 apply it. The row flow_p_delay_recorded holds the recorded delays within 20 ps of the routed ones. The
-flow treats the reference and fdiv as asynchronous clocks. No CI run has judged the flow's rows yet.
+flow treats the reference and fdiv as asynchronous clocks.
+
+The table below gives the routed logic's timing from the flow bench run that recorded
+``flow/p_delay.txt`` (``python3 scripts/flow_bench.py --record`` on commit 04e6eb3, ``runs/flow.md``).
+Both clocks are constrained at 8.0 ns with a 5 % derate, and detailed routing left no violation.
+
+=====================================  ==========================  ===========================
+Figure                                 Slow (1.60 V, 100 °C)       Fast (1.95 V, −40 °C)
+=====================================  ==========================  ===========================
+Worst setup slack                      +0.249 ns                   +1.750 ns
+Worst hold slack                       +0.223 ns                   +0.094 ns
+P slack against the window             +0.249 ns (late edge)       +3.600 ns (early edge)
+P delay after the fdiv pin             1.747 to 2.265 ns           0.621 to 0.764 ns
+=====================================  ==========================  ===========================
+
+The latest P change at the slow corner comes within 0.25 ns of the window's late edge, and it sets
+the worst setup slack there.
 
 Measured figures
 ----------------

@@ -105,7 +105,9 @@ Run: CI run of 73f07b5 on a clean clone.
 A row that is missed or not measured, other than a stretch row, stands in `signoff/pending` with its
 reason, and no release is cut while one does. A stretch row is printed and gates nothing. The flow rows are judged by
 the flow bench (`flow` in `signoff/synth.toml`, `scripts/flow_bench.py`), which takes the logic through
-the kit's OpenROAD flow. A row that reads "not measured" had no figure in the run named under the
+the kit's OpenROAD flow. Its run on commit 04e6eb3 (`runs/flow.md`) routed the logic with no violation
+and left +0.249 ns of setup and +0.223 ns of hold slack at the slow Liberty (1.60 V, 100 °C), and
++1.750 ns and +0.094 ns at the fast one (1.95 V, −40 °C), with both clocks at 8.0 ns and a 5 % derate. A row that reads "not measured" had no figure in the run named under the
 table.
 
 You can make the table again from the spec folders of any sign-off run:
