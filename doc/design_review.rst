@@ -122,8 +122,10 @@ key in ``signoff/pending``.
        window in ``flow/constraint.sdc``, −2.98 to +2.51 ns after the fdiv rise, the narrowest over tt,
        ss and ff, and prints their slack as rows flow_p_setup_slow and flow_p_hold_fast. ``make flow``
        writes the routed P delay to ``flow/p_delay.txt``, which the loop runs apply, and the row
-       flow_p_delay_recorded compares it with the routed logic. No CI run has judged these rows yet,
-       so the item stands in ``signoff/pending`` (review-R2-p-timing).
+       flow_p_delay_recorded compares it with the routed logic. The flow run of commit 04e6eb3 gave
+       +0.249 ns of P slack at the slow corner and +3.600 ns at the fast one (``runs/flow.md``), and
+       the loop at ss with the routed delay of 2.265 ns counted every cycle right (``runs/loop.md``,
+       "Routed P delay").
    * - R3
      - Lock rises 2.56 µs after closing while the output is still hundreds of ppm off frequency.
      - Serious

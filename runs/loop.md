@@ -538,3 +538,17 @@ deck's zero-charge lag moved by 1.0 ps and the fdiv buffer's delay spread by 5.1
 of the tt bench: preset run 2.18 CPU minutes, the ten cycles 7.92 (counts equal to the model's moduli,
 divided clock 214.5 ps late on average, C1 +1.535 mV, the right sign, 12.75 mW), model pump deck
 0.62; 29.38 CPU minutes in all, against 45.06 in the CI run of db2657a.
+
+## Routed P delay
+
+The loop runs now take the modulus bits' delay after fdiv from the routed logic (`flow/p_delay.txt`,
+written by `make flow` from the flow run of commit 04e6eb3, `runs/flow.md`), in place of the
+register's bare clock-to-Q. The delays are 1.173 ns at tt, 2.265 ns at ss (the latest arrival at the
+slow Liberty) and 0.621 ns at ff (the earliest at the fast one), against 0.20, 0.30 and 0.15 ns
+before. The deck's buf_2 on fdiv and on each P bit add their own delay on top of these.
+
+`signoff sim signoff/synth.toml loop --corner ss --out build/sim_loop_ss` on commit d962da2, with
+the merged extracted pump, gave count_errors 0 and correction_right 1 in the ten cycles on
+transistors, lock 3.77 ppm and model agreement 1.34 % in the settling run, and 11.31 mW, in 22.06 CPU
+minutes. The CI run of 73f07b5, with the bare clock-to-Q, gave 3.32 ppm and 1.29 % at ss. The loop at
+tt and ff with the routed delay was not run outside CI.
