@@ -13,6 +13,23 @@ wall time and CPU are what `.ci/run` prints at its end (bash's `times`, the shel
 | a1f437c | pump.toml: SIGNOFF OPEN. synth.toml: SIGNOFF FAIL, spec 36 of 48 items passed: the locked bandwidth row failed at 1.84 MHz at ss, because the model's pump deck read 105.99 µA at 0.45 V from an operating point with a PFD flip-flop set; every other failed row was pending; faults 4 of 4 caught; exit status 2 | 38 min 7 s (spec check 32 min, faults 4.9 min) | 215.7 min | 277 tests passed. First run with the charge-path benches, the settling run at 50 ps and chgtol 0.1 fC and pump_cal started clear. No bench reached its time-out. The model's pump deck then got its flip-flop start and chgtol 0.1 fC (commit 0f5208b) |
 | 636fcaf | pump.toml: SIGNOFF OPEN (pex, lvs, drc pass; layout fault caught; its static phase error and mismatch rows pending). synth.toml: SIGNOFF OPEN, spec 37 of 48 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 41 min 47 s (spec check 35.6 min, faults 4.3 min) | 239.3 min | 277 tests passed. No bench reached its time-out. The same benches ran about 10 % longer than in the run of a1f437c (the loop bench's settling runs 21.47 / 20.25 / 22.50 against 20.25 / 19.01 / 20.32 CPU minutes on the same decks) |
 | 73f07b5 | pump.toml: SIGNOFF OPEN; synth.toml: SIGNOFF OPEN, spec 37 of 48 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 33 min 12 s (spec check 28.2 min, faults 3.7 min) | 193.4 min | 277 tests passed. The tree of 636fcaf with its docs, pending reasons and one log string of the model bench changed; every figure the same as in that run. The same benches took about 20 % less CPU (loop 31.53 / 28.22 / 34.06, settling runs 16.99 / 15.66 / 16.90; pump_cal 5.81 / 5.55 / 6.07 by ngspice's count; model 5.31 / 6.39 / 6.12), so the machine's speed varies by that much from run to run |
+| a3e9f23 | pump.toml: SIGNOFF OPEN (pex, lvs, drc pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF FAIL, spec 47 of 51 items passed, every failed row on the pending list; faults 3 of 4 caught, and the fourth, modulator_scaled_about_zero, could not run because its patch no longer applied to the reworked modulator; exit status 2 | 42 min 14 s (spec check 33.9 min, faults 6.8 min) | 222.9 min | 305 tests passed. First run with the flow bench (27.72 CPU minutes), whose rows are all met, and with the loop runs on the routed P delay. The two whole-loop runs at ss and ff ran beside it on two cores. The fault's patch was rewritten for the new modulator and checked to make the RTL differ from the model (`tests/test_modulator.py` fails on the patched copy) |
+
+## CPU by bench, commit a3e9f23
+
+From each bench's own `cpu_minutes`, or ngspice's analysis time or the run's wall time where the bench prints none, in the CI
+run of a3e9f23, against the shares of the architecture's budget.
+
+| Bench | CPU in CI (min) | Share (min) |
+|---|---|---|
+| loop, tt / ss / ff | 31.94 / 28.80 / 35.84, 96.6 in all | 54 |
+| pump, 10 samples at ss and ff here and at tt in `signoff/pump.toml` | 7.12 / 11.95 / 9.04, 28.1 in all | 36 |
+| flow | 27.72 | 6 |
+| pump_cal, tt / ss / ff | 7.48 / 5.74 / 6.23, 19.5 in all | 18 |
+| model, tt / ss / ff, and loop_gain | 4.90 / 6.16 / 5.20 and 3.24, 19.5 in all | 15 |
+| logic | 8.73 | 8 |
+| divider, osc, outbuf, pfd_window, bias (wall time of each run) | 7.1, 6.0, 1.6, 2.2 and 0.2 | 8 and 4 and 5 |
+| faults (three of four ran) | 6.8 of wall time | 6 |
 
 ## CPU by bench, commit c97de85
 
