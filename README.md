@@ -197,12 +197,13 @@ transistor loop at tt from commit b99c38c took 155.6 CPU minutes and settled 43 
 open-loop preset, with 3.07 ppm over its last microsecond and 12.5 mW. It has not been run to its
 end since the repairs.
 
-CI on a clean clone of a3e9f23 took 42 minutes 14 seconds of wall time and 222.9 CPU minutes on 8
-cores, with two whole-loop runs beside it, and the flow bench added 27.7 CPU minutes of its own. That
-is over the 30 minutes and 160 CPU minutes that CI aims at, with no bench at its time-out. The loop
-bench makes about 97 CPU minutes of it, and a 2-core machine would pass CI's limit of 120 minutes
-(`runs/ci.md`, `signoff/pending`). Its faults check failed, because the modulator fault's patch did
-not apply to the reworked modulator. The patch was rewritten for it in the next commit.
+CI on a clean clone of b85112c took 38 minutes 35 seconds of wall time and 209.4 CPU minutes on 8
+cores, with every figure the same as in the run of a3e9f23 that the table names, and the flow bench
+took 23.1 CPU minutes of it. That is over the 30 minutes and 160 CPU minutes that CI aims at, with no
+bench at its time-out. The loop bench makes about 88 CPU minutes of it, and a 2-core machine would
+reach CI's limit of 120 minutes (`runs/ci.md`, `signoff/pending`). The run of a3e9f23 could not plant
+the modulator fault, whose patch did not apply to the reworked modulator, and the run of b85112c
+caught all four faults.
 
 ![Tuning curves](doc/tuning_curves.png)
 
