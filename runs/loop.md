@@ -552,3 +552,21 @@ the merged extracted pump, gave count_errors 0 and correction_right 1 in the ten
 transistors, lock 3.77 ppm and model agreement 1.34 % in the settling run, and 11.31 mW, in 22.06 CPU
 minutes. The CI run of 73f07b5, with the bare clock-to-Q, gave 3.32 ppm and 1.29 % at ss. The loop at
 tt and ff with the routed delay was not run outside CI.
+
+## Whole transistor loop at ss and ff
+
+`make loop-full CORNER=ss` and `make loop-full CORNER=ff` (`signoff sim signoff/synth.toml loop_full
+--corner C`) were started side by side on commit 82d3243, outside CI, on a machine that also ran the
+flow, the logic bench and two CI runs. The runs still take the register's bare clock-to-Q as the P
+delay (0.30 ns at ss, 0.15 ns at ff), since they were started before the routed delay was applied.
+Every block is transistors and the pump is its merged extraction. Lock is the mean output frequency
+over the last microsecond of the 4 µs run.
+
+| Corner | Lock (ppm) | Power (mW) | vctrl at the end (V) | Preset vctrl (V) | Mean step (ps) | CPU (min) |
+|---|---|---|---|---|---|---|
+| ss | +2.44 | 11.30 | 0.8901 | 0.8971 | 7.56 | 191.6 |
+
+The split form at ss on the same pump gave 3.77 ppm over 0.2 to 1.2 µs of the settling run and
+11.31 mW over the ten cycles on transistors (loop bench with the routed P delay, "Routed P delay"
+above), and 3.32 ppm in the CI run of 73f07b5. The whole loop closed 7.0 mV below its open-loop
+preset.
