@@ -50,8 +50,8 @@ key in ``signoff/pending``.
      - Logic bench cases counter_slow and counter_fast (fdiv at 0.993 and 1.007 of the reference) and
        freq_write_modulus_29, which pass. The flow bench (bench flow, ``scripts/flow_bench.py``) times
        the routed logic with the two clocks in asynchronous groups (``set_clock_groups -asynchronous``
-       in ``flow/constraint.sdc``). No CI run has judged the flow's rows yet, so that part stands in
-       ``signoff/pending`` (openroad-flow and the flow's synth:spec rows).
+       in ``flow/constraint.sdc``), and every flow row was met in the CI run of b85112c
+       (``runs/flow.md``).
    * - 4
      - The CML cell's output low level stays above 1.1 V, so the first TSPC cell never turns off.
      - Serious
