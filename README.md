@@ -194,8 +194,10 @@ At tt half the step moved lock by 0.055 ppm and model_agreement by 0.71 points (
 inside the tenth of the lock limit and the 2 points that a converged step allows. At the earlier
 100 ps limit and default chgtol, half the step had moved them by 10.7 ppm and 10.5 points. The whole
 transistor loop at tt from commit b99c38c took 155.6 CPU minutes and settled 43 ppm from its
-open-loop preset, with 3.07 ppm over its last microsecond and 12.5 mW. It has not been run to its
-end since the repairs.
+open-loop preset, with 3.07 ppm over its last microsecond and 12.5 mW. After the repairs it ran to
+its end at ss and ff (commit 82d3243, with the earlier bare P delay): +2.44 and +1.68 ppm over the
+last microsecond, 11.30 and 14.86 mW, in 191.6 and 242.6 CPU minutes (`runs/loop.md`). It was not run
+again at tt.
 
 CI on a clean clone of b85112c took 38 minutes 35 seconds of wall time and 209.4 CPU minutes on 8
 cores, with every figure the same as in the run of a3e9f23 that the table names, and the flow bench

@@ -565,8 +565,9 @@ over the last microsecond of the 4 µs run.
 | Corner | Lock (ppm) | Power (mW) | vctrl at the end (V) | Preset vctrl (V) | Mean step (ps) | CPU (min) |
 |---|---|---|---|---|---|---|
 | ss | +2.44 | 11.30 | 0.8901 | 0.8971 | 7.56 | 191.6 |
+| ff | +1.68 | 14.86 | 0.9138 | 0.9229 | 6.43 | 242.6 |
 
-The split form at ss on the same pump gave 3.77 ppm over 0.2 to 1.2 µs of the settling run and
-11.31 mW over the ten cycles on transistors (loop bench with the routed P delay, "Routed P delay"
-above), and 3.32 ppm in the CI run of 73f07b5. The whole loop closed 7.0 mV below its open-loop
-preset.
+The split form on the same pump, in the CI run of b85112c with the routed P delay, gave 3.77 and
+1.78 ppm over 0.2 to 1.2 µs of the settling run at ss and ff, and 11.31 and 14.91 mW over the ten
+cycles on transistors. The whole loop closed 7.0 mV (ss) and 9.1 mV (ff) below its open-loop preset.
+The whole loop at tt was not run again after the repairs.
