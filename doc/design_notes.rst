@@ -890,14 +890,16 @@ Bank search and lock detector arithmetic
    +0.70 % where it had moved to band 8. With fdiv near ref, a 160-cycle window sees about one count
    boundary for 0.6 % of error, so where the boundary falls in the window sets the fit. Both blocks
    now keep every decision on its original cycle. The counter gives the fdiv edges of each ref cycle
-   (at most seven), from a Gray decode of four gate levels. The fit, summed by parts, is the sum of
+   (at most seven), from a Gray decode written as four levels of XOR, where the first form had been
+   mapped as a chain of nine. The fit, summed by parts, is the sum of
    each cycle's edges times k (160 − k), with the weight kept by its own increments, into three
    accumulators that start at each threshold's negative, so the deciding cycle needs only a sign.
    The lock detector adds the edges less one to its difference, with every possible sum formed
    ahead, and compares the difference for equality with the anchor's neighbours, loaded with it.
    Testbenches run against the earlier RTL over a sweep of frequency ratios, with and without the
    count wrapping, gave the same fit and band at every decision and the same lock flag on every
-   cycle, and the logic bench's log matches the earlier one to the picosecond.
+   cycle, and the logic bench's log in the CI run of b85112c matches that of 73f07b5 to the
+   picosecond, apart from file paths and wall times.
 
 Noise and spurs
 ---------------

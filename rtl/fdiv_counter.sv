@@ -51,8 +51,8 @@ module fdiv_counter #(
     end
 
     // Convert back to binary, each bit the XOR of the Gray bits at and above it
-    // The suffix XORs are formed in doubling spans, so that the edge count, which the bank search and
-    // lock detector take in the same cycle, is four gates deep rather than a chain.
+    // The suffix XORs are formed in doubling spans, four levels for twelve bits, so that the edge count,
+    // which the bank search and lock detector take in the same cycle, does not wait on a chain.
     always_comb begin
         decoded = gray_sync;
         for (int level = 0; level < $clog2(Width); level++)

@@ -32,7 +32,7 @@ beside it, so the times are loaded ones. Slack is the flow's own worst over both
 |---|---|---|---|---|---|---|
 | 1 | commit 82d3243, 40 % utilisation | −3.94 | −3.35 / +0.13 | 0 | 56.5 | missed at slow: each modulator stage's loop and the bank search's deciding cycle |
 | 2 | term as value and carry, clip flags from the carry-save form, bank search and lock detector with added pipeline cycles, 30 % utilisation | −0.01 | +0.22 / +0.11 | 0 | 34.7 | met, but the bank search's decisions fell three cycles later and the logic bench's bank_search_sweep_tt failed |
-| 3 | every decision on its original cycle, the fit summed a step at a time | −0.70 | not run to the end | | | missed: the step's 4-operand sum and the Gray decode ahead of the lock detector's subtraction |
+| 3 | every decision on its original cycle, started three times as the RTL changed: the fit summed a step at a time (−2.04 ns after the clock tree, a step of five operands), the lock detector's difference from the decoded count (−0.86 ns after the clock tree, the Gray decode mapped as a chain ahead of a subtraction), and the step written as one four-operand sum | −0.70 (the last start) | not run to the end | | | missed in the bank search's step, each start stopped once its slack was read |
 | 4 | fit summed by parts from each cycle's edges, lock detector from the same edges, modulator sums through one carry-save stage (commit 04e6eb3) | +0.127 | +0.249 / +0.094 | 0 | 22.8 | met |
 
 Runs 2 and 3 were stopped or superseded as the RTL changed. Run 4 is `python3 scripts/flow_bench.py
