@@ -38,19 +38,12 @@ xtie 0 0 vlogic vlogic tie_hi tie_lo sky130_fd_sc_hd__conb_1
 * Bias, PFD, pump and filter as in the top level
 xbias vdda 0 tie_hi ib_osc ib_cml ib_buf ib_amp iref_pump vmid bias
 xpfd vddd 0 ref fdiv cal up upb dn dnb pfd_clkup pfd_clkdn pfd_qup pfd_qdn pfd_core
-* The lock window's input pins, the load that pfd_window puts on the charge path in the whole pfd cell
-* (kit Liberty, sky130_fd_sc_hd tt_025C_1v80: dlygate4sd3_1 pin A 1.641 fF on each flip-flop clock,
-* dfxtp_1 pin D 1.678 fF on each flip-flop output). The window's delay chains switch for about 3 ns after
-* every edge and held the solver's steps short there; the window has no path back into the charge path.
-cwin_clkup pfd_clkup 0 1.641f
-cwin_clkdn pfd_clkdn 0 1.641f
-cwin_qup pfd_qup 0 1.678f
-cwin_qdn pfd_qdn 0 1.678f
-* Start every run with both PFD flip-flops clear, slave latch included, as the pump bench does: the operating
-* point of a flip-flop is bistable, and one that came out set at 0.45 V at ss pumped from time zero and read
-* 106 uA for a 57 uA pump
-.ic v(pfd_qup)=0 v(pfd_qdn)=0 v(xpfd.xffup.a_1283_21#)={vdd} v(xpfd.xffdn.a_1283_21#)={vdd}
-.ic v(xpfd.xffup.a_1108_47#)=0 v(xpfd.xffdn.a_1108_47#)=0
+* The lock window's input pins load the charge path in place of the window
+xwin 0 pfd_clkup pfd_clkdn pfd_qup pfd_qdn pfd_window_pins
+* Start every run with both PFD flip-flops clear, as the pump bench does
+* The operating point of a flip-flop is bistable, and one that came out set at 0.45 V at ss pumped from time
+* zero and read 106 uA for a 57 uA pump.
+.ic v(pfd_qup)=0 v(pfd_qdn)=0 v(xpfd.qbup)={vdd} v(xpfd.qbdn)={vdd}
 xpump vdda 0 up upb dn dnb iref_pump trim4 trim3 trim2 trim1 trim0 tie_lo tie_lo tie_lo vmid
 + out c1top cmp pump
 xfilter 0 out c1top filter

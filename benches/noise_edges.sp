@@ -10,16 +10,16 @@ vddd vddd 0 {vdd}
 vss vss 0 0
 xtie vss vss vddd vddd tie_hi tie_lo sky130_fd_sc_hd__conb_1
 
-* Reference path of the PFD, cell by cell, into its flip-flop
-* The whole pfd cell cost 10 ms a time point here, so its reference path is copied from its cells.
+* Reference path of the PFD into its flip-flop
+* The charge path in lock mode, fdiv held low, so that only the UP side switches
 vref_src ref_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 xref_inv1 ref_src vss vss vddd vddd ref_b sky130_fd_sc_hd__inv_2
 xref_inv2 ref_b vss vss vddd vddd ref_in sky130_fd_sc_hd__inv_2
-xrefa ref_in tie_hi vss vss vddd vddd refn sky130_fd_sc_hd__nand2_1
-xrefc ref_in tie_lo vss vss vddd vddd refcaln sky130_fd_sc_hd__nand2_1
-xrefb refn vss vss vddd vddd refrun sky130_fd_sc_hd__inv_2
-xmuxup refrun tie_lo tie_lo vss vss vddd vddd clkup sky130_fd_sc_hd__mux2_1
-xffup clkup vddd tie_hi vss vss vddd vddd qup sky130_fd_sc_hd__dfrtp_1
+xpfd vddd vss ref_in tie_lo tie_lo up upb dn dnb clkup clkdn qup qdn pfd_core
+xwin vss clkup clkdn qup qdn pfd_window_pins
+cup up vss 20f
+cdn dn vss 20f
+.ic v(qup)=0 v(qdn)=0 v(xpfd.qbup)={vdd} v(xpfd.qbdn)={vdd}
 
 * Last divider cell at its input rate
 vclk_src clk_src 0 pulse(0 {vdd} 1n 100p 100p 1.57n 3.33n)
@@ -33,9 +33,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap klu
-save v(ref_in) v(refrun) v(clkup) v(fdiv_f)
+save v(ref_in) v(xpfd.selup) v(clkup) v(fdiv_f)
 tran 5p 24n 0 5p
-wrdata edges.dat v(ref_in) v(refrun) v(clkup) v(fdiv_f)
+wrdata edges.dat v(ref_in) v(xpfd.selup) v(clkup) v(fdiv_f)
 rusage time
 .endc
 .end

@@ -1,96 +1,108 @@
-PFD block bench
-
-.param offset=0 calsel=0
+PFD block bench: pulse widths with cal high and in lock
 
 * Supplies
 Vddd vddd 0 {vdd}
 Vdrive vdrive 0 {vdd}
 
-* Drive the inputs through kit inverters
-Vrefin refin 0 PULSE({vdd} 0 1n 100p 100p 4.9n 10n)
-Vdivin divin 0 PULSE({vdd} 0 {1n+offset} 100p 100p 4.9n 10n)
-Vcalin calin 0 {vdd*(1-calsel)}
-Xrefdrive refin 0 0 vdrive vdrive ref sky130_fd_sc_hd__inv_2
-Xdivdrive divin 0 0 vdrive vdrive fdiv sky130_fd_sc_hd__inv_2
+* Drive ref and fdiv through matched kit inv_16 drivers
+* inv_16 keeps the drivers' own mismatch small beside the PFD's, since each of its fingers draws its own.
+* With cal high, ref rises at 1 and 5 ns; cal falls at 7.5 ns with both inputs low, and ref and fdiv rise
+* together at 9 and 13 ns. The second pair of each mode is read, because the first pair after the select
+* switches still sees the stack node of the input it has just disabled.
+Vrefin refin 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 3n 0 3.1n {vdd} 5n {vdd} 5.1n 0 7n 0 7.1n {vdd}
++ 9n {vdd} 9.1n 0 11n 0 11.1n {vdd} 13n {vdd} 13.1n 0 15n 0 15.1n {vdd})
+Vdivin divin 0 PWL(0 {vdd} 9n {vdd} 9.1n 0 11n 0 11.1n {vdd} 13n {vdd} 13.1n 0 15n 0 15.1n {vdd})
+Vcalin calin 0 PWL(0 0 7.5n 0 7.6n {vdd})
+Xrefdrive refin 0 0 vdrive vdrive ref sky130_fd_sc_hd__inv_16
+Xdivdrive divin 0 0 vdrive vdrive fdiv sky130_fd_sc_hd__inv_16
 Xcaldrive calin 0 0 vdrive vdrive cal sky130_fd_sc_hd__inv_2
 
 Xdut vddd 0 ref fdiv cal up upb dn dnb up_late dn_late pfd
+.ic v(xdut.qup)=0 v(xdut.qdn)=0 v(xdut.xcore.qbup)={vdd} v(xdut.xcore.qbdn)={vdd}
 
-* Load each output with a pump switch gate and its wire
-Xloadup 0 up 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xloadupb 0 upb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xloaddn 0 dn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xloaddnb 0 dnb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwire_up up 0 5f
-cwire_upb upb 0 5f
-cwire_dn dn 0 5f
-cwire_dnb dnb 0 5f
+* Load both outputs with the pump's UP input and its wire
+* The pump's UP input is the larger of its two, and the same load on both keeps the bench's own offset out
+* of the width difference.
+Xlupa lupa up vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xlupb lupa up 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xlupc lupc up vddd vddd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xlupd lupc up 0 0 sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xldna ldna dn vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xldnb ldna dn 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xldnc ldnc dn vddd vddd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xldnd ldnc dn 0 0 sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+cw_lupa lupa 0 10f
+cw_lupc lupc 0 5f
+cw_ldna ldna 0 10f
+cw_ldnc ldnc 0 5f
+cwire_up up 0 4f
+cwire_upb upb 0 4f
+cwire_dn dn 0 4f
+cwire_dnb dnb 0 4f
+
+* Load the late flags with a logic input and its wire
+Xloadlateup up_late 0 0 vdrive vdrive up_late_in sky130_fd_sc_hd__buf_1
+Xloadlatedn dn_late 0 0 vdrive vdrive dn_late_in sky130_fd_sc_hd__buf_1
+cwire_up_late up_late 0 5f
+cwire_dn_late dn_late 0 5f
 
 .control
 set num_threads=1
 option method=trap
-set labels = ( m1000 m100 m20 0 p20 p100 p1000 )
-let index = 0
-
-* Sweep the phase offset of fdiv behind ref
-foreach off -1000e-12 -100e-12 -20e-12 0 20e-12 100e-12 1000e-12
-  let index = index + 1
-  alterparam offset = $off
-  reset
-  tran 2p 20n 0 5p
-  let half = 0.5*v(vddd)[0]
-  meas tran up_rise when v(up)=half rise=1 from=9.5n
-  meas tran up_fall when v(up)=half fall=1 from=9.5n
-  meas tran dn_rise when v(dn)=half rise=1 from=9.5n
-  meas tran dn_fall when v(dn)=half fall=1 from=9.5n
-  let net = ((up_fall - up_rise) - (dn_fall - dn_rise))*1e12
-  echo "net_$labels[$&index]_ps = $&net"
-
-  * Keep the zero-offset figures in variables, because the next run opens a new plot
-  if index = 4
-    meas tran ref_rise when v(ref)=half rise=1 from=9.5n
-    meas tran upb_fall when v(upb)=half fall=1 from=9.5n
-    meas tran upb_rise when v(upb)=half rise=1 from=9.5n
-    meas tran dnb_fall when v(dnb)=half fall=1 from=9.5n
-    meas tran dnb_rise when v(dnb)=half rise=1 from=9.5n
-    meas tran idd avg i(vddd) from=10n to=20n
-    let up_width = (up_fall - up_rise)*1e12
-    let dn_width = (dn_fall - dn_rise)*1e12
-    let min_width = min(up_width, dn_width)
-    let ref_to_up = (up_rise - ref_rise)*1e12
-    let skew = vector(4)
-    let skew[0] = abs(upb_fall - up_rise)
-    let skew[1] = abs(upb_rise - up_fall)
-    let skew[2] = abs(dnb_fall - dn_rise)
-    let skew[3] = abs(dnb_rise - dn_fall)
-    let up_skew = max(skew[0], skew[1])*1e12
-    let dn_skew = max(skew[2], skew[3])*1e12
-    let idd_ua = -idd*1e6
-    set zero_figures = ( "up_width_ps = $&up_width" "dn_width_ps = $&dn_width" "min_width_ps = $&min_width" "ref_to_up_ps = $&ref_to_up" "up_skew_ps = $&up_skew" "dn_skew_ps = $&dn_skew" "idd_ua = $&idd_ua" )
-  end
-end
-
-* Print the zero-offset figures
-foreach line $zero_figures
-  echo "$line"
-end
-
-* Select ref for both flip-flops, with fdiv 1 ns late
-alterparam offset = 1000e-12
-alterparam calsel = 1
-reset
-tran 2p 20n 0 5p
+tran 2p 16n 0 5p
 let half = 0.5*v(vddd)[0]
-meas tran cal_up_rise when v(up)=half rise=1 from=9.5n
-meas tran cal_up_fall when v(up)=half fall=1 from=9.5n
-meas tran cal_dn_rise when v(dn)=half rise=1 from=9.5n
-meas tran cal_dn_fall when v(dn)=half fall=1 from=9.5n
-let cal_up = (cal_up_fall - cal_up_rise)*1e12
-let cal_dn = (cal_dn_fall - cal_dn_rise)*1e12
-let cal_net = cal_up - cal_dn
-echo "cal_up_width_ps = $&cal_up"
-echo "cal_dn_width_ps = $&cal_dn"
-echo "cal_net_ps = $&cal_net"
+
+* Time both pairs
+* A failed measure keeps its old value, so each edge starts at zero and must land inside its pair's window.
+let calupr = 0
+let calupf = 0
+let caldnr = 0
+let caldnf = 0
+let lockupr = 0
+let lockupf = 0
+let lockdnr = 0
+let lockdnf = 0
+let refrise = 0
+meas tran calupr when v(up)=half rise=1 from=4.8n to=7n
+meas tran calupf when v(up)=half fall=1 from=4.8n to=7n
+meas tran caldnr when v(dn)=half rise=1 from=4.8n to=7n
+meas tran caldnf when v(dn)=half fall=1 from=4.8n to=7n
+meas tran lockupr when v(up)=half rise=1 from=12.8n to=15n
+meas tran lockupf when v(up)=half fall=1 from=12.8n to=15n
+meas tran lockdnr when v(dn)=half rise=1 from=12.8n to=15n
+meas tran lockdnf when v(dn)=half fall=1 from=12.8n to=15n
+meas tran refrise when v(ref)=half rise=1 from=4.8n to=7n
+meas tran idd avg i(vddd) from=11n to=15n
+if calupr = 0 or caldnr = 0 or lockupr = 0 or lockdnr = 0 or refrise = 0
+  echo "Error: a pulse of the calibration or lock pair did not start inside its window"
+  quit 1
+end
+if calupf <= calupr or caldnf <= caldnr or lockupf <= lockupr or lockdnf <= lockdnr
+  echo "Error: a pulse of the calibration or lock pair did not end inside its window"
+  quit 1
+end
+
+* Compare UP with DN
+let calup = 1e12*(calupf - calupr)
+let caldn = 1e12*(caldnf - caldnr)
+let lockup = 1e12*(lockupf - lockupr)
+let lockdn = 1e12*(lockdnf - lockdnr)
+let reset = (calup + caldn)/2
+let mismatch = 100*(calup - caldn)/reset
+let offset = (lockup - lockdn) - (calup - caldn)
+let delay = 1e12*(calupr - refrise)
+let iddua = -1e6*idd
+
+* Print the figures
+echo "up_width_ps = $&calup"
+echo "dn_width_ps = $&caldn"
+echo "lock_up_width_ps = $&lockup"
+echo "lock_dn_width_ps = $&lockdn"
+echo "reset_ps = $&reset"
+echo "width_mismatch_pct = $&mismatch"
+echo "lock_offset_ps = $&offset"
+echo "ref_to_up_ps = $&delay"
+echo "idd_ua = $&iddua"
 .endc
 
 .end

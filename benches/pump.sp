@@ -18,18 +18,26 @@ cw_iref iref 0 20f
 cw_vmid vmid 0 20f
 
 * Reference and divided clock drivers
+* The sources are inverted by matched kit inv_16 drivers. The PFD's select inputs load each pin with about
+* 100 fF, and through kit inv_2 pairs the pins' slow edges and the drivers' own mismatch spread the lock
+* pair's UP/DN width difference by 12 ps sigma at ss (PFD prototype runs, 20 samples), against 1 ps with inv_16.
 * With cal high the PFD sees ref on both inputs: the edge at 0.2 ns clears both flip-flops, and the one at
-* 2 ns gives the measured pair of pulses about 0.7 ns later.
-* With cal low, ref alone then holds UP from 5.5 ns and fdiv alone holds DN from 9.9 ns, for the static currents.
-* Each current is read about 1.5 to 2.3 ns after the pump switches it on, when the slow corner has settled too.
-Vrefin refin 0 PWL(0 0 0.2n 0 0.3n {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd} 3.5n {vdd} 3.6n 0
-+ 5.5n 0 5.6n {vdd} 8.8n {vdd} 8.9n 0)
-Vdivin divin 0 PWL(0 0 8.5n 0 8.6n {vdd} 9.1n {vdd} 9.2n 0 9.9n 0 10n {vdd})
+* 2 ns gives the calibration pair. cal falls at 5.1 ns, while both inputs are low and 0.9 ns before the
+* next edge, so that the select never switches under a clock.
+* With cal low, ref and fdiv rise together at 6 and 8.5 ns, through the matched drivers, and the second is
+* the pair that the loop sees in lock. The first pair after the select switches is not steady: the select
+* input that has just been disabled still holds charge on its stack node, and it delayed the ref edge by 18 ps
+* on the weak bench drivers (tt). Then ref alone holds UP from 12 ns and fdiv alone holds DN from 16.4 ns,
+* for the static currents. Each current is read about 1.5 to 2.3 ns after the pump switches it on, when the slow corner has
+* settled too.
+Vrefin refin 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0 1n 0 1.1n {vdd} 2n {vdd} 2.1n 0 3.5n 0
++ 3.6n {vdd} 6n {vdd} 6.1n 0 7n 0 7.1n {vdd} 8.5n {vdd} 8.6n 0 10n 0
++ 10.1n {vdd} 12n {vdd} 12.1n 0 15.3n 0 15.4n {vdd})
+Vdivin divin 0 PWL(0 {vdd} 6n {vdd} 6.1n 0 7n 0 7.1n {vdd} 8.5n {vdd} 8.6n 0 10n 0
++ 10.1n {vdd} 15n {vdd} 15.1n 0 15.6n 0 15.7n {vdd} 16.4n {vdd} 16.5n 0)
 Vcalin calin 0 PWL(0 {vdd} 5.1n {vdd} 5.2n 0)
-Xref1 refin 0 0 vddd vddd refn sky130_fd_sc_hd__inv_2
-Xref2 refn 0 0 vddd vddd ref sky130_fd_sc_hd__inv_2
-Xdiv1 divin 0 0 vddd vddd divn sky130_fd_sc_hd__inv_2
-Xdiv2 divn 0 0 vddd vddd fdiv sky130_fd_sc_hd__inv_2
+Xref refin 0 0 vddd vddd ref sky130_fd_sc_hd__inv_16
+Xdiv divin 0 0 vddd vddd fdiv sky130_fd_sc_hd__inv_16
 Xcal1 calin 0 0 vddd vddd caln sky130_fd_sc_hd__inv_2
 Xcal2 caln 0 0 vddd vddd pfdcal sky130_fd_sc_hd__inv_2
 
@@ -49,22 +57,16 @@ Xtrim1 tin1 0 0 vddd vddd trim1 sky130_fd_sc_hd__inv_2
 Xtrim0 tin0 0 0 vddd vddd trim0 sky130_fd_sc_hd__inv_2
 
 * Device under test
-* The PFD's charge path; the lock window does not bear on the static phase error
+* The PFD's charge path, with the lock window's input pins as its load; the window itself does not bear on
+* the static phase error
 Xpfd vddd 0 ref fdiv pfdcal up upb dn dnb pfd_clkup pfd_clkdn pfd_qup pfd_qdn pfd_core
-* The lock window's input pins, the load that pfd_window puts on the charge path in the whole pfd cell
-* (kit Liberty, sky130_fd_sc_hd tt_025C_1v80: dlygate4sd3_1 pin A 1.641 fF on each flip-flop clock,
-* dfxtp_1 pin D 1.678 fF on each flip-flop output). The window's delay chains switch for about 3 ns after
-* every edge and held the solver's steps short there; the window has no path back into the charge path.
-cwin_clkup pfd_clkup 0 1.641f
-cwin_clkdn pfd_clkdn 0 1.641f
-cwin_qup pfd_qup 0 1.678f
-cwin_qdn pfd_qdn 0 1.678f
-* Start every run with both PFD flip-flops clear, slave latch included
+Xwin 0 pfd_clkup pfd_clkdn pfd_qup pfd_qdn pfd_window_pins
+* Start every run with both PFD flip-flops clear
 * The operating point of a flip-flop is bistable, and in some runs it came out set. The pump then ran UP or
 * DN from time zero to the first edge, and the dummy (0.31 V against 0.48 V) had not settled by the measured
-* pair, which lost a whole pulse (ss samples 1 and 2 at 0.45 V, 2 and 3 at 1.25 V).
-.ic v(pfd_qup)=0 v(pfd_qdn)=0 v(xpfd.xffup.a_1283_21#)={vdd} v(xpfd.xffdn.a_1283_21#)={vdd}
-.ic v(xpfd.xffup.a_1108_47#)=0 v(xpfd.xffdn.a_1108_47#)=0
+* pair, which lost a whole pulse (ss samples 1 and 2 at 0.45 V, 2 and 3 at 1.25 V). Each output and its
+* inverted copy are set, and the arming nodes are left to the operating point.
+.ic v(pfd_qup)=0 v(pfd_qdn)=0 v(xpfd.qbup)={vdd} v(xpfd.qbdn)={vdd}
 * Wires between the PFD and the pump, as at the top level
 cw_up up 0 4f
 cw_upb upb 0 4f
@@ -92,6 +94,8 @@ let vhalf = vsupply/2
 set vhalf = "$&vhalf"
 
 * Measure the untrimmed pump at code 16 at three output voltages
+* Each run reads the cal-high pair, whose charge the search starts from, and then with cal low the aligned
+* pair of lock, whose charge gives untrimmed_ps.
 set untrimmed = 0
 alter vtrim4 dc = 0
 alter vtrim3 dc = $vsup
@@ -100,17 +104,32 @@ alter vtrim1 dc = $vsup
 alter vtrim0 dc = $vsup
 foreach vo 0.45 0.85 1.25
   alter @vout[dc] = $vo
-  tran 0.1n 5n 0 0.1n
+  tran 0.1n 11.5n 0 0.1n
   rusage time traniter
+
+  * Read both pairs
+  * A failed measure keeps its vector's old value and an integral past the run's end reads 0, so each
+  * charge starts at 1 C and the run's last time point is checked.
+  let qcycle = 1
+  let qlock = 1
   meas tran qcycle integ i(vout) from=2.2n to=5n
+  meas tran qlock integ i(vout) from=8.7n to=11.5n
+  let tlast = time[length(time) - 1]
+  if tlast < 11.499e-9 or qcycle = 1 or qlock = 1
+    echo "Error: the code-16 run at $vo V ended at $&tlast s or left a pair's charge unread"
+    quit 1
+  end
   if $vo = 0.45
     set quntrimmed045 = "$&qcycle"
+    set qlock16045 = "$&qlock"
   end
   if $vo = 0.85
     set quntrimmed085 = "$&qcycle"
+    set qlock16085 = "$&qlock"
   end
   if $vo = 1.25
     set quntrimmed125 = "$&qcycle"
+    set qlock16125 = "$&qlock"
   end
   destroy all
 end
@@ -210,67 +229,144 @@ if $lomeasured = 1
 end
 echo "search ends at code $code after $trials trials"
 
-* Measure charge and static currents at the trimmed code at three output voltages
+* Measure at the trimmed code at three output voltages
+* Each run reads the cal-high pair that the chip trims on, then with cal low the aligned pair of lock, and
+* then the static currents.
 let chosen = $code
 foreach bit 0 1 2 3 4
   let level = $vsup*(1 - (floor(chosen/2^$bit) - 2*floor(chosen/2^($bit + 1))))
   alter vtrim$bit dc = $&level
 end
 set worst = 0
+set worstcalibration = 0
+set worstshift = 0
 set worstmismatch = 0
 foreach vo 0.45 0.85 1.25
   alter @vout[dc] = $vo
-  tran 0.1n 12.9n 0 0.1n
+  tran 0.1n 19.4n 0 0.1n
   rusage time traniter
-  meas tran qcycle integ i(vout) from=2.2n to=5n
-  meas tran iup avg i(vout) from=7.7n to=8.5n
-  meas tran idn avg i(vout) from=12.1n to=12.9n
+
+  * Read the charges and currents, each from 1 so that a failed measure shows, as in the code-16 runs
+  let qcal = 1
+  let qlock = 1
+  let iup = 1
+  let idn = 1
+  meas tran qcal integ i(vout) from=2.2n to=5n
+  meas tran qlock integ i(vout) from=8.7n to=11.5n
+  meas tran iup avg i(vout) from=14.2n to=15n
+  meas tran idn avg i(vout) from=18.6n to=19.4n
+  let tlast = time[length(time) - 1]
+  if tlast < 19.399e-9 or qcal = 1 or qlock = 1 or iup = 1 or idn = 1
+    echo "Error: the run at code $code and $vo V ended at $&tlast s or left a charge or current unread"
+    quit 1
+  end
+
+  * Time the lock pair's pulses at the PFD's outputs and at the pump's switch gates
+  * upl falls and dnh rises while their switches are on. Each edge time starts at 1 s, and every edge must
+  * lie between the calibration pair's settling and the end of the lock window.
+  if $vo = 0.85
+    let uprise = 1
+    let upfall = 1
+    let dnrise = 1
+    let dnfall = 1
+    let uplfall = 1
+    let uplrise = 1
+    let dnhrise = 1
+    let dnhfall = 1
+    meas tran uprise when v(up)=$vhalf rise=1 td=8n
+    meas tran upfall when v(up)=$vhalf fall=1 td=8n
+    meas tran dnrise when v(dn)=$vhalf rise=1 td=8n
+    meas tran dnfall when v(dn)=$vhalf fall=1 td=8n
+    meas tran uplfall when v(xpump.upl)=$vhalf fall=1 td=8n
+    meas tran uplrise when v(xpump.upl)=$vhalf rise=1 td=8n
+    meas tran dnhrise when v(xpump.dnh)=$vhalf rise=1 td=8n
+    meas tran dnhfall when v(xpump.dnh)=$vhalf fall=1 td=8n
+    if upfall <= uprise or upfall > 11.5e-9 or dnfall <= dnrise or dnfall > 11.5e-9
+      echo "Error: the lock pair's UP and DN pulses at 0.85 V were not found between 8 and 11.5 ns"
+      quit 1
+    end
+    if uplrise <= uplfall or uplrise > 11.5e-9 or dnhfall <= dnhrise or dnhfall > 11.5e-9
+      echo "Error: the lock pair's pulses at the pump's gates at 0.85 V were not found between 8 and 11.5 ns"
+      quit 1
+    end
+    let upwidth = 1e12*(upfall - uprise)
+    let dnwidth = 1e12*(dnfall - dnrise)
+    let upgatewidth = 1e12*(uplrise - uplfall)
+    let dngatewidth = 1e12*(dnhfall - dnhrise)
+    set upwidth = "$&upwidth"
+    set dnwidth = "$&dnwidth"
+    set upgatewidth = "$&upgatewidth"
+    set dngatewidth = "$&dngatewidth"
+  end
+
+  * Convert to phase against this run's Icp
   let icp = (iup - idn)/2
   let mismatch = 100*(iup + idn)/icp
-  let phase = 1e12*qcycle/icp
-  let absphase = abs(phase)
-  let absmismatch = abs(mismatch)
+  let calibration = 1e12*qcal/icp
+  let phase = 1e12*qlock/icp
+  let shift = phase - calibration
   let iupua = 1e6*iup
   let idnua = -1e6*idn
   if $vo = 0.45
-    let phasefirst = 1e12*$quntrimmed045/icp
+    let phasefirst = 1e12*$qlock16045/icp
     set icp045 = "$&icp"
     set mismatch045 = "$&mismatch"
+    set calibration045 = "$&calibration"
     set phase045 = "$&phase"
+    set shift045 = "$&shift"
   end
   if $vo = 0.85
-    let phasefirst = 1e12*$quntrimmed085/icp
+    let phasefirst = 1e12*$qlock16085/icp
     set icp085 = "$&icp"
     set mismatch085 = "$&mismatch"
+    set calibration085 = "$&calibration"
     set phase085 = "$&phase"
+    set shift085 = "$&shift"
     set iup085 = "$&iupua"
     set idn085 = "$&idnua"
   end
   if $vo = 1.25
-    let phasefirst = 1e12*$quntrimmed125/icp
+    let phasefirst = 1e12*$qlock16125/icp
     set icp125 = "$&icp"
     set mismatch125 = "$&mismatch"
+    set calibration125 = "$&calibration"
     set phase125 = "$&phase"
+    set shift125 = "$&shift"
   end
-  let absfirst = abs(phasefirst)
-  echo "code $code at $vo V: iup $&iupua uA, idn $&idnua uA, mismatch $&mismatch %, phase $&phase ps, code 16 phase $&phasefirst ps"
+  echo "code $code at $vo V: iup $&iupua uA, idn $&idnua uA, mismatch $&mismatch %, calibration $&calibration ps, lock $&phase ps, code 16 lock $&phasefirst ps"
+
+  * Keep the worst magnitudes
+  let magnitude = abs(phase)
   let previous = $worst
-  if absphase > previous
-    set worst = "$&absphase"
+  if magnitude > previous
+    set worst = "$&magnitude"
   end
+  let magnitude = abs(calibration)
+  let previous = $worstcalibration
+  if magnitude > previous
+    set worstcalibration = "$&magnitude"
+  end
+  let magnitude = abs(shift)
+  let previous = $worstshift
+  if magnitude > previous
+    set worstshift = "$&magnitude"
+  end
+  let magnitude = abs(mismatch)
   let previous = $worstmismatch
-  if absmismatch > previous
-    set worstmismatch = "$&absmismatch"
+  if magnitude > previous
+    set worstmismatch = "$&magnitude"
   end
+  let magnitude = abs(phasefirst)
   let previous = $untrimmed
-  if absfirst > previous
-    set untrimmed = "$&absfirst"
+  if magnitude > previous
+    set untrimmed = "$&magnitude"
   end
   destroy all
 end
 
 * Print figures
-* The code-16 charge is scaled by the trimmed Icp at the same voltage, which is within 1 % per 2 codes of its own.
+* The code-16 lock charge is scaled by the trimmed Icp at the same voltage, which is within 1 % per 2 codes
+* of its own.
 let icpua = 1e6*$icp085
 echo "icp_ua = $&icpua"
 echo "iup_ua = $iup085"
@@ -280,10 +376,22 @@ echo "static_mismatch_pct_045 = $mismatch045"
 echo "static_mismatch_pct_085 = $mismatch085"
 echo "static_mismatch_pct_125 = $mismatch125"
 echo "static_mismatch_pct = $worstmismatch"
+echo "calibration_phase_ps_045 = $calibration045"
+echo "calibration_phase_ps_085 = $calibration085"
+echo "calibration_phase_ps_125 = $calibration125"
+echo "calibration_phase_ps = $worstcalibration"
 echo "phase_ps_045 = $phase045"
 echo "phase_ps_085 = $phase085"
 echo "phase_ps_125 = $phase125"
 echo "phase_error_ps = $worst"
+echo "lock_less_calibration_ps_045 = $shift045"
+echo "lock_less_calibration_ps_085 = $shift085"
+echo "lock_less_calibration_ps_125 = $shift125"
+echo "lock_less_calibration_ps = $worstshift"
+echo "up_width_ps = $upwidth"
+echo "dn_width_ps = $dnwidth"
+echo "up_gate_width_ps = $upgatewidth"
+echo "dn_gate_width_ps = $dngatewidth"
 echo "untrimmed_ps = $untrimmed"
 .endc
 

@@ -50,20 +50,13 @@ Xtrim1 tin1 0 0 vddd vddd trim1 sky130_fd_sc_hd__inv_2
 Xtrim0 tin0 0 0 vddd vddd trim0 sky130_fd_sc_hd__inv_2
 
 * Device under test
-* The PFD's charge path; the lock window does not bear on the calibration
+* The PFD's charge path, with the lock window's input pins as its load; the window itself does not bear on
+* the calibration
 Xpfd vddd 0 ref fdiv pfdcal up upb dn dnb pfd_clkup pfd_clkdn pfd_qup pfd_qdn pfd_core
-* The lock window's input pins, the load that pfd_window puts on the charge path in the whole pfd cell
-* (kit Liberty, sky130_fd_sc_hd tt_025C_1v80: dlygate4sd3_1 pin A 1.641 fF on each flip-flop clock,
-* dfxtp_1 pin D 1.678 fF on each flip-flop output). The window's delay chains switch for about 3 ns after
-* every edge and held the solver's steps short there; the window has no path back into the charge path.
-cwin_clkup pfd_clkup 0 1.641f
-cwin_clkdn pfd_clkdn 0 1.641f
-cwin_qup pfd_qup 0 1.678f
-cwin_qdn pfd_qdn 0 1.678f
-* Start every run with both PFD flip-flops clear, slave latch included, as the pump bench does: the
-* operating point of a flip-flop is bistable, and one that comes out set pumps from time zero
-.ic v(pfd_qup)=0 v(pfd_qdn)=0 v(xpfd.xffup.a_1283_21#)={vdd} v(xpfd.xffdn.a_1283_21#)={vdd}
-.ic v(xpfd.xffup.a_1108_47#)=0 v(xpfd.xffdn.a_1108_47#)=0
+Xwin 0 pfd_clkup pfd_clkdn pfd_qup pfd_qdn pfd_window_pins
+* Start every run with both PFD flip-flops clear, as the pump bench does
+* The operating point of a flip-flop is bistable, and one that comes out set pumps from time zero.
+.ic v(pfd_qup)=0 v(pfd_qdn)=0 v(xpfd.qbup)={vdd} v(xpfd.qbdn)={vdd}
 * Wires between the PFD and the pump, as at the top level
 cw_up up 0 4f
 cw_upb upb 0 4f

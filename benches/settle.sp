@@ -23,17 +23,10 @@ xref_inv2 ref_b 0 0 vlogic vlogic ref_in sky130_fd_sc_hd__inv_2
 xtie 0 0 vlogic vlogic tie_hi tie_lo sky130_fd_sc_hd__conb_1
 
 * bias, the phase detector's charge path, pump and filter on transistors, wired as in the top level; the
-* phase detector's lock window is left out, its input pins kept as load (below)
+* phase detector's lock window is left out, its input pins kept as load
 xbias vdda 0 tie_hi ib_osc ib_cml ib_buf ib_amp iref_pump vmid bias
 xpfd vddd 0 ref_in fdiv tie_lo up upb dn dnb pfd_clkup pfd_clkdn pfd_qup pfd_qdn pfd_core
-* The lock window's input pins, the load that pfd_window puts on the charge path in the whole pfd cell
-* (kit Liberty, sky130_fd_sc_hd tt_025C_1v80: dlygate4sd3_1 pin A 1.641 fF on each flip-flop clock,
-* dfxtp_1 pin D 1.678 fF on each flip-flop output). The window's delay chains switch for about 3 ns after
-* every edge and held the solver's steps short there; the window has no path back into the charge path.
-cwin_clkup pfd_clkup 0 1.641f
-cwin_clkdn pfd_clkdn 0 1.641f
-cwin_qup pfd_qup 0 1.678f
-cwin_qdn pfd_qdn 0 1.678f
+xwin 0 pfd_clkup pfd_clkdn pfd_qup pfd_qdn pfd_window_pins
 xpump vdda 0 up upb dn dnb iref_pump @TRIM@ tie_lo tie_lo tie_lo vmid @PUMP_OUT@ c1top cmp pump
 @METER@
 xfilter 0 vctrl c1top filter

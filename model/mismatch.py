@@ -15,19 +15,19 @@ ROW = "pump_static_mismatch"
 # from its digest, so measure the samples again after every change of the pump and type in the new figure,
 # run and digests together. The merge of the extraction's fingers is among them, because it alone moved the
 # worst sample from 14.72 % (CI run of 781bb0d, flat extraction) to 16.02 %. So are the pump bench and the
-# PFD's charge path: the kit draws each device's mismatch in the order of the bench's netlist, so that taking
-# the lock window's devices out of the bench gave every pump device new draws, and the worst sample moved
-# from 16.02 % (ss sample 5) to 18.17 % (ss sample 10).
-WORST_SAMPLE_PCT = 18.17
-WORST_SAMPLE_RUN = ("pump bench, ss, sample 10, merged extraction, from 10 samples at each of tt, ss and ff, the bench "
-                    "with the PFD's charge path (CI run of 636fcaf on a clean clone, as first measured by signoff sim "
-                    "at commit 90db033)")
+# PFD's charge path: the kit draws each device's mismatch in the order of the bench's netlist. With the
+# kit-cell charge path the worst sample was 18.17 % (ss sample 10, CI run of 636fcaf); with the hand-sized
+# charge path and the resized switch drivers it is 10.62 % (ss sample 5).
+WORST_SAMPLE_PCT = 10.62
+WORST_SAMPLE_RUN = ("pump bench, ss, sample 5, merged extraction, from 10 samples at each of tt, ss and ff, the bench "
+                    "with the hand-sized charge path and matched inv_16 drivers (signoff sim on the tree of the "
+                    "commit that typed it in, runs/pfd_charge_path.md)")
 PUMP_FILES = {
-    "spice/pump.spice": "069e9d5e231bd4d35d7078f18a590332f5f534c7357c24148414a6989ee81104",
+    "spice/pump.spice": "7cc56697fba432dc7c0b44aad9cf6efc4d7bcb2e05f11f52493d8c343f148ead",
     "layout/pump.tcl": "87cee8965998987a143748270b6ef1c0e48cbc0e09521a4667403b3dc4657e35",
     "scripts/merge_extraction.py": "ce07dc2f682d2b40f1418910a00e35be9ffc9f7ffa14a6b870302bd55230e66b",
-    "spice/pfd_core.spice": "be4d40e85c9a144a74e5ffff96e915331f1edf312186e74133c98ae17d751915",
-    "benches/pump.sp": "dacaccecbe12f8ede079e170602a515e30fc789d6a2cf95deec7bd7ee963e825",
+    "spice/pfd_core.spice": "cd94b10993e1cbc56a3797a952f667babbb7af463c48661e88fb2410d68414f1",
+    "benches/pump.sp": "c40a20f8ea9a828bc941fbbf5b2feb30e3f079e00a028215b13404d3ca57d16a",
 }
 
 # Offsets kept out of the slope fits, where the reset pulse bends the curve

@@ -23,6 +23,8 @@ LOGIC_SOURCES = [ROOT / "rtl" / name for name in (
     "reset_sync.sv", "lfsr.sv", "modulator.sv", "fdiv_counter.sv", "registers.sv", "sequencer.sv", "bank_search.sv",
     "pump_trim.sv", "lock_detect.sv", "synth_logic.sv")]
 LOGIC_TESTS = ROOT / "tests" / "logic"
+# Seed cocotb's random with a constant (COCOTB_RANDOM_SEED), because it otherwise comes from the clock
+LOGIC_SEED = 1
 
 
 def read_cases(path=CASES):
@@ -130,6 +132,7 @@ def run_logic_cases(folder, testcase=None):
                  timescale=("1ns", "1ps"), always=True)
     results = runner.test(test_module="logic_cases", hdl_toplevel="synth_logic", build_dir=build,
                           test_dir=LOGIC_TESTS, testcase=testcase, results_xml=str(build / "results.xml"),
+                          seed=LOGIC_SEED,
                           extra_env={"PYTHONPATH": os.pathsep.join([str(ROOT), str(LOGIC_TESTS)]),
                                      "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"})
     return read_results(results)

@@ -90,8 +90,9 @@ def p_delay(corner):
 
 # Start with both phase-detector flops clear, so that the operating point leaves no pump pulse pending: in the
 # whole netlist through the pfd cell's nets, in the settling deck through the nets of its pfd_core
-PFD_CLEAR = "v(xtop.xpfd.qup)=0 v(xtop.xpfd.qdn)=0 v(xtop.xpfd.xcore.kill)=0"
-PFD_CORE_CLEAR = "v(pfd_qup)=0 v(pfd_qdn)=0 v(xpfd.kill)=0"
+PFD_CLEAR = ("v(xtop.xpfd.qup)=0 v(xtop.xpfd.qdn)=0 v(xtop.xpfd.xcore.qbup)={high} "
+             "v(xtop.xpfd.xcore.qbdn)={high}")
+PFD_CORE_CLEAR = "v(pfd_qup)=0 v(pfd_qdn)=0 v(xpfd.qbup)={high} v(xpfd.qbdn)={high}"
 
 # Divider state for the operating point, as in the divider bench. With the clocks static each flop loop
 # has only a metastable DC solution, and at ff the preset run's operating point failed source stepping
@@ -134,15 +135,8 @@ xp0_buf p0_raw 0 0 vlogic vlogic p0 sky130_fd_sc_hd__buf_2"""
 # limit stays at 100 ps or below either way, since a longer step can cross the divided ramp.
 SENSE_NODES = (["ref_b", "ref_in", "fdiv_raw", "fdiv", "up", "dn", "upb", "dnb"]
                + [f"pfd_{node}" for node in ("clkup", "clkdn", "qup", "qdn")]
-               + [f"xpfd.{node}" for node in ("refn", "refrun", "divn", "divrun",
-                                              "kill", "killb", "upn", "dnn")]
-               + [f"xpfd.{flop}.{node}" for flop in ("xffup", "xffdn")
-                  for node in ("a_27_47#", "a_193_47#", "a_1108_47#", "a_1283_21#", "a_543_47#", "a_761_289#",
-                               "a_651_413#", "a_1462_47#")]
-               + [f"xpfd.{mux}.{node}" for mux in ("xmuxup", "xmuxdn")
-                  for node in ("a_218_374#", "a_218_47#", "a_439_47#", "a_505_21#", "a_535_374#", "a_76_199#")]
-               + [f"xpfd.xhold.{node}" for node in ("a_109_341#", "a_109_47#", "a_265_341#", "a_265_47#", "a_27_47#",
-                                                     "a_421_341#", "a_421_47#")]
+               + [f"xpfd.{node}" for node in ("calb", "calon", "selup", "seldn", "armup", "armdn", "qbup", "qbdn",
+                                              "rstn", "rst", "upn", "dnn")]
                + [f"xpump.{node}" for node in ("upl", "upm", "dnh", "dnm")])
 SENSE_REF_WINDOW_S = (0.1e-9, 1.5e-9)
 SENSE_FDIV_WINDOW_S = (0.33e-9, 1.5e-9)
@@ -335,7 +329,7 @@ def start_state(vdd):
     cells = [CML_STATE.format(cell="xtop.xdivider.xcell0", high=vdd, low=round(vdd - 0.52, 4))]
     cells += [TSPC_STATE.format(cell=f"xtop.xdivider.xcell{index}", high=vdd) for index in (1, 2, 3)]
     kick = f"v(xtop.tankp)={vdd + 0.05:.4f} v(xtop.tankn)={vdd - 0.05:.4f}"
-    return " ".join([kick, PFD_CLEAR, *cells])
+    return " ".join([kick, PFD_CLEAR.format(high=vdd), *cells])
 
 
 def preset_run(fields, preset, vdd, folder, cpu):
@@ -451,7 +445,7 @@ def settle_deck(fields, opened, vctrl, vdd, stop, lag_s, step=SETTLE_STEP, trtol
         "REF_PWL": reference_pwl(edges, vdd), "STOP": f"{stop}", "DATA": data, "STEP": step, "TRTOL": trtol,
         "STEP_CONTROL": step_control(counts[:-1], edges) if sense else "",
         "FT": f"{TARGET_HZ:.6e}", "FDIV_TABLE": table,
-        "INITIAL": f"{PFD_CORE_CLEAR} v(vctrl)={vctrl:.5f} v(c1top)={vctrl:.5f} "
+        "INITIAL": f"{PFD_CORE_CLEAR.format(high=vdd)} v(vctrl)={vctrl:.5f} v(c1top)={vctrl:.5f} "
                    f"v(xosc.vtune)={vctrl:.5f} v(theta)=0"})
 
 

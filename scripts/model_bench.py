@@ -223,6 +223,47 @@ def slope_outside(x, y, inner):
     return np.polyfit(x[keep], y[keep], 1)[0]
 
 
+def local_gain_deviation(offsets_s, charges_c, window_s=LINEAR_FROM_S):
+    """Largest deviation of a charge curve's local gain within +-window_s of zero offset from its side slopes.
+
+    The side slopes are the least-squares slopes of charge against offset over the points at or above
+    +window_s (UP side) and at or below -window_s (DN side), as mismatch.side_slopes fits them. The local
+    gain is the chord slope between each pair of neighbouring points, in offset order, that both lie within
+    [-window_s, +window_s]. Each chord is compared with the chord of a curve that is straight on each side
+    with its kink at zero offset: the UP slope above zero, the DN slope below, and across zero the two
+    weighted by the chord's length on each side. The figure is the largest |chord / reference - 1| in per
+    cent. Fewer than two chords in the window, a repeated offset or a non-finite input raise.
+
+    Returns a dict with the figure (deviation_pct), up_slope and down_slope in C/s, and the chords as
+    (start_s, stop_s, slope, reference) with the worst of them.
+    """
+    x, y = np.asarray(offsets_s, dtype=float), np.asarray(charges_c, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise loopmeasure.MeasureError("offsets and charges must be finite and match")
+    up, down = mismatch.side_slopes(x, y, window_s)
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if np.any(np.diff(x) <= 0):
+        raise loopmeasure.MeasureError("pump curve repeats an offset")
+
+    # Take each chord inside the window against the kinked reference
+    chords = []
+    for start, stop, low, high in zip(x[:-1], x[1:], y[:-1], y[1:]):
+        if start < -window_s or stop > window_s:
+            continue
+        below = min(stop, 0.0) - min(start, 0.0)
+        above = max(stop, 0.0) - max(start, 0.0)
+        chords.append((start, stop, (high - low) / (stop - start), (down * below + up * above) / (stop - start)))
+    if len(chords) < 2:
+        raise loopmeasure.MeasureError(f"{len(chords)} chords within {window_s * 1e9:.2f} ns of zero offset, "
+                                       f"need two")
+
+    deviations = [abs(slope / reference - 1) * 100 for _, _, slope, reference in chords]
+    worst = int(np.argmax(deviations))
+    return {"deviation_pct": float(deviations[worst]), "up_slope": float(up), "down_slope": float(down),
+            "chords": chords, "worst": chords[worst]}
+
+
 def zero_crossing(x, y):
     """x where y crosses zero, by linear interpolation between the nearest pair."""
     x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
@@ -629,6 +670,19 @@ def pump_figures(code, curves, middle_v=PUMP_VCTRL_V[1]):
     return middle, pfd_gain, icp, lock_offset
 
 
+def local_gain_figures(curve):
+    """Log the curve's chords near zero offset against its side slopes and print the largest deviation."""
+    gain = local_gain_deviation(curve["offset_s"], curve["charge_c"])
+    log(f"side slopes of the nominal curve: UP {gain['up_slope'] * 1e6:.2f} uA, DN {gain['down_slope'] * 1e6:.2f} uA")
+    for start, stop, slope, reference in gain["chords"]:
+        log(f"chord {start * 1e12:7.1f} to {stop * 1e12:7.1f} ps: {slope * 1e6:7.2f} uA against "
+            f"{reference * 1e6:7.2f} uA, {(slope / reference - 1) * 100:+7.2f} %")
+    start, stop, _, _ = gain["worst"]
+    log(f"largest local gain deviation on the chord {start * 1e12:.1f} to {stop * 1e12:.1f} ps")
+    print(f"pump_local_gain_dev_pct = {gain['deviation_pct']:.2f}")
+    return gain
+
+
 def fitted_filter(folder, fields, band, code, vctrl):
     """Filter transimpedance from its AC run with the oscillator's tuning input, fitted and printed."""
     frequency, transfer = measure_filter(folder, fields, band, code, vctrl)
@@ -731,6 +785,7 @@ def model_figures(folder, fields, corner, vdd, netlist):
     # Measure the PFD and pump at the trimmed code
     code, curves = measure_pump(folder, fields)
     middle, pfd_gain, icp, lock_offset = pump_figures(code, curves)
+    local_gain_figures(middle)
 
     # Measure the oscillator bands and Kv
     table, fine, band, kv = measure_oscillator(folder, fields)

@@ -1,72 +1,131 @@
-* Phase-frequency detector, charge path: input select, flip-flops, reset and the pump's gate drivers
+* Phase-frequency detector, charge path
 .subckt pfd_core vddd vss ref fdiv cal up upb dn dnb clkup clkdn qup qdn
 
-* Invert select
-Xcalinv cal vss vss vddd vddd calb sky130_fd_sc_hd__inv_1
+* Select enables
+* Both polarities come from this pair, so that the enable gates of the UP and DN selects see the same
+* drive and the same kick from the selects' edges. Driven straight from cal and a small inverter, the
+* kick made DN 21 ps shorter than UP at ss.
+XCALN calb cal vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XCALP calb cal vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XCALON calon calb vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XCALOP calon calb vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* Calibration select at the pins
+* Two clocked inverters a side: A passes its pin in lock, B passes ref in calibration. UP's pair takes ref
+* on both inputs, so each path keeps the same structure, enable nets and load in both modes.
+* N 8 and P 16 stacked: half the size had the buffer's threshold mismatch on a slow edge set 2 ps of the
+* width spread at ss; larger loads the pins.
+XSUAPI suap ref vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSUAPE selup calon suap vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSUANE selup calb suan vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSUANI suan ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSUBPI subp ref vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSUBPE selup calb subp vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSUBNE selup calon subn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSUBNI subn ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSDAPI sdap fdiv vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSDAPE seldn calon sdap vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSDANE seldn calb sdan vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSDANI sdan fdiv vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSDBPI sdbp ref vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSDBPE seldn calb sdbp vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSDBNE seldn calon sdbn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSDBNI sdbn ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* Pin load match
+* Two disabled copies on fdiv, so that ref and fdiv each carry three select inputs, one of them enabled in lock
+XSFAPI sfap fdiv vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSFAPE vss vddd sfap vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSFANE vss vss sfan vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSFANI sfan fdiv vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSFBPI sfbp fdiv vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSFBPE vss vddd sfbp vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSFBNE vss vss sfbn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSFBNI sfbn fdiv vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Input buffers
-* Each input path is gated off when the mux does not select it, so that in both modes
-* only the selected mux inputs toggle. Ungated, cal=1 gave 4 ps more UP-DN width offset than cal=0.
-* nand2_1 gives ref and fdiv the same single-gate load per path
-Xrefa ref calb vss vss vddd vddd refn sky130_fd_sc_hd__nand2_1
-Xrefb refn vss vss vddd vddd refrun sky130_fd_sc_hd__inv_2
-Xrefc ref cal vss vss vddd vddd refcaln sky130_fd_sc_hd__nand2_1
-* inv_2 because refcal drives both muxes
-Xrefd refcaln vss vss vddd vddd refcal sky130_fd_sc_hd__inv_2
-Xdiva fdiv calb vss vss vddd vddd divn sky130_fd_sc_hd__nand2_1
-Xdivb divn vss vss vddd vddd divrun sky130_fd_sc_hd__inv_2
-* load-matching copy of Xrefc on fdiv
-Xdivc fdiv cal vss vss vddd vddd divdummy sky130_fd_sc_hd__nand2_1
+* About three times the select's drive, for a sharp edge at the flip-flop
+XBUFUPN clkup selup vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XBUFUPP clkup selup vddd vddd sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XBUFDNN clkdn seldn vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XBUFDNP clkdn seldn vddd vddd sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
-* Input select
-Xmuxup refrun refcal cal vss vss vddd vddd clkup sky130_fd_sc_hd__mux2_1
-Xmuxdn divrun refcal cal vss vss vddd vddd clkdn sky130_fd_sc_hd__mux2_1
+* UP flip-flop, D tied high
+* arm charges while clk is low and rst is low, and rst discharges it; qb falls on the clk rise when armed.
+* Both nodes are dynamic for at most a reference period, which leakage at 125 C cannot upset.
+* The widths keep every edge short, because each stage's delay spread scales with its own delay:
+* with a quarter of them the UP/DN width spread was 3.4 ps sigma at ss, with these 1.0 ps
+* (runs/pfd_charge_path.md).
+XARMUPP1 armtopup clkup vddd vddd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XARMUPP2 armup rst armtopup vddd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XARMUPN armup rst vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XSETUPP qbup armup vddd vddd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XSETUPN1 qbup clkup setmidup vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XSETUPN2 setmidup armup vss vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XQUPN qup qbup vss vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XQUPP qup qbup vddd vddd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
-* Flip-flops
-* dfrtp_2 and dfrtp_4 shortened the reset pulse by under 10 ps, so the _1 cell is kept
-Xffup clkup vddd killb vss vss vddd vddd qup sky130_fd_sc_hd__dfrtp_1
-Xffdn clkdn vddd killb vss vss vddd vddd qdn sky130_fd_sc_hd__dfrtp_1
+* DN flip-flop, the same
+XARMDNP1 armtopdn clkdn vddd vddd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XARMDNP2 armdn rst armtopdn vddd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XARMDNN armdn rst vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XSETDNP qbdn armdn vddd vddd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XSETDNN1 qbdn clkdn setmiddn vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XSETDNN2 setmiddn armdn vss vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XQDNN qdn qbdn vss vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XQDNP qdn qbdn vddd vddd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
-* Reset hold
-* The majority gate with its output fed back is a C-element: kill rises when both Q are high
-* and falls only when both are low, so the reset cannot release one flip-flop early.
-Xhold qup qdn kill vss vss vddd vddd kill sky130_fd_sc_hd__maj3_1
-* inv_2 drives both RESET_B pins and four output gates
-Xkill kill vss vss vddd vddd killb sky130_fd_sc_hd__inv_2
+* Reset with its fixed delay
+* rst rises when both Q are high, clears both flip-flops together and falls once both Q are low. The chain
+* sets the reset pulse at 266 / 334 / 202 ps (tt / ss / ff, PFD window bench), under the 400 ps row and
+* above the pump's 162 ps switch-on at ss. Its spread is common to UP and DN.
+XRSTAP1 rstn qup vddd vddd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XRSTAP2 rstn qdn vddd vddd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XRSTAN1 rstn qup rstmid vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XRSTAN2 rstmid qdn vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XRSTBN rstd1 rstn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSTBP rstd1 rstn vddd vddd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRSTCN rstd2 rstd1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRSTCP rstd2 rstd1 vddd vddd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XRSTDN rst rstd2 vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XRSTDP rst rstd2 vddd vddd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
-* UP drivers
-* Both phases end on killb, not on the flip-flop reset. The reset-to-Q time of dfrtp grows
-* with how long Q has been high, which bent the transfer curve by up to 45 ps at 1 ns.
-* nand2_2 and inv_4 drive the pump gate and wire
-Xupa qup killb vss vss vddd vddd upn sky130_fd_sc_hd__nand2_2
-Xupb upn vss vss vddd vddd up sky130_fd_sc_hd__inv_4
-* nand2_1 slows the single-stage phase toward the two-stage one
-Xupc qup killb vss vss vddd vddd upb sky130_fd_sc_hd__nand2_1
-* dummy load on upn, trims the remaining up/upb edge offset
-Xuptrim upn vss vss vddd vddd uptrim sky130_fd_sc_hd__inv_1
-
-* DN drivers
-Xdna qdn killb vss vss vddd vddd dnn sky130_fd_sc_hd__nand2_2
-Xdnb dnn vss vss vddd vddd dn sky130_fd_sc_hd__inv_4
-Xdnc qdn killb vss vss vddd vddd dnb sky130_fd_sc_hd__nand2_1
-Xdntrim dnn vss vss vddd vddd dntrim sky130_fd_sc_hd__inv_1
+* Output drivers
+* Two stages to the pump's switch drivers, fanout about three. upb and dnb are not used by the pump and
+* take one small inverter each.
+XDRVUPAN upn qup vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XDRVUPAP upn qup vddd vddd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XDRVUPBN up upn vss vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XDRVUPBP up upn vddd vddd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XDRVUPCN upb qup vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDRVUPCP upb qup vddd vddd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDRVDNAN dnn qdn vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XDRVDNAP dnn qdn vddd vddd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XDRVDNBN dn dnn vss vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XDRVDNBP dn dnn vddd vddd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XDRVDNCN dnb qdn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDRVDNCP dnb qdn vddd vddd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Wires
-cw_calb calb vss 3f
-cw_refrun refrun vss 3f
-cw_divrun divrun vss 3f
-cw_refcal refcal vss 5f
+cw_calb calb vss 4f
+cw_calon calon vss 4f
+cw_selup selup vss 3f
+cw_seldn seldn vss 3f
 cw_clkup clkup vss 2f
 cw_clkdn clkdn vss 2f
+cw_armup armup vss 1f
+cw_armdn armdn vss 1f
+cw_qbup qbup vss 1f
+cw_qbdn qbdn vss 1f
 cw_qup qup vss 3f
 cw_qdn qdn vss 3f
-cw_kill kill vss 2f
-cw_killb killb vss 4f
+cw_rstn rstn vss 2f
+cw_rst rst vss 4f
 cw_upn upn vss 1f
 cw_dnn dnn vss 1f
-cw_up up vss 3f
-cw_upb upb vss 3f
-cw_dn dn vss 3f
-cw_dnb dnb vss 3f
+cw_up up vss 2f
+cw_dn dn vss 2f
+cw_upb upb vss 2f
+cw_dnb dnb vss 2f
 
 .ends pfd_core

@@ -12,14 +12,15 @@ Xwinr3 winr2 vss vss vddd vddd winr3 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xwinr4 winr3 vss vss vddd vddd winr4 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xwinr5 winr4 vss vss vddd vddd winr5 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xwinr6 winr5 vss vss vddd vddd winr6 sky130_fd_sc_hd__clkdlybuf4s50_1
-* dlymetal6s6s_1 adds 0.12 ns at ff, where five clkdlybuf4s50_1 flagged DN from 1.0 to 1.1 ns late, too near the 0.86 ns lock spread
-Xwinr7 winr6 vss vss vddd vddd winr7 sky130_fd_sc_hd__dlymetal6s6s_1
+* buf_1 last: with the hand-sized charge path's faster clock-to-Q, a dlymetal6s6s_1 here left the window at
+* 2.99 ns at ss, and a pulse 2.5 ns late had ended before its sample
+Xwinr7 winr6 vss vss vddd vddd winr7 sky130_fd_sc_hd__buf_1
 Xwind2 wind1 vss vss vddd vddd wind2 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xwind3 wind2 vss vss vddd vddd wind3 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xwind4 wind3 vss vss vddd vddd wind4 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xwind5 wind4 vss vss vddd vddd wind5 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xwind6 wind5 vss vss vddd vddd wind6 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xwind7 wind6 vss vss vddd vddd wind7 sky130_fd_sc_hd__dlymetal6s6s_1
+Xwind7 wind6 vss vss vddd vddd wind7 sky130_fd_sc_hd__buf_1
 Xlateup winr7 qup vss vss vddd vddd up_late sky130_fd_sc_hd__dfxtp_1
 Xlatedn wind7 qdn vss vss vddd vddd dn_late sky130_fd_sc_hd__dfxtp_1
 .ends pfd_window

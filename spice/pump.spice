@@ -72,33 +72,29 @@ XMUC pu vpc ps vdda sky130_fd_pr__pfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 p
 XMDC nd vnc ns vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * Switch drivers
-* UP is taken from up and DN from dn, both inv_4 outputs of the PFD. A local inverter turns dn into dni, so that
+* UP is taken from up and DN from dn, both outputs of the PFD. A local inverter turns dn into dni, so that
 * both sides have the same structure after it: one gate to the output switch, two to the dummy switch.
 * Ports upb and dnb are left unused.
-* Skewed sizes make PMOS switch gates fall fast and rise slowly and NMOS switch gates rise fast and fall slowly, so that each pair makes before it breaks.
-* Each dummy gate finishes its swing within the reset pulse with twice the drawn wire on the driver nets.
-XDUAP upl up vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* W=2 turns the UP switch on early enough that the trimmed code sits near static match (pump bench, tt).
-* W=1 left the UP pulse about 1 fC short under the cascodes. With W=9 UP switches W=4 was needed, and the
-* faster edge steepened the net charge near zero offset (local gain 21 % high within 30 ps at tt).
-XDUAN upl up vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDUBP upm up vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W=2.5 and W=4 turn the UP dummy off within the pulse. At W=0.5 and W=0.84, uph reached only 1.29 V
-* before the pulse ended on the drawn wire, so the dummy took part of the UP current (pump bench netlist, tt).
+* The output switch's gate drivers are wide and ratioed alike, because a weak or skewed stage turns its
+* threshold mismatch into pulse-width mismatch on a slow edge, and the trim pays for that with current:
+* with the earlier skewed sizes (UP pull-up W=0.84, DN pull-down W=0.42) the UP/DN width difference at the
+* switch gates spread by 9 to 18 ps sigma at ss, with these about 1 ps (PFD prototype runs, 20 samples).
+* Each dummy switch changes one stage after its output switch, so it makes before the output switch breaks
+* on the leading edge and follows it by one stage on the trailing edge, where XCPU holds pu.
+XDUAP upl up vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XDUAN upl up vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* W=2 and W=2.5 turn the UP dummy off within the pulse
+XDUBP upm up vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDUBN upm up vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XDUCP uph upm vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDUCN uph upm vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dn drives this inverter with about the gate load that up sees.
-* The pull-up sets the DN pulse's trailing edge. W=3.25 puts the zero-charge code near code 14, where the
-* static currents match: W=2.25, 2.75 and 3.5 gave -2.0, -0.2 and +0.3 fC a cycle at code 14 (tt).
-XDDIP dni dn vdda vdda sky130_fd_pr__pfet_01v8 W=3.25 L=0.15 nf=1 ad=0.9425 as=0.9425 pd=7.08 ps=7.08
-XDDIN dni dn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDDAP dnh dni vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDDAN dnh dni vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W=3 and W=2 turn the DN dummy off within the pulse. W=2 on the dnl pull-up keeps dnm's gate load at its old 4.4 um of width.
-* At W=1, W=0.42 and W=4, fed from the PFD's nand2_1 on dnb, dnl fell only to 0.91 V before the pulse ended.
+XDDIP dni dn vdda vdda sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=14.32 ps=21.48
+XDDIN dni dn vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XDDAP dnh dni vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XDDAN dnh dni vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* W=3 and W=2 turn the DN dummy off within the pulse
 XDDBP dnm dni vdda vdda sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XDDBN dnm dni vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDDBN dnm dni vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDDCP dnl dnm vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDDCN dnl dnm vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -21,13 +21,9 @@ rstub d s 1g
 bvmid vmid vss V = 0.9
 riref iref vss 1meg
 .ends
-.subckt flop_stub vss
-ra a_1283_21# vss 1meg
-rb a_1108_47# vss 1meg
-.ends
 .subckt pfd_core vddd vss ref fdiv cal up upb dn dnb clkup clkdn qup qdn
-xffup vss flop_stub
-xffdn vss flop_stub
+rqbup qbup vss 1meg
+rqbdn qbdn vss 1meg
 rclkup clkup vss 1meg
 rclkdn clkdn vss 1meg
 rqup qup vss 1meg
@@ -39,6 +35,8 @@ rdnb dnb vss 1meg
 .ends
 .subckt filter vss vctrl c1top
 cfilter vctrl vss 1p
+.ends
+.subckt pfd_window_pins vss clkup clkdn qup qdn
 .ends
 """
 

@@ -1,0 +1,85 @@
+"""PFD bench measurement tests."""
+
+from pathlib import Path
+
+import pytest
+
+from stand_in import run_deck
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "pfd.sp"
+
+# Stand-ins for the kit cells and the load devices, so that only the measurement runs
+STUBS = """
+.param vdd=1.8
+.subckt sky130_fd_sc_hd__inv_16 A VGND VNB VPB VPWR Y
+bstub Y VGND V = v(VPWR, VGND) - v(A, VGND)
+.ends
+.subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y
+bstub Y VGND V = v(VPWR, VGND) - v(A, VGND)
+.ends
+.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+rstub X VGND 1k
+.ends
+.subckt sky130_fd_pr__nfet_01v8 d g s b W=1 L=1 nf=1 ad=0 as=0 pd=0 ps=0
+rstub d s 1g
+.ends
+.subckt sky130_fd_pr__pfet_01v8 d g s b W=1 L=1 nf=1 ad=0 as=0 pd=0 ps=0
+rstub d s 1g
+.ends
+"""
+
+
+def pulses(starts_widths, high=1.8, ramp=0.02):
+    # Build a PWL of pulses, each (start, width) in ns, crossing half height at start and start + width
+    points = ["0 0"]
+    for start, width in starts_widths:
+        points.append(f"{start - ramp / 2:.4f}n 0 {start + ramp / 2:.4f}n {high}")
+        points.append(f"{start + width - ramp / 2:.4f}n {high} {start + width + ramp / 2:.4f}n 0")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def stand_in_pfd(up, dn):
+    # Drive up and dn with known pulses; each argument lists (start, width) pairs in ns
+    lines = [".subckt pfd vddd vss ref fdiv cal up upb dn dnb up_late dn_late"]
+    lines.append(f"vup up vss {pulses(up)}")
+    lines.append(f"vdn dn vss {pulses(dn)}")
+    for node in ("upb", "dnb", "up_late", "dn_late", "qup", "qdn"):
+        lines.append(f"r{node} {node} vss 1meg")
+    lines.append("xcore vss core_stub")
+    lines.append(".ends pfd")
+    lines.append(".subckt core_stub vss")
+    lines.append("rqbup qbup vss 1meg")
+    lines.append("rqbdn qbdn vss 1meg")
+    lines.append(".ends core_stub")
+    return "\n".join(lines) + "\n"
+
+
+def run_bench(tmp_path, up, dn):
+    # Run the bench's own lines on the stand-ins and collect its printed figures
+    text = BENCH.read_text().splitlines(keepends=True)
+    deck = text[0] + STUBS + stand_in_pfd(up, dn) + "".join(text[1:])
+    return run_deck(tmp_path, "pfd_test.sp", deck, timeout=120)
+
+
+def test_known_answer(tmp_path):
+    # UP 0.303 ns and DN 0.297 ns with cal high, UP 0.300 and DN 0.306 ns in lock
+    figures, _ = run_bench(tmp_path, up=[(1.2, 0.3), (5.2, 0.303), (13.2, 0.300)],
+                           dn=[(1.2, 0.3), (5.2, 0.297), (13.2, 0.306)])
+    assert figures["up_width_ps"] == pytest.approx(303, abs=0.5)
+    assert figures["dn_width_ps"] == pytest.approx(297, abs=0.5)
+    assert figures["reset_ps"] == pytest.approx(300, abs=0.5)
+    assert figures["width_mismatch_pct"] == pytest.approx(2.0, abs=0.05)
+    assert figures["lock_offset_ps"] == pytest.approx(-12.0, abs=0.5)
+
+
+def test_swapped_sides_change_sign(tmp_path):
+    figures, _ = run_bench(tmp_path, up=[(1.2, 0.3), (5.2, 0.297), (13.2, 0.306)],
+                           dn=[(1.2, 0.3), (5.2, 0.303), (13.2, 0.300)])
+    assert figures["width_mismatch_pct"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["lock_offset_ps"] == pytest.approx(12.0, abs=0.5)
+
+
+def test_missing_lock_pulse_fails(tmp_path):
+    figures, result = run_bench(tmp_path, up=[(1.2, 0.3), (5.2, 0.3)], dn=[(1.2, 0.3), (5.2, 0.3), (13.2, 0.3)])
+    assert "Error:" in result.stdout
+    assert "width_mismatch_pct" not in figures

@@ -1,0 +1,210 @@
+"""Pump bench: lock and calibration figures on stand-ins."""
+
+from pathlib import Path
+
+import pytest
+
+from stand_in import run_deck
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "pump.sp"
+IDN = 70e-6
+IUP_STEP = 0.01
+ZERO_CODE = 14.4
+
+# Stand-ins for the kit cells and the blocks around the pump, so that only the bench's measurements run
+STUBS = """
+.param vdd=1.8
+.subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y
+bstub Y VGND V = v(VPWR, VGND) - v(A, VGND)
+.ends
+.subckt sky130_fd_sc_hd__inv_16 A VGND VNB VPB VPWR Y
+bstub Y VGND V = v(VPWR, VGND) - v(A, VGND)
+.ends
+.subckt sky130_fd_pr__nfet_01v8 d g s b W=1 L=1 nf=1 ad=0 as=0 pd=0 ps=0
+rstub d s 1g
+.ends
+.subckt bias vdda vss en ib_osc ib_cml ib_buf ib_amp iref vmid
+bvmid vmid vss V = 0.9
+riref iref vss 1meg
+.ends
+.subckt pfd_window_pins vss clkup clkdn qup qdn
+.ends
+.subckt filter vss vctrl c1top
+cfilter vctrl vss 1f
+rc1top c1top vss 1meg
+.ends
+"""
+
+# Edges of the PFD's outputs, in ns from the start of the run: the pair at 0.2 ns, the calibration pair
+# at 2 ns, the lock pairs at 6 and 8.5 ns, UP held from 12 ns to the divided edge at 15 ns, and DN from 16.4 ns
+CALIBRATION_AT = 2.7
+WARM_AT = 6.7
+LOCK_AT = 9.2
+
+
+def level(intervals, high=1.8, ramp=0.02):
+    # Build a PWL that is high inside each (start, stop) interval in ns, crossing half height at both
+    points = ["0 0"]
+    for start, stop in intervals:
+        points.append(f"{start - ramp / 2:.4f}n 0 {start + ramp / 2:.4f}n {high}")
+        points.append(f"{stop - ramp / 2:.4f}n {high} {stop + ramp / 2:.4f}n 0")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def widths(up_cal=0.25, dn_cal=0.25, up_lock=0.25, dn_lock=0.28, gate_extra=0.1, lock=True):
+    # Widths in ns of each pulse at the PFD's outputs, the pump's gates adding gate_extra
+    return {"up_cal": up_cal, "dn_cal": dn_cal, "up_lock": up_lock, "dn_lock": dn_lock,
+            "gate_extra": gate_extra, "lock": lock}
+
+
+def intervals(pulses, up, extra):
+    # On-times of UP or DN at the outputs (extra 0) or at the gates
+    name = "up" if up else "dn"
+    shown = [(0.9, 1.15 + extra), (CALIBRATION_AT, CALIBRATION_AT + pulses[f"{name}_cal"] + extra)]
+    if pulses["lock"]:
+        shown.append((WARM_AT, WARM_AT + pulses[f"{name}_lock"] + extra))
+        shown.append((LOCK_AT, LOCK_AT + pulses[f"{name}_lock"] + extra))
+    if up:
+        shown.append((12.7, 15.7 + extra))
+    else:
+        shown += [(15.7, 15.95 + extra), (17.1, 30.0)]
+    return shown
+
+
+def stand_ins(pulses, slope, gates=True):
+    # PFD outputs and pump gates on fixed PWLs; the pump's UP current grows 1 % a code and with the output
+    extra = pulses["gate_extra"]
+    lines = [".subckt pfd_core vddd vss ref fdiv cal up upb dn dnb clkup clkdn qup qdn",
+             "rqbup qbup vss 1meg", "rqbdn qbdn vss 1meg"]
+    for node in ("clkup", "clkdn", "qup", "qdn", "upb", "dnb"):
+        lines.append(f"r{node} {node} vss 1meg")
+    lines.append(f"vup up vss {level(intervals(pulses, True, 0.0))}")
+    lines.append(f"vdn dn vss {level(intervals(pulses, False, 0.0))}")
+    lines.append(".ends pfd_core")
+    lines.append(".subckt pump vdda vss up upb dn dnb iref trim4 trim3 trim2 trim1 trim0 cal zero pre "
+                 "vmid out c1top cmp")
+    lines.append("rup up vss 1meg")
+    lines.append("rdn dn vss 1meg")
+    lines.append("rcmp cmp vss 1meg")
+    lines.append("bcode code vss V = 16*(v(trim4) > 0.9) + 8*(v(trim3) > 0.9) + 4*(v(trim2) > 0.9)"
+                 " + 2*(v(trim1) > 0.9) + (v(trim0) > 0.9)")
+    gate = "upl" if gates else "upx"
+    lines.append(f"vupon upon vss {level(intervals(pulses, True, extra))}")
+    lines.append(f"b{gate} {gate} vss V = 1.8 - v(upon)")
+    lines.append(f"vdnh dnh vss {level(intervals(pulses, False, extra))}")
+    lines.append(f"bup vss out I = {IDN}*(1 + {IUP_STEP}*(v(code) - {ZERO_CODE}) + {slope}*(v(out) - 0.85))"
+                 f"*(1.8 - v({gate}))/1.8")
+    lines.append(f"bdn out vss I = {IDN}*v(dnh)/1.8")
+    lines.append(".ends pump")
+    return STUBS + "\n".join(lines) + "\n"
+
+
+def run_bench(tmp_path, slope=0.0, gates=True, text=None, **pulses):
+    # Run the bench's own lines on the stand-ins and collect its printed figures
+    lines = (BENCH.read_text() if text is None else text).splitlines(keepends=True)
+    deck = lines[0] + stand_ins(widths(**pulses), slope, gates) + "".join(lines[1:])
+    figures, result = run_deck(tmp_path, "pump_lock_test.sp", deck, timeout=300)
+    return figures, result
+
+
+def expected(slope, code, **pulses):
+    # Phase figures in ps, by hand, at the three output voltages
+    given = widths(**pulses)
+    extra = given["gate_extra"]
+    answers = {}
+    for vo in (0.45, 0.85, 1.25):
+        iup = IDN * (1 + IUP_STEP * (code - ZERO_CODE) + slope * (vo - 0.85))
+        icp = (iup + IDN) / 2
+        calibration = iup * (given["up_cal"] + extra) - IDN * (given["dn_cal"] + extra)
+        lock = iup * (given["up_lock"] + extra) - IDN * (given["dn_lock"] + extra)
+        answers[vo] = (1e3 * calibration / icp, 1e3 * lock / icp)
+    return answers
+
+
+def test_known_answer(tmp_path):
+    print("lock pair with DN 30 ps wider than UP, calibration pair matched")
+    figures, result = run_bench(tmp_path)
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert figures["trim_code"] == 14
+    answers = expected(0.0, 14)
+    for vo, suffix in ((0.45, "045"), (0.85, "085"), (1.25, "125")):
+        calibration, lock = answers[vo]
+        assert figures[f"calibration_phase_ps_{suffix}"] == pytest.approx(calibration, abs=0.3)
+        assert figures[f"phase_ps_{suffix}"] == pytest.approx(lock, abs=0.3)
+        assert figures[f"lock_less_calibration_ps_{suffix}"] == pytest.approx(lock - calibration, abs=0.3)
+    assert figures["phase_error_ps"] == pytest.approx(abs(answers[0.85][1]), abs=0.3)
+    assert figures["up_width_ps"] == pytest.approx(250, abs=2)
+    assert figures["dn_width_ps"] == pytest.approx(280, abs=2)
+    assert figures["up_gate_width_ps"] == pytest.approx(350, abs=2)
+    assert figures["dn_gate_width_ps"] == pytest.approx(380, abs=2)
+    assert figures["iup_ua"] == pytest.approx(1e6 * IDN * (1 - 0.4 * IUP_STEP), rel=1e-3)
+    assert figures["idn_ua"] == pytest.approx(1e6 * IDN, rel=1e-3)
+
+
+def test_untrimmed_is_the_lock_pair(tmp_path):
+    print("code 16 read on the lock pair, not on the calibration pair")
+    figures, _ = run_bench(tmp_path, up_cal=0.3)
+    code = figures["trim_code"]
+    assert code != 16
+    iup16 = IDN * (1 + IUP_STEP * (16 - ZERO_CODE))
+    iup = IDN * (1 + IUP_STEP * (code - ZERO_CODE))
+    lock16 = iup16 * 0.35 - IDN * 0.38
+    assert figures["untrimmed_ps"] == pytest.approx(abs(1e3 * lock16 / ((iup + IDN) / 2)), abs=0.3)
+
+
+def test_worst_in_both_orders(tmp_path):
+    print("UP current falling and then rising with the output voltage")
+    for slope in (-0.05, 0.05):
+        figures, _ = run_bench(tmp_path, slope=slope, dn_lock=0.25)
+        answers = expected(slope, figures["trim_code"], dn_lock=0.25)
+        locks = [lock for _, lock in answers.values()]
+        calibrations = [calibration for calibration, _ in answers.values()]
+        shifts = [lock - calibration for calibration, lock in answers.values()]
+        assert abs(locks[0]) != pytest.approx(abs(locks[2]), abs=1)
+        assert figures["phase_error_ps"] == pytest.approx(max(map(abs, locks)), abs=0.3)
+        assert figures["calibration_phase_ps"] == pytest.approx(max(map(abs, calibrations)), abs=0.3)
+        assert figures["lock_less_calibration_ps"] == pytest.approx(max(map(abs, shifts)), abs=0.3)
+
+
+def test_swapped_widths_show(tmp_path):
+    print("UP wider than DN at the outputs, and the sign of the lock figure with it")
+    figures, _ = run_bench(tmp_path, up_lock=0.3, dn_lock=0.25)
+    assert figures["up_width_ps"] == pytest.approx(300, abs=2)
+    assert figures["dn_width_ps"] == pytest.approx(250, abs=2)
+    assert figures["phase_ps_085"] > 20
+
+
+def test_missing_gate_fails(tmp_path):
+    print("a pump without the node upl")
+    figures, result = run_bench(tmp_path, gates=False)
+    assert result.returncode != 0
+    assert "Error:" in result.stdout
+    assert "phase_error_ps" not in figures
+
+
+def test_missing_lock_pair_fails(tmp_path):
+    print("no pulses after the calibration pair")
+    figures, result = run_bench(tmp_path, lock=False)
+    assert result.returncode != 0
+    assert "Error:" in result.stdout
+    assert "phase_error_ps" not in figures
+
+
+def test_short_run_fails(tmp_path):
+    print("trimmed runs stopped before the DN window")
+    text = BENCH.read_text()
+    assert text.count("tran 0.1n 19.4n 0 0.1n") == 1
+    figures, result = run_bench(tmp_path, text=text.replace("tran 0.1n 19.4n 0 0.1n", "tran 0.1n 18.5n 0 0.1n"))
+    assert result.returncode != 0
+    assert "Error:" in result.stdout
+    assert "phase_error_ps" not in figures
+
+
+def test_short_code16_run_fails(tmp_path):
+    print("code-16 runs stopped inside the lock window")
+    text = BENCH.read_text()
+    assert text.count("tran 0.1n 11.5n 0 0.1n") == 1
+    figures, result = run_bench(tmp_path, text=text.replace("tran 0.1n 11.5n 0 0.1n", "tran 0.1n 10.5n 0 0.1n"))
+    assert result.returncode != 0
+    assert "Error: the code-16 run" in result.stdout
+    assert "untrimmed_ps" not in figures

@@ -16,6 +16,30 @@ wall time and CPU are what `.ci/run` prints at its end (bash's `times`, the shel
 | a3e9f23 | pump.toml: SIGNOFF OPEN (pex, lvs, drc pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF FAIL, spec 47 of 51 items passed, every failed row on the pending list; faults 3 of 4 caught, and the fourth, modulator_scaled_about_zero, could not run because its patch no longer applied to the reworked modulator; exit status 2 | 42 min 14 s (spec check 33.9 min, faults 6.8 min) | 222.9 min | 305 tests passed. First run with the flow bench (27.72 CPU minutes), whose rows are all met, and with the loop runs on the routed P delay. The two whole-loop runs at ss and ff ran beside it on two cores. The fault's patch was rewritten for the new modulator and checked to make the RTL differ from the model (`tests/test_modulator.py` fails on the patched copy) |
 | b85112c | pump.toml: SIGNOFF OPEN (pex, lvs, drc pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF OPEN, spec 47 of 51 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 38 min 35 s (spec check 30.6 min, faults 6.0 min) | 209.4 min | 305 tests passed. The tree of a3e9f23 with the modulator fault's patch rewritten and its docs; every row figure the same as in that run (`spec/values.csv` equal). No bench reached its time-out. The flow bench took 23.10 CPU minutes and the loop bench 29.58 / 26.04 / 31.87. The whole-loop run at ff ran beside it on one core |
 
+## Speed reference
+
+CPU minutes do not compare across machines. The CI run of bd17160 took 83.4 CPU minutes on one machine,
+and the same benches took 209.4 on the machine of b85112c. `.ci/run` therefore also prints CI's CPU in
+units of a fixed speed reference, `benches/speed_reference.sp`. The reference is a ring of 31
+sky130_fd_sc_hd__inv_1 at tt and 1.8 V, with the kit's combined library (section tt) and the cells' own
+netlist, one node started low, simulated for 200 ns with trapezoidal integration (`tran 1p 200n 0 5p`) on
+one ngspice thread.
+
+`.ci/run` runs the reference once with `python3 scripts/ci_speed.py reference`, after the tool check and
+before the build, while the machine is quiet. Its CPU is taken from the rusage of the ngspice process and
+kept in `build/ci_reference_cpu.txt` for the report at exit. A unit is CI's CPU seconds (bash's `times`,
+the shell and its children) divided by the reference's CPU seconds, and the reference's own run counts
+in CI's CPU as about 1 unit. When the reference cannot run, `.ci/run` stops with a nonzero status and
+prints the units as not known.
+
+The budget is 190 units, which is 160 CPU minutes on the machine of b85112c and about 63 CPU minutes
+where the reference takes 20 s. On the machine where the CI run of bd17160 took 83.4 CPU minutes, the
+reference took 19.3 to 22.1 s, so that run was about 250 units.
+
+| Date | Cores | Reference CPU (s) | Notes |
+|---|---|---|---|
+| 2026-12-22 | 8 | 29.59, 22.69, 28.94 | Three runs of `python3 scripts/ci_speed.py reference`, one after another, on the tree of bd17160 with the deck added. Other benches and the logic bench ran beside them (load average 3.4 to 5.6), so the spread shows how much other work moves the unit |
+
 ## CPU by bench, commit a3e9f23
 
 From each bench's own `cpu_minutes`, or ngspice's analysis time or the run's wall time where the bench prints none, in the CI
