@@ -18,8 +18,9 @@ charge pump drives a passive filter (C1 68 pF, R1 17.5 kΩ, C2 1 pF) whose outpu
 The charge pump is the one block drawn. Its UP source with the five trim sources and its mirror diode,
 and its DN sink with its mirror, are common-centroid arrays of equal fingers with dummy fingers at their
 ends, so that a gradient across the die moves UP and DN alike. The pump takes UP from the PFD's up
-output and DN from its dn output, each through an inverter chain beside its switch, sized so that each
-dummy switch turns off well within the reset pulse with twice the drawn wire on the driver nets. The
+output and DN from its dn output, each through an inverter chain beside its switch. The output
+switches' drivers are wide and ratioed alike, so that their edges add little random width, and each
+dummy switch changes one stage after its output switch. The
 layout is 259 by 379 µm (98,277 µm²), clean in Magic's and KLayout's rules and matched to its schematic by netgen,
 and every bench of the synthesizer simulates its capacitance-only extraction, with its identical
 parallel fingers merged into one device each at build time.
@@ -35,6 +36,54 @@ whose lines lie near the loop bandwidth (−62 dBc at 870 kHz at fraction 0 with
 the bit-exact model in ``runs/modulator.md``). y stays within −3 to +4, and P = INT + y − 16 is
 registered on fdiv. P holds 8 (modulus 24) while the modulator is in reset, and follows reset two
 cycles later than a single-cycle modulator would.
+
+Phase detector
+--------------
+
+The PFD's charge path is hand-sized transistors, UP and DN of one structure. Each pin first meets a
+calibration select of two clocked inverters, the same size on both pins: in lock the DN side passes
+fdiv and the UP side passes ref, and with cal high both pass ref, so that each path keeps its own
+devices and load in both modes. An inverter buffer clocks a dynamic flip-flop with D tied high, and
+the reset, a NAND of both outputs with three inverters of delay, clears both flip-flops together. Two
+inverters drive each of up and dn. The lock window's two kit flip-flops read the flip-flops' clocks
+and outputs through chains of kit delay cells.
+
+The table gives the bench figures on the schematic, with ten mismatch samples where a range is given
+(PFD and PFD window benches, signoff sim on the tree of commit c1ee9a3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Row
+   * - Reset pulse, zero phase (ps)
+     - 265.7
+     - 333.7
+     - 201.7
+     - 180 to 400
+   * - UP less DN width over the reset pulse, cal high (%)
+     - −0.25 to 0.50
+     - −0.20 to 0.54
+     - −0.27 to 0.49
+     - ±1
+   * - Lock pair less calibration pair, UP less DN width (ps)
+     - −2.74 to 1.18
+     - −3.60 to 1.44
+     - −2.21 to 0.87
+     - ±6
+   * - Lock window (ns)
+     - 2.32
+     - 2.86
+     - 1.76
+     - 1.6 to 3.4
+
+The select loads each pin with about 100 fF, and the match above holds with strong matched drivers on
+both pins (kit inv_16 in the benches). Through kit inv_2 drivers the lock offset spreads by 12 ps
+sigma at ss. The chip's drivers of ref_in and fdiv are not yet designed to this, and the item stands
+in ``signoff/pending`` (pfd-pin-drive).
 
 Pins
 ----
@@ -122,7 +171,7 @@ through two flip-flops each.
    * - cal
      - logic, PFD and pump
      - reference
-     - calibration, high in Search: both PFD inputs take the reference through matched muxes and the
+     - calibration, high in Search: both PFD inputs take the reference through the PFD's select and the
        pump drives its 0.5 pF calibration capacitor
    * - zero
      - logic, pump
@@ -356,7 +405,7 @@ Each window takes 165 cycles, so the search ends 825 cycles after it starts, and
 length.
 
 The pump trim runs a 5-bit SAR over trim[4:0] from code 16. In calibration both PFD inputs take the
-reference through matched muxes, so each cycle gives an UP and a DN pulse of the reset width, and the
+reference through the PFD's select, so each cycle gives an UP and a DN pulse of the reset width, and the
 pump drives a 0.5 pF capacitor in place of the filter. For each bit, zero is high for 8 cycles while
 the comparator follows vmid onto the capacitor and stores its own offset there. Then the capacitor
 integrates the net charge, and after 66 cycles (64 for the charge and 2 for cmp's two-flop
@@ -394,11 +443,11 @@ still off frequency, and in the logic bench at ss it rises only after the model'
 is within 1 ppm.
 
 Two kit flip-flops in the PFD sample UP on the reference edge and DN on the divided edge, each
-delayed by a chain of kit delay cells (2.42, 3.00 and 1.83 ns at tt, ss and ff, row pfd_lock_window,
-PFD window bench, schematic, CI run of 73f07b5). A pulse is flagged late from 1.15 to 1.25 ns of
-lateness at ff and from 1.8 to 1.95 ns at ss (scratch sweep of the PFD window, schematic,
-``runs/pfd_lock_window.md``), so the ±0.86 ns phase spread of lock at fraction 1/512 passes at every
-corner. A dead pump is caught when its phase drifts across the window within 1024 cycles: from
+delayed by a chain of kit delay cells (2.32, 2.86 and 1.76 ns at tt, ss and ff, row pfd_lock_window,
+PFD window bench, schematic, signoff sim on the tree of commit c1ee9a3). Pulses 0.86 ns late pass and
+pulses 2.5 ns late are flagged at every corner (row pfd_lock_window_decisions). The lateness at which
+a flag sets was swept on the earlier kit-cell charge path only (``runs/pfd_lock_window.md``) and was
+not swept again. A dead pump is caught when its phase drifts across the window within 1024 cycles: from
 near-zero phase at close that takes a residue above about 190 ppm (ss), and from any phase above
 about 254 ppm (a hand estimate, not run).
 

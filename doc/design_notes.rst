@@ -1023,6 +1023,51 @@ Spur and jitter rows on the nominal pump
    lies in the pump's match, which the pump_static_mismatch row holds to 2 %, where a straight pump
    gives about −53.5 dBc and 0.4 ps of folded jitter.
 
+PFD charge path
+---------------
+
+The charge path from the PFD's pins to the pump's switch gates is hand-sized transistors: a
+clocked-inverter select at each pin, an inverter buffer, a dynamic flip-flop with D tied high, a NAND
+reset with three inverters of delay, and two inverters to each output. Its sizing runs are in
+``runs/pfd_charge_path.md``.
+
+Kit cells in the charge path
+   With mux2_1 selects and dfrtp_1 flip-flops, the UP and DN pulses of one sample differed by up to
+   62.5 ps at ss, and the net-charge trim paid for that with current, up to 18.17 % apart. The kit
+   cells' internal delays are long, and every stage's delay spread grows with its delay. The path is
+   now built of wide transistors whose edges stay short.
+
+Select enables with unequal drive
+   The UP select's enables were first tied to the rails and the DN select's driven from cal and a
+   small inverter. The selects' edges kicked the driven enable nets, and DN came out 21 ps shorter
+   than UP at ss, with a spread set by the small inverter's mismatch. Both polarities now come from
+   one buffered pair, and UP's select is a copy of DN's with ref on both inputs.
+
+Weak switch drivers in the pump
+   The pump's switch drivers were skewed for make-before-break, with a W=0.84 pull-up on the UP gate
+   and a W=0.42 pull-down on the DN gate. Their slow edges spread the width at the switch gates by 9
+   to 18 ps sigma at ss, far more than the PFD's 1 ps. They are now wide and ratioed alike. The
+   dummy then follows its output switch one stage late on the trailing edge, and the nominal net
+   charge at ss tilts more over vctrl (+37.5 ps at 0.45 V against +13.2 ps), which is left to the
+   pump core's rebuild.
+
+First pair after the select switches
+   The first aligned pair after cal fell read DN 13 ps wider than UP at tt, because the select input
+   that had just been disabled still held its stack node at 0.8 V and loaded the ref edge on its first
+   rise. The pump and PFD benches read the second pair of each mode.
+
+PFD pins on weak drivers
+   The select puts about 100 fF on each pin. Through kit inv_2 pairs, the slow pin edges and the
+   drivers' own mismatch spread the lock pair's width difference by 12 ps sigma at ss, against 1 ps
+   with kit inv_16 drivers. A smaller select (N 2 / P 4) spread it by 6.5 ps even with inv_16. The
+   benches now drive the pins with matched inv_16, and the chip's drivers of ref_in and fdiv are
+   listed in ``signoff/pending`` (pfd-pin-drive).
+
+Lock window closed at ss
+   With the new flip-flops' short clock-to-Q, a pulse 2.5 ns late ended before the window's late
+   flag sampled it at ss (window 2.99 ns). The last delay cell of each chain is now a buf_1, which
+   gives 2.32 / 2.86 / 1.76 ns at tt / ss / ff and every decision right (PFD window bench).
+
 Build
 -----
 

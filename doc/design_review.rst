@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any design work by readers who had only the requirements and the plan
 (cases 1 to 9), and again as it changed: on the plan alone (R1 to R3), on the first transistor loop
 as built (L1 to L8), on the changes that followed (A1 to A5), on the drawn pump and the split loop
-(P1 to P7) and on the changes for P1 to P4 (Q1 to Q5). Each case below is fixed in the architecture,
-except P5 and P7, which belong to the pump's rebuild. The last column names the test or run that
+(P1 to P7), on the changes for P1 to P4 (Q1 to Q5) and on the charge path (S1 to S5, T1 to T5). Each
+case below is fixed in the architecture, except P5, P7 and S3, which belong to the pump's rebuild. The last column names the test or run that
 covers it now. Figures in it come from the CI run of 73f07b5 on a clean clone unless another run is
 named. Where the coverage is partial or its row is not met, the column says so and gives the item's
 key in ``signoff/pending``.
@@ -349,3 +349,75 @@ key in ``signoff/pending``.
      - ``runs/ci.md`` gives every bench of the CI runs of db2657a and 636fcaf beside its share of
        the 160 minutes; in the run of 636fcaf the pump bench is inside its share, and the loop,
        pump_cal and model benches miss theirs (review-L1-loop-cpu, pump-cal-cpu, model-bench-cpu).
+   * - S1
+     - The pump bench reads the static phase error with cal high, while in lock the DN flip-flop takes
+       fdiv through the select's other input (one sample read +1.0 ps with cal high and −30.6 ps with
+       cal low).
+     - Falsifies static_phase_error
+     - The select sits at the PFD's pins as clocked inverters of one size, UP's a copy that takes ref on
+       both inputs; the pump bench trims with cal high and reads the static phase error on an aligned
+       ref and fdiv pair with cal low.
+     - Pump bench: static_phase_error is the lock pair's figure at 0.45, 0.85 and 1.25 V inside the
+       three trimmed runs, with calibration_phase_ps and lock_less_calibration_ps printed
+       (``tests/test_pump_lock.py``). The row is not met (signoff/pending, static_phase_error).
+   * - S2
+     - The static mismatch after trim is the kit cells' random UP/DN pulse-width difference, which the
+       net-charge trim pays for with current.
+     - Blocks pump_static_mismatch, fractional_spur and jitter
+     - The charge path from the pins to the pump's switch gates is hand-sized transistors of one
+       structure for UP and DN, and the pump's switch drivers are wide and ratioed alike.
+     - Row pfd_width_mismatch, ten samples at tt, ss and ff, met (−0.27 to 0.54 %); the pump bench
+       prints the widths at the switch gates. pump_static_mismatch is still not met, because the
+       trim now pays for the pump's own switching charge and tilt (signoff/pending,
+       pump_static_mismatch; ``runs/pfd_charge_path.md``).
+   * - S3
+     - A second balance at the locked vctrl would cost about 2.3 µs, and settling has 1 µs of margin
+       at ss.
+     - Blocks settling
+     - The pump must be flat over 0.45 to 1.25 V.
+     - Not covered yet: the pump core's rebuild. The tilt is the largest part of static_phase_error
+       (signoff/pending, static_phase_error).
+   * - S4
+     - CI's CPU in minutes depends on the machine (83.4 and 209.4 CPU minutes for one tree).
+     - Weakens the CI budget
+     - .ci/run times a fixed speed reference and prints CI's CPU in its units, held at 190.
+     - ``.ci/run`` with ``scripts/ci_speed.py`` and ``benches/speed_reference.sp``
+       (``tests/test_ci_speed.py``); ``runs/ci.md``.
+   * - S5
+     - The nominal pump curve met the fractional spur by 0.3 dB at tt, mostly from its shape near zero
+       offset.
+     - Weakens fractional_spur
+     - The model bench prints the nominal curve's largest local-gain deviation within ±0.3 ns of zero
+       against its side slopes, and the charge path is shaped to hold it within 5 % and the nominal
+       curve's worst line at −48 dBc or lower.
+     - pump_local_gain_dev_pct and frac_spur_nominal_dbc printed by the model bench at every corner
+       (``tests/test_pump_curve_gain.py``). At tt before the CI run: 6.10 % and −48.00 dBc, so the
+       local gain is not yet within 5 %.
+   * - T1
+     - The sign-only SAR keeps the lower code, so its residue reaches a whole code.
+     - Blocks static_phase_error
+     - Each decision ends at the nearest code.
+     - Not covered yet (signoff/pending, logic-trim-residue).
+   * - T2
+     - The pump bench searches on the output's charge, while the chip decides through the calibration
+       capacitor and comparator.
+     - Falsifies static_phase_error
+     - The bench applies the RTL's decision rule; pump_cal prints the calibration path's offset.
+     - Not covered yet; pump_cal_flip bounds the comparator's flip within one code.
+   * - T3
+     - A skew sigma of 3 ps cannot hold the 2 % static mismatch at ss.
+     - Blocks pump_static_mismatch
+     - The skew gets 1 % of the 2 %, worst of ten samples.
+     - Row pfd_width_mismatch at ±1 %, ten samples at every corner, met; the pump bench prints the
+       width at the switch gates.
+   * - T4
+     - With the select behind the input buffers, the buffers stay outside the trim.
+     - Weakens static_phase_error
+     - The select is at the pins.
+     - Row pfd_lock_offset at ±6 ps, ten samples at tt, ss and ff, met (−3.60 to 1.44 ps). It holds
+       with strong matched drivers on the pins only (signoff/pending, pfd-pin-drive).
+   * - T5
+     - Three separate lock runs would add about 18 % to the pump bench.
+     - Weakens the CI budget
+     - The lock pairs are read inside the three trimmed runs.
+     - ``benches/pump.sp``; the bench's CPU in ``runs/ci.md``.

@@ -24,3 +24,15 @@ def run_deck(tmp_path, name, deck, timeout):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures, result
+
+
+def inverter_stubs(*cells):
+    """Kit inverters as ideal inverters from VPWR, one subcircuit a cell name."""
+    return "".join(f".subckt sky130_fd_sc_hd__{cell} A VGND VNB VPB VPWR Y\n"
+                   "bstub Y VGND V = v(VPWR, VGND) - v(A, VGND)\n.ends\n" for cell in cells)
+
+
+def device_stubs(*models):
+    """Kit MOS devices as open switches, one subcircuit a model name."""
+    return "".join(f".subckt sky130_fd_pr__{model} d g s b W=1 L=1 nf=1 ad=0 as=0 pd=0 ps=0\n"
+                   "rstub d s 1g\n.ends\n" for model in models)

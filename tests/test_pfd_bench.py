@@ -4,29 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from stand_in import run_deck
+from stand_in import device_stubs, inverter_stubs, run_deck
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "pfd.sp"
 
 # Stand-ins for the kit cells and the load devices, so that only the measurement runs
-STUBS = """
-.param vdd=1.8
-.subckt sky130_fd_sc_hd__inv_16 A VGND VNB VPB VPWR Y
-bstub Y VGND V = v(VPWR, VGND) - v(A, VGND)
-.ends
-.subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y
-bstub Y VGND V = v(VPWR, VGND) - v(A, VGND)
-.ends
-.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
-rstub X VGND 1k
-.ends
-.subckt sky130_fd_pr__nfet_01v8 d g s b W=1 L=1 nf=1 ad=0 as=0 pd=0 ps=0
-rstub d s 1g
-.ends
-.subckt sky130_fd_pr__pfet_01v8 d g s b W=1 L=1 nf=1 ad=0 as=0 pd=0 ps=0
-rstub d s 1g
-.ends
-"""
+STUBS = (".param vdd=1.8\n" + inverter_stubs("inv_16", "inv_2") + device_stubs("nfet_01v8", "pfet_01v8")
+         + ".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\nrstub X VGND 1k\n.ends\n")
 
 
 def pulses(starts_widths, high=1.8, ramp=0.02):

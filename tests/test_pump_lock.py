@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from stand_in import run_deck
+from stand_in import device_stubs, inverter_stubs, run_deck
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "pump.sp"
 IDN = 70e-6
@@ -12,17 +12,7 @@ IUP_STEP = 0.01
 ZERO_CODE = 14.4
 
 # Stand-ins for the kit cells and the blocks around the pump, so that only the bench's measurements run
-STUBS = """
-.param vdd=1.8
-.subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y
-bstub Y VGND V = v(VPWR, VGND) - v(A, VGND)
-.ends
-.subckt sky130_fd_sc_hd__inv_16 A VGND VNB VPB VPWR Y
-bstub Y VGND V = v(VPWR, VGND) - v(A, VGND)
-.ends
-.subckt sky130_fd_pr__nfet_01v8 d g s b W=1 L=1 nf=1 ad=0 as=0 pd=0 ps=0
-rstub d s 1g
-.ends
+STUBS = ".param vdd=1.8\n" + inverter_stubs("inv_2", "inv_16") + device_stubs("nfet_01v8") + """
 .subckt bias vdda vss en ib_osc ib_cml ib_buf ib_amp iref vmid
 bvmid vmid vss V = 0.9
 riref iref vss 1meg
@@ -190,21 +180,15 @@ def test_missing_lock_pair_fails(tmp_path):
     assert "phase_error_ps" not in figures
 
 
-def test_short_run_fails(tmp_path):
-    print("trimmed runs stopped before the DN window")
+@pytest.mark.parametrize("run, cut, says, missing", [
+    ("tran 0.1n 19.4n 0 0.1n", "tran 0.1n 18.5n 0 0.1n", "Error:", "phase_error_ps"),
+    ("tran 0.1n 11.5n 0 0.1n", "tran 0.1n 10.5n 0 0.1n", "Error: the code-16 run", "untrimmed_ps"),
+])
+def test_short_run_fails(tmp_path, run, cut, says, missing):
+    print(f"runs cut from '{run}' to '{cut}'")
     text = BENCH.read_text()
-    assert text.count("tran 0.1n 19.4n 0 0.1n") == 1
-    figures, result = run_bench(tmp_path, text=text.replace("tran 0.1n 19.4n 0 0.1n", "tran 0.1n 18.5n 0 0.1n"))
+    assert text.count(run) == 1
+    figures, result = run_bench(tmp_path, text=text.replace(run, cut))
     assert result.returncode != 0
-    assert "Error:" in result.stdout
-    assert "phase_error_ps" not in figures
-
-
-def test_short_code16_run_fails(tmp_path):
-    print("code-16 runs stopped inside the lock window")
-    text = BENCH.read_text()
-    assert text.count("tran 0.1n 11.5n 0 0.1n") == 1
-    figures, result = run_bench(tmp_path, text=text.replace("tran 0.1n 11.5n 0 0.1n", "tran 0.1n 10.5n 0 0.1n"))
-    assert result.returncode != 0
-    assert "Error: the code-16 run" in result.stdout
-    assert "untrimmed_ps" not in figures
+    assert says in result.stdout
+    assert missing not in figures

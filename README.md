@@ -153,27 +153,36 @@ every capacitor kept) matches Magic's flat extraction within 0.02 ps at tt nomin
 mismatch over 20 seeds spreads alike (sigma 3.09 % merged, 3.29 % flat). It takes the pump bench from
 3.1 to 2.2 CPU minutes a sample (`runs/pump_layout.md`). The benches of the charge path (pump,
 pump_cal, the model's pump deck and the settling run) take the PFD's charge path, `pfd_core`, with the
-lock window's input pins (1.64 and 1.68 fF, kit Liberty) as its load. The window's delay chains switch
+lock window's input pins (1.64 and 1.68 fF, kit Liberty) as its load, from one file
+(`spice/pfd_window_pins.spice`). The window's delay chains switch
 for about 3 ns after every edge and held the solver's steps short there, at 2.1 times the CPU in the
 pump bench and 2.7 times in the settling deck. The PFD, window, ten-cycle and whole-loop runs keep the
 whole `pfd` cell (`doc/design_notes.rst`, `runs/loop.md`). Taking the window's devices out of the pump
 bench gave the pump's devices new mismatch draws, because the kit draws them in netlist order, so the
 samples above are new ones.
 
-The static phase error is set by a tilt of the pump's net charge over the output voltage, largest at
-1.25 V. The ss samples that read about −240 ps at 0.45 V came from an operating point with one PFD
-flip-flop set, and the pump bench now starts both clear (`runs/pump_static_phase_error.md`). DC
-points at ss show both cascodes out of saturation at their ends of the range (`runs/pump_cascodes.md`).
-The pump's rebuild, with cascoded steering, one rail-to-rail amplifier on the dummy and four times
-the UP mirror's area, is the next step.
+The PFD's charge path is hand-sized transistors, with the calibration select at its pins, so that
+UP and DN keep one structure and their own devices in both modes. Its UP less DN width stays within
+0.54 % of the reset pulse, and its lock pair less its calibration pair within 3.6 ps, over ten samples
+at every corner (rows pfd_width_mismatch and pfd_lock_offset, `runs/pfd_charge_path.md`). The pump
+bench trims with cal high, as the chip does, and reads the static phase error on an aligned ref and
+fdiv pair with cal low. The match holds with strong matched drivers on the PFD's pins (kit inv_16 in
+the benches), and the chip's own drivers of ref_in and fdiv are still open (pfd-pin-drive in
+`signoff/pending`).
+
+The static phase error is now set by a tilt of the pump's net charge over the output voltage, largest
+at 0.45 V, and the static mismatch by the pump's own charge at its switch edges, since the widths at
+its switch gates match (`runs/pump_static_phase_error.md`, `runs/pfd_charge_path.md`). DC points at ss
+show both cascodes out of saturation at their ends of the range (`runs/pump_cascodes.md`). The pump's
+rebuild, with cascoded steering and one rail-to-rail amplifier on the dummy, is the next step.
 
 The spur and jitter rows take the pump's measured mismatch. The UP side of the measured charge curve
-is scaled to the worst static mismatch of the pump bench's samples (18.17 %, ss sample 10 of the CI
-run of 636fcaf, and the same in that of 73f07b5) in both signs, and the worse sign is judged.
+is scaled to the worst static mismatch of the pump bench's samples (10.62 %, ss sample 5, with the
+hand-sized charge path, `model/mismatch.py`) in both signs, and the worse sign is judged.
 `spur_mismatch_pct` prints the figure applied, and a test fails when the pump's netlist, layout
 script, extraction merge, the PFD's charge path or the pump bench changes, so that the figure is
-measured again. Nearly all of the jitter (3.80 of 3.99 ps) is the mismatch folding the modulator's
-noise, so both rows wait for the pump's match within 2 %. The sweep's records of 2^21 cycles resolve
+measured again. Most of the jitter is the mismatch folding the modulator's noise, so both rows wait
+for the pump's match within 2 %. The sweep's records of 2^21 cycles resolve
 lines from 0.76 kHz.
 
 The loop runs in two parts, because the whole transistor loop for 4 µs needs about 2.6 hours of CPU
@@ -219,7 +228,7 @@ the repairs.
 | Block | File | Function |
 |---|---|---|
 | Bias | `spice/bias.spice` | weak-inversion PTAT core and lvt gate-source core over res_high_po, summed at each output so that the current goes as 1/R, with start-up; pump reference from a supply fraction; vmid |
-| PFD | `spice/pfd.spice`, `spice/pfd_core.spice`, `spice/pfd_window.spice` | tri-state PFD of kit cells: the charge path (`pfd_core`: calibration muxes, flip-flops, fixed reset delay, the pump's gate drivers) and the lock window (`pfd_window`: two delay chains and two late-flag flip-flops), joined in `pfd` |
+| PFD | `spice/pfd.spice`, `spice/pfd_core.spice`, `spice/pfd_window.spice` | tri-state PFD: the charge path of hand-sized transistors (`pfd_core`: calibration select at the pins, input buffers, dynamic flip-flops with D tied high, reset with its fixed delay, output drivers) and the lock window of kit cells (`pfd_window`: two delay chains and two late-flag flip-flops), joined in `pfd` |
 | Pump | `spice/pump.spice` | current-steering pump with low-Vt cascoded UP and DN sources, op-amp on the dummy node, 5-bit UP trim, switch drivers from the PFD's up and dn, precharge, 0.5 pF calibration capacitor and auto-zeroed comparator |
 | Pump layout | `layout/pump.tcl` | the pump drawn in Magic from the kit's device generators, with the UP source, its trims and mirror diode, and the DN sink with its mirror, as common-centroid arrays with dummy fingers at their ends (`doc/pump_layout.png`) |
 | Merged extraction | `scripts/merge_extraction.py` | generator, run by `make build`, of `build/layout/pump_merged.spice` from Magic's extraction: identical parallel fingers become one device of summed w and nf, every capacitor kept; the netlist is generated and not committed |
@@ -245,10 +254,11 @@ the repairs.
 | Bench | Command or deck | Rows |
 |---|---|---|
 | osc | `benches/osc.sp` | band_low, band_high, band_overlap; prints Kv, tail sensitivity, supply pushing |
-| pump | `benches/pump.sp` | static_phase_error, static_phase_error_untrimmed, pump_static_mismatch (tt in `signoff/pump.toml`, ss and ff in `signoff/synth.toml`) |
+| pump | `benches/pump.sp` | static_phase_error (read in lock), static_phase_error_untrimmed, pump_static_mismatch (tt in `signoff/pump.toml`, ss and ff in `signoff/synth.toml`) |
 | pump_cal | `benches/pump_cal.sp` | pump_cal_flip |
 | outbuf | `benches/outbuf.sp` | duty_cycle |
 | divider | `benches/divider.sp` | miscounts, fdiv high and low times, P window |
+| pfd | `benches/pfd.sp` | pfd_width_mismatch, pfd_lock_offset, ten samples at every corner |
 | pfd_window | `benches/pfd_window.sp` | reset pulse, lock window and its decisions |
 | bias | `benches/bias.sp` | start-up and currents |
 | model | `scripts/model_bench.py` | bandwidth, peaking, jitter, fractional_spur, settling, reference_spur; prints spur_mismatch_pct and both signs |
@@ -257,7 +267,7 @@ the repairs.
 | logic | `scripts/logic_bench.py` | logic_bench, logic_cases, modulator_bit_exact, modulator_compared |
 | flow | `scripts/flow_bench.py`, with `flow/config.mk`, `flow/constraint.sdc` and `flow/corner_report.tcl` | flow_period, flow_derate, flow_route, slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast, flow_p_setup_slow, flow_p_hold_fast, flow_p_delay_recorded |
 
-The pfd, tune and noise benches and the loop_full, loop_settle_* and loop_preset_* benches are read by no row, so
+The tune and noise benches and the loop_full, loop_settle_* and loop_preset_* benches are read by no row, so
 `signoff run` leaves them out. They serve for design work and for the runs in `runs/`.
 
 ## Use

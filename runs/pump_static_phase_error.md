@@ -660,3 +660,31 @@ The cliff is therefore the bench's, not the pump's. benches/pump.sp now starts e
 | 10 | 5 | −26.51 | +1.43 | +27.11 | 101.84 | 14.72 |
 
 Figures in brackets are the run before the fix, where they differ by more than 1 ps or 0.1 %. The ss static phase error is now 25.9 to 48.2 ps over the 10 samples, set at 1.25 V in every sample, which is the tilt of the net charge over the output voltage that the pump's rebuild has to remove. The trim codes did not move. The untrimmed figure moved in six samples and the static mismatch in three, since both come from runs that shared the same operating point. The tt sample of seed 11 that read −12 fC at code 4 (schematic, section "Bench CPU") was not rerun; its form, a whole pulse lost at 0.45 V and a low code, is the same.
+
+## Read in lock on the hand-sized charge path
+
+From the tree of commit c1ee9a3 the pump bench trims with cal high, as the chip does, and reads the
+static phase error on an aligned ref and fdiv pair with cal low, the second such pair after the select
+switches, inside each of its three trimmed runs. ref and fdiv come from matched kit inv_16 drivers.
+The figures below are from `signoff sim` on that tree (ten samples a corner, merged extraction, tt in
+`signoff/pump.toml` and ss and ff in `signoff/synth.toml`).
+
+| Corner | static_phase_error (ps) | pump_static_mismatch (%) | lock less calibration (ps) | trim codes |
+|---|---|---|---|---|
+| tt | 10.82 to 24.43 | 1.04 to 5.84 | 1.13 to 4.26 | 10 to 17 |
+| ss | 24.61 to 37.68 | 4.85 to 10.62 | 1.18 to 6.41 | 8 to 15 |
+| ff | 2.38 to 15.38 | 0.42 to 3.01 | 0.29 to 2.07 | 12 to 17 |
+
+Each corner's worst sample splits into the calibration figure left at vmid by the trim (its
+residue), the change of the calibration figure from vmid to the worst voltage (the tilt), and the lock
+pair less the calibration pair at that voltage:
+
+| Corner, sample | Worst figure | Residue at 0.85 V | Tilt | Lock less calibration |
+|---|---|---|---|---|
+| tt, sample 4, code 15 | +24.43 ps at 0.45 V | +2.52 | +24.68 | −2.77 |
+| ss, sample 4, code 13 | +37.68 ps at 0.45 V | +2.01 | +40.45 | −4.79 |
+| ff, sample 7, code 14 | +15.38 ps at 0.45 V | +2.90 | +12.70 | −0.22 |
+
+The tilt is the largest part at every corner, as the design review's case P5 predicts, and it sets
+the worst figure of every sample at 0.45 V. The residue stays within one code (3.3 ps at ss), and the
+lock pair less the calibration pair within 6.4 ps.
