@@ -1063,6 +1063,14 @@ PFD pins on weak drivers
    benches now drive the pins with matched inv_16, and the chip's drivers of ref_in and fdiv are
    listed in ``signoff/pending`` (pfd-pin-drive).
 
+Operating point of the whole netlist at ff
+   The whole transistor netlist's preset run at ff failed gmin and source stepping and fell back to
+   ngspice's transient operating point, where it had not finished after 27 minutes (CI run of
+   dfecc74, stopped). The flip-flops' outputs were set clear but their arming nodes were left free,
+   and an armed node with its clock high is a state in which the flip-flop fires. The loop runs now
+   start both arming nodes low as well, which agrees with a clear flip-flop at either clock level,
+   and source stepping then converges.
+
 Lock window closed at ss
    With the new flip-flops' short clock-to-Q, a pulse 2.5 ns late ended before the window's late
    flag sampled it at ss (window 2.99 ns). The last delay cell of each chain is now a buf_1, which

@@ -89,10 +89,12 @@ def p_delay(corner):
 
 
 # Start with both phase-detector flops clear, so that the operating point leaves no pump pulse pending: in the
-# whole netlist through the pfd cell's nets, in the settling deck through the nets of its pfd_core
+# whole netlist through the pfd cell's nets, in the settling deck through the nets of its pfd_core. The arming
+# nodes start low too, the one state that agrees with a clear flop whatever the clock's level: at ff the whole
+# netlist's operating point failed gmin and source stepping with them left free.
 PFD_CLEAR = ("v(xtop.xpfd.qup)=0 v(xtop.xpfd.qdn)=0 v(xtop.xpfd.xcore.qbup)={high} "
-             "v(xtop.xpfd.xcore.qbdn)={high}")
-PFD_CORE_CLEAR = "v(pfd_qup)=0 v(pfd_qdn)=0 v(xpfd.qbup)={high} v(xpfd.qbdn)={high}"
+             "v(xtop.xpfd.xcore.qbdn)={high} v(xtop.xpfd.xcore.armup)=0 v(xtop.xpfd.xcore.armdn)=0")
+PFD_CORE_CLEAR = "v(pfd_qup)=0 v(pfd_qdn)=0 v(xpfd.qbup)={high} v(xpfd.qbdn)={high} v(xpfd.armup)=0 v(xpfd.armdn)=0"
 
 # Divider state for the operating point, as in the divider bench. With the clocks static each flop loop
 # has only a metastable DC solution, and at ff the preset run's operating point failed source stepping

@@ -606,7 +606,7 @@ def model_start_lag(pump_charge, moduli):
     return loop_bench.pump_zero_lag(pump_charge, loop_bench.quantization_phase(moduli), steady)
 
 
-def compare_with_transistors(figures, blocks, corner):
+def compare_with_transistors(figures, blocks, corner, folder=None):
     """Run the model from the settling run's steady state through the same step and compare."""
     opened = figures["opened"]
     pump_charge, icp, pfd_gain, lock_offset, num, den = blocks
@@ -645,6 +645,14 @@ def compare_with_transistors(figures, blocks, corner):
         f"at cycle {worst}")
     for k in list(range(0, stepped, 20)) + list(range(stepped, transistor.size, 10)):
         log(f"cycle {k:4d}: transistors {transistor_rel[k] * 1e12:+8.1f} ps, model {model_rel[k] * 1e12:+8.1f} ps")
+
+    # Keep both responses for the lock transient plot
+    if folder is not None:
+        cycles = min(transistor_rel.size, model_rel.size)
+        table = np.column_stack([paired_ref[:cycles] * 1e6, transistor_rel[:cycles] * 1e12, model_rel[:cycles] * 1e12])
+        np.savetxt(Path(folder) / "step_response.csv", table, delimiter=",", fmt="%.6f",
+                   header="time_us,transistor_ps,model_ps", comments="")
+        log(f"wrote {Path(folder) / 'step_response.csv'}, step at cycle {stepped}")
     print(f"model_freq_error_ppm = {abs(model_ppm):.4f}")
     print(f"phase_step_ps = {loop_bench.REFERENCE_STEP_S * 1e12:.2f}")
     print(f"agreement_pct = {agreement_pct(run.offsets_s, transistor, loop_bench.REFERENCE_STEP_S, before, stepped):.2f}")
@@ -743,7 +751,7 @@ def loop_comparison(folder, fields, corner, vdd, form="split", settle_step=loop_
             print(f"{name} = {figures[name]:.4f}")
     print(f"start_lag_ps = {figures['start_lag_s'] * 1e12:.2f}")
     print(f"fdiv_delay_ps = {figures['fdiv_delay_s'] * 1e12:.2f}")
-    compare_with_transistors(figures, figures["blocks"], corner)
+    compare_with_transistors(figures, figures["blocks"], corner, folder)
 
 
 def print_loop_cases(cases):

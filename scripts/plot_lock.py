@@ -15,15 +15,46 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeasure  # noqa: E402
 
 
+def read_step_response(path):
+    """Columns time_us, transistor_ps and model_ps of the loop bench's step_response.csv."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != "time_us,transistor_ps,model_ps":
+        raise ValueError(f"{path} is not a step response table")
+    data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != 3 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path} holds no usable step response")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def plot_step(path, output, title):
+    """Draw the settling run's phase after the reference step with the model's response beside it."""
+    print(f"reading {path}", flush=True)
+    time_us, transistor, model = read_step_response(path)
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot(time_us, transistor, linewidth=0.9, label="settling run (transistor charge path)")
+    axis.plot(time_us, model, linewidth=0.9, linestyle="--", label="loop model")
+    axis.set_xlabel("time, µs")
+    axis.set_ylabel("divided-edge lag, ps")
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("waveforms", help="settle.dat or loop.dat from a loop bench run folder")
+    parser.add_argument("waveforms", help="step_response.csv, settle.dat or loop.dat from a loop bench run folder")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--target-hz", type=float, default=100e6 * (24 + 2048 / 2**20))
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--bin-ns", type=float, default=100.0)
     parser.add_argument("--title", default="Loop lock transient")
     args = parser.parse_args()
+    if args.waveforms.endswith(".csv"):
+        plot_step(args.waveforms, args.output, args.title)
+        return
 
     # Read the run
     print(f"reading {args.waveforms}", flush=True)

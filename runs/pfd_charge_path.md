@@ -75,3 +75,22 @@ difference that the old drivers left (9 to 18 ps sigma) was far larger, so the n
 | before | kit-cell charge path (CI run of 636fcaf) | 3.27 to 18.17 % | 0.35 to 11.39 % |
 | 1 | hand-sized charge path and resized pump drivers, kit inv_2 pairs driving ref and fdiv in the pump bench | 6.80 to 9.59 % | not run |
 | 2 | the same with matched kit inv_16 drivers | 4.85 to 10.62 % | 0.42 to 3.01 % |
+| 3 | DN switch's pull-down (XDDAN) from W=8 to W=4, to lengthen DN's on-time, nominal only | 0.90 / −1.14 / −3.72 % at 0.45 / 0.85 / 1.25 V, code 14 | 3.97 / 3.66 / 3.38 %, code 17 (tt: 3.24 / 2.74 / 2.05 %, code 17) |
+
+Attempt 3 moved every corner's trimmed code by about three, where ss needed four and tt and ff none
+(nominal with W=8: tt code 14, −0.40 % at 0.85 V; ff code 14, +0.68 %), so it was taken back and the
+committed pump is that of attempt 2. The charge that the trim pays for is a corner's own, so a
+change of the drivers' delay, which moves every corner alike, cannot null it.
+
+## Where the charge comes from
+
+The ten ss decks of attempt 2 were rerun at code 16 and 0.855 V with probes (every device line kept).
+Every sample nets +0.87 to +1.76 fC a pair, while its static currents differ by −0.54 to +1.36 µA
+(−0.18 to +0.45 fC over the pulse) and its switch-gate widths by +0.9 to +5.1 ps (+0.05 to +0.29 fC).
+What is left, +0.68 to +1.19 fC, is neither width nor current. The dummy follower holds the dummy
+within −5.5 to +2.5 mV of core, which alone does not order the samples. On the nominal ss deck the
+same charge is +1.19 fC, and it moves to −0.24 fC with the extraction's capacitors on the DN driver
+nets removed and to +2.27 fC with those on the UP driver nets removed (to ground and supply alone:
++0.38 fC), so the driver nets' load shapes the switches' edges and sets most of it. A pump whose
+switches turn on and off at nodes that the cascodes hold, as the rebuild plans, takes the edges'
+shape out of the net charge.
