@@ -14,7 +14,7 @@ xtie vss vss vddd vddd tie_hi tie_lo sky130_fd_sc_hd__conb_1
 * The charge path in lock mode, fdiv held low, so that only the UP side switches
 vref_src ref_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 xref_inv1 ref_src vss vss vddd vddd ref_b sky130_fd_sc_hd__inv_2
-xref_inv2 ref_b vss vss vddd vddd ref_in sky130_fd_sc_hd__inv_2
+xref_inv2 ref_b vss vss vddd vddd ref_in sky130_fd_sc_hd__inv_16
 xpfd vddd vss ref_in tie_lo tie_lo up upb dn dnb clkup clkdn qup qdn pfd_core
 xwin vss clkup clkdn qup qdn pfd_window_pins
 cup up vss 20f

@@ -68,6 +68,9 @@ xfdiv_buf fdiv_raw 0 0 vlogic vlogic fdiv sky130_fd_sc_hd__buf_2
 set num_threads=1
 option method=trap
 option klu
+* Shunt every node with 1 Gohm, as the whole-netlist deck does: at ff the operating point failed source stepping
+* without it and started vctrl at 0.03 V, and 1 nA a volt moves C1 by under 0.1 mV in the run.
+option rshunt=1e9
 option trtol=@TRTOL@
 * chgtol at 0.1 fC, so that the truncation check sees the gates of the phase detector switch: at the default
 * 10 fC, above the few fC that a gate's node holds, the gates switched within one or two long steps and left

@@ -1061,7 +1061,11 @@ PFD pins on weak drivers
    drivers' own mismatch spread the lock pair's width difference by 12 ps sigma at ss, against 1 ps
    with kit inv_16 drivers. A smaller select (N 2 / P 4) spread it by 6.5 ps even with inv_16. The
    benches now drive the pins with matched inv_16, and the chip's drivers of ref_in and fdiv are
-   listed in ``signoff/pending`` (pfd-pin-drive).
+   listed in ``signoff/pending`` (pfd-pin-drive). The ten-cycle run's reference, a kit inv_2 pair, took
+   about 400 ps into the select against the 110 ps that the run allowed for, so that run started
+   37 ps from lock at ff instead of 200 ps and its correction read undecided. Its reference now ends
+   in a kit inv_16 (131 to 212 ps), and the run allows 160 ps. The settling deck keeps the inv_2
+   pair, because it finds its own zero-charge lag.
 
 Operating point of the whole netlist at ff
    The whole transistor netlist's preset run at ff failed gmin and source stepping and fell back to
@@ -1069,7 +1073,10 @@ Operating point of the whole netlist at ff
    dfecc74, stopped). The flip-flops' outputs were set clear but their arming nodes were left free,
    and an armed node with its clock high is a state in which the flip-flop fires. The loop runs now
    start both arming nodes low as well, which agrees with a clear flip-flop at either clock level,
-   and source stepping then converges.
+   and source stepping then converges. The settling deck's open-loop runs at ff then failed source
+   stepping on one of two presets 0.6 mV apart and started vctrl at 0.03 V, with the DN sink off and
+   every cycle 60 fC off. That deck now shunts every node with 1 GΩ, as the whole-netlist deck
+   already did.
 
 Lock window closed at ss
    With the new flip-flops' short clock-to-Q, a pulse 2.5 ns late ended before the window's late

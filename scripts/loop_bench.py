@@ -45,6 +45,9 @@ SETTLE_TRTOL = 7
 SETTLE_FIRST_EDGE_S = 14e-9
 FDIV_BUFFER_S = 0.215e-9
 REF_BUFFER_S = 0.11e-9
+# The whole netlist's reference, kit inv_2 and inv_16 into the PFD's select: 131 / 163 / 212 ps at ff / tt / ss.
+# The settling deck finds its own zero-charge lag, so its constants only place its trials.
+CYCLES_REF_BUFFER_S = 0.16e-9
 CYCLES_STOP_S = 115e-9
 
 # Settling run: lock read over the window, then a step of the reference phase and the comparison after it
@@ -484,7 +487,7 @@ def closed_deck(fields, opened, vctrl, vdd, stop, data):
     kick = start_state(vdd)
     initial = f"v(vctrl)={vctrl:.5f} v(xtop.c1top)={vctrl:.5f} v(xtop.xosc.vtune)={vctrl:.5f}"
     return render((ROOT / "benches/loop.sp").read_text().replace("@MODULATOR@", MODULATOR), fields | {
-        "REF_DELAY": f"{(opened['first_edge'] - PHASE_ERROR_S - REF_BUFFER_S) % 10e-9:.4e}", "STOP": f"{stop}", "DATA": data,
+        "REF_DELAY": f"{(opened['first_edge'] - PHASE_ERROR_S - CYCLES_REF_BUFFER_S) % 10e-9:.4e}", "STOP": f"{stop}", "DATA": data,
         "FORCE": "", "HOLD": hold(vctrl, vdd), "INITIAL": f"{kick} {initial}"})
 
 

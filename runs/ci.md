@@ -15,6 +15,7 @@ wall time and CPU are what `.ci/run` prints at its end (bash's `times`, the shel
 | 73f07b5 | pump.toml: SIGNOFF OPEN; synth.toml: SIGNOFF OPEN, spec 37 of 48 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 33 min 12 s (spec check 28.2 min, faults 3.7 min) | 193.4 min | 277 tests passed. The tree of 636fcaf with its docs, pending reasons and one log string of the model bench changed; every figure the same as in that run. The same benches took about 20 % less CPU (loop 31.53 / 28.22 / 34.06, settling runs 16.99 / 15.66 / 16.90; pump_cal 5.81 / 5.55 / 6.07 by ngspice's count; model 5.31 / 6.39 / 6.12), so the machine's speed varies by that much from run to run |
 | a3e9f23 | pump.toml: SIGNOFF OPEN (pex, lvs, drc pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF FAIL, spec 47 of 51 items passed, every failed row on the pending list; faults 3 of 4 caught, and the fourth, modulator_scaled_about_zero, could not run because its patch no longer applied to the reworked modulator; exit status 2 | 42 min 14 s (spec check 33.9 min, faults 6.8 min) | 222.9 min | 305 tests passed. First run with the flow bench (27.72 CPU minutes), whose rows are all met, and with the loop runs on the routed P delay. The two whole-loop runs at ss and ff ran beside it on two cores. The fault's patch was rewritten for the new modulator and checked to make the RTL differ from the model (`tests/test_modulator.py` fails on the patched copy) |
 | b85112c | pump.toml: SIGNOFF OPEN (pex, lvs, drc pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF OPEN, spec 47 of 51 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 38 min 35 s (spec check 30.6 min, faults 6.0 min) | 209.4 min | 305 tests passed. The tree of a3e9f23 with the modulator fault's patch rewritten and its docs; every row figure the same as in that run (`spec/values.csv` equal). No bench reached its time-out. The flow bench took 23.10 CPU minutes and the loop bench 29.58 / 26.04 / 31.87. The whole-loop run at ff ran beside it on one core |
+| dfecc74 | stopped by hand after about 45 minutes, with no verdict of the synthesizer's configuration: the loop bench at ff had been in ngspice's transient operating point for 27 minutes, after gmin and source stepping failed on the whole netlist's preset run. pump.toml: SIGNOFF OPEN (pex, lvs, drc pass; layout fault caught; its tt rows pending) | not printed | not printed | 358 tests passed. First run with the hand-sized PFD charge path. The loop bench took 9.70 and 8.72 CPU minutes at tt and ss, the model bench 1.74 / 2.23 / 1.92, pump_cal 1.98 / 1.80 / 2.86 (ngspice's analysis time), the pump bench 10.5 for its 20 ss and ff samples, logic 3.54 and flow 12.42. The loop runs now start the PFD's arming nodes low (`doc/design_notes.rst`) |
 
 ## Speed reference
 
