@@ -1,4 +1,4 @@
-PFD block bench: pulse widths with cal high and in lock
+PFD charge path bench: pulse widths with cal high and in lock
 
 * Supplies
 Vddd vddd 0 {vdd}
@@ -17,8 +17,12 @@ Xrefdrive refin 0 0 vdrive vdrive ref sky130_fd_sc_hd__inv_16
 Xdivdrive divin 0 0 vdrive vdrive fdiv sky130_fd_sc_hd__inv_16
 Xcaldrive calin 0 0 vdrive vdrive cal sky130_fd_sc_hd__inv_2
 
-Xdut vddd 0 ref fdiv cal up upb dn dnb up_late dn_late pfd
-.ic v(xdut.qup)=0 v(xdut.qdn)=0 v(xdut.xcore.qbup)={vdd} v(xdut.xcore.qbdn)={vdd}
+* The charge path with the lock window's input pins as its load
+* The window's delay chains switch for about 3 ns after every edge and hold the solver's steps short there;
+* the PFD window bench runs the whole cell.
+Xdut vddd 0 ref fdiv cal up upb dn dnb clkup clkdn qup qdn pfd_core
+Xwin 0 clkup clkdn qup qdn pfd_window_pins
+.ic v(qup)=0 v(qdn)=0 v(xdut.qbup)={vdd} v(xdut.qbdn)={vdd}
 
 * Load both outputs with the pump's UP input and its wire
 * The pump's UP input is the larger of its two, and the same load on both keeps the bench's own offset out
@@ -39,12 +43,6 @@ cwire_up up 0 4f
 cwire_upb upb 0 4f
 cwire_dn dn 0 4f
 cwire_dnb dnb 0 4f
-
-* Load the late flags with a logic input and its wire
-Xloadlateup up_late 0 0 vdrive vdrive up_late_in sky130_fd_sc_hd__buf_1
-Xloadlatedn dn_late 0 0 vdrive vdrive dn_late_in sky130_fd_sc_hd__buf_1
-cwire_up_late up_late 0 5f
-cwire_dn_late dn_late 0 5f
 
 .control
 set num_threads=1

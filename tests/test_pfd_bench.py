@@ -9,8 +9,7 @@ from stand_in import device_stubs, inverter_stubs, run_deck
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "pfd.sp"
 
 # Stand-ins for the kit cells and the load devices, so that only the measurement runs
-STUBS = (".param vdd=1.8\n" + inverter_stubs("inv_16", "inv_2") + device_stubs("nfet_01v8", "pfet_01v8")
-         + ".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\nrstub X VGND 1k\n.ends\n")
+STUBS = ".param vdd=1.8\n" + inverter_stubs("inv_16", "inv_2") + device_stubs("nfet_01v8", "pfet_01v8")
 
 
 def pulses(starts_widths, high=1.8, ramp=0.02):
@@ -24,17 +23,14 @@ def pulses(starts_widths, high=1.8, ramp=0.02):
 
 def stand_in_pfd(up, dn):
     # Drive up and dn with known pulses; each argument lists (start, width) pairs in ns
-    lines = [".subckt pfd vddd vss ref fdiv cal up upb dn dnb up_late dn_late"]
+    lines = [".subckt pfd_core vddd vss ref fdiv cal up upb dn dnb clkup clkdn qup qdn"]
     lines.append(f"vup up vss {pulses(up)}")
     lines.append(f"vdn dn vss {pulses(dn)}")
-    for node in ("upb", "dnb", "up_late", "dn_late", "qup", "qdn"):
+    for node in ("upb", "dnb", "clkup", "clkdn", "qup", "qdn", "qbup", "qbdn"):
         lines.append(f"r{node} {node} vss 1meg")
-    lines.append("xcore vss core_stub")
-    lines.append(".ends pfd")
-    lines.append(".subckt core_stub vss")
-    lines.append("rqbup qbup vss 1meg")
-    lines.append("rqbdn qbdn vss 1meg")
-    lines.append(".ends core_stub")
+    lines.append(".ends pfd_core")
+    lines.append(".subckt pfd_window_pins vss clkup clkdn qup qdn")
+    lines.append(".ends pfd_window_pins")
     return "\n".join(lines) + "\n"
 
 

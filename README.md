@@ -258,7 +258,7 @@ the repairs.
 | pump_cal | `benches/pump_cal.sp` | pump_cal_flip |
 | outbuf | `benches/outbuf.sp` | duty_cycle |
 | divider | `benches/divider.sp` | miscounts, fdiv high and low times, P window |
-| pfd | `benches/pfd.sp` | pfd_width_mismatch, pfd_lock_offset, ten samples at every corner |
+| pfd | `benches/pfd.sp` | pfd_width_mismatch, pfd_lock_offset, ten samples at every corner, on the charge path with the window's pins as load |
 | pfd_window | `benches/pfd_window.sp` | reset pulse, lock window and its decisions |
 | bias | `benches/bias.sp` | start-up and currents |
 | model | `scripts/model_bench.py` | bandwidth, peaking, jitter, fractional_spur, settling, reference_spur; prints spur_mismatch_pct and both signs |
