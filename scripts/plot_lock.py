@@ -27,13 +27,22 @@ def read_step_response(path):
     return data[:, 0], data[:, 1], data[:, 2]
 
 
-def plot_step(path, output, title):
-    """Draw the settling run's phase after the reference step with the model's response beside it."""
+def running_mean(values, cycles):
+    """Mean over each run of the given number of cycles, which averages out the modulator's phase steps."""
+    if cycles < 1 or len(values) < cycles:
+        raise ValueError(f"cannot average {len(values)} values over {cycles} cycles")
+    return np.convolve(values, np.ones(cycles) / cycles, mode="valid")
+
+
+def plot_step(path, output, title, cycles=16):
+    """Draw the settling run's phase through the reference step with the model's response beside it."""
     print(f"reading {path}", flush=True)
     time_us, transistor, model = read_step_response(path)
+    centres = running_mean(time_us, cycles)
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(time_us, transistor, linewidth=0.9, label="settling run (transistor charge path)")
-    axis.plot(time_us, model, linewidth=0.9, linestyle="--", label="loop model")
+    axis.plot(time_us, transistor, linewidth=0.4, color="0.75", label="settling run, each cycle")
+    axis.plot(centres, running_mean(transistor, cycles), linewidth=1.2, label=f"settling run, {cycles}-cycle mean")
+    axis.plot(centres, running_mean(model, cycles), linewidth=1.2, linestyle="--", label=f"loop model, {cycles}-cycle mean")
     axis.set_xlabel("time, µs")
     axis.set_ylabel("divided-edge lag, ps")
     axis.set_title(title, fontsize=9)

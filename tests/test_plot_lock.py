@@ -45,3 +45,9 @@ def test_garbled_table_fails(tmp_path, header, rows):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         plot_lock.read_step_response(tmp_path / "none.csv")
+
+
+def test_running_mean_known_answer():
+    assert plot_lock.running_mean([1.0, 3.0, 5.0, 7.0], 2) == pytest.approx([2.0, 4.0, 6.0])
+    with pytest.raises(ValueError):
+        plot_lock.running_mean([1.0, 2.0], 3)
