@@ -49,7 +49,7 @@ inverters drive each of up and dn. The lock window's two kit flip-flops read the
 and outputs through chains of kit delay cells.
 
 The table gives the bench figures on the schematic, with ten mismatch samples where a range is given
-(PFD and PFD window benches, signoff sim on the tree of commit c1ee9a3).
+(PFD and PFD window benches, CI run of aec35fc on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -65,14 +65,14 @@ The table gives the bench figures on the schematic, with ten mismatch samples wh
      - 201.7
      - 180 to 400
    * - UP less DN width over the reset pulse, cal high (%)
-     - −0.25 to 0.50
-     - −0.20 to 0.54
-     - −0.27 to 0.49
+     - −0.24 to 0.51
+     - −0.19 to 0.55
+     - −0.26 to 0.49
      - ±1
    * - Lock pair less calibration pair, UP less DN width (ps)
-     - −2.74 to 1.18
-     - −3.60 to 1.44
-     - −2.21 to 0.87
+     - −2.76 to 1.17
+     - −3.62 to 1.47
+     - −2.22 to 0.92
      - ±6
    * - Lock window (ns)
      - 2.32
@@ -444,7 +444,7 @@ is within 1 ppm.
 
 Two kit flip-flops in the PFD sample UP on the reference edge and DN on the divided edge, each
 delayed by a chain of kit delay cells (2.32, 2.86 and 1.76 ns at tt, ss and ff, row pfd_lock_window,
-PFD window bench, schematic, signoff sim on the tree of commit c1ee9a3). Pulses 0.86 ns late pass and
+PFD window bench, schematic, CI run of aec35fc on a clean clone). Pulses 0.86 ns late pass and
 pulses 2.5 ns late are flagged at every corner (row pfd_lock_window_decisions). The lateness at which
 a flag sets was swept on the earlier kit-cell charge path only (``runs/pfd_lock_window.md``) and was
 not swept again. A dead pump is caught when its phase drifts across the window within 1024 cycles: from

@@ -366,7 +366,7 @@ key in ``signoff/pending``.
      - Blocks pump_static_mismatch, fractional_spur and jitter
      - The charge path from the pins to the pump's switch gates is hand-sized transistors of one
        structure for UP and DN, and the pump's switch drivers are wide and ratioed alike.
-     - Row pfd_width_mismatch, ten samples at tt, ss and ff, met (−0.27 to 0.54 %); the pump bench
+     - Row pfd_width_mismatch, ten samples at tt, ss and ff, met (−0.26 to 0.55 %, CI run of aec35fc); the pump bench
        prints the widths at the switch gates. pump_static_mismatch is still not met, because the
        trim now pays for the pump's own switching charge and tilt (signoff/pending,
        pump_static_mismatch; ``runs/pfd_charge_path.md``).
@@ -391,8 +391,9 @@ key in ``signoff/pending``.
        against its side slopes, and the charge path is shaped to hold it within 5 % and the nominal
        curve's worst line at −48 dBc or lower.
      - pump_local_gain_dev_pct and frac_spur_nominal_dbc printed by the model bench at every corner
-       (``tests/test_pump_curve_gain.py``). At tt before the CI run: 6.10 % and −48.00 dBc, so the
-       local gain is not yet within 5 %.
+       (``tests/test_pump_curve_gain.py``). In the CI run of aec35fc: 6.10 / 7.70 / 4.04 % and −48.00 / −43.21 /
+       −51.81 dBc at tt / ss / ff, so the curve meets both targets at ff, the line alone at tt and
+       neither at ss.
    * - T1
      - The sign-only SAR keeps the lower code, so its residue reaches a whole code.
      - Blocks static_phase_error
@@ -414,7 +415,7 @@ key in ``signoff/pending``.
      - With the select behind the input buffers, the buffers stay outside the trim.
      - Weakens static_phase_error
      - The select is at the pins.
-     - Row pfd_lock_offset at ±6 ps, ten samples at tt, ss and ff, met (−3.60 to 1.44 ps). It holds
+     - Row pfd_lock_offset at ±6 ps, ten samples at tt, ss and ff, met (−3.62 to 1.47 ps, CI run of aec35fc). It holds
        with strong matched drivers on the pins only (signoff/pending, pfd-pin-drive).
    * - T5
      - Three separate lock runs would add about 18 % to the pump bench.

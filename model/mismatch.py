@@ -20,8 +20,8 @@ ROW = "pump_static_mismatch"
 # charge path and the resized switch drivers it is 10.62 % (ss sample 5).
 WORST_SAMPLE_PCT = 10.62
 WORST_SAMPLE_RUN = ("pump bench, ss, sample 5, merged extraction, from 10 samples at each of tt, ss and ff, the bench "
-                    "with the hand-sized charge path and matched inv_16 drivers (signoff sim on the tree of the "
-                    "commit that typed it in, runs/pfd_charge_path.md)")
+                    "with the hand-sized charge path and matched inv_16 drivers (signoff sim on the tree of c1ee9a3, "
+                    "and the same in the CI run of aec35fc on a clean clone; runs/pfd_charge_path.md)")
 PUMP_FILES = {
     "spice/pump.spice": "7cc56697fba432dc7c0b44aad9cf6efc4d7bcb2e05f11f52493d8c343f148ead",
     "layout/pump.tcl": "87cee8965998987a143748270b6ef1c0e48cbc0e09521a4667403b3dc4657e35",

@@ -16,6 +16,9 @@ wall time and CPU are what `.ci/run` prints at its end (bash's `times`, the shel
 | a3e9f23 | pump.toml: SIGNOFF OPEN (pex, lvs, drc pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF FAIL, spec 47 of 51 items passed, every failed row on the pending list; faults 3 of 4 caught, and the fourth, modulator_scaled_about_zero, could not run because its patch no longer applied to the reworked modulator; exit status 2 | 42 min 14 s (spec check 33.9 min, faults 6.8 min) | 222.9 min | 305 tests passed. First run with the flow bench (27.72 CPU minutes), whose rows are all met, and with the loop runs on the routed P delay. The two whole-loop runs at ss and ff ran beside it on two cores. The fault's patch was rewritten for the new modulator and checked to make the RTL differ from the model (`tests/test_modulator.py` fails on the patched copy) |
 | b85112c | pump.toml: SIGNOFF OPEN (pex, lvs, drc pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF OPEN, spec 47 of 51 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 38 min 35 s (spec check 30.6 min, faults 6.0 min) | 209.4 min | 305 tests passed. The tree of a3e9f23 with the modulator fault's patch rewritten and its docs; every row figure the same as in that run (`spec/values.csv` equal). No bench reached its time-out. The flow bench took 23.10 CPU minutes and the loop bench 29.58 / 26.04 / 31.87. The whole-loop run at ff ran beside it on one core |
 | dfecc74 | stopped by hand after about 45 minutes, with no verdict of the synthesizer's configuration: the loop bench at ff had been in ngspice's transient operating point for 27 minutes, after gmin and source stepping failed on the whole netlist's preset run. pump.toml: SIGNOFF OPEN (pex, lvs, drc pass; layout fault caught; its tt rows pending) | not printed | not printed | 358 tests passed. First run with the hand-sized PFD charge path. The loop bench took 9.70 and 8.72 CPU minutes at tt and ss, the model bench 1.74 / 2.23 / 1.92, pump_cal 1.98 / 1.80 / 2.86 (ngspice's analysis time), the pump bench 10.5 for its 20 ss and ff samples, logic 3.54 and flow 12.42. The loop runs now start the PFD's arming nodes low (`doc/design_notes.rst`) |
+| 1770631 | pump.toml: SIGNOFF OPEN (lock, pex, lvs, drc pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF OPEN, spec 49 of 53 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 17 min 17 s | 98.7 min, 310.9 units (reference 19.04 s) | 365 tests passed. The loop runs' fixes for ff (arming nodes, the settling deck's shunt, the ten-cycle run's inv_16) in place; no bench reached its time-out. The reference ran while a pytest run of the same tree shared the machine |
+| b1498b1 | as 1770631, spec 49 of 53 items passed; faults 4 of 4 caught; exit status 0 | 16 min 26 s | 91.6 min, 205.7 units (reference 26.72 s) | 365 tests passed. The PFD bench on the charge path with the window's pins as load. Its two rows had run at tt alone, because a sampled row runs at the typical corner unless its corners are given |
+| aec35fc | pump.toml: SIGNOFF OPEN (lock, pex, lvs, drc pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF OPEN, spec 49 of 53 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 15 min 49 s | 89.7 min, 256.9 units (reference 20.96 s) | 365 tests passed. The PFD rows at every corner. No bench reached its time-out. The README's table comes from this run |
 
 ## Speed reference
 
@@ -40,6 +43,24 @@ reference took 19.3 to 22.1 s, so that run was about 250 units.
 | Date | Cores | Reference CPU (s) | Notes |
 |---|---|---|---|
 | 2026-12-22 | 8 | 29.59, 22.69, 28.94 | Three runs of `python3 scripts/ci_speed.py reference`, one after another, on the tree of bd17160 with the deck added. Other benches and the logic bench ran beside them (load average 3.4 to 5.6), so the spread shows how much other work moves the unit |
+| 2026-12-22 | 8 | 25.17, 19.04, 26.72, 20.96 | The reference's own run at the start of `.ci/run` in the clean-clone runs of dfecc74, 1770631, b1498b1 and aec35fc, one after another on one machine |
+
+## CPU by bench, commit aec35fc
+
+From each bench's own `cpu_minutes`, or ngspice's analysis time, in the CI run of aec35fc on a clean
+clone, against the shares of the architecture's budget (CPU minutes on the slowest machine seen, and
+the same share in units of the speed reference, 20.96 CPU s in this run).
+
+| Bench | CPU in CI (min) | Units | Share (min of 160) | Share (units) |
+|---|---|---|---|---|
+| loop, tt / ss / ff | 9.64 / 8.78 / 11.40, 29.82 in all | 85.4 | 54 | 64.1 |
+| pump, 10 samples at ss and ff here and at tt in `signoff/pump.toml` | 9.02 and 4.27, 13.29 in all | 38.0 | 36 | 42.8 |
+| flow | 11.19 | 32.0 | 6 | 7.1 |
+| pump_cal, tt / ss / ff | 2.00 / 1.52 / 2.42, 5.95 in all | 17.0 | 18 | 21.4 |
+| model, tt / ss / ff, and loop_gain | 1.52 / 2.08 / 1.77 and 1.08, 6.45 in all | 18.5 | 15 | 17.8 |
+| logic | 3.48 | 10.0 | 8 | 9.5 |
+| the rest: divider, osc, outbuf, pfd, pfd_window and bias decks, faults, build, tests and the reference | 19.5 by difference | 55.9 | 23 | 27.3 |
+| total (`times`) | 89.7 | 256.9 | 160 | 190 |
 
 ## CPU by bench, commit a3e9f23
 

@@ -37,13 +37,14 @@ came from cal and a small inverter, and 0.3 ps once both came from one buffered 
 
 ## Figures of the benches
 
-`signoff sim` on the tree before its commit, ten samples a corner, schematic PFD and the drawn pump's
-merged extraction.
+`signoff sim` on the tree of commit c1ee9a3, ten samples a corner, schematic PFD and the drawn pump's
+merged extraction. The PFD rows are those of the CI run of aec35fc on a clean clone, whose PFD bench
+takes the charge path with the window's pins as load; the rest equal that run's.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| pfd_width_mismatch (%) | −0.25 to 0.50 | −0.20 to 0.54 | −0.27 to 0.49 |
-| pfd_lock_offset (ps) | −2.74 to 1.18 | −3.60 to 1.44 | −2.21 to 0.87 |
+| pfd_width_mismatch (%) | −0.24 to 0.51 | −0.19 to 0.55 | −0.26 to 0.49 |
+| pfd_lock_offset (ps) | −2.76 to 1.17 | −3.62 to 1.47 | −2.22 to 0.92 |
 | reset pulse, nominal (ps, PFD window bench) | 265.7 | 333.7 | 201.7 |
 | lock window, nominal (ns) | 2.32 | 2.86 | 1.76 |
 | pump bench: UP less DN width at the switch gates, lock pair (ps) | see below | −4.3 to +0.9 | |

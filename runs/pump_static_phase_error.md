@@ -667,7 +667,8 @@ From the tree of commit c1ee9a3 the pump bench trims with cal high, as the chip 
 static phase error on an aligned ref and fdiv pair with cal low, the second such pair after the select
 switches, inside each of its three trimmed runs. ref and fdiv come from matched kit inv_16 drivers.
 The figures below are from `signoff sim` on that tree (ten samples a corner, merged extraction, tt in
-`signoff/pump.toml` and ss and ff in `signoff/synth.toml`).
+`signoff/pump.toml` and ss and ff in `signoff/synth.toml`), and the CI run of aec35fc on a clean clone
+gave the same rows.
 
 | Corner | static_phase_error (ps) | pump_static_mismatch (%) | lock less calibration (ps) | trim codes |
 |---|---|---|---|---|
