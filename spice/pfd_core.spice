@@ -79,14 +79,17 @@ XQDNP qdn qbdn vddd vddd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=12 ad=6.96 as=8.
 * rst rises when both Q are high, clears both flip-flops together and falls once both Q are low. The chain
 * sets the reset pulse at 266 / 334 / 202 ps (tt / ss / ff, PFD window bench), under the 400 ps row and
 * above the pump's 162 ps switch-on at ss. Its spread is common to UP and DN.
+* NAND of both outputs, W=8, under half the load of the output driver on each Q
 XRSTAP1 rstn qup vddd vddd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRSTAP2 rstn qdn vddd vddd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRSTAN1 rstn qup rstmid vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRSTAN2 rstmid qdn vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* Two small stages set most of the delay (reset pulse 334 ps at ss)
 XRSTBN rstd1 rstn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRSTBP rstd1 rstn vddd vddd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRSTCN rstd2 rstd1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRSTCP rstd2 rstd1 vddd vddd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* Reset driver, N 12 / P 24 for the four arming gates (160 um in all) at a short edge
 XRSTDN rst rstd2 vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 XRSTDP rst rstd2 vddd vddd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 

@@ -36,3 +36,12 @@ def device_stubs(*models):
     """Kit MOS devices as open switches, one subcircuit a model name."""
     return "".join(f".subckt sky130_fd_pr__{model} d g s b W=1 L=1 nf=1 ad=0 as=0 pd=0 ps=0\n"
                    "rstub d s 1g\n.ends\n" for model in models)
+
+
+def level_pwl(intervals, high=1.8, ramp=0.02):
+    """PWL that is high inside each (start, stop) interval in ns, crossing half height at both ends."""
+    points = ["0 0"]
+    for start, stop in intervals:
+        points.append(f"{start - ramp / 2:.4f}n 0 {start + ramp / 2:.4f}n {high}")
+        points.append(f"{stop - ramp / 2:.4f}n {high} {stop + ramp / 2:.4f}n 0")
+    return "PWL(" + " ".join(points) + ")"

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from stand_in import device_stubs, inverter_stubs, run_deck
+from stand_in import device_stubs, inverter_stubs, level_pwl, run_deck
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "pfd.sp"
 
@@ -12,13 +12,9 @@ BENCH = Path(__file__).resolve().parents[1] / "benches" / "pfd.sp"
 STUBS = ".param vdd=1.8\n" + inverter_stubs("inv_16", "inv_2") + device_stubs("nfet_01v8", "pfet_01v8")
 
 
-def pulses(starts_widths, high=1.8, ramp=0.02):
-    # Build a PWL of pulses, each (start, width) in ns, crossing half height at start and start + width
-    points = ["0 0"]
-    for start, width in starts_widths:
-        points.append(f"{start - ramp / 2:.4f}n 0 {start + ramp / 2:.4f}n {high}")
-        points.append(f"{start + width - ramp / 2:.4f}n {high} {start + width + ramp / 2:.4f}n 0")
-    return "PWL(" + " ".join(points) + ")"
+def pulses(starts_widths):
+    # Build a PWL of pulses, each (start, width) in ns
+    return level_pwl([(start, start + width) for start, width in starts_widths])
 
 
 def stand_in_pfd(up, dn):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from stand_in import device_stubs, inverter_stubs, run_deck
+from stand_in import device_stubs, inverter_stubs, level_pwl, run_deck
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "pump.sp"
 IDN = 70e-6
@@ -30,15 +30,6 @@ rc1top c1top vss 1meg
 CALIBRATION_AT = 2.7
 WARM_AT = 6.7
 LOCK_AT = 9.2
-
-
-def level(intervals, high=1.8, ramp=0.02):
-    # Build a PWL that is high inside each (start, stop) interval in ns, crossing half height at both
-    points = ["0 0"]
-    for start, stop in intervals:
-        points.append(f"{start - ramp / 2:.4f}n 0 {start + ramp / 2:.4f}n {high}")
-        points.append(f"{stop - ramp / 2:.4f}n {high} {stop + ramp / 2:.4f}n 0")
-    return "PWL(" + " ".join(points) + ")"
 
 
 def widths(up_cal=0.25, dn_cal=0.25, up_lock=0.25, dn_lock=0.28, gate_extra=0.1, lock=True):
@@ -68,8 +59,8 @@ def stand_ins(pulses, slope, gates=True):
              "rqbup qbup vss 1meg", "rqbdn qbdn vss 1meg"]
     for node in ("clkup", "clkdn", "qup", "qdn", "upb", "dnb"):
         lines.append(f"r{node} {node} vss 1meg")
-    lines.append(f"vup up vss {level(intervals(pulses, True, 0.0))}")
-    lines.append(f"vdn dn vss {level(intervals(pulses, False, 0.0))}")
+    lines.append(f"vup up vss {level_pwl(intervals(pulses, True, 0.0))}")
+    lines.append(f"vdn dn vss {level_pwl(intervals(pulses, False, 0.0))}")
     lines.append(".ends pfd_core")
     lines.append(".subckt pump vdda vss up upb dn dnb iref trim4 trim3 trim2 trim1 trim0 cal zero pre "
                  "vmid out c1top cmp")
@@ -79,9 +70,9 @@ def stand_ins(pulses, slope, gates=True):
     lines.append("bcode code vss V = 16*(v(trim4) > 0.9) + 8*(v(trim3) > 0.9) + 4*(v(trim2) > 0.9)"
                  " + 2*(v(trim1) > 0.9) + (v(trim0) > 0.9)")
     gate = "upl" if gates else "upx"
-    lines.append(f"vupon upon vss {level(intervals(pulses, True, extra))}")
+    lines.append(f"vupon upon vss {level_pwl(intervals(pulses, True, extra))}")
     lines.append(f"b{gate} {gate} vss V = 1.8 - v(upon)")
-    lines.append(f"vdnh dnh vss {level(intervals(pulses, False, extra))}")
+    lines.append(f"vdnh dnh vss {level_pwl(intervals(pulses, False, extra))}")
     lines.append(f"bup vss out I = {IDN}*(1 + {IUP_STEP}*(v(code) - {ZERO_CODE}) + {slope}*(v(out) - 0.85))"
                  f"*(1.8 - v({gate}))/1.8")
     lines.append(f"bdn out vss I = {IDN}*v(dnh)/1.8")
@@ -164,17 +155,13 @@ def test_swapped_widths_show(tmp_path):
     assert figures["phase_ps_085"] > 20
 
 
-def test_missing_gate_fails(tmp_path):
-    print("a pump without the node upl")
-    figures, result = run_bench(tmp_path, gates=False)
-    assert result.returncode != 0
-    assert "Error:" in result.stdout
-    assert "phase_error_ps" not in figures
-
-
-def test_missing_lock_pair_fails(tmp_path):
-    print("no pulses after the calibration pair")
-    figures, result = run_bench(tmp_path, lock=False)
+@pytest.mark.parametrize("case, change", [
+    ("a pump without the node upl", {"gates": False}),
+    ("no pulses after the calibration pair", {"lock": False}),
+])
+def test_missing_input_fails(tmp_path, case, change):
+    print(case)
+    figures, result = run_bench(tmp_path, **change)
     assert result.returncode != 0
     assert "Error:" in result.stdout
     assert "phase_error_ps" not in figures
