@@ -218,7 +218,8 @@ time-out, and both configurations ended SIGNOFF OPEN with every failed row on th
 loop bench took 9.64 / 8.78 / 11.40 CPU minutes at tt / ss / ff, a third of what it took with the
 kit-cell charge path, and the flow bench 11.19. The unit itself moves from run to run: the clean-clone
 runs of 1770631 and b1498b1, whose benches differ from aec35fc only in the PFD bench's load and corners,
-printed 310.9 and 205.7 units with the reference at 19.04 and 26.72 s (`runs/ci.md`).
+printed 310.9 and 205.7 units with the reference at 19.04 and 26.72 s, and that of 976908e, with only
+comments and tests changed, 265.0 units at 20.66 s (`runs/ci.md`).
 
 ![Tuning curves](doc/tuning_curves.png)
 
