@@ -19,7 +19,7 @@ cw_vmid vmid 0 20f
 
 * Reference and divided clock drivers
 * The sources are inverted by matched kit inv_16 drivers. The PFD's select inputs load each pin with about
-* 100 fF, and through kit inv_2 pairs the pins' slow edges and the drivers' own mismatch spread the lock
+* 100 fF, and through one kit inv_2 a pin the pins' slow edges and the drivers' own mismatch spread the lock
 * pair's UP/DN width difference by 12 ps sigma at ss (PFD prototype runs, 20 samples), against 1 ps with inv_16.
 * With cal high the PFD sees ref on both inputs: the edge at 0.2 ns clears both flip-flops, and the one at
 * 2 ns gives the calibration pair. cal falls at 5.1 ns, while both inputs are low and 0.9 ns before the

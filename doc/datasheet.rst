@@ -485,7 +485,7 @@ Measured figures
 
 The README's results table gives every row with its limit and its figures at tt, ss and ff, whether
 each comes from the model, the schematic or the extracted pump, and the run that made it. The table
-below repeats the specification's binding rows from the same run, the CI run of 73f07b5, with each
+below repeats the specification's binding rows from the same run, the CI run of aec35fc, with each
 figure's range over the three corners and their samples.
 
 .. list-table::
@@ -513,27 +513,27 @@ figure's range over the three corners and their samples.
      - met
    * - bandwidth
      - 0.7 to 1.4 MHz
-     - 0.8494 to 1.236 MHz
+     - 0.8227 to 1.207 MHz
      - model
      - met
    * - peaking
      - ≤ 2.0 dB
-     - 1.044 to 1.571 dB
+     - 1.068 to 1.595 dB
      - model
      - met
    * - jitter (ss, fraction 1/512)
      - ≤ 2.5 ps
-     - 3.993 ps, an estimate
+     - 2.607 ps, an estimate
      - model
      - missed
    * - fractional_spur
      - ≤ −42 dBc
-     - −34.25 to −33.34 dBc
+     - −37.87 to −37.21 dBc
      - model
      - missed
    * - static_phase_error
      - ≤ 15 ps
-     - 18.19 to 45.97 ps
+     - 2.38 to 37.68 ps, read in lock
      - extracted pump
      - missed
    * - duty_cycle (ss)
@@ -543,24 +543,25 @@ figure's range over the three corners and their samples.
      - met
    * - settling
      - ≤ 20 µs
-     - 14.25 to 18.98 µs
+     - 14.16 to 19.03 µs
      - model
      - met
    * - power (tt)
      - ≤ 30 mW
-     - 12.75 mW
+     - 13.49 mW
      - extracted pump
      - met
    * - lock
      - ≤ 10 ppm
-     - 1.597 to 3.319 ppm
+     - 0.045 to 0.741 ppm
      - extracted pump
      - met
    * - model_agreement
      - ≤ 20 %
-     - 1.29 to 2.49 %
+     - 1.81 to 3.59 %
      - model and extracted pump
      - met
 
-The missed rows stand in ``signoff/pending`` with their reasons. The static phase error waits for the
-pump's rebuild, and the jitter and fractional spur wait for the pump's static match within 2 %.
+The missed rows stand in ``signoff/pending`` with their reasons. The static phase error is set by
+the pump's tilt over the control range and waits for the pump's rebuild, and the jitter and fractional
+spur wait for the pump's static match within 2 %.

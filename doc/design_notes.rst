@@ -1057,7 +1057,7 @@ First pair after the select switches
    rise. The pump and PFD benches read the second pair of each mode.
 
 PFD pins on weak drivers
-   The select puts about 100 fF on each pin. Through kit inv_2 pairs, the slow pin edges and the
+   The select puts about 100 fF on each pin. Through one kit inv_2 a pin, the slow pin edges and the
    drivers' own mismatch spread the lock pair's width difference by 12 ps sigma at ss, against 1 ps
    with kit inv_16 drivers. A smaller select (N 2 / P 4) spread it by 6.5 ps even with inv_16. The
    benches now drive the pins with matched inv_16, and the chip's drivers of ref_in and fdiv are

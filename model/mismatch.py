@@ -27,7 +27,7 @@ PUMP_FILES = {
     "layout/pump.tcl": "87cee8965998987a143748270b6ef1c0e48cbc0e09521a4667403b3dc4657e35",
     "scripts/merge_extraction.py": "ce07dc2f682d2b40f1418910a00e35be9ffc9f7ffa14a6b870302bd55230e66b",
     "spice/pfd_core.spice": "5dc38f925553197a4756ae8d98239645d9c5b634cc9666530872fc1262f5378b",
-    "benches/pump.sp": "c40a20f8ea9a828bc941fbbf5b2feb30e3f079e00a028215b13404d3ca57d16a",
+    "benches/pump.sp": "70ec618a79f6ec8dd1dcdf27c23ac5483f0216e283ce3e61b07de32f6fa7dab7",
 }
 
 # Offsets kept out of the slope fits, where the reset pulse bends the curve
