@@ -23,10 +23,10 @@ WORST_SAMPLE_RUN = ("pump bench, ss, sample 5, merged extraction, from 10 sample
                     "with the hand-sized charge path and matched inv_16 drivers (signoff sim on the tree of c1ee9a3, "
                     "and the same in the CI run of aec35fc on a clean clone; runs/pfd_charge_path.md)")
 PUMP_FILES = {
-    "spice/pump.spice": "7cc56697fba432dc7c0b44aad9cf6efc4d7bcb2e05f11f52493d8c343f148ead",
+    "spice/pump.spice": "08e471c9637d01a3cf5ef1bc97c937e69cfb3c4d489ec22fe3a45c294ede0144",
     "layout/pump.tcl": "87cee8965998987a143748270b6ef1c0e48cbc0e09521a4667403b3dc4657e35",
     "scripts/merge_extraction.py": "ce07dc2f682d2b40f1418910a00e35be9ffc9f7ffa14a6b870302bd55230e66b",
-    "spice/pfd_core.spice": "5dc38f925553197a4756ae8d98239645d9c5b634cc9666530872fc1262f5378b",
+    "spice/pfd_core.spice": "e44e1426efda8723a651047527840956f47d2f0ec4dd4456fea483cbc57c0bb0",
     "benches/pump.sp": "70ec618a79f6ec8dd1dcdf27c23ac5483f0216e283ce3e61b07de32f6fa7dab7",
 }
 

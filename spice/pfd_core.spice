@@ -13,8 +13,8 @@ XCALOP calon calb vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=
 * Calibration select at the pins
 * Two clocked inverters a side: A passes its pin in lock, B passes ref in calibration. UP's pair takes ref
 * on both inputs, so each path keeps the same structure, enable nets and load in both modes.
-* N 8 and P 16 stacked: half the size had the buffer's threshold mismatch on a slow edge set 2 ps of the
-* width spread at ss; larger loads the pins.
+* N 8 and P 16 stacked: at half the size the select's slow edge into the buffer left 2.0 ps sigma of width
+* spread at ss against 1.0 ps (prototype runs, 20 samples); larger loads the pins.
 XSUAPI suap ref vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XSUAPE selup calon suap vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XSUANE selup calb suan vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -44,7 +44,7 @@ XSFBNE vss vss sfbn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 
 XSFBNI sfbn fdiv vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Input buffers
-* About three times the select's drive, for a sharp edge at the flip-flop
+* About four times the select's stacked drive, for a sharp edge at the flip-flop
 XBUFUPN clkup selup vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XBUFUPP clkup selup vddd vddd sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XBUFDNN clkdn seldn vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -52,10 +52,11 @@ XBUFDNP clkdn seldn vddd vddd sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=4.64 a
 
 * UP flip-flop, D tied high
 * arm charges while clk is low and rst is low, and rst discharges it; qb falls on the clk rise when armed.
-* Both nodes are dynamic for at most a reference period, which leakage at 125 C cannot upset.
+* Both nodes are dynamic for at most a reference period. At ss and 125 C a set qb held 8 uV for 47 ns
+* with no reset, and a cleared arm under a high clock rose by 0.30 V in 100 ns, 0.03 V a period.
 * The widths keep every edge short, because each stage's delay spread scales with its own delay:
-* with a quarter of them the UP/DN width spread was 3.4 ps sigma at ss, with these 1.0 ps
-* (runs/pfd_charge_path.md).
+* with the first sizing (flip-flop a twelfth of these, select a quarter) the UP/DN width spread was 3.4 ps
+* sigma at ss, with these 1.0 ps (runs/pfd_charge_path.md).
 XARMUPP1 armtopup clkup vddd vddd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 XARMUPP2 armup rst armtopup vddd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 XARMUPN armup rst vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
@@ -94,7 +95,7 @@ XRSTDN rst rstd2 vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.6
 XRSTDP rst rstd2 vddd vddd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * Output drivers
-* Two stages to the pump's switch drivers, fanout about three. upb and dnb are not used by the pump and
+* Two stages to the pump's switch drivers, fanout about two. upb and dnb are not used by the pump and
 * take one small inverter each.
 XDRVUPAN upn qup vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 XDRVUPAP upn qup vddd vddd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32

@@ -78,7 +78,7 @@ XMDC nd vnc ns vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 p
 * The output switch's gate drivers are wide and ratioed alike, because a weak or skewed stage turns its
 * threshold mismatch into pulse-width mismatch on a slow edge, and the trim pays for that with current:
 * with the earlier skewed sizes (UP pull-up W=0.84, DN pull-down W=0.42) the UP/DN width difference at the
-* switch gates spread by 9 to 18 ps sigma at ss, with these about 1 ps (PFD prototype runs, 20 samples).
+* switch gates spread by 9 to 18 ps sigma at ss, with these 1.15 ps (PFD prototype runs, 20 samples).
 * Each dummy switch changes one stage after its output switch, so it makes before the output switch breaks
 * on the leading edge and follows it by one stage on the trailing edge, where XCPU holds pu.
 XDUAP upl up vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74

@@ -31,7 +31,7 @@ with every netlist, so a figure moves by about 15 % between lines for the draw a
 | select at N 2 / P 4, inv_2 drivers | 328 | 5.53 | 5.75 | 8.72 |
 | select at N 2 / P 4, inv_16 drivers | 327 | 4.01 | 4.14 | 6.49 |
 
-The same built sizes gave 0.84 ps (tt) and 0.53 ps (ff) at the switch gates. The mean UP less DN
+The built sizes on single fingers gave 0.84 ps (tt) and 0.53 ps (ff) at the switch gates. The mean UP less DN
 difference was 21 ps at ss while the UP select's enables were tied to the rails and the DN select's
 came from cal and a small inverter, and 0.3 ps once both came from one buffered pair.
 
