@@ -21,6 +21,7 @@ wall time and CPU are what `.ci/run` prints at its end (bash's `times`, the shel
 | aec35fc | pump.toml: SIGNOFF OPEN (lock, pex, lvs, drc pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF OPEN, spec 49 of 53 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 15 min 49 s | 89.7 min, 256.9 units (reference 20.96 s) | 365 tests passed. The PFD rows at every corner. No bench reached its time-out. The README's table comes from this run |
 | 976908e | as aec35fc: both configurations SIGNOFF OPEN, synth spec 49 of 53 items passed, every failed row on the pending list; faults 4 of 4 caught and the layout fault caught; exit status 0 | 16 min 4 s | 91.3 min, 265.0 units (reference 20.66 s) | 366 tests passed. Comments and tests only since aec35fc; `spec/values.csv` equal to that run's. No bench reached its time-out |
 | 183d1a9 | as 976908e: both configurations SIGNOFF OPEN, synth spec 49 of 53 items passed, every failed row on the pending list; faults 4 of 4 caught and the layout fault caught; exit status 0 | 18 min 30 s | 101.0 min, 256.8 units (reference 23.59 s) | 366 tests passed. Docs, pending reasons and one comment of the pump bench since 976908e; `spec/values.csv` equal to that of aec35fc. No bench reached its time-out |
+| 4c466a8 | as 183d1a9: both configurations SIGNOFF OPEN, synth spec 49 of 53 items passed, every failed row on the pending list; faults 4 of 4 caught and the layout fault caught; exit status 0 | 20 min 0 s | 110.5 min, 251.8 units (reference 26.33 s) | 366 tests passed. Comments and digests only since 183d1a9; `spec/values.csv` equal to that of aec35fc. No bench reached its time-out |
 
 ## Speed reference
 
@@ -45,7 +46,7 @@ reference took 19.3 to 22.1 s, so that run was about 250 units.
 | Date | Cores | Reference CPU (s) | Notes |
 |---|---|---|---|
 | 2026-12-22 | 8 | 29.59, 22.69, 28.94 | Three runs of `python3 scripts/ci_speed.py reference`, one after another, on the tree of bd17160 with the deck added. Other benches and the logic bench ran beside them (load average 3.4 to 5.6), so the spread shows how much other work moves the unit |
-| 2026-12-22 | 8 | 25.17, 19.04, 26.72, 20.96, 20.66, 23.59 | The reference's own run at the start of `.ci/run` in the clean-clone runs of dfecc74, 1770631, b1498b1, aec35fc, 976908e and 183d1a9, one after another on one machine |
+| 2026-12-22 | 8 | 25.17, 19.04, 26.72, 20.96, 20.66, 23.59, 26.33 | The reference's own run at the start of `.ci/run` in the clean-clone runs of dfecc74, 1770631, b1498b1, aec35fc, 976908e, 183d1a9 and 4c466a8, one after another on one machine |
 
 ## CPU by bench, commit aec35fc
 
