@@ -2,6 +2,7 @@
 # Logic bench: modulator RTL against the Python model, and the logic around the loop model
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -23,6 +24,14 @@ LOGIC_SOURCES = [ROOT / "rtl" / name for name in (
     "reset_sync.sv", "lfsr.sv", "modulator.sv", "fdiv_counter.sv", "registers.sv", "sequencer.sv", "bank_search.sv",
     "pump_trim.sv", "lock_detect.sv", "synth_logic.sv")]
 LOGIC_TESTS = ROOT / "tests" / "logic"
+# Outputs of the first case of each mode that also run in four-state Icarus, for unknowns after reset
+FOUR_STATE_CYCLES = 2048
+# Errors that a Verilator run prints before it stops, far above any case's length
+VERILATOR_ERROR_LIMIT = 10**9
+# Lines that the simulators print of their own, and the RTL's report of an output outside -3..+4
+SIMULATOR_LINE = re.compile(r"^(ERROR: |\s*Time: |\[\d+\] %Error: \S+ Assertion failed in \S+: modulator output "
+                            r"|-Info: \S+ Verilog \$stop, ignored due to \+verilator\+error\+limit$"
+                            r"|- \S+ Verilog \$finish$)")
 # Seed cocotb's random with a constant (COCOTB_RANDOM_SEED), because it otherwise comes from the clock
 LOGIC_SEED = 1
 
@@ -45,20 +54,39 @@ def read_cases(path=CASES):
     return cases
 
 
-def compile_rtl(folder):
-    image = Path(folder) / "modulator_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in SOURCES], check=True)
-    return image
+def compile_rtl(folder, simulator="icarus", defines=()):
+    """Build the modulator testbench; return the command that runs it, without its plusargs.
+
+    Icarus keeps four states, so its runs see an unknown output. Verilator has two states and no unknowns,
+    but runs the same testbench about a hundred times faster, so it carries the long comparisons.
+    """
+    folder = Path(folder)
+    sources = [f"-D{name}" for name in defines] + [str(s) for s in SOURCES]
+    if simulator == "icarus":
+        image = folder / "modulator_tb.vvp"
+        subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources, check=True)
+        return ["vvp", "-n", str(image)]
+    if simulator == "verilator":
+        build = folder / "verilator"
+        done = subprocess.run(["verilator", "--binary", "--timing", "--build-jobs", "1",
+                               "--top-module", "modulator_tb", "-Mdir", str(build), "-o", "modulator_tb"] + sources,
+                              capture_output=True, text=True)
+        if done.returncode:
+            raise RuntimeError(f"verilator failed with exit status {done.returncode}:\n{done.stdout[-2000:]}"
+                               f"{done.stderr[-2000:]}")
+        # Let an output outside -3..+4 print its error and go on, as it does in Icarus
+        return [str(build / "modulator_tb"), "+verilator+quiet", f"+verilator+error+limit+{VERILATOR_ERROR_LIMIT}"]
+    raise ValueError(f"unknown simulator {simulator!r}")
 
 
 def parse_rtl_output(text, count):
     """Return y, P and the range flag per cycle and the unknown count, failing on anything malformed.
 
-    The RTL's own report of an output outside -3..+4 (an ERROR line and its Time
-    line) is left out here, because the flag column counts that cycle.
+    The RTL's own report of an output outside -3..+4 (Icarus: an ERROR line and its Time line;
+    Verilator: an %Error line and the note that its stop was ignored) and Verilator's line at $finish
+    are left out here, because the flag column counts that cycle. Any other line must parse.
     """
-    lines = [line for line in text.strip().splitlines()
-             if not line.startswith("ERROR: ") and not line.lstrip().startswith("Time: ")]
+    lines = [line for line in text.strip().splitlines() if not SIMULATOR_LINE.match(line)]
     if not lines or not lines[-1].startswith("unknowns "):
         raise ValueError("testbench output has no unknowns line")
     unknowns = int(lines[-1].split()[1])
@@ -69,9 +97,9 @@ def parse_rtl_output(text, count):
     return values[:, 0], values[:, 1], values[:, 2], unknowns
 
 
-def run_rtl(image, int_word, frac, count, plain=False):
-    result = subprocess.run(["vvp", "-n", str(image), f"+int={int_word}", f"+frac={frac}", f"+count={count}",
-                             f"+plain={int(plain)}"], check=True, capture_output=True, text=True)
+def run_rtl(command, int_word, frac, count, plain=False):
+    result = subprocess.run(list(command) + [f"+int={int_word}", f"+frac={frac}", f"+count={count}",
+                                             f"+plain={int(plain)}"], check=True, capture_output=True, text=True)
     return parse_rtl_output(result.stdout, count)
 
 
@@ -84,24 +112,32 @@ def count_failures(rtl_y, rtl_p, rtl_flag, model_y, model_p):
     return int(np.count_nonzero(differ | outside)), int(np.count_nonzero(outside))
 
 
-def compare_case(image, int_word, frac, count, plain=False):
+def compare_case(command, int_word, frac, count, plain=False):
     """Return the outputs compared, the failures and the outputs outside -3..+4."""
-    rtl_y, rtl_p, rtl_flag, unknowns = run_rtl(image, int_word, frac, count, plain)
+    rtl_y, rtl_p, rtl_flag, unknowns = run_rtl(command, int_word, frac, count, plain)
     model_y, model_p = modulator.simulate(int_word, frac, count, plain=plain, check_range=False)
     failed, outside = count_failures(rtl_y, rtl_p, rtl_flag, model_y, model_p)
     return count, failed + unknowns, outside
 
 
-def compare_all(image, cases):
+def compare_all(command, cases, label=""):
     samples = mismatches = 0
     for int_word, frac, count, plain in cases:
-        compared, failed, outside = compare_case(image, int_word, frac, count, plain)
+        compared, failed, outside = compare_case(command, int_word, frac, count, plain)
         mode = "plain" if plain else "corrected"
-        print(f"INT {int_word} F {frac:7d} {mode:9s}: {compared} outputs, {failed} mismatches, "
+        print(f"{label}INT {int_word} F {frac:7d} {mode:9s}: {compared} outputs, {failed} mismatches, "
               f"{outside} outside -3..+4", flush=True)
         samples += compared
         mismatches += failed
     return samples, mismatches
+
+
+def four_state_cases(cases, count=FOUR_STATE_CYCLES):
+    """The first case of each mode, cut to count outputs, for the four-state runs."""
+    first = {}
+    for int_word, frac, cycles, plain in cases:
+        first.setdefault(plain, (int_word, frac, min(cycles, count), plain))
+    return [first[plain] for plain in sorted(first)]
 
 
 def read_results(path):
@@ -141,8 +177,13 @@ def run_logic_cases(folder, testcase=None):
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     with tempfile.TemporaryDirectory() as folder:
-        print("compiling the modulator testbench", flush=True)
-        samples, mismatches = compare_all(compile_rtl(folder), read_cases())
+        cases = read_cases()
+        print("compiling the modulator testbench in Icarus and in Verilator", flush=True)
+        icarus, verilator = compile_rtl(folder, "icarus"), compile_rtl(folder, "verilator")
+        samples, mismatches = compare_all(verilator, cases)
+        print("four-state runs in Icarus, whose unknown outputs count as mismatches", flush=True)
+        checked, unknown = compare_all(icarus, four_state_cases(cases), "Icarus: ")
+        mismatches += unknown
         print("running the logic cases around the loop model", flush=True)
         cases, failed = run_logic_cases(folder, arguments or None)
     if not arguments and cases != declared_cases():
@@ -150,6 +191,7 @@ def main(arguments=None):
     for name in failed:
         print(f"listed miss: {name}")
     print(f"modulator_samples = {samples}")
+    print(f"modulator_four_state_samples = {checked}")
     print(f"modulator_mismatches = {mismatches}")
     print(f"cases = {cases}")
     print(f"failures = {len(failed)}")

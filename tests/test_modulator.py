@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 from model import modulator, spectrum  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "scripts"))
-from logic_bench import (SOURCES, compare_case, compile_rtl, count_failures, parse_rtl_output,  # noqa: E402
-                         read_cases, run_rtl)
+from logic_bench import (SOURCES, compare_case, compile_rtl, count_failures, four_state_cases,  # noqa: E402
+                         parse_rtl_output, read_cases, run_rtl)
 
 REFERENCE = spectrum.REFERENCE
 RECORD = 2**21
@@ -24,6 +24,11 @@ BIN = REFERENCE / RECORD
 @pytest.fixture(scope="module")
 def image(tmp_path_factory):
     return compile_rtl(tmp_path_factory.mktemp("modulator"))
+
+
+@pytest.fixture(scope="module")
+def fast(tmp_path_factory):
+    return compile_rtl(tmp_path_factory.mktemp("modulator_verilator"), "verilator")
 
 
 # Model arithmetic
@@ -143,6 +148,32 @@ def test_garbled_rtl_output_fails():
         parse_rtl_output("0 8 0\nunknowns 0\n", 2)
 
 
+def test_simulator_lines_are_dropped_and_others_fail():
+    verilator = ("0 8 0\n5 8 1\n[115000] %Error: modulator.sv:216: Assertion failed in modulator_tb.dut: "
+                 "modulator output 5 outside -3 to +4\n"
+                 "-Info: rtl/modulator.sv:216: Verilog $stop, ignored due to +verilator+error+limit\n"
+                 "1 9 0\nunknowns 0\n- tests/modulator_tb.sv:65: Verilog $finish\n")
+    y, p, flag, unknowns = parse_rtl_output(verilator, 3)
+    assert (y.tolist(), p.tolist(), flag.tolist(), unknowns) == ([0, 5, 1], [8, 8, 9], [0, 1, 0], 0)
+    icarus = "0 8 0\nERROR: rtl/modulator.sv:216: modulator output 5 outside -3 to +4\n       Time: 115000\nunknowns 2\n"
+    assert parse_rtl_output(icarus, 1)[3] == 2
+    for line in ("%Error: modulator.sv:216: some other failure", "[5] %Error: tb.sv:3: Assertion failed in tb: other",
+                 "- tests/modulator_tb.sv:65: Verilog $stop", "%Warning: something"):
+        with pytest.raises(ValueError):
+            parse_rtl_output(f"0 8 0\n{line}\nunknowns 0\n", 1)
+
+
+def test_four_state_cases_take_the_first_of_each_mode():
+    cases = [(24, 5, 100, False), (24, 7, 9000, True), (24, 9, 50, False), (24, 11, 10, True)]
+    assert four_state_cases(cases, 2048) == [(24, 5, 100, False), (24, 7, 2048, True)]
+    assert four_state_cases(cases[1:2], 64) == [(24, 7, 64, True)]
+
+
+def test_unknown_simulator_fails(tmp_path):
+    with pytest.raises(ValueError):
+        compile_rtl(tmp_path, "nosim")
+
+
 def test_garbled_case_file_fails(tmp_path):
     for text in ("24 2048 100\n", "24 2048 100 fast\n", "24 2048 x corrected\n", "24 1048576 100 plain\n", "# only\n"):
         path = tmp_path / "cases.txt"
@@ -174,9 +205,9 @@ def test_failure_count():
 def test_rtl_matches_model_in_both_modes(image):
     for frac in (0, 2060, 2**20 - 1):
         for plain in (False, True):
-            compared, failed, outside = compare_case(image, 24, frac, 4096, plain)
+            compared, failed, outside = compare_case(image, 24, frac, 1024, plain)
             print(f"F {frac} plain {plain}: {compared} outputs, {failed} mismatches", flush=True)
-            assert (compared, failed, outside) == (4096, 0, 0)
+            assert (compared, failed, outside) == (1024, 0, 0)
 
 
 def test_comparison_sees_the_mode(image):
@@ -184,6 +215,30 @@ def test_comparison_sees_the_mode(image):
     model_y, model_p = modulator.simulate(24, 2060, 4096, plain=True)
     failed, _ = count_failures(rtl_y, rtl_p, rtl_flag, model_y, model_p)
     assert failed > 0
+
+
+def test_verilator_matches_icarus_and_model(image, fast):
+    for frac in (0, 2060, 2**20 - 1):
+        for plain in (False, True):
+            assert compare_case(fast, 24, frac, 4096, plain) == (4096, 0, 0)
+    fast_y, fast_p, fast_flag, _ = run_rtl(fast, 24, 2101, 2048)
+    icarus_y, icarus_p, icarus_flag, _ = run_rtl(image, 24, 2101, 2048)
+    assert (fast_y.tolist(), fast_p.tolist(), fast_flag.tolist()) == (icarus_y.tolist(), icarus_p.tolist(),
+                                                                       icarus_flag.tolist())
+
+
+def test_verilator_comparison_sees_the_mode(fast):
+    rtl_y, rtl_p, rtl_flag, _ = run_rtl(fast, 24, 2060, 4096, plain=False)
+    model_y, model_p = modulator.simulate(24, 2060, 4096, plain=True)
+    assert count_failures(rtl_y, rtl_p, rtl_flag, model_y, model_p)[0] > 0
+
+
+def test_verilator_flags_output_out_of_range_and_goes_on(tmp_path):
+    forced = compile_rtl(tmp_path, "verilator", defines=["FORCE_OUTSIDE"])
+    rtl_y, rtl_p, flag, _ = run_rtl(forced, 24, 2048, 16)
+    assert flag.tolist().count(1) == 1
+    model_y, model_p = modulator.simulate(24, 2048, 16)
+    assert count_failures(rtl_y, rtl_p, flag, model_y, model_p) == (1, 1)
 
 
 def test_rtl_flags_output_out_of_range(tmp_path):

@@ -282,7 +282,7 @@ The tune and noise benches and the loop_full, loop_settle_* and loop_preset_* be
 ## Use
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and the Icarus co-simulation
-library (`ivlng`), Icarus Verilog, Yosys with `read_slang`, Magic, netgen, KLayout, OpenROAD with the
+library (`ivlng`), Icarus Verilog, Verilator 5 (for the logic bench's long modulator comparisons), Yosys with `read_slang`, Magic, netgen, KLayout, OpenROAD with the
 stock flow scripts under `$FLOW_HOME` (for the flow bench), a C compiler, GNU make, Python 3.11 with its
 venv module, and `signoff`, the project's sign-off command. The SKY130 kit must be
 installed under `$PDK_ROOT` (`sky130A`). On its first run `make` makes the project's Python environment

@@ -34,3 +34,24 @@ cases comes from the behavioural loop model around the RTL in Icarus, not from t
 The start-up cases also print when the 1 µs mean frequency, with the modulator's quantization removed
 by a twin loop that divides by the exact mean modulus, stays within 1 ppm: 16.58 µs at tt, 18.62 µs at
 ss and 14.95 µs at ff, counted from the start of the run with rst_n released at 0.04 µs.
+
+## The modulator comparison in Verilator
+
+The bench compares 679,936 modulator outputs with the Python model over the 64 cases of
+`tests/cases/modulator_fractions.txt`. In Icarus the testbench took about 0.35 ms an output (6.4 s for
+16,384 outputs), so the comparison took about 4.5 of the bench's minutes, and CI runs the bench three
+times: once for its rows and once under each of the two faults that read it. The long comparison now
+runs the same testbench and RTL built by Verilator 5 (`verilator --binary --timing`, its default C++
+optimisation, one build job), which took 15 s to build and under 0.1 s for 16,384 outputs, with every
+output equal to Icarus's (`tests/test_modulator.py`). Verilator has two states, so the first case of
+each mode (2,048 outputs each, reset included) still runs in Icarus, whose unknown outputs count as
+mismatches. The modulator fault (`tests/faults/modulator_scaled_about_zero.patch`) applied to a copy of
+the tree gave 237 to 10,865 mismatches a case over the first six cases in the Verilator build.
+
+| Tree | Speed reference (CPU s) | Bench CPU (min) | Cases | Failures | Outputs compared | Mismatches |
+|---|---|---|---|---|---|---|
+| 8e13901, Icarus alone | 30.69 and 29.85, two runs that day | 6.66 | 19 | 0 | 679,936 | 0 |
+| 8e13901 with the comparison in Verilator | the same | 2.03 | 19 | 0 | 679,936 and 4,096 in Icarus | 0 |
+
+Both rows are `signoff sim signoff/synth.toml logic` on the same 8-core machine, one after the other,
+with a flow bench beside the first.
