@@ -54,4 +54,4 @@ the tree gave 237 to 10,865 mismatches a case over the first six cases in the Ve
 | 8e13901 with the comparison in Verilator | the same | 2.03 | 19 | 0 | 679,936 and 4,096 in Icarus | 0 |
 
 Both rows are `signoff sim signoff/synth.toml logic` on the same 8-core machine, one after the other,
-with a flow bench beside the first.
+with the flow and loop benches beside the first and one OpenROAD run beside the second.
