@@ -22,6 +22,7 @@ wall time and CPU are what `.ci/run` prints at its end (bash's `times`, the shel
 | 976908e | as aec35fc: both configurations SIGNOFF OPEN, synth spec 49 of 53 items passed, every failed row on the pending list; faults 4 of 4 caught and the layout fault caught; exit status 0 | 16 min 4 s | 91.3 min, 265.0 units (reference 20.66 s) | 366 tests passed. Comments and tests only since aec35fc; `spec/values.csv` equal to that run's. No bench reached its time-out |
 | 183d1a9 | as 976908e: both configurations SIGNOFF OPEN, synth spec 49 of 53 items passed, every failed row on the pending list; faults 4 of 4 caught and the layout fault caught; exit status 0 | 18 min 30 s | 101.0 min, 256.8 units (reference 23.59 s) | 366 tests passed. Docs, pending reasons and one comment of the pump bench since 976908e; `spec/values.csv` equal to that of aec35fc. No bench reached its time-out |
 | 4c466a8 | as 183d1a9: both configurations SIGNOFF OPEN, synth spec 49 of 53 items passed, every failed row on the pending list; faults 4 of 4 caught and the layout fault caught; exit status 0 | 20 min 0 s | 110.5 min, 251.8 units (reference 26.33 s) | 366 tests passed. Comments and digests only since 183d1a9; `spec/values.csv` equal to that of aec35fc. No bench reached its time-out |
+| 1f3e66d | as 4c466a8: both configurations SIGNOFF OPEN, synth spec 49 of 53 items passed, every failed row on the pending list; faults 4 of 4 caught and the layout fault caught; exit status 0 | 33 min 49 s (spec check 27.8 min, faults 3.6 min) | 222.1 min, 439.2 units (reference 30.34 s) | 372 tests passed. No bench reached its time-out; every static phase error, mismatch, spur and jitter figure equal to the run of aec35fc. First run on a slower machine (below), with the logic bench's long modulator comparison in Verilator (2.79 CPU minutes for its rows, against 3.48 in the run of aec35fc on the faster machine). The flow bench ended last, at 26.3 minutes of the spec check, and the loop bench at ff at 25.3 |
 
 ## Speed reference
 
@@ -47,6 +48,8 @@ reference took 19.3 to 22.1 s, so that run was about 250 units.
 |---|---|---|---|
 | 2026-12-22 | 8 | 29.59, 22.69, 28.94 | Three runs of `python3 scripts/ci_speed.py reference`, one after another, on the tree of bd17160 with the deck added. Other benches and the logic bench ran beside them (load average 3.4 to 5.6), so the spread shows how much other work moves the unit |
 | 2026-12-22 | 8 | 25.17, 19.04, 26.72, 20.96, 20.66, 23.59, 26.33 | The reference's own run at the start of `.ci/run` in the clean-clone runs of dfecc74, 1770631, b1498b1, aec35fc, 976908e, 183d1a9 and 4c466a8, one after another on one machine |
+| 2026-12-22 | 8 | 30.69, 29.85, 30.34 | A second machine of the same kind, later that day: two runs of `python3 scripts/ci_speed.py reference` with the machine otherwise idle, and the reference's run at the start of `.ci/run` for 1f3e66d |
+| 2026-12-22 | 8 | 44.37, 41.26, 31.38, 30.85, 37.02, 32.77, 43.82, 40.74 | The same second machine, eight references at once: 37.8 s on average, 1.26 times the reference alone |
 
 ## CPU by bench, commit aec35fc
 
@@ -280,3 +283,30 @@ zero sits near a half code, so the charge path ends one code higher: 25.65 again
 against 1.27 % at the bench's own step. The step limit moves the phase error by 1 to 2 ps with either
 PFD (v1 against v2, v3 against v4), which stays as the bench's step error; the lock window costs 2.1
 times the CPU at 100 ps.
+
+## The second machine
+
+On 2026-12-22 the work moved to a second 8-core machine. Its speed reference took 29.9 to 30.7 CPU s
+alone, against 19.0 to 26.7 s on the first, so one thread runs about 1.45 times slower. Under load it
+loses more: eight references at once took 1.26 times the CPU of one alone (table above), and the loop
+bench at tt took 26.61 CPU minutes inside the CI run of 1f3e66d against 16.90 when it ran beside only
+the flow bench (`signoff sim signoff/synth.toml loop --corner tt`, same tree). The reference is timed on
+an idle machine, so on this machine CI's CPU in units rises with the load: 439.2 units for the run of
+1f3e66d, whose benches differ from those of 4c466a8 (251.8 units on the first machine) only in the
+logic bench, which now costs less. The units of the two machines therefore do not compare, and the
+budget of 250 units of the CI run of bd17160 is not met on this machine.
+
+The logic bench on this machine, alone beside other runs: 6.66 CPU minutes with the whole modulator
+comparison in Icarus and 2.03 with it in Verilator (`runs/logic.md`). CI runs that bench three times
+(its rows and the two faults that read it), so the change takes about 14 CPU minutes, some 28 units,
+off a CI run of this machine.
+
+Attempts at CI's CPU, each recorded here: the charge-path benches and the settling run's start from
+steady state (239.3 CPU minutes in the run of 636fcaf, 83.4 to 110.5 from bd17160 to 4c466a8 on the
+first machine), the hand-sized PFD charge path (the loop bench from 39.31 / 35.48 / 44.04 to 9.64 /
+8.78 / 11.40 CPU minutes a corner, runs of 636fcaf and aec35fc) and the modulator comparison in
+Verilator (above). What the CPU of this machine is spent on in the run of 1f3e66d, from each bench's
+own figure: loop 26.61 / 24.00 / 29.62, flow 24.95, model 4.66 / 5.89 / 5.24, loop_gain 2.89, logic
+2.79 CPU minutes; the rest by difference. Global routing and detailed routing each spend about 5 CPU
+minutes in OpenROAD's pin access (296 s with two threads and 287 s with one, on this machine), most of
+it in the allocator.
