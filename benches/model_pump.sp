@@ -80,33 +80,66 @@ option method=trap klu
 option chgtol=1e-16
 let vsup = @VDD@
 
-* Search the trim code at 0.85 V with cal selecting ref for both inputs, MSB first
-* The loop bench gives no weights and starts from its own code, so that no trial runs.
+* Search the trim code at 0.85 V with cal selecting ref for both inputs, MSB first, and end at the nearest
+* code by pump_trim's rule
+* The loop bench gives no weights and starts from its own code, so that no trial runs. The last weight, 0,
+* runs code 0 only where every trial was positive, so that code 0 has a charge too.
 set code = @START_CODE@
+let qtab = vector(32)*0 + 1
 foreach weight @WEIGHTS@
   let trial = $code + $weight
-  let b4 = floor(trial/16)
-  let b3 = floor(trial/8) - 2*floor(trial/16)
-  let b2 = floor(trial/4) - 2*floor(trial/8)
-  let b1 = floor(trial/2) - 2*floor(trial/4)
-  let b0 = trial - 2*floor(trial/2)
-  let level = vsup*(1 - b4)
-  alter @vtrim4[dc] = $&level
-  let level = vsup*(1 - b3)
-  alter @vtrim3[dc] = $&level
-  let level = vsup*(1 - b2)
-  alter @vtrim2[dc] = $&level
-  let level = vsup*(1 - b1)
-  alter @vtrim1[dc] = $&level
-  let level = vsup*(1 - b0)
-  alter @vtrim0[dc] = $&level
-  tran 20p @TRIM_STOP@ 0 @MAX_STEP@
-  meas tran qcycle integ i(vhold) from=@TRIM_FROM@ to=@TRIM_TO@
-  echo "trial code $&trial: $&qcycle C"
-  if qcycle <= 0
-    set code = "$&trial"
+  let run = 1
+  if $weight = 0
+    let run = 0
+    if trial = 0
+      let run = 1
+    end
   end
-  destroy all
+  if run = 1
+    let b4 = floor(trial/16)
+    let b3 = floor(trial/8) - 2*floor(trial/16)
+    let b2 = floor(trial/4) - 2*floor(trial/8)
+    let b1 = floor(trial/2) - 2*floor(trial/4)
+    let b0 = trial - 2*floor(trial/2)
+    let level = vsup*(1 - b4)
+    alter @vtrim4[dc] = $&level
+    let level = vsup*(1 - b3)
+    alter @vtrim3[dc] = $&level
+    let level = vsup*(1 - b2)
+    alter @vtrim2[dc] = $&level
+    let level = vsup*(1 - b1)
+    alter @vtrim1[dc] = $&level
+    let level = vsup*(1 - b0)
+    alter @vtrim0[dc] = $&level
+    tran 20p @TRIM_STOP@ 0 @MAX_STEP@
+    meas tran qcycle integ i(vhold) from=@TRIM_FROM@ to=@TRIM_TO@
+    echo "trial code $&trial: $&qcycle C"
+    let qtab[$&trial] = qcycle
+    if qcycle <= 0 & $weight > 0
+      set code = "$&trial"
+    end
+    destroy all
+  end
+end
+
+* The chip integrates half its cycles at a trial code and half at the code below, so the sum of their charges
+* stands for the charge at their midpoint, and it keeps the trial unless that sum is positive. The binary
+* search above ends at the highest code that is not positive, and has tried the code above it too (when
+* there is one), so the same rule on those two ends where the chip's search does, with the charge rising
+* by code.
+if @SEARCH@ = 1
+  let low = $code
+  let high = low + 1
+  if high < 32
+    let qmid = qtab[low] + qtab[high]
+    if qtab[low] > 0.5 | qtab[high] > 0.5
+      echo "Error: the trim search has no charge at code $&low or $&high"
+      quit 1
+    end
+    if qmid <= 0
+      set code = "$&high"
+    end
+  end
 end
 echo "trim_code = $code"
 

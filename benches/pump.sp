@@ -138,8 +138,8 @@ end
 * Each trial stops after the pair. A code is never stepped within a run, because the UP mirror's gate
 * takes about 10 ns to settle after the trim switches move.
 * The search keeps the largest code tried whose charge is not positive (lo) and the smallest whose charge
-* is (hi). Codes 0 and 32 stand as untried ends, so it ends where a binary search would: code 0 when code 1
-* is positive, code 31 when code 31 is not. It starts from the code-16 charge carried to mid-supply,
+* is (hi), until they are neighbours. Codes 0 and 32 stand as untried ends; when code 1 is positive, code 0
+* is run too, so that both neighbours have a charge. It starts from the code-16 charge carried to mid-supply,
 * steps by 0.22 fC a code, interpolates once both ends are tried, and halves from the fifth trial on.
 * Below code 16 the first guess takes 0.2 fC off for the step across the MSB, and above it steps by 0.27 fC
 * a code, as the trials at tt, ss, ff and on nine samples came out. The guesses only set how many trials
@@ -158,10 +158,16 @@ set qhi = 0
 set lomeasured = 0
 set himeasured = 0
 set trials = 0
-repeat 12
+repeat 13
   let gap = $hi - $lo
+  let endrun = 0
   if gap <= 1
-    break
+    if $lomeasured = 0
+      let endrun = 1
+    end
+    if endrun = 0
+      break
+    end
   end
 
   * Choose the next code inside the bracket
@@ -187,6 +193,9 @@ repeat 12
   if trial > high
     let trial = high
   end
+  if endrun = 1
+    let trial = 0
+  end
 
   * Run the trial
   foreach bit 0 1 2 3 4
@@ -197,7 +206,7 @@ repeat 12
   rusage time traniter
   meas tran qcycle integ i(vout) from=2.2n to=5n
   echo "trial code $&trial: $&qcycle C"
-  if qcycle <= 0
+  if qcycle <= 0 | endrun = 1
     set lo = "$&trial"
     set qlo = "$&qcycle"
     set lomeasured = 1
@@ -211,20 +220,21 @@ repeat 12
   destroy all
 end
 
-* Take the code whose charge is smaller of the two either side of zero
+* Take the nearest code by pump_trim's rule
+* The chip integrates half its cycles at the higher of two neighbouring codes and half at the lower, so the
+* sum of their charges stands for the charge at their midpoint: the higher code is kept unless that sum is
+* positive. When code 31 is not positive, 31 stands, as in the chip. With the charge rising by code, this
+* ends where the chip's search does.
 let gap = $hi - $lo
-if gap > 1
+if gap > 1 | $lomeasured = 0
   echo "Error: trim search left codes $lo to $hi open after $trials trials"
   quit 1
 end
 set code = $lo
-if $lomeasured = 1
-  if $himeasured = 1
-    let qhigh = abs($qhi)
-    let qlow = abs($qlo)
-    if qhigh < qlow
-      set code = $hi
-    end
+if $himeasured = 1
+  let qmid = $qlo + $qhi
+  if qmid <= 0
+    set code = $hi
   end
 end
 echo "search ends at code $code after $trials trials"
@@ -393,6 +403,18 @@ echo "dn_width_ps = $dnwidth"
 echo "up_gate_width_ps = $upgatewidth"
 echo "dn_gate_width_ps = $dngatewidth"
 echo "untrimmed_ps = $untrimmed"
+
+* The parts of the lock figure: the trim's residue (the calibration pair at mid-supply, where the trim is
+* found), the tilt (the calibration pair at either end less at mid-supply, the worse side) and the lock pair
+* less the calibration pair above
+let residue = abs($calibration085)
+let tilt = abs(($calibration045) - ($calibration085))
+let tilthigh = abs(($calibration125) - ($calibration085))
+if tilthigh > tilt
+  let tilt = tilthigh
+end
+echo "trim_residue_ps = $&residue"
+echo "tilt_ps = $&tilt"
 .endc
 
 .end

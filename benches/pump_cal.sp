@@ -218,6 +218,10 @@ set fractionlow = 0.5
 set fractionhigh = 0.5
 set decisionlow = 0.5
 set decisionhigh = 0.5
+set swinglow = 0
+set swinghigh = 0
+set swingextra = 0
+set ranextra = 0
 let worst = 0
 foreach step 0 1 2
   let trial = lowcode + $step
@@ -274,10 +278,12 @@ foreach step 0 1 2
     if $step = 0
       set fractionlow = "$&fraction"
       set decisionlow = "$&decision"
+      set swinglow = "$&swing"
     end
     if $step = 1
       set fractionhigh = "$&fraction"
       set decisionhigh = "$&decision"
+      set swinghigh = "$&swing"
       if $decisionlow = 0
         if decision = 0
           set extra = 1
@@ -291,6 +297,8 @@ foreach step 0 1 2
     end
     if $step = 2
       set decisionextra = "$&decision"
+      set swingextra = "$&swing"
+      set ranextra = 1
     end
 
     * Largest move of the capacitor in one cycle, on a 1 ns copy of the run
@@ -349,6 +357,35 @@ if $extra = -1
   end
 end
 
+* Find the code at which the calibration capacitor would hold still, between the two neighbouring codes
+* whose 64-cycle moves hold zero between them (the third code's pair where it ran, else a line through the
+* two codes run), and give it less the zero-charge code of the output path: the calibration path's offset in
+* codes, signed
+let pairlow = lowcode
+let movelow = $swinglow
+let movehigh = $swinghigh
+if $ranextra = 1
+  if $extra = 1
+    let pairlow = lowcode + 1
+    let movelow = $swinghigh
+    let movehigh = $swingextra
+  end
+  if $extra = -1
+    let pairlow = lowcode - 1
+    let movelow = $swingextra
+    let movehigh = $swinglow
+  end
+end
+let stillcode = 99
+if abs(movehigh - movelow) > 0
+  let stillcode = pairlow + (-movelow)/(movehigh - movelow)
+else
+  let valid = 0
+  echo "error: the capacitor moved alike at codes $&pairlow and the next, so it has no still point"
+end
+let caloffset = stillcode - zerocode
+echo "the capacitor holds still at code $&stillcode"
+
 * Print figures, none where the run is void
 if valid = 1
   echo "zero_charge_code = $&zerocode"
@@ -357,6 +394,8 @@ if valid = 1
   echo "cmp_fraction_high = $fractionhigh"
   echo "largest_cycle_move_mv = $&worst"
   echo "flip_offset_codes = $&offset"
+  echo "still_code = $&stillcode"
+  echo "cal_offset_codes = $&caloffset"
 end
 * The simulator's own CPU over every run of the deck, for the bench's share of CI
 rusage time

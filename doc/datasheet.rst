@@ -408,12 +408,29 @@ The pump trim runs a 5-bit SAR over trim[4:0] from code 16. In calibration both 
 reference through the PFD's select, so each cycle gives an UP and a DN pulse of the reset width, and the
 pump drives a 0.5 pF capacitor in place of the filter. For each bit, zero is high for 8 cycles while
 the comparator follows vmid onto the capacitor and stores its own offset there. Then the capacitor
-integrates the net charge, and after 66 cycles (64 for the charge and 2 for cmp's two-flop
-synchroniser) the SAR clears the trial bit if cmp is high, since cmp high means net UP charge. Each bit takes 75 cycles, so the trim ends
-375 cycles after it starts. The comparator gives only the sign, so the trim can end one code from the
-zero-charge code. In the pump calibration bench (extracted pump, nominal process, CI run of 73f07b5),
-cmp flips 0.04, 0.19 and 0.14 codes from the zero-charge code at tt, ss and ff (row pump_cal_flip), so
-the trim ends within one code of it.
+integrates the net charge for 64 cycles, the first 32 at the trial code and the last 32 at the code
+below it, and after 2 more cycles for cmp's two-flop synchroniser the SAR clears the trial bit if cmp
+is high. cmp high means net UP charge at the midpoint of the two codes, so the zero-charge point lies
+below that midpoint. Each bit takes 75 cycles, so the trim ends 375 cycles after it starts, inside the
+bank search's 825, and the start-up time is unchanged by it.
+
+Decision rule: the trim ends at the code nearest the zero-charge point, which leaves a residue of at
+most half a code (1.1 to 2.1 ps of static phase error at the trimmed Icp, 2.3 ps a code at ff to 4.3 ps
+at ss, pump bench, ten samples a corner, merged extraction; ``runs/pump_static_phase_error.md``). In the
+logic bench's behavioural model, zero-charge points at 13.3 and 13.7 codes end at 13 and 14, and one at
+13.496 ended at 14, so there the decision's midpoint lies a little below the half-way point
+(``runs/logic.md``). At the top of the range a zero-charge point at 30.5 codes or above ends at 31, and
+at the bottom one below 0.5 ends at 0; both end in Calibration failed, because the trim cannot tell
+them from a zero-charge point outside its range.
+
+The calibration path and the output path see the same pump but not the same load: the comparator
+reads a capacitor, the loop a filter. In the pump calibration bench (merged extraction, nominal
+process, one run a corner; ``signoff sim`` on the tree of 83cdb13 with the nearest-code rule,
+``runs/pump_static_phase_error.md``) the capacitor holds still
++0.007 / −0.000 / −0.204 codes from the output path's zero-charge code at tt / ss / ff (row
+pump_cal_offset, ±0.5 codes), and cmp flips 0.41 / 0.09 / 0.76 codes from it (row pump_cal_flip, at
+most 1 code; at ff the flip lies between codes 13 and 14 by the bench's midpoint rule, while the
+capacitor moved only −0.54 mV at code 14).
 
 Calibration failure
 ~~~~~~~~~~~~~~~~~~~

@@ -802,9 +802,10 @@ Trim code five codes from the pump bench's
    and loading the unused bias outputs changes nothing, but taking off the 4 fF wire capacitors on
    up, upb, dn and dnb moves the charge at code 9 from 0.00 to −1.18 fC. The top level carries those
    wires, so the model deck's code is the one the loop needs and the pump bench, which has none,
-   trims about five codes high at ss. The two searches differ otherwise only in their last step: the
-   pump bench takes the neighbour whose charge is smaller, while the model bench, like the
-   calibration's comparator, keeps the highest code whose charge is not positive.
+   trims about five codes high at ss. The two searches then differed also in their last step: the
+   pump bench took the neighbour whose charge was smaller, while the model bench, like the
+   calibration's comparator of that time, kept the highest code whose charge was not positive. Both
+   now end by pump_trim's nearest-code rule ("Trim search ends below the nearest code", under Logic).
 
 Logic
 -----
@@ -845,8 +846,15 @@ Trim search ends below the nearest code
    The SAR keeps the highest code whose net charge is not positive, so when the zero-charge point sits
    in the upper half of a code it ends one below the code the pump bench picks (ss 13 against 14, ff
    12 against 13). That is within the one code the bench allows. The comparator gives only the sign
-   of the charge, so the logic cannot choose the nearer of two codes as the bench does from the
-   charge itself, and the residue after trim is up to one step rather than the half step of the plan.
+   of the charge, so the logic could not choose the nearer of two codes as the bench does from the
+   charge itself, and the residue after trim was up to one step rather than the half step of the plan.
+   Each decision now integrates its first half of the comparison's cycles at the trial code and its
+   second half at the code below, so the sign tells on which side of the two codes' midpoint the zero
+   charge lies, and the SAR ends at the nearest code in the same 75 cycles a bit. The logic bench's
+   cases trim_nearest_below and trim_nearest_above put the zero charge at 13.3 and 13.7 codes and end
+   at 13 and 14; the old RTL ended the second at 13. The pump bench and the model's pump deck take the
+   higher of the two neighbouring codes unless the sum of their charges is positive, which is the same
+   rule read from the charges.
 
 Slow bench from threaded numpy
    The first closed-loop case ran 12 minutes of CPU without finishing, at 126 % of one core: numpy
@@ -1082,6 +1090,23 @@ Lock window closed at ss
    With the new flip-flops' short clock-to-Q, a pulse 2.5 ns late ended before the window's late
    flag sampled it at ss (window 2.99 ns). The last delay cell of each chain is now a buf_1, which
    gives 2.32 / 2.86 / 1.76 ns at tt / ss / ff and every decision right (PFD window bench).
+
+Trim to the nearest code
+------------------------
+
+No comparison operator for inequality in ngspice
+   The calibration bench's still-point line first tested the two codes' capacitor moves with ``!=``,
+   which ngspice's control language does not have: it reads the line without a message, and a scratch
+   deck with 1 and 2 took the test as false (ngspice 45; ``<>`` and ``ne`` gave true). The line now
+   tests that the magnitude of their difference is above zero, and the deck's tests include a run in
+   which the capacitor moves alike at both codes, which must print no figure.
+
+Tilt test that could not tell the sides apart
+   The pump bench's new tilt figure takes the worse of the two ends' change from mid-supply. Its
+   first test gave the stand-in pump's UP current a slope over the output voltage alone, so both ends
+   tilted by nearly the same amount (6.89 and 7.03 ps) and the test could not show that the worse side
+   is taken. The stand-in now adds a bowed term, so that the larger tilt is at 0.45 V in one run and
+   at 1.25 V in the other, and a bench that takes the smaller side fails the test.
 
 Build
 -----

@@ -30,8 +30,9 @@ key in ``signoff/pending``.
        and one code either side). pump_cal_flip is met at tt, ss and ff (0.04 / 0.19 / 0.14 codes on the
        merged extraction). static_phase_error is not met (18.19 to 45.97 ps over the three corners),
        so the fix is only partly shown: pending as synth:spec:static_phase_error and
-       pump:spec:static_phase_error. The comparator gives only the sign, so the SAR can leave a whole
-       step of residue where the budget assumed half (logic-trim-residue).
+       pump:spec:static_phase_error. The comparator gives only the sign; each decision now integrates
+       half its cycles at the trial code and half at the code below, so the SAR ends at the nearest
+       code with half a step of residue, as the budget assumed (case T1).
    * - 2
      - Lock of one count in 32 cycles asserted during pull-in, so the trim ran in the loop and ended at
        code 0 or 31. Loss of lock could never fire.
@@ -398,13 +399,24 @@ key in ``signoff/pending``.
      - The sign-only SAR keeps the lower code, so its residue reaches a whole code.
      - Blocks static_phase_error
      - Each decision ends at the nearest code.
-     - Not covered yet (signoff/pending, logic-trim-residue).
+     - pump_trim integrates half of each comparison at the trial code and half at the code below, so
+       the SAR ends at the nearest code in the same 375 cycles. Logic-bench cases trim_nearest_below
+       and trim_nearest_above (zero charge at 13.3 and 13.7 codes) end at 13 and 14; the RTL before
+       the change ended the second at 13 (``runs/logic.md``). The pump bench prints the residue at
+       0.85 V: 0.14 to 2.52 / 0.54 to 2.06 / 0.22 to 2.90 ps at tt / ss / ff over ten samples, the ff
+       figure above half a code from the bench's own step error
+       (``runs/pump_static_phase_error.md``).
    * - T2
      - The pump bench searches on the output's charge, while the chip decides through the calibration
        capacitor and comparator.
      - Falsifies static_phase_error
      - The bench applies the RTL's decision rule; pump_cal prints the calibration path's offset.
-     - Not covered yet; pump_cal_flip bounds the comparator's flip within one code.
+     - The pump bench and the model's pump deck end their searches by pump_trim's rule, read from the
+       charges of the two neighbouring codes (``tests/test_pump_search.py``,
+       ``tests/test_model_pump_search.py``, each against the RTL's rule over the whole range). Row
+       pump_cal_offset holds the code at which the calibration capacitor holds still, less the output
+       path's zero-charge code, within ±0.5 codes at tt, ss and ff: +0.007 / −0.000 / −0.204 codes
+       (one nominal run a corner, merged extraction, ``runs/pump_static_phase_error.md``).
    * - T3
      - A skew sigma of 3 ps cannot hold the 2 % static mismatch at ss.
      - Blocks pump_static_mismatch

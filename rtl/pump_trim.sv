@@ -1,4 +1,7 @@
 // Pump balance search
+// Each decision integrates half its cycles at the trial code and half at the code below, so that the
+// comparator's sign tells on which side of the two codes' midpoint the zero charge lies, and the search
+// ends at the code nearest the zero charge rather than the one below it.
 `timescale 1ns / 1ps
 
 module pump_trim #(
@@ -23,6 +26,7 @@ module pump_trim #(
     logic [4:0] code;
     logic [4:0] bit_mask;
     logic [6:0] cycles;
+    logic       lower;      // second half of a comparison, at the trial code less one
     logic [1:0] cmp_sync;
 
     // Synchronise the comparator
@@ -39,13 +43,15 @@ module pump_trim #(
             code     <= 5'd16;
             bit_mask <= 5'd16;
             cycles   <= '0;
+            lower    <= 1'b0;
             zero     <= 1'b0;
             done     <= 1'b0;
             fail     <= 1'b0;
         end else if (start) begin
-            done <= override_enable;
-            fail <= 1'b0;
-            zero <= 1'b0;
+            done  <= override_enable;
+            fail  <= 1'b0;
+            zero  <= 1'b0;
+            lower <= 1'b0;
             if (override_enable) begin
                 phase <= Idle;
             end else begin
@@ -69,16 +75,21 @@ module pump_trim #(
                     end
                 end
 
-                // Integrate, then wait out the synchroniser
+                // Integrate half the cycles at the trial code and half at the code below, then wait out
+                // the synchroniser. The trial bit is set, so the trial code is at least 1.
                 Comparing: begin
                     cycles <= cycles + 1'b1;
+                    if (cycles == 7'(CompareCycles / 2 - 1))
+                        lower <= 1'b1;
                     if (cycles == 7'(CompareCycles + 1))
                         phase <= Deciding;
                 end
 
-                // cmp high means net UP charge, so the trial bit adds too much UP current
+                // cmp high means net UP charge at the midpoint of the trial code and the one below, so the
+                // zero charge lies below the midpoint and the trial bit adds too much UP current
                 Deciding: begin
                     cycles <= '0;
+                    lower  <= 1'b0;
                     if (bit_mask == 5'd1) begin
                         phase <= Idle;
                         done  <= 1'b1;
@@ -99,6 +110,6 @@ module pump_trim #(
         end
     end
 
-    assign trim = override_enable ? override : code;
+    assign trim = override_enable ? override : lower ? code - 5'd1 : code;
 
 endmodule

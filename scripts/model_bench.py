@@ -306,7 +306,8 @@ def measure_pump(folder, fields, code=None, ends=True, middle_v=PUMP_VCTRL_V[1])
         "STOP_ENDS": f"{reference_edges[end_cycles - 1] + PERIOD_S - 2e-9:.4e}",
         "STOP_MIDDLE": f"{reference_edges[-1] + PERIOD_S - 2e-9:.4e}", "MAX_STEP": PUMP_STEP,
         "GRID_PWL": pwl_text(grid_points(reference_edges, reference_edges + offsets)), "GRID_HZ": f"{GRID_HZ:.3e}",
-        "START_CODE": 0 if code is None else int(code), "WEIGHTS": "16 8 4 2 1" if code is None else ""})
+        "START_CODE": 0 if code is None else int(code), "WEIGHTS": "16 8 4 2 1 0" if code is None else "",
+        "SEARCH": 1 if code is None else 0})
     text = run_ngspice(deck, folder, "model_pump")
     code = int(read_figure(text, "trim_code"))
 

@@ -460,8 +460,10 @@ def test_pump_deck_searches_only_without_a_code(tmp_path, monkeypatch):
         with pytest.raises(model_bench.BenchError):
             model_bench.measure_pump(tmp_path, fields, **options)
     searched, fixed = decks
-    assert "set code = 0\nforeach weight 16 8 4 2 1\n" in searched
-    assert "set code = 17\nforeach weight \n" in fixed
+    assert "set code = 0\n" in searched and "foreach weight 16 8 4 2 1 0\n" in searched
+    assert "if 1 = 1\n" in searched
+    assert "set code = 17\n" in fixed and "foreach weight \n" in fixed
+    assert "if 0 = 1\n" in fixed
     assert "foreach vo 0.45 1.25\n" in searched
     assert "foreach vo \n" in fixed
 

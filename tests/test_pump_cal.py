@@ -41,7 +41,7 @@ cfilter vctrl vss 1p
 """
 
 
-def stand_in_pump(zero=12.85, cal_zero=12.5, flips_up=True, jump=0.0, capacitor=True):
+def stand_in_pump(zero=12.85, cal_zero=12.5, flips_up=True, jump=0.0, capacitor=True, cap_gain=1e3):
     # Net charge of 0.3 fC a code about zero in normal mode, and a capacitor that moves by
     # 10 uV a cycle a code about cal_zero in calibration mode, with cmp following its sign
     sign = ">" if flips_up else "<"
@@ -51,7 +51,7 @@ def stand_in_pump(zero=12.85, cal_zero=12.5, flips_up=True, jump=0.0, capacitor=
                  " + 2*(v(trim1) > 0.9) + (v(trim0) > 0.9)")
     lines.append(f"bnet vss out I = (v(cal) < 0.9)*3e-8*(v(code) - {zero})")
     if capacitor:
-        lines.append(f"bcap ccal vss V = 0.9 + 1e3*(v(code) - {cal_zero})*time"
+        lines.append(f"bcap ccal vss V = 0.9 + {cap_gain}*(v(code) - {cal_zero})*time"
                      f" + {jump}*(time > 300.5n)")
         lines.append(f"bcmp cmp vss V = (v(cal) > 0.9)*(v(ccal) {sign} 0.9 ? 1.8 : 0)")
     else:
@@ -76,22 +76,35 @@ def test_known_answer(tmp_path):
     assert figures["cmp_fraction_high"] > 0.8
     assert figures["flip_offset_codes"] == pytest.approx(0.35, abs=0.01)
     assert figures["largest_cycle_move_mv"] == pytest.approx(0.005, abs=0.001)
+    assert figures["still_code"] == pytest.approx(12.5, abs=0.01)
+    assert figures["cal_offset_codes"] == pytest.approx(-0.35, abs=0.01)
 
 
 def test_search_upwards(tmp_path):
     figures, _ = run_bench(tmp_path, zero=20.3, cal_zero=20.5)
     assert figures["zero_charge_code"] == pytest.approx(20.3, abs=0.01)
     assert figures["flip_offset_codes"] == pytest.approx(0.2, abs=0.01)
+    assert figures["cal_offset_codes"] == pytest.approx(0.2, abs=0.01)
 
 
 def test_third_code_above(tmp_path):
     figures, _ = run_bench(tmp_path, cal_zero=13.5)
     assert figures["flip_offset_codes"] == pytest.approx(0.65, abs=0.01)
+    assert figures["still_code"] == pytest.approx(13.5, abs=0.01)
+    assert figures["cal_offset_codes"] == pytest.approx(0.65, abs=0.01)
 
 
 def test_third_code_below(tmp_path):
     figures, _ = run_bench(tmp_path, cal_zero=11.5)
     assert figures["flip_offset_codes"] == pytest.approx(1.35, abs=0.01)
+    assert figures["still_code"] == pytest.approx(11.5, abs=0.01)
+    assert figures["cal_offset_codes"] == pytest.approx(-1.35, abs=0.01)
+
+
+def test_capacitor_that_ignores_the_code_gives_no_figure(tmp_path):
+    figures, output = run_bench(tmp_path, cap_gain=0)
+    assert "cal_offset_codes" not in figures
+    assert "no still point" in output
 
 
 def test_flip_downwards_fails(tmp_path):
@@ -108,3 +121,4 @@ def test_capacitor_jump_voids_the_run(tmp_path):
 def test_missing_capacitor_gives_no_figure(tmp_path):
     figures, _ = run_bench(tmp_path, capacitor=False)
     assert "flip_offset_codes" not in figures
+    assert "cal_offset_codes" not in figures

@@ -52,8 +52,9 @@ def intervals(pulses, up, extra):
     return shown
 
 
-def stand_ins(pulses, slope, gates=True):
-    # PFD outputs and pump gates on fixed PWLs; the pump's UP current grows 1 % a code and with the output
+def stand_ins(pulses, slope, gates=True, bow=0.0):
+    # PFD outputs and pump gates on fixed PWLs; the pump's UP current grows 1 % a code and with the output,
+    # by slope per volt and by bow per volt squared about 0.85 V
     extra = pulses["gate_extra"]
     lines = [".subckt pfd_core vddd vss ref fdiv cal up upb dn dnb clkup clkdn qup qdn",
              "rqbup qbup vss 1meg", "rqbdn qbdn vss 1meg"]
@@ -73,28 +74,29 @@ def stand_ins(pulses, slope, gates=True):
     lines.append(f"vupon upon vss {level_pwl(intervals(pulses, True, extra))}")
     lines.append(f"b{gate} {gate} vss V = 1.8 - v(upon)")
     lines.append(f"vdnh dnh vss {level_pwl(intervals(pulses, False, extra))}")
-    lines.append(f"bup vss out I = {IDN}*(1 + {IUP_STEP}*(v(code) - {ZERO_CODE}) + {slope}*(v(out) - 0.85))"
+    lines.append(f"bup vss out I = {IDN}*(1 + {IUP_STEP}*(v(code) - {ZERO_CODE}) + {slope}*(v(out) - 0.85)"
+                 f" + {bow}*(v(out) - 0.85)*(v(out) - 0.85))"
                  f"*(1.8 - v({gate}))/1.8")
     lines.append(f"bdn out vss I = {IDN}*v(dnh)/1.8")
     lines.append(".ends pump")
     return STUBS + "\n".join(lines) + "\n"
 
 
-def run_bench(tmp_path, slope=0.0, gates=True, text=None, **pulses):
+def run_bench(tmp_path, slope=0.0, gates=True, text=None, bow=0.0, **pulses):
     # Run the bench's own lines on the stand-ins and collect its printed figures
     lines = (BENCH.read_text() if text is None else text).splitlines(keepends=True)
-    deck = lines[0] + stand_ins(widths(**pulses), slope, gates) + "".join(lines[1:])
+    deck = lines[0] + stand_ins(widths(**pulses), slope, gates, bow) + "".join(lines[1:])
     figures, result = run_deck(tmp_path, "pump_lock_test.sp", deck, timeout=300)
     return figures, result
 
 
-def expected(slope, code, **pulses):
+def expected(slope, code, bow=0.0, **pulses):
     # Phase figures in ps, by hand, at the three output voltages
     given = widths(**pulses)
     extra = given["gate_extra"]
     answers = {}
     for vo in (0.45, 0.85, 1.25):
-        iup = IDN * (1 + IUP_STEP * (code - ZERO_CODE) + slope * (vo - 0.85))
+        iup = IDN * (1 + IUP_STEP * (code - ZERO_CODE) + slope * (vo - 0.85) + bow * (vo - 0.85) ** 2)
         icp = (iup + IDN) / 2
         calibration = iup * (given["up_cal"] + extra) - IDN * (given["dn_cal"] + extra)
         lock = iup * (given["up_lock"] + extra) - IDN * (given["dn_lock"] + extra)
@@ -145,6 +147,19 @@ def test_worst_in_both_orders(tmp_path):
         assert figures["phase_error_ps"] == pytest.approx(max(map(abs, locks)), abs=0.3)
         assert figures["calibration_phase_ps"] == pytest.approx(max(map(abs, calibrations)), abs=0.3)
         assert figures["lock_less_calibration_ps"] == pytest.approx(max(map(abs, shifts)), abs=0.3)
+        assert figures["trim_residue_ps"] == pytest.approx(abs(calibrations[1]), abs=0.3)
+
+
+def test_tilt_worse_side_in_both_orders(tmp_path):
+    print("UP current bowed over the output voltage, the larger tilt at 0.45 V and then at 1.25 V")
+    for slope in (-0.05, 0.05):
+        figures, _ = run_bench(tmp_path, slope=slope, bow=0.1, dn_lock=0.25)
+        answers = expected(slope, figures["trim_code"], bow=0.1, dn_lock=0.25)
+        calibrations = [calibration for calibration, _ in answers.values()]
+        tilts = [abs(calibrations[0] - calibrations[1]), abs(calibrations[2] - calibrations[1])]
+        assert abs(tilts[0] - tilts[1]) > 5
+        assert figures["tilt_ps"] == pytest.approx(max(tilts), abs=0.3)
+        assert figures["trim_residue_ps"] == pytest.approx(abs(calibrations[1]), abs=0.3)
 
 
 def test_swapped_widths_show(tmp_path):

@@ -52,17 +52,13 @@ def run_search(tmp_path, charges, code16_085, code16_125, vsupply=1.8, text=None
     return int(found[1]), int(found[2]), tried
 
 
-def binary_search(charges):
-    """The five-trial MSB-first search that the bench used before, with its rule for the code above."""
-    code, charge, above = 0, 0.0, 0.0
+def chip_search(charges):
+    """pump_trim's search: MSB first, each trial decided on the sum of its charge and the code below's."""
+    code = 0
     for weight in (16, 8, 4, 2, 1):
         trial = code + weight
-        if charges[trial] <= 0:
-            code, charge = trial, charges[trial]
-        else:
-            above = charges[trial]
-    if code + 1 < 32 and abs(above) < abs(charge):
-        code += 1
+        if charges[trial] + charges[trial - 1] <= 0:
+            code = trial
     return code
 
 
@@ -81,7 +77,7 @@ def code16_estimate(charges):
 
 
 # Check the search against hand answers
-def test_picks_the_smaller_charge_of_the_two_either_side(tmp_path):
+def test_picks_the_nearest_code(tmp_path):
     print("crossing at 12.7 and 12.3 codes, 0.2 fC a code")
     above = [0.2 * (code - 12.7) * FEMTO for code in range(32)]
     below = [0.2 * (code - 12.3) * FEMTO for code in range(32)]
@@ -94,18 +90,34 @@ def test_ends_of_the_range(tmp_path):
     positive = [(0.1 + 0.2 * code) * FEMTO for code in range(32)]
     negative = [(-6.5 + 0.2 * code) * FEMTO for code in range(32)]
     code, _, tried = run_search(tmp_path, positive, *code16_estimate(positive))
-    assert code == 0 and 0 not in tried
+    assert code == 0 and tried[-1] == 0
     assert run_search(tmp_path, negative, *code16_estimate(negative))[0] == 31
 
 
-def test_equal_to_the_binary_search_over_the_range(tmp_path):
+def test_code_zero_runs_when_code_one_is_positive(tmp_path):
+    print("crossings at 0.3 and 0.7 codes: code 0 is run and the nearest code kept")
+    for crossing, expected in ((0.3, 0), (0.7, 1)):
+        charges = [0.2 * (code - crossing) * FEMTO for code in range(32)]
+        code, _, tried = run_search(tmp_path, charges, *code16_estimate(charges))
+        assert (code, tried.count(0)) == (expected, 1), crossing
+
+
+def test_a_tie_keeps_the_higher_code_as_the_chip_does(tmp_path):
+    print("codes 12 and 13 at -0.1 and +0.1 fC")
+    charges = [0.2 * (code - 12.5) * FEMTO for code in range(32)]
+    assert charges[12] + charges[13] == 0
+    assert chip_search(charges) == 13
+    assert run_search(tmp_path, charges, *code16_estimate(charges))[0] == 13
+
+
+def test_equal_to_the_chip_search_over_the_range(tmp_path):
     print("crossings from -0.5 to 31.0 codes at three steps a code")
     for step in (0.12, 0.22, 0.35):
         for crossing in [x / 4 - 0.5 for x in range(0, 129, 3)]:
             charges = trim_table(crossing, step)
             code, trials, _ = run_search(tmp_path, charges, *code16_estimate(charges))
-            assert code == binary_search(charges), (step, crossing)
-            assert trials <= 9
+            assert code == chip_search(charges), (step, crossing)
+            assert trials <= 10
 
 
 def test_far_guess_still_closes(tmp_path):
@@ -113,7 +125,7 @@ def test_far_guess_still_closes(tmp_path):
     charges = trim_table(9.4)
     for offset in (-4, 4):
         code, trials, _ = run_search(tmp_path, charges, charges[16] + offset * FEMTO, charges[16] + offset * FEMTO)
-        assert code == binary_search(charges) == 9
+        assert code == chip_search(charges) == 9
         assert trials <= 9
 
 

@@ -352,6 +352,33 @@ async def target_outside_bands(dut):
     assert status["band"] == 0, f"band {status['band']}, not the highest-frequency band 0"
 
 
+async def check_trim_ends_at(dut, zero_code, expected):
+    """Run the calibration with the zero charge at zero_code until the trim search is done; return its code."""
+    parameters = corner("tt", zero_code=zero_code)
+    driver, task = await start_loop(dut, parameters, 24, FRACTION_1_512, 8e-6)
+    while not task.done() and not resolved(dut.trim_done, "trim_done"):
+        await RisingEdge(dut.ref_clk)
+    done = resolved(dut.trim_done, "trim_done")
+    code = resolved(dut.trim, "trim")
+    await task
+    dut._log.info(f"zero charge at code {zero_code}: trim search {'ended' if done else 'not done'} at {code}")
+    assert done, "the trim search did not end within 8 us"
+    assert code == expected, f"trim {code}, nearest code {expected}"
+    assert resolved(dut.sequencer.cal_fail, "cal_fail") == 0, "cal_fail high"
+
+
+@cocotb.test()
+async def trim_nearest_below(dut):
+    """Zero charge at code 13.3: the trim search ends at the nearest code, 13."""
+    await check_trim_ends_at(dut, 13.3, 13)
+
+
+@cocotb.test()
+async def trim_nearest_above(dut):
+    """Zero charge at code 13.7: the trim search ends at the nearest code, 14, not the code below it."""
+    await check_trim_ends_at(dut, 13.7, 14)
+
+
 @cocotb.test()
 async def trim_end_low(dut):
     """Zero-charge code below 0: the trim search ends at 0 and cal_fail rises."""

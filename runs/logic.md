@@ -55,3 +55,34 @@ the tree gave 237 to 10,865 mismatches a case over the first six cases in the Ve
 
 Both rows are `signoff sim signoff/synth.toml logic` on the same 8-core machine, one after the other,
 with the flow and loop benches beside the first and one OpenROAD run beside the second.
+
+## The trim to the nearest code
+
+pump_trim now integrates the first half of each comparison's cycles at the trial code and the second
+half at the code below, so that the sign tells on which side of the two codes' midpoint the zero charge
+lies and the SAR ends at the nearest code. Two cases were added, with the pump's zero charge placed at
+13.3 and at 13.7 codes in the behavioural model (8 µs each): trim_nearest_below must end at 13 and
+trim_nearest_above at 14. On the RTL before the change trim_nearest_above ended at 13 and failed, and
+trim_nearest_below passed; both pass on the new RTL.
+
+| Tree | Speed reference (CPU s) | Bench CPU (min) | Cases | Failures | Outputs compared | Mismatches |
+|---|---|---|---|---|---|---|
+| 83cdb13 with the nearest-code trim | 30.34 in the CI run of 1f3e66d, the same machine | 1.00 | 21 | 0 | 679,936 and 4,096 in Icarus | 0 |
+
+`signoff sim signoff/synth.toml logic -j 2`, with three pump benches of ten samples beside it. What
+moved in the cases:
+
+| Case | Before (commit e9a2c5e) | Nearest-code trim |
+|---|---|---|
+| start_up_tt (zero charge at 13.496 codes) | trim 13, lock 20.48 µs | trim 14, lock 20.38 µs |
+| start_up_ss | trim 13 (bench 14) | trim 14 (bench 14), lock 19.50 µs |
+| start_up_ff | trim 12 (bench 13) | trim 13 (bench 13), lock 19.35 µs |
+| offset_start_mismatch_ss | trim 13, lock 15.70 µs | trim 14, lock 15.72 µs |
+| lock_after_settling_ss | 1 ppm from 14.79 µs, lock 15.74 µs | 1 ppm from 14.61 µs, lock 15.74 µs |
+| trim_nearest_below, trim_nearest_above | not run | 13 and 14 |
+
+The decision keeps its 75 cycles a bit, so the trim still ends 375 cycles after it starts, inside the
+bank search's 825, and the start-up lengths are those of the bank search as before. start_up_tt's zero
+charge sits 0.004 codes below the midpoint of 13 and 14 and the trim ended at 14, so in the model the
+decision's midpoint lies a little below 13.5. One cycle more at either code moves it by 1/64 of a code
+(0.016); how many cycles of each code the model's comparator had counted at the decision was not traced.

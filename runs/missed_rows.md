@@ -39,7 +39,6 @@ many corners it ran at.
 | review-L2-whole-loop | the whole transistor loop at tt run to its end after the repairs | no figure. Stopped at 2.57 of 4 µs | 1 after the repairs, fewer than three | Not out of reach. One uninterrupted run remains |
 | ci-budget | 30 minutes on 8 cores and 160 CPU minutes | 33 min 12 s and 193.4 CPU minutes (CI run of 73f07b5, pump extracted in every bench) | 8 CI runs on a clean clone, with 4 structural cuts | Out of reach while the loop bench keeps its present form |
 | model-bench-cpu | 5 CPU minutes a corner | 5.31 / 6.39 / 6.12 (CI run of 73f07b5), pump deck on the extracted pump | 14 numbered, and 2 later changes | Out of reach with the bench's present runs on this machine |
-| logic-trim-residue | half a trim step of residue | up to one step (logic bench, behavioural model around the RTL) | None, fewer than three | Out of reach with a comparator that gives only the sign |
 | osc-kv-range | the plan's 78.2 to 105.8 MHz/V | 70.0 to 111.3 MHz/V now, 72.0 to 106.6 at best (schematic) | 7 | Not out of reach. The next step named in the record was not tried |
 | pump-cal-cpu | 6 CPU minutes a corner | 5.81 / 5.55 / 6.07 (CI run of 73f07b5), on the extracted pump | 4 on the calibration bench, 12 integration settings, and the charge path | Not out of reach, but with no margin against the machine's spread |
 
@@ -377,7 +376,7 @@ charge by up to half a trim step, and shorter band counts moved every band by 0.
 band table are at the shortest forms that kept their figures, and it would close only with fewer runs
 or a larger share.
 
-## logic-trim-residue
+## logic-trim-residue (closed)
 
 The static phase error budget assumed half a trim step of residue after the trim SAR.
 
@@ -395,6 +394,13 @@ the size of the charge, or a budget that carries a whole step.
 
 **Judgement.** Out of reach with the present sign-only comparator, which cannot pick the nearer of two
 codes.
+
+**Closed.** The comparator still gives only the sign, but each decision now integrates the first half
+of its 64 cycles at the trial code and the second half at the code below, so the sign says on which
+side of their midpoint the zero charge lies and the SAR ends at the nearest code, with half a step of
+residue, in the same 75 cycles a bit. The logic bench's trim_nearest_below and trim_nearest_above (zero
+charge at 13.3 and 13.7 codes) end at 13 and 14, and start_up_ss and start_up_ff now end at the pump
+bench's codes, 14 and 13 (`runs/logic.md`). The key left `signoff/pending` with that change.
 
 ## osc-kv-range
 

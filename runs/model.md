@@ -400,6 +400,11 @@ can move the code by one, while the model bench keeps the highest code whose cha
 as the calibration's comparator does. The model bench's rule was left as it is, and the jitter
 figure at ss already comes from the code the top level needs.
 
+Later, with pump_trim ending at the nearest code, both benches end their searches by its rule: of the
+two neighbouring codes either side of zero, the higher is kept unless the sum of their charges is
+positive (`runs/pump_static_phase_error.md`, "The trim to the nearest code"). The model deck runs code 0
+as well when every trial is positive, so that the rule has both charges.
+
 ## Loop gain bench for the filter fault
 
 The filter fault `filter_r1_narrow` reran the whole model bench at tt, ss and ff, about 26 CPU

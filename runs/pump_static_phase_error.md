@@ -689,3 +689,61 @@ pair less the calibration pair at that voltage:
 The tilt is the largest part at every corner, as the design review's case P5 predicts, and it sets
 the worst figure of every sample at 0.45 V. The residue stays within one code (3.3 ps at ss), and the
 lock pair less the calibration pair within 6.4 ps.
+
+## The trim to the nearest code
+
+pump_trim's SAR now integrates half of each comparison's 64 cycles at the trial code and half at the
+code below, so that it ends at the code nearest the zero charge (`doc/datasheet.rst`, Calibration). The
+pump bench and the model's pump deck end their searches by the same rule, read from the charges: of the
+two neighbouring codes either side of zero, the higher is kept unless the sum of their charges is
+positive. The pump bench also prints the two parts of its lock figure that the trim and the pump set:
+`trim_residue_ps`, the calibration pair's figure at 0.85 V, where the trim is found, and `tilt_ps`, the
+calibration pair's change from 0.85 V to the worse end of the range.
+
+Pump bench, ten samples at each corner, merged extraction, `signoff sim signoff/synth.toml pump --corner
+C -j 2` on the tree of 83cdb13 with the nearest-code search (ss and ff are the rows of this
+configuration, tt the same samples that `signoff/pump.toml` judges):
+
+| Corner | static_phase_error (ps) | trim_residue_ps | tilt_ps | lock less calibration (ps) | trim codes | pump_static_mismatch (%) |
+|---|---|---|---|---|---|---|
+| tt | 10.82 to 24.43 | 0.14 to 2.52 | 12.74 to 24.68 | 1.13 to 4.26 | 10 to 17 | 1.04 to 5.84 |
+| ss | 24.61 to 37.68 | 0.54 to 2.06 | 27.76 to 40.45 | 1.18 to 6.40 | 8 to 15 | 4.85 to 10.62 |
+| ff | 2.38 to 15.38 | 0.22 to 2.90 | 3.97 to 14.76 | 0.29 to 2.07 | 12 to 17 | 0.42 to 3.01 |
+
+Every sample ended at the same code as with the earlier rule (the smaller of the two charges), so every
+figure equals that of the CI run of aec35fc: with a charge that rises nearly linearly by code, the
+smaller charge and the nearer code are the same code. The worst mismatch sample, ss sample 5 at
+10.62 %, is unchanged, and `model/mismatch.py` keeps that figure with the new digest of the bench.
+
+A code moves the pulse pair's charge by 0.19 to 0.24 fC in these searches, 2.3 ps at ff (Icp 85.5 µA)
+to 4.3 ps at ss (56.4 µA), so half a code is 1.1 to 2.1 ps. The residue read at 0.85 V exceeds half a
+code at ff sample 7 (2.90 ps at code 14, whose trial charge was +0.073 fC, 0.85 ps): the trimmed run
+reads the calibration pair about 0.17 fC away from the same pair in the trial run. That difference is
+the bench's own step error, which the pump's rebuild is to measure by a half-step pair and bring under
+0.5 ps. The tilt is the largest part at every corner and sets every sample's worst figure at 0.45 V.
+
+### The calibration path's offset from the output path
+
+`benches/pump_cal.sp` runs the chip's calibration (comparator zeroing, 64 cycles into the 0.5 pF
+capacitor) at the two codes either side of the output path's zero charge, and a third where both
+decisions agree. It now also interpolates the code at which the capacitor would hold still between
+the two codes whose 64-cycle moves hold zero between them, and prints `cal_offset_codes`, that code less
+the output path's zero-charge code. Row pump_cal_offset holds it within ±0.5 codes at tt, ss and ff.
+
+Nominal process, merged extraction, `signoff sim signoff/synth.toml pump_cal --corner C -j 2` on the
+tree of 83cdb13 with the nearest-code changes, one run a corner:
+
+| Corner | zero_charge_code | capacitor's moves (mV) | still_code | cal_offset_codes | flip_offset_codes | ngspice analysis (s) |
+|---|---|---|---|---|---|---|
+| tt | 13.913 | −9.41 at 13, +0.82 at 14 | 13.920 | +0.007 | 0.413 | 88.8 |
+| ss | 12.407 | −4.21 at 12, +6.16 at 13 | 12.406 | −0.000 | 0.093 | 82.4 |
+| ff | 14.258 | −10.50 at 13, −0.54 at 14, +11.03 at 15 | 14.054 | −0.204 | 0.758 | 144.5 |
+
+The row is met at every corner on its first run, with the largest offset at ff, −0.20 codes. At ff the
+comparator read high at code 14, although the capacitor had moved −0.54 mV, 0.05 codes at
+10.8 mV a code there; the flip then falls between codes 13 and 14, and flip_offset_codes, which takes the
+flip at the midpoint of the two codes whose decisions differ, reads 0.76 codes. The capacitor's still
+point and the comparator's decision at code 14 put the flip within about 0.05 codes of 14.05, so
+pump_cal_flip's figure at ff is coarse by up to half a code; it is within its one code. On the
+kit-cell charge path the same bench read flip_offset_codes 0.55 / 0.51 / 0.18 at tt / ss / ff (runs of
+3f6daf8, `runs/ci.md`); the still point was not printed then.
