@@ -51,3 +51,27 @@ the register's clock-to-Q and the output buffer, so the P outputs come within 0.
 edge of the divider's window there. The bench took 22.8 CPU minutes, against the 6 of its share in
 the CI budget. Global routing took 6.1 CPU minutes, 157 s of it in pin access on two threads, and
 detailed routing 13.6, from the stage logs of the same run.
+
+## Run 5: the trim to the nearest code
+
+pump_trim gained one flop (the second half of each comparison) and a decrement in front of its trim
+outputs. In the CI run of fe72175 on a clean clone the flow placed the logic again and row
+flow_p_delay_recorded failed: the routed P delays had moved 207.5 ps from those recorded at 04e6eb3,
+while every slack row was still met. `make flow` (`python3 scripts/flow_bench.py --record`) on the
+same tree then gave the same figures to the last digit as that CI run and wrote `flow/p_delay.txt`
+anew, 6 min 58 s and 11.73 CPU minutes on 2 cores of the 8-core machine, alone:
+
+| Figure | Slow (ss, 1.60 V, 100 °C) | Fast (ff, 1.95 V, −40 °C) | Typical (tt) |
+|---|---|---|---|
+| Worst setup slack (ns) | +0.041 | +1.694 | |
+| Worst hold slack (ns) | +0.305 | +0.140 | |
+| P setup slack against the window's late edge (ns) | +0.041 | +1.694 | |
+| P hold slack against the window's early edge (ns) | +4.790 | +3.637 | |
+| P arrival after the fdiv pin, latest / earliest (ns) | 2.472 / 1.811 | 0.819 / 0.658 | 1.268 latest |
+
+The worst setup path is still a P output: at the slow corner the clock tree takes 0.971 ns, the
+modulator's p[3] register (sky130_fd_sc_hd__dfstp_2) 1.299 ns into 20 fF of wire to its output buffer,
+and the buffer 0.200 ns (`report_checks` at the slow Liberty on the run's final database and
+parasitics). With the new placement the P outputs come within 41 ps of the divider window's late edge
+at the slow corner, against 249 ps before; the flow's repair margin of 0.2 ns was not reached after
+routing. The loop runs apply the new delays from this record on.
