@@ -425,8 +425,8 @@ them from a zero-charge point outside its range.
 
 The calibration path and the output path see the same pump but not the same load: the comparator
 reads a capacitor, the loop a filter. In the pump calibration bench (merged extraction, nominal
-process, one run a corner; ``signoff sim`` on the tree of 83cdb13 with the nearest-code rule,
-``runs/pump_static_phase_error.md``) the capacitor holds still
+process, one run a corner; CI run of 07b19a7 on a clean clone, and the same figures from
+``signoff sim`` before it, ``runs/pump_static_phase_error.md``) the capacitor holds still
 +0.007 / −0.000 / −0.204 codes from the output path's zero-charge code at tt / ss / ff (row
 pump_cal_offset, ±0.5 codes), and cmp flips 0.41 / 0.09 / 0.76 codes from it (row pump_cal_flip, at
 most 1 code; at ff the flip lies between codes 13 and 14 by the bench's midpoint rule, while the
@@ -482,27 +482,29 @@ apply it. The row flow_p_delay_recorded holds the recorded delays within 20 ps o
 flow treats the reference and fdiv as asynchronous clocks.
 
 The table below gives the routed logic's timing from the flow bench run that recorded
-``flow/p_delay.txt`` (``python3 scripts/flow_bench.py --record`` on commit 04e6eb3, ``runs/flow.md``).
+``flow/p_delay.txt`` (``make flow`` on the tree of 07b19a7, run 5 of ``runs/flow.md``; the CI run of
+07b19a7 gave the same figures).
 Both clocks are constrained at 8.0 ns with a 5 % derate, and detailed routing left no violation.
 
 =====================================  ==========================  ===========================
 Figure                                 Slow (1.60 V, 100 °C)       Fast (1.95 V, −40 °C)
 =====================================  ==========================  ===========================
-Worst setup slack                      +0.249 ns                   +1.750 ns
-Worst hold slack                       +0.223 ns                   +0.094 ns
-P slack against the window             +0.249 ns (late edge)       +3.600 ns (early edge)
-P delay after the fdiv pin             1.747 to 2.265 ns           0.621 to 0.764 ns
+Worst setup slack                      +0.041 ns                   +1.694 ns
+Worst hold slack                       +0.305 ns                   +0.140 ns
+P slack against the window             +0.041 ns (late edge)       +3.637 ns (early edge)
+P delay after the fdiv pin             1.811 to 2.472 ns           0.658 to 0.819 ns
 =====================================  ==========================  ===========================
 
-The latest P change at the slow corner comes within 0.25 ns of the window's late edge, and it sets
-the worst setup slack there.
+The latest P change at the slow corner comes within 41 ps of the window's late edge, and it sets
+the worst setup slack there. Before pump_trim's added flop placed the logic again, that margin was
+0.249 ns (commit 04e6eb3).
 
 Measured figures
 ----------------
 
 The README's results table gives every row with its limit and its figures at tt, ss and ff, whether
 each comes from the model, the schematic or the extracted pump, and the run that made it. The table
-below repeats the specification's binding rows from the same run, the CI run of aec35fc, with each
+below repeats the specification's binding rows from the same run, the CI run of 07b19a7, with each
 figure's range over the three corners and their samples.
 
 .. list-table::
@@ -530,22 +532,22 @@ figure's range over the three corners and their samples.
      - met
    * - bandwidth
      - 0.7 to 1.4 MHz
-     - 0.8227 to 1.207 MHz
+     - 0.8274 to 1.207 MHz
      - model
      - met
    * - peaking
      - ≤ 2.0 dB
-     - 1.068 to 1.595 dB
+     - 1.063 to 1.595 dB
      - model
      - met
    * - jitter (ss, fraction 1/512)
      - ≤ 2.5 ps
-     - 2.607 ps, an estimate
+     - 2.616 ps, an estimate
      - model
      - missed
    * - fractional_spur
      - ≤ −42 dBc
-     - −37.87 to −37.21 dBc
+     - −37.61 to −37.21 dBc
      - model
      - missed
    * - static_phase_error
@@ -560,7 +562,7 @@ figure's range over the three corners and their samples.
      - met
    * - settling
      - ≤ 20 µs
-     - 14.16 to 19.03 µs
+     - 14.16 to 18.99 µs
      - model
      - met
    * - power (tt)
@@ -570,12 +572,12 @@ figure's range over the three corners and their samples.
      - met
    * - lock
      - ≤ 10 ppm
-     - 0.045 to 0.741 ppm
+     - 0.288 to 0.815 ppm
      - extracted pump
      - met
    * - model_agreement
      - ≤ 20 %
-     - 1.81 to 3.59 %
+     - 2.07 to 3.84 %
      - model and extracted pump
      - met
 

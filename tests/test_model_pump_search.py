@@ -1,43 +1,29 @@
 """Trim search of the model bench's pump deck, against pump_trim's rule."""
 
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from test_pump_search import chip_search, trim_table
+from test_pump_search import chip_search, run_table_deck, table_search, trim_table
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "model_pump.sp"
-FEMTO = 1e-15
 
 TRIAL_RUN = "    tran 20p @TRIM_STOP@ 0 @MAX_STEP@\n"
 TRIAL_MEASURE = "    meas tran qcycle integ i(vhold) from=@TRIM_FROM@ to=@TRIM_TO@\n"
 
 
-def search_block(text):
-    """The deck's search, from its heading to the line that reports the code, each trial read from a table."""
-    start = text.find("* Search the trim code")
-    end = text.find('echo "trim_code = $code"', start)
-    if start < 0 or end < 0:
-        raise ValueError("the deck holds no trim search")
-    block = text[start:text.index("\n", end) + 1]
-    if block.count(TRIAL_RUN) != 1 or block.count(TRIAL_MEASURE) != 1:
-        raise ValueError("the search's trial run is not the one this test replaces")
-    return block.replace(TRIAL_RUN, "    let qcycle = charges[$&trial]\n").replace(TRIAL_MEASURE, "")
-
-
 def run_search(tmp_path, charges, weights="16 8 4 2 1 0", start=0, search=1, text=None):
     """Run the deck's search on a table of 32 charges in coulombs. Returns (code, codes tried)."""
-    block = search_block(DECK.read_text() if text is None else text)
+    block = table_search(DECK.read_text() if text is None else text, 'echo "trim_code = $code"',
+                         TRIAL_RUN, TRIAL_MEASURE, "    ")
     block = (block.replace("@START_CODE@", str(start)).replace("@WEIGHTS@", weights)
              .replace("@SEARCH@", str(search)))
     if "@" in block.replace("@vtrim", ""):
         raise ValueError("the search holds a field this test does not fill")
     values = " ".join(f"({value:.6e})" for value in charges)
-    deck = tmp_path / "model_search.sp"
-    deck.write_text(
+    found, tried = run_table_deck(
+        tmp_path / "model_search.sp",
         "Model pump trim search on a table\n"
         + "".join(f"vtrim{bit} tin{bit} 0 1.8\nrtrim{bit} tin{bit} 0 1k\n" for bit in range(5))
         + ".control\n"
@@ -45,13 +31,8 @@ def run_search(tmp_path, charges, weights="16 8 4 2 1 0", start=0, search=1, tex
         f"compose charges values {values}\n"
         "let vsup = 1.8\n"
         + block
-        + ".endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
-    found = re.search(r"(?m)^trim_code = (\d+)\s*$", done.stdout)
-    garbled = re.search(r"(?m)^\s*error|limit \d+ should be", done.stdout + done.stderr, re.I)
-    if done.returncode != 0 or not found or garbled:
-        raise RuntimeError(f"search failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
-    tried = [int(code) for code in re.findall(r"trial code (\d+):", done.stdout)]
+        + ".endc\n.end\n",
+        r"(?m)^trim_code = (\d+)\s*$")
     return int(found[1]), tried
 
 

@@ -14,24 +14,42 @@ TRIAL_RUN = "  tran 0.1n 5n 0 0.1n\n"
 TRIAL_MEASURE = "  meas tran qcycle integ i(vout) from=2.2n to=5n\n"
 
 
-def search_block(text):
-    """The deck's search, from its heading to the line that reports the code, with each trial read from a table."""
+def table_search(text, ends_with, trial_run, trial_measure, indent):
+    """A deck's trim search, from its heading to the line that reports the code, each trial read from a table."""
     start = text.find("* Search the trim code")
-    end = text.find('echo "search ends', start)
+    end = text.find(ends_with, start)
     if start < 0 or end < 0:
         raise ValueError("the deck holds no trim search")
     block = text[start:text.index("\n", end) + 1]
-    if block.count(TRIAL_RUN) != 1 or block.count(TRIAL_MEASURE) != 1:
+    if block.count(trial_run) != 1 or block.count(trial_measure) != 1:
         raise ValueError("the search's trial run is not the one this test replaces")
-    return block.replace(TRIAL_RUN, "  let qcycle = charges[$&trial]\n").replace(TRIAL_MEASURE, "")
+    return block.replace(trial_run, f"{indent}let qcycle = charges[$&trial]\n").replace(trial_measure, "")
+
+
+def run_table_deck(deck, text, ends):
+    """Run a control deck in ngspice. Returns the match of the regex ends and the codes tried, failing on a
+    nonzero exit, an error line, an index past the table or no match."""
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
+    found = re.search(ends, done.stdout)
+    # Reject an index past the table, which ngspice only warns about and clamps
+    garbled = re.search(r"(?m)^\s*error|limit \d+ should be", done.stdout + done.stderr, re.I)
+    if done.returncode != 0 or garbled or not found:
+        raise RuntimeError(f"search failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
+    return found, [int(code) for code in re.findall(r"trial code (\d+):", done.stdout)]
+
+
+def search_block(text):
+    """The pump bench's search on a table."""
+    return table_search(text, 'echo "search ends', TRIAL_RUN, TRIAL_MEASURE, "  ")
 
 
 def run_search(tmp_path, charges, code16_085, code16_125, vsupply=1.8, text=None):
     """Run the deck's search on a table of 32 charges in coulombs. Returns (code, trials, codes tried)."""
     block = search_block(DECK.read_text() if text is None else text)
     values = " ".join(f"({value:.6e})" for value in charges)
-    deck = tmp_path / "search.sp"
-    deck.write_text(
+    found, tried = run_table_deck(
+        tmp_path / "search.sp",
         "Trim search on a table\n"
         "Vout hold 0 0.85\nRhold hold 0 1k\n"
         + "".join(f"Vtrim{bit} t{bit} 0 0\nRtrim{bit} t{bit} 0 1k\n" for bit in range(5))
@@ -41,14 +59,8 @@ def run_search(tmp_path, charges, code16_085, code16_125, vsupply=1.8, text=None
         f"set vsup = {vsupply}\nset vhalf = {vsupply / 2}\n"
         f'set quntrimmed085 = "{code16_085:.6e}"\nset quntrimmed125 = "{code16_125:.6e}"\n'
         + block
-        + ".endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
-    found = re.search(r"search ends at code (\d+) after (\d+) trials", done.stdout)
-    # Reject an index past the table, which ngspice only warns about and clamps
-    garbled = re.search(r"(?m)^\s*error|limit \d+ should be", done.stdout + done.stderr, re.I)
-    if done.returncode != 0 or not found or garbled:
-        raise RuntimeError(f"search failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
-    tried = [int(code) for code in re.findall(r"trial code (\d+):", done.stdout)]
+        + ".endc\n.end\n",
+        r"search ends at code (\d+) after (\d+) trials")
     return int(found[1]), int(found[2]), tried
 
 
