@@ -1108,6 +1108,15 @@ Tilt test that could not tell the sides apart
    is taken. The stand-in now adds a bowed term, so that the larger tilt is at 0.45 V in one run and
    at 1.25 V in the other, and a bench that takes the smaller side fails the test.
 
+Routed P delays moved by the trim's flop
+   pump_trim's added flop and decrement made the flow place the logic again, and in the CI run of
+   fe72175 the routed P delays had moved 207.5 ps from those in ``flow/p_delay.txt``, so row
+   flow_p_delay_recorded failed while every slack row was met. ``make flow`` on the same tree gave the
+   same figures and recorded the delays anew, and the loop bench at ss then counted every cycle right.
+   The new placement puts the modulator's p[3] register 20 fF of wire from its output buffer, and the
+   P outputs now come within 41 ps of the divider window's late edge at the slow corner, against
+   249 ps before (``runs/flow.md``, run 5).
+
 Build
 -----
 
