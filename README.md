@@ -219,9 +219,11 @@ cores, which `.ci/run` printed as 245.3 units of its speed reference (a ring of 
 20.97 CPU seconds in that run), against CI's budget of 190 units. Every bench finished inside its
 time-out, and both configurations ended SIGNOFF OPEN with every failed row on the pending list. The
 loop bench took 9.61 / 8.54 / 10.63 CPU minutes at tt / ss / ff and the flow bench 11.18. The unit
-itself moves with the machine and its load: on a slower machine the clean-clone run of 1f3e66d, with
-the same benches as aec35fc, printed 439.2 units with the reference at 30.34 s, and the runs of
-aec35fc to 4c466a8 printed 251.8 to 265.0 units (`runs/ci.md`).
+itself moves with the machine, its load and the reference's own run: the next clean-clone run, of
+eac1e5c with the same benches, took 85.1 CPU minutes and printed 262.1 units with the reference at
+19.49 s. The clean-clone runs of aec35fc to 4c466a8 printed 251.8 to 265.0 units, and on a slower
+machine that of 1f3e66d, with the same benches as 4c466a8 but for the logic bench, printed 439.2 units
+with the reference at 30.34 s (`runs/ci.md`).
 
 ![Tuning curves](doc/tuning_curves.png)
 
