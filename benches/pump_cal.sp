@@ -357,14 +357,20 @@ if $extra = -1
   end
 end
 
-* Find the code at which the calibration capacitor would hold still, between the two neighbouring codes
-* whose 64-cycle moves hold zero between them (the third code's pair where it ran, else a line through the
-* two codes run), and give it less the zero-charge code of the output path: the calibration path's offset in
-* codes, signed
+* Find the code at which the calibration capacitor would hold still, and give it less the zero-charge code
+* of the output path: the calibration path's offset in codes, signed. The pair of neighbouring codes is
+* chosen by the signs of their 64-cycle moves, not by the comparator's decisions, which carry its own
+* offset: the first two codes where their moves hold zero between them, else the third code's pair. Where
+* neither pair holds zero, the line through the third code's pair (or the two codes, where no third ran) is
+* carried beyond it, and the log says so.
 let pairlow = lowcode
 let movelow = $swinglow
 let movehigh = $swinghigh
-if $ranextra = 1
+let brackets = 0
+if movelow <= 0 & movehigh > 0
+  let brackets = 1
+end
+if $ranextra = 1 & brackets = 0
   if $extra = 1
     let pairlow = lowcode + 1
     let movelow = $swinghigh
@@ -375,6 +381,12 @@ if $ranextra = 1
     let movelow = $swingextra
     let movehigh = $swinglow
   end
+  if movelow <= 0 & movehigh > 0
+    let brackets = 1
+  end
+end
+if brackets = 0
+  echo "the capacitor's moves at codes $&pairlow and the next do not hold zero between them: the still point is carried beyond them"
 end
 let stillcode = 99
 if abs(movehigh - movelow) > 0

@@ -415,8 +415,9 @@ below that midpoint. Each bit takes 75 cycles, so the trim ends 375 cycles after
 bank search's 825, and the start-up time is unchanged by it.
 
 Decision rule: the trim ends at the code nearest the zero-charge point, which leaves a residue of at
-most half a code (1.1 to 2.1 ps of static phase error at the trimmed Icp, 2.3 ps a code at ff to 4.3 ps
-at ss, pump bench, ten samples a corner, merged extraction; ``runs/pump_static_phase_error.md``). In the
+most half a code: a code is 2.0 to 2.6 ps of static phase error at ff, 2.5 to 3.3 ps at tt and 3.4 to
+4.6 ps at ss, so half a code is 1.0 to 2.3 ps (pump bench, the neighbouring codes tried in ten samples a
+corner, merged extraction; ``runs/pump_static_phase_error.md``). In the
 logic bench's behavioural model, zero-charge points at 13.3 and 13.7 codes end at 13 and 14, and one at
 13.496 ended at 14, so there the decision's midpoint lies a little below the half-way point
 (``runs/logic.md``). At the top of the range a zero-charge point at 30.5 codes or above ends at 31, and
@@ -427,7 +428,7 @@ The calibration path and the output path see the same pump but not the same load
 reads a capacitor, the loop a filter. In the pump calibration bench (merged extraction, nominal
 process, one run a corner; CI run of 07b19a7 on a clean clone, and the same figures from
 ``signoff sim`` before it, ``runs/pump_static_phase_error.md``) the capacitor holds still
-+0.007 / −0.000 / −0.204 codes from the output path's zero-charge code at tt / ss / ff (row
++0.007 / −0.000 / −0.212 codes from the output path's zero-charge code at tt / ss / ff (row
 pump_cal_offset, ±0.5 codes), and cmp flips 0.41 / 0.09 / 0.76 codes from it (row pump_cal_flip, at
 most 1 code; at ff the flip lies between codes 13 and 14 by the bench's midpoint rule, while the
 capacitor moved only −0.54 mV at code 14).

@@ -1101,6 +1101,15 @@ No comparison operator for inequality in ngspice
    tests that the magnitude of their difference is above zero, and the deck's tests include a run in
    which the capacitor moves alike at both codes, which must print no figure.
 
+Still point carried past the codes that hold it
+   The calibration bench first took the pair of codes for its still point from the comparator's
+   decisions. At ff the comparator read high at code 14 although the capacitor had fallen 0.54 mV
+   there, so the pair was 13 and 14, whose moves do not hold zero between them, and the still point
+   (14.054) was a line carried past code 14. The pair is now chosen by the signs of the capacitor's
+   moves (14 and 15 at ff, still point 14.046, offset −0.212 codes against −0.204), the log says when
+   no pair holds zero, and a test with a bowed capacitor and a comparator offset tells the two choices
+   apart.
+
 Tilt test that could not tell the sides apart
    The pump bench's new tilt figure takes the worse of the two ends' change from mid-supply. Its
    first test gave the stand-in pump's UP current a slope over the output voltage alone, so both ends

@@ -404,7 +404,8 @@ key in ``signoff/pending``.
        and trim_nearest_above (zero charge at 13.3 and 13.7 codes) end at 13 and 14; the RTL before
        the change ended the second at 13 (``runs/logic.md``). The pump bench prints the residue at
        0.85 V: 0.14 to 2.52 / 0.54 to 2.06 / 0.22 to 2.90 ps at tt / ss / ff over ten samples, the ff
-       figure above half a code from the bench's own step error
+       figure above half a code at one sample, whose trimmed run reads 0.17 fC off its trial run, a
+       difference not yet traced to the bench's step error
        (``runs/pump_static_phase_error.md``).
    * - T2
      - The pump bench searches on the output's charge, while the chip decides through the calibration
@@ -415,7 +416,7 @@ key in ``signoff/pending``.
        charges of the two neighbouring codes (``tests/test_pump_search.py``,
        ``tests/test_model_pump_search.py``, each against the RTL's rule over the whole range). Row
        pump_cal_offset holds the code at which the calibration capacitor holds still, less the output
-       path's zero-charge code, within ±0.5 codes at tt, ss and ff: +0.007 / −0.000 / −0.204 codes
+       path's zero-charge code, within ±0.5 codes at tt, ss and ff: +0.007 / −0.000 / −0.212 codes
        (one nominal run a corner, merged extraction, ``runs/pump_static_phase_error.md``).
    * - T3
      - A skew sigma of 3 ps cannot hold the 2 % static mismatch at ss.

@@ -41,9 +41,11 @@ cfilter vctrl vss 1p
 """
 
 
-def stand_in_pump(zero=12.85, cal_zero=12.5, flips_up=True, jump=0.0, capacitor=True, cap_gain=1e3):
+def stand_in_pump(zero=12.85, cal_zero=12.5, flips_up=True, jump=0.0, capacitor=True, cap_gain=1e3, bow=0.0,
+                  cmp_offset=0.0):
     # Net charge of 0.3 fC a code about zero in normal mode, and a capacitor that moves by
-    # 10 uV a cycle a code about cal_zero in calibration mode, with cmp following its sign
+    # 10 uV a cycle a code about cal_zero in calibration mode (plus bow times the square of the codes
+    # from cal_zero), with cmp following its sign against 0.9 V less cmp_offset
     sign = ">" if flips_up else "<"
     lines = [".subckt pump vdda vss up upb dn dnb iref trim4 trim3 trim2 trim1 trim0 cal zero pre "
              "vmid out c1top cmp"]
@@ -51,9 +53,9 @@ def stand_in_pump(zero=12.85, cal_zero=12.5, flips_up=True, jump=0.0, capacitor=
                  " + 2*(v(trim1) > 0.9) + (v(trim0) > 0.9)")
     lines.append(f"bnet vss out I = (v(cal) < 0.9)*3e-8*(v(code) - {zero})")
     if capacitor:
-        lines.append(f"bcap ccal vss V = 0.9 + {cap_gain}*(v(code) - {cal_zero})*time"
-                     f" + {jump}*(time > 300.5n)")
-        lines.append(f"bcmp cmp vss V = (v(cal) > 0.9)*(v(ccal) {sign} 0.9 ? 1.8 : 0)")
+        lines.append(f"bcap ccal vss V = 0.9 + {cap_gain}*((v(code) - {cal_zero})"
+                     f" + {bow}*(v(code) - {cal_zero})*(v(code) - {cal_zero}))*time + {jump}*(time > 300.5n)")
+        lines.append(f"bcmp cmp vss V = (v(cal) > 0.9)*(v(ccal) {sign} {0.9 - cmp_offset} ? 1.8 : 0)")
     else:
         lines.append("bcmp cmp vss V = 0")
     lines.append(".ends pump")
@@ -99,6 +101,24 @@ def test_third_code_below(tmp_path):
     assert figures["flip_offset_codes"] == pytest.approx(1.35, abs=0.01)
     assert figures["still_code"] == pytest.approx(11.5, abs=0.01)
     assert figures["cal_offset_codes"] == pytest.approx(-1.35, abs=0.01)
+
+
+def test_still_point_from_the_moves_not_the_comparator(tmp_path):
+    print("comparator 0.1 mV low: high at code 14, where the capacitor falls 0.03 mV; bowed capacitor")
+    figures, output = run_bench(tmp_path, zero=14.25, cal_zero=14.05, bow=0.5, cmp_offset=1e-4)
+    assert figures["cmp_fraction_low"] > 0.8 and figures["cmp_fraction_high"] > 0.8
+    # Codes 14 and 15 hold zero between their moves (-0.049 and +1.40 units): 14 + 0.049/1.450. The pair
+    # 13 and 14, which the comparator's decisions point to, gives 14.108 by a line carried past 14.
+    assert figures["still_code"] == pytest.approx(14.0336, abs=0.005)
+    assert figures["cal_offset_codes"] == pytest.approx(14.0336 - 14.25, abs=0.005)
+    assert "carried beyond" not in output
+
+
+def test_still_point_carried_beyond_a_pair_says_so(tmp_path):
+    print("comparator 1 mV low: every code run reads high, and every move is positive")
+    figures, output = run_bench(tmp_path, zero=14.25, cal_zero=12.6, cmp_offset=1e-3)
+    assert figures["still_code"] == pytest.approx(12.6, abs=0.01)
+    assert "carried beyond" in output
 
 
 def test_capacitor_that_ignores_the_code_gives_no_figure(tmp_path):

@@ -67,7 +67,7 @@ trim_nearest_below passed; both pass on the new RTL.
 
 | Tree | Speed reference (CPU s) | Bench CPU (min) | Cases | Failures | Outputs compared | Mismatches |
 |---|---|---|---|---|---|---|
-| 83cdb13 with the nearest-code trim | 30.34 in the CI run of 1f3e66d, the same machine | 1.00 | 21 | 0 | 679,936 and 4,096 in Icarus | 0 |
+| 83cdb13 with the nearest-code trim | 18.50 to 20.97 in the CI runs of fe72175 to eac1e5c, the same machine | 1.00 | 21 | 0 | 679,936 and 4,096 in Icarus | 0 |
 
 `signoff sim signoff/synth.toml logic -j 2`, with three pump benches of ten samples beside it. What
 moved in the cases:

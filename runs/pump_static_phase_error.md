@@ -715,12 +715,14 @@ figure equals that of the CI run of aec35fc: with a charge that rises nearly lin
 smaller charge and the nearer code are the same code. The worst mismatch sample, ss sample 5 at
 10.62 %, is unchanged, and `model/mismatch.py` keeps that figure with the new digest of the bench.
 
-A code moves the pulse pair's charge by 0.19 to 0.24 fC in these searches, 2.3 ps at ff (Icp 85.5 µA)
-to 4.3 ps at ss (56.4 µA), so half a code is 1.1 to 2.1 ps. The residue read at 0.85 V exceeds half a
-code at ff sample 7 (2.90 ps at code 14, whose trial charge was +0.073 fC, 0.85 ps): the trimmed run
-reads the calibration pair about 0.17 fC away from the same pair in the trial run. That difference is
-the bench's own step error, which the pump's rebuild is to measure by a half-step pair and bring under
-0.5 ps. The tilt is the largest part at every corner and sets every sample's worst figure at 0.45 V.
+Over the 38 pairs of neighbouring codes that these searches tried, a code moved the pulse pair's charge
+by 0.18 to 0.27 fC, which is 2.5 to 3.3 ps at tt, 3.4 to 4.6 ps at ss and 2.0 to 2.6 ps at ff at each
+sample's own Icp, so half a code is 1.0 to 2.3 ps. The residue read at 0.85 V exceeds half a code at ff
+sample 7 (2.90 ps at code 14, whose trial charge was +0.073 fC, 0.85 ps): the trimmed run reads the
+calibration pair about 0.17 fC away from the same pair in the trial run. The two runs differ in their
+history before the pair, and the design review puts the bench's own step error at 1 to 2 ps at its
+100 ps limit; that this difference is the step error was not measured here, and the half-step pair
+that is to measure it is part of the pump's rebuild. The tilt is the largest part at every corner and sets every sample's worst figure at 0.45 V.
 
 ### The calibration path's offset from the output path
 
@@ -739,11 +741,22 @@ tree of 83cdb13 with the nearest-code changes, one run a corner:
 | ss | 12.407 | −4.21 at 12, +6.16 at 13 | 12.406 | −0.000 | 0.093 | 82.4 |
 | ff | 14.258 | −10.50 at 13, −0.54 at 14, +11.03 at 15 | 14.054 | −0.204 | 0.758 | 144.5 |
 
-The row is met at every corner on its first run, with the largest offset at ff, −0.20 codes. At ff the
+In that first form the bench took the still point's pair of codes from the comparator's decisions.
+At ff they pointed to codes 13 and 14, whose moves (−10.50 and −0.54 mV) do not hold zero between them,
+so the still point 14.054 was a line carried past code 14. The bench now takes the pair by the signs of
+the moves, 14 and 15 at ff, says in its log when no pair holds zero, and its tests include a bowed
+capacitor with a comparator offset where the two choices differ. tt and ss kept their pairs. The ff run
+again (`signoff sim signoff/synth.toml pump_cal --corner ff -j 1`, same tree otherwise):
+
+| Corner | zero_charge_code | capacitor's moves (mV) | still_code | cal_offset_codes | flip_offset_codes |
+|---|---|---|---|---|---|
+| ff | 14.258 | −10.50 at 13, −0.54 at 14, +11.03 at 15 | 14.046 | −0.212 | 0.758 |
+
+The row is met at every corner on its first run, with the largest offset at ff, −0.21 codes. At ff the
 comparator read high at code 14, although the capacitor had moved −0.54 mV, 0.05 codes at
 10.8 mV a code there; the flip then falls between codes 13 and 14, and flip_offset_codes, which takes the
 flip at the midpoint of the two codes whose decisions differ, reads 0.76 codes. The capacitor's still
-point and the comparator's decision at code 14 put the flip within about 0.05 codes of 14.05, so
+point and the comparator's decision at code 14 put the flip within about 0.05 codes of 14.046, so
 pump_cal_flip's figure at ff is coarse by up to half a code; it is within its one code. On the
 kit-cell charge path the same bench read flip_offset_codes 0.55 / 0.51 / 0.18 at tt / ss / ff (runs of
 3f6daf8, `runs/ci.md`); the still point was not printed then.
