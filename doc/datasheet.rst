@@ -426,8 +426,8 @@ them from a zero-charge point outside its range.
 
 The calibration path and the output path see the same pump but not the same load: the comparator
 reads a capacitor, the loop a filter. In the pump calibration bench (merged extraction, nominal
-process, one run a corner; CI run of 07b19a7 on a clean clone, and the same figures from
-``signoff sim`` before it, ``runs/pump_static_phase_error.md``) the capacitor holds still
+process, one run a corner; CI run of 7da8ffd on a clean clone, ``runs/pump_static_phase_error.md``)
+the capacitor holds still
 +0.007 / −0.000 / −0.212 codes from the output path's zero-charge code at tt / ss / ff (row
 pump_cal_offset, ±0.5 codes), and cmp flips 0.41 / 0.09 / 0.76 codes from it (row pump_cal_flip, at
 most 1 code; at ff the flip lies between codes 13 and 14 by the bench's midpoint rule, while the
@@ -483,8 +483,8 @@ apply it. The row flow_p_delay_recorded holds the recorded delays within 20 ps o
 flow treats the reference and fdiv as asynchronous clocks.
 
 The table below gives the routed logic's timing from the flow bench run that recorded
-``flow/p_delay.txt`` (``make flow`` on the tree of 07b19a7, run 5 of ``runs/flow.md``; the CI run of
-07b19a7 gave the same figures).
+``flow/p_delay.txt`` (``make flow`` on the tree of fe72175, whose record 07b19a7 committed, run 5 of
+``runs/flow.md``; the CI runs of 07b19a7 and 7da8ffd gave the same figures).
 Both clocks are constrained at 8.0 ns with a 5 % derate, and detailed routing left no violation.
 
 =====================================  ==========================  ===========================
@@ -505,7 +505,8 @@ Measured figures
 
 The README's results table gives every row with its limit and its figures at tt, ss and ff, whether
 each comes from the model, the schematic or the extracted pump, and the run that made it. The table
-below repeats the specification's binding rows from the same run, the CI run of 07b19a7, with each
+below repeats the specification's binding rows from the CI run of 07b19a7, which that of 7da8ffd
+repeated, with each
 figure's range over the three corners and their samples.
 
 .. list-table::

@@ -62,8 +62,8 @@ pump_trim now integrates the first half of each comparison's cycles at the trial
 half at the code below, so that the sign tells on which side of the two codes' midpoint the zero charge
 lies and the SAR ends at the nearest code. Two cases were added, with the pump's zero charge placed at
 13.3 and at 13.7 codes in the behavioural model (8 µs each): trim_nearest_below must end at 13 and
-trim_nearest_above at 14. On the RTL before the change trim_nearest_above ended at 13 and failed, and
-trim_nearest_below passed; both pass on the new RTL.
+trim_nearest_above at 14. On the RTL before the change trim_nearest_above ended at 13 and failed (no
+record of trim_nearest_below on that RTL was kept); both pass on the new RTL.
 
 | Tree | Speed reference (CPU s) | Bench CPU (min) | Cases | Failures | Outputs compared | Mismatches |
 |---|---|---|---|---|---|---|
