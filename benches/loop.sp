@@ -12,10 +12,9 @@ vdda_supply vdda 0 {vdd}
 vddd_supply vddd 0 {vdd}
 vlogic_supply vlogic 0 {vdd}
 
-* reference, kit inv_2 and inv_16 with 100 ps edges, strong enough for the PFD's select at its pin
-vref_src ref_src 0 pulse(0 {vdd} @REF_DELAY@ 100p 100p 4.9n 10n)
-xref_inv1 ref_src 0 0 vlogic vlogic ref_b sky130_fd_sc_hd__inv_2
-xref_inv2 ref_b 0 0 vlogic vlogic ref_in sky130_fd_sc_hd__inv_16
+* reference, driven as the chip drives it
+vref_src ref_src 0 pulse({vdd} 0 @REF_DELAY@ 100p 100p 4.9n 10n)
+xref_source vlogic 0 ref_src ref_in ref_source
 
 * static codes from the logic, through kit tie cells
 xtie 0 0 vlogic vlogic tie_hi tie_lo sky130_fd_sc_hd__conb_1

@@ -10,14 +10,13 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vlogic vlogic 0 {vdd}
 
-* Reference and divided clock through kit inverter pairs
-* Each divided edge sits at its own offset from its reference edge, one offset a cycle.
+* Reference and divided clock, driven as the chip drives them
+* Each divided edge sits at its own offset from its reference edge, one offset a cycle, and the offsets are
+* read at the pins.
 vrefin refin 0 pwl(@REF_PWL@)
 vdivin divin 0 pwl(@DIV_PWL@)
-xref1 refin 0 0 vlogic vlogic refn sky130_fd_sc_hd__inv_2
-xref2 refn 0 0 vlogic vlogic ref sky130_fd_sc_hd__inv_2
-xdiv1 divin 0 0 vlogic vlogic divn sky130_fd_sc_hd__inv_2
-xdiv2 divn 0 0 vlogic vlogic fdiv sky130_fd_sc_hd__inv_2
+xrefsource vlogic 0 refin ref ref_source
+xdivsource vlogic 0 divin fdiv fdiv_source
 
 * Calibration select, trim bits and static controls through kit inverters
 vcalin calin 0 {vdd}

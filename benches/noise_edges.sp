@@ -12,9 +12,8 @@ xtie vss vss vddd vddd tie_hi tie_lo sky130_fd_sc_hd__conb_1
 
 * Reference path of the PFD into its flip-flop
 * The charge path in lock mode, fdiv held low, so that only the UP side switches
-vref_src ref_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
-xref_inv1 ref_src vss vss vddd vddd ref_b sky130_fd_sc_hd__inv_2
-xref_inv2 ref_b vss vss vddd vddd ref_in sky130_fd_sc_hd__inv_16
+vref_src ref_src 0 pulse({vdd} 0 2n 100p 100p 4.9n 10n)
+xref_source vddd vss ref_src ref_in ref_source
 xpfd vddd vss ref_in tie_lo tie_lo up upb dn dnb clkup clkdn qup qdn pfd_core
 xwin vss clkup clkdn qup qdn pfd_window_pins
 cup up vss 20f
@@ -33,9 +32,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap klu
-save v(ref_in) v(xpfd.selup) v(clkup) v(fdiv_f)
+save v(ref_in) v(xpfd.refa) v(xpfd.refr) v(xpfd.selup) v(clkup) v(fdiv_f)
 tran 5p 24n 0 5p
-wrdata edges.dat v(ref_in) v(xpfd.selup) v(clkup) v(fdiv_f)
+wrdata edges.dat v(ref_in) v(xpfd.refa) v(xpfd.refr) v(xpfd.selup) v(clkup) v(fdiv_f)
 rusage time
 .endc
 .end

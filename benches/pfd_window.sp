@@ -1,21 +1,23 @@
 PFD reset pulse and lock window
 
-.param offset0=0 offset1=0 offset2=0 offset3=0
+.param offset0=0 offset1=0 offset2=0 offset3=0 align=0
 
 * Supplies
 Vddd vddd 0 {vdd}
 Vdrive vdrive 0 {vdd}
 
-* Drive the inputs through kit inverters
-* fdiv falls at 1n + 10n*k + offsetk, each cycle with its own offset behind ref
+* Drive the pins as the chip drives them
+* fdiv rises at 1n + 10n*k + offsetk at its pin, each cycle with its own offset behind ref. Its drive leads by
+* 137 ps, the divided clock's source's extra delay at tt, and by align more, which the first run sets so that
+* the pins cross together at zero offset.
 Vrefin refin 0 PULSE({vdd} 0 1n 100p 100p 4.9n 10n)
-Vdivin divin 0 PWL(0 {vdd} {1n+offset0} {vdd} {1.1n+offset0} 0 {6n+offset0} 0 {6.1n+offset0} {vdd}
-+ {11n+offset1} {vdd} {11.1n+offset1} 0 {16n+offset1} 0 {16.1n+offset1} {vdd}
-+ {21n+offset2} {vdd} {21.1n+offset2} 0 {26n+offset2} 0 {26.1n+offset2} {vdd}
-+ {31n+offset3} {vdd} {31.1n+offset3} 0 {36n+offset3} 0 {36.1n+offset3} {vdd})
+Vdivin divin 0 PWL(0 {vdd} {0.863n+offset0-align} {vdd} {0.963n+offset0-align} 0 {5.863n+offset0-align} 0 {5.963n+offset0-align} {vdd}
++ {10.863n+offset1-align} {vdd} {10.963n+offset1-align} 0 {15.863n+offset1-align} 0 {15.963n+offset1-align} {vdd}
++ {20.863n+offset2-align} {vdd} {20.963n+offset2-align} 0 {25.863n+offset2-align} 0 {25.963n+offset2-align} {vdd}
++ {30.863n+offset3-align} {vdd} {30.963n+offset3-align} 0 {35.863n+offset3-align} 0 {35.963n+offset3-align} {vdd})
 Vcalin calin 0 {vdd}
-Xrefdrive refin 0 0 vdrive vdrive ref sky130_fd_sc_hd__inv_2
-Xdivdrive divin 0 0 vdrive vdrive fdiv sky130_fd_sc_hd__inv_2
+Xrefsource vdrive 0 refin ref ref_source
+Xdivsource vdrive 0 divin fdiv fdiv_source
 Xcaldrive calin 0 0 vdrive vdrive cal sky130_fd_sc_hd__inv_2
 
 Xdut vddd 0 ref fdiv cal up upb dn dnb up_late dn_late pfd
@@ -39,6 +41,22 @@ cwire_dn_late dn_late 0 5f
 .control
 set num_threads=1
 option method=trap
+
+* Align the pins at zero phase
+* A failed measure keeps its old value, so both crossings start at zero.
+tran 2p 14n 0 5p
+let half = 0.5*v(vddd)[0]
+let refcross = 0
+let divcross = 0
+meas tran refcross when v(ref)=half rise=1 from=9.5n
+meas tran divcross when v(fdiv)=half rise=1 from=9.5n
+if refcross = 0 or divcross = 0
+  echo "Error: a pin did not rise in the second cycle"
+  quit 1
+end
+let skew = divcross - refcross
+alterparam align = $&skew
+reset
 
 * Time the reset pulse at zero phase, second cycle
 tran 2p 14n 0 5p

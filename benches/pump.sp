@@ -17,27 +17,25 @@ Xlbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 cw_iref iref 0 20f
 cw_vmid vmid 0 20f
 
-* Reference and divided clock drivers
-* The sources are inverted by matched kit inv_16 drivers. The PFD's select inputs load each pin with about
-* 100 fF, and through one kit inv_2 a pin the pins' slow edges and the drivers' own mismatch spread the lock
-* pair's UP/DN width difference by 12 ps sigma at ss (PFD prototype runs, 20 samples), against 1 ps with inv_16.
+* Reference and divided clock, driven as the chip drives them
 * With cal high the PFD sees ref on both inputs: the edge at 0.2 ns clears both flip-flops, and the one at
 * 2 ns gives the calibration pair. cal falls at 5.1 ns, while both inputs are low and 0.9 ns before the
 * next edge, so that the select never switches under a clock.
-* With cal low, ref and fdiv rise together at 6 and 8.5 ns, through the matched drivers, and the second is
-* the pair that the loop sees in lock. The first pair after the select switches is not steady: the select
-* input that has just been disabled still holds charge on its stack node, and it delayed the ref edge by 18 ps
-* on the weak bench drivers (tt). Then ref alone holds UP from 12 ns and fdiv alone holds DN from 16.4 ns,
-* for the static currents. Each current is read about 1.5 to 2.3 ns after the pump switches it on, when the slow corner has
-* settled too.
+* With cal low, ref and fdiv rise together at 6 and 8.5 ns, and the second is the pair that the loop sees in
+* lock. The first pair after the select switches is not steady: the select input that has just been
+* disabled still holds charge on its stack node. Then ref alone holds UP from 12 ns and fdiv alone holds DN
+* from 16.4 ns, for the static currents. Each current is read about 1.5 to 2.3 ns after the pump switches it
+* on, when the slow corner has settled too.
+* The divided clock's drive leads by 137 ps, its source's extra delay at tt. The first run moves it by the
+* pins' difference at the read lock pair, and every run reads the lock figure against the pins' crossings.
 Vrefin refin 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0 1n 0 1.1n {vdd} 2n {vdd} 2.1n 0 3.5n 0
 + 3.6n {vdd} 6n {vdd} 6.1n 0 7n 0 7.1n {vdd} 8.5n {vdd} 8.6n 0 10n 0
 + 10.1n {vdd} 12n {vdd} 12.1n 0 15.3n 0 15.4n {vdd})
-Vdivin divin 0 PWL(0 {vdd} 6n {vdd} 6.1n 0 7n 0 7.1n {vdd} 8.5n {vdd} 8.6n 0 10n 0
-+ 10.1n {vdd} 15n {vdd} 15.1n 0 15.6n 0 15.7n {vdd} 16.4n {vdd} 16.5n 0)
+Vdivin divin 0 PWL(0 {vdd} 5.863n {vdd} 5.963n 0 6.863n 0 6.963n {vdd} 8.363n {vdd} 8.463n 0 9.863n 0
++ 9.963n {vdd} 14.863n {vdd} 14.963n 0 15.463n 0 15.563n {vdd} 16.263n {vdd} 16.363n 0)
 Vcalin calin 0 PWL(0 {vdd} 5.1n {vdd} 5.2n 0)
-Xref refin 0 0 vddd vddd ref sky130_fd_sc_hd__inv_16
-Xdiv divin 0 0 vddd vddd fdiv sky130_fd_sc_hd__inv_16
+Xrefsource vddd 0 refin ref ref_source
+Xdivsource vddd 0 divin fdiv fdiv_source
 Xcal1 calin 0 0 vddd vddd caln sky130_fd_sc_hd__inv_2
 Xcal2 caln 0 0 vddd vddd pfdcal sky130_fd_sc_hd__inv_2
 
@@ -119,17 +117,41 @@ foreach vo 0.45 0.85 1.25
     echo "Error: the code-16 run at $vo V ended at $&tlast s or left a pair's charge unread"
     quit 1
   end
+
+  * Time the pins of the lock pair
+  let refcross = 1
+  let divcross = 1
+  meas tran refcross when v(ref)=$vhalf rise=1 from=8.2n to=9.5n
+  meas tran divcross when v(fdiv)=$vhalf rise=1 from=8.2n to=9.5n
+  if refcross = 1 or divcross = 1
+    echo "Error: a pin of the lock pair did not rise between 8.2 and 9.5 ns in the code-16 run at $vo V"
+    quit 1
+  end
+  let pins = 1e12*(divcross - refcross)
   if $vo = 0.45
     set quntrimmed045 = "$&qcycle"
     set qlock16045 = "$&qlock"
+    set pins16045 = "$&pins"
+
+    * Align the divided clock's drive for every later run
+    let move = divcross - refcross
+    let drive = @vdivin[pwl]
+    let point = 2
+    while point < length(drive)
+      let drive[point] = drive[point] - move
+      let point = point + 2
+    end
+    alter @vdivin[pwl] = drive
   end
   if $vo = 0.85
     set quntrimmed085 = "$&qcycle"
     set qlock16085 = "$&qlock"
+    set pins16085 = "$&pins"
   end
   if $vo = 1.25
     set quntrimmed125 = "$&qcycle"
     set qlock16125 = "$&qlock"
+    set pins16125 = "$&pins"
   end
   destroy all
 end
@@ -270,6 +292,15 @@ foreach vo 0.45 0.85 1.25
     echo "Error: the run at code $code and $vo V ended at $&tlast s or left a charge or current unread"
     quit 1
   end
+  let refcross = 1
+  let divcross = 1
+  meas tran refcross when v(ref)=$vhalf rise=1 from=8.2n to=9.5n
+  meas tran divcross when v(fdiv)=$vhalf rise=1 from=8.2n to=9.5n
+  if refcross = 1 or divcross = 1
+    echo "Error: a pin of the lock pair did not rise between 8.2 and 9.5 ns at code $code and $vo V"
+    quit 1
+  end
+  let pins = 1e12*(divcross - refcross)
 
   * Time the lock pair's pulses at the PFD's outputs and at the pump's switch gates
   * upl falls and dnh rises while their switches are on. Each edge time starts at 1 s, and every edge must
@@ -310,15 +341,16 @@ foreach vo 0.45 0.85 1.25
   end
 
   * Convert to phase against this run's Icp
+  * In lock, a late fdiv crossing adds its delay to UP's net charge, so the pins' difference is taken off.
   let icp = (iup - idn)/2
   let mismatch = 100*(iup + idn)/icp
   let calibration = 1e12*qcal/icp
-  let phase = 1e12*qlock/icp
+  let phase = 1e12*qlock/icp - pins
   let shift = phase - calibration
   let iupua = 1e6*iup
   let idnua = -1e6*idn
   if $vo = 0.45
-    let phasefirst = 1e12*$qlock16045/icp
+    let phasefirst = 1e12*$qlock16045/icp - $pins16045
     set icp045 = "$&icp"
     set mismatch045 = "$&mismatch"
     set calibration045 = "$&calibration"
@@ -326,17 +358,18 @@ foreach vo 0.45 0.85 1.25
     set shift045 = "$&shift"
   end
   if $vo = 0.85
-    let phasefirst = 1e12*$qlock16085/icp
+    let phasefirst = 1e12*$qlock16085/icp - $pins16085
     set icp085 = "$&icp"
     set mismatch085 = "$&mismatch"
     set calibration085 = "$&calibration"
     set phase085 = "$&phase"
     set shift085 = "$&shift"
     set iup085 = "$&iupua"
+    set pins085 = "$&pins"
     set idn085 = "$&idnua"
   end
   if $vo = 1.25
-    let phasefirst = 1e12*$qlock16125/icp
+    let phasefirst = 1e12*$qlock16125/icp - $pins16125
     set icp125 = "$&icp"
     set mismatch125 = "$&mismatch"
     set calibration125 = "$&calibration"
@@ -403,6 +436,7 @@ echo "dn_width_ps = $dnwidth"
 echo "up_gate_width_ps = $upgatewidth"
 echo "dn_gate_width_ps = $dngatewidth"
 echo "untrimmed_ps = $untrimmed"
+echo "pin_skew_ps = $pins085"
 
 * The parts of the lock figure: the trim's residue (the calibration pair at mid-supply, where the trim is
 * found), the tilt (the calibration pair at either end less at mid-supply, the worse side) and the lock pair

@@ -17,14 +17,13 @@ Xlbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 cw_iref iref 0 20f
 cw_vmid vmid 0 20f
 
-* Reference driver
+* Reference and divided clock, driven as the chip drives them
 * The PFD's cal is high throughout, so each reference edge gives a pair of pulses, at 1 ns and then
-* every 10 ns from 3 ns on.
-Vrefin refin 0 PWL(0 0 1n 0 1.1n {vdd} 2n {vdd} 2.1n 0 3n 0 3.1n {vdd} 8n {vdd} 8.1n 0 13n 0 r=3n)
-Xref1 refin 0 0 vddd vddd refn sky130_fd_sc_hd__inv_2
-Xref2 refn 0 0 vddd vddd ref sky130_fd_sc_hd__inv_2
+* every 10 ns from 3 ns on. The divided clock stays low.
+Vrefin refin 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0 8n 0 8.1n {vdd} 13n {vdd} r=3n)
+Xrefsource vddd 0 refin ref ref_source
 Vfdivin fdivin 0 {vdd}
-Xfdiv fdivin 0 0 vddd vddd fdiv sky130_fd_sc_hd__inv_2
+Xdivsource vddd 0 fdivin fdiv fdiv_source
 
 
 * Mode controls, inverted by their drivers

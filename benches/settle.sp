@@ -14,10 +14,9 @@ vdda_supply vdda 0 {vdd}
 vddd_supply vddd 0 {vdd}
 vlogic_supply vlogic 0 {vdd}
 
-* reference, a kit inverter pair with 100 ps edges
+* reference, driven as the chip drives it
 vref_src ref_src 0 pwl(@REF_PWL@)
-xref_inv1 ref_src 0 0 vlogic vlogic ref_b sky130_fd_sc_hd__inv_2
-xref_inv2 ref_b 0 0 vlogic vlogic ref_in sky130_fd_sc_hd__inv_2
+xref_source vlogic 0 ref_src ref_in ref_source
 
 * static codes from the logic
 xtie 0 0 vlogic vlogic tie_hi tie_lo sky130_fd_sc_hd__conb_1
@@ -30,7 +29,6 @@ xwin 0 pfd_clkup pfd_clkdn pfd_qup pfd_qdn pfd_window_pins
 xpump vdda 0 up upb dn dnb iref_pump @TRIM@ tie_lo tie_lo tie_lo vmid @PUMP_OUT@ c1top cmp pump
 @METER@
 xfilter 0 vctrl c1top filter
-cw_fdiv fdiv 0 15f
 cw_up up 0 4f
 cw_upb upb 0 4f
 cw_dn dn 0 4f
@@ -50,14 +48,15 @@ xbuf_load ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4
 * oscillator and divider models
 * theta is the output phase in cycles ahead of a clock at the target, integrated from the oscillator's
 * line fitted against vtune. The divided clock rises where the output has run through each modulus of the
-* modulator model and falls half a modulus later, on linear ramps one output cycle wide. Both stay analog,
-* because any XSPICE event node in the deck doubled the analog solver's iterations.
+* modulator model and falls half a modulus later, on linear ramps one output cycle wide, and reaches the PFD
+* through the last TSPC cell's output stage with its top-level load. Both stay analog, because any XSPICE
+* event node in the deck doubled the analog solver's iterations.
 btheta 0 theta i=1e-9*(@F0@+@GAIN@*(v(xosc.vtune)-@V0@)-@FT@)
 ctheta theta 0 1e-9
 bfdiv fdiv_src 0 v=pwl(@FT@*time+v(theta), @FDIV_TABLE@)
 rfdiv fdiv_src fdiv_raw 1k
 cfdiv fdiv_raw 0 20f
-xfdiv_buf fdiv_raw 0 0 vlogic vlogic fdiv sky130_fd_sc_hd__buf_2
+xfdiv_source vlogic 0 fdiv_raw fdiv fdiv_source
 
 * step control, isolated from the circuit
 @STEP_CONTROL@

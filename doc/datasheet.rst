@@ -40,16 +40,26 @@ cycles later than a single-cycle modulator would.
 Phase detector
 --------------
 
-The PFD's charge path is hand-sized transistors, UP and DN of one structure. Each pin first meets a
-calibration select of two clocked inverters, the same size on both pins: in lock the DN side passes
-fdiv and the UP side passes ref, and with cal high both pass ref, so that each path keeps its own
-devices and load in both modes. An inverter buffer clocks a dynamic flip-flop with D tied high, and
-the reset, a NAND of both outputs with three inverters of delay, clears both flip-flops together. Two
-inverters drive each of up and dn. The lock window's two kit flip-flops read the flip-flops' clocks
-and outputs through chains of kit delay cells.
+The PFD's charge path is hand-sized transistors, UP and DN of one structure. Each pin first meets
+its own receiver, two inverters whose first stage (N 4 / P 10 µm) switches near half the supply, so
+that a pin carries about 15 fF whatever drives it. Each receiver drives a calibration select of two
+clocked inverters, the same size on both sides: in lock the DN side passes fdiv and the UP side passes
+ref, and with cal high both pass ref, so that each path keeps its own devices and load in both modes.
+An inverter buffer clocks a dynamic flip-flop with D tied high, and the reset, a NAND of both outputs
+with three inverters of delay, clears both flip-flops together. Two inverters drive each of up and dn.
+The lock window's two kit flip-flops read the flip-flops' clocks and outputs through chains of kit
+delay cells.
+
+The lock offset is defined at the pins' 50 % crossings. In calibration both flip-flops take the ref
+receiver, so the fdiv receiver and the pins' edges are outside the trim, and their difference counts
+in the static phase error. A receiver's delay grows by about 0.2 ps for each ps of its input's edge, so
+the divider's last TSPC stage is sized to give fdiv an edge near the reference's. The benches drive
+ref_in from a 100 ps PWL through two kit inv_2 in parallel and fdiv from the TSPC output stage with the
+top level's load (``spice/pin_sources.spice``). Keep the reference's 20 to 80 % edge near the figures
+below: each ps of difference from fdiv's edge adds about 0.2 ps of static phase error.
 
 The table gives the bench figures on the schematic, with ten mismatch samples where a range is given
-(PFD and PFD window benches, CI run of aec35fc on a clean clone).
+(PFD and PFD window benches, @CIRUN@).
 
 .. list-table::
    :header-rows: 1
@@ -60,30 +70,43 @@ The table gives the bench figures on the schematic, with ten mismatch samples wh
      - ff
      - Row
    * - Reset pulse, zero phase (ps)
-     - 265.7
-     - 333.7
-     - 201.7
+     - @RESET_TT@
+     - @RESET_SS@
+     - @RESET_FF@
      - 180 to 400
    * - UP less DN width over the reset pulse, cal high (%)
-     - −0.24 to 0.51
-     - −0.19 to 0.55
-     - −0.26 to 0.49
+     - @WM_TT@
+     - @WM_SS@
+     - @WM_FF@
      - ±1
-   * - Lock pair less calibration pair, UP less DN width (ps)
-     - −2.76 to 1.17
-     - −3.62 to 1.47
-     - −2.22 to 0.92
+   * - Lock pair less calibration pair, UP less DN width less the pins' crossing difference (ps)
+     - @LO_TT@
+     - @LO_SS@
+     - @LO_FF@
      - ±6
+   * - ref_in edge, 20 to 80 % (ps)
+     - @RE_TT@
+     - @RE_SS@
+     - @RE_FF@
+     -
+   * - fdiv edge, 20 to 80 % (ps)
+     - @FE_TT@
+     - @FE_SS@
+     - @FE_FF@
+     -
+   * - Lock offset from the pins' edges alone, nominal (ps)
+     - +0.51
+     - +0.74
+     - −0.75
+     -
    * - Lock window (ns)
-     - 2.32
-     - 2.86
-     - 1.76
+     - @W_TT@
+     - @W_SS@
+     - @W_FF@
      - 1.6 to 3.4
 
-The select loads each pin with about 100 fF, and the match above holds with strong matched drivers on
-both pins (kit inv_16 in the benches). Through kit inv_2 drivers the lock offset spreads by 12 ps
-sigma at ss. The chip's drivers of ref_in and fdiv are not yet designed to this, and the item stands
-in ``signoff/pending`` (pfd-pin-drive).
+The offset from the edges alone is the nominal lock offset with the chip's sources less that with
+both pins driven by the reference's source (``runs/pfd_pins.md``).
 
 Pins
 ----

@@ -331,6 +331,46 @@ Calibration mismatch
    unselected mux input toggled in one mux only. Each input path is gated with cal, and both modes
    give the same offset.
 
+Receiver's first stage too small for a slow pin
+   The first receivers on ref and fdiv took N 1.5 / P 4.5 µm, so that a pin carried a few femtofarads.
+   With the pins' 90 to 115 ps edges, ten samples read the lock offset from −7.7 to 2.0 ps at tt and
+   −11.6 to 2.5 ps at ss, and sample 9 missed ±6 ps at every corner. Rerun with probes, that sample's
+   fdiv receiver was 6.5 ps faster than its ref receiver at the first stage alone: a rising pin's
+   crossing is the first stage's NMOS turning on, whose threshold spread a slow edge turns into time.
+   Two first stages under one ramp differed by 2.8 ps sigma at N 1.5 µm and 1.3 ps at N 4 µm, and a
+   longer channel was worse at the same area. The first stage is now N 4 / P 10 µm, about 15 fF a
+   pin (``runs/pfd_pins.md``).
+
+Reference edge slowed by the receiver it drives
+   With the larger receiver, the benches' reference through one kit inv_2 rose in 160 ps against
+   110 ps on fdiv, and every sample's lock offset moved by about −10 ps (−12.1 ps at tt, −17.7 ps at
+   ss). A receiver's delay from its input's crossing grows by 0.16 to 0.23 ps for each ps of input
+   edge, so the pins' edges must match rather than the receiver be made insensitive. The reference
+   is now two kit inv_2 in parallel (78 / 92 / 74 ps at tt / ss / ff), and the TSPC cell's output
+   stage went from N 3 / P 6 to N 4 / P 8 µm, with the x flop's last stage scaled alike, which brought
+   fdiv to 84 / 102 / 70 ps and the offset from the edges alone to +0.51 / +0.74 / −0.75 ps.
+
+Kit inverter missing from the bench's cells
+   A kit inv_4 in the pin sources' file made every bench that includes the file stop with an unknown
+   subcircuit: ``signoff`` copies into each run only the kit cells named in the deck itself, not in
+   its include files. The reference source uses two inv_2, which every deck names already.
+
+Model bin rejected at −40 C
+   A receiver stage of NMOS W 6 µm in two fingers stopped the ff run in the model's parameter check
+   (u0 not positive at −40 C for the kit's 3 µm-finger bin). The stage uses 4 µm fingers, as the
+   select does.
+
+Reset pulse read on misaligned pins
+   With the chip's sources the PFD window bench read its reset pulse at zero drive offset, where
+   fdiv's source is 49 ps slower than at tt, and printed 413 ps at ss against the 400 ps row. The
+   bench now times the pins in a first run and moves fdiv's drive by their difference, as the PFD
+   and pump benches do, and reads 334 ps.
+
+Scratch run in the wrong compatibility mode
+   A copy of one sample's PFD deck, run by hand, read −2.45 ps where ``signoff`` had printed −7.74 ps.
+   ``signoff`` runs ngspice in the hs a compatibility mode, which changes the mismatch draws; a
+   ``.spiceinit`` with ``set ngbehavior=hsa`` in the copy's folder gives the same figure.
+
 Pump and filter
 ---------------
 
@@ -1068,12 +1108,11 @@ PFD pins on weak drivers
    The select puts about 100 fF on each pin. Through one kit inv_2 a pin, the slow pin edges and the
    drivers' own mismatch spread the lock pair's width difference by 12 ps sigma at ss, against 1 ps
    with kit inv_16 drivers. A smaller select (N 2 / P 4) spread it by 6.5 ps even with inv_16. The
-   benches now drive the pins with matched inv_16, and the chip's drivers of ref_in and fdiv are
-   listed in ``signoff/pending`` (pfd-pin-drive). The ten-cycle run's reference, a kit inv_2 pair, took
-   about 400 ps into the select against the 110 ps that the run allowed for, so that run started
-   37 ps from lock at ff instead of 200 ps and its correction read undecided. Its reference now ends
-   in a kit inv_16 (131 to 212 ps), and the run allows 160 ps. The settling deck keeps the inv_2
-   pair, because it finds its own zero-charge lag.
+   benches drove the pins with matched inv_16 for a while. The ten-cycle run's reference, a kit inv_2
+   pair, took about 400 ps into the select against the 110 ps that the run allowed for, so that run
+   started 37 ps from lock at ff instead of 200 ps and its correction read undecided. The pins now
+   have receivers of their own, and every deck drives them as the chip does (the entries on the
+   receivers above).
 
 Operating point of the whole netlist at ff
    The whole transistor netlist's preset run at ff failed gmin and source stepping and fell back to

@@ -4,11 +4,11 @@ Design review
 The plan was reviewed before any design work by readers who had only the requirements and the plan
 (cases 1 to 9), and again as it changed: on the plan alone (R1 to R3), on the first transistor loop
 as built (L1 to L8), on the changes that followed (A1 to A5), on the drawn pump and the split loop
-(P1 to P7), on the changes for P1 to P4 (Q1 to Q5) and on the charge path (S1 to S5, T1 to T5). Each
-case below is fixed in the architecture, except P5, P7 and S3, which belong to the pump's rebuild. The last column names the test or run that
-covers it now. Figures in it come from the CI run of 73f07b5 on a clean clone unless another run is
-named. Where the coverage is partial or its row is not met, the column says so and gives the item's
-key in ``signoff/pending``.
+(P1 to P7), on the changes for P1 to P4 (Q1 to Q5), on the charge path (S1 to S5, T1 to T5) and on
+its pins (U1 to U3). Each case below is fixed in the architecture, except P5, P7 and S3, which belong
+to the pump's rebuild. The last column names the test or run that covers it now. Figures in it come
+from the CI run of 73f07b5 on a clean clone unless another run is named. Where the coverage is
+partial or its row is not met, the column says so and gives the item's key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -427,11 +427,38 @@ key in ``signoff/pending``.
    * - T4
      - With the select behind the input buffers, the buffers stay outside the trim.
      - Weakens static_phase_error
-     - The select is at the pins.
-     - Row pfd_lock_offset at ±6 ps, ten samples at tt, ss and ff, met (−3.62 to 1.47 ps, CI run of aec35fc). It holds
-       with strong matched drivers on the pins only (signoff/pending, pfd-pin-drive).
+     - The select is behind the pins' receivers, ahead of the input buffers.
+     - Row pfd_lock_offset at ±6 ps, ten samples at tt, ss and ff, with the chip's sources on the pins
+       (U1).
    * - T5
      - Three separate lock runs would add about 18 % to the pump bench.
      - Weakens the CI budget
      - The lock pairs are read inside the three trimmed runs.
      - ``benches/pump.sp``; the bench's CPU in ``runs/ci.md``.
+   * - U1
+     - The benches drove both PFD pins from matched kit inv_16, while in the chip fdiv comes from the
+       last TSPC cell's output stage and the select loads each pin with about 100 fF: at ss the UP
+       less DN width, less the pins' crossing difference, read +28 ps with fdiv from that stage.
+     - Falsifies static_phase_error
+     - A receiver on each pin, the same chain on ref and fdiv, first stage N 4 / P 10 µm (about 15 fF
+       a pin). Every charge-path and loop deck drives the pins from ``spice/pin_sources.spice``: the
+       reference through kit inverters from a 100 ps PWL, fdiv through the TSPC output stage with the
+       top level's load.
+     - Rows pfd_width_mismatch and pfd_lock_offset, ten samples at tt, ss and ff, read at the pins'
+       50 % crossings; the pump bench's lock figure read the same way; the settling and ten-cycle decks
+       take the same sources (``runs/pfd_pins.md``).
+   * - U2
+     - With receivers, calibration feeds both flip-flops from the ref receiver, so the fdiv receiver
+       is outside the trim, and a load difference between the receivers makes UP late in every sample.
+     - Falsifies static_phase_error
+     - Both receivers drive three select inputs; their random and systematic difference counts in
+       the 6 ps lock-against-calibration line.
+     - Row pfd_lock_offset, ten samples at every corner. The first stage was widened from N 1.5 µm
+       after one sample read −11.6 ps at ss (design notes).
+   * - U3
+     - A receiver's delay depends on its input edge, and the TSPC cell's edge moves with the corner.
+     - Falsifies static_phase_error
+     - The TSPC output stage went to N 4 / P 8 µm so that fdiv's edge lies near the reference's; the
+       offset from the edges alone is recorded at each corner.
+     - The PFD bench prints both pins' 20 to 80 % edges; nominal offset from the edges alone +0.51 /
+       +0.74 / −0.75 ps at tt / ss / ff (``runs/pfd_pins.md``).

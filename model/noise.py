@@ -274,7 +274,7 @@ def measure_noise(folder, header, netlist, stdcells, corner, vdd, isf):
     run_ngspice(render((ROOT / "benches/noise_edges.sp").read_text(), fields), folder, "noise_edges")
     edges = read_table(Path(folder) / "edges.dat")
     rates = {name: edge_rate(edges["time"], edges[f"v({name})"], vdd, 3e-9)
-             for name in ("ref_in", "xpfd.selup", "clkup", "fdiv_f")}
+             for name in ("ref_in", "xpfd.refa", "xpfd.refr", "xpfd.selup", "clkup", "fdiv_f")}
     return spectra, rates
 
 
@@ -299,8 +299,9 @@ GRID_POINTS = 400
 REFERENCE_FLOOR_DBC = -150.0
 
 # Gate stages in each timing path, for the bounded buffer and divider terms
-REFERENCE_STAGES = {"ref_in": 2, "xpfd.selup": 1, "clkup": 2}
-DIVIDER_STAGES = {"fdiv_f": 11, "xpfd.selup": 1, "clkup": 2}
+# The PFD's two pin receivers are alike, so the divided path takes the reference receiver's edges.
+REFERENCE_STAGES = {"ref_in": 1, "xpfd.refa": 1, "xpfd.refr": 1, "xpfd.selup": 1, "clkup": 2}
+DIVIDER_STAGES = {"fdiv_f": 11, "xpfd.refa": 1, "xpfd.refr": 1, "xpfd.selup": 1, "clkup": 2}
 
 # Cycle-model records for the pump's nonlinearity
 CYCLE_WARMUP = 2048

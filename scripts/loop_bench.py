@@ -43,11 +43,14 @@ PRESETS = {
 SETTLE_STEP = "50p"
 SETTLE_TRTOL = 7
 SETTLE_FIRST_EDGE_S = 14e-9
-FDIV_BUFFER_S = 0.215e-9
-REF_BUFFER_S = 0.11e-9
-# The whole netlist's reference, kit inv_2 and inv_16 into the PFD's select: 131 / 163 / 212 ps at ff / tt / ss.
-# The settling deck finds its own zero-charge lag, so its constants only place its trials.
-CYCLES_REF_BUFFER_S = 0.16e-9
+# Delays of the pin sources to the PFD's pins at tt: the reference's from the start of its drive's 100 ps ramp
+# through its kit inverters, and the divided clock's from the middle of its table's ramp, one output cycle long,
+# through the settling deck's 1 kohm and 20 fF and the TSPC output stage. The second is the 252 ps of a 100 ps
+# ramp plus the 70 ps by which the open-loop zero at tt lay beyond the model's. The settling deck finds its own
+# zero-charge lag, so these constants only place its trials.
+FDIV_BUFFER_S = 0.32e-9
+REF_BUFFER_S = 0.136e-9
+CYCLES_REF_BUFFER_S = 0.136e-9
 CYCLES_STOP_S = 115e-9
 
 # Settling run: lock read over the window, then a step of the reference phase and the comparison after it
@@ -293,10 +296,10 @@ def reference_edges(first_s, stop_s, step_after_s=None, step_s=0.0):
 
 
 def reference_pwl(edges, vdd):
-    """Reference source through the given rising edges: 100 ps ramps, high for 4.9 ns after each ramp."""
-    points = [(0.0, 0.0)]
+    """Drive of the inverting reference source: 100 ps ramps falling at the given edges, low for 4.9 ns."""
+    points = [(0.0, vdd)]
     for edge in edges:
-        points += [(edge, 0.0), (edge + 100e-12, vdd), (edge + 5e-9, vdd), (edge + 5.1e-9, 0.0)]
+        points += [(edge, vdd), (edge + 100e-12, 0.0), (edge + 5e-9, 0.0), (edge + 5.1e-9, vdd)]
     lines = [" ".join(f"{x:.6e} {y:g}" for x, y in points[k:k + 4]) for k in range(0, len(points), 4)]
     return "\n+ ".join(lines)
 
@@ -381,13 +384,14 @@ def preset_run(fields, preset, vdd, folder, cpu):
 
 
 def divider_table(first_edge, stop, vdd):
-    """Divided clock against output cycles: a ramp one cycle wide at each edge, rising once a modulus."""
+    """Drive of the inverting divided-clock source against output cycles: a ramp one cycle wide at each edge,
+    falling once a modulus, so that the divided clock rises there."""
     moduli = model_moduli(int(stop * REFERENCE_HZ * 1.2) + 20, SETTLE_WARMUP)
     counts = TARGET_HZ * first_edge + np.concatenate(([0], np.cumsum(moduli)))
-    points = [(-1e9, 0.0)]
+    points = [(-1e9, vdd)]
     for count, modulus in zip(counts[:-1], moduli):
-        points += [(count - 0.5, 0.0), (count + 0.5, vdd), (count + modulus // 2 - 0.5, vdd),
-                   (count + modulus // 2 + 0.5, 0.0)]
+        points += [(count - 0.5, vdd), (count + 0.5, 0.0), (count + modulus // 2 - 0.5, 0.0),
+                   (count + modulus // 2 + 0.5, vdd)]
     lines = [", ".join(f"{count:.6f}, {level:.4f}" for count, level in points[k:k + 6])
              for k in range(0, len(points), 6)]
     return ",\n+ ".join(lines), moduli, counts

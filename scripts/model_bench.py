@@ -32,6 +32,9 @@ END_OFFSETS = 4
 SETTLING_CYCLES = 0
 FIRST_EDGE_S = 3.5e-9
 EDGE_S = 100e-12
+# The divided clock's pin source takes about 137 ps more than the reference's at tt; its drive leads by that,
+# and the offsets are read at the pins
+DIVIDED_SOURCE_LEAD_S = 137e-12
 PUMP_VCTRL_V = (0.45, 0.85, 1.25)
 PUMP_STEP = "250p"
 
@@ -131,6 +134,15 @@ def clock_points(edges_s, high_s, level):
     for edge in edges_s:
         points += [(edge - EDGE_S / 2, 0), (edge + EDGE_S / 2, level),
                    (edge + high_s - EDGE_S / 2, level), (edge + high_s + EDGE_S / 2, 0)]
+    return points
+
+
+def inverted_clock_points(edges_s, high_s, level):
+    """Drive for an inverting pin source: falling at the given times, low for high_s, with 100 ps ramps."""
+    points = [(0.0, level)]
+    for edge in edges_s:
+        points += [(edge - EDGE_S / 2, level), (edge + EDGE_S / 2, 0),
+                   (edge + high_s - EDGE_S / 2, 0), (edge + high_s + EDGE_S / 2, level)]
     return points
 
 
@@ -298,8 +310,9 @@ def measure_pump(folder, fields, code=None, ends=True, middle_v=PUMP_VCTRL_V[1])
     ends = (PUMP_VCTRL_V[0], PUMP_VCTRL_V[2]) if ends else ()
     end_cycles = SETTLING_CYCLES + END_OFFSETS
     deck = render((ROOT / "benches/model_pump.sp").read_text(), fields | {
-        "REF_PWL": pwl_text(clock_points(reference_edges, PERIOD_S / 2, "{vdd}")),
-        "DIV_PWL": pwl_text(clock_points(reference_edges + offsets, PERIOD_S / 2, "{vdd}")),
+        "REF_PWL": pwl_text(inverted_clock_points(reference_edges, PERIOD_S / 2, "{vdd}")),
+        "DIV_PWL": pwl_text(inverted_clock_points(reference_edges + offsets - DIVIDED_SOURCE_LEAD_S, PERIOD_S / 2,
+                                                  "{vdd}")),
         "TRIM_STOP": f"{reference_edges[1] + TRIM_AFTER_S:.4e}",
         "TRIM_FROM": f"{reference_edges[1] - 1e-9:.4e}", "TRIM_TO": f"{reference_edges[1] + TRIM_AFTER_S:.4e}",
         "VCTRL_ENDS": " ".join(f"{v:.2f}" for v in ends), "VCTRL_MIDDLE": f"{middle_v:.2f}",

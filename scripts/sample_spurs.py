@@ -58,9 +58,11 @@ def sample_deck(bench_deck, vdd, code, reference_edges, offsets):
     if dropped != len(STIMULUS):
         raise decks.DeckError(f"found {dropped} of the {len(STIMULUS)} stimulus sources in the bench deck")
     level = f"{{vdd}}"
+    half = model_bench.PERIOD_S / 2
+    divided = reference_edges + offsets - model_bench.DIVIDED_SOURCE_LEAD_S
     stimulus = [
-        f"vrefin refin 0 pwl({model_bench.pwl_text(model_bench.clock_points(reference_edges, model_bench.PERIOD_S / 2, level))})",
-        f"vdivin divin 0 pwl({model_bench.pwl_text(model_bench.clock_points(reference_edges + offsets, model_bench.PERIOD_S / 2, level))})",
+        f"vrefin refin 0 pwl({model_bench.pwl_text(model_bench.inverted_clock_points(reference_edges, half, level))})",
+        f"vdivin divin 0 pwl({model_bench.pwl_text(model_bench.inverted_clock_points(divided, half, level))})",
         "vcalin calin 0 0",
         f"venvelope envelope 0 pwl({model_bench.pwl_text(model_bench.grid_points(reference_edges, reference_edges + offsets))})",
         "renvelope envelope 0 1meg",

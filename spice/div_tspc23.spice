@@ -35,9 +35,9 @@ Xmfx1n fxx dx vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.14
 Xmfx3p fxy in vddd vddd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmfx2n fxy fxx fxb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ y must fall before the stage-three NMOS pulls qb down
 Xmfx3n fxb in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ y must fall before the stage-three NMOS pulls qb down
-Xmfx4p xb fxy vddd vddd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ scaled with the output inverter
-Xmfx5n xb fxy fxc vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ scaled with the output inverter
-Xmfx4n fxc in vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ scaled with the output inverter
+Xmfx4p xb fxy vddd vddd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ scaled with the output inverter
+Xmfx5n xb fxy fxc vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with the output inverter
+Xmfx4n fxc in vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with the output inverter
 * z flop, near minimum; passes 1.4 GHz in the chain at ss
 Xmfz1p fza dz vddd vddd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmfz2p fzx in fza vddd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -63,8 +63,8 @@ Xmfm4n fmc inb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 * Outputs
 Xmzon z zb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one gate load
 Xmzop z zb vddd vddd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one gate load
-Xmxon out xb vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ next cell's clock; its edge moved 1.8 ps with that cell's swallow at W=1 and 0.6 ps at W=2
-Xmxop out xb vddd vddd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ next cell's clock; its edge moved 1.8 ps with that cell's swallow at W=2 and 0.6 ps at W=4
+Xmxon out xb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the last cell's fdiv edge near the reference's at the PFD's receiver (W=3 left it 11 to 18 ps slower at tt and ss); next cell's clock edge moved 1.8 ps with that cell's swallow at W=1
+Xmxop out xb vddd vddd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as the NMOS
 Xmmon modout mb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one NAND input and a wire
 Xmmop modout mb vddd vddd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one NAND input and a wire
 cw_out out vss 2f

@@ -1,6 +1,18 @@
 * Phase-frequency detector, charge path
 .subckt pfd_core vddd vss ref fdiv cal up upb dn dnb clkup clkdn qup qdn
 
+* Pin receivers
+* The same chain on ref and fdiv, so that the pins carry a few femtofarads and the select's 100 fF hangs on
+* a stage of the PFD's own rather than on whatever drives the pin
+XRXREFAN refa ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P/N 2.5 switches at 0.88 / 0.89 / 0.89 V at tt / ss / ff; N 1.5 left 2.8 ps sigma between the pins' rising edges, N 4 1.3 ps
+XRXREFAP refa ref vddd vddd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ P/N 2.5 switches at 0.88 / 0.89 / 0.89 V at tt / ss / ff; N 1.5 left 2.8 ps sigma between the pins' rising edges, N 4 1.3 ps
+XRXREFBN refr refa vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ fanout 3 into the three select inputs
+XRXREFBP refr refa vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ fanout 3 into the three select inputs
+XRXDIVAN fdiva fdiv vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as on ref
+XRXDIVAP fdiva fdiv vddd vddd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as on ref
+XRXDIVBN fdivr fdiva vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as on ref
+XRXDIVBP fdivr fdiva vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ as on ref
+
 * Select enables
 * Both polarities come from this pair, so that the enable gates of the UP and DN selects see the same
 * drive and the same kick from the selects' edges. Driven straight from cal and a small inverter, the
@@ -10,38 +22,38 @@ XCALP calb cal vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.4
 XCALON calon calb vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XCALOP calon calb vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* Calibration select at the pins
-* Two clocked inverters a side: A passes its pin in lock, B passes ref in calibration. UP's pair takes ref
+* Calibration select behind the receivers
+* Two clocked inverters a side: A passes its receiver in lock, B passes the ref receiver in calibration. UP's pair takes ref
 * on both inputs, so each path keeps the same structure, enable nets and load in both modes.
 * N 8 and P 16 stacked: at half the size the select's slow edge into the buffer left 2.0 ps sigma of width
-* spread at ss against 1.0 ps (prototype runs, 20 samples); larger loads the pins.
-XSUAPI suap ref vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* spread at ss against 1.0 ps (prototype runs, 20 samples).
+XSUAPI suap refr vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XSUAPE selup calon suap vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XSUANE selup calb suan vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XSUANI suan ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XSUBPI subp ref vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSUANI suan refr vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSUBPI subp refr vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XSUBPE selup calb subp vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XSUBNE selup calon subn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XSUBNI subn ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XSDAPI sdap fdiv vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSUBNI subn refr vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSDAPI sdap fdivr vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XSDAPE seldn calon sdap vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XSDANE seldn calb sdan vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XSDANI sdan fdiv vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XSDBPI sdbp ref vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSDANI sdan fdivr vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSDBPI sdbp refr vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XSDBPE seldn calb sdbp vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XSDBNE seldn calon sdbn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XSDBNI sdbn ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSDBNI sdbn refr vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Pin load match
-* Two disabled copies on fdiv, so that ref and fdiv each carry three select inputs, one of them enabled in lock
-XSFAPI sfap fdiv vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* Two disabled copies on fdivr, so that both receivers drive three select inputs, one of them enabled in lock
+XSFAPI sfap fdivr vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XSFAPE vss vddd sfap vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XSFANE vss vss sfan vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XSFANI sfan fdiv vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XSFBPI sfbp fdiv vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSFANI sfan fdivr vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSFBPI sfbp fdivr vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XSFBPE vss vddd sfbp vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XSFBNE vss vss sfbn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XSFBNI sfbn fdiv vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSFBNI sfbn fdivr vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Input buffers
 * About four times the select's stacked drive, for a sharp edge at the flip-flop
@@ -111,6 +123,10 @@ XDRVDNCN dnb qdn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29
 XDRVDNCP dnb qdn vddd vddd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Wires
+cw_refa refa vss 1f
+cw_fdiva fdiva vss 1f
+cw_refr refr vss 4f
+cw_fdivr fdivr vss 4f
 cw_calb calb vss 4f
 cw_calon calon vss 4f
 cw_selup selup vss 3f

@@ -22,6 +22,12 @@ xoutbuf vdda vss ib_buf tankp tankn clk_out outbuf
 cw_tankp tankp vss 12f
 cw_tankn tankn vss 12f
 cw_fdiv fdiv vss 15f
+
+* logic clock root on fdiv
+* An estimate until the logic is placed beside the divider: the Liberty input of sky130_fd_sc_hd__clkbuf_16
+* and about 300 um of route
+cclock_root fdiv vss 7.4f
+cw_clock_root fdiv vss 30f
 cw_up up vss 4f
 cw_upb upb vss 4f
 cw_dn dn vss 4f

@@ -45,3 +45,20 @@ def level_pwl(intervals, high=1.8, ramp=0.02):
         points.append(f"{start - ramp / 2:.4f}n 0 {start + ramp / 2:.4f}n {high}")
         points.append(f"{stop - ramp / 2:.4f}n {high} {stop + ramp / 2:.4f}n 0")
     return "PWL(" + " ".join(points) + ")"
+
+
+def pin_source_stubs(lead_ns=0.137, pins=None):
+    """Stand-ins for the PFD's pin sources, ref_source and fdiv_source.
+
+    Without pins each source inverts its drive as an ideal gate, the divided clock's behind an ideal line of
+    lead_ns, so that drives that lead by that meet at the pins. With pins, a dict of (start, stop) intervals
+    in ns under 'ref' and 'fdiv', each pin follows its own fixed PWL and ignores its drive.
+    """
+    if pins is not None:
+        return "".join(f".subckt {name}_source vdd vss drive {name}\nvpin {name} vss {level_pwl(pins[name])}\n"
+                       f"rdrive drive vss 1meg\n.ends\n" for name in ("ref", "fdiv"))
+    return (".subckt ref_source vdd vss drive ref\nbstub ref vss V = v(vdd, vss) - v(drive, vss)\n.ends\n"
+            ".subckt fdiv_source vdd vss drive fdiv\nbstub inverted vss V = v(vdd, vss) - v(drive, vss)\n"
+            "rsend inverted sent 50\n"
+            f"tline sent vss far vss z0=50 td={lead_ns}n\n"
+            "rfar far vss 50\neout fdiv vss far vss 2\n.ends\n")

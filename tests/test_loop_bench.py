@@ -252,10 +252,11 @@ def test_settle_deck_steps_closed_and_meters_open_loop():
     opened = {"hertz": (2.4018e9, 2.4038e9), "vtune": (1.0696, 1.0944), "gain": 77.8e6}
 
     def source_edges(deck):
+        # The reference source inverts, so its drive falls at each reference edge
         text = deck.split("vref_src ref_src 0 pwl(", 1)[1].split(")", 1)[0]
         numbers = np.array([float(x) for x in text.replace("\n+", " ").split()])
         times, levels = numbers[0::2], numbers[1::2]
-        return times[1:][(levels[1:] == 0) & (np.append(levels[2:], 0) > 0)]
+        return times[1:][(levels[1:] > 0) & (np.append(levels[2:], 1) == 0)]
 
     closed = loop_bench.settle_deck(fields, opened, 1.0485, 1.8, loop_bench.SETTLE_STOP_S, 30e-12)
     edges = source_edges(closed)

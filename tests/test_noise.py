@@ -158,7 +158,8 @@ def quiet_sources(pump_density):
         "tank_a2_per_hz": np.zeros(12), "tail_hz_per_a": 0.0, "tail": silent,
         "pump": (frequency, np.full_like(frequency, pump_density)), "tune": silent,
         "gates": {"inv_2": silent, "nand2_1": silent},
-        "edge_rates": {"ref_in": 1e10, "xpfd.selup": 1e10, "clkup": 1e10, "fdiv_f": 1e10},
+        "edge_rates": {"ref_in": 1e10, "xpfd.refa": 1e10, "xpfd.refr": 1e10, "xpfd.selup": 1e10, "clkup": 1e10,
+                       "fdiv_f": 1e10},
     }
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from stand_in import device_stubs, inverter_stubs, level_pwl, run_deck
+from stand_in import device_stubs, inverter_stubs, level_pwl, pin_source_stubs, run_deck
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "pfd.sp"
 
@@ -30,10 +30,18 @@ def stand_in_pfd(up, dn):
     return "\n".join(lines) + "\n"
 
 
-def run_bench(tmp_path, up, dn):
+def pins(fdiv_late_ns=0.0, fdiv_rises=True):
+    # Fixed pins: ref rises at 1, 5, 9 and 13 ns, fdiv with it at 9 and 13 ns, late by fdiv_late_ns
+    ref = [(start, start + 2) for start in (1.0, 5.0, 9.0, 13.0)]
+    fdiv = [(start + fdiv_late_ns, start + 2) for start in (9.0, 13.0)] if fdiv_rises else [(9.0, 11.0)]
+    return {"ref": ref, "fdiv": fdiv}
+
+
+def run_bench(tmp_path, up, dn, sources=None):
     # Run the bench's own lines on the stand-ins and collect its printed figures
     text = BENCH.read_text().splitlines(keepends=True)
-    deck = text[0] + STUBS + stand_in_pfd(up, dn) + "".join(text[1:])
+    sources = pin_source_stubs() if sources is None else sources
+    deck = text[0] + STUBS + sources + stand_in_pfd(up, dn) + "".join(text[1:])
     return run_deck(tmp_path, "pfd_test.sp", deck, timeout=120)
 
 
@@ -59,3 +67,31 @@ def test_missing_lock_pulse_fails(tmp_path):
     figures, result = run_bench(tmp_path, up=[(1.2, 0.3), (5.2, 0.3)], dn=[(1.2, 0.3), (5.2, 0.3), (13.2, 0.3)])
     assert "Error:" in result.stdout
     assert "width_mismatch_pct" not in figures
+
+
+def test_pins_crossing_difference_is_taken_off(tmp_path):
+    print("fdiv 20 ps late at the pins, UP 24 ps wider in lock and 6 ps wider with cal high")
+    figures, _ = run_bench(tmp_path, up=[(1.2, 0.3), (5.2, 0.303), (13.2, 0.330)],
+                           dn=[(1.2, 0.3), (5.2, 0.297), (13.2, 0.306)], sources=pin_source_stubs(pins=pins(0.02)))
+    assert figures["pin_skew_ps"] == pytest.approx(20.0, abs=0.5)
+    assert figures["lock_offset_ps"] == pytest.approx(-2.0, abs=0.5)
+    assert figures["ref_edge_ps"] == pytest.approx(12.0, abs=1.0)
+    assert figures["fdiv_edge_ps"] == pytest.approx(12.0, abs=1.0)
+
+
+def test_pins_crossing_difference_other_order(tmp_path):
+    print("fdiv 20 ps early at the pins, UP 4 ps narrower in lock")
+    figures, _ = run_bench(tmp_path, up=[(1.2, 0.3), (5.2, 0.303), (13.2, 0.296)],
+                           dn=[(1.2, 0.3), (5.2, 0.297), (13.2, 0.300)], sources=pin_source_stubs(pins=pins(-0.02)))
+    assert figures["pin_skew_ps"] == pytest.approx(-20.0, abs=0.5)
+    assert figures["lock_offset_ps"] == pytest.approx(10.0, abs=0.5)
+
+
+def test_missing_pin_crossing_fails(tmp_path):
+    print("fdiv does not rise for the read lock pair")
+    figures, result = run_bench(tmp_path, up=[(1.2, 0.3), (5.2, 0.3), (13.2, 0.3)],
+                                dn=[(1.2, 0.3), (5.2, 0.3), (13.2, 0.3)],
+                                sources=pin_source_stubs(pins=pins(fdiv_rises=False)))
+    assert result.returncode != 0
+    assert "Error:" in result.stdout
+    assert "lock_offset_ps" not in figures

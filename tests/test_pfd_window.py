@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from stand_in import run_deck
+from stand_in import pin_source_stubs, run_deck
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "pfd_window.sp"
 
@@ -72,7 +72,7 @@ def stand_in_pfd(up_window=2.4, dn_window=2.3, up_width=0.25, dn_width=0.26,
 def run_bench(tmp_path, **pfd):
     # Run the bench's own lines on the stand-ins and collect its printed figures
     text = BENCH.read_text().splitlines(keepends=True)
-    deck = text[0] + STUBS + stand_in_pfd(**pfd) + "".join(text[1:])
+    deck = text[0] + STUBS + pin_source_stubs() + stand_in_pfd(**pfd) + "".join(text[1:])
     return run_deck(tmp_path, "pfd_window_test.sp", deck, timeout=120)[0]
 
 

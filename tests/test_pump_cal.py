@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from stand_in import run_deck
+from stand_in import pin_source_stubs, run_deck
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "pump_cal.sp"
 
@@ -65,7 +65,7 @@ def stand_in_pump(zero=12.85, cal_zero=12.5, flips_up=True, jump=0.0, capacitor=
 def run_bench(tmp_path, **pump):
     # Run the bench's own lines on the stand-ins and collect its printed figures
     text = BENCH.read_text().splitlines(keepends=True)
-    deck = text[0] + STUBS + stand_in_pump(**pump) + "".join(text[1:])
+    deck = text[0] + STUBS + pin_source_stubs() + stand_in_pump(**pump) + "".join(text[1:])
     figures, result = run_deck(tmp_path, "pump_cal_test.sp", deck, timeout=300)
     return figures, result.stdout
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from stand_in import device_stubs, inverter_stubs, level_pwl, run_deck
+from stand_in import device_stubs, inverter_stubs, level_pwl, pin_source_stubs, run_deck
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "pump.sp"
 IDN = 70e-6
@@ -82,10 +82,11 @@ def stand_ins(pulses, slope, gates=True, bow=0.0):
     return STUBS + "\n".join(lines) + "\n"
 
 
-def run_bench(tmp_path, slope=0.0, gates=True, text=None, bow=0.0, **pulses):
+def run_bench(tmp_path, slope=0.0, gates=True, text=None, bow=0.0, sources=None, **pulses):
     # Run the bench's own lines on the stand-ins and collect its printed figures
     lines = (BENCH.read_text() if text is None else text).splitlines(keepends=True)
-    deck = lines[0] + stand_ins(widths(**pulses), slope, gates, bow) + "".join(lines[1:])
+    sources = pin_source_stubs() if sources is None else sources
+    deck = lines[0] + sources + stand_ins(widths(**pulses), slope, gates, bow) + "".join(lines[1:])
     figures, result = run_deck(tmp_path, "pump_lock_test.sp", deck, timeout=300)
     return figures, result
 
@@ -194,3 +195,30 @@ def test_short_run_fails(tmp_path, run, cut, says, missing):
     assert result.returncode != 0
     assert says in result.stdout
     assert missing not in figures
+
+
+def fixed_pins(fdiv_late_ns, fdiv_rises=True):
+    # Pins that ignore their drives: ref rises at 8.6 ns and fdiv fdiv_late_ns after it
+    fdiv = [(8.6 + fdiv_late_ns, 9.6)] if fdiv_rises else [(10.0, 11.0)]
+    return pin_source_stubs(pins={"ref": [(8.6, 9.6)], "fdiv": fdiv})
+
+
+@pytest.mark.parametrize("late_ns", [0.03, -0.03])
+def test_lock_figure_read_against_the_pins(tmp_path, late_ns):
+    print(f"fdiv {1e3 * late_ns:+.0f} ps from ref at the pins in every run")
+    figures, result = run_bench(tmp_path, sources=fixed_pins(late_ns))
+    assert result.returncode == 0, result.stdout[-2000:]
+    answers = expected(0.0, figures["trim_code"])
+    for vo, suffix in ((0.45, "045"), (0.85, "085"), (1.25, "125")):
+        calibration, lock = answers[vo]
+        assert figures[f"phase_ps_{suffix}"] == pytest.approx(lock - 1e3 * late_ns, abs=0.3)
+        assert figures[f"calibration_phase_ps_{suffix}"] == pytest.approx(calibration, abs=0.3)
+    assert figures["pin_skew_ps"] == pytest.approx(1e3 * late_ns, abs=0.3)
+
+
+def test_missing_pin_crossing_fails(tmp_path):
+    print("fdiv does not rise near the read lock pair")
+    figures, result = run_bench(tmp_path, sources=fixed_pins(0.0, fdiv_rises=False))
+    assert result.returncode != 0
+    assert "Error: a pin of the lock pair" in result.stdout
+    assert "phase_error_ps" not in figures

@@ -167,14 +167,15 @@ and whole-loop runs keep the whole `pfd` cell (`doc/design_notes.rst`, `runs/loo
 each device's mismatch in netlist order, so every change of the charge path or of a bench gives the
 pump's devices new draws.
 
-The PFD's charge path is hand-sized transistors, with the calibration select at its pins, so that
-UP and DN keep one structure and their own devices in both modes. Its UP less DN width stays within
-0.55 % of the reset pulse, and its lock pair less its calibration pair within 3.7 ps, over ten samples
-at every corner (rows pfd_width_mismatch and pfd_lock_offset, `runs/pfd_charge_path.md`). The pump
-bench trims with cal high, as the chip does, and reads the static phase error on an aligned ref and
-fdiv pair with cal low. The match holds with strong matched drivers on the PFD's pins (kit inv_16 in
-the benches), and the chip's own drivers of ref_in and fdiv are still open (pfd-pin-drive in
-`signoff/pending`).
+The PFD's charge path is hand-sized transistors. Each pin has its own receiver, the same on ref and
+fdiv, and the calibration select sits behind them, so that UP and DN keep one structure and their own
+devices in both modes, and the pins carry about 15 fF whatever drives them. Every charge-path and loop
+deck drives the pins as the chip does (`spice/pin_sources.spice`): ref_in from a 100 ps PWL through kit
+inverters, fdiv from the last TSPC cell's output stage with the top level's load. The lock offset and
+the pump's lock figure are read at the pins' 50 % crossings. The rows pfd_width_mismatch and
+pfd_lock_offset hold over ten samples at every corner (`runs/pfd_pins.md`). The pump bench trims with
+cal high, as the chip does, and reads the static phase error on an aligned ref and fdiv pair with cal
+low.
 
 The static phase error is now set by a tilt of the pump's net charge over the output voltage, largest
 at 0.45 V, and the static mismatch by the pump's own charge at its switch edges, since the widths at
@@ -271,7 +272,7 @@ loop model's response from the same state.
 | pump_cal | `benches/pump_cal.sp` | pump_cal_flip |
 | outbuf | `benches/outbuf.sp` | duty_cycle |
 | divider | `benches/divider.sp` | miscounts, fdiv high and low times, P window |
-| pfd | `benches/pfd.sp` | pfd_width_mismatch, pfd_lock_offset, ten samples at every corner, on the charge path with the window's pins as load |
+| pfd | `benches/pfd.sp` | pfd_width_mismatch, pfd_lock_offset, ten samples at every corner, on the charge path with the window's pins as load and the chip's pin sources; prints both pins' edges |
 | pfd_window | `benches/pfd_window.sp` | reset pulse, lock window and its decisions |
 | bias | `benches/bias.sp` | start-up and currents |
 | model | `scripts/model_bench.py` | bandwidth, peaking, jitter, fractional_spur, settling, reference_spur; prints spur_mismatch_pct and both signs |
