@@ -14,23 +14,22 @@ ROW = "pump_static_mismatch"
 # The figure holds only for the pump it was measured on. A test fails as soon as any of these files differs
 # from its digest, so measure the samples again after every change of the pump and type in the new figure,
 # run and digests together. The merge of the extraction's fingers is among them, because it alone moved the
-# worst sample from 14.72 % (CI run of 781bb0d, flat extraction) to 16.02 %. So are the pump bench and the
-# PFD's charge path: the kit draws each device's mismatch in the order of the bench's netlist. With the
-# kit-cell charge path the worst sample was 18.17 % (ss sample 10, CI run of 636fcaf); with the hand-sized
-# charge path and the resized switch drivers it is 10.62 % (ss sample 5), the same with the bench's search ending
-# at the nearest code by pump_trim's rule.
-WORST_SAMPLE_PCT = 10.62
-WORST_SAMPLE_RUN = ("pump bench, ss, sample 5, merged extraction, from 10 samples at each of tt, ss and ff, the bench "
-                    "with the hand-sized charge path and matched inv_16 drivers (signoff sim on the tree of c1ee9a3, "
-                    "and the same in the CI run of aec35fc on a clean clone; runs/pfd_charge_path.md; the same figure "
-                    "and codes with the search ending at the nearest code, signoff sim on the tree of 83cdb13 with that "
-                    "search; runs/pump_static_phase_error.md)")
+# worst sample from 14.72 % (CI run of 781bb0d, flat extraction) to 16.02 %. So are the pump bench, the
+# PFD's charge path and the pins' sources: the kit draws each device's mismatch in the order of the bench's
+# netlist. With the kit-cell charge path the worst sample was 18.17 % (ss sample 10, CI run of 636fcaf); with
+# the hand-sized charge path and matched inv_16 drivers 10.62 % (ss sample 5); with the pins' receivers and
+# the chip's sources it is 8.15 % (ss sample 9).
+WORST_SAMPLE_PCT = 8.15
+WORST_SAMPLE_RUN = ("pump bench, ss, sample 9, merged extraction, from 10 samples at each of tt, ss and ff, the bench "
+                    "with the PFD's pin receivers and the chip's pin sources (signoff sim on the tree of 692a104; "
+                    "runs/pfd_pins.md)")
 PUMP_FILES = {
     "spice/pump.spice": "08e471c9637d01a3cf5ef1bc97c937e69cfb3c4d489ec22fe3a45c294ede0144",
     "layout/pump.tcl": "87cee8965998987a143748270b6ef1c0e48cbc0e09521a4667403b3dc4657e35",
     "scripts/merge_extraction.py": "ce07dc2f682d2b40f1418910a00e35be9ffc9f7ffa14a6b870302bd55230e66b",
-    "spice/pfd_core.spice": "e44e1426efda8723a651047527840956f47d2f0ec4dd4456fea483cbc57c0bb0",
-    "benches/pump.sp": "586d15debb5b7495e1876146905191576b72a7ec8089c9e8ac7410b325623acc",
+    "spice/pfd_core.spice": "a34314cc49fbbe1180f48e9f86b8d2b2823131abf65aaac4f5115791f97ae208",
+    "spice/pin_sources.spice": "0740920faa9d8f84674ab949b166c0a08614be6e233691911030c784fa35e728",
+    "benches/pump.sp": "63cb121243c4ce96ea1131c2836509e9571298f91e8e4c3ede50d0de9fb1c491",
 }
 
 # Offsets kept out of the slope fits, where the reset pulse bends the curve
