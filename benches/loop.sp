@@ -32,6 +32,7 @@ cout_load clk_load 0 80f
 @HOLD@
 
 .ic @INITIAL@
+.nodeset @GUESS@
 
 .control
 set num_threads=1

@@ -42,13 +42,13 @@ Phase detector
 
 The PFD's charge path is hand-sized transistors, UP and DN of one structure. Each pin first meets
 its own receiver, two inverters whose first stage (N 4 / P 10 µm) switches near half the supply, so
-that a pin carries about 15 fF whatever drives it. Each receiver drives a calibration select of two
-clocked inverters, the same size on both sides: in lock the DN side passes fdiv and the UP side passes
-ref, and with cal high both pass ref, so that each path keeps its own devices and load in both modes.
-An inverter buffer clocks a dynamic flip-flop with D tied high, and the reset, a NAND of both outputs
-with three inverters of delay, clears both flip-flops together. Two inverters drive each of up and dn.
-The lock window's two kit flip-flops read the flip-flops' clocks and outputs through chains of kit
-delay cells.
+that a pin carries 17 fF whatever drives it (the charge of a 0 to 1.8 V ramp at tt). Each receiver
+drives a calibration select of two clocked inverters, the same size on both sides: in lock the DN
+side passes fdiv and the UP side passes ref, and with cal high both pass ref, so that each path keeps
+its own devices and load in both modes. An inverter buffer clocks a dynamic flip-flop with D tied
+high, and the reset, a NAND of both outputs with three inverters of delay, clears both flip-flops
+together. Two inverters drive each of up and dn. The lock window's two kit flip-flops read the
+flip-flops' clocks and outputs through chains of kit delay cells.
 
 The lock offset is defined at the pins' 50 % crossings. In calibration both flip-flops take the ref
 receiver, so the fdiv receiver and the pins' edges are outside the trim, and their difference counts
@@ -137,7 +137,8 @@ rest of the chip. ``ref_in`` of the analog cell and ``ref_clk`` of the logic are
    * - ref_in, ref_clk
      - input
      - reference
-     - 100 MHz CMOS reference, to the PFD and as the logic's clock
+     - 100 MHz CMOS reference, to the PFD and as the logic's clock; the PFD's receiver puts 17 fF on
+       ref_in, and its edge should lie near fdiv's (Phase detector)
    * - rst_n
      - input
      - asynchronous

@@ -338,7 +338,7 @@ Receiver's first stage too small for a slow pin
    fdiv receiver was 6.5 ps faster than its ref receiver at the first stage alone: a rising pin's
    crossing is the first stage's NMOS turning on, whose threshold spread a slow edge turns into time.
    Two first stages under one ramp differed by 2.8 ps sigma at N 1.5 µm and 1.3 ps at N 4 µm, and a
-   longer channel was worse at the same area. The first stage is now N 4 / P 10 µm, about 15 fF a
+   longer channel was worse at the same area. The first stage is now N 4 / P 10 µm, 17 fF a
    pin (``runs/pfd_pins.md``).
 
 Reference edge slowed by the receiver it drives
@@ -1124,6 +1124,15 @@ Operating point of the whole netlist at ff
    stepping on one of two presets 0.6 mV apart and started vctrl at 0.03 V, with the DN sink off and
    every cycle 60 fC off. That deck now shunts every node with 1 GΩ, as the whole-netlist deck
    already did.
+
+Divider held against its own clock at the operating point
+   With the TSPC output stages at 4/8 µm, the ten-cycle run at ff failed source stepping and then its
+   transient operating point, while the preset run on the same netlist converged (CI run of 3c3c112).
+   The runs forced every TSPC cell into the state of a low clock, but the CML cell's forced state puts
+   its output, the first TSPC cell's clock, high, so that cell's y nodes were held against the
+   evaluating clock. The first TSPC cell now starts in the state that a high clock leaves, and the TSPC
+   states are .nodeset guesses rather than .ic. Both runs then converged at tt, ss and ff and started
+   the divider in the same state.
 
 Lock window closed at ss
    With the new flip-flops' short clock-to-Q, a pulse 2.5 ns late ended before the window's late

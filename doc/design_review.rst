@@ -440,7 +440,7 @@ partial or its row is not met, the column says so and gives the item's key in ``
        last TSPC cell's output stage and the select loads each pin with about 100 fF: at ss the UP
        less DN width, less the pins' crossing difference, read +28 ps with fdiv from that stage.
      - Falsifies static_phase_error
-     - A receiver on each pin, the same chain on ref and fdiv, first stage N 4 / P 10 µm (about 15 fF
+     - A receiver on each pin, the same chain on ref and fdiv, first stage N 4 / P 10 µm (17 fF
        a pin). Every charge-path and loop deck drives the pins from ``spice/pin_sources.spice``: the
        reference through kit inverters from a 100 ps PWL, fdiv through the TSPC output stage with the
        top level's load.

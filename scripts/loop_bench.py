@@ -104,9 +104,14 @@ PFD_CORE_CLEAR = "v(pfd_qup)=0 v(pfd_qdn)=0 v(xpfd.qbup)={high} v(xpfd.qbdn)={hi
 
 # Divider state for the operating point, as in the divider bench. With the clocks static each flop loop
 # has only a metastable DC solution, and at ff the preset run's operating point failed source stepping
-# without it after the TSPC output stages grew to 3/6 um.
+# without it after the TSPC output stages grew to 3/6 um. The CML cell's state puts its output, the first
+# TSPC cell's clock, high, so that cell's y nodes start as a high clock leaves them; the later cells see
+# their clocks low. The TSPC states are guesses (.nodeset), not forced: forced, they held the first cell
+# against its own clock, and at ff the ten-cycle run then failed source stepping with the 4/8 um stages.
 CML_STATE = ("v({cell}.mxp)={high} v({cell}.mxn)={low} v({cell}.xp)={high} v({cell}.xn)={low} "
              "v({cell}.mzp)={low} v({cell}.mzn)={high} v({cell}.zp)={low} v({cell}.zn)={high}")
+TSPC_STATE_CLOCK_HIGH = ("v({cell}.fxx)=0 v({cell}.fxy)=0 v({cell}.xb)={high} v({cell}.fzx)={high} v({cell}.fzy)=0 "
+                         "v({cell}.zb)={high} v({cell}.fmx)={high} v({cell}.fmy)={high} v({cell}.mb)={high}")
 TSPC_STATE = ("v({cell}.fxx)=0 v({cell}.fxy)={high} v({cell}.xb)={high} v({cell}.fzx)={high} v({cell}.fzy)={high} "
               "v({cell}.zb)={high} v({cell}.fmx)={high} v({cell}.fmy)=0 v({cell}.mb)={high}")
 
@@ -333,21 +338,25 @@ def prepare(corner, vdd, folder, header, netlist):
 
 
 def start_state(vdd):
-    """Initial conditions of a whole-netlist run: the tank kicked, the PFD clear, the divider's flops set."""
-    cells = [CML_STATE.format(cell="xtop.xdivider.xcell0", high=vdd, low=round(vdd - 0.52, 4))]
-    cells += [TSPC_STATE.format(cell=f"xtop.xdivider.xcell{index}", high=vdd) for index in (1, 2, 3)]
+    """Initial conditions of a whole-netlist run: the tank kicked, the PFD clear, the CML cell's latches set.
+
+    Returns the .ic list and the .nodeset list of the TSPC cells' states.
+    """
+    cml = CML_STATE.format(cell="xtop.xdivider.xcell0", high=vdd, low=round(vdd - 0.52, 4))
+    tspc = [TSPC_STATE_CLOCK_HIGH.format(cell="xtop.xdivider.xcell1", high=vdd)]
+    tspc += [TSPC_STATE.format(cell=f"xtop.xdivider.xcell{index}", high=vdd) for index in (2, 3)]
     kick = f"v(xtop.tankp)={vdd + 0.05:.4f} v(xtop.tankn)={vdd - 0.05:.4f}"
-    return " ".join([kick, PFD_CLEAR.format(high=vdd), *cells])
+    return " ".join([kick, PFD_CLEAR.format(high=vdd), cml]), " ".join(tspc)
 
 
 def preset_run(fields, preset, vdd, folder, cpu):
     """Find the vtune curve and the vctrl that gives the target, open loop on the whole netlist."""
     low, high = preset["vctrl"], preset["vctrl"] + PLATEAU_OFFSET_V
     force = f"vforce vctrl 0 pwl(0 {low} {PLATEAU_S} {low} {PLATEAU_S + 1e-9} {high} {PRESET_STOP_S} {high})"
-    kick = start_state(vdd)
+    kick, guess = start_state(vdd)
     deck = render((ROOT / "benches/loop.sp").read_text().replace("@MODULATOR@", MODULATOR), fields | {
         "REF_DELAY": "2n", "STOP": f"{PRESET_STOP_S}", "DATA": "preset.dat", "FORCE": force, "HOLD": "",
-        "INITIAL": f"{kick} v(xtop.c1top)={low}"})
+        "INITIAL": f"{kick} v(xtop.c1top)={low}", "GUESS": guess})
     cpu |= run_side_by_side([(deck, folder, "preset")])
     waves = loopmeasure.read_waveforms(folder / "preset/preset.dat")
 
@@ -488,11 +497,11 @@ def offset_cycles():
 
 
 def closed_deck(fields, opened, vctrl, vdd, stop, data):
-    kick = start_state(vdd)
+    kick, guess = start_state(vdd)
     initial = f"v(vctrl)={vctrl:.5f} v(xtop.c1top)={vctrl:.5f} v(xtop.xosc.vtune)={vctrl:.5f}"
     return render((ROOT / "benches/loop.sp").read_text().replace("@MODULATOR@", MODULATOR), fields | {
         "REF_DELAY": f"{(opened['first_edge'] - PHASE_ERROR_S - CYCLES_REF_BUFFER_S) % 10e-9:.4e}", "STOP": f"{stop}", "DATA": data,
-        "FORCE": "", "HOLD": hold(vctrl, vdd), "INITIAL": f"{kick} {initial}"})
+        "FORCE": "", "HOLD": hold(vctrl, vdd), "INITIAL": f"{kick} {initial}", "GUESS": guess})
 
 
 def settle_figures(folder, vdd, stop):

@@ -169,7 +169,7 @@ pump's devices new draws.
 
 The PFD's charge path is hand-sized transistors. Each pin has its own receiver, the same on ref and
 fdiv, and the calibration select sits behind them, so that UP and DN keep one structure and their own
-devices in both modes, and the pins carry about 15 fF whatever drives them. Every charge-path and loop
+devices in both modes, and each pin carries 17 fF whatever drives it. Every charge-path and loop
 deck drives the pins as the chip does (`spice/pin_sources.spice`): ref_in from a 100 ps PWL through kit
 inverters, fdiv from the last TSPC cell's output stage with the top level's load. The lock offset and
 the pump's lock figure are read at the pins' 50 % crossings. The rows pfd_width_mismatch and
