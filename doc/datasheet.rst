@@ -59,7 +59,7 @@ top level's load (``spice/pin_sources.spice``). Keep the reference's 20 to 80 % 
 below: each ps of difference from fdiv's edge adds about 0.2 ps of static phase error.
 
 The table gives the bench figures on the schematic, with ten mismatch samples where a range is given
-(PFD and PFD window benches, @CIRUN@).
+(PFD and PFD window benches, CI run of c8cbe16 on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -69,30 +69,30 @@ The table gives the bench figures on the schematic, with ten mismatch samples wh
      - ss
      - ff
      - Row
-   * - Reset pulse, zero phase (ps)
-     - @RESET_TT@
-     - @RESET_SS@
-     - @RESET_FF@
+   * - Reset pulse, UP and DN at zero phase (ps)
+     - 265.8 to 266.4
+     - 333.3 to 334.2
+     - 201.5 to 202.2
      - 180 to 400
    * - UP less DN width over the reset pulse, cal high (%)
-     - @WM_TT@
-     - @WM_SS@
-     - @WM_FF@
+     - −0.36 to 0.44
+     - −0.42 to 0.48
+     - −0.32 to 0.44
      - ±1
    * - Lock pair less calibration pair, UP less DN width less the pins' crossing difference (ps)
-     - @LO_TT@
-     - @LO_SS@
-     - @LO_FF@
+     - −2.41 to 3.52
+     - −2.96 to 4.31
+     - −2.63 to 1.67
      - ±6
    * - ref_in edge, 20 to 80 % (ps)
-     - @RE_TT@
-     - @RE_SS@
-     - @RE_FF@
+     - 75.6 to 78.8
+     - 89.5 to 93.0
+     - 72.0 to 74.8
      -
    * - fdiv edge, 20 to 80 % (ps)
-     - @FE_TT@
-     - @FE_SS@
-     - @FE_FF@
+     - 82.7 to 84.8
+     - 101.2 to 103.6
+     - 69.1 to 70.8
      -
    * - Lock offset from the pins' edges alone, nominal (ps)
      - +0.51
@@ -100,9 +100,9 @@ The table gives the bench figures on the schematic, with ten mismatch samples wh
      - −0.75
      -
    * - Lock window (ns)
-     - @W_TT@
-     - @W_SS@
-     - @W_FF@
+     - 2.32
+     - 2.86
+     - 1.76
      - 1.6 to 3.4
 
 The offset from the edges alone is the nominal lock offset with the chip's sources less that with
@@ -529,8 +529,7 @@ Measured figures
 
 The README's results table gives every row with its limit and its figures at tt, ss and ff, whether
 each comes from the model, the schematic or the extracted pump, and the run that made it. The table
-below repeats the specification's binding rows from the CI run of 07b19a7, which that of 7da8ffd
-repeated, with each
+below repeats the specification's binding rows from the CI run of c8cbe16 on a clean clone, with each
 figure's range over the three corners and their samples.
 
 .. list-table::
@@ -558,27 +557,27 @@ figure's range over the three corners and their samples.
      - met
    * - bandwidth
      - 0.7 to 1.4 MHz
-     - 0.8274 to 1.207 MHz
+     - 0.8263 to 1.206 MHz
      - model
      - met
    * - peaking
      - ≤ 2.0 dB
-     - 1.063 to 1.595 dB
+     - 1.064 to 1.594 dB
      - model
      - met
    * - jitter (ss, fraction 1/512)
      - ≤ 2.5 ps
-     - 2.616 ps, an estimate
+     - 2.305 ps, an estimate
      - model
-     - missed
+     - met
    * - fractional_spur
      - ≤ −42 dBc
-     - −37.61 to −37.21 dBc
+     - −39.59 to −39.04 dBc
      - model
      - missed
    * - static_phase_error
      - ≤ 15 ps
-     - 2.38 to 37.68 ps, read in lock
+     - 4.81 to 33.84 ps, read in lock at the pins' crossings
      - extracted pump
      - missed
    * - duty_cycle (ss)
@@ -588,25 +587,25 @@ figure's range over the three corners and their samples.
      - met
    * - settling
      - ≤ 20 µs
-     - 14.16 to 18.99 µs
+     - 14.16 to 19.03 µs
      - model
      - met
    * - power (tt)
      - ≤ 30 mW
-     - 13.49 mW
+     - 13.61 mW
      - extracted pump
      - met
    * - lock
      - ≤ 10 ppm
-     - 0.288 to 0.815 ppm
+     - 0.277 to 2.063 ppm
      - extracted pump
      - met
    * - model_agreement
      - ≤ 20 %
-     - 2.07 to 3.84 %
+     - 1.31 to 3.42 %
      - model and extracted pump
      - met
 
 The missed rows stand in ``signoff/pending`` with their reasons. The static phase error is set by
-the pump's tilt over the control range and waits for the pump's rebuild, and the jitter and fractional
-spur wait for the pump's static match within 2 %.
+the pump's tilt over the control range and waits for the pump's rebuild, and the fractional spur
+waits for the pump's static match within 2 %.
