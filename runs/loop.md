@@ -571,3 +571,19 @@ The split form on the same pump, in the CI run of b85112c with the routed P dela
 1.78 ppm over 0.2 to 1.2 µs of the settling run at ss and ff, and 11.31 and 14.91 mW over the ten
 cycles on transistors. The whole loop closed 7.0 mV (ss) and 9.1 mV (ff) below its open-loop preset.
 The whole loop at tt was not run again after the repairs.
+
+## The loop with the chip's pin sources
+
+From commit c8cbe16 the ten-cycle deck drives ref_in through the pin sources' reference (a 100 ps PWL
+through two kit inv_2), and the settling deck drives both PFD pins as the chip does, fdiv through the
+TSPC output stage with the top level's load. The divider's TSPC states at the operating point are
+.nodeset guesses (design notes). CI runs of c8cbe16 and 54090aa on a clean clone:
+
+| Corner | Lock (ppm) | model_agreement (%) | Power (mW) | Ten-cycle lag (ps) | Open-loop zero (ps) | CPU (min) |
+|---|---|---|---|---|---|---|
+| tt | 1.016 | 1.59 | 13.61 | 216.5 | −498.5 | 9.45 to 10.12 |
+| ss | 0.277 | 1.31 | 12.11 | 205.0 | −527.1 | 8.70 to 9.05 |
+| ff | 2.063 | 3.42 | 15.83 | 219.1 | −467.0 | 10.78 to 12.45 |
+
+Every cycle counted right and each correction had the right sign. The CI run of 3c3c112, with the
+divider's states forced, stopped in the ten-cycle run's operating point at ff.

@@ -87,20 +87,25 @@ Ten samples (first stage N 4 / P 10 µm):
 | ss | −0.42 to 0.48 | −2.96 to 4.31 |
 | ff | −0.32 to 0.44 | −2.63 to 1.67 |
 
-Both rows are met at every corner. The CI run that carries these benches gives the rows' figures in
-`README.md`.
+Both rows are met at every corner. The CI runs of c8cbe16 and 54090aa on a clean clone printed the
+same figures, with the pins' 20 to 80 % edges at 75.6 to 78.8 / 89.5 to 93.0 / 72.0 to 74.8 ps on ref and
+82.7 to 84.8 / 101.2 to 103.6 / 69.1 to 70.8 ps on fdiv at tt / ss / ff.
 
 ## The pump's lock figure with the chip's sources
 
-The pump bench with the same sources, ten samples a corner, merged extraction (`signoff sim` on the
-working tree, with fdiv's drive leading by 105 ps before the alignment run; every later run aligned):
+The pump bench with the same sources, ten samples a corner, merged extraction, CI runs of c8cbe16 and
+54090aa on a clean clone (the lock pair aligned at the pins after the first run, the residue of the
+alignment, 1 to 3 ps, taken off each run's lock figure):
 
-| Corner | static_phase_error (ps) | pump_static_mismatch (%) |
-|---|---|---|
-| tt | 12.33 to 19.47 | 0.93 to 3.12 |
-| ss | 25.94 to 33.86 | 5.75 to 8.17 |
-| ff | 4.85 to 12.21 | 0.43 to 1.78 |
+| Corner | static_phase_error (ps) | its tilt (ps) | pump_static_mismatch (%) |
+|---|---|---|---|
+| tt | 11.99 to 19.94 | 13.47 to 20.75 | 0.91 to 3.13 |
+| ss | 26.08 to 33.84 | 27.96 to 36.26 | 5.79 to 8.15 |
+| ff | 4.81 to 12.70 | 5.45 to 12.38 | 0.43 to 1.77 |
 
-The receivers and the new sources changed the order of the bench's netlist, so every sample drew new
-mismatch. The static phase error stays over 15 ps at ss and tt; its largest part is still the pump's
-tilt over the control range.
+With matched kit inv_16 on both pins the same rows read 10.82 to 24.43 / 24.61 to 37.68 / 2.38 to
+15.38 ps and 1.04 to 5.84 / 4.85 to 10.62 / 0.42 to 3.01 % (CI run of aec35fc). The receivers and the new
+sources changed the order of the bench's netlist, so every sample drew new mismatch, and the two sets
+are not the same samples. The static phase error stays over 15 ps at ss and tt, and its largest part
+is still the pump's tilt over the control range. The jitter row is met with the worst sample's 8.15 %
+(2.305 ps at ss, model bench), and the fractional spur is not (−39.04 to −39.59 dBc).
