@@ -41,8 +41,9 @@ Phase detector
 --------------
 
 The PFD's charge path is hand-sized transistors, UP and DN of one structure. Each pin first meets
-its own receiver, two inverters whose first stage (N 4 / P 10 µm) switches near half the supply, so
-that a pin carries 17 fF whatever drives it (the charge of a 0 to 1.8 V ramp at tt). Each receiver
+its own receiver, two inverters whose first stage (N 4 / P 10 µm) switches at 0.86 / 0.87 / 0.86 V at
+tt / ss / ff, against half supplies of 0.90 / 0.855 / 0.945 V, so that a pin carries 17 fF whatever
+drives it (the charge of a 0 to 1.8 V ramp at tt). Each receiver
 drives a calibration select of two clocked inverters, the same size on both sides: in lock the DN
 side passes fdiv and the UP side passes ref, and with cal high both pass ref, so that each path keeps
 its own devices and load in both modes. An inverter buffer clocks a dynamic flip-flop with D tied

@@ -21,14 +21,16 @@ ROW = "pump_static_mismatch"
 # the chip's sources it is 8.15 % (ss sample 9).
 WORST_SAMPLE_PCT = 8.15
 WORST_SAMPLE_RUN = ("pump bench, ss, sample 9, merged extraction, from 10 samples at each of tt, ss and ff, the bench "
-                    "with the PFD's pin receivers and the chip's pin sources (signoff sim on the tree of 692a104; "
-                    "runs/pfd_pins.md)")
+                    "with the PFD's pin receivers and the chip's pin sources (signoff sim on the tree of 692a104, and "
+                    "the same in the CI runs of c8cbe16 and 54090aa; runs/pfd_pins.md); the digests of "
+                    "spice/pfd_core.spice and spice/pin_sources.spice are of a later commit that changed comments "
+                    "alone, so the devices and their order are the run's")
 PUMP_FILES = {
     "spice/pump.spice": "08e471c9637d01a3cf5ef1bc97c937e69cfb3c4d489ec22fe3a45c294ede0144",
     "layout/pump.tcl": "87cee8965998987a143748270b6ef1c0e48cbc0e09521a4667403b3dc4657e35",
     "scripts/merge_extraction.py": "ce07dc2f682d2b40f1418910a00e35be9ffc9f7ffa14a6b870302bd55230e66b",
-    "spice/pfd_core.spice": "a34314cc49fbbe1180f48e9f86b8d2b2823131abf65aaac4f5115791f97ae208",
-    "spice/pin_sources.spice": "0740920faa9d8f84674ab949b166c0a08614be6e233691911030c784fa35e728",
+    "spice/pfd_core.spice": "10132738be22e83cfc01fa28141012bc209514de6790ce662c976fb216405bdd",
+    "spice/pin_sources.spice": "a78ffac1d2bbdd9ae908dc1c925ffbc0e2166a4a0d73847a97db8fb803691b6b",
     "benches/pump.sp": "63cb121243c4ce96ea1131c2836509e9571298f91e8e4c3ede50d0de9fb1c491",
 }
 

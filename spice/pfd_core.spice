@@ -2,10 +2,10 @@
 .subckt pfd_core vddd vss ref fdiv cal up upb dn dnb clkup clkdn qup qdn
 
 * Pin receivers
-* The same chain on ref and fdiv, so that the pins carry a few femtofarads and the select's 100 fF hangs on
-* a stage of the PFD's own rather than on whatever drives the pin
-XRXREFAN refa ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P/N 2.5 switches at 0.88 / 0.89 / 0.89 V at tt / ss / ff; N 1.5 left 2.8 ps sigma between the pins' rising edges, N 4 1.3 ps
-XRXREFAP refa ref vddd vddd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ P/N 2.5 switches at 0.88 / 0.89 / 0.89 V at tt / ss / ff; N 1.5 left 2.8 ps sigma between the pins' rising edges, N 4 1.3 ps
+* The same chain on ref and fdiv, so that each pin carries 17 fF and the select's 100 fF hangs on a stage of
+* the PFD's own rather than on whatever drives the pin
+XRXREFAN refa ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switches at 0.86 / 0.87 / 0.86 V at tt / ss / ff (DC sweep at these sizes); N 1.5 left 2.8 ps sigma between the pins' rising edges, N 4 1.3 ps
+XRXREFAP refa ref vddd vddd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ switches at 0.86 / 0.87 / 0.86 V at tt / ss / ff (DC sweep at these sizes); N 1.5 left 2.8 ps sigma between the pins' rising edges, N 4 1.3 ps
 XRXREFBN refr refa vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ fanout 3 into the three select inputs
 XRXREFBP refr refa vddd vddd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ fanout 3 into the three select inputs
 XRXDIVAN fdiva fdiv vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as on ref

@@ -8,7 +8,7 @@
 .subckt ref_source vdd vss drive ref
 Xdriver1 drive vss vss vdd vdd ref sky130_fd_sc_hd__inv_2
 Xdriver2 drive vss vss vdd vdd ref sky130_fd_sc_hd__inv_2
-cw_ref ref vss 10f
+cw_ref ref vss 10f $ about 100 um of route at 0.1 fF/um, as the top level's wire estimates
 .ends ref_source
 
 * Divided clock

@@ -59,7 +59,7 @@ The spread fell to 4.7 to 6.0 ps, but the larger receiver slowed the reference's
 inv_2 to 160 ps, against 110 ps on fdiv, and every sample moved by about −10 ps. A receiver's delay from
 its input's crossing grows with the input's edge: a prototype pair driven by 80 and 120 ps edges (tt,
 nominal) moved by 0.16 ps a ps at the first stage's output and 0.23 ps a ps at the second's, and by 0.14
-ps a ps with a first stage twice as wide. The receiver cannot be made insensitive at a few femtofarads,
+ps a ps with a first stage twice as wide. The receiver cannot be made insensitive at a pin load of tens of femtofarads,
 so the two pins' edges must match.
 
 ## Attempt 3: the reference at 100 ps, the fdiv edge shaped to it
@@ -69,7 +69,9 @@ which left fdiv 32 ps slower at tt (nominal offsets +6.43 / +8.63 / +3.01 ps). T
 stage went from N 3 / P 6 to N 4 / P 8 µm, with the x flop's last stage scaled by the same 4/3, in every
 TSPC cell, because they are one leaf. The divider's rows stayed met at tt, ss and ff (divider and
 divider_delay benches, schematic): no miscount, high and low times 2.81 ns or more, and the P window's
-edges within 7 ps of the earlier cell's.
+edges within 1 ps of the earlier cell's (late edge 2.513 to 2.521 ns, early edge −2.980 to −2.986 ns at
+the three corners in the CI run of 54090aa, against 2.513 to 2.521 and −2.979 to −2.985 ns in that of
+7da8ffd).
 
 Nominal, with the lock offset from the chip's sources and from two identical reference sources:
 
