@@ -317,3 +317,26 @@ own figure: loop 26.61 / 24.00 / 29.62, flow 24.95, model 4.66 / 5.89 / 5.24, lo
 2.79 CPU minutes; the rest by difference. Global routing and detailed routing each spend about 5 CPU
 minutes in OpenROAD's pin access (296 s with two threads and 287 s with one, on this machine), most of
 it in the allocator.
+
+## The pins' receivers and CI's CPU
+
+The CI runs of c8cbe16 and 54090aa on a clean clone, with the PFD's pin receivers and the chip's pin
+sources in every charge-path and loop deck, took 90.3 and 83.7 CPU minutes, 262.6 and 267.4 units
+(references 20.63 and 18.78 s). The runs of 07b19a7 to 7da8ffd before them took 81.5 to 85.7 CPU
+minutes and 239.8 to 262.1 units. Two trials at the receivers' CPU, each on one bench at tt with the
+tree of 014e18b, neither kept:
+
+| Trial | Bench | CPU before | CPU after | Figures |
+|---|---|---|---|---|
+| the settling deck's divided-clock ramp narrowed | loop, tt | settling run 4.84 and 5.35 CPU minutes in two runs | 4.85 | not compared, as the CPU did not move |
+| the PFD bench's aligning run stopped at 13.4 ns, just after the lock pair's pins, at a 10 ps step limit (16 ns at 5 ps before) | pfd, tt, ten samples | 44.68 CPU s | 43.13 CPU s | pfd_width_mismatch and pfd_lock_offset equal to the last digit (−0.36277 to 0.43911 %, −2.411 to 3.521 ps) |
+
+The PFD bench spends about 4.3 CPU s a sample whatever its first run's length, so its aligning run is
+not where the receivers' CPU went. Where a CI run's CPU goes now, from each run's own figures in the
+run of 54090aa and from single benches at tt on this tree: loop 28.9 (three corners; settling runs 4.60
+to 5.24 and ten-cycle runs 2.27 to 2.87 CPU minutes a corner), pump 13.6 (thirty samples), flow 10.1
+(pin access 1.8 and 2.3 CPU minutes in global and detailed routing, detailed routing's four passes
+3.4), pump_cal 6.2, model 5.3, logic 1.07 a run and three runs, osc about 0.6 a corner and run, twice
+(rows and its fault), divider about 1.0 a corner, pfd 0.75 a corner, pfd_window 0.3 a corner, outbuf
+0.7, pytest 1.2 and the build 0.4 CPU minutes. The pump, pump_cal and settling decks already solve
+with KLU. The pump and its benches are next to be rebuilt, so the CPU is taken up again there.
