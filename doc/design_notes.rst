@@ -565,6 +565,23 @@ Cascodes out of saturation at ss (open)
    nd and pu follow the output (``runs/pump_cascodes.md``, schematic, code 16). The comment now gives
    these figures. Headroom for both cascodes at ss needs a change in the pump core.
 
+Branch cascodes after the switches drain their own source (open)
+   With the switches on the sources' drains and a cascode in each branch after its switch, the
+   switches' terminals stay still over the range, but each cascode keeps conducting after its switch
+   opens until it has pulled its own source down far enough to turn off. That charge reaches core as
+   a tail, and the next pulse charges the node back: +5.9 fC a cycle with W 128 L 0.5 µm UP cascodes
+   and +12.1 fC with W 256 L 1 µm, against 21 fC in a pulse (ideal pulses, tt, schematic;
+   ``runs/pump_rebuild.md``, attempt 1). The pump bench's trim then ran out at code 0. Not kept; a
+   cascode turned off by its own gate with its switch is the next step.
+
+Switch thresholds away from the gates' crossing (open)
+   With one cascode on each source, one amplifier and both cascodes saturated at ss, output and
+   dummy gates that cross near mid-supply still leave both DN switches off for 25 to 40 ps on each
+   edge at 1.25 V, where nd sits at 0.98 V and the switch turns on near a 1.4 V gate. The net
+   charge's tilt changed sign and stayed about 30 ps at ss (−11.9 / +3.1 / +33.5 ps at 0.45 / 0.85 /
+   1.25 V, pump bench on the schematic, nominal; ``runs/pump_rebuild.md``, attempt 2). A dummy gate
+   from a skewed inverter made it worse (attempt 3). Not kept.
+
 Divider
 -------
 

@@ -5,10 +5,11 @@ The plan was reviewed before any design work by readers who had only the require
 (cases 1 to 9), and again as it changed: on the plan alone (R1 to R3), on the first transistor loop
 as built (L1 to L8), on the changes that followed (A1 to A5), on the drawn pump and the split loop
 (P1 to P7), on the changes for P1 to P4 (Q1 to Q5), on the charge path (S1 to S5, T1 to T5) and on
-its pins (U1 to U3). Each case below is fixed in the architecture, except P5, P7 and S3, which belong
-to the pump's rebuild. The last column names the test or run that covers it now. Figures in it come
-from the CI run of 73f07b5 on a clean clone unless another run is named. Where the coverage is
-partial or its row is not met, the column says so and gives the item's key in ``signoff/pending``.
+its pins and the pump's targets (U1 to U6). Each case below is fixed in the architecture, except P5,
+P7, S3 and U4, which belong to the pump's rebuild, and U5 and U6, which are still open. The last
+column names the test or run that covers it now. Figures in it come from the CI run of 73f07b5 on a
+clean clone unless another run is named. Where the coverage is partial or its row is not met, the
+column says so and gives the item's key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +286,9 @@ partial or its row is not met, the column says so and gives the item's key in ``
      - DC points at tt, ss and ff show both cascodes out of saturation at their ends of the range
        at ss (``runs/pump_cascodes.md``), and the netlist's comment says so. The circuit fix is not
        built, and static_phase_error and pump_static_mismatch are not met (synth:spec and pump:spec
-       static_phase_error and pump_static_mismatch).
+       static_phase_error and pump_static_mismatch). Three attempts at the rebuilt core on the
+       schematic are in ``runs/pump_rebuild.md``: one with both cascodes saturated at ss and the
+       dummy within 0.52 mV of core with both pulses on, whose tilt at ss is still about 30 ps.
    * - P6
      - Three ss samples lost a whole UP pulse at 0.45 V, which read as a cliff of about −240 ps.
      - Falsifies static_phase_error at ss
@@ -302,10 +305,10 @@ partial or its row is not met, the column says so and gives the item's key in ``
      - Weakens static_phase_error, pump_static_mismatch and the drivers' power
      - Draw the rebuilt pump with explicit placements and wires, switches, drivers and amplifier
        beside the output, not done yet.
-     - ``signoff/pump.toml`` prints pump.area_um2 and pump.wiring_fF (98,277 µm² and 2,652 fF, the
-       present layout's own figures). The rebuilt layout is not drawn yet, so the fix is not shown,
-       and static_phase_error on the extraction is not met (pump:spec:static_phase_error,
-       synth:spec:static_phase_error).
+     - ``signoff/pump.toml`` prints pump.area_um2 and pump.wiring_fF (98,277 µm² and 2,684 fF in the
+       CI run of 54090aa, the present layout's own figures). The rebuilt layout is not drawn yet, so
+       the fix is not shown, and static_phase_error on the extraction is not met
+       (pump:spec:static_phase_error, synth:spec:static_phase_error, review-P7-pump-layout).
    * - Q1
      - A settling run that starts at lock reads lock with a dead pump, and its window reads the start
        phase at about 0.5 ppm a ps.
@@ -462,3 +465,26 @@ partial or its row is not met, the column says so and gives the item's key in ``
        offset from the edges alone is recorded at each corner.
      - The PFD bench prints both pins' 20 to 80 % edges; nominal offset from the edges alone +0.51 /
        +0.74 / −0.75 ps at tt / ss / ff (``runs/pfd_pins.md``).
+   * - U4
+     - The core's 5 ps tilt each side of vmid is about 1.5 % of the static currents at ss, while the
+       2 % mismatch row leaves the control range only ±0.5 %.
+     - Falsifies pump_static_mismatch, weakens fractional_spur
+     - Two targets for the rebuilt core: the static UP/DN ratio within ±0.5 % over the range at each
+       corner, and the net-charge tilt within 5 ps.
+     - Not covered yet: the row pump_ratio_spread is not built (review-U4-ratio-spread). On the
+       schematic of the rebuild's attempt 2 the net static current moved by 0.83 to 0.96 % of Icp over
+       the range (``runs/pump_rebuild.md``).
+   * - U5
+     - Built, the lock window is 1.76 / 2.32 / 2.86 ns at ff / tt / ss, so the plan's dead-pump bound
+       no longer holds as stated.
+     - Weakens the lock flag
+     - The datasheet states the bound at each corner from logic-bench cases near the window's early
+       edge.
+     - Not covered yet: the bound from any phase is a hand estimate (review-A5-bound).
+   * - U6
+     - The plan's CPU a corner for pump_cal, model and loop was above its own shares, and both were in
+       minutes of one machine.
+     - Weakens the CI budget
+     - Shares restated in units of the speed reference beside the measured figures.
+     - ``.ci/run`` prints CPU in units; the shares are still written in minutes in review-L1-loop-cpu,
+       model-bench-cpu and ci-budget, which stay pending (``runs/ci.md``).
