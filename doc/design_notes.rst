@@ -582,6 +582,14 @@ Switch thresholds away from the gates' crossing (open)
    1.25 V, pump bench on the schematic, nominal; ``runs/pump_rebuild.md``, attempt 2). A dummy gate
    from a skewed inverter made it worse (attempt 3). Not kept.
 
+Rebuilt core's balance lost on the band layout (open)
+   The fourth attempt, whose cascodes steer at their gates, meets the static phase error on its
+   schematic (1.74 to 9.76 ps over ten samples at tt, ss and ff). Drawn by the present band script it
+   passed DRC and LVS, but its wire put 50 fF on each UP cascode gate against 25 fF on each DN one and
+   229 fF on ps, and the pump bench's trim ran to code 1 at tt and code 0 at ss on that extraction
+   (``runs/pump_rebuild.md``, attempt 4). The core waits for a layout with the two sides' driver nets
+   drawn alike.
+
 Divider
 -------
 

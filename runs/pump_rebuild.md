@@ -109,6 +109,66 @@ cycle was −2.42 / −2.19 / +2.62 fC at 0.45 / 0.85 / 1.25 V against −0.86 /
 2, and the DN output switch's charge fell by 3.9 fC from 0.85 to 1.25 V. The gates' trace was not
 read; the weak device's slow edge is the likely cause. Not kept.
 
+## Attempt 4: the cascodes steer, switched at their gates from one source node each
+
+Each source's drain (ps, ns) feeds two cascodes, one to core and one to the dummy, and the cascodes
+themselves steer: the UP cascodes' gates swing between vpc (on) and vdda (off), the DN cascodes'
+between vnc (on) and vss (off). No node is left between a switch and a cascode, and ps and ns stay
+where the conducting cascode holds them whatever core does. The same amplifier as attempt 1 holds the
+dummy. Commits 111bff9, e8c518e and 85c2c91 on branch pump-rebuild; the figures below are from the last
+of them unless a step is named.
+
+Steps, each with its ideal-pulse net charge (code 17, 0.45 / 0.85 / 1.25 V, fC a cycle) or its
+nominal pump bench figures:
+
+| Step | Change | Result |
+|---|---|---|
+| a | cascodes W 48 L 0.35 (UP) and W 24 L 0.25 (DN) µm, drivers from NOR and NAND of e and d (two inverters apart), weak NMOS pull to vpc | the UP cascode's gate crept to vpc over 300 ps: UP carried 1.3 fC in a 300 ps pulse (tt) |
+| b | a PMOS pull to vpc and an NMOS pull from vnc, 2 pF on each rail | tt −0.23 / −0.78 / −1.32 fC: tilt 1.1 fC, about 15 ps |
+| c | a 60 × 60 µm MIM capacitor (about 7 pF) on each rail, UP source array at L 1 µm, UP cascode W 36 L 0.35 µm | tt −1.28 / −1.36 / −1.38, ss +0.34 / +0.05 / −0.01, ff −0.97 / −1.03 / −1.07 fC: tilt 0.10 / 0.35 / 0.10 fC, 1.4 / 6.0 / 1.2 ps; UP and DN charges 24.3 and 25.7 fC at tt |
+| d | the dummy's gate from NOR of the complements of e and d, so that both cascodes of a side have the same gates | tilt 0.53 / 0.63 / 0.61 fC; UP less DN effective width −6 / +17 / −5 ps |
+| e | the same pair of signals turning one cascode on and the other off at the same moment | tilt 1.3 to 1.4 fC: the gates crossed where both cascodes were off |
+| f | as d, stronger pulls, six inverters between e and d, vpc at 4 × iref | pump bench: phase error +6.5 / +3.9 / +1.1 ps (tt), static mismatch 3.0 / 0.8 / 3.6 % at 0.85 V (tt / ss / ff) |
+| g | 2 × 1 µm gate load on the UP side's d, so that UP's output cascode turns off later; UP cascode W 48 µm and vpc's diode W 12 µm, so that the UP cascode keeps 198 against 172 mV at ss and 1.25 V | pump bench below |
+
+Pump bench on the schematic of step g, nominal (runs made as above):
+
+| Corner | Trim code | Phase error at 0.45 / 0.85 / 1.25 V (ps) | Tilt (ps) | Static mismatch at 0.45 / 0.85 / 1.25 V (%) |
+|---|---|---|---|---|
+| tt | 14 | +5.79 / +3.33 / +0.16 | 3.10 | +1.30 / +0.94 / +0.23 |
+| ss | 12 | +3.92 / +1.63 / −3.86 | 4.39 | −0.70 / −1.40 / −2.30 |
+| ff | 14 | +4.21 / +2.23 / −0.03 | 2.26 | +1.82 / +1.59 / +1.05 |
+
+DC, code 13, both pulses on: at ss the UP cascode keeps 198 against 172 mV at 1.25 V and the DN cascode
+154 against 107 mV at 0.45 V; the dummy sits within 0.52 mV of core at every corner and both ends.
+
+Ten mismatch samples at tt, ss and ff on the schematic of step g (`signoff sim signoff/synth.toml pump
+--corner tt,ss,ff --schematic`, 21 CPU minutes for the thirty samples against about 14 for the present
+pump's extraction):
+
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| static_phase_error (ps) | 3.70 to 7.28 | 4.90 to 9.76 | 1.74 to 5.07 | 15 |
+| pump_static_mismatch (%) | 0.53 to 3.61 | 1.39 to 4.90 | 0.77 to 3.99 | 2 |
+
+So on the schematic the static phase error is met at every corner and under the 10 ps aim, the tilt
+is 2.26 to 6.84 ps over the thirty samples, and the static mismatch is not met. The static ratio moves by 1.1 /
+1.6 / 0.8 % over the range at the trimmed code (tt / ss / ff, nominal), over the 1 % of the ratio row:
+ps still rises by about 50 mV from 0.45 to 1.25 V through the short cascode, and in the pulsed
+bench ps sat about 50 mV higher than at the DC point (tt, step c), which leaves the UP source less
+margin; the charge that the cascode drivers move into vpc is the likely cause. Doubling every device of the
+drivers' delay chains left the static mismatch's spread as it was (0.73 to 5.49 %), so the chains'
+random delay is not its cause; the cause is not traced yet.
+
+The present band layout script, with the new devices in bands of its own, passed DRC and LVS (after
+the script's keyword for a tied finger was renamed from dummy, the name of a net here, and the merged
+extraction read Magic's 1.19932k), but at 179,920 µm² and 5,369 fF of wire (signoff's pump.area_um2 and
+pump.wiring_fF), against 98,277 µm² and 2,684 fF now. Its wire puts 50 fF on each UP cascode gate and
+25 fF on each DN one, 229 fF on ps and 118 fF on ns, and on that extraction the pump bench's trim ran to
+code 1 at tt and code 0 at ss (static mismatch −13.6 and −18.3 % at 0.85 V). The core therefore waits
+for the layout drawn by explicit placements, with the two sides' driver nets of equal length; it is
+not in the product.
+
 ## What the attempts show
 
 - Attempt 1 holds the switches' terminals still, as P5 asks, but its cost is the branch cascode's
@@ -119,6 +179,8 @@ read; the weak device's slow edge is the likely cause. Not kept.
 - Attempts 2 and 3 show that with the switches on nodes that follow vctrl, no fixed crossing point
   of the two gates suits both ends of the range. Gates referred to the switches' own source (swings
   from pu or nd) are the other way that P5 names.
+- Attempt 4 steers with the cascodes themselves and meets the static phase error on the schematic;
+  its static mismatch, its ratio over the range and its layout remain.
 - The amplifier meets its 2 mV with both pulses on, but not idle at 0.45 V, where it carries the
   UP/DN difference on the PMOS pair alone; it needs more transconductance there, or the trim's code
   must leave less current for it to carry.
