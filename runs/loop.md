@@ -587,3 +587,27 @@ TSPC output stage with the top level's load. The divider's TSPC states at the op
 
 Every cycle counted right and each correction had the right sign. The CI run of 3c3c112, with the
 divider's states forced, stopped in the ten-cycle run's operating point at ff.
+
+## P timing in the ten-cycle run at ss
+
+The flow's record puts the routed P outputs 41 ps inside the divider window's late edge at the slow
+corner (`runs/flow.md`, run 5). To see where P falls in the loop itself, the ten-cycle deck that the
+CI run of 54090aa rendered at ss (`build/signoff/synth/spec/loop/ss/loop/cycles/cycles.sp` of that
+clean clone, with its own start-up file) was run again with p3 to p0 and fdiv_buf saved as well, 118 s
+of CPU. Each P bit's 50 % crossing was timed from the 50 % rise of the top-level fdiv before it.
+
+| Figure | ss |
+|---|---|
+| P changes timed | 17, over the eleven fdiv rises after reset |
+| P change after the fdiv rise, earliest / latest (ns) | 2.684 / 2.719 |
+| Divider bench's late bound at ss (ns) | 2.521, its last passing probe (CI run of 54090aa) |
+| count_errors of the same ten-cycle run | 0 |
+
+So in the deck P changes 163 to 198 ps after the divider bench's late bound, and every divided cycle
+still counted its modulus. The two do not contradict each other: the divider bench's late search at ss
+passed at +2.02 and +2.52 ns and ran no probe past that (its first failing value, 3.0 ns, is a starting
+assumption of the search, not a run), so the window's late edge at ss is only known to lie after
+2.52 ns, and this run shows it after 2.72 ns on the top-level fdiv. The deck's P is later than the
+routed P by the buf_2 that it puts on fdiv and on each P bit (`scripts/loop_bench.py`,
+BRIDGE_HALF_EDGE_S), so the chip's P sits between 2.47 ns (routed) and these figures. Where the late
+edge really lies at ss was not searched; a probe past 2.72 ns in the divider bench would bound it.
