@@ -162,9 +162,10 @@ random delay is not its cause. The offset between a side's two cascodes is: with
 drawn 4 % wider than the output one (about 3 to 4 mV of gate-source difference at the same current),
 the nominal static mismatch at 0.85 V moved by +0.93 / +1.96 / +0.96 % (tt / ss / ff). The two
 cascodes hold ps at levels that differ by that offset, so ps moves at each hand-over, and the part of
-its charge that ps takes after the overlap ends comes from one branch only. At the kit's mismatch
-(about 1.2 mV sigma for one W 48 L 0.35 µm device, 2 mV for one W 24 L 0.25 µm) this accounts for a
-sigma of about 1 to 1.5 %, as the samples show. Larger cascodes (W 96 L 0.5 and W 48 L 0.5 µm) put the
+its charge that ps takes after the overlap ends comes from one branch only. With a threshold
+mismatch of about 5 mV·µm over the root of the gate area (an assumed coefficient, not read from the
+kit here: about 1.2 mV sigma for one W 48 L 0.35 µm device and 2 mV for one W 24 L 0.25 µm device) this
+would give a sigma of about 1 to 1.5 %, near what the samples show. Larger cascodes (W 96 L 0.5 and W 48 L 0.5 µm) put the
 DN cascode out of saturation at ss and 0.45 V (108 against 112 mV) and upset the balance (static
 mismatch −10.3 % at ss, nominal), and an overlap of ten inverters outlasted the reset pulse (trim code
 0 at every corner); neither was kept.
