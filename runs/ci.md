@@ -30,6 +30,7 @@ wall time and CPU are what `.ci/run` prints at its end (bash's `times`, the shel
 | 3c3c112 | pump.toml: SIGNOFF OPEN (lock, drc, lvs, pex pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF FAIL, spec 47 of 54 items passed: the loop bench at ff stopped, because its ten-cycle run's operating point failed source stepping and its transient operating point then failed, so lock, model_agreement, loop_count_errors and loop_correction_right had no ff value; every other failed row on the pending list; faults 4 of 4 caught; exit status 2 | 14 min 29 s | 82.8 min, 269.6 units (reference 18.43 s) | First run with the PFD's pin receivers and the chip's pin sources. pfd_width_mismatch and pfd_lock_offset met at every corner. The divider's state at the whole netlist's operating point was forced with its first TSPC cell held against its own high clock; it is now a .nodeset guess with that cell's clock-high state (design note). CPU by bench: loop 9.03 / 8.08 / ff stopped, flow 10.70, model 1.65 / 2.07 / 1.84, loop_gain 1.13, logic 1.04; pump bench 4.3 CPU minutes at tt and 9.3 at ss and ff together, pump_cal 6.4, from the ngspice logs |
 | c8cbe16 | pump.toml: SIGNOFF OPEN (lock, drc, lvs, pex pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF FAIL, spec 51 of 55 items passed: the jitter row was met (2.305 ps at ss) under its pending row, which signoff then counts as a failure; every failed row on the pending list; faults 4 of 4 caught; exit status 2 | 15 min 42 s | 90.3 min, 262.6 units (reference 20.63 s) | 389 tests passed. The loop bench met every row at tt, ss and ff with the divider's state as a .nodeset guess. pfd_width_mismatch and pfd_lock_offset met at every corner with the pins' receivers and the chip's sources (−0.42 to 0.48 %, −2.96 to 4.31 ps). No bench reached its time-out. CPU by bench: loop 10.12 / 9.05 / 12.45 (settling run 5.25 to 6.28 a corner, against 4.5 to 4.7 before the pins' sources), flow 12.33, model 1.79 / 2.18 / 1.99, loop_gain 1.56, logic 0.95; pump bench 4.0 CPU minutes at tt and 8.4 at ss and ff together, pump_cal 7.5, from the ngspice logs. The jitter row was then taken off the pending list |
 | 54090aa | pump.toml: SIGNOFF OPEN (lock, drc, lvs, pex pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF OPEN, spec 51 of 54 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 14 min 33 s | 83.7 min, 267.4 units (reference 18.78 s) | 393 tests passed. The same benches as c8cbe16, and the results table equals its own. No bench reached its time-out. CPU by bench: loop 9.45 / 8.70 / 10.78 (settling run 4.60 to 5.24 a corner), flow 10.12, model 1.87 / 2.37 / 2.08, loop_gain 1.11, logic 1.07; pump bench 4.5 CPU minutes at tt and 9.1 at ss and ff together, pump_cal 6.2, from the ngspice logs. The CPU minutes lie inside the 81.5 to 85.7 of the runs of 07b19a7 to 7da8ffd, before the pins' receivers, and the units above their 239.8 to 262.1, because the reference's own run took 18.78 s against 19.49 to 20.97 s |
+| e10edc4 | pump.toml: SIGNOFF OPEN (lock, drc, lvs, pex pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF OPEN, spec 51 of 54 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 15 min 36 s | 86.6 min, 267.0 units (reference 19.47 s) | 393 tests passed. The product as in 54090aa; docs, runs, pending reasons and design notes changed since. No bench reached its time-out. CPU by bench: loop 9.34 / 8.24 / 10.97 (settling run 4.45 to 5.50, ten-cycle run 2.01 to 3.01 a corner), flow 10.61, model 1.70 / 2.17 / 1.90, loop_gain 1.21, logic 1.05; pump bench 4.7 CPU minutes at tt and 10.0 at ss and ff together, pump_cal 6.6, from the ngspice logs. The units are again above the 262 of the runs before the pins' receivers |
 
 ## Speed reference
 
