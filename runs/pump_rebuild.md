@@ -131,7 +131,7 @@ nominal pump bench figures:
 | f | as d, stronger pulls, six inverters between e and d, vpc at 4 × iref | pump bench: phase error +6.5 / +3.9 / +1.1 ps (tt), static mismatch 3.0 / 0.8 / 3.6 % at 0.85 V (tt / ss / ff) |
 | g | 2 × 1 µm gate load on the UP side's d, so that UP's output cascode turns off later; UP cascode W 48 µm and vpc's diode W 12 µm, so that the UP cascode keeps 198 against 172 mV at ss and 1.25 V | pump bench below |
 
-| h | DN cascodes W 32 L 0.35 µm (from W 24 L 0.25), low-Vt NMOS for the DN on-pulls, no load on UP's d (commit after 85c2c91 on branch pump-rebuild) | nominal static mismatch at 0.85 V −0.34 / −0.70 / +0.32 % (tt / ss / ff), tilt 2.9 / 3.2 / 2.4 ps; over ten samples a corner 1.34 to 3.48 / 1.06 to 4.20 / 0.40 to 3.16 % and static phase error 3.10 to 7.40 / 4.30 to 10.90 / 2.33 to 4.34 ps |
+| h | DN cascodes W 32 L 0.35 µm (from W 24 L 0.25), low-Vt NMOS for the DN on-pulls, no load on UP's d (commit 38aa351 on branch pump-rebuild) | nominal static mismatch at 0.85 V −0.34 / −0.70 / +0.32 % (tt / ss / ff), tilt 2.9 / 3.2 / 2.4 ps; over ten samples a corner 1.34 to 3.48 / 1.06 to 4.20 / 0.40 to 3.16 % and static phase error 3.10 to 7.40 / 4.30 to 10.90 / 2.33 to 4.34 ps |
 
 In step h each sample's static mismatch at 0.85 V keeps its sign and size at all three corners
 (sample 1 −2.9 / −3.1 / −2.3 %, sample 9 +2.2 / +1.7 / +3.0 %), so it is set by the devices' own
@@ -197,6 +197,15 @@ not in the product.
   from pu or nd) are the other way that P5 names.
 - Attempt 4 steers with the cascodes themselves and meets the static phase error on the schematic;
   its static mismatch, its ratio over the range and its layout remain.
+- In attempt 4 the source node sits at one level with the output cascode on (P_o), another with the
+  dummy on (P_d) and a third with both on. On the leading edge the output alone carries ps from the
+  shared level to P_o, and on the trailing edge the dummy alone carries it from there to P_d, so each
+  pulse moves about half of C_ps (P_o − P_d) between the branches, whatever the overlap's length, and
+  P_o − P_d is the two cascodes' offset. C_ps holds the conducting cascode's gate-source capacitance,
+  which grows with the area that shrinks the offset, so larger cascodes trade one for the other; a
+  smaller source capacitance (the UP source's drain, about 40 fF of the roughly 150 to 190 fF by the
+  devices' own junction and gate figures) or a longer reset pulse, whose cost the jitter row counts,
+  are the ways left. This is a reading of the circuit checked only by the one offset run above.
 - The amplifier meets its 2 mV with both pulses on, but not idle at 0.45 V, where it carries the
   UP/DN difference on the PMOS pair alone; it needs more transconductance there, or the trim's code
   must leave less current for it to carry.
