@@ -185,6 +185,34 @@ code 1 at tt and code 0 at ss (static mismatch −13.6 and −18.3 % at 0.85 V).
 for the layout drawn by explicit placements, with the two sides' driver nets of equal length; it is
 not in the product.
 
+## The pump bench's new figures, on attempt 4 (step h)
+
+On branch pump-rebuild (commit de16163) the pump bench also prints the static UP/DN ratio's spread over
+the range at the trimmed code (ratio_spread_pct, read by a new row pump_ratio_spread of 1 % in both
+configurations), the calibration pair's net charge at the code where the static currents would be
+equal (balance_charge_fc, and balance_charge_pct against Icp times the lock pair's mean width), the
+dummy's offset from core at each end and mid-range, and the dummy cascodes' drain-source and saturation
+voltages at 0.45 and 1.25 V (the dummy cascodes carry the currents while both pulses are off, and the
+run's first point is read). The merged extraction now takes the schematic's device names, so that the
+bench finds the cascodes on the extraction too. Each figure has a known-answer test on stand-ins,
+with the UP current's slope in both signs, and a stand-in without its UP dummy cascode must fail.
+Nominal, on the schematic of step h:
+
+| Figure | tt | ss | ff | Target |
+|---|---|---|---|---|
+| ratio_spread_pct | 0.93 | 1.50 | 0.60 | ≤ 1 % (row) |
+| balance_charge_pct | 0.44 | 0.98 | 0.21 | ≤ 1 % of Icp × the pulse |
+| balance_charge_fc | 0.08 | 0.19 | 0.04 | |
+| dummy less core at 0.45 / 0.85 / 1.25 V (mV) | −2.17 / −1.69 / −2.41 | −1.93 / −1.88 / −2.94 | −1.09 / −1.09 / −1.65 | within 2 mV |
+| UP cascode at 1.25 V, Vds against Vdsat (mV) | 284 / 141 | 201 / 172 | 365 / 124 | saturated |
+| DN cascode at 0.45 V, Vds against Vdsat (mV) | 161 / 89 | 130 / 112 | 186 / 73 | saturated |
+
+The dummy's offset at the trimmed code is the amplifier carrying the 0.5 to 1 µA by which the static
+currents still differ there: with both pulses on it is within 0.52 mV (above). Input pairs four times
+as wide took it to −1.29 to −2.42 mV at ss (DC points, code 13) and were not kept, because they put about
+0.5 pF of gate on core; more tail current is the other way, against the pump's 0.5 mA. The pump
+bench's step error (a half-step pair) is not measured yet.
+
 ## What the attempts show
 
 - Attempt 1 holds the switches' terminals still, as P5 asks, but its cost is the branch cascode's
