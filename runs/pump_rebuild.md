@@ -131,7 +131,7 @@ nominal pump bench figures:
 | f | as d, stronger pulls, six inverters between e and d, vpc at 4 × iref | pump bench: phase error +6.5 / +3.9 / +1.1 ps (tt), static mismatch 3.0 / 0.8 / 3.6 % at 0.85 V (tt / ss / ff) |
 | g | 2 × 1 µm gate load on the UP side's d, so that UP's output cascode turns off later; UP cascode W 48 µm and vpc's diode W 12 µm, so that the UP cascode keeps 198 against 172 mV at ss and 1.25 V | pump bench below |
 
-| h | DN cascodes W 32 L 0.35 µm (from W 24 L 0.25), low-Vt NMOS for the DN on-pulls, no load on UP's d (commit 38aa351 on branch pump-rebuild) | nominal static mismatch at 0.85 V −0.34 / −0.70 / +0.32 % (tt / ss / ff), tilt 2.9 / 3.2 / 2.4 ps; over ten samples a corner 1.34 to 3.48 / 1.06 to 4.20 / 0.40 to 3.16 % and static phase error 3.10 to 7.40 / 4.30 to 10.90 / 2.33 to 4.34 ps |
+| h | DN cascodes W 32 L 0.35 µm (from W 24 L 0.25), low-Vt NMOS for the DN on-pulls, no load on UP's d (commit 38aa351 on branch pump-rebuild) | nominal static mismatch at 0.85 V −0.34 / −0.70 / +0.32 % (tt / ss / ff), tilt 2.9 / 3.2 / 2.4 ps; over ten samples a corner 1.34 to 3.48 / 1.06 to 4.20 / 0.40 to 3.16 %, static phase error 3.10 to 7.40 / 4.30 to 10.90 / 2.33 to 4.34 ps and tilt 2.53 to 3.13 / 2.78 to 4.92 / 1.92 to 2.50 ps |
 
 In step h each sample's static mismatch at 0.85 V keeps its sign and size at all three corners
 (sample 1 −2.9 / −3.1 / −2.3 %, sample 9 +2.2 / +1.7 / +3.0 %), so it is set by the devices' own
