@@ -233,7 +233,9 @@ bench's step error (a half-step pair) is not measured yet.
   which grows with the area that shrinks the offset, so larger cascodes trade one for the other; a
   smaller source capacitance (the UP source's drain, about 40 fF of the roughly 150 to 190 fF by the
   devices' own junction and gate figures) or a longer reset pulse, whose cost the jitter row counts,
-  are the ways left. This is a reading of the circuit checked only by the one offset run above.
+  are the ways left. This is a reading of the circuit checked only by the one offset run above. The
+  reset pulse is 334 ps at ss against the project's own row pfd_reset_pulse_max of 400 ps, so a longer
+  pulse divides the mismatch by 1.2 at most while that row stands.
 - The amplifier meets its 2 mV with both pulses on, but not idle at 0.45 V, where it carries the
   UP/DN difference on the PMOS pair alone; it needs more transconductance there, or the trim's code
   must leave less current for it to carry.
