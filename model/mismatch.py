@@ -30,7 +30,7 @@ PUMP_FILES = {
     "layout/pump.tcl": "87cee8965998987a143748270b6ef1c0e48cbc0e09521a4667403b3dc4657e35",
     "scripts/merge_extraction.py": "ce07dc2f682d2b40f1418910a00e35be9ffc9f7ffa14a6b870302bd55230e66b",
     "spice/pfd_core.spice": "10132738be22e83cfc01fa28141012bc209514de6790ce662c976fb216405bdd",
-    "spice/pin_sources.spice": "a78ffac1d2bbdd9ae908dc1c925ffbc0e2166a4a0d73847a97db8fb803691b6b",
+    "spice/pin_sources.spice": "4c65bc3bae91b970974855ce104db9de5be3508708c80f0c075bd60217b560f1",
     "benches/pump.sp": "63cb121243c4ce96ea1131c2836509e9571298f91e8e4c3ede50d0de9fb1c491",
 }
 

@@ -64,7 +64,7 @@ Xmfm4n fmc inb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 Xmzon z zb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one gate load
 Xmzop z zb vddd vddd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one gate load
 Xmxon out xb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the last cell's fdiv edge near the reference's at the PFD's receiver: W=3 left it 32 / 40 ps slower at tt / ss and moved the lock offset by +6.4 / +8.6 ps; next cell's clock edge moved 1.8 ps with that cell's swallow at W=1
-Xmxop out xb vddd vddd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as the NMOS
+Xmxop out xb vddd vddd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ twice the NMOS for rise and fall edges alike, the fdiv edge near the reference's as for the NMOS
 Xmmon modout mb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one NAND input and a wire
 Xmmop modout mb vddd vddd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one NAND input and a wire
 cw_out out vss 2f
