@@ -1,4 +1,5 @@
 * Oscillator band and varactor sweep
+.include $ROOT/spice/divider.spice
 
 * Supplies
 * The oscillator and its bias block share vdda, so that i(vdda) is their current and a vdda step moves both.
@@ -21,14 +22,38 @@ vband0 band0 0 0
 xosc vdda vss ib vctrl band3 band2 band1 band0 outp outn osc
 
 * Tank load
-* Stands in for the CML divider's first input pair (W=8) and the output buffer's input pair (W=6).
-* Each pair's sources share a node biased by a resistor to vss.
-xdivp vbench outp sdiv vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xdivn vbench outn sdiv vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-rdiv sdiv vss 1k
-xbufp vbench outp sbuf vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xbufn vbench outn sbuf vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-rbuf sbuf vss 1k
+* The divider and the output buffer hang on the tank as in the top level, with its 12 fF of wire a side.
+* The divider counts modulus 24 (P = 8), and fdiv carries the top level's wire, clock root and PFD pin.
+* The buffer runs from its own source at vdd, so that i(vdda) stays the oscillator's and bias block's current.
+vbuf vbuf 0 {vdd}
+vp3 p3 0 {vdd}
+vp2 p2 0 0
+vp1 p1 0 0
+vp0 p0 0 0
+xdivider vbench vss ib_cml outp outn p3 p2 p1 p0 fdiv divider
+xoutbuf vbuf vss ib_buf outp outn clk_out outbuf
+cw_outp outp vss 12f
+cw_outn outn vss 12f
+cw_ib_cml ib_cml vss 20f
+cw_ib_buf ib_buf vss 20f
+* 15 fF wire, 37.4 fF clock root, 17 fF PFD pin
+cw_fdiv fdiv vss 69.4f
+* Wire pi and next stage on the clock output, as in the output buffer bench
+rout_wire clk_out clk_load 50
+cout_near clk_out vss 10f
+cout_far clk_load vss 90f
+
+* Divider state at the operating point
+* The divide-by-3 loops have only a metastable DC solution with their clocks static, which ngspice
+* missed at ff, so each flop's storage nodes start at a logic level, as in the divider bench.
+.ic v(xdivider.xcell0.mxp)={vdd} v(xdivider.xcell0.mxn)={vdd-0.52} v(xdivider.xcell0.xp)={vdd} v(xdivider.xcell0.xn)={vdd-0.52}
+.ic v(xdivider.xcell0.mzp)={vdd-0.52} v(xdivider.xcell0.mzn)={vdd} v(xdivider.xcell0.zp)={vdd-0.52} v(xdivider.xcell0.zn)={vdd}
+.ic v(xdivider.xcell1.fxx)=0 v(xdivider.xcell1.fxy)={vdd} v(xdivider.xcell1.xb)={vdd} v(xdivider.xcell1.fzx)={vdd} v(xdivider.xcell1.fzy)={vdd}
+.ic v(xdivider.xcell1.zb)={vdd} v(xdivider.xcell1.fmx)={vdd} v(xdivider.xcell1.fmy)=0 v(xdivider.xcell1.mb)={vdd}
+.ic v(xdivider.xcell2.fxx)=0 v(xdivider.xcell2.fxy)={vdd} v(xdivider.xcell2.xb)={vdd} v(xdivider.xcell2.fzx)={vdd} v(xdivider.xcell2.fzy)={vdd}
+.ic v(xdivider.xcell2.zb)={vdd} v(xdivider.xcell2.fmx)={vdd} v(xdivider.xcell2.fmy)=0 v(xdivider.xcell2.mb)={vdd}
+.ic v(xdivider.xcell3.fxx)=0 v(xdivider.xcell3.fxy)={vdd} v(xdivider.xcell3.xb)={vdd} v(xdivider.xcell3.fzx)={vdd} v(xdivider.xcell3.fzy)={vdd}
+.ic v(xdivider.xcell3.zb)={vdd} v(xdivider.xcell3.fmx)={vdd} v(xdivider.xcell3.fmy)=0 v(xdivider.xcell3.mb)={vdd}
 
 * Start-up kick
 .ic v(outp)={vdd+0.05} v(outn)={vdd-0.05}
@@ -127,6 +152,35 @@ while k < 16
   echo "kv_mhz_per_v_b$&k = $&kv"
   let k = k + 1
 end
+
+* Run the end bands at vmid
+* The bank search holds vctrl at vmid and fails an end band that its window finds more than 0.5 % off
+* the target there. vmid is taken as half the supply.
+let fmid = vector(2)
+let n = 0
+while n < 2
+  let level = n*vh
+  alter vband3 dc = $&level
+  alter vband2 dc = $&level
+  alter vband1 dc = $&level
+  alter vband0 dc = $&level
+  let vc = vh/2
+  alter vctl dc = $&vc
+  tran 7p 9.5n 0 7p
+  let vd = v(outp) - v(outn)
+  meas tran ta when vd=0 rise=1 td=5.5n
+  meas tran tb when vd=0 rise=8 td=5.5n
+  let fghz = nshort/(tb - ta)/1e9
+  set fnow = $&fghz
+  setplot const
+  let fmid[n] = $fnow
+  destroy all
+  let n = n + 1
+end
+let ftop = fmid[0]
+let fbottom = fmid[1]
+echo "f_vmid_b0 = $&ftop"
+echo "f_vmid_b15 = $&fbottom"
 
 * Find range and least overlap
 * A higher band code is lower in frequency, so band k+1 overlaps the bottom of band k.

@@ -81,6 +81,10 @@ START_S = 0.5e-6
 SEARCH_WINDOWS = 5
 SEARCH_CYCLES = 160
 RESIDUE = 0.0075
+# The search runs at both ends of the range and at the loop cases' word, and a failed search's
+# residue counts too, because the loop would have to pull in from it
+SEARCH_WORDS = (24.0, INTEGER + FRACTION / 2**20, 25.0)
+SEARCH_MARGIN = 0.005
 SETTLE_CYCLES = 2000
 WANDER_CYCLES = 20000
 WANDER_SKIP_CYCLES = 2000
@@ -517,24 +521,27 @@ def bandwidth_margin(bandwidth_hz, low_hz=0.7e6, high_hz=1.4e6):
     return min(bandwidth_hz / low_hz - 1, 1 - bandwidth_hz / high_hz)
 
 
-def bank_search(band_hz, target_hz, modulus):
-    """Band the search picks: SAR on the fdiv count over 160 reference cycles, then one corrective window.
+def bank_search(band_hz, target_hz):
+    """Band the search picks, its residue, and whether the search passed.
 
-    band_hz[k] is band k's frequency with vctrl at vmid; a higher code is a lower frequency.
+    band_hz[k] is band k's frequency with vctrl at vmid; a higher code is a lower frequency. The SAR
+    keeps a bit while the band runs at or above the target, as the logic's slope fit does, and a last
+    window moves one band when the residue is over 0.5 %, or fails at the end of the bank.
     """
-    def count(band):
-        return np.floor(SEARCH_CYCLES * band_hz[band] / (modulus * REFERENCE_HZ))
-
-    wanted = np.floor(SEARCH_CYCLES * target_hz / (modulus * REFERENCE_HZ))
     code = 0
     for bit in (8, 4, 2, 1):
-        if count(code | bit) >= wanted:
+        if band_hz[code | bit] >= target_hz:
             code |= bit
-    if count(code) > wanted and code < BANDS - 1:
+    residue = band_hz[code] / target_hz - 1
+    if residue > SEARCH_MARGIN:
+        if code == BANDS - 1:
+            return code, residue, False
         code += 1
-    elif count(code) < wanted and code > 0:
+    elif residue < -SEARCH_MARGIN:
+        if code == 0:
+            return code, residue, False
         code -= 1
-    return code, band_hz[code] / target_hz - 1
+    return code, band_hz[code] / target_hz - 1, True
 
 
 def settle_from_residue(params, pump_charge, vmid_v, residue):
@@ -829,8 +836,13 @@ def model_figures(folder, fields, corner, vdd, netlist):
 
     # Pick the band for the target as the search does
     at_vmid = [np.interp(vmid, OSC_ENDS_V, [table[(k, round(v * 1000))] for v in OSC_ENDS_V]) for k in range(BANDS)]
-    chosen, residue = bank_search(at_vmid, TARGET_HZ, INTEGER)
-    log(f"bank search picks band {chosen}, {residue * 100:+.3f} % from the target at vmid")
+    residues = []
+    for word in SEARCH_WORDS:
+        chosen, residue, passed = bank_search(at_vmid, word * REFERENCE_HZ)
+        log(f"bank search for {word:.6f} picks band {chosen}, {residue * 100:+.3f} % from the target at vmid"
+            + ("" if passed else ", and fails"))
+        residues.append(residue)
+    residue = max(residues, key=abs)
     print(f"search_residue_pct = {residue * 100:.3f}")
 
     # Settle from the worst residue with the nonlinear cycle model

@@ -297,9 +297,29 @@ def test_band_holding_picks_nearest_middle():
 def test_bank_search_lands_near_target():
     bands = [2.66e9 - k * 0.024e9 for k in range(16)]
     for target in (2.40e9, 2.45e9, 2.50e9):
-        code, residue = model_bench.bank_search(bands, target, 24)
-        assert abs(residue) < 0.0075
+        code, residue, passed = model_bench.bank_search(bands, target)
+        assert passed and abs(residue) < 0.0075
         assert abs(bands[code] - target) <= min(abs(b - target) for b in bands) + 0.024e9
+
+
+def test_bank_search_moves_a_far_band():
+    # Band 7 at 2.452 GHz sits 0.7 % over a 2.435 GHz target, so the last window moves to band 8
+    bands = [2.62e9 - k * 0.024e9 for k in range(16)]
+    target = bands[7] / 1.007
+    code, residue, passed = model_bench.bank_search(bands, target)
+    assert passed and code == 8
+    assert residue == pytest.approx(bands[8] / target - 1)
+
+
+def test_bank_search_fails_beyond_either_end():
+    bands = [2.66e9 - k * 0.024e9 for k in range(16)]
+    code, residue, passed = model_bench.bank_search(bands, 2.66e9 * 1.006)
+    assert (code, passed) == (0, False) and residue == pytest.approx(1 / 1.006 - 1)
+    code, residue, passed = model_bench.bank_search(bands, bands[15] / 1.006)
+    assert (code, passed) == (15, False) and residue == pytest.approx(0.006)
+    # Within 0.5 % of an end band the search passes and keeps it
+    code, residue, passed = model_bench.bank_search(bands, 2.66e9 * 1.004)
+    assert (code, passed) == (0, True)
 
 
 def test_bandwidth_margin_picks_the_nearer_limit():

@@ -140,6 +140,18 @@ async def start_up_ff(dut):
 
 
 @cocotb.test()
+async def start_up_ss_top(dut):
+    """Start-up at ss, word 25.0, the top of the range at the corner where the bank runs lowest."""
+    await check_start_up(dut, "ss", 25, 0)
+
+
+@cocotb.test()
+async def start_up_ff_bottom(dut):
+    """Start-up at ff, word 24.0, the bottom of the range at the corner where the bank runs highest."""
+    await check_start_up(dut, "ff", 24, 0)
+
+
+@cocotb.test()
 async def offset_start_mismatch_ss(dut):
     """0.75 % start at ss, fraction 1/512, UP current 10 % over DN."""
     parameters = corner("ss", up_mismatch=0.10)
@@ -175,20 +187,15 @@ async def lock_after_settling_ss(dut):
     assert lock >= settled, f"lock at {lock * 1e6:.2f} us before 1 ppm at {settled * 1e6:.2f} us"
 
 
-@cocotb.test()
-async def bank_search_sweep_tt(dut):
-    """Words from 24.0 to 25.0 at tt, each written after the last search: every band sits within 0.75 %.
+async def sweep_words(dut, name, words):
+    """Write each word after the last search; return the words whose band is more than 0.75 % off and the moves.
 
-    The last word sits 0.7 % under band 7 at vmid, so the SAR ends on band 7 and the last window must
-    move to band 8.
+    Each entry of the result names the SAR's band and the band the last window left.
     """
-    parameters = corner("tt")
-    words = [(24, k << 17) for k in range(8)] + [(25, 0)]
-    under = parameters.frequency(7, parameters.vmid)[0] / 1.007 / REFERENCE_HZ
-    words.append((24, round((under - 24) * 2**20)))
-    driver, task = await start_loop(dut, parameters, *words[0], 100e-6)
+    parameters = corner(name)
+    driver, task = await start_loop(dut, parameters, *words[0], 120e-6)
     misses = []
-    moves = 0
+    searches = []
     for index, (integer, fraction) in enumerate(words):
         if index:
             await write_register(dut, FREQ, word(integer, fraction))
@@ -198,17 +205,49 @@ async def bank_search_sweep_tt(dut):
                 searched = resolved(dut.bank_search.code, "code")
             await RisingEdge(dut.ref_clk)
         band = resolved(dut.band, "band")
-        moves += band != searched
+        searches.append((searched, band))
         target = target_hz(integer, fraction)
         nearest, errors = parameters.nearest_band(target)
-        dut._log.info(f"word {integer + fraction / 2**20:.4f}: SAR band {searched}, final band {band} "
+        dut._log.info(f"{name}, word {integer + fraction / 2**20:.4f}: SAR band {searched}, final band {band} "
                       f"({errors[band] * 100:+.2f} %), nearest {nearest} ({errors[nearest] * 100:+.2f} %)")
         if abs(errors[band]) > 0.0075 or abs(band - nearest) > 1 or resolved(dut.sequencer.cal_fail, "cal_fail"):
             misses.append(integer + fraction / 2**20)
     task.cancel()
-    dut._log.info(f"{len(words)} searches, {moves} moved by the last window")
+    moves = sum(searched != band for searched, band in searches)
+    dut._log.info(f"{len(words)} searches at {name}, {moves} moved by the last window")
+    return misses, searches
+
+
+EVERY_EIGHTH = [(24, k << 17) for k in range(8)] + [(25, 0)]
+
+
+@cocotb.test()
+async def bank_search_sweep_tt(dut):
+    """Words from 24.0 to 25.0 at tt, each written after the last search: every band sits within 0.75 %.
+
+    The last word sits 0.7 % under band 7 at vmid, so the SAR ends on band 7 and the last window must
+    move to band 8.
+    """
+    parameters = corner("tt")
+    under = parameters.frequency(7, parameters.vmid)[0] / 1.007 / REFERENCE_HZ
+    words = EVERY_EIGHTH + [(24, round((under - 24) * 2**20))]
+    misses, searches = await sweep_words(dut, "tt", words)
     assert not misses, f"band more than 0.75 % off for words {misses}"
-    assert band != searched, "the last window left band 7 in place"
+    assert searches[-1][1] != searches[-1][0], "the last window left band 7 in place"
+
+
+@cocotb.test()
+async def bank_search_sweep_ss(dut):
+    """Words from 24.0 to 25.0 at ss: every band sits within 0.75 % and no search fails."""
+    misses, _ = await sweep_words(dut, "ss", EVERY_EIGHTH)
+    assert not misses, f"band more than 0.75 % off or cal_fail for words {misses}"
+
+
+@cocotb.test()
+async def bank_search_sweep_ff(dut):
+    """Words from 24.0 to 25.0 at ff: every band sits within 0.75 % and no search fails."""
+    misses, _ = await sweep_words(dut, "ff", EVERY_EIGHTH)
+    assert not misses, f"band more than 0.75 % off or cal_fail for words {misses}"
 
 
 async def check_dead_pump(dut, residue):
@@ -350,6 +389,14 @@ async def target_outside_bands(dut):
     parameters = corner("tt", band_scale=0.9)
     status = await check_calibration_fails(dut, parameters, 25, 0, "target above every band")
     assert status["band"] == 0, f"band {status['band']}, not the highest-frequency band 0"
+
+
+@cocotb.test()
+async def target_below_bands(dut):
+    """Target below every band: cal_fail rises, lock stays low, band 15 stays."""
+    parameters = corner("tt", band_scale=1.1)
+    status = await check_calibration_fails(dut, parameters, 24, 0, "target below every band")
+    assert status["band"] == 15, f"band {status['band']}, not the lowest-frequency band 15"
 
 
 async def check_trim_ends_at(dut, zero_code, expected):
