@@ -87,6 +87,20 @@ Short count windows in the oscillator bench
    six digits. The 1 µA step moves the tank by only about 45 ppm, so the figure is good to about
    10 %. Which state of the run before caused the move was not isolated.
 
+Top band short of 2.50 GHz at ss
+   With the tank loaded as in the top level (the divider and the output buffer, and 12 fF of wire a
+   side), band 0 at vmid read 2.4767 GHz at ss, 0.93 % under 2.50 GHz, and band 15 at vmid read
+   2.4022 GHz at ff (osc bench). The bank search holds vctrl at vmid and fails band 0 when fdiv is more
+   than 0.5 % slow there, so at ss every word above about 24.90 ended in Calibration failed, although
+   band 0 reaches 2.50 GHz at about 1.06 V (logic bench, start_up_ss_top). The osc bench had loaded
+   the tank with two stand-in input pairs and none of the top level's wires, which read the bands
+   about 0.5 % high at ss. Its bank spanned 15.0 % at vmid at tt, where the range over the corners'
+   spread needs 16.2 %, so no shift of the fixed capacitor could serve both ends. The bank's
+   capacitors are now 9.3 % larger (LSB 88 fF a side) and the fixed capacitor is 1.39 pF, so that
+   band 0 at vmid holds 2.5059 GHz at ss and band 15 2.3948 GHz at ff. The rows band_top_at_vmid and
+   band_bottom_at_vmid hold each end at 2.50 and 2.40 GHz, and the osc bench loads the tank as the
+   top level does.
+
 Output buffer
 -------------
 

@@ -98,33 +98,37 @@ xin3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=
 
 * Capacitor bank
 * A set bit puts its capacitors in, so a higher band code gives a lower frequency.
-* The LSB is 80 fF a side (about 1 % a band at tt). Switch width is 6 um per LSB with 6 um fingers,
-* because 3 um fingers at W=6 fail the ff model's parameter check.
+* The LSB is 88 fF a side (about 1 % a band at tt). The bank spans 2.2624 to 2.6396 GHz at vmid at tt,
+* 16.7 %, where 2.40 to 2.50 GHz over the corners' spread needs 16.2 %. At 81 fF it spanned 15.0 %, and
+* band 0 at vmid fell 0.93 % short of 2.50 GHz at ss (osc bench).
+* Switch width is 6 um per LSB with 6 um fingers, because 3 um fingers at W=6 fail the ff model's
+* parameter check.
 * The 20 kohm feeds hold an open switch's nodes at the 1.15 V tap to shrink its junction capacitance.
-xcbp0 outp bp0 sky130_fd_pr__cap_mim_m3_1 w=6.175 l=6.175
-xcbn0 outn bn0 sky130_fd_pr__cap_mim_m3_1 w=6.175 l=6.175
+xcbp0 outp bp0 sky130_fd_pr__cap_mim_m3_1 w=6.457 l=6.457
+xcbn0 outn bn0 sky130_fd_pr__cap_mim_m3_1 w=6.457 l=6.457
 xms0 bp0 band0 bn0 vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrsp0 bp0 bandb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrsn0 bn0 bandb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xcbp1 outp bp1 sky130_fd_pr__cap_mim_m3_1 w=8.794 l=8.794
-xcbn1 outn bn1 sky130_fd_pr__cap_mim_m3_1 w=8.794 l=8.794
+xcbp1 outp bp1 sky130_fd_pr__cap_mim_m3_1 w=9.196 l=9.196
+xcbn1 outn bn1 sky130_fd_pr__cap_mim_m3_1 w=9.196 l=9.196
 xms1 bp1 band1 bn1 vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xrsp1 bp1 bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrsn1 bn1 bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xcbp2 outp bp2 sky130_fd_pr__cap_mim_m3_1 w=12.499 l=12.499
-xcbn2 outn bn2 sky130_fd_pr__cap_mim_m3_1 w=12.499 l=12.499
+xcbp2 outp bp2 sky130_fd_pr__cap_mim_m3_1 w=13.070 l=13.070
+xcbn2 outn bn2 sky130_fd_pr__cap_mim_m3_1 w=13.070 l=13.070
 xms2 bp2 band2 bn2 vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xrsp2 bp2 bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrsn2 bn2 bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xcbp3 outp bp3 sky130_fd_pr__cap_mim_m3_1 w=17.739 l=17.739
-xcbn3 outn bn3 sky130_fd_pr__cap_mim_m3_1 w=17.739 l=17.739
+xcbp3 outp bp3 sky130_fd_pr__cap_mim_m3_1 w=18.549 l=18.549
+xcbn3 outn bn3 sky130_fd_pr__cap_mim_m3_1 w=18.549 l=18.549
 xms3 bp3 band3 bn3 vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xrsp3 bp3 bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrsn3 bn3 bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * Fixed tank capacitance
-* 1.43 pF puts band 0 near 2.68 GHz at tt, so that ss still reaches 2.53 GHz and ff 2.37 GHz.
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
+* 1.39 pF centres the bank on the range over the corners: at vmid band 0 holds 2.5059 GHz at ss and band
+* 15 2.3948 GHz at ff (osc bench), each about 0.2 % past the end of the range.
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=26.22 l=26.22
 
 * Wire loads
 cw_outp outp vss 20f
