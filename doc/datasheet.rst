@@ -11,8 +11,10 @@ Operation
 
 The oscillator is a cross-coupled NMOS pair on a 2 nH coil, tuned coarsely by a 4-bit MIM bank and
 finely by pfet_01v8 varactors. The varactors sit behind a 5 kΩ tuning input, which is the loop's
-third pole, and their bias taps are referred to vss and decoupled. A four-cell 2/3 divider divides
-the oscillator by 21 to 29, and a tri-state PFD compares the divided clock with the reference. The
+third pole, and their bias taps are referred to vss and decoupled. With vctrl at vmid the bank spans
+2.2624 to 2.6396 GHz at tt, 16.7 %, and Kv in the bands that serve 2.40 and 2.50 GHz is 71.7 to
+113.7 MHz/V over 0.45 to 1.25 V at tt, ss and ff (osc bench with the top level's tank load, schematic,
+commit bba2793). A four-cell 2/3 divider divides the oscillator by 21 to 29, and a tri-state PFD compares the divided clock with the reference. The
 charge pump drives a passive filter (C1 68 pF, R1 17.5 kΩ, C2 1 pF) whose output is vctrl.
 
 The charge pump is the one block drawn. Its UP source with the five trim sources and its mirror diode,
@@ -429,6 +431,13 @@ capacitance. After the four bits a fifth window moves the band by one if fdiv is
 Each window takes 165 cycles, so the search ends 825 cycles after it starts, and it sets the Search
 length.
 
+Note that a band within about 0.6 % of the target moves fdiv by less than one count over a window, so
+the fit then reads 0 to 0.94 % by where the count's one step falls. The last window can therefore move
+a band that sits close to the target and leave the next one up to a band step away (about 1.2 % at
+the top of the bank). In the logic bench the word 24.125 at tt ends 0.80 % off in this way
+(``runs/logic.md``). The settling figure is therefore taken from a residue of the largest band step
+around the bands that the range uses, 1.34 % at ss in the model bench's table.
+
 The pump trim runs a 5-bit SAR over trim[4:0] from code 16. In calibration both PFD inputs take the
 reference through the PFD's select, so each cycle gives an UP and a DN pulse of the reset width, and the
 pump drives a 0.5 pF capacitor in place of the filter. For each bit, zero is high for 8 cycles while
@@ -465,15 +474,22 @@ cal_fail is set when the sequencer enters Calibration failed (state 7), which it
 Search if either search failed:
 
 - the bank search's last window finds fdiv more than 0.5 % fast with the band already at 15, or more
-  than 0.5 % slow with the band at 0, so the target lies outside every band;
+  than 0.5 % slow with the band at 0, with vctrl held at vmid;
 - the pump trim ends at code 0 or 31.
+
+The bank is sized so that every legal word passes the first test. With vctrl at vmid, band 0 runs at
+2.5059 GHz or more and band 15 at 2.3948 GHz or less at tt, ss and ff (rows band_top_at_vmid and
+band_bottom_at_vmid, osc bench, schematic, commit bba2793), and at the four corner crossings band 0
+holds 2.5105 GHz or more and band 15 2.3890 GHz or less (``runs/osc.md``). A word fails only when its
+target lies more than 0.5 % beyond the end band at vmid, which the logic bench's cases
+target_outside_bands and target_below_bands show with every band scaled by 0.9 and 1.1.
 
 In that state pre stays high and holds vctrl at vmid, cal is low, lock stays low, and the last band
 and trim codes stay on their pins. You read cal_fail at STATUS bit 1, with state 7 in STATUS bits
 15:12 and the codes in the band and trim fields. It stays set until the next legal FREQ write, which
 restarts the sequence from Precharge, or until reset. An enabled override skips its search, which
-then cannot fail. The logic bench's cases target_outside_bands, trim_end_low and trim_end_high end
-with cal_fail set, lock low and the end code held (``runs/logic.md``).
+then cannot fail. The logic bench's cases target_outside_bands, target_below_bands, trim_end_low and
+trim_end_high end with cal_fail set, lock low and the end code held (``runs/logic.md``).
 
 Lock flag
 ---------
@@ -482,8 +498,8 @@ Lock rises after 1024 consecutive reference cycles in which the cumulative count
 reference stays within ±1 and neither lock-window flag is set. Any miss restarts the count. Lock falls
 when the count moves by 3 from its value at lock, and the detector then counts 1024 clean cycles
 again. Loss of lock does not rerun calibration. The lock flag must not rise while the output is
-still off frequency, and in the logic bench at ss it rises only after the model's 1 µs mean frequency
-is within 1 ppm.
+still off frequency, and in the logic bench at ss it rises only after the model's 1 µs mean frequency,
+with the quantization removed, is within 1 ppm.
 
 Two kit flip-flops in the PFD sample UP on the reference edge and DN on the divided edge, each
 delayed by a chain of kit delay cells (2.32, 2.86 and 1.76 ns at tt, ss and ff, row pfd_lock_window,

@@ -988,6 +988,15 @@ Bank search and lock detector arithmetic
    cycle, and the logic bench's log in the CI run of b85112c matches that of 73f07b5 to the
    picosecond, apart from file paths and wall times.
 
+Last window moved a band that sat on the target
+   With the bank widened for its ends, bank_search_sweep_tt ended 24.125 on band 9 at −0.80 %, where
+   band 8 sat at +0.18 % (logic bench). Such an offset moves fdiv by 0.3 of a count over the
+   160-cycle window, so the count steps at most once there, and the fit of a single step reads 0 to
+   0.94 % by where it falls. The last window read band 8 beyond 0.5 % and moved it. The bank's change
+   only moved the words onto such a tie. Not fixed: a last window long enough to resolve 0.5 %
+   (about 500 cycles) would push settling past 20 µs at ss, so it needs a finer count or a shorter
+   search before it. The case stays as a listed miss.
+
 Noise and spurs
 ---------------
 

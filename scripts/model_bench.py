@@ -82,7 +82,8 @@ SEARCH_WINDOWS = 5
 SEARCH_CYCLES = 160
 RESIDUE = 0.0075
 # The search runs at both ends of the range and at the loop cases' word, and a failed search's
-# residue counts too, because the loop would have to pull in from it
+# residue counts too, because the loop would have to pull in from it. Settling starts from the worst
+# of these, 0.75 % and the largest band step around the bands picked.
 SEARCH_WORDS = (24.0, INTEGER + FRACTION / 2**20, 25.0)
 SEARCH_MARGIN = 0.005
 SETTLE_CYCLES = 2000
@@ -544,6 +545,21 @@ def bank_search(band_hz, target_hz):
     return code, band_hz[code] / target_hz - 1, True
 
 
+def largest_step(band_hz, first, last):
+    """Largest relative step between neighbouring bands from first to last, clipped to the bank.
+
+    The last window's fit resolves one count in 160, so near a tie it can leave the band next to the
+    nearest one, a whole step from the target.
+    """
+    first, last = max(first, 0), min(last, BANDS - 1)
+    if last <= first:
+        raise BenchError(f"no neighbouring bands between {first} and {last}")
+    steps = [band_hz[k] / band_hz[k + 1] - 1 for k in range(first, last)]
+    if not all(np.isfinite(step) and step > 0 for step in steps):
+        raise BenchError(f"band frequencies do not fall with the code between bands {first} and {last}")
+    return max(steps)
+
+
 def settle_from_residue(params, pump_charge, vmid_v, residue):
     """Closed-loop settling from a frequency residue, quantization removed, in seconds after the loop closes."""
     ratio = TARGET_HZ / REFERENCE_HZ
@@ -837,18 +853,22 @@ def model_figures(folder, fields, corner, vdd, netlist):
     # Pick the band for the target as the search does
     at_vmid = [np.interp(vmid, OSC_ENDS_V, [table[(k, round(v * 1000))] for v in OSC_ENDS_V]) for k in range(BANDS)]
     residues = []
+    picked = []
     for word in SEARCH_WORDS:
         chosen, residue, passed = bank_search(at_vmid, word * REFERENCE_HZ)
         log(f"bank search for {word:.6f} picks band {chosen}, {residue * 100:+.3f} % from the target at vmid"
             + ("" if passed else ", and fails"))
         residues.append(residue)
+        picked.append(chosen)
     residue = max(residues, key=abs)
     print(f"search_residue_pct = {residue * 100:.3f}")
+    step = largest_step(at_vmid, min(picked) - 1, max(picked) + 1)
+    print(f"band_step_pct = {step * 100:.3f}")
 
     # Settle from the worst residue with the nonlinear cycle model
     started = time.process_time()
     pump_charge = charge_curve(middle["offset_s"], middle["charge_c"])
-    worst_residue = max(RESIDUE, abs(residue))
+    worst_residue = max(RESIDUE, abs(residue), step)
     search_s = SEARCH_WINDOWS * SEARCH_CYCLES * PERIOD_S
     settles = []
     for end in OSC_ENDS_V:

@@ -322,6 +322,35 @@ def test_bank_search_fails_beyond_either_end():
     assert (code, passed) == (0, True)
 
 
+def test_largest_step_between_neighbours():
+    # Steps of 1 % everywhere but 2 % from band 5 to band 6
+    bands = [2.6e9]
+    for k in range(15):
+        bands.append(bands[-1] / (1.02 if k == 5 else 1.01))
+    assert model_bench.largest_step(bands, 4, 7) == pytest.approx(0.02)
+    assert model_bench.largest_step(bands, 0, 5) == pytest.approx(0.01)
+    # Clipped to the bank at both ends
+    assert model_bench.largest_step(bands, -1, 16) == pytest.approx(0.02)
+    # The wide step found at the first pair of the range as well as at its last
+    first = [2.6e9]
+    for k in range(15):
+        first.append(first[-1] / (1.02 if k == 0 else 1.01))
+    assert model_bench.largest_step(first, 0, 6) == pytest.approx(0.02)
+    assert model_bench.largest_step(bands, 0, 6) == pytest.approx(0.02)
+
+
+def test_largest_step_refuses_a_garbled_table():
+    bands = [2.6e9 / 1.01 ** k for k in range(16)]
+    bands[3] = bands[2]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.largest_step(bands, 0, 5)
+    bands[3] = float("nan")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.largest_step(bands, 0, 5)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.largest_step(bands, 15, 16)
+
+
 def test_bandwidth_margin_picks_the_nearer_limit():
     cases = [{"name": "narrow", "bandwidth_margin": model_bench.bandwidth_margin(0.75e6)},
              {"name": "middle", "bandwidth_margin": model_bench.bandwidth_margin(1.0e6)},

@@ -268,7 +268,7 @@ loop model's response from the same state.
 
 | Bench | Command or deck | Rows |
 |---|---|---|
-| osc | `benches/osc.sp` | band_low, band_high, band_overlap; prints Kv, tail sensitivity, supply pushing |
+| osc | `benches/osc.sp` | band_low, band_high, band_overlap, band_top_at_vmid, band_bottom_at_vmid, with the top level's tank load; prints Kv, tail sensitivity, supply pushing |
 | pump | `benches/pump.sp` | static_phase_error (read in lock), static_phase_error_untrimmed, pump_static_mismatch (tt in `signoff/pump.toml`, ss and ff in `signoff/synth.toml`) |
 | pump_cal | `benches/pump_cal.sp` | pump_cal_flip |
 | outbuf | `benches/outbuf.sp` | duty_cycle |

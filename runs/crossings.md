@@ -123,6 +123,11 @@ The three oscillator rows hold at every crossing. The tightest are band_high at 
 78.2 to 105.8 MHz/V most at ff_hot_low, where one 0.1 V step of the two curve bands falls to
 61.3 MHz/V.
 
+The table above is of the earlier bank with the osc bench's stand-in tank load. With the top level's
+load and the bank widened for its ends, band 0 at vmid holds 2.5105 and 2.5173 GHz at ss_cold and
+tt_rc_high and band 15 at vmid 2.3809 and 2.3890 GHz at ff_hot_low and tt_rc_low, inside the ss and ff
+figures (`runs/osc.md`, The bank's ends with the top level's tank load).
+
 ## PFD
 
 `signoff sim runs/crossings.toml pfd_window --corner ss_cold,ff_hot_low,tt_rc_high,tt_rc_low -j 1 --out build/cross_pfd_window`, 206 s of CPU for the four crossings.

@@ -86,3 +86,44 @@ bank search's 825, and the start-up lengths are those of the bank search as befo
 charge sits 0.004 codes below the midpoint of 13 and 14 and the trim ended at 14, so in the model the
 decision's midpoint lies a little below 13.5. One cycle more at either code moves it by 1/64 of a code
 (0.016); how many cycles of each code the model's comparator had counted at the decision was not traced.
+
+## The bank's ends
+
+The tables of `tests/cases/logic_*.json` were written again by `scripts/logic_corners.py` from osc bench
+runs with the top level's tank load and from nominal pump bench runs (`signoff sim signoff/synth.toml
+pump --corner C --samples 0`) of the same tree. Five cases were added: start_up_ss_top (25.0 at ss),
+start_up_ff_bottom (24.0 at ff), bank_search_sweep_ss and bank_search_sweep_ff (24.0 to 25.0 in
+eighths), and target_below_bands (tt with every band 10 % high, word 24.0). Each row is `python3
+scripts/logic_bench.py` with the project's venv on the PATH, on an 8-core machine with osc benches beside
+it.
+
+| Tables from | Cases | Failures | CPU (min) | Listed misses |
+|---|---|---|---|---|
+| the earlier bank (commit cf24d90), ten of the cases | 10 | 2 | 0.76 | start_up_ss_top, bank_search_sweep_ss |
+| the widened bank (commit bba2793), every case | 26 | 1 | 1.12 | bank_search_sweep_tt |
+
+On the earlier bank start_up_ss_top ended in Calibration failed with band 0 at −0.85 % at vmid, and
+the ss sweep missed 24.75 (band 1 at −0.96 %), 24.875 and 25.0. On the widened bank:
+
+| Case | Result |
+|---|---|
+| start_up_tt (24 + 1/512) | band 9 (nearest, −0.30 %), trim 14 (bench 13), lock 19.59 µs, 1 ppm from 14.96 µs |
+| start_up_ss (24.5) | band 2 (nearest, −0.12 %), trim 11 (bench 11), lock 19.52 µs, 1 ppm from 15.31 µs |
+| start_up_ff (25.0) | band 10 (nearest, +0.14 %), trim 14 (bench 14), lock 19.42 µs, 1 ppm from 13.87 µs |
+| start_up_ss_top (25.0) | band 0 (nearest, +0.32 %), trim 11, lock 19.37 µs, 1 ppm from 18.67 µs |
+| start_up_ff_bottom (24.0) | band 15 (nearest, −0.21 %), trim 14, lock 19.49 µs, 1 ppm from 14.17 µs |
+| bank_search_sweep_ss | nine words, every band the nearest, within 0.59 % |
+| bank_search_sweep_ff | nine words, within 0.47 %, 24.25 on band 13 at +0.47 % where band 14 sits at −0.41 % |
+| bank_search_sweep_tt | **24.125 on band 9 at −0.80 %**, where band 8 sits at +0.18 %; every other word on the nearest band within 0.38 % |
+| target_outside_bands, target_below_bands | cal_fail, band 0 and band 15 held, lock low |
+
+The 1 ppm times are of the 1 µs mean frequency with the modulator's quantization removed, counted
+from the start of the run with rst_n released at 0.04 µs.
+
+The tt sweep's miss is the search's resolution and not the bank. A scratch case traced the last
+window's edge counts for 24.125 at tt from four starting phases. Band 8 at +0.18 % read fast beyond
+0.5 % in the three where the count's one boundary, which the modulator smears over a few dozen
+cycles, fell well inside the window, and inside 0.5 % in the one where it fell in the window's last
+fifth. The fit of a count that steps once reads 0 to 0.94 % according to where the
+step falls, whatever the offset under one count, so the 0.5 % rule can move a band that sits nearly on
+the target and leave a residue of up to one band step (about 1.2 % at the top of the bank).

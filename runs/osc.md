@@ -62,6 +62,59 @@ with both. A single 16.5 ns run of bias block and oscillator took 3.9 s against 
 each). The new bias block has 43 transistors against 29, and transistor evaluation dominates these
 runs.
 
+## The bank's ends with the top level's tank load
+
+The osc bench now loads the tank with the divider and output buffer instances and the top level's
+12 fF of wire a side, in place of two stand-in input pairs, and prints band 0 and band 15 with vctrl at
+vmid (half the supply), where the bank search judges them. Runs are `signoff sim
+signoff/synth.toml osc --corner C -j 1` (tt, ss, ff) and `signoff sim runs/crossings.toml osc --corner C
+-j 1` (crossings), on the schematic. The search fails band 0 when its window finds fdiv more than 0.5 %
+slow at vmid and band 15 when it finds it more than 0.5 % fast, and the rows band_top_at_vmid and
+band_bottom_at_vmid ask for 2.50 and 2.40 GHz there.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band_high with the stand-in pairs (commit 1128a2f), GHz | 2.6628 | 2.5294 | 2.7843 |
+| band_high with the top level's load, bank as before (commit cf24d90), GHz | 2.6491 | 2.5163 | 2.7726 |
+| band 0 at vmid, bank as before, GHz | 2.6098 | **2.4767** | 2.7389 |
+| band 15 at vmid, bank as before, GHz | 2.2696 | 2.1414 | **2.4022** |
+| band 0 at vmid, bank 9.3 % larger and 1.39 pF fixed (commit bba2793), GHz | 2.6396 | 2.5059 | 2.7677 |
+| band 15 at vmid, the same, GHz | 2.2624 | 2.1346 | 2.3948 |
+| band_low, the same, GHz | 2.2302 | 2.1112 | 2.3560 |
+| band_high, the same, GHz | 2.6803 | 2.5468 | 2.8022 |
+| band_overlap, the same, % | 64.3 | 60.9 | 64.7 |
+| bands at 2.40 and 2.50 GHz, the same | 9, 5 | 4, 0 | 14, 10 |
+| kv_min_mhz_per_v, kv_max_mhz_per_v, the same | 76.0, 106.1 | 77.2, 113.7 | 71.7, 97.9 |
+
+In commit cf24d90 the runs at tt and ss were made before the divider's flops got their .ic levels, and
+the run at ff with them; at ff without them the third operating point failed gmin and source stepping,
+and the run was stopped. The bank as before spanned 15.0 % at vmid at tt (2.6098 over 2.2696). The
+ratio of ss to tt for band 0 and of ff to tt for band 15 then asks for 16.2 % to put 2.50 GHz in band 0 at
+ss and 2.40 GHz in band 15 at ff, so a shift of the fixed capacitor alone could not serve both ends.
+
+| Attempt | Bank capacitors, fixed capacitor | band 0 at vmid at ss | band 15 at vmid at ff | Run |
+|---|---|---|---|---|
+| 0 | as before, 1.44 pF | 2.4767 | 2.4022 | commit cf24d90 |
+| 1 | 7.3 % larger, 1.40 pF | 2.5005 | 2.3971 | scratch copy of the tree, same bench |
+| 2 | 9.3 % larger, 1.39 pF (adopted) | 2.5059 | 2.3948 | commit bba2793 |
+
+At the crossings, on the adopted bank (scratch copy of the tree with the netlist of bba2793):
+
+| Figure | ss_cold | ff_hot_low | tt_rc_high | tt_rc_low |
+|---|---|---|---|---|
+| band 0 at vmid, GHz | 2.5105 | 2.7700 | 2.5173 | 2.7728 |
+| band 15 at vmid, GHz | 2.1472 | 2.3809 | 2.1480 | 2.3890 |
+| band_low, GHz | 2.1215 | 2.3493 | 2.1194 | 2.3529 |
+| band_high, GHz | 2.5477 | 2.8175 | 2.5541 | 2.8171 |
+| band_overlap, % | 59.6 | 64.5 | 62.7 | 65.1 |
+| kv_min_mhz_per_v, kv_max_mhz_per_v | 70.9, 104.1 | 61.3, 104.8 | 79.0, 111.6 | 74.3, 101.0 |
+
+The tightest ends stay at ss (band 0, 0.24 % over 2.50 GHz) and ff (band 15, 0.22 % under 2.40 GHz).
+The model bench's own oscillator deck, which loads the tank with the first divider cell and the output
+buffer and starts its count 1.5 ns after the kick, reads band 0 at ss 0.56 % lower at 0.45 V and 0.36 %
+lower at 1.25 V than the osc bench, and its search leaves 25.0 at ss on band 0 at −0.14 % at vmid
+(model bench, commit bba2793). Which of the two decks' differences causes that was not traced.
+
 ## Tuning input
 
 The charge of a 10 mV step on vctrl, collected for 60 ns while the tank oscillates in band 7, gives the capacitance that vtune presents (tune bench, 20 fF of vctrl wire taken off).
