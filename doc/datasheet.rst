@@ -546,7 +546,7 @@ Measured figures
 
 The README's results table gives every row with its limit and its figures at tt, ss and ff, whether
 each comes from the model, the schematic or the extracted pump, and the run that made it. The table
-below repeats the specification's binding rows from the CI run of c8cbe16 on a clean clone, with each
+below repeats the specification's binding rows from the CI run of 989f818 on a clean clone, with each
 figure's range over the three corners and their samples.
 
 .. list-table::
@@ -559,37 +559,37 @@ figure's range over the three corners and their samples.
      - Status
    * - band_low
      - ≤ 2.40 GHz
-     - 2.126 to 2.373 GHz
+     - 2.111 to 2.356 GHz
      - schematic
      - met
    * - band_high
      - ≥ 2.50 GHz
-     - 2.529 to 2.786 GHz
+     - 2.547 to 2.802 GHz
      - schematic
      - met
    * - band_overlap
      - ≥ 30 %
-     - 64.34 to 67.71 %
+     - 60.88 to 64.68 %
      - schematic
      - met
    * - bandwidth
      - 0.7 to 1.4 MHz
-     - 0.8263 to 1.206 MHz
+     - 0.8546 to 1.225 MHz
      - model
      - met
    * - peaking
      - ≤ 2.0 dB
-     - 1.064 to 1.594 dB
+     - 1.040 to 1.599 dB
      - model
      - met
    * - jitter (ss, fraction 1/512)
      - ≤ 2.5 ps
-     - 2.305 ps, an estimate
+     - 2.333 ps, an estimate
      - model
      - met
    * - fractional_spur
      - ≤ −42 dBc
-     - −39.59 to −39.04 dBc
+     - −39.56 to −39.04 dBc
      - model
      - missed
    * - static_phase_error
@@ -604,7 +604,8 @@ figure's range over the three corners and their samples.
      - met
    * - settling
      - ≤ 20 µs
-     - 14.16 to 19.03 µs
+     - 14.32 to 19.80 µs with the modulator's quantization removed. With it, the 1 µs mean wanders by
+       1.58 to 1.71 ppm rms in lock (wander_ppm_rms).
      - model
      - met
    * - power (tt)
@@ -614,12 +615,12 @@ figure's range over the three corners and their samples.
      - met
    * - lock
      - ≤ 10 ppm
-     - 0.277 to 2.063 ppm
+     - 0.518 to 1.733 ppm
      - extracted pump
      - met
    * - model_agreement
      - ≤ 20 %
-     - 1.31 to 3.42 %
+     - 1.80 to 2.84 %
      - model and extracted pump
      - met
 

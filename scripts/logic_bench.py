@@ -32,6 +32,8 @@ VERILATOR_ERROR_LIMIT = 10**9
 SIMULATOR_LINE = re.compile(r"^(ERROR: |\s*Time: |\[\d+\] %Error: \S+ Assertion failed in \S+: modulator output "
                             r"|-Info: \S+ Verilog \$stop, ignored due to \+verilator\+error\+limit$"
                             r"|- \S+ Verilog \$finish$)")
+# Cases of the lock detector: a dead pump, a railed vctrl and lock after settling
+LOCK_CASES = ("dead_pump_200_ppm", "dead_pump_900_ppm", "vctrl_rail_low", "vctrl_rail_high", "lock_after_settling_ss")
 # Seed cocotb's random with a constant (COCOTB_RANDOM_SEED), because it otherwise comes from the clock
 LOGIC_SEED = 1
 
@@ -153,6 +155,17 @@ def read_results(path):
     return len(cases), failed
 
 
+def group_failures(path, group):
+    """Failed cases of group in cocotb's JUnit file, failing when one of them was not run."""
+    import xml.etree.ElementTree as ElementTree
+
+    run = {case.get("name"): case for case in ElementTree.parse(path).getroot().findall(".//testcase")}
+    missing = [name for name in group if name not in run]
+    if missing:
+        raise ValueError(f"{path}: cases {', '.join(missing)} were not run")
+    return sum(1 for name in group if run[name].find("failure") is not None or run[name].find("error") is not None)
+
+
 def declared_cases():
     """Number of cocotb cases in the test module."""
     return (LOGIC_TESTS / "logic_cases.py").read_text().count("@cocotb.test()")
@@ -171,7 +184,9 @@ def run_logic_cases(folder, testcase=None):
                           seed=LOGIC_SEED,
                           extra_env={"PYTHONPATH": os.pathsep.join([str(ROOT), str(LOGIC_TESTS)]),
                                      "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"})
-    return read_results(results)
+    cases, failed = read_results(results)
+    lock_failed = group_failures(results, LOCK_CASES) if testcase is None else None
+    return cases, failed, lock_failed
 
 
 def main(arguments=None):
@@ -185,7 +200,7 @@ def main(arguments=None):
         checked, unknown = compare_all(icarus, four_state_cases(cases), "Icarus: ")
         mismatches += unknown
         print("running the logic cases around the loop model", flush=True)
-        cases, failed = run_logic_cases(folder, arguments or None)
+        cases, failed, lock_failed = run_logic_cases(folder, arguments or None)
     if not arguments and cases != declared_cases():
         raise RuntimeError(f"{cases} cases reported, {declared_cases()} declared")
     for name in failed:
@@ -195,6 +210,8 @@ def main(arguments=None):
     print(f"modulator_mismatches = {mismatches}")
     print(f"cases = {cases}")
     print(f"failures = {len(failed)}")
+    if lock_failed is not None:
+        print(f"lock_failures = {lock_failed}")
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {sum(u.ru_utime + u.ru_stime for u in usage) / 60:.2f}")
     return 0

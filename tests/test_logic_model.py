@@ -188,6 +188,17 @@ def test_results_count_cases_and_failures(tmp_path):
     assert failed == ["dead_pump_200_ppm", "reset_known"]
 
 
+def test_group_failures_count_only_the_group(tmp_path):
+    body = ('<testcase name="start_up_tt"><failure message="band"/></testcase><testcase name="dead_pump_200_ppm">'
+            '<failure message="lock rose"/></testcase><testcase name="vctrl_rail_low"><error message="crash"/>'
+            '</testcase><testcase name="vctrl_rail_high"/>')
+    path = junit(tmp_path, body)
+    assert logic_bench.group_failures(path, ("dead_pump_200_ppm", "vctrl_rail_low", "vctrl_rail_high")) == 2
+    assert logic_bench.group_failures(path, ("vctrl_rail_high",)) == 0
+    with pytest.raises(ValueError):
+        logic_bench.group_failures(path, ("vctrl_rail_high", "dead_pump_900_ppm"))
+
+
 def test_results_reject_empty_or_garbled(tmp_path):
     with pytest.raises(ValueError):
         logic_bench.read_results(junit(tmp_path, ""))

@@ -523,3 +523,22 @@ F). With chgtol at 0.1 fC the deck stays within 0.05 fC of the reference at ever
 gear) was tried with the same chgtol at its nominal tt run and had not finished its first 5 ns
 trial after four minutes, so it keeps the default; its figures carry a step error of about 1 to 2
 ps of static phase error (its 100 ps against 20 ps limit, `runs/ci.md`).
+
+## Settling from the search's residue at the range's ends
+
+The bank search in the model now follows the logic's end rule (a last window that moves one band past
+0.5 %, or fails at the end of the bank) and runs at 24.0, 24 + 1/512 and 25.0. Because the logic's last
+window resolves one count in 160, it can leave the band next to the nearest one (`runs/logic.md`), so
+settling starts from the worst of 0.75 %, those three residues and the largest step between
+neighbouring bands around the bands picked (band_step_pct). Runs on the widened bank, `signoff sim
+signoff/synth.toml model --corner C -j 1`, on the schematic with the merged extracted pump.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| worst search residue at vmid, % | −0.492 | +0.246 | +0.469 |
+| band_step_pct | 1.077 | 1.336 | 1.010 |
+| settle_us from 0.75 % (commit bba2793) | 16.46 | 19.04 | 14.15 |
+| settle_us from the band step (commit 989f818) | 16.81 | 19.80 | 14.32 |
+| wander_ppm_rms | 1.713 | 1.669 | 1.582 |
+
+A scratch copy of the tree with the residue fixed at 1.2 % gave 19.66 µs at ss.
