@@ -546,7 +546,7 @@ Measured figures
 
 The README's results table gives every row with its limit and its figures at tt, ss and ff, whether
 each comes from the model, the schematic or the extracted pump, and the run that made it. The table
-below repeats the specification's binding rows from the CI run of 989f818 on a clean clone, with each
+below repeats the specification's binding rows from the CI run of b64d3e5 on a clean clone, with each
 figure's range over the three corners and their samples.
 
 .. list-table::

@@ -31,6 +31,8 @@ wall time and CPU are what `.ci/run` prints at its end (bash's `times`, the shel
 | c8cbe16 | pump.toml: SIGNOFF OPEN (lock, drc, lvs, pex pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF FAIL, spec 51 of 55 items passed: the jitter row was met (2.305 ps at ss) under its pending row, which signoff then counts as a failure; every failed row on the pending list; faults 4 of 4 caught; exit status 2 | 15 min 42 s | 90.3 min, 262.6 units (reference 20.63 s) | 389 tests passed. The loop bench met every row at tt, ss and ff with the divider's state as a .nodeset guess. pfd_width_mismatch and pfd_lock_offset met at every corner with the pins' receivers and the chip's sources (−0.42 to 0.48 %, −2.96 to 4.31 ps). No bench reached its time-out. CPU by bench: loop 10.12 / 9.05 / 12.45 (settling run 5.25 to 6.28 a corner, against 4.5 to 4.7 before the pins' sources), flow 12.33, model 1.79 / 2.18 / 1.99, loop_gain 1.56, logic 0.95; pump bench 4.0 CPU minutes at tt and 8.4 at ss and ff together, pump_cal 7.5, from the ngspice logs. The jitter row was then taken off the pending list |
 | 54090aa | pump.toml: SIGNOFF OPEN (lock, drc, lvs, pex pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF OPEN, spec 51 of 54 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 14 min 33 s | 83.7 min, 267.4 units (reference 18.78 s) | 393 tests passed. The same benches as c8cbe16, and the results table equals its own. No bench reached its time-out. CPU by bench: loop 9.45 / 8.70 / 10.78 (settling run 4.60 to 5.24 a corner), flow 10.12, model 1.87 / 2.37 / 2.08, loop_gain 1.11, logic 1.07; pump bench 4.5 CPU minutes at tt and 9.1 at ss and ff together, pump_cal 6.2, from the ngspice logs. The CPU minutes lie inside the 81.5 to 85.7 of the runs of 07b19a7 to 7da8ffd, before the pins' receivers, and the units above their 239.8 to 262.1, because the reference's own run took 18.78 s against 19.49 to 20.97 s |
 | e10edc4 | pump.toml: SIGNOFF OPEN (lock, drc, lvs, pex pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF OPEN, spec 51 of 54 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 15 min 36 s | 86.6 min, 267.0 units (reference 19.47 s) | 393 tests passed. The product as in 54090aa; docs, runs, pending reasons and design notes changed since. No bench reached its time-out. CPU by bench: loop 9.34 / 8.24 / 10.97 (settling run 4.45 to 5.50, ten-cycle run 2.01 to 3.01 a corner), flow 10.61, model 1.70 / 2.17 / 1.90, loop_gain 1.21, logic 1.05; pump bench 4.7 CPU minutes at tt and 10.0 at ss and ff together, pump_cal 6.6, from the ngspice logs. The units are again above the 262 of the runs before the pins' receivers |
+| 989f818 | pump.toml: SIGNOFF OPEN (lock, drc, lvs, pex pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF FAIL, spec 52 of 56 items passed, every failed row on the pending list; faults 3 of 4: lock_window_flags_anded read row logic_bench, which the tt word sweep's listed miss fails without the fault, so it could catch nothing; exit status 2 | 35 min 11 s (spec check 20.5 min, faults 13.0 min) | 167.6 min, 522.7 units (reference 19.24 s) | 397 tests passed. First run with the top level's tank load in the osc bench and the widened bank. No bench reached its time-out. The loop bench took 18.92 / 16.59 / 20.01 CPU minutes at tt / ss / ff (settling run 9.05 to 9.72, ten cycles 4.35 to 6.43), where the same decks took 9.76 / 8.58 / 10.89 run three at a time on the same machine an hour before (signoff sim signoff/synth.toml loop --corner tt,ss,ff -j 3, commit 989f818's tree less its model change); the osc bench took 3.2 / 3.1 / 5.1 CPU minutes alone at tt / ss / ff, against about 2.1 / 2.1 / 2.6 before the divider and buffer load, and it runs again at three corners under its fault. Why the loop decks' CPU doubled in this run was not traced; the machine's clock jumped several times that hour |
+| b64d3e5 | pump.toml: SIGNOFF OPEN (lock, drc, lvs, pex pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF OPEN, spec 53 of 57 items passed, every failed row on the pending list; faults 4 of 4 caught, lock_window_flags_anded on row logic_lock_cases; exit status 0 | 27 min 51 s (spec check 13.6 min, faults 12.7 min) | 116.2 min, 376.5 units (reference 18.52 s) | 398 tests passed. No bench reached its time-out. Every figure of the results table equals that of 989f818. CPU by bench from the command logs: loop 11.08 / 9.91 / 12.78 at tt / ss / ff, flow 11.49, model 1.71 / 2.12 / 2.05, loop_gain 1.19, logic 1.35 |
 
 ## Speed reference
 
