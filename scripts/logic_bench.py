@@ -142,28 +142,29 @@ def four_state_cases(cases, count=FOUR_STATE_CYCLES):
     return [first[plain] for plain in sorted(first)]
 
 
-def read_results(path):
-    """Return the cases run and the names of those that failed, from cocotb's JUnit file."""
+def read_cases_run(path):
+    """{name: failed} for every case in cocotb's JUnit file, failing on a file with no case."""
     import xml.etree.ElementTree as ElementTree
 
-    root = ElementTree.parse(path).getroot()
-    cases = root.findall(".//testcase")
+    cases = ElementTree.parse(path).getroot().findall(".//testcase")
     if not cases:
         raise ValueError(f"no cases in {path}")
-    failed = [case.get("name") for case in cases
-              if case.find("failure") is not None or case.find("error") is not None]
-    return len(cases), failed
+    return {case.get("name"): case.find("failure") is not None or case.find("error") is not None for case in cases}
+
+
+def read_results(path):
+    """Return the cases run and the names of those that failed, from cocotb's JUnit file."""
+    run = read_cases_run(path)
+    return len(run), [name for name, failed in run.items() if failed]
 
 
 def group_failures(path, group):
     """Failed cases of group in cocotb's JUnit file, failing when one of them was not run."""
-    import xml.etree.ElementTree as ElementTree
-
-    run = {case.get("name"): case for case in ElementTree.parse(path).getroot().findall(".//testcase")}
+    run = read_cases_run(path)
     missing = [name for name in group if name not in run]
     if missing:
         raise ValueError(f"{path}: cases {', '.join(missing)} were not run")
-    return sum(1 for name in group if run[name].find("failure") is not None or run[name].find("error") is not None)
+    return sum(run[name] for name in group)
 
 
 def declared_cases():

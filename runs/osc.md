@@ -110,6 +110,9 @@ At the crossings, on the adopted bank (scratch copy of the tree with the netlist
 | kv_min_mhz_per_v, kv_max_mhz_per_v | 70.9, 104.1 | 61.3, 104.8 | 79.0, 111.6 | 74.3, 101.0 |
 
 The tightest ends stay at ss (band 0, 0.24 % over 2.50 GHz) and ff (band 15, 0.22 % under 2.40 GHz).
+The bench integrates at 7 ps with the trapezoidal rule and is not corrected for it, which slows the
+tank by about 0.09 % at 2.40 GHz ((ωh)²/12, worked out, not run). That makes band 0's margin larger and
+band 15's smaller, so band 15 at ff would read about 2.3970 GHz, 0.13 % under 2.40 GHz.
 The model bench's own oscillator deck, which loads the tank with the first divider cell and the output
 buffer and starts its count 1.5 ns after the kick, reads band 0 at ss 0.56 % lower at 0.45 V and 0.36 %
 lower at 1.25 V than the osc bench, and its search leaves 25.0 at ss on band 0 at −0.14 % at vmid
