@@ -34,6 +34,8 @@ SIMULATOR_LINE = re.compile(r"^(ERROR: |\s*Time: |\[\d+\] %Error: \S+ Assertion 
                             r"|- \S+ Verilog \$finish$)")
 # Cases of the lock detector: a dead pump, a railed vctrl and lock after settling
 LOCK_CASES = ("dead_pump_200_ppm", "dead_pump_900_ppm", "vctrl_rail_low", "vctrl_rail_high", "lock_after_settling_ss")
+# Figures that logic cases write, each printed as the bench's own; a full run must give all of them
+CASE_FIGURES = ("settle_last_window_phase_us",)
 # Seed cocotb's random with a constant (COCOTB_RANDOM_SEED), because it otherwise comes from the clock
 LOGIC_SEED = 1
 
@@ -167,6 +169,22 @@ def group_failures(path, group):
     return sum(run[name] for name in group)
 
 
+def read_figures(path):
+    """{name: value} from the lines 'name = value' that the cases wrote, failing on any other line."""
+    figures = {}
+    path = Path(path)
+    if not path.exists():
+        return figures
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        match = re.fullmatch(r"(\w+) = (-?\d+(?:\.\d+)?)", line.strip())
+        if not match:
+            raise ValueError(f"{path}:{number}: unparsed figure line {line!r}")
+        if match[1] in figures:
+            raise ValueError(f"{path}:{number}: figure {match[1]} written twice")
+        figures[match[1]] = float(match[2])
+    return figures
+
+
 def declared_cases():
     """Number of cocotb cases in the test module."""
     return (LOGIC_TESTS / "logic_cases.py").read_text().count("@cocotb.test()")
@@ -178,16 +196,18 @@ def run_logic_cases(folder, testcase=None):
 
     runner = get_runner("icarus")
     build = Path(folder) / "logic"
+    figures = Path(folder) / "figures.txt"
     runner.build(sources=LOGIC_SOURCES, hdl_toplevel="synth_logic", build_dir=build,
                  timescale=("1ns", "1ps"), always=True)
     results = runner.test(test_module="logic_cases", hdl_toplevel="synth_logic", build_dir=build,
                           test_dir=LOGIC_TESTS, testcase=testcase, results_xml=str(build / "results.xml"),
                           seed=LOGIC_SEED,
                           extra_env={"PYTHONPATH": os.pathsep.join([str(ROOT), str(LOGIC_TESTS)]),
-                                     "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"})
+                                     "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1",
+                                     "LOGIC_FIGURES": str(figures)})
     cases, failed = read_results(results)
     lock_failed = group_failures(results, LOCK_CASES) if testcase is None else None
-    return cases, failed, lock_failed
+    return cases, failed, lock_failed, read_figures(figures)
 
 
 def main(arguments=None):
@@ -201,9 +221,12 @@ def main(arguments=None):
         checked, unknown = compare_all(icarus, four_state_cases(cases), "Icarus: ")
         mismatches += unknown
         print("running the logic cases around the loop model", flush=True)
-        cases, failed, lock_failed = run_logic_cases(folder, arguments or None)
+        cases, failed, lock_failed, figures = run_logic_cases(folder, arguments or None)
     if not arguments and cases != declared_cases():
         raise RuntimeError(f"{cases} cases reported, {declared_cases()} declared")
+    missing = [name for name in CASE_FIGURES if name not in figures]
+    if not arguments and missing:
+        raise RuntimeError(f"the cases wrote no figure {', '.join(missing)}")
     for name in failed:
         print(f"listed miss: {name}")
     print(f"modulator_samples = {samples}")
@@ -213,6 +236,8 @@ def main(arguments=None):
     print(f"failures = {len(failed)}")
     if lock_failed is not None:
         print(f"lock_failures = {lock_failed}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {sum(u.ru_utime + u.ru_stime for u in usage) / 60:.2f}")
     return 0

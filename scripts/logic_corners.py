@@ -58,6 +58,7 @@ def corner_parameters(corner, osc_log, pump_log):
     try:
         low = [osc[f"f_lo_b{band}"] * 1e9 for band in range(16)]
         high = [osc[f"f_hi_b{band}"] * 1e9 for band in range(16)]
+        at_vmid = {str(band): osc[f"f_vmid_b{band}"] * 1e9 for band in (0, 15)}
         up, down, code = pump["iup_ua"] * 1e-6, pump["idn_ua"] * 1e-6, int(pump["trim_code"])
     except KeyError as missing:
         raise ValueError(f"{corner}: {missing} not in the bench logs") from None
@@ -70,12 +71,13 @@ def corner_parameters(corner, osc_log, pump_log):
     vdd = SUPPLY[corner]
     return {
         "corner": corner,
-        "sources": [f"signoff sim signoff/synth.toml osc --corner {corner} (f_lo_b*, f_hi_b*)",
+        "sources": [f"signoff sim signoff/synth.toml osc --corner {corner} (f_lo_b*, f_hi_b*, f_vmid_b0, f_vmid_b15)",
                     f"signoff sim signoff/synth.toml pump --corner {corner} --samples 0 "
                     f"(iup_ua, idn_ua, trim_code, trial charges)"],
         "generator": "scripts/logic_corners.py",
         "band_low_hz": low,
         "band_high_hz": high,
+        "band_at_vmid_hz": at_vmid,
         "vdd": vdd,
         "vmid": vdd / 2,
         "icp": down,

@@ -77,9 +77,9 @@ INTEGER = 24
 FRACTION = 2048
 TARGET_HZ = REFERENCE_HZ * (INTEGER + FRACTION / 2**20)
 DIVIDE_RATIOS = (24.0, 25.0)
-START_S = 0.5e-6
-SEARCH_WINDOWS = 5
-SEARCH_CYCLES = 160
+# The sequencer closes the loop 896 reference cycles after rst_n rises (bias wait, precharge, the five
+# search windows and their hand-overs; datasheet, Sequencer), and settling runs from there
+CLOSE_CYCLES = 896
 RESIDUE = 0.0075
 # The search runs at both ends of the range and at the loop cases' word, and a failed search's
 # residue counts too, because the loop would have to pull in from it. Settling starts from the worst
@@ -869,7 +869,7 @@ def model_figures(folder, fields, corner, vdd, netlist):
     started = time.process_time()
     pump_charge = charge_curve(middle["offset_s"], middle["charge_c"])
     worst_residue = max(RESIDUE, abs(residue), step)
-    search_s = SEARCH_WINDOWS * SEARCH_CYCLES * PERIOD_S
+    close_s = CLOSE_CYCLES * PERIOD_S
     settles = []
     for end in OSC_ENDS_V:
         params = loop.LoopParameters(REFERENCE_HZ, TARGET_HZ / REFERENCE_HZ, icp[end], kv[end], pfd_gain, num, den,
@@ -877,7 +877,7 @@ def model_figures(folder, fields, corner, vdd, netlist):
         for sign in (-1, 1):
             closed, _ = settle_from_residue(params, pump_charge, vmid, sign * worst_residue)
             settles.append({"name": f"Kv at {end:.2f} V, residue {sign * worst_residue * 100:+.2f} %",
-                            "settle_s": START_S + search_s + closed})
+                            "settle_s": close_s + closed})
             log(f"settling, {settles[-1]['name']}: {closed * 1e6:.2f} us after close")
     slowest = loop.worst(settles, "settle_s", "max")
     log(f"slowest settling: {slowest['name']}")

@@ -212,3 +212,23 @@ def test_results_reject_empty_or_garbled(tmp_path):
 
 def test_every_case_is_counted():
     assert logic_bench.declared_cases() >= 9
+
+
+def test_case_figures_read_back(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text("settle_last_window_phase_us = 20.160\nother = -1.5\n")
+    assert logic_bench.read_figures(path) == {"settle_last_window_phase_us": 20.16, "other": -1.5}
+    assert logic_bench.read_figures(tmp_path / "absent.txt") == {}
+
+
+def test_case_figures_reject_garbled_or_repeated(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text("settle_last_window_phase_us = 20.1 us\n")
+    with pytest.raises(ValueError):
+        logic_bench.read_figures(path)
+    path.write_text("settle_last_window_phase_us = inf\n")
+    with pytest.raises(ValueError):
+        logic_bench.read_figures(path)
+    path.write_text("a = 1.0\na = 2.0\n")
+    with pytest.raises(ValueError):
+        logic_bench.read_figures(path)

@@ -42,10 +42,30 @@ async def reset_known(dut):
     dut._log.info(f"{checked} output samples known over 400 cycles")
 
 
+def record_figure(name, value):
+    """Append a figure for the logic bench to print, when it names a file for them."""
+    path = os.environ.get("LOGIC_FIGURES")
+    if path:
+        with open(path, "a") as figures:
+            figures.write(f"{name} = {value:.3f}\n")
+
+
 def corner(name, **changes):
     parameters = load_corner(CASES / f"logic_{name}.json")
     for key, value in changes.items():
         setattr(parameters, key, value)
+    return parameters
+
+
+def at_measured_vmid(parameters, band):
+    """Scale the bank so that band's frequency at vmid is the oscillator bench's own reading there.
+
+    The table runs straight between the bench's points at 0.45 and 1.25 V, which misses the tuning
+    curve's bend at vmid (0.08 % high for band 0 at ss).
+    """
+    measured = parameters.extra["band_at_vmid_hz"][str(band)]
+    parameters.band_scale = 1.0
+    parameters.band_scale = measured / parameters.frequency(band, parameters.vmid)[0]
     return parameters
 
 
@@ -77,12 +97,12 @@ def offset_band(parameters, integer, fraction, offset):
     return band
 
 
-async def start_loop(dut, parameters, integer, fraction, duration, control=None, twin=False):
+async def start_loop(dut, parameters, integer, fraction, duration, control=None, twin=False, last_window_shift=0.0):
     """Reset, program the word during the bias wait and run the loop model for duration seconds."""
     await start_inputs(dut)
-    driver = LoopDriver(dut, parameters, dut._log, integer + fraction / 2**20 if twin else None)
+    driver = LoopDriver(dut, parameters, dut._log, integer + fraction / 2**20 if twin else None, last_window_shift)
     task = cocotb.start_soon(driver.run(duration))
-    await release_reset(dut)
+    driver.reset_time = (await release_reset(dut) - driver.origin) * 1e-12
     if control is not None:
         await write_register(dut, CONTROL, control)
     await write_register(dut, FREQ, word(integer, fraction))
@@ -219,6 +239,39 @@ async def sweep_words(dut, name, words):
 
 
 EVERY_EIGHTH = [(24, k << 17) for k in range(8)] + [(25, 0)]
+# Phases of the divided clock at the start of the search's last window, in eighths of a divided period
+LAST_WINDOW_PHASES = [k / 8 for k in range(8)]
+SETTLING_LIMIT_S = 20e-6
+
+
+@cocotb.test()
+async def settling_last_window_phase_ss(dut):
+    """Settling at ss, word 25.0, with the phase at the search's last window in eight steps of a divided period.
+
+    Each start runs from reset with the divider's phase moved on by k/8 of a modulus as the last window
+    starts. Every one must reach the first 1 us window whose mean frequency, quantization removed, stays
+    within 1 ppm within 20 us of rst_n rising. The worst is written for the logic bench's row. Band 0,
+    the one that the search must pick, sits at the oscillator bench's reading at vmid.
+    """
+    parameters = at_measured_vmid(corner("ss"), 0)
+    target = target_hz(25, 0)
+    nearest, errors = parameters.nearest_band(target)
+    worst = 0.0
+    for shift in LAST_WINDOW_PHASES:
+        driver, task = await start_loop(dut, parameters, 25, 0, 28e-6, twin=True, last_window_shift=shift)
+        await task
+        driver.clock.cancel()
+        band = driver.controls["band"]
+        assert driver.twin is not None, f"loop never closed at phase {shift:.3f}"
+        settled, _ = settling_window_end(driver.twin.times, driver.twin.phases, target)
+        after = (settled - driver.reset_time) if settled is not None else float("inf")
+        dut._log.info(f"phase {shift:.3f} of a divided period: band {band} ({errors[band] * 100:+.2f} %, nearest "
+                      f"{nearest}), close {(driver.close_time - driver.reset_time) * 1e6:.2f} us, 1 ppm window "
+                      f"ends {after * 1e6:.2f} us after rst_n")
+        worst = max(worst, after)
+    assert np.isfinite(worst), "a start never settled to 1 ppm within the run"
+    record_figure("settle_last_window_phase_us", worst * 1e6)
+    assert worst <= SETTLING_LIMIT_S, f"settling {worst * 1e6:.2f} us after rst_n at the worst phase, over 20 us"
 
 
 @cocotb.test()

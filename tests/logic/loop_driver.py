@@ -12,6 +12,8 @@ from model.behaviour import REFERENCE_HZ, Loop
 
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 NEVER = math.inf
+# Divided edges over which a shift of the divider's phase is spread
+SHIFT_EDGES = 3
 
 
 def resolved(signal, name):
@@ -63,8 +65,16 @@ class Twin:
 class LoopDriver:
     """Drives ref, fdiv, cmp, up_late and dn_late of synth_logic from the loop model."""
 
-    def __init__(self, dut, parameters, log, mean_modulus=None):
+    def __init__(self, dut, parameters, log, mean_modulus=None, last_window_shift=0.0):
         self.dut = dut
+        # Fraction of a modulus by which the divider's phase is moved on when the search's last window
+        # starts, spread over the first edges of its hand-over so that no divided cycle shrinks by more
+        # than a quarter; a shift of the oscillator's phase there has the same effect on the count
+        self.last_window_shift = last_window_shift
+        self.shift_edges = []
+        self.final_window = 0
+        self.reset_time = None
+        self.clock = None
         self.mean_modulus = mean_modulus
         self.twin = None
         self.parameters = parameters
@@ -103,6 +113,10 @@ class LoopDriver:
             en=resolved(dut.en, "en"), pre=resolved(dut.pre, "pre"), cal=resolved(dut.cal, "cal"),
             zero=resolved(dut.zero, "zero"), band=resolved(dut.band, "band"),
             trim=resolved(dut.trim, "trim"), lock=resolved(dut.lock, "lock"))
+        final_window = resolved(dut.bank_search.final_window, "final_window")
+        if final_window and not self.final_window and self.last_window_shift:
+            self.shift_edges = [self.last_window_shift / SHIFT_EDGES] * SHIFT_EDGES
+        self.final_window = final_window
         self.loop.band = self.controls["band"]
         self.loop.precharge = bool(self.controls["pre"])
         if self.twin is not None:
@@ -169,7 +183,7 @@ class LoopDriver:
         # Keep ref running for register reads after the model stops
         if self.after_read:
             await Timer(1, "ps")
-        cocotb.start_soon(Clock(dut.ref_clk, 10000, unit="ps").start(start_high=False))
+        self.clock = cocotb.start_soon(Clock(dut.ref_clk, 10000, unit="ps").start(start_high=False))
 
     async def _on_ref_rise(self, time):
         dut = self.dut
@@ -218,6 +232,8 @@ class LoopDriver:
         self.after_read = True
         self.modulus = 16 + resolved(dut.p, "p")
         self.target += self.modulus
+        if self.shift_edges:
+            self.target -= self.shift_edges.pop() * self.modulus
 
     async def _on_fdiv_fall(self, time):
         self.dut.fdiv.value = 0
@@ -262,12 +278,14 @@ async def start_inputs(dut):
 
 
 async def release_reset(dut, cycles=4):
-    """Release rst_n on a falling ref edge and wait out the reset synchroniser."""
+    """Release rst_n on a falling ref edge and wait out the reset synchroniser; return the release time in ps."""
     for _ in range(cycles):
         await FallingEdge(dut.ref_clk)
     dut.rst_n.value = 1
+    released = round(get_sim_time("ps"))
     for _ in range(3):
         await FallingEdge(dut.ref_clk)
+    return released
 
 
 async def write_register(dut, address, data):
