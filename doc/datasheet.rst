@@ -14,7 +14,7 @@ finely by pfet_01v8 varactors. The varactors sit behind a 5 kΩ tuning input, wh
 third pole, and their bias taps are referred to vss and decoupled. With vctrl at vmid the bank spans
 2.2624 to 2.6396 GHz at tt, 16.7 %, and Kv in the bands that serve 2.40 and 2.50 GHz is 71.7 to
 113.7 MHz/V over 0.45 to 1.25 V at tt, ss and ff (osc bench with the top level's tank load, schematic,
-commit bba2793). A four-cell 2/3 divider divides the oscillator by 21 to 29, and a tri-state PFD compares the divided clock with the reference. The
+commit bba2793). A four-cell 2/3 divider divides the oscillator by 21 to 29 in lock and by 22 to 30 during the bank search, and a tri-state PFD compares the divided clock with the reference. The
 charge pump drives a passive filter (C1 68 pF, R1 17.5 kΩ, C2 1 pF) whose output is vctrl.
 
 The charge pump is the one block drawn. Its UP source with the five trim sources and its mirror diode,
@@ -423,20 +423,28 @@ Calibration
 
 The bank search and the pump trim start together in Search, while pre holds vctrl at vmid.
 
-The bank search runs a SAR over band[3:0] from code 8. For each bit it waits 4 cycles for the
-oscillator and the synchroniser to follow the new band, and then fits the slope of the fdiv count
-over a 160-cycle window, which resolves far finer than the count's end points (one count in 160 is
-0.63 %). It keeps the trial bit when fdiv runs faster than the reference, because a higher code adds
-capacitance. After the four bits a fifth window moves the band by one if fdiv is more than 0.5 % off.
-Each window takes 165 cycles, so the search ends 825 cycles after it starts, and it sets the Search
-length.
+The bank search runs a SAR over band[3:0] from code 8. While pre is high the modulator runs at the
+search word, the word plus a sixteenth (cut to the fraction's 20 bits), so that at the target fdiv
+runs at 16/17 of the reference. For each bit the search waits 4 cycles for the oscillator and the
+synchroniser to follow the new band, and then fits the slope of the fdiv count over a 160-cycle window.
+With fdiv 6 % off the reference the count takes about nine steps a window at every phase of the
+reference, so the fit reads a band's offset from the target to within 0.10 % (search_error_pct in
+the model bench, over offsets within a band step, 32 phases and the modulator's moduli at 24.0,
+24 + 1/512 and 25.0). It keeps the trial bit when the band runs at or above the target, because a
+higher code adds capacitance. The SAR therefore ends on the band at or above the target, and the band
+one code higher is the last one that it read slow. A fifth window reads the final band again and
+moves to that code-higher band when the two readings sum above zero, that is when it lies nearer the
+target. It moves one code lower if the final band reads more than 0.5 % slow. The band left lies
+within half the step between the two bands plus 0.10 %: 0.64 / 0.77 / 0.61 % at tt / ss / ff from the
+model bench's table. Each window takes 165 cycles, so the search ends 825 cycles after it starts, and
+it sets the Search length. The divider counts the word again from the fourth to sixth divided cycle
+after Close, by where pre's fall meets fdiv's synchroniser, so the phase that the loop closes on moves
+by up to about a third of a divided period; that phase is arbitrary in any case.
 
-Note that a band within about 0.6 % of the target moves fdiv by less than one count over a window, so
-the fit then reads 0 to 0.94 % by where the count's one step falls. The last window can therefore move
-a band that sits close to the target and leave the next one up to a band step away (about 1.2 % at
-the top of the bank). In the logic bench the word 24.125 at tt ends 0.80 % off in this way
-(``runs/logic.md``). The settling figure is therefore taken from a residue of the largest band step
-around the bands that the range uses, 1.34 % at ss in the model bench's table.
+In the logic bench every word from 24.0 to 25.0 in eighths at tt, ss and ff ends on the band nearest
+the target, except 24.625 at ss, which ends at −0.62 % where the nearest band sits at +0.59 %. At
+word 25.0 at ss, with the divided clock's phase at the last window set to eight values, settling
+ends 15.02 to 19.10 µs after rst_n rises, and band 0 stays in every case (``runs/logic.md``).
 
 The pump trim runs a 5-bit SAR over trim[4:0] from code 16. In calibration both PFD inputs take the
 reference through the PFD's select, so each cycle gives an UP and a DN pulse of the reset width, and the
@@ -524,22 +532,22 @@ apply it. The row flow_p_delay_recorded holds the recorded delays within 20 ps o
 flow treats the reference and fdiv as asynchronous clocks.
 
 The table below gives the routed logic's timing from the flow bench run that recorded
-``flow/p_delay.txt`` (``make flow`` on the tree of fe72175, whose record 07b19a7 committed, run 5 of
-``runs/flow.md``; the CI runs of 07b19a7 and 7da8ffd gave the same figures).
+``flow/p_delay.txt`` (``python3 scripts/flow_bench.py --record`` on the tree with the search word, run
+6 of ``runs/flow.md``; its ``signoff sim`` run on the same tree gave the same figures).
 Both clocks are constrained at 8.0 ns with a 5 % derate, and detailed routing left no violation.
 
 =====================================  ==========================  ===========================
 Figure                                 Slow (1.60 V, 100 °C)       Fast (1.95 V, −40 °C)
 =====================================  ==========================  ===========================
-Worst setup slack                      +0.041 ns                   +1.694 ns
-Worst hold slack                       +0.305 ns                   +0.140 ns
-P slack against the window             +0.041 ns (late edge)       +3.637 ns (early edge)
-P delay after the fdiv pin             1.811 to 2.472 ns           0.658 to 0.819 ns
+Worst setup slack                      +0.224 ns                   +1.741 ns
+Worst hold slack                       +0.240 ns                   +0.098 ns
+P slack against the window             +0.224 ns (late edge)       +3.608 ns (early edge)
+P delay after the fdiv pin             1.767 to 2.289 ns           0.628 to 0.773 ns
 =====================================  ==========================  ===========================
 
-The latest P change at the slow corner comes within 41 ps of the window's late edge, and it sets
-the worst setup slack there. Before pump_trim's added flop placed the logic again, that margin was
-0.249 ns (commit 04e6eb3).
+The latest P change at the slow corner comes within 224 ps of the window's late edge, and it sets
+the worst setup slack there. Before the search word placed the logic again, that margin was 41 ps
+(run 5).
 
 Measured figures
 ----------------

@@ -993,9 +993,23 @@ Last window moved a band that sat on the target
    band 8 sat at +0.18 % (logic bench). Such an offset moves fdiv by 0.3 of a count over the
    160-cycle window, so the count steps at most once there, and the fit of a single step reads 0 to
    0.94 % by where it falls. The last window read band 8 beyond 0.5 % and moved it. The bank's change
-   only moved the words onto such a tie. Not fixed: a last window long enough to resolve 0.5 %
-   (about 500 cycles) would push settling past 20 µs at ss, so it needs a finer count or a shorter
-   search before it. The case stays as a listed miss.
+   only moved the words onto such a tie. At ss the same move at word 25.0 left band 1 at −1.00 % where
+   band 0 sat at +0.24 %, and with settling counted from the logic's Close, 896 cycles after rst_n
+   rises, the model bench read 20.26 µs at ss against 20 µs. The logic bench's case with the divided
+   clock's phase at the last window in eight steps moved band 0 in two of them and read 19.83 µs at
+   worst on the project's ss table, under 20 µs but 0.3 µs from where a fitted table of the same
+   corner had put it. A longer last window could not help: about 500 cycles resolve 0.5 %, and
+   they would have pushed settling past 20 µs at ss.
+
+   Fix: while pre is high the modulator runs at the word plus a sixteenth, so fdiv runs at 16/17 of
+   ref at the target and the count steps about nine times a window at every band near it. The fit
+   then reads within 0.10 % (model/search.py, over offsets within a band step and 32 phases). The
+   last window compares the final band's reading with that of the band one code higher, which the
+   SAR always read slow last, and keeps the nearer. The model bench settles from half the largest
+   step plus that error (0.77 % at ss), 16.92 / 19.54 / 14.61 µs at tt / ss / ff, and the phase case
+   reads 19.10 µs at worst with band 0 kept at every phase. Every sweep word at tt, ss and ff then
+   ends on its nearest band but 24.625 at ss, a tie within 0.03 %. Two logic cases that expected the
+   written word in the modulator at every moment now accept the search word while pre is high.
 
 Noise and spurs
 ---------------

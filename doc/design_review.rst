@@ -5,7 +5,7 @@ The plan was reviewed before any design work by readers who had only the require
 (cases 1 to 9), and again as it changed: on the plan alone (R1 to R3), on the first transistor loop
 as built (L1 to L8), on the changes that followed (A1 to A5), on the drawn pump and the split loop
 (P1 to P7), on the changes for P1 to P4 (Q1 to Q5), on the charge path (S1 to S5, T1 to T5) and on
-its pins and the pump's targets (U1 to U6) and on the bank's ends (V1). Each case below is fixed in the architecture, except P5,
+its pins and the pump's targets (U1 to U6) and on the bank's ends (V1, V2). Each case below is fixed in the architecture, except P5,
 P7, S3 and U4, which belong to the pump's rebuild, and U5 and U6, which are still open. The last
 column names the test or run that covers it now. Figures in it come from the CI run of 73f07b5 on a
 clean clone unless another run is named. Where the coverage is partial or its row is not met, the
@@ -493,3 +493,8 @@ column says so and gives the item's key in ``signoff/pending``.
      - Falsifies the range row
      - Bank 9.3 % larger, fixed capacitor 1.39 pF.
      - Rows band_top_at_vmid and band_bottom_at_vmid, logic case start_up_ss_top.
+   * - V2
+     - The last window's count could move band 0 at ss to −1.00 %; settling from Close read 20.26 µs.
+     - Falsifies settling
+     - Search word at 17/16 of the word; nearer of two bands kept.
+     - Rows settling and logic_settle_last_window_phase.

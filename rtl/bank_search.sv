@@ -35,15 +35,19 @@ module bank_search #(
     logic             far_fast;
     logic             far_slow;
     logic [3:0]       kept;
+    logic signed [25:0] slow_read;
+    logic             have_slow;
 
-    // Fit the count's slope over the window rather than take its end points, which resolve only one
-    // count in 160 (0.63 %). The least-squares fit of the count against k, times 2 * sum (k - mean k)^2,
-    // is sum (2k - Window + 1) * count(k), and it equals Ideal when fdiv runs at exactly ref. Summed by
-    // parts, it is sum k * (Window - k) * d(k), with d(k) the fdiv edges counted in cycle k, so each
-    // cycle adds the few edges it saw times a weight kept by its own increments, and no count wraps.
-    // The products are summed from each threshold's negative, so that the deciding cycle needs only
-    // the sign of one last addition.
-    localparam int Ideal = Window * (Window * Window - 1) / 6;
+    // Fit the count's slope over the window rather than take its end points. The least-squares fit of the
+    // count against k, times 2 * sum (k - mean k)^2, is sum (2k - Window + 1) * count(k). Summed by parts,
+    // it is sum k * (Window - k) * d(k), with d(k) the fdiv edges counted in cycle k, so each cycle adds
+    // the few edges it saw times a weight kept by its own increments, and no count wraps. While pre is
+    // high the divider runs at the search word, the word plus a sixteenth, so at the target fdiv runs at
+    // 16/17 of ref and the sum is Ideal. Its count then crosses about nine boundaries a window at every
+    // band near the target, and the fit resolves about 0.1 % (model/search.py), where a count that
+    // crossed at most one read 0 to 0.94 %. The products are summed from each threshold's negative, so
+    // that the deciding cycle needs only the sign of one last addition.
+    localparam int Ideal = (Window * (Window * Window - 1) / 6 * 16 + 8) / 17;
     localparam int Margin = Ideal / 200;
 
     assign fast     = above_ideal + $signed({10'd0, step}) >= 0;
@@ -72,6 +76,8 @@ module bank_search #(
             above_ideal  <= '0;
             above_fast   <= '0;
             above_slow   <= '0;
+            slow_read    <= '0;
+            have_slow    <= 1'b0;
             done         <= 1'b0;
             fail         <= 1'b0;
         end else if (start) begin
@@ -84,6 +90,7 @@ module bank_search #(
                 code         <= 4'd8;
                 bit_mask     <= 4'd8;
                 final_window <= 1'b0;
+                have_slow    <= 1'b0;
                 cycles       <= '0;
             end
         end else begin
@@ -98,7 +105,10 @@ module bank_search #(
                         weight_step <= 9'(Window - 1);
                         step        <= '0;
                         above_ideal <= 26'(-(Ideal + 1));
-                        above_fast  <= 26'(-(Ideal + Margin + 1));
+                        // In the last window, with a band read slow before, the band moves up when the
+                        // two readings sum above zero, which is when the slow one lies nearer the target
+                        above_fast  <= (final_window && have_slow) ? slow_read - 26'(Ideal)
+                                                                   : 26'(-(Ideal + Margin + 1));
                         above_slow  <= 26'(-(Ideal - Margin));
                         cycles      <= '0;
                         phase       <= Counting;
@@ -119,10 +129,15 @@ module bank_search #(
                         phase <= Deciding;
                 end
 
-                // A higher code adds capacitance, so a fast count keeps the trial bit
+                // A higher code adds capacitance, so a fast count keeps the trial bit. The last band read
+                // slow is always the final code plus one, as the SAR clears no bit after it.
                 Deciding: begin
                     cycles <= '0;
                     if (!final_window) begin
+                        if (!fast) begin
+                            slow_read <= above_ideal + $signed({10'd0, step});
+                            have_slow <= 1'b1;
+                        end
                         if (bit_mask == 4'd1) begin
                             code         <= kept;
                             final_window <= 1'b1;
@@ -132,7 +147,8 @@ module bank_search #(
                         end
                         phase <= Settling;
                     end else begin
-                        // Move one band toward the target if it is more than 0.5 % off, or stop at the end of the bank
+                        // Move to the band above if it lies nearer the target, or one band down if this one
+                        // is more than 0.5 % slow; fail more than 0.5 % beyond either end of the bank
                         phase <= Idle;
                         done  <= 1'b1;
                         if (far_fast) begin

@@ -16,6 +16,7 @@ module registers (
     input  logic [3:0]  band,
     input  logic [4:0]  trim,
     input  logic [3:0]  state,
+    input  logic        pre,
 
     // Controls in ref
     output logic        start,
@@ -49,6 +50,9 @@ module registers (
     logic [1:0]  request_sync;
     logic        acknowledge;
     logic [1:0]  mode_sync;
+    logic [1:0]  search_sync;
+    logic [24:0] word;
+    logic [24:0] modulator_word;
 
     // Accept 24 with any fraction, or 25 with fraction 0
     assign legal = (reg_wdata[24:20] == 5'd24) ||
@@ -120,21 +124,29 @@ module registers (
     );
 
     // Take the word in fdiv when the request toggles
+    // While pre holds vctrl the modulator runs at the search word, the word plus a sixteenth, so that
+    // fdiv runs at 16/17 of ref at the target and the bank search's count crosses about nine
+    // boundaries a window (bank_search). The moduli stay within 22 to 30.
+    assign modulator_word = search_sync[1] ? word + (word >> 4) : word;
+
     always_ff @(posedge fdiv or negedge fdiv_rst_n) begin
         if (!fdiv_rst_n) begin
             request_sync  <= '0;
             acknowledge   <= 1'b0;
+            word          <= ResetWord;
             int_word      <= ResetWord[24:20];
             frac          <= ResetWord[19:0];
             mode_sync     <= '0;
+            search_sync   <= '0;
         end else begin
             request_sync <= {request_sync[0], request};
             if (request_sync[1] != acknowledge) begin
-                int_word    <= send_word[24:20];
-                frac        <= send_word[19:0];
+                word        <= send_word;
                 acknowledge <= request_sync[1];
             end
-            mode_sync <= {mode_sync[0], tv_plain};
+            {int_word, frac} <= modulator_word;
+            mode_sync   <= {mode_sync[0], tv_plain};
+            search_sync <= {search_sync[0], pre};
         end
     end
 

@@ -66,6 +66,7 @@ module synth_logic (
         .band                 (band),
         .trim                 (trim),
         .state                (state),
+        .pre                  (pre),
         .start                (start),
         .band_override        (band_override),
         .band_override_enable (band_override_enable),

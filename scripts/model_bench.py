@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import loopmeasure  # noqa: E402
 import numpy as np  # noqa: E402
 import loop_bench  # noqa: E402
-from model import comparisons, decks, loop, mismatch, modulator, noise, spurs  # noqa: E402
+from model import comparisons, decks, loop, mismatch, modulator, noise, search, spurs  # noqa: E402
 from model.decks import render, write_stdcells  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -83,9 +83,13 @@ CLOSE_CYCLES = 896
 RESIDUE = 0.0075
 # The search runs at both ends of the range and at the loop cases' word, and a failed search's
 # residue counts too, because the loop would have to pull in from it. Settling starts from the worst
-# of these, 0.75 % and the largest band step around the bands picked.
+# of these, 0.75 %, and half the largest band step around the bands picked plus the window's reading
+# error, because the last window picks the nearer of two bands as its two readings order them.
 SEARCH_WORDS = (24.0, INTEGER + FRACTION / 2**20, 25.0)
 SEARCH_MARGIN = 0.005
+SEARCH_MODULI_CYCLES = 2000
+SEARCH_OFFSETS = 49
+SEARCH_PHASES = 32
 SETTLE_CYCLES = 2000
 WANDER_CYCLES = 20000
 WANDER_SKIP_CYCLES = 2000
@@ -526,18 +530,21 @@ def bank_search(band_hz, target_hz):
     """Band the search picks, its residue, and whether the search passed.
 
     band_hz[k] is band k's frequency with vctrl at vmid; a higher code is a lower frequency. The SAR
-    keeps a bit while the band runs at or above the target, as the logic's slope fit does, and a last
-    window moves one band when the residue is over 0.5 %, or fails at the end of the bank.
+    keeps a bit while the band runs at or above the target, as the logic's slope fit does, so it ends on
+    the band at or above the target with the band below it read slow. The last window moves to that
+    band below when it lies nearer the target, or one band up when the band left is more than 0.5 %
+    slow, and fails more than 0.5 % beyond either end of the bank. Its readings are taken as exact here;
+    search_error bounds what the count adds.
     """
     code = 0
     for bit in (8, 4, 2, 1):
         if band_hz[code | bit] >= target_hz:
             code |= bit
     residue = band_hz[code] / target_hz - 1
-    if residue > SEARCH_MARGIN:
-        if code == BANDS - 1:
-            return code, residue, False
+    if code < BANDS - 1 and residue + (band_hz[code + 1] / target_hz - 1) > 0:
         code += 1
+    elif code == BANDS - 1 and residue > SEARCH_MARGIN:
+        return code, residue, False
     elif residue < -SEARCH_MARGIN:
         if code == 0:
             return code, residue, False
@@ -545,11 +552,29 @@ def bank_search(band_hz, target_hz):
     return code, band_hz[code] / target_hz - 1, True
 
 
+def search_error(step, words=SEARCH_WORDS):
+    """Largest error of one search window's reading over offsets within a band step of the target.
+
+    The divider runs at the search word with the modulator's own moduli, from two starts of its
+    sequence, and the oscillator's phase at the window's start takes SEARCH_PHASES values.
+    """
+    runs = []
+    for word in words:
+        scaled = word * search.SEARCH_SCALE
+        integer = int(np.floor(scaled))
+        fraction = int(round((scaled - integer) * 2**20))
+        moduli = 16 + np.asarray(modulator.simulate(integer, fraction, SEARCH_MODULI_CYCLES)[1])
+        starts = (SEARCH_MODULI_CYCLES // 4, SEARCH_MODULI_CYCLES // 2)
+        runs.append((word, [moduli[start:start + 2 * search.WINDOW] for start in starts]))
+    offsets = np.linspace(-step, step, SEARCH_OFFSETS)
+    return max(search.reading_error(word, offsets, moduli, SEARCH_PHASES) for word, moduli in runs)
+
+
 def largest_step(band_hz, first, last):
     """Largest relative step between neighbouring bands from first to last, clipped to the bank.
 
-    The last window's fit resolves one count in 160, so near a tie it can leave the band next to the
-    nearest one, a whole step from the target.
+    The last window leaves the nearer of the two bands around the target, so half this step, plus the
+    window's reading error, bounds the residue.
     """
     first, last = max(first, 0), min(last, BANDS - 1)
     if last <= first:
@@ -864,11 +889,13 @@ def model_figures(folder, fields, corner, vdd, netlist):
     print(f"search_residue_pct = {residue * 100:.3f}")
     step = largest_step(at_vmid, min(picked) - 1, max(picked) + 1)
     print(f"band_step_pct = {step * 100:.3f}")
+    error = search_error(step)
+    print(f"search_error_pct = {error * 100:.3f}")
 
     # Settle from the worst residue with the nonlinear cycle model
     started = time.process_time()
     pump_charge = charge_curve(middle["offset_s"], middle["charge_c"])
-    worst_residue = max(RESIDUE, abs(residue), step)
+    worst_residue = max(RESIDUE, abs(residue), step / 2 + error)
     close_s = CLOSE_CYCLES * PERIOD_S
     settles = []
     for end in OSC_ENDS_V:

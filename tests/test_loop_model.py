@@ -311,6 +311,23 @@ def test_bank_search_moves_a_far_band():
     assert residue == pytest.approx(bands[8] / target - 1)
 
 
+def test_bank_search_takes_the_nearer_of_two_bands():
+    # Band 7 at +0.45 % and band 8 at -0.30 %: the last window moves to band 8, though band 7 is under 0.5 %
+    bands = [2.62e9 - k * 0.0183e9 for k in range(16)]
+    target = bands[7] / 1.0045
+    code, residue, passed = model_bench.bank_search(bands, target)
+    assert passed and code == 8 and residue == pytest.approx(bands[8] / target - 1)
+    # Band 7 at +0.30 % and band 8 at -0.45 %: band 7 stays
+    target = bands[7] / 1.003
+    code, residue, passed = model_bench.bank_search(bands, target)
+    assert passed and code == 7 and residue == pytest.approx(0.003)
+
+
+def test_search_error_is_a_tenth_of_a_percent_at_the_search_word():
+    error = model_bench.search_error(0.012, words=(25.0,))
+    assert 0.0002 < error < 0.0015
+
+
 def test_bank_search_fails_beyond_either_end():
     bands = [2.66e9 - k * 0.024e9 for k in range(16)]
     code, residue, passed = model_bench.bank_search(bands, 2.66e9 * 1.006)

@@ -78,6 +78,28 @@ def status_fields(value):
                 band=(value >> 3) & 15, trim=(value >> 7) & 31, state=(value >> 12) & 15)
 
 
+def modulator_word(dut):
+    """The word that the modulator takes, as (INT, F)."""
+    return resolved(dut.modulator.int_word, "int_word"), resolved(dut.modulator.frac, "frac")
+
+
+def search_word(integer, fraction):
+    """The word that the modulator takes while pre is high: the word plus a sixteenth, truncated."""
+    value = word(integer, fraction)
+    value += value >> 4
+    return value >> 20, value & (2**20 - 1)
+
+
+def expected_modulator_word(dut, integer, fraction):
+    """The forms that the modulator may hold now, the one that pre selects once it has been steady."""
+    synced = resolved(dut.registers.search_sync, "search_sync")
+    pre = resolved(dut.pre, "pre")
+    forms = [(integer, fraction), search_word(integer, fraction)]
+    if synced in (0, 3) and synced == 3 * pre:
+        return [forms[pre]]
+    return forms
+
+
 def control_word(band=None, trim=None, tv_plain=False):
     value = 0
     if band is not None:
@@ -397,14 +419,18 @@ async def counter_fast(dut):
 
 @cocotb.test()
 async def freq_write_modulus_29(dut):
-    """FREQ written with fdiv at the period of modulus 29 at 2.4 GHz: each word reaches the modulator whole."""
+    """FREQ written with fdiv at the period of modulus 29 at 2.4 GHz: each word reaches the modulator whole.
+
+    While pre is high the modulator holds the search word, the word plus a sixteenth; either form counts
+    as whole, and once pre has been steady through its synchroniser only the one it selects.
+    """
     await start_clocks(dut, round(29 / 2.4e9 * 1e12))
     seen = []
 
     async def monitor():
         while True:
             await RisingEdge(dut.fdiv)
-            seen.append((resolved(dut.modulator.int_word, "int_word"), resolved(dut.modulator.frac, "frac")))
+            seen.append(modulator_word(dut))
 
     cocotb.start_soon(monitor())
     words = [(24, 0x5A5A5), (25, 0), (24, 0xFFFFF), (24, 0x00001), (24, 0xA5A5A), (24, 0x80000), (25, 0)]
@@ -413,9 +439,11 @@ async def freq_write_modulus_29(dut):
         await Timer(1000 + 1700 * index, "ps")
         await write_register(dut, FREQ, word(integer, fraction))
         await wait_ref_cycles(dut, 12)
-        arrived = (resolved(dut.modulator.int_word, "int_word"), resolved(dut.modulator.frac, "frac"))
-        torn = [value for value in seen if value not in (current, (integer, fraction))]
-        assert arrived == (integer, fraction), f"modulator has {arrived}, written {(integer, fraction)}"
+        arrived = modulator_word(dut)
+        whole = [current, search_word(*current), (integer, fraction), search_word(integer, fraction)]
+        torn = [value for value in seen if value not in whole]
+        expected = expected_modulator_word(dut, integer, fraction)
+        assert arrived in expected, f"modulator has {arrived}, written {(integer, fraction)}, expected {expected}"
         assert not torn, f"modulator saw a torn word {torn[0]}"
         current = (integer, fraction)
         seen.clear()
@@ -509,9 +537,10 @@ async def illegal_words(dut):
         await wait_ref_cycles(dut, 12)
         status = status_fields(await read_register(dut, STATUS))
         kept = await read_register(dut, FREQ)
-        modulator_word = (resolved(dut.modulator.int_word, "int_word") << 20) | resolved(dut.modulator.frac, "frac")
+        arrived = modulator_word(dut)
         assert status["word_error"] == 1, f"word_error low after {value:#x}"
-        assert kept == legal and modulator_word == legal, f"word {kept:#x}, modulator {modulator_word:#x}"
+        assert kept == legal, f"word {kept:#x}"
+        assert arrived in expected_modulator_word(dut, legal >> 20, legal & (2**20 - 1)), f"modulator {arrived}"
     for value in (word(25, 0), word(24, 0xFFFFF)):
         await write_register(dut, FREQ, value)
         await wait_ref_cycles(dut, 12)

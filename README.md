@@ -117,10 +117,10 @@ wanders by 1.58 to 1.71 ppm rms (wander_ppm_rms, below), so it does not stay wit
 A row that is missed or not measured, other than a stretch row, stands in `signoff/pending` with its
 reason, and no release is cut while one does. A stretch row is printed and gates nothing. The flow rows are judged by
 the flow bench (`flow` in `signoff/synth.toml`, `scripts/flow_bench.py`), which takes the logic through
-the kit's OpenROAD flow. Its run on the tree of 07b19a7 (`runs/flow.md`, run 5) routed the logic with no
-violation and left +0.041 ns of setup and +0.305 ns of hold slack at the slow Liberty (1.60 V, 100 °C),
-and +1.694 ns and +0.140 ns at the fast one (1.95 V, −40 °C), with both clocks at 8.0 ns and a 5 % derate.
-The worst setup path is a P output, which comes within 41 ps of the late edge of the divider's window
+the kit's OpenROAD flow. Its run on the tree with the search word (`runs/flow.md`, run 6) routed the logic with no
+violation and left +0.224 ns of setup and +0.240 ns of hold slack at the slow Liberty (1.60 V, 100 °C),
+and +1.741 ns and +0.098 ns at the fast one (1.95 V, −40 °C), with both clocks at 8.0 ns and a 5 % derate.
+The worst setup path is a P output, which comes within 224 ps of the late edge of the divider's window
 at the slow corner. A row that reads "not measured" had no figure in the run named under the
 table.
 
@@ -149,7 +149,7 @@ on a clean clone (each bench's `command.log`).
 | Model's lock figure from the settling run's start, magnitude (ppm) | model_freq_error_ppm | 0.56 | 0.07 | 0.81 | model |
 | Wander of the 1 µs mean frequency in lock (ppm rms) | wander_ppm_rms | 1.71 | 1.67 | 1.58 | model |
 | Worst residue of the model's bank search at 24.0, 24 + 1/512 and 25.0, at vmid (%) | search_residue_pct | −0.49 | +0.25 | +0.47 | model |
-| Largest step between neighbouring bands around those picked, from which settling starts (%) | band_step_pct | 1.08 | 1.34 | 1.01 | model |
+| Largest step between neighbouring bands around those picked; settling starts from half of it plus search_error_pct (%) | band_step_pct | 1.08 | 1.34 | 1.01 | model |
 
 The static phase error and mismatch rows hold ten fixed-seed mismatch samples at each corner. The
 bandwidth and peaking rows take the worst case over Kv at both ends of the control range and N of 24
@@ -284,10 +284,10 @@ loop model's response from the same state.
 | pfd | `benches/pfd.sp` | pfd_width_mismatch, pfd_lock_offset, ten samples at every corner, on the charge path with the window's pins as load and the chip's pin sources; prints both pins' edges |
 | pfd_window | `benches/pfd_window.sp` | reset pulse, lock window and its decisions |
 | bias | `benches/bias.sp` | start-up and currents |
-| model | `scripts/model_bench.py` | bandwidth, peaking, jitter, fractional_spur, settling, reference_spur; prints spur_mismatch_pct and both signs, the search's residues at 24.0, 24 + 1/512 and 25.0 and band_step_pct |
+| model | `scripts/model_bench.py` | bandwidth, peaking, jitter, fractional_spur, settling, reference_spur; prints spur_mismatch_pct and both signs, the search's residues at 24.0, 24 + 1/512 and 25.0, band_step_pct and search_error_pct |
 | loop_gain | `scripts/model_bench.py --loop-gain` | bandwidth_typical, peaking_typical (tt), which the filter fault moves |
 | loop | `scripts/model_bench.py --loop` | lock_typical, lock, power, model_agreement, loop_count_errors, loop_correction_right |
-| logic | `scripts/logic_bench.py` | logic_bench, logic_cases, modulator_bit_exact, modulator_compared |
+| logic | `scripts/logic_bench.py` | logic_bench, logic_cases, logic_lock_cases, logic_settle_last_window_phase, modulator_bit_exact, modulator_compared |
 | flow | `scripts/flow_bench.py`, with `flow/config.mk`, `flow/constraint.sdc` and `flow/corner_report.tcl` | flow_period, flow_derate, flow_route, slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast, flow_p_setup_slow, flow_p_hold_fast, flow_p_delay_recorded |
 
 The tune and noise benches and the loop_full, loop_settle_* and loop_preset_* benches are read by no row, so

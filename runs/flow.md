@@ -75,3 +75,24 @@ and the buffer 0.200 ns (`report_checks` at the slow Liberty on the run's final 
 parasitics). With the new placement the P outputs come within 41 ps of the divider window's late edge
 at the slow corner, against 249 ps before; the flow's repair margin of 0.2 ns was not reached after
 routing. The loop runs apply the new delays from this record on.
+
+## Run 6: the search word
+
+registers gained the search word (the word plus a sixteenth, selected by pre through a two-flop
+synchroniser on fdiv, with the modulator's word registered after the select) and bank_search a stored
+reading and its flag. `signoff sim signoff/synth.toml flow --corner tt -j 2` on the tree after the
+change routed the logic with no violation and met every slack row, and row flow_p_delay_recorded
+failed: the routed P delays had moved 183.3 ps at the slow corner from those recorded in run 5. `python3
+scripts/flow_bench.py --record` on the same tree then gave the same figures to the last digit and wrote
+`flow/p_delay.txt` anew, 13.43 CPU minutes on 2 cores of the 8-core machine, alone:
+
+| Figure | Slow (ss, 1.60 V, 100 °C) | Fast (ff, 1.95 V, −40 °C) | Typical (tt) |
+|---|---|---|---|
+| Worst setup slack (ns) | +0.224 | +1.741 | |
+| Worst hold slack (ns) | +0.240 | +0.098 | |
+| P setup slack against the window's late edge (ns) | +0.224 | +1.741 | |
+| P hold slack against the window's early edge (ns) | +4.747 | +3.608 | |
+| P arrival after the fdiv pin, latest / earliest (ns) | 2.289 / 1.767 | 0.773 / 0.628 | 1.186 latest |
+
+The worst setup path at the slow corner is still a P output; the path was not traced further. The loop
+runs apply the new delays from this record on.

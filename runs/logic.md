@@ -127,3 +127,39 @@ cycles, fell well inside the window, and inside 0.5 % in the one where it fell i
 fifth. The fit of a count that steps once reads 0 to 0.94 % according to where the
 step falls, whatever the offset under one count, so the 0.5 % rule can move a band that sits nearly on
 the target and leave a residue of up to one band step (about 1.2 % at the top of the bank).
+
+## Settling with the last window's phase swept
+
+The case settling_last_window_phase_ss starts the loop from reset at ss, word 25.0, eight times, with
+the divided clock's phase moved on by k/8 of a modulus (k = 0 to 7) as the search's last window
+starts, spread over its first three divided edges. Band 0 sits at the osc bench's reading at vmid
+(2.50594 GHz, +0.24 %; the table's straight line read +0.32 %). Each start is judged on the end of the
+first 1 µs window from which the mean frequency, quantization removed, stays within 1 ppm, after
+rst_n rises, against 20 µs; the worst is the figure settle_last_window_phase_us. Runs are `python3
+scripts/logic_bench.py` (and `python3 scripts/logic_bench.py settling_last_window_phase_ss` for the
+case alone), with the tables regenerated from osc and nominal pump runs of commit 4717ac8's tree.
+
+| Tree | Phases moved to band 1 | Settling, band 0 kept (µs) | Settling, moved (µs) | Worst (µs) |
+|---|---|---|---|---|
+| 4717ac8, search at the word (case alone, table unscaled: band 0 +0.32 %, band 1 −0.92 %, 24 phases) | 9 of 24 | 15.80 to 19.17 | 19.61 to 19.90 | 19.90 |
+| 4717ac8, search at the word (commit 118ab87, band 0 at the osc bench's vmid) | 2 of 8 (k = 0, 1) | 15.78 to 18.82 | 19.72, 19.83 | 19.83 |
+| search word at 17/16, nearer of two bands | 0 of 8 | 15.02 to 19.10 | — | 19.10 |
+
+The case shows the move on the earlier search but does not miss 20 µs on the project's ss table: the
+model bench, whose settling now starts at Close, does (20.26 µs at ss from a 1.34 % residue).
+
+Full logic bench runs on the same tables:
+
+| Tree | Cases | Failures | CPU (min) | Listed misses |
+|---|---|---|---|---|
+| commit 118ab87 (search at the word) | 27 | 1 | 2.30 | bank_search_sweep_tt (24.125 on band 9 at −0.80 %) |
+| search word at 17/16, nearer of two bands, before the two word cases were changed | 27 | 2 | 1.97 | freq_write_modulus_29, illegal_words (both expected the written word in the modulator while pre was high) |
+
+With the search word every sweep word at tt, ss and ff ends on its nearest band, except 24.625 at ss,
+on band 2 at −0.62 % where band 1 sits at +0.59 %, a tie within the window's 0.10 %. The start-up
+cases: tt band 9 (−0.30 %), 1 ppm from 14.45 µs; ss (24.5) band 2 (−0.12 %), 17.62 µs; ff band 10
+(+0.14 %), 14.00 µs; ss at 25.0 band 0 (+0.32 % on the unscaled table), 18.11 µs; ff at 24.0 band 15
+(−0.21 %), 13.61 µs, each counted from the run's start with rst_n released at 0.04 µs.
+
+After the two word cases were changed to accept the search word while pre is high: 27 cases, 0
+failures, lock_failures 0, settle_last_window_phase_us 19.095, 2.01 CPU minutes.

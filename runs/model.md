@@ -542,3 +542,26 @@ signoff/synth.toml model --corner C -j 1`, on the schematic with the merged extr
 | wander_ppm_rms | 1.713 | 1.669 | 1.582 |
 
 A scratch copy of the tree with the residue fixed at 1.2 % gave 19.66 µs at ss.
+
+## Settling from Close, with the search word
+
+Settling now runs from the logic's Close, 896 reference cycles after rst_n rises (the sequencer's
+bias wait, precharge and five search windows), where the bench had counted 0.5 µs and five bare
+windows, 8.50 µs. On the search at the word, from the band step, that read 20.26 µs at ss (commit
+118ab87, `signoff sim signoff/synth.toml model --corner ss -j 1`).
+
+With the search word at 17/16 of the word, the last window keeps the nearer of the final band and the
+band one code higher, so settling starts from the worst of 0.75 %, the search's residues and half the
+largest band step plus the window's reading error (search_error_pct: `model/search.py` over 49
+offsets within a band step, 32 phases and two starts of the modulator's moduli at each search word).
+Runs of this tree, `signoff sim signoff/synth.toml model --corner C -j 1`, schematic with the merged
+extracted pump:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| worst search residue at vmid, % | −0.492 | +0.246 | −0.376 |
+| band_step_pct | 1.077 | 1.336 | 1.010 |
+| search_error_pct | 0.103 | 0.106 | 0.103 |
+| residue settled from, % | 0.75 | 0.77 | 0.75 |
+| settle_us from Close | 16.92 | 19.54 | 14.61 |
+| CPU (min) | 1.76 | 2.23 | 1.96 |
