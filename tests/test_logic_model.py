@@ -221,14 +221,10 @@ def test_case_figures_read_back(tmp_path):
     assert logic_bench.read_figures(tmp_path / "absent.txt") == {}
 
 
-def test_case_figures_reject_garbled_or_repeated(tmp_path):
+@pytest.mark.parametrize("text", ["settle_last_window_phase_us = 20.1 us\n", "settle_last_window_phase_us = inf\n",
+                                  "a = 1.0\na = 2.0\n"])
+def test_case_figures_reject_garbled_or_repeated(tmp_path, text):
     path = tmp_path / "figures.txt"
-    path.write_text("settle_last_window_phase_us = 20.1 us\n")
-    with pytest.raises(ValueError):
-        logic_bench.read_figures(path)
-    path.write_text("settle_last_window_phase_us = inf\n")
-    with pytest.raises(ValueError):
-        logic_bench.read_figures(path)
-    path.write_text("a = 1.0\na = 2.0\n")
+    path.write_text(text)
     with pytest.raises(ValueError):
         logic_bench.read_figures(path)
