@@ -428,15 +428,15 @@ search word, the word plus a sixteenth (cut to the fraction's 20 bits), so that 
 runs at 16/17 of the reference. For each bit the search waits 4 cycles for the oscillator and the
 synchroniser to follow the new band, and then fits the slope of the fdiv count over a 160-cycle window.
 With fdiv 6 % off the reference the count takes about nine steps a window at every phase of the
-reference, so the fit reads a band's offset from the target to within 0.10 % (search_error_pct in
-the model bench, over offsets within a band step, 32 phases and the modulator's moduli at 24.0,
+reference, so the fit reads a band's offset from the target to within 0.11 % (search_error_pct in
+the model bench, 0.103 / 0.106 / 0.103 % at tt / ss / ff, over offsets within a band step, 32 phases and the modulator's moduli at 24.0,
 24 + 1/512 and 25.0). It keeps the trial bit when the band runs at or above the target, because a
 higher code adds capacitance. The SAR therefore ends on the band at or above the target, and the band
 one code higher is the last one that it read slow. A fifth window reads the final band again and
 moves to that code-higher band when the two readings sum above zero, that is when it lies nearer the
 target. It moves one code lower if the final band reads more than 0.5 % slow. The band left lies
-within half the step between the two bands plus 0.10 %: 0.64 / 0.77 / 0.61 % at tt / ss / ff from the
-model bench's table. Each window takes 165 cycles, so the search ends 825 cycles after it starts, and
+within half the step between the two bands plus that error: 0.64 / 0.77 / 0.61 % at tt / ss / ff from the
+model bench's table (CI run of 18fcad2 on a clean clone). Each window takes 165 cycles, so the search ends 825 cycles after it starts, and
 it sets the Search length. The divider counts the word again from the fourth to sixth divided cycle
 after Close, by where pre's fall meets fdiv's synchroniser, so the phase that the loop closes on moves
 by up to about a third of a divided period; that phase is arbitrary in any case.
@@ -444,7 +444,8 @@ by up to about a third of a divided period; that phase is arbitrary in any case.
 In the logic bench every word from 24.0 to 25.0 in eighths at tt, ss and ff ends on the band nearest
 the target, except 24.625 at ss, which ends at −0.62 % where the nearest band sits at +0.59 %. At
 word 25.0 at ss, with the divided clock's phase at the last window set to eight values, settling
-ends 15.02 to 19.10 µs after rst_n rises, and band 0 stays in every case (``runs/logic.md``).
+ends 15.02 to 19.10 µs after rst_n rises, and band 0 stays in every case (``runs/logic.md``; the
+same worst, 19.095 µs, in the CI run of 18fcad2).
 
 The pump trim runs a 5-bit SAR over trim[4:0] from code 16. In calibration both PFD inputs take the
 reference through the PFD's select, so each cycle gives an UP and a DN pulse of the reset width, and the
@@ -554,7 +555,7 @@ Measured figures
 
 The README's results table gives every row with its limit and its figures at tt, ss and ff, whether
 each comes from the model, the schematic or the extracted pump, and the run that made it. The table
-below repeats the specification's binding rows from the CI run of b64d3e5 on a clean clone, with each
+below repeats the specification's binding rows from the CI run of 18fcad2 on a clean clone, with each
 figure's range over the three corners and their samples.
 
 .. list-table::
@@ -612,8 +613,9 @@ figure's range over the three corners and their samples.
      - met
    * - settling
      - ≤ 20 µs
-     - 14.32 to 19.80 µs with the modulator's quantization removed. With it, the 1 µs mean wanders by
-       1.58 to 1.71 ppm rms in lock (wander_ppm_rms).
+     - 14.61 to 19.54 µs with the modulator's quantization removed, from the logic's Close and a residue
+       of half the largest band step plus the search window's error. With the quantization, the 1 µs
+       mean wanders by 1.58 to 1.71 ppm rms in lock (wander_ppm_rms).
      - model
      - met
    * - power (tt)
@@ -623,12 +625,12 @@ figure's range over the three corners and their samples.
      - met
    * - lock
      - ≤ 10 ppm
-     - 0.518 to 1.733 ppm
+     - 0.622 to 1.884 ppm
      - extracted pump
      - met
    * - model_agreement
      - ≤ 20 %
-     - 1.80 to 2.84 %
+     - 1.52 to 2.97 %
      - model and extracted pump
      - met
 

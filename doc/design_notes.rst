@@ -1003,11 +1003,12 @@ Last window moved a band that sat on the target
 
    Fix: while pre is high the modulator runs at the word plus a sixteenth, so fdiv runs at 16/17 of
    ref at the target and the count steps about nine times a window at every band near it. The fit
-   then reads within 0.10 % (model/search.py, over offsets within a band step and 32 phases). The
+   then reads within 0.11 % (model/search.py, over offsets within a band step and 32 phases). The
    last window compares the final band's reading with that of the band one code higher, which the
    SAR always read slow last, and keeps the nearer. The model bench settles from half the largest
    step plus that error (0.77 % at ss), 16.92 / 19.54 / 14.61 µs at tt / ss / ff, and the phase case
-   reads 19.10 µs at worst with band 0 kept at every phase. Every sweep word at tt, ss and ff then
+   reads 19.10 µs at worst with band 0 kept at every phase (both in the CI run of 18fcad2 on a clean
+   clone). Every sweep word at tt, ss and ff then
    ends on its nearest band but 24.625 at ss, a tie within 0.03 %. Two logic cases that expected the
    written word in the modulator at every moment now accept the search word while pre is high.
 

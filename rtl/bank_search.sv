@@ -44,7 +44,7 @@ module bank_search #(
     // the few edges it saw times a weight kept by its own increments, and no count wraps. While pre is
     // high the divider runs at the search word, the word plus a sixteenth, so at the target fdiv runs at
     // 16/17 of ref and the sum is Ideal. Its count then crosses about nine boundaries a window at every
-    // band near the target, and the fit resolves about 0.1 % (model/search.py), where a count that
+    // band near the target, and the fit reads within 0.11 % (model/search.py), where a count that
     // crossed at most one read 0 to 0.94 %. The products are summed from each threshold's negative, so
     // that the deciding cycle needs only the sign of one last addition.
     localparam int Ideal = (Window * (Window * Window - 1) / 6 * 16 + 8) / 17;

@@ -33,6 +33,7 @@ wall time and CPU are what `.ci/run` prints at its end (bash's `times`, the shel
 | e10edc4 | pump.toml: SIGNOFF OPEN (lock, drc, lvs, pex pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF OPEN, spec 51 of 54 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 15 min 36 s | 86.6 min, 267.0 units (reference 19.47 s) | 393 tests passed. The product as in 54090aa; docs, runs, pending reasons and design notes changed since. No bench reached its time-out. CPU by bench: loop 9.34 / 8.24 / 10.97 (settling run 4.45 to 5.50, ten-cycle run 2.01 to 3.01 a corner), flow 10.61, model 1.70 / 2.17 / 1.90, loop_gain 1.21, logic 1.05; pump bench 4.7 CPU minutes at tt and 10.0 at ss and ff together, pump_cal 6.6, from the ngspice logs. The units are again above the 262 of the runs before the pins' receivers |
 | 989f818 | pump.toml: SIGNOFF OPEN (lock, drc, lvs, pex pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF FAIL, spec 52 of 56 items passed, every failed row on the pending list; faults 3 of 4: lock_window_flags_anded read row logic_bench, which the tt word sweep's listed miss fails without the fault, so it could catch nothing; exit status 2 | 35 min 11 s (spec check 20.5 min, faults 13.0 min) | 167.6 min, 522.7 units (reference 19.24 s) | 397 tests passed. First run with the top level's tank load in the osc bench and the widened bank. No bench reached its time-out. The loop bench took 18.92 / 16.59 / 20.01 CPU minutes at tt / ss / ff (settling run 9.05 to 9.72, ten cycles 4.35 to 6.43), where the same decks took 9.76 / 8.58 / 10.89 run three at a time on the same machine an hour before (signoff sim signoff/synth.toml loop --corner tt,ss,ff -j 3, commit 989f818's tree less its model change); the osc bench took 3.2 / 3.1 / 5.1 CPU minutes alone at tt / ss / ff, against about 2.1 / 2.1 / 2.6 before the divider and buffer load, and it runs again at three corners under its fault. Why the loop decks' CPU doubled in this run was not traced; the machine's clock jumped several times that hour |
 | b64d3e5 | pump.toml: SIGNOFF OPEN (lock, drc, lvs, pex pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF OPEN, spec 53 of 57 items passed, every failed row on the pending list; faults 4 of 4 caught, lock_window_flags_anded on row logic_lock_cases; exit status 0 | 27 min 51 s (spec check 13.6 min, faults 12.7 min) | 116.2 min, 376.5 units (reference 18.52 s) | 398 tests passed. No bench reached its time-out. Every figure of the results table equals that of 989f818. CPU by bench from the command logs: loop 11.08 / 9.91 / 12.78 at tt / ss / ff, flow 11.49, model 1.71 / 2.12 / 2.05, loop_gain 1.19, logic 1.35 |
+| 18fcad2 | pump.toml: SIGNOFF OPEN (lock, drc, lvs, pex pass; layout fault caught; its tt rows pending). synth.toml: SIGNOFF OPEN, spec 55 of 58 items passed, every failed row on the pending list; faults 4 of 4 caught; exit status 0 | 28 min 49 s | 113.8 min, 361.7 units (reference 18.88 s) | 409 tests passed. No bench reached its time-out. First run with the search word and the logic case settling_last_window_phase_ss; settling 16.92 / 19.54 / 14.61 µs and the logic bench with no failure. The loop runs' new P delays moved lock to 1.339 / 0.622 / 1.884 ppm and model_agreement to 1.65 / 1.52 / 2.97 %. CPU by bench from the command logs: loop 9.91 / 9.01 / 11.52 at tt / ss / ff, flow 14.26, model 1.67 / 2.18 / 1.99, loop_gain 1.28, logic 2.15 |
 
 ## Speed reference
 

@@ -163,3 +163,6 @@ cases: tt band 9 (−0.30 %), 1 ppm from 14.45 µs; ss (24.5) band 2 (−0.12 %)
 
 After the two word cases were changed to accept the search word while pre is high: 27 cases, 0
 failures, lock_failures 0, settle_last_window_phase_us 19.095, 2.01 CPU minutes.
+
+The CI run of 18fcad2 on a clean clone gave the same logic figures: 27 cases, 0 failures,
+lock_failures 0, settle_last_window_phase_us 19.095, 2.15 CPU minutes.

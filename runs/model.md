@@ -565,3 +565,6 @@ extracted pump:
 | residue settled from, % | 0.75 | 0.77 | 0.75 |
 | settle_us from Close | 16.92 | 19.54 | 14.61 |
 | CPU (min) | 1.76 | 2.23 | 1.96 |
+
+The CI run of 18fcad2 on a clean clone gave the same figures at every corner, at 1.67 / 2.18 / 1.99
+CPU minutes.
