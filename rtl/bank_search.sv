@@ -105,8 +105,8 @@ module bank_search #(
                         weight_step <= 9'(Window - 1);
                         step        <= '0;
                         above_ideal <= 26'(-(Ideal + 1));
-                        // In the last window, with a band read slow before, the band moves up when the
-                        // two readings sum above zero, which is when the slow one lies nearer the target
+                        // In the last window, with a band read slow before, the code moves up to it when
+                        // the two readings sum above zero, which is when that band lies nearer the target
                         above_fast  <= (final_window && have_slow) ? slow_read - 26'(Ideal)
                                                                    : 26'(-(Ideal + Margin + 1));
                         above_slow  <= 26'(-(Ideal - Margin));
@@ -147,8 +147,8 @@ module bank_search #(
                         end
                         phase <= Settling;
                     end else begin
-                        // Move to the band above if it lies nearer the target, or one band down if this one
-                        // is more than 0.5 % slow; fail more than 0.5 % beyond either end of the bank
+                        // Move one code up if that band lies nearer the target, or one code down if this
+                        // band is more than 0.5 % slow; fail more than 0.5 % beyond either end of the bank
                         phase <= Idle;
                         done  <= 1'b1;
                         if (far_fast) begin
