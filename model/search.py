@@ -15,6 +15,16 @@ SEARCH_SCALE = 17 / 16
 IDEAL = WINDOW * (WINDOW * WINDOW - 1) // 6
 
 
+def search_word(integer, fraction):
+    """The word that the modulator takes while pre is high, as (INT, F): the 25-bit word plus itself
+    shifted right by four, as registers forms it."""
+    if not 0 <= integer < 32 or not 0 <= fraction < 2**20:
+        raise ValueError(f"word {integer}, {fraction} outside 5 integer and 20 fraction bits")
+    value = (integer << 20) | fraction
+    value += value >> 4
+    return value >> 20, value & (2**20 - 1)
+
+
 def fdiv_edges(word, offset, phase, moduli):
     """Times of the divided edges in reference periods, the first a modulus after phase.
 

@@ -560,9 +560,8 @@ def search_error(step, words=SEARCH_WORDS):
     """
     runs = []
     for word in words:
-        scaled = word * search.SEARCH_SCALE
-        integer = int(np.floor(scaled))
-        fraction = int(round((scaled - integer) * 2**20))
+        whole = int(word)
+        integer, fraction = search.search_word(whole, round((word - whole) * 2**20))
         moduli = 16 + np.asarray(modulator.simulate(integer, fraction, SEARCH_MODULI_CYCLES)[1])
         starts = (SEARCH_MODULI_CYCLES // 4, SEARCH_MODULI_CYCLES // 2)
         runs.append((word, [moduli[start:start + 2 * search.WINDOW] for start in starts]))

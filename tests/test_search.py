@@ -11,9 +11,8 @@ from model import modulator, search  # noqa: E402
 
 def search_moduli(word, count=400, start=500):
     """The modulator's moduli at the search word, as the divider takes them during the search."""
-    scaled = word * search.SEARCH_SCALE
-    integer = int(np.floor(scaled))
-    fraction = int(round((scaled - integer) * 2**20))
+    whole = int(word)
+    integer, fraction = search.search_word(whole, round((word - whole) * 2**20))
     return 16 + np.asarray(modulator.simulate(integer, fraction, start + count)[1][start:])
 
 
@@ -47,6 +46,17 @@ def test_error_bound_takes_the_worst_over_offsets_in_either_order():
     one = search.reading_error(25.0, [0.0, 0.003], moduli, phases=1000, scale=1.0)
     other = search.reading_error(25.0, [0.003, 0.0], moduli, phases=1000, scale=1.0)
     assert one == other == pytest.approx(6400 / search.IDEAL - 0.003, abs=1e-9)
+
+
+def test_search_word_is_the_word_plus_a_sixteenth_cut_to_20_bits():
+    assert search.search_word(25, 0) == (26, 9 << 16)
+    assert search.search_word(24, 0) == (25, 1 << 19)
+    integer, fraction = search.search_word(24, 2048)
+    assert integer + fraction / 2**20 == pytest.approx((24 + 2048 / 2**20) * 17 / 16, abs=2**-20)
+    with pytest.raises(ValueError):
+        search.search_word(32, 0)
+    with pytest.raises(ValueError):
+        search.search_word(24, 2**20)
 
 
 def test_bad_inputs_fail():

@@ -11,6 +11,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from loop_driver import (LoopDriver, read_register, release_reset, resolved, start_inputs, wait_ref_cycles,
                          word, write_register)
 from model.behaviour import REFERENCE_HZ, load_corner, settling_window_end
+from model.search import search_word
 
 CASES = Path(os.environ.get("LOGIC_CASES", Path(__file__).resolve().parents[1] / "cases"))
 FREQ, CONTROL, STATUS = 0, 1, 2
@@ -81,13 +82,6 @@ def status_fields(value):
 def modulator_word(dut):
     """The word that the modulator takes, as (INT, F)."""
     return resolved(dut.modulator.int_word, "int_word"), resolved(dut.modulator.frac, "frac")
-
-
-def search_word(integer, fraction):
-    """The word that the modulator takes while pre is high: the word plus a sixteenth, truncated."""
-    value = word(integer, fraction)
-    value += value >> 4
-    return value >> 20, value & (2**20 - 1)
 
 
 def expected_modulator_word(dut, integer, fraction):

@@ -69,7 +69,7 @@ class LoopDriver:
         self.dut = dut
         # Fraction of a modulus by which the divider's phase is moved on when the search's last window
         # starts, spread over the first edges of its hand-over so that no divided cycle shrinks by more
-        # than a quarter; a shift of the oscillator's phase there has the same effect on the count
+        # than a third; a shift of the oscillator's phase there has the same effect on the count
         self.last_window_shift = last_window_shift
         self.shift_edges = []
         self.final_window = 0
